@@ -16,6 +16,4 @@ vgnd vgnd 0 0
 * device under test
 xdut {PINS} {CELL}
 {CAPACITORS}
-
-{CONTROL}
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
+The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,28 @@ The architecture was reviewed before any design work, and the first eight rows b
      - medium
      - Each effort record is keyed by input, output, side state and output edge, each chain stage names its output and side state, and the per-input worst is kept as a summary. The rule is in doc/method.rst, section Logical effort.
      - Not built yet (the effort stage and chains come later). Pending: miss:case:review2-effort-keys.
+   * - 9
+     - inv_1's first block typed into ``ngspice -p`` failed every ``alterparam lo_A`` and ``cload_Y``, because typed lines are not lower-cased as deck lines are, so the input never switched and the first transient ran to 2.8 GB.
+     - high
+     - Every parameter, vector and node name in a block is lower case, and a block whose output holds an ngspice ``Error:`` line fails its cell at once, with ngspice's last lines.
+     - tests/accuracy.test (accuracy-live-batch: all 520 values of inv_1's first block run live equal the batch run of the same block), tests/deck.test (deck-block-parameters, deck-block-vectors on a221oi_1), tests/run.test (run-session-error-line). The 7 charge_fall values that the reviewer saw differ by up to 0.32% came from an integral that started on the second edge's breakpoint, where batch and pipe runs differ; the charges are now split in the quiet time between the edges, and no value differs.
+   * - 10
+     - ``ngspice -p deck.sp`` runs a deck's own control block as it loads, so a resumed session reran the first pass, and a key made of the blocks before a pass gave refinement pass 1 the first pass's key.
+     - medium
+     - The deck holds only the circuit, every pass is a block on standard input, and pass n is keyed by the circuit, blocks 1 to n, the model files, .spiceinit and ngspice's version line.
+     - tests/run.test (run-session-resume: a stand-in for ngspice kills the real one in the middle of pass 2, only pass 1 is cached, and the rerun loads once and runs passes 2 and 3; run-session-spinit-key), tests/cache.test (cache-key-passes).
+   * - 11
+     - A pool that frees a worker at end of file, with refinement waiting for every cell, never gets a live session back, and with the worker kept, ``-jobs 2`` and five inverters wait on cells that cannot start.
+     - medium
+     - A worker is freed at each block's end marker, and each cell's review and next pass run in the reader's callback, with no barrier across cells.
+     - tests/run.test (run-session-no-barrier: on two workers a fast session runs its three passes and a queued one starts and finishes while a slow one is still in its first pass), and CI's inverter family on two workers.
+   * - 12
+     - A 96 KB block written blocking before reading hangs, because ngspice echoes every input line, and a221oi_1's first block is 128.6 KB.
+     - medium
+     - Blocks go out on a non-blocking channel while the reader drains the output, and the end marker is matched as a whole line.
+     - tests/run.test (run-session-large-block sends a block of more than 128 KB).
+   * - 13
+     - Closing the channel after ``quit`` without reading to end of file kills ngspice on a write, and the close error fails every cell.
+     - low
+     - ``quit`` is sent, the output is read to end of file, and only then is the channel closed.
+     - tests/run.test (run-session-folder: the log ends with ngspice's own last line), and tests/accuracy.test (accuracy-live-batch ends its session this way).

@@ -1,12 +1,12 @@
 Method
 ======
 
-Whet characterises one cell at one corner spec in one ngspice session. The session loads libs.tech/combined/sky130.lib.spice once, at the spec's process section, and loops over the spec's supplies, the cell's arcs and side states, the input slews and the loads with ``alterparam`` and ``reset``. Every number that reaches a Liberty file is printed by that session as ``NAME = VALUE``, read back by a strict parser and cached under the hash of the deck, of every file its .lib section reads and of ngspice's version line.
+Whet characterises one cell at one corner spec in one live ngspice session. The session loads libs.tech/combined/sky130.lib.spice once, at the spec's process section, and every pass of the cell, the first and each refinement, is typed into it as a block. A block loops over the spec's supplies, the cell's arcs and side states, the input slews and the loads with ``alterparam`` and ``reset``. Every number that reaches a Liberty file is printed by the session as ``NAME = VALUE``, read back by a strict parser and cached per pass.
 
 Decks
 -----
 
-decks/arc.sp holds the cell, its supplies, one ramp source per input and an ideal capacitor per output. Each input source is a ramp pair between two levels, so the same source drives the switching input (0 to the supply and back) and holds a side input at its level. The control block is written by lib/whet/control.tcl.
+decks/arc.sp holds the cell, its supplies, one ramp source per input and an ideal capacitor per output, and nothing else. Each input source is a ramp pair between two levels, so the same source drives the switching input (0 to the supply and back) and holds a side input at its level. The blocks are written by lib/whet/control.tcl.
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +20,20 @@ decks/arc.sp holds the cell, its supplies, one ramp source per input and an idea
    * - input edge
      - a straight ramp over the full swing, lasting the table slew times the derate over the span of the slew thresholds (1/0.6)
    * - pin capacitance
-     - charge drawn from the input source over each full edge, divided by the supply, at the middle slew and middle load of the first grid; rise_capacitance for the rising input, fall_capacitance for the falling one, and capacitance their mean
+     - charge drawn from the input source over each full edge, divided by the supply, at the middle slew and middle load of the first grid; rise_capacitance for the rising input, fall_capacitance for the falling one, and capacitance their mean. The first edge's charge is integrated from t = 0 and the second's from the middle of the quiet time between the edges, because an integral that starts on the second edge's breakpoint came out up to 0.25% apart in a batch and a pipe run of the same block
    * - load
      - an ideal capacitor on the arc's output; other outputs carry none
 
 One transient holds both edges. The first starts 50 ps after t = 0 and the second once the output has settled. The window for each edge is the ramp, four output slews estimated from the sizing line below, and 20 ps. A point whose output has not reached within 2% of its rail before the next edge and at the stop, or whose measure finds no crossing, is run again with the window doubled, three times at most, and then prints ``failed``. The time step is at most a twentieth of the shorter of the ramp and the estimated output slew. In a one-off trial on first-pass decks at tt_025C_1v80, outside the tests, halving it moved no value of inv_1 by more than 0.36% (1.7 ps), and doubling it moved values of inv_8 by up to 1.5% (3.5 ps), so a twentieth is kept. Each point saves only the input and output nodes and the input source's current, and ends with ``destroy all``.
+
+Sessions
+--------
+
+Each session runs ``ngspice -p deck.sp`` in a folder of its own (build/runs/SPEC/VIEW/CELL) with the kit's libs.tech/combined/spinit copied beside the deck as .spiceinit. The spinit sets ``ngbehavior=hsa``, the BSIM compatibility of nf against W that signoff's own runs use, and a session whose output does not report a compatibility mode fails its cell with ngspice's line. Lines typed into ngspice are not lower-cased as deck lines are, so every parameter, vector and node name in a block is lower case.
+
+A pass is written to the session's standard input in the background while its output is read, because ngspice echoes every line it reads and a large block fills both pipes. The block ends by echoing a marker, which is matched as a whole line. At the marker the worker is free, and the pass is parsed, cached and reviewed in the reader's callback. A cell's next pass goes to its own session ahead of any session that has not started yet, so no cell waits for another and the models are loaded once per cell, corner and view. The last pass is followed by ``quit``, and the output is read to its end before the channel is closed. A session that exits, prints an ngspice ``Error:`` line or a garbled measure line, or ends a block without its marker fails its cell with ngspice's last lines, and that pass leaves no cache entry. Every block sets up the vectors it uses, so it needs nothing from the passes before it.
+
+Pass n is cached under the SHA-256 of the circuit, of blocks 1 to n, of every model file that the .lib section reads, of .spiceinit and of ngspice's version line. A run that was stopped resumes at the first pass without an entry, with one model load for the rest. A cell's folder keeps the deck, each pass's block (pass1.txt, ...) and the session's log.
 
 Grid and sizing
 ---------------

@@ -4,8 +4,23 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require whet
 
-# one first-pass session of inv_1 at the anchor, with the session's size printed after
-# sizing and at the end; its values serve the second simulation below
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# inv_1's first block at the anchor, run live with the session's size printed after sizing
+# and at the end, and the same block run in batch beside it; its values serve the second
+# simulation below
 proc first_pass {} {
     global root
     set paths [kit::paths sky130_fd_sc_hd]
@@ -14,23 +29,46 @@ proc first_pass {} {
     set name sky130_fd_sc_hd__inv_1
     set session [deck::session $name [dict get $cells $name] [kit::pins [dict get $paths netlist] $name] \
         {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [table::grid]]
-    set deck [deck::arc $session]
+    set circuit [deck::circuit $session]
+    set block [control::block $session]
     set marker "* A to Y, side state 0, at 1v80"
-    if {[string first $marker $deck] < 0} {
-        error "deck has no grid block to mark"
+    if {[string first $marker $block] < 0} {
+        error "block has no grid part to mark"
     }
-    set deck [string map [list $marker "rusage space\n$marker" "\n.endc" "\nrusage space\n.endc"] $deck]
-    set folder [file join $root build work accuracy]
-    file mkdir $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-    set text [exec sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder]
+    set block "[string map [list $marker "rusage space\n$marker"] $block]rusage space\n"
+    set expected [control::expected $session]
+
+    set work [file join $root build work accuracy-[pid]]
+    file delete -force $work
+    set batchfolder [file join $work batch]
+    if {![string match "*\n.end\n" $circuit]} {
+        error "circuit does not end in .end"
+    }
+    write [file join $batchfolder deck.sp] "[string range $circuit 0 end-5].control\n$block.endc\n.end\n"
+    file copy [dict get $paths spinit] [file join $batchfolder .spiceinit]
+    set batch [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $batchfolder] r]
+
+    set job [dict create name inv_1 folder [file join $work live] circuit $circuit files {} \
+        spiceinit [dict get $paths spinit] next [list apply {{block expected name last} {
+            if {$last ne ""} {
+                set ::livevalues [dict get $last values]
+                return ""
+            }
+            dict create block $block expected $expected
+        }} $block $expected]]
+    set result [dict get [run::sessions [list $job] 1 [file join $work cache]] inv_1]
+    if {[dict get $result status] ne "ok"} {
+        error [dict get $result error]
+    }
+    set text [slurp [file join $work live ngspice.log]]
+    set batchtext [read $batch]
+    close $batch
+
     set sizes [regexp -all -inline {Current ngspice program size =\s+([0-9.]+) MB} $text]
     set peaks [regexp -all -inline {Maximum ngspice program size =\s+([0-9.]+) MB} $text]
-    return [dict create session $session text $text \
-        values [measure::parse $text [control::expected $session] inv_1] \
-        transients [regexp -all {Initial Transient Solution} $text] \
+    return [dict create session $session values $::livevalues \
+        batch [measure::parse $batchtext $expected inv_1-batch] \
+        transients [dict get $result transients] \
         sizes [lmap {all size} $sizes {set size}] peak [lindex $peaks end]]
 }
 
@@ -43,11 +81,9 @@ proc second_simulation {slew load} {
     set full [expr {$slew / 0.6}]
     set deck [string map [list {{MODELS}} [dict get $paths models] {{NETLIST}} [dict get $paths netlist] \
         {{LOAD}} $load {{EDGE_END}} [expr {100e-12 + $full}] {{STOP}} 3n] $template]
-    set folder [file join $root build work second]
-    file mkdir $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
+    set folder [file join $root build work second-[pid]]
+    write [file join $folder deck.sp] $deck
+    file copy -force [dict get $paths spinit] [file join $folder .spiceinit]
     set text [exec sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder]
     set values [dict create]
     foreach name {fall_delay fall_slew rise_delay rise_slew} {
@@ -60,6 +96,20 @@ proc second_simulation {slew load} {
 }
 
 set run [first_pass]
+
+# typed lines are not lower-cased and a block on standard input runs as a deck's control block
+# would, so every value must agree to the digits printed (design review, findings 9 and 13)
+test accuracy-live-batch {every value of inv_1's first block run live agrees with the batch run of the same block} -body {
+    set values [dict get $run values]
+    set batch [dict get $run batch]
+    set differing {}
+    dict for {name value} $values {
+        if {$value != [dict get $batch $name]} {
+            lappend differing $name $value [dict get $batch $name]
+        }
+    }
+    list [dict size $values] [expr {[lsort [dict keys $values]] eq [lsort [dict keys $batch]]}] $differing
+} -result {520 1 {}}
 
 # the growth per point, carried to the 2,000 transients of the largest session of the first list,
 # must stay inside the 300 MB budget; a kept plot of every node cost 2.6 MB a point
@@ -100,4 +150,5 @@ test accuracy-capacitance {charge over swing of pin A over the supply is near th
     list [expr {abs($rise - 2.06e-15) < 0.1e-15}] [expr {abs($fall - 2.06e-15) < 0.1e-15}]
 } -result {1 1}
 
+file delete -force [file join $root build work accuracy-[pid]] [file join $root build work second-[pid]]
 cleanupTests

@@ -29,49 +29,60 @@ proc modeltree {name} {
     return $tree
 }
 
-# the deck prints through echo, so no models are loaded
-set deck "* cache test\nr1 a 0 1k\n.control\nop\necho \"a:1 = 1e-12\"\necho \"b:1 = 2e-12\"\n.endc\n.end\n"
+# a circuit with no models and one block that prints through echo
+set deck "* cache test\nr1 a 0 1k\n.end\n"
+set block "op\necho \"a:1 = 1e-12\"\necho \"b:1 = 2e-12\"\n"
+set spinit [dict get [kit::paths sky130_fd_sc_hd] spinit]
 
 # key
 
 test cache-key-deck {the key follows the deck text} -body {
-    list [string equal [cache::key "* one\n.end\n" {} ngspice-45] [cache::key "* one\n.end\n" {} ngspice-45]] \
-        [string equal [cache::key "* one\n.end\n" {} ngspice-45] [cache::key "* two\n.end\n" {} ngspice-45]]
+    list [string equal [cache::key [list "* one\n.end\n"] {} ngspice-45] [cache::key [list "* one\n.end\n"] {} ngspice-45]] \
+        [string equal [cache::key [list "* one\n.end\n"] {} ngspice-45] [cache::key [list "* two\n.end\n"] {} ngspice-45]]
 } -result {1 0}
 
 test cache-key-version {the key follows the simulator's version} -body {
-    string equal [cache::key "* one\n.end\n" {} ngspice-45] [cache::key "* one\n.end\n" {} ngspice-44]
+    string equal [cache::key [list "* one\n.end\n"] {} ngspice-45] [cache::key [list "* one\n.end\n"] {} ngspice-44]
 } -result 0
+
+test cache-key-passes {pass 2 is keyed by the circuit and both blocks, in order} -body {
+    set first [cache::key [list $deck "op\n"] {} ngspice-45]
+    set second [cache::key [list $deck "op\n" "tran 1n 10n\n"] {} ngspice-45]
+    set changed [cache::key [list $deck "op\nop\n" "tran 1n 10n\n"] {} ngspice-45]
+    set swapped [cache::key [list $deck "tran 1n 10n\n" "op\n"] {} ngspice-45]
+    set joined [cache::key [list $deck "op\ntran 1n 10n\n"] {} ngspice-45]
+    llength [lsort -unique [list $first $second $changed $swapped $joined]]
+} -result 5
 
 test cache-key-nested {a changed file deep in the selected section changes the key} -body {
     set tree [modeltree nested]
     set top [file join $tree top.lib.spice]
-    set before [cache::key $deck [kit::model_files $top fast] ngspice-45]
-    set again [cache::key $deck [kit::model_files $top fast] ngspice-45]
+    set before [cache::key [list $deck] [kit::model_files $top fast] ngspice-45]
+    set again [cache::key [list $deck] [kit::model_files $top fast] ngspice-45]
 
     set deep [file join $tree fast deep fast_deep.spice]
     write $deep [string map {mobility=1.05 mobility=1.055} [slurp $deep]]
-    set after [cache::key $deck [kit::model_files $top fast] ngspice-45]
+    set after [cache::key [list $deck] [kit::model_files $top fast] ngspice-45]
     list [string equal $before $again] [string equal $before $after]
 } -result {1 0}
 
 test cache-key-other-section {a file only another section reads leaves the key alone} -body {
     set tree [modeltree other]
     set top [file join $tree top.lib.spice]
-    set before [cache::key $deck [kit::model_files $top fast] ngspice-45]
+    set before [cache::key [list $deck] [kit::model_files $top fast] ngspice-45]
 
     set slow [file join $tree slow slow_deep.spice]
     write $slow [string map {mobility=0.95 mobility=0.925} [slurp $slow]]
-    set after [cache::key $deck [kit::model_files $top fast] ngspice-45]
+    set after [cache::key [list $deck] [kit::model_files $top fast] ngspice-45]
     list [string equal $before $after] [expr {$slow in [kit::model_files $top fast]}]
 } -result {1 0}
 
 test cache-key-vanished {a file that vanished is an error naming it} -body {
     set tree [modeltree vanished]
     set files [kit::model_files [file join $tree top.lib.spice] fast]
-    cache::key $deck $files ngspice-45
+    cache::key [list $deck] $files ngspice-45
     file delete [file join $tree fast deep fast_deep.spice]
-    cache::key $deck $files ngspice-45
+    cache::key [list $deck] $files ngspice-45
 } -returnCodes error -match glob -result {cache key: */vanished/fast/deep/fast_deep.spice is not readable}
 
 # entries
@@ -109,17 +120,23 @@ test cache-measures {only the measure lines are kept} -body {
 
 test cache-truncated {a truncated entry is run again and written whole} -body {
     set folder [file join $scratch truncated]
-    set job [dict create name truncated folder [file join $folder run] deck $deck expected {a:1 b:1} files {}]
-    set first [dict get [run::pool [list $job] 1 [file join $folder cache]] truncated]
-    set key [cache::key $deck {} [run::version]]
+    set job [dict create name truncated folder [file join $folder run] circuit $deck files {} spiceinit $spinit \
+        next [list apply {{block name last} {
+            if {$last ne ""} {
+                return ""
+            }
+            dict create block $block expected {a:1 b:1}
+        }} $block]]
+    set first [dict get [run::sessions [list $job] 1 [file join $folder cache]] truncated]
+    set key [cache::key [list $deck $block] [list $spinit] [run::version]]
     set whole [cache::load [file join $folder cache] $key]
 
     cache::store [file join $folder cache] $key [lindex [split $whole \n] 0]
-    set second [dict get [run::pool [list $job] 1 [file join $folder cache]] truncated]
-    list [dict get $first status] [dict get $first cached] \
-        [dict get $second status] [dict get $second cached] [dict get $second values] \
+    set second [dict get [run::sessions [list $job] 1 [file join $folder cache]] truncated]
+    list [dict get $first status] [dict get $first passes] \
+        [dict get $second status] [dict get $second passes] [dict get $second loads] \
         [string equal [cache::load [file join $folder cache] $key] $whole] $whole
-} -result [list ok 0 ok 0 {a:1 1e-12 b:1 2e-12} 1 "a:1 = 1e-12\nb:1 = 2e-12"]
+} -match glob -result [list ok {{pass 1 cached 0 seconds * transients 0}} ok {{pass 1 cached 0 seconds * transients 0}} 1 1 "a:1 = 1e-12\nb:1 = 2e-12"]
 
 file delete -force $scratch
 cleanupTests

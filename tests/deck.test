@@ -97,55 +97,100 @@ test deck-ramp-waveform {a driver waveform that is not a ramp fails} -body {
     deck::ramp [dict set header driver_waveform driver_waveform_name preDriver]
 } -returnCodes error -result {driver waveform is preDriver, only a ramp is supported}
 
-# arc deck of inv_1
+# circuit and first block of inv_1
 
-test deck-arc-inverter {the inv_1 deck has its title, controls and one model library} -body {
-    set deck [deck::arc [session inv_1 1.8]]
+test deck-circuit-inverter {the inv_1 circuit has its title, one model library and no control block} -body {
+    set deck [deck::circuit [session inv_1 1.8]]
     set lines [split $deck \n]
     list [lindex $lines 0] \
-        [expr {"set num_threads=1" in $lines}] \
-        [expr {[lsearch -glob $lines "*destroy all"] >= 0}] \
-        [lsearch -all -inline -glob $lines "save *"] \
         [llength [lsearch -all -glob $lines ".lib *"]] \
         [lsearch -inline -glob $lines "xdut *"] \
+        [lsearch -all -inline -glob $lines ".control*"] \
         [regexp {\{[A-Z][A-Z_0-9]*\}} $deck] \
         [lindex [split [string trimright $deck] \n] end]
-} -result {{* whet arc deck sky130_fd_sc_hd__inv_1 tt_025C_1v80} 1 1 {{save v(A) i(vA) v(Y)}} 1 {xdut A vgnd vgnd vpwr vpwr Y sky130_fd_sc_hd__inv_1} 0 .end}
+} -result {{* whet arc deck sky130_fd_sc_hd__inv_1 tt_025C_1v80} 1 {xdut a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1} {} 0 .end}
 
-test deck-arc-models {the model library line names the kit's file and the process} -body {
-    set lines [split [deck::arc [session inv_1 1.8]] \n]
+test deck-circuit-models {the model library line names the kit's file and the process} -body {
+    set lines [split [deck::circuit [session inv_1 1.8]] \n]
     string equal [lsearch -inline -glob $lines ".lib *"] ".lib [dict get $paths models] tt"
 } -result 1
+
+test deck-block-inverter {the first block of inv_1 sets one thread, saves its pins and cleans up} -body {
+    set lines [split [control::block [session inv_1 1.8]] \n]
+    list [lindex $lines 0] \
+        [expr {[lsearch -glob $lines "*destroy all"] >= 0}] \
+        [lsearch -all -inline -glob $lines "save *"] \
+        [lsearch -all -inline -regexp $lines {^\.(control|endc|end)}]
+} -result {{set num_threads=1} 1 {{save v(a) i(va) v(y)}} {}}
 
 test deck-expected-one {one supply gives sizing, loads and every point of the arc} -body {
     set names [control::expected [session inv_1 1.8]]
     list [llength $names] [expr {3 + 7 + (49 + 36) * 6}] [llength [lsort -unique $names]] \
-        [lsort -unique [lmap name $names {lindex [split $name :] 1}]]
+        [lsort -unique [lmap name $names {dict get [measure::fields $name] tag}]]
 } -result {520 520 520 1v80}
 
 test deck-expected-two {two supplies double the names, each under its tag} -body {
     set names [control::expected [session inv_1 {1.6 1.8}]]
     list [llength $names] [llength [lsort -unique $names]] \
-        [lsort -unique [lmap name $names {lindex [split $name :] 1}]]
+        [lsort -unique [lmap name $names {dict get [measure::fields $name] tag}]]
 } -result {1040 1040 {1v60 1v80}}
 
-test deck-arc-two-supplies {a two-supply deck sets each supply in turn} -body {
-    set lines [split [deck::arc [session inv_1 {1.6 1.8}]] \n]
+test deck-block-two-supplies {a two-supply block sets each supply in turn} -body {
+    set lines [split [control::block [session inv_1 {1.6 1.8}]] \n]
     list [lsearch -all -inline -glob $lines "alterparam vdd = *"] [lsearch -all -inline -glob $lines "\\* supply *"]
 } -result {{{alterparam vdd = 1.6} {alterparam vdd = 1.8}} {{* supply 1v60} {* supply 1v80}}}
 
+# typed lines are not lower-cased, so every parameter a block alters must be spelled as
+# ngspice stores the circuit's own (design review, finding 9)
+proc parameters {deck} {
+    set names {}
+    foreach line [split $deck \n] {
+        if {[regexp {^\.param (.*)$} $line -> assignments]} {
+            foreach {all name} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)=} $assignments] {
+                lappend names [string tolower $name]
+            }
+        }
+    }
+    return $names
+}
+
+test deck-block-parameters {every parameter that a block of a221oi_1 alters is a lower-case parameter of its circuit} -body {
+    set session [session a221oi_1 1.8]
+    set known [parameters [deck::circuit $session]]
+    set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} [control::block $session]] {set name}]]
+    list [llength $altered] [lmap name $altered {expr {$name in $known && $name eq [string tolower $name] ? [continue] : $name}}]
+} -result {15 {}}
+
+test deck-block-vectors {no vector or node of a221oi_1's block carries an upper-case letter} -body {
+    set block [control::block [session a221oi_1 1.8]]
+    set names {}
+    foreach line [split $block \n] {
+        # comments and the measure names inside echo strings keep the pins as the kit spells them
+        if {[string match "\\**" $line]} {
+            continue
+        }
+        regsub {echo "[^"]*"} $line {} line
+        foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $line] {
+            if {$word ne [string tolower $word]} {
+                lappend names $word
+            }
+        }
+    }
+    lsort -unique $names
+} -result {}
+
 # side inputs of nand3_1
 
-test deck-arc-side-levels {nand3_1 holds its side inputs high through their level parameters} -body {
-    set deck [deck::arc [session nand3_1 1.8]]
+test deck-block-side-levels {nand3_1 holds its side inputs high through their level parameters} -body {
+    set deck [control::block [session nand3_1 1.8]]
     list [block $deck "* A to Y, side state 0, at 1v80"] [block $deck "* B to Y, side state 0, at 1v80"] \
         [block $deck "* C to Y, side state 0, at 1v80"]
-} -result {{{alterparam lo_A = 0} {alterparam hi_A = 1} {alterparam lo_B = 1} {alterparam hi_B = 1} {alterparam lo_C = 1} {alterparam hi_C = 1}} {{alterparam lo_A = 1} {alterparam hi_A = 1} {alterparam lo_B = 0} {alterparam hi_B = 1} {alterparam lo_C = 1} {alterparam hi_C = 1}} {{alterparam lo_A = 1} {alterparam hi_A = 1} {alterparam lo_B = 1} {alterparam hi_B = 1} {alterparam lo_C = 0} {alterparam hi_C = 1}}}
+} -result {{{alterparam lo_a = 0} {alterparam hi_a = 1} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 1} {alterparam hi_c = 1}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 0} {alterparam hi_b = 1} {alterparam lo_c = 1} {alterparam hi_c = 1}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 0} {alterparam hi_c = 1}}}
 
-test deck-arc-side-sources {every input of nand3_1 is a source between its level parameters} -body {
-    set lines [split [deck::arc [session nand3_1 1.8]] \n]
-    list [lsearch -all -inline -glob $lines ".param lo_*"] [llength [lsearch -all -glob $lines "v\[ABC\] *"]] \
-        [lsearch -inline -glob $lines "vB *"] [lsearch -all -inline -glob $lines "save *"]
-} -result {{{.param lo_A=0 hi_A=0 lo_B=0 hi_B=0 lo_C=0 hi_C=0}} 3 {vB B vgnd pwl(0 {lo_B*vdd} {t1} {lo_B*vdd} {t1+ramp} {hi_B*vdd} {t2} {hi_B*vdd} {t2+ramp} {lo_B*vdd})} {{save v(A) i(vA) v(B) i(vB) v(C) i(vC) v(Y)}}}
+test deck-circuit-side-sources {every input of nand3_1 is a source between its level parameters} -body {
+    set lines [split [deck::circuit [session nand3_1 1.8]] \n]
+    list [lsearch -all -inline -glob $lines ".param lo_*"] [llength [lsearch -all -glob $lines "v\[abc\] *"]] \
+        [lsearch -inline -glob $lines "vb *"] [lsearch -all -inline -glob [split [control::block [session nand3_1 1.8]] \n] "save *"]
+} -result {{{.param lo_a=0 hi_a=0 lo_b=0 hi_b=0 lo_c=0 hi_c=0}} 3 {vb b vgnd pwl(0 {lo_b*vdd} {t1} {lo_b*vdd} {t1+ramp} {hi_b*vdd} {t2} {hi_b*vdd} {t2+ramp} {lo_b*vdd})} {{save v(a) i(va) v(b) i(vb) v(c) i(vc) v(y)}}}
 
 cleanupTests

@@ -46,9 +46,9 @@ test kit-paths {the kit's files are found under PDK_ROOT} -body {
     set paths [kit::paths sky130_fd_sc_hd]
     list [dict keys $paths] \
         [string equal [dict get $paths root] [file join $env(PDK_ROOT) sky130A]] \
-        [file tail [dict get $paths models]] [file tail [dict get $paths netlist]] \
-        [file tail [dict get $paths lef]] [file tail [dict get $paths libdir]]
-} -result {{root models netlist lef libdir} 1 sky130.lib.spice sky130_fd_sc_hd.spice sky130_fd_sc_hd.lef lib}
+        [file tail [dict get $paths models]] [file tail [dict get $paths spinit]] \
+        [file tail [dict get $paths netlist]] [file tail [dict get $paths lef]] [file tail [dict get $paths libdir]]
+} -result {{root models spinit netlist lef libdir} 1 sky130.lib.spice spinit sky130_fd_sc_hd.spice sky130_fd_sc_hd.lef lib}
 
 test kit-paths-unknown {another kit name is refused} -body {
     kit::paths nokit
@@ -71,7 +71,7 @@ test kit-paths-missing-file {a kit root without the files names each one} -setup
     kit::paths sky130_fd_sc_hd
 } -cleanup {
     set env(PDK_ROOT) $saved
-} -returnCodes error -match glob -result {kit sky130_fd_sc_hd is incomplete, missing models *sky130.lib.spice; netlist *sky130_fd_sc_hd.spice; lef *sky130_fd_sc_hd.lef}
+} -returnCodes error -match glob -result {kit sky130_fd_sc_hd is incomplete, missing models *sky130.lib.spice; spinit *combined/spinit; netlist *sky130_fd_sc_hd.spice; lef *sky130_fd_sc_hd.lef}
 
 # header
 

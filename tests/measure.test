@@ -77,4 +77,58 @@ test measure-parse-unexpected {a colon name the deck does not measure is refused
     measure::parse "a:1 = 1e-12\nc:9 = 2e-12\n" {a:1} inv_1@tt
 } -returnCodes error -result {inv_1@tt: line 2 prints c:9, which the deck does not measure}
 
+test measure-parse-garbled {a line cut inside a measure name is refused, not skipped} -body {
+    measure::parse "cell_fall:1v80:A.Y:0:g:0:0 = 1e-11\ncell_rise:1v80:A.Y:0:g:0\n" \
+        {cell_fall:1v80:A.Y:0:g:0:0 cell_rise:1v80:A.Y:0:g:0:0} inv_1@tt
+} -returnCodes error -result {inv_1@tt: line 2 is garbled: 'cell_rise:1v80:A.Y:0:g:0'}
+
+# names, made and read back by the same pair of procedures
+
+test measure-name-forms {each form of name reads back to the fields it was made from} -body {
+    lmap name [list \
+        [measure::name cell_rise 1v80 A1 Y 2 g 3 4] \
+        [measure::name charge_fall 1v60 B X 0 c 0 5] \
+        [measure::name fall_transition 1v80 A Y 1 r 17] \
+        [measure::name slope 1v80 Y] \
+        [measure::name load 1v80 Y 6]] {
+        list $name [measure::fields $name]
+    }
+} -result {{cell_rise:1v80:A1.Y:2:g:3:4 {kind cell_rise tag 1v80 input A1 output Y state 2 where g indices {3 4}}} {charge_fall:1v60:B.X:0:c:0:5 {kind charge_fall tag 1v60 input B output X state 0 where c indices {0 5}}} {fall_transition:1v80:A.Y:1:r:17 {kind fall_transition tag 1v80 input A output Y state 1 where r indices 17}} {slope:1v80:Y {kind slope tag 1v80 output Y}} {load:1v80:Y:6 {kind load tag 1v80 output Y j 6}}}
+
+test measure-name-loop {a block's loop variables may stand for the indices} -body {
+    list [measure::name cell_fall 1v80 A Y 0 g {$i} {$j}] [measure::name load 1v80 Y {$j}]
+} -result {{cell_fall:1v80:A.Y:0:g:$i:$j} {load:1v80:Y:$j}}
+
+test measure-name-count {a point with the wrong number of indices is not named} -body {
+    list [catch {measure::name cell_rise 1v80 A Y 0 g 3} first] $first \
+        [catch {measure::name cell_rise 1v80 A Y 0 r 3 4} second] $second
+} -result {1 {measure name: point g takes 2 indices, got 1} 1 {measure name: point r takes 1 indices, got 2}}
+
+test measure-name-pin {a pin that would break the fields is not named} -body {
+    measure::name cell_rise 1v80 A.B Y 0 g 1 2
+} -returnCodes error -result {measure name: input 'A.B' is not a plain name}
+
+test measure-fields-missing {a name with a missing field is refused} -body {
+    list [catch {measure::fields cell_rise:1v80:A.Y:0:g:3} first] $first \
+        [catch {measure::fields load:1v80:Y} second] $second \
+        [catch {measure::fields slope:1v80} third] $third
+} -result {1 {measure cell_rise:1v80:A.Y:0:g:3 has 6 fields, a point g has 7} 1 {measure load:1v80:Y has 3 fields, load has 4} 1 {measure slope:1v80 has 2 fields, slope has 3}}
+
+test measure-fields-extra {a name with an extra field is refused} -body {
+    list [catch {measure::fields cell_rise:1v80:A.Y:0:g:3:3:1} first] $first \
+        [catch {measure::fields cell_rise:1v80:A.Y:0:r:3:3} second] $second \
+        [catch {measure::fields intercept:1v80:Y:0} third] $third
+} -result {1 {measure cell_rise:1v80:A.Y:0:g:3:3:1 has 8 fields, a point g has 7} 1 {measure cell_rise:1v80:A.Y:0:r:3:3 has 7 fields, a point r has 6} 1 {measure intercept:1v80:Y:0 has 4 fields, intercept has 3}}
+
+test measure-fields-garbled {an index that is not a number, a name with no arc and an unknown kind are refused} -body {
+    list [catch {measure::fields cell_rise:1v80:A.Y:0:g:3:x} first] $first \
+        [catch {measure::fields cell_rise:1v80:AY:0:g:3:3} second] $second \
+        [catch {measure::fields delay:1v80:A.Y:0:g:3:3} third] $third \
+        [catch {measure::fields cell_rise:1v80:A.Y:0:x:1:2} fourth] $fourth
+} -result {1 {measure cell_rise:1v80:A.Y:0:g:3:x has 'x' where an index belongs} 1 {measure cell_rise:1v80:AY:0:g:3:3 names no arc INPUT.OUTPUT} 1 {measure delay:1v80:A.Y:0:g:3:3 has an unknown kind} 1 {measure cell_rise:1v80:A.Y:0:x:1:2 has no point}}
+
+test measure-fields-loop {a loop variable left in a printed name is refused} -body {
+    measure::fields {cell_rise:1v80:A.Y:0:g:$i:3}
+} -returnCodes error -result {measure cell_rise:1v80:A.Y:0:g:$i:3 has '$i' where an index belongs}
+
 cleanupTests

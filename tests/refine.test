@@ -4,8 +4,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require whet
 
-# a one-arc cell whose tables follow a formula; run::pool is replaced by the formula below,
-# reading the listed points from the deck each refinement pass writes
+# a one-arc cell whose tables follow a formula; run::sessions is replaced by the formula below,
+# which answers the first pass on the grid and each later pass at the points its block lists
 set header [dict create \
     input_threshold_pct_rise 50 input_threshold_pct_fall 50 \
     output_threshold_pct_rise 50 output_threshold_pct_fall 50 \
@@ -30,11 +30,8 @@ proc formula {slew load {tag 1v80}} {
     }
 }
 
-proc first_pass {{session {}}} {
+proc first_pass {session skip} {
     global loads
-    if {$session eq ""} {
-        set session $::session
-    }
     set slews [dict get $session slews]
     set values [dict create]
     foreach supply [dict get $session supplies] {
@@ -59,89 +56,112 @@ proc first_pass {{session {}}} {
             }
         }
     }
-    set axes [table::axes $session $values]
-    return [dict create store [table::collect {} $session $axes $values] axes $axes values $values]
+    return [dict remove $values {*}$skip]
 }
 
+# a later pass: the formula at the points that its block lists
+proc listed_pass {block expected} {
+    set listed [dict create]
+    set tag ""
+    foreach line [split $block \n] {
+        regexp {^\* supply (\S+)} $line -> tag
+        if {[regexp {^compose listed_(slews|loads) values (.*)$} $line -> axis numbers]} {
+            dict set listed $tag $axis $numbers
+        }
+    }
+    if {[dict size $listed] == 0} {
+        error "refinement block lists no points"
+    }
+    set values [dict create]
+    foreach name $expected {
+        set fields [measure::fields $name]
+        set tag [dict get $fields tag]
+        set k [lindex [dict get $fields indices] 0]
+        dict set values $name [formula [lindex [dict get $listed $tag slews] $k] \
+            [lindex [dict get $listed $tag loads] $k] $tag]
+    }
+    return $values
+}
+
+# a job's SKIP names are left out of its first pass
 set passes 0
-proc run::pool {jobs workers cachefolder} {
-    incr ::passes
+proc run::sessions {jobs workers cachefolder} {
     set results [dict create]
     foreach job $jobs {
-        set listed [dict create]
-        set tag ""
-        foreach line [split [dict get $job deck] \n] {
-            regexp {^\* supply (\S+)} $line -> tag
-            if {[regexp {^compose listed_(slews|loads) values (.*)$} $line -> axis numbers]} {
-                dict set listed $tag $axis $numbers
+        set name [dict get $job name]
+        set last {}
+        set pass 0
+        set result [dict create status ok passes {} loads 1 seconds 0 transients 0]
+        while 1 {
+            if {[catch {{*}[dict get $job next] $name $last} request]} {
+                dict set result status failed
+                dict set result error "$name: $request"
+                break
             }
+            if {$request eq ""} {
+                break
+            }
+            incr pass
+            if {$pass == 1} {
+                set values [first_pass [dict get $::sessions $name] [dict get $job skip]]
+            } else {
+                incr ::passes
+                set values [listed_pass [dict get $request block] [dict get $request expected]]
+            }
+            dict lappend result passes [dict create pass $pass cached 0 seconds 0 transients 0]
+            set last [dict create pass $pass values $values cached 0]
         }
-        if {[dict size $listed] == 0} {
-            error "refinement deck lists no points"
-        }
-        set values [dict create]
-        foreach name [dict get $job expected] {
-            set fields [split $name :]
-            set tag [lindex $fields 1]
-            set k [lindex $fields end]
-            dict set values $name [formula [lindex [dict get $listed $tag slews] $k] \
-                [lindex [dict get $listed $tag loads] $k] $tag]
-        }
-        dict set results [dict get $job name] [dict create status ok values $values cached 0 seconds 0 transients 0]
+        dict set results $name $result
     }
     return $results
 }
 
-proc refine {} {
-    global session root
+proc refine {args} {
     set ::passes 0
-    set failed [dict create]
-    set job [dict create name test_cell@refine folder [file join $root build work refine] files {}]
-    set tables [flow::refine [dict create test_cell@refine [first_pass]] \
-        [dict create test_cell@refine $session] [list $job] 1 plain failed]
+    set jobs {}
+    foreach {name skip} $args {
+        lappend jobs [dict create name $name skip $skip next flow::next]
+    }
+    lassign [flow::gather $::sessions $jobs 1] tables failed
     return [list $tables $failed $::passes]
 }
 
+set sessions [dict create test_cell@refine $session other@refine $session]
+
 test refine-bilinear {a bilinear table needs no pass and keeps its cell} -body {
     set shape bilinear
-    lassign [refine] tables failed passes
+    lassign [refine test_cell@refine {}] tables failed passes
     list [dict keys $tables] [dict size $failed] $passes
 } -result {test_cell@refine 0 0}
 
 test refine-step {a step that no split resolves leaves the cell out after three passes, with its error} -body {
     set shape step
-    lassign [refine] tables failed passes
+    lassign [refine test_cell@refine {}] tables failed passes
     list [dict keys $failed] $passes [string match "*past 5% or 2 ps after 3 passes*" [dict get $failed test_cell@refine/1v80]]
 } -result {test_cell@refine/1v80 3 1}
 
 test refine-missing-centre {a session without one centre run fails its cell and leaves the others} -body {
     set shape bilinear
-    set first [first_pass]
-    set entry [list cell_rise 1v80 A.Y 0]
-    set key [table::key [table::centre 1e-11 1e-10] [table::centre 1e-15 1e-14]]
-    dict set first store $entry [dict remove [dict get $first store $entry] $key]
-    set failed [dict create]
-    set job [dict create name test_cell@refine folder [file join $root build work refine] files {}]
-    set tables [flow::refine [dict create test_cell@refine $first other@refine [first_pass]] \
-        [dict create test_cell@refine $session other@refine $session] [list $job] 1 plain failed]
+    lassign [refine test_cell@refine {cell_rise:1v80:A.Y:0:c:0:0} other@refine {}] tables failed passes
     list [dict keys $tables] [string match "*no centre run*" [dict get $failed test_cell@refine]]
 } -result {other@refine 1}
 
 test refine-one-supply {a step at one supply of a two-supply spec leaves the cell out at that supply alone} -body {
     set shape "step at 1v80"
-    set both [dict replace $session supplies {1.6 1.8}]
-    set failed [dict create]
-    set job [dict create name test_cell@refine folder [file join $root build work refine] files {}]
-    set tables [flow::refine [dict create test_cell@refine [first_pass $both]] \
-        [dict create test_cell@refine $both] [list $job] 1 plain failed]
+    set saved $sessions
+    dict set sessions test_cell@refine [dict replace $session supplies {1.6 1.8}]
+    lassign [refine test_cell@refine {}] tables failed passes
+    set sessions $saved
     list [dict keys $tables] [dict keys $failed]
 } -result {test_cell@refine test_cell@refine/1v80}
 
 test refine-step-axis {the passes split the slew axis where the step lies and leave the loads} -body {
     set shape step
-    set first [first_pass]
-    set misses [table::review [dict get $first store] $session [dict get $first axes] $table::refine_bound]
-    lassign [table::refine [dict get $first store] $session [dict get $first axes] $misses] axes points
+    set values [first_pass $session {}]
+    set axes [table::axes $session $values]
+    set store [table::collect {} $session $axes $values]
+    set misses [table::review $store $session $axes $table::refine_bound]
+    lassign [table::refine $store $session $axes $misses] axes points
     list [llength [dict get $axes 1v80 Y slews]] [llength [dict get $axes 1v80 Y loads]]
 } -result {4 3}
 

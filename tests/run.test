@@ -4,17 +4,21 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require whet
 
+set cases [file join $root tests cases]
 set scratch [file join $root build work run-[pid]]
 file delete -force $scratch
 file mkdir $scratch
+set spinit [dict get [kit::paths sky130_fd_sc_hd] spinit]
 
-# a deck that runs one operating point and prints its lines, so no models are loaded
-proc tiny {args} {
-    set lines [list "* run test" "r1 a 0 1k" .control op]
+# a circuit with no models, so a session starts at once
+set circuit "* run test\n.param lo_a=0\nr1 a 0 1k\nc1 a 0 1p\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\n.end\n"
+
+# a block that runs one operating point and prints its lines
+proc block {args} {
+    set lines {op}
     foreach line $args {
         lappend lines "echo \"$line\""
     }
-    lappend lines .endc .end
     return [join $lines \n]\n
 }
 
@@ -25,94 +29,205 @@ proc slurp {path} {
     return $text
 }
 
-proc job {test name deck expected} {
-    dict create name $name folder [file join $::scratch $test runs $name] deck $deck \
-        expected $expected files {}
+# a job whose passes are the listed blocks, each with the names it must print; every
+# pass that comes back is kept in ::seen, in the order the callbacks ran
+proc job {test name passes {spiceinit ""}} {
+    if {$spiceinit eq ""} {
+        set spiceinit $::spinit
+    }
+    dict create name $name folder [file join $::scratch $test runs $name] circuit $::circuit \
+        files {} spiceinit $spiceinit next [list scripted $passes]
 }
 
-proc summary {results} {
-    set rows {}
-    foreach name [lsort [dict keys $results]] {
-        set result [dict get $results $name]
-        if {[dict get $result status] eq "ok"} {
-            lappend rows $name ok [dict get $result cached] [dict get $result values]
-        } else {
-            lappend rows $name [dict get $result status] [dict get $result error]
-        }
+set seen {}
+proc scripted {passes name last} {
+    set index 0
+    if {$last ne ""} {
+        lappend ::seen [list $name [dict get $last pass] [dict get $last cached] [dict get $last values]]
+        set index [dict get $last pass]
     }
-    return $rows
+    if {$index >= [llength $passes]} {
+        return ""
+    }
+    lassign [lindex $passes $index] text expected
+    return [dict create block $text expected $expected]
 }
+
+proc pool {test jobs {workers 2}} {
+    set ::seen {}
+    run::sessions $jobs $workers [file join $::scratch $test cache]
+}
+
+proc brief {result} {
+    set list [list [dict get $result status] [llength [dict get $result passes]] \
+        [lmap pass [dict get $result passes] {dict get $pass cached}] [dict get $result loads]]
+    if {[dict exists $result error]} {
+        lappend list [dict get $result error]
+    }
+    return $list
+}
+
+set three [list \
+    [list [block "a:1 = 1e-12"] {a:1}] \
+    [list [block "a:2 = 2e-12" "b:2 = 3e-15"] {a:2 b:2}] \
+    [list [block "a:3 = 4.5E-13"] {a:3}]]
 
 test run-version {the simulator's version is read} -body {
     string match ngspice-* [run::version]
 } -result 1
 
-test run-pool-three {three sessions on two workers all return their values} -body {
-    set jobs [list \
-        [job three one [tiny "a:1 = 1e-12" "b:1 = 2e-12"] {a:1 b:1}] \
-        [job three two [tiny "a:1 = 3e-12"] {a:1}] \
-        [job three three [tiny "c:1 = 4.5E-13"] {c:1}]]
-    summary [run::pool $jobs 2 [file join $scratch three cache]]
-} -result {one ok 0 {a:1 1e-12 b:1 2e-12} three ok 0 {c:1 4.5e-13} two ok 0 {a:1 3e-12}}
+# passes of one live session
 
-test run-pool-log {each session leaves its deck and its log in its own folder} -body {
-    set job [job log one [tiny "a:1 = 1e-12"] {a:1}]
-    run::pool [list $job] 1 [file join $scratch log cache]
+test run-session-passes {three passes go through one live session and one model load} -body {
+    set results [pool passes [list [job passes one $three]]]
+    list [brief [dict get $results one]] [lmap entry $::seen {lrange $entry 1 end}]
+} -result {{ok 3 {0 0 0} 1} {{1 0 {a:1 1e-12}} {2 0 {a:2 2e-12 b:2 3e-15}} {3 0 {a:3 4.5e-13}}}}
+
+test run-session-folder {the folder holds the circuit, the kit's spinit, each block and one log read to its end} -body {
+    set job [job folder one $three]
+    pool folder [list $job]
     set folder [dict get $job folder]
-    list [lsort [glob -tails -directory $folder *]] \
-        [string equal [slurp [file join $folder deck.sp]] [dict get $job deck]] \
-        [regexp -line {^a:1 = 1e-12$} [slurp [file join $folder ngspice.log]]]
-} -result {{deck.sp ngspice.log} 1 1}
+    set log [slurp [file join $folder ngspice.log]]
+    list [lsort [concat [glob -tails -directory $folder -types {f hidden} *] [glob -tails -directory $folder *]]] \
+        [string equal [slurp [file join $folder deck.sp]] $circuit] \
+        [string equal [slurp [file join $folder .spiceinit]] [slurp $spinit]] \
+        [string equal [slurp [file join $folder pass2.txt]] [lindex $three 1 0]] \
+        [regexp -all {Compatibility modes selected} $log] \
+        [lindex [split [string trim $log] \n] end]
+} -result [list {.spiceinit deck.sp ngspice.log pass1.txt pass2.txt pass3.txt} 1 1 1 1 "[run::version] done"]
 
-test run-pool-failed-measure {a failed measure fails the session and names the measure} -body {
-    set jobs [list [job failed bad [tiny "a:1 = failed"] {a:1}] [job failed good [tiny "a:1 = 2e-12"] {a:1}]]
-    set results [run::pool $jobs 2 [file join $scratch failed cache]]
-    list [summary $results] [llength [glob -nocomplain -directory [file join $scratch failed cache] *]] \
-        [file exists [cache::path [file join $scratch failed cache] [cache::key [tiny "a:1 = failed"] {} [run::version]]]]
-} -result {{bad failed {bad: measure a:1 failed} good ok 0 {a:1 2e-12}} 1 0}
-
-test run-pool-missing-measure {a measure the session never prints fails it} -body {
-    summary [run::pool [list [job missing short [tiny "a:1 = 1e-12"] {a:1 b:1}]] 1 [file join $scratch missing cache]]
-} -result {short failed {short: 1 measures missing: b:1}}
-
-test run-pool-exit {a deck ngspice cannot read ends with an error and points at the log} -body {
-    set deck "* run test\nr1 a 0 notanumber\n.control\nop\necho \"a:1 = 1e-12\"\n.endc\n.end\n"
-    set results [run::pool [list [job exit broken $deck {a:1}]] 1 [file join $scratch exit cache]]
-    list [dict get $results broken status] [dict get $results broken error] \
-        [file exists [file join $scratch exit runs broken ngspice.log]] \
-        [file exists [file join $scratch exit cache]]
-} -match glob -result {failed {broken: ngspice ended with an error (*), see */exit/runs/broken/ngspice.log} 1 0}
-
-test run-pool-no-analysis {a deck that runs no analysis ends with an error from ngspice} -body {
-    set deck "* run test\n.control\necho \"a:1 = 1e-12\"\n.endc\n.end\n"
-    set results [run::pool [list [job idle idle $deck {a:1}]] 1 [file join $scratch idle cache]]
-    list [dict get $results idle status] [dict get $results idle error]
-} -match glob -result {failed {idle: ngspice ended with an error (*), see *ngspice.log}}
-
-test run-pool-cached {a second run of the same jobs comes from the cache} -body {
-    set jobs [list [job cached one [tiny "a:1 = 1e-12"] {a:1}] [job cached two [tiny "a:1 = 2e-12"] {a:1}]]
-    set cache [file join $scratch cached cache]
-    set first [run::pool $jobs 2 $cache]
-    file delete -force [file join $scratch cached runs]
-    set second [run::pool $jobs 2 $cache]
-    list [summary $first] [summary $second] [file exists [file join $scratch cached runs]]
-} -result {{one ok 0 {a:1 1e-12} two ok 0 {a:1 2e-12}} {one ok 1 {a:1 1e-12} two ok 1 {a:1 2e-12}} 0}
-
-test run-pool-own-output {sessions printing different values under one name keep their own} -body {
+test run-session-own-output {sessions printing different values under one name keep their own} -body {
     set jobs {}
-    foreach index {1 2 3 4 5 6} {
-        lappend jobs [job own s$index [tiny "x:1 = ${index}e-12" "y:1 = ${index}e-15"] {x:1 y:1}]
+    foreach index {1 2 3 4 5} {
+        lappend jobs [job own s$index [list [list [block "x:1 = ${index}e-12"] {x:1}] \
+            [list [block "y:1 = ${index}e-15"] {y:1}]]]
     }
-    summary [run::pool $jobs 3 [file join $scratch own cache]]
-} -result {s1 ok 0 {x:1 1e-12 y:1 1e-15} s2 ok 0 {x:1 2e-12 y:1 2e-15} s3 ok 0 {x:1 3e-12 y:1 3e-15} s4 ok 0 {x:1 4e-12 y:1 4e-15} s5 ok 0 {x:1 5e-12 y:1 5e-15} s6 ok 0 {x:1 6e-12 y:1 6e-15}}
+    pool own $jobs 3
+    lsort [lmap entry $::seen {lindex $entry 3}]
+} -result {{x:1 1e-12} {x:1 2e-12} {x:1 3e-12} {x:1 4e-12} {x:1 5e-12} {y:1 1e-15} {y:1 2e-15} {y:1 3e-15} {y:1 4e-15} {y:1 5e-15}}
 
-test run-pool-empty {no jobs give no results} -body {
-    run::pool {} 2 [file join $scratch empty cache]
-} -result {}
+# a fast session runs all its passes while a slow one is still in its first, and the queued
+# session starts as soon as a worker is free (design review, finding 11)
+test run-session-no-barrier {no session waits for another between passes} -body {
+    set slow [list [list "save a\ntran 100p 20u\ndestroy all\necho \"s:1 = 1\"\n" {s:1}]]
+    set jobs [list [job barrier fast $three] [job barrier slow $slow] [job barrier queued $three]]
+    set results [pool barrier $jobs 2]
+    list [lmap entry $::seen {string cat [lindex $entry 0] [lindex $entry 1]}] \
+        [lmap name {fast slow queued} {dict get $results $name status}]
+} -result {{fast1 fast2 fast3 queued1 queued2 queued3 slow1} {ok ok ok}}
 
-file delete -force $scratch
+# ngspice echoes every line it reads, so a block written before reading fills both pipes
+# (design review, finding 12)
+test run-session-large-block {a block larger than 128 KB goes through} -body {
+    set lines {}
+    for {set index 0} {$index < 4000} {incr index} {
+        lappend lines [format "let padding_%04d = %d * 1.5e-12 + 2.5e-12" $index $index]
+    }
+    set text "[join $lines \n]\n[block {z:1 = 7e-12}]"
+    set results [pool large [list [job large big [list [list $text {z:1}]]]]]
+    list [expr {[string length $text] > 128 * 1024}] [brief [dict get $results big]] [lindex $::seen 0 3]
+} -result {1 {ok 1 0 1} {z:1 7e-12}}
+
+# failures
+
+test run-session-error-line {an Error: line fails the session in that pass with ngspice's own line} -body {
+    set bad [list [lindex $three 0] [list "alterparam lo_A = 1\n[block {a:2 = 2e-12}]" {a:2}] [lindex $three 2]]
+    set job [job error one $bad]
+    set results [pool error [list $job]]
+    set cache [file join $scratch error cache]
+    set first [cache::key [list $circuit [lindex $bad 0 0]] [list $spinit] [run::version]]
+    list [lrange [brief [dict get $results one]] 0 end-1] \
+        [string match "one: pass 2: ngspice printed an error; ngspice's last lines:*Error: parameter 'lo_A' not found*" \
+            [dict get $results one error]] \
+        [llength [glob -nocomplain -directory $cache *]] [file exists [cache::path $cache $first]]
+} -result {{failed 1 0 1} 1 1 1}
+
+test run-session-exit {a session that exits before its end marker fails with ngspice's last lines} -body {
+    set results [pool exit [list [job exit one [list [list "op\necho \"last words\"\nquit\n" {a:1}]]]]]
+    set error [dict get $results one error]
+    list [lrange [brief [dict get $results one]] 0 end-1] \
+        [string match "one: ngspice exited in pass 1 before its end marker; ngspice's last lines:*last words*" $error] \
+        [file exists [file join $scratch exit cache]]
+} -result {{failed 0 {} 1} 1 0}
+
+test run-session-no-mode {a session whose log reports no compatibility mode fails with ngspice's line} -body {
+    set results [pool mode [list [job mode one [lrange $three 0 0] [file join $cases run-spinit-no-mode]]]]
+    dict get $results one error
+} -match glob -result {one: ngspice did not report the compatibility mode of .spiceinit (it printed: Note: No compatibility mode selected!)*}
+
+test run-session-failed-measure {a failed measure fails the session, names the measure and caches nothing} -body {
+    set results [pool failed [list [job failed bad [list [list [block "a:1 = failed"] {a:1}]]] \
+        [job failed good [lrange $three 0 0]]]]
+    list [dict get $results bad status] [string match "bad: bad pass 1: measure a:1 failed*" [dict get $results bad error]] \
+        [dict get $results good status] [llength [glob -nocomplain -directory [file join $scratch failed cache] *]]
+} -result {failed 1 ok 1}
+
+test run-session-missing-measure {a measure the block never prints fails the session} -body {
+    set results [pool missing [list [job missing short [list [list [block "a:1 = 1e-12"] {a:1 b:1}]]]]]
+    string match "short: short pass 1: 1 measures missing: b:1*" [dict get $results short error]
+} -result 1
+
+test run-session-callback-error {an error of the review after a pass fails the session with it} -body {
+    set job [job review one $three]
+    dict set job next [list apply {{name last} {
+        if {$last eq ""} {
+            return [dict create block [block "a:1 = 1e-12"] expected {a:1}]
+        }
+        error "no centre run at slew 1e-11"
+    }}]
+    set results [pool review [list $job]]
+    list [brief [dict get $results one]] [llength [glob -nocomplain -directory [file join $scratch review cache] *]]
+} -result {{failed 1 0 1 {one: no centre run at slew 1e-11}} 1}
+
 test run-pool-workers {a pool without a worker is refused rather than left waiting} -body {
-    run::pool {} 0 [file join $scratch cache]
+    run::sessions {} 0 [file join $scratch cache]
 } -returnCodes error -result {the pool needs one worker or more, got '0'}
 
+test run-pool-empty {no jobs give no results} -body {
+    pool empty {}
+} -result {}
+
+# cache and resume
+
+test run-session-cached {a second run takes every pass from the cache and loads nothing} -body {
+    set job [job cached one $three]
+    pool cached [list $job]
+    file delete -force [file join $scratch cached runs]
+    set results [pool cached [list $job]]
+    list [brief [dict get $results one]] [lmap entry $::seen {lrange $entry 1 end}] \
+        [file exists [file join $scratch cached runs]]
+} -result {{ok 3 {1 1 1} 0} {{1 1 {a:1 1e-12}} {2 1 {a:2 2e-12 b:2 3e-15}} {3 1 {a:3 4.5e-13}}} 0}
+
+test run-session-spinit-key {another spinit gives other keys, so nothing is taken from the cache} -body {
+    set copy [file join $scratch spinit-copy]
+    file copy -force $spinit $copy
+    pool spinit [list [job spinit one $three $copy]]
+    set channel [open $copy a]
+    puts $channel "* changed"
+    close $channel
+    brief [dict get [pool spinit [list [job spinit one $three $copy]]] one]
+} -result {ok 3 {0 0 0} 1}
+
+# ngspice killed in the middle of pass 2 by a stand-in, then run again with the real one
+# (design review, finding 10)
+test run-session-resume {a session killed in pass 2 keeps pass 1 cached, and the rerun loads once and runs the rest} -setup {
+    set savedpath $env(PATH)
+    set env(WHET_TEST_NGSPICE) [auto_execok ngspice]
+    set env(PATH) [file join $cases run-ngspice-dies]:$env(PATH)
+} -body {
+    set job [job resume one $three]
+    set killed [dict get [pool resume [list $job]] one]
+    set env(PATH) $savedpath
+    set cache [file join $scratch resume cache]
+    set entries [llength [glob -nocomplain -directory $cache *]]
+    set rerun [dict get [pool resume [list $job]] one]
+    list [lrange [brief $killed] 0 end-1] \
+        [string match "one: ngspice exited in pass 2 before its end marker*" [dict get $killed error]] \
+        $entries [brief $rerun] [lmap entry $::seen {lrange $entry 1 2}]
+} -cleanup {
+    set env(PATH) $savedpath
+    unset env(WHET_TEST_NGSPICE)
+} -result {{failed 1 0 1} 1 1 {ok 3 {1 0 0} 1} {{1 1} {2 0} {3 0}}}
+
+file delete -force $scratch
 cleanupTests

@@ -18,9 +18,13 @@ proc cache::file_digest {path} {
     return $digest
 }
 
-# the deck text, every file it reads and the simulator's version line
-proc cache::key {deck files version} {
-    set parts [list deck [sha2::sha256 -hex $deck] version $version]
+# the texts in order (a pass is keyed by the circuit and every block up to its own), every
+# file they read and the simulator's version line
+proc cache::key {texts files version} {
+    set parts [list version $version]
+    foreach text $texts {
+        lappend parts text [sha2::sha256 -hex $text]
+    }
     foreach path [lsort -unique $files] {
         lappend parts $path [cache::file_digest $path]
     }

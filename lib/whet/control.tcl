@@ -10,6 +10,11 @@ proc control::supply_tag {supply} {
     return [format %dv%02d [expr {$centivolts / 100}] [expr {$centivolts % 100}]]
 }
 
+# typed lines reach ngspice as they are, so parameter, vector and node names are lower case
+proc control::lower {prefix pin} {
+    return ${prefix}[string tolower $pin]
+}
+
 proc control::number {value} {
     return [format %.9g $value]
 }
@@ -43,7 +48,7 @@ proc control::set_levels {session arc state} {
         } else {
             error "side state of [dict get $arc input] to [dict get $arc output] gives no level for $pin"
         }
-        lappend lines "alterparam lo_$pin = $low" "alterparam hi_$pin = $high"
+        lappend lines "alterparam [control::lower lo_ $pin] = $low" "alterparam [control::lower hi_ $pin] = $high"
     }
     return $lines
 }
@@ -52,17 +57,19 @@ proc control::set_loads {session output load} {
     set lines {}
     foreach pin [dict get $session outputs] {
         set value [expr {$pin eq $output ? $load : 0}]
-        lappend lines "alterparam cload_$pin = $value"
+        lappend lines "alterparam [control::lower cload_ $pin] = $value"
     }
     return $lines
 }
 
 # the measures of one point and the names they are printed under
-proc control::point_names {tag arc stateindex state suffix} {
-    set key "$tag:[dict get $arc input].[dict get $arc output]:$stateindex:$suffix"
+proc control::point_names {tag arc stateindex state where indices} {
     lassign [control::edges $state] first second
-    set names [list cell_$first:$key cell_$second:$key ${first}_transition:$key ${second}_transition:$key \
-        charge_rise:$key charge_fall:$key]
+    set names {}
+    foreach kind [list cell_$first cell_$second ${first}_transition ${second}_transition charge_rise charge_fall] {
+        lappend names [measure::name $kind $tag [dict get $arc input] [dict get $arc output] \
+            $stateindex $where {*}$indices]
+    }
     return [list {delay1 delay2 slew1 slew2 charge1 charge2} $names]
 }
 
@@ -71,8 +78,8 @@ proc control::point_names {tag arc stateindex state suffix} {
 proc control::attempt {session supply arc state measures} {
     variable tries
     variable rail_fraction
-    set input [dict get $arc input]
-    set output [dict get $arc output]
+    set input [string tolower [dict get $arc input]]
+    set output [string tolower [dict get $arc output]]
     set thresholds [dict get $session thresholds]
     lassign [control::edges $state] first second
     set level [dict create]
@@ -83,6 +90,9 @@ proc control::attempt {session supply arc state measures} {
     set lines {"let tries = 0" "let bad = 1"}
     lappend lines "while bad > 0" "  let tries = tries + 1" "  if tries > $tries" "    break" "  end"
     lappend lines "  let t2 = 50e-12 + settle" "  let tstop = t2 + settle" "  let tend = tstop - settle / 100"
+    # charges split in the quiet time between the edges, because an integral that starts on
+    # the second edge's breakpoint differed by up to 0.25% between batch and pipe runs of one block
+    lappend lines "  let tsplit = t2 - (settle - slew * [control::number [dict get $session ramp]]) / 2"
     lappend lines "  alterparam t2 = \$&t2" "  alterparam tstop = \$&tstop" "  reset"
     lappend lines "  tran \$&step \$&tstop"
     foreach measure [list {*}$measures end1 end2] {
@@ -107,10 +117,10 @@ proc control::attempt {session supply arc state measures} {
                 }
             }
             charge1 {
-                lappend lines "  meas tran m_charge1 integ i(v$input) from=50e-12 to=\$&t2"
+                lappend lines "  meas tran m_charge1 integ i(v$input) from=0 to=\$&tsplit"
             }
             charge2 {
-                lappend lines "  meas tran m_charge2 integ i(v$input) from=\$&t2 to=\$&tstop"
+                lappend lines "  meas tran m_charge2 integ i(v$input) from=\$&tsplit to=\$&tstop"
             }
             default {
                 error "unknown measure $measure"
@@ -178,30 +188,34 @@ proc control::sizing {session supply output} {
     set target [lindex $slews end]
     set minimum [dict get $session load_min]
     set last [expr {[dict get $session load_count] - 1}]
+    set cmax [control::lower cmax_ $output]
+    set slope [control::lower slope_ $output]
+    set intercept [control::lower intercept_ $output]
 
     set lines [list "* sizing $output at $tag"]
     lappend lines {*}[control::set_levels $session $arc $state]
-    lappend lines "alterparam slew = [lindex $slews 0]"
+    lappend lines "let slew = [control::number [lindex $slews 0]]" "alterparam slew = \$&slew"
     lappend lines "let load_a = $sizing_load" "let sizefail = 0"
     lappend lines {*}[control::sizing_run $session $supply $arc $state load_a slew_a $target]
     lappend lines "let load_b = load_a * $target / slew_a"
     lappend lines {*}[control::sizing_run $session $supply $arc $state load_b slew_b $target]
-    lappend lines "let slope_$output = (slew_b - slew_a) / (load_b - load_a)"
-    lappend lines "let intercept_$output = slew_a - slope_$output * load_a"
-    lappend lines "let cmax_$output = ($target - intercept_$output) / slope_$output"
-    lappend lines "if cmax_$output <= $minimum" "  let sizefail = sizefail + 1" "end"
+    lappend lines "let $slope = (slew_b - slew_a) / (load_b - load_a)"
+    lappend lines "let $intercept = slew_a - $slope * load_a"
+    lappend lines "let $cmax = ($target - $intercept) / $slope"
+    lappend lines "if $cmax <= $minimum" "  let sizefail = sizefail + 1" "end"
+    set names [lmap kind {cmax slope intercept} {measure::name $kind $tag $output}]
     lappend lines "if sizefail > 0"
-    foreach name {cmax slope intercept} {
-        lappend lines "  echo \"$name:$tag:$output = failed\""
+    foreach name $names {
+        lappend lines "  echo \"$name = failed\""
     }
     lappend lines "else"
-    foreach name {cmax slope intercept} {
-        lappend lines "  echo \"$name:$tag:$output = \$&${name}_$output\""
+    foreach name $names vector [list $cmax $slope $intercept] {
+        lappend lines "  echo \"$name = \$&$vector\""
     }
     lappend lines "end"
     lappend lines "foreach j [control::range [expr {$last + 1}]]"
-    lappend lines "  let load = $minimum * (cmax_$output / $minimum)^(\$j / $last)"
-    lappend lines "  echo \"load:$tag:$output:\$j = \$&load\""
+    lappend lines "  let load = $minimum * ($cmax / $minimum)^(\$j / $last)"
+    lappend lines "  echo \"[measure::name load $tag $output {$j}] = \$&load\""
     lappend lines "end"
     return $lines
 }
@@ -219,14 +233,14 @@ proc control::sizing_run {session supply arc state load slew target} {
 
 # one point at the vectors slew and load; the window is the ramp, four output slews
 # from the sizing line and a margin
-proc control::point {session supply arc stateindex state suffix} {
+proc control::point {session supply arc stateindex state where indices} {
     set tag [control::supply_tag $supply]
     set output [dict get $arc output]
     set ramp [dict get $session ramp]
-    lassign [control::point_names $tag $arc $stateindex $state $suffix] measures names
+    lassign [control::point_names $tag $arc $stateindex $state $where $indices] measures names
     set lines [list "alterparam slew = \$&slew"]
     lappend lines {*}[control::set_loads $session $output "\$&load"]
-    lappend lines "let guess = intercept_$output + slope_$output * load"
+    lappend lines "let guess = [control::lower intercept_ $output] + [control::lower slope_ $output] * load"
     lappend lines "if guess < 2e-12" "  let guess = 2e-12" "end"
     lappend lines "let settle = slew * $ramp + 4 * guess + 20e-12"
     lappend lines "let step = guess / 20"
@@ -244,7 +258,7 @@ proc control::grid {session supply arc stateindex state} {
     set count [dict get $session load_count]
     set last [expr {$count - 1}]
     set minimum [dict get $session load_min]
-    set ratio "(cmax_$output / $minimum)"
+    set ratio "([control::lower cmax_ $output] / $minimum)"
 
     set lines [list "* [dict get $arc input] to $output, side state $stateindex, at $tag"]
     lappend lines {*}[control::set_levels $session $arc $state]
@@ -252,14 +266,14 @@ proc control::grid {session supply arc stateindex state} {
     lappend lines "  let slew = slews\[\$i\]"
     lappend lines "  foreach j [control::range $count]"
     lappend lines "    let load = $minimum * $ratio^(\$j / $last)"
-    lappend lines {*}[control::indent "    " [control::point $session $supply $arc $stateindex $state "g:\$i:\$j"]]
+    lappend lines {*}[control::indent "    " [control::point $session $supply $arc $stateindex $state g {$i $j}]]
     lappend lines "  end" "end"
 
     lappend lines "foreach i [control::range [expr {[llength $slews] - 1}]]"
     lappend lines "  let slew = centres\[\$i\]"
     lappend lines "  foreach j [control::range $last]"
     lappend lines "    let load = $minimum * ($ratio^(\$j / $last) + $ratio^((\$j + 1) / $last)) / 2"
-    lappend lines {*}[control::indent "    " [control::point $session $supply $arc $stateindex $state "c:\$i:\$j"]]
+    lappend lines {*}[control::indent "    " [control::point $session $supply $arc $stateindex $state c {$i $j}]]
     lappend lines "  end" "end"
     return $lines
 }
@@ -275,19 +289,22 @@ proc control::listed {session supply arc stateindex state} {
     lappend lines "compose listed_loads values [join [lmap point $points {control::number [lindex $point 1]}]]"
     lappend lines "foreach k [control::range [llength $points]]"
     lappend lines "  let slew = listed_slews\[\$k\]" "  let load = listed_loads\[\$k\]"
-    lappend lines {*}[control::indent "  " [control::point $session $supply $arc $stateindex $state "r:\$k"]]
+    lappend lines {*}[control::indent "  " [control::point $session $supply $arc $stateindex $state r {$k}]]
     lappend lines "end"
     return $lines
 }
 
+# one pass as typed into the live session; every pass sets up its own vectors, so a pass
+# run after a resume needs nothing from the passes before it
 proc control::block {session} {
-    set lines [list .control "set num_threads=1"]
+    set lines [list "set num_threads=1"]
     set saves {}
     foreach pin [dict get $session inputs] {
-        lappend saves "v($pin)" "i(v$pin)"
+        set node [string tolower $pin]
+        lappend saves "v($node)" "i(v$node)"
     }
     foreach pin [dict get $session outputs] {
-        lappend saves "v($pin)"
+        lappend saves "v([string tolower $pin])"
     }
     lappend lines "save [join $saves]"
     set slews [dict get $session slews]
@@ -299,9 +316,11 @@ proc control::block {session} {
     lappend lines "compose centres values [join $centres]"
 
     # vectors made here live in the const plot, so destroy all leaves them
-    set vectors {sizefail tries bad settle step t2 tstop tend slew load guess load_a load_b slew_a slew_b}
+    set vectors {sizefail tries bad settle step t2 tstop tend tsplit slew load guess load_a load_b slew_a slew_b}
     foreach output [dict get $session outputs] {
-        lappend vectors cmax_$output slope_$output intercept_$output
+        foreach prefix {cmax_ slope_ intercept_} {
+            lappend vectors [control::lower $prefix $output]
+        }
     }
     foreach vector $vectors {
         lappend lines "let $vector = 0"
@@ -315,8 +334,8 @@ proc control::block {session} {
                 continue
             }
             dict for {output line} [dict get $session lines $tag] {
-                lappend lines "let slope_$output = [control::number [dict get $line slope]]"
-                lappend lines "let intercept_$output = [control::number [dict get $line intercept]]"
+                lappend lines "let [control::lower slope_ $output] = [control::number [dict get $line slope]]"
+                lappend lines "let [control::lower intercept_ $output] = [control::number [dict get $line intercept]]"
             }
         } else {
             foreach output [dict get $session outputs] {
@@ -339,54 +358,56 @@ proc control::block {session} {
             }
         }
     }
-    lappend lines .endc
-    return [join $lines \n]
+    return [join $lines \n]\n
 }
 
-# every name a session prints, for the strict parser
+# every name a pass prints, for the strict parser
 proc control::expected {session} {
     set names {}
     set count [dict get $session load_count]
     set slewcount [llength [dict get $session slews]]
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
-        set suffixes [dict create]
+        set places [dict create]
         if {[dict exists $session points]} {
             if {![dict exists $session points $tag]} {
                 continue
             }
             dict for {output points} [dict get $session points $tag] {
-                dict set suffixes $output [lmap k [control::range [llength $points]] {string cat r:$k}]
+                dict set places $output [lmap k [control::range [llength $points]] {list r $k}]
             }
         } else {
             foreach output [dict get $session outputs] {
-                lappend names cmax:$tag:$output slope:$tag:$output intercept:$tag:$output
+                foreach kind {cmax slope intercept} {
+                    lappend names [measure::name $kind $tag $output]
+                }
                 foreach j [control::range $count] {
-                    lappend names load:$tag:$output:$j
+                    lappend names [measure::name load $tag $output $j]
                 }
                 set list {}
                 foreach i [control::range $slewcount] {
                     foreach j [control::range $count] {
-                        lappend list g:$i:$j
+                        lappend list [list g $i $j]
                     }
                 }
                 foreach i [control::range [expr {$slewcount - 1}]] {
                     foreach j [control::range [expr {$count - 1}]] {
-                        lappend list c:$i:$j
+                        lappend list [list c $i $j]
                     }
                 }
-                dict set suffixes $output $list
+                dict set places $output $list
             }
         }
         foreach arc [dict get $session arcs] {
             set output [dict get $arc output]
-            if {![dict exists $suffixes $output]} {
+            if {![dict exists $places $output]} {
                 continue
             }
             set stateindex 0
             foreach state [dict get $arc states] {
-                foreach suffix [dict get $suffixes $output] {
-                    lassign [control::point_names $tag $arc $stateindex $state $suffix] measures points
+                foreach place [dict get $places $output] {
+                    set points [lindex [control::point_names $tag $arc $stateindex $state \
+                        [lindex $place 0] [lrange $place 1 end]] 1]
                     lappend names {*}$points
                 }
                 incr stateindex

@@ -83,28 +83,31 @@ proc deck::session {cellname celldict pins corner paths header grid} {
         load_count [dict get $grid load_count]]
 }
 
-proc deck::arc {session} {
+# the circuit of a live session; every pass reaches it as a block on standard input
+proc deck::circuit {session} {
     variable supply_pins
     set levels {}
     set sources {}
     foreach pin [dict get $session inputs] {
-        lappend levels "lo_$pin=0 hi_$pin=0"
-        set low "{lo_$pin*vdd}"
-        set high "{hi_$pin*vdd}"
-        lappend sources "v$pin $pin vgnd pwl(0 $low {t1} $low {t1+ramp} $high {t2} $high {t2+ramp} $low)"
+        set node [string tolower $pin]
+        set low [control::lower lo_ $pin]
+        set high [control::lower hi_ $pin]
+        lappend levels "$low=0 $high=0"
+        lappend sources "v$node $node vgnd pwl(0 {$low*vdd} {t1} {$low*vdd} {t1+ramp} {$high*vdd} {t2} {$high*vdd} {t2+ramp} {$low*vdd})"
     }
     set loads {}
     set capacitors {}
     foreach pin [dict get $session outputs] {
-        lappend loads "cload_$pin=1f"
-        lappend capacitors "cload_$pin $pin vgnd {cload_$pin}"
+        set load [control::lower cload_ $pin]
+        lappend loads "$load=1f"
+        lappend capacitors "$load [string tolower $pin] vgnd {$load}"
     }
     set nodes {}
     foreach pin [dict get $session pins] {
         if {[dict exists $supply_pins $pin]} {
             lappend nodes [dict get $supply_pins $pin]
         } else {
-            lappend nodes $pin
+            lappend nodes [string tolower $pin]
         }
     }
     set values [dict create \
@@ -114,7 +117,6 @@ proc deck::arc {session} {
         VDD [lindex [dict get $session supplies] 0] RAMP [control::number [dict get $session ramp]] \
         TEMP [dict get $session temperature] \
         LEVELS ".param [join $levels]" LOADS ".param [join $loads]" \
-        SOURCES [join $sources \n] PINS [join $nodes] CAPACITORS [join $capacitors \n] \
-        CONTROL [control::block $session]]
+        SOURCES [join $sources \n] PINS [join $nodes] CAPACITORS [join $capacitors \n]]
     return [deck::render [deck::template arc] $values]
 }

@@ -3,6 +3,8 @@ namespace eval flow {
     variable header_corner tt_025C_1v80
     variable stages {}
     variable costs {}
+    # per session: the session, its first-pass values, the store and axes so far
+    variable live [dict create]
 }
 
 proc flow::stage {name script} {
@@ -89,38 +91,17 @@ proc flow::characterise {corners cellnames view workers mode command} {
                 set jobname $name@$spec
                 dict set sessions $jobname $session
                 lappend jobs [dict create name $jobname folder [flow::build runs $spec $view $name] \
-                    deck [deck::arc $session] expected [control::expected $session] files $files]
+                    circuit [deck::circuit $session] files $files spiceinit [dict get $paths spinit] \
+                    next flow::next]
             }
         }
     }
 
-    set results [flow::stage runs {
-        run::pool $jobs $workers [flow::build cache]
-    }]
-    flow::sessions $results
+    # every pass of a cell goes to its own live session, refined as its passes come back
+    lassign [flow::stage runs {
+        flow::gather $sessions $jobs $workers
+    }] tables failed
 
-    # tables of every session that ran, then the refinement passes
-    set tables [dict create]
-    set failed [dict create]
-    dict for {jobname result} $results {
-        if {[dict get $result status] ne "ok"} {
-            dict set failed $jobname [dict get $result error]
-            continue
-        }
-        set session [dict get $sessions $jobname]
-        set values [dict get $result values]
-        if {[catch {
-            set axes [table::axes $session $values]
-            set store [table::collect {} $session $axes $values]
-        } message]} {
-            dict set failed $jobname $message
-            continue
-        }
-        dict set tables $jobname [dict create store $store axes $axes values $values]
-    }
-    flow::stage refine {
-        set tables [flow::refine $tables $sessions $jobs $workers $view failed]
-    }
     # one library per expanded corner
     set misses {}
     set written {}
@@ -190,8 +171,8 @@ proc flow::record {mode view corners stages total} {
         lappend lines [format "stage\t%s\t%.1f" $stage $seconds]
     }
     lappend lines [format "stage\ttotal\t%.1f" $total]
-    foreach {session seconds transients} $costs {
-        lappend lines [format "session\t%s\t%.1f\t%d" $session $seconds $transients]
+    foreach {session seconds transients loads} $costs {
+        lappend lines [format "session\t%s\t%.1f\t%d\t%d" $session $seconds $transients $loads]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -218,121 +199,128 @@ proc flow::comment {corner command} {
 proc flow::sessions {results} {
     variable costs
     dict for {jobname result} $results {
+        set passes [dict get $result passes]
+        set cached 0
+        foreach pass $passes {
+            incr cached [dict get $pass cached]
+        }
+        set loads [dict get $result loads]
+        set text [format "session %s: %d pass%s (%d from the cache), %.1f s, %d transients, %d model load%s" \
+            $jobname [llength $passes] [expr {[llength $passes] == 1 ? "" : "es"}] $cached \
+            [dict get $result seconds] [dict get $result transients] $loads [expr {$loads == 1 ? "" : "s"}]]
         if {[dict get $result status] ne "ok"} {
-            puts "session $jobname: failed"
-        } elseif {[dict get $result cached]} {
-            puts "session $jobname: from the cache"
-        } else {
-            puts [format "session %s: %.1f s, %d transients" $jobname \
-                [dict get $result seconds] [dict get $result transients]]
-            lappend costs $jobname [dict get $result seconds] [dict get $result transients]
+            append text ", failed"
+        }
+        puts $text
+        if {$cached < [llength $passes] || $loads > 0} {
+            lappend costs $jobname [dict get $result seconds] [dict get $result transients] $loads
         }
     }
 }
 
-# up to three passes that split each interval whose centre run misses its interpolation
-# by more than half the arc bound; an interval still past the bound after them fails its cell
-# at that supply, under the key CELL@SPEC/SUPPLY, while a failed session fails CELL@SPEC
-proc flow::refine {tables sessions jobs workers view failedName} {
-    upvar 1 $failedName failed
-    set first [dict create]
-    foreach job $jobs {
-        dict set first [dict get $job name] $job
+# runs every session and returns the tables of those that finished and the reasons of
+# those that failed: a failed session under CELL@SPEC, an interval still past the bound after
+# the last pass under CELL@SPEC/SUPPLY, so a miss at one supply leaves the others alone
+proc flow::gather {sessions jobs workers} {
+    variable live
+    set live [dict create]
+    dict for {jobname session} $sessions {
+        dict set live $jobname [dict create session $session]
     }
-    for {set pass 1} {$pass <= $table::passes} {incr pass} {
-        set passjobs {}
-        set passsessions [dict create]
-        dict for {jobname table} $tables {
-            set session [dict get $sessions $jobname]
-            if {[catch {
-                set misses [table::review [dict get $table store] $session [dict get $table axes] $table::refine_bound]
-                if {[llength $misses] > 0} {
-                    lassign [table::refine [dict get $table store] $session [dict get $table axes] $misses] axes points
-                }
-            } message]} {
-                dict set failed $jobname $message
-                dict unset tables $jobname
-                continue
-            }
-            if {[llength $misses] == 0} {
-                continue
-            }
-            dict set tables $jobname axes $axes
-            if {[dict size $points] == 0} {
-                continue
-            }
-            set lines [dict create]
-            dict for {tag outputs} $axes {
-                dict for {output axis} $outputs {
-                    dict set lines $tag $output [dict create slope [dict get $axis slope] intercept [dict get $axis intercept]]
-                }
-            }
-            set refined [dict merge $session [dict create points $points lines $lines]]
-            set name $jobname#$pass
-            dict set passsessions $name [list $jobname $refined]
-            set job [dict get $first $jobname]
-            lappend passjobs [dict create name $name \
-                folder [file join [dict get $job folder] pass$pass] \
-                deck [deck::arc $refined] expected [control::expected $refined] files [dict get $job files]]
-            set count 0
-            dict for {tag outputs} $points {
-                dict for {output list} $outputs {
-                    incr count [llength $list]
-                }
-            }
-            puts "refine $jobname pass $pass: [llength $misses] intervals past half the bound, $count points added"
-        }
-        if {[llength $passjobs] == 0} {
-            break
-        }
-        set results [run::pool $passjobs $workers [flow::build cache]]
-        flow::sessions $results
-        dict for {name result} $results {
-            lassign [dict get $passsessions $name] jobname refined
-            if {[dict get $result status] ne "ok"} {
-                dict set failed $jobname [dict get $result error]
-                dict unset tables $jobname
-                continue
-            }
-            set table [dict get $tables $jobname]
-            if {[catch {table::collect [dict get $table store] $refined [dict get $table axes] \
-                    [dict get $result values]} store]} {
-                dict set failed $jobname $store
-                dict unset tables $jobname
-                continue
-            }
-            dict set tables $jobname store $store
-        }
-    }
+    set results [run::sessions $jobs $workers [flow::build cache]]
+    flow::sessions $results
 
-    # what is still past the full bound leaves the library
-    dict for {jobname table} $tables {
-        set session [dict get $sessions $jobname]
-        if {[catch {table::review [dict get $table store] $session [dict get $table axes] $table::arc_bound} misses]} {
-            dict set failed $jobname $misses
-            dict unset tables $jobname
+    set tables [dict create]
+    set failed [dict create]
+    dict for {jobname result} $results {
+        if {[dict get $result status] ne "ok"} {
+            dict set failed $jobname [dict get $result error]
             continue
         }
-        # each supply stands alone, so a miss at one leaves the others in their libraries
-        set bytag [dict create]
-        foreach miss $misses {
-            dict lappend bytag [dict get $miss tag] $miss
-        }
-        dict for {tag list} $bytag {
-            set worst [lindex $list 0]
-            foreach miss $list {
-                if {[dict get $miss error] > [dict get $worst error]} {
-                    set worst $miss
-                }
-            }
-            lassign $table::arc_bound fraction floor
-            dict set failed $jobname/$tag [format "%d intervals past %g%% or %g ps after %d passes, worst %s %s at slew %.4g ps, load %.4g fF: interpolated %.4g ps, simulated %.4g ps (%.3g ps)" \
-                [llength $list] [expr {$fraction * 100}] [expr {$floor * 1e12}] $table::passes \
-                [dict get $worst arc] [dict get $worst kind] \
-                [expr {[dict get $worst slew] * 1e12}] [expr {[dict get $worst load] * 1e15}] \
-                [expr {[dict get $worst interpolated] * 1e12}] [expr {[dict get $worst simulated] * 1e12}] \
-                [expr {[dict get $worst error] * 1e12}]]
+        set entry [dict get $live $jobname]
+        dict set tables $jobname [dict filter $entry key store axes values]
+        dict for {tag reason} [dict get $entry missed] {
+            dict set failed $jobname/$tag $reason
         }
     }
-    return $tables
+    return [list $tables $failed]
+}
+
+proc flow::request {session} {
+    return [dict create block [control::block $session] expected [control::expected $session]]
+}
+
+# the pool's callback after each pass of a cell: file the values, then up to three passes that
+# split each interval whose centre run misses its interpolation by more than half the arc bound
+proc flow::next {jobname last} {
+    variable live
+    set entry [dict get $live $jobname]
+    set session [dict get $entry session]
+    if {$last eq ""} {
+        return [flow::request $session]
+    }
+
+    set values [dict get $last values]
+    if {[dict get $last pass] == 1} {
+        set axes [table::axes $session $values]
+        set store [table::collect {} $session $axes $values]
+        dict set entry values $values
+        dict set entry refinements 0
+    } else {
+        set axes [dict get $entry axes]
+        set store [table::collect [dict get $entry store] [dict get $entry refined] $axes $values]
+    }
+
+    while {[dict get $entry refinements] < $table::passes} {
+        set misses [table::review $store $session $axes $table::refine_bound]
+        if {[llength $misses] == 0} {
+            break
+        }
+        lassign [table::refine $store $session $axes $misses] axes points
+        dict incr entry refinements
+        if {[dict size $points] == 0} {
+            continue
+        }
+        set lines [dict create]
+        dict for {tag outputs} $axes {
+            dict for {output axis} $outputs {
+                dict set lines $tag $output [dict filter $axis key slope intercept]
+            }
+        }
+        set refined [dict merge $session [dict create points $points lines $lines]]
+        set count 0
+        dict for {tag outputs} $points {
+            dict for {output list} $outputs {
+                incr count [llength $list]
+            }
+        }
+        puts "refine $jobname pass [dict get $entry refinements]: [llength $misses] intervals past half the bound, $count points added"
+        dict set live $jobname [dict merge $entry [dict create axes $axes store $store refined $refined]]
+        return [flow::request $refined]
+    }
+
+    # what is still past the full bound leaves the library at that supply
+    set misses [table::review $store $session $axes $table::arc_bound]
+    set bytag [dict create]
+    foreach miss $misses {
+        dict lappend bytag [dict get $miss tag] $miss
+    }
+    set missed [dict create]
+    lassign $table::arc_bound fraction floor
+    dict for {tag list} $bytag {
+        set worst [lindex $list 0]
+        foreach miss $list {
+            if {[dict get $miss error] > [dict get $worst error]} {
+                set worst $miss
+            }
+        }
+        dict set missed $tag [format "%d intervals past %g%% or %g ps after %d passes, worst %s %s at slew %.4g ps, load %.4g fF: interpolated %.4g ps, simulated %.4g ps (%.3g ps)" \
+            [llength $list] [expr {$fraction * 100}] [expr {$floor * 1e12}] $table::passes \
+            [dict get $worst arc] [dict get $worst kind] \
+            [expr {[dict get $worst slew] * 1e12}] [expr {[dict get $worst load] * 1e15}] \
+            [expr {[dict get $worst interpolated] * 1e12}] [expr {[dict get $worst simulated] * 1e12}] \
+            [expr {[dict get $worst error] * 1e12}]]
+    }
+    dict set live $jobname [dict merge $entry [dict create axes $axes store $store missed $missed]]
+    return ""
 }

@@ -26,12 +26,13 @@ proc kit::paths {kit} {
     set paths [dict create \
         root $root \
         models [file join $root libs.tech combined sky130.lib.spice] \
+        spinit [file join $root libs.tech combined spinit] \
         netlist [file join $reference spice $kit.spice] \
         lef [file join $reference lef $kit.lef] \
         libdir [file join $reference lib]]
 
     set missing {}
-    foreach key {models netlist lef} {
+    foreach key {models spinit netlist lef} {
         if {![file isfile [dict get $paths $key]]} {
             lappend missing "$key [dict get $paths $key]"
         }

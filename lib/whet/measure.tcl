@@ -1,4 +1,8 @@
-namespace eval measure {}
+namespace eval measure {
+    variable point_kinds {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall}
+    variable line_kinds {cmax slope intercept}
+    variable places {g 2 c 2 r 1}
+}
 
 # lines NAME = VALUE; names with a colon are the session's own, the rest is ngspice's chatter
 proc measure::parse {text expected deck} {
@@ -11,6 +15,10 @@ proc measure::parse {text expected deck} {
     foreach line [split $text \n] {
         incr number
         if {![regexp {^(\S+:\S*) = (.*)$} $line -> name value]} {
+            # a line that starts like a measure but is not one was cut or mixed with other output
+            if {[regexp {^([a-z_]+):} $line -> kind] && $kind in [measure::kinds]} {
+                error "$deck: line $number is garbled: '[string range $line 0 119]'"
+            }
             continue
         }
         if {![dict exists $wanted $name]} {
@@ -44,4 +52,117 @@ proc measure::parse {text expected deck} {
         error "$deck: [llength $missing] measures missing: [join $shown {, }]"
     }
     return $values
+}
+
+proc measure::kinds {} {
+    variable point_kinds
+    variable line_kinds
+    return [list {*}$point_kinds {*}$line_kinds load]
+}
+
+# KIND:TAG:INPUT.OUTPUT:STATE:g:I:J (grid), ...:c:I:J (centre), ...:r:K (listed point),
+# LINE:TAG:OUTPUT and load:TAG:OUTPUT:J; an index may be a loop variable of the block ($i)
+proc measure::name {kind tag args} {
+    variable point_kinds
+    variable line_kinds
+    variable places
+    measure::word $tag "supply tag"
+    if {$kind in $point_kinds} {
+        set indices [lassign $args input output state where]
+        foreach {value label} [list $input input $output output] {
+            measure::word $value $label
+        }
+        if {![dict exists $places $where]} {
+            error "measure name: point $where is not one of [join [dict keys $places] {, }]"
+        }
+        if {[llength $indices] != [dict get $places $where]} {
+            error "measure name: point $where takes [dict get $places $where] indices, got [llength $indices]"
+        }
+        foreach index [list $state {*}$indices] {
+            measure::index $index 1
+        }
+        return [join [list $kind $tag $input.$output $state $where {*}$indices] :]
+    }
+    if {$kind in $line_kinds} {
+        if {[llength $args] != 1} {
+            error "measure name: $kind takes an output, got '$args'"
+        }
+        measure::word [lindex $args 0] output
+        return $kind:$tag:[lindex $args 0]
+    }
+    if {$kind eq "load"} {
+        if {[llength $args] != 2} {
+            error "measure name: load takes an output and an index, got '$args'"
+        }
+        lassign $args output index
+        measure::word $output output
+        measure::index $index 1
+        return load:$tag:$output:$index
+    }
+    error "measure name: unknown kind $kind"
+}
+
+# the fields of a printed name; a missing or extra field is an error
+proc measure::fields {name} {
+    variable point_kinds
+    variable line_kinds
+    variable places
+    set fields [split $name :]
+    set kind [lindex $fields 0]
+    if {$kind in $point_kinds} {
+        lassign $fields kind tag arc state where
+        set pins [split $arc .]
+        if {[llength $pins] != 2 || [lindex $pins 0] eq "" || [lindex $pins 1] eq ""} {
+            error "measure $name names no arc INPUT.OUTPUT"
+        }
+        if {![dict exists $places $where]} {
+            error "measure $name has no point"
+        }
+        set count [expr {5 + [dict get $places $where]}]
+        if {[llength $fields] != $count} {
+            error "measure $name has [llength $fields] fields, a point $where has $count"
+        }
+        set indices [lrange $fields 5 end]
+        foreach index [list $state {*}$indices] {
+            if {![measure::index $index 0]} {
+                error "measure $name has '$index' where an index belongs"
+            }
+        }
+        return [dict create kind $kind tag $tag input [lindex $pins 0] output [lindex $pins 1] \
+            state $state where $where indices $indices]
+    }
+    if {$kind in $line_kinds} {
+        if {[llength $fields] != 3} {
+            error "measure $name has [llength $fields] fields, $kind has 3"
+        }
+        return [dict create kind $kind tag [lindex $fields 1] output [lindex $fields 2]]
+    }
+    if {$kind eq "load"} {
+        if {[llength $fields] != 4} {
+            error "measure $name has [llength $fields] fields, load has 4"
+        }
+        if {![measure::index [lindex $fields 3] 0]} {
+            error "measure $name has '[lindex $fields 3]' where an index belongs"
+        }
+        return [dict create kind load tag [lindex $fields 1] output [lindex $fields 2] j [lindex $fields 3]]
+    }
+    error "measure $name has an unknown kind"
+}
+
+proc measure::word {value label} {
+    if {![regexp {^[A-Za-z0-9_]+$} $value]} {
+        error "measure name: $label '$value' is not a plain name"
+    }
+}
+
+# a decimal index, or with LOOP a loop variable such as $i
+proc measure::index {value loop} {
+    set plain [regexp {^(0|[1-9][0-9]*)$} $value]
+    if {$plain || ($loop && [regexp {^\$[a-z]+$} $value])} {
+        return 1
+    }
+    if {$loop} {
+        error "measure name: index '$value' is neither a number nor a loop variable"
+    }
+    return 0
 }

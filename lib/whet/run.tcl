@@ -1,7 +1,14 @@
 namespace eval run {
     variable version ""
-    variable running 0
+    # lines of ngspice's output quoted when a session fails
+    variable tail 12
+    variable state
     variable results [dict create]
+    variable queue {}
+    variable busy 0
+    variable workers 1
+    variable unfinished 0
+    variable cachefolder ""
 }
 
 proc run::cores {} {
@@ -25,87 +32,343 @@ proc run::version {} {
     return $version
 }
 
-# a job is {name folder deck expected files}; each result is the measures dict or an error text
-proc run::pool {jobs workers cachefolder} {
+proc run::marker {pass} {
+    return whet-end-$pass
+}
+
+# one live ngspice per job {name folder circuit files spiceinit next}; NEXT is called with the
+# job's name and the last pass ({} before the first) and returns {block TEXT expected NAMES}
+# for the next pass, or nothing once the job is done. Each result holds the status, the error
+# of a failed job, every pass with its cost and the number of model loads.
+proc run::sessions {jobs count folder} {
+    variable state
     variable results
-    variable running
-    if {![string is integer -strict $workers] || $workers < 1} {
-        error "the pool needs one worker or more, got '$workers'"
+    variable queue
+    variable busy
+    variable unfinished
+    variable workers
+    variable cachefolder
+    if {![string is integer -strict $count] || $count < 1} {
+        error "the pool needs one worker or more, got '$count'"
     }
+    set workers $count
+    set cachefolder $folder
+    array unset state
     set results [dict create]
     set queue {}
-    foreach job $jobs {
-        set key [cache::key [dict get $job deck] [dict get $job files] [run::version]]
-        dict set job key $key
-        set text [cache::load $cachefolder $key]
-        if {$text ne ""} {
-            if {![catch {measure::parse $text [dict get $job expected] [dict get $job name]} values]} {
-                dict set results [dict get $job name] [dict create status ok values $values cached 1]
-                continue
-            }
-            cache::drop $cachefolder $key
-        }
-        lappend queue $job
-    }
+    set busy 0
+    set unfinished 0
+    run::version
 
-    set running 0
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $workers && [llength $queue] > 0} {
-            set queue [lassign $queue job]
-            run::start $job $cachefolder
+    foreach job $jobs {
+        set name [dict get $job name]
+        if {[info exists state($name)]} {
+            error "two sessions are named $name"
         }
-        vwait ::run::running
+        set state($name) [dict create job $job pass 0 blocks {} channel "" phase idle \
+            passes {} loads 0 partial "" output "" recent {} compatibility "" finished 0]
+        incr unfinished
+    }
+    foreach job $jobs {
+        run::advance [dict get $job name] {}
+    }
+    run::schedule
+    while {$unfinished > 0} {
+        vwait ::run::unfinished
     }
     return $results
 }
 
-proc run::start {job cachefolder} {
-    variable running
-    set folder [dict get $job folder]
-    file mkdir $folder
-    set deck [file join $folder deck.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [dict get $job deck]
-    close $channel
-    # the output comes through the pipe, so its end is the end of the session
-    set command [list sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder]
-    set pipe [open |$command r]
-    fconfigure $pipe -blocking 0
-    dict set job start [clock milliseconds]
-    variable output
-    set output($pipe) ""
-    fileevent $pipe readable [list run::finish $pipe $job $cachefolder]
-    incr running
+# ask the job for its next pass and take it from the cache where it can
+proc run::advance {name last} {
+    variable state
+    variable queue
+    variable cachefolder
+    while 1 {
+        set job [dict get $state($name) job]
+        if {[catch {{*}[dict get $job next] $name $last} request]} {
+            run::fail $name $request 0
+            return
+        }
+        if {$request eq ""} {
+            run::finish $name
+            return
+        }
+        set pass [expr {[dict get $state($name) pass] + 1}]
+        set blocks [list {*}[dict get $state($name) blocks] [dict get $request block]]
+        set key [cache::key [list [dict get $job circuit] {*}$blocks] [run::files $job] [run::version]]
+        dict set state($name) pass $pass
+        dict set state($name) blocks $blocks
+        dict set state($name) key $key
+        dict set state($name) expected [dict get $request expected]
+
+        set text [cache::load $cachefolder $key]
+        if {$text eq ""} {
+            break
+        }
+        if {[catch {measure::parse $text [dict get $request expected] "$name pass $pass"} values]} {
+            puts "cache entry of $name pass $pass does not parse ($values), so the pass runs again"
+            cache::drop $cachefolder $key
+            break
+        }
+        dict lappend state($name) passes [dict create pass $pass cached 1]
+        set last [dict create pass $pass values $values cached 1]
+    }
+
+    # a session that is already live goes first, so its models serve it before another loads
+    if {[dict get $state($name) channel] ne ""} {
+        set queue [linsert $queue 0 $name]
+    } else {
+        lappend queue $name
+    }
 }
 
-proc run::finish {pipe job cachefolder} {
-    variable results
-    variable running
-    variable output
-    append output($pipe) [read $pipe]
-    if {![eof $pipe]} {
-        return
+proc run::files {job} {
+    return [list {*}[dict get $job files] [dict get $job spiceinit]]
+}
+
+proc run::schedule {} {
+    variable queue
+    variable busy
+    variable workers
+    while {$busy < $workers && [llength $queue] > 0} {
+        set queue [lassign $queue name]
+        run::send $name
     }
-    set text $output($pipe)
-    unset output($pipe)
-    fconfigure $pipe -blocking 1
-    set name [dict get $job name]
-    set log [file join [dict get $job folder] ngspice.log]
-    set channel [open $log w]
-    puts -nonewline $channel $text
-    close $channel
-    if {[catch {close $pipe} message]} {
-        dict set results $name [dict create status failed error "$name: ngspice ended with an error ($message), see $log"]
-    } else {
-        if {[catch {measure::parse $text [dict get $job expected] $name} values]} {
-            dict set results $name [dict create status failed error $values]
-        } else {
-            cache::store $cachefolder [dict get $job key] [cache::measures $text]
-            set seconds [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}]
-            set transients [regexp -all {Initial Transient Solution} $text]
-            dict set results $name [dict create status ok values $values cached 0 \
-                seconds $seconds transients $transients]
+}
+
+proc run::send {name} {
+    variable state
+    variable busy
+    if {[dict get $state($name) channel] eq ""} {
+        if {[catch {run::launch $name} message]} {
+            run::fail $name "can't start ngspice: $message"
+            return
         }
     }
-    incr running -1
+    set pass [dict get $state($name) pass]
+    set block [lindex [dict get $state($name) blocks] end]
+    set folder [dict get $state($name) job folder]
+    run::write [file join $folder pass$pass.txt] $block
+
+    dict set state($name) phase block
+    dict set state($name) output ""
+    dict set state($name) start [clock milliseconds]
+    incr busy
+    # ngspice echoes every line it reads, so a large block is written in the background
+    # while the reader drains the output; the marker is echoed once the block is through
+    set channel [dict get $state($name) channel]
+    if {[catch {
+        puts -nonewline $channel $block
+        puts $channel "echo [run::marker $pass]"
+        flush $channel
+    } message]} {
+        run::fail $name "pass $pass could not be sent to ngspice: $message"
+    }
+}
+
+# the deck holds only the circuit; the kit's spinit sits beside it as .spiceinit
+proc run::launch {name} {
+    variable state
+    set job [dict get $state($name) job]
+    set folder [dict get $job folder]
+    file mkdir $folder
+    run::write [file join $folder deck.sp] [dict get $job circuit]
+    file copy -force [dict get $job spiceinit] [file join $folder .spiceinit]
+    set log [open [file join $folder ngspice.log] w]
+    set command [list sh -c {cd "$1" && exec ngspice -p deck.sp 2>&1} sh $folder]
+    set channel [open |$command r+]
+    fconfigure $channel -blocking 0 -buffering full -translation lf
+    dict set state($name) channel $channel
+    dict set state($name) log $log
+    dict set state($name) partial ""
+    dict set state($name) recent {}
+    dict set state($name) compatibility ""
+    dict incr state($name) loads
+    fileevent $channel readable [list run::readable $name]
+}
+
+proc run::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc run::readable {name} {
+    variable state
+    if {[catch {run::drain $name} message]} {
+        run::fail $name "reading ngspice's output failed: $message"
+    }
+}
+
+proc run::drain {name} {
+    variable state
+    set channel [dict get $state($name) channel]
+    set data [read $channel]
+    puts -nonewline [dict get $state($name) log] $data
+    set lines [split [dict get $state($name) partial]$data \n]
+    dict set state($name) partial [lindex $lines end]
+    foreach line [lrange $lines 0 end-1] {
+        run::line $name $line
+        if {[dict get $state($name) finished]} {
+            return
+        }
+    }
+    if {[eof $channel]} {
+        run::ended $name
+    }
+}
+
+proc run::line {name line} {
+    variable state
+    variable tail
+    set recent [lrange [list {*}[dict get $state($name) recent] $line] end-[expr {$tail - 1}] end]
+    dict set state($name) recent $recent
+    if {[dict get $state($name) phase] eq "block"} {
+        dict append state($name) output $line \n
+    }
+    if {[regexp -nocase {compatibility mode} $line] && [dict get $state($name) compatibility] eq ""} {
+        dict set state($name) compatibility [string trim $line]
+    }
+    if {[string first "Error:" $line] >= 0} {
+        run::fail $name "pass [dict get $state($name) pass]: ngspice printed an error"
+        return
+    }
+    if {$line eq [run::marker [dict get $state($name) pass]] && [dict get $state($name) phase] eq "block"} {
+        run::done $name
+    }
+}
+
+# the block's end marker: the worker is free, the pass is read, cached and reviewed
+proc run::done {name} {
+    variable state
+    variable busy
+    variable cachefolder
+    incr busy -1
+    dict set state($name) phase idle
+    set pass [dict get $state($name) pass]
+    set seconds [expr {([clock milliseconds] - [dict get $state($name) start]) / 1000.0}]
+    set text [dict get $state($name) output]
+
+    set compatibility [dict get $state($name) compatibility]
+    if {![string match "*Compatibility modes selected*" $compatibility]} {
+        if {$compatibility eq ""} {
+            set compatibility "no line on compatibility modes"
+        }
+        run::fail $name "ngspice did not report the compatibility mode of .spiceinit (it printed: $compatibility)"
+        return
+    }
+    if {[catch {measure::parse $text [dict get $state($name) expected] "$name pass $pass"} values]} {
+        run::fail $name $values
+        return
+    }
+    if {[catch {cache::store $cachefolder [dict get $state($name) key] [cache::measures $text]} message]} {
+        run::fail $name "pass $pass could not be cached: $message"
+        return
+    }
+    dict lappend state($name) passes [dict create pass $pass cached 0 seconds $seconds \
+        transients [regexp -all {Initial Transient Solution} $text]]
+    run::advance $name [dict create pass $pass values $values cached 0]
+    run::schedule
+}
+
+# no pass is left: quit and read to the end before closing, since a close with output
+# unread kills ngspice on its next write
+proc run::finish {name} {
+    variable state
+    set channel [dict get $state($name) channel]
+    if {$channel eq ""} {
+        run::settle $name ok ""
+        return
+    }
+    dict set state($name) phase quitting
+    if {[catch {
+        puts $channel quit
+        flush $channel
+    } message]} {
+        run::fail $name "ngspice did not take quit: $message"
+    }
+}
+
+proc run::ended {name} {
+    variable state
+    set channel [dict get $state($name) channel]
+    fileevent $channel readable {}
+    set phase [dict get $state($name) phase]
+    set pass [dict get $state($name) pass]
+    if {$phase eq "block"} {
+        run::fail $name "ngspice exited in pass $pass before its end marker"
+        return
+    }
+    if {$phase ne "quitting"} {
+        run::fail $name "ngspice exited between passes, with pass $pass waiting"
+        return
+    }
+    fconfigure $channel -blocking 1
+    set closed [catch {close $channel} message]
+    dict set state($name) channel ""
+    close [dict get $state($name) log]
+    if {$closed} {
+        run::settle $name failed "$name: ngspice ended with an error after quit ($message)"
+        return
+    }
+    run::settle $name ok ""
+}
+
+# the session ends here, its process killed, with no cache entry for the pass and, where
+# ngspice is at fault, its last lines
+proc run::fail {name message {quote 1}} {
+    variable state
+    variable busy
+    variable queue
+    if {[dict get $state($name) finished]} {
+        return
+    }
+    if {[dict get $state($name) phase] eq "block"} {
+        incr busy -1
+    }
+    dict set state($name) phase failed
+    set queue [lsearch -all -inline -not -exact $queue $name]
+    set channel [dict get $state($name) channel]
+    if {$channel ne ""} {
+        fileevent $channel readable {}
+        catch {exec kill {*}[pid $channel]}
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        catch {close [dict get $state($name) log]}
+        dict set state($name) channel ""
+    }
+    set recent [lmap line [dict get $state($name) recent] {
+        if {[string trim $line] eq ""} continue
+        string cat "    " $line
+    }]
+    set text "$name: $message"
+    if {$quote && [llength $recent] > 0} {
+        append text "; ngspice's last lines:\n" [join $recent \n]
+    }
+    run::settle $name failed $text
+    run::schedule
+}
+
+proc run::settle {name status error} {
+    variable state
+    variable results
+    variable unfinished
+    dict set state($name) finished 1
+    set passes [dict get $state($name) passes]
+    set seconds 0.0
+    set transients 0
+    foreach pass $passes {
+        if {![dict get $pass cached]} {
+            set seconds [expr {$seconds + [dict get $pass seconds]}]
+            incr transients [dict get $pass transients]
+        }
+    }
+    set result [dict create status $status passes $passes loads [dict get $state($name) loads] \
+        seconds $seconds transients $transients]
+    if {$status ne "ok"} {
+        dict set result error $error
+    }
+    dict set results $name $result
+    incr unfinished -1
 }

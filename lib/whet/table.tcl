@@ -46,10 +46,11 @@ proc table::axes {session values} {
         foreach output [dict get $session outputs] {
             set loads {}
             foreach j [control::range [dict get $session load_count]] {
-                lappend loads [dict get $values load:$tag:$output:$j]
+                lappend loads [dict get $values [measure::name load $tag $output $j]]
             }
             dict set axes $tag $output [dict create slews [dict get $session slews] loads $loads \
-                slope [dict get $values slope:$tag:$output] intercept [dict get $values intercept:$tag:$output]]
+                slope [dict get $values [measure::name slope $tag $output]] \
+                intercept [dict get $values [measure::name intercept $tag $output]]]
         }
     }
     return $axes
@@ -59,42 +60,44 @@ proc table::axes {session values} {
 proc table::collect {store session axes values} {
     variable kinds
     dict for {name value} $values {
-        set fields [split $name :]
-        set kind [lindex $fields 0]
+        set fields [measure::fields $name]
+        set kind [dict get $fields kind]
         if {$kind ni $kinds} {
             continue
         }
-        lassign $fields kind tag arcname stateindex where
-        set output [lindex [split $arcname .] 1]
+        set tag [dict get $fields tag]
+        set output [dict get $fields output]
+        set arcname [dict get $fields input].$output
+        set where [dict get $fields where]
+        set indices [dict get $fields indices]
         set axis [dict get $axes $tag $output]
         set slews [dict get $axis slews]
         set loads [dict get $axis loads]
-        if {$where in {g c} && ([lindex $fields 5] >= [llength $slews] - ($where eq "c")
-                || [lindex $fields 6] >= [llength $loads] - ($where eq "c"))} {
-            error "measure $name lies past the grid of $tag $output"
-        }
-        if {$where eq "r" && [lindex $fields 5] >= [llength [dict get $session points $tag $output]]} {
-            error "measure $name lies past the listed points of $tag $output"
-        }
         switch -- $where {
-            g {
-                lassign [lrange $fields 5 6] i j
-                set slew [lindex $slews $i]
-                set load [lindex $loads $j]
-            }
-            c {
-                lassign [lrange $fields 5 6] i j
-                set slew [table::centre [lindex $slews $i] [lindex $slews $i+1]]
-                set load [table::centre [lindex $loads $j] [lindex $loads $j+1]]
+            g - c {
+                lassign $indices i j
+                set last [expr {$where eq "c" ? 2 : 1}]
+                if {$i > [llength $slews] - $last || $j > [llength $loads] - $last} {
+                    error "measure $name lies past the grid of $tag $output"
+                }
+                if {$where eq "g"} {
+                    set slew [lindex $slews $i]
+                    set load [lindex $loads $j]
+                } else {
+                    set slew [table::centre [lindex $slews $i] [lindex $slews $i+1]]
+                    set load [table::centre [lindex $loads $j] [lindex $loads $j+1]]
+                }
             }
             r {
-                lassign [lindex [dict get $session points $tag $output] [lindex $fields 5]] slew load
-            }
-            default {
-                error "measure $name has no point"
+                set listed [dict get $session points $tag $output]
+                set k [lindex $indices 0]
+                if {$k >= [llength $listed]} {
+                    error "measure $name lies past the listed points of $tag $output"
+                }
+                lassign [lindex $listed $k] slew load
             }
         }
-        dict set store [list $kind $tag $arcname $stateindex] [table::key $slew $load] $value
+        dict set store [list $kind $tag $arcname [dict get $fields state]] [table::key $slew $load] $value
     }
     return $store
 }
@@ -355,7 +358,7 @@ proc table::cell {store session axes values supply celldict area} {
         # charge over swing at the middle of the first grid, the largest over side states
         foreach stateindex [control::range [llength [dict get $arc states]]] {
             foreach edge {rise fall} {
-                set charge [dict get $values charge_$edge:$tag:$input.$output:$stateindex:g:$middle:$loadmiddle]
+                set charge [dict get $values [measure::name charge_$edge $tag $input $output $stateindex g $middle $loadmiddle]]
                 set value [expr {abs($charge) / $supply}]
                 if {![dict exists $capacitance $input $edge] || $value > [dict get $capacitance $input $edge]} {
                     dict set capacitance $input $edge $value

@@ -23,7 +23,7 @@ Run the tests:
 | `whet anchor CORNER [...]` | the same at a corner the kit ships, written under build/anchor and never released |
 | `whet pending` | prints signoff/pending and fails if an accuracy check stands on it |
 
-CORNER is a spec name from corners/ (every supply of the spec) or one expanded corner name. Cells are given by short or full name, and the default is the whole table in cells/sky130_fd_sc_hd.cells. `-jobs` defaults to the core count, and each ngspice session runs on one thread. A spec whose corner equals a shipped one is refused with the name of the shipped file, and a temperature outside -40 to 125 C is reported as an extrapolation.
+CORNER is a spec name from corners/ (every supply of the spec) or one expanded corner name. Cells are given by short or full name, and the default is the whole table in cells/sky130_fd_sc_hd.cells. `-jobs` defaults to the core count. Each cell and corner spec has one live ngspice session on one thread, which loads the models once and takes every pass of that cell, and a run that was stopped resumes at the first pass that is not in build/cache. A spec whose corner equals a shipped one is refused with the name of the shipped file, and a temperature outside -40 to 125 C is reported as an extrapolation.
 
 ## Sign-off
 
