@@ -53,61 +53,97 @@ cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/
 Cost
 ----
 
-The first pass of an inverter runs 87 transients: two for sizing, 49 grid points and 36 centres. Each refinement pass is a session of its own, so it loads the models again (about 9 s). The table below is the sum over every session of each cell in the .ci/run of revision 886bc79, on a fresh clone pinned to two cores of this machine (``taskset -c 0,1``), with two sessions at a time. Seconds are each session's own wall time, so they add up to core seconds.
+The first pass of an inverter runs 87 transients: two for sizing, 49 grid points and 36 centres. Each later pass runs the points that its splits add. The table below compares revision f63191f, where every pass was an ngspice session of its own, with revision e1f2fa0, where every pass of a cell goes to one live session. Both ran the inverter family at tt_025C_1v80 (``whet anchor``) and then at sf_025C_1v80 (``whet characterise``), side by side on this machine, each from a fresh clone with no build folder, on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) with ``-jobs 2``. Seconds run from a session's start, or from the sending of a block, to its end, summed over the cell's sessions or blocks, so they add up to core seconds. A model load is an ngspice process started.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - transistors
-     - tt_025C_1v80 seconds
+     - corner
      - transients
-     - sessions
-     - sf_025C_1v80 seconds
-     - transients
-     - sessions
+     - f63191f seconds
+     - f63191f loads
+     - e1f2fa0 seconds
+     - e1f2fa0 loads
    * - inv_1
-     - 2
-     - 58.1
+     - tt_025C_1v80
      - 449
+     - 68.5
      - 3
-     - 84.0
-     - 669
-     - 4
+     - 43.3
+     - 1
    * - inv_2
-     - 4
-     - 80.1
+     - tt_025C_1v80
      - 515
+     - 97.1
      - 3
-     - 96.7
-     - 627
-     - 4
+     - 59.4
+     - 1
    * - inv_4
-     - 8
-     - 119.2
+     - tt_025C_1v80
      - 493
+     - 149.1
      - 4
-     - 143.7
-     - 670
-     - 4
+     - 96.5
+     - 1
    * - inv_6
-     - 12
-     - 164.0
+     - tt_025C_1v80
      - 528
+     - 202.7
      - 4
-     - 185.9
-     - 672
-     - 4
+     - 137.1
+     - 1
    * - inv_8
-     - 16
-     - 193.5
+     - tt_025C_1v80
      - 523
+     - 250.3
      - 4
-     - 227.2
+     - 184.7
+     - 1
+   * - inv_1
+     - sf_025C_1v80
+     - 669
+     - 97.9
+     - 4
+     - 58.5
+     - 1
+   * - inv_2
+     - sf_025C_1v80
+     - 627
+     - 116.2
+     - 4
+     - 70.0
+     - 1
+   * - inv_4
+     - sf_025C_1v80
+     - 670
+     - 176.4
+     - 4
+     - 106.8
+     - 1
+   * - inv_6
+     - sf_025C_1v80
+     - 672
+     - 238.6
+     - 4
+     - 147.4
+     - 1
+   * - inv_8
+     - sf_025C_1v80
      - 654
+     - 289.2
      - 4
+     - 203.8
+     - 1
 
-The cost of a transient grows with the cell's transistor count. In the same run the whole of .ci/run took 889 s: 39 s of unit tests, 377 s for the anchor, 461 s for sf_025C_1v80 and 12 s for both sign-off runs.
+Both revisions ran the same transients, because the kit's compatibility mode moved no table value of these cells at these corners. The family took 521.0 core seconds at tt_025C_1v80 against 767.7 (0.68 times) and 586.5 at sf_025C_1v80 against 918.3 (0.64 times). The wall time of both corners fell from 1044 s to 709 s. The saving is the model loads: inv_1 at tt_025C_1v80 ran the same 449 transients in 25.2 s less with two loads fewer, about 12.6 s a load in this run. The cost of a transient grows with the cell's transistor count (2 for inv_1, 16 for inv_8).
+
+Agreement with signoff
+----------------------
+
+The libraries of the same side-by-side run were judged by ``signoff run`` on both configurations, and both revisions ended in SIGNOFF PASS with the same figures. The kit median at the anchor is 7.71% against the limit of 25%. The largest arc error as a share of its bound (5% or 2 ps) is 0.265 at tt_025C_1v80 (inv_8 fall_transition between grid points, 250.96 ps in the table against 254.32 ps) and 0.233 at sf_025C_1v80 (inv_1 rise_transition between grid points, 59.70 ps against 60.41 ps). Only the pin capacitances moved, by less than 0.1%, with the charge window.
+
+The compatibility mode matters at a fast cold corner. In a one-off run outside CI, inv_1 and inv_8 were characterised at the shipped corner ff_n40C_1v95 with ``whet anchor`` by both revisions and judged by ``signoff run`` with a configuration of that corner written for the run and not kept. With f63191f, inv_1's rise items at the grid point came out 2.1% (delay) and 2.4% (transition) above signoff's ngspice, 0.42 and 0.48 of the bound. With e1f2fa0 they are 0.1% and 0.4% below it, and the kit median of the two cells fell from 10.38% to 9.46%.
 
 Logical effort
 --------------
