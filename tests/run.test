@@ -179,6 +179,18 @@ test run-session-callback-error {an error of the review after a pass fails the s
     list [brief [dict get $results one]] [llength [glob -nocomplain -directory [file join $scratch review cache] *]]
 } -result {{failed 1 0 1 {one: no centre run at slew 1e-11}} 1}
 
+test run-session-no-folder {a session whose folder can't be made fails with the cause instead of waiting} -body {
+    set blocker [file join $scratch blocker]
+    file mkdir $scratch
+    set channel [open $blocker w]
+    close $channel
+    set job [job nofolder one $three]
+    dict set job folder [file join $blocker one]
+    set results [pool nofolder [list $job [job nofolder two $three]]]
+    list [dict get $results one status] [string match "one: can't start ngspice: *" [dict get $results one error]] \
+        [dict get $results two status]
+} -result {failed 1 ok}
+
 test run-pool-workers {a pool without a worker is refused rather than left waiting} -body {
     run::sessions {} 0 [file join $scratch cache]
 } -returnCodes error -result {the pool needs one worker or more, got '0'}

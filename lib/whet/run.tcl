@@ -149,7 +149,10 @@ proc run::send {name} {
     set pass [dict get $state($name) pass]
     set block [lindex [dict get $state($name) blocks] end]
     set folder [dict get $state($name) job folder]
-    run::write [file join $folder pass$pass.txt] $block
+    if {[catch {run::write [file join $folder pass$pass.txt] $block} message]} {
+        run::fail $name "pass $pass could not be written to its folder: $message"
+        return
+    }
 
     dict set state($name) phase block
     dict set state($name) output ""
@@ -157,13 +160,17 @@ proc run::send {name} {
     incr busy
     # ngspice echoes every line it reads, so a large block is written in the background
     # while the reader drains the output; the marker is echoed once the block is through
+    run::type $name "${block}echo [run::marker $pass]\n" "pass $pass could not be sent to ngspice"
+}
+
+proc run::type {name text failure} {
+    variable state
     set channel [dict get $state($name) channel]
     if {[catch {
-        puts -nonewline $channel $block
-        puts $channel "echo [run::marker $pass]"
+        puts -nonewline $channel $text
         flush $channel
     } message]} {
-        run::fail $name "pass $pass could not be sent to ngspice: $message"
+        run::fail $name "$failure: $message"
     }
 }
 
@@ -282,12 +289,7 @@ proc run::finish {name} {
         return
     }
     dict set state($name) phase quitting
-    if {[catch {
-        puts $channel quit
-        flush $channel
-    } message]} {
-        run::fail $name "ngspice did not take quit: $message"
-    }
+    run::type $name "quit\n" "ngspice did not take quit"
 }
 
 proc run::ended {name} {
