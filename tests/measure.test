@@ -127,8 +127,17 @@ test measure-fields-garbled {an index that is not a number, a name with no arc a
         [catch {measure::fields cell_rise:1v80:A.Y:0:x:1:2} fourth] $fourth
 } -result {1 {measure cell_rise:1v80:A.Y:0:g:3:x has 'x' where an index belongs} 1 {measure cell_rise:1v80:AY:0:g:3:3 names no arc INPUT.OUTPUT} 1 {measure delay:1v80:A.Y:0:g:3:3 has an unknown kind} 1 {measure cell_rise:1v80:A.Y:0:x:1:2 has no point}}
 
+test measure-fields-empty {a name with an empty field is refused} -body {
+    list [catch {measure::fields slope:1v80:} first] $first \
+        [catch {measure::fields cell_rise::A.Y:0:g:3:3} second] $second
+} -result {1 {measure slope:1v80: has an empty or garbled field ''} 1 {measure cell_rise::A.Y:0:g:3:3 has an empty or garbled field ''}}
+
+test measure-name-index {an index that is neither a number nor a loop variable is not named} -body {
+    measure::name load 1v80 Y 07
+} -returnCodes error -result {measure name: index '07' is neither a number nor a loop variable}
+
 test measure-fields-loop {a loop variable left in a printed name is refused} -body {
     measure::fields {cell_rise:1v80:A.Y:0:g:$i:3}
-} -returnCodes error -result {measure cell_rise:1v80:A.Y:0:g:$i:3 has '$i' where an index belongs}
+} -returnCodes error -result {measure cell_rise:1v80:A.Y:0:g:$i:3 has an empty or garbled field '$i'}
 
 cleanupTests

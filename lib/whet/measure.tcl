@@ -79,7 +79,7 @@ proc measure::name {kind tag args} {
             error "measure name: point $where takes [dict get $places $where] indices, got [llength $indices]"
         }
         foreach index [list $state {*}$indices] {
-            measure::index $index 1
+            measure::slot $index
         }
         return [join [list $kind $tag $input.$output $state $where {*}$indices] :]
     }
@@ -96,7 +96,7 @@ proc measure::name {kind tag args} {
         }
         lassign $args output index
         measure::word $output output
-        measure::index $index 1
+        measure::slot $index
         return load:$tag:$output:$index
     }
     error "measure name: unknown kind $kind"
@@ -109,6 +109,11 @@ proc measure::fields {name} {
     variable places
     set fields [split $name :]
     set kind [lindex $fields 0]
+    foreach field [lrange $fields 1 end] {
+        if {![regexp {^[A-Za-z0-9_.]+$} $field]} {
+            error "measure $name has an empty or garbled field '$field'"
+        }
+    }
     if {$kind in $point_kinds} {
         lassign $fields kind tag arc state where
         set pins [split $arc .]
@@ -124,7 +129,7 @@ proc measure::fields {name} {
         }
         set indices [lrange $fields 5 end]
         foreach index [list $state {*}$indices] {
-            if {![measure::index $index 0]} {
+            if {![measure::index $index]} {
                 error "measure $name has '$index' where an index belongs"
             }
         }
@@ -141,7 +146,7 @@ proc measure::fields {name} {
         if {[llength $fields] != 4} {
             error "measure $name has [llength $fields] fields, load has 4"
         }
-        if {![measure::index [lindex $fields 3] 0]} {
+        if {![measure::index [lindex $fields 3]]} {
             error "measure $name has '[lindex $fields 3]' where an index belongs"
         }
         return [dict create kind load tag [lindex $fields 1] output [lindex $fields 2] j [lindex $fields 3]]
@@ -155,14 +160,13 @@ proc measure::word {value label} {
     }
 }
 
-# a decimal index, or with LOOP a loop variable such as $i
-proc measure::index {value loop} {
-    set plain [regexp {^(0|[1-9][0-9]*)$} $value]
-    if {$plain || ($loop && [regexp {^\$[a-z]+$} $value])} {
-        return 1
-    }
-    if {$loop} {
+proc measure::index {value} {
+    return [regexp {^(0|[1-9][0-9]*)$} $value]
+}
+
+# an index in a name being made: a number or a loop variable of the block such as $i
+proc measure::slot {value} {
+    if {![measure::index $value] && ![regexp {^\$[a-z]+$} $value]} {
         error "measure name: index '$value' is neither a number nor a loop variable"
     }
-    return 0
 }
