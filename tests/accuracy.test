@@ -18,10 +18,10 @@ proc write {path text} {
     close $channel
 }
 
-# inv_1's first block at the anchor, run live with the session's size printed after sizing
-# and at the end, and the same block run in batch beside it; its values serve the second
-# simulation below
-proc first_pass {} {
+# inv_1's sizing and grid passes at the anchor, run live with the session's size printed after
+# sizing and at the end, and both blocks run in batch beside the grid pass; the values serve
+# the second simulation below
+proc first_passes {} {
     global root
     set paths [kit::paths sky130_fd_sc_hd]
     set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
@@ -30,46 +30,60 @@ proc first_pass {} {
     set session [deck::session $name [dict get $cells $name] [kit::pins [dict get $paths netlist] $name] \
         {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [table::grid]]
     set circuit [deck::circuit $session]
-    set block [control::block $session]
-    set marker "* A to Y, side state 0, at 1v80"
-    if {[string first $marker $block] < 0} {
-        error "block has no grid part to mark"
-    }
-    set block "[string map [list $marker "rusage space\n$marker"] $block]rusage space\n"
-    set expected [control::expected $session]
-
-    set work [file join $root build work accuracy-[pid]]
-    file delete -force $work
-    set batchfolder [file join $work batch]
     if {![string match "*\n.end\n" $circuit]} {
         error "circuit does not end in .end"
     }
-    write [file join $batchfolder deck.sp] "[string range $circuit 0 end-5].control\n$block.endc\n.end\n"
-    file copy [dict get $paths spinit] [file join $batchfolder .spiceinit]
-    set batch [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $batchfolder] r]
+    set work [file join $root build work accuracy-[pid]]
+    file delete -force $work
+    set ::accuracy [dict create session $session sizing [control::block $session] \
+        sizingnames [control::expected $session] circuit $circuit paths $paths \
+        batchfolder [file join $work batch]]
 
     set job [dict create name inv_1 folder [file join $work live] circuit $circuit files {} \
-        spiceinit [dict get $paths spinit] next [list apply {{block expected name last} {
-            if {$last ne ""} {
-                set ::livevalues [dict get $last values]
-                return ""
-            }
-            dict create block $block expected $expected
-        }} $block $expected]]
+        spiceinit [dict get $paths spinit] next accuracy_next]
     set result [dict get [run::sessions [list $job] 1 [file join $work cache]] inv_1]
     if {[dict get $result status] ne "ok"} {
         error [dict get $result error]
     }
     set text [slurp [file join $work live ngspice.log]]
-    set batchtext [read $batch]
-    close $batch
+    set batchtext [read [dict get $::accuracy batch]]
+    close [dict get $::accuracy batch]
 
+    set expected [concat [dict get $::accuracy sizingnames] [dict get $::accuracy gridnames]]
     set sizes [regexp -all -inline {Current ngspice program size =\s+([0-9.]+) MB} $text]
     set peaks [regexp -all -inline {Maximum ngspice program size =\s+([0-9.]+) MB} $text]
-    return [dict create session $session values $::livevalues \
+    return [dict create session $session axes [dict get $::accuracy axes] \
+        values [dict merge [dict get $::accuracy sizingvalues] [dict get $::accuracy gridvalues]] \
         batch [measure::parse $batchtext $expected inv_1-batch] \
         transients [dict get $result transients] \
         sizes [lmap {all size} $sizes {set size}] peak [lindex $peaks end]]
+}
+
+# the pool's callback: the sizing block, then the grid block on its axes, with the batch run
+# of both started as the grid pass goes out
+proc accuracy_next {name last} {
+    if {$last eq ""} {
+        return [dict create block [dict get $::accuracy sizing] expected [dict get $::accuracy sizingnames]]
+    }
+    if {[dict get $last pass] == 2} {
+        dict set ::accuracy gridvalues [dict get $last values]
+        return ""
+    }
+    set session [dict get $::accuracy session]
+    set axes [table::size $session [dict get $last values]]
+    set grid [dict merge $session [dict create axes $axes]]
+    set block "rusage space\n[control::block $grid]rusage space\n"
+    dict set ::accuracy sizingvalues [dict get $last values]
+    dict set ::accuracy axes $axes
+    dict set ::accuracy gridnames [control::expected $grid]
+
+    set folder [dict get $::accuracy batchfolder]
+    set circuit [dict get $::accuracy circuit]
+    write [file join $folder deck.sp] \
+        "[string range $circuit 0 end-5].control\n[dict get $::accuracy sizing]$block.endc\n.end\n"
+    file copy [dict get $::accuracy paths spinit] [file join $folder .spiceinit]
+    dict set ::accuracy batch [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder] r]
+    return [dict create block $block expected [dict get $::accuracy gridnames]]
 }
 
 proc second_simulation {slew load} {
@@ -95,11 +109,11 @@ proc second_simulation {slew load} {
     return $values
 }
 
-set run [first_pass]
+set run [first_passes]
 
 # typed lines are not lower-cased and a block on standard input runs as a deck's control block
 # would, so every value must agree to the digits printed (design review, findings 9 and 13)
-test accuracy-live-batch {every value of inv_1's first block run live agrees with the batch run of the same block} -body {
+test accuracy-live-batch {every value of inv_1's sizing and grid passes run live agrees with the batch run of the same blocks} -body {
     set values [dict get $run values]
     set batch [dict get $run batch]
     set differing {}
@@ -109,7 +123,7 @@ test accuracy-live-batch {every value of inv_1's first block run live agrees wit
         }
     }
     list [dict size $values] [expr {[lsort [dict keys $values]] eq [lsort [dict keys $batch]]}] $differing
-} -result {520 1 {}}
+} -result {513 1 {}}
 
 # the growth per point, carried to the 2,000 transients of the largest session of the first list,
 # must stay inside the 300 MB budget; a kept plot of every node cost 2.6 MB a point
@@ -126,7 +140,7 @@ test accuracy-memory {fifty points and more of inv_1 stay inside the session bud
 set values [dict get $run values]
 set session [dict get $run session]
 set slew [lindex [dict get $session slews] 3]
-set load [dict get $values load:1v80:Y:3]
+set load [lindex [dict get $run axes 1v80 Y loads] 3]
 set second [second_simulation $slew $load]
 
 foreach {name kind} {

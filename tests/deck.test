@@ -25,7 +25,30 @@ proc session {name supplies} {
     deck::session $name [dict get $::cells $name] $pins $corner $::paths $::kitheader $::grid
 }
 
-# the lines of the block that starts with TITLE, up to its first loop
+# the same session at its grid pass, on axes that a sizing pass could give, and at a
+# refinement pass that lists two points of every output
+proc grid {session} {
+    set axes [dict create]
+    foreach supply [dict get $session supplies] {
+        foreach output [dict get $session outputs] {
+            dict set axes [control::supply_tag $supply] $output [dict create slews [dict get $session slews] \
+                loads [table::geometric 0.5e-15 100e-15 7] slope 9e3 intercept 5e-12]
+        }
+    }
+    dict merge $session [dict create axes $axes]
+}
+
+proc listed {session} {
+    set session [grid $session]
+    foreach supply [dict get $session supplies] {
+        foreach output [dict get $session outputs] {
+            dict set session points [control::supply_tag $supply] $output {{1e-11 2e-15} {3e-11 4e-15}}
+        }
+    }
+    return $session
+}
+
+# the levels that the part of a block starting with TITLE sets before its first loop
 proc block {deck title} {
     set lines [split $deck \n]
     set start [lsearch -exact $lines $title]
@@ -33,7 +56,7 @@ proc block {deck title} {
         error "no line $title"
     }
     set end [lsearch -start $start -glob $lines foreach*]
-    return [lrange $lines [expr {$start + 1}] [expr {$end - 1}]]
+    return [lsearch -all -inline -glob [lrange $lines [expr {$start + 1}] [expr {$end - 1}]] alterparam*]
 }
 
 # render
@@ -123,17 +146,43 @@ test deck-block-inverter {the first block of inv_1 sets one thread, saves its pi
         [lsearch -all -inline -regexp $lines {^\.(control|endc|end)}]
 } -result {{set num_threads=1} 1 {{save v(a) i(va) v(y)}} {}}
 
-test deck-expected-one {one supply gives sizing, loads and every point of the arc} -body {
-    set names [control::expected [session inv_1 1.8]]
-    list [llength $names] [expr {3 + 7 + (49 + 36) * 6}] [llength [lsort -unique $names]] \
+test deck-expected-one {one supply gives the sizing line, then every grid point and centre of the arc} -body {
+    set session [session inv_1 1.8]
+    set sizing [control::expected $session]
+    set names [control::expected [grid $session]]
+    list $sizing [llength $names] [expr {(49 + 36) * 6}] [llength [lsort -unique $names]] \
         [lsort -unique [lmap name $names {dict get [measure::fields $name] tag}]]
-} -result {520 520 520 1v80}
+} -result {{cmax:1v80:A.Y:0 slope:1v80:A.Y:0 intercept:1v80:A.Y:0} 510 510 510 1v80}
 
 test deck-expected-two {two supplies double the names, each under its tag} -body {
-    set names [control::expected [session inv_1 {1.6 1.8}]]
+    set names [control::expected [grid [session inv_1 {1.6 1.8}]]]
     list [llength $names] [llength [lsort -unique $names]] \
         [lsort -unique [lmap name $names {dict get [measure::fields $name] tag}]]
-} -result {1040 1040 {1v60 1v80}}
+} -result {1020 1020 {1v60 1v80}}
+
+test deck-expected-sizing {every arc and side state of a221oi_1 is sized} -body {
+    set names [control::expected [session a221oi_1 1.8]]
+    list [llength $names] [lsort -unique [lmap name $names {dict get [measure::fields $name] kind}]]
+} -result {63 {cmax intercept slope}}
+
+test deck-block-sizing-target {the sizing target is the largest table slew times the derate} -body {
+    set session [session inv_1 1.8]
+    set targets {}
+    foreach derate {1.0 0.5} {
+        set block [control::block [dict replace $session derate $derate]]
+        regexp -line {^let size_cmax = \((\S+) - size_intercept\) / size_slope$} $block -> target
+        lappend targets $target
+    }
+    return $targets
+} -result {1.5e-09 7.5e-10}
+
+test deck-block-grid-loads {the grid pass runs the loads of its axes and their centres} -body {
+    set session [grid [session inv_1 1.8]]
+    set lines [split [control::block $session] \n]
+    set centres [lsearch -inline -glob $lines "compose centre_loads values *"]
+    list [lrange [lsearch -inline -glob $lines "compose grid_loads values *"] 3 end] [llength $centres] \
+        [lsearch -all -inline -glob $lines "let slope_y = *"]
+} -result {{5e-16 1.20913559e-15 2.92401774e-15 7.07106781e-15 1.70997595e-14 4.13518554e-14 1e-13} 9 {{let slope_y = 0} {let slope_y = 9000}}}
 
 test deck-block-two-supplies {a two-supply block sets each supply in turn} -body {
     set lines [split [control::block [session inv_1 {1.6 1.8}]] \n]
@@ -154,15 +203,18 @@ proc parameters {deck} {
     return $names
 }
 
-test deck-block-parameters {every parameter that a block of a221oi_1 alters is a lower-case parameter of its circuit} -body {
+test deck-block-parameters {every parameter that each pass of a221oi_1 alters is a lower-case parameter of its circuit} -body {
     set session [session a221oi_1 1.8]
     set known [parameters [deck::circuit $session]]
-    set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} [control::block $session]] {set name}]]
-    list [llength $altered] [lmap name $altered {expr {$name in $known && $name eq [string tolower $name] ? [continue] : $name}}]
-} -result {15 {}}
+    lmap pass [list $session [grid $session] [listed $session]] {
+        set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} [control::block $pass]] {set name}]]
+        list [llength $altered] [lmap name $altered {expr {$name in $known && $name eq [string tolower $name] ? [continue] : $name}}]
+    }
+} -result {{15 {}} {15 {}} {15 {}}}
 
-test deck-block-vectors {no vector or node of a221oi_1's block carries an upper-case letter} -body {
-    set block [control::block [session a221oi_1 1.8]]
+test deck-block-vectors {no vector or node of a221oi_1's passes carries an upper-case letter} -body {
+    set session [session a221oi_1 1.8]
+    set block [join [lmap pass [list $session [grid $session] [listed $session]] {control::block $pass}] \n]
     set names {}
     foreach line [split $block \n] {
         # comments and the measure names inside echo strings keep the pins as the kit spells them
@@ -182,7 +234,7 @@ test deck-block-vectors {no vector or node of a221oi_1's block carries an upper-
 # side inputs of nand3_1
 
 test deck-block-side-levels {nand3_1 holds its side inputs high through their level parameters} -body {
-    set deck [control::block [session nand3_1 1.8]]
+    set deck [control::block [grid [session nand3_1 1.8]]]
     list [block $deck "* A to Y, side state 0, at 1v80"] [block $deck "* B to Y, side state 0, at 1v80"] \
         [block $deck "* C to Y, side state 0, at 1v80"]
 } -result {{{alterparam lo_a = 0} {alterparam hi_a = 1} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 1} {alterparam hi_c = 1}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 0} {alterparam hi_b = 1} {alterparam lo_c = 1} {alterparam hi_c = 1}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 0} {alterparam hi_c = 1}}}

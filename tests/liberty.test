@@ -112,6 +112,28 @@ test liberty-1.2 {opensta times the inverter at a table point} -body {
     list [regexp {Delay = 0\.018100} $output] [regexp {Delay = 0\.012700} $output]
 } -result {1 1}
 
+# an inverter whose input allows 0.8 ns driving an xor whose inputs allow 0.5 ns
+proc slew_violations {slew} {
+    liberty::write $::library $::written
+    set output [sta_run slews [join [list \
+        "read_liberty $::written" \
+        "read_verilog [file join $::cases liberty-chain.v]" \
+        "link_design liberty_chain" \
+        "set_input_transition $slew \[get_ports a\]" \
+        "set_input_transition 0.1 \[get_ports b\]" \
+        "set_load 0.01 \[all_outputs\]" \
+        "report_check_types -max_slew -violators" \
+        "puts done"] \n]]
+    if {![string match *done* $output]} {
+        error "sta stopped before its report: $output"
+    }
+    regexp -all -inline -line {^\S+\s+[0-9.]+\s+[0-9.]+\s+-[0-9.]+ \(VIOLATED\)$} $output
+}
+
+test liberty-1.4 {opensta reports an input slew past the pin's max_transition as a violation} -body {
+    list [slew_violations 0.81] [slew_violations 0.79]
+} -result {{{inverter/A                              0.80    0.81   -0.01 (VIOLATED)}} {}}
+
 test liberty-1.3 {yosys reads the library quietly} -body {
     liberty::write $library $written
     regexp -inline {Imported \d+ cell types} [yosys_run $written]
@@ -122,7 +144,7 @@ test liberty-2.1 {seconds and farads become ns and pf} -body {
     set text [liberty::text $library]
     list [line_of $text "index_1 (\"0.0125, *"] [line_of $text "capacitance : *"] \
         [line_of $text "max_transition : *"] [line_of $text "nom_voltage : *"]
-} -result {{index_1 ("0.0125, 0.1, 0.8");} {capacitance : 0.00206;} {max_transition : 1.5;} {nom_voltage : 1.8;}}
+} -result {{index_1 ("0.0125, 0.1, 0.8");} {capacitance : 0.00206;} {max_transition : 0.8;} {nom_voltage : 1.8;}}
 
 test liberty-2.2 {other units convert too} -body {
     set text [liberty::text [altered $library \
@@ -189,6 +211,18 @@ test liberty-3.14 {a negative index is refused} -body {
 test liberty-3.15 {an empty index is refused} -body {
     liberty::text [arc_altered $library $xor 0 index_1 {}]
 } -returnCodes error -result {cell sky130_fd_sc_hd__xor2_1 pin X arc from A index_1 is empty}
+
+test liberty-3.18 {every input pin carries its own limit and the library the smallest of all} -body {
+    set text [liberty::text $library]
+    list [line_of $text "default_max_transition : *"] \
+        [regexp -all -line {^\s+max_transition : 0\.8;$} $text] \
+        [regexp -all -line {^\s+max_transition : 0\.5;$} $text] \
+        [regexp -all -line {^\s+max_transition : 1\.5;$} $text]
+} -result {{default_max_transition : 0.5;} 1 2 2}
+
+test liberty-3.19 {an input pin without a limit is refused} -body {
+    liberty::text [altered $library [list cells $xor pins B] {direction input capacitance 4.17e-15 rise_capacitance 4.26e-15 fall_capacitance 4.08e-15}]
+} -returnCodes error -result {cell sky130_fd_sc_hd__xor2_1 pin B has no max_transition}
 
 test liberty-3.16 {a non-finite pin capacitance is refused} -body {
     liberty::text [altered $library [list cells $inverter pins A rise_capacitance] nan]
@@ -328,13 +362,13 @@ test liberty-6.6 {slew derate, supply and area must be positive} -body {
     foreach {path inside past} {
         {header slew_derate_from_library} 0.001 0
         {corner supply} 0.001 0
-        {cells sky130_fd_sc_hd__inv_1 area} 0.001 -1
+        {cells sky130_fd_sc_hd__inv_1 area} 0.001 -0.0001
     } {
         lappend results [catch {liberty::text [altered $library $path $inside]}]
         lappend results [catch {liberty::text [altered $library $path $past]} message] $message
     }
     set results
-} -result {0 1 {library sky130_fd_sc_hd__sf_025C_1v80 header slew_derate_from_library 0 is not positive} 0 1 {library sky130_fd_sc_hd__sf_025C_1v80 corner supply 0 is not positive} 0 1 {cell sky130_fd_sc_hd__inv_1 area -1 is not positive}}
+} -result {0 1 {library sky130_fd_sc_hd__sf_025C_1v80 header slew_derate_from_library 0 is not positive} 0 1 {library sky130_fd_sc_hd__sf_025C_1v80 corner supply 0 is not positive} 0 1 {cell sky130_fd_sc_hd__inv_1 area -0.0001 is not positive}}
 
 test liberty-6.7 {driver waveform voltages must lie within 0 and 1} -body {
     set waveform [dict get $header driver_waveform]

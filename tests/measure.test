@@ -14,9 +14,9 @@ No. of Data Rows : 412
 # clean output
 
 test measure-parse-clean {measure lines are read among ngspice's chatter} -body {
-    set text "$chatter\ncell_fall:1v80:A.Y:0:g:0:0 = 1.25E-11\n$chatter\nload:1v80:Y:0 = 5e-16\nslope:1v80:Y = 4123.5\n"
-    measure::parse $text {cell_fall:1v80:A.Y:0:g:0:0 slope:1v80:Y load:1v80:Y:0} inv_1@tt
-} -result {cell_fall:1v80:A.Y:0:g:0:0 1.25e-11 load:1v80:Y:0 5e-16 slope:1v80:Y 4123.5}
+    set text "$chatter\ncell_fall:1v80:A.Y:0:g:0:0 = 1.25E-11\n$chatter\ncmax:1v80:A.Y:0 = 5e-14\nslope:1v80:A.Y:0 = 4123.5\n"
+    measure::parse $text {cell_fall:1v80:A.Y:0:g:0:0 slope:1v80:A.Y:0 cmax:1v80:A.Y:0} inv_1@tt
+} -result {cell_fall:1v80:A.Y:0:g:0:0 1.25e-11 cmax:1v80:A.Y:0 5e-14 slope:1v80:A.Y:0 4123.5}
 
 test measure-parse-negative {a negative delay reads as a number} -body {
     measure::parse "cell_rise:1v80:A.Y:0:g:6:0 = -3.5e-12\n" {cell_rise:1v80:A.Y:0:g:6:0} inv_1@tt
@@ -43,6 +43,11 @@ test measure-parse-missing {a missing measure gives the count and its name} -bod
 test measure-parse-missing-many {past five missing names the rest are counted} -body {
     measure::parse "" {a:1 a:2 a:3 a:4 a:5 a:6 a:7} inv_1@tt
 } -returnCodes error -result {inv_1@tt: 7 measures missing: a:1, a:2, a:3, a:4, a:5, and 2 more}
+
+test measure-parse-missing-cap {five missing names are all listed, and a sixth is counted} -body {
+    list [catch {measure::parse "a:0 = 1\n" {a:0 a:1 a:2 a:3 a:4 a:5} inv_1@tt} five] $five \
+        [catch {measure::parse "" {a:1 a:2 a:3 a:4 a:5 a:6} inv_1@tt} six] $six
+} -result {1 {inv_1@tt: 5 measures missing: a:1, a:2, a:3, a:4, a:5} 1 {inv_1@tt: 6 measures missing: a:1, a:2, a:3, a:4, a:5, and 1 more}}
 
 test measure-parse-twice {a repeated name names the deck, the measure and the line} -body {
     measure::parse "a:1 = 1e-12\nb:1 = 2e-12\na:1 = 1e-12\n" {a:1 b:1} inv_1@tt
@@ -89,15 +94,15 @@ test measure-name-forms {each form of name reads back to the fields it was made 
         [measure::name cell_rise 1v80 A1 Y 2 g 3 4] \
         [measure::name charge_fall 1v60 B X 0 c 0 5] \
         [measure::name fall_transition 1v80 A Y 1 r 17] \
-        [measure::name slope 1v80 Y] \
-        [measure::name load 1v80 Y 6]] {
+        [measure::name slope 1v80 A Y 3] \
+        [measure::name cmax 1v60 C1 X 12]] {
         list $name [measure::fields $name]
     }
-} -result {{cell_rise:1v80:A1.Y:2:g:3:4 {kind cell_rise tag 1v80 input A1 output Y state 2 where g indices {3 4}}} {charge_fall:1v60:B.X:0:c:0:5 {kind charge_fall tag 1v60 input B output X state 0 where c indices {0 5}}} {fall_transition:1v80:A.Y:1:r:17 {kind fall_transition tag 1v80 input A output Y state 1 where r indices 17}} {slope:1v80:Y {kind slope tag 1v80 output Y}} {load:1v80:Y:6 {kind load tag 1v80 output Y j 6}}}
+} -result {{cell_rise:1v80:A1.Y:2:g:3:4 {kind cell_rise tag 1v80 input A1 output Y state 2 where g indices {3 4}}} {charge_fall:1v60:B.X:0:c:0:5 {kind charge_fall tag 1v60 input B output X state 0 where c indices {0 5}}} {fall_transition:1v80:A.Y:1:r:17 {kind fall_transition tag 1v80 input A output Y state 1 where r indices 17}} {slope:1v80:A.Y:3 {kind slope tag 1v80 input A output Y state 3}} {cmax:1v60:C1.X:12 {kind cmax tag 1v60 input C1 output X state 12}}}
 
 test measure-name-loop {a block's loop variables may stand for the indices} -body {
-    list [measure::name cell_fall 1v80 A Y 0 g {$i} {$j}] [measure::name load 1v80 Y {$j}]
-} -result {{cell_fall:1v80:A.Y:0:g:$i:$j} {load:1v80:Y:$j}}
+    list [measure::name cell_fall 1v80 A Y 0 g {$i} {$j}] [measure::name charge_rise 1v80 A Y 1 r {$k}]
+} -result {{cell_fall:1v80:A.Y:0:g:$i:$j} {charge_rise:1v80:A.Y:1:r:$k}}
 
 test measure-name-count {a point with the wrong number of indices is not named} -body {
     list [catch {measure::name cell_rise 1v80 A Y 0 g 3} first] $first \
@@ -110,15 +115,15 @@ test measure-name-pin {a pin that would break the fields is not named} -body {
 
 test measure-fields-missing {a name with a missing field is refused} -body {
     list [catch {measure::fields cell_rise:1v80:A.Y:0:g:3} first] $first \
-        [catch {measure::fields load:1v80:Y} second] $second \
+        [catch {measure::fields cmax:1v80:A.Y} second] $second \
         [catch {measure::fields slope:1v80} third] $third
-} -result {1 {measure cell_rise:1v80:A.Y:0:g:3 has 6 fields, a point g has 7} 1 {measure load:1v80:Y has 3 fields, load has 4} 1 {measure slope:1v80 has 2 fields, slope has 3}}
+} -result {1 {measure cell_rise:1v80:A.Y:0:g:3 has 6 fields, a point g has 7} 1 {measure cmax:1v80:A.Y has 3 fields, cmax has 4} 1 {measure slope:1v80 has 2 fields, slope has 4}}
 
 test measure-fields-extra {a name with an extra field is refused} -body {
     list [catch {measure::fields cell_rise:1v80:A.Y:0:g:3:3:1} first] $first \
         [catch {measure::fields cell_rise:1v80:A.Y:0:r:3:3} second] $second \
-        [catch {measure::fields intercept:1v80:Y:0} third] $third
-} -result {1 {measure cell_rise:1v80:A.Y:0:g:3:3:1 has 8 fields, a point g has 7} 1 {measure cell_rise:1v80:A.Y:0:r:3:3 has 7 fields, a point r has 6} 1 {measure intercept:1v80:Y:0 has 4 fields, intercept has 3}}
+        [catch {measure::fields intercept:1v80:A.Y:0:1} third] $third
+} -result {1 {measure cell_rise:1v80:A.Y:0:g:3:3:1 has 8 fields, a point g has 7} 1 {measure cell_rise:1v80:A.Y:0:r:3:3 has 7 fields, a point r has 6} 1 {measure intercept:1v80:A.Y:0:1 has 5 fields, intercept has 4}}
 
 test measure-fields-garbled {an index that is not a number, a name with no arc and an unknown kind are refused} -body {
     list [catch {measure::fields cell_rise:1v80:A.Y:0:g:3:x} first] $first \
@@ -128,12 +133,12 @@ test measure-fields-garbled {an index that is not a number, a name with no arc a
 } -result {1 {measure cell_rise:1v80:A.Y:0:g:3:x has 'x' where an index belongs} 1 {measure cell_rise:1v80:AY:0:g:3:3 names no arc INPUT.OUTPUT} 1 {measure delay:1v80:A.Y:0:g:3:3 has an unknown kind} 1 {measure cell_rise:1v80:A.Y:0:x:1:2 has no point}}
 
 test measure-fields-empty {a name with an empty field is refused} -body {
-    list [catch {measure::fields slope:1v80:} first] $first \
+    list [catch {measure::fields slope:1v80:A.Y:} first] $first \
         [catch {measure::fields cell_rise::A.Y:0:g:3:3} second] $second
-} -result {1 {measure slope:1v80: has an empty or garbled field ''} 1 {measure cell_rise::A.Y:0:g:3:3 has an empty or garbled field ''}}
+} -result {1 {measure slope:1v80:A.Y: has an empty or garbled field ''} 1 {measure cell_rise::A.Y:0:g:3:3 has an empty or garbled field ''}}
 
 test measure-name-index {an index that is neither a number nor a loop variable is not named} -body {
-    measure::name load 1v80 Y 07
+    measure::name cmax 1v80 A Y 07
 } -returnCodes error -result {measure name: index '07' is neither a number nor a loop variable}
 
 test measure-fields-loop {a loop variable left in a printed name is refused} -body {

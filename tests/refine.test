@@ -15,7 +15,7 @@ set header [dict create \
 set session [dict create cell test_cell corner refine process tt temperature 25 supplies 1.8 \
     models models.spice netlist cells.spice pins {A VGND VNB VPB VPWR Y} inputs A outputs Y \
     arcs {{input A output Y timing_sense negative_unate states {{side {} sense negative_unate}}}} \
-    thresholds [deck::thresholds $header] ramp [deck::ramp $header] \
+    thresholds [deck::thresholds $header] ramp [deck::ramp $header] derate 1.0 \
     slews {1e-11 1e-10 1e-9} load_min 1e-15 load_count 3]
 set loads {1e-15 1e-14 1e-13}
 
@@ -27,20 +27,28 @@ proc formula {slew load {tag 1v80}} {
     switch -- $shape {
         bilinear {return [expr {1e-11 + 0.2 * $slew + 3e3 * $load + 1e13 * $slew * $load}]}
         step {return [expr {1e-11 + ($slew > 3.3e-10 ? 8e-12 : 0.0)}]}
+        kink {return [expr {1e-11 + [lindex $::kink 0] * max(0.0, $slew - [lindex $::kink 1])}]}
     }
 }
 
-proc first_pass {session skip} {
+# the sizing pass: a largest load of 100 fF gives the loads above
+proc sizing_pass {session} {
+    set values [dict create]
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        dict set values cmax:$tag:A.Y:0 1e-13
+        dict set values slope:$tag:A.Y:0 1e4
+        dict set values intercept:$tag:A.Y:0 1e-12
+    }
+    return $values
+}
+
+proc grid_pass {session skip} {
     global loads
     set slews [dict get $session slews]
     set values [dict create]
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
-        dict set values slope:$tag:Y 1e4
-        dict set values intercept:$tag:Y 1e-12
-        foreach j {0 1 2} {
-            dict set values load:$tag:Y:$j [lindex $loads $j]
-        }
         foreach kind $table::kinds {
             foreach i {0 1 2} {
                 foreach j {0 1 2} {
@@ -103,7 +111,9 @@ proc run::sessions {jobs workers cachefolder} {
             }
             incr pass
             if {$pass == 1} {
-                set values [first_pass [dict get $::sessions $name] [dict get $job skip]]
+                set values [sizing_pass [dict get $::sessions $name]]
+            } elseif {$pass == 2} {
+                set values [grid_pass [dict get $::sessions $name] [dict get $job skip]]
             } else {
                 incr ::passes
                 set values [listed_pass [dict get $request block] [dict get $request expected]]
@@ -140,6 +150,21 @@ test refine-step {a step that no split resolves leaves the cell out after three 
     list [dict keys $failed] $passes [string match "*past 5% or 2 ps after 3 passes*" [dict get $failed test_cell@refine/1v80]]
 } -result {test_cell@refine/1v80 3 1}
 
+test refine-third-pass {a table resolved exactly on the third pass keeps its cell, and two passes would not} -body {
+    set shape kink
+    set kink {0.04 2e-10}
+    lassign [refine test_cell@refine {}] tables failed passes
+    set three [list $passes [dict keys $tables] [dict size $failed]]
+    set entry [dict get $flow::live test_cell@refine]
+    set remaining [table::review [dict get $entry store] $session [dict get $entry axes] $table::refine_bound]
+    set table::passes 2
+    lassign [refine test_cell@refine {}] tables failed passes
+    set table::passes 3
+    list {*}$three [llength $remaining] [dict keys $failed]
+} -cleanup {
+    set table::passes 3
+} -result {3 test_cell@refine 0 0 test_cell@refine/1v80}
+
 test refine-missing-centre {a session without one centre run fails its cell and leaves the others} -body {
     set shape bilinear
     lassign [refine test_cell@refine {cell_rise:1v80:A.Y:0:c:0:0} other@refine {}] tables failed passes
@@ -157,8 +182,8 @@ test refine-one-supply {a step at one supply of a two-supply spec leaves the cel
 
 test refine-step-axis {the passes split the slew axis where the step lies and leave the loads} -body {
     set shape step
-    set values [first_pass $session {}]
-    set axes [table::axes $session $values]
+    set axes [table::size $session [sizing_pass $session]]
+    set values [grid_pass $session {}]
     set store [table::collect {} $session $axes $values]
     set misses [table::review $store $session $axes $table::refine_bound]
     lassign [table::refine $store $session $axes $misses] axes points

@@ -309,7 +309,7 @@ test table-7.3 {a new point already in the store is not run again} -body {
 
 # collect
 
-set collected [dict create points {1v80 {Y {{3e-11 3e-15}}}}]
+set collected [dict create derate 1.0 points {1v80 {Y {{3e-11 3e-15}}}}]
 
 test table-8.1 {grid, centre and listed points} -body {
     set values {
@@ -334,6 +334,77 @@ test table-8.3 {unknown point kind} -body {
 test table-8.4 {grid index past the axis} -body {
     table::collect {} $collected $axes {cell_rise:1v80:A.Y:0:g:3:0 1.1e-10}
 } -returnCodes error -match glob -result {*cell_rise:1v80:A.Y:0:g:3:0*}
+
+# the input ramp lasts the table slew times the derate between the slew thresholds, so a stage
+# whose output has the same time between those thresholds has its own input slew as its
+# transition, whatever the derate
+test table-8.5 {a transition is its time between the slew thresholds over the derate} -body {
+    set header [kit::header [file join $root tests cases kit-header-derate.lib]]
+    set derate [dict get $header slew_derate_from_library]
+    set thresholds [deck::thresholds $header]
+    set span [expr {[dict get $thresholds slew_upper_rise] - [dict get $thresholds slew_lower_rise]}]
+    set slew [lindex $slews 1]
+    set measured [expr {$slew * [deck::ramp $header] * $span}]
+    set store [table::collect {} [dict replace $collected derate $derate] $axes \
+        [list rise_transition:1v80:A.Y:0:g:1:0 $measured cell_rise:1v80:A.Y:0:g:1:0 $measured]]
+    list $derate [number [expr {$measured / $slew}]] \
+        [number [dict get $store {rise_transition 1v80 A.Y 0} [table::key $slew 1e-15]]] \
+        [number [dict get $store {cell_rise 1v80 A.Y 0} [table::key $slew 1e-15]]]
+} -result {0.5 0.5 2e-11 1e-11}
+
+# sizing: the load axis comes from the arc and side state that reaches the largest slew first
+
+set sizedsession [dict create cell sky130_fd_sc_hd__test supplies 1.8 outputs Y \
+    slews $slews load_min 1e-15 load_count 3 arcs [list $arc [dict replace $inverter input B]]]
+
+proc sizing {cmax0 cmax1 cmaxb} {
+    set values [dict create]
+    foreach {input state cmax slope} [list A 0 $cmax0 1e4 A 1 $cmax1 2e4 B 0 $cmaxb 3e4] {
+        dict set values cmax:1v80:$input.Y:$state $cmax
+        dict set values slope:1v80:$input.Y:$state $slope
+        dict set values intercept:1v80:$input.Y:$state 1e-12
+    }
+    set axis [dict get [table::size $::sizedsession $values] 1v80 Y]
+    list [number [lindex [dict get $axis loads] end]] [dict get $axis sized_by] [number [dict get $axis slope]]
+}
+
+test table-10.1 {the slower side state of an arc sizes the load axis} -body {
+    list [sizing 80e-15 60e-15 90e-15] [sizing 60e-15 80e-15 90e-15]
+} -result {{6e-14 {A 1} 20000} {6e-14 {A 0} 10000}}
+
+test table-10.2 {the slower arc sizes the load axis, in both orders} -body {
+    list [sizing 80e-15 90e-15 70e-15] [sizing 70e-15 90e-15 80e-15]
+} -result {{7e-14 {B 0} 30000} {7e-14 {A 0} 10000}}
+
+test table-10.3 {a tie keeps the first state} -body {
+    sizing 70e-15 70e-15 80e-15
+} -result {7e-14 {A 0} 10000}
+
+test table-10.4 {the load axis is geometric from the smallest load} -body {
+    set values [dict create]
+    foreach {input state} {A 0 A 1 B 0} {
+        dict set values cmax:1v80:$input.Y:$state 100e-15
+        dict set values slope:1v80:$input.Y:$state 1e4
+        dict set values intercept:1v80:$input.Y:$state 1e-12
+    }
+    lmap load [dict get [table::size $sizedsession $values] 1v80 Y loads] {number $load}
+} -result {1e-15 1e-14 1e-13}
+
+test table-10.5 {a missing sizing line fails} -body {
+    set values [dict create cmax:1v80:A.Y:0 1e-13 slope:1v80:A.Y:0 1e4 intercept:1v80:A.Y:0 1e-12]
+    table::size $sizedsession $values
+} -returnCodes error -match glob -result {*cmax:1v80:A.Y:1*}
+
+test table-10.6 {a largest load at or below the smallest fails} -body {
+    set values [dict create]
+    foreach {input state} {A 0 A 1 B 0} {
+        dict set values cmax:1v80:$input.Y:$state 2e-15
+        dict set values slope:1v80:$input.Y:$state 1e4
+        dict set values intercept:1v80:$input.Y:$state 1e-12
+    }
+    dict set values cmax:1v80:A.Y:1 1e-15
+    table::size $sizedsession $values
+} -returnCodes error -result {output Y of sky130_fd_sc_hd__test reaches the largest slew at 1e-15 F, not above the smallest load}
 
 # Liberty entries of a cell
 
@@ -377,6 +448,22 @@ test table-9.4 {tables from the slower state and its spread} -body {
     list [number [lindex [dict get [lindex [dict get $entry arcs] 0] cell_fall] 2 2]] \
         [lrange $spread 0 1] [number [lindex $spread 2]]
 } -result {1.13e-10 {A Y} 3e-12}
+
+test table-9.6 {input limit is the largest slew of its arcs} -body {
+    set store [plane [plane {} 0 3] 1 0]
+    set pin [dict get [table::cell $store $cellsession $axes [charges -3.7e-15 -3.0e-15 2.9e-15 3.3e-15] 1.8 $celldict 10] pins A]
+    dict get $pin max_transition
+} -result 4e-11
+
+test table-9.7 {a rising edge whose charge has the wrong sign fails its point} -body {
+    set store [plane [plane {} 0 3] 1 0]
+    table::cell $store $cellsession $axes [charges -3.7e-15 3.0e-15 2.9e-15 3.3e-15] 1.8 $celldict 10
+} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_rise:1v80:A.Y:1:g:1:1 is 3.0e-15 C, of the wrong sign for a rise edge, so its window did not hold that edge}
+
+test table-9.8 {a falling edge whose charge has the wrong sign fails its point} -body {
+    set store [plane [plane {} 0 3] 1 0]
+    table::cell $store $cellsession $axes [charges -3.7e-15 -3.0e-15 -2.9e-15 3.3e-15] 1.8 $celldict 10
+} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_fall:1v80:A.Y:0:g:1:1 is -2.9e-15 C, of the wrong sign for a fall edge, so its window did not hold that edge}
 
 test table-9.5 {input without an arc} -body {
     set store [plane [plane {} 0 0] 1 3]

@@ -168,54 +168,39 @@ proc control::indent {prefix lines} {
     return [lmap line $lines {string cat $prefix $line}]
 }
 
-# secant search for the load at which the output slew reaches the largest grid slew,
-# which also gives the slew line that sizes every later window
-proc control::sizing {session supply output} {
+# secant search for the load at which the output slew of one arc and side state reaches the
+# largest table slew, which also gives the slew line that sizes every later window; the
+# output slew is measured between its thresholds, so the target is the table slew times the derate
+proc control::sizing {session supply arc stateindex state} {
     variable sizing_load
     set tag [control::supply_tag $supply]
-    set arc {}
-    foreach candidate [dict get $session arcs] {
-        if {[dict get $candidate output] eq $output} {
-            set arc $candidate
-            break
-        }
-    }
-    if {$arc eq ""} {
-        error "output $output of [dict get $session cell] has no arc to size it by"
-    }
-    set state [lindex [dict get $arc states] 0]
     set slews [dict get $session slews]
-    set target [lindex $slews end]
+    set target [control::number [expr {[lindex $slews end] * [dict get $session derate]}]]
     set minimum [dict get $session load_min]
-    set last [expr {[dict get $session load_count] - 1}]
-    set cmax [control::lower cmax_ $output]
-    set slope [control::lower slope_ $output]
-    set intercept [control::lower intercept_ $output]
 
-    set lines [list "* sizing $output at $tag"]
+    set lines [list "* sizing [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag"]
     lappend lines {*}[control::set_levels $session $arc $state]
     lappend lines "let slew = [control::number [lindex $slews 0]]" "alterparam slew = \$&slew"
     lappend lines "let load_a = $sizing_load" "let sizefail = 0"
     lappend lines {*}[control::sizing_run $session $supply $arc $state load_a slew_a $target]
     lappend lines "let load_b = load_a * $target / slew_a"
     lappend lines {*}[control::sizing_run $session $supply $arc $state load_b slew_b $target]
-    lappend lines "let $slope = (slew_b - slew_a) / (load_b - load_a)"
-    lappend lines "let $intercept = slew_a - $slope * load_a"
-    lappend lines "let $cmax = ($target - $intercept) / $slope"
-    lappend lines "if $cmax <= $minimum" "  let sizefail = sizefail + 1" "end"
-    set names [lmap kind {cmax slope intercept} {measure::name $kind $tag $output}]
+    lappend lines "let size_slope = (slew_b - slew_a) / (load_b - load_a)"
+    lappend lines "let size_intercept = slew_a - size_slope * load_a"
+    lappend lines "let size_cmax = ($target - size_intercept) / size_slope"
+    lappend lines "if size_cmax <= $minimum" "  let sizefail = sizefail + 1" "end"
+
+    set names [lmap kind {cmax slope intercept} {
+        measure::name $kind $tag [dict get $arc input] [dict get $arc output] $stateindex
+    }]
     lappend lines "if sizefail > 0"
     foreach name $names {
         lappend lines "  echo \"$name = failed\""
     }
     lappend lines "else"
-    foreach name $names vector [list $cmax $slope $intercept] {
+    foreach name $names vector {size_cmax size_slope size_intercept} {
         lappend lines "  echo \"$name = \$&$vector\""
     }
-    lappend lines "end"
-    lappend lines "foreach j [control::range [expr {$last + 1}]]"
-    lappend lines "  let load = $minimum * ($cmax / $minimum)^(\$j / $last)"
-    lappend lines "  echo \"[measure::name load $tag $output {$j}] = \$&load\""
     lappend lines "end"
     return $lines
 }
@@ -250,32 +235,36 @@ proc control::point {session supply arc stateindex state where indices} {
     return $lines
 }
 
-# the first pass of one arc and side state at one supply: the grid and the centre of each interval
+# the grid pass of one arc and side state at one supply: every grid point and the centre of
+# every interval, on the axes of the sizing pass
 proc control::grid {session supply arc stateindex state} {
     set tag [control::supply_tag $supply]
     set output [dict get $arc output]
-    set slews [dict get $session slews]
-    set count [dict get $session load_count]
-    set last [expr {$count - 1}]
-    set minimum [dict get $session load_min]
-    set ratio "([control::lower cmax_ $output] / $minimum)"
+    set axis [dict get $session axes $tag $output]
+    set slews [dict get $axis slews]
+    set loads [dict get $axis loads]
 
     set lines [list "* [dict get $arc input] to $output, side state $stateindex, at $tag"]
     lappend lines {*}[control::set_levels $session $arc $state]
-    lappend lines "foreach i [control::range [llength $slews]]"
-    lappend lines "  let slew = slews\[\$i\]"
-    lappend lines "  foreach j [control::range $count]"
-    lappend lines "    let load = $minimum * $ratio^(\$j / $last)"
-    lappend lines {*}[control::indent "    " [control::point $session $supply $arc $stateindex $state g {$i $j}]]
-    lappend lines "  end" "end"
-
-    lappend lines "foreach i [control::range [expr {[llength $slews] - 1}]]"
-    lappend lines "  let slew = centres\[\$i\]"
-    lappend lines "  foreach j [control::range $last]"
-    lappend lines "    let load = $minimum * ($ratio^(\$j / $last) + $ratio^((\$j + 1) / $last)) / 2"
-    lappend lines {*}[control::indent "    " [control::point $session $supply $arc $stateindex $state c {$i $j}]]
-    lappend lines "  end" "end"
+    foreach {vector values} [list grid_slews $slews grid_loads $loads \
+            centre_slews [control::centres $slews] centre_loads [control::centres $loads]] {
+        lappend lines "compose $vector values [join [lmap value $values {control::number $value}]]"
+    }
+    foreach {where slewvector loadvector slewcount loadcount} [list \
+            g grid_slews grid_loads [llength $slews] [llength $loads] \
+            c centre_slews centre_loads [expr {[llength $slews] - 1}] [expr {[llength $loads] - 1}]] {
+        lappend lines "foreach i [control::range $slewcount]"
+        lappend lines "  let slew = $slewvector\[\$i\]"
+        lappend lines "  foreach j [control::range $loadcount]"
+        lappend lines "    let load = $loadvector\[\$j\]"
+        lappend lines {*}[control::indent "    " [control::point $session $supply $arc $stateindex $state $where {$i $j}]]
+        lappend lines "  end" "end"
+    }
     return $lines
+}
+
+proc control::centres {values} {
+    return [lmap low [lrange $values 0 end-1] high [lrange $values 1 end] {table::centre $low $high}]
 }
 
 # a later pass: listed points of each output, with the sizing line of the first pass
@@ -294,9 +283,22 @@ proc control::listed {session supply arc stateindex state} {
     return $lines
 }
 
+# which pass a session describes: the sizing pass has no axes yet, the grid pass has them,
+# and a refinement pass lists its points
+proc control::kind {session} {
+    if {[dict exists $session points]} {
+        return listed
+    }
+    if {[dict exists $session axes]} {
+        return grid
+    }
+    return sizing
+}
+
 # one pass as typed into the live session; every pass sets up its own vectors, so a pass
 # run after a resume needs nothing from the passes before it
 proc control::block {session} {
+    set kind [control::kind $session]
     set lines [list "set num_threads=1"]
     set saves {}
     foreach pin [dict get $session inputs] {
@@ -307,18 +309,12 @@ proc control::block {session} {
         lappend saves "v([string tolower $pin])"
     }
     lappend lines "save [join $saves]"
-    set slews [dict get $session slews]
-    lappend lines "compose slews values [join [lmap slew $slews {control::number $slew}]]"
-    set centres {}
-    foreach low [lrange $slews 0 end-1] high [lrange $slews 1 end] {
-        lappend centres [control::number [expr {($low + $high) / 2}]]
-    }
-    lappend lines "compose centres values [join $centres]"
 
     # vectors made here live in the const plot, so destroy all leaves them
-    set vectors {sizefail tries bad settle step t2 tstop tend tsplit slew load guess load_a load_b slew_a slew_b}
+    set vectors {sizefail tries bad settle step t2 tstop tend tsplit slew load guess
+        load_a load_b slew_a slew_b size_cmax size_slope size_intercept}
     foreach output [dict get $session outputs] {
-        foreach prefix {cmax_ slope_ intercept_} {
+        foreach prefix {slope_ intercept_} {
             lappend vectors [control::lower $prefix $output]
         }
     }
@@ -328,32 +324,23 @@ proc control::block {session} {
 
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
+        if {$kind eq "listed" && ![dict exists $session points $tag]} {
+            continue
+        }
         lappend lines "* supply $tag" "alterparam vdd = $supply"
-        if {[dict exists $session points]} {
-            if {![dict exists $session points $tag]} {
-                continue
-            }
-            dict for {output line} [dict get $session lines $tag] {
-                lappend lines "let [control::lower slope_ $output] = [control::number [dict get $line slope]]"
-                lappend lines "let [control::lower intercept_ $output] = [control::number [dict get $line intercept]]"
-            }
-        } else {
-            foreach output [dict get $session outputs] {
-                lappend lines {*}[control::sizing $session $supply $output]
+        if {$kind ne "sizing"} {
+            dict for {output axis} [dict get $session axes $tag] {
+                lappend lines "let [control::lower slope_ $output] = [control::number [dict get $axis slope]]"
+                lappend lines "let [control::lower intercept_ $output] = [control::number [dict get $axis intercept]]"
             }
         }
         foreach arc [dict get $session arcs] {
-            if {[dict exists $session points]
-                    && ![dict exists $session points $tag [dict get $arc output]]} {
+            if {$kind eq "listed" && ![dict exists $session points $tag [dict get $arc output]]} {
                 continue
             }
             set stateindex 0
             foreach state [dict get $arc states] {
-                if {[dict exists $session points]} {
-                    lappend lines {*}[control::listed $session $supply $arc $stateindex $state]
-                } else {
-                    lappend lines {*}[control::grid $session $supply $arc $stateindex $state]
-                }
+                lappend lines {*}[control::$kind $session $supply $arc $stateindex $state]
                 incr stateindex
             }
         }
@@ -363,52 +350,45 @@ proc control::block {session} {
 
 # every name a pass prints, for the strict parser
 proc control::expected {session} {
+    set kind [control::kind $session]
     set names {}
-    set count [dict get $session load_count]
-    set slewcount [llength [dict get $session slews]]
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
-        set places [dict create]
-        if {[dict exists $session points]} {
-            if {![dict exists $session points $tag]} {
-                continue
-            }
-            dict for {output points} [dict get $session points $tag] {
-                dict set places $output [lmap k [control::range [llength $points]] {list r $k}]
-            }
-        } else {
-            foreach output [dict get $session outputs] {
-                foreach kind {cmax slope intercept} {
-                    lappend names [measure::name $kind $tag $output]
-                }
-                foreach j [control::range $count] {
-                    lappend names [measure::name load $tag $output $j]
-                }
-                set list {}
-                foreach i [control::range $slewcount] {
-                    foreach j [control::range $count] {
-                        lappend list [list g $i $j]
-                    }
-                }
-                foreach i [control::range [expr {$slewcount - 1}]] {
-                    foreach j [control::range [expr {$count - 1}]] {
-                        lappend list [list c $i $j]
-                    }
-                }
-                dict set places $output $list
-            }
-        }
         foreach arc [dict get $session arcs] {
             set output [dict get $arc output]
-            if {![dict exists $places $output]} {
-                continue
+            set places {}
+            switch -- $kind {
+                sizing {}
+                grid {
+                    set axis [dict get $session axes $tag $output]
+                    set slewcount [llength [dict get $axis slews]]
+                    set loadcount [llength [dict get $axis loads]]
+                    foreach {where last} {g 0 c 1} {
+                        foreach i [control::range [expr {$slewcount - $last}]] {
+                            foreach j [control::range [expr {$loadcount - $last}]] {
+                                lappend places [list $where $i $j]
+                            }
+                        }
+                    }
+                }
+                listed {
+                    if {![dict exists $session points $tag $output]} {
+                        continue
+                    }
+                    set count [llength [dict get $session points $tag $output]]
+                    set places [lmap k [control::range $count] {list r $k}]
+                }
             }
             set stateindex 0
             foreach state [dict get $arc states] {
-                foreach place [dict get $places $output] {
-                    set points [lindex [control::point_names $tag $arc $stateindex $state \
+                if {$kind eq "sizing"} {
+                    foreach line {cmax slope intercept} {
+                        lappend names [measure::name $line $tag [dict get $arc input] $output $stateindex]
+                    }
+                }
+                foreach place $places {
+                    lappend names {*}[lindex [control::point_names $tag $arc $stateindex $state \
                         [lindex $place 0] [lrange $place 1 end]] 1]
-                    lappend names {*}$points
                 }
                 incr stateindex
             }

@@ -79,6 +79,7 @@ proc deck::session {cellname celldict pins corner paths header grid} {
         pins $pins inputs [lsort $inputs] outputs $outputs \
         arcs [cell::arcs $celldict] \
         thresholds [deck::thresholds $header] ramp [deck::ramp $header] \
+        derate [dict get $header slew_derate_from_library] \
         slews [dict get $grid slews] load_min [dict get $grid load_min] \
         load_count [dict get $grid load_count]]
 }

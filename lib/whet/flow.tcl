@@ -250,8 +250,9 @@ proc flow::request {session} {
     return [dict create block [control::block $session] expected [control::expected $session]]
 }
 
-# the pool's callback after each pass of a cell: file the values, then up to three passes that
-# split each interval whose centre run misses its interpolation by more than half the arc bound
+# the pool's callback after each pass of a cell: the sizing pass gives the axes, the grid pass
+# the first values, and up to three more passes split each interval whose centre run misses
+# its interpolation by more than half the arc bound
 proc flow::next {jobname last} {
     variable live
     set entry [dict get $live $jobname]
@@ -261,14 +262,22 @@ proc flow::next {jobname last} {
     }
 
     set values [dict get $last values]
-    if {[dict get $last pass] == 1} {
-        set axes [table::axes $session $values]
-        set store [table::collect {} $session $axes $values]
-        dict set entry values $values
-        dict set entry refinements 0
-    } else {
-        set axes [dict get $entry axes]
-        set store [table::collect [dict get $entry store] [dict get $entry refined] $axes $values]
+    switch -- [dict get $last pass] {
+        1 {
+            set axes [table::size $session $values]
+            dict set live $jobname axes $axes
+            return [flow::request [dict merge $session [dict create axes $axes]]]
+        }
+        2 {
+            set axes [dict get $entry axes]
+            set store [table::collect {} $session $axes $values]
+            dict set entry values $values
+            dict set entry refinements 0
+        }
+        default {
+            set axes [dict get $entry axes]
+            set store [table::collect [dict get $entry store] [dict get $entry refined] $axes $values]
+        }
     }
 
     while {[dict get $entry refinements] < $table::passes} {
@@ -281,26 +290,26 @@ proc flow::next {jobname last} {
         if {[dict size $points] == 0} {
             continue
         }
-        set lines [dict create]
-        dict for {tag outputs} $axes {
-            dict for {output axis} $outputs {
-                dict set lines $tag $output [dict filter $axis key slope intercept]
-            }
-        }
-        set refined [dict merge $session [dict create points $points lines $lines]]
+        set refined [dict merge $session [dict create axes $axes points $points]]
         set count 0
         dict for {tag outputs} $points {
             dict for {output list} $outputs {
                 incr count [llength $list]
             }
         }
-        puts "refine $jobname pass [dict get $entry refinements]: [llength $misses] intervals past half the bound, $count points added"
+        puts "$jobname refinement pass [dict get $entry refinements]: [llength $misses] intervals past half the bound, $count points added"
         dict set live $jobname [dict merge $entry [dict create axes $axes store $store refined $refined]]
         return [flow::request $refined]
     }
 
     # what is still past the full bound leaves the library at that supply
-    set misses [table::review $store $session $axes $table::arc_bound]
+    dict set live $jobname [dict merge $entry [dict create axes $axes store $store \
+        missed [flow::missed [table::review $store $session $axes $table::arc_bound]]]]
+    return ""
+}
+
+# the reason for each supply with an interval still past the arc bound, naming the worst
+proc flow::missed {misses} {
     set bytag [dict create]
     foreach miss $misses {
         dict lappend bytag [dict get $miss tag] $miss
@@ -321,6 +330,5 @@ proc flow::next {jobname last} {
             [expr {[dict get $worst interpolated] * 1e12}] [expr {[dict get $worst simulated] * 1e12}] \
             [expr {[dict get $worst error] * 1e12}]]
     }
-    dict set live $jobname [dict merge $entry [dict create axes $axes store $store missed $missed]]
-    return ""
+    return $missed
 }

@@ -90,6 +90,15 @@ proc liberty::text {library} {
         lappend lines "    $key : [number [dict get $header $key]];"
     }
 
+    # every pin has its own limit, so the library's is the smallest of them
+    set limits {}
+    dict for {cell data} $cells {
+        dict for {pin pin_data} [dict get $data pins] {
+            lappend limits [dict get $pin_data max_transition]
+        }
+    }
+    lappend lines "    default_max_transition : [number [expr {[tcl::mathfunc::min {*}$limits] / $time}]];"
+
     # operating conditions
     set corner_name [quote [dict get $corner name]]
     lappend lines "    nom_process : 1;"
@@ -183,6 +192,8 @@ proc liberty::text {library} {
                     set value [number [expr {[dict get $pin_data $key] / $capacitance}]]
                     lappend lines "            $key : $value;"
                 }
+                set value [number [expr {[dict get $pin_data max_transition] / $time}]]
+                lappend lines "            max_transition : $value;"
             } else {
                 lappend lines "            function : [quote [dict get $pin_data function]];"
                 set value [number [expr {[dict get $pin_data max_transition] / $time}]]
@@ -334,11 +345,13 @@ proc liberty::check_cell {cell data} {
         require $pin_data direction $label
         switch -- [dict get $pin_data direction] {
             input {
-                require $pin_data {capacitance rise_capacitance fall_capacitance} $label
+                require $pin_data {capacitance rise_capacitance fall_capacitance max_transition} $label
                 foreach key {capacitance rise_capacitance fall_capacitance} {
                     positive [dict get $pin_data $key] "$label $key"
                     plausible [dict get $pin_data $key] capacitance "$label $key"
                 }
+                positive [dict get $pin_data max_transition] "$label max_transition"
+                plausible [dict get $pin_data max_transition] time "$label max_transition"
                 lappend inputs $pin
             }
             output {

@@ -57,11 +57,12 @@ proc measure::parse {text expected deck} {
 proc measure::kinds {} {
     variable point_kinds
     variable line_kinds
-    return [list {*}$point_kinds {*}$line_kinds load]
+    return [list {*}$point_kinds {*}$line_kinds]
 }
 
-# KIND:TAG:INPUT.OUTPUT:STATE:g:I:J (grid), ...:c:I:J (centre), ...:r:K (listed point),
-# LINE:TAG:OUTPUT and load:TAG:OUTPUT:J; an index may be a loop variable of the block ($i)
+# KIND:TAG:INPUT.OUTPUT:STATE:g:I:J (grid), ...:c:I:J (centre), ...:r:K (listed point) and
+# the sizing line of one arc and side state, LINE:TAG:INPUT.OUTPUT:STATE; an index may be a
+# loop variable of the block ($i)
 proc measure::name {kind tag args} {
     variable point_kinds
     variable line_kinds
@@ -84,20 +85,15 @@ proc measure::name {kind tag args} {
         return [join [list $kind $tag $input.$output $state $where {*}$indices] :]
     }
     if {$kind in $line_kinds} {
-        if {[llength $args] != 1} {
-            error "measure name: $kind takes an output, got '$args'"
+        if {[llength $args] != 3} {
+            error "measure name: $kind takes an input, an output and a side state, got '$args'"
         }
-        measure::word [lindex $args 0] output
-        return $kind:$tag:[lindex $args 0]
-    }
-    if {$kind eq "load"} {
-        if {[llength $args] != 2} {
-            error "measure name: load takes an output and an index, got '$args'"
+        lassign $args input output state
+        foreach {value label} [list $input input $output output] {
+            measure::word $value $label
         }
-        lassign $args output index
-        measure::word $output output
-        measure::slot $index
-        return load:$tag:$output:$index
+        measure::slot $state
+        return $kind:$tag:$input.$output:$state
     }
     error "measure name: unknown kind $kind"
 }
@@ -114,44 +110,37 @@ proc measure::fields {name} {
             error "measure $name has an empty or garbled field '$field'"
         }
     }
-    if {$kind in $point_kinds} {
-        lassign $fields kind tag arc state where
-        set pins [split $arc .]
-        if {[llength $pins] != 2 || [lindex $pins 0] eq "" || [lindex $pins 1] eq ""} {
-            error "measure $name names no arc INPUT.OUTPUT"
-        }
-        if {![dict exists $places $where]} {
-            error "measure $name has no point"
-        }
-        set count [expr {5 + [dict get $places $where]}]
-        if {[llength $fields] != $count} {
-            error "measure $name has [llength $fields] fields, a point $where has $count"
-        }
-        set indices [lrange $fields 5 end]
-        foreach index [list $state {*}$indices] {
-            if {![measure::index $index]} {
-                error "measure $name has '$index' where an index belongs"
-            }
-        }
-        return [dict create kind $kind tag $tag input [lindex $pins 0] output [lindex $pins 1] \
-            state $state where $where indices $indices]
+    if {$kind ni $point_kinds && $kind ni $line_kinds} {
+        error "measure $name has an unknown kind"
     }
+    lassign $fields kind tag arc state where
     if {$kind in $line_kinds} {
-        if {[llength $fields] != 3} {
-            error "measure $name has [llength $fields] fields, $kind has 3"
-        }
-        return [dict create kind $kind tag [lindex $fields 1] output [lindex $fields 2]]
+        set count 4
+        set form $kind
+    } elseif {[dict exists $places $where]} {
+        set count [expr {5 + [dict get $places $where]}]
+        set form "a point $where"
+    } else {
+        error "measure $name has no point"
     }
-    if {$kind eq "load"} {
-        if {[llength $fields] != 4} {
-            error "measure $name has [llength $fields] fields, load has 4"
-        }
-        if {![measure::index [lindex $fields 3]]} {
-            error "measure $name has '[lindex $fields 3]' where an index belongs"
-        }
-        return [dict create kind load tag [lindex $fields 1] output [lindex $fields 2] j [lindex $fields 3]]
+    if {[llength $fields] != $count} {
+        error "measure $name has [llength $fields] fields, $form has $count"
     }
-    error "measure $name has an unknown kind"
+    set pins [split $arc .]
+    if {[llength $pins] != 2 || [lindex $pins 0] eq "" || [lindex $pins 1] eq ""} {
+        error "measure $name names no arc INPUT.OUTPUT"
+    }
+    set indices [lrange $fields 5 end]
+    foreach index [list $state {*}$indices] {
+        if {![measure::index $index]} {
+            error "measure $name has '$index' where an index belongs"
+        }
+    }
+    set result [dict create kind $kind tag $tag input [lindex $pins 0] output [lindex $pins 1] state $state]
+    if {$kind in $line_kinds} {
+        return $result
+    }
+    return [dict merge $result [dict create where $where indices $indices]]
 }
 
 proc measure::word {value label} {

@@ -38,27 +38,51 @@ proc table::centre {low high} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# axes of the first pass: the session's slews and the loads it printed, per supply and output
-proc table::axes {session values} {
+# the axes of each supply and output from the sizing pass: the slowest arc and side state,
+# whose output slew reaches the largest table slew at the smallest load, sets the load axis,
+# so max_transition holds up to max_capacitance in every state
+proc table::size {session values} {
     set axes [dict create]
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
         foreach output [dict get $session outputs] {
-            set loads {}
-            foreach j [control::range [dict get $session load_count]] {
-                lappend loads [dict get $values [measure::name load $tag $output $j]]
+            set slowest {}
+            foreach arc [dict get $session arcs] {
+                if {[dict get $arc output] ne $output} {
+                    continue
+                }
+                set input [dict get $arc input]
+                foreach stateindex [control::range [llength [dict get $arc states]]] {
+                    set line [dict create sized_by [list $input $stateindex]]
+                    foreach kind {cmax slope intercept} {
+                        dict set line $kind [dict get $values [measure::name $kind $tag $input $output $stateindex]]
+                    }
+                    if {$slowest eq "" || [dict get $line cmax] < [dict get $slowest cmax]} {
+                        set slowest $line
+                    }
+                }
             }
-            dict set axes $tag $output [dict create slews [dict get $session slews] loads $loads \
-                slope [dict get $values [measure::name slope $tag $output]] \
-                intercept [dict get $values [measure::name intercept $tag $output]]]
+            if {$slowest eq ""} {
+                error "output $output of [dict get $session cell] has no arc to size it by"
+            }
+            set cmax [dict get $slowest cmax]
+            if {$cmax <= [dict get $session load_min]} {
+                error "output $output of [dict get $session cell] reaches the largest slew at $cmax F, not above the smallest load"
+            }
+            dict set axes $tag $output [dict create slews [dict get $session slews] \
+                loads [table::geometric [dict get $session load_min] $cmax [dict get $session load_count]] \
+                slope [dict get $slowest slope] intercept [dict get $slowest intercept] \
+                sized_by [dict get $slowest sized_by]]
         }
     }
     return $axes
 }
 
-# file every table value of a session under its arc, side state and point
+# file every table value of a session under its arc, side state and point; a transition is
+# the time between the slew thresholds divided by the derate, as the input ramp is built
 proc table::collect {store session axes values} {
     variable kinds
+    set derate [dict get $session derate]
     dict for {name value} $values {
         set fields [measure::fields $name]
         set kind [dict get $fields kind]
@@ -96,6 +120,9 @@ proc table::collect {store session axes values} {
                 }
                 lassign [lindex $listed $k] slew load
             }
+        }
+        if {$kind in {rise_transition fall_transition}} {
+            set value [expr {$value / $derate}]
         }
         dict set store [list $kind $tag $arcname [dict get $fields state]] [table::key $slew $load] $value
     }
@@ -317,10 +344,6 @@ proc table::refine {store session axes misses} {
 proc table::cell {store session axes values supply celldict area} {
     variable kinds
     set tag [control::supply_tag $supply]
-    set first [dict get $session slews]
-    set middle [expr {[llength $first] / 2}]
-    set loadmiddle [expr {[dict get $session load_count] / 2}]
-
     set pins [dict create]
     foreach output [dict get $session outputs] {
         set axis [dict get $axes $tag $output]
@@ -331,7 +354,7 @@ proc table::cell {store session axes values supply celldict area} {
 
     set arcs {}
     set spreads {}
-    set capacitance [dict create]
+    set largest [dict create]
     foreach arc [dict get $session arcs] {
         set input [dict get $arc input]
         set output [dict get $arc output]
@@ -344,29 +367,22 @@ proc table::cell {store session axes values supply celldict area} {
             dict set entry $kind [table::matrix $store $kind $tag $arc $slews $loads]
         }
         lappend arcs $entry
+        if {![dict exists $largest $input] || [lindex $slews end] > [dict get $largest $input]} {
+            dict set largest $input [lindex $slews end]
+        }
 
-        set largest 0.0
+        set spread 0.0
         foreach kind {cell_rise cell_fall} {
             foreach slew $slews {
                 foreach load $loads {
-                    set largest [expr {max($largest, [lindex [table::slowest $store $kind $tag $arc $slew $load] 1])}]
+                    set spread [expr {max($spread, [lindex [table::slowest $store $kind $tag $arc $slew $load] 1])}]
                 }
             }
         }
-        lappend spreads [list $input $output $largest]
-
-        # charge over swing at the middle of the first grid, the largest over side states
-        foreach stateindex [control::range [llength [dict get $arc states]]] {
-            foreach edge {rise fall} {
-                set charge [dict get $values [measure::name charge_$edge $tag $input $output $stateindex g $middle $loadmiddle]]
-                set value [expr {abs($charge) / $supply}]
-                if {![dict exists $capacitance $input $edge] || $value > [dict get $capacitance $input $edge]} {
-                    dict set capacitance $input $edge $value
-                }
-            }
-        }
+        lappend spreads [list $input $output $spread]
     }
 
+    set capacitance [table::capacitance $session $values $tag $supply]
     foreach input [dict get $session inputs] {
         if {![dict exists $capacitance $input]} {
             error "[dict get $session cell]: input $input drives no arc, so it has no capacitance"
@@ -374,7 +390,33 @@ proc table::cell {store session axes values supply celldict area} {
         set rise [dict get $capacitance $input rise]
         set fall [dict get $capacitance $input fall]
         dict set pins $input [dict create direction input capacitance [expr {($rise + $fall) / 2}] \
-            rise_capacitance $rise fall_capacitance $fall]
+            rise_capacitance $rise fall_capacitance $fall max_transition [dict get $largest $input]]
     }
     return [dict create area $area pins $pins arcs $arcs spreads $spreads]
+}
+
+# charge over swing at the middle grid point, the largest over arcs and side states; the
+# source delivers charge on the rising edge and takes it back on the falling one, so a charge
+# of the other sign means its window caught the other edge and the point fails
+proc table::capacitance {session values tag supply} {
+    set slewmiddle [expr {[llength [dict get $session slews]] / 2}]
+    set loadmiddle [expr {[dict get $session load_count] / 2}]
+    set capacitance [dict create]
+    foreach arc [dict get $session arcs] {
+        set input [dict get $arc input]
+        foreach stateindex [control::range [llength [dict get $arc states]]] {
+            foreach edge {rise fall} sign {-1 1} {
+                set name [measure::name charge_$edge $tag $input [dict get $arc output] $stateindex g $slewmiddle $loadmiddle]
+                set charge [dict get $values $name]
+                if {$sign * $charge <= 0} {
+                    error "[dict get $session cell]: $name is $charge C, of the wrong sign for a $edge edge, so its window did not hold that edge"
+                }
+                set value [expr {$sign * $charge / $supply}]
+                if {![dict exists $capacitance $input $edge] || $value > [dict get $capacitance $input $edge]} {
+                    dict set capacitance $input $edge $value
+                }
+            }
+        }
+    }
+    return $capacitance
 }

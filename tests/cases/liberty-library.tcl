@@ -56,15 +56,15 @@ set library [dict create \
         sky130_fd_sc_hd__inv_1 [dict create \
             area 3.7536 \
             pins {
-                A {direction input capacitance 2.06e-15 rise_capacitance 2.11e-15 fall_capacitance 2.01e-15}
+                A {direction input capacitance 2.06e-15 rise_capacitance 2.11e-15 fall_capacitance 2.01e-15 max_transition 8e-10}
                 Y {direction output function "!A" max_transition 1.5e-9 max_capacitance 5e-14}
             } \
             arcs [list $inverter_arc]] \
         sky130_fd_sc_hd__xor2_1 [dict create \
             area 8.7584 \
             pins {
-                A {direction input capacitance 4.42e-15 rise_capacitance 4.51e-15 fall_capacitance 4.33e-15}
-                B {direction input capacitance 4.17e-15 rise_capacitance 4.26e-15 fall_capacitance 4.08e-15}
+                A {direction input capacitance 4.42e-15 rise_capacitance 4.51e-15 fall_capacitance 4.33e-15 max_transition 5e-10}
+                B {direction input capacitance 4.17e-15 rise_capacitance 4.26e-15 fall_capacitance 4.08e-15 max_transition 5e-10}
                 X {direction output function "(A&!B) | (!A&B)" max_transition 1.5e-9 max_capacitance 8e-14}
             } \
             arcs [list \
