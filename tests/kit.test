@@ -195,6 +195,13 @@ test kit-area-no-size {a macro without SIZE is an error} -body {
     kit::area [file join $scratch nosize.lef] inv_1
 } -returnCodes error -match glob -result {MACRO of cell inv_1 in *nosize.lef has no SIZE}
 
+test kit-area-below-zero {an area just below zero is refused, and one just above is read} -body {
+    write [file join $scratch negative.lef] "MACRO sky130_fd_sc_hd__inv_1\n  SIZE -0.0001 BY 2.72 ;\nEND sky130_fd_sc_hd__inv_1\n"
+    write [file join $scratch small.lef] "MACRO sky130_fd_sc_hd__inv_1\n  SIZE 0.0001 BY 2.72 ;\nEND sky130_fd_sc_hd__inv_1\n"
+    list [catch {kit::area [file join $scratch negative.lef] inv_1} message] $message \
+        [format %.6f [kit::area [file join $scratch small.lef] inv_1]]
+} -match glob -result {1 {*negative.lef:2: cell inv_1 has area -0.000272*} 0.000272}
+
 # model files
 
 test kit-model-files-kit {section sf reads its own parameters and corner files} -body {

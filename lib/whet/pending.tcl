@@ -39,3 +39,14 @@ proc pending::accuracy {rows} {
     }
     return $found
 }
+
+# a row whose key holds a pattern would excuse every future miss it matches
+proc pending::patterns {rows} {
+    set found {}
+    foreach row $rows {
+        if {[string first * [lindex $row 0]] >= 0} {
+            lappend found $row
+        }
+    }
+    return $found
+}
