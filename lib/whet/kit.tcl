@@ -126,7 +126,13 @@ proc kit::header {libfile} {
         }
     }
 
-    # every name the writer and the decks need
+    return [kit::header_checked $libfile $header]
+}
+
+# every name the writer and the decks need, and the driver waveform in seconds
+proc kit::header_checked {libfile header} {
+    variable header_numbers
+    variable header_units
     set missing {}
     foreach name [concat $header_units capacitive_load_unit $header_numbers] {
         if {![dict exists $header $name]} {

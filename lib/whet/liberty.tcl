@@ -44,21 +44,42 @@ proc liberty::write {library path} {
 }
 
 proc liberty::text {library} {
-    variable tables
     set scales [check $library]
-    set time [dict get $scales time]
-    set capacitance [dict get $scales capacitance]
-    set voltage [dict get $scales voltage]
+    set cells [dict get $library cells]
+    set templates [templates $cells $scales]
+    set waveform [dict get $library header driver_waveform]
+    set waveform_name {}
+    if {[dict exists $waveform driver_waveform_name]} {
+        set waveform_name [dict get $waveform driver_waveform_name]
+    }
 
+    set lines [header_lines $library $scales]
+    dict for {key template} $templates {
+        lassign $key index_1 index_2
+        lappend lines "    lu_table_template ([quote $template]) \{"
+        lappend lines "        variable_1 : \"input_net_transition\";"
+        lappend lines "        variable_2 : \"total_output_net_capacitance\";"
+        lappend lines "        index_1 ([quote [join $index_1 {, }]]);"
+        lappend lines "        index_2 ([quote [join $index_2 {, }]]);"
+        lappend lines "    \}"
+    }
+    foreach cell [lsort [dict keys $cells]] {
+        lappend lines "" {*}[cell_lines $cell [dict get $cells $cell] $scales $templates $waveform_name]
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc liberty::header_lines {library scales} {
+    set time [dict get $scales time]
     set header [dict get $library header]
     set corner [dict get $library corner]
-    set cells [dict get $library cells]
     set waveform [dict get $header driver_waveform]
-    set supply [number [expr {[dict get $corner supply] / $voltage}]]
+    set supply [number [expr {[dict get $corner supply] / [dict get $scales voltage]}]]
     set temperature [number [dict get $corner temperature]]
-    set lines {}
 
     # library and comment
+    set lines {}
     lappend lines "library ([quote [dict get $library name]]) \{"
     lappend lines "    /*"
     foreach line [comment_lines [dict get $library comment]] {
@@ -92,7 +113,7 @@ proc liberty::text {library} {
 
     # every pin has its own limit, so the library's is the smallest of them
     set limits {}
-    dict for {cell data} $cells {
+    dict for {cell data} [dict get $library cells] {
         dict for {pin pin_data} [dict get $data pins] {
             lappend limits [dict get $pin_data max_transition]
         }
@@ -127,114 +148,104 @@ proc liberty::text {library} {
     lappend lines "        index_2 ([quote [join $levels {, }]]);"
     lappend lines "    \}"
     lappend lines "    normalized_driver_waveform (\"driver_waveform_template\") \{"
-    set waveform_name {}
     if {[dict exists $waveform driver_waveform_name]} {
-        set waveform_name [dict get $waveform driver_waveform_name]
-        lappend lines "        driver_waveform_name : [quote $waveform_name];"
+        lappend lines "        driver_waveform_name : [quote [dict get $waveform driver_waveform_name]];"
     }
     lappend lines "        index_1 ([quote [join $slews {, }]]);"
     lappend lines "        index_2 ([quote [join $levels {, }]]);"
     lappend lines {*}[values_lines [dict get $waveform values] $time "        "]
     lappend lines "    \}"
+    return $lines
+}
 
-    # delay templates, numbered in order of first use
+# delay templates by their pair of indices, numbered in order of first use
+proc liberty::templates {cells scales} {
     set templates [dict create]
     foreach cell [lsort [dict keys $cells]] {
         foreach arc [dict get $cells $cell arcs] {
-            set key [list [scaled [dict get $arc index_1] $time] \
-                [scaled [dict get $arc index_2] $capacitance]]
+            set key [list [scaled [dict get $arc index_1] [dict get $scales time]] \
+                [scaled [dict get $arc index_2] [dict get $scales capacitance]]]
             if {![dict exists $templates $key]} {
                 set size [llength [lindex $key 0]]x[llength [lindex $key 1]]
                 dict set templates $key delay_${size}_[expr {[dict size $templates] + 1}]
             }
         }
     }
-    dict for {key template} $templates {
-        lassign $key index_1 index_2
-        lappend lines "    lu_table_template ([quote $template]) \{"
-        lappend lines "        variable_1 : \"input_net_transition\";"
-        lappend lines "        variable_2 : \"total_output_net_capacitance\";"
-        lappend lines "        index_1 ([quote [join $index_1 {, }]]);"
-        lappend lines "        index_2 ([quote [join $index_2 {, }]]);"
-        lappend lines "    \}"
+    return $templates
+}
+
+proc liberty::cell_lines {cell data scales templates waveform_name} {
+    set lines [list "    cell ([quote $cell]) \{" "        area : [number [dict get $data area]];"]
+    if {$waveform_name ne {}} {
+        lappend lines "        driver_waveform_fall : [quote $waveform_name];"
+        lappend lines "        driver_waveform_rise : [quote $waveform_name];"
     }
-
-    # cells
-    foreach cell [lsort [dict keys $cells]] {
-        set data [dict get $cells $cell]
-        lappend lines ""
-        lappend lines "    cell ([quote $cell]) \{"
-        lappend lines "        area : [number [dict get $data area]];"
-        if {$waveform_name ne {}} {
-            lappend lines "        driver_waveform_fall : [quote $waveform_name];"
-            lappend lines "        driver_waveform_rise : [quote $waveform_name];"
+    foreach {pg type bias} {VGND primary_ground VNB VNB pwell {} VPB nwell {} VPWR primary_power VPB} {
+        lappend lines "        pg_pin (\"$pg\") \{"
+        lappend lines "            pg_type : \"$type\";"
+        if {$bias ne {}} {
+            lappend lines "            related_bias_pin : \"$bias\";"
+        } else {
+            lappend lines "            physical_connection : \"device_layer\";"
         }
-        foreach {pg type bias} {VGND primary_ground VNB VNB pwell {} VPB nwell {} VPWR primary_power VPB} {
-            lappend lines "        pg_pin (\"$pg\") \{"
-            lappend lines "            pg_type : \"$type\";"
-            if {$bias ne {}} {
-                lappend lines "            related_bias_pin : \"$bias\";"
-            } else {
-                lappend lines "            physical_connection : \"device_layer\";"
-            }
-            lappend lines "            voltage_name : \"$pg\";"
-            lappend lines "        \}"
-        }
-
-        set pins [dict get $data pins]
-        foreach pin [lsort -dictionary [dict keys $pins]] {
-            set pin_data [dict get $pins $pin]
-            set direction [dict get $pin_data direction]
-            lappend lines "        pin ([quote $pin]) \{"
-            lappend lines "            direction : \"$direction\";"
-            if {$direction eq "input"} {
-                foreach key {capacitance rise_capacitance fall_capacitance} {
-                    set value [number [expr {[dict get $pin_data $key] / $capacitance}]]
-                    lappend lines "            $key : $value;"
-                }
-                set value [number [expr {[dict get $pin_data max_transition] / $time}]]
-                lappend lines "            max_transition : $value;"
-            } else {
-                lappend lines "            function : [quote [dict get $pin_data function]];"
-                set value [number [expr {[dict get $pin_data max_transition] / $time}]]
-                lappend lines "            max_transition : $value;"
-                set value [number [expr {[dict get $pin_data max_capacitance] / $capacitance}]]
-                lappend lines "            max_capacitance : $value;"
-            }
-            lappend lines "            related_ground_pin : \"VGND\";"
-            lappend lines "            related_power_pin : \"VPWR\";"
-
-            # arcs ending on this pin, by related pin
-            set arcs {}
-            foreach arc [dict get $data arcs] {
-                if {[dict get $arc pin] eq $pin} {
-                    lappend arcs [list [dict get $arc related_pin] $arc]
-                }
-            }
-            foreach pair [lsort -dictionary -index 0 $arcs] {
-                set arc [lindex $pair 1]
-                set index_1 [scaled [dict get $arc index_1] $time]
-                set index_2 [scaled [dict get $arc index_2] $capacitance]
-                set template [dict get $templates [list $index_1 $index_2]]
-                lappend lines "            timing () \{"
-                lappend lines "                related_pin : [quote [dict get $arc related_pin]];"
-                lappend lines "                timing_sense : \"[dict get $arc timing_sense]\";"
-                lappend lines "                timing_type : \"combinational\";"
-                foreach table $tables {
-                    lappend lines "                $table ([quote $template]) \{"
-                    lappend lines "                    index_1 ([quote [join $index_1 {, }]]);"
-                    lappend lines "                    index_2 ([quote [join $index_2 {, }]]);"
-                    lappend lines {*}[values_lines [dict get $arc $table] $time "                    "]
-                    lappend lines "                \}"
-                }
-                lappend lines "            \}"
-            }
-            lappend lines "        \}"
-        }
-        lappend lines "    \}"
+        lappend lines "            voltage_name : \"$pg\";"
+        lappend lines "        \}"
     }
-    lappend lines "\}"
-    return [join $lines \n]\n
+    set pins [dict get $data pins]
+    foreach pin [lsort -dictionary [dict keys $pins]] {
+        lappend lines {*}[pin_lines $pin [dict get $pins $pin] [dict get $data arcs] $scales $templates]
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+proc liberty::pin_lines {pin pin_data arcs scales templates} {
+    variable tables
+    set time [dict get $scales time]
+    set capacitance [dict get $scales capacitance]
+    set direction [dict get $pin_data direction]
+    set lines [list "        pin ([quote $pin]) \{" "            direction : \"$direction\";"]
+    if {$direction eq "input"} {
+        foreach key {capacitance rise_capacitance fall_capacitance} {
+            lappend lines "            $key : [number [expr {[dict get $pin_data $key] / $capacitance}]];"
+        }
+    } else {
+        lappend lines "            function : [quote [dict get $pin_data function]];"
+    }
+    lappend lines "            max_transition : [number [expr {[dict get $pin_data max_transition] / $time}]];"
+    if {$direction eq "output"} {
+        lappend lines "            max_capacitance : [number [expr {[dict get $pin_data max_capacitance] / $capacitance}]];"
+    }
+    lappend lines "            related_ground_pin : \"VGND\";"
+    lappend lines "            related_power_pin : \"VPWR\";"
+
+    # arcs ending on this pin, by related pin
+    set ending {}
+    foreach arc $arcs {
+        if {[dict get $arc pin] eq $pin} {
+            lappend ending [list [dict get $arc related_pin] $arc]
+        }
+    }
+    foreach pair [lsort -dictionary -index 0 $ending] {
+        set arc [lindex $pair 1]
+        set index_1 [scaled [dict get $arc index_1] $time]
+        set index_2 [scaled [dict get $arc index_2] $capacitance]
+        set template [dict get $templates [list $index_1 $index_2]]
+        lappend lines "            timing () \{"
+        lappend lines "                related_pin : [quote [dict get $arc related_pin]];"
+        lappend lines "                timing_sense : \"[dict get $arc timing_sense]\";"
+        lappend lines "                timing_type : \"combinational\";"
+        foreach table $tables {
+            lappend lines "                $table ([quote $template]) \{"
+            lappend lines "                    index_1 ([quote [join $index_1 {, }]]);"
+            lappend lines "                    index_2 ([quote [join $index_2 {, }]]);"
+            lappend lines {*}[values_lines [dict get $arc $table] $time "                    "]
+            lappend lines "                \}"
+        }
+        lappend lines "            \}"
+    }
+    lappend lines "        \}"
+    return $lines
 }
 
 # validation, returning the SI size of one header unit of time, capacitance and voltage
