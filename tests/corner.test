@@ -203,15 +203,60 @@ test corner-specs-project {every spec in corners/ reads and is new} -body {
     set result
 } -result {ff_n40C_1v98 {} fs_025C_1v80 {} sf_025C_1v80 {} ss_125C_1v62 {} tt_025C_1v50 {} tt_025C_1v20 {} tt_085C_1v80 {}}
 
-test corner-specs-clash {two specs giving one corner are refused} -body {
-    set dir [file join $scratch clash]
+# a folder of corner specs copied from the project and tests/cases, each under its new name
+proc folder {name args} {
+    set dir [file join $::scratch $name]
     file mkdir $dir
-    file copy [file join $root corners tt_025C.corner] [file join $dir tt_025C.corner]
-    set channel [open [file join $dir tt_025C_1v20.corner] w]
-    puts $channel "process tt\ntemperature 25.0\nsupplies 1.2\nview plain"
-    close $channel
-    corner::specs $dir
-} -returnCodes error -match glob -result {corner tt_025C_1v20 comes from both *tt_025C.corner and *tt_025C_1v20.corner}
+    foreach {from to} $args {
+        file copy $from [file join $dir $to.corner]
+    }
+    return $dir
+}
+set clash [folder clash [file join $root corners tt_025C.corner] tt_025C \
+    [file join $cases corner-clash.corner] tt_025C_1v20 \
+    [file join $root corners sf_025C_1v80.corner] sf_025C_1v80]
+set bad [folder bad [file join $cases corner-bad-key.corner] tt_bad \
+    [file join $root corners sf_025C_1v80.corner] sf_025C_1v80]
+
+# each spec's name with its error, or ok
+proc verdicts {entries} {
+    lmap entry $entries {
+        list [dict get $entry spec] [expr {[dict exists $entry error] ? [dict get $entry error] : "ok"}]
+    }
+}
+
+test corner-specs-clash {two specs giving one corner are both bad, and a third spec is not} -body {
+    verdicts [corner::specs $clash]
+} -match glob -result {{sf_025C_1v80 ok} {tt_025C {corner tt_025C_1v20 comes from both *clash/tt_025C.corner and *clash/tt_025C_1v20.corner}} {tt_025C_1v20 {corner tt_025C_1v20 comes from both *clash/tt_025C.corner and *clash/tt_025C_1v20.corner}}}
+
+test corner-specs-clash-three {three specs giving one corner are all bad} -body {
+    set dir [folder three [file join $root corners tt_025C.corner] a \
+        [file join $cases corner-clash.corner] b [file join $cases corner-clash.corner] c]
+    lsort -unique [lmap entry [corner::specs $dir] {dict get $entry error}]
+} -match glob -result {{corner tt_025C_1v20 comes from *three/a.corner, *three/b.corner and *three/c.corner}}
+
+test corner-specs-bad {a spec that does not read is kept with its error beside the good ones} -body {
+    set entries [corner::specs $bad]
+    list [verdicts $entries] [lindex $entries 0]
+} -match glob -result {{{sf_025C_1v80 ok} {tt_bad {*bad/tt_bad.corner:3: unknown key voltage *}}} {spec sf_025C_1v80 process sf temperature 25 supplies 1.8 view plain}}
+
+test corner-find-beside-bad {a good spec is found beside a bad one} -body {
+    names [corner::find $bad sf_025C_1v80 $bounds]
+} -result {sf_025C_1v80}
+
+test corner-find-bad {a bad spec, by its name or its corner's, fails with its error} -body {
+    list [catch {corner::find $bad tt_bad $bounds} message] $message \
+        [catch {corner::find $clash tt_025C_1v20 $bounds} message] $message \
+        [catch {corner::find $clash tt_025C_1v50 $bounds} message] $message
+} -match glob -result {1 {*bad/tt_bad.corner:3: unknown key voltage *} 1 {corner tt_025C_1v20 comes from both *} 1 {corner tt_025C_1v20 comes from both *}}
+
+test corner-find-unknown-bad {an unknown name lists the bad specs too} -body {
+    corner::find $bad tt_025C_1v80 $bounds
+} -returnCodes error -match glob -result {no corner tt_025C_1v80 in *bad (specs sf_025C_1v80; corners sf_025C_1v80; bad specs tt_bad)}
+
+test corner-find-all-bad {a folder of bad specs names them} -body {
+    corner::find [folder allbad [file join $cases corner-bad-key.corner] tt_bad] tt_025C_1v80 $bounds
+} -returnCodes error -match glob -result {no corner tt_025C_1v80: *allbad holds no good corner spec (bad specs tt_bad)}
 
 test corner-find-spec {a spec name gives all its corners} -body {
     names [corner::find [file join $root corners] tt_025C $bounds]
@@ -240,6 +285,13 @@ spec corner-shipped-supply (plain)
   tt_025C_1v95   tt 25 C 1.95 V
 spec probe (plain)
   tt_125p5C_1v80 tt 125.5 C 1.80 V, extrapolation}
+
+test corner-listing-bad {the listing shows a bad spec with its error in its place} -body {
+    corner::listing {} [corner::specs $bad] $bounds
+} -match glob -result {shipped
+spec sf_025C_1v80 (plain)
+  sf_025C_1v80   sf 25 C 1.80 V
+spec tt_bad is bad: *bad/tt_bad.corner:3: unknown key voltage (keys are process, temperature, supplies, view)}
 
 file delete -force $scratch
 cleanupTests

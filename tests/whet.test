@@ -37,13 +37,35 @@ proc sections {listing} {
     return $sections
 }
 
-# a copy of the project with one more spec, tt at 1.40 and 1.80 V
-set project [file join $scratch project]
-file mkdir $project
-foreach folder {bin lib cells spec corners} {
-    file copy [file join $root $folder] [file join $project $folder]
+# a copy of the project with more specs: tt at 1.40 and 1.80 V, one past the kit's
+# temperatures and one whose view key is extracted
+proc copy_project {name} {
+    set project [file join $::scratch $name]
+    file mkdir $project
+    foreach folder {bin lib cells spec corners decks} {
+        file copy [file join $::root $folder] [file join $project $folder]
+    }
+    return $project
 }
+set project [copy_project project]
 file copy [file join $cases whet-shipped.corner] [file join $project corners tt_025C_mixed.corner]
+file copy [file join $cases whet-extrapolation.corner] [file join $project corners tt_150C.corner]
+file copy [file join $cases whet-extracted.corner] [file join $project corners fs_030C_1v70.corner]
+
+# a copy with a spec that does not read and two specs that both give tt_025C_1v20
+set badproject [copy_project badproject]
+file copy [file join $cases corner-bad-key.corner] [file join $badproject corners]
+file copy [file join $cases corner-clash.corner] [file join $badproject corners tt_025C_1v20.corner]
+
+# every session ends at once under the stand-in, so a refusal that does not hold costs
+# no simulation
+set savedpath $env(PATH)
+set env(WHET_TEST_NGSPICE) [auto_execok ngspice]
+set env(PATH) [file join $cases whet-ngspice-exits]:$env(PATH)
+
+proc lines {text} {
+    split [string trimright $text \n] \n
+}
 
 # corners
 
@@ -88,7 +110,56 @@ test whet-characterise-unknown {an unknown corner names the specs and corners th
 
 test whet-characterise-jobs {a job count that is not a number is refused} -body {
     whet $root characterise sf_025C_1v80 -jobs x
-} -result {1 {} {whet: -jobs takes a count, got 'x'}}
+} -result {1 {} {whet: -jobs takes a count of one or more, got 'x' (leave -jobs out for the core count)}}
+
+test whet-characterise-jobs-zero {a job count of zero is refused, not taken as the core count} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 0] code out err
+    list $code $out $err [file exists [file join $project build]]
+} -result {1 {} {whet: -jobs takes a count of one or more, got '0' (leave -jobs out for the core count)} 0}
+
+test whet-characterise-cells-empty {an empty cell list is refused, not taken as the whole table} -body {
+    set result {}
+    foreach list {"" "," " , "} {
+        lappend result [whet $project characterise sf_025C_1v80 -cells $list -jobs 1]
+    }
+    list $result [file exists [file join $project build]]
+} -result [list [lrepeat 3 {1 {} {whet: -cells names no cell (leave -cells out for the whole table)}}] 0]
+
+test whet-characterise-cells-repeated {a cell named twice is refused, in either spelling} -body {
+    list [whet $project characterise sf_025C_1v80 -cells inv_1,inv_2,inv_1 -jobs 1] \
+        [whet $project characterise sf_025C_1v80 -cells inv_1,sky130_fd_sc_hd__inv_1 -jobs 1] \
+        [file exists [file join $project build]]
+} -result {{1 {} {whet: -cells names sky130_fd_sc_hd__inv_1 twice (inv_1 and inv_1)}} {1 {} {whet: -cells names sky130_fd_sc_hd__inv_1 twice (inv_1 and sky130_fd_sc_hd__inv_1)}} 0}
+
+test whet-characterise-option-mistyped {a mistyped option is named} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cell inv_1 -jobs 1] code out err
+    list $code $out [lindex [lines $err] 0] [lindex [lines $err] 1] [file exists [file join $project build]]
+} -result {1 {} {whet: unknown option -cell for whet characterise (options are -cells, -jobs)} {usage: whet corners} 0}
+
+test whet-characterise-option-twice {an option given twice is refused} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -cells inv_2 -jobs 1] code out err
+    list $code $out [lindex [lines $err] 0] [file exists [file join $project build]]
+} -result {1 {} {whet: option -cells is given twice} 0}
+
+test whet-characterise-option-no-value {an option without its value is refused} -body {
+    lassign [whet $project characterise sf_025C_1v80 -jobs 1 -cells] code out err
+    list $code $out [lindex [lines $err] 0] [file exists [file join $project build]]
+} -result {1 {} {whet: option -cells needs a value} 0}
+
+test whet-characterise-view {characterise refuses -view, since the view of a spec is its view key} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -view plain -jobs 1] code out err
+    list $code $out $err [file exists [file join $project build]]
+} -result {1 {} {whet: whet characterise takes no -view: the view of a corner spec is its view key} 0}
+
+test whet-characterise-view-key {the view comes from the spec's view key} -body {
+    lassign [whet $project characterise fs_030C_1v70 -cells inv_1 -jobs 1] code out err
+    list $code $out $err [file exists [file join $project build]]
+} -result {1 {} {whet: view extracted is not built yet; only plain netlists can be characterised} 0}
+
+test whet-anchor-view {anchor keeps -view and refuses a view that does not exist} -body {
+    list [whet $root anchor sf_025C_1v80 -view plain -jobs 1] \
+        [whet $root anchor tt_025C_1v80 -view layout -jobs 1]
+} -result {{1 {} {whet: whet anchor takes a corner the kit ships; sf_025C_1v80 is not one (see whet corners)}} {1 {} {whet: -view takes plain or extracted, got 'layout'}}}
 
 test whet-characterise-no-corner {characterise without a corner is refused} -body {
     lassign [whet $root characterise] code out err
@@ -105,5 +176,76 @@ test whet-unknown-subcommand {an unknown subcommand is refused with the usage} -
     list $code $out [lindex [split $err \n] 0] [lindex [split $err \n] 1]
 } -result {1 {} {whet: unknown subcommand frobnicate} {usage: whet corners}}
 
+# bad specs
+
+test whet-corners-bad {the listing shows every spec, a bad one with its error, and then fails} -body {
+    lassign [whet $badproject corners] code out err
+    set headings [lsearch -all -inline -regexp [lines $out] {^spec }]
+    list $code [lsearch -all -inline -glob $headings "* is bad: *"] \
+        [llength [lsearch -all -inline -glob $headings "* (plain)"]] $err
+} -match glob -result {1 {{spec corner-bad-key is bad: *corner-bad-key.corner:3: unknown key voltage *} {spec tt_025C is bad: corner tt_025C_1v20 comes from both *corners/tt_025C.corner and *corners/tt_025C_1v20.corner} {spec tt_025C_1v20 is bad: corner tt_025C_1v20 comes from both *corners/tt_025C.corner and *corners/tt_025C_1v20.corner}} 5 {whet: bad corner specs: corner-bad-key, tt_025C, tt_025C_1v20}}
+
+test whet-characterise-beside-bad {a good spec is characterised beside bad ones, with one notice} -body {
+    lassign [whet $badproject characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
+    list [lindex [lines $err] 0] [llength [lsearch -all [lines $err] "*corner-bad-key*"]] \
+        [lsearch -inline [lines $out] "stage runs *"] \
+        [file exists [file join $badproject build runs sf_025C_1v80 plain sky130_fd_sc_hd__inv_1]]
+} -match glob -result {{whet: corner specs corner-bad-key, tt_025C, tt_025C_1v20 are bad and skipped (whet corners shows why)} 1 {stage runs *} 1}
+
+test whet-characterise-bad-itself {asking for a bad spec or its corner fails with the spec's error} -body {
+    list [whet $badproject characterise corner-bad-key -jobs 1] \
+        [whet $badproject characterise tt_025C_1v20 -jobs 1] \
+        [whet $badproject characterise tt_025C -jobs 1]
+} -match glob -result {{1 {} {whet: *corner-bad-key.corner:3: unknown key voltage *}} {1 {} {whet: corner tt_025C_1v20 comes from both *tt_025C.corner and *tt_025C_1v20.corner}} {1 {} {whet: corner tt_025C_1v20 comes from both *tt_025C.corner and *tt_025C_1v20.corner}}}
+
+# announcements and the exit code of a characterisation; every session fails under the stand-in
+
+test whet-characterise-extrapolation {an extrapolation is announced before the first run} -body {
+    lassign [whet $project characterise tt_150C -cells inv_1 -jobs 1] code out err
+    set out [lines $out]
+    set announced [lsearch -all $out "corner tt_150C_1v80: temperature 150 C is outside the kit's range, an extrapolation"]
+    list $announced [expr {[lindex $announced 0] < [lsearch $out "session *"]}]
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {0 1}
+
+test whet-characterise-no-cell {a corner without a cell fails, removing its old library} -setup {
+    set library [file join $project build lib plain sky130_fd_sc_hd__sf_025C_1v80.lib]
+    file mkdir [file dirname $library]
+    close [open $library w]
+} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
+    list $code [file exists $library] [lsearch -all -inline [lines $out] "removed *"] \
+        [lsearch -all -inline [lines $out] "miss *"] \
+        [lsearch -all -inline -regexp [lines $err] {^(miss|corner|whet)}]
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {1 0 {{removed build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib}} {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: sky130_fd_sc_hd__inv_1@sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written and the old one is removed} {whet: 1 cell missing from the libraries}}}
+
+test whet-characterise-no-cell-fresh {a corner without a cell fails with no library to remove} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1,inv_2 -jobs 1] code out err
+    list $code [lsearch -all -inline [lines $out] "removed *"] \
+        [lsearch -all -inline -regexp [lines $err] {^(miss|corner|whet)}]
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {1 {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: *} {miss sky130_fd_sc_hd__inv_2 sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written} {whet: 2 cells missing from the libraries}}}
+
+# the package
+
+test whet-stage-missing {a missing stage file stops the package, named} -body {
+    set copy [file join $scratch stageless]
+    file mkdir $copy
+    file copy [file join $root lib whet] [file join $copy whet]
+    file delete [file join $copy whet table.tcl]
+    set script [file join $scratch load.tcl]
+    set channel [open $script w]
+    puts $channel "lappend auto_path [list $copy]\npackage require whet\nputs loaded"
+    close $channel
+    set code [catch {exec tclsh $script 2>@1} message]
+    list $code [lindex [split $message \n] 0]
+} -match glob -result {1 {whet stage file *stageless/whet/table.tcl is missing}}
+
+set env(PATH) $savedpath
+unset env(WHET_TEST_NGSPICE)
 file delete -force $scratch
 cleanupTests

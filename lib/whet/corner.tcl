@@ -192,31 +192,72 @@ proc corner::duplicate {corner shipped} {
     return $best
 }
 
+# every spec in DIR in name order; a spec that does not read, or that gives a corner name
+# another spec gives too, carries an error in place of being refused, so the good ones still run
 proc corner::specs {dir} {
     if {![file isdirectory $dir]} {
         error "no corner folder $dir"
     }
     set specs {}
+    set paths {}
     set owners [dict create]
     foreach path [lsort [glob -nocomplain -directory $dir *.corner]] {
-        set spec [corner::read $path]
-        foreach supply [dict get $spec supplies] {
-            set name [corner::name [dict get $spec process] [dict get $spec temperature] $supply]
-            if {[dict exists $owners $name]} {
-                error "corner $name comes from both [dict get $owners $name] and $path"
+        if {[catch {corner::read $path} spec]} {
+            set spec [dict create spec [file rootname [file tail $path]] error $spec]
+        } else {
+            foreach supply [dict get $spec supplies] {
+                set name [corner::name [dict get $spec process] [dict get $spec temperature] $supply]
+                dict lappend owners $name [llength $specs]
             }
-            dict set owners $name $path
         }
         lappend specs $spec
+        lappend paths $path
+    }
+
+    # both sides of a clash are bad, since either would overwrite the other's library
+    dict for {name indices} $owners {
+        if {[llength $indices] < 2} {
+            continue
+        }
+        set from [lmap index $indices {lindex $paths $index}]
+        if {[llength $from] == 2} {
+            set message "corner $name comes from both [join $from { and }]"
+        } else {
+            set message "corner $name comes from [join [lrange $from 0 end-1] {, }] and [lindex $from end]"
+        }
+        foreach index $indices {
+            set spec [lindex $specs $index]
+            if {[dict exists $spec error]} {
+                dict append spec error "; $message"
+            } else {
+                dict set spec error $message
+            }
+            lset specs $index $spec
+        }
     }
     return $specs
 }
 
 proc corner::find {dir name bounds} {
-    set specs [corner::specs $dir]
     set names {}
     set corners {}
-    foreach spec $specs {
+    set bad {}
+    foreach spec [corner::specs $dir] {
+        if {[dict exists $spec error]} {
+            set wanted [expr {[dict get $spec spec] eq $name}]
+            if {[dict exists $spec supplies]} {
+                foreach corner [corner::expand $spec $bounds] {
+                    if {[dict get $corner name] eq $name} {
+                        set wanted 1
+                    }
+                }
+            }
+            if {$wanted} {
+                error [dict get $spec error]
+            }
+            lappend bad [dict get $spec spec]
+            continue
+        }
         set expanded [corner::expand $spec $bounds]
         if {[dict get $spec spec] eq $name} {
             return $expanded
@@ -229,10 +270,17 @@ proc corner::find {dir name bounds} {
         }
         lappend names [dict get $spec spec]
     }
-    if {[llength $names] == 0} {
+    if {[llength $names] == 0 && [llength $bad] == 0} {
         error "no corner $name: $dir holds no corner specs"
     }
-    error "no corner $name in $dir (specs [join $names {, }]; corners [join $corners {, }])"
+    if {[llength $names] == 0} {
+        error "no corner $name: $dir holds no good corner spec (bad specs [join $bad {, }])"
+    }
+    set known "specs [join $names {, }]; corners [join $corners {, }]"
+    if {[llength $bad] > 0} {
+        append known "; bad specs [join $bad {, }]"
+    }
+    error "no corner $name in $dir ($known)"
 }
 
 proc corner::listing {shipped specs bounds} {
@@ -243,6 +291,10 @@ proc corner::listing {shipped specs bounds} {
     }
 
     foreach spec $specs {
+        if {[dict exists $spec error]} {
+            lappend lines "spec [dict get $spec spec] is bad: [dict get $spec error]"
+            continue
+        }
         lappend lines "spec [dict get $spec spec] ([dict get $spec view])"
         foreach corner [corner::expand $spec $bounds] {
             set line [format "  %-14s %s %g C %.2f V" [dict get $corner name] \

@@ -30,24 +30,54 @@ proc flow::library_path {mode view corner} {
     return [flow::build lib $view $name]
 }
 
+# a corner spec or cell table not yet added to git changes the library as much as an edit does
 proc flow::git_revision {} {
-    if {[catch {exec git -C $::whet::root rev-parse --short HEAD} revision]} {
+    set root $::whet::root
+    if {[catch {exec git -C $root rev-parse --short HEAD} revision]} {
         return "no git revision"
     }
-    if {![catch {exec git -C $::whet::root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
-        append revision " with uncommitted changes"
+    set notes {}
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
+        return "$revision with a git status that failed"
+    }
+    if {$changes ne ""} {
+        lappend notes "uncommitted changes"
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=all -- corners cells} listed]} {
+        return "$revision with a git status that failed"
+    }
+    set untracked [llength [lsearch -all [split $listed \n] {\?\? *}]]
+    if {$untracked > 0} {
+        lappend notes "$untracked untracked file[expr {$untracked == 1 ? "" : "s"}] under corners/ and cells/"
+    }
+    if {[llength $notes] > 0} {
+        append revision " with [join $notes { and }]"
     }
     return $revision
 }
 
-# CORNERS are expanded corner dicts; one session per cell serves every supply of a spec
-proc flow::characterise {corners cellnames view workers mode command} {
+# CORNERS are expanded corner dicts of one view; one session per cell serves every supply of a spec
+proc flow::characterise {corners cellnames workers mode command} {
     variable kit
     variable header_corner
     variable stages
     variable costs
     set stages {}
     set costs {}
+
+    set views [lsort -unique [lmap corner $corners {dict get $corner view}]]
+    if {[llength $views] != 1} {
+        error "one run takes corners of one view, got [join $views { and }]"
+    }
+    set view [lindex $views 0]
+    if {$view ne "plain"} {
+        error "view $view is not built yet; only plain netlists can be characterised"
+    }
+    foreach corner $corners {
+        if {[dict get $corner extrapolation]} {
+            puts "corner [dict get $corner name]: temperature [dict get $corner temperature] C is outside the kit's range, an extrapolation"
+        }
+    }
 
     set setup [flow::stage kit {
         set paths [kit::paths $kit]
@@ -65,9 +95,6 @@ proc flow::characterise {corners cellnames view workers mode command} {
         list $paths $header $cells
     }]
     lassign $setup paths header cells
-    if {$view ne "plain"} {
-        error "view $view is not built yet; only plain netlists can be characterised"
-    }
 
     # sessions, one per cell and spec
     set jobs {}
@@ -102,9 +129,11 @@ proc flow::characterise {corners cellnames view workers mode command} {
         flow::gather $sessions $jobs $workers
     }] tables failed
 
-    # one library per expanded corner
+    # one library per expanded corner; a corner left without a cell loses its old library, so
+    # that sign-off never judges a library this run did not write
     set misses {}
     set written {}
+    set removed {}
     flow::stage liberty {
         foreach corner $corners {
             set name [dict get $corner name]
@@ -131,25 +160,28 @@ proc flow::characterise {corners cellnames view workers mode command} {
                 }
                 dict set library cells $cellname $entry
             }
+            set path [flow::library_path $mode $view $name]
             if {[dict size [dict get $library cells]] == 0} {
-                lappend misses - $name "no cell was characterised, so no library is written"
+                set reason "no cell was characterised, so no library is written"
+                if {[file exists $path]} {
+                    file delete $path
+                    lappend removed $path
+                    append reason " and the old one is removed"
+                }
+                lappend misses - $name $reason
                 continue
             }
-            set path [flow::library_path $mode $view $name]
             file mkdir [file dirname $path]
             liberty::write $library $path
             lappend written $path
-            if {[dict get $corner extrapolation]} {
-                puts "corner $name: temperature [dict get $corner temperature] C is outside the kit's range, an extrapolation"
-            }
         }
     }
 
     foreach path $written {
         puts "wrote [flow::relative $path]"
     }
-    foreach {cellname corner reason} $misses {
-        puts "miss $cellname $corner: $reason"
+    foreach path $removed {
+        puts "removed [flow::relative $path]"
     }
     set total 0.0
     foreach {name seconds} $stages {
@@ -157,7 +189,7 @@ proc flow::characterise {corners cellnames view workers mode command} {
     }
     puts [format "stage %-10s %8.1f s" total $total]
     flow::record $mode $view $corners $stages $total
-    return [dict create written $written misses $misses]
+    return [dict create written $written removed $removed misses $misses]
 }
 
 # stage times and the cost of each session, kept beside the runs

@@ -7,8 +7,9 @@ namespace eval whet {
 
 foreach stage {spec corner kit cell deck control cache run measure table liberty flow pending} {
     set path [file join [file dirname [info script]] $stage.tcl]
-    if {[file exists $path]} {
-        source $path
+    if {![file isfile $path]} {
+        error "whet stage file $path is missing"
     }
+    source $path
 }
 unset stage path
