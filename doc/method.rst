@@ -1,7 +1,7 @@
 Method
 ======
 
-Whet characterises one cell at one corner spec in one live ngspice session. The session loads libs.tech/combined/sky130.lib.spice once, at the spec's process section, and every pass of the cell, the first and each refinement, is typed into it as a block. A block loops over the spec's supplies, the cell's arcs and side states, the input slews and the loads with ``alterparam`` and ``reset``. Every number that reaches a Liberty file is printed by the session as ``NAME = VALUE``, read back by a strict parser and cached per pass.
+Whet characterises one cell at one corner spec in one live ngspice session. The session loads libs.tech/combined/sky130.lib.spice once, at the spec's process section, and every pass of the cell is typed into it as a block: the sizing pass, the grid pass and up to three refinement passes. A block loops over the spec's supplies, the cell's arcs and side states, the input slews and the loads with ``alterparam`` and ``reset``. Every number that reaches a Liberty file is printed by the session as ``NAME = VALUE``, read back by a strict parser and cached per pass.
 
 Decks
 -----
@@ -20,7 +20,7 @@ decks/arc.sp holds the cell, its supplies, one ramp source per input and an idea
    * - input edge
      - a straight ramp over the full swing, lasting the table slew times the derate over the span of the slew thresholds (1/0.6)
    * - pin capacitance
-     - charge drawn from the input source over each full edge, divided by the supply, at the middle slew and middle load of the first grid; rise_capacitance for the rising input, fall_capacitance for the falling one, and capacitance their mean. The first edge's charge is integrated from t = 0 and the second's from the middle of the quiet time between the edges, because an integral that starts on the second edge's breakpoint came out up to 0.25% apart in a batch and a pipe run of the same block
+     - charge drawn from the input source over each full edge, divided by the supply, at the middle slew and middle load of the grid pass; rise_capacitance for the rising input, fall_capacitance for the falling one, and capacitance their mean. The source delivers charge on the rising edge and takes it back on the falling one, so a charge of the other sign means that its window caught the other edge, and the cell fails with that point named. The first edge's charge is integrated from t = 0 and the second's from the middle of the quiet time between the edges, because an integral that starts on the second edge's breakpoint came out up to 0.25% apart in a batch and a pipe run of the same block
    * - load
      - an ideal capacitor on the arc's output; other outputs carry none
 
@@ -38,12 +38,16 @@ Pass n is cached under the SHA-256 of the circuit, of blocks 1 to n, of every mo
 Grid and sizing
 ---------------
 
-index_1 is input_net_transition: seven slews from 5 ps to 1.5 ns, geometric. index_2 is total_output_net_capacitance: seven loads from 0.5 fF to the load at which the output slew reaches 1.5 ns, geometric. That largest load is found in the session itself before the grid. Two transients at the smallest slew give the output slew at 50 fF and at the load that this first slew points to, the line through them gives the largest load, and the same line sizes every later window. max_transition and max_capacitance are the largest slew and load of the final grid.
+index_1 is input_net_transition: seven slews from 5 ps to 1.5 ns, geometric. index_2 is total_output_net_capacitance: seven loads from 0.5 fF to the largest load, geometric. The largest load of an output is the one at which its output slew reaches 1.5 ns in its slowest arc and side state.
+
+The sizing pass finds that load for every arc and side state of the cell. Two transients at the smallest slew give the output slew at 50 fF and at the load that this first slew points to, and the line through them gives the load at which the slew reaches 1.5 ns. The arc and side state with the smallest such load set the output's load axis, and their line sizes every later window, so max_transition holds up to max_capacitance in every state. The output slew is measured between the slew thresholds, so the target of the line is 1.5 ns times slew_derate_from_library.
+
+Every pin carries max_transition, the largest slew that its tables were run at, and every output carries max_capacitance, the largest load of its final grid. The library's default_max_transition is the smallest max_transition of its pins.
 
 Centre checks and refinement
 ----------------------------
 
-The first pass also runs the centre of every interval of the grid. Bilinear interpolation of the table at each centre is compared with the centre run. Where they differ by more than half of the arc bound (2.5% or 1 ps, whichever is larger), the interval is split on one axis: the axis whose second divided differences on the grid predict the larger interpolation error, or both where neither prediction reaches a quarter of the miss. A split adds a whole row or column to the table, so the next pass runs the new grid points and the centres of the new intervals. After three passes, an interval still past the full bound (5% or 2 ps) takes its cell out of the written library, and the cell is printed as a miss with the worst interval and its error.
+The grid pass also runs the centre of every interval of the grid. Bilinear interpolation of the table at each centre is compared with the centre run. Where they differ by more than half of the arc bound (2.5% or 1 ps, whichever is larger), the interval is split on one axis: the axis whose second divided differences on the grid predict the larger interpolation error, or both where neither prediction reaches a quarter of the miss. A split adds a whole row or column to the table, so the next pass runs the new grid points and the centres of the new intervals. After three passes, an interval still past the full bound (5% or 2 ps) takes its cell out of the written library, and the cell is printed on standard error as a miss with the worst interval and its error. The command writes the rest and exits 3.
 
 Side states
 -----------
@@ -53,7 +57,7 @@ cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/
 Cost
 ----
 
-The first pass of an inverter runs 87 transients: two for sizing, 49 grid points and 36 centres. Each later pass runs the points that its splits add. The table below compares revision f63191f, where every pass was an ngspice session of its own, with revision e1f2fa0, where every pass of a cell goes to one live session. Both ran the inverter family at tt_025C_1v80 (``whet anchor``) and then at sf_025C_1v80 (``whet characterise``), side by side on this machine, each from a fresh clone with no build folder, on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) with ``-jobs 2``. Seconds run from a session's start, or from the sending of a block, to its end, summed over the cell's sessions or blocks, so they add up to core seconds. A model load is an ngspice process started.
+The sizing pass runs two transients for each arc and side state, so two for an inverter. The grid pass of an inverter runs 85, for 49 grid points and 36 centres. Each later pass runs the points that its splits add. The table below compares revision f63191f, where every pass was an ngspice session of its own, with revision e1f2fa0, where every pass of a cell goes to one live session. Both ran the inverter family at tt_025C_1v80 (``whet anchor``) and then at sf_025C_1v80 (``whet characterise``), side by side on this machine, each from a fresh clone with no build folder, on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) with ``-jobs 2``. Seconds run from a session's start, or from the sending of a block, to its end, summed over the cell's sessions or blocks, so they add up to core seconds. A model load is an ngspice process started.
 
 .. list-table::
    :header-rows: 1

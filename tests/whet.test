@@ -13,7 +13,11 @@ file mkdir $scratch
 proc whet {project args} {
     set out [file join $::scratch out]
     set err [file join $::scratch err]
-    set code [catch {exec tclsh [file join $project bin whet] {*}$args >$out 2>$err}]
+    set code 0
+    if {[catch {exec tclsh [file join $project bin whet] {*}$args >$out 2>$err} message options]} {
+        set code [dict get $options -errorcode]
+        set code [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
+    }
     list $code [slurp $out] [string trimright [slurp $err]]
 }
 
@@ -209,7 +213,7 @@ test whet-characterise-extrapolation {an extrapolation is announced before the f
     file delete -force [file join $project build]
 } -result {0 1}
 
-test whet-characterise-no-cell {a corner without a cell fails, removing its old library} -setup {
+test whet-characterise-no-cell {a corner without a cell fails with status 3, removing its old library} -setup {
     set library [file join $project build lib plain sky130_fd_sc_hd__sf_025C_1v80.lib]
     file mkdir [file dirname $library]
     close [open $library w]
@@ -220,7 +224,7 @@ test whet-characterise-no-cell {a corner without a cell fails, removing its old 
         [lsearch -all -inline -regexp [lines $err] {^(miss|corner|whet)}]
 } -cleanup {
     file delete -force [file join $project build]
-} -match glob -result {1 0 {{removed build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib}} {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: sky130_fd_sc_hd__inv_1@sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written and the old one is removed} {whet: 1 cell missing from the libraries}}}
+} -match glob -result {3 0 {{removed build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib}} {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: sky130_fd_sc_hd__inv_1@sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written and the old one is removed} {whet: 1 cell missing from the libraries}}}
 
 test whet-characterise-no-cell-fresh {a corner without a cell fails with no library to remove} -body {
     lassign [whet $project characterise sf_025C_1v80 -cells inv_1,inv_2 -jobs 1] code out err
@@ -228,7 +232,7 @@ test whet-characterise-no-cell-fresh {a corner without a cell fails with no libr
         [lsearch -all -inline -regexp [lines $err] {^(miss|corner|whet)}]
 } -cleanup {
     file delete -force [file join $project build]
-} -match glob -result {1 {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: *} {miss sky130_fd_sc_hd__inv_2 sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written} {whet: 2 cells missing from the libraries}}}
+} -match glob -result {3 {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: *} {miss sky130_fd_sc_hd__inv_2 sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written} {whet: 2 cells missing from the libraries}}}
 
 # the package
 

@@ -18,12 +18,14 @@ Run the tests:
 
 | command | action |
 |---|---|
-| `whet corners` | lists the kit's shipped corners and the corner specs in corners/, marking duplicates and extrapolations |
-| `whet characterise CORNER [-cells LIST] [-view plain] [-jobs N]` | characterises a spec or one of its expanded corners and writes build/lib/VIEW/sky130_fd_sc_hd__CORNER.lib |
-| `whet anchor CORNER [...]` | the same at a corner the kit ships, written under build/anchor and never released |
-| `whet pending` | prints signoff/pending and fails if an accuracy check stands on it |
+| `whet corners` | lists the kit's shipped corners and the corner specs in corners/, marking duplicates and extrapolations; a spec that can't be read is listed with its error, and the command then exits 1 |
+| `whet characterise CORNER [-cells LIST] [-jobs N]` | characterises a spec or one of its expanded corners and writes build/lib/VIEW/sky130_fd_sc_hd__CORNER.lib, VIEW being the spec's view key |
+| `whet anchor CORNER [-cells LIST] [-view plain\|extracted] [-jobs N]` | the same at a corner the kit ships, written under build/anchor and never released |
+| `whet pending` | prints signoff/pending and fails if an accuracy check or a pattern row stands on it |
 
-CORNER is a spec name from corners/ (every supply of the spec) or one expanded corner name. Cells are given by short or full name, and the default is the whole table in cells/sky130_fd_sc_hd.cells. `-jobs` defaults to the core count. Each cell and corner spec has one live ngspice session on one thread, which loads the models once and takes every pass of that cell, and a run that was stopped resumes at the first pass that is not in build/cache. A spec whose corner equals a shipped one is refused with the name of the shipped file, and a temperature outside -40 to 125 C is reported as an extrapolation.
+CORNER is a spec name from corners/ (every supply of the spec) or one expanded corner name. Cells are given by short or full name, and leaving `-cells` out runs the whole table in cells/sky130_fd_sc_hd.cells. An empty list and a cell named twice are refused. `-jobs` takes a count of one or more, and leaving it out uses the core count. The view of a new corner is its spec's view key, so `whet characterise` takes no `-view`. Each cell and corner spec has one live ngspice session on one thread, which loads the models once and takes every pass of that cell, and a run that was stopped resumes at the first pass that is not in build/cache. A spec whose corner equals a shipped one is refused with the name of the shipped file. A temperature outside -40 to 125 C is announced as an extrapolation before the first run and noted in the library's comment. A spec in corners/ that can't be read, or that gives the same corner name as another, is skipped with a one-line notice, and asking for it fails with its error.
+
+`whet characterise` and `whet anchor` exit 0 when every cell is written. A cell that misses is left out of its library, the rest is written, each miss is printed on standard error with its error, and the command exits 3. A corner that writes no cell removes its old library, so that no stale file is judged. Any other failure exits 1.
 
 ## Sign-off
 
