@@ -235,6 +235,13 @@ test corner-specs-clash-three {three specs giving one corner are all bad} -body 
     lsort -unique [lmap entry [corner::specs $dir] {dict get $entry error}]
 } -match glob -result {{corner tt_025C_1v20 comes from *three/a.corner, *three/b.corner and *three/c.corner}}
 
+test corner-specs-name-clash {a spec named as another spec's corner makes both bad} -body {
+    set dir [folder named [file join $root corners tt_025C.corner] tt_025C \
+        [file join $cases corner-name-clash.corner] tt_025C_1v20 \
+        [file join $root corners sf_025C_1v80.corner] sf_025C_1v80]
+    list [verdicts [corner::specs $dir]] [catch {corner::find $dir tt_025C_1v20 $bounds} message] $message
+} -match glob -result {{{sf_025C_1v80 ok} {tt_025C {tt_025C_1v20 names both the spec *named/tt_025C_1v20.corner and a corner of *named/tt_025C.corner}} {tt_025C_1v20 {tt_025C_1v20 names both the spec *named/tt_025C_1v20.corner and a corner of *named/tt_025C.corner}}} 1 {tt_025C_1v20 names both the spec *}}
+
 test corner-specs-bad {a spec that does not read is kept with its error beside the good ones} -body {
     set entries [corner::specs $bad]
     list [verdicts $entries] [lindex $entries 0]

@@ -150,6 +150,11 @@ test whet-characterise-option-no-value {an option without its value is refused} 
     list $code $out [lindex [lines $err] 0] [file exists [file join $project build]]
 } -result {1 {} {whet: option -cells needs a value} 0}
 
+test whet-characterise-option-value-dash {an option followed by another option has no value} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells -view -jobs 1] code out err
+    list $code $out [lindex [lines $err] 0] [file exists [file join $project build]]
+} -result {1 {} {whet: option -cells needs a value} 0}
+
 test whet-characterise-view {characterise refuses -view, since the view of a spec is its view key} -body {
     lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -view plain -jobs 1] code out err
     list $code $out $err [file exists [file join $project build]]

@@ -215,16 +215,34 @@ proc corner::specs {dir} {
     }
 
     # both sides of a clash are bad, since either would overwrite the other's library
+    set clashes {}
     dict for {name indices} $owners {
         if {[llength $indices] < 2} {
             continue
         }
         set from [lmap index $indices {lindex $paths $index}]
         if {[llength $from] == 2} {
-            set message "corner $name comes from both [join $from { and }]"
+            lappend clashes $indices "corner $name comes from both [join $from { and }]"
         } else {
-            set message "corner $name comes from [join [lrange $from 0 end-1] {, }] and [lindex $from end]"
+            lappend clashes $indices "corner $name comes from [join [lrange $from 0 end-1] {, }] and [lindex $from end]"
         }
+    }
+
+    # a spec named as another spec's corner would make a corner name mean two runs
+    foreach spec $specs path $paths index [control::range [llength $specs]] {
+        set name [dict get $spec spec]
+        if {![dict exists $owners $name] || $index in [dict get $owners $name]} {
+            continue
+        }
+        foreach owner [dict get $owners $name] {
+            if {$owner != $index} {
+                lappend clashes [list $index $owner] \
+                    "$name names both the spec $path and a corner of [lindex $paths $owner]"
+            }
+        }
+    }
+
+    foreach {indices message} $clashes {
         foreach index $indices {
             set spec [lindex $specs $index]
             if {[dict exists $spec error]} {
