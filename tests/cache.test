@@ -22,6 +22,14 @@ proc slurp {path} {
     return $text
 }
 
+proc raw {path} {
+    set channel [open $path r]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # a fresh copy of the model tree per test
 proc modeltree {name} {
     set tree [file join $::scratch $name]
@@ -87,11 +95,17 @@ test cache-key-vanished {a file that vanished is an error naming it} -body {
 
 # entries
 
-test cache-store-load {an entry reads back as written} -body {
+test cache-store-load {an entry reads back as written, under a digest line of its text} -body {
     set folder [file join $scratch entries]
-    cache::store $folder abc "a:1 = 1e-12\nb:1 = 2e-12\n"
-    list [cache::load $folder abc] [glob -nocomplain -tails -directory $folder *]
-} -result [list "a:1 = 1e-12\nb:1 = 2e-12\n" abc]
+    set texts [list "a:1 = 1e-12\nb:1 = 2e-12\n" "a:1 = 3.65199E-15" "-a:1 = 1\r\n" ""]
+    set back {}
+    foreach text $texts {
+        cache::store $folder abc $text
+        lappend back [string equal [cache::load $folder abc] $text] \
+            [string equal [raw [cache::path $folder abc]] "sha256 [sha2::sha256 -hex -- $text]\n$text"]
+    }
+    list $back [glob -nocomplain -tails -directory $folder *]
+} -result {{1 1 1 1 1 1 1 1} abc}
 
 test cache-store-replace {a second store replaces the entry and leaves no temporary file} -body {
     set folder [file join $scratch replace]
@@ -112,13 +126,117 @@ test cache-drop {a dropped entry is gone} -body {
     list [file exists [cache::path $folder abc]] [cache::load $folder abc]
 } -result {0 {}}
 
+test cache-store-folder {an entry whose place is taken by a folder is refused, and the folder is left alone} -body {
+    set folder [file join $scratch store-folder]
+    file mkdir [cache::path $folder abc]
+    list [catch {cache::store $folder abc "a:1 = 1e-12"} message] $message \
+        [glob -nocomplain -tails -directory [cache::path $folder abc] *]
+} -match glob -result {1 {the entry */store-folder/abc is a folder} {}}
+
+# damaged entries
+
+test cache-load-cut {an entry cut inside its last number is refused} -body {
+    set folder [file join $scratch load-cut]
+    cache::store $folder abc "a:1 = 1e-12\nb:1 = 3.65199E-15"
+    set path [cache::path $folder abc]
+    write $path [string range [slurp $path] 0 end-1]
+    list [string match "*b:1 = 3.65199E-1" [slurp $path]] [catch {cache::load $folder abc} message] $message
+} -result {1 1 {digest mismatch}}
+
+test cache-load-no-digest {an entry without its digest line is refused} -body {
+    set folder [file join $scratch load-no-digest]
+    cache::store $folder abc "a:1 = 1e-12\nb:1 = 3.65199E-15"
+    set path [cache::path $folder abc]
+    write $path [join [lrange [split [slurp $path] \n] 1 end] \n]
+    list [catch {cache::load $folder abc} message] $message
+} -result {1 {no digest line}}
+
+test cache-load-garbled-digest {an entry whose digest line is cut short is refused} -body {
+    set folder [file join $scratch load-garbled]
+    cache::store $folder abc "a:1 = 1e-12"
+    set path [cache::path $folder abc]
+    write $path [string range [slurp $path] 0 39]
+    list [catch {cache::load $folder abc} message] $message
+} -result {1 {no digest line}}
+
+test cache-load-folder {an entry that is a folder is refused as unreadable} -body {
+    set folder [file join $scratch load-folder]
+    file mkdir [cache::path $folder abc]
+    list [catch {cache::load $folder abc} message] $message
+} -match glob -result {1 {unreadable: *}}
+
 test cache-measures {only the measure lines are kept} -body {
     cache::measures "Circuit: * test\nm_delay1 = 1e-12 targ= 2e-12\na:1 = 1e-12\nNo. of Data Rows : 1\nb:1 = failed\n"
 } -result "a:1 = 1e-12\nb:1 = failed"
 
-# a truncated entry
+# entries read by a session
 
-test cache-truncated {a truncated entry is run again and written whole} -body {
+# a session of one pass that prints its block's measures, with the values it hands back
+# kept in ::values
+proc job {name folder block expected} {
+    dict create name $name folder [file join $folder run] circuit $::deck files {} spiceinit $::spinit \
+        next [list apply {{block expected name last} {
+            if {$last ne ""} {
+                set ::values [dict get $last values]
+                return ""
+            }
+            dict create block $block expected $expected
+        }} $block $expected]
+}
+
+set cutblock "op\necho \"a:1 = 1e-12\"\necho \"b:1 = 3.65199E-15\"\n"
+
+# runs a session once to fill the cache, damages its entry with SCRIPT (given the entry's
+# path) and runs it again: the second run's status, cached flags and loads, its values and
+# whether its entry then reads back as the first run wrote it
+proc damaged {test script} {
+    set folder [file join $::scratch $test]
+    set cache [file join $folder cache]
+    set job [job $test $folder $::cutblock {a:1 b:1}]
+    run::sessions [list $job] 1 $cache
+    set key [cache::key [list $::deck $::cutblock] [list $::spinit] [run::version]]
+    set whole [cache::load $cache $key]
+
+    apply [list {path} $script] [cache::path $cache $key]
+    set ::values {}
+    set result [dict get [run::sessions [list $job] 1 $cache] $test]
+    list [dict get $result status] [lmap pass [dict get $result passes] {dict get $pass cached}] \
+        [dict get $result loads] $::values [string equal [cache::load $cache $key] $whole]
+}
+
+test cache-session-good {a good entry is taken from the cache without a word and loads no models} -body {
+    damaged good {}
+} -output {} -result {ok 1 0 {a:1 1e-12 b:1 3.65199e-15} 1}
+
+test cache-session-cut {an entry cut inside its last number is refused, announced and simulated again} -body {
+    damaged cut {
+        set text [slurp $path]
+        write $path [string range $text 0 end-1]
+        if {![string match "*b:1 = 3.65199E-1" [slurp $path]]} {
+            error "the entry does not end in the cut number"
+        }
+    }
+} -output "session cut pass 1: cache entry refused (digest mismatch), so the pass is simulated again\n" \
+    -result {ok 0 1 {a:1 1e-12 b:1 3.65199e-15} 1}
+
+test cache-session-no-digest {an entry without its digest line is refused, announced and simulated again} -body {
+    damaged nodigest {
+        write $path [join [lrange [split [slurp $path] \n] 1 end] \n]
+    }
+} -output "session nodigest pass 1: cache entry refused (no digest line), so the pass is simulated again\n" \
+    -result {ok 0 1 {a:1 1e-12 b:1 3.65199e-15} 1}
+
+test cache-session-folder {an entry that is a folder is refused as unreadable, announced and simulated again} -body {
+    damaged folder {
+        file delete $path
+        file mkdir $path
+    }
+} -match glob -output "session folder pass 1: cache entry refused (unreadable: *), so the pass is simulated again\n" \
+    -result {ok 0 1 {a:1 1e-12 b:1 3.65199e-15} 1}
+
+# an entry whose digest holds but which lacks a measure
+
+test cache-truncated {an entry that lacks a measure is refused, announced, run again and written whole} -body {
     set folder [file join $scratch truncated]
     set job [dict create name truncated folder [file join $folder run] circuit $deck files {} spiceinit $spinit \
         next [list apply {{block name last} {
@@ -136,7 +254,8 @@ test cache-truncated {a truncated entry is run again and written whole} -body {
     list [dict get $first status] [dict get $first passes] \
         [dict get $second status] [dict get $second passes] [dict get $second loads] \
         [string equal [cache::load [file join $folder cache] $key] $whole] $whole
-} -match glob -result [list ok {{pass 1 cached 0 seconds * transients 0}} ok {{pass 1 cached 0 seconds * transients 0}} 1 1 "a:1 = 1e-12\nb:1 = 2e-12"]
+} -match glob -output "session truncated pass 1: cache entry refused (it does not parse: truncated pass 1: 1 measures missing: b:1), so the pass is simulated again\n" \
+    -result [list ok {{pass 1 cached 0 seconds * transients 0}} ok {{pass 1 cached 0 seconds * transients 0}} 1 1 "a:1 = 1e-12\nb:1 = 2e-12"]
 
 file delete -force $scratch
 cleanupTests

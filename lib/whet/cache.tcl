@@ -23,7 +23,7 @@ proc cache::file_digest {path} {
 proc cache::key {texts files version} {
     set parts [list version $version]
     foreach text $texts {
-        lappend parts text [sha2::sha256 -hex $text]
+        lappend parts text [sha2::sha256 -hex -- $text]
     }
     foreach path [lsort -unique $files] {
         lappend parts $path [cache::file_digest $path]
@@ -35,14 +35,30 @@ proc cache::path {folder key} {
     return [file join $folder $key]
 }
 
+# an entry is the line "sha256 DIGEST", taken over the text below it, and then the text. A
+# damaged entry is an error that names the fault, and an absent one loads as empty.
 proc cache::load {folder key} {
     set path [cache::path $folder $key]
     if {![file exists $path]} {
         return ""
     }
-    set channel [open $path]
-    set text [read $channel]
+    if {[catch {open $path r} channel]} {
+        error "unreadable: $channel"
+    }
+    fconfigure $channel -encoding utf-8 -translation lf
+    set failed [catch {read $channel} entry]
     close $channel
+    if {$failed} {
+        error "unreadable: $entry"
+    }
+    set end [string first \n $entry]
+    if {$end < 0 || ![regexp {^sha256 ([0-9a-f]{64})$} [string range $entry 0 $end-1] -> digest]} {
+        error "no digest line"
+    }
+    set text [string range $entry $end+1 end]
+    if {[sha2::sha256 -hex -- $text] ne $digest} {
+        error "digest mismatch"
+    }
     return $text
 }
 
@@ -50,13 +66,18 @@ proc cache::drop {folder key} {
     file delete -force [cache::path $folder $key]
 }
 
-# written under a temporary name and renamed, so a reader never sees half an entry
+# written under a temporary name and renamed, so a reader never sees half an entry. A folder
+# in the entry's place is refused, because the rename would move the entry into it.
 proc cache::store {folder key text} {
     file mkdir $folder
     set path [cache::path $folder $key]
+    if {[file isdirectory $path]} {
+        error "the entry $path is a folder"
+    }
     set temporary $path.[pid].tmp
     set channel [open $temporary w]
-    puts -nonewline $channel $text
+    fconfigure $channel -encoding utf-8 -translation lf
+    puts -nonewline $channel "sha256 [sha2::sha256 -hex -- $text]\n$text"
     close $channel
     file rename -force $temporary $path
 }

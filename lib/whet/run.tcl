@@ -96,19 +96,27 @@ proc run::advance {name last} {
         }
         set pass [expr {[dict get $state($name) pass] + 1}]
         set blocks [list {*}[dict get $state($name) blocks] [dict get $request block]]
-        set key [cache::key [list [dict get $job circuit] {*}$blocks] [run::files $job] [run::version]]
+        if {[catch {cache::key [list [dict get $job circuit] {*}$blocks] [run::files $job] [run::version]} key]} {
+            run::fail $name "pass $pass: $key" 0
+            return
+        }
         dict set state($name) pass $pass
         dict set state($name) blocks $blocks
         dict set state($name) key $key
         dict set state($name) expected [dict get $request expected]
 
-        set text [cache::load $cachefolder $key]
+        # a damaged entry is announced and dropped, and the pass is simulated again
+        if {[catch {cache::load $cachefolder $key} text]} {
+            puts "session $name pass $pass: cache entry refused ($text), so the pass is simulated again"
+            catch {cache::drop $cachefolder $key}
+            break
+        }
         if {$text eq ""} {
             break
         }
         if {[catch {measure::parse $text [dict get $request expected] "$name pass $pass"} values]} {
-            puts "cache entry of $name pass $pass does not parse ($values), so the pass runs again"
-            cache::drop $cachefolder $key
+            puts "session $name pass $pass: cache entry refused (it does not parse: $values), so the pass is simulated again"
+            catch {cache::drop $cachefolder $key}
             break
         }
         dict lappend state($name) passes [dict create pass $pass cached 1]
