@@ -191,6 +191,23 @@ test run-session-no-folder {a session whose folder can't be made fails with the 
         [dict get $results two status]
 } -result {failed 1 ok}
 
+test run-session-no-log {a session whose log can't be opened fails with the cause instead of waiting} -body {
+    set job [job nolog one $three]
+    file mkdir [file join [dict get $job folder] ngspice.log]
+    set results [pool nolog [list $job [job nolog two $three]]]
+    list [lrange [brief [dict get $results one]] 0 end-1] [dict get $results one error] \
+        [dict get $results two status]
+} -match glob -result {{failed 0 {} 0} {one: can't start ngspice: couldn't open "*/nolog/runs/one/ngspice.log": illegal operation on a directory} ok}
+
+test run-session-no-cache {a pass whose cache entry can't be stored fails its session with the cause instead of waiting} -body {
+    set cache [file join $scratch nocache cache]
+    file mkdir [file dirname $cache]
+    set channel [open $cache w]
+    close $channel
+    set results [pool nocache [list [job nocache one $three]]]
+    list [lrange [brief [dict get $results one]] 0 end-1] [dict get $results one error] $::seen
+} -match glob -result {{failed 0 {} 1} {one: pass 1 could not be cached: can't create directory "*/nocache/cache": file already exists} {}}
+
 test run-pool-workers {a pool without a worker is refused rather than left waiting} -body {
     run::sessions {} 0 [file join $scratch cache]
 } -returnCodes error -result {the pool needs one worker or more, got '0'}

@@ -158,7 +158,7 @@ proc run::send {name} {
     set block [lindex [dict get $state($name) blocks] end]
     set folder [dict get $state($name) job folder]
     if {[catch {run::write [file join $folder pass$pass.txt] $block} message]} {
-        run::fail $name "pass $pass could not be written to its folder: $message"
+        run::fail $name "pass $pass could not be written to its folder: $message" 0
         return
     }
 
@@ -192,7 +192,10 @@ proc run::launch {name} {
     file copy -force [dict get $job spiceinit] [file join $folder .spiceinit]
     set log [open [file join $folder ngspice.log] w]
     set command [list sh -c {cd "$1" && exec ngspice -p deck.sp 2>&1} sh $folder]
-    set channel [open |$command r+]
+    if {[catch {open |$command r+} channel]} {
+        close $log
+        error $channel
+    }
     fconfigure $channel -blocking 0 -buffering full -translation lf
     dict set state($name) channel $channel
     dict set state($name) log $log
@@ -278,7 +281,7 @@ proc run::done {name} {
         return
     }
     if {[catch {cache::store $cachefolder [dict get $state($name) key] [cache::measures $text]} message]} {
-        run::fail $name "pass $pass could not be cached: $message"
+        run::fail $name "pass $pass could not be cached: $message" 0
         return
     }
     dict lappend state($name) passes [dict create pass $pass cached 0 seconds $seconds \
