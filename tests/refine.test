@@ -91,7 +91,7 @@ proc run::sessions {jobs workers cachefolder} {
         set name [dict get $job name]
         set last {}
         set pass 0
-        set result [dict create status ok passes {} loads 1 seconds 0 transients 0]
+        set result [dict create status ok passes {} loads 1 seconds 0 transients 0 warnings {}]
         while 1 {
             if {[catch {{*}[dict get $job next] $name $last} request]} {
                 dict set result status failed
@@ -164,5 +164,41 @@ test refine-step-axis {the passes split the slew axis where the step lies and le
     lassign [table::refine $store $session $axes $misses] axes points
     list [llength [dict get $axes 1v80 Y slews]] [llength [dict get $axes 1v80 Y loads]]
 } -result {4 3}
+
+# session lines and the times file
+
+set quiet [dict create status ok passes {{pass 1 cached 0 seconds 1.5 transients 4}} loads 1 \
+    seconds 1.5 transients 4 warnings {}]
+set noisy [dict replace $quiet warnings {{Warning: Eta0 = # is negative.} 2 {warning(<name>): Vds = #} 5}]
+
+test refine-warnings-line {a session's line gives its warnings, most frequent kind first, and nothing when there are none} -body {
+    set flow::costs {}
+    flow::sessions [dict create quiet@refine $quiet noisy@refine $noisy \
+        failed@refine [dict replace $noisy status failed error "failed@refine: ngspice exited"]]
+} -output "session quiet@refine: 1 pass (0 from the cache), 1.5 s, 4 transients, 1 model load
+session noisy@refine: 1 pass (0 from the cache), 1.5 s, 4 transients, 1 model load, 7 warnings: 5 of 'warning(<name>): Vds = #', 2 of 'Warning: Eta0 = # is negative.'
+session failed@refine: 1 pass (0 from the cache), 1.5 s, 4 transients, 1 model load, 7 warnings: 5 of 'warning(<name>): Vds = #', 2 of 'Warning: Eta0 = # is negative.', failed
+"
+
+test refine-warnings-order {kinds of unequal counts are ordered by count whichever comes first, equal ones by text} -body {
+    list [flow::warnings {b 2 a 5}] [flow::warnings {a 5 b 2}] [flow::warnings {b 3 a 3}] \
+        [flow::warnings {a 1}] [flow::warnings {}]
+} -result {{7 warnings: 5 of 'a', 2 of 'b'} {7 warnings: 5 of 'a', 2 of 'b'} {6 warnings: 3 of 'a', 3 of 'b'} {1 warning: 1 of 'a'} {}}
+
+test refine-warnings-times {the times file gives each session's warning count} -setup {
+    set savedroot $::whet::root
+    set ::whet::root [file join $root build work refine-[pid]]
+} -body {
+    set flow::costs {}
+    flow::sessions [dict create quiet@refine $quiet noisy@refine $noisy]
+    flow::record release plain [list [dict create spec refine]] {runs 1.5} 1.5
+    set channel [open [file join $::whet::root build times release-plain-refine.txt]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    lrange $lines 2 end
+} -cleanup {
+    file delete -force $::whet::root
+    set ::whet::root $savedroot
+} -match glob -output * -result [list "session\tquiet@refine\t1.5\t4\t1\t0" "session\tnoisy@refine\t1.5\t4\t1\t7"]
 
 cleanupTests

@@ -216,6 +216,55 @@ test run-pool-empty {no jobs give no results} -body {
     pool empty {}
 } -result {}
 
+# warnings
+
+test run-warning-kind {numbers and instance or model names give way to placeholders} -body {
+    lmap line {
+        {Warning: Eta0 = -0.0328129 is negative.}
+        {  Warning:   Eta0 = 1.5e-3 is negative.}
+        {warning, can't find model 'sky130_fd_pr__nfet_01v8__model.40' from line}
+        {Warning: rshg <= 0.0 for instance m.xdut.x1.msky130_fd_pr__pfet_01v8_hvt, set to 1.0e-3}
+        {*** warning(HiSIM_HV(xdut.x3)): Vds = +12 at .5 and 7}
+        {Warning: Node a is not available for device m1,}
+    } {run::warning_kind $line}
+} -result {{Warning: Eta0 = # is negative.} {Warning: Eta0 = # is negative.} {warning, can't find model '<name>' from line} {Warning: rshg <= # for instance <name>, set to #} {*** warning(<name>(<name>)): Vds = # at # and #} {Warning: Node a is not available for device m1,}}
+
+# the block echoes texts that ngspice prints as warnings, and the echoed commands and a line
+# that only mentions warnings must not be counted
+test run-session-warnings {a session's warnings are counted by kind over its passes} -body {
+    set passes [list \
+        [list [block "Warning: Eta0 = -0.0328129 is negative." \
+            "warning, can't find model 'sky130_fd_pr__nfet_01v8__model.40' from line" \
+            "Warning: Eta0 = -0.0291 is negative." "Comments and warnings go to log-file: bsim4.out" \
+            "a:1 = 1e-12"] {a:1}] \
+        [list [block "warning, can't find model 'sky130_fd_pr__pfet_01v8__model.12' from line" \
+            "Warning: Eta0 = -3.2e-2 is negative." "b:1 = 2e-12"] {b:1}]]
+    set results [pool warnings [list [job warnings one $passes] [job warnings quiet $three]]]
+    list [dict get $results one status] [lsort -stride 2 -index 0 [dict get $results one warnings]] \
+        [dict get $results quiet warnings]
+} -result {ok {{Warning: Eta0 = # is negative.} 3 {warning, can't find model '<name>' from line} 2} {}}
+
+# the kit's spinit turns the model check off, so only the copy with the check left on
+# prints BSIM4's Eta0 warning, once for each analysis
+test run-session-warnings-cold {inv_1 at ff and -40 C prints one Eta0 warning per analysis with the model check on} -body {
+    set paths [kit::paths sky130_fd_sc_hd]
+    set cold "* run test, inv_1 at ff and -40 C\n.lib [dict get $paths models] ff\n"
+    append cold ".include [dict get $paths netlist]\n.temp -40\nvpwr vpwr 0 1.98\n"
+    append cold "va a 0 pwl(0 0 100p 0 200p 1.98)\nxdut a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1\ncload y 0 5f\n.end\n"
+    set passes [list [list "tran 1p 400p\nop\necho \"t:1 = 1\"\n" {t:1}] [list "tran 1p 400p\necho \"t:2 = 2\"\n" {t:2}]]
+    set jobs {}
+    foreach {name spinit} [list kit $spinit check [file join $cases run-spinit-modcheck]] {
+        set job [job cold $name $passes $spinit]
+        dict set job circuit $cold
+        lappend jobs $job
+    }
+    set results [pool cold $jobs]
+    set log [slurp [file join $scratch cold runs check ngspice.log]]
+    list [dict get $results kit status] [dict get $results kit warnings] \
+        [dict get $results check status] [dict get $results check warnings] \
+        [regexp -all -line {^Warning: Eta0 = -[0-9.]+ is negative\.$} $log]
+} -result {ok {} ok {{Warning: Eta0 = # is negative.} 3} 3}
+
 # cache and resume
 
 test run-session-cached {a second run takes every pass from the cache and loads nothing} -body {

@@ -171,8 +171,8 @@ proc flow::record {mode view corners stages total} {
         lappend lines [format "stage\t%s\t%.1f" $stage $seconds]
     }
     lappend lines [format "stage\ttotal\t%.1f" $total]
-    foreach {session seconds transients loads} $costs {
-        lappend lines [format "session\t%s\t%.1f\t%d\t%d" $session $seconds $transients $loads]
+    foreach {session seconds transients loads warnings} $costs {
+        lappend lines [format "session\t%s\t%.1f\t%d\t%d\t%d" $session $seconds $transients $loads $warnings]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -208,14 +208,37 @@ proc flow::sessions {results} {
         set text [format "session %s: %d pass%s (%d from the cache), %.1f s, %d transients, %d model load%s" \
             $jobname [llength $passes] [expr {[llength $passes] == 1 ? "" : "es"}] $cached \
             [dict get $result seconds] [dict get $result transients] $loads [expr {$loads == 1 ? "" : "s"}]]
+        set warnings [flow::warnings [dict get $result warnings]]
+        if {$warnings ne ""} {
+            append text ", " $warnings
+        }
         if {[dict get $result status] ne "ok"} {
             append text ", failed"
         }
         puts $text
         if {$cached < [llength $passes] || $loads > 0} {
-            lappend costs $jobname [dict get $result seconds] [dict get $result transients] $loads
+            set count 0
+            foreach number [dict values [dict get $result warnings]] {
+                incr count $number
+            }
+            lappend costs $jobname [dict get $result seconds] [dict get $result transients] $loads $count
         }
     }
+}
+
+# a session's warnings, most frequent kind first, or nothing when it printed none
+proc flow::warnings {kinds} {
+    set total 0
+    set parts {}
+    set ordered [lsort -stride 2 -index 1 -integer -decreasing [lsort -stride 2 -index 0 $kinds]]
+    foreach {kind count} $ordered {
+        incr total $count
+        lappend parts "$count of '$kind'"
+    }
+    if {$total == 0} {
+        return ""
+    }
+    return [format "%d warning%s: %s" $total [expr {$total == 1 ? "" : "s"}] [join $parts ", "]]
 }
 
 # runs every session and returns the tables of those that finished and the reasons of

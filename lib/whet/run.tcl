@@ -39,7 +39,8 @@ proc run::marker {pass} {
 # one live ngspice per job {name folder circuit files spiceinit next}; NEXT is called with the
 # job's name and the last pass ({} before the first) and returns {block TEXT expected NAMES}
 # for the next pass, or nothing once the job is done. Each result holds the status, the error
-# of a failed job, every pass with its cost and the number of model loads.
+# of a failed job, every pass with its cost, the number of model loads and ngspice's
+# warnings counted by kind.
 proc run::sessions {jobs count folder} {
     variable state
     variable results
@@ -66,7 +67,8 @@ proc run::sessions {jobs count folder} {
             error "two sessions are named $name"
         }
         set state($name) [dict create job $job pass 0 blocks {} channel "" phase idle \
-            passes {} loads 0 partial "" output "" recent {} compatibility "" finished 0]
+            passes {} loads 0 partial "" output "" recent {} compatibility "" finished 0 \
+            warnings [dict create]]
         incr unfinished
     }
     foreach job $jobs {
@@ -248,6 +250,11 @@ proc run::line {name line} {
     if {[regexp -nocase {compatibility mode} $line] && [dict get $state($name) compatibility] eq ""} {
         dict set state($name) compatibility [string trim $line]
     }
+    if {[regexp -nocase {^[\s*]*(?:numparam\s+)?warning\M} $line]} {
+        set warnings [dict get $state($name) warnings]
+        dict incr warnings [run::warning_kind $line]
+        dict set state($name) warnings $warnings
+    }
     if {[string first "Error:" $line] >= 0} {
         run::fail $name "pass [dict get $state($name) pass]: ngspice printed an error"
         return
@@ -301,6 +308,14 @@ proc run::finish {name} {
     }
     dict set state($name) phase quitting
     run::type $name "quit\n" "ngspice did not take quit"
+}
+
+# numbers and instance or model names become placeholders, so a warning that ngspice repeats
+# for every instance, bin and analysis counts as one kind. A top-level name such as m1 is kept.
+proc run::warning_kind {line} {
+    set text [regsub -all {\s+} [string trim $line] " "]
+    set text [regsub -all {[A-Za-z_][A-Za-z0-9_]*(?:[.:/#][A-Za-z0-9_]+)+|[A-Za-z0-9]*_[A-Za-z0-9_]*} $text <name>]
+    return [regsub -all {(^|[^A-Za-z0-9_])[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?} $text {\1#}]
 }
 
 proc run::ended {name} {
@@ -378,7 +393,7 @@ proc run::settle {name status error} {
         }
     }
     set result [dict create status $status passes $passes loads [dict get $state($name) loads] \
-        seconds $seconds transients $transients]
+        seconds $seconds transients $transients warnings [dict get $state($name) warnings]]
     if {$status ne "ok"} {
         dict set result error $error
     }
