@@ -39,7 +39,8 @@ proc run::marker {pass} {
 # one live ngspice per job {name folder circuit files spiceinit next}; NEXT is called with the
 # job's name and the last pass ({} before the first) and returns {block TEXT expected NAMES}
 # for the next pass, or nothing once the job is done. Each result holds the status, the error
-# of a failed job, every pass with its cost and the number of model loads.
+# of a failed job, every pass with its cost, the number of model loads and ngspice's
+# warnings counted by kind.
 proc run::sessions {jobs count folder} {
     variable state
     variable results
@@ -66,7 +67,8 @@ proc run::sessions {jobs count folder} {
             error "two sessions are named $name"
         }
         set state($name) [dict create job $job pass 0 blocks {} channel "" phase idle \
-            passes {} loads 0 partial "" output "" recent {} compatibility "" finished 0]
+            passes {} loads 0 partial "" output "" recent {} compatibility "" finished 0 \
+            warnings [dict create]]
         incr unfinished
     }
     foreach job $jobs {
@@ -96,19 +98,27 @@ proc run::advance {name last} {
         }
         set pass [expr {[dict get $state($name) pass] + 1}]
         set blocks [list {*}[dict get $state($name) blocks] [dict get $request block]]
-        set key [cache::key [list [dict get $job circuit] {*}$blocks] [run::files $job] [run::version]]
+        if {[catch {cache::key [list [dict get $job circuit] {*}$blocks] [run::files $job] [run::version]} key]} {
+            run::fail $name "pass $pass: $key" 0
+            return
+        }
         dict set state($name) pass $pass
         dict set state($name) blocks $blocks
         dict set state($name) key $key
         dict set state($name) expected [dict get $request expected]
 
-        set text [cache::load $cachefolder $key]
+        # a damaged entry is announced and dropped, and the pass is simulated again
+        if {[catch {cache::load $cachefolder $key} text]} {
+            puts "session $name pass $pass: cache entry refused ($text), so the pass is simulated again"
+            catch {cache::drop $cachefolder $key}
+            break
+        }
         if {$text eq ""} {
             break
         }
         if {[catch {measure::parse $text [dict get $request expected] "$name pass $pass"} values]} {
-            puts "cache entry of $name pass $pass does not parse ($values), so the pass runs again"
-            cache::drop $cachefolder $key
+            puts "session $name pass $pass: cache entry refused (it does not parse: $values), so the pass is simulated again"
+            catch {cache::drop $cachefolder $key}
             break
         }
         dict lappend state($name) passes [dict create pass $pass cached 1]
@@ -150,7 +160,7 @@ proc run::send {name} {
     set block [lindex [dict get $state($name) blocks] end]
     set folder [dict get $state($name) job folder]
     if {[catch {run::write [file join $folder pass$pass.txt] $block} message]} {
-        run::fail $name "pass $pass could not be written to its folder: $message"
+        run::fail $name "pass $pass could not be written to its folder: $message" 0
         return
     }
 
@@ -184,7 +194,10 @@ proc run::launch {name} {
     file copy -force [dict get $job spiceinit] [file join $folder .spiceinit]
     set log [open [file join $folder ngspice.log] w]
     set command [list sh -c {cd "$1" && exec ngspice -p deck.sp 2>&1} sh $folder]
-    set channel [open |$command r+]
+    if {[catch {open |$command r+} channel]} {
+        close $log
+        error $channel
+    }
     fconfigure $channel -blocking 0 -buffering full -translation lf
     dict set state($name) channel $channel
     dict set state($name) log $log
@@ -237,6 +250,11 @@ proc run::line {name line} {
     if {[regexp -nocase {compatibility mode} $line] && [dict get $state($name) compatibility] eq ""} {
         dict set state($name) compatibility [string trim $line]
     }
+    if {[regexp -nocase {^[\s*]*(?:numparam\s+)?warning\M} $line]} {
+        set warnings [dict get $state($name) warnings]
+        dict incr warnings [run::warning_kind $line]
+        dict set state($name) warnings $warnings
+    }
     if {[string first "Error:" $line] >= 0} {
         run::fail $name "pass [dict get $state($name) pass]: ngspice printed an error"
         return
@@ -270,7 +288,7 @@ proc run::done {name} {
         return
     }
     if {[catch {cache::store $cachefolder [dict get $state($name) key] [cache::measures $text]} message]} {
-        run::fail $name "pass $pass could not be cached: $message"
+        run::fail $name "pass $pass could not be cached: $message" 0
         return
     }
     dict lappend state($name) passes [dict create pass $pass cached 0 seconds $seconds \
@@ -290,6 +308,14 @@ proc run::finish {name} {
     }
     dict set state($name) phase quitting
     run::type $name "quit\n" "ngspice did not take quit"
+}
+
+# numbers and instance or model names become placeholders, so a warning that ngspice repeats
+# for every instance, bin and analysis counts as one kind. A top-level name such as m1 is kept.
+proc run::warning_kind {line} {
+    set text [regsub -all {\s+} [string trim $line] " "]
+    set text [regsub -all {[A-Za-z_][A-Za-z0-9_]*(?:[.:/#][A-Za-z0-9_]+)+|[A-Za-z0-9]*_[A-Za-z0-9_]*} $text <name>]
+    return [regsub -all {(^|[^A-Za-z0-9_])[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?} $text {\1#}]
 }
 
 proc run::ended {name} {
@@ -367,7 +393,7 @@ proc run::settle {name status error} {
         }
     }
     set result [dict create status $status passes $passes loads [dict get $state($name) loads] \
-        seconds $seconds transients $transients]
+        seconds $seconds transients $transients warnings [dict get $state($name) warnings]]
     if {$status ne "ok"} {
         dict set result error $error
     }
