@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
+The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,78 @@ The architecture was reviewed before any design work, and the first eight rows b
      - low
      - ``quit`` is sent, the output is read to end of file, and only then is the channel closed.
      - tests/run.test (run-session-folder: the log ends with ngspice's own last line), and tests/accuracy.test (accuracy-live-batch ends its session this way).
+   * - 14
+     - Input pins carried no max_transition and the library no default_max_transition, so OpenSTA extrapolated an input slew past 1.5 ns without a word.
+     - medium
+     - Every pin carries max_transition, the largest slew that its tables were run at, and the header carries default_max_transition, the smallest of them.
+     - tests/liberty.test (liberty-1.4: on a two-cell netlist OpenSTA reports an input slew of 0.81 ns at a pin limited to 0.8 ns as a violation, and 0.79 ns as none; liberty-3.18, liberty-3.19), tests/table.test (table-9.6).
+   * - 15
+     - Output transitions were written as the time between the slew thresholds while the input ramp was built with slew_derate_from_library, so a header with a derate other than 1 gave tables that disagree with their own index by that factor.
+     - low
+     - A transition is the time between the slew thresholds divided by the derate, and the sizing line aims at the largest table slew times the derate.
+     - tests/table.test (table-8.5 on tests/cases/kit-header-derate.lib, derate 0.5: an output with the input ramp's own time between thresholds gets the input's slew as its transition), tests/deck.test (deck-block-sizing-target).
+   * - 16
+     - The load axis and max_capacitance were sized from the first side state of the first arc only, so a slower side state broke max_transition below max_capacitance.
+     - medium
+     - A sizing pass runs the sizing line for every arc and side state, and the one that reaches the largest slew at the smallest load sets the output's load axis and its window line.
+     - tests/table.test (table-10.1 to table-10.6: the slower side state and the slower arc in both orders, a tie, the geometric axis, a missing line, a load at or below the smallest), tests/deck.test (deck-expected-sizing: 63 sizing names for a221oi_1's 21 arc and side-state pairs).
+   * - 17
+     - Pin capacitance was the absolute value of the charge, so a window that caught the other edge passed as a capacitance.
+     - medium
+     - The rising edge's charge must be drawn from the source and the falling edge's returned to it, otherwise the cell fails naming the point.
+     - tests/table.test (table-9.7, table-9.8).
+   * - 18
+     - ``-cells ""`` ran the whole cell table, ``-cells inv_1,inv_1`` ran two sessions into one folder, ``-jobs 0`` meant every core, and a mistyped option printed the usage without naming it.
+     - medium
+     - An empty list, a repeated cell (in either spelling), a count below one, an option given twice or without its value, and an unknown option are refused by name before anything runs.
+     - tests/whet.test (whet-characterise-cells-empty, -cells-repeated, -jobs-zero, -option-mistyped, -option-twice, -option-no-value, -option-value-dash).
+   * - 19
+     - One bad spec in corners/ stopped every command, ``whet corners`` too.
+     - medium
+     - A spec that can't be read, or that gives the same corner name as another (also where a spec is named as another spec's corner), is bad on every side. ``whet corners`` lists it with its error and exits 1, characterisation of a good spec goes on with a one-line notice, and asking for a bad spec fails with its error.
+     - tests/corner.test (corner-specs-clash, -clash-three, -name-clash, -bad, corner-find-beside-bad, -bad, -unknown-bad, -all-bad, corner-listing-bad), tests/whet.test (whet-corners-bad, whet-characterise-beside-bad, whet-characterise-bad-itself).
+   * - 20
+     - An extrapolated temperature was announced only after the simulations.
+     - low
+     - It is announced before the first stage, as ``whet corners`` marks it.
+     - tests/whet.test (whet-characterise-extrapolation: the line is the first of the output, ahead of every session line).
+   * - 21
+     - ``whet characterise`` exited 0 when a cell left the library, and a corner that wrote no cell kept its old library for sign-off to judge.
+     - medium
+     - Each miss is printed on standard error with its error, the rest is written and the command exits 3. A corner that writes no cell removes its old library and says so. .ci/run goes on to sign-off on status 3 and stops on any other failure.
+     - tests/whet.test (whet-characterise-no-cell, whet-characterise-no-cell-fresh), tests/flow.test (flow-characterise-rest: inv_2's session fails and inv_1 is written, with the pool replaced by one that answers every measure with a constant, so no ngspice runs).
+   * - 22
+     - The spec's view key was read and then ignored in favour of the -view option.
+     - low
+     - The view of a new corner is its spec's view key, and ``whet characterise`` refuses -view. ``whet anchor``, which has no spec, keeps -view.
+     - tests/whet.test (whet-characterise-view, whet-characterise-view-key, whet-anchor-view).
+   * - 23
+     - A missing stage file was skipped when the package loaded, and an error while opening the log or storing a cache entry ended in a pool that would wait forever.
+     - medium
+     - The package stops naming a missing stage file. A log that can't be opened, a key that can't be made and an entry that can't be stored fail their session with the cause.
+     - tests/whet.test (whet-stage-missing), tests/run.test (run-session-no-log, run-session-no-cache, run-session-no-folder).
+   * - 24
+     - The revision stamp in a library header ignored untracked files, so a library built from an uncommitted corner spec looked committed.
+     - low
+     - The stamp counts untracked files under corners/ and cells/ beside any uncommitted change.
+     - tests/flow.test (flow-revision-clean, -untracked, -untracked-both, -untracked-elsewhere, -changed-untracked, -changed).
+   * - 25
+     - A cache entry had no digest, so an entry cut inside its last number (``3.65199E-15`` read as ``3.65199E-1``) passed as a value, and a damaged entry was simulated again without notice.
+     - high
+     - Each entry begins with the SHA-256 of its text. An entry without it, with a digest that does not match or that can't be read is announced, deleted and simulated again.
+     - tests/cache.test (cache-store-load, cache-store-folder, cache-load-cut, -no-digest, -garbled-digest, -folder, and in live sessions cache-session-good, -cut, -no-digest, -folder, cache-truncated).
+   * - 26
+     - signoff/pending carried pattern rows copied from the lock (miss:case:*, miss:cell:*, hd_extracted:liberty:*/present), which excuse every future miss in advance.
+     - medium
+     - The pattern rows are gone, and ``whet pending``, which CI runs, fails on a row whose key holds a pattern.
+     - tests/pending.test (pending-concrete, pending-patterns, pending-command-pattern).
+   * - 27
+     - ngspice's warnings were not counted, so a corner whose models complain on every transient looked like any other.
+     - low
+     - Each session counts its warnings by kind and prints them with its cost, and the count is kept in build/times. With the kit's spinit the BSIM4 parameter check is off, and inv_1 at ff and -40 C prints none.
+     - tests/run.test (run-warning-kind, run-session-warnings, run-session-warnings-cold with the check on), tests/refine.test (refine-warnings-line, -order, -times).
+   * - 28
+     - The review asked for three more tests: a table resolved exactly on the third refinement pass, the cap on listed missing measure names, and the area check just below zero.
+     - low
+     - The tests were added, and no fix was needed.
+     - tests/refine.test (refine-third-pass: three passes keep the cell, and with two it leaves), tests/measure.test (measure-parse-missing-cap: five names listed, the sixth counted), tests/kit.test (kit-area-below-zero), tests/liberty.test (liberty-6.6 at -0.0001).

@@ -33,7 +33,9 @@ Each session runs ``ngspice -p deck.sp`` in a folder of its own (build/runs/SPEC
 
 A pass is written to the session's standard input in the background while its output is read, because ngspice echoes every line it reads and a large block fills both pipes. The block ends by echoing a marker, which is matched as a whole line. At the marker the worker is free, and the pass is parsed, cached and reviewed in the reader's callback. A cell's next pass goes to its own session ahead of any session that has not started yet, so no cell waits for another and the models are loaded once per cell, corner and view. The last pass is followed by ``quit``, and the output is read to its end before the channel is closed. A session that exits, prints an ngspice ``Error:`` line or a garbled measure line, or ends a block without its marker fails its cell with ngspice's last lines, and that pass leaves no cache entry. Every block sets up the vectors it uses, so it needs nothing from the passes before it.
 
-Pass n is cached under the SHA-256 of the circuit, of blocks 1 to n, of every model file that the .lib section reads, of .spiceinit and of ngspice's version line. A run that was stopped resumes at the first pass without an entry, with one model load for the rest. A cell's folder keeps the deck, each pass's block (pass1.txt, ...) and the session's log.
+Pass n is cached under the SHA-256 of the circuit, of blocks 1 to n, of every model file that the .lib section reads, of .spiceinit and of ngspice's version line. A run that was stopped resumes at the first pass without an entry, with one model load for the rest. Each entry begins with the SHA-256 of its own text. An entry without that line, with a digest that does not match, or that can't be read is announced with its session and pass, deleted and simulated again. A cell's folder keeps the deck, each pass's block (pass1.txt, ...) and the session's log.
+
+ngspice's warnings are counted by kind, the kind being the warning's text with numbers and instance or model names replaced, and the count is printed with the session's cost and kept in build/times. The kit's spinit sets ``ng_nomodcheck``, so the BSIM4 parameter check is off, and inv_1 at ff and -40 C prints no warning. With the check on (tests/cases/run-spinit-modcheck), the kit's models print ``Eta0 = ... is negative`` once per analysis.
 
 Grid and sizing
 ---------------

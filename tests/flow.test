@@ -78,5 +78,71 @@ test flow-revision-changed {a changed file alone keeps its wording} -body {
     string map [list [git $repository rev-parse --short HEAD] HEAD] [revision $repository]
 } -result {HEAD with uncommitted changes}
 
+# a run of two cells in which one session fails: the pool is replaced by one that answers
+# every measure with a constant, except for the failing cell, so no ngspice runs
+proc constant {name} {
+    switch -- [dict get [measure::fields $name] kind] {
+        cmax {return 1e-13}
+        slope {return 1e4}
+        intercept {return 1e-12}
+        charge_rise {return -3.7e-15}
+        charge_fall {return 3.7e-15}
+        default {return 5e-11}
+    }
+}
+
+proc constant_sessions {jobs workers cachefolder} {
+    set results [dict create]
+    foreach job $jobs {
+        set name [dict get $job name]
+        if {[string match *inv_2@* $name]} {
+            dict set results $name [dict create status failed passes {} loads 1 seconds 0 transients 0 \
+                warnings {} error "$name: ngspice exited in pass 1 before its end marker"]
+            continue
+        }
+        set last {}
+        set pass 0
+        set result [dict create status ok passes {} loads 1 seconds 0 transients 0 warnings {}]
+        while {[set request [{*}[dict get $job next] $name $last]] ne ""} {
+            incr pass
+            set values [dict create]
+            foreach measure [dict get $request expected] {
+                dict set values $measure [constant $measure]
+            }
+            dict lappend result passes [dict create pass $pass cached 0 seconds 0 transients 0]
+            set last [dict create pass $pass values $values cached 0]
+        }
+        dict set results $name $result
+    }
+    return $results
+}
+
+test flow-characterise-rest {a cell whose session fails is a miss, and the rest is written} -setup {
+    set project [file join $scratch rest]
+    file mkdir $project
+    foreach folder {cells decks} {
+        file copy [file join $root $folder] [file join $project $folder]
+    }
+    set savedroot $::whet::root
+    set ::whet::root $project
+    rename run::sessions saved_sessions
+    rename constant_sessions run::sessions
+} -body {
+    set corner [dict create name sf_025C_1v80 spec sf_025C_1v80 process sf temperature 25 supply 1.8 \
+        view plain extrapolation 0]
+    set result [flow::characterise [list $corner] {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2} 1 release test]
+    set written [dict get $result written]
+    set channel [open [lindex $written 0]]
+    set text [read $channel]
+    close $channel
+    list [llength $written] [regexp -all {cell \("sky130_fd_sc_hd__inv_[0-9]"\)} $text] \
+        [string match {*cell ("sky130_fd_sc_hd__inv_1")*} $text] [lrange [dict get $result misses] 0 1] \
+        [string match "*ngspice exited in pass 1*" [lindex [dict get $result misses] 2]]
+} -cleanup {
+    rename run::sessions constant_sessions
+    rename saved_sessions run::sessions
+    set ::whet::root $savedroot
+} -result {1 1 1 {sky130_fd_sc_hd__inv_2 sf_025C_1v80} 1}
+
 file delete -force $scratch
 cleanupTests
