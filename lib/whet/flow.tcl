@@ -96,86 +96,18 @@ proc flow::characterise {corners cellnames workers mode command} {
     }]
     lassign $setup paths header cells
 
-    # sessions, one per cell and spec
-    set jobs {}
-    set specs [dict create]
-    foreach corner $corners {
-        dict lappend specs [dict get $corner spec] $corner
-    }
-    set grid [table::grid]
-    set sessions [dict create]
-    flow::stage decks {
-        dict for {spec members} $specs {
-            set first [lindex $members 0]
-            set sessioncorner [dict create spec $spec process [dict get $first process] \
-                temperature [dict get $first temperature] \
-                supplies [lmap member $members {dict get $member supply}]]
-            set files [list {*}[kit::model_files [dict get $paths models] [dict get $first process]] \
-                [dict get $paths netlist]]
-            foreach name $cellnames {
-                set pins [kit::pins [dict get $paths netlist] $name]
-                set session [deck::session $name [dict get $cells $name] $pins $sessioncorner $paths $header $grid]
-                set jobname $name@$spec
-                dict set sessions $jobname $session
-                lappend jobs [dict create name $jobname folder [flow::build runs $spec $view $name] \
-                    circuit [deck::circuit $session] files $files spiceinit [dict get $paths spinit] \
-                    next flow::next]
-            }
-        }
-    }
+    lassign [flow::stage decks {
+        flow::jobs $corners $cellnames $cells $paths $header $view
+    }] sessions jobs
 
     # every pass of a cell goes to its own live session, refined as its passes come back
     lassign [flow::stage runs {
         flow::gather $sessions $jobs $workers
     }] tables failed
 
-    # one library per expanded corner; a corner left without a cell loses its old library, so
-    # that sign-off never judges a library this run did not write
-    set misses {}
-    set written {}
-    set removed {}
-    flow::stage liberty {
-        foreach corner $corners {
-            set name [dict get $corner name]
-            set library [dict create name ${kit}__$name corner $corner header $header \
-                comment [flow::comment $corner $command] cells [dict create]]
-            foreach cellname $cellnames {
-                set jobname $cellname@[dict get $corner spec]
-                set tagged $jobname/[control::supply_tag [dict get $corner supply]]
-                if {[dict exists $failed $jobname]} {
-                    lappend misses $cellname $name [dict get $failed $jobname]
-                    continue
-                }
-                if {[dict exists $failed $tagged]} {
-                    lappend misses $cellname $name [dict get $failed $tagged]
-                    continue
-                }
-                set area [kit::area [dict get $paths lef] $cellname]
-                set table [dict get $tables $jobname]
-                if {[catch {table::cell [dict get $table store] [dict get $sessions $jobname] \
-                        [dict get $table axes] [dict get $table values] \
-                        [dict get $corner supply] [dict get $cells $cellname] $area} entry]} {
-                    lappend misses $cellname $name $entry
-                    continue
-                }
-                dict set library cells $cellname $entry
-            }
-            set path [flow::library_path $mode $view $name]
-            if {[dict size [dict get $library cells]] == 0} {
-                set reason "no cell was characterised, so no library is written"
-                if {[file exists $path]} {
-                    file delete $path
-                    lappend removed $path
-                    append reason " and the old one is removed"
-                }
-                lappend misses - $name $reason
-                continue
-            }
-            file mkdir [file dirname $path]
-            liberty::write $library $path
-            lappend written $path
-        }
-    }
+    lassign [flow::stage liberty {
+        flow::libraries $corners $cellnames $cells $paths $header $sessions $tables $failed $mode $view $command
+    }] written removed misses
 
     foreach path $written {
         puts "wrote [flow::relative $path]"
@@ -190,6 +122,86 @@ proc flow::characterise {corners cellnames workers mode command} {
     puts [format "stage %-10s %8.1f s" total $total]
     flow::record $mode $view $corners $stages $total
     return [dict create written $written removed $removed misses $misses]
+}
+
+# one session per cell and spec, serving every supply of the spec
+proc flow::jobs {corners cellnames cells paths header view} {
+    set specs [dict create]
+    foreach corner $corners {
+        dict lappend specs [dict get $corner spec] $corner
+    }
+    set grid [table::grid]
+    set sessions [dict create]
+    set jobs {}
+    dict for {spec members} $specs {
+        set first [lindex $members 0]
+        set sessioncorner [dict create spec $spec process [dict get $first process] \
+            temperature [dict get $first temperature] \
+            supplies [lmap member $members {dict get $member supply}]]
+        set files [list {*}[kit::model_files [dict get $paths models] [dict get $first process]] \
+            [dict get $paths netlist]]
+        foreach name $cellnames {
+            set pins [kit::pins [dict get $paths netlist] $name]
+            set session [deck::session $name [dict get $cells $name] $pins $sessioncorner $paths $header $grid]
+            set jobname $name@$spec
+            dict set sessions $jobname $session
+            lappend jobs [dict create name $jobname folder [flow::build runs $spec $view $name] \
+                circuit [deck::circuit $session] files $files spiceinit [dict get $paths spinit] \
+                next flow::next]
+        }
+    }
+    return [list $sessions $jobs]
+}
+
+# one library per expanded corner, without the cells that missed there; a corner left without
+# a cell loses its old library, so that sign-off never judges a library this run did not write
+proc flow::libraries {corners cellnames cells paths header sessions tables failed mode view command} {
+    variable kit
+    set misses {}
+    set written {}
+    set removed {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set library [dict create name ${kit}__$name corner $corner header $header \
+            comment [flow::comment $corner $command] cells [dict create]]
+        foreach cellname $cellnames {
+            set jobname $cellname@[dict get $corner spec]
+            set tagged $jobname/[control::supply_tag [dict get $corner supply]]
+            if {[dict exists $failed $jobname]} {
+                lappend misses $cellname $name [dict get $failed $jobname]
+                continue
+            }
+            if {[dict exists $failed $tagged]} {
+                lappend misses $cellname $name [dict get $failed $tagged]
+                continue
+            }
+            set area [kit::area [dict get $paths lef] $cellname]
+            set table [dict get $tables $jobname]
+            if {[catch {table::cell [dict get $table store] [dict get $sessions $jobname] \
+                    [dict get $table axes] [dict get $table values] \
+                    [dict get $corner supply] [dict get $cells $cellname] $area} entry]} {
+                lappend misses $cellname $name $entry
+                continue
+            }
+            dict set library cells $cellname $entry
+        }
+
+        set path [flow::library_path $mode $view $name]
+        if {[dict size [dict get $library cells]] == 0} {
+            set reason "no cell was characterised, so no library is written"
+            if {[file exists $path]} {
+                file delete $path
+                lappend removed $path
+                append reason " and the old one is removed"
+            }
+            lappend misses - $name $reason
+            continue
+        }
+        file mkdir [file dirname $path]
+        liberty::write $library $path
+        lappend written $path
+    }
+    return [list $written $removed $misses]
 }
 
 # stage times and the cost of each session, kept beside the runs
