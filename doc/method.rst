@@ -144,7 +144,7 @@ The sizing pass runs two transients for each arc and side state, so two for an i
 
 Both revisions ran the same transients, because the kit's compatibility mode moved no table value of these cells at these corners. The family took 521.0 core seconds at tt_025C_1v80 against 767.7 (0.68 times) and 586.5 at sf_025C_1v80 against 918.3 (0.64 times). The wall time of both corners fell from 1044 s to 709 s. The saving is the model loads: inv_1 at tt_025C_1v80 ran the same 449 transients in 25.2 s less with two loads fewer, about 12.6 s a load in this run. The cost of a transient grows with the cell's transistor count (2 for inv_1, 16 for inv_8).
 
-The .ci/run of revision 85857ef, on a fresh clone with an empty HOME pinned to two cores (``taskset -c 0,1``), took 744 s in all: 46 s of unit tests, 315 s for the anchor, 369 s for sf_025C_1v80 and 14 s for both sign-off runs. The same run of revision 886bc79 took 889 s. The same run of revision b9362f2, which adds the sizing pass, took 595 s: 68 s of unit tests, 230 s for the anchor, 284 s for sf_025C_1v80 and 12 s for sign-off, with the same transients per cell as above. The machine carried less other work during that run, so the drop against 85857ef is not a saving of the change.
+The .ci/run of revision 85857ef, on a fresh clone with an empty HOME pinned to two cores (``taskset -c 0,1``), took 744 s in all: 46 s of unit tests, 315 s for the anchor, 369 s for sf_025C_1v80 and 14 s for both sign-off runs. The same run of revision 886bc79 took 889 s. The same run of revision b9362f2, which adds the sizing pass, took 595 s: 68 s of unit tests, 230 s for the anchor, 284 s for sf_025C_1v80 and 12 s for sign-off, with the transients per cell of the table above. The two runs were made at different times on a shared machine, so the difference in time is not put down to the change.
 
 Agreement with signoff
 ----------------------
