@@ -1,7 +1,7 @@
 Method
 ======
 
-Whet characterises one cell at one corner spec in one live ngspice session. The session loads libs.tech/combined/sky130.lib.spice once, at the spec's process section, and every pass of the cell is typed into it as a block: the sizing pass, the grid pass and up to three refinement passes. A block loops over the spec's supplies, the cell's arcs and side states, the input slews and the loads with ``alterparam`` and ``reset``. Every number that reaches a Liberty file is printed by the session as ``NAME = VALUE``, read back by a strict parser and cached per pass.
+Whet characterises one cell at one corner spec in one live ngspice session. The session loads libs.tech/combined/sky130.lib.spice once, at the spec's process section, and every pass of the cell is typed into it as a block: the truth table, the sizing pass, the probes of every side state, the grid and its centres, and up to three rounds of refinement. A block loops over the spec's supplies, the cell's arcs and side states, the input slews and the loads with ``alterparam`` and ``reset``. Every number that reaches a Liberty file is printed by the session as ``NAME = VALUE``, read back by a strict parser and cached per pass.
 
 Decks
 -----
@@ -37,6 +37,11 @@ Pass n is cached under the SHA-256 of the circuit, of blocks 1 to n, of every mo
 
 ngspice's warnings are counted by kind, the kind being the warning's text with numbers and instance or model names replaced, and the count is printed with the session's cost and kept in build/times. The kit's spinit sets ``ng_nomodcheck``, so the BSIM4 parameter check is off, and inv_1 at ff and -40 C prints no warning. With the check on (tests/cases/run-spinit-modcheck), the kit's models print ``Eta0 = ... is negative`` once per analysis.
 
+Truth table
+-----------
+
+Before any timing run, the session's first pass sets every input vector through the level parameters of the input sources and reads each output at its operating point. An output further than a tenth of the supply from the rail that its function gives rejects the cell, and the error names the vector, the level read and the supply. The truth table costs one operating point per vector and supply.
+
 Grid and sizing
 ---------------
 
@@ -46,20 +51,22 @@ The sizing pass finds that load for every arc and side state of the cell. Two tr
 
 Every pin carries max_transition, the largest slew that its tables were run at, and every output carries max_capacitance, the largest load of its final grid. The library's default_max_transition is the smallest max_transition of its pins.
 
-Centre checks and refinement
-----------------------------
-
-The grid pass also runs the centre of every interval of the grid. Bilinear interpolation of the table at each centre is compared with the centre run. Where they differ by more than half of the arc bound (2.5% or 1 ps, whichever is larger), the interval is split on one axis: the axis whose second divided differences on the grid predict the larger interpolation error, or both where neither prediction reaches a quarter of the miss. A split adds a whole row or column to the table, so the next pass runs the new grid points and the centres of the new intervals. After three passes, an interval still past the full bound (5% or 2 ps) takes its cell out of the written library, and the cell is printed on standard error as a miss with the worst interval and its error. The command writes the rest and exits 3.
+Every pass after sizing lists its points for each supply, arc and side state, and its measures are named by their place in that list, so the same block serves probes, grid points, centres and refinement.
 
 Side states
 -----------
 
-cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/whet/cell.tcl derives every arc, its timing_sense and its sensitising side states from the function. At present every side state of an arc runs the full grid, and each table entry is the slowest side state at that point. The spread between the fastest and slowest state is kept. Probing the side states at nine points first, and running the full grid only for the slowest ones, comes with the multi-input cells.
+cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/whet/cell.tcl derives every arc, its timing_sense and its sensitising side states from the function. After sizing, every side state of every arc runs at nine probe points: the corners, the edge centres and the centre of the grid. A state that is slowest at any probe point in any of the four tables runs the whole grid, and so does every state of a tie. Each table entry is the slowest of those states at that point. The spread between the fastest and slowest state at the probe points is printed for each cell, with the arc, table and point where it is largest, and kept in build/times. Pin capacitance is taken at the centre of the grid, where every state ran.
+
+Centre checks and refinement
+----------------------------
+
+Once the grid has run, the centre of each interval runs with the states that are slowest at its four corners in any table, which is every such state where the corners disagree. Bilinear interpolation of the table at each centre is compared with the slowest of those runs. Where they differ by more than half of the arc bound (2.5% or 1 ps, whichever is larger), the interval is split on one axis: the axis whose second divided differences on the grid predict the larger interpolation error, or both where neither prediction reaches a quarter of the miss. A split adds a whole row or column to the table. The next pass runs the new grid points of the chosen states, and the one after it the centres of the new intervals. After three such rounds, an interval still past the full bound (5% or 2 ps) takes its cell out of the written library. The cell is printed on standard error as a miss with the worst interval and its error, together with the row that it takes on signoff/pending, and the command writes the rest and exits 3.
 
 Cost
 ----
 
-The sizing pass runs two transients for each arc and side state, so two for an inverter. The grid pass of an inverter runs 85, for 49 grid points and 36 centres. Each later pass runs the points that its splits add. The table below compares revision f63191f, where every pass was an ngspice session of its own, with revision e1f2fa0, where every pass of a cell goes to one live session. Both ran the inverter family at tt_025C_1v80 (``whet anchor``) and then at sf_025C_1v80 (``whet characterise``), side by side on this machine, each from a fresh clone with no build folder, on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) with ``-jobs 2``. Seconds run from a session's start, or from the sending of a block, to its end, summed over the cell's sessions or blocks, so they add up to core seconds. A model load is an ngspice process started.
+The sizing pass runs two transients for each arc and side state, and the probes nine. Each chosen state then runs the other 40 grid points, and each centre runs once for every state slowest at its corners, so an inverter runs 2, 9, 40 and 36 transients before refinement, 87 in all. Each later pass runs the points that its splits add. The table below compares revision f63191f, where every pass was an ngspice session of its own, with revision e1f2fa0, where every pass of a cell goes to one live session. Both ran the inverter family at tt_025C_1v80 (``whet anchor``) and then at sf_025C_1v80 (``whet characterise``), side by side on this machine, each from a fresh clone with no build folder, on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) with ``-jobs 2``. Seconds run from a session's start, or from the sending of a block, to its end, summed over the cell's sessions or blocks, so they add up to core seconds. A model load is an ngspice process started.
 
 .. list-table::
    :header-rows: 1

@@ -35,8 +35,9 @@ proc first_passes {} {
     }
     set work [file join $root build work accuracy-[pid]]
     file delete -force $work
-    set ::accuracy [dict create session $session sizing [control::block $session] \
-        sizingnames [control::expected $session] circuit $circuit paths $paths \
+    set sizing [dict merge $session {pass sizing}]
+    set ::accuracy [dict create session $session sizing [control::block $sizing] \
+        sizingnames [control::expected $sizing] circuit $circuit paths $paths \
         batchfolder [file join $work batch]]
 
     set job [dict create name inv_1 folder [file join $work live] circuit $circuit files {} \
@@ -59,8 +60,8 @@ proc first_passes {} {
         sizes [lmap {all size} $sizes {set size}] peak [lindex $peaks end]]
 }
 
-# the pool's callback: the sizing block, then the grid block on its axes, with the batch run
-# of both started as the grid pass goes out
+# the pool's callback: the sizing block, then a block of every grid point and centre on its
+# axes, with the batch run of both started as the second goes out
 proc accuracy_next {name last} {
     if {$last eq ""} {
         return [dict create block [dict get $::accuracy sizing] expected [dict get $::accuracy sizingnames]]
@@ -71,7 +72,20 @@ proc accuracy_next {name last} {
     }
     set session [dict get $::accuracy session]
     set axes [table::size $session [dict get $last values]]
-    set grid [dict merge $session [dict create axes $axes]]
+    set slews [dict get $axes 1v80 Y slews]
+    set loads [dict get $axes 1v80 Y loads]
+    set points {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend points [list $slew $load]
+        }
+    }
+    foreach low [lrange $slews 0 end-1] high [lrange $slews 1 end] {
+        foreach near [lrange $loads 0 end-1] far [lrange $loads 1 end] {
+            lappend points [list [table::centre $low $high] [table::centre $near $far]]
+        }
+    }
+    set grid [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list A.Y [list 0 $points]]]]]
     set block "rusage space\n[control::block $grid]rusage space\n"
     dict set ::accuracy sizingvalues [dict get $last values]
     dict set ::accuracy axes $axes
@@ -147,22 +161,53 @@ foreach {name kind} {
     fall_delay cell_fall rise_delay cell_rise fall_slew fall_transition rise_slew rise_transition
 } {
     test accuracy-$name "inv_1 $kind at slew 86.6 ps and the middle load agrees with a second simulation" -body {
-        set whet [dict get $values $kind:1v80:A.Y:0:g:3:3]
+        set whet [dict get $values $kind:1v80:A.Y:0:24]
         set other [dict get $second $name]
         expr {abs($whet - $other) / $other < 0.01 ? "agree" : "whet [expr {$whet * 1e12}] ps, second [expr {$other * 1e12}] ps"}
     } -result agree
 }
 
 test accuracy-edges {the falling output is the faster edge of inv_1 here, in both simulations} -body {
-    list [expr {[dict get $values cell_fall:1v80:A.Y:0:g:3:3] < [dict get $values cell_rise:1v80:A.Y:0:g:3:3]}] \
+    list [expr {[dict get $values cell_fall:1v80:A.Y:0:24] < [dict get $values cell_rise:1v80:A.Y:0:24]}] \
         [expr {[dict get $second fall_delay] < [dict get $second rise_delay]}]
 } -result {1 1}
 
 test accuracy-capacitance {charge over swing of pin A over the supply is near the 2.06 fF of the design review check run} -body {
-    set rise [expr {abs([dict get $values charge_rise:1v80:A.Y:0:g:3:3]) / 1.8}]
-    set fall [expr {abs([dict get $values charge_fall:1v80:A.Y:0:g:3:3]) / 1.8}]
+    set rise [expr {abs([dict get $values charge_rise:1v80:A.Y:0:24]) / 1.8}]
+    set fall [expr {abs([dict get $values charge_fall:1v80:A.Y:0:24]) / 1.8}]
     list [expr {abs($rise - 2.06e-15) < 0.1e-15}] [expr {abs($fall - 2.06e-15) < 0.1e-15}]
 } -result {1 1}
 
-file delete -force [file join $root build work accuracy-[pid]] [file join $root build work second-[pid]]
+# the truth table runs before any timing run and rejects a cell described by another function
+proc truth {name} {
+    global root
+    set paths [kit::paths sky130_fd_sc_hd]
+    set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set cells [cell::load [file join $root tests cases cell-wrong-function.cells]]
+    set session [deck::session $name [dict get $cells $name] [kit::pins [dict get $paths netlist] $name] \
+        {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [table::grid]]
+    set truth [dict merge $session {pass truth}]
+    set job [dict create name truth folder [file join $root build work truth-[pid] $name] \
+        circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
+        next [list apply {{truth name last} {
+            if {$last eq ""} {
+                return [dict create block [control::block $truth] expected [control::expected $truth]]
+            }
+            table::truth $truth [dict get $last values]
+            return ""
+        }} $truth]]
+    set result [dict get [run::sessions [list $job] 1 [file join $root build work truth-[pid] cache]] truth]
+    list [dict get $result status] [expr {[dict exists $result error] ? [dict get $result error] : ""}] \
+        [dict get $result transients]
+}
+
+test accuracy-truth-wrong {nand3_1 described as an and gate is rejected at its first vector, with no transient} -body {
+    truth sky130_fd_sc_hd__nand3_1
+} -match regexp -result {failed {truth: sky130_fd_sc_hd__nand3_1 disagrees with its function at 1v80: inputs A=0 B=0 C=0 give Y = 1\.[0-9]{3} V, where the function gives 0 \(0\.00 V\)} 0}
+
+test accuracy-truth-right {nor2_4 passes its truth table} -body {
+    truth sky130_fd_sc_hd__nor2_4
+} -result {ok {} 0}
+
+file delete -force [file join $root build work accuracy-[pid]] [file join $root build work truth-[pid]] [file join $root build work second-[pid]]
 cleanupTests

@@ -25,9 +25,13 @@ proc session {name supplies} {
     deck::session $name [dict get $::cells $name] $pins $corner $::paths $::kitheader $::grid
 }
 
-# the same session at its grid pass, on axes that a sizing pass could give, and at a
-# refinement pass that lists two points of every output
-proc grid {session} {
+# the session at each kind of pass: the truth table, the sizing pass, and a pass of points
+# that probes every side state on axes that a sizing pass could give
+proc pass {session kind} {
+    set session [dict merge $session [dict create pass $kind]]
+    if {$kind ne "points"} {
+        return $session
+    }
     set axes [dict create]
     foreach supply [dict get $session supplies] {
         foreach output [dict get $session outputs] {
@@ -35,17 +39,11 @@ proc grid {session} {
                 loads [table::geometric 0.5e-15 100e-15 7] slope 9e3 intercept 5e-12]
         }
     }
-    dict merge $session [dict create axes $axes]
+    dict merge $session [dict create axes $axes runs [table::probe_runs $session [table::probes $axes]]]
 }
 
-proc listed {session} {
-    set session [grid $session]
-    foreach supply [dict get $session supplies] {
-        foreach output [dict get $session outputs] {
-            dict set session points [control::supply_tag $supply] $output {{1e-11 2e-15} {3e-11 4e-15}}
-        }
-    }
-    return $session
+proc passes {session} {
+    lmap kind {truth sizing points} {pass $session $kind}
 }
 
 # the levels that the part of a block starting with TITLE sets before its first loop
@@ -138,35 +136,46 @@ test deck-circuit-models {the model library line names the kit's file and the pr
     string equal [lsearch -inline -glob $lines ".lib *"] ".lib [dict get $paths models] tt"
 } -result 1
 
-test deck-block-inverter {the first block of inv_1 sets one thread, saves its pins and cleans up} -body {
-    set lines [split [control::block [session inv_1 1.8]] \n]
-    list [lindex $lines 0] \
-        [expr {[lsearch -glob $lines "*destroy all"] >= 0}] \
-        [lsearch -all -inline -glob $lines "save *"] \
-        [lsearch -all -inline -regexp $lines {^\.(control|endc|end)}]
-} -result {{set num_threads=1} 1 {{save v(a) i(va) v(y)}} {}}
+test deck-block-inverter {every pass of inv_1 sets one thread, saves its pins and cleans up} -body {
+    lmap session [passes [session inv_1 1.8]] {
+        set lines [split [control::block $session] \n]
+        list [lindex $lines 0] \
+            [expr {[lsearch -glob $lines "*destroy all"] >= 0}] \
+            [lsearch -all -inline -glob $lines "save *"] \
+            [lsearch -all -inline -regexp $lines {^\.(control|endc|end)}]
+    }
+} -result {{{set num_threads=1} 1 {{save v(a) i(va) v(y)}} {}} {{set num_threads=1} 1 {{save v(a) i(va) v(y)}} {}} {{set num_threads=1} 1 {{save v(a) i(va) v(y)}} {}}}
 
-test deck-expected-one {one supply gives the sizing line, then every grid point and centre of the arc} -body {
+test deck-expected-one {one supply gives each level of the truth table, the sizing line and every point listed} -body {
     set session [session inv_1 1.8]
-    set sizing [control::expected $session]
-    set names [control::expected [grid $session]]
-    list $sizing [llength $names] [expr {(49 + 36) * 6}] [llength [lsort -unique $names]] \
-        [lsort -unique [lmap name $names {dict get [measure::fields $name] tag}]]
-} -result {{cmax:1v80:A.Y:0 slope:1v80:A.Y:0 intercept:1v80:A.Y:0} 510 510 510 1v80}
+    lassign [lmap session [passes $session] {control::expected $session}] truth sizing points
+    list $truth $sizing [llength $points] [llength [lsort -unique $points]] \
+        [lsort -unique [lmap name $points {dict get [measure::fields $name] tag}]]
+} -result {{level:1v80:Y:0 level:1v80:Y:1} {cmax:1v80:A.Y:0 slope:1v80:A.Y:0 intercept:1v80:A.Y:0} 54 54 1v80}
 
 test deck-expected-two {two supplies double the names, each under its tag} -body {
-    set names [control::expected [grid [session inv_1 {1.6 1.8}]]]
+    set names [control::expected [pass [session inv_1 {1.6 1.8}] points]]
     list [llength $names] [llength [lsort -unique $names]] \
         [lsort -unique [lmap name $names {dict get [measure::fields $name] tag}]]
-} -result {1020 1020 {1v60 1v80}}
+} -result {108 108 {1v60 1v80}}
 
-test deck-expected-sizing {every arc and side state of a221oi_1 is sized} -body {
-    set names [control::expected [session a221oi_1 1.8]]
-    list [llength $names] [lsort -unique [lmap name $names {dict get [measure::fields $name] kind}]]
-} -result {63 {cmax intercept slope}}
+test deck-expected-sizing {every arc and side state of a221oi_1 is sized and probed at nine points} -body {
+    set session [session a221oi_1 1.8]
+    set sizing [control::expected [pass $session sizing]]
+    set points [control::expected [pass $session points]]
+    list [llength $sizing] [lsort -unique [lmap name $sizing {dict get [measure::fields $name] kind}]] \
+        [llength $points] [expr {21 * 9 * 6}]
+} -result {63 {cmax intercept slope} 1134 1134}
+
+test deck-block-truth {the truth table of nand3_1 sets every vector and reads each level at its operating point} -body {
+    set lines [split [control::block [pass [session nand3_1 1.8] truth]] \n]
+    set first [lsearch -exact $lines "* truth table at 1v80"]
+    list [llength [lsearch -all -exact $lines op]] [lrange $lines $first+1 $first+10] \
+        [lsearch -all -inline -glob $lines "echo \"level:1v80:Y:7 *"]
+} -result {8 {{alterparam lo_a = 0} {alterparam hi_a = 0} {alterparam lo_b = 0} {alterparam hi_b = 0} {alterparam lo_c = 0} {alterparam hi_c = 0} reset op {let level = v(y)} {echo "level:1v80:Y:0 = $&level"}} {{echo "level:1v80:Y:7 = $&level"}}}
 
 test deck-block-sizing-target {the sizing target is the largest table slew times the derate} -body {
-    set session [session inv_1 1.8]
+    set session [pass [session inv_1 1.8] sizing]
     set targets {}
     foreach derate {1.0 0.5} {
         set block [control::block [dict replace $session derate $derate]]
@@ -176,18 +185,22 @@ test deck-block-sizing-target {the sizing target is the largest table slew times
     return $targets
 } -result {1.5e-09 7.5e-10}
 
-test deck-block-grid-loads {the grid pass runs the loads of its axes and their centres} -body {
-    set session [grid [session inv_1 1.8]]
+test deck-block-points {a pass of points runs the slews and loads that its runs list, with the window line of each output} -body {
+    set session [pass [session inv_1 1.8] points]
     set lines [split [control::block $session] \n]
-    set centres [lsearch -inline -glob $lines "compose centre_loads values *"]
-    list [lrange [lsearch -inline -glob $lines "compose grid_loads values *"] 3 end] [llength $centres] \
+    list [lsearch -all -inline -glob $lines "\\* A to Y*"] \
+        [lrange [lsearch -inline -glob $lines "compose run_loads values *"] 3 end] \
         [lsearch -all -inline -glob $lines "let slope_y = *"]
-} -result {{5e-16 1.20913559e-15 2.92401774e-15 7.07106781e-15 1.70997595e-14 4.13518554e-14 1e-13} 9 {{let slope_y = 0} {let slope_y = 9000}}}
+} -result {{{* A to Y, side state 0, at 1v80, 9 points}} {5e-16 7.07106781e-15 1e-13 5e-16 7.07106781e-15 1e-13 5e-16 7.07106781e-15 1e-13} {{let slope_y = 0} {let slope_y = 9000}}}
 
 test deck-block-two-supplies {a two-supply block sets each supply in turn} -body {
-    set lines [split [control::block [session inv_1 {1.6 1.8}]] \n]
+    set lines [split [control::block [pass [session inv_1 {1.6 1.8}] sizing]] \n]
     list [lsearch -all -inline -glob $lines "alterparam vdd = *"] [lsearch -all -inline -glob $lines "\\* supply *"]
 } -result {{{alterparam vdd = 1.6} {alterparam vdd = 1.8}} {{* supply 1v60} {* supply 1v80}}}
+
+test deck-block-unknown-pass {a pass of another kind is refused} -body {
+    control::block [pass [session inv_1 1.8] grid]
+} -returnCodes error -result {a pass is a truth table, a sizing pass or a pass of points, not 'grid'}
 
 # typed lines are not lower-cased, so every parameter a block alters must be spelled as
 # ngspice stores the circuit's own (design review, finding 9)
@@ -206,15 +219,15 @@ proc parameters {deck} {
 test deck-block-parameters {every parameter that each pass of a221oi_1 alters is a lower-case parameter of its circuit} -body {
     set session [session a221oi_1 1.8]
     set known [parameters [deck::circuit $session]]
-    lmap pass [list $session [grid $session] [listed $session]] {
+    lmap pass [passes $session] {
         set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} [control::block $pass]] {set name}]]
         list [llength $altered] [lmap name $altered {expr {$name in $known && $name eq [string tolower $name] ? [continue] : $name}}]
     }
-} -result {{15 {}} {15 {}} {15 {}}}
+} -result {{11 {}} {15 {}} {15 {}}}
 
 test deck-block-vectors {no vector or node of a221oi_1's passes carries an upper-case letter} -body {
     set session [session a221oi_1 1.8]
-    set block [join [lmap pass [list $session [grid $session] [listed $session]] {control::block $pass}] \n]
+    set block [join [lmap pass [passes $session] {control::block $pass}] \n]
     set names {}
     foreach line [split $block \n] {
         # comments and the measure names inside echo strings keep the pins as the kit spells them
@@ -234,15 +247,15 @@ test deck-block-vectors {no vector or node of a221oi_1's passes carries an upper
 # side inputs of nand3_1
 
 test deck-block-side-levels {nand3_1 holds its side inputs high through their level parameters} -body {
-    set deck [control::block [grid [session nand3_1 1.8]]]
-    list [block $deck "* A to Y, side state 0, at 1v80"] [block $deck "* B to Y, side state 0, at 1v80"] \
-        [block $deck "* C to Y, side state 0, at 1v80"]
+    set deck [control::block [pass [session nand3_1 1.8] points]]
+    list [block $deck "* A to Y, side state 0, at 1v80, 9 points"] [block $deck "* B to Y, side state 0, at 1v80, 9 points"] \
+        [block $deck "* C to Y, side state 0, at 1v80, 9 points"]
 } -result {{{alterparam lo_a = 0} {alterparam hi_a = 1} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 1} {alterparam hi_c = 1}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 0} {alterparam hi_b = 1} {alterparam lo_c = 1} {alterparam hi_c = 1}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 0} {alterparam hi_c = 1}}}
 
 test deck-circuit-side-sources {every input of nand3_1 is a source between its level parameters} -body {
     set lines [split [deck::circuit [session nand3_1 1.8]] \n]
     list [lsearch -all -inline -glob $lines ".param lo_*"] [llength [lsearch -all -glob $lines "v\[abc\] *"]] \
-        [lsearch -inline -glob $lines "vb *"] [lsearch -all -inline -glob [split [control::block [session nand3_1 1.8]] \n] "save *"]
+        [lsearch -inline -glob $lines "vb *"] [lsearch -all -inline -glob [split [control::block [pass [session nand3_1 1.8] sizing]] \n] "save *"]
 } -result {{{.param lo_a=0 hi_a=0 lo_b=0 hi_b=0 lo_c=0 hi_c=0}} 3 {vb b vgnd pwl(0 {lo_b*vdd} {t1} {lo_b*vdd} {t1+ramp} {hi_b*vdd} {t2} {hi_b*vdd} {t2+ramp} {lo_b*vdd})} {{save v(a) i(va) v(b) i(vb) v(c) i(vc) v(y)}}}
 
 cleanupTests

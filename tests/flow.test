@@ -79,9 +79,15 @@ test flow-revision-changed {a changed file alone keeps its wording} -body {
 } -result {HEAD with uncommitted changes}
 
 # a run of two cells in which one session fails: the pool is replaced by one that answers
-# every measure with a constant, except for the failing cell, so no ngspice runs
+# every measure with a constant and each level with its rail, except for the failing cell,
+# so no ngspice runs
 proc constant {name} {
-    switch -- [dict get [measure::fields $name] kind] {
+    set fields [measure::fields $name]
+    switch -- [dict get $fields kind] {
+        level {
+            set vector [lindex [dict get $flow::live $::current asked vectors] [dict get $fields vector]]
+            return [expr {[dict get $vector outputs [dict get $fields output]] * 1.8}]
+        }
         cmax {return 1e-13}
         slope {return 1e4}
         intercept {return 1e-12}
@@ -103,6 +109,7 @@ proc constant_sessions {jobs workers cachefolder} {
         set last {}
         set pass 0
         set result [dict create status ok passes {} loads 1 seconds 0 transients 0 warnings {}]
+        set ::current $name
         while {[set request [{*}[dict get $job next] $name $last]] ne ""} {
             incr pass
             set values [dict create]

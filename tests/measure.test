@@ -14,13 +14,13 @@ No. of Data Rows : 412
 # clean output
 
 test measure-parse-clean {measure lines are read among ngspice's chatter} -body {
-    set text "$chatter\ncell_fall:1v80:A.Y:0:g:0:0 = 1.25E-11\n$chatter\ncmax:1v80:A.Y:0 = 5e-14\nslope:1v80:A.Y:0 = 4123.5\n"
-    measure::parse $text {cell_fall:1v80:A.Y:0:g:0:0 slope:1v80:A.Y:0 cmax:1v80:A.Y:0} inv_1@tt
-} -result {cell_fall:1v80:A.Y:0:g:0:0 1.25e-11 cmax:1v80:A.Y:0 5e-14 slope:1v80:A.Y:0 4123.5}
+    set text "$chatter\ncell_fall:1v80:A.Y:0:0 = 1.25E-11\n$chatter\ncmax:1v80:A.Y:0 = 5e-14\nslope:1v80:A.Y:0 = 4123.5\n"
+    measure::parse $text {cell_fall:1v80:A.Y:0:0 slope:1v80:A.Y:0 cmax:1v80:A.Y:0} inv_1@tt
+} -result {cell_fall:1v80:A.Y:0:0 1.25e-11 cmax:1v80:A.Y:0 5e-14 slope:1v80:A.Y:0 4123.5}
 
 test measure-parse-negative {a negative delay reads as a number} -body {
-    measure::parse "cell_rise:1v80:A.Y:0:g:6:0 = -3.5e-12\n" {cell_rise:1v80:A.Y:0:g:6:0} inv_1@tt
-} -result {cell_rise:1v80:A.Y:0:g:6:0 -3.5e-12}
+    measure::parse "cell_rise:1v80:A.Y:0:48 = -3.5e-12\n" {cell_rise:1v80:A.Y:0:48} inv_1@tt
+} -result {cell_rise:1v80:A.Y:0:48 -3.5e-12}
 
 test measure-parse-leading-zero {a leading zero still reads as a decimal number} -body {
     measure::parse "a:1 = 010\n" {a:1} deck
@@ -83,66 +83,67 @@ test measure-parse-unexpected {a colon name the deck does not measure is refused
 } -returnCodes error -result {inv_1@tt: line 2 prints c:9, which the deck does not measure}
 
 test measure-parse-garbled {a line cut inside a measure name is refused, not skipped} -body {
-    measure::parse "cell_fall:1v80:A.Y:0:g:0:0 = 1e-11\ncell_rise:1v80:A.Y:0:g:0\n" \
-        {cell_fall:1v80:A.Y:0:g:0:0 cell_rise:1v80:A.Y:0:g:0:0} inv_1@tt
-} -returnCodes error -result {inv_1@tt: line 2 is garbled: 'cell_rise:1v80:A.Y:0:g:0'}
+    measure::parse "cell_fall:1v80:A.Y:0:0 = 1e-11\ncell_rise:1v80:A.Y:0:\n" \
+        {cell_fall:1v80:A.Y:0:0 cell_rise:1v80:A.Y:0:0} inv_1@tt
+} -returnCodes error -result {inv_1@tt: line 2 is garbled: 'cell_rise:1v80:A.Y:0:'}
 
 # names, made and read back by the same pair of procedures
 
 test measure-name-forms {each form of name reads back to the fields it was made from} -body {
     lmap name [list \
-        [measure::name cell_rise 1v80 A1 Y 2 g 3 4] \
-        [measure::name charge_fall 1v60 B X 0 c 0 5] \
-        [measure::name fall_transition 1v80 A Y 1 r 17] \
+        [measure::name cell_rise 1v80 A1 Y 2 34] \
+        [measure::name charge_fall 1v60 B X 0 5] \
         [measure::name slope 1v80 A Y 3] \
-        [measure::name cmax 1v60 C1 X 12]] {
+        [measure::name cmax 1v60 C1 X 12] \
+        [measure::name level 1v80 Y 31]] {
         list $name [measure::fields $name]
     }
-} -result {{cell_rise:1v80:A1.Y:2:g:3:4 {kind cell_rise tag 1v80 input A1 output Y state 2 where g indices {3 4}}} {charge_fall:1v60:B.X:0:c:0:5 {kind charge_fall tag 1v60 input B output X state 0 where c indices {0 5}}} {fall_transition:1v80:A.Y:1:r:17 {kind fall_transition tag 1v80 input A output Y state 1 where r indices 17}} {slope:1v80:A.Y:3 {kind slope tag 1v80 input A output Y state 3}} {cmax:1v60:C1.X:12 {kind cmax tag 1v60 input C1 output X state 12}}}
+} -result {{cell_rise:1v80:A1.Y:2:34 {kind cell_rise tag 1v80 input A1 output Y state 2 point 34}} {charge_fall:1v60:B.X:0:5 {kind charge_fall tag 1v60 input B output X state 0 point 5}} {slope:1v80:A.Y:3 {kind slope tag 1v80 input A output Y state 3}} {cmax:1v60:C1.X:12 {kind cmax tag 1v60 input C1 output X state 12}} {level:1v80:Y:31 {kind level tag 1v80 output Y vector 31}}}
 
 test measure-name-loop {a block's loop variables may stand for the indices} -body {
-    list [measure::name cell_fall 1v80 A Y 0 g {$i} {$j}] [measure::name charge_rise 1v80 A Y 1 r {$k}]
-} -result {{cell_fall:1v80:A.Y:0:g:$i:$j} {charge_rise:1v80:A.Y:1:r:$k}}
+    list [measure::name cell_fall 1v80 A Y 0 {$k}] [measure::name level 1v80 Y {$k}]
+} -result {{cell_fall:1v80:A.Y:0:$k} {level:1v80:Y:$k}}
 
-test measure-name-count {a point with the wrong number of indices is not named} -body {
-    list [catch {measure::name cell_rise 1v80 A Y 0 g 3} first] $first \
-        [catch {measure::name cell_rise 1v80 A Y 0 r 3 4} second] $second
-} -result {1 {measure name: point g takes 2 indices, got 1} 1 {measure name: point r takes 1 indices, got 2}}
+test measure-name-count {a name with the wrong number of fields is not made} -body {
+    list [catch {measure::name cell_rise 1v80 A Y 0} first] $first \
+        [catch {measure::name slope 1v80 A Y 0 3} second] $second \
+        [catch {measure::name level 1v80 Y} third] $third
+} -result {1 {measure name: cell_rise takes an input, an output, a side state and a point, got 'A Y 0'} 1 {measure name: slope takes an input, an output and a side state, got 'A Y 0 3'} 1 {measure name: level takes an output and a vector, got 'Y'}}
 
 test measure-name-pin {a pin that would break the fields is not named} -body {
-    measure::name cell_rise 1v80 A.B Y 0 g 1 2
+    measure::name cell_rise 1v80 A.B Y 0 1
 } -returnCodes error -result {measure name: input 'A.B' is not a plain name}
 
 test measure-fields-missing {a name with a missing field is refused} -body {
-    list [catch {measure::fields cell_rise:1v80:A.Y:0:g:3} first] $first \
+    list [catch {measure::fields cell_rise:1v80:A.Y:0} first] $first \
         [catch {measure::fields cmax:1v80:A.Y} second] $second \
-        [catch {measure::fields slope:1v80} third] $third
-} -result {1 {measure cell_rise:1v80:A.Y:0:g:3 has 6 fields, a point g has 7} 1 {measure cmax:1v80:A.Y has 3 fields, cmax has 4} 1 {measure slope:1v80 has 2 fields, slope has 4}}
+        [catch {measure::fields level:1v80:Y} third] $third
+} -result {1 {measure cell_rise:1v80:A.Y:0 has 4 fields, cell_rise has 5} 1 {measure cmax:1v80:A.Y has 3 fields, cmax has 4} 1 {measure level:1v80:Y has 3 fields, level has 4}}
 
 test measure-fields-extra {a name with an extra field is refused} -body {
-    list [catch {measure::fields cell_rise:1v80:A.Y:0:g:3:3:1} first] $first \
-        [catch {measure::fields cell_rise:1v80:A.Y:0:r:3:3} second] $second \
-        [catch {measure::fields intercept:1v80:A.Y:0:1} third] $third
-} -result {1 {measure cell_rise:1v80:A.Y:0:g:3:3:1 has 8 fields, a point g has 7} 1 {measure cell_rise:1v80:A.Y:0:r:3:3 has 7 fields, a point r has 6} 1 {measure intercept:1v80:A.Y:0:1 has 5 fields, intercept has 4}}
+    list [catch {measure::fields cell_rise:1v80:A.Y:0:3:1} first] $first \
+        [catch {measure::fields intercept:1v80:A.Y:0:1} second] $second \
+        [catch {measure::fields level:1v80:Y:3:1} third] $third
+} -result {1 {measure cell_rise:1v80:A.Y:0:3:1 has 6 fields, cell_rise has 5} 1 {measure intercept:1v80:A.Y:0:1 has 5 fields, intercept has 4} 1 {measure level:1v80:Y:3:1 has 5 fields, level has 4}}
 
 test measure-fields-garbled {an index that is not a number, a name with no arc and an unknown kind are refused} -body {
-    list [catch {measure::fields cell_rise:1v80:A.Y:0:g:3:x} first] $first \
-        [catch {measure::fields cell_rise:1v80:AY:0:g:3:3} second] $second \
-        [catch {measure::fields delay:1v80:A.Y:0:g:3:3} third] $third \
-        [catch {measure::fields cell_rise:1v80:A.Y:0:x:1:2} fourth] $fourth
-} -result {1 {measure cell_rise:1v80:A.Y:0:g:3:x has 'x' where an index belongs} 1 {measure cell_rise:1v80:AY:0:g:3:3 names no arc INPUT.OUTPUT} 1 {measure delay:1v80:A.Y:0:g:3:3 has an unknown kind} 1 {measure cell_rise:1v80:A.Y:0:x:1:2 has no point}}
+    list [catch {measure::fields cell_rise:1v80:A.Y:0:x} first] $first \
+        [catch {measure::fields cell_rise:1v80:AY:0:3} second] $second \
+        [catch {measure::fields delay:1v80:A.Y:0:3} third] $third \
+        [catch {measure::fields level:1v80:Y:x} fourth] $fourth
+} -result {1 {measure cell_rise:1v80:A.Y:0:x has 'x' where an index belongs} 1 {measure cell_rise:1v80:AY:0:3 names no arc INPUT.OUTPUT} 1 {measure delay:1v80:A.Y:0:3 has an unknown kind} 1 {measure level:1v80:Y:x has 'x' where an index belongs}}
 
 test measure-fields-empty {a name with an empty field is refused} -body {
     list [catch {measure::fields slope:1v80:A.Y:} first] $first \
-        [catch {measure::fields cell_rise::A.Y:0:g:3:3} second] $second
-} -result {1 {measure slope:1v80:A.Y: has an empty or garbled field ''} 1 {measure cell_rise::A.Y:0:g:3:3 has an empty or garbled field ''}}
+        [catch {measure::fields cell_rise::A.Y:0:3} second] $second
+} -result {1 {measure slope:1v80:A.Y: has an empty or garbled field ''} 1 {measure cell_rise::A.Y:0:3 has an empty or garbled field ''}}
 
 test measure-name-index {an index that is neither a number nor a loop variable is not named} -body {
     measure::name cmax 1v80 A Y 07
 } -returnCodes error -result {measure name: index '07' is neither a number nor a loop variable}
 
 test measure-fields-loop {a loop variable left in a printed name is refused} -body {
-    measure::fields {cell_rise:1v80:A.Y:0:g:$i:3}
-} -returnCodes error -result {measure cell_rise:1v80:A.Y:0:g:$i:3 has an empty or garbled field '$i'}
+    measure::fields {cell_rise:1v80:A.Y:0:$k}
+} -returnCodes error -result {measure cell_rise:1v80:A.Y:0:$k has an empty or garbled field '$k'}
 
 cleanupTests

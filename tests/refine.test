@@ -4,8 +4,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require whet
 
-# a one-arc cell whose tables follow a formula; run::sessions is replaced by the formula below,
-# which answers the first pass on the grid and each later pass at the points its block lists
+# a one-arc cell whose tables follow a formula; run::sessions is replaced by one that answers
+# each pass from the session it was asked for: the truth table by the function, the sizing
+# line with a largest load of 100 fF, and every listed point by the formula below
 set header [dict create \
     input_threshold_pct_rise 50 input_threshold_pct_fall 50 \
     output_threshold_pct_rise 50 output_threshold_pct_fall 50 \
@@ -15,9 +16,9 @@ set header [dict create \
 set session [dict create cell test_cell corner refine process tt temperature 25 supplies 1.8 \
     models models.spice netlist cells.spice pins {A VGND VNB VPB VPWR Y} inputs A outputs Y \
     arcs {{input A output Y timing_sense negative_unate states {{side {} sense negative_unate}}}} \
+    vectors [cell::vectors {outputs {Y !A}}] \
     thresholds [deck::thresholds $header] ramp [deck::ramp $header] derate 1.0 \
     slews {1e-11 1e-10 1e-9} load_min 1e-15 load_count 3]
-set loads {1e-15 1e-14 1e-13}
 
 proc formula {slew load {tag 1v80}} {
     set shape $::shape
@@ -31,68 +32,36 @@ proc formula {slew load {tag 1v80}} {
     }
 }
 
-# the sizing pass: a largest load of 100 fF gives the loads above
-proc sizing_pass {session} {
-    set values [dict create]
-    foreach supply [dict get $session supplies] {
-        set tag [control::supply_tag $supply]
-        dict set values cmax:$tag:A.Y:0 1e-13
-        dict set values slope:$tag:A.Y:0 1e4
-        dict set values intercept:$tag:A.Y:0 1e-12
-    }
-    return $values
-}
-
-proc grid_pass {session skip} {
-    global loads
-    set slews [dict get $session slews]
-    set values [dict create]
-    foreach supply [dict get $session supplies] {
-        set tag [control::supply_tag $supply]
-        foreach kind $table::kinds {
-            foreach i {0 1 2} {
-                foreach j {0 1 2} {
-                    dict set values $kind:$tag:A.Y:0:g:$i:$j [formula [lindex $slews $i] [lindex $loads $j] $tag]
-                }
-            }
-            foreach i {0 1} {
-                foreach j {0 1} {
-                    dict set values $kind:$tag:A.Y:0:c:$i:$j [formula \
-                        [table::centre [lindex $slews $i] [lindex $slews $i+1]] \
-                        [table::centre [lindex $loads $j] [lindex $loads $j+1]] $tag]
-                }
-            }
-        }
-    }
-    return [dict remove $values {*}$skip]
-}
-
-# a later pass: the formula at the points that its block lists
-proc listed_pass {block expected} {
-    set listed [dict create]
-    set tag ""
-    foreach line [split $block \n] {
-        regexp {^\* supply (\S+)} $line -> tag
-        if {[regexp {^compose listed_(slews|loads) values (.*)$} $line -> axis numbers]} {
-            dict set listed $tag $axis $numbers
-        }
-    }
-    if {[dict size $listed] == 0} {
-        error "refinement block lists no points"
-    }
+# the values of one pass; SKIP holds {kind slew load} points that print nothing
+proc answer {asked expected skip} {
     set values [dict create]
     foreach name $expected {
         set fields [measure::fields $name]
         set tag [dict get $fields tag]
-        set k [lindex [dict get $fields indices] 0]
-        dict set values $name [formula [lindex [dict get $listed $tag slews] $k] \
-            [lindex [dict get $listed $tag loads] $k] $tag]
+        set supply [expr {[string range $tag 0 0] + [string range $tag 2 end] / 100.0}]
+        switch -- [dict get $fields kind] {
+            level {
+                set vector [lindex [dict get $asked vectors] [dict get $fields vector]]
+                dict set values $name [expr {[dict get $vector outputs [dict get $fields output]] * $supply}]
+            }
+            cmax {dict set values $name 1e-13}
+            slope {dict set values $name 1e4}
+            intercept {dict set values $name 1e-12}
+            charge_rise {dict set values $name -3.7e-15}
+            charge_fall {dict set values $name 3.7e-15}
+            default {
+                set arcname [dict get $fields input].[dict get $fields output]
+                lassign [lindex [dict get $asked runs $tag $arcname [dict get $fields state]] [dict get $fields point]] slew load
+                if {[list [dict get $fields kind] [table::key $slew $load]] in [lmap point $skip {list [lindex $point 0] [table::key {*}[lrange $point 1 2]]}]} {
+                    continue
+                }
+                dict set values $name [formula $slew $load $tag]
+            }
+        }
     }
     return $values
 }
 
-# a job's SKIP names are left out of its first pass
-set passes 0
 proc run::sessions {jobs workers cachefolder} {
     set results [dict create]
     foreach job $jobs {
@@ -110,13 +79,11 @@ proc run::sessions {jobs workers cachefolder} {
                 break
             }
             incr pass
-            if {$pass == 1} {
-                set values [sizing_pass [dict get $::sessions $name]]
-            } elseif {$pass == 2} {
-                set values [grid_pass [dict get $::sessions $name] [dict get $job skip]]
-            } else {
-                incr ::passes
-                set values [listed_pass [dict get $request block] [dict get $request expected]]
+            set values [answer [dict get $flow::live $name asked] [dict get $request expected] [dict get $job skip]]
+            if {![dict exists $job lenient] && [dict size $values] < [llength [dict get $request expected]]} {
+                dict set result status failed
+                dict set result error "$name: pass $pass: [expr {[llength [dict get $request expected]] - [dict size $values]}] measures missing"
+                break
             }
             dict lappend result passes [dict create pass $pass cached 0 seconds 0 transients 0]
             set last [dict create pass $pass values $values cached 0]
@@ -126,14 +93,19 @@ proc run::sessions {jobs workers cachefolder} {
     return $results
 }
 
+# the tables, the failures and the refinement passes of the first session
 proc refine {args} {
-    set ::passes 0
     set jobs {}
     foreach {name skip} $args {
         lappend jobs [dict create name $name skip $skip next flow::next]
     }
     lassign [flow::gather $::sessions $jobs 1] tables failed
-    return [list $tables $failed $::passes]
+    set first [lindex $args 0]
+    set passes 0
+    if {[dict exists $flow::live $first refinements]} {
+        set passes [dict get $flow::live $first refinements]
+    }
+    return [list $tables $failed $passes]
 }
 
 set sessions [dict create test_cell@refine $session other@refine $session]
@@ -156,7 +128,7 @@ test refine-third-pass {a table resolved exactly on the third pass keeps its cel
     lassign [refine test_cell@refine {}] tables failed passes
     set three [list $passes [dict keys $tables] [dict size $failed]]
     set entry [dict get $flow::live test_cell@refine]
-    set remaining [table::review [dict get $entry store] $session [dict get $entry axes] $table::refine_bound]
+    set remaining [table::review [dict get $entry store] $session [dict get $entry axes] [dict get $entry chosen] $table::refine_bound]
     set table::passes 2
     lassign [refine test_cell@refine {}] tables failed passes
     set table::passes 3
@@ -167,9 +139,16 @@ test refine-third-pass {a table resolved exactly on the third pass keeps its cel
 
 test refine-missing-centre {a session without one centre run fails its cell and leaves the others} -body {
     set shape bilinear
-    lassign [refine test_cell@refine {cell_rise:1v80:A.Y:0:c:0:0} other@refine {}] tables failed passes
-    list [dict keys $tables] [string match "*no centre run*" [dict get $failed test_cell@refine]]
+    lassign [refine test_cell@refine [list [list cell_rise 5.5e-11 5.5e-15]] other@refine {}] tables failed passes
+    list [dict keys $tables] [string match "*1 measures missing*" [dict get $failed test_cell@refine]]
 } -result {other@refine 1}
+
+test refine-asked-again {points still missing after the pass that ran them fail the cell rather than being asked for again} -body {
+    set shape bilinear
+    set jobs [list [dict create name test_cell@refine skip [list [list cell_rise 5.5e-11 5.5e-15]] lenient 1 next flow::next]]
+    lassign [flow::gather $sessions $jobs 1] tables failed
+    dict get $failed test_cell@refine
+} -result {test_cell@refine: the points of the last pass are still missing after it ran}
 
 test refine-one-supply {a step at one supply of a two-supply spec leaves the cell out at that supply alone} -body {
     set shape "step at 1v80"
@@ -182,13 +161,10 @@ test refine-one-supply {a step at one supply of a two-supply spec leaves the cel
 
 test refine-step-axis {the passes split the slew axis where the step lies and leave the loads} -body {
     set shape step
-    set axes [table::size $session [sizing_pass $session]]
-    set values [grid_pass $session {}]
-    set store [table::collect {} $session $axes $values]
-    set misses [table::review $store $session $axes $table::refine_bound]
-    lassign [table::refine $store $session $axes $misses] axes points
-    list [llength [dict get $axes 1v80 Y slews]] [llength [dict get $axes 1v80 Y loads]]
-} -result {4 3}
+    lassign [refine test_cell@refine {}] tables failed passes
+    set axes [dict get $flow::live test_cell@refine axes]
+    list $passes [llength [dict get $axes 1v80 Y slews]] [llength [dict get $axes 1v80 Y loads]]
+} -result {3 6 3}
 
 # session lines and the times file
 
@@ -210,7 +186,7 @@ test refine-warnings-order {kinds of unequal counts are ordered by count whichev
         [flow::warnings {a 1}] [flow::warnings {}]
 } -result {{7 warnings: 5 of 'a', 2 of 'b'} {7 warnings: 5 of 'a', 2 of 'b'} {6 warnings: 3 of 'a', 3 of 'b'} {1 warning: 1 of 'a'} {}}
 
-test refine-warnings-times {the times file gives each session's warning count} -setup {
+test refine-warnings-times {the times file gives each session's warning count and its refinement points} -setup {
     set savedroot $::whet::root
     set ::whet::root [file join $root build work refine-[pid]]
 } -body {
@@ -224,6 +200,6 @@ test refine-warnings-times {the times file gives each session's warning count} -
 } -cleanup {
     file delete -force $::whet::root
     set ::whet::root $savedroot
-} -match glob -output * -result [list "session\tquiet@refine\t1.5\t4\t1\t0" "session\tnoisy@refine\t1.5\t4\t1\t7"]
+} -match glob -output * -result [list "session\tquiet@refine\t1.5\t4\t1\t0\t0" "session\tnoisy@refine\t1.5\t4\t1\t7\t0"]
 
 cleanupTests

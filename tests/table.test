@@ -67,7 +67,7 @@ set curved_slew {{x y} {expr {100 + 2.0 * $x * $x + 3.0 * $y}}}
 set curved_load {{x y} {expr {100 + 3.0 * $x + 2.0 * $y * $y}}}
 
 proc misses {store} {
-    lmap miss [table::review $store $::session $::axes $table::refine_bound] {
+    lmap miss [table::review $store $::session $::axes $::chosen $table::refine_bound] {
         dict with miss {list $kind $i $j $split_slew $split_load}
     }
 }
@@ -167,7 +167,7 @@ proc pair {first second} {
 }
 
 proc slowest {store} {
-    lmap value [table::slowest $store cell_rise 1v80 $::arc 2e-11 2e-15] {number $value}
+    lmap value [table::slowest $store cell_rise 1v80 A.Y {0 1} 2e-11 2e-15] {number $value}
 }
 
 test table-3.1 {first state slower} -body {
@@ -191,14 +191,20 @@ test table-3.4 {state missing at the point} -body {
 
 test table-3.5 {matrix takes the slower state} -body {
     set store [plane [plane {} 0 0] 1 3]
-    table::matrix $store cell_rise 1v80 $arc $slews $loads
+    table::matrix $store cell_rise 1v80 A.Y {0 1} $slews $loads
 } -result [lmap x $units {lmap y $units {expr {(50 + 10 * $x + 5 * $y + 3) * 1e-12}}}]
 
 test table-3.6 {matrix names the point a state misses} -body {
     set store [plane [plane {} 0 0] 1 3]
     dict unset store {cell_rise 1v80 A.Y 1} [table::key 2e-11 4e-15]
-    table::matrix $store cell_rise 1v80 $arc $slews $loads
+    table::matrix $store cell_rise 1v80 A.Y {0 1} $slews $loads
 } -returnCodes error -result {A to Y has no cell_rise at slew 2e-11, load 4e-15 for every side state}
+
+test table-3.7 {matrix of the chosen state alone leaves the other out} -body {
+    set store [plane [plane {} 0 0] 1 3]
+    dict unset store {cell_rise 1v80 A.Y 1} [table::key 2e-11 4e-15]
+    lindex [table::matrix $store cell_rise 1v80 A.Y {0} $slews $loads] 1 2
+} -result [expr {(50 + 10 * 2 + 5 * 4) * 1e-12}]
 
 # bounds
 
@@ -241,6 +247,8 @@ test table-5.2 {straight line} -body {
 
 # review
 
+set chosen {1v80 {A.Y 0}}
+
 test table-6.1 {miss just past the half bound splits the curved slew axis} -body {
     misses [reviewed cell_fall $curved_slew 1 0 1.0251]
 } -result {{cell_fall 1 0 1 0}}
@@ -262,78 +270,89 @@ test table-6.5 {missing centre run} -body {
     set slew [table::centre [lindex $slews 0] [lindex $slews 1]]
     set load [table::centre [lindex $loads 1] [lindex $loads 2]]
     dict unset store {cell_rise 1v80 A.Y 0} [table::key $slew $load]
-    table::review $store $session $axes $table::refine_bound
+    table::review $store $session $axes $chosen $table::refine_bound
 } -returnCodes error -result "sky130_fd_sc_hd__inv_1 A to Y: no centre run at slew [table::centre 1e-11 2e-11], load [table::centre 2e-15 4e-15]"
 
 # refine
 
+# the axes after one round, the grid points that round runs, and the centres that follow once
+# those points hold values
 proc refined {store} {
-    set misses [table::review $store $::session $::axes $table::refine_bound]
-    lassign [table::refine $store $::session $::axes $misses] axes points
-    list [dict get $axes 1v80 Y slews] [dict get $axes 1v80 Y loads] [dict get $points 1v80 Y]
+    set misses [table::review $store $::session $::axes $::chosen $table::refine_bound]
+    set axes [table::refine $::axes $misses]
+    set grid [table::grid_runs $store $::session $axes $::chosen]
+    foreach point [dict get $grid 1v80 A.Y 0] {
+        foreach kind $table::kinds {
+            dict set store [list $kind 1v80 A.Y 0] [table::key {*}$point] 60e-12
+        }
+    }
+    set centres [table::centre_runs $store $::session $axes $::chosen]
+    list [dict get $axes 1v80 Y slews] [dict get $axes 1v80 Y loads] [dict get $grid 1v80 A.Y 0] [dict get $centres 1v80 A.Y 0]
 }
 
 test table-7.1 {slew split adds three grid points and four centres} -body {
     set added [table::centre 2e-11 4e-11]
     set centres [list [table::centre 1e-15 2e-15] [table::centre 2e-15 4e-15]]
-    set expected [list [list 1e-11 2e-11 $added 4e-11] $loads [list \
-        [list $added 1e-15] [list $added 2e-15] [list $added 4e-15] \
+    set expected [list [list 1e-11 2e-11 $added 4e-11] $loads \
+        [list [list $added 1e-15] [list $added 2e-15] [list $added 4e-15]] [list \
         [list [table::centre 2e-11 $added] [lindex $centres 0]] \
         [list [table::centre 2e-11 $added] [lindex $centres 1]] \
         [list [table::centre $added 4e-11] [lindex $centres 0]] \
         [list [table::centre $added 4e-11] [lindex $centres 1]]]]
     set result [refined [reviewed cell_fall $curved_slew 1 0 1.0251]]
-    list [expr {$result eq $expected}] [llength [lindex $result 2]]
-} -result {1 7}
+    list [expr {$result eq $expected}] [llength [lindex $result 2]] [llength [lindex $result 3]]
+} -result {1 3 4}
 
 test table-7.2 {load split adds three grid points and four centres} -body {
     set added [table::centre 2e-15 4e-15]
     set centres [list [table::centre 1e-11 2e-11] [table::centre 2e-11 4e-11]]
-    set expected [list $slews [list 1e-15 2e-15 $added 4e-15] [list \
-        [list 1e-11 $added] [list 2e-11 $added] [list 4e-11 $added] \
+    set expected [list $slews [list 1e-15 2e-15 $added 4e-15] \
+        [list [list 1e-11 $added] [list 2e-11 $added] [list 4e-11 $added]] [list \
         [list [lindex $centres 0] [table::centre 2e-15 $added]] \
         [list [lindex $centres 0] [table::centre $added 4e-15]] \
         [list [lindex $centres 1] [table::centre 2e-15 $added]] \
         [list [lindex $centres 1] [table::centre $added 4e-15]]]]
     set result [refined [reviewed rise_transition $curved_load 0 1 1.0251]]
-    list [expr {$result eq $expected}] [llength [lindex $result 2]]
-} -result {1 7}
+    list [expr {$result eq $expected}] [llength [lindex $result 2]] [llength [lindex $result 3]]
+} -result {1 3 4}
 
 test table-7.3 {a new point already in the store is not run again} -body {
     set store [reviewed cell_fall $curved_slew 1 0 1.0251]
     set added [table::centre 2e-11 4e-11]
-    dict set store {cell_rise 1v80 A.Y 0} [table::key $added 2e-15] 110e-12
+    foreach kind $table::kinds {
+        dict set store [list $kind 1v80 A.Y 0] [table::key $added 2e-15] 110e-12
+    }
     set points [lindex [refined $store] 2]
     list [llength $points] [expr {[list $added 2e-15] in $points}]
-} -result {6 0}
+} -result {2 0}
 
 # collect
 
-set collected [dict create derate 1.0 points {1v80 {Y {{3e-11 3e-15}}}}]
+set collected [dict create derate 1.0 runs {1v80 {A.Y {0 {{3e-11 3e-15} {2e-11 4e-15}} 1 {{1e-11 1e-15}}}}}]
 
-test table-8.1 {grid, centre and listed points} -body {
+test table-8.1 {each value is filed under its kind, state and listed point} -body {
     set values {
-        cell_rise:1v80:A.Y:0:g:1:2 1.1e-10
-        cell_rise:1v80:A.Y:0:c:0:1 1.2e-10
-        cell_rise:1v80:A.Y:0:r:0 1.3e-10
-        charge_rise:1v80:A.Y:0:g:1:2 -3.7e-15
-        fall_transition:1v80:A.Y:1:g:0:0 4e-11
+        cell_rise:1v80:A.Y:0:1 1.1e-10
+        cell_rise:1v80:A.Y:0:0 1.3e-10
+        charge_rise:1v80:A.Y:0:1 -3.7e-15
+        fall_transition:1v80:A.Y:1:0 4e-11
+        cmax:1v80:A.Y:0 1e-13
     }
-    table::collect {} $collected $axes $values
-} -result {{cell_rise 1v80 A.Y 0} {{2.000000e-11 4.000000e-15} 1.1e-10 {1.500000e-11 3.000000e-15} 1.2e-10 {3.000000e-11 3.000000e-15} 1.3e-10} {fall_transition 1v80 A.Y 1} {{1.000000e-11 1.000000e-15} 4e-11}}
+    table::collect {} $collected $values
+} -result {{cell_rise 1v80 A.Y 0} {{2.000000e-11 4.000000e-15} 1.1e-10 {3.000000e-11 3.000000e-15} 1.3e-10} {charge_rise 1v80 A.Y 0} {{2.000000e-11 4.000000e-15} -3.7e-15} {fall_transition 1v80 A.Y 1} {{1.000000e-11 1.000000e-15} 4e-11}}
 
 test table-8.2 {later pass adds to the store} -body {
-    set store [table::collect {} $collected $axes {cell_rise:1v80:A.Y:0:g:0:0 1e-10}]
-    dict size [dict get [table::collect $store $collected $axes {cell_rise:1v80:A.Y:0:r:0 1.3e-10}] {cell_rise 1v80 A.Y 0}]
+    set store [table::collect {} $collected {cell_rise:1v80:A.Y:0:0 1e-10}]
+    dict size [dict get [table::collect $store $collected {cell_rise:1v80:A.Y:0:1 1.3e-10}] {cell_rise 1v80 A.Y 0}]
 } -result 2
 
-test table-8.3 {unknown point kind} -body {
-    table::collect {} $collected $axes {cell_rise:1v80:A.Y:0:x:1:2 1.1e-10}
-} -returnCodes error -result {measure cell_rise:1v80:A.Y:0:x:1:2 has no point}
+test table-8.3 {a state that the pass did not run is refused} -body {
+    table::collect {} $collected {cell_rise:1v80:A.Y:2:0 1.1e-10}
+} -returnCodes error -result {measure cell_rise:1v80:A.Y:2:0 belongs to no run of the pass}
 
-test table-8.4 {grid index past the axis} -body {
-    table::collect {} $collected $axes {cell_rise:1v80:A.Y:0:g:3:0 1.1e-10}
-} -returnCodes error -match glob -result {*cell_rise:1v80:A.Y:0:g:3:0*}
+test table-8.4 {a point past the run's list is refused} -body {
+    table::collect {} $collected {cell_rise:1v80:A.Y:1:1 1.1e-10}
+} -returnCodes error -result {measure cell_rise:1v80:A.Y:1:1 lies past the 1 points of its run}
 
 # the input ramp lasts the table slew times the derate between the slew thresholds, so a stage
 # whose output has the same time between those thresholds has its own input slew as its
@@ -345,8 +364,8 @@ test table-8.5 {a transition is its time between the slew thresholds over the de
     set span [expr {[dict get $thresholds slew_upper_rise] - [dict get $thresholds slew_lower_rise]}]
     set slew [lindex $slews 1]
     set measured [expr {$slew * [deck::ramp $header] * $span}]
-    set store [table::collect {} [dict replace $collected derate $derate] $axes \
-        [list rise_transition:1v80:A.Y:0:g:1:0 $measured cell_rise:1v80:A.Y:0:g:1:0 $measured]]
+    set store [table::collect {} [dict replace $collected derate $derate runs [list 1v80 [list A.Y [list 0 [list [list $slew 1e-15]]]]]] \
+        [list rise_transition:1v80:A.Y:0:0 $measured cell_rise:1v80:A.Y:0:0 $measured]]
     list $derate [number [expr {$measured / $slew}]] \
         [number [dict get $store {rise_transition 1v80 A.Y 0} [table::key $slew 1e-15]]] \
         [number [dict get $store {cell_rise 1v80 A.Y 0} [table::key $slew 1e-15]]]
@@ -409,13 +428,16 @@ test table-10.6 {a largest load at or below the smallest fails} -body {
 # Liberty entries of a cell
 
 set celldict {outputs {Y {!(A ^ B)}}}
+set probes [table::probes $axes]
 
-# charges of rise and fall at the middle point for states 0 and 1, and a larger one off it
-proc charges {rise0 rise1 fall0 fall1} {
-    dict create \
-        charge_rise:1v80:A.Y:0:g:1:1 $rise0 charge_rise:1v80:A.Y:1:g:1:1 $rise1 \
-        charge_fall:1v80:A.Y:0:g:1:1 $fall0 charge_fall:1v80:A.Y:1:g:1:1 $fall1 \
-        charge_rise:1v80:A.Y:0:g:2:2 -9e-15 charge_fall:1v80:A.Y:1:g:0:0 9e-15
+# the planes of both states and charges of rise and fall at the centre of the grid
+proc charged {store rise0 rise1 fall0 fall1} {
+    set key [table::key 2e-11 2e-15]
+    foreach {kind state value} [list charge_rise 0 $rise0 charge_rise 1 $rise1 charge_fall 0 $fall0 charge_fall 1 $fall1] {
+        dict set store [list $kind 1v80 A.Y $state] $key $value
+    }
+    dict set store {charge_rise 1v80 A.Y 0} [table::key 4e-11 4e-15] -9e-15
+    return $store
 }
 
 proc capacitance {entry} {
@@ -423,52 +445,154 @@ proc capacitance {entry} {
     lmap name {rise_capacitance fall_capacitance capacitance} {format %.4f [expr {[dict get $pin $name] * 1e15}]}
 }
 
-set cellsession [dict create cell sky130_fd_sc_hd__xnor2_1 slews $slews load_count 3 inputs {A} outputs {Y} arcs [list $arc]]
+proc celled {store {chosen {1v80 {A.Y {0 1}}}}} {
+    table::cell $store $::cellsession $::axes $chosen $::probes 1.8 $::celldict 10
+}
+
+set cellsession [dict create cell sky130_fd_sc_hd__xnor2_1 inputs {A} outputs {Y} arcs [list $arc]]
 
 test table-9.1 {capacitance from the larger state, rise at state 0 and fall at state 1} -body {
-    set store [plane [plane {} 0 3] 1 0]
-    capacitance [table::cell $store $cellsession $axes [charges -3.7e-15 -3.0e-15 2.9e-15 3.3e-15] 1.8 $celldict 10]
+    capacitance [celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]]
 } -result {2.0556 1.8333 1.9444}
 
 test table-9.2 {capacitance from the larger state, rise at state 1 and fall at state 0} -body {
-    set store [plane [plane {} 0 0] 1 3]
-    capacitance [table::cell $store $cellsession $axes [charges -3.0e-15 -3.7e-15 3.3e-15 2.9e-15] 1.8 $celldict 10]
+    capacitance [celled [charged [plane [plane {} 0 0] 1 3] -3.0e-15 -3.7e-15 3.3e-15 2.9e-15]]
 } -result {2.0556 1.8333 1.9444}
 
 test table-9.3 {output limits are the last slew and load} -body {
-    set store [plane [plane {} 0 3] 1 0]
-    set pin [dict get [table::cell $store $cellsession $axes [charges -3.7e-15 -3.0e-15 2.9e-15 3.3e-15] 1.8 $celldict 10] pins Y]
+    set pin [dict get [celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]] pins Y]
     list [dict get $pin max_transition] [dict get $pin max_capacitance] [dict get $pin function]
 } -result {4e-11 4e-15 {!(A ^ B)}}
 
-test table-9.4 {tables from the slower state and its spread} -body {
-    set store [plane [plane {} 0 0] 1 3]
-    set entry [table::cell $store $cellsession $axes [charges -3.7e-15 -3.0e-15 2.9e-15 3.3e-15] 1.8 $celldict 10]
-    set spread [lindex [dict get $entry spreads] 0]
+test table-9.4 {tables from the slower state, and the largest spread at the probe points} -body {
+    set store [charged [plane [plane {} 0 0] 1 3] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]
+    dict set store {cell_fall 1v80 A.Y 0} [table::key 4e-11 2e-15] 90e-12
+    set entry [celled $store]
+    lassign [lindex [dict get $entry spreads] 0] input output spread kind point
     list [number [lindex [dict get [lindex [dict get $entry arcs] 0] cell_fall] 2 2]] \
-        [lrange $spread 0 1] [number [lindex $spread 2]]
-} -result {1.13e-10 {A Y} 3e-12}
+        $input $output [number $spread] $kind $point
+} -result {1.13e-10 A Y 1.3e-11 cell_fall {4e-11 2e-15}}
 
 test table-9.6 {input limit is the largest slew of its arcs} -body {
-    set store [plane [plane {} 0 3] 1 0]
-    set pin [dict get [table::cell $store $cellsession $axes [charges -3.7e-15 -3.0e-15 2.9e-15 3.3e-15] 1.8 $celldict 10] pins A]
+    set pin [dict get [celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]] pins A]
     dict get $pin max_transition
 } -result 4e-11
 
 test table-9.7 {a rising edge whose charge has the wrong sign fails its point} -body {
-    set store [plane [plane {} 0 3] 1 0]
-    table::cell $store $cellsession $axes [charges -3.7e-15 3.0e-15 2.9e-15 3.3e-15] 1.8 $celldict 10
-} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_rise:1v80:A.Y:1:g:1:1 is 3.0e-15 C, of the wrong sign for a rise edge, so its window did not hold that edge}
+    celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 3.0e-15 2.9e-15 3.3e-15]
+} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_rise of A.Y side state 1 at slew 2e-11, load 2e-15 is 3.0e-15 C, of the wrong sign for a rise edge, so its window did not hold that edge}
 
 test table-9.8 {a falling edge whose charge has the wrong sign fails its point} -body {
-    set store [plane [plane {} 0 3] 1 0]
-    table::cell $store $cellsession $axes [charges -3.7e-15 -3.0e-15 -2.9e-15 3.3e-15] 1.8 $celldict 10
-} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_fall:1v80:A.Y:0:g:1:1 is -2.9e-15 C, of the wrong sign for a fall edge, so its window did not hold that edge}
+    celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 -3.0e-15 -2.9e-15 3.3e-15]
+} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_fall of A.Y side state 0 at slew 2e-11, load 2e-15 is -2.9e-15 C, of the wrong sign for a fall edge, so its window did not hold that edge}
+
+test table-9.9 {a state that was not chosen stays out of the table} -body {
+    set store [charged [plane [plane {} 0 0] 1 3] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]
+    number [lindex [dict get [lindex [dict get [celled $store {1v80 {A.Y 0}}] arcs] 0] cell_fall] 2 2]
+} -result 1.1e-10
 
 test table-9.5 {input without an arc} -body {
-    set store [plane [plane {} 0 0] 1 3]
-    table::cell $store [dict replace $cellsession inputs {A B}] $axes \
-        [charges -3.7e-15 -3.0e-15 2.9e-15 3.3e-15] 1.8 $celldict 10
+    table::cell [charged [plane [plane {} 0 0] 1 3] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15] \
+        [dict replace $cellsession inputs {A B}] $axes {1v80 {A.Y {0 1}}} $probes 1.8 $celldict 10
 } -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: input B drives no arc, so it has no capacitance}
+
+# probes and the choice of side states
+
+test table-11.1 {nine probe points: corners, edge centres and the centre fifth} -body {
+    set points [dict get $probes 1v80 Y]
+    list [llength $points] [lindex $points 0] [lindex $points 4] [lindex $points 8]
+} -result {9 {1e-11 1e-15} {2e-11 2e-15} {4e-11 4e-15}}
+
+test table-11.2 {every side state of every arc is probed} -body {
+    table::probe_runs $cellsession $probes
+} -result [list 1v80 [list A.Y [list 0 [dict get $probes 1v80 Y] 1 [dict get $probes 1v80 Y]]]]
+
+# both states on the probe points, SLOW everywhere 1 ps above the other, and the other
+# raised by OFFSET ps at one point for one kind
+proc probed {slow kind point offset} {
+    set fast [expr {1 - $slow}]
+    set store [plane [plane {} $slow 1] $fast 0]
+    set key [table::key {*}$point]
+    set entry [list $kind 1v80 A.Y $fast]
+    dict set store $entry $key [expr {[dict get $store $entry $key] + $offset * 1e-12}]
+    table::chosen $store $::cellsession $::probes
+}
+
+test table-11.3 {the slower state alone runs the grid, in both orders} -body {
+    list [probed 0 cell_rise {1e-11 4e-15} 0] [probed 1 cell_rise {1e-11 4e-15} 0]
+} -result {{1v80 {A.Y 0}} {1v80 {A.Y 1}}}
+
+test table-11.4 {a state slower at one probe point in one kind runs the grid too, in both orders} -body {
+    list [probed 0 cell_rise {1e-11 4e-15} 2] [probed 1 fall_transition {4e-11 1e-15} 1.5]
+} -result {{1v80 {A.Y {0 1}}} {1v80 {A.Y {0 1}}}}
+
+test table-11.5 {a probe point where two states tie chooses both, and one just below does not} -body {
+    set key [table::key 1e-11 4e-15]
+    set results {}
+    foreach lower {0 1e-16} {
+        set store [plane [plane {} 0 1] 1 0]
+        dict set store {cell_rise 1v80 A.Y 1} $key [expr {[dict get $store {cell_rise 1v80 A.Y 0} $key] - $lower}]
+        lappend results [table::chosen $store $cellsession $probes]
+    }
+    return $results
+} -result {{1v80 {A.Y {0 1}}} {1v80 {A.Y 0}}}
+
+test table-11.6 {a state slower at one point and faster at another: both run the grid} -body {
+    set store [plane [plane {} 0 0] 1 -1]
+    dict set store {cell_fall 1v80 A.Y 1} [table::key 4e-11 4e-15] 1e-9
+    table::chosen $store $cellsession $probes
+} -result {1v80 {A.Y {0 1}}}
+
+test table-11.7 {a probe point a state has not run fails} -body {
+    set store [plane [plane {} 0 0] 1 1]
+    dict unset store {cell_rise 1v80 A.Y 0} [table::key 2e-11 2e-15]
+    table::chosen $store $cellsession $probes
+} -returnCodes error -result {A.Y has no cell_rise at slew 2e-11, load 2e-15 for every side state}
+
+# the centre of an interval runs the states slowest at its corners
+
+test table-11.8 {corners that agree give one state, corners that disagree give both} -body {
+    set store [plane [plane {} 0 0] 1 -1]
+    set agree [table::centre_states $store 1v80 A.Y {0 1} $slews $loads 0 0]
+    dict set store {cell_rise 1v80 A.Y 1} [table::key 4e-11 4e-15] 1e-9
+    list $agree [table::centre_states $store 1v80 A.Y {0 1} $slews $loads 0 0] \
+        [table::centre_states $store 1v80 A.Y {0 1} $slews $loads 1 1]
+} -result {0 0 {0 1}}
+
+test table-11.9 {centre runs list each state where it is needed} -body {
+    set store [plane [plane {} 0 0] 1 -1]
+    dict set store {cell_rise 1v80 A.Y 1} [table::key 4e-11 4e-15] 1e-9
+    set runs [table::centre_runs $store $cellsession $axes {1v80 {A.Y {0 1}}}]
+    list [llength [dict get $runs 1v80 A.Y 0]] [dict get $runs 1v80 A.Y 1]
+} -result [list 4 [list [list [table::centre 2e-11 4e-11] [table::centre 2e-15 4e-15]]]]
+
+# truth table
+
+set truthsession [dict create cell sky130_fd_sc_hd__nand2_1 supplies {1.8} outputs Y \
+    vectors [cell::vectors {outputs {Y {!(A&B)}}}]]
+
+proc levels {args} {
+    set values [dict create]
+    foreach {k level} {0 1.8 1 1.79 2 1.8 3 0.01} {
+        dict set values level:1v80:Y:$k $level
+    }
+    foreach {k level} $args {
+        dict set values level:1v80:Y:$k $level
+    }
+    return $values
+}
+
+test table-12.1 {levels within a tenth of the supply of their rails pass} -body {
+    table::truth $truthsession [levels 1 1.621 3 0.179]
+} -result {}
+
+test table-12.2 {a level just past a tenth of the supply from its rail rejects the cell with its vector} -body {
+    list [catch {table::truth $truthsession [levels 1 1.619]} high] $high \
+        [catch {table::truth $truthsession [levels 3 0.181]} low] $low
+} -result {1 {sky130_fd_sc_hd__nand2_1 disagrees with its function at 1v80: inputs A=0 B=1 give Y = 1.619 V, where the function gives 1 (1.80 V)} 1 {sky130_fd_sc_hd__nand2_1 disagrees with its function at 1v80: inputs A=1 B=1 give Y = 0.181 V, where the function gives 0 (0.00 V)}}
+
+test table-12.3 {a missing level fails} -body {
+    table::truth $truthsession [dict remove [levels] level:1v80:Y:2]
+} -returnCodes error -match glob -result {*level:1v80:Y:2*}
 
 cleanupTests

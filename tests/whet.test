@@ -231,6 +231,13 @@ test whet-characterise-no-cell {a corner without a cell fails with status 3, rem
     file delete -force [file join $project build]
 } -match glob -result {3 0 {{removed build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib}} {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: sky130_fd_sc_hd__inv_1@sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written and the old one is removed} {whet: 1 cell missing from the libraries}}}
 
+test whet-characterise-miss-row {each miss is printed with the row that it takes on the pending list} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
+    list $code [lsearch -all -inline -glob [lines $err] "  its row on signoff/pending: *"]
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {3 {{  its row on signoff/pending: hd_corners:liberty:sky130_fd_sc_hd__inv_1/sf_025C_1v80/present sky130_fd_sc_hd__inv_1@sf_025C_1v80: *}}}
+
 test whet-characterise-no-cell-fresh {a corner without a cell fails with no library to remove} -body {
     lassign [whet $project characterise sf_025C_1v80 -cells inv_1,inv_2 -jobs 1] code out err
     list $code [lsearch -all -inline [lines $out] "removed *"] \

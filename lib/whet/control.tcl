@@ -63,12 +63,11 @@ proc control::set_loads {session output load} {
 }
 
 # the measures of one point and the names they are printed under
-proc control::point_names {tag arc stateindex state where indices} {
+proc control::point_names {tag arc stateindex state point} {
     lassign [control::edges $state] first second
     set names {}
     foreach kind [list cell_$first cell_$second ${first}_transition ${second}_transition charge_rise charge_fall] {
-        lappend names [measure::name $kind $tag [dict get $arc input] [dict get $arc output] \
-            $stateindex $where {*}$indices]
+        lappend names [measure::name $kind $tag [dict get $arc input] [dict get $arc output] $stateindex $point]
     }
     return [list {delay1 delay2 slew1 slew2 charge1 charge2} $names]
 }
@@ -218,11 +217,11 @@ proc control::sizing_run {session supply arc state load slew target} {
 
 # one point at the vectors slew and load; the window is the ramp, four output slews
 # from the sizing line and a margin
-proc control::point {session supply arc stateindex state where indices} {
+proc control::point {session supply arc stateindex state point} {
     set tag [control::supply_tag $supply]
     set output [dict get $arc output]
     set ramp [dict get $session ramp]
-    lassign [control::point_names $tag $arc $stateindex $state $where $indices] measures names
+    lassign [control::point_names $tag $arc $stateindex $state $point] measures names
     set lines [list "alterparam slew = \$&slew"]
     lappend lines {*}[control::set_loads $session $output "\$&load"]
     lappend lines "let guess = [control::lower intercept_ $output] + [control::lower slope_ $output] * load"
@@ -235,70 +234,46 @@ proc control::point {session supply arc stateindex state where indices} {
     return $lines
 }
 
-# the grid pass of one arc and side state at one supply: every grid point and the centre of
-# every interval, on the axes of the sizing pass
-proc control::grid {session supply arc stateindex state} {
+# the points that a pass lists for one arc and side state at one supply
+proc control::points {session supply arc stateindex state points} {
     set tag [control::supply_tag $supply]
-    set output [dict get $arc output]
-    set axis [dict get $session axes $tag $output]
-    set slews [dict get $axis slews]
-    set loads [dict get $axis loads]
-
-    set lines [list "* [dict get $arc input] to $output, side state $stateindex, at $tag"]
+    set lines [list "* [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag, [llength $points] points"]
     lappend lines {*}[control::set_levels $session $arc $state]
-    foreach {vector values} [list grid_slews $slews grid_loads $loads \
-            centre_slews [control::centres $slews] centre_loads [control::centres $loads]] {
-        lappend lines "compose $vector values [join [lmap value $values {control::number $value}]]"
-    }
-    foreach {where slewvector loadvector slewcount loadcount} [list \
-            g grid_slews grid_loads [llength $slews] [llength $loads] \
-            c centre_slews centre_loads [expr {[llength $slews] - 1}] [expr {[llength $loads] - 1}]] {
-        lappend lines "foreach i [control::range $slewcount]"
-        lappend lines "  let slew = $slewvector\[\$i\]"
-        lappend lines "  foreach j [control::range $loadcount]"
-        lappend lines "    let load = $loadvector\[\$j\]"
-        lappend lines {*}[control::indent "    " [control::point $session $supply $arc $stateindex $state $where {$i $j}]]
-        lappend lines "  end" "end"
-    }
-    return $lines
-}
-
-proc control::centres {values} {
-    return [lmap low [lrange $values 0 end-1] high [lrange $values 1 end] {table::centre $low $high}]
-}
-
-# a later pass: listed points of each output, with the sizing line of the first pass
-proc control::listed {session supply arc stateindex state} {
-    set tag [control::supply_tag $supply]
-    set output [dict get $arc output]
-    set points [dict get $session points $tag $output]
-    set lines [list "* [dict get $arc input] to $output, side state $stateindex, at $tag, listed points"]
-    lappend lines {*}[control::set_levels $session $arc $state]
-    lappend lines "compose listed_slews values [join [lmap point $points {control::number [lindex $point 0]}]]"
-    lappend lines "compose listed_loads values [join [lmap point $points {control::number [lindex $point 1]}]]"
+    lappend lines "compose run_slews values [join [lmap point $points {control::number [lindex $point 0]}]]"
+    lappend lines "compose run_loads values [join [lmap point $points {control::number [lindex $point 1]}]]"
     lappend lines "foreach k [control::range [llength $points]]"
-    lappend lines "  let slew = listed_slews\[\$k\]" "  let load = listed_loads\[\$k\]"
-    lappend lines {*}[control::indent "  " [control::point $session $supply $arc $stateindex $state r {$k}]]
+    lappend lines "  let slew = run_slews\[\$k\]" "  let load = run_loads\[\$k\]"
+    lappend lines {*}[control::indent "  " [control::point $session $supply $arc $stateindex $state {$k}]]
     lappend lines "end"
     return $lines
 }
 
-# which pass a session describes: the sizing pass has no axes yet, the grid pass has them,
-# and a refinement pass lists its points
-proc control::kind {session} {
-    if {[dict exists $session points]} {
-        return listed
+# the operating point of every input vector, each output's level printed; a source's DC
+# value is its level before the first edge
+proc control::truth {session supply} {
+    set tag [control::supply_tag $supply]
+    set lines [list "* truth table at $tag"]
+    set k 0
+    foreach vector [dict get $session vectors] {
+        dict for {pin level} [dict get $vector inputs] {
+            lappend lines "alterparam [control::lower lo_ $pin] = $level" "alterparam [control::lower hi_ $pin] = $level"
+        }
+        lappend lines "reset" "op"
+        foreach pin [dict get $session outputs] {
+            lappend lines "let level = v([string tolower $pin])"
+            lappend lines "echo \"[measure::name level $tag $pin $k] = \$&level\""
+        }
+        lappend lines "destroy all"
+        incr k
     }
-    if {[dict exists $session axes]} {
-        return grid
-    }
-    return sizing
+    return $lines
 }
 
-# one pass as typed into the live session; every pass sets up its own vectors, so a pass
-# run after a resume needs nothing from the passes before it
+# one pass as typed into the live session: the truth table, the sizing lines, or the points
+# that the session's runs list for each supply, arc and side state; every pass sets up its own
+# vectors, so a pass run after a resume needs nothing from the passes before it
 proc control::block {session} {
-    set kind [control::kind $session]
+    set pass [dict get $session pass]
     set lines [list "set num_threads=1"]
     set saves {}
     foreach pin [dict get $session inputs] {
@@ -311,7 +286,7 @@ proc control::block {session} {
     lappend lines "save [join $saves]"
 
     # vectors made here live in the const plot, so destroy all leaves them
-    set vectors {sizefail tries bad settle step t2 tstop tend tsplit slew load guess
+    set vectors {sizefail tries bad settle step t2 tstop tend tsplit slew load guess level
         load_a load_b slew_a slew_b size_cmax size_slope size_intercept}
     foreach output [dict get $session outputs] {
         foreach prefix {slope_ intercept_} {
@@ -324,24 +299,41 @@ proc control::block {session} {
 
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
-        if {$kind eq "listed" && ![dict exists $session points $tag]} {
+        if {$pass eq "points" && ![dict exists $session runs $tag]} {
             continue
         }
         lappend lines "* supply $tag" "alterparam vdd = $supply"
-        if {$kind ne "sizing"} {
-            dict for {output axis} [dict get $session axes $tag] {
-                lappend lines "let [control::lower slope_ $output] = [control::number [dict get $axis slope]]"
-                lappend lines "let [control::lower intercept_ $output] = [control::number [dict get $axis intercept]]"
+        switch -- $pass {
+            truth {
+                lappend lines {*}[control::truth $session $supply]
             }
-        }
-        foreach arc [dict get $session arcs] {
-            if {$kind eq "listed" && ![dict exists $session points $tag [dict get $arc output]]} {
-                continue
+            sizing {
+                foreach arc [dict get $session arcs] {
+                    set stateindex 0
+                    foreach state [dict get $arc states] {
+                        lappend lines {*}[control::sizing $session $supply $arc $stateindex $state]
+                        incr stateindex
+                    }
+                }
             }
-            set stateindex 0
-            foreach state [dict get $arc states] {
-                lappend lines {*}[control::$kind $session $supply $arc $stateindex $state]
-                incr stateindex
+            points {
+                dict for {output axis} [dict get $session axes $tag] {
+                    lappend lines "let [control::lower slope_ $output] = [control::number [dict get $axis slope]]"
+                    lappend lines "let [control::lower intercept_ $output] = [control::number [dict get $axis intercept]]"
+                }
+                foreach arc [dict get $session arcs] {
+                    set arcname [dict get $arc input].[dict get $arc output]
+                    if {![dict exists $session runs $tag $arcname]} {
+                        continue
+                    }
+                    dict for {stateindex points} [dict get $session runs $tag $arcname] {
+                        set state [lindex [dict get $arc states] $stateindex]
+                        lappend lines {*}[control::points $session $supply $arc $stateindex $state $points]
+                    }
+                }
+            }
+            default {
+                error "a pass is a truth table, a sizing pass or a pass of points, not '$pass'"
             }
         }
     }
@@ -350,47 +342,37 @@ proc control::block {session} {
 
 # every name a pass prints, for the strict parser
 proc control::expected {session} {
-    set kind [control::kind $session]
+    set pass [dict get $session pass]
     set names {}
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
-        foreach arc [dict get $session arcs] {
-            set output [dict get $arc output]
-            set places {}
-            switch -- $kind {
-                sizing {}
-                grid {
-                    set axis [dict get $session axes $tag $output]
-                    set slewcount [llength [dict get $axis slews]]
-                    set loadcount [llength [dict get $axis loads]]
-                    foreach {where last} {g 0 c 1} {
-                        foreach i [control::range [expr {$slewcount - $last}]] {
-                            foreach j [control::range [expr {$loadcount - $last}]] {
-                                lappend places [list $where $i $j]
-                            }
-                        }
-                    }
-                }
-                listed {
-                    if {![dict exists $session points $tag $output]} {
-                        continue
-                    }
-                    set count [llength [dict get $session points $tag $output]]
-                    set places [lmap k [control::range $count] {list r $k}]
+        if {$pass eq "truth"} {
+            foreach k [control::range [llength [dict get $session vectors]]] {
+                foreach output [dict get $session outputs] {
+                    lappend names [measure::name level $tag $output $k]
                 }
             }
-            set stateindex 0
-            foreach state [dict get $arc states] {
-                if {$kind eq "sizing"} {
+            continue
+        }
+        foreach arc [dict get $session arcs] {
+            set input [dict get $arc input]
+            set output [dict get $arc output]
+            if {$pass eq "sizing"} {
+                foreach stateindex [control::range [llength [dict get $arc states]]] {
                     foreach line {cmax slope intercept} {
-                        lappend names [measure::name $line $tag [dict get $arc input] $output $stateindex]
+                        lappend names [measure::name $line $tag $input $output $stateindex]
                     }
                 }
-                foreach place $places {
-                    lappend names {*}[lindex [control::point_names $tag $arc $stateindex $state \
-                        [lindex $place 0] [lrange $place 1 end]] 1]
+                continue
+            }
+            if {![dict exists $session runs $tag $input.$output]} {
+                continue
+            }
+            dict for {stateindex points} [dict get $session runs $tag $input.$output] {
+                set state [lindex [dict get $arc states] $stateindex]
+                foreach k [control::range [llength $points]] {
+                    lappend names {*}[lindex [control::point_names $tag $arc $stateindex $state $k] 1]
                 }
-                incr stateindex
             }
         }
     }

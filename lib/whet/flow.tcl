@@ -3,7 +3,8 @@ namespace eval flow {
     variable header_corner tt_025C_1v80
     variable stages {}
     variable costs {}
-    # per session: the session, its first-pass values, the store and axes so far
+    variable spreads_seen {}
+    # per session: the session, the pass asked for, the axes, probes, chosen states and store so far
     variable live [dict create]
 }
 
@@ -62,8 +63,10 @@ proc flow::characterise {corners cellnames workers mode command} {
     variable header_corner
     variable stages
     variable costs
+    variable spreads_seen
     set stages {}
     set costs {}
+    set spreads_seen {}
 
     set views [lsort -unique [lmap corner $corners {dict get $corner view}]]
     if {[llength $views] != 1} {
@@ -121,7 +124,13 @@ proc flow::characterise {corners cellnames workers mode command} {
     }
     puts [format "stage %-10s %8.1f s" total $total]
     flow::record $mode $view $corners $stages $total
-    return [dict create written $written removed $removed misses $misses]
+    return [dict create written $written removed $removed misses $misses \
+        configuration [flow::configuration $mode $view]]
+}
+
+# the sign-off configuration that judges a library of this mode and view
+proc flow::configuration {mode view} {
+    return [dict get {anchor,plain hd_anchor release,plain hd_corners anchor,extracted hd_extracted release,extracted hd_extracted} $mode,$view]
 }
 
 # one session per cell and spec, serving every supply of the spec
@@ -178,12 +187,13 @@ proc flow::libraries {corners cellnames cells paths header sessions tables faile
             set area [kit::area [dict get $paths lef] $cellname]
             set table [dict get $tables $jobname]
             if {[catch {table::cell [dict get $table store] [dict get $sessions $jobname] \
-                    [dict get $table axes] [dict get $table values] \
+                    [dict get $table axes] [dict get $table chosen] [dict get $table probes] \
                     [dict get $corner supply] [dict get $cells $cellname] $area} entry]} {
                 lappend misses $cellname $name $entry
                 continue
             }
-            dict set library cells $cellname $entry
+            flow::spread $cellname $name [dict get $entry spreads]
+            dict set library cells $cellname [dict remove $entry spreads]
         }
 
         set path [flow::library_path $mode $view $name]
@@ -204,9 +214,30 @@ proc flow::libraries {corners cellnames cells paths header sessions tables faile
     return [list $written $removed $misses]
 }
 
+# the largest spread between the fastest and slowest side state of each arc at the probe points
+proc flow::spread {cellname corner spreads} {
+    variable spreads_seen
+    foreach spread $spreads {
+        lassign $spread input output value kind point
+        if {$kind eq ""} {
+            continue
+        }
+        lappend spreads_seen $cellname $corner $input $output $value $kind {*}$point
+    }
+    set widest [lindex [lsort -real -index 2 -decreasing $spreads] 0]
+    lassign $widest input output value kind point
+    if {$kind eq ""} {
+        puts "spread $cellname $corner: every arc has one side state"
+        return
+    }
+    puts [format "spread %s %s: %.2f ps largest, %s to %s %s at slew %.4g ps, load %.4g fF" $cellname $corner \
+        [expr {$value * 1e12}] $input $output $kind [expr {[lindex $point 0] * 1e12}] [expr {[lindex $point 1] * 1e15}]]
+}
+
 # stage times and the cost of each session, kept beside the runs
 proc flow::record {mode view corners stages total} {
     variable costs
+    variable spreads_seen
     set name [join [lsort -unique [lmap corner $corners {dict get $corner spec}]] +]
     set path [flow::build times $mode-$view-$name.txt]
     file mkdir [file dirname $path]
@@ -215,8 +246,12 @@ proc flow::record {mode view corners stages total} {
         lappend lines [format "stage\t%s\t%.1f" $stage $seconds]
     }
     lappend lines [format "stage\ttotal\t%.1f" $total]
-    foreach {session seconds transients loads warnings} $costs {
-        lappend lines [format "session\t%s\t%.1f\t%d\t%d\t%d" $session $seconds $transients $loads $warnings]
+    foreach {session seconds transients loads warnings added} $costs {
+        lappend lines [format "session\t%s\t%.1f\t%d\t%d\t%d\t%d" $session $seconds $transients $loads $warnings $added]
+    }
+    foreach {cellname corner input output value kind slew load} $spreads_seen {
+        lappend lines [format "spread\t%s\t%s\t%s.%s\t%.3f\t%s\t%.4g\t%.4g" $cellname $corner $input $output \
+            [expr {$value * 1e12}] $kind [expr {$slew * 1e12}] [expr {$load * 1e15}]]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -242,6 +277,7 @@ proc flow::comment {corner command} {
 
 proc flow::sessions {results} {
     variable costs
+    variable live
     dict for {jobname result} $results {
         set passes [dict get $result passes]
         set cached 0
@@ -265,7 +301,11 @@ proc flow::sessions {results} {
             foreach number [dict values [dict get $result warnings]] {
                 incr count $number
             }
-            lappend costs $jobname [dict get $result seconds] [dict get $result transients] $loads $count
+            set added 0
+            if {[dict exists $live $jobname added]} {
+                set added [dict get $live $jobname added]
+            }
+            lappend costs $jobname [dict get $result seconds] [dict get $result transients] $loads $count $added
         }
     }
 }
@@ -305,7 +345,7 @@ proc flow::gather {sessions jobs workers} {
             continue
         }
         set entry [dict get $live $jobname]
-        dict set tables $jobname [dict filter $entry key store axes values]
+        dict set tables $jobname [dict filter $entry key store axes chosen probes]
         dict for {tag reason} [dict get $entry missed] {
             dict set failed $jobname/$tag $reason
         }
@@ -313,66 +353,108 @@ proc flow::gather {sessions jobs workers} {
     return [list $tables $failed]
 }
 
-proc flow::request {session} {
-    return [dict create block [control::block $session] expected [control::expected $session]]
+proc flow::request {session pass {more {}}} {
+    set session [dict merge $session [dict create pass $pass] $more]
+    return [dict create block [control::block $session] expected [control::expected $session] session $session]
 }
 
-# the pool's callback after each pass of a cell: the sizing pass gives the axes, the grid pass
-# the first values, and up to three more passes split each interval whose centre run misses
-# its interpolation by more than half the arc bound
+# the pool's callback after each pass of a cell. The truth table comes first, then the sizing
+# pass, which gives the axes, and the probes of every side state, which choose the states
+# slowest at any probe point. Those run the whole grid, and each interval's centre runs with
+# the states slowest at its corners. Up to three rounds of new grid points and centres then
+# split each interval whose centre misses its interpolation by more than half the arc bound.
 proc flow::next {jobname last} {
     variable live
     set entry [dict get $live $jobname]
     set session [dict get $entry session]
     if {$last eq ""} {
-        return [flow::request $session]
+        return [flow::ask $jobname [flow::request $session truth]]
     }
 
     set values [dict get $last values]
-    switch -- [dict get $last pass] {
-        1 {
+    set asked [dict get $entry asked]
+    switch -- [dict get $asked pass] {
+        truth {
+            table::truth $session $values
+            return [flow::ask $jobname [flow::request $session sizing]]
+        }
+        sizing {
             set axes [table::size $session $values]
+            set probes [table::probes $axes]
             dict set live $jobname axes $axes
-            return [flow::request [dict merge $session [dict create axes $axes]]]
+            dict set live $jobname probes $probes
+            dict set live $jobname store [dict create]
+            dict set live $jobname refinements 0
+            dict set live $jobname added 0
+            return [flow::ask $jobname [flow::request $session points \
+                [dict create axes $axes runs [table::probe_runs $session $probes]]]]
         }
-        2 {
-            set axes [dict get $entry axes]
-            set store [table::collect {} $session $axes $values]
-            dict set entry values $values
-            dict set entry refinements 0
-        }
-        default {
-            set axes [dict get $entry axes]
-            set store [table::collect [dict get $entry store] [dict get $entry refined] $axes $values]
+        points {
+            set store [table::collect [dict get $entry store] $asked $values]
+            dict set live $jobname store $store
+            if {![dict exists $entry chosen]} {
+                dict set live $jobname chosen [table::chosen $store $session [dict get $entry probes]]
+            }
         }
     }
 
-    while {[dict get $entry refinements] < $table::passes} {
-        set misses [table::review $store $session $axes $table::refine_bound]
+    set entry [dict get $live $jobname]
+    set store [dict get $entry store]
+    set axes [dict get $entry axes]
+    set chosen [dict get $entry chosen]
+    while 1 {
+        foreach wanted {grid_runs centre_runs} {
+            set runs [table::$wanted $store $session $axes $chosen]
+            if {[dict size $runs] == 0} {
+                continue
+            }
+            # a pass that came back without the points it ran would otherwise be asked for again
+            if {[dict exists $asked runs] && [dict get $asked runs] eq $runs} {
+                error "the points of the last pass are still missing after it ran"
+            }
+            dict set live $jobname axes $axes
+            return [flow::ask $jobname [flow::request $session points [dict create axes $axes runs $runs]]]
+        }
+        if {[dict get $entry refinements] >= $table::passes} {
+            break
+        }
+        set misses [table::review $store $session $axes $chosen $table::refine_bound]
         if {[llength $misses] == 0} {
             break
         }
-        lassign [table::refine $store $session $axes $misses] axes points
+        set refined [table::refine $axes $misses]
         dict incr entry refinements
-        if {[dict size $points] == 0} {
-            continue
-        }
-        set refined [dict merge $session [dict create axes $axes points $points]]
-        set count 0
-        dict for {tag outputs} $points {
-            dict for {output list} $outputs {
-                incr count [llength $list]
-            }
-        }
-        puts "$jobname refinement pass [dict get $entry refinements]: [llength $misses] intervals past half the bound, $count points added"
-        dict set live $jobname [dict merge $entry [dict create axes $axes store $store refined $refined]]
-        return [flow::request $refined]
+        dict set live $jobname refinements [dict get $entry refinements]
+        set count [flow::count [table::grid_runs $store $session $refined $chosen]]
+        dict set live $jobname added [expr {[dict get $entry added] + $count}]
+        dict set entry added [dict get $live $jobname added]
+        puts "$jobname refinement pass [dict get $entry refinements]: [llength $misses] intervals past half the bound, $count grid points added"
+        set axes $refined
     }
 
     # what is still past the full bound leaves the library at that supply
-    dict set live $jobname [dict merge $entry [dict create axes $axes store $store \
-        missed [flow::missed [table::review $store $session $axes $table::arc_bound]]]]
+    dict set live $jobname axes $axes
+    dict set live $jobname missed [flow::missed [table::review $store $session $axes $chosen $table::arc_bound]]
     return ""
+}
+
+# the request goes out with the session it describes kept, so its values can be filed
+proc flow::ask {jobname request} {
+    variable live
+    dict set live $jobname asked [dict get $request session]
+    return [dict remove $request session]
+}
+
+proc flow::count {runs} {
+    set count 0
+    dict for {tag arcs} $runs {
+        dict for {arcname states} $arcs {
+            dict for {stateindex points} $states {
+                incr count [llength $points]
+            }
+        }
+    }
+    return $count
 }
 
 # the reason for each supply with an interval still past the arc bound, naming the worst

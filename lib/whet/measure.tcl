@@ -1,7 +1,6 @@
 namespace eval measure {
     variable point_kinds {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall}
     variable line_kinds {cmax slope intercept}
-    variable places {g 2 c 2 r 1}
 }
 
 # lines NAME = VALUE; names with a colon are the session's own, the rest is ngspice's chatter
@@ -57,52 +56,52 @@ proc measure::parse {text expected deck} {
 proc measure::kinds {} {
     variable point_kinds
     variable line_kinds
-    return [list {*}$point_kinds {*}$line_kinds]
+    return [list {*}$point_kinds {*}$line_kinds level]
 }
 
-# KIND:TAG:INPUT.OUTPUT:STATE:g:I:J (grid), ...:c:I:J (centre), ...:r:K (listed point) and
-# the sizing line of one arc and side state, LINE:TAG:INPUT.OUTPUT:STATE; an index may be a
-# loop variable of the block ($i)
+# a point of one arc and side state, KIND:TAG:INPUT.OUTPUT:STATE:K, K counting the points that
+# its pass lists for that state; the sizing line of one arc and side state, LINE:TAG:INPUT.OUTPUT:STATE;
+# and an output's level under input vector K of the truth table, level:TAG:OUTPUT:K. An index
+# may be a loop variable of the block ($k).
 proc measure::name {kind tag args} {
     variable point_kinds
     variable line_kinds
-    variable places
     measure::word $tag "supply tag"
+    if {$kind eq "level"} {
+        if {[llength $args] != 2} {
+            error "measure name: level takes an output and a vector, got '$args'"
+        }
+        lassign $args output vector
+        measure::word $output output
+        measure::slot $vector
+        return level:$tag:$output:$vector
+    }
     if {$kind in $point_kinds} {
-        set indices [lassign $args input output state where]
-        foreach {value label} [list $input input $output output] {
-            measure::word $value $label
-        }
-        if {![dict exists $places $where]} {
-            error "measure name: point $where is not one of [join [dict keys $places] {, }]"
-        }
-        if {[llength $indices] != [dict get $places $where]} {
-            error "measure name: point $where takes [dict get $places $where] indices, got [llength $indices]"
-        }
-        foreach index [list $state {*}$indices] {
-            measure::slot $index
-        }
-        return [join [list $kind $tag $input.$output $state $where {*}$indices] :]
+        set count 4
+    } elseif {$kind in $line_kinds} {
+        set count 3
+    } else {
+        error "measure name: unknown kind $kind"
     }
-    if {$kind in $line_kinds} {
-        if {[llength $args] != 3} {
-            error "measure name: $kind takes an input, an output and a side state, got '$args'"
-        }
-        lassign $args input output state
-        foreach {value label} [list $input input $output output] {
-            measure::word $value $label
-        }
-        measure::slot $state
-        return $kind:$tag:$input.$output:$state
+    if {[llength $args] != $count} {
+        error "measure name: $kind takes [expr {$count == 4 ? "an input, an output, a side state and a point" : "an input, an output and a side state"}], got '$args'"
     }
-    error "measure name: unknown kind $kind"
+    lassign $args input output state point
+    foreach {value label} [list $input input $output output] {
+        measure::word $value $label
+    }
+    set name $kind:$tag:$input.$output
+    foreach index [lrange $args 2 end] {
+        measure::slot $index
+        append name :$index
+    }
+    return $name
 }
 
 # the fields of a printed name; a missing or extra field is an error
 proc measure::fields {name} {
     variable point_kinds
     variable line_kinds
-    variable places
     set fields [split $name :]
     set kind [lindex $fields 0]
     foreach field [lrange $fields 1 end] {
@@ -110,37 +109,40 @@ proc measure::fields {name} {
             error "measure $name has an empty or garbled field '$field'"
         }
     }
-    if {$kind ni $point_kinds && $kind ni $line_kinds} {
+    if {$kind eq "level"} {
+        set count 4
+    } elseif {$kind in $point_kinds} {
+        set count 5
+    } elseif {$kind in $line_kinds} {
+        set count 4
+    } else {
         error "measure $name has an unknown kind"
     }
-    lassign $fields kind tag arc state where
-    if {$kind in $line_kinds} {
-        set count 4
-        set form $kind
-    } elseif {[dict exists $places $where]} {
-        set count [expr {5 + [dict get $places $where]}]
-        set form "a point $where"
-    } else {
-        error "measure $name has no point"
-    }
     if {[llength $fields] != $count} {
-        error "measure $name has [llength $fields] fields, $form has $count"
+        error "measure $name has [llength $fields] fields, $kind has $count"
     }
+    if {$kind eq "level"} {
+        lassign $fields kind tag output vector
+        if {![measure::index $vector]} {
+            error "measure $name has '$vector' where an index belongs"
+        }
+        return [dict create kind $kind tag $tag output $output vector $vector]
+    }
+    lassign $fields kind tag arc state point
     set pins [split $arc .]
     if {[llength $pins] != 2 || [lindex $pins 0] eq "" || [lindex $pins 1] eq ""} {
         error "measure $name names no arc INPUT.OUTPUT"
     }
-    set indices [lrange $fields 5 end]
-    foreach index [list $state {*}$indices] {
+    foreach index [lrange $fields 3 end] {
         if {![measure::index $index]} {
             error "measure $name has '$index' where an index belongs"
         }
     }
     set result [dict create kind $kind tag $tag input [lindex $pins 0] output [lindex $pins 1] state $state]
-    if {$kind in $line_kinds} {
-        return $result
+    if {$kind in $point_kinds} {
+        dict set result point $point
     }
-    return [dict merge $result [dict create where $where indices $indices]]
+    return $result
 }
 
 proc measure::word {value label} {

@@ -4,6 +4,9 @@ namespace eval table {
     variable load_min 0.5e-15
     variable points 7
     variable kinds {cell_rise cell_fall rise_transition fall_transition}
+    variable delays {cell_rise cell_fall}
+    # an output within this share of the supply of the rail that its function gives
+    variable truth_fraction 0.1
     # refinement below half the arc bound, and the arc bound itself after the last pass
     variable refine_bound {0.025 1e-12}
     variable arc_bound {0.05 2e-12}
@@ -78,83 +81,221 @@ proc table::size {session values} {
     return $axes
 }
 
-# file every table value of a session under its arc, side state and point; a transition is
-# the time between the slew thresholds divided by the derate, as the input ramp is built
-proc table::collect {store session axes values} {
-    variable kinds
+# the truth table: every output of every input vector within a tenth of the supply of the
+# rail that the function gives, checked before any timing run
+proc table::truth {session values} {
+    variable truth_fraction
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        set k 0
+        foreach vector [dict get $session vectors] {
+            dict for {output expected} [dict get $vector outputs] {
+                set level [dict get $values [measure::name level $tag $output $k]]
+                if {abs($level - $expected * $supply) > $truth_fraction * $supply} {
+                    set inputs [join [lmap {pin value} [dict get $vector inputs] {string cat $pin=$value}]]
+                    error [format "%s disagrees with its function at %s: inputs %s give %s = %.3f V, where the function gives %d (%.2f V)" \
+                        [dict get $session cell] $tag $inputs $output $level $expected [expr {$expected * $supply}]]
+                }
+            }
+            incr k
+        }
+    }
+    return
+}
+
+# every value of a pass filed under its kind, supply, arc and side state and keyed by its point;
+# a transition is the time between the slew thresholds divided by the derate, as the input
+# ramp is built
+proc table::collect {store session values} {
     set derate [dict get $session derate]
     dict for {name value} $values {
         set fields [measure::fields $name]
         set kind [dict get $fields kind]
-        if {$kind ni $kinds} {
+        if {![dict exists $fields point]} {
             continue
         }
         set tag [dict get $fields tag]
-        set output [dict get $fields output]
-        set arcname [dict get $fields input].$output
-        set where [dict get $fields where]
-        set indices [dict get $fields indices]
-        set axis [dict get $axes $tag $output]
-        set slews [dict get $axis slews]
-        set loads [dict get $axis loads]
-        switch -- $where {
-            g - c {
-                lassign $indices i j
-                set last [expr {$where eq "c" ? 2 : 1}]
-                if {$i > [llength $slews] - $last || $j > [llength $loads] - $last} {
-                    error "measure $name lies past the grid of $tag $output"
-                }
-                if {$where eq "g"} {
-                    set slew [lindex $slews $i]
-                    set load [lindex $loads $j]
-                } else {
-                    set slew [table::centre [lindex $slews $i] [lindex $slews $i+1]]
-                    set load [table::centre [lindex $loads $j] [lindex $loads $j+1]]
-                }
-            }
-            r {
-                set listed [dict get $session points $tag $output]
-                set k [lindex $indices 0]
-                if {$k >= [llength $listed]} {
-                    error "measure $name lies past the listed points of $tag $output"
-                }
-                lassign [lindex $listed $k] slew load
-            }
+        set arcname [dict get $fields input].[dict get $fields output]
+        set state [dict get $fields state]
+        set k [dict get $fields point]
+        if {![dict exists $session runs $tag $arcname $state]} {
+            error "measure $name belongs to no run of the pass"
+        }
+        set points [dict get $session runs $tag $arcname $state]
+        if {$k >= [llength $points]} {
+            error "measure $name lies past the [llength $points] points of its run"
         }
         if {$kind in {rise_transition fall_transition}} {
             set value [expr {$value / $derate}]
         }
-        dict set store [list $kind $tag $arcname [dict get $fields state]] [table::key $slew $load] $value
+        dict set store [list $kind $tag $arcname $state] [table::key {*}[lindex $points $k]] $value
     }
     return $store
 }
 
-# the slowest side state at one point, and the spread between fastest and slowest
-proc table::slowest {store kind tag arc slew load} {
-    set arcname [dict get $arc input].[dict get $arc output]
-    set found {}
-    foreach stateindex [control::range [llength [dict get $arc states]]] {
-        set entry [list $kind $tag $arcname $stateindex]
-        set key [table::key $slew $load]
-        if {[dict exists $store $entry $key]} {
-            lappend found [dict get $store $entry $key]
+proc table::arcname {arc} {
+    return [dict get $arc input].[dict get $arc output]
+}
+
+# the corners, edge centres and centre of each output's grid, the centre fifth
+proc table::probes {axes} {
+    set probes [dict create]
+    dict for {tag outputs} $axes {
+        dict for {output axis} $outputs {
+            set slews [dict get $axis slews]
+            set loads [dict get $axis loads]
+            set points {}
+            foreach i [list 0 [expr {([llength $slews] - 1) / 2}] end] {
+                foreach j [list 0 [expr {([llength $loads] - 1) / 2}] end] {
+                    lappend points [list [lindex $slews $i] [lindex $loads $j]]
+                }
+            }
+            dict set probes $tag $output $points
         }
     }
-    if {[llength $found] != [llength [dict get $arc states]]} {
-        return {}
+    return $probes
+}
+
+# every side state of every arc at the probe points
+proc table::probe_runs {session probes} {
+    set runs [dict create]
+    dict for {tag outputs} $probes {
+        foreach arc [dict get $session arcs] {
+            set points [dict get $outputs [dict get $arc output]]
+            foreach stateindex [control::range [llength [dict get $arc states]]] {
+                dict set runs $tag [table::arcname $arc] $stateindex $points
+            }
+        }
+    }
+    return $runs
+}
+
+# the slowest of STATES at one point, and the spread between fastest and slowest; empty where
+# a state has no value there
+proc table::slowest {store kind tag arcname states slew load} {
+    set found {}
+    set key [table::key $slew $load]
+    foreach stateindex $states {
+        set entry [list $kind $tag $arcname $stateindex]
+        if {![dict exists $store $entry $key]} {
+            return {}
+        }
+        lappend found [dict get $store $entry $key]
     }
     set high [tcl::mathfunc::max {*}$found]
     return [list $high [expr {$high - [tcl::mathfunc::min {*}$found]}]]
 }
 
-proc table::matrix {store kind tag arc slews loads} {
+# the states that are slowest in any kind at one of POINTS, every state of a tie included
+proc table::slowest_states {store tag arcname states points} {
+    variable kinds
+    set slowest {}
+    foreach point $points {
+        set key [table::key {*}$point]
+        foreach kind $kinds {
+            set found [table::slowest $store $kind $tag $arcname $states {*}$point]
+            if {$found eq ""} {
+                error "$arcname has no $kind at slew [lindex $point 0], load [lindex $point 1] for every side state"
+            }
+            foreach stateindex $states {
+                if {[dict get $store [list $kind $tag $arcname $stateindex] $key] == [lindex $found 0]} {
+                    lappend slowest $stateindex
+                }
+            }
+        }
+    }
+    return [lsort -integer -unique $slowest]
+}
+
+# the states that run the full grid: those slowest at any probe point
+proc table::chosen {store session probes} {
+    set chosen [dict create]
+    dict for {tag outputs} $probes {
+        foreach arc [dict get $session arcs] {
+            set arcname [table::arcname $arc]
+            set states [control::range [llength [dict get $arc states]]]
+            dict set chosen $tag $arcname [table::slowest_states $store $tag $arcname $states \
+                [dict get $probes $tag [dict get $arc output]]]
+        }
+    }
+    return $chosen
+}
+
+# grid points of the chosen states that no pass has run yet
+proc table::grid_runs {store session axes chosen} {
+    set runs [dict create]
+    dict for {tag outputs} $axes {
+        foreach arc [dict get $session arcs] {
+            set arcname [table::arcname $arc]
+            set axis [dict get $outputs [dict get $arc output]]
+            foreach stateindex [dict get $chosen $tag $arcname] {
+                set entry [list cell_rise $tag $arcname $stateindex]
+                set missing {}
+                foreach slew [dict get $axis slews] {
+                    foreach load [dict get $axis loads] {
+                        if {![dict exists $store $entry [table::key $slew $load]]} {
+                            lappend missing [list $slew $load]
+                        }
+                    }
+                }
+                if {[llength $missing] > 0} {
+                    dict set runs $tag $arcname $stateindex $missing
+                }
+            }
+        }
+    }
+    return $runs
+}
+
+# the states slowest at the four corners of interval I, J, all of them where the corners disagree
+proc table::centre_states {store tag arcname chosen slews loads i j} {
+    set corners {}
+    foreach slew [lrange $slews $i $i+1] {
+        foreach load [lrange $loads $j $j+1] {
+            lappend corners [list $slew $load]
+        }
+    }
+    return [table::slowest_states $store $tag $arcname $chosen $corners]
+}
+
+# centres whose slowest corner states have not run there yet
+proc table::centre_runs {store session axes chosen} {
+    set runs [dict create]
+    dict for {tag outputs} $axes {
+        foreach arc [dict get $session arcs] {
+            set arcname [table::arcname $arc]
+            set axis [dict get $outputs [dict get $arc output]]
+            set slews [dict get $axis slews]
+            set loads [dict get $axis loads]
+            foreach i [control::range [expr {[llength $slews] - 1}]] {
+                foreach j [control::range [expr {[llength $loads] - 1}]] {
+                    set centre [list [table::centre {*}[lrange $slews $i $i+1]] [table::centre {*}[lrange $loads $j $j+1]]]
+                    set key [table::key {*}$centre]
+                    foreach stateindex [table::centre_states $store $tag $arcname [dict get $chosen $tag $arcname] $slews $loads $i $j] {
+                        if {[dict exists $store [list cell_rise $tag $arcname $stateindex] $key]} {
+                            continue
+                        }
+                        set listed {}
+                        if {[dict exists $runs $tag $arcname $stateindex]} {
+                            set listed [dict get $runs $tag $arcname $stateindex]
+                        }
+                        dict set runs $tag $arcname $stateindex [list {*}$listed $centre]
+                    }
+                }
+            }
+        }
+    }
+    return $runs
+}
+
+proc table::matrix {store kind tag arcname states slews loads} {
     set rows {}
     foreach slew $slews {
         set row {}
         foreach load $loads {
-            set value [table::slowest $store $kind $tag $arc $slew $load]
+            set value [table::slowest $store $kind $tag $arcname $states $slew $load]
             if {$value eq ""} {
-                error "[dict get $arc input] to [dict get $arc output] has no $kind at slew $slew, load $load for every side state"
+                error "[string map {. { to }} $arcname] has no $kind at slew $slew, load $load for every side state"
             }
             lappend row [lindex $value 0]
         }
@@ -222,25 +363,31 @@ proc table::bend {xs values k} {
 }
 
 # every interval whose bilinear interpolation misses the run at its centre by more than BOUND,
-# with the axis to split
-proc table::review {store session axes bound} {
+# with the axis to split; the table holds the chosen states and the centre those slowest at
+# the interval's corners
+proc table::review {store session axes chosen bound} {
     variable kinds
     set misses {}
     dict for {tag outputs} $axes {
         foreach arc [dict get $session arcs] {
             set output [dict get $arc output]
-            if {![dict exists $outputs $output]} {
-                continue
-            }
+            set arcname [table::arcname $arc]
+            set states [dict get $chosen $tag $arcname]
             set slews [dict get $outputs $output slews]
             set loads [dict get $outputs $output loads]
+            set required [dict create]
+            foreach i [control::range [expr {[llength $slews] - 1}]] {
+                foreach j [control::range [expr {[llength $loads] - 1}]] {
+                    dict set required $i,$j [table::centre_states $store $tag $arcname $states $slews $loads $i $j]
+                }
+            }
             foreach kind $kinds {
-                set rows [table::matrix $store $kind $tag $arc $slews $loads]
+                set rows [table::matrix $store $kind $tag $arcname $states $slews $loads]
                 foreach i [control::range [expr {[llength $slews] - 1}]] {
                     foreach j [control::range [expr {[llength $loads] - 1}]] {
                         set slew [table::centre [lindex $slews $i] [lindex $slews $i+1]]
                         set load [table::centre [lindex $loads $j] [lindex $loads $j+1]]
-                        set found [table::slowest $store $kind $tag $arc $slew $load]
+                        set found [table::slowest $store $kind $tag $arcname [dict get $required $i,$j] $slew $load]
                         if {$found eq ""} {
                             error "[dict get $session cell] [dict get $arc input] to $output: no centre run at slew $slew, load $load"
                         }
@@ -263,12 +410,11 @@ proc table::review {store session axes bound} {
                         set larger [expr {max($alongslew, $alongload)}]
                         set both [expr {$larger < $error / 4}]
                         lappend misses [dict create tag $tag output $output \
-                            arc [dict get $arc input].$output kind $kind i $i j $j \
+                            arc $arcname kind $kind i $i j $j \
                             slew $slew load $load simulated $simulated interpolated $interpolated \
                             error $error \
                             split_slew [expr {$both || $alongslew >= $alongload}] \
-                            split_load [expr {$both || $alongload > $alongslew}] \
-                            centre_slew $slew centre_load $load]
+                            split_load [expr {$both || $alongload > $alongslew}]]
                     }
                 }
             }
@@ -277,72 +423,25 @@ proc table::review {store session axes bound} {
     return $misses
 }
 
-# split each missed interval on the axes its review named; returns the new axes and the
-# grid points and centres that no pass has run yet
-proc table::refine {store session axes misses} {
-    set split [dict create]
+# each missed interval split on the axes its review named
+proc table::refine {axes misses} {
     foreach miss $misses {
         set tag [dict get $miss tag]
         set output [dict get $miss output]
-        dict set split $tag $output slews {}
-        dict set split $tag $output loads {}
-    }
-    foreach miss $misses {
-        set tag [dict get $miss tag]
-        set output [dict get $miss output]
-        if {[dict get $miss split_slew]} {
-            dict set split $tag $output slews [dict get $miss centre_slew] 1
-        }
-        if {[dict get $miss split_load]} {
-            dict set split $tag $output loads [dict get $miss centre_load] 1
-        }
-    }
-    set points [dict create]
-    dict for {tag outputs} $split {
-        dict for {output added} $outputs {
-            set axis [dict get $axes $tag $output]
-            set slews [lsort -real -unique [concat [dict get $axis slews] [dict keys [dict get $added slews]]]]
-            set loads [lsort -real -unique [concat [dict get $axis loads] [dict keys [dict get $added loads]]]]
-            dict set axes $tag $output slews $slews
-            dict set axes $tag $output loads $loads
-
-            set wanted {}
-            foreach slew $slews {
-                foreach load $loads {
-                    lappend wanted [list $slew $load]
-                }
-            }
-            foreach slow [lrange $slews 0 end-1] fast [lrange $slews 1 end] {
-                foreach near [lrange $loads 0 end-1] far [lrange $loads 1 end] {
-                    lappend wanted [list [table::centre $slow $fast] [table::centre $near $far]]
-                }
-            }
-            set arc {}
-            foreach candidate [dict get $session arcs] {
-                if {[dict get $candidate output] eq $output} {
-                    set arc $candidate
-                    break
-                }
-            }
-            set entry [list cell_rise $tag [dict get $arc input].$output 0]
-            set missing {}
-            foreach point $wanted {
-                set key [table::key {*}$point]
-                if {![dict exists $store $entry $key] && $key ni [lmap known $missing {table::key {*}$known}]} {
-                    lappend missing $point
-                }
-            }
-            if {[llength $missing] > 0} {
-                dict set points $tag $output $missing
+        foreach {split axis value} [list split_slew slews [dict get $miss slew] split_load loads [dict get $miss load]] {
+            if {[dict get $miss $split]} {
+                set values [dict get $axes $tag $output $axis]
+                dict set axes $tag $output $axis [lsort -real -unique [list {*}$values $value]]
             }
         }
     }
-    return [list $axes $points]
+    return $axes
 }
 
 # Liberty entries of one cell at one supply
-proc table::cell {store session axes values supply celldict area} {
+proc table::cell {store session axes chosen probes supply celldict area} {
     variable kinds
+    variable delays
     set tag [control::supply_tag $supply]
     set pins [dict create]
     foreach output [dict get $session outputs] {
@@ -358,31 +457,38 @@ proc table::cell {store session axes values supply celldict area} {
     foreach arc [dict get $session arcs] {
         set input [dict get $arc input]
         set output [dict get $arc output]
+        set arcname [table::arcname $arc]
         set axis [dict get $axes $tag $output]
         set slews [dict get $axis slews]
         set loads [dict get $axis loads]
         set entry [dict create related_pin $input pin $output timing_sense [dict get $arc timing_sense] \
             index_1 $slews index_2 $loads]
         foreach kind $kinds {
-            dict set entry $kind [table::matrix $store $kind $tag $arc $slews $loads]
+            dict set entry $kind [table::matrix $store $kind $tag $arcname [dict get $chosen $tag $arcname] $slews $loads]
         }
         lappend arcs $entry
         if {![dict exists $largest $input] || [lindex $slews end] > [dict get $largest $input]} {
             dict set largest $input [lindex $slews end]
         }
 
-        set spread 0.0
-        foreach kind {cell_rise cell_fall} {
-            foreach slew $slews {
-                foreach load $loads {
-                    set spread [expr {max($spread, [lindex [table::slowest $store $kind $tag $arc $slew $load] 1])}]
+        # every state ran at the probe points, so the spread is taken there
+        set states [control::range [llength [dict get $arc states]]]
+        set spread {0.0 {} {}}
+        foreach kind $delays {
+            foreach point [dict get $probes $tag $output] {
+                set found [table::slowest $store $kind $tag $arcname $states {*}$point]
+                if {$found eq ""} {
+                    error "$arcname has no $kind at probe point $point for every side state"
+                }
+                if {[lindex $found 1] > [lindex $spread 0]} {
+                    set spread [list [lindex $found 1] $kind $point]
                 }
             }
         }
-        lappend spreads [list $input $output $spread]
+        lappend spreads [list $input $output {*}$spread]
     }
 
-    set capacitance [table::capacitance $session $values $tag $supply]
+    set capacitance [table::capacitance $store $session $probes $tag $supply]
     foreach input [dict get $session inputs] {
         if {![dict exists $capacitance $input]} {
             error "[dict get $session cell]: input $input drives no arc, so it has no capacitance"
@@ -395,21 +501,25 @@ proc table::cell {store session axes values supply celldict area} {
     return [dict create area $area pins $pins arcs $arcs spreads $spreads]
 }
 
-# charge over swing at the middle grid point, the largest over arcs and side states; the
+# charge over swing at the centre of the grid, the largest over arcs and side states; the
 # source delivers charge on the rising edge and takes it back on the falling one, so a charge
 # of the other sign means its window caught the other edge and the point fails
-proc table::capacitance {session values tag supply} {
-    set slewmiddle [expr {[llength [dict get $session slews]] / 2}]
-    set loadmiddle [expr {[dict get $session load_count] / 2}]
+proc table::capacitance {store session probes tag supply} {
     set capacitance [dict create]
     foreach arc [dict get $session arcs] {
         set input [dict get $arc input]
+        set arcname [table::arcname $arc]
+        set point [lindex [dict get $probes $tag [dict get $arc output]] 4]
+        set key [table::key {*}$point]
         foreach stateindex [control::range [llength [dict get $arc states]]] {
             foreach edge {rise fall} sign {-1 1} {
-                set name [measure::name charge_$edge $tag $input [dict get $arc output] $stateindex g $slewmiddle $loadmiddle]
-                set charge [dict get $values $name]
+                set entry [list charge_$edge $tag $arcname $stateindex]
+                if {![dict exists $store $entry $key]} {
+                    error "[dict get $session cell]: $arcname side state $stateindex has no charge_$edge at the centre of the grid"
+                }
+                set charge [dict get $store $entry $key]
                 if {$sign * $charge <= 0} {
-                    error "[dict get $session cell]: $name is $charge C, of the wrong sign for a $edge edge, so its window did not hold that edge"
+                    error "[dict get $session cell]: charge_$edge of $arcname side state $stateindex at slew [lindex $point 0], load [lindex $point 1] is $charge C, of the wrong sign for a $edge edge, so its window did not hold that edge"
                 }
                 set value [expr {$sign * $charge / $supply}]
                 if {![dict exists $capacitance $input $edge] || $value > [dict get $capacitance $input $edge]} {
