@@ -124,6 +124,17 @@ proc constant_sessions {jobs workers cachefolder} {
     return $results
 }
 
+test flow-jobs-order {the cell with the most arc and side-state pairs starts first, the rest in the order given} -body {
+    set paths [kit::paths sky130_fd_sc_hd]
+    set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
+    set corner [dict create name tt_025C_1v80 spec tt_025C_1v80 process tt temperature 25 supply 1.8 \
+        view plain extrapolation 0]
+    lassign [flow::jobs [list $corner] {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor2_4 sky130_fd_sc_hd__inv_1 \
+        sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__nand3_1} $cells $paths $header plain] sessions jobs
+    lmap job $jobs {string map {sky130_fd_sc_hd__ "" @tt_025C_1v80 ""} [dict get $job name]}
+} -result {a221oi_1 nand3_1 nor2_4 inv_2 inv_1}
+
 test flow-characterise-rest {a cell whose session fails is a miss, and the rest is written} -setup {
     set project [file join $scratch rest]
     file mkdir $project

@@ -133,8 +133,17 @@ proc flow::configuration {mode view} {
     return [dict get {anchor,plain hd_anchor release,plain hd_corners anchor,extracted hd_extracted release,extracted hd_extracted} $mode,$view]
 }
 
-# one session per cell and spec, serving every supply of the spec
+# one session per cell and spec, serving every supply of the spec; the cells with the most arc
+# and side-state pairs go first, so that the longest session does not start last
 proc flow::jobs {corners cellnames cells paths header view} {
+    set pairs [lmap name $cellnames {
+        set count 0
+        foreach arc [cell::arcs [dict get $cells $name]] {
+            incr count [llength [dict get $arc states]]
+        }
+        list $name $count
+    }]
+    set cellnames [lmap pair [lsort -integer -decreasing -index 1 $pairs] {lindex $pair 0}]
     set specs [dict create]
     foreach corner $corners {
         dict lappend specs [dict get $corner spec] $corner
