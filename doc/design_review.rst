@@ -51,7 +51,7 @@ The architecture was reviewed before any design work, and the first eight rows b
      - inv_1 cell_fall at 0.5 fF interpolated 1.8 ps away from its centre run in the last slew interval, and an interval past the bound kept its cell.
      - medium
      - Every interval's centre is run with the side states slowest at its four corners, all of them where those disagree, and up to three rounds of refinement follow. An arc still past 5% or 2 ps after them takes its cell out of the written library, and the command prints the cell's row for signoff/pending.
-     - tests/table.test (table-2.2 to table-2.4 interpolation off the grid in both axes and in the last interval on a table whose corners all differ, table-6.1 to table-6.3 just past and just inside the half bound, table-11.8 and table-11.9 centre states where the corners agree and disagree, table-11.3 to table-11.5 the slowest probed state in both orders and a tie), tests/refine.test (refine-step: a cell still past the bound after three rounds is left out with its error; refine-third-pass), tests/whet.test (whet-characterise-miss-row), and CI's nand3_1, nor2_4 and a221oi_1, whose 21 arc and side-state pairs are probed at both corners.
+     - tests/table.test (table-2.2 to table-2.4 interpolation off the grid in both axes and in the last interval on a table whose corners all differ, table-6.1 to table-6.3 just past and just inside the half bound, table-11.8 and table-11.9 centre states where the corners agree and disagree, table-11.3 to table-11.5 the slowest probed state in both orders and a tie), tests/refine.test (refine-step: a cell still past the bound after three rounds is left out with its error; refine-third-pass), tests/flow.test (flow-characterise-step: such a cell leaves the library and its pending row is named), tests/whet.test (whet-characterise-miss-row), and CI's nand3_1, nor2_4 and a221oi_1, whose 21 arc and side-state pairs are probed at both corners.
    * - R2-1
      - ``make release`` builds the whole first list at every corner outside CI with no ``signoff run``, so a wrong arc at a corner that CI does not sample would ship.
      - high

@@ -153,8 +153,123 @@ Both revisions ran the same transients, because the kit's compatibility mode mov
 
 The .ci/run of revision 85857ef, on a fresh clone with an empty HOME pinned to two cores (``taskset -c 0,1``), took 744 s in all: 46 s of unit tests, 315 s for the anchor, 369 s for sf_025C_1v80 and 14 s for both sign-off runs. The same run of revision 886bc79 took 889 s. The same run of revision b9362f2, which adds the sizing pass, took 595 s: 68 s of unit tests, 230 s for the anchor, 284 s for sf_025C_1v80 and 12 s for sign-off, with the transients per cell of the table above. The two runs were made at different times on a shared machine, so the difference in time is not put down to the change.
 
+The .ci/run of revision e4f65f3, which adds the truth table, the probes and nand3_1, nor2_4 and a221oi_1, took 1844 s on a fresh clone with an empty HOME pinned to two cores: 89 s of unit tests, 806 s for the anchor, 925 s for sf_025C_1v80 and 24 s for sign-off. Its sessions are below. Refinement points are the grid points that the three rounds added, summed over the chosen states, and the spread is the largest difference between the fastest and slowest side state at the probe points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - transients
+     - seconds
+     - refinement points
+     - largest spread
+   * - inv_1
+     - tt_025C_1v80
+     - 449
+     - 42.2
+     - 128
+     - one state
+   * - inv_2
+     - tt_025C_1v80
+     - 515
+     - 61.0
+     - 154
+     - one state
+   * - inv_4
+     - tt_025C_1v80
+     - 493
+     - 78.8
+     - 140
+     - one state
+   * - inv_6
+     - tt_025C_1v80
+     - 528
+     - 116.5
+     - 151
+     - one state
+   * - inv_8
+     - tt_025C_1v80
+     - 523
+     - 144.4
+     - 154
+     - one state
+   * - nand3_1
+     - tt_025C_1v80
+     - 1176
+     - 135.5
+     - 309
+     - one state per arc
+   * - nor2_4
+     - tt_025C_1v80
+     - 1048
+     - 241.8
+     - 302
+     - one state per arc
+   * - a221oi_1
+     - tt_025C_1v80
+     - 2695
+     - 476.9
+     - 630
+     - 440.3 ps, C1 cell_rise at 5 ps, 45.0 fF
+   * - inv_1
+     - sf_025C_1v80
+     - 669
+     - 55.1
+     - 196
+     - one state
+   * - inv_2
+     - sf_025C_1v80
+     - 627
+     - 72.3
+     - 188
+     - one state
+   * - inv_4
+     - sf_025C_1v80
+     - 670
+     - 108.6
+     - 203
+     - one state
+   * - inv_6
+     - sf_025C_1v80
+     - 672
+     - 150.0
+     - 201
+     - one state
+   * - inv_8
+     - sf_025C_1v80
+     - 654
+     - 172.7
+     - 199
+     - one state
+   * - nand3_1
+     - sf_025C_1v80
+     - 1605
+     - 176.1
+     - 474
+     - one state per arc
+   * - nor2_4
+     - sf_025C_1v80
+     - 1234
+     - 260.6
+     - 368
+     - one state per arc
+   * - a221oi_1
+     - sf_025C_1v80
+     - 2902
+     - 509.0
+     - 721
+     - 460.5 ps, C1 cell_rise at 5 ps, 36.6 fF
+
+In that run a221oi_1 started last of the eight sessions and ran alone at the end. Sessions now start with the cell that has the most arc and side-state pairs.
+
 Agreement with signoff
 ----------------------
+
+The libraries of the run of revision e4f65f3 ended in SIGNOFF PASS on both configurations. The kit median at the anchor is 8.61% over 10936 entries. Run on one cell at a time with ``signoff run --only reference``, it is 11.00% for inv_1, 5.16% for inv_2, 5.02% for inv_4, 8.10% for inv_6, 9.23% for inv_8, 7.29% for nand3_1, 10.78% for nor2_4 and 9.67% for a221oi_1.
+
+Rise delays through stacked pull-ups come out below the slowest of signoff's own runs. For a221oi_1 the rise delay items are up to 6.9% below signoff's slowest side state at tt_025C_1v80 and up to 4.8% at sf_025C_1v80, and each lies within the range of signoff's runs over side states. The largest gap is A1 to Y at 86.6 ps and 1.06 fF: 160.2 ps in the table against 136.6 to 172.2 ps in signoff's runs. For nor2_4, whose arcs have one side state, the rise delays are up to 3.4% below signoff's run at tt_025C_1v80 and 2.9% at sf_025C_1v80. Signoff passes every one of these items. Whet's three A1 states at that point give 124.7, 130.8 and 160.2 ps in a separate run outside CI, so the table holds the slowest of its own. The a221oi_1 decks of signoff that were read start each edge from the operating point, while a Whet transient reaches its rising output edge after the falling one, before the internal nodes of the stack have settled back to their DC levels. That history is the likely cause, but no run has tested it.
+
 
 The libraries of the same side-by-side run were judged by ``signoff run`` on both configurations, and both revisions ended in SIGNOFF PASS with the same figures. The kit median at the anchor is 7.71% against the limit of 25%. The largest arc error as a share of its bound (5% or 2 ps) is 0.265 at tt_025C_1v80 (inv_8 fall_transition between grid points, 250.96 ps in the table against 254.32 ps) and 0.233 at sf_025C_1v80 (inv_1 rise_transition between grid points, 59.70 ps against 60.41 ps). Only the pin capacitances moved, by less than 0.1%, with the charge window.
 

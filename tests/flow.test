@@ -93,9 +93,19 @@ proc constant {name} {
         intercept {return 1e-12}
         charge_rise {return -3.7e-15}
         charge_fall {return 3.7e-15}
-        default {return 5e-11}
+        default {
+            if {!$::stepped} {
+                return 5e-11
+            }
+            # a step in slew that no split resolves
+            set asked [dict get $flow::live $::current asked]
+            set arcname [dict get $fields input].[dict get $fields output]
+            set slew [lindex [dict get $asked runs [dict get $fields tag] $arcname [dict get $fields state]] [dict get $fields point] 0]
+            return [expr {$slew > 3.3e-10 ? 5.8e-11 : 5e-11}]
+        }
     }
 }
+set stepped 0
 
 proc constant_sessions {jobs workers cachefolder} {
     set results [dict create]
@@ -134,6 +144,31 @@ test flow-jobs-order {the cell with the most arc and side-state pairs starts fir
         sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__nand3_1} $cells $paths $header plain] sessions jobs
     lmap job $jobs {string map {sky130_fd_sc_hd__ "" @tt_025C_1v80 ""} [dict get $job name]}
 } -result {a221oi_1 nand3_1 nor2_4 inv_2 inv_1}
+
+test flow-characterise-step {a cell still past the bound after three rounds leaves the library, and its pending row is named} -setup {
+    set project [file join $scratch step]
+    file mkdir $project
+    foreach folder {cells decks} {
+        file copy [file join $root $folder] [file join $project $folder]
+    }
+    set savedroot $::whet::root
+    set ::whet::root $project
+    rename run::sessions saved_sessions
+    rename constant_sessions run::sessions
+    set stepped 1
+} -body {
+    set corner [dict create name tt_025C_1v80 spec tt_025C_1v80 process tt temperature 25 supply 1.8 \
+        view plain extrapolation 0]
+    set result [flow::characterise [list $corner] {sky130_fd_sc_hd__inv_1} 1 anchor test]
+    lassign [dict get $result misses] cell where reason
+    list [dict get $result written] $cell $where [dict get $flow::live sky130_fd_sc_hd__inv_1@tt_025C_1v80 refinements] \
+        [flow::pending_row [dict get $result configuration] $cell $where $reason]
+} -cleanup {
+    set stepped 0
+    rename run::sessions constant_sessions
+    rename saved_sessions run::sessions
+    set ::whet::root $savedroot
+} -match glob -result {{} sky130_fd_sc_hd__inv_1 tt_025C_1v80 3 {hd_anchor:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present * intervals past 5% or 2 ps after 3 passes, worst A.Y *}}
 
 test flow-characterise-rest {a cell whose session fails is a miss, and the rest is written} -setup {
     set project [file join $scratch rest]

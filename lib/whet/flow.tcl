@@ -133,6 +133,11 @@ proc flow::configuration {mode view} {
     return [dict get {anchor,plain hd_anchor release,plain hd_corners anchor,extracted hd_extracted release,extracted hd_extracted} $mode,$view]
 }
 
+# the row that a cell left out of a library takes on signoff/pending, with the first line of its error
+proc flow::pending_row {configuration cell corner reason} {
+    return [format "%-44s %s" $configuration:liberty:$cell/$corner/present [lindex [split $reason \n] 0]]
+}
+
 # one session per cell and spec, serving every supply of the spec; the cells with the most arc
 # and side-state pairs go first, so that the longest session does not start last
 proc flow::jobs {corners cellnames cells paths header view} {
