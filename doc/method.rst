@@ -1,7 +1,7 @@
 Method
 ======
 
-Whet characterises one cell at one corner spec in one live ngspice session. The session loads libs.tech/combined/sky130.lib.spice once, at the spec's process section, and every pass of the cell is typed into it as a block: the sizing pass, the grid pass and up to three refinement passes. A block loops over the spec's supplies, the cell's arcs and side states, the input slews and the loads with ``alterparam`` and ``reset``. Every number that reaches a Liberty file is printed by the session as ``NAME = VALUE``, read back by a strict parser and cached per pass.
+Whet characterises one cell at one corner spec in one live ngspice session. The session loads libs.tech/combined/sky130.lib.spice once, at the spec's process section, and every pass of the cell is typed into it as a block: the truth table, the sizing pass, the probes of every side state, the grid and its centres, and up to three rounds of refinement. A block loops over the spec's supplies, the cell's arcs and side states, the input slews and the loads with ``alterparam`` and ``reset``. Every number that reaches a Liberty file is printed by the session as ``NAME = VALUE``, read back by a strict parser and cached per pass.
 
 Decks
 -----
@@ -37,6 +37,11 @@ Pass n is cached under the SHA-256 of the circuit, of blocks 1 to n, of every mo
 
 ngspice's warnings are counted by kind, the kind being the warning's text with numbers and instance or model names replaced, and the count is printed with the session's cost and kept in build/times. The kit's spinit sets ``ng_nomodcheck``, so the BSIM4 parameter check is off, and inv_1 at ff and -40 C prints no warning. With the check on (tests/cases/run-spinit-modcheck), the kit's models print ``Eta0 = ... is negative`` once per analysis.
 
+Truth table
+-----------
+
+Before any timing run, the session's first pass sets every input vector through the level parameters of the input sources and reads each output at its operating point. An output further than a tenth of the supply from the rail that its function gives rejects the cell, and the error names the vector, the level read and the supply. The truth table costs one operating point per vector and supply.
+
 Grid and sizing
 ---------------
 
@@ -46,20 +51,22 @@ The sizing pass finds that load for every arc and side state of the cell. Two tr
 
 Every pin carries max_transition, the largest slew that its tables were run at, and every output carries max_capacitance, the largest load of its final grid. The library's default_max_transition is the smallest max_transition of its pins.
 
-Centre checks and refinement
-----------------------------
-
-The grid pass also runs the centre of every interval of the grid. Bilinear interpolation of the table at each centre is compared with the centre run. Where they differ by more than half of the arc bound (2.5% or 1 ps, whichever is larger), the interval is split on one axis: the axis whose second divided differences on the grid predict the larger interpolation error, or both where neither prediction reaches a quarter of the miss. A split adds a whole row or column to the table, so the next pass runs the new grid points and the centres of the new intervals. After three passes, an interval still past the full bound (5% or 2 ps) takes its cell out of the written library, and the cell is printed on standard error as a miss with the worst interval and its error. The command writes the rest and exits 3.
+Every pass after sizing lists its points for each supply, arc and side state, and its measures are named by their place in that list, so the same block serves probes, grid points, centres and refinement.
 
 Side states
 -----------
 
-cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/whet/cell.tcl derives every arc, its timing_sense and its sensitising side states from the function. At present every side state of an arc runs the full grid, and each table entry is the slowest side state at that point. The spread between the fastest and slowest state is kept. Probing the side states at nine points first, and running the full grid only for the slowest ones, comes with the multi-input cells.
+cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/whet/cell.tcl derives every arc, its timing_sense and its sensitising side states from the function. After sizing, every side state of every arc runs at nine probe points: the corners, the edge centres and the centre of the grid. A state that is slowest at any probe point in any of the four tables runs the whole grid, and so does every state of a tie. Each table entry is the slowest of those states at that point. The spread between the fastest and slowest state at the probe points is printed for each cell, with the arc, table and point where it is largest, and kept in build/times. Pin capacitance is taken at the centre of the grid, where every state ran.
+
+Centre checks and refinement
+----------------------------
+
+Once the grid has run, the centre of each interval runs with the states that are slowest at its four corners in any table, which is every such state where the corners disagree. Bilinear interpolation of the table at each centre is compared with the slowest of those runs. Where they differ by more than half of the arc bound (2.5% or 1 ps, whichever is larger), the interval is split on one axis: the axis whose second divided differences on the grid predict the larger interpolation error, or both where neither prediction reaches a quarter of the miss. A split adds a whole row or column to the table. The next pass runs the new grid points of the chosen states, and the one after it the centres of the new intervals. After three such rounds, an interval still past the full bound (5% or 2 ps) takes its cell out of the written library. The cell is printed on standard error as a miss with the worst interval and its error, together with the row that it takes on signoff/pending, and the command writes the rest and exits 3.
 
 Cost
 ----
 
-The sizing pass runs two transients for each arc and side state, so two for an inverter. The grid pass of an inverter runs 85, for 49 grid points and 36 centres. Each later pass runs the points that its splits add. The table below compares revision f63191f, where every pass was an ngspice session of its own, with revision e1f2fa0, where every pass of a cell goes to one live session. Both ran the inverter family at tt_025C_1v80 (``whet anchor``) and then at sf_025C_1v80 (``whet characterise``), side by side on this machine, each from a fresh clone with no build folder, on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) with ``-jobs 2``. Seconds run from a session's start, or from the sending of a block, to its end, summed over the cell's sessions or blocks, so they add up to core seconds. A model load is an ngspice process started.
+The sizing pass runs two transients for each arc and side state, and the probes nine. Each chosen state then runs the other 40 grid points, and each centre runs once for every state slowest at its corners, so an inverter runs 2, 9, 40 and 36 transients before refinement, 87 in all. Each later pass runs the points that its splits add. The table below compares revision f63191f, where every pass was an ngspice session of its own, with revision e1f2fa0, where every pass of a cell goes to one live session. Both ran the inverter family at tt_025C_1v80 (``whet anchor``) and then at sf_025C_1v80 (``whet characterise``), side by side on this machine, each from a fresh clone with no build folder, on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) with ``-jobs 2``. Seconds run from a session's start, or from the sending of a block, to its end, summed over the cell's sessions or blocks, so they add up to core seconds. A model load is an ngspice process started.
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +153,123 @@ Both revisions ran the same transients, because the kit's compatibility mode mov
 
 The .ci/run of revision 85857ef, on a fresh clone with an empty HOME pinned to two cores (``taskset -c 0,1``), took 744 s in all: 46 s of unit tests, 315 s for the anchor, 369 s for sf_025C_1v80 and 14 s for both sign-off runs. The same run of revision 886bc79 took 889 s. The same run of revision b9362f2, which adds the sizing pass, took 595 s: 68 s of unit tests, 230 s for the anchor, 284 s for sf_025C_1v80 and 12 s for sign-off, with the transients per cell of the table above. The two runs were made at different times on a shared machine, so the difference in time is not put down to the change.
 
+The .ci/run of revision e4f65f3, which adds the truth table, the probes and nand3_1, nor2_4 and a221oi_1, took 1844 s on a fresh clone with an empty HOME pinned to two cores: 89 s of unit tests, 806 s for the anchor, 925 s for sf_025C_1v80 and 24 s for sign-off. Its sessions are below. Refinement points are the grid points that the three rounds added, summed over the chosen states, and the spread is the largest difference between the fastest and slowest side state at the probe points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - transients
+     - seconds
+     - refinement points
+     - largest spread
+   * - inv_1
+     - tt_025C_1v80
+     - 449
+     - 42.2
+     - 128
+     - one state
+   * - inv_2
+     - tt_025C_1v80
+     - 515
+     - 61.0
+     - 154
+     - one state
+   * - inv_4
+     - tt_025C_1v80
+     - 493
+     - 78.8
+     - 140
+     - one state
+   * - inv_6
+     - tt_025C_1v80
+     - 528
+     - 116.5
+     - 151
+     - one state
+   * - inv_8
+     - tt_025C_1v80
+     - 523
+     - 144.4
+     - 154
+     - one state
+   * - nand3_1
+     - tt_025C_1v80
+     - 1176
+     - 135.5
+     - 309
+     - one state per arc
+   * - nor2_4
+     - tt_025C_1v80
+     - 1048
+     - 241.8
+     - 302
+     - one state per arc
+   * - a221oi_1
+     - tt_025C_1v80
+     - 2695
+     - 476.9
+     - 630
+     - 440.3 ps, C1 cell_rise at 5 ps, 45.0 fF
+   * - inv_1
+     - sf_025C_1v80
+     - 669
+     - 55.1
+     - 196
+     - one state
+   * - inv_2
+     - sf_025C_1v80
+     - 627
+     - 72.3
+     - 188
+     - one state
+   * - inv_4
+     - sf_025C_1v80
+     - 670
+     - 108.6
+     - 203
+     - one state
+   * - inv_6
+     - sf_025C_1v80
+     - 672
+     - 150.0
+     - 201
+     - one state
+   * - inv_8
+     - sf_025C_1v80
+     - 654
+     - 172.7
+     - 199
+     - one state
+   * - nand3_1
+     - sf_025C_1v80
+     - 1605
+     - 176.1
+     - 474
+     - one state per arc
+   * - nor2_4
+     - sf_025C_1v80
+     - 1234
+     - 260.6
+     - 368
+     - one state per arc
+   * - a221oi_1
+     - sf_025C_1v80
+     - 2902
+     - 509.0
+     - 721
+     - 460.5 ps, C1 cell_rise at 5 ps, 36.6 fF
+
+In that run a221oi_1 started last of the eight sessions and ran alone at the end. Sessions now start with the cell that has the most arc and side-state pairs.
+
 Agreement with signoff
 ----------------------
+
+The libraries of the run of revision e4f65f3 ended in SIGNOFF PASS on both configurations. The kit median at the anchor is 8.61% over 10936 entries. Run on one cell at a time with ``signoff run --only reference``, it is 11.00% for inv_1, 5.16% for inv_2, 5.02% for inv_4, 8.10% for inv_6, 9.23% for inv_8, 7.29% for nand3_1, 10.78% for nor2_4 and 9.67% for a221oi_1.
+
+Rise delays through stacked pull-ups come out below the slowest of signoff's own runs. For a221oi_1 the rise delay items are up to 6.9% below signoff's slowest side state at tt_025C_1v80 and up to 4.8% at sf_025C_1v80, and each lies within the range of signoff's runs over side states. The largest gap is A1 to Y at 86.6 ps and 1.06 fF: 160.2 ps in the table against 136.6 to 172.2 ps in signoff's runs. For nor2_4, whose arcs have one side state, the rise delays are up to 3.4% below signoff's run at tt_025C_1v80 and 2.9% at sf_025C_1v80. Signoff passes every one of these items. Whet's three A1 states at that point give 124.7, 130.8 and 160.2 ps in a separate run outside CI, so the table holds the slowest of its own. The a221oi_1 decks of signoff that were read start each edge from the operating point, while a Whet transient reaches its rising output edge after the falling one, before the internal nodes of the stack have settled back to their DC levels. That history is the likely cause, but no run has tested it.
+
 
 The libraries of the same side-by-side run were judged by ``signoff run`` on both configurations, and both revisions ended in SIGNOFF PASS with the same figures. The kit median at the anchor is 7.71% against the limit of 25%. The largest arc error as a share of its bound (5% or 2 ps) is 0.265 at tt_025C_1v80 (inv_8 fall_transition between grid points, 250.96 ps in the table against 254.32 ps) and 0.233 at sf_025C_1v80 (inv_1 rise_transition between grid points, 59.70 ps against 60.41 ps). Only the pin capacitances moved, by less than 0.1%, with the charge window.
 
