@@ -261,14 +261,14 @@ The .ci/run of revision e4f65f3, which adds the truth table, the probes and nand
      - 721
      - 460.5 ps, C1 cell_rise at 5 ps, 36.6 fF
 
-In that run a221oi_1 started last of the eight sessions and ran alone at the end. Sessions now start with the cell that has the most arc and side-state pairs.
+In that run a221oi_1 started last of the eight sessions and ran alone at the end. Sessions now start with the cell that has the most arc and side-state pairs, and the same run of revision b77db7e took 1477 s: 98 s of unit tests, 626 s for the anchor, 734 s for sf_025C_1v80 and 19 s for sign-off, with the same transients and refinement points per cell.
 
 Agreement with signoff
 ----------------------
 
 The libraries of the run of revision e4f65f3 ended in SIGNOFF PASS on both configurations. The kit median at the anchor is 8.61% over 10936 entries. Run on one cell at a time with ``signoff run --only reference``, it is 11.00% for inv_1, 5.16% for inv_2, 5.02% for inv_4, 8.10% for inv_6, 9.23% for inv_8, 7.29% for nand3_1, 10.78% for nor2_4 and 9.67% for a221oi_1.
 
-Rise delays through stacked pull-ups come out below the slowest of signoff's own runs. For a221oi_1 the rise delay items are up to 6.9% below signoff's slowest side state at tt_025C_1v80 and up to 4.8% at sf_025C_1v80, and each lies within the range of signoff's runs over side states. The largest gap is A1 to Y at 86.6 ps and 1.06 fF: 160.2 ps in the table against 136.6 to 172.2 ps in signoff's runs. For nor2_4, whose arcs have one side state, the rise delays are up to 3.4% below signoff's run at tt_025C_1v80 and 2.9% at sf_025C_1v80. Signoff passes every one of these items. Whet's three A1 states at that point give 124.7, 130.8 and 160.2 ps in a separate run outside CI, so the table holds the slowest of its own. The a221oi_1 decks of signoff that were read start each edge from the operating point, while a Whet transient reaches its rising output edge after the falling one, before the internal nodes of the stack have settled back to their DC levels. That history is the likely cause, but no run has tested it.
+Rise delays through stacked pull-ups come out below the slowest of signoff's own runs. For a221oi_1 the rise delay items are up to 6.9% below signoff's slowest side state at tt_025C_1v80 and up to 4.8% at sf_025C_1v80, and each lies within the range of signoff's runs over side states. The largest gap is A1 to Y at 86.6 ps and 1.06 fF: 160.2 ps in the table against 136.6 to 172.2 ps in signoff's runs. For nor2_4, whose arcs have one side state, the rise delays are up to 3.4% below signoff's run at tt_025C_1v80 and 2.9% at sf_025C_1v80. Signoff passes every one of these items. Whet's three A1 states at that point give 124.7, 130.8 and 160.2 ps in a separate run outside CI, so the table holds the slowest of its own. The a221oi_1 decks of signoff that were read start each edge from the operating point, while a Whet transient reaches its rising output edge after the falling one, before the internal nodes of the stack have settled back to their DC levels. tests/accuracy.test (accuracy-stack-history, which runs only with ``-constraints listedMiss``) runs that state's edge both ways at that point: 160.2 ps in Whet's session and 172.3 ps from the operating point, 7.0% apart, so the history accounts for the gap. The case stands on signoff/pending as miss:case:stack-rise-history.
 
 
 The libraries of the same side-by-side run were judged by ``signoff run`` on both configurations, and both revisions ended in SIGNOFF PASS with the same figures. The kit median at the anchor is 7.71% against the limit of 25%. The largest arc error as a share of its bound (5% or 2 ps) is 0.265 at tt_025C_1v80 (inv_8 fall_transition between grid points, 250.96 ps in the table against 254.32 ps) and 0.233 at sf_025C_1v80 (inv_1 rise_transition between grid points, 59.70 ps against 60.41 ps). Only the pin capacitances moved, by less than 0.1%, with the charge window.

@@ -209,5 +209,55 @@ test accuracy-truth-right {nor2_4 passes its truth table} -body {
     truth sky130_fd_sc_hd__nor2_4
 } -result {ok {} 0}
 
-file delete -force [file join $root build work accuracy-[pid]] [file join $root build work truth-[pid]] [file join $root build work second-[pid]]
+# a rise through a221oi_1's stacked pull-up after a falling output, as Whet's transient holds
+# both edges, against the same edge started from its operating point; the gap is listed on
+# signoff/pending as miss:case:stack-rise-history, so the case runs only when asked for
+
+proc stack_history {slew load} {
+    global root
+    set paths [kit::paths sky130_fd_sc_hd]
+    set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
+    set name sky130_fd_sc_hd__a221oi_1
+    set session [deck::session $name [dict get $cells $name] [kit::pins [dict get $paths netlist] $name] \
+        {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [table::grid]]
+    set state [lsearch -exact [lmap state [dict get [lindex [dict get $session arcs] 0] states] {dict get $state side}] {A2 1 B1 1 B2 0 C1 0}]
+    set axes [dict create 1v80 [dict create Y [dict create slews [list $slew] loads [list $load] slope 2e4 intercept 2e-11]]]
+    set pass [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list A1.Y [list $state [list [list $slew $load]]]]]]]
+    set job [dict create name history folder [file join $root build work history-[pid] whet] \
+        circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
+        next [list apply {{pass name last} {
+            if {$last ne ""} {
+                set ::historyvalues [dict get $last values]
+                return ""
+            }
+            dict create block [control::block $pass] expected [control::expected $pass]
+        }} $pass]]
+    set result [dict get [run::sessions [list $job] 1 [file join $root build work history-[pid] cache]] history]
+    if {[dict get $result status] ne "ok"} {
+        error [dict get $result error]
+    }
+    set whet [dict get $::historyvalues cell_rise:1v80:A1.Y:$state:0]
+
+    set channel [open [file join $root tests cases stack-history.sp]]
+    set template [read $channel]
+    close $channel
+    set deck [string map [list {{MODELS}} [dict get $paths models] {{NETLIST}} [dict get $paths netlist] \
+        {{LOAD}} $load {{EDGE_END}} [expr {100e-12 + $slew / 0.6}] {{STOP}} 2n] $template]
+    set folder [file join $root build work history-[pid] single]
+    write [file join $folder deck.sp] $deck
+    file copy -force [dict get $paths spinit] [file join $folder .spiceinit]
+    set text [exec sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder]
+    if {![regexp {\nrise_delay = (\S+)} $text -> single] || ![string is double -strict $single]} {
+        error "the single edge printed no rise_delay"
+    }
+    return [list $whet $single]
+}
+
+test accuracy-stack-history {a221oi_1's rise after a falling output agrees with the same edge from its operating point} -constraints listedMiss -body {
+    lassign [stack_history 86.6e-12 1.059e-15] whet single
+    expr {abs($whet - $single) <= max(0.05 * $single, 2e-12) ? "agree" : [format "whet %.1f ps, single edge %.1f ps" [expr {$whet * 1e12}] [expr {$single * 1e12}]]}
+} -result agree
+
+file delete -force [file join $root build work accuracy-[pid]] [file join $root build work truth-[pid]] [file join $root build work history-[pid]] [file join $root build work second-[pid]]
 cleanupTests

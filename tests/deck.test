@@ -193,6 +193,14 @@ test deck-block-points {a pass of points runs the slews and loads that its runs 
         [lsearch -all -inline -glob $lines "let slope_y = *"]
 } -result {{{* A to Y, side state 0, at 1v80, 9 points}} {5e-16 7.07106781e-15 1e-13 5e-16 7.07106781e-15 1e-13 5e-16 7.07106781e-15 1e-13} {{let slope_y = 0} {let slope_y = 9000}}}
 
+test deck-block-one-point {a run of one point sets its slew and load without a vector, which ngspice would make a scalar} -body {
+    set session [pass [session inv_1 1.8] points]
+    dict set session runs 1v80 A.Y 0 {{2e-11 3e-15}}
+    set lines [split [control::block $session] \n]
+    list [lsearch -all -inline -glob $lines "compose run_*"] [lsearch -all -inline -glob $lines "let slew = *"] \
+        [lsearch -all -inline -glob $lines "let load = *"] [control::expected $session]
+} -result {{} {{let slew = 0} {let slew = 2e-11}} {{let load = 0} {let load = 3e-15}} {cell_fall:1v80:A.Y:0:0 cell_rise:1v80:A.Y:0:0 fall_transition:1v80:A.Y:0:0 rise_transition:1v80:A.Y:0:0 charge_rise:1v80:A.Y:0:0 charge_fall:1v80:A.Y:0:0}}
+
 test deck-block-two-supplies {a two-supply block sets each supply in turn} -body {
     set lines [split [control::block [pass [session inv_1 {1.6 1.8}] sizing]] \n]
     list [lsearch -all -inline -glob $lines "alterparam vdd = *"] [lsearch -all -inline -glob $lines "\\* supply *"]

@@ -239,6 +239,14 @@ proc control::points {session supply arc stateindex state points} {
     set tag [control::supply_tag $supply]
     set lines [list "* [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag, [llength $points] points"]
     lappend lines {*}[control::set_levels $session $arc $state]
+
+    # ngspice makes a vector of one value a scalar, which can't be indexed
+    if {[llength $points] == 1} {
+        lassign [lindex $points 0] slew load
+        lappend lines "let slew = [control::number $slew]" "let load = [control::number $load]"
+        lappend lines {*}[control::point $session $supply $arc $stateindex $state 0]
+        return $lines
+    }
     lappend lines "compose run_slews values [join [lmap point $points {control::number [lindex $point 0]}]]"
     lappend lines "compose run_loads values [join [lmap point $points {control::number [lindex $point 1]}]]"
     lappend lines "foreach k [control::range [llength $points]]"
