@@ -414,11 +414,10 @@ proc flow::next {jobname last} {
 
     set entry [dict get $live $jobname]
     set store [dict get $entry store]
-    set axes [dict get $entry axes]
     set chosen [dict get $entry chosen]
     while 1 {
         foreach wanted {grid_runs centre_runs} {
-            set runs [table::$wanted $store $session $axes $chosen]
+            set runs [table::$wanted $store $session [dict get $entry axes] $chosen]
             if {[dict size $runs] == 0} {
                 continue
             }
@@ -426,29 +425,26 @@ proc flow::next {jobname last} {
             if {[dict exists $asked runs] && [dict get $asked runs] eq $runs} {
                 error "the points of the last pass are still missing after it ran"
             }
-            dict set live $jobname axes $axes
-            return [flow::ask $jobname [flow::request $session points [dict create axes $axes runs $runs]]]
+            dict set live $jobname $entry
+            return [flow::ask $jobname [flow::request $session points [dict create axes [dict get $entry axes] runs $runs]]]
         }
         if {[dict get $entry refinements] >= $table::passes} {
             break
         }
-        set misses [table::review $store $session $axes $chosen $table::refine_bound]
+        set misses [table::review $store $session [dict get $entry axes] $chosen $table::refine_bound]
         if {[llength $misses] == 0} {
             break
         }
-        set refined [table::refine $axes $misses]
+        dict set entry axes [table::refine [dict get $entry axes] $misses]
         dict incr entry refinements
-        dict set live $jobname refinements [dict get $entry refinements]
-        set count [flow::count [table::grid_runs $store $session $refined $chosen]]
-        dict set live $jobname added [expr {[dict get $entry added] + $count}]
-        dict set entry added [dict get $live $jobname added]
+        set count [flow::count [table::grid_runs $store $session [dict get $entry axes] $chosen]]
+        dict incr entry added $count
         puts "$jobname refinement pass [dict get $entry refinements]: [llength $misses] intervals past half the bound, $count grid points added"
-        set axes $refined
     }
 
     # what is still past the full bound leaves the library at that supply
-    dict set live $jobname axes $axes
-    dict set live $jobname missed [flow::missed [table::review $store $session $axes $chosen $table::arc_bound]]
+    dict set entry missed [flow::missed [table::review $store $session [dict get $entry axes] $chosen $table::arc_bound]]
+    dict set live $jobname $entry
     return ""
 }
 

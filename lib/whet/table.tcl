@@ -221,26 +221,35 @@ proc table::chosen {store session probes} {
     return $chosen
 }
 
+# each supply and arc with the axes of the arc's output, as {tag arc arcname slews loads}
+proc table::arcs {session axes} {
+    set arcs {}
+    dict for {tag outputs} $axes {
+        foreach arc [dict get $session arcs] {
+            set axis [dict get $outputs [dict get $arc output]]
+            lappend arcs [list $tag $arc [table::arcname $arc] [dict get $axis slews] [dict get $axis loads]]
+        }
+    }
+    return $arcs
+}
+
 # grid points of the chosen states that no pass has run yet
 proc table::grid_runs {store session axes chosen} {
     set runs [dict create]
-    dict for {tag outputs} $axes {
-        foreach arc [dict get $session arcs] {
-            set arcname [table::arcname $arc]
-            set axis [dict get $outputs [dict get $arc output]]
-            foreach stateindex [dict get $chosen $tag $arcname] {
-                set entry [list cell_rise $tag $arcname $stateindex]
-                set missing {}
-                foreach slew [dict get $axis slews] {
-                    foreach load [dict get $axis loads] {
-                        if {![dict exists $store $entry [table::key $slew $load]]} {
-                            lappend missing [list $slew $load]
-                        }
+    foreach item [table::arcs $session $axes] {
+        lassign $item tag arc arcname slews loads
+        foreach stateindex [dict get $chosen $tag $arcname] {
+            set entry [list cell_rise $tag $arcname $stateindex]
+            set missing {}
+            foreach slew $slews {
+                foreach load $loads {
+                    if {![dict exists $store $entry [table::key $slew $load]]} {
+                        lappend missing [list $slew $load]
                     }
                 }
-                if {[llength $missing] > 0} {
-                    dict set runs $tag $arcname $stateindex $missing
-                }
+            }
+            if {[llength $missing] > 0} {
+                dict set runs $tag $arcname $stateindex $missing
             }
         }
     }
@@ -261,26 +270,21 @@ proc table::centre_states {store tag arcname chosen slews loads i j} {
 # centres whose slowest corner states have not run there yet
 proc table::centre_runs {store session axes chosen} {
     set runs [dict create]
-    dict for {tag outputs} $axes {
-        foreach arc [dict get $session arcs] {
-            set arcname [table::arcname $arc]
-            set axis [dict get $outputs [dict get $arc output]]
-            set slews [dict get $axis slews]
-            set loads [dict get $axis loads]
-            foreach i [control::range [expr {[llength $slews] - 1}]] {
-                foreach j [control::range [expr {[llength $loads] - 1}]] {
-                    set centre [list [table::centre {*}[lrange $slews $i $i+1]] [table::centre {*}[lrange $loads $j $j+1]]]
-                    set key [table::key {*}$centre]
-                    foreach stateindex [table::centre_states $store $tag $arcname [dict get $chosen $tag $arcname] $slews $loads $i $j] {
-                        if {[dict exists $store [list cell_rise $tag $arcname $stateindex] $key]} {
-                            continue
-                        }
-                        set listed {}
-                        if {[dict exists $runs $tag $arcname $stateindex]} {
-                            set listed [dict get $runs $tag $arcname $stateindex]
-                        }
-                        dict set runs $tag $arcname $stateindex [list {*}$listed $centre]
+    foreach item [table::arcs $session $axes] {
+        lassign $item tag arc arcname slews loads
+        foreach i [control::range [expr {[llength $slews] - 1}]] {
+            foreach j [control::range [expr {[llength $loads] - 1}]] {
+                set centre [list [table::centre {*}[lrange $slews $i $i+1]] [table::centre {*}[lrange $loads $j $j+1]]]
+                set key [table::key {*}$centre]
+                foreach stateindex [table::centre_states $store $tag $arcname [dict get $chosen $tag $arcname] $slews $loads $i $j] {
+                    if {[dict exists $store [list cell_rise $tag $arcname $stateindex] $key]} {
+                        continue
                     }
+                    set listed {}
+                    if {[dict exists $runs $tag $arcname $stateindex]} {
+                        set listed [dict get $runs $tag $arcname $stateindex]
+                    }
+                    dict set runs $tag $arcname $stateindex [list {*}$listed $centre]
                 }
             }
         }
@@ -368,54 +372,50 @@ proc table::bend {xs values k} {
 proc table::review {store session axes chosen bound} {
     variable kinds
     set misses {}
-    dict for {tag outputs} $axes {
-        foreach arc [dict get $session arcs] {
-            set output [dict get $arc output]
-            set arcname [table::arcname $arc]
-            set states [dict get $chosen $tag $arcname]
-            set slews [dict get $outputs $output slews]
-            set loads [dict get $outputs $output loads]
-            set required [dict create]
+    foreach item [table::arcs $session $axes] {
+        lassign $item tag arc arcname slews loads
+        set output [dict get $arc output]
+        set states [dict get $chosen $tag $arcname]
+        set required [dict create]
+        foreach i [control::range [expr {[llength $slews] - 1}]] {
+            foreach j [control::range [expr {[llength $loads] - 1}]] {
+                dict set required $i,$j [table::centre_states $store $tag $arcname $states $slews $loads $i $j]
+            }
+        }
+        foreach kind $kinds {
+            set rows [table::matrix $store $kind $tag $arcname $states $slews $loads]
             foreach i [control::range [expr {[llength $slews] - 1}]] {
                 foreach j [control::range [expr {[llength $loads] - 1}]] {
-                    dict set required $i,$j [table::centre_states $store $tag $arcname $states $slews $loads $i $j]
-                }
-            }
-            foreach kind $kinds {
-                set rows [table::matrix $store $kind $tag $arcname $states $slews $loads]
-                foreach i [control::range [expr {[llength $slews] - 1}]] {
-                    foreach j [control::range [expr {[llength $loads] - 1}]] {
-                        set slew [table::centre [lindex $slews $i] [lindex $slews $i+1]]
-                        set load [table::centre [lindex $loads $j] [lindex $loads $j+1]]
-                        set found [table::slowest $store $kind $tag $arcname [dict get $required $i,$j] $slew $load]
-                        if {$found eq ""} {
-                            error "[dict get $session cell] [dict get $arc input] to $output: no centre run at slew $slew, load $load"
-                        }
-                        set simulated [lindex $found 0]
-                        set interpolated [table::interpolate $slews $loads $rows $slew $load]
-                        if {![table::outside $interpolated $simulated $bound]} {
-                            continue
-                        }
-                        set alongslew 0.0
-                        foreach column [list $j [expr {$j + 1}]] {
-                            set values [lmap row $rows {lindex $row $column}]
-                            set alongslew [expr {max($alongslew, [table::bend $slews $values $i])}]
-                        }
-                        set alongload 0.0
-                        foreach index [list $i [expr {$i + 1}]] {
-                            set alongload [expr {max($alongload, [table::bend $loads [lindex $rows $index] $j])}]
-                        }
-                        # the axis with the larger bend, or both where neither explains the miss
-                        set error [expr {abs($interpolated - $simulated)}]
-                        set larger [expr {max($alongslew, $alongload)}]
-                        set both [expr {$larger < $error / 4}]
-                        lappend misses [dict create tag $tag output $output \
-                            arc $arcname kind $kind i $i j $j \
-                            slew $slew load $load simulated $simulated interpolated $interpolated \
-                            error $error \
-                            split_slew [expr {$both || $alongslew >= $alongload}] \
-                            split_load [expr {$both || $alongload > $alongslew}]]
+                    set slew [table::centre [lindex $slews $i] [lindex $slews $i+1]]
+                    set load [table::centre [lindex $loads $j] [lindex $loads $j+1]]
+                    set found [table::slowest $store $kind $tag $arcname [dict get $required $i,$j] $slew $load]
+                    if {$found eq ""} {
+                        error "[dict get $session cell] [dict get $arc input] to $output: no centre run at slew $slew, load $load"
                     }
+                    set simulated [lindex $found 0]
+                    set interpolated [table::interpolate $slews $loads $rows $slew $load]
+                    if {![table::outside $interpolated $simulated $bound]} {
+                        continue
+                    }
+                    set alongslew 0.0
+                    foreach column [list $j [expr {$j + 1}]] {
+                        set values [lmap row $rows {lindex $row $column}]
+                        set alongslew [expr {max($alongslew, [table::bend $slews $values $i])}]
+                    }
+                    set alongload 0.0
+                    foreach index [list $i [expr {$i + 1}]] {
+                        set alongload [expr {max($alongload, [table::bend $loads [lindex $rows $index] $j])}]
+                    }
+                    # the axis with the larger bend, or both where neither explains the miss
+                    set error [expr {abs($interpolated - $simulated)}]
+                    set larger [expr {max($alongslew, $alongload)}]
+                    set both [expr {$larger < $error / 4}]
+                    lappend misses [dict create tag $tag output $output \
+                        arc $arcname kind $kind i $i j $j \
+                        slew $slew load $load simulated $simulated interpolated $interpolated \
+                        error $error \
+                        split_slew [expr {$both || $alongslew >= $alongload}] \
+                        split_load [expr {$both || $alongload > $alongslew}]]
                 }
             }
         }
