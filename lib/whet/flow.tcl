@@ -110,7 +110,30 @@ proc flow::characterise {corners cellnames workers mode command} {
 
     lassign [flow::stage liberty {
         flow::libraries $corners $cellnames $cells $paths $header $sessions $tables $failed $mode $view $command
-    }] written removed misses
+    }] written removed misses libraries
+
+    # the effort runs follow the libraries, whose capacitances set their loads; a failure here
+    # keeps the libraries and writes no effort file
+    set efforts [flow::stage effort {
+        if {[catch {effort::stage $corners $libraries $sessions $jobs $workers $mode $view $command \
+                [spec::load [file join $::whet::root spec whet.spec]]} outcome]} {
+            set reason "the effort stage failed: [lindex [split $outcome \n] 0]"
+            foreach corner $corners {
+                set path [effort::path $mode $view [dict get $corner name]]
+                if {[file exists $path]} {
+                    file delete $path
+                    append reason ", and the old effort file is removed"
+                }
+                lappend misses - [dict get $corner name] $reason
+            }
+            set outcome [dict create written {} misses {} notes {}]
+        }
+        set outcome
+    }]
+    lappend written {*}[dict get $efforts written]
+    foreach note [dict get $efforts notes] {
+        puts $note
+    }
 
     foreach path $written {
         puts "wrote [flow::relative $path]"
@@ -125,7 +148,7 @@ proc flow::characterise {corners cellnames workers mode command} {
     puts [format "stage %-10s %8.1f s" total $total]
     flow::record $mode $view $corners $stages $total
     return [dict create written $written removed $removed misses $misses \
-        configuration [flow::configuration $mode $view]]
+        effort_misses [dict get $efforts misses] configuration [flow::configuration $mode $view]]
 }
 
 # the sign-off configuration that judges a library of this mode and view
@@ -183,6 +206,7 @@ proc flow::libraries {corners cellnames cells paths header sessions tables faile
     set misses {}
     set written {}
     set removed {}
+    set libraries [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
         set library [dict create name ${kit}__$name corner $corner header $header \
@@ -224,8 +248,9 @@ proc flow::libraries {corners cellnames cells paths header sessions tables faile
         file mkdir [file dirname $path]
         liberty::write $library $path
         lappend written $path
+        dict set libraries $name $library
     }
-    return [list $written $removed $misses]
+    return [list $written $removed $misses $libraries]
 }
 
 # the largest spread between the fastest and slowest side state of each arc at the probe points

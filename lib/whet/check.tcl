@@ -1,0 +1,142 @@
+namespace eval check {}
+
+proc check::field {data label args} {
+    if {![dict exists $data {*}$args]} {
+        error "effort file: $label has no [join $args .]"
+    }
+    set value [dict get $data {*}$args]
+    if {![string is double -strict $value]} {
+        error "effort file: $label [join $args .] is '$value', not a number"
+    }
+    return $value
+}
+
+proc check::verdict {pass} {
+    return [expr {$pass ? "within" : "MISS"}]
+}
+
+# the effort figures of one corner's file, each against its bound, recomputed from the fit and the
+# direct runs that the file keeps; a cell left out must stand on the pending list as miss:cell:NAME
+proc check::effort {data bounds rows} {
+    set lines {}
+    set misses {}
+    set count 0
+    set inverter [dict get $data inverter]
+    set family [dict create]
+    foreach key {tau_rise tau_fall tau} {
+        dict set family $key [expr {[check::field $inverter inverter ${key}_ps] * 1e-12}]
+    }
+    foreach key {p_inv_rise p_inv_fall p_inv gamma} {
+        dict set family $key [check::field $inverter inverter $key]
+    }
+    set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
+    lappend lines [format "figure tau %.3f ps (rise %.3f ps, fall %.3f ps), p_inv %.3f (rise %.3f, fall %.3f), gamma %.3f, FO4 slew %.2f ps" \
+        [expr {[dict get $family tau] * 1e12}] [expr {[dict get $family tau_rise] * 1e12}] \
+        [expr {[dict get $family tau_fall] * 1e12}] [dict get $family p_inv] [dict get $family p_inv_rise] \
+        [dict get $family p_inv_fall] [dict get $family gamma] [check::field $data fo4 fo4 slew_ps]]
+
+    set pct [spec::get $bounds unseen_stage_pct]
+    set ps [spec::get $bounds unseen_stage_ps]
+    set everything {}
+    if {[dict size [dict get $data cells]] == 0} {
+        lappend misses "the effort file holds no cell"
+    }
+    dict for {cellname cell} [dict get $data cells] {
+        # the fit of each arc and edge, with its unseen points
+        set arcs {}
+        foreach arc [dict get $cell arcs] {
+            foreach key {input output edge} {
+                if {![dict exists $arc $key]} {
+                    error "effort file: an arc of $cellname has no $key"
+                }
+            }
+            set unseen {}
+            foreach point [dict get $cell unseen] {
+                if {[dict get $point input] eq [dict get $arc input] && [dict get $point output] eq [dict get $arc output]
+                        && [dict get $point edge] eq [dict get $arc edge]} {
+                    lappend unseen [list [check::field $point "$cellname unseen" h] \
+                        [expr {[check::field $point "$cellname unseen" simulated_ps] * 1e-12}]]
+                }
+            }
+            if {[llength $unseen] == 0} {
+                error "effort file: $cellname [dict get $arc input] to [dict get $arc output] [dict get $arc edge] has no unseen point"
+            }
+            lappend arcs [dict create input [dict get $arc input] output [dict get $arc output] edge [dict get $arc edge] \
+                g [check::field $arc $cellname g] p [check::field $arc $cellname p] unseen $unseen]
+            lappend lines [format "figure %s %s to %s %s: g %.3f, p %.3f, largest residual %.2f ps (%.2f%%)" \
+                $cellname [dict get $arc input] [dict get $arc output] [dict get $arc edge] \
+                [dict get $arc g] [dict get $arc p] [check::field $arc $cellname fit largest_residual residual_ps] \
+                [check::field $arc $cellname fit largest_residual residual_pct]]
+        }
+        foreach point [effort::unseen $arcs $taus $pct $ps] {
+            incr count
+            lappend everything [dict set point cell $cellname]
+            set line [format "unseen %s %s to %s %s at h = %g: predicted %.2f ps, simulated %.2f ps, shift %.2f ps against %.2f ps, %s" \
+                $cellname [dict get $point input] [dict get $point output] [dict get $point edge] [dict get $point h] \
+                [expr {[dict get $point predicted] * 1e12}] [expr {[dict get $point simulated] * 1e12}] \
+                [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}] \
+                [check::verdict [dict get $point pass]]]
+            lappend lines $line
+            if {![dict get $point pass]} {
+                lappend misses "$line: past the unseen-h bound"
+            }
+        }
+
+        # R_eff of the inverter family at h = 16
+        if {[dict exists $cell reff]} {
+            set reff [dict get $cell reff]
+            set cin [expr {[check::field $reff "$cellname reff" load_ff] * 1e-15 / [check::field $reff "$cellname reff" h]}]
+            set result [effort::reff [expr {[check::field $reff "$cellname reff" delay_rise_ps] * 1e-12}] \
+                [expr {[check::field $reff "$cellname reff" delay_fall_ps] * 1e-12}] $cin $family [spec::get $bounds reff_pct]]
+            incr count
+            set line [format "reff %s at h = %g: %.4g kohm, %.4g kohm from tau, %.2f%% against %g%%, %s" $cellname \
+                [dict get $result h] [expr {[dict get $result measured] / 1e3}] [expr {[dict get $result predicted] / 1e3}] \
+                [dict get $result error_pct] [spec::get $bounds reff_pct] [check::verdict [dict get $result pass]]]
+            lappend lines $line
+            if {![dict get $result pass]} {
+                lappend misses "$line: past the R_eff bound"
+            }
+        }
+
+        # the second pin capacitance
+        dict for {pin data_pin} [dict get $cell pins] {
+            set states [lmap value [dict get $data_pin ac_by_side_state_ff] {
+                if {![string is double -strict $value]} {
+                    error "effort file: $cellname pin $pin has AC capacitance '$value'"
+                }
+                expr {$value * 1e-15}
+            }]
+            set result [effort::pin_capacitance [expr {[check::field $data_pin "$cellname pin $pin" liberty_capacitance_ff] * 1e-15}] \
+                $states [spec::get $bounds pin_capacitance_pct]]
+            incr count
+            set line [format "pin_capacitance %s %s: %.4g fF along the DC sweep, %.4g fF in the Liberty file, %.2f%% against %g%%, %s" \
+                $cellname $pin [expr {[dict get $result ac] * 1e15}] [expr {[dict get $result liberty] * 1e15}] \
+                [dict get $result error_pct] [spec::get $bounds pin_capacitance_pct] [check::verdict [dict get $result pass]]]
+            lappend lines $line
+            if {![dict get $result pass]} {
+                lappend misses "$line: past the pin capacitance bound"
+            }
+        }
+    }
+    if {[llength $everything] > 0} {
+        set worst [effort::worst $everything]
+        lappend lines [format "worst unseen point: %s pin %s %s at h = %g, shift %.2f ps (%.2f%%) against %.2f ps" \
+            [dict get $worst cell] [dict get $worst input] [dict get $worst edge] [dict get $worst h] \
+            [expr {[dict get $worst shift] * 1e12}] [expr {100.0 * [dict get $worst shift] / [dict get $worst simulated]}] \
+            [expr {[dict get $worst bound] * 1e12}]]
+    }
+
+    # the cells left out, each of which the pending list must name
+    set listed [lmap row $rows {lindex $row 0}]
+    dict for {cellname entry} [dict get $data left_out] {
+        set reason [dict get $entry reason]
+        if {"miss:cell:$cellname" in $listed} {
+            lappend lines "left out $cellname, listed on signoff/pending: $reason"
+        } else {
+            set line "left out $cellname and not listed on signoff/pending as miss:cell:$cellname: $reason"
+            lappend lines $line
+            lappend misses $line
+        }
+    }
+    return [dict create lines $lines count $count misses $misses]
+}

@@ -1,0 +1,220 @@
+package require json
+package require json::write
+
+namespace eval effort_file {
+    variable version 1
+}
+
+proc effort_file::number {value {scale 1}} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        error "effort file: '$value' is not a finite number"
+    }
+    return [format %.6g [expr {$value * $scale}]]
+}
+
+proc effort_file::ps {value} {
+    return [effort_file::number $value 1e12]
+}
+
+proc effort_file::ff {value} {
+    return [effort_file::number $value 1e15]
+}
+
+proc effort_file::object {args} {
+    return [json::write object {*}$args]
+}
+
+proc effort_file::items {items} {
+    return [json::write array {*}$items]
+}
+
+proc effort_file::boolean {value} {
+    return [expr {$value ? "true" : "false"}]
+}
+
+proc effort_file::residual {residual} {
+    set fields [list h [effort_file::number [dict get $residual h]] \
+        delay_ps [effort_file::ps [dict get $residual delay]] \
+        fitted_ps [effort_file::ps [dict get $residual fitted]] \
+        residual_ps [effort_file::ps [dict get $residual residual]] \
+        residual_pct [effort_file::number [dict get $residual residual_pct]]]
+    if {[dict exists $residual cell]} {
+        set fields [list cell [json::write string [dict get $residual cell]] {*}$fields]
+    }
+    return [effort_file::object {*}$fields]
+}
+
+proc effort_file::fit {fit} {
+    return [effort_file::object slope_ps [effort_file::ps [dict get $fit slope]] \
+        intercept_ps [effort_file::ps [dict get $fit intercept]] \
+        largest_residual [effort_file::residual [dict get $fit largest]] \
+        points [effort_file::items [lmap residual [dict get $fit residuals] {effort_file::residual $residual}]]]
+}
+
+proc effort_file::unseen {point} {
+    set fields {}
+    if {[dict exists $point cell]} {
+        lappend fields cell [json::write string [dict get $point cell]]
+    }
+    lappend fields input [json::write string [dict get $point input]] \
+        output [json::write string [dict get $point output]] edge [json::write string [dict get $point edge]] \
+        h [effort_file::number [dict get $point h]] \
+        predicted_ps [effort_file::ps [dict get $point predicted]] \
+        simulated_ps [effort_file::ps [dict get $point simulated]] \
+        shift_ps [effort_file::ps [dict get $point shift]] bound_ps [effort_file::ps [dict get $point bound]]
+    return [effort_file::object {*}$fields]
+}
+
+proc effort_file::reff {reff} {
+    return [effort_file::object h [effort_file::number [dict get $reff h]] \
+        load_ff [effort_file::ff [dict get $reff load]] \
+        delay_rise_ps [effort_file::ps [dict get $reff rise]] delay_fall_ps [effort_file::ps [dict get $reff fall]] \
+        tp_ps [effort_file::ps [dict get $reff tp]] \
+        reff_kohm [effort_file::number [dict get $reff measured] 1e-3] \
+        predicted_kohm [effort_file::number [dict get $reff predicted] 1e-3] \
+        error_pct [effort_file::number [dict get $reff error_pct]]]
+}
+
+proc effort_file::arc {arc} {
+    return [effort_file::object input [json::write string [dict get $arc input]] \
+        output [json::write string [dict get $arc output]] edge [json::write string [dict get $arc edge]] \
+        side_state_index [dict get $arc state] \
+        side_state [effort_file::object {*}[dict get $arc side]] \
+        cin_ff [effort_file::ff [dict get $arc cin]] \
+        g [effort_file::number [dict get $arc g]] p [effort_file::number [dict get $arc p]] \
+        fit [effort_file::fit [dict get $arc fit]]]
+}
+
+proc effort_file::pin {data} {
+    return [effort_file::object liberty_capacitance_ff [effort_file::ff [dict get $data liberty]] \
+        ac_capacitance_ff [effort_file::ff [dict get $data ac]] \
+        ac_by_side_state_ff [effort_file::items [lmap value [dict get $data states] {effort_file::ff $value}]] \
+        error_pct [effort_file::number [dict get $data error_pct]]]
+}
+
+proc effort_file::cell {figure} {
+    set pins {}
+    dict for {pin data} [dict get $figure pins] {
+        lappend pins $pin [effort_file::pin $data]
+    }
+    set fields [list arcs [effort_file::items [lmap arc [dict get $figure arcs] {effort_file::arc $arc}]] \
+        unseen [effort_file::items [lmap point [dict get $figure unseen] {effort_file::unseen $point}]] \
+        pins [effort_file::object {*}$pins]]
+    if {[dict exists $figure reff]} {
+        lappend fields reff [effort_file::reff [dict get $figure reff]]
+    }
+    return [effort_file::object {*}$fields]
+}
+
+proc effort_file::member {member} {
+    return [effort_file::object cin_ff [effort_file::ff [dict get $member cin]] \
+        cpar_input_low_ff [effort_file::ff [dict get $member cpar_low]] \
+        cpar_input_high_ff [effort_file::ff [dict get $member cpar_high]] \
+        cpar_ff [effort_file::ff [dict get $member cpar]] gamma [effort_file::number [dict get $member gamma]] \
+        reff [effort_file::reff [dict get $member reff]]]
+}
+
+# the logical-effort file of one corner, with every figure, the run that made it and the bounds
+proc effort_file::text {data} {
+    variable version
+    set corner [dict get $data corner]
+    set inverter [dict get $data inverter]
+    set members {}
+    dict for {cellname member} [dict get $inverter members] {
+        lappend members $cellname [effort_file::member $member]
+    }
+    set cells {}
+    set unseen {}
+    dict for {cellname figure} [dict get $data cells] {
+        lappend cells $cellname [effort_file::cell $figure]
+        foreach point [dict get $figure unseen] {
+            lappend unseen [dict set point cell $cellname]
+        }
+    }
+    set left {}
+    dict for {cellname entry} [dict get $data left_out] {
+        lappend left $cellname [effort_file::object reason [json::write string [dict get $entry text]]]
+    }
+    set worst null
+    if {[llength $unseen] > 0} {
+        set worst [effort_file::unseen [effort::worst $unseen]]
+    }
+    set bounds [dict get $data bounds]
+    set fo4 [dict get $data fo4]
+
+    set text [effort_file::object \
+        format [json::write string "whet logical effort $version"] \
+        corner [json::write string [dict get $corner name]] \
+        process [json::write string [dict get $corner process]] \
+        temperature_c [effort_file::number [dict get $corner temperature]] \
+        supply_v [effort_file::number [dict get $corner supply]] \
+        view [json::write string [dict get $corner view]] \
+        extrapolation [effort_file::boolean [dict get $corner extrapolation]] \
+        run [effort_file::object command [json::write string [dict get $data command]] \
+            revision [json::write string [flow::git_revision]] ngspice [json::write string [run::version]] \
+            written_utc [json::write string [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]]] \
+        bounds [effort_file::object {*}[concat {*}[lmap key {unseen_stage_pct unseen_stage_ps reff_pct pin_capacitance_pct} {
+            list $key [effort_file::number [spec::get $bounds $key]]
+        }]]] \
+        h_fit [effort_file::items $effort::fit_h] h_unseen [effort_file::items $effort::unseen_h] \
+        h_reff [effort_file::number $effort::reff_h] \
+        fo4 [effort_file::object slew_ps [effort_file::ps [dict get $fo4 slew]] load_ff [effort_file::ff [dict get $fo4 load]] \
+            runs [effort_file::items [lmap run [dict get $fo4 runs] {
+                effort_file::object input_slew_ps [effort_file::ps [lindex $run 0]] output_slew_ps [effort_file::ps [lindex $run 1]]
+            }]]] \
+        inverter [effort_file::object \
+            tau_rise_ps [effort_file::ps [dict get $inverter tau_rise]] \
+            tau_fall_ps [effort_file::ps [dict get $inverter tau_fall]] \
+            tau_ps [effort_file::ps [dict get $inverter tau]] \
+            p_inv_rise [effort_file::number [dict get $inverter p_inv_rise]] \
+            p_inv_fall [effort_file::number [dict get $inverter p_inv_fall]] \
+            p_inv [effort_file::number [dict get $inverter p_inv]] \
+            gamma [effort_file::number [dict get $inverter gamma]] \
+            fit_rise [effort_file::fit [dict get $inverter fit_rise]] \
+            fit_fall [effort_file::fit [dict get $inverter fit_fall]] \
+            members [effort_file::object {*}$members]] \
+        cells [effort_file::object {*}$cells] \
+        left_out [effort_file::object {*}$left] \
+        worst_unseen $worst]
+    return $text\n
+}
+
+proc effort_file::write {path data} {
+    set text [effort_file::text $data]
+    set temporary $path.part
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+# the file as a dict, refused when it can't be read, does not parse or lacks a part
+proc effort_file::read {path} {
+    variable version
+    if {![file readable $path]} {
+        error "effort file $path is missing"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} data]} {
+        error "effort file $path does not parse: $data"
+    }
+    if {[catch {dict size $data}] || ![dict exists $data format]} {
+        error "effort file $path is not a logical-effort file"
+    }
+    if {[dict get $data format] ne "whet logical effort $version"} {
+        error "effort file $path has format '[dict get $data format]', expected 'whet logical effort $version'"
+    }
+    foreach key {corner run bounds fo4 inverter cells left_out worst_unseen} {
+        if {![dict exists $data $key]} {
+            error "effort file $path has no $key"
+        }
+    }
+    foreach key {tau_rise_ps tau_fall_ps tau_ps p_inv_rise p_inv_fall p_inv gamma members} {
+        if {![dict exists $data inverter $key]} {
+            error "effort file $path has no inverter $key"
+        }
+    }
+    return $data
+}

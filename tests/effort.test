@@ -1,0 +1,360 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require whet
+
+proc near {a b {tolerance 1e-9}} {
+    expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-300)}
+}
+
+# a line with its points in picoseconds
+proc line {slope intercept hs} {
+    lmap h $hs {list $h [expr {($slope * $h + $intercept) * 1e-12}]}
+}
+
+# the fit
+
+test effort-fit-hand {least squares through three points, worked by hand} -body {
+    # mean h 2, mean delay 12.1667; sxx 2, sxy 4.5, so slope 2.25 and intercept 12.1667 - 4.5
+    set fit [effort::fit {{1 10} {2 12} {3 14.5}}]
+    list [near [dict get $fit slope] 2.25] [near [dict get $fit intercept] 7.666666666666667] \
+        [format %.6f [dict get $fit largest residual]] [dict get $fit largest h]
+} -result {1 1 -0.166667 2}
+
+test effort-fit-exact {points on a line leave no residual} -body {
+    set fit [effort::fit [line 3.5 7.0 {1 2 3 4 6 8}]]
+    list [near [dict get $fit slope] 3.5e-12] [near [dict get $fit intercept] 7e-12] \
+        [expr {abs([dict get $fit largest residual]) < 1e-24}]
+} -result {1 1 1}
+
+test effort-fit-two-points {a fit of two points is refused} -body {
+    effort::fit {{1 10e-12} {2 12e-12}}
+} -returnCodes error -result {effort fit needs three points or more, got 2}
+
+test effort-fit-garbled {a point that is not a number is refused} -body {
+    effort::fit {{1 10e-12} {2 abc} {3 14e-12}}
+} -returnCodes error -result {effort fit point '2 abc' holds 'abc', not a finite number}
+
+test effort-fit-short-point {a point of one field is refused} -body {
+    effort::fit {{1 10e-12} {2} {3 14e-12}}
+} -returnCodes error -result {effort fit point '2' is not an electrical effort and a delay}
+
+test effort-fit-negative {a delay below zero is refused} -body {
+    effort::fit {{1 10e-12} {2 -1e-12} {3 14e-12}}
+} -returnCodes error -result {effort fit point '2 -1e-12' has a delay that is not positive}
+
+test effort-fit-one-h {points at one h make no line} -body {
+    effort::fit {{2 10e-12} {2 11e-12} {2 12e-12}}
+} -returnCodes error -result {effort fit points all lie at h = 2}
+
+test effort-fit-largest-order {the largest residual is found in either order} -body {
+    set points {{1 10} {2 12} {3 14} {4 17} {5 18}}
+    set forward [dict get [effort::fit $points] largest h]
+    set backward [dict get [effort::fit [lreverse $points]] largest h]
+    list $forward $backward
+} -result {4 4}
+
+# the FO4 iteration
+
+test effort-fo4-settled {a move just under 1% settles, with the output as the slew} -body {
+    effort::fo4_step {{100e-12 100.99e-12}}
+} -result {done 100.99e-12}
+
+test effort-fo4-just-past {a move just past 1% runs again from the output} -body {
+    effort::fo4_step {{100e-12 101.01e-12}}
+} -result {next 101.01e-12}
+
+test effort-fo4-falling {a move down just past 1% runs again} -body {
+    effort::fo4_step {{100e-12 98.99e-12}}
+} -result {next 98.99e-12}
+
+test effort-fo4-fifth {the fifth run still settles} -body {
+    effort::fo4_step {{1e-10 8e-11} {8e-11 7e-11} {7e-11 6.5e-11} {6.5e-11 6.3e-11} {6.3e-11 6.29e-11}}
+} -result {done 6.29e-11}
+
+test effort-fo4-five-runs {five runs that do not settle fail} -body {
+    effort::fo4_step {{1e-10 8e-11} {8e-11 7e-11} {7e-11 6.5e-11} {6.5e-11 6.3e-11} {6.3e-11 6.2e-11}}
+} -returnCodes error -match glob -result {the FO4 slew did not settle within 1% in 5 runs (100 to 80 ps, *)}
+
+test effort-fo4-garbled {a run without a slew fails} -body {
+    effort::fo4_step {{1e-10 failed}}
+} -returnCodes error -result {FO4 run 1 gave input slew '1e-10' and output slew 'failed', not two positive numbers}
+
+test effort-fo4-zero {a slew of zero fails} -body {
+    effort::fo4_step {{1e-10 0}}
+} -returnCodes error -match glob -result {FO4 run 1 gave *not two positive numbers}
+
+test effort-fo4-empty {no run yet fails} -body {
+    effort::fo4_step {}
+} -returnCodes error -result {the FO4 iteration has no run yet}
+
+# the slowest side state
+
+proc store_of {values} {
+    set store [dict create]
+    set key [table::key 5e-11 8e-15]
+    foreach {state value} $values {
+        dict set store [list cell_rise 1v80 A.Y $state] $key $value
+    }
+    return $store
+}
+
+test effort-slowest-order {the slowest state is found in either order} -body {
+    set point {5e-11 8e-15}
+    list [effort::slowest [store_of {0 10e-12 1 12e-12 2 11e-12}] 1v80 A.Y {0 1 2} rise $point] \
+        [effort::slowest [store_of {0 12e-12 1 10e-12 2 11e-12}] 1v80 A.Y {0 1 2} rise $point]
+} -result {1 0}
+
+test effort-slowest-tie {a tie goes to the lowest index} -body {
+    effort::slowest [store_of {0 10e-12 1 12e-12 2 12e-12}] 1v80 A.Y {0 1 2} rise {5e-11 8e-15}
+} -result 1
+
+test effort-slowest-missing {a state without a delay fails} -body {
+    effort::slowest [store_of {0 10e-12}] 1v80 A.Y {0 1} rise {5e-11 8e-15}
+} -returnCodes error -result {A.Y side state 1 has no cell_rise at slew 5e-11, load 8e-15}
+
+test effort-slowest-edge {the edge asked for is the one compared} -body {
+    set store [store_of {0 10e-12 1 12e-12}]
+    effort::slowest $store 1v80 A.Y {0 1} fall {5e-11 8e-15}
+} -returnCodes error -result {A.Y side state 0 has no cell_fall at slew 5e-11, load 8e-15}
+
+# the family, g and p
+
+# two inverters whose rise and fall lines differ, so a swapped edge shows
+proc family_fits {} {
+    set fits [dict create]
+    foreach cellname {inv_a inv_b} {
+        set arcs {}
+        foreach edge {rise fall} slope {12.0 8.0} intercept {18.0 10.0} {
+            lappend arcs [dict create input A output Y edge $edge state 0 side {} cin 2e-15 \
+                fit [effort::fit [line $slope $intercept {1 2 3 4 6 8}]] \
+                unseen [line $slope $intercept {2.5 5 7}]]
+        }
+        dict set fits $cellname $arcs
+    }
+    return $fits
+}
+
+test effort-family-edges {tau and p_inv of each edge, tau the mean, p_inv the mean intercept over tau} -body {
+    set family [effort::family_fit [family_fits]]
+    list [near [dict get $family tau_rise] 12e-12 1e-6] [near [dict get $family tau_fall] 8e-12 1e-6] \
+        [near [dict get $family p_inv_rise] 1.5 1e-6] [near [dict get $family p_inv_fall] 1.25 1e-6] \
+        [near [dict get $family tau] 10e-12 1e-6] [near [dict get $family p_inv] 1.4 1e-6] \
+        [dict get $family fit_rise largest cell]
+} -result {1 1 1 1 1 1 inv_a}
+
+test effort-normalise-edge {g and p are divided by tau of their own edge} -body {
+    set family [effort::family_fit [family_fits]]
+    set arcs [effort::normalise [lindex [dict values [family_fits]] 0] $family]
+    lmap arc $arcs {list [dict get $arc edge] [format %.4f [dict get $arc g]] [format %.4f [dict get $arc p]]}
+} -result {{rise 1.0000 1.5000} {fall 1.0000 1.2500}}
+
+test effort-family-flat {a family whose delay does not grow with h fails} -body {
+    set fits [dict create inv_a [list \
+        [dict create edge rise fit [effort::fit [line 0.0 10.0 {1 2 3}]]] \
+        [dict create edge fall fit [effort::fit [line 1.0 10.0 {1 2 3}]]]]]
+    effort::family_fit $fits
+} -returnCodes error -match glob -result {the inverter family's rise delay does not grow with h*}
+
+# the unseen check
+
+proc unseen_arc {g p simulated} {
+    dict create input A output Y edge rise g $g p $p unseen [list [list 5 $simulated]]
+}
+
+test effort-unseen-percent {past 5% of a slow stage misses, just inside passes} -body {
+    # tau 10 ps, g 2, p 0: predicted 100 ps at h = 5, and the bound is 5% of the simulated delay,
+    # so the edge lies at 100 / 1.05 = 95.238 ps
+    set taus {rise 10e-12 fall 10e-12}
+    set inside [effort::unseen [list [unseen_arc 2.0 0.0 95.25e-12]] $taus 5 2]
+    set past [effort::unseen [list [unseen_arc 2.0 0.0 94.9e-12]] $taus 5 2]
+    list [dict get [lindex $inside 0] pass] [dict get [lindex $past 0] pass] \
+        [format %.3f [expr {[dict get [lindex $past 0] bound] * 1e12}]]
+} -result {1 0 4.745}
+
+test effort-unseen-floor {past 2 ps of a fast stage misses, just inside passes} -body {
+    # predicted 20 ps at h = 5, and 5% of it is below the 2 ps floor
+    set taus {rise 2e-12 fall 2e-12}
+    set inside [effort::unseen [list [unseen_arc 2.0 0.0 21.99e-12]] $taus 5 2]
+    set past [effort::unseen [list [unseen_arc 2.0 0.0 22.01e-12]] $taus 5 2]
+    list [dict get [lindex $inside 0] pass] [dict get [lindex $past 0] pass] \
+        [format %.3f [expr {[dict get [lindex $past 0] shift] * 1e12}]]
+} -result {1 0 -2.010}
+
+test effort-unseen-edge-tau {each edge's prediction uses its own tau} -body {
+    set arc [unseen_arc 2.0 0.0 100e-12]
+    dict set arc edge fall
+    set point [lindex [effort::unseen [list $arc] {rise 20e-12 fall 10e-12} 5 2] 0]
+    list [format %.1f [expr {[dict get $point predicted] * 1e12}]] [dict get $point pass]
+} -result {100.0 1}
+
+test effort-worst-order {the point using most of its bound is the worst in either order} -body {
+    set a [dict create name a shift 1e-12 bound 2e-12]
+    set b [dict create name b shift -3e-12 bound 4e-12]
+    set c [dict create name c shift 2e-12 bound 5e-12]
+    list [dict get [effort::worst [list $a $b $c]] name] [dict get [effort::worst [list $c $b $a]] name]
+} -result {b b}
+
+test effort-worst-empty {no point to judge fails} -body {
+    effort::worst {}
+} -returnCodes error -result {no unseen point to judge}
+
+# R_eff
+
+test effort-reff-hand {R_eff from tau, worked by hand} -body {
+    # tau 10 ps, p_inv 1.6, C_in 2 fF: 10 ps x 1.1 / (0.69 x 2 fF) = 7.9710 kohm, and the
+    # delays 170 ps and 182 ps give t_p 176 ps over 0.69 x 32 fF = 7.9710 kohm
+    set reff [effort::reff 170e-12 182e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
+    list [format %.4f [expr {[dict get $reff predicted] / 1e3}]] [format %.4f [expr {[dict get $reff measured] / 1e3}]] \
+        [dict get $reff pass]
+} -result {7.9710 7.9710 1}
+
+test effort-reff-bound {R_eff just past 5% misses and just inside passes} -body {
+    # 176 ps x 1.0501 and 1.0499
+    set past [effort::reff 184.8176e-12 184.8176e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
+    set inside [effort::reff 184.7824e-12 184.7824e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
+    list [dict get $past pass] [dict get $inside pass] [format %.2f [dict get $past error_pct]]
+} -result {0 1 5.01}
+
+test effort-reff-low {R_eff just past 5% below misses} -body {
+    set past [effort::reff 167.1824e-12 167.1824e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
+    list [dict get $past pass] [format %.2f [dict get $past error_pct]]
+} -result {0 -5.01}
+
+# the second pin capacitance
+
+test effort-pin-largest {the largest side state is compared, in either order} -body {
+    set a [effort::pin_capacitance 2e-15 {2.1e-15 2.19e-15} 10]
+    set b [effort::pin_capacitance 2e-15 {2.19e-15 2.1e-15} 10]
+    list [dict get $a ac] [dict get $b ac] [dict get $a pass]
+} -result {2.19e-15 2.19e-15 1}
+
+test effort-pin-bound {just past 10% misses, above and below} -body {
+    list [dict get [effort::pin_capacitance 2e-15 {2.201e-15} 10] pass] \
+        [dict get [effort::pin_capacitance 2e-15 {1.799e-15} 10] pass] \
+        [dict get [effort::pin_capacitance 2e-15 {1.801e-15} 10] pass]
+} -result {0 0 1}
+
+test effort-pin-none {no AC capacitance fails} -body {
+    effort::pin_capacitance 2e-15 {} 10
+} -returnCodes error -result {no AC capacitance to compare}
+
+test effort-gamma-hand {gamma is the mean C_par over C_in} -body {
+    set gamma [effort::gamma 2.4e-15 2.0e-15 2e-15]
+    list [format %.3g [dict get $gamma cpar]] [format %.3f [dict get $gamma gamma]]
+} -result {2.2e-15 1.100}
+
+# the effort file and the check
+
+# a corner as effort::corner returns it, from the two inverters above and one gate
+proc synthetic {} {
+    set fits [family_fits]
+    set family [effort::family_fit $fits]
+    set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
+    set cells [dict create]
+    set members [dict create]
+    dict for {cellname arcs} $fits {
+        set arcs [effort::normalise $arcs $family]
+        set reff [effort::reff [expr {(12.0 * 16 + 18) * 1e-12}] [expr {(8.0 * 16 + 10) * 1e-12}] 2e-15 $family 5]
+        dict set cells $cellname [dict create arcs $arcs unseen [effort::unseen $arcs $taus 5 2] \
+            pins [dict create A [effort::pin_capacitance 2e-15 {2.05e-15} 10]] reff $reff]
+        dict set members $cellname [dict merge [dict create reff $reff] [effort::gamma 2.4e-15 2.0e-15 2e-15]]
+    }
+    dict set family members $members
+    dict set family gamma 1.1
+    set corner [dict create name tt_025C_1v80 process tt temperature 25 supply 1.8 view plain extrapolation 0]
+    return [dict create corner $corner command "whet anchor tt_025C_1v80" \
+        bounds [dict create unseen_stage_pct 5 unseen_stage_ps 2 reff_pct 5 pin_capacitance_pct 10] \
+        inverter $family cells $cells left_out [dict create] \
+        fo4 [dict create slew 50e-12 load 8e-15 runs {{40e-12 49e-12} {49e-12 50e-12}}]]
+}
+
+proc bounds {} {
+    spec::load [file join $::root spec whet.spec]
+}
+
+proc written {data} {
+    set path [file join [temporaryDirectory] effort-written.json]
+    effort_file::write $path $data
+    return $path
+}
+
+test effort-file-round {a written file reads back with its figures in ps and fF} -body {
+    set data [effort_file::read [written [synthetic]]]
+    list [dict get $data corner] [dict get $data inverter tau_rise_ps] [dict get $data inverter tau_fall_ps] \
+        [dict get $data fo4 slew_ps] [dict get $data cells inv_a pins A liberty_capacitance_ff] \
+        [dict get [lindex [dict get $data cells inv_a arcs] 1] edge] [dict get $data worst_unseen cell]
+} -result {tt_025C_1v80 12 8 50 2 fall inv_a}
+
+test effort-file-missing {a missing file fails} -body {
+    effort_file::read [file join [temporaryDirectory] nothing.json]
+} -returnCodes error -match glob -result {effort file * is missing}
+
+test effort-file-garbled {a cut file fails} -body {
+    set path [written [synthetic]]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 400]
+    close $channel
+    effort_file::read $path
+} -returnCodes error -match glob -result {effort file * does not parse: *}
+
+test effort-file-part {a file without its cells fails} -body {
+    set path [file join [temporaryDirectory] effort-part.json]
+    set channel [open $path w]
+    puts $channel {{"format": "whet logical effort 1", "corner": "tt_025C_1v80"}}
+    close $channel
+    effort_file::read $path
+} -returnCodes error -match glob -result {effort file * has no run}
+
+test effort-check-pass {every figure of the synthetic corner is within its bound} -body {
+    set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {}]
+    list [dict get $result count] [llength [dict get $result misses]] \
+        [llength [lsearch -all [dict get $result lines] "unseen *"]]
+} -result {16 0 12}
+
+test effort-check-unseen {an unseen point shifted past its bound misses and is named} -body {
+    set data [synthetic]
+    set arcs [dict get $data cells inv_b arcs]
+    set arc [lindex $arcs 0]
+    dict set arc g 1.2
+    lset arcs 0 $arc
+    dict set data cells inv_b arcs $arcs
+    set result [check::effort [effort_file::read [written $data]] [bounds] {}]
+    lindex [dict get $result misses] 0
+} -match glob -result {unseen inv_b A to Y rise at h = 2.5: predicted * MISS: past the unseen-h bound}
+
+test effort-check-pin {a pin capacitance past its bound misses} -body {
+    set data [synthetic]
+    dict set data cells inv_a pins A [effort::pin_capacitance 2e-15 {2.25e-15} 10]
+    set result [check::effort [effort_file::read [written $data]] [bounds] {}]
+    dict get $result misses
+} -match glob -result {{pin_capacitance inv_a A: 2.25 fF along the DC sweep, 2 fF in the Liberty file, 12.50% against 10%, MISS: past the pin capacitance bound}}
+
+test effort-check-reff {an R_eff past its bound misses} -body {
+    set data [synthetic]
+    dict set data cells inv_a reff [effort::reff 190e-12 190e-12 2e-15 [dict get $data inverter] 5]
+    set result [check::effort [effort_file::read [written $data]] [bounds] {}]
+    dict get $result misses
+} -match glob -result {{reff inv_a at h = 16: * MISS: past the R_eff bound}}
+
+test effort-check-left-out {a cell left out must be listed by name} -body {
+    set data [synthetic]
+    dict set data left_out nand3_x [dict create text "3 unseen points past 5% or 2 ps"]
+    set path [written $data]
+    set unlisted [check::effort [effort_file::read $path] [bounds] {{miss:cell:other x}}]
+    set listed [check::effort [effort_file::read $path] [bounds] {{miss:cell:nand3_x {3 unseen points}}}]
+    list [dict get $unlisted misses] [llength [dict get $listed misses]]
+} -result {{{left out nand3_x and not listed on signoff/pending as miss:cell:nand3_x: 3 unseen points past 5% or 2 ps}} 0}
+
+test effort-check-empty {a file with no cell misses} -body {
+    set data [synthetic]
+    dict set data cells [dict create]
+    dict get [check::effort [effort_file::read [written $data]] [bounds] {}] misses
+} -result {{the effort file holds no cell}}
+
+file delete [file join [temporaryDirectory] effort-written.json] [file join [temporaryDirectory] effort-part.json]
+cleanupTests
