@@ -87,6 +87,14 @@ test measure-parse-garbled {a line cut inside a measure name is refused, not ski
         {cell_fall:1v80:A.Y:0:0 cell_rise:1v80:A.Y:0:0} inv_1@tt
 } -returnCodes error -result {inv_1@tt: line 2 is garbled: 'cell_rise:1v80:A.Y:0:'}
 
+test measure-parse-garbled-ac {a capacitance line cut inside its name is refused, not skipped} -body {
+    measure::parse "cin:1v80:A.Y:0 = 2.05e-15\ncpar:1v80:A.\n" {cin:1v80:A.Y:0 cpar:1v80:A.Y:0} inv_1@tt
+} -returnCodes error -result {inv_1@tt: line 2 is garbled: 'cpar:1v80:A.'}
+
+test measure-parse-ac-failed {a failed capacitance names its measure} -body {
+    measure::parse "cin:1v80:A.Y:0 = 2.05e-15\ncpar:1v80:A.Y:1 = failed\n" {cin:1v80:A.Y:0 cpar:1v80:A.Y:1} inv_1@tt
+} -returnCodes error -result {inv_1@tt: measure cpar:1v80:A.Y:1 failed}
+
 # names, made and read back by the same pair of procedures
 
 test measure-name-forms {each form of name reads back to the fields it was made from} -body {
@@ -141,6 +149,28 @@ test measure-fields-empty {a name with an empty field is refused} -body {
 test measure-name-index {an index that is neither a number nor a loop variable is not named} -body {
     measure::name cmax 1v80 A Y 07
 } -returnCodes error -result {measure name: index '07' is neither a number nor a loop variable}
+
+test measure-name-ac {an input capacitance is named by its side state and C_par by the level of its input} -body {
+    lmap name [list [measure::name cin 1v80 B Y 2] [measure::name cpar 1v60 A Y 0] [measure::name cpar 1v80 A Y 1]] {
+        list $name [measure::fields $name]
+    }
+} -result {{cin:1v80:B.Y:2 {kind cin tag 1v80 input B output Y state 2}} {cpar:1v60:A.Y:0 {kind cpar tag 1v60 input A output Y level 0}} {cpar:1v80:A.Y:1 {kind cpar tag 1v80 input A output Y level 1}}}
+
+test measure-name-ac-count {a capacitance name with the wrong number of fields is not made} -body {
+    list [catch {measure::name cin 1v80 A Y} first] $first \
+        [catch {measure::name cpar 1v80 A Y 0 1} second] $second
+} -result {1 {measure name: cin takes an input, an output and a side state, got 'A Y'} 1 {measure name: cpar takes an input, an output and an input level, got 'A Y 0 1'}}
+
+test measure-name-cpar-level {a level just past 1 is not named} -body {
+    list [catch {measure::name cpar 1v80 A Y 2} first] $first [catch {measure::name cpar 1v80 A Y {$k}} second] $second
+} -result {1 {measure name: cpar holds its input at level 0 or 1, not '2'} 1 {measure name: cpar holds its input at level 0 or 1, not '$k'}}
+
+test measure-fields-ac {a capacitance name with a missing, extra or garbled field is refused} -body {
+    lmap name {cin:1v80:A.Y cpar:1v80:A.Y:0:1 cin:1v80:A.Y:x cin:1v80:AY:0 cpar:1v80:A.Y:2 cpar::A.Y:0} {
+        catch {measure::fields $name} message
+        set message
+    }
+} -result {{measure cin:1v80:A.Y has 3 fields, cin has 4} {measure cpar:1v80:A.Y:0:1 has 5 fields, cpar has 4} {measure cin:1v80:A.Y:x has 'x' where an index belongs} {measure cin:1v80:AY:0 names no arc INPUT.OUTPUT} {measure cpar:1v80:A.Y:2 has level '2', cpar holds its input at 0 or 1} {measure cpar::A.Y:0 has an empty or garbled field ''}}
 
 test measure-fields-loop {a loop variable left in a printed name is refused} -body {
     measure::fields {cell_rise:1v80:A.Y:0:$k}

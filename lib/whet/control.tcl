@@ -3,6 +3,11 @@ namespace eval control {
     variable tries 4
     variable sizing_load 50e-15
     variable rail_fraction 0.02
+    # small-signal runs: one frequency, equal steps over each sweep, output resistances
+    variable ac_frequency 1e6
+    variable ac_steps 180
+    variable free_resistance 1e12
+    variable forced_resistance 1e-3
 }
 
 proc control::supply_tag {supply} {
@@ -381,6 +386,136 @@ proc control::expected {session} {
                 foreach k [control::range [llength $points]] {
                     lappend names {*}[lindex [control::point_names $tag $arc $stateindex $state $k] 1]
                 }
+            }
+        }
+    }
+    return $names
+}
+
+# C(V) = -imag(i) / (2 pi f) of one source at each DC point from 0 to the supply, integrated
+# by the trapezoid rule and divided by the supply. An ac whose operating point fails leaves
+# the const plot current, so strcmp on the plot name counts it as a failed point.
+proc control::ac_sweep {source supply name} {
+    variable ac_frequency
+    variable ac_steps
+    set frequency [control::number $ac_frequency]
+    set omega [control::number [expr {2 * acos(-1) * $ac_frequency}]]
+    set lines [list "alter $source acmag = 1" "let k = 0" "let csum = 0" "let acfail = 0" "destroy all"]
+    lappend lines "while k <= $ac_steps"
+    lappend lines "  let bias = k * [control::number $supply] / $ac_steps" "  alter $source dc = \$&bias"
+    lappend lines "  ac lin 1 $frequency $frequency"
+    lappend lines "  strcmp acplot \$curplot const"
+    lappend lines "  if \$acplot = 0" "    let acfail = acfail + 1" "  else"
+    lappend lines "    let cnow = -imag(i($source)) / $omega"
+    lappend lines "    if k = 0" "      let cnow = cnow / 2" "    end"
+    lappend lines "    if k = $ac_steps" "      let cnow = cnow / 2" "    end"
+    lappend lines "    let csum = csum + cnow" "  end"
+    lappend lines "  destroy all" "  let k = k + 1" "end"
+    lappend lines "alter $source acmag = 0" "alter $source dc = 0"
+    lappend lines "let cvalue = csum / $ac_steps"
+    lappend lines "if acfail > 0 | cvalue <= 0" "  echo \"$name = failed\"" "else" "  echo \"$name = \$&cvalue\"" "end"
+    return $lines
+}
+
+# C_par needs the one input held and the one output forced
+proc control::ac_forced {session} {
+    if {![dict exists $session cpar]} {
+        return 0
+    }
+    set cpar [dict get $session cpar]
+    if {$cpar ni {0 1}} {
+        error "cpar is '$cpar', expected 0 or 1"
+    }
+    if {!$cpar} {
+        return 0
+    }
+    set inputs [llength [dict get $session inputs]]
+    set outputs [llength [dict get $session outputs]]
+    if {$inputs != 1 || $outputs != 1} {
+        error "cpar needs a cell of one input and one output, [dict get $session cell] has $inputs inputs and $outputs outputs"
+    }
+    return 1
+}
+
+# the small-signal pass: at each supply the input capacitance of every arc and side state
+# with the outputs free, then C_par with the output forced and the input at each rail
+proc control::ac_block {session} {
+    variable free_resistance
+    variable forced_resistance
+    set forced [control::ac_forced $session]
+    set lines [list "set num_threads=1"]
+    set saves {}
+    foreach pin [dict get $session inputs] {
+        lappend saves "i(v[string tolower $pin])"
+    }
+    foreach pin [dict get $session outputs] {
+        lappend saves "i(vforce_[string tolower $pin])"
+    }
+    lappend lines "save [join $saves]"
+    foreach vector {k bias cnow csum acfail cvalue} {
+        lappend lines "let $vector = 0"
+    }
+
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        lappend lines "* supply $tag" "alterparam vdd = $supply"
+        foreach pin [dict get $session outputs] {
+            lappend lines "alterparam [control::lower rf_ $pin] = $free_resistance"
+        }
+        lappend lines "reset"
+
+        foreach arc [dict get $session arcs] {
+            set input [dict get $arc input]
+            set output [dict get $arc output]
+            set stateindex 0
+            foreach state [dict get $arc states] {
+                lappend lines "* cin of $input to $output, side state $stateindex, at $tag"
+                set side [dict get $state side]
+                foreach pin [dict get $session inputs] {
+                    if {$pin eq $input} {
+                        continue
+                    }
+                    if {![dict exists $side $pin]} {
+                        error "side state of $input to $output gives no level for $pin"
+                    }
+                    set level [control::number [expr {[dict get $side $pin] * $supply}]]
+                    lappend lines "alter [control::lower v $pin] dc = $level"
+                }
+                lappend lines {*}[control::ac_sweep [control::lower v $input] $supply \
+                    [measure::name cin $tag $input $output $stateindex]]
+                incr stateindex
+            }
+        }
+
+        if {$forced} {
+            set input [lindex [dict get $session inputs] 0]
+            set output [lindex [dict get $session outputs] 0]
+            lappend lines "* cpar of $output at $tag" "alterparam [control::lower rf_ $output] = $forced_resistance" "reset"
+            foreach level {0 1} {
+                lappend lines "alter [control::lower v $input] dc = [control::number [expr {$level * $supply}]]"
+                lappend lines {*}[control::ac_sweep [control::lower vforce_ $output] $supply \
+                    [measure::name cpar $tag $input $output $level]]
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# every name the small-signal pass prints, for the strict parser
+proc control::ac_expected {session} {
+    set forced [control::ac_forced $session]
+    set names {}
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        foreach arc [dict get $session arcs] {
+            foreach stateindex [control::range [llength [dict get $arc states]]] {
+                lappend names [measure::name cin $tag [dict get $arc input] [dict get $arc output] $stateindex]
+            }
+        }
+        if {$forced} {
+            foreach level {0 1} {
+                lappend names [measure::name cpar $tag [lindex [dict get $session inputs] 0] \
+                    [lindex [dict get $session outputs] 0] $level]
             }
         }
     }

@@ -86,7 +86,6 @@ proc deck::session {cellname celldict pins corner paths header grid} {
 
 # the circuit of a live session; every pass reaches it as a block on standard input
 proc deck::circuit {session} {
-    variable supply_pins
     set levels {}
     set sources {}
     foreach pin [dict get $session inputs] {
@@ -103,6 +102,20 @@ proc deck::circuit {session} {
         lappend loads "$load=1f"
         lappend capacitors "$load [string tolower $pin] vgnd {$load}"
     }
+    set values [dict create \
+        CELL [dict get $session cell] CORNER [dict get $session corner] \
+        MODELS [dict get $session models] PROCESS [dict get $session process] \
+        NETLIST [dict get $session netlist] \
+        VDD [lindex [dict get $session supplies] 0] RAMP [control::number [dict get $session ramp]] \
+        TEMP [dict get $session temperature] \
+        LEVELS ".param [join $levels]" LOADS ".param [join $loads]" \
+        SOURCES [join $sources \n] PINS [deck::nodes $session] CAPACITORS [join $capacitors \n]]
+    return [deck::render [deck::template arc] $values]
+}
+
+# the subcircuit's ports in order, supplies tied to the rails
+proc deck::nodes {session} {
+    variable supply_pins
     set nodes {}
     foreach pin [dict get $session pins] {
         if {[dict exists $supply_pins $pin]} {
@@ -111,13 +124,31 @@ proc deck::circuit {session} {
             lappend nodes [string tolower $pin]
         }
     }
+    return [join $nodes]
+}
+
+# small-signal circuit; each output reaches its forcing source through a resistor that the
+# block sets large while the output is free and small while it is forced
+proc deck::ac_circuit {session} {
+    set sources {}
+    foreach pin [dict get $session inputs] {
+        set node [string tolower $pin]
+        lappend sources "v$node $node vgnd dc 0 ac 0"
+    }
+    set resistances {}
+    set forces {}
+    foreach pin [dict get $session outputs] {
+        set node [string tolower $pin]
+        set resistance [control::lower rf_ $pin]
+        lappend resistances "$resistance=$control::free_resistance"
+        lappend forces "vforce_$node force_$node vgnd dc 0 ac 0" "rforce_$node $node force_$node {$resistance}"
+    }
     set values [dict create \
         CELL [dict get $session cell] CORNER [dict get $session corner] \
         MODELS [dict get $session models] PROCESS [dict get $session process] \
         NETLIST [dict get $session netlist] \
-        VDD [lindex [dict get $session supplies] 0] RAMP [control::number [dict get $session ramp]] \
-        TEMP [dict get $session temperature] \
-        LEVELS ".param [join $levels]" LOADS ".param [join $loads]" \
-        SOURCES [join $sources \n] PINS [join $nodes] CAPACITORS [join $capacitors \n]]
-    return [deck::render [deck::template arc] $values]
+        VDD [lindex [dict get $session supplies] 0] TEMP [dict get $session temperature] \
+        RESISTANCES ".param [join $resistances]" SOURCES [join $sources \n] \
+        PINS [deck::nodes $session] FORCES [join $forces \n]]
+    return [deck::render [deck::template ac] $values]
 }

@@ -1,6 +1,7 @@
 namespace eval measure {
     variable point_kinds {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall}
     variable line_kinds {cmax slope intercept}
+    variable ac_kinds {cin cpar}
 }
 
 # lines NAME = VALUE; names with a colon are the session's own, the rest is ngspice's chatter
@@ -56,13 +57,15 @@ proc measure::parse {text expected deck} {
 proc measure::kinds {} {
     variable point_kinds
     variable line_kinds
-    return [list {*}$point_kinds {*}$line_kinds level]
+    variable ac_kinds
+    return [list {*}$point_kinds {*}$line_kinds {*}$ac_kinds level]
 }
 
 # a point of one arc and side state, KIND:TAG:INPUT.OUTPUT:STATE:K, K counting the points that
 # its pass lists for that state; the sizing line of one arc and side state, LINE:TAG:INPUT.OUTPUT:STATE;
-# and an output's level under input vector K of the truth table, level:TAG:OUTPUT:K. An index
-# may be a loop variable of the block ($k).
+# an input's capacitance in one side state, cin:TAG:INPUT.OUTPUT:STATE; the output's C_par with
+# the input held low or high, cpar:TAG:INPUT.OUTPUT:LEVEL; and an output's level under input
+# vector K of the truth table, level:TAG:OUTPUT:K. An index may be a loop variable of the block ($k).
 proc measure::name {kind tag args} {
     variable point_kinds
     variable line_kinds
@@ -78,15 +81,23 @@ proc measure::name {kind tag args} {
     }
     if {$kind in $point_kinds} {
         set count 4
-    } elseif {$kind in $line_kinds} {
+        set takes "an input, an output, a side state and a point"
+    } elseif {$kind in $line_kinds || $kind eq "cin"} {
         set count 3
+        set takes "an input, an output and a side state"
+    } elseif {$kind eq "cpar"} {
+        set count 3
+        set takes "an input, an output and an input level"
     } else {
         error "measure name: unknown kind $kind"
     }
     if {[llength $args] != $count} {
-        error "measure name: $kind takes [expr {$count == 4 ? "an input, an output, a side state and a point" : "an input, an output and a side state"}], got '$args'"
+        error "measure name: $kind takes $takes, got '$args'"
     }
     lassign $args input output state point
+    if {$kind eq "cpar" && $state ni {0 1}} {
+        error "measure name: cpar holds its input at level 0 or 1, not '$state'"
+    }
     foreach {value label} [list $input input $output output] {
         measure::word $value $label
     }
@@ -102,6 +113,7 @@ proc measure::name {kind tag args} {
 proc measure::fields {name} {
     variable point_kinds
     variable line_kinds
+    variable ac_kinds
     set fields [split $name :]
     set kind [lindex $fields 0]
     foreach field [lrange $fields 1 end] {
@@ -113,7 +125,7 @@ proc measure::fields {name} {
         set count 4
     } elseif {$kind in $point_kinds} {
         set count 5
-    } elseif {$kind in $line_kinds} {
+    } elseif {$kind in $line_kinds || $kind in $ac_kinds} {
         set count 4
     } else {
         error "measure $name has an unknown kind"
@@ -137,6 +149,12 @@ proc measure::fields {name} {
         if {![measure::index $index]} {
             error "measure $name has '$index' where an index belongs"
         }
+    }
+    if {$kind eq "cpar"} {
+        if {$state ni {0 1}} {
+            error "measure $name has level '$state', cpar holds its input at 0 or 1"
+        }
+        return [dict create kind $kind tag $tag input [lindex $pins 0] output [lindex $pins 1] level $state]
     }
     set result [dict create kind $kind tag $tag input [lindex $pins 0] output [lindex $pins 1] state $state]
     if {$kind in $point_kinds} {
