@@ -6,6 +6,7 @@ namespace eval flow {
     variable spreads_seen {}
     # per session: the session, the pass asked for, the axes, probes, chosen states and store so far
     variable live [dict create]
+    variable buildroot ""
 }
 
 proc flow::stage {name script} {
@@ -18,8 +19,13 @@ proc flow::stage {name script} {
     return $result
 }
 
+# every built file lies under the build folder, which a test may move elsewhere
 proc flow::build {args} {
-    return [file join $::whet::root build {*}$args]
+    variable buildroot
+    if {$buildroot eq ""} {
+        return [file join $::whet::root build {*}$args]
+    }
+    return [file join $buildroot {*}$args]
 }
 
 proc flow::library_path {mode view corner} {
