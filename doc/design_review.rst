@@ -21,7 +21,7 @@ The architecture was reviewed before any design work, and the first eight rows b
      - Pin A of inv_1: charge over swing gives 2.06 fF, AC at one bias gives 1.59 to 3.02 fF, so a 10% comparison of the two fails on a clean build.
      - high
      - The second measurement is the AC input capacitance integrated along the DC transfer sweep and divided by the supply. AC at one bias is a diagnostic only.
-     - Charge over swing is built: tests/accuracy.test (accuracy-capacitance) and signoff's capacitance item (2.055 fF against 2.054 to 2.056 fF in signoff's own run). The second measurement comes with the effort stage. Pending: build:fault:mux2i_select_capacitance.
+     - Charge over swing: tests/accuracy.test (accuracy-capacitance) and signoff's capacitance item. The second measurement: tests/ac.test (ac-standin-capacitor and ac-standin-bridge by hand, ac-inv1-cin at 2.056 fF against 2.055 fF by charge over swing), the bound in tests/effort.test (effort-pin-bound, effort-pin-largest, effort-check-pin), and ``whet check`` on every input of the CI cells at both corners in CI. The mux2i_select_capacitance fault waits for mux2i_1. Pending: build:fault:mux2i_select_capacitance.
    * - 3
      - Four corner-views of the first list took an estimated 74 to 80 minutes on two cores against 60.
      - high

@@ -278,7 +278,40 @@ The compatibility mode matters at a fast cold corner. In a one-off run outside C
 Logical effort
 --------------
 
-The effort stage is not built yet. Its records will be keyed by input, output, side state and output edge, because one input can reach two outputs (fa_2's CIN drives COUT and SUM) or one output by two paths (mux2i_1's S, depending on A0 and A1). The per-input worst is kept beside them as a summary. A chain stage will name its cell, input, output and side state, and the prediction and the transistor-level deck of a chain will both use that path.
+Once the libraries of a run are written, every corner whose library holds the whole inverter family (inv_1, inv_2, inv_4, inv_6 and inv_8) gets a logical-effort file, build/effort/VIEW/CORNER.json (build/anchor/effort/VIEW/CORNER.json for ``whet anchor``). A corner without the family gets none, an old file is removed, and the run says so. The effort runs go to live sessions of their own, one per cell and spec for the transients and one for the small-signal pass. A transient session first replays the truth table and the sizing pass of the characterisation, which come from the cache, for its window lines.
+
+The model is d_abs = tau (g h + p), where h is the load over the Liberty capacitance of the driving pin and d_abs is the delay between 50% crossings. Every run has its input ramp at the FO4 slew of inv_1 at that corner. That slew is found by running inv_1 at four times its input capacitance, starting from the sizing line's output slew and feeding each run's output slew (the mean of rise and fall) back as the next input, until a run moves it by less than 1%. Five runs that do not settle fail the stage.
+
+Each arc with more than one side state runs every state at h = 4, and each output edge then takes its slowest state, the lowest index winning a tie. That state runs at h = 1, 2, 3, 4, 6 and 8 for the fit, at the unseen h = 2.5, 5 and 7, and, for the inverter family, at h = 16. A least-squares line through the six fit points gives the slope and intercept of each input and output edge, and each point's residual (measured less fitted) is kept in ps and %, with the largest. A fit of fewer than three points, or of points that are not positive finite delays, fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - figure
+     - source
+   * - tau_rise, tau_fall
+     - slope of one line through the 30 fit points of the inverter family for that output edge
+   * - tau
+     - mean of tau_rise and tau_fall
+   * - p_inv_rise, p_inv_fall
+     - intercept of the family's line over its slope
+   * - p_inv
+     - mean of the two intercepts over tau, so that tau (h + p_inv) is the mean of the two fitted delays
+   * - g, p
+     - slope and intercept of an input's line, each over tau of the same output edge
+   * - C_par, gamma
+     - the output's small-signal capacitance with the output forced by an ideal source swept over the supply, the input held at each rail in turn, integrated over the sweep and divided by the supply; gamma is the mean C_par over C_in, averaged over the family
+   * - R_eff
+     - t_p / (0.69 C_L) at h = 16, t_p being the mean of the rise and fall delays
+   * - second pin capacitance
+     - the input's small-signal capacitance integrated along its DC sweep with the output free and divided by the supply, the largest over the side states of its arcs
+
+The small-signal pass uses its own circuit (decks/ac.sp), with a DC source on every input and, on every output, an ideal source joined through a resistor that is 1 Tohm (output free) or 1 milliohm (output forced). Each sweep has 180 equal steps from 0 to the supply, with ``ac lin 1`` at 1 MHz at each step, and C is -Im(I) / (2 pi f) of the swept source. Integrated by the trapezoid rule, it is the charge over swing of a quasi-static edge, which is the quantity that the Liberty capacitance measures by charge over swing.
+
+Three checks decide whether a cell stays in the effort file. Every input and output edge is predicted at the unseen h and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:NAME, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff and pin capacitance from the figures it holds, prints each against its bound together with tau, p_inv, gamma, g and p, and names the worst unseen point. It fails when a figure of the file misses or a cell left out is not on signoff/pending by name. CI runs it at both corners.
+
+The file keys every record by input, output, side state and output edge, because one input can reach two outputs (fa_2's CIN drives COUT and SUM) or one output by two paths (mux2i_1's S, depending on A0 and A1). Its keys carry their units (tau_rise_ps, cin_ff, reff_kohm), and it names its corner, its bounds, the command, the revision and the ngspice version that made it. A chain stage will name its cell, input, output and side state, and the prediction and the transistor-level deck of a chain will both use that path.
 
 Release
 -------

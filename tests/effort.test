@@ -3,14 +3,10 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require whet
+source [file join $root tests cases effort-synthetic.tcl]
 
 proc near {a b {tolerance 1e-9}} {
     expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-300)}
-}
-
-# a line with its points in picoseconds
-proc line {slope intercept hs} {
-    lmap h $hs {list $h [expr {($slope * $h + $intercept) * 1e-12}]}
 }
 
 # the fit
@@ -120,21 +116,6 @@ test effort-slowest-edge {the edge asked for is the one compared} -body {
 } -returnCodes error -result {A.Y side state 0 has no cell_fall at slew 5e-11, load 8e-15}
 
 # the family, g and p
-
-# two inverters whose rise and fall lines differ, so a swapped edge shows
-proc family_fits {} {
-    set fits [dict create]
-    foreach cellname {inv_a inv_b} {
-        set arcs {}
-        foreach edge {rise fall} slope {12.0 8.0} intercept {18.0 10.0} {
-            lappend arcs [dict create input A output Y edge $edge state 0 side {} cin 2e-15 \
-                fit [effort::fit [line $slope $intercept {1 2 3 4 6 8}]] \
-                unseen [line $slope $intercept {2.5 5 7}]]
-        }
-        dict set fits $cellname $arcs
-    }
-    return $fits
-}
 
 test effort-family-edges {tau and p_inv of each edge, tau the mean, p_inv the mean intercept over tau} -body {
     set family [effort::family_fit [family_fits]]

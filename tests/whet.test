@@ -246,6 +246,62 @@ test whet-characterise-no-cell-fresh {a corner without a cell fails with no libr
     file delete -force [file join $project build]
 } -match glob -result {3 {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: *} {miss sky130_fd_sc_hd__inv_2 sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written} {whet: 2 cells missing from the libraries}}}
 
+# the effort file
+
+source [file join $root tests cases effort-synthetic.tcl]
+file mkdir [file join $project signoff]
+file copy [file join $root signoff pending] [file join $project signoff pending]
+
+proc effort_file_of {data corner mode} {
+    set path [file join $::project build {*}[expr {$mode eq "anchor" ? "anchor" : ""}] effort plain $corner.json]
+    file mkdir [file dirname $path]
+    dict set data corner name $corner
+    effort_file::write $path $data
+    return $path
+}
+
+test whet-check-missing {a corner without an effort file fails, naming the file} -body {
+    whet $project check sf_025C_1v80
+} -match glob -result {1 {} {whet: effort file */build/effort/plain/sf_025C_1v80.json is missing}}
+
+test whet-check-anchor {a shipped corner is looked for under build/anchor} -body {
+    whet $project check tt_025C_1v80
+} -match glob -result {1 {} {whet: effort file */build/anchor/effort/plain/tt_025C_1v80.json is missing}}
+
+test whet-check-pass {every figure within its bound passes, each printed} -body {
+    effort_file_of [synthetic] sf_025C_1v80 release
+    lassign [whet $project check sf_025C_1v80] code out err
+    list $code [llength [lsearch -all [lines $out] "unseen *within"]] [lindex [lines $out] end] $err
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {0 12 {check sf_025C_1v80: all 16 figures within their bounds} {}}
+
+test whet-check-left-out {a cell left out and not on the pending list fails, with its reason} -body {
+    set data [synthetic]
+    dict set data left_out inv_c [dict create text "6 unseen points past the unseen-h bound of 5% or 2 ps"]
+    effort_file_of $data sf_025C_1v80 release
+    lassign [whet $project check sf_025C_1v80] code out err
+    list $code [lindex [lines $err] 0] [lindex [lines $err] end]
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {1 {miss: left out inv_c and not listed on signoff/pending as miss:cell:inv_c: 6 unseen points past the unseen-h bound of 5% or 2 ps} {whet: check sf_025C_1v80: 1 of 16 figures miss their bounds or stand unlisted}}
+
+test whet-check-other-corner {a file that holds another corner fails} -body {
+    set path [effort_file_of [synthetic] fs_025C_1v80 release]
+    file rename $path [file join [file dirname $path] sf_025C_1v80.json]
+    whet $project check sf_025C_1v80
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {1 {} {whet: effort file build/effort/plain/sf_025C_1v80.json holds corner fs_025C_1v80, not sf_025C_1v80}}
+
+test whet-characterise-effort-no-family {a corner without the inverter family gets no effort file, and an old one goes} -body {
+    set old [effort_file_of [synthetic] sf_025C_1v80 release]
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
+    list $code [file exists $old] [lsearch -all -inline [lines $out] "corner sf_025C_1v80: no effort file*"]
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {3 0 {{corner sf_025C_1v80: no effort file, because the library lacks sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__inv_6, sky130_fd_sc_hd__inv_8 of the inverter family, and the old one is removed}}}
+
 # the package
 
 test whet-stage-missing {a missing stage file stops the package, named} -body {

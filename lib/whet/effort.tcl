@@ -729,7 +729,7 @@ proc effort::reason {figure bounds} {
     }
     if {[llength $failing] > 0} {
         set point [effort::worst $failing]
-        lappend parts [format "%d unseen points past %g%% or %g ps, worst %s to %s %s at h = %g: predicted %.2f ps, simulated %.2f ps, shift %.2f ps against %.2f ps" \
+        lappend parts [format "%d unseen points past the unseen-h bound of %g%% or %g ps, worst %s to %s %s at h = %g: predicted %.2f ps, simulated %.2f ps, shift %.2f ps against %.2f ps" \
             [llength $failing] [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps] \
             [dict get $point input] [dict get $point output] [dict get $point edge] [dict get $point h] \
             [expr {[dict get $point predicted] * 1e12}] [expr {[dict get $point simulated] * 1e12}] \

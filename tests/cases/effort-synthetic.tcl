@@ -1,0 +1,43 @@
+# a line with its points in picoseconds
+proc line {slope intercept hs} {
+    lmap h $hs {list $h [expr {($slope * $h + $intercept) * 1e-12}]}
+}
+
+# two inverters whose rise and fall lines differ, so a swapped edge shows
+proc family_fits {} {
+    set fits [dict create]
+    foreach cellname {inv_a inv_b} {
+        set arcs {}
+        foreach edge {rise fall} slope {12.0 8.0} intercept {18.0 10.0} {
+            lappend arcs [dict create input A output Y edge $edge state 0 side {} cin 2e-15 \
+                fit [effort::fit [line $slope $intercept {1 2 3 4 6 8}]] \
+                unseen [line $slope $intercept {2.5 5 7}]]
+        }
+        dict set fits $cellname $arcs
+    }
+    return $fits
+}
+
+# a corner as effort::corner returns it, from the two inverters above
+proc synthetic {} {
+    set fits [family_fits]
+    set family [effort::family_fit $fits]
+    set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
+    set cells [dict create]
+    set members [dict create]
+    dict for {cellname arcs} $fits {
+        set arcs [effort::normalise $arcs $family]
+        set reff [effort::reff [expr {(12.0 * 16 + 18) * 1e-12}] [expr {(8.0 * 16 + 10) * 1e-12}] 2e-15 $family 5]
+        dict set cells $cellname [dict create arcs $arcs unseen [effort::unseen $arcs $taus 5 2] \
+            pins [dict create A [effort::pin_capacitance 2e-15 {2.05e-15} 10]] reff $reff]
+        dict set members $cellname [dict merge [dict create reff $reff] [effort::gamma 2.4e-15 2.0e-15 2e-15]]
+    }
+    dict set family members $members
+    dict set family gamma 1.1
+    set corner [dict create name tt_025C_1v80 process tt temperature 25 supply 1.8 view plain extrapolation 0]
+    return [dict create corner $corner command "whet anchor tt_025C_1v80" \
+        bounds [dict create unseen_stage_pct 5 unseen_stage_ps 2 reff_pct 5 pin_capacitance_pct 10] \
+        inverter $family cells $cells left_out [dict create] \
+        fo4 [dict create slew 50e-12 load 8e-15 runs {{40e-12 49e-12} {49e-12 50e-12}}]]
+}
+
