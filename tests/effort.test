@@ -115,6 +115,14 @@ test effort-slowest-edge {the edge asked for is the one compared} -body {
     effort::slowest $store 1v80 A.Y {0 1} fall {5e-11 8e-15}
 } -returnCodes error -result {A.Y side state 0 has no cell_fall at slew 5e-11, load 8e-15}
 
+test effort-delay-missing {a point that the store lacks fails, named} -body {
+    effort::delay [store_of {0 10e-12}] 1v80 A.Y 0 rise 5e-11 2e-15 2.5
+} -returnCodes error -result {A.Y side state 0 has no cell_rise at h = 2.5}
+
+test effort-delay-found {a point of the store is found from its h} -body {
+    effort::delay [store_of {0 10e-12}] 1v80 A.Y 0 rise 5e-11 2e-15 4
+} -result 10e-12
+
 # the family, g and p
 
 test effort-family-edges {tau and p_inv of each edge, tau the mean, p_inv the mean intercept over tau} -body {
@@ -255,6 +263,11 @@ proc bounds {} {
     spec::load [file join $::root spec whet.spec]
 }
 
+# the library's pin capacitances that the synthetic corner was written from
+proc library_of {} {
+    dict create inv_a {A 2e-15} inv_b {A 2e-15}
+}
+
 proc written {data} {
     set path [file join [temporaryDirectory] effort-written.json]
     effort_file::write $path $data
@@ -292,7 +305,7 @@ test effort-file-part {a file without its cells fails} -body {
 } -returnCodes error -match glob -result {effort file * has no run}
 
 test effort-check-pass {every figure of the synthetic corner is within its bound} -body {
-    set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {}]
+    set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} [library_of]]
     list [dict get $result count] [llength [dict get $result misses]] \
         [llength [lsearch -all [dict get $result lines] "unseen *"]]
 } -result {16 0 12}
@@ -304,21 +317,21 @@ test effort-check-unseen {an unseen point shifted past its bound misses and is n
     dict set arc g 1.2
     lset arcs 0 $arc
     dict set data cells inv_b arcs $arcs
-    set result [check::effort [effort_file::read [written $data]] [bounds] {}]
+    set result [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
     lindex [dict get $result misses] 0
 } -match glob -result {unseen inv_b A to Y rise at h = 2.5: predicted * MISS: past the unseen-h bound}
 
 test effort-check-pin {a pin capacitance past its bound misses} -body {
     set data [synthetic]
     dict set data cells inv_a pins A [effort::pin_capacitance 2e-15 {2.25e-15} 10]
-    set result [check::effort [effort_file::read [written $data]] [bounds] {}]
+    set result [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
     dict get $result misses
 } -match glob -result {{pin_capacitance inv_a A: 2.25 fF along the DC sweep, 2 fF in the Liberty file, 12.50% against 10%, MISS: past the pin capacitance bound}}
 
 test effort-check-reff {an R_eff past its bound misses} -body {
     set data [synthetic]
     dict set data cells inv_a reff [effort::reff 190e-12 190e-12 2e-15 [dict get $data inverter] 5]
-    set result [check::effort [effort_file::read [written $data]] [bounds] {}]
+    set result [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
     dict get $result misses
 } -match glob -result {{reff inv_a at h = 16: * MISS: past the R_eff bound}}
 
@@ -326,15 +339,26 @@ test effort-check-left-out {a cell left out must be listed by name} -body {
     set data [synthetic]
     dict set data left_out nand3_x [dict create text "3 unseen points past 5% or 2 ps"]
     set path [written $data]
-    set unlisted [check::effort [effort_file::read $path] [bounds] {{miss:cell:other x}}]
-    set listed [check::effort [effort_file::read $path] [bounds] {{miss:cell:nand3_x {3 unseen points}}}]
+    set unlisted [check::effort [effort_file::read $path] [bounds] {{miss:cell:other x}} [library_of]]
+    set listed [check::effort [effort_file::read $path] [bounds] {{miss:cell:nand3_x {3 unseen points}}} [library_of]]
     list [dict get $unlisted misses] [llength [dict get $listed misses]]
 } -result {{{left out nand3_x and not listed on signoff/pending as miss:cell:nand3_x: 3 unseen points past 5% or 2 ps}} 0}
+
+test effort-check-stale {a Liberty capacitance that differs from the file's fails as stale} -body {
+    set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} \
+        [dict create inv_a {A 2.001e-15} inv_b {A 2e-15}]]
+    dict get $result misses
+} -result {{inv_a pin A has 2.001 fF in the Liberty file and 2 fF in the effort file, so one of them is stale}}
+
+test effort-check-not-in-library {a cell that the Liberty file lacks fails} -body {
+    set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} [dict create inv_a {A 2e-15}]]
+    dict get $result misses
+} -result {{inv_b pin A is not in the Liberty file}}
 
 test effort-check-empty {a file with no cell misses} -body {
     set data [synthetic]
     dict set data cells [dict create]
-    dict get [check::effort [effort_file::read [written $data]] [bounds] {}] misses
+    dict get [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]] misses
 } -result {{the effort file holds no cell}}
 
 file delete [file join [temporaryDirectory] effort-written.json] [file join [temporaryDirectory] effort-part.json]

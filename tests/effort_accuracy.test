@@ -32,7 +32,7 @@ proc stage {} {
     set flow::buildroot [file join $scratch build]
     try {
         set outcome [effort::stage [list $corner] [dict create tt_025C_1v80 $library] $sessions $jobs 2 \
-            anchor plain tests/effort_accuracy.test $bounds]
+            anchor plain tests/effort_accuracy.test [file join $root spec whet.spec]]
     } finally {
         set flow::buildroot ""
     }

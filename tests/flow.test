@@ -85,7 +85,8 @@ proc constant {name} {
     set fields [measure::fields $name]
     switch -- [dict get $fields kind] {
         level {
-            set vector [lindex [dict get $flow::live $::current asked vectors] [dict get $fields vector]]
+            set live [expr {[dict exists $flow::live $::current] ? $flow::live : $effort::live}]
+            set vector [lindex [dict get $live $::current asked vectors] [dict get $fields vector]]
             return [expr {[dict get $vector outputs [dict get $fields output]] * 1.8}]
         }
         cmax {return 1e-13}
@@ -106,12 +107,13 @@ proc constant {name} {
     }
 }
 set stepped 0
+set failing *inv_2@*
 
 proc constant_sessions {jobs workers cachefolder} {
     set results [dict create]
     foreach job $jobs {
         set name [dict get $job name]
-        if {[string match *inv_2@* $name]} {
+        if {[string match $::failing $name]} {
             dict set results $name [dict create status failed passes {} loads 1 seconds 0 transients 0 \
                 warnings {} error "$name: ngspice exited in pass 1 before its end marker"]
             continue
@@ -165,6 +167,7 @@ test flow-characterise-step {a cell still past the bound after three rounds leav
         [flow::pending_row [dict get $result configuration] $cell $where $reason]
 } -cleanup {
     set stepped 0
+set failing *inv_2@*
     rename run::sessions constant_sessions
     rename saved_sessions run::sessions
     set ::whet::root $savedroot
@@ -196,6 +199,37 @@ test flow-characterise-rest {a cell whose session fails is a miss, and the rest 
     rename saved_sessions run::sessions
     set ::whet::root $savedroot
 } -result {1 1 1 {sky130_fd_sc_hd__inv_2 sf_025C_1v80} 1}
+
+test flow-characterise-effort-fails {an effort stage that fails keeps the library, removes the old effort file and is a corner miss} -setup {
+    set project [file join $scratch effort]
+    file mkdir $project
+    foreach folder {cells decks spec} {
+        file copy [file join $root $folder] [file join $project $folder]
+    }
+    set old [file join $project build effort plain sf_025C_1v80.json]
+    file mkdir [file dirname $old]
+    close [open $old w]
+    set savedroot $::whet::root
+    set ::whet::root $project
+    set ::failing none
+    rename run::sessions saved_sessions
+    rename constant_sessions run::sessions
+} -body {
+    set corner [dict create name sf_025C_1v80 spec sf_025C_1v80 process sf temperature 25 supply 1.8 \
+        view plain extrapolation 0]
+    set cells [lmap size {1 2 4 6 8} {string cat sky130_fd_sc_hd__inv_ $size}]
+    set result [flow::characterise [list $corner] $cells 1 release test]
+    set channel [open [lindex [dict get $result written] 0]]
+    set text [read $channel]
+    close $channel
+    list [llength [dict get $result written]] [regexp -all {cell \("sky130_fd_sc_hd__inv_[0-9]"\)} $text] \
+        [file exists $old] [dict get $result misses]
+} -cleanup {
+    rename run::sessions constant_sessions
+    rename saved_sessions run::sessions
+    set ::whet::root $savedroot
+    set ::failing *inv_2@*
+} -result {1 5 0 {- sf_025C_1v80 {the effort stage failed: the inverter family's rise delay does not grow with h (slope 0.0 s), and the old effort file is removed}}}
 
 file delete -force $scratch
 cleanupTests

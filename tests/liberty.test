@@ -112,6 +112,49 @@ test liberty-1.2 {opensta times the inverter at a table point} -body {
     list [regexp {Delay = 0\.018100} $output] [regexp {Delay = 0\.012700} $output]
 } -result {1 1}
 
+test liberty-pin-capacitances {the input capacitances of a written library read back in farads} -body {
+    liberty::write $library $written
+    set found [liberty::pin_capacitances $written]
+    list [dict keys $found] [format %.4g [dict get $found $inverter A]] \
+        [format %.4g [dict get $found $xor A]] [format %.4g [dict get $found $xor B]]
+} -result {{sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1} 2.06e-15 4.42e-15 4.17e-15}
+
+test liberty-pin-capacitances-cut {a library cut short is refused} -body {
+    liberty::write $library $written
+    set channel [open $written r]
+    set text [read $channel]
+    close $channel
+    set cut [file join $scratch cut.lib]
+    set channel [open $cut w]
+    puts -nonewline $channel [string range $text 0 [string first "pin (\"B\")" $text]]
+    close $channel
+    liberty::pin_capacitances $cut
+} -returnCodes error -match glob -result {*cut.lib ends with 2 groups open}
+
+test liberty-pin-capacitances-garbled {a capacitance that is not a number is refused} -body {
+    liberty::write $library $written
+    set channel [open $written r]
+    set text [read $channel]
+    close $channel
+    set garbled [file join $scratch garbled.lib]
+    set channel [open $garbled w]
+    puts -nonewline $channel [regsub {capacitance : [0-9.]+;} $text {capacitance : 0.00x2;}]
+    close $channel
+    liberty::pin_capacitances $garbled
+} -returnCodes error -match glob -result {*garbled.lib:*: capacitance of sky130_fd_sc_hd__inv_1 pin A is '0.00x2', not a number}
+
+test liberty-pin-capacitances-unit {a library without a load unit is refused} -body {
+    set bare [file join $scratch bare.lib]
+    set channel [open $bare w]
+    puts $channel "library (x) \{\n\}"
+    close $channel
+    liberty::pin_capacitances $bare
+} -returnCodes error -match glob -result {Liberty file *bare.lib has no capacitive_load_unit in ff or pf}
+
+test liberty-pin-capacitances-missing {a missing library is refused} -body {
+    liberty::pin_capacitances [file join $scratch none.lib]
+} -returnCodes error -match glob -result {can't read Liberty file *none.lib: *}
+
 # an inverter whose input allows 0.8 ns driving an xor whose inputs allow 0.5 ns
 proc slew_violations {slew} {
     liberty::write $::library $::written

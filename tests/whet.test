@@ -252,9 +252,12 @@ source [file join $root tests cases effort-synthetic.tcl]
 file mkdir [file join $project signoff]
 file copy [file join $root signoff pending] [file join $project signoff pending]
 
+# the synthetic corner's effort file and a library holding its two inverters, tests/cases/check-synthetic.lib
 proc effort_file_of {data corner mode} {
-    set path [file join $::project build {*}[expr {$mode eq "anchor" ? "anchor" : ""}] effort plain $corner.json]
-    file mkdir [file dirname $path]
+    set folder [file join $::project build {*}[expr {$mode eq "anchor" ? "anchor" : ""}]]
+    set path [file join $folder effort plain $corner.json]
+    file mkdir [file dirname $path] [file join $folder lib plain]
+    file copy -force [file join $::cases check-synthetic.lib] [file join $folder lib plain sky130_fd_sc_hd__$corner.lib]
     dict set data corner name $corner
     effort_file::write $path $data
     return $path
@@ -285,6 +288,14 @@ test whet-check-left-out {a cell left out and not on the pending list fails, wit
 } -cleanup {
     file delete -force [file join $project build]
 } -result {1 {miss: left out inv_c and not listed on signoff/pending as miss:cell:inv_c: 6 unseen points past the unseen-h bound of 5% or 2 ps} {whet: check sf_025C_1v80: 1 of 16 figures miss their bounds or stand unlisted}}
+
+test whet-check-no-library {an effort file without its library fails, naming the library} -body {
+    effort_file_of [synthetic] sf_025C_1v80 release
+    file delete [file join $project build lib plain sky130_fd_sc_hd__sf_025C_1v80.lib]
+    whet $project check sf_025C_1v80
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {1 {} {whet: can't read Liberty file */build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib: *}}
 
 test whet-check-other-corner {a file that holds another corner fails} -body {
     set path [effort_file_of [synthetic] fs_025C_1v80 release]

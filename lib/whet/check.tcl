@@ -16,8 +16,10 @@ proc check::verdict {pass} {
 }
 
 # the effort figures of one corner's file, each against its bound, recomputed from the fit and the
-# direct runs that the file keeps; a cell left out must stand on the pending list as miss:cell:NAME
-proc check::effort {data bounds rows} {
+# direct runs that the file keeps; a cell left out must stand on the pending list as miss:cell:NAME.
+# LIBERTY holds the pin capacitances of the corner's library, which the file's must match, so a
+# file older than its library fails.
+proc check::effort {data bounds rows liberty} {
     set lines {}
     set misses {}
     set count 0
@@ -98,16 +100,26 @@ proc check::effort {data bounds rows} {
             }
         }
 
-        # the second pin capacitance
+        # the second pin capacitance, against the library as it is written
         dict for {pin data_pin} [dict get $cell pins] {
+            set recorded [expr {[check::field $data_pin "$cellname pin $pin" liberty_capacitance_ff] * 1e-15}]
+            if {![dict exists $liberty $cellname $pin]} {
+                lappend misses "$cellname pin $pin is not in the Liberty file"
+                continue
+            }
+            set written [dict get $liberty $cellname $pin]
+            if {abs($written - $recorded) > 1e-4 * $written} {
+                lappend misses [format "%s pin %s has %.6g fF in the Liberty file and %.6g fF in the effort file, so one of them is stale" \
+                    $cellname $pin [expr {$written * 1e15}] [expr {$recorded * 1e15}]]
+                continue
+            }
             set states [lmap value [dict get $data_pin ac_by_side_state_ff] {
                 if {![string is double -strict $value]} {
                     error "effort file: $cellname pin $pin has AC capacitance '$value'"
                 }
                 expr {$value * 1e-15}
             }]
-            set result [effort::pin_capacitance [expr {[check::field $data_pin "$cellname pin $pin" liberty_capacitance_ff] * 1e-15}] \
-                $states [spec::get $bounds pin_capacitance_pct]]
+            set result [effort::pin_capacitance $written $states [spec::get $bounds pin_capacitance_pct]]
             incr count
             set line [format "pin_capacitance %s %s: %.4g fF along the DC sweep, %.4g fF in the Liberty file, %.2f%% against %g%%, %s" \
                 $cellname $pin [expr {[dict get $result ac] * 1e15}] [expr {[dict get $result liberty] * 1e15}] \

@@ -402,22 +402,33 @@ proc effort::fo4_next {jobname} {
     return [effort::points_pass $jobname $runs]
 }
 
-# every side state of the arcs that have more than one, at the FO4 slew and h = 4
+# each supply with a settled FO4 slew and each arc of the job, as {tag arc}
+proc effort::tag_arcs {entry} {
+    set pairs {}
+    foreach tag [dict keys [dict get $entry fo4]] {
+        foreach arc [dict get $entry session arcs] {
+            lappend pairs [list $tag $arc]
+        }
+    }
+    return $pairs
+}
+
+# the point where side states are compared: the FO4 slew and h = 4
+proc effort::choice_point {entry tag arc} {
+    variable fo4_h
+    return [list [dict get $entry fo4 $tag] [expr {$fo4_h * [dict get $entry cin $tag [dict get $arc input]]}]]
+}
+
+# every side state of the arcs that have more than one, at the choice point
 proc effort::choice_next {jobname} {
     variable live
-    variable fo4_h
     set entry [dict get $live $jobname]
     set runs [dict create]
-    dict for {tag fo4} [dict get $entry fo4] {
-        foreach arc [dict get $entry session arcs] {
-            set count [llength [dict get $arc states]]
-            if {$count < 2} {
-                continue
-            }
-            set load [expr {$fo4_h * [dict get $entry cin $tag [dict get $arc input]]}]
-            foreach stateindex [control::range $count] {
-                dict set runs $tag [table::arcname $arc] $stateindex [list [list $fo4 $load]]
-            }
+    foreach pair [effort::tag_arcs $entry] {
+        lassign $pair tag arc
+        set count [llength [dict get $arc states]]
+        foreach stateindex [expr {$count > 1 ? [control::range $count] : {}}] {
+            dict set runs $tag [table::arcname $arc] $stateindex [list [effort::choice_point $entry $tag $arc]]
         }
     }
     dict set live $jobname stage choice
@@ -428,25 +439,22 @@ proc effort::choice_next {jobname} {
     return [effort::points_pass $jobname $runs]
 }
 
-# the slowest side state of each arc and output edge at h = 4
+# the slowest side state of each arc and output edge at the choice point, the only one where
+# an arc has one
 proc effort::choose {jobname} {
     variable live
-    variable fo4_h
     set entry [dict get $live $jobname]
     set chosen [dict create]
-    dict for {tag fo4} [dict get $entry fo4] {
-        foreach arc [dict get $entry session arcs] {
-            set arcname [table::arcname $arc]
-            set states [control::range [llength [dict get $arc states]]]
-            foreach edge {rise fall} {
-                if {[llength $states] == 1} {
-                    dict set chosen $tag $arcname $edge 0
-                    continue
-                }
-                set point [list $fo4 [expr {$fo4_h * [dict get $entry cin $tag [dict get $arc input]]}]]
-                dict set chosen $tag $arcname $edge \
-                    [effort::slowest [dict get $entry store] $tag $arcname $states $edge $point]
+    foreach pair [effort::tag_arcs $entry] {
+        lassign $pair tag arc
+        set states [control::range [llength [dict get $arc states]]]
+        foreach edge {rise fall} {
+            set state 0
+            if {[llength $states] > 1} {
+                set state [effort::slowest [dict get $entry store] $tag [table::arcname $arc] $states $edge \
+                    [effort::choice_point $entry $tag $arc]]
             }
+            dict set chosen $tag [table::arcname $arc] $edge $state
         }
     }
     dict set live $jobname chosen $chosen
@@ -458,13 +466,12 @@ proc effort::fit_next {jobname} {
     set entry [dict get $live $jobname]
     set member [dict get $entry member]
     set runs [dict create]
-    dict for {tag fo4} [dict get $entry fo4] {
-        foreach arc [dict get $entry session arcs] {
-            set arcname [table::arcname $arc]
-            set points [effort::points $fo4 [dict get $entry cin $tag [dict get $arc input]] $member]
-            foreach stateindex [lsort -integer -unique [dict values [dict get $entry chosen $tag $arcname]]] {
-                dict set runs $tag $arcname $stateindex $points
-            }
+    foreach pair [effort::tag_arcs $entry] {
+        lassign $pair tag arc
+        set arcname [table::arcname $arc]
+        set points [effort::points [dict get $entry fo4 $tag] [dict get $entry cin $tag [dict get $arc input]] $member]
+        foreach stateindex [lsort -integer -unique [dict values [dict get $entry chosen $tag $arcname]]] {
+            dict set runs $tag $arcname $stateindex $points
         }
     }
     dict set live $jobname stage fit
@@ -484,7 +491,7 @@ proc effort::capacitances {library cellname} {
 
 # the effort runs and files of the corners whose libraries hold the inverter family; a corner
 # without it gets no effort file, and an old one is removed so that no stale file is checked
-proc effort::stage {corners libraries sessions jobs workers mode view command bounds} {
+proc effort::stage {corners libraries sessions jobs workers mode view command specification} {
     variable live
     variable family
     variable fo4_cell
@@ -521,6 +528,7 @@ proc effort::stage {corners libraries sessions jobs workers mode view command bo
     if {[llength $ready] == 0} {
         return [dict create written {} misses {} notes $notes]
     }
+    set bounds [spec::load $specification]
 
     # the FO4 slew of each supply, then every cell's runs, with the model files of its
     # characterisation job
@@ -571,6 +579,7 @@ proc effort::stage {corners libraries sessions jobs workers mode view command bo
         file mkdir [file dirname $path]
         effort_file::write $path [dict merge $outcome [dict create corner $corner command $command bounds $bounds]]
         lappend written $path
+        lappend notes [effort::summary [dict get $corner name] $outcome]
         dict for {cellname reason} [dict get $outcome left_out] {
             lappend misses $cellname [dict get $corner name] [dict get $reason text]
         }
@@ -749,4 +758,26 @@ proc effort::reason {figure bounds} {
         }
     }
     return [join $parts "; "]
+}
+
+# one line of a corner's effort figures, with its worst unseen point
+proc effort::summary {name outcome} {
+    set inverter [dict get $outcome inverter]
+    set text [format "effort %s: tau %.3f ps (rise %.3f, fall %.3f), p_inv %.3f, gamma %.3f, FO4 slew %.2f ps" $name \
+        [expr {[dict get $inverter tau] * 1e12}] [expr {[dict get $inverter tau_rise] * 1e12}] \
+        [expr {[dict get $inverter tau_fall] * 1e12}] [dict get $inverter p_inv] [dict get $inverter gamma] \
+        [expr {[dict get $outcome fo4 slew] * 1e12}]]
+    set points {}
+    dict for {cellname figure} [dict get $outcome cells] {
+        foreach point [dict get $figure unseen] {
+            lappend points [dict set point cell $cellname]
+        }
+    }
+    if {[llength $points] > 0} {
+        set worst [effort::worst $points]
+        append text [format ", worst unseen point %s pin %s %s at h = %g, shift %.2f ps against %.2f ps" \
+            [dict get $worst cell] [dict get $worst input] [dict get $worst edge] [dict get $worst h] \
+            [expr {[dict get $worst shift] * 1e12}] [expr {[dict get $worst bound] * 1e12}]]
+    }
+    return $text
 }

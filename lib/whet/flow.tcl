@@ -122,7 +122,7 @@ proc flow::characterise {corners cellnames workers mode command} {
     # keeps the libraries and writes no effort file
     set efforts [flow::stage effort {
         if {[catch {effort::stage $corners $libraries $sessions $jobs $workers $mode $view $command \
-                [spec::load [file join $::whet::root spec whet.spec]]} outcome]} {
+                [file join $::whet::root spec whet.spec]} outcome]} {
             set reason "the effort stage failed: [lindex [split $outcome \n] 0]"
             foreach corner $corners {
                 set path [effort::path $mode $view [dict get $corner name]]

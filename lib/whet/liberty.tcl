@@ -562,3 +562,50 @@ proc liberty::comment_lines {text} {
     }
     return $lines
 }
+
+# the capacitance of every input pin of a written library, in farads, read back from its text
+proc liberty::pin_capacitances {path} {
+    if {[catch {open $path r} channel]} {
+        error "can't read Liberty file $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(ff|pf)\s*\)\s*;} $text -> value unit]} {
+        error "Liberty file $path has no capacitive_load_unit in ff or pf"
+    }
+    set scale [expr {[real $value] * ($unit eq "pf" ? 1e-12 : 1e-15)}]
+
+    set found [dict create]
+    set depth 0
+    set cell ""
+    set pin ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$depth == 1 && [regexp {^cell\s*\(\s*"?([^")]+)"?\s*\)\s*\{$} $line -> name]} {
+            set cell $name
+        } elseif {$depth == 2 && $cell ne "" && [regexp {^pin\s*\(\s*"?([^")]+)"?\s*\)\s*\{$} $line -> name]} {
+            set pin $name
+        } elseif {$depth == 3 && $pin ne "" && [regexp {^capacitance\s*:\s*(\S+)\s*;$} $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "$path:$number: capacitance of $cell pin $pin is '$value', not a number"
+            }
+            dict set found $cell $pin [expr {$value * $scale}]
+        }
+        incr depth [expr {[regexp -all {\{} $line] - [regexp -all {\}} $line]}]
+        if {$depth < 0} {
+            error "$path:$number: a brace closes more groups than are open"
+        }
+        if {$depth < 3} {
+            set pin ""
+        }
+        if {$depth < 2} {
+            set cell ""
+        }
+    }
+    if {$depth != 0} {
+        error "$path ends with $depth groups open"
+    }
+    return $found
+}
