@@ -134,9 +134,9 @@ if {[catch {
     set slew [expr {[dict get $effort fo4 slew_ps] * 1e-12}]
     set cin [capacitance inv_4 A]
     set loads [batch loads effort-loads.sp [list {{EDGE_END}} [expr {100e-12 + $slew / 0.6}] {{STOP}} 1.5n \
-        {{LOW_LOAD}} [expr {2 * $cin}] {{HIGH_LOAD}} [expr {6 * $cin}] {{GATE_LOAD}} [expr {4 * $cin}]]]
+        {{LOW_LOAD}} [expr {2 * $cin}] {{HIGH_LOAD}} [expr {6 * $cin}] {{GATE_LOAD}} [expr {4 * $cin}] {{FO4_LOAD}} [expr {4 * [capacitance inv_1 A]}]]]
     set triangle [batch triangle ac-triangle.sp {}]
-    set delays [printed $loads loads {inv_fall_low inv_fall_high nand_fall inv_rise_low inv_rise_high nand_rise}]
+    set delays [printed $loads loads {inv_fall_low inv_fall_high nand_fall inv_rise_low inv_rise_high nand_rise fo4_fall fo4_rise}]
     set cpar [printed $triangle triangle {cpar:0 cpar:1}]
     puts [format "effort stage %.1f s, batch runs %.1f s, FO4 slew %.2f ps" \
         [expr {($staged - $start) / 1000.0}] [expr {([clock milliseconds] - $staged) / 1000.0}] [expr {$slew * 1e12}]]
@@ -151,6 +151,24 @@ test effort-accuracy-stage {the stage wrote an effort file at the anchor holding
     }
     list [dict get $effort corner] [dict get $effort view] [lsort [dict keys [dict get $effort cells]]] [dict keys [dict get $effort left_out]]
 } -result {tt_025C_1v80 plain {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nand3_1} {}}
+
+# the FO4 slew: inv_1 at four times its input capacitance, driven at the file's FO4 slew, gives it
+# back as the mean of its output slews, within the 1% at which the iteration stops and the 2 ps
+# that the two decks' different ramp starts and time steps may add
+
+if {$failure eq ""} {
+    set fo4_second [expr {([dict get $delays fo4_rise] + [dict get $delays fo4_fall]) / 2}]
+    show "FO4 slew" $fo4_second $slew " ps" 1e12 2%
+}
+
+test effort-accuracy-fo4 {inv_1 at FO4, driven at the file's FO4 slew, gives that slew back within 2%, and not half or twice it} -body {
+    if {$failure ne ""} {
+        return $failure
+    }
+    lmap reference [list $slew [expr {2 * $slew}] [expr {$slew / 2}]] {
+        verdict $fo4_second $reference [expr {0.02 * $reference}]
+    }
+} -result {within outside outside}
 
 # tau and p_inv from inv_4 at h = 2 and 6
 
