@@ -261,12 +261,12 @@ The .ci/run of revision e4f65f3, which adds the truth table, the probes and nand
      - 721
      - 460.5 ps, C1 cell_rise at 5 ps, 36.6 fF
 
-In that run a221oi_1 started last of the eight sessions and ran alone at the end. Sessions now start with the cell that has the most arc and side-state pairs, and the same run of revision b77db7e took 1477 s: 98 s of unit tests, 626 s for the anchor, 734 s for sf_025C_1v80 and 19 s for sign-off, with the same transients and refinement points per cell.
+In that run a221oi_1 started last of the eight sessions and ran alone at the end. Sessions now start with the cell that has the most arc and side-state pairs, and the same run of revision b77db7e took 1477 s: 98 s of unit tests, 626 s for the anchor, 734 s for sf_025C_1v80 and 19 s for sign-off, with the same transients and refinement points per cell. The same run of revision e811e7a, which adds the effort stage, the effort accuracy tests, ``whet check`` and the two planted faults of the anchor's configuration, took 1577 s: 154 s of unit tests, 552 s for the anchor (62 s of it the effort stage), 624 s for sf_025C_1v80 (77 s of effort), under a second for both ``whet check`` runs, and 246 s for sign-off, of which 232 s were the two faults.
 
 Agreement with signoff
 ----------------------
 
-The libraries of the run of revision e4f65f3 ended in SIGNOFF PASS on both configurations. The kit median at the anchor is 8.61% over 10936 entries. Run on one cell at a time with ``signoff run --only reference``, it is 11.00% for inv_1, 5.16% for inv_2, 5.02% for inv_4, 8.10% for inv_6, 9.23% for inv_8, 7.29% for nand3_1, 10.78% for nor2_4 and 9.67% for a221oi_1.
+The libraries of the run of revision e4f65f3 ended in SIGNOFF PASS on both configurations. The kit median at the anchor is 8.61% over 10936 entries. The run of revision e811e7a also ended in SIGNOFF PASS on both, with the same kit median of 8.61%, and its faults check caught both planted faults: effort_fit_swapped through ``whet check``, which printed the unseen points past their bound, and delay_from_10pct through signoff's arcs check on inv_1's fall delay. Run on one cell at a time with ``signoff run --only reference``, it is 11.00% for inv_1, 5.16% for inv_2, 5.02% for inv_4, 8.10% for inv_6, 9.23% for inv_8, 7.29% for nand3_1, 10.78% for nor2_4 and 9.67% for a221oi_1.
 
 Rise delays through stacked pull-ups come out below the slowest of signoff's own runs. For a221oi_1 the rise delay items are up to 6.9% below signoff's slowest side state at tt_025C_1v80 and up to 4.8% at sf_025C_1v80, and each lies within the range of signoff's runs over side states. The largest gap is A1 to Y at 86.6 ps and 1.06 fF: 160.2 ps in the table against 136.6 to 172.2 ps in signoff's runs. For nor2_4, whose arcs have one side state, the rise delays are up to 3.4% below signoff's run at tt_025C_1v80 and 2.9% at sf_025C_1v80. Signoff passes every one of these items. Whet's three A1 states at that point give 124.7, 130.8 and 160.2 ps in a separate run outside CI, so the table holds the slowest of its own. The a221oi_1 decks of signoff that were read start each edge from the operating point, while a Whet transient reaches its rising output edge after the falling one, before the internal nodes of the stack have settled back to their DC levels. tests/accuracy.test (accuracy-stack-history, which runs only with ``-constraints listedMiss``) runs that state's edge both ways at that point: 160.2 ps in Whet's session and 172.3 ps from the operating point, 7.0% apart, so the history accounts for the gap. The case stands on signoff/pending as miss:case:stack-rise-history.
 
@@ -310,6 +310,39 @@ Each arc with more than one side state runs every state at h = 4, and each outpu
 The small-signal pass uses its own circuit (decks/ac.sp), with a DC source on every input and, on every output, an ideal source joined through a resistor that is 1 Tohm (output free) or 1 milliohm (output forced). Each sweep has 180 equal steps from 0 to the supply, with ``ac lin 1`` at 1 MHz at each step, and C is -Im(I) / (2 pi f) of the swept source. Integrated by the trapezoid rule, it is the charge over swing of a quasi-static edge, which is the quantity that the Liberty capacitance measures by charge over swing.
 
 Three checks decide whether a cell stays in the effort file. Every input and output edge is predicted at the unseen h and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:NAME, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff and pin capacitance from the figures it holds and from the pin capacitances of the library as written (a file whose Liberty capacitance differs from the library's is stale and fails), prints each against its bound together with tau, p_inv, gamma, g and p, and names the worst unseen point. It fails when a figure of the file misses or a cell left out is not on signoff/pending by name. CI runs it at both corners.
+
+The .ci/run of revision e811e7a, on a fresh clone with an empty HOME pinned to two cores, wrote these figures, and ``whet check`` passed every one of its 110 figures at each corner (reports/check.tt_025C_1v80.txt and reports/check.sf_025C_1v80.txt). The effort stage took 61.7 s at tt_025C_1v80 and 76.5 s at sf_025C_1v80, with 17 model loads at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - figure
+     - tt_025C_1v80
+     - sf_025C_1v80
+   * - FO4 slew (runs)
+     - 66.70 ps (3)
+     - 74.94 ps (3)
+   * - tau_rise, tau_fall, tau
+     - 15.363, 7.332, 11.347 ps
+     - 18.307, 7.182, 12.744 ps
+   * - p_inv_rise, p_inv_fall, p_inv
+     - 2.605, 3.618, 2.932
+     - 2.584, 3.151, 2.744
+   * - gamma
+     - 0.309
+     - 0.308
+   * - R_eff against tau, the largest miss
+     - -1.98% (inv_1)
+     - -2.93% (inv_1)
+   * - second pin capacitance, the largest miss
+     - +0.66% (a221oi_1 A1)
+     - +0.57% (a221oi_1 A1)
+   * - worst unseen point
+     - inv_8 A fall, h = 2.5, -1.42 ps against 2.31 ps
+     - inv_4 A fall, h = 2.5, -1.57 ps against 2.11 ps
+
+At each corner 60 of the 90 unseen points run slower than predicted, by up to 1.42 ps at tt_025C_1v80 and 1.73 ps at sf_025C_1v80, and the rest faster, by up to 0.59 and 0.77 ps. The inverters' falling output bends below the family's line at small h: at h = 1 inv_1 falls in 31.16 ps against 33.86 ps on the line at tt_025C_1v80 (-8.7%) and in 26.32 ps against 29.81 ps at sf_025C_1v80 (-13.3%), while the largest rise residual is 0.10%. The worst unseen points sit on that bend, and they pass through the 2 ps floor of the bound.
 
 The file keys every record by input, output, side state and output edge, because one input can reach two outputs (fa_2's CIN drives COUT and SUM) or one output by two paths (mux2i_1's S, depending on A0 and A1). Its keys carry their units (tau_rise_ps, cin_ff, reff_kohm), and it names its corner, its bounds, the command, the revision and the ngspice version that made it. A chain stage will name its cell, input, output and side state, and the prediction and the transistor-level deck of a chain will both use that path.
 

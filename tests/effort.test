@@ -350,6 +350,12 @@ test effort-check-stale {a Liberty capacitance that differs from the file's fail
     dict get $result misses
 } -result {{inv_a pin A has 2.001 fF in the Liberty file and 2 fF in the effort file, so one of them is stale}}
 
+test effort-check-stale-edge {a Liberty capacitance within a part in ten thousand of the file's is the same one} -body {
+    set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} \
+        [dict create inv_a {A 2.00019e-15} inv_b {A 1.99981e-15}]]
+    dict get $result misses
+} -result {}
+
 test effort-check-not-in-library {a cell that the Liberty file lacks fails} -body {
     set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} [dict create inv_a {A 2e-15}]]
     dict get $result misses
