@@ -2,6 +2,7 @@ namespace eval measure {
     variable point_kinds {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall}
     variable line_kinds {cmax slope intercept}
     variable ac_kinds {cin cpar}
+    variable ring_kinds {period swing}
 }
 
 # lines NAME = VALUE; names with a colon are the session's own, the rest is ngspice's chatter
@@ -58,18 +59,27 @@ proc measure::kinds {} {
     variable point_kinds
     variable line_kinds
     variable ac_kinds
-    return [list {*}$point_kinds {*}$line_kinds {*}$ac_kinds level]
+    variable ring_kinds
+    return [list {*}$point_kinds {*}$line_kinds {*}$ac_kinds {*}$ring_kinds level]
 }
 
 # a point of one arc and side state, KIND:TAG:INPUT.OUTPUT:STATE:K, K counting the points that
 # its pass lists for that state; the sizing line of one arc and side state, LINE:TAG:INPUT.OUTPUT:STATE;
 # an input's capacitance in one side state, cin:TAG:INPUT.OUTPUT:STATE; the output's C_par with
-# the input held low or high, cpar:TAG:INPUT.OUTPUT:LEVEL; and an output's level under input
-# vector K of the truth table, level:TAG:OUTPUT:K. An index may be a loop variable of the block ($k).
+# the input held low or high, cpar:TAG:INPUT.OUTPUT:LEVEL; an output's level under input
+# vector K of the truth table, level:TAG:OUTPUT:K; and the mean period or the first swing of a
+# ring of N stages, period:TAG:N and swing:TAG:N. An index may be a loop variable of the block ($k).
 proc measure::name {kind tag args} {
     variable point_kinds
     variable line_kinds
+    variable ring_kinds
     measure::word $tag "supply tag"
+    if {$kind in $ring_kinds} {
+        if {[llength $args] != 1 || ![measure::index [lindex $args 0]]} {
+            error "measure name: $kind takes a number of stages, got '$args'"
+        }
+        return $kind:$tag:[lindex $args 0]
+    }
     if {$kind eq "level"} {
         if {[llength $args] != 2} {
             error "measure name: level takes an output and a vector, got '$args'"
@@ -114,6 +124,7 @@ proc measure::fields {name} {
     variable point_kinds
     variable line_kinds
     variable ac_kinds
+    variable ring_kinds
     set fields [split $name :]
     set kind [lindex $fields 0]
     foreach field [lrange $fields 1 end] {
@@ -123,6 +134,8 @@ proc measure::fields {name} {
     }
     if {$kind eq "level"} {
         set count 4
+    } elseif {$kind in $ring_kinds} {
+        set count 3
     } elseif {$kind in $point_kinds} {
         set count 5
     } elseif {$kind in $line_kinds || $kind in $ac_kinds} {
@@ -139,6 +152,13 @@ proc measure::fields {name} {
             error "measure $name has '$vector' where an index belongs"
         }
         return [dict create kind $kind tag $tag output $output vector $vector]
+    }
+    if {$kind in $ring_kinds} {
+        lassign $fields kind tag stages
+        if {![measure::index $stages]} {
+            error "measure $name has '$stages' where a number of stages belongs"
+        }
+        return [dict create kind $kind tag $tag stages $stages]
     }
     lassign $fields kind tag arc state point
     set pins [split $arc .]

@@ -1,0 +1,358 @@
+namespace eval ring {
+    variable cell sky130_fd_sc_hd__inv_1
+    variable stages {11 31}
+    # the transition fixed point settles once a run moves the slew by less than this share
+    variable tolerance 0.005
+    variable runs 10
+    variable kinds {cell_rise cell_fall rise_transition fall_transition}
+    # the mean period spans rise crossings 3 to 8 of half the supply on node 0
+    variable first_rise 3
+    variable last_rise 8
+    # node 1 must reach within a tenth of each rail within 20 stage delays
+    variable swing_delays 20
+    variable rail_fraction 0.1
+    # the first window holds the swing window and the last crossing with a quarter to spare,
+    # and doubles at most three times
+    variable margin 1.25
+    variable tries 4
+    variable steps_per_delay 10
+    # the values of each finished job, by job name
+    variable values [dict create]
+}
+
+# a finite positive number, or an error naming it
+proc ring::positive {value label} {
+    if {![string is double -strict $value] || !($value > 0) || $value > 1e300} {
+        error "$label is '$value', not a finite positive number"
+    }
+    return $value
+}
+
+proc ring::odd {stages} {
+    if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
+        error "a ring needs an odd number of stages, three or more, got '$stages'"
+    }
+    return $stages
+}
+
+# the arc's four tables, each a row per index_1 slew of one value per index_2 load
+proc ring::arc_checked {arc} {
+    variable kinds
+    foreach key [list index_1 index_2 {*}$kinds] {
+        if {![dict exists $arc $key]} {
+            error "the ring's arc has no $key"
+        }
+    }
+    set slews [dict get $arc index_1]
+    set loads [dict get $arc index_2]
+    foreach index {index_1 index_2} {
+        foreach value [dict get $arc $index] {
+            ring::positive $value "a value of $index"
+        }
+    }
+    foreach kind $kinds {
+        set rows [dict get $arc $kind]
+        if {[llength $rows] != [llength $slews]} {
+            error "$kind has [llength $rows] rows, index_1 has [llength $slews] slews"
+        }
+        foreach row $rows {
+            if {[llength $row] != [llength $loads]} {
+                error "a row of $kind has [llength $row] values, index_2 has [llength $loads] loads"
+            }
+            foreach value $row {
+                if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+                    error "$kind holds '$value', not a finite number"
+                }
+            }
+        }
+    }
+    return $arc
+}
+
+proc ring::lookup {arc kind slew load} {
+    table::interpolate [dict get $arc index_1] [dict get $arc index_2] [dict get $arc $kind] $slew $load
+}
+
+# HISTORY holds {input output} slews of the runs so far; the slew has settled once a run moves
+# it by less than the tolerance, and the last output is the fixed point
+proc ring::step {history} {
+    variable tolerance
+    variable runs
+    if {[llength $history] == 0} {
+        error "the transition fixed point has no run yet"
+    }
+    lassign [lindex $history end] input output
+    ring::positive $input "the input slew of run [llength $history]"
+    ring::positive $output "the output slew of run [llength $history]"
+    if {abs($output - $input) / $input < $tolerance} {
+        return [list done $output]
+    }
+    if {[llength $history] >= $runs} {
+        set steps [join [lmap run $history {
+            format "%.4g to %.4g ps" [expr {[lindex $run 0] * 1e12}] [expr {[lindex $run 1] * 1e12}]
+        }] ", "]
+        error "the transition fixed point did not settle within [format %g [expr {$tolerance * 100}]]% in $runs runs ($steps)"
+    }
+    return [list next $output]
+}
+
+# the slew at which a stage's output slew, the mean of rise_transition and fall_transition at
+# LOAD, equals its input slew, starting from the smallest slew of index_1; t_p is the mean of
+# cell_rise and cell_fall there
+proc ring::fixed_point {arc load} {
+    ring::arc_checked $arc
+    ring::positive $load "the ring's load"
+    set slew [lindex [dict get $arc index_1] 0]
+    set history {}
+    while 1 {
+        if {[catch {
+            expr {([ring::lookup $arc rise_transition $slew $load] + [ring::lookup $arc fall_transition $slew $load]) / 2.0}
+        } output]} {
+            error "the transition fixed point left the table after [llength $history] runs: $output"
+        }
+        lappend history [list $slew $output]
+        lassign [ring::step $history] verdict slew
+        if {$verdict eq "done"} {
+            break
+        }
+    }
+    set rise [ring::lookup $arc cell_rise $slew $load]
+    set fall [ring::lookup $arc cell_fall $slew $load]
+    set tp [expr {($rise + $fall) / 2.0}]
+    if {!($tp > 0)} {
+        error "t_p at the fixed point ($slew s, $load F) is $tp s, not positive"
+    }
+    return [dict create slew $slew load $load history $history cell_rise $rise cell_fall $fall tp $tp]
+}
+
+proc ring::predict {tp stages} {
+    ring::positive $tp "t_p"
+    ring::odd $stages
+    return [expr {1.0 / (2 * $stages * $tp)}]
+}
+
+# the effort model at h = 1, printed beside the prediction and never judged
+proc ring::effort_figure {tau p_inv stages} {
+    ring::positive $tau "tau"
+    if {![string is double -strict $p_inv] || !($p_inv >= 0) || $p_inv > 1e300} {
+        error "p_inv is '$p_inv', not a finite number of zero or more"
+    }
+    ring::odd $stages
+    return [expr {1.0 / (2 * $stages * $tau * (1 + $p_inv))}]
+}
+
+proc ring::compare {predicted simulated pct} {
+    ring::positive $predicted "the predicted frequency"
+    ring::positive $simulated "the simulated frequency"
+    ring::positive $pct "the ring bound"
+    set error [expr {100.0 * ($predicted - $simulated) / $simulated}]
+    return [dict create predicted $predicted simulated $simulated error_pct $error pct $pct \
+        pass [expr {abs($error) <= $pct}]]
+}
+
+# one session: both rings of one cell at every supply of a corner spec; ESTIMATES gives t_p
+# in seconds by supply tag, which sizes the window, the step and the swing window
+proc ring::session {paths corner estimates {stages ""}} {
+    variable cell
+    if {$stages eq ""} {
+        set stages $ring::stages
+    }
+    return [dict create cell $cell corner [dict get $corner spec] \
+        process [dict get $corner process] temperature [dict get $corner temperature] \
+        supplies [dict get $corner supplies] \
+        models [dict get $paths models] netlist [dict get $paths netlist] \
+        pins [kit::pins [dict get $paths netlist] $cell] input A output Y \
+        stages $stages estimates $estimates]
+}
+
+proc ring::checked {session} {
+    set stages [dict get $session stages]
+    if {[llength $stages] == 0} {
+        error "the ring session has no ring"
+    }
+    foreach count $stages {
+        ring::odd $count
+    }
+    if {[llength [lsort -unique $stages]] != [llength $stages]} {
+        error "the ring session lists a ring twice ($stages)"
+    }
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        if {![dict exists $session estimates $tag]} {
+            error "the ring session has no t_p estimate at $tag"
+        }
+        ring::positive [dict get $session estimates $tag] "the t_p estimate at $tag"
+    }
+    foreach pin [list [dict get $session input] [dict get $session output]] {
+        if {$pin ni [dict get $session pins]} {
+            error "[dict get $session cell] has no pin $pin"
+        }
+    }
+    return $session
+}
+
+proc ring::node {stages index} {
+    return r${stages}_[expr {$index % $stages}]
+}
+
+proc ring::circuit {session} {
+    ring::checked $session
+    set lines {}
+    set conditions {}
+    foreach stages [dict get $session stages] {
+        for {set index 0} {$index < $stages} {incr index} {
+            set nodes {}
+            foreach pin [dict get $session pins] {
+                if {$pin eq [dict get $session input]} {
+                    lappend nodes [ring::node $stages $index]
+                } elseif {$pin eq [dict get $session output]} {
+                    lappend nodes [ring::node $stages [expr {$index + 1}]]
+                } elseif {[dict exists $deck::supply_pins $pin]} {
+                    lappend nodes [dict get $deck::supply_pins $pin]
+                } else {
+                    error "[dict get $session cell] pin $pin is neither the ring's input, its output nor a supply"
+                }
+            }
+            lappend lines "x${stages}_$index [join $nodes] [dict get $session cell]"
+        }
+        lappend conditions ".ic v([ring::node $stages 0])=0"
+    }
+    set values [dict create \
+        CELL [dict get $session cell] CORNER [dict get $session corner] \
+        MODELS [dict get $session models] PROCESS [dict get $session process] \
+        NETLIST [dict get $session netlist] \
+        VDD [lindex [dict get $session supplies] 0] TEMP [dict get $session temperature] \
+        RINGS [join $lines \n] CONDITIONS [join $conditions \n]]
+    return [deck::render [deck::template ring] $values]
+}
+
+proc ring::vectors {session} {
+    set vectors {window step tries bad flat last prev}
+    foreach stages [dict get $session stages] {
+        foreach prefix {high_ low_ rises_ period_ swing_} {
+            lappend vectors $prefix$stages
+        }
+    }
+    return $vectors
+}
+
+# one transient per supply holds every ring. Node 1 gives the swing, because node 0 starts at
+# its initial condition. A crossing that meas can't find prints an ngspice error, so the rise
+# crossings of node 0 are counted first and meas runs only on a ring that has enough of them.
+# A window too short for the last crossing doubles, unless a ring did not swing.
+proc ring::block {session} {
+    variable first_rise
+    variable last_rise
+    variable swing_delays
+    variable rail_fraction
+    variable margin
+    variable tries
+    variable steps_per_delay
+    ring::checked $session
+    set stages [dict get $session stages]
+    set longest [tcl::mathfunc::max {*}$stages]
+    set periods [expr {$last_rise - $first_rise}]
+
+    set lines [list "set num_threads=1"]
+    lappend lines "save [join [lmap count $stages {
+        string cat "v([ring::node $count 0]) v([ring::node $count 1])"
+    }]]"
+    foreach vector [ring::vectors $session] {
+        lappend lines "let $vector = 0"
+    }
+
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        set estimate [dict get $session estimates $tag]
+        set half [control::number [expr {$supply / 2.0}]]
+        set swing_end [control::number [expr {$swing_delays * $estimate}]]
+        set window [expr {$swing_delays * $estimate + $margin * $last_rise * 2 * $longest * $estimate}]
+        lappend lines "* supply $tag" "alterparam vdd = $supply" "reset"
+        foreach count $stages {
+            foreach prefix {high_ low_ rises_ period_ swing_} {
+                lappend lines "let $prefix$count = 0"
+            }
+        }
+        lappend lines "let window = [control::number $window]"
+        lappend lines "let step = [control::number [expr {$estimate / $steps_per_delay}]]"
+        set top [control::number [expr {(1 - $rail_fraction) * $supply}]]
+        set bottom [control::number [expr {$rail_fraction * $supply}]]
+        lappend lines "let tries = 0" "let bad = 1"
+        lappend lines "while bad > 0" "  let tries = tries + 1" "  if tries > $tries" "    break" "  end"
+        lappend lines "  tran \$&step \$&window" "  let bad = 0" "  let flat = 0"
+        foreach count $stages {
+            set first [ring::node $count 0]
+            set second [ring::node $count 1]
+            lappend lines "  meas tran m_high max v($second) from=0 to=$swing_end"
+            lappend lines "  meas tran m_low min v($second) from=0 to=$swing_end"
+            lappend lines "  let high_$count = m_high" "  let low_$count = m_low"
+            lappend lines "  if high_$count < $top | low_$count > $bottom" "    let flat = flat + 1" "  end"
+            # a typed > redirects output, so the comparison is written gt
+            lappend lines "  let above = v($first) gt $half"
+            lappend lines "  let last = length(above) - 1" "  let prev = last - 1"
+            lappend lines "  let rises_$count = mean(above\[1,\$&last\] * (1 - above\[0,\$&prev\])) * last"
+            lappend lines "  if rises_$count < [expr {$last_rise - 0.5}]" "    let bad = bad + 1" "  else"
+            lappend lines "    meas tran m_first when v($first)=$half rise=$first_rise"
+            lappend lines "    meas tran m_last when v($first)=$half rise=$last_rise"
+            lappend lines "    let period_$count = (m_last - m_first) / $periods" "  end"
+        }
+        lappend lines "  destroy all" "  if flat > 0" "    break" "  end" "  if bad > 0" "    let window = window * 2" "  end" "end"
+
+        foreach count $stages {
+            set swing [measure::name swing $tag $count]
+            set period [measure::name period $tag $count]
+            lappend lines "let swing_$count = high_$count - low_$count"
+            lappend lines "if high_$count >= $top & low_$count <= $bottom" \
+                "  echo \"$swing = \$&swing_$count\"" "else" "  echo \"$swing = failed\"" "end"
+            lappend lines "if rises_$count < [expr {$last_rise - 0.5}] | period_$count <= 0" \
+                "  echo \"$period = failed\"" "else" "  echo \"$period = \$&period_$count\"" "end"
+        }
+    }
+    return [join $lines \n]\n
+}
+
+proc ring::expected {session} {
+    set names {}
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        foreach count [dict get $session stages] {
+            lappend names [measure::name swing $tag $count] [measure::name period $tag $count]
+        }
+    }
+    return $names
+}
+
+# a job for run::sessions; its values are kept under its name in ring::values
+proc ring::job {name folder session files spiceinit} {
+    return [dict create name $name folder $folder circuit [ring::circuit $session] \
+        files $files spiceinit $spiceinit next [list ring::next $session]]
+}
+
+proc ring::next {session name last} {
+    variable values
+    if {$last ne ""} {
+        dict set values $name [dict get $last values]
+        return ""
+    }
+    return [dict create block [ring::block $session] expected [ring::expected $session]]
+}
+
+# period, frequency and swing of every ring by supply tag and number of stages
+proc ring::figures {session values} {
+    set figures [dict create]
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        foreach count [dict get $session stages] {
+            foreach kind {period swing} {
+                set name [measure::name $kind $tag $count]
+                if {![dict exists $values $name]} {
+                    error "the ring session has no $name"
+                }
+            }
+            set period [ring::positive [dict get $values [measure::name period $tag $count]] "the period of ring $count at $tag"]
+            dict set figures $tag $count [dict create period $period frequency [expr {1.0 / $period}] \
+                swing [dict get $values [measure::name swing $tag $count]]]
+        }
+    }
+    return $figures
+}
