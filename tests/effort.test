@@ -236,29 +236,6 @@ test effort-gamma-hand {gamma is the mean C_par over C_in} -body {
 
 # the effort file and the check
 
-# a corner as effort::corner returns it, from the two inverters above and one gate
-proc synthetic {} {
-    set fits [family_fits]
-    set family [effort::family_fit $fits]
-    set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
-    set cells [dict create]
-    set members [dict create]
-    dict for {cellname arcs} $fits {
-        set arcs [effort::normalise $arcs $family]
-        set reff [effort::reff [expr {(12.0 * 16 + 18) * 1e-12}] [expr {(8.0 * 16 + 10) * 1e-12}] 2e-15 $family 5]
-        dict set cells $cellname [dict create arcs $arcs unseen [effort::unseen $arcs $taus 5 2] \
-            pins [dict create A [effort::pin_capacitance 2e-15 {2.05e-15} 10]] reff $reff]
-        dict set members $cellname [dict merge [dict create reff $reff] [effort::gamma 2.4e-15 2.0e-15 2e-15]]
-    }
-    dict set family members $members
-    dict set family gamma 1.1
-    set corner [dict create name tt_025C_1v80 process tt temperature 25 supply 1.8 view plain extrapolation 0]
-    return [dict create corner $corner command "whet anchor tt_025C_1v80" \
-        bounds [dict create unseen_stage_pct 5 unseen_stage_ps 2 reff_pct 5 pin_capacitance_pct 10] \
-        inverter $family cells $cells left_out [dict create] \
-        fo4 [dict create slew 50e-12 load 8e-15 runs {{40e-12 49e-12} {49e-12 50e-12}}]]
-}
-
 proc bounds {} {
     spec::load [file join $::root spec whet.spec]
 }
@@ -308,7 +285,7 @@ test effort-check-pass {every figure of the synthetic corner is within its bound
     set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} [library_of]]
     list [dict get $result count] [llength [dict get $result misses]] \
         [llength [lsearch -all [dict get $result lines] "unseen *"]]
-} -result {16 0 12}
+} -result {18 0 12}
 
 test effort-check-unseen {an unseen point shifted past its bound misses and is named} -body {
     set data [synthetic]
@@ -360,6 +337,38 @@ test effort-check-not-in-library {a cell that the Liberty file lacks fails} -bod
     set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} [dict create inv_a {A 2e-15}]]
     dict get $result misses
 } -result {{inv_b pin A is not in the Liberty file}}
+
+test effort-ring-figures {each ring is predicted from t_p and compared with its run, the effort figure beside it} -body {
+    # 1 / (2 x 11 x 26.66 ps) = 1.7050 GHz and 1 / (2 x 31 x 26.66 ps) = 0.6050 GHz; the family's
+    # tau 10 ps and p_inv 1.4 give 1 / (2 x 11 x 24 ps) = 1.8939 GHz and 0.6720 GHz
+    set ring [dict get [synthetic] ring]
+    lmap count {11 31} {
+        set figure [dict get $ring stages $count]
+        format "%.4f %.4f %.2f %d %.4f" [expr {[dict get $figure predicted] / 1e9}] [expr {[dict get $figure simulated] / 1e9}] \
+            [dict get $figure error_pct] [dict get $figure pass] [expr {[dict get $figure effort] / 1e9}]
+    }
+} -result {{1.7050 1.7155 -0.61 1 1.8939} {0.6050 0.6087 -0.61 1 0.6720}}
+
+proc ring_run {frequency} {
+    set data [synthetic]
+    dict set data ring [effort::ring [dict create \
+        fixed [dict create slew 20e-12 tp 26.66e-12 load 2e-15 history {{5e-12 18e-12} {18e-12 19.95e-12}}] \
+        figures [dict create 11 [list frequency $frequency swing 1.9]]] [dict get $data inverter] 5]
+    dict get [check::effort [effort_file::read [written $data]] [bounds] {{miss:cell:ring x}} [library_of]] misses
+}
+
+test effort-check-ring {a ring just past its bound misses either way, and no pending row excuses it} -body {
+    # 1.7050 GHz predicted: 5.04% above 1.6232 GHz, 4.96% above 1.6244 GHz, 4.96% and 5.04% below
+    # 1.7940 and 1.7955 GHz
+    list [llength [ring_run 1.6232e9]] [llength [ring_run 1.6244e9]] [llength [ring_run 1.7940e9]] \
+        [llength [ring_run 1.7955e9]] [lindex [ring_run 1.6232e9] 0]
+} -match glob -result {1 0 0 1 {ring of 11 inv_1: 1.7050 GHz predicted from t_p 26.660 ps at the slew 20.000 ps, 1.6232 GHz simulated, 5.04% against 5%, MISS (the FO4-slew effort model gives 1.8939 GHz, not judged): past the ring bound}}
+
+test effort-check-ring-error {a ring that did not run misses} -body {
+    set data [synthetic]
+    dict set data ring [dict create error "the ring run failed: no swing"]
+    dict get [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]] misses
+} -result {{ring: the ring run failed: no swing}}
 
 test effort-check-empty {a file with no cell misses} -body {
     set data [synthetic]

@@ -31,7 +31,7 @@ proc stage {} {
     lassign [flow::jobs [list $corner] [dict keys $capacitances] $cells $paths $header plain] sessions jobs
     set flow::buildroot [file join $scratch build]
     try {
-        set outcome [effort::stage [list $corner] [dict create tt_025C_1v80 $library] $sessions $jobs 2 \
+        set outcome [effort::stage [list $corner] [dict create tt_025C_1v80 $library] $sessions $jobs $paths 2 \
             anchor plain tests/effort_accuracy.test [file join $root spec whet.spec]]
     } finally {
         set flow::buildroot ""

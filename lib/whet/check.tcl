@@ -138,6 +138,30 @@ proc check::effort {data bounds rows liberty} {
             [expr {[dict get $worst bound] * 1e12}]]
     }
 
+    # the ring, which no pending row can excuse
+    set ring [dict get $data ring]
+    if {[dict exists $ring error]} {
+        lappend misses "ring: [dict get $ring error]"
+    } else {
+        if {![dict exists $ring rings] || [llength [dict get $ring rings]] == 0} {
+            error "effort file: the ring has no run"
+        }
+        foreach figure [dict get $ring rings] {
+            set stages [check::field $figure ring stages]
+            set result [ring::compare [ring::predict [expr {[check::field $ring ring tp_ps] * 1e-12}] $stages] \
+                [expr {[check::field $figure "ring $stages" simulated_ghz] * 1e9}] [spec::get $bounds ring_pct]]
+            set line [format "ring of %d inv_1: %.4f GHz predicted from t_p %.3f ps at the slew %.3f ps, %.4f GHz simulated, %.2f%% against %g%%, %s (the FO4-slew effort model gives %.4f GHz, not judged)" \
+                $stages [expr {[dict get $result predicted] / 1e9}] [check::field $ring ring tp_ps] [check::field $ring ring slew_ps] \
+                [expr {[dict get $result simulated] / 1e9}] [dict get $result error_pct] [spec::get $bounds ring_pct] \
+                [check::verdict [dict get $result pass]] [check::field $figure "ring $stages" effort_model_ghz]]
+            incr count
+            lappend lines $line
+            if {![dict get $result pass]} {
+                lappend misses "$line: past the ring bound"
+            }
+        }
+    }
+
     # the cells left out, each of which the pending list must name
     set listed [lmap row $rows {lindex $row 0}]
     dict for {cellname entry} [dict get $data left_out] {

@@ -491,7 +491,7 @@ proc effort::capacitances {library cellname} {
 
 # the effort runs and files of the corners whose libraries hold the inverter family; a corner
 # without it gets no effort file, and an old one is removed so that no stale file is checked
-proc effort::stage {corners libraries sessions jobs workers mode view command specification} {
+proc effort::stage {corners libraries sessions jobs paths workers mode view command specification} {
     variable live
     variable family
     variable fo4_cell
@@ -571,10 +571,58 @@ proc effort::stage {corners libraries sessions jobs workers mode view command sp
             dict set live $effortjob fo4 [dict get $live $jobname fo4]
         }
     }
-    set results [dict merge $results [effort::run [dict filter $live key */effort */ac] $workers $view]]
+    # the ring of each spec, its window sized by the fixed point of inv_1's own tables
+    set rings [dict create]
+    set estimates [dict create]
+    foreach corner $ready {
+        set name [dict get $corner name]
+        set inverter [dict get $libraries $name cells $fo4_cell]
+        if {[catch {ring::fixed_point [lindex [dict get $inverter arcs] 0] [dict get $inverter pins A capacitance]} fixed]} {
+            dict set rings $name [dict create error "the fixed point of inv_1's tables: $fixed"]
+            continue
+        }
+        dict set rings $name [dict create fixed $fixed]
+        dict set estimates [dict get $corner spec] [control::supply_tag [dict get $corner supply]] [dict get $fixed tp]
+    }
+    set ringjobs {}
+    set ringsessions [dict create]
+    dict for {spec tags} $estimates {
+        set members [lsearch -all -inline -index 1 [lmap corner $ready {list $corner [dict get $corner spec]}] $spec]
+        set first [lindex $members 0 0]
+        set supplies {}
+        foreach member $members {
+            set supply [dict get [lindex $member 0] supply]
+            if {[dict exists $tags [control::supply_tag $supply]]} {
+                lappend supplies $supply
+            }
+        }
+        set session [ring::session $paths [dict create spec $spec process [dict get $first process] \
+            temperature [dict get $first temperature] supplies $supplies] $tags]
+        set jobname $fo4_cell@$spec/ring
+        dict set ringsessions $jobname $session
+        lappend ringjobs [ring::job $jobname [flow::build runs $spec $view [string map {sky130_fd_sc_hd__ ""} $fo4_cell]-ring] \
+            $session [dict get $files $fo4_cell@$spec files] [dict get $files $fo4_cell@$spec spiceinit]]
+    }
+    set results [dict merge $results [effort::run [dict filter $live key */effort */ac] $workers $view $ringjobs]]
+    foreach corner $ready {
+        set name [dict get $corner name]
+        set jobname $fo4_cell@[dict get $corner spec]/ring
+        if {[dict exists $rings $name error] || ![dict exists $results $jobname]} {
+            continue
+        }
+        set result [dict get $results $jobname]
+        if {[dict get $result status] ne "ok"} {
+            dict set rings $name error "the ring run failed: [lindex [split [dict get $result error] \n] 0]"
+            continue
+        }
+        set figures [ring::figures [dict get $ringsessions $jobname] [dict get $ring::values $jobname]]
+        dict set rings $name figures [dict get $figures [control::supply_tag [dict get $corner supply]]]
+    }
 
     foreach corner $ready {
         set outcome [effort::corner $corner [dict get $libraries [dict get $corner name]] $results $bounds]
+        dict set outcome ring [effort::ring [dict get $rings [dict get $corner name]] [dict get $outcome inverter] \
+            [spec::get $bounds ring_pct]]
         set path [effort::path $mode $view [dict get $corner name]]
         file mkdir [file dirname $path]
         effort_file::write $path [dict merge $outcome [dict create corner $corner command $command bounds $bounds]]
@@ -594,9 +642,8 @@ proc effort::path {mode view corner} {
     return [flow::build effort $view $corner.json]
 }
 
-# the jobs of LIVE on the pool, each in a run folder of its own
-proc effort::run {entries workers view} {
-    set jobs {}
+# the jobs of LIVE on the pool, each in a run folder of its own, with any jobs made elsewhere
+proc effort::run {entries workers view {jobs {}}} {
     dict for {jobname entry} $entries {
         lassign [split $jobname /] cellspec kind
         lassign [split $cellspec @] cellname spec
@@ -773,6 +820,15 @@ proc effort::summary {name outcome} {
             lappend points [dict set point cell $cellname]
         }
     }
+    set ring [dict get $outcome ring]
+    if {[dict exists $ring error]} {
+        append text ", ring: [dict get $ring error]"
+    } else {
+        dict for {count figure} [dict get $ring stages] {
+            append text [format ", ring of %d %.4f GHz predicted, %.4f GHz simulated (%+.2f%%)" $count \
+                [expr {[dict get $figure predicted] / 1e9}] [expr {[dict get $figure simulated] / 1e9}] [dict get $figure error_pct]]
+        }
+    }
     if {[llength $points] > 0} {
         set worst [effort::worst $points]
         append text [format ", worst unseen point %s pin %s %s at h = %g, shift %.2f ps against %.2f ps" \
@@ -780,4 +836,22 @@ proc effort::summary {name outcome} {
             [expr {[dict get $worst shift] * 1e12}] [expr {[dict get $worst bound] * 1e12}]]
     }
     return $text
+}
+
+# the ring of one corner: each count's prediction from the tables' fixed point against its
+# direct run, and the FO4-slew effort model's figure beside it, which is not judged
+proc effort::ring {ring inverter pct} {
+    if {[dict exists $ring error]} {
+        return [dict create error [dict get $ring error]]
+    }
+    set fixed [dict get $ring fixed]
+    set stages [dict create]
+    dict for {count figure} [dict get $ring figures] {
+        set compared [ring::compare [ring::predict [dict get $fixed tp] $count] [dict get $figure frequency] $pct]
+        dict set compared swing [dict get $figure swing]
+        dict set compared effort [ring::effort_figure [dict get $inverter tau] [dict get $inverter p_inv] $count]
+        dict set stages $count $compared
+    }
+    return [dict create slew [dict get $fixed slew] tp [dict get $fixed tp] load [dict get $fixed load] \
+        runs [dict get $fixed history] stages $stages]
 }

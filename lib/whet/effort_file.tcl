@@ -114,6 +114,27 @@ proc effort_file::member {member} {
         reff [effort_file::reff [dict get $member reff]]]
 }
 
+proc effort_file::ring {ring} {
+    if {[dict exists $ring error]} {
+        return [effort_file::object error [json::write string [dict get $ring error]]]
+    }
+    set stages {}
+    dict for {count figure} [dict get $ring stages] {
+        lappend stages [effort_file::object stages $count \
+            predicted_ghz [effort_file::number [dict get $figure predicted] 1e-9] \
+            simulated_ghz [effort_file::number [dict get $figure simulated] 1e-9] \
+            error_pct [effort_file::number [dict get $figure error_pct]] \
+            swing_v [effort_file::number [dict get $figure swing]] \
+            effort_model_ghz [effort_file::number [dict get $figure effort] 1e-9]]
+    }
+    return [effort_file::object slew_ps [effort_file::ps [dict get $ring slew]] tp_ps [effort_file::ps [dict get $ring tp]] \
+        load_ff [effort_file::ff [dict get $ring load]] \
+        runs [effort_file::items [lmap run [dict get $ring runs] {
+            effort_file::object input_slew_ps [effort_file::ps [lindex $run 0]] output_slew_ps [effort_file::ps [lindex $run 1]]
+        }]] \
+        rings [effort_file::items $stages]]
+}
+
 # the logical-effort file of one corner, with every figure, the run that made it and the bounds
 proc effort_file::text {data} {
     variable version
@@ -153,7 +174,7 @@ proc effort_file::text {data} {
         run [effort_file::object command [json::write string [dict get $data command]] \
             revision [json::write string [flow::git_revision]] ngspice [json::write string [run::version]] \
             written_utc [json::write string [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]]] \
-        bounds [effort_file::object {*}[concat {*}[lmap key {unseen_stage_pct unseen_stage_ps reff_pct pin_capacitance_pct} {
+        bounds [effort_file::object {*}[concat {*}[lmap key {unseen_stage_pct unseen_stage_ps reff_pct pin_capacitance_pct ring_pct} {
             list $key [effort_file::number [spec::get $bounds $key]]
         }]]] \
         h_fit [effort_file::items $effort::fit_h] h_unseen [effort_file::items $effort::unseen_h] \
@@ -173,6 +194,7 @@ proc effort_file::text {data} {
             fit_rise [effort_file::fit [dict get $inverter fit_rise]] \
             fit_fall [effort_file::fit [dict get $inverter fit_fall]] \
             members [effort_file::object {*}$members]] \
+        ring [effort_file::ring [dict get $data ring]] \
         cells [effort_file::object {*}$cells] \
         left_out [effort_file::object {*}$left] \
         worst_unseen $worst]
@@ -206,7 +228,7 @@ proc effort_file::read {path} {
     if {[dict get $data format] ne "whet logical effort $version"} {
         error "effort file $path has format '[dict get $data format]', expected 'whet logical effort $version'"
     }
-    foreach key {corner run bounds fo4 inverter cells left_out worst_unseen} {
+    foreach key {corner run bounds fo4 inverter ring cells left_out worst_unseen} {
         if {![dict exists $data $key]} {
             error "effort file $path has no $key"
         }

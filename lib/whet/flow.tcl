@@ -121,7 +121,7 @@ proc flow::characterise {corners cellnames workers mode command} {
     # the effort runs follow the libraries, whose capacitances set their loads; a failure here
     # keeps the libraries and writes no effort file
     set efforts [flow::stage effort {
-        if {[catch {effort::stage $corners $libraries $sessions $jobs $workers $mode $view $command \
+        if {[catch {effort::stage $corners $libraries $sessions $jobs $paths $workers $mode $view $command \
                 [file join $::whet::root spec whet.spec]} outcome]} {
             set reason "the effort stage failed: [lindex [split $outcome \n] 0]"
             foreach corner $corners {
