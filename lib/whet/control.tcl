@@ -8,6 +8,10 @@ namespace eval control {
     variable ac_steps 180
     variable free_resistance 1e12
     variable forced_resistance 1e-3
+    # DC transfer: the sweep step, and the window and step of the second measurement
+    variable dc_step 1e-3
+    variable check_window 0.05
+    variable check_step 1e-4
 }
 
 proc control::supply_tag {supply} {
@@ -518,6 +522,250 @@ proc control::ac_expected {session} {
                     [lindex [dict get $session outputs] 0] $level]
             }
         }
+    }
+    return $names
+}
+
+# the number of points of a transfer sweep from 0 to the supply
+proc control::dc_points {supply} {
+    variable dc_step
+    set steps [expr {round($supply / $dc_step)}]
+    if {$steps < 2 || abs($steps * $dc_step - $supply) > 1e-9} {
+        error "a transfer sweep needs a supply of whole [control::number [expr {$dc_step * 1e3}]] mV steps, got $supply V"
+    }
+    return [expr {$steps + 1}]
+}
+
+# the side inputs of one state held at their rails
+proc control::hold_sides {session arc state supply} {
+    set input [dict get $arc input]
+    set side [dict get $state side]
+    set lines {}
+    foreach pin [dict get $session inputs] {
+        if {$pin eq $input} {
+            continue
+        }
+        if {![dict exists $side $pin]} {
+            error "side state of $input to [dict get $arc output] gives no level for $pin"
+        }
+        set level [dict get $side $pin]
+        if {$level ni {0 1}} {
+            error "side state of $input to [dict get $arc output] holds $pin at '$level', not 0 or 1"
+        }
+        lappend lines "alter [control::lower v $pin] dc = [control::number [expr {$level * $supply}]]"
+    }
+    return $lines
+}
+
+proc control::dc_start {session vectors} {
+    set lines [list "set num_threads=1"]
+    set saves {}
+    foreach pin [list {*}[dict get $session inputs] {*}[dict get $session outputs]] {
+        lappend saves "v([string tolower $pin])"
+    }
+    lappend lines "save [join $saves]"
+    foreach vector $vectors {
+        lappend lines "let $vector = 0"
+    }
+    return $lines
+}
+
+# a new supply with every output free, whatever an earlier pass of the session left
+proc control::dc_supply {session supply} {
+    variable free_resistance
+    set lines [list "* supply [control::supply_tag $supply]" "alterparam vdd = $supply"]
+    foreach pin [dict get $session outputs] {
+        lappend lines "alterparam [control::lower rf_ $pin] = $free_resistance"
+    }
+    lappend lines "reset"
+    return $lines
+}
+
+# the transfer pass: each input swept from 0 to the supply in every side state, and every
+# step of the output printed. echo prints six significant digits, 10 uV near a 1.8 V supply,
+# which moves a central difference over two steps by at most 0.005.
+proc control::dc_block {session} {
+    variable dc_step
+    set lines [control::dc_start $session {k point}]
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        control::dc_points $supply
+        lappend lines {*}[control::dc_supply $session $supply]
+        foreach arc [dict get $session arcs] {
+            set input [dict get $arc input]
+            set output [string tolower [dict get $arc output]]
+            set stateindex 0
+            foreach state [dict get $arc states] {
+                set name [measure::name vtc $tag $input [dict get $arc output] $stateindex {$&k}]
+                lappend lines "* transfer of $input to [dict get $arc output], side state $stateindex, at $tag"
+                lappend lines {*}[control::hold_sides $session $arc $state $supply]
+                lappend lines "dc [control::lower v $input] 0 [control::number $supply] [control::number $dc_step]"
+                lappend lines "let k = 0" "while k < length(v($output))" "  let point = v($output)\[k\]"
+                lappend lines "  echo \"$name = \$&point\"" "  let k = k + 1" "end" "destroy all"
+                incr stateindex
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# every step of every sweep, for the strict parser
+proc control::dc_expected {session} {
+    set names {}
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        set count [control::dc_points $supply]
+        foreach arc [dict get $session arcs] {
+            foreach stateindex [control::range [llength [dict get $arc states]]] {
+                foreach k [control::range $count] {
+                    lappend names [measure::name vtc $tag [dict get $arc input] [dict get $arc output] $stateindex $k]
+                }
+            }
+        }
+    }
+    return $names
+}
+
+# the sweeps that the second measurement runs, in block order: each a supply, arc, side state
+# and the first measurement's V_IL, V_IH and V_M
+proc control::dc_check_entries {session windows} {
+    set tags {}
+    foreach supply [dict get $session supplies] {
+        lappend tags [control::supply_tag $supply]
+    }
+    dict for {tag arcs} $windows {
+        if {$tag ni $tags} {
+            error "the noise margin windows name supply $tag, which [dict get $session cell] is not run at"
+        }
+        dict for {arcname states} $arcs {
+            set found 0
+            foreach arc [dict get $session arcs] {
+                if {"[dict get $arc input].[dict get $arc output]" eq $arcname} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                error "the noise margin windows name arc $arcname, which [dict get $session cell] does not have"
+            }
+        }
+    }
+
+    set entries {}
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        if {![dict exists $windows $tag]} {
+            continue
+        }
+        foreach arc [dict get $session arcs] {
+            set arcname [dict get $arc input].[dict get $arc output]
+            if {![dict exists $windows $tag $arcname]} {
+                continue
+            }
+            set states [dict get $arc states]
+            dict for {stateindex window} [dict get $windows $tag $arcname] {
+                if {![measure::index $stateindex] || $stateindex >= [llength $states]} {
+                    error "the noise margin windows name side state '$stateindex' of $arcname, which has [llength $states]"
+                }
+                foreach figure {vil vih vm} {
+                    if {![dict exists $window $figure]} {
+                        error "the noise margin window of $arcname, side state $stateindex, at $tag has no $figure"
+                    }
+                    set value [dict get $window $figure]
+                    if {![string is double -strict $value] || $value != $value || $value < 0 || $value > $supply} {
+                        error "the noise margin window of $arcname, side state $stateindex, at $tag has $figure '$value', not a level from 0 to $supply V"
+                    }
+                }
+                lappend entries [list $supply $tag $arc $stateindex [lindex $states $stateindex] $window]
+            }
+        }
+    }
+    return $entries
+}
+
+proc control::dc_check_names {tag arc stateindex} {
+    lmap kind {voh2 vol2 vil2 vih2 vm2} {
+        measure::name $kind $tag [dict get $arc input] [dict get $arc output] $stateindex
+    }
+}
+
+# one window of the second measurement: the input swept in fine steps around a level, and
+# WHEN found by ngspice's meas where GAP changes sign. A meas that finds nothing prints an
+# Error line, which ends the whole session, so the sign change is looked for first and the
+# figure alone prints as failed.
+proc control::dc_window {input output supply centre gap when cross name} {
+    variable check_window
+    variable check_step
+    set low [expr {max(0.0, $centre - $check_window)}]
+    set high [expr {min($supply, $centre + $check_window)}]
+    set lines [list "dc $input [control::number $low] [control::number $high] [control::number $check_step]"]
+    if {[string match slope* $when]} {
+        lappend lines "let slope = deriv(v($output))"
+    }
+    lappend lines "let gap = $gap" "let low = vecmin(gap)" "let high = vecmax(gap)"
+    lappend lines "if low < 0 & high > 0"
+    lappend lines "  meas dc m_found when $when $cross" "  echo \"$name = \$&m_found\""
+    lappend lines "else" "  echo \"$name = failed\"" "end" "destroy all"
+    return $lines
+}
+
+# the noise margin check's own sweeps: the rails from a two-point sweep, V_IL and V_IH where
+# ngspice's deriv of the output crosses a slope of -1 (+1 on a positive-unate path) in a
+# window around the first measurement's figure, and V_M by meas. The window is 50 mV either
+# side because unity_gain_half moves inv_1's V_IL by about 30 mV, and the crossing must stay
+# inside to be measured rather than failed.
+proc control::dc_check_block {session windows} {
+    set entries [control::dc_check_entries $session $windows]
+    set lines [control::dc_start $session {slope gap low high voh vol}]
+    set supplies {}
+    foreach entry $entries {
+        lassign $entry supply tag arc stateindex state window
+        if {$supply ni $supplies} {
+            lappend supplies $supply
+            lappend lines {*}[control::dc_supply $session $supply]
+        }
+        set source [control::lower v [dict get $arc input]]
+        set node [string tolower [dict get $arc input]]
+        set output [string tolower [dict get $arc output]]
+        lassign [control::dc_check_names $tag $arc $stateindex] voh vol vil vih vm
+        switch -- [dict get $state sense] {
+            negative_unate {
+                lassign {0 1} high low
+                set unity -1
+                set gap "slope + 1"
+                set crossing "v($output) - v($node)"
+                set equal "v($output)=v($node)"
+            }
+            positive_unate {
+                lassign {1 0} high low
+                set unity 1
+                set gap "slope - 1"
+                set half [control::number [expr {$supply / 2.0}]]
+                set crossing "v($output) - $half"
+                set equal "v($output)=$half"
+            }
+            default {
+                error "side state has sense [dict get $state sense], expected positive_unate or negative_unate"
+            }
+        }
+
+        lappend lines "* second measurement of [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag"
+        lappend lines {*}[control::hold_sides $session $arc $state $supply]
+        lappend lines "dc $source 0 [control::number $supply] [control::number $supply]"
+        lappend lines "let voh = v($output)\[$high\]" "let vol = v($output)\[$low\]"
+        lappend lines "echo \"$voh = \$&voh\"" "echo \"$vol = \$&vol\"" "destroy all"
+        lappend lines {*}[control::dc_window $source $output $supply [dict get $window vil] $gap "slope=$unity" cross=1 $vil]
+        lappend lines {*}[control::dc_window $source $output $supply [dict get $window vih] $gap "slope=$unity" cross=last $vih]
+        lappend lines {*}[control::dc_window $source $output $supply [dict get $window vm] $crossing $equal cross=1 $vm]
+    }
+    return [join $lines \n]\n
+}
+
+# every figure the second measurement prints, for the strict parser
+proc control::dc_check_expected {session windows} {
+    set names {}
+    foreach entry [control::dc_check_entries $session $windows] {
+        lassign $entry supply tag arc stateindex
+        lappend names {*}[control::dc_check_names $tag $arc $stateindex]
     }
     return $names
 }

@@ -2,6 +2,8 @@ namespace eval measure {
     variable point_kinds {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall}
     variable line_kinds {cmax slope intercept}
     variable ac_kinds {cin cpar}
+    variable curve_kinds {vtc}
+    variable check_kinds {vil2 vih2 vm2 voh2 vol2}
 }
 
 # lines NAME = VALUE; names with a colon are the session's own, the rest is ngspice's chatter
@@ -58,17 +60,23 @@ proc measure::kinds {} {
     variable point_kinds
     variable line_kinds
     variable ac_kinds
-    return [list {*}$point_kinds {*}$line_kinds {*}$ac_kinds level]
+    variable curve_kinds
+    variable check_kinds
+    return [list {*}$point_kinds {*}$line_kinds {*}$ac_kinds {*}$curve_kinds {*}$check_kinds level]
 }
 
 # a point of one arc and side state, KIND:TAG:INPUT.OUTPUT:STATE:K, K counting the points that
 # its pass lists for that state; the sizing line of one arc and side state, LINE:TAG:INPUT.OUTPUT:STATE;
 # an input's capacitance in one side state, cin:TAG:INPUT.OUTPUT:STATE; the output's C_par with
-# the input held low or high, cpar:TAG:INPUT.OUTPUT:LEVEL; and an output's level under input
-# vector K of the truth table, level:TAG:OUTPUT:K. An index may be a loop variable of the block ($k).
+# the input held low or high, cpar:TAG:INPUT.OUTPUT:LEVEL; step K of a DC transfer sweep,
+# vtc:TAG:INPUT.OUTPUT:STATE:K; a figure of the second DC measurement, such as
+# vil2:TAG:INPUT.OUTPUT:STATE; and an output's level under input vector K of the truth table,
+# level:TAG:OUTPUT:K. An index may be a loop variable of the block ($k) or a vector ($&k).
 proc measure::name {kind tag args} {
     variable point_kinds
     variable line_kinds
+    variable curve_kinds
+    variable check_kinds
     measure::word $tag "supply tag"
     if {$kind eq "level"} {
         if {[llength $args] != 2} {
@@ -79,10 +87,10 @@ proc measure::name {kind tag args} {
         measure::slot $vector
         return level:$tag:$output:$vector
     }
-    if {$kind in $point_kinds} {
+    if {$kind in $point_kinds || $kind in $curve_kinds} {
         set count 4
         set takes "an input, an output, a side state and a point"
-    } elseif {$kind in $line_kinds || $kind eq "cin"} {
+    } elseif {$kind in $line_kinds || $kind in $check_kinds || $kind eq "cin"} {
         set count 3
         set takes "an input, an output and a side state"
     } elseif {$kind eq "cpar"} {
@@ -114,6 +122,8 @@ proc measure::fields {name} {
     variable point_kinds
     variable line_kinds
     variable ac_kinds
+    variable curve_kinds
+    variable check_kinds
     set fields [split $name :]
     set kind [lindex $fields 0]
     foreach field [lrange $fields 1 end] {
@@ -123,9 +133,9 @@ proc measure::fields {name} {
     }
     if {$kind eq "level"} {
         set count 4
-    } elseif {$kind in $point_kinds} {
+    } elseif {$kind in $point_kinds || $kind in $curve_kinds} {
         set count 5
-    } elseif {$kind in $line_kinds || $kind in $ac_kinds} {
+    } elseif {$kind in $line_kinds || $kind in $ac_kinds || $kind in $check_kinds} {
         set count 4
     } else {
         error "measure $name has an unknown kind"
@@ -157,7 +167,7 @@ proc measure::fields {name} {
         return [dict create kind $kind tag $tag input [lindex $pins 0] output [lindex $pins 1] level $state]
     }
     set result [dict create kind $kind tag $tag input [lindex $pins 0] output [lindex $pins 1] state $state]
-    if {$kind in $point_kinds} {
+    if {$kind in $point_kinds || $kind in $curve_kinds} {
         dict set result point $point
     }
     return $result
@@ -173,9 +183,10 @@ proc measure::index {value} {
     return [regexp {^(0|[1-9][0-9]*)$} $value]
 }
 
-# an index in a name being made: a number or a loop variable of the block such as $i
+# an index in a name being made: a number, a loop variable of the block such as $i, or a
+# vector that a while loop counts with, such as $&k
 proc measure::slot {value} {
-    if {![measure::index $value] && ![regexp {^\$[a-z]+$} $value]} {
+    if {![measure::index $value] && ![regexp {^\$&?[a-z]+$} $value]} {
         error "measure name: index '$value' is neither a number nor a loop variable"
     }
 }

@@ -5,7 +5,7 @@ namespace eval whet {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach stage {spec corner kit cell deck control cache run measure table liberty effort effort_file check flow pending} {
+foreach stage {spec corner kit cell deck control cache run measure table transfer liberty effort effort_file check flow pending} {
     set path [file join [file dirname [info script]] $stage.tcl]
     if {![file isfile $path]} {
         error "whet stage file $path is missing"

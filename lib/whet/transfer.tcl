@@ -1,0 +1,218 @@
+namespace eval transfer {
+    # the magnitude of the slope at which V_IL and V_IH are read
+    variable unity 1
+    variable figures {vil vih vm nm_l nm_h}
+}
+
+proc transfer::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) <= 1.7976931348623157e308}
+}
+
+# the inputs at which VALUE crosses TARGET, by linear interpolation between the two points
+# around each change of side; a point exactly on the target is no crossing by itself, so a
+# slope that touches the target and turns back is not counted
+proc transfer::crossings {points target} {
+    set found {}
+    set last ""
+    foreach point $points {
+        lassign $point x value
+        set side [expr {$value > $target ? 1 : ($value < $target ? -1 : 0)}]
+        if {$side == 0} {
+            continue
+        }
+        if {$last ne "" && $side != [lindex $last 2]} {
+            lassign $last x0 value0
+            lappend found [expr {$x0 + ($target - $value0) * ($x - $x0) / ($value - $value0)}]
+        }
+        set last [list $x $value $side]
+    }
+    return $found
+}
+
+# V_IL, V_IH, V_M, V_OH, V_OL and both noise margins of one transfer curve; the points may
+# come in any order of input
+proc transfer::analyse {vin vout sense supply} {
+    variable unity
+    switch -- $sense {
+        negative_unate {set target [expr {-$unity}]}
+        positive_unate {set target $unity}
+        default {error "transfer curve has sense '$sense', expected positive_unate or negative_unate"}
+    }
+    if {![transfer::finite $supply] || $supply <= 0} {
+        error "transfer curve has supply '$supply', not a positive number"
+    }
+    if {[llength $vin] != [llength $vout]} {
+        error "transfer curve has [llength $vin] inputs and [llength $vout] outputs"
+    }
+    if {[llength $vin] < 3} {
+        error "transfer curve needs three points or more, got [llength $vin]"
+    }
+    set points {}
+    set k 0
+    foreach x $vin y $vout {
+        if {![transfer::finite $x] || ![transfer::finite $y]} {
+            error "transfer curve point $k is input '$x' and output '$y', not two finite numbers"
+        }
+        lappend points [list [expr {double($x)}] [expr {double($y)}]]
+        incr k
+    }
+    set points [lsort -real -index 0 $points]
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        if {[lindex $points $i 0] == [lindex $points $i-1 0]} {
+            error "transfer curve has two points at input [lindex $points $i 0] V"
+        }
+    }
+
+    # slope by central differences
+    set slopes {}
+    for {set i 1} {$i < [llength $points] - 1} {incr i} {
+        lassign [lindex $points $i-1] x0 y0
+        lassign [lindex $points $i+1] x1 y1
+        lappend slopes [list [lindex $points $i 0] [expr {($y1 - $y0) / ($x1 - $x0)}]]
+    }
+    set crossings [transfer::crossings $slopes $target]
+    if {[llength $crossings] == 0} {
+        error "transfer curve never reaches a slope of $target"
+    }
+    if {[llength $crossings] == 1} {
+        error "transfer curve crosses a slope of $target once only, at [format %.4f [lindex $crossings 0]] V"
+    }
+    set vil [tcl::mathfunc::min {*}$crossings]
+    set vih [tcl::mathfunc::max {*}$crossings]
+
+    # rails at the sweep ends, and the switching threshold
+    set first [lindex $points 0 1]
+    set final [lindex $points end 1]
+    if {$sense eq "negative_unate"} {
+        set voh $first
+        set vol $final
+        set level [lmap point $points {list [lindex $point 0] [expr {[lindex $point 1] - [lindex $point 0]}]}]
+        set where "the output never equals the input"
+    } else {
+        set vol $first
+        set voh $final
+        set half [expr {$supply / 2.0}]
+        set level [lmap point $points {list [lindex $point 0] [expr {[lindex $point 1] - $half}]}]
+        set where "the output never crosses half the supply"
+    }
+    set thresholds [transfer::crossings $level 0.0]
+    if {[llength $thresholds] == 0} {
+        error "transfer curve has no V_M: $where"
+    }
+    if {[llength $thresholds] > 1} {
+        error "transfer curve has [llength $thresholds] candidates for V_M, at [join [lmap x $thresholds {format %.4f $x}] {, }] V"
+    }
+    set vm [lindex $thresholds 0]
+    return [dict create vil $vil vih $vih vm $vm voh $voh vol $vol \
+        nm_l [expr {$vil - $vol}] nm_h [expr {$voh - $vih}] crossings $crossings]
+}
+
+proc transfer::supply {session tag} {
+    foreach supply [dict get $session supplies] {
+        if {[control::supply_tag $supply] eq $tag} {
+            return $supply
+        }
+    }
+    error "[dict get $session cell] is not run at supply $tag"
+}
+
+# the points {inputs outputs} of one sweep from the parsed transfer pass
+proc transfer::curve {session tag values arc stateindex} {
+    set supply [transfer::supply $session $tag]
+    set vin {}
+    set vout {}
+    foreach k [control::range [control::dc_points $supply]] {
+        set name [measure::name vtc $tag [dict get $arc input] [dict get $arc output] $stateindex $k]
+        if {![dict exists $values $name]} {
+            error "the transfer sweep of [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag has no point $k ($name)"
+        }
+        lappend vin [expr {$k * $control::dc_step}]
+        lappend vout [dict get $values $name]
+    }
+    return [list $vin $vout]
+}
+
+# the first measurement's figures of one arc and side state
+proc transfer::figures {session tag values arc stateindex} {
+    lassign [transfer::curve $session $tag $values $arc $stateindex] vin vout
+    set state [lindex [dict get $arc states] $stateindex]
+    if {$state eq ""} {
+        error "[dict get $arc input] to [dict get $arc output] has no side state $stateindex"
+    }
+    return [transfer::analyse $vin $vout [dict get $state sense] [transfer::supply $session $tag]]
+}
+
+# the windows of the second measurement from the first one's figures, by supply tag,
+# arc name and side state
+proc transfer::windows {results} {
+    set windows [dict create]
+    dict for {tag arcs} $results {
+        dict for {arcname states} $arcs {
+            dict for {stateindex figures} $states {
+                foreach figure {vil vih vm} {
+                    dict set windows $tag $arcname $stateindex $figure [dict get $figures $figure]
+                }
+            }
+        }
+    }
+    return $windows
+}
+
+# the second measurement's figures of one arc and side state from the parsed check pass
+proc transfer::checked {tag values arc stateindex} {
+    set figures [dict create]
+    foreach kind {vil2 vih2 vm2 voh2 vol2} {
+        set name [measure::name $kind $tag [dict get $arc input] [dict get $arc output] $stateindex]
+        if {![dict exists $values $name]} {
+            error "the second measurement of [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag has no $name"
+        }
+        dict set figures [string range $kind 0 end-1] [dict get $values $name]
+    }
+    dict set figures nm_l [expr {[dict get $figures vil] - [dict get $figures vol]}]
+    dict set figures nm_h [expr {[dict get $figures voh] - [dict get $figures vih]}]
+    return $figures
+}
+
+# the side state with the smaller of its two noise margins least, from figures by state
+# index; the lowest index wins a tie
+proc transfer::worst {states} {
+    if {[dict size $states] == 0} {
+        error "no side state to judge"
+    }
+    set worst ""
+    foreach stateindex [lsort -integer [dict keys $states]] {
+        set figures [dict get $states $stateindex]
+        foreach figure {nm_l nm_h} {
+            if {![dict exists $figures $figure] || ![transfer::finite [dict get $figures $figure]]} {
+                error "side state $stateindex has no finite $figure"
+            }
+        }
+        set margin [expr {min([dict get $figures nm_l], [dict get $figures nm_h])}]
+        if {$worst eq "" || $margin < [lindex $worst 1]} {
+            set worst [list $stateindex $margin]
+        }
+    }
+    return [lindex $worst 0]
+}
+
+# each figure of the first measurement against the second, the difference in mV
+proc transfer::compare {first second bound_mv} {
+    variable figures
+    if {![transfer::finite $bound_mv] || $bound_mv <= 0} {
+        error "noise margin bound '$bound_mv' is not a positive number of mV"
+    }
+    set result [dict create]
+    foreach figure $figures {
+        foreach {label set} [list first $first second $second] {
+            if {![dict exists $set $figure] || ![transfer::finite [dict get $set $figure]]} {
+                error "the $label measurement has no finite $figure"
+            }
+        }
+        set one [dict get $first $figure]
+        set two [dict get $second $figure]
+        set difference [expr {1000.0 * ($one - $two)}]
+        dict set result $figure [dict create first $one second $two difference_mv $difference \
+            pass [expr {abs($difference) <= $bound_mv}]]
+    }
+    return $result
+}
