@@ -285,7 +285,7 @@ test effort-check-pass {every figure of the synthetic corner is within its bound
     set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} [library_of]]
     list [dict get $result count] [llength [dict get $result misses]] \
         [llength [lsearch -all [dict get $result lines] "unseen *"]]
-} -result {18 0 12}
+} -result {28 0 12}
 
 test effort-check-unseen {an unseen point shifted past its bound misses and is named} -body {
     set data [synthetic]
@@ -369,6 +369,26 @@ test effort-check-ring-error {a ring that did not run misses} -body {
     dict set data ring [dict create error "the ring run failed: no swing"]
     dict get [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]] misses
 } -result {{ring: the ring run failed: no swing}}
+
+test effort-check-noise-margin {a DC figure whose two measurements differ just past 10 mV misses, just inside passes} -body {
+    set data [synthetic]
+    dict set data cells inv_a transfer [transfer_of 0.01001]
+    set past [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
+    dict set data cells inv_a transfer [transfer_of -0.00999]
+    set inside [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
+    list [llength [dict get $past misses]] [llength [dict get $inside misses]] [lindex [dict get $past misses] 0]
+} -match glob -result {1 0 {noise margins inv_a A to Y side state 0, Whet's sweep/ngspice's measure: VIL 0.6900/0.7000 V (-10.01 mV), * against 10 mV, MISS: past the noise margin bound}}
+
+test effort-largest-shift-order {the figure whose two measurements differ most is found in either order} -body {
+    set a [list A Y 0 vil [dict create difference_mv 3.0]]
+    set b [list A Y 1 vih [dict create difference_mv -12.0]]
+    set c [list B Y 0 vm [dict create difference_mv 11.0]]
+    list [lindex [effort::largest_shift [list $a $b $c]] 3] [lindex [effort::largest_shift [list $c $b $a]] 3]
+} -result {vih vih}
+
+test effort-largest-shift-empty {no figure to judge fails} -body {
+    effort::largest_shift {}
+} -returnCodes error -result {no DC transfer figure to judge}
 
 test effort-check-empty {a file with no cell misses} -body {
     set data [synthetic]

@@ -277,7 +277,7 @@ test whet-check-pass {every figure within its bound passes, each printed} -body 
     list $code [llength [lsearch -all [lines $out] "unseen *within"]] [lindex [lines $out] end] $err
 } -cleanup {
     file delete -force [file join $project build]
-} -result {0 12 {check sf_025C_1v80: all 18 figures within their bounds} {}}
+} -result {0 12 {check sf_025C_1v80: all 28 figures within their bounds} {}}
 
 test whet-check-left-out {a cell left out and not on the pending list fails, with its reason} -body {
     set data [synthetic]
@@ -287,7 +287,7 @@ test whet-check-left-out {a cell left out and not on the pending list fails, wit
     list $code [lindex [lines $err] 0] [lindex [lines $err] end]
 } -cleanup {
     file delete -force [file join $project build]
-} -result {1 {miss: left out inv_c and not listed on signoff/pending as miss:cell:inv_c: 6 unseen points past the unseen-h bound of 5% or 2 ps} {whet: check sf_025C_1v80: 1 of 18 figures miss their bounds or stand unlisted}}
+} -result {1 {miss: left out inv_c and not listed on signoff/pending as miss:cell:inv_c: 6 unseen points past the unseen-h bound of 5% or 2 ps} {whet: check sf_025C_1v80: 1 of 28 figures miss their bounds or stand unlisted}}
 
 test whet-check-no-library {an effort file without its library fails, naming the library} -body {
     effort_file_of [synthetic] sf_025C_1v80 release

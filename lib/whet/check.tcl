@@ -84,6 +84,51 @@ proc check::effort {data bounds rows liberty} {
             }
         }
 
+        # both DC measurements of every arc and side state
+        if {![dict exists $cell transfer] || [llength [dict get $cell transfer]] == 0} {
+            error "effort file: $cellname has no DC transfer"
+        }
+        foreach arc [dict get $cell transfer] {
+            set label "$cellname [dict get $arc input] to [dict get $arc output]"
+            foreach record [dict get $arc side_states] {
+                set state [check::field $record $label side_state_index]
+                set measured [dict create]
+                foreach part {sweep check} {
+                    foreach name {vil vih vm vol voh nm_l nm_h} {
+                        dict set measured $part $name [check::field $record "$label side state $state $part" $part ${name}_v]
+                    }
+                }
+                set compared [transfer::compare [dict get $measured sweep] [dict get $measured check] \
+                    [spec::get $bounds noise_margin_mv]]
+                set parts {}
+                set pass 1
+                dict for {name result} $compared {
+                    lappend parts [format "%s %.4f/%.4f V (%+.2f mV)" [string toupper $name] [dict get $result first] \
+                        [dict get $result second] [dict get $result difference_mv]]
+                    set pass [expr {$pass && [dict get $result pass]}]
+                    incr count
+                }
+                set line [format "noise margins %s side state %d, Whet's sweep/ngspice's measure: %s, against %g mV, %s" \
+                    $label $state [join $parts ", "] [spec::get $bounds noise_margin_mv] [check::verdict $pass]]
+                lappend lines $line
+                if {!$pass} {
+                    lappend misses "$line: past the noise margin bound"
+                }
+            }
+            set worst [check::field $arc $label worst_side_state_index]
+            set record ""
+            foreach candidate [dict get $arc side_states] {
+                if {[dict get $candidate side_state_index] == $worst} {
+                    set record $candidate
+                }
+            }
+            if {$record eq ""} {
+                error "effort file: $label names side state $worst as its worst, which it does not hold"
+            }
+            lappend lines [format "figure %s worst side state %d: V_M %.4f V, NM_L %.4f V, NM_H %.4f V" $label $worst \
+                [dict get $record sweep vm_v] [dict get $record sweep nm_l_v] [dict get $record sweep nm_h_v]]
+        }
+
         # R_eff of the inverter family at h = 16
         if {[dict exists $cell reff]} {
             set reff [dict get $cell reff]

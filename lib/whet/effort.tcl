@@ -304,12 +304,7 @@ proc effort::next {jobname last} {
     set entry [dict get $live $jobname]
     set session [dict get $entry session]
     if {[dict get $entry kind] eq "ac"} {
-        if {$last eq ""} {
-            dict set live $jobname asked {}
-            return [dict create block [control::ac_block $session] expected [control::ac_expected $session]]
-        }
-        dict set live $jobname values [dict get $last values]
-        return ""
+        return [effort::ac_next $jobname $last]
     }
     if {$last eq ""} {
         return [effort::ask $jobname truth]
@@ -347,6 +342,48 @@ proc effort::next {jobname last} {
         }
     }
     error "effort job $jobname has no pass after [dict get $asked pass]"
+}
+
+# the small-signal job: the AC pass, then the DC transfer sweep of every arc and side state read
+# with Whet's own slope code, then ngspice's own measures in windows around what it found
+proc effort::ac_next {jobname last} {
+    variable live
+    set entry [dict get $live $jobname]
+    set session [dict get $entry session]
+    if {$last eq ""} {
+        dict set live $jobname stage ac
+        return [dict create block [control::ac_block $session] expected [control::ac_expected $session]]
+    }
+    set values [dict get $last values]
+    switch -- [dict get $entry stage] {
+        ac {
+            dict set live $jobname values $values
+            dict set live $jobname stage dc
+            return [dict create block [control::dc_block $session] expected [control::dc_expected $session]]
+        }
+        dc {
+            set first [dict create]
+            foreach supply [dict get $session supplies] {
+                set tag [control::supply_tag $supply]
+                foreach arc [dict get $session arcs] {
+                    foreach stateindex [control::range [llength [dict get $arc states]]] {
+                        dict set first $tag [table::arcname $arc] $stateindex \
+                            [transfer::figures $session $tag $values $arc $stateindex]
+                    }
+                }
+            }
+            dict set live $jobname transfer $first
+            dict set live $jobname stage check
+            set windows [transfer::windows $first]
+            return [dict create block [control::dc_check_block $session $windows] \
+                expected [control::dc_check_expected $session $windows]]
+        }
+        check {
+            dict set live $jobname checked $values
+            return ""
+        }
+    }
+    error "small-signal job $jobname has no pass after [dict get $entry stage]"
 }
 
 # one FO4 run per supply that has not settled; the first input slew is the sizing line's
@@ -712,7 +749,8 @@ proc effort::corner {corner library results bounds} {
         set values [dict get $live $cellname@$spec/ac values]
         set pins [effort::pins [dict get $live $cellname@$spec/ac session] $tag $values $capacitances \
             [spec::get $bounds pin_capacitance_pct]]
-        set figure [dict create arcs $arcs unseen $unseen pins $pins]
+        set transfer [effort::transfer [dict get $live $cellname@$spec/ac] $tag [spec::get $bounds noise_margin_mv]]
+        set figure [dict create arcs $arcs unseen $unseen pins $pins transfer $transfer]
         if {$cellname in $family} {
             set delays [dict create]
             foreach arc $arcs {
@@ -750,6 +788,29 @@ proc effort::corner {corner library results bounds} {
     return [dict create inverter $inverter cells $figures left_out $left_out \
         fo4 [dict create slew [dict get $fo4 fo4 $tag] runs [dict get $fo4 history $tag] \
             load [expr {$effort::fo4_h * [dict get $fo4 cin $tag A]}]]]
+}
+
+# both DC measurements of every arc and side state, compared figure by figure, with the worst
+# side state of each arc named
+proc effort::transfer {entry tag bound} {
+    set session [dict get $entry session]
+    set arcs {}
+    foreach arc [dict get $session arcs] {
+        set arcname [table::arcname $arc]
+        set states [dict create]
+        set records {}
+        foreach stateindex [control::range [llength [dict get $arc states]]] {
+            set first [dict get $entry transfer $tag $arcname $stateindex]
+            set second [transfer::checked $tag [dict get $entry checked] $arc $stateindex]
+            dict set states $stateindex $first
+            set state [lindex [dict get $arc states] $stateindex]
+            lappend records [dict create state $stateindex side [dict get $state side] sense [dict get $state sense] \
+                first $first second $second compared [transfer::compare $first $second $bound]]
+        }
+        lappend arcs [dict create input [dict get $arc input] output [dict get $arc output] \
+            worst [transfer::worst $states] states $records]
+    }
+    return $arcs
 }
 
 # the second pin capacitance of each input, the largest over the side states of its arcs
@@ -796,6 +857,22 @@ proc effort::reason {figure bounds} {
         lappend parts [format "R_eff at h = %g is %.4g kohm against %.4g kohm from tau (%.2f%%, bound %g%%)" \
             [dict get $reff h] [expr {[dict get $reff measured] / 1e3}] [expr {[dict get $reff predicted] / 1e3}] \
             [dict get $reff error_pct] [spec::get $bounds reff_pct]]
+    }
+    set failing {}
+    foreach arc [dict get $figure transfer] {
+        foreach record [dict get $arc states] {
+            dict for {name compared} [dict get $record compared] {
+                if {![dict get $compared pass]} {
+                    lappend failing [list [dict get $arc input] [dict get $arc output] [dict get $record state] $name $compared]
+                }
+            }
+        }
+    }
+    if {[llength $failing] > 0} {
+        lassign [effort::largest_shift $failing] input output state name compared
+        lappend parts [format "%d DC transfer figures past the noise margin bound of %g mV, worst %s of %s to %s in side state %d: %.4f V by Whet's sweep, %.4f V by ngspice's own measure (%.2f mV)" \
+            [llength $failing] [spec::get $bounds noise_margin_mv] $name $input $output $state \
+            [dict get $compared first] [dict get $compared second] [dict get $compared difference_mv]]
     }
     dict for {pin data} [dict get $figure pins] {
         if {![dict get $data pass]} {
@@ -854,4 +931,20 @@ proc effort::ring {ring inverter pct} {
     }
     return [dict create slew [dict get $fixed slew] tp [dict get $fixed tp] load [dict get $fixed load] \
         runs [dict get $fixed history] stages $stages]
+}
+
+# of {input output state figure compared} items, the one whose two measurements differ most; the
+# first wins a tie
+proc effort::largest_shift {items} {
+    set largest ""
+    foreach item $items {
+        set difference [expr {abs([dict get [lindex $item 4] difference_mv])}]
+        if {$largest eq "" || $difference > [lindex $largest 0]} {
+            set largest [list $difference $item]
+        }
+    }
+    if {$largest eq ""} {
+        error "no DC transfer figure to judge"
+    }
+    return [lindex $largest 1]
 }

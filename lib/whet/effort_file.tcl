@@ -92,6 +92,32 @@ proc effort_file::pin {data} {
         error_pct [effort_file::number [dict get $data error_pct]]]
 }
 
+proc effort_file::volts {figures} {
+    set fields {}
+    foreach name {vil vih vm vol voh nm_l nm_h} {
+        lappend fields ${name}_v [effort_file::number [dict get $figures $name]]
+    }
+    return [effort_file::object {*}$fields]
+}
+
+proc effort_file::transfer {arc} {
+    set states [lmap record [dict get $arc states] {
+        set differences {}
+        dict for {name compared} [dict get $record compared] {
+            lappend differences ${name}_mv [effort_file::number [dict get $compared difference_mv]]
+        }
+        effort_file::object side_state_index [dict get $record state] \
+            side_state [effort_file::object {*}[dict get $record side]] \
+            sense [json::write string [dict get $record sense]] \
+            sweep [effort_file::volts [dict get $record first]] \
+            check [effort_file::volts [dict get $record second]] \
+            difference [effort_file::object {*}$differences]
+    }]
+    return [effort_file::object input [json::write string [dict get $arc input]] \
+        output [json::write string [dict get $arc output]] worst_side_state_index [dict get $arc worst] \
+        side_states [effort_file::items $states]]
+}
+
 proc effort_file::cell {figure} {
     set pins {}
     dict for {pin data} [dict get $figure pins] {
@@ -99,7 +125,8 @@ proc effort_file::cell {figure} {
     }
     set fields [list arcs [effort_file::items [lmap arc [dict get $figure arcs] {effort_file::arc $arc}]] \
         unseen [effort_file::items [lmap point [dict get $figure unseen] {effort_file::unseen $point}]] \
-        pins [effort_file::object {*}$pins]]
+        pins [effort_file::object {*}$pins] \
+        transfer [effort_file::items [lmap arc [dict get $figure transfer] {effort_file::transfer $arc}]]]
     if {[dict exists $figure reff]} {
         lappend fields reff [effort_file::reff [dict get $figure reff]]
     }
@@ -174,7 +201,7 @@ proc effort_file::text {data} {
         run [effort_file::object command [json::write string [dict get $data command]] \
             revision [json::write string [flow::git_revision]] ngspice [json::write string [run::version]] \
             written_utc [json::write string [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]]] \
-        bounds [effort_file::object {*}[concat {*}[lmap key {unseen_stage_pct unseen_stage_ps reff_pct pin_capacitance_pct ring_pct} {
+        bounds [effort_file::object {*}[concat {*}[lmap key {unseen_stage_pct unseen_stage_ps reff_pct pin_capacitance_pct ring_pct noise_margin_mv} {
             list $key [effort_file::number [spec::get $bounds $key]]
         }]]] \
         h_fit [effort_file::items $effort::fit_h] h_unseen [effort_file::items $effort::unseen_h] \

@@ -18,6 +18,14 @@ proc family_fits {} {
     return $fits
 }
 
+# one arc's DC transfer in one side state, the check's figures moved by SHIFT volts
+proc transfer_of {shift} {
+    set first [dict create vil 0.69 vih 0.88 vm 0.80 vol 0.0 voh 1.8 nm_l 0.69 nm_h 0.92]
+    set second [dict map {name value} $first {expr {$value + $shift}}]
+    list [dict create input A output Y worst 0 states [list [dict create state 0 side {} sense negative_unate \
+        first $first second $second compared [transfer::compare $first $second 10]]]]
+}
+
 # a corner as effort::corner returns it, from the two inverters above
 proc synthetic {} {
     set fits [family_fits]
@@ -29,7 +37,7 @@ proc synthetic {} {
         set arcs [effort::normalise $arcs $family]
         set reff [effort::reff [expr {(12.0 * 16 + 18) * 1e-12}] [expr {(8.0 * 16 + 10) * 1e-12}] 2e-15 $family 5]
         dict set cells $cellname [dict create arcs $arcs unseen [effort::unseen $arcs $taus 5 2] \
-            pins [dict create A [effort::pin_capacitance 2e-15 {2.05e-15} 10]] reff $reff]
+            pins [dict create A [effort::pin_capacitance 2e-15 {2.05e-15} 10]] reff $reff transfer [transfer_of 0.0001]]
         dict set members $cellname [dict merge [dict create reff $reff] [effort::gamma 2.4e-15 2.0e-15 2e-15]]
     }
     dict set family members $members
@@ -40,7 +48,7 @@ proc synthetic {} {
         figures [dict create 11 {frequency 1.7155e9 swing 1.9} 31 {frequency 0.6087e9 swing 1.9}]] $family 5]
     set corner [dict create name tt_025C_1v80 process tt temperature 25 supply 1.8 view plain extrapolation 0]
     return [dict create corner $corner command "whet anchor tt_025C_1v80" \
-        bounds [dict create unseen_stage_pct 5 unseen_stage_ps 2 reff_pct 5 pin_capacitance_pct 10 ring_pct 5] \
+        bounds [dict create unseen_stage_pct 5 unseen_stage_ps 2 reff_pct 5 pin_capacitance_pct 10 ring_pct 5 noise_margin_mv 10] \
         inverter $family cells $cells left_out [dict create] ring $ring \
         fo4 [dict create slew 50e-12 load 8e-15 runs {{40e-12 49e-12} {49e-12 50e-12}}]]
 }
