@@ -16,7 +16,7 @@ The architecture was reviewed before any design work, and the first eight rows b
      - The 11-stage inv_1 ring predicted from t_p at the FO4 slew ran 35 to 42% slow against a direct run.
      - high
      - t_p comes from Whet's own inv_1 tables at one inv_1 input load, at the slew where the transition tables reach their fixed point.
-     - Not built yet. The ring check at N = 11 and N = 31 (ring.tcl) will carry it, at the anchor and at every new corner. Pending: build:effort:ring.
+     - The ring check at N = 11 and N = 31 in ``whet check``, run by CI at the anchor and at sf_025C_1v80 (1.7049 GHz predicted against 1.7155 GHz at N = 11 and tt_025C_1v80, -0.62%), and tests/ring.test (the fixed point of a table worked by hand, steps just past and inside 0.5%, stand-in rings whose period is 2 N R C ln 2, and both rings of inv_1 at both corners).
    * - 2
      - Pin A of inv_1: charge over swing gives 2.06 fF, AC at one bias gives 1.59 to 3.02 fF, so a 10% comparison of the two fails on a clean build.
      - high

@@ -309,7 +309,7 @@ Each arc with more than one side state runs every state at h = 4, and each outpu
 
 The small-signal pass uses its own circuit (decks/ac.sp), with a DC source on every input and, on every output, an ideal source joined through a resistor that is 1 Tohm (output free) or 1 milliohm (output forced). Each sweep has 180 equal steps from 0 to the supply, with ``ac lin 1`` at 1 MHz at each step, and C is -Im(I) / (2 pi f) of the swept source. Integrated by the trapezoid rule, it is the charge over swing of a quasi-static edge, which is the quantity that the Liberty capacitance measures by charge over swing.
 
-Three checks decide whether a cell stays in the effort file. Every input and output edge is predicted at the unseen h and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:NAME, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff and pin capacitance from the figures it holds and from the pin capacitances of the library as written (a file whose Liberty capacitance differs from the library's is stale and fails), prints each against its bound together with tau, p_inv, gamma, g and p, and names the worst unseen point. It fails when a figure of the file misses or a cell left out is not on signoff/pending by name. CI runs it at both corners.
+Four checks decide whether a cell stays in the effort file. Every input and output edge is predicted at the unseen h and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. Each figure of the DC transfer must agree with ngspice's own measure within 10 mV (section DC transfer). A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:NAME, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff, pin capacitance, noise margin comparison and ring prediction from the figures it holds and from the pin capacitances of the library as written (a file whose Liberty capacitance differs from the library's is stale and fails), prints each against its bound together with tau, p_inv, gamma, g and p, and names the worst unseen point. It fails when a figure of the file misses or a cell left out is not on signoff/pending by name. CI runs it at both corners.
 
 The .ci/run of revision e811e7a, on a fresh clone with an empty HOME pinned to two cores, wrote these figures, and ``whet check`` passed every one of its 110 figures at each corner (reports/check.tt_025C_1v80.txt and reports/check.sf_025C_1v80.txt). The effort stage took 61.7 s at tt_025C_1v80 and 76.5 s at sf_025C_1v80, with 17 model loads at each corner.
 
@@ -347,6 +347,20 @@ At each corner 60 of the 90 unseen points run slower than predicted, by up to 1.
 The file keys every record by input, output, side state and output edge, because one input can reach two outputs (fa_2's CIN drives COUT and SUM) or one output by two paths (mux2i_1's S, depending on A0 and A1). Its keys carry their units (tau_rise_ps, cin_ff, reff_kohm), and it names its corner, its bounds, the command, the revision and the ngspice version that made it. A chain stage will name its cell, input, output and side state, and the prediction and the transistor-level deck of a chain will both use that path.
 
 tests/effort_accuracy.test runs the effort stage on the inverter family and nand3_1 at tt_025C_1v80 and compares its figures with batch decks of its own, whose ramps and measures share no code with Whet's. In a run of the file as committed at revision b266825, inv_1 at four times its input capacitance, driven at the file's FO4 slew of 66.70 ps, gave back 66.56 ps. inv_4 at 2 and 6 times its input capacitance gave tau_rise 15.390 ps and tau_fall 7.186 ps against 15.363 and 7.332 ps in the file, and p_inv_rise 2.598 and p_inv_fall 3.832 against 2.605 and 3.618. The fall figures differ more because the family's fall line bends at small h (inv_1's fall delay lies 8.7% under the line at h = 1), so two points do not give the six-point fit. A triangle drive of inv_1's output gave C_par 0.6618 fF (input low) and 0.6024 fF (input high) against 0.6679 and 0.6039 fF from the AC sweep, and gamma 0.3076 against 0.3094. nand3_1's pin A driving a real inv_4 (h = 4.02) rose in 102.2 ps against 106.4 ps predicted (3.9% fast), but fell in 86.9 ps against 99.8 ps (12.9% fast), while a capacitor equal to inv_4's Liberty capacitance gives 100.0 ps. The same 86.7 to 87.3 ps came with inv_4 unloaded, at 8 fF, at 1 pF and with four inv_1 in its place, and inv_1 driving a real inv_4 ran 10.2% fast on its fall and 4.4% on its rise against a capacitor. A likely cause, which no run has shown yet, is that a gate takes less charge up to the driver's 50% crossing than its full-swing average, so that a capacitor of the Liberty capacitance overstates the load of a falling edge. The case is kept and stands on signoff/pending as miss:case:effort-real-gate-fall.
+
+DC transfer
+-----------
+
+The small-signal session of each cell takes two more passes. The first sweeps every input of every arc from 0 to the supply in 1 mV steps with ``dc``, in each sensitising side state, with the output free, and prints every point of the output. Whet's own code then takes the slope by central differences and finds where it crosses -1 (+1 on a positive-unate path) by linear interpolation between steps. V_IL is the lowest crossing and V_IH the highest, V_OH and V_OL are the output at the ends of the sweep, and V_M is the input at which the output equals the input (on a positive-unate path, where the output crosses half the supply). NM_L = V_IL - V_OL and NM_H = V_OH - V_IH. A curve with a missing or garbled point, with fewer than two crossings or with no V_M fails its cell rather than giving a margin. Each arc keeps every side state and names the worst, the one with the smallest of its two margins.
+
+The second pass is the noise margin check's reference. It sweeps each input again at 0.1 mV steps in a window of 50 mV either side of each crossing that the first found, and ngspice's own ``meas dc ... when`` on ``deriv`` of the output finds the slope points, with V_M from ``meas dc ... when v(y)=v(a)``. It shares neither the step nor the slope code with the first. The window is wide enough to hold the true crossing when the first is 35 mV off (the largest shift that the unity_gain_half fault makes, on a221oi_1). Before each ``meas``, the block checks that the window holds a crossing, because a ``meas`` that finds none prints an ngspice ``Error:`` line, which fails the session. Every figure of the two passes must agree within 10 mV. A cell whose figures do not agree leaves the effort file, and ``whet check`` recomputes each comparison from the file.
+
+tests/transfer.test compares V_M of inv_1 at tt_025C_1v80 with the alpha-power relation of "The CMOS Inverter", section Switching Threshold V_M and Sizing, V_M = (V_tn + r (V_DD - |V_tp|)) / (1 + r) with r = (beta_p / beta_n)^(1 / alpha), using V_t, alpha and k W of inv_1's own two devices fitted at gate levels of 0.9, 1.35 and 1.8 V. It gives 0.848 V against 0.797 V from the sweep. The NM_L and NM_H of the sweep (0.696 V and 0.924 V) lie under the bounds V_M - V_OL and V_OH - V_M that the hand V_M sets, and swapped they do not. The same fit at gate levels near the hvt pfet's threshold gives alpha_p = 5 and V_M = 0.929 V. That case is kept and runs only with ``-constraints listedMiss``.
+
+Ring oscillator
+---------------
+
+The ring prediction uses Whet's own inv_1 tables at the load of one inv_1 input, its Liberty capacitance. Starting from the smallest slew of the table, each step takes the mean of the rise and fall transitions at the current slew as the next one, until a step moves it by less than 0.5%, ten steps at most. t_p is the mean of cell_rise and cell_fall there, and the prediction is 1 / (2 N t_p). Odd rings of N = 11 and N = 31 inv_1 (decks/ring.sp), each stage driving the next input alone, run in one transient per supply. An ``.ic`` holds the first node low for the operating point. The period is the mean over periods 3 to 8 on that node, and a ring whose next node does not come within 10% of each rail within 20 stage delays fails. The prediction must lie within 5% of the direct run, and no pending row can excuse a miss. The FO4-slew effort model's figure, 1 / (2 N tau (1 + p_inv)), is printed beside it and not judged.
 
 Release
 -------

@@ -526,6 +526,27 @@ test transfer-hand-vm {V_M of inv_1 at tt_025C_1v80 is within 100 mV of the alph
         [expr {[dict get $hand vm] < 0.9}]
 } -result {1 0 1}
 
+# V_IL lies below V_M and V_IH above it, so NM_L is below V_M - V_OL and NM_H below V_OH - V_M;
+# with the hand V_M of 0.848 V that gives 0.848 V and 0.952 V, which inv_1's NM_L of 0.696 V and
+# NM_H of 0.924 V meet and the swapped pair (0.924 V against 0.848 V) does not; the hand V_M below
+# half the supply also puts NM_L below NM_H
+test transfer-hand-margins {NM_L and NM_H of inv_1 lie under the bounds that the hand V_M sets, and swapped they do not} -body {
+    if {$hand eq ""} {
+        return "the device deck printed [dict size $currents] of 20 currents"
+    }
+    if {[dict get $live inv_1 status] ne "ok"} {
+        return [dict get $live inv_1 error]
+    }
+    set figures [dict get $first inv_1 1v80 A.Y 0]
+    set vm [dict get $hand vm]
+    set low [expr {$vm - [dict get $figures vol]}]
+    set high [expr {[dict get $figures voh] - $vm}]
+    set nml [dict get $figures nm_l]
+    set nmh [dict get $figures nm_h]
+    list [expr {$nml < $low && $nmh < $high}] [expr {$nmh < $low && $nml < $high}] \
+        [expr {($vm < 0.9) == ($nml < $nmh)}] [expr {($vm < 0.9) == ($nmh < $nml)}]
+} -result {1 0 1 0}
+
 # the first gate levels tried, around the middle of the supply at half-supply drains, lie near
 # the hvt pfet's threshold, where the fitted alpha_p of 5 shows that the law does not hold
 test transfer-hand-vm-threshold {V_M of inv_1 is within 100 mV of the hand calculation fitted at gate levels 0.7, 0.9 and 1.1 V} -constraints listedMiss -body {

@@ -1,6 +1,6 @@
 # Whet
 
-Whet re-characterises sky130_fd_sc_hd combinational cells at process, voltage and temperature corners that the kit does not ship. For each corner it writes a Liberty file that OpenSTA and Yosys read, with NLDM delay and transition tables, pin capacitances, functions and timing senses, and every number in it comes from Whet's own ngspice runs on the kit's netlists. Beside each library it writes a logical-effort file with tau, p_inv, gamma, and g and p of every input and output edge, fitted from its own runs and checked against direct runs at unseen loads. Whet is a Tcl 8.6 package driven by the command `bin/whet`.
+Whet re-characterises sky130_fd_sc_hd combinational cells at process, voltage and temperature corners that the kit does not ship. For each corner it writes a Liberty file that OpenSTA and Yosys read, with NLDM delay and transition tables, pin capacitances, functions and timing senses, and every number in it comes from Whet's own ngspice runs on the kit's netlists. Beside each library it writes a logical-effort file with tau, p_inv, gamma, and g and p of every input and output edge, fitted from its own runs and checked against direct runs at unseen loads, the noise margins of every input, and the inv_1 ring predicted from its own tables. Whet is a Tcl 8.6 package driven by the command `bin/whet`.
 
 ## Set-up
 
@@ -21,7 +21,7 @@ Run the tests:
 | `whet corners` | lists the kit's shipped corners and the corner specs in corners/, marking duplicates and extrapolations; a spec that can't be read is listed with its error, and the command then exits 1 |
 | `whet characterise CORNER [-cells LIST] [-jobs N]` | characterises a spec or one of its expanded corners and writes build/lib/VIEW/sky130_fd_sc_hd__CORNER.lib, VIEW being the spec's view key |
 | `whet anchor CORNER [-cells LIST] [-view plain\|extracted] [-jobs N]` | the same at a corner the kit ships, written under build/anchor and never released |
-| `whet check CORNER [-view plain\|extracted]` | the project's own accuracy checks of the corner's effort file (unseen h, R_eff, second pin capacitance), each figure printed against its bound in spec/whet.spec; fails on a miss or on a cell left out of the file that signoff/pending does not name |
+| `whet check CORNER [-view plain\|extracted]` | the project's own accuracy checks of the corner's effort file (unseen h, R_eff, second pin capacitance, noise margins against ngspice's own measures, the inv_1 rings), each figure printed against its bound in spec/whet.spec; fails on a miss or on a cell left out of the file that signoff/pending does not name |
 | `whet pending` | prints signoff/pending and fails if an accuracy check or a pattern row stands on it |
 
 CORNER is a spec name from corners/ (every supply of the spec) or one expanded corner name. Cells are given by short or full name, and leaving `-cells` out runs the whole table in cells/sky130_fd_sc_hd.cells. An empty list and a cell named twice are refused. `-jobs` takes a count of one or more, and leaving it out uses the core count. The view of a new corner is its spec's view key, so `whet characterise` takes no `-view`. Each cell and corner spec has one live ngspice session on one thread, which loads the models once and takes every pass of that cell, and a run that was stopped resumes at the first pass that is not in build/cache. A spec whose corner equals a shipped one is refused with the name of the shipped file. A temperature outside -40 to 125 C is announced as an extrapolation before the first run and noted in the library's comment. A spec in corners/ that can't be read, or that gives the same corner name as another, is skipped with a one-line notice, and asking for it fails with its error.
@@ -32,7 +32,7 @@ Once the libraries are written, a corner whose library holds the inverter family
 
 ## Sign-off
 
-`signoff run signoff/hd_anchor.toml` and `signoff run signoff/hd_corners.toml` judge the written libraries against fresh ngspice runs and, at the anchor, against the kit's own tables. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every part of the specification not built yet and every miss with its measured error. The anchor's configuration also plants the faults in tests/faults in a copy of the project: effort_fit_swapped must fail `whet check`, and delay_from_10pct, rebuilt on inv_1 and nand3_1, must fail signoff's arcs check. `signoff` is a tool that the project needs and does not carry. `whet check` covers the effort figures, which signoff does not judge, and CI runs it at both corners.
+`signoff run signoff/hd_anchor.toml` and `signoff run signoff/hd_corners.toml` judge the written libraries against fresh ngspice runs and, at the anchor, against the kit's own tables. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every part of the specification not built yet and every miss with its measured error. The anchor's configuration also plants the faults in tests/faults in a copy of the project: effort_fit_swapped and unity_gain_half must fail `whet check`, and delay_from_10pct, rebuilt on inv_1 and nand3_1, must fail signoff's arcs check. `signoff` is a tool that the project needs and does not carry. `whet check` covers the effort figures, which signoff does not judge, and CI runs it at both corners.
 
 ## Layout
 
