@@ -229,7 +229,7 @@ test flow-characterise-effort-fails {an effort stage that fails keeps the librar
     rename saved_sessions run::sessions
     set ::whet::root $savedroot
     set ::failing *inv_2@*
-} -result {1 5 0 {- sf_025C_1v80 {the effort stage failed: the inverter family's rise delay does not grow with h (slope 0.0 s), and the old effort file is removed}}}
+} -result {1 5 0 {- sf_025C_1v80 {the effort stage failed: transfer curve never reaches a slope of -1, and the old effort file is removed}}}
 
 file delete -force $scratch
 cleanupTests
