@@ -75,15 +75,15 @@ test effort-fo4-five-runs {five runs that do not settle fail} -body {
 
 test effort-fo4-garbled {a run without a slew fails} -body {
     effort::fo4_step {{1e-10 failed}}
-} -returnCodes error -result {FO4 run 1 gave input slew '1e-10' and output slew 'failed', not two positive numbers}
+} -returnCodes error -result {run 1 of the FO4 slew gave input slew '1e-10' and output slew 'failed', not two positive numbers}
 
 test effort-fo4-zero {a slew of zero fails} -body {
     effort::fo4_step {{1e-10 0}}
-} -returnCodes error -match glob -result {FO4 run 1 gave *not two positive numbers}
+} -returnCodes error -match glob -result {run 1 of the FO4 slew gave *not two positive numbers}
 
 test effort-fo4-empty {no run yet fails} -body {
     effort::fo4_step {}
-} -returnCodes error -result {the FO4 iteration has no run yet}
+} -returnCodes error -result {the FO4 slew has no run yet}
 
 # the slowest side state
 

@@ -2,6 +2,15 @@ namespace eval deck {
     variable supply_pins {VPWR vpwr VPB vpwr VGND vgnd VNB vgnd}
 }
 
+# the placeholders that every circuit of a session fills alike
+proc deck::values {session} {
+    return [dict create \
+        CELL [dict get $session cell] CORNER [dict get $session corner] \
+        MODELS [dict get $session models] PROCESS [dict get $session process] \
+        NETLIST [dict get $session netlist] \
+        VDD [lindex [dict get $session supplies] 0] TEMP [dict get $session temperature]]
+}
+
 # fill {NAME} placeholders; lower-case braces are ngspice expressions and stay
 proc deck::render {template values} {
     set text $template
@@ -102,14 +111,10 @@ proc deck::circuit {session} {
         lappend loads "$load=1f"
         lappend capacitors "$load [string tolower $pin] vgnd {$load}"
     }
-    set values [dict create \
-        CELL [dict get $session cell] CORNER [dict get $session corner] \
-        MODELS [dict get $session models] PROCESS [dict get $session process] \
-        NETLIST [dict get $session netlist] \
-        VDD [lindex [dict get $session supplies] 0] RAMP [control::number [dict get $session ramp]] \
-        TEMP [dict get $session temperature] \
+    set values [dict merge [deck::values $session] [dict create \
+        RAMP [control::number [dict get $session ramp]] \
         LEVELS ".param [join $levels]" LOADS ".param [join $loads]" \
-        SOURCES [join $sources \n] PINS [deck::nodes $session] CAPACITORS [join $capacitors \n]]
+        SOURCES [join $sources \n] PINS [deck::nodes $session] CAPACITORS [join $capacitors \n]]]
     return [deck::render [deck::template arc] $values]
 }
 
@@ -143,12 +148,8 @@ proc deck::ac_circuit {session} {
         lappend resistances "$resistance=$control::free_resistance"
         lappend forces "vforce_$node force_$node vgnd dc 0 ac 0" "rforce_$node $node force_$node {$resistance}"
     }
-    set values [dict create \
-        CELL [dict get $session cell] CORNER [dict get $session corner] \
-        MODELS [dict get $session models] PROCESS [dict get $session process] \
-        NETLIST [dict get $session netlist] \
-        VDD [lindex [dict get $session supplies] 0] TEMP [dict get $session temperature] \
+    set values [dict merge [deck::values $session] [dict create \
         RESISTANCES ".param [join $resistances]" SOURCES [join $sources \n] \
-        PINS [deck::nodes $session] FORCES [join $forces \n]]
+        PINS [deck::nodes $session] FORCES [join $forces \n]]]
     return [deck::render [deck::template ac] $values]
 }

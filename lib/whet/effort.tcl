@@ -74,29 +74,34 @@ proc effort::fit {points} {
     return [dict create slope $slope intercept $intercept residuals $residuals largest $largest]
 }
 
-# the FO4 slew iteration: HISTORY holds {input output} slews of the runs so far; the slew has
-# settled once a run moves it by less than the tolerance, and the last output is the FO4 slew
-proc effort::fo4_step {history} {
-    variable fo4_tolerance
-    variable fo4_runs
+# an iteration that feeds each run's output slew back as the next input: HISTORY holds the
+# {input output} slews of the runs so far; it has settled once a run moves the slew by less than
+# TOLERANCE, and the last output is its slew, and it fails after RUNS runs that do not settle
+proc effort::settle {what history tolerance runs} {
     if {[llength $history] == 0} {
-        error "the FO4 iteration has no run yet"
+        error "$what has no run yet"
     }
     lassign [lindex $history end] input output
     foreach value [list $input $output] {
         if {![string is double -strict $value] || !($value > 0) || $value > 1e300} {
-            error "FO4 run [llength $history] gave input slew '$input' and output slew '$output', not two positive numbers"
+            error "run [llength $history] of $what gave input slew '$input' and output slew '$output', not two positive numbers"
         }
     }
-    set move [expr {abs($output - $input) / $input}]
-    if {$move < $fo4_tolerance} {
+    if {abs($output - $input) / $input < $tolerance} {
         return [list done $output]
     }
-    if {[llength $history] >= $fo4_runs} {
-        set runs [join [lmap run $history {format "%.4g to %.4g ps" [expr {[lindex $run 0] * 1e12}] [expr {[lindex $run 1] * 1e12}]}] ", "]
-        error "the FO4 slew did not settle within [format %g [expr {$fo4_tolerance * 100}]]% in $fo4_runs runs ($runs)"
+    if {[llength $history] >= $runs} {
+        set steps [join [lmap run $history {format "%.4g to %.4g ps" [expr {[lindex $run 0] * 1e12}] [expr {[lindex $run 1] * 1e12}]}] ", "]
+        error "$what did not settle within [format %g [expr {$tolerance * 100}]]% in $runs runs ($steps)"
     }
     return [list next $output]
+}
+
+# the FO4 slew of inv_1 at four times its input capacitance
+proc effort::fo4_step {history} {
+    variable fo4_tolerance
+    variable fo4_runs
+    return [effort::settle "the FO4 slew" $history $fo4_tolerance $fo4_runs]
 }
 
 # the side state of one arc whose output EDGE is slowest at one point; the lowest index wins a tie

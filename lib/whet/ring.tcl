@@ -73,27 +73,11 @@ proc ring::lookup {arc kind slew load} {
     table::interpolate [dict get $arc index_1] [dict get $arc index_2] [dict get $arc $kind] $slew $load
 }
 
-# HISTORY holds {input output} slews of the runs so far; the slew has settled once a run moves
-# it by less than the tolerance, and the last output is the fixed point
+# one step of the transition fixed point of the tables
 proc ring::step {history} {
     variable tolerance
     variable runs
-    if {[llength $history] == 0} {
-        error "the transition fixed point has no run yet"
-    }
-    lassign [lindex $history end] input output
-    ring::positive $input "the input slew of run [llength $history]"
-    ring::positive $output "the output slew of run [llength $history]"
-    if {abs($output - $input) / $input < $tolerance} {
-        return [list done $output]
-    }
-    if {[llength $history] >= $runs} {
-        set steps [join [lmap run $history {
-            format "%.4g to %.4g ps" [expr {[lindex $run 0] * 1e12}] [expr {[lindex $run 1] * 1e12}]
-        }] ", "]
-        error "the transition fixed point did not settle within [format %g [expr {$tolerance * 100}]]% in $runs runs ($steps)"
-    }
-    return [list next $output]
+    return [effort::settle "the transition fixed point" $history $tolerance $runs]
 }
 
 # the slew at which a stage's output slew, the mean of rise_transition and fall_transition at
@@ -217,12 +201,8 @@ proc ring::circuit {session} {
         }
         lappend conditions ".ic v([ring::node $stages 0])=0"
     }
-    set values [dict create \
-        CELL [dict get $session cell] CORNER [dict get $session corner] \
-        MODELS [dict get $session models] PROCESS [dict get $session process] \
-        NETLIST [dict get $session netlist] \
-        VDD [lindex [dict get $session supplies] 0] TEMP [dict get $session temperature] \
-        RINGS [join $lines \n] CONDITIONS [join $conditions \n]]
+    set values [dict merge [deck::values $session] [dict create \
+        RINGS [join $lines \n] CONDITIONS [join $conditions \n]]]
     return [deck::render [deck::template ring] $values]
 }
 
