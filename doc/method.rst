@@ -261,7 +261,7 @@ The .ci/run of revision e4f65f3, which adds the truth table, the probes and nand
      - 721
      - 460.5 ps, C1 cell_rise at 5 ps, 36.6 fF
 
-In that run a221oi_1 started last of the eight sessions and ran alone at the end. Sessions now start with the cell that has the most arc and side-state pairs, and the same run of revision b77db7e took 1477 s: 98 s of unit tests, 626 s for the anchor, 734 s for sf_025C_1v80 and 19 s for sign-off, with the same transients and refinement points per cell. The same run of revision e811e7a, which adds the effort stage, the effort accuracy tests, ``whet check`` and the two planted faults of the anchor's configuration, took 1577 s: 154 s of unit tests, 552 s for the anchor (62 s of it the effort stage), 624 s for sf_025C_1v80 (77 s of effort), under a second for both ``whet check`` runs, and 246 s for sign-off, of which 232 s were the two faults.
+In that run a221oi_1 started last of the eight sessions and ran alone at the end. Sessions now start with the cell that has the most arc and side-state pairs, and the same run of revision b77db7e took 1477 s: 98 s of unit tests, 626 s for the anchor, 734 s for sf_025C_1v80 and 19 s for sign-off, with the same transients and refinement points per cell. The same run of revision e811e7a, which adds the effort stage, the effort accuracy tests, ``whet check`` and the two planted faults of the anchor's configuration, took 1577 s: 154 s of unit tests, 552 s for the anchor (62 s of it the effort stage), 624 s for sf_025C_1v80 (77 s of effort), under a second for both ``whet check`` runs, and 246 s for sign-off, of which 232 s were the two faults. The same run of revision 992191f, which adds the DC transfer, the rings and the unity_gain_half fault, took 1883 s: 222 s of unit tests, 628 s for the anchor (109 s of effort), 756 s for sf_025C_1v80 (156 s of effort), 1 s for both ``whet check`` runs and 276 s for sign-off, of which 261 s were the three faults.
 
 Agreement with signoff
 ----------------------
@@ -311,7 +311,7 @@ The small-signal pass uses its own circuit (decks/ac.sp), with a DC source on ev
 
 Four checks decide whether a cell stays in the effort file. Every input and output edge is predicted at the unseen h and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. Each figure of the DC transfer must agree with ngspice's own measure within 10 mV (section DC transfer). A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:NAME, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff, pin capacitance, noise margin comparison and ring prediction from the figures it holds and from the pin capacitances of the library as written (a file whose Liberty capacitance differs from the library's is stale and fails), prints each against its bound together with tau, p_inv, gamma, g and p, and names the worst unseen point. It fails when a figure of the file misses or a cell left out is not on signoff/pending by name. CI runs it at both corners.
 
-The .ci/run of revision e811e7a, on a fresh clone with an empty HOME pinned to two cores, wrote these figures, and ``whet check`` passed every one of its 110 figures at each corner (reports/check.tt_025C_1v80.txt and reports/check.sf_025C_1v80.txt). The effort stage took 61.7 s at tt_025C_1v80 and 76.5 s at sf_025C_1v80, with 17 model loads at each corner.
+The .ci/run of revision e811e7a, on a fresh clone with an empty HOME pinned to two cores, wrote these figures, and ``whet check`` passed every one of its 110 figures at each corner. The effort stage took 61.7 s at tt_025C_1v80 and 76.5 s at sf_025C_1v80, with 17 model loads at each corner. The run of revision 992191f, which adds the DC transfer and the ring, gave the same figures, and its ``whet check`` output is committed as reports/check.tt_025C_1v80.txt and reports/check.sf_025C_1v80.txt.
 
 .. list-table::
    :header-rows: 1
@@ -357,10 +357,136 @@ The second pass is the noise margin check's reference. It sweeps each input agai
 
 tests/transfer.test compares V_M of inv_1 at tt_025C_1v80 with the alpha-power relation of "The CMOS Inverter", section Switching Threshold V_M and Sizing, V_M = (V_tn + r (V_DD - |V_tp|)) / (1 + r) with r = (beta_p / beta_n)^(1 / alpha), using V_t, alpha and k W of inv_1's own two devices fitted at gate levels of 0.9, 1.35 and 1.8 V. It gives 0.848 V against 0.797 V from the sweep. The NM_L and NM_H of the sweep (0.696 V and 0.924 V) lie under the bounds V_M - V_OL and V_OH - V_M that the hand V_M sets, and swapped they do not. The same fit at gate levels near the hvt pfet's threshold gives alpha_p = 5 and V_M = 0.929 V. That case is kept and runs only with ``-constraints listedMiss``.
 
+In the .ci/run of revision 992191f the two measurements agreed within 1.13 mV at tt_025C_1v80 and 0.93 mV at sf_025C_1v80 over all 155 figures of each corner. The worst side state of each arc of three cells gave these figures (V_M, NM_L and NM_H in volts).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - arc (worst side state)
+     - V_M tt
+     - NM_L tt
+     - NM_H tt
+     - V_M sf
+     - NM_L sf
+     - NM_H sf
+   * - inv_1 A (0)
+     - 0.7972
+     - 0.6959
+     - 0.9242
+     - 0.7150
+     - 0.6115
+     - 1.0117
+   * - nand3_1 A (0)
+     - 0.8092
+     - 0.7075
+     - 0.9113
+     - 0.7255
+     - 0.6216
+     - 1.0005
+   * - nand3_1 B (0)
+     - 0.8049
+     - 0.7238
+     - 0.9153
+     - 0.7212
+     - 0.6358
+     - 1.0040
+   * - nand3_1 C (0)
+     - 0.7998
+     - 0.7214
+     - 0.9196
+     - 0.7164
+     - 0.6338
+     - 1.0078
+   * - a221oi_1 A1 (1)
+     - 0.7928
+     - 0.6853
+     - 0.9452
+     - 0.7058
+     - 0.5990
+     - 1.0362
+   * - a221oi_1 A2 (1)
+     - 0.7882
+     - 0.7043
+     - 0.9489
+     - 0.7015
+     - 0.6159
+     - 1.0392
+   * - a221oi_1 B1 (2 at tt, 1 at sf)
+     - 0.7841
+     - 0.6823
+     - 0.9527
+     - 0.6971
+     - 0.5960
+     - 1.0437
+   * - a221oi_1 B2 (2 at tt, 1 at sf)
+     - 0.7796
+     - 0.7014
+     - 0.9564
+     - 0.6930
+     - 0.6128
+     - 1.0468
+   * - a221oi_1 C1 (4)
+     - 0.7759
+     - 0.6745
+     - 0.9480
+     - 0.6926
+     - 0.5891
+     - 1.0366
+
 Ring oscillator
 ---------------
 
 The ring prediction uses Whet's own inv_1 tables at the load of one inv_1 input, its Liberty capacitance. Starting from the smallest slew of the table, each step takes the mean of the rise and fall transitions at the current slew as the next one, until a step moves it by less than 0.5%, ten steps at most. t_p is the mean of cell_rise and cell_fall there, and the prediction is 1 / (2 N t_p). Odd rings of N = 11 and N = 31 inv_1 (decks/ring.sp), each stage driving the next input alone, run in one transient per supply. An ``.ic`` holds the first node low for the operating point. The period is the mean over periods 3 to 8 on that node, and a ring whose next node does not come within 10% of each rail within 20 stage delays fails. The prediction must lie within 5% of the direct run, and no pending row can excuse a miss. The FO4-slew effort model's figure, 1 / (2 N tau (1 + p_inv)), is printed beside it and not judged.
+
+In the .ci/run of revision 992191f the fixed point settled in three steps at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 8 14 14 10 14
+
+   * - corner
+     - slew
+     - t_p
+     - N
+     - predicted
+     - simulated
+     - error
+     - effort model
+   * - tt_025C_1v80
+     - 19.85 ps
+     - 26.66 ps
+     - 11
+     - 1.7049 GHz
+     - 1.7155 GHz
+     - -0.62%
+     - 1.0187 GHz
+   * - tt_025C_1v80
+     - 19.85 ps
+     - 26.66 ps
+     - 31
+     - 0.6050 GHz
+     - 0.6087 GHz
+     - -0.62%
+     - 0.3615 GHz
+   * - sf_025C_1v80
+     - 22.03 ps
+     - 28.83 ps
+     - 11
+     - 1.5765 GHz
+     - 1.6335 GHz
+     - -3.49%
+     - 0.9526 GHz
+   * - sf_025C_1v80
+     - 22.03 ps
+     - 28.83 ps
+     - 31
+     - 0.5594 GHz
+     - 0.5796 GHz
+     - -3.49%
+     - 0.3380 GHz
+
+The effort model's figure is 41% below the direct run at both corners, because a ring stage sees an FO1 edge rather than the FO4 slew.
 
 Release
 -------
