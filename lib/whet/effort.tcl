@@ -289,9 +289,7 @@ proc effort::gamma {cpar_low cpar_high cin} {
 # one pass of points for a job, as flow::request makes it, with the session asked for kept
 proc effort::ask {jobname pass {more {}}} {
     variable live
-    set request [flow::request [dict get $live $jobname session] $pass $more]
-    dict set live $jobname asked [dict get $request session]
-    return [dict remove $request session]
+    return [flow::ask $jobname [flow::request [dict get $live $jobname session] $pass $more] ::effort::live]
 }
 
 proc effort::points_pass {jobname runs} {
@@ -629,7 +627,7 @@ proc effort::stage {corners libraries sessions jobs paths workers mode view comm
     set ringjobs {}
     set ringsessions [dict create]
     dict for {spec tags} $estimates {
-        set members [lsearch -all -inline -index 1 [lmap corner $ready {list $corner [dict get $corner spec]}] $spec]
+        set members [lsearch -all -inline -exact -index 1 [lmap corner $ready {list $corner [dict get $corner spec]}] $spec]
         set first [lindex $members 0 0]
         set supplies {}
         foreach member $members {
@@ -642,7 +640,7 @@ proc effort::stage {corners libraries sessions jobs paths workers mode view comm
             temperature [dict get $first temperature] supplies $supplies] $tags]
         set jobname $fo4_cell@$spec/ring
         dict set ringsessions $jobname $session
-        lappend ringjobs [ring::job $jobname [flow::build runs $spec $view [string map {sky130_fd_sc_hd__ ""} $fo4_cell]-ring] \
+        lappend ringjobs [ring::job $jobname [flow::build runs $spec $view $fo4_cell-ring] \
             $session [dict get $files $fo4_cell@$spec files] [dict get $files $fo4_cell@$spec spiceinit]]
     }
     set results [dict merge $results [effort::run [dict filter $live key */effort */ac] $workers $view $ringjobs]]

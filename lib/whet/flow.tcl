@@ -164,7 +164,12 @@ proc flow::configuration {mode view} {
 
 # the row that a cell left out of a library takes on signoff/pending, with the first line of its error
 proc flow::pending_row {configuration cell corner reason} {
-    return [format "%-44s %s" $configuration:liberty:$cell/$corner/present [lindex [split $reason \n] 0]]
+    return [flow::row $configuration:liberty:$cell/$corner/present $reason]
+}
+
+# a row of signoff/pending, keyed and with the first line of its reason
+proc flow::row {key reason} {
+    return [format "%-44s %s" $key [lindex [split $reason \n] 0]]
 }
 
 # one session per cell and spec, serving every supply of the spec; the cells with the most arc
@@ -480,8 +485,8 @@ proc flow::next {jobname last} {
 }
 
 # the request goes out with the session it describes kept, so its values can be filed
-proc flow::ask {jobname request} {
-    variable live
+proc flow::ask {jobname request {livename ::flow::live}} {
+    upvar #0 $livename live
     dict set live $jobname asked [dict get $request session]
     return [dict remove $request session]
 }
