@@ -1,12 +1,12 @@
 Method
 ======
 
-Whet characterises one cell at one corner spec in one live ngspice session. The session loads libs.tech/combined/sky130.lib.spice once, at the spec's process section, and every pass of the cell is typed into it as a block: the truth table, the sizing pass, the probes of every side state, the grid and its centres, and up to three rounds of refinement. A block loops over the spec's supplies, the cell's arcs and side states, the input slews and the loads with ``alterparam`` and ``reset``. Every number that reaches a Liberty file is printed by the session as ``NAME = VALUE``, read back by a strict parser and cached per pass.
+Whet characterises one cell at one corner spec in one live ngspice session. The session loads libs.tech/combined/sky130.lib.spice once, at the spec's process section, and every pass of the cell is typed into it as a block: the truth table, the sizing pass, the probes of every side state, the grid and its centres, up to three rounds of refinement and, when the run holds the inverter family, the effort passes (the FO4 slew, the effort loads, the small-signal pass and both DC transfer measurements). A block loops over the spec's supplies, the cell's arcs and side states, the input slews and the loads with ``alterparam`` and ``reset``. Every number that reaches a Liberty or effort file is printed by the session as ``NAME = VALUE``, read back by a strict parser and cached per pass. Only the inv_1 ring, a circuit of its own, runs in a session of its own.
 
 Decks
 -----
 
-decks/arc.sp holds the cell, its supplies, one ramp source per input and an ideal capacitor per output, and nothing else. Each input source is a ramp pair between two levels, so the same source drives the switching input (0 to the supply and back) and holds a side input at its level. The blocks are written by lib/whet/control.tcl.
+decks/arc.sp holds the cell, its supplies, one source per input, an ideal capacitor per output, a forcing source per output behind a resistor, and inv_1 as the FO4 inverter with a source and capacitor of its own. Each input source starts at its level ``lo_`` and ramps once to its level ``hi_``. Its DC value is the start level, so a transient starts from the operating point with the switching input at its start level and the side inputs at their state, and the same source is swept by ``dc`` and driven by ``ac`` once ``alter`` sets its DC value and AC magnitude. ``reset`` undoes every ``alter``. The output's resistor is a parameter, 1 Tohm while the output is free and 1 milliohm while it is forced. The FO4 inverter's pins are renamed FO4_A and FO4_Y, so that its nodes, parameters and measures stand apart from the cell's. Every source that a block does not ramp is still, so the FO4 inverter and the cell do not disturb each other's time steps. The blocks are written by lib/whet/control.tcl.
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +20,11 @@ decks/arc.sp holds the cell, its supplies, one ramp source per input and an idea
    * - input edge
      - a straight ramp over the full swing, lasting the table slew times the derate over the span of the slew thresholds (1/0.6)
    * - pin capacitance
-     - charge drawn from the input source over each full edge, divided by the supply, at the middle slew and middle load of the grid pass; rise_capacitance for the rising input, fall_capacitance for the falling one, and capacitance their mean. The source delivers charge on the rising edge and takes it back on the falling one, so a charge of the other sign means that its window caught the other edge, and the cell fails with that point named. The first edge's charge is integrated from t = 0 and the second's from the middle of the quiet time between the edges, because an integral that starts on the second edge's breakpoint came out up to 0.25% apart in a batch and a pipe run of the same block
+     - charge drawn from the input source over the transient of each edge, from t = 0 to its stop, divided by the supply, at the middle slew and middle load of the grid pass; rise_capacitance for the rising input, fall_capacitance for the falling one, and capacitance their mean. The source delivers charge on the rising edge and takes it back on the falling one, so a charge of the other sign fails the cell with that point named
    * - load
      - an ideal capacitor on the arc's output; other outputs carry none
 
-One transient holds both edges. The first starts 50 ps after t = 0 and the second once the output has settled. The window for each edge is the ramp, four output slews estimated from the sizing line below, and 20 ps. A point whose output has not reached within 2% of its rail before the next edge and at the stop, or whose measure finds no crossing, is run again with the window doubled, three times at most, and then prints ``failed``. The time step is at most a twentieth of the shorter of the ramp and the estimated output slew. In a one-off trial on first-pass decks at tt_025C_1v80, outside the tests, halving it moved no value of inv_1 by more than 0.36% (1.7 ps), and doubling it moved values of inv_8 by up to 1.5% (3.5 ps), so a twentieth is kept. Each point saves only the input and output nodes and the input source's current, and ends with ``destroy all``.
+Each point runs one transient per input edge, rising and then falling, and each starts from the DC operating point with the switching input at its start level and the side inputs at their state, as signoff's decks and the kit's tables start it. A transient that held both edges left the node between nor2_4's pull-up pfets at 0.80 V when the second edge came, against 0.48 V at DC, and its rise came out 2.0% fast (87.4 ps against 89.1 ps at 86.6 ps and 5 fF, tests/accuracy.test accuracy-history-node). The edge starts 50 ps after t = 0, and its window is the ramp, four output slews estimated from the sizing line below, and 20 ps. A transient whose output has not come within 2% of its rail at the stop is run again with its window doubled, three times at most, and the point then prints ``failed``. The crossings are measured only once the output has settled, because a ``meas`` that finds no crossing prints an ngspice ``Error:`` line, which ends the session. After its two edges the input is left still at 0. The time step is at most a twentieth of the shorter of the ramp and the estimated output slew. In a one-off trial on first-pass decks at tt_025C_1v80, outside the tests, halving it moved no value of inv_1 by more than 0.36% (1.7 ps), and doubling it moved values of inv_8 by up to 1.5% (3.5 ps), so a twentieth is kept. Each transient saves only the input and output nodes and the input sources' currents, and ends with ``destroy all``.
 
 Sessions
 --------
@@ -66,7 +66,7 @@ Once the grid has run, the centre of each interval runs with the states that are
 Cost
 ----
 
-The sizing pass runs two transients for each arc and side state, and the probes nine. Each chosen state then runs the other 40 grid points, and each centre runs once for every state slowest at its corners, so an inverter runs 2, 9, 40 and 36 transients before refinement, 87 in all. Each later pass runs the points that its splits add. The table below compares revision f63191f, where every pass was an ngspice session of its own, with revision e1f2fa0, where every pass of a cell goes to one live session. Both ran the inverter family at tt_025C_1v80 (``whet anchor``) and then at sf_025C_1v80 (``whet characterise``), side by side on this machine, each from a fresh clone with no build folder, on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) with ``-jobs 2``. Seconds run from a session's start, or from the sending of a block, to its end, summed over the cell's sessions or blocks, so they add up to core seconds. A model load is an ngspice process started.
+The sizing pass runs two points for each arc and side state, and the probes nine. Each chosen state then runs the other 40 grid points, and each centre runs once for every state slowest at its corners, so an inverter runs 2, 9, 40 and 36 points before refinement, 87 in all. Every point is two transients, one per input edge. Up to revision db1fc8b a point was one transient holding both edges, so the transient counts quoted below for revisions up to db1fc8b are counts of points. Each later pass runs the points that its splits add. The table below compares revision f63191f, where every pass was an ngspice session of its own, with revision e1f2fa0, where every pass of a cell goes to one live session. Both ran the inverter family at tt_025C_1v80 (``whet anchor``) and then at sf_025C_1v80 (``whet characterise``), side by side on this machine, each from a fresh clone with no build folder, on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) with ``-jobs 2``. Seconds run from a session's start, or from the sending of a block, to its end, summed over the cell's sessions or blocks, so they add up to core seconds. A model load is an ngspice process started.
 
 .. list-table::
    :header-rows: 1
@@ -278,9 +278,9 @@ The compatibility mode matters at a fast cold corner. In a one-off run outside C
 Logical effort
 --------------
 
-Once the libraries of a run are written, every corner whose library holds the whole inverter family (inv_1, inv_2, inv_4, inv_6 and inv_8) gets a logical-effort file, build/effort/VIEW/CORNER.json (build/anchor/effort/VIEW/CORNER.json for ``whet anchor``). A corner without the family gets none, an old file is removed, and the run says so. The effort runs go to live sessions of their own, one per cell and spec for the transients and one for the small-signal pass. A transient session first replays the truth table and the sizing pass of the characterisation, which come from the cache, for its window lines.
+Once the libraries of a run are written, every corner whose library holds the whole inverter family (inv_1, inv_2, inv_4, inv_6 and inv_8) gets a logical-effort file, build/effort/VIEW/CORNER.json (build/anchor/effort/VIEW/CORNER.json for ``whet anchor``). A corner without the family gets none, an old file is removed, and the run says so. The effort runs are passes of each cell's own session, after its tables, so the models are loaded once per cell and spec for every analysis (tests/effort_accuracy.test effort-accuracy-one-load). They run only when the run holds the whole family, because no effort file is written otherwise.
 
-The model is d_abs = tau (g h + p), where h is the load over the Liberty capacitance of the driving pin and d_abs is the delay between 50% crossings. Every run has its input ramp at the FO4 slew of inv_1 at that corner. That slew is found by running inv_1 at four times its input capacitance, starting from the sizing line's output slew and feeding each run's output slew (the mean of rise and fall) back as the next input, until a run moves it by less than 1%. Five runs that do not settle fail the stage.
+The model is d_abs = tau (g h + p), where h is the load over the Liberty capacitance of the driving pin and d_abs is the delay between 50% crossings. Every run has its input ramp at the FO4 slew of inv_1 at that corner. Each session finds that slew itself with the FO4 inverter of its circuit, so no session waits for another cell's result. It sizes the inverter as the sizing pass sizes a cell, takes its input capacitance at the centre of its grid as inv_1's own Liberty capacitance is taken, and runs it at four times that capacitance, starting from the sizing line's output slew and feeding each run's output slew (the mean of rise and fall) back as the next input, until a run moves it by less than 1%. Five runs that do not settle fail the session's effort passes. At tt_025C_1v80 that is 12 transients: four for sizing, two at the centre and two for each of three runs. The circuit and the iteration are the same in every session, so the slews agree to the digits that ngspice prints (effort-accuracy-fo4-sessions); the effort file records how many sessions found the slew and their spread, and a spread past 0.1% fails the stage. The cell's own input capacitances for h come from its tables in the same session, as its Liberty file gives them.
 
 Each arc with more than one side state runs every state at h = 4, and each output edge then takes its slowest state, the lowest index winning a tie. That state runs at h = 1, 2, 3, 4, 6 and 8 for the fit, at the unseen h = 2.5, 5 and 7, and, for the inverter family, at h = 16. A least-squares line through the six fit points gives the slope and intercept of each input and output edge, and each point's residual (measured less fitted) is kept in ps and %, with the largest. A fit of fewer than three points, or of points that are not positive finite delays, fails.
 
@@ -307,7 +307,7 @@ Each arc with more than one side state runs every state at h = 4, and each outpu
    * - second pin capacitance
      - the input's small-signal capacitance integrated along its DC sweep with the output free and divided by the supply, the largest over the side states of its arcs
 
-The small-signal pass uses its own circuit (decks/ac.sp), with a DC source on every input and, on every output, an ideal source joined through a resistor that is 1 Tohm (output free) or 1 milliohm (output forced). Each sweep has 180 equal steps from 0 to the supply, with ``ac lin 1`` at 1 MHz at each step, and C is -Im(I) / (2 pi f) of the swept source. Integrated by the trapezoid rule, it is the charge over swing of a quasi-static edge, which is the quantity that the Liberty capacitance measures by charge over swing.
+The small-signal pass runs in the session's circuit, with every input source's DC value and AC magnitude set by ``alter``, every output's load capacitor set to 0, and its forcing source joined through the resistor of 1 Tohm (output free) or 1 milliohm (output forced). Each sweep has 180 equal steps from 0 to the supply, with ``ac lin 1`` at 1 MHz at each step, and C is -Im(I) / (2 pi f) of the swept source. Integrated by the trapezoid rule, it is the charge over swing of a quasi-static edge, which is the quantity that the Liberty capacitance measures by charge over swing.
 
 Four checks decide whether a cell stays in the effort file. Every input and output edge is predicted at the unseen h and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. Each figure of the DC transfer must agree with ngspice's own measure within 10 mV (section DC transfer). A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:NAME, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff, pin capacitance, noise margin comparison and ring prediction from the figures it holds and from the pin capacitances of the library as written (a file whose Liberty capacitance differs from the library's is stale and fails), prints each against its bound together with tau, p_inv, gamma, g and p, and names the worst unseen point. It fails when a figure of the file misses or a cell left out is not on signoff/pending by name. CI runs it at both corners.
 
@@ -351,7 +351,7 @@ tests/effort_accuracy.test runs the effort stage on the inverter family and nand
 DC transfer
 -----------
 
-The small-signal session of each cell takes two more passes. The first sweeps every input of every arc from 0 to the supply in 1 mV steps with ``dc``, in each sensitising side state, with the output free, and prints every point of the output. Whet's own code then takes the slope by central differences and finds where it crosses -1 (+1 on a positive-unate path) by linear interpolation between steps. V_IL is the lowest crossing and V_IH the highest, V_OH and V_OL are the output at the ends of the sweep, and V_M is the input at which the output equals the input (on a positive-unate path, where the output crosses half the supply). NM_L = V_IL - V_OL and NM_H = V_OH - V_IH. A curve with a missing or garbled point, with fewer than two crossings or with no V_M fails its cell rather than giving a margin. Each arc keeps every side state and names the worst, the one with the smallest of its two margins.
+The session of each cell takes two more passes after its small-signal pass. The first sweeps every input of every arc from 0 to the supply in 1 mV steps with ``dc``, in each sensitising side state, with the output free, and prints every point of the output. Whet's own code then takes the slope by central differences and finds where it crosses -1 (+1 on a positive-unate path) by linear interpolation between steps. V_IL is the lowest crossing and V_IH the highest, V_OH and V_OL are the output at the ends of the sweep, and V_M is the input at which the output equals the input (on a positive-unate path, where the output crosses half the supply). NM_L = V_IL - V_OL and NM_H = V_OH - V_IH. A curve with a missing or garbled point, with fewer than two crossings or with no V_M fails its cell rather than giving a margin. Each arc keeps every side state and names the worst, the one with the smallest of its two margins.
 
 The second pass is the noise margin check's reference. It sweeps each input again at 0.1 mV steps in a window of 50 mV either side of each crossing that the first found, and ngspice's own ``meas dc ... when`` on ``deriv`` of the output finds the slope points, with V_M from ``meas dc ... when v(y)=v(a)``. It shares neither the step nor the slope code with the first. The window is wide enough to hold the true crossing when the first is 35 mV off (the largest shift that the unity_gain_half fault makes, on a221oi_1). Before each ``meas``, the block checks that the window holds a crossing, because a ``meas`` that finds none prints an ngspice ``Error:`` line, which fails the session. Every figure of the two passes must agree within 10 mV. A cell whose figures do not agree leaves the effort file, and ``whet check`` recomputes each comparison from the file.
 

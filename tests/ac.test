@@ -22,17 +22,19 @@ proc session {name supplies {cpar 0}} {
     return $session
 }
 
-# a stand-in cell of the netlist in tests/cases, with no models
+# a stand-in cell of the netlist in tests/cases, with no models; the session's FO4 inverter is
+# the 2 fF stand-in, which stays still through the small-signal pass
 proc standin {name supplies cpar} {
     set netlist [file join $::cases ac-standin.spice]
+    set fo4 [dict create cell whet_capacitor pins {FO4_A VGND VNB VPB VPWR FO4_Y} inputs FO4_A outputs FO4_Y]
     dict create cell $name corner standin_025C process tt temperature 25 supplies $supplies \
         models [file join $::cases ac-models.lib] netlist $netlist pins [kit::pins $netlist $name] \
-        inputs A outputs Y arcs [cell::arcs {outputs {Y "(!A)"}}] cpar $cpar
+        inputs A outputs Y arcs [cell::arcs {outputs {Y "(!A)"}}] cpar $cpar ramp 1.5 fo4 $fo4
 }
 
 # one small-signal pass per session, values kept in ::acvalues by session name
 proc job {name session} {
-    dict create name $name folder [file join $::scratch runs $name] circuit [deck::ac_circuit $session] \
+    dict create name $name folder [file join $::scratch runs $name] circuit [deck::circuit $session] \
         files {} spiceinit [dict get $::paths spinit] next [list apply {{session name last} {
             if {$last ne ""} {
                 dict set ::acvalues $name [dict get $last values]
@@ -56,17 +58,18 @@ proc relative {value reference} {
 
 # circuit
 
-test ac-circuit-inverter {the inv_1 small-signal circuit biases its input and ties its output to a forcing source through a free resistance} -body {
-    set lines [split [deck::ac_circuit [session inv_1 1.8]] \n]
-    list [lindex $lines 0] [lsearch -all -inline -glob $lines ".param *"] \
-        [lsearch -all -inline -glob $lines "v* *"] [lsearch -all -inline -glob $lines "r* *"] \
-        [lsearch -inline -glob $lines "xdut *"] [lsearch -all -inline -glob $lines ".control*"] \
-        [lindex [split [string trimright [join $lines \n]] \n] end]
-} -result {{* whet ac deck sky130_fd_sc_hd__inv_1 tt_025C_1v80} {{.param vdd=1.8} {.param rf_y=1e12}} {{vpwr vpwr 0 {vdd}} {vgnd vgnd 0 0} {va a vgnd dc 0 ac 0} {vforce_y force_y vgnd dc 0 ac 0}} {{rforce_y y force_y {rf_y}}} {xdut a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1} {} .end}
+test ac-circuit-inverter {the inv_1 circuit gives its input a DC value at its start level and an AC drive that is off, and ties its output to a forcing source through a free resistance} -body {
+    set lines [split [deck::circuit [session inv_1 1.8]] \n]
+    list [lsearch -all -inline -glob $lines ".param rf*"] [lsearch -inline -glob $lines "va *"] \
+        [lsearch -all -inline -glob $lines "vforce* *"] [lsearch -all -inline -glob $lines "r* *"] \
+        [lsearch -inline -glob $lines "xdut *"] [lsearch -all -inline -glob $lines ".control*"]
+} -result {{{.param rf_y=1e12}} {va a vgnd dc {lo_a*vdd} ac 0 pwl(0 {lo_a*vdd} {t1} {lo_a*vdd} {t1+ramp} {hi_a*vdd})} {{vforce_y force_y vgnd dc 0 ac 0}} {{rforce_y y force_y {rf_y}}} {xdut a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1} {}}
 
-test ac-circuit-nand3 {every input of nand3_1 is a DC source with its AC drive off} -body {
-    lsearch -all -inline -regexp [split [deck::ac_circuit [session nand3_1 1.8]] \n] {^v[a-z] }
-} -result {{va a vgnd dc 0 ac 0} {vb b vgnd dc 0 ac 0} {vc c vgnd dc 0 ac 0}}
+test ac-circuit-nand3 {every input of nand3_1 is a source whose DC value is its start level and whose AC drive is off} -body {
+    lmap line [lsearch -all -inline -regexp [split [deck::circuit [session nand3_1 1.8]] \n] {^v[a-z] }] {
+        string range $line 0 [string first " pwl(" $line]-1
+    }
+} -result {{va a vgnd dc {lo_a*vdd} ac 0} {vb b vgnd dc {lo_b*vdd} ac 0} {vc c vgnd dc {lo_c*vdd} ac 0}}
 
 # block and names
 
@@ -102,7 +105,7 @@ test ac-expected-cpar-value {a cpar key other than 0 or 1 is refused} -body {
 test ac-block-lower {every parameter, vector and node the blocks type is lower case, and each altered parameter is the circuit's own} -body {
     lmap session [list [session inv_1 1.8 1] [session nand3_1 1.8]] {
         set block [control::ac_block $session]
-        set parameters [lmap {all name} [regexp -all -inline -line {^\.param (.*)$} [deck::ac_circuit $session]] {
+        set parameters [lmap {all name} [regexp -all -inline -line {^\.param (.*)$} [deck::circuit $session]] {
             lmap {all word} [regexp -all -inline {([a-z_][a-z0-9_]*)=} $name] {set word}
         }]
         set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} $block] {set name}]]
@@ -120,7 +123,7 @@ test ac-block-lower {every parameter, vector and node the blocks type is lower c
         }
         list $altered [lmap name $altered {expr {$name in [join $parameters] ? [continue] : $name}}] [lsort -unique $upper]
     }
-} -result {{{rf_y vdd} {} {}} {{rf_y vdd} {} {}}}
+} -result {{{cload_y rf_y vdd} {} {}} {{cload_y rf_y vdd} {} {}}}
 
 # destroy all after each analysis keeps only the const plot, where the lets before it put them
 test ac-block-declared {every vector the sweeps assign is made with let before the first analysis} -body {

@@ -139,11 +139,11 @@ test accuracy-live-batch {every value of inv_1's sizing and grid passes run live
     list [dict size $values] [expr {[lsort [dict keys $values]] eq [lsort [dict keys $batch]]}] $differing
 } -result {513 1 {}}
 
-# the growth per point, carried to the 2,000 transients of the largest session of the first list,
+# the growth per point of two transients, carried to the 2,000 points of the largest session of the first list,
 # must stay inside the 300 MB budget; a kept plot of every node cost 2.6 MB a point
 test accuracy-memory {fifty points and more of inv_1 stay inside the session budget} -body {
     set sizes [dict get $run sizes]
-    set points [expr {[dict get $run transients] - 2}]
+    set points [expr {([dict get $run transients] - 4) / 2}]
     set growth [expr {([lindex $sizes end] - [lindex $sizes 0]) / $points}]
     set projected [expr {[lindex $sizes 0] + 2000 * $growth}]
     list [expr {$points >= 50}] [llength $sizes] [expr {$projected < 300}] [expr {[dict get $run peak] < 300}]
@@ -209,55 +209,121 @@ test accuracy-truth-right {nor2_4 passes its truth table} -body {
     truth sky130_fd_sc_hd__nor2_4
 } -result {ok {} 0}
 
-# a rise through a221oi_1's stacked pull-up after a falling output, as Whet's transient holds
-# both edges, against the same edge started from its operating point; the gap is listed on
-# signoff/pending as miss:case:stack-rise-history, so the case runs only when asked for
-
-proc stack_history {slew load} {
+# one point of one arc and side state of a kit cell at tt_025C_1v80, run live as a pass of points;
+# the axes give only the sizing line that sets the window
+proc one_point {cellname arcname side slew load} {
     global root
     set paths [kit::paths sky130_fd_sc_hd]
     set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
     set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
-    set name sky130_fd_sc_hd__a221oi_1
+    set name sky130_fd_sc_hd__$cellname
     set session [deck::session $name [dict get $cells $name] [kit::pins [dict get $paths netlist] $name] \
         {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [table::grid]]
-    set state [lsearch -exact [lmap state [dict get [lindex [dict get $session arcs] 0] states] {dict get $state side}] {A2 1 B1 1 B2 0 C1 0}]
+    set states {}
+    foreach arc [dict get $session arcs] {
+        if {[table::arcname $arc] eq $arcname} {
+            set states [lmap state [dict get $arc states] {dict get $state side}]
+        }
+    }
+    set state [lsearch -exact $states $side]
+    if {$state < 0} {
+        error "$arcname of $cellname has no side state $side"
+    }
     set axes [dict create 1v80 [dict create Y [dict create slews [list $slew] loads [list $load] slope 2e4 intercept 2e-11]]]
-    set pass [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list A1.Y [list $state [list [list $slew $load]]]]]]]
-    set job [dict create name history folder [file join $root build work history-[pid] whet] \
+    set pass [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list $arcname [list $state [list [list $slew $load]]]]]]]
+    set folder [file join $root build work history-[pid] $cellname]
+    set job [dict create name $cellname folder [file join $folder whet] \
         circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
         next [list apply {{pass name last} {
             if {$last ne ""} {
-                set ::historyvalues [dict get $last values]
+                set ::pointvalues [dict get $last values]
                 return ""
             }
             dict create block [control::block $pass] expected [control::expected $pass]
         }} $pass]]
-    set result [dict get [run::sessions [list $job] 1 [file join $root build work history-[pid] cache]] history]
+    set result [dict get [run::sessions [list $job] 1 [file join $folder cache]] $cellname]
     if {[dict get $result status] ne "ok"} {
         error [dict get $result error]
     }
-    set whet [dict get $::historyvalues cell_rise:1v80:A1.Y:$state:0]
+    set values [dict create]
+    dict for {measure value} $::pointvalues {
+        dict set values [dict get [measure::fields $measure] kind] $value
+    }
+    return $values
+}
 
-    set channel [open [file join $root tests cases stack-history.sp]]
-    set template [read $channel]
+# a batch deck of tests/cases at tt_025C_1v80, and the NAME = VALUE lines it prints
+proc batch_deck {template name values names} {
+    global root
+    set paths [kit::paths sky130_fd_sc_hd]
+    set channel [open [file join $root tests cases $template]]
+    set text [read $channel]
     close $channel
-    set deck [string map [list {{MODELS}} [dict get $paths models] {{NETLIST}} [dict get $paths netlist] \
-        {{LOAD}} $load {{EDGE_END}} [expr {100e-12 + $slew / 0.6}] {{STOP}} 2n] $template]
-    set folder [file join $root build work history-[pid] single]
+    set deck [string map [list {{MODELS}} [dict get $paths models] {{NETLIST}} [dict get $paths netlist] {*}$values] $text]
+    set folder [file join $root build work history-[pid] $name]
     write [file join $folder deck.sp] $deck
     file copy -force [dict get $paths spinit] [file join $folder .spiceinit]
-    set text [exec sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder]
-    if {![regexp {\nrise_delay = (\S+)} $text -> single] || ![string is double -strict $single]} {
-        error "the single edge printed no rise_delay"
+    set output [exec sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder]
+    set printed [dict create]
+    foreach wanted $names {
+        if {![regexp "\n$wanted\\s+=\\s+(\\S+)" $output -> value] || ![string is double -strict $value]} {
+            error "$template printed no $wanted"
+        }
+        dict set printed $wanted $value
     }
+    return $printed
+}
+
+# a221oi_1's rise through its stacked pull-up at 86.6 ps and 1.06 fF, which a transient holding
+# both edges put 7% fast (160.2 against 172.3 ps), against the same edge from its operating point
+proc stack_history {slew load} {
+    set whet [dict get [one_point a221oi_1 A1.Y {A2 1 B1 1 B2 0 C1 0} $slew $load] cell_rise]
+    set single [dict get [batch_deck stack-history.sp single [list {{LOAD}} $load {{EDGE_END}} [expr {100e-12 + $slew / 0.6}] {{STOP}} 2n] rise_delay] rise_delay]
     return [list $whet $single]
 }
 
-test accuracy-stack-history {a221oi_1's rise after a falling output agrees with the same edge from its operating point} -constraints listedMiss -body {
+test accuracy-stack-history {a221oi_1's rise after a falling output agrees with the same edge from its operating point} -body {
     lassign [stack_history 86.6e-12 1.059e-15] whet single
     expr {abs($whet - $single) <= max(0.05 * $single, 2e-12) ? "agree" : [format "whet %.1f ps, single edge %.1f ps" [expr {$whet * 1e12}] [expr {$single * 1e12}]]}
 } -result agree
+
+# nor2_4 A to Y with B low at 86.6 ps and 5 fF: a falling output leaves the node between the
+# pull-up stack's pfets away from its DC level, so the rise that follows in the same transient
+# is fast; Whet's rise starts from the operating point, as the batch deck's single edge does
+set slew 86.6e-12
+set load 5e-15
+set point [one_point nor2_4 A.Y {B 0} $slew $load]
+set nor2 [batch_deck history-nor2.sp nor2 [list {{LOAD}} $load {{RAMP}} [expr {$slew / 0.6}]] \
+    {held dc_node both_rise single_rise charge_fall charge_rise}]
+puts [format "nor2_4 A to Y rise at 86.6 ps, 5 fF: Whet %.3f ps, single edge %.3f ps, after a fall in one transient %.3f ps; the stack node at the second edge %.4f V against %.4f V at DC" \
+    [expr {[dict get $point cell_rise] * 1e12}] [expr {[dict get $nor2 single_rise] * 1e12}] \
+    [expr {[dict get $nor2 both_rise] * 1e12}] [dict get $nor2 held] [dict get $nor2 dc_node]]
+
+test accuracy-history-node {a transient holding both edges leaves nor2_4's stack node more than 100 mV from its DC level, and its rise more than 0.5% off the single edge} -body {
+    list [expr {abs([dict get $nor2 held] - [dict get $nor2 dc_node]) > 0.1}] \
+        [expr {abs([dict get $nor2 both_rise] - [dict get $nor2 single_rise]) > 0.005 * [dict get $nor2 single_rise]}]
+} -result {1 1}
+
+test accuracy-history-rise {nor2_4's rise in Whet's run equals the same edge from its operating point within 0.2%} -body {
+    set whet [dict get $point cell_rise]
+    set single [dict get $nor2 single_rise]
+    expr {abs($whet - $single) <= 0.002 * $single ? "agree" : [format "whet %.3f ps, single edge %.3f ps" [expr {$whet * 1e12}] [expr {$single * 1e12}]]}
+} -result agree
+
+# each edge's charge comes from the transient of that edge alone; the source gives charge on the
+# rising edge and takes it back on the falling one, so a swapped edge flips the sign
+foreach edge {rise fall} {
+    test accuracy-charge-$edge "nor2_4 pin A's charge on the $edge edge agrees with the batch run of that edge within 0.5%" -body {
+        set whet [dict get $point charge_$edge]
+        set batch [dict get $nor2 charge_$edge]
+        expr {abs($whet - $batch) <= 0.005 * abs($batch) ? "agree" : [format "whet %.4g C, batch %.4g C" $whet $batch]}
+    } -result agree
+}
+
+test accuracy-charge-sign {the rising edge draws charge from the source and the falling edge returns it, in both runs} -body {
+    list [expr {[dict get $point charge_rise] < 0}] [expr {[dict get $point charge_fall] > 0}] \
+        [expr {[dict get $nor2 charge_rise] < 0}] [expr {[dict get $nor2 charge_fall] > 0}]
+} -result {1 1 1 1}
 
 file delete -force [file join $root build work accuracy-[pid]] [file join $root build work truth-[pid]] [file join $root build work history-[pid]] [file join $root build work second-[pid]]
 cleanupTests

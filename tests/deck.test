@@ -231,7 +231,7 @@ test deck-block-parameters {every parameter that each pass of a221oi_1 alters is
         set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} [control::block $pass]] {set name}]]
         list [llength $altered] [lmap name $altered {expr {$name in $known && $name eq [string tolower $name] ? [continue] : $name}}]
     }
-} -result {{11 {}} {15 {}} {15 {}}}
+} -result {{11 {}} {13 {}} {13 {}}}
 
 test deck-block-vectors {no vector or node of a221oi_1's passes carries an upper-case letter} -body {
     set session [session a221oi_1 1.8]
@@ -264,6 +264,24 @@ test deck-circuit-side-sources {every input of nand3_1 is a source between its l
     set lines [split [deck::circuit [session nand3_1 1.8]] \n]
     list [lsearch -all -inline -glob $lines ".param lo_*"] [llength [lsearch -all -glob $lines "v\[abc\] *"]] \
         [lsearch -inline -glob $lines "vb *"] [lsearch -all -inline -glob [split [control::block [pass [session nand3_1 1.8] sizing]] \n] "save *"]
-} -result {{{.param lo_a=0 hi_a=0 lo_b=0 hi_b=0 lo_c=0 hi_c=0}} 3 {vb b vgnd pwl(0 {lo_b*vdd} {t1} {lo_b*vdd} {t1+ramp} {hi_b*vdd} {t2} {hi_b*vdd} {t2+ramp} {lo_b*vdd})} {{save v(a) i(va) v(b) i(vb) v(c) i(vc) v(y)}}}
+} -result {{{.param lo_a=0 hi_a=0 lo_b=0 hi_b=0 lo_c=0 hi_c=0 lo_fo4_a=0 hi_fo4_a=0}} 3 {vb b vgnd dc {lo_b*vdd} ac 0 pwl(0 {lo_b*vdd} {t1} {lo_b*vdd} {t1+ramp} {hi_b*vdd})} {{save v(a) i(va) v(b) i(vb) v(c) i(vc) v(y)}}}
+
+test deck-circuit-fo4 {the FO4 inverter of nand3_1's session is inv_1 on nodes of its own, with its own source and load} -body {
+    set lines [split [deck::circuit [session nand3_1 1.8]] \n]
+    list [lsearch -inline -glob $lines "xfo4 *"] [lsearch -inline -glob $lines "vfo4_a *"] \
+        [lsearch -inline -glob $lines "cload_fo4_y *"] [lsearch -all -inline -glob $lines "x*"]
+} -match glob -result {{xfo4 fo4_a vgnd vgnd vpwr vpwr fo4_y sky130_fd_sc_hd__inv_1} {vfo4_a fo4_a vgnd dc {lo_fo4_a*vdd} ac 0 pwl(*)} {cload_fo4_y fo4_y vgnd {cload_fo4_y}} {{xdut *} {xfo4 *}}}
+
+test deck-effort-parameters {every parameter that the FO4, small-signal and transfer passes of a221oi_1 alter is a lower-case parameter of its circuit} -body {
+    set session [session a221oi_1 1.8]
+    set known [parameters [deck::circuit $session]]
+    set fo4 [dict get $session fo4]
+    set blocks [list [control::block [pass $fo4 sizing]] [control::block [pass $fo4 points]] \
+        [control::ac_block $session] [control::dc_block $session]]
+    lmap block $blocks {
+        set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} $block] {set name}]]
+        list [llength $altered] [lmap name $altered {expr {$name in $known && $name eq [string tolower $name] ? [continue] : $name}}]
+    }
+} -result {{5 {}} {5 {}} {3 {}} {3 {}}}
 
 cleanupTests

@@ -85,6 +85,39 @@ test effort-fo4-empty {no run yet fails} -body {
     effort::fo4_step {}
 } -returnCodes error -result {the FO4 slew has no run yet}
 
+# the FO4 slew that every session found for itself
+
+proc works {args} {
+    set works [dict create]
+    foreach {cellname slew} $args {
+        dict set works $cellname [dict create fo4 [dict create 1v80 $slew] history [dict create 1v80 [list [list 70e-12 $slew]]] \
+            fo4cin [dict create 1v80 2e-15]]
+    }
+    return $works
+}
+
+test effort-fo4-agreed {sessions whose slews differ by 0.099% agree, and the first session's runs and load are kept} -body {
+    set agreed [effort::fo4_agreed [works inv_1 66.7e-12 nand3_1 66.766e-12] 1v80]
+    list [dict get $agreed slew] [dict get $agreed runs] [dict get $agreed load] [dict get $agreed sessions] \
+        [format %.4f [expr {[dict get $agreed spread] * 100}]]
+} -result {66.7e-12 {{70e-12 66.7e-12}} 8e-15 2 0.0990}
+
+test effort-fo4-disagreed {sessions whose slews differ by 0.101% are refused, naming the slowest and the fastest} -body {
+    effort::fo4_agreed [works inv_1 66.7e-12 nand3_1 66.7674e-12 inv_2 66.72e-12] 1v80
+} -returnCodes error -result {the FO4 slew at 1v80 differs between sessions by 0.101%, more than 0.1%: nand3_1 66.7674 ps, inv_1 66.7000 ps}
+
+test effort-fo4-disagreed-order {the slowest and the fastest are named whatever order the sessions come in} -body {
+    effort::fo4_agreed [works nand3_1 66.7674e-12 inv_2 66.72e-12 inv_1 66.7e-12] 1v80
+} -returnCodes error -result {the FO4 slew at 1v80 differs between sessions by 0.101%, more than 0.1%: nand3_1 66.7674 ps, inv_1 66.7000 ps}
+
+test effort-fo4-agreed-missing {a session without a slew at the supply fails} -body {
+    effort::fo4_agreed [dict merge [works inv_1 66.7e-12] [dict create nand3_1 [dict create fo4 {}]]] 1v80
+} -returnCodes error -result {nand3_1 found no FO4 slew at 1v80}
+
+test effort-fo4-agreed-none {no session at all fails} -body {
+    effort::fo4_agreed {} 1v80
+} -returnCodes error -result {no session found an FO4 slew at 1v80}
+
 # the slowest side state
 
 proc store_of {values} {

@@ -11,30 +11,48 @@ set paths [kit::paths sky130_fd_sc_hd]
 set corner [dict create name tt_025C_1v80 spec tt_025C_1v80 process tt temperature 25 supply 1.8 \
     view plain extrapolation 0]
 set bounds [spec::load [file join $root spec whet.spec]]
-source [file join $cases effort-capacitances.tcl]
+set family [lmap size {1 2 4 6 8} {string cat sky130_fd_sc_hd__inv_ $size}]
+set cellnames [list {*}$family sky130_fd_sc_hd__nand3_1]
 
+# the Liberty capacitance of one pin, as the run below gave it to the effort file
 proc capacitance {cellname pin} {
-    expr {[dict get $::capacitances sky130_fd_sc_hd__$cellname $pin] * 1e-12}
+    expr {[dict get $::effort cells sky130_fd_sc_hd__$cellname pins $pin liberty_capacitance_ff] * 1e-15}
 }
 
-# the effort stage on the inverter family and nand3_1, with every built file in the scratch folder
+# the sessions of the inverter family and nand3_1 through their effort passes, then the effort
+# stage, with every built file in the scratch folder. A 3 x 3 grid without refinement stands in
+# for the tables: its centre is the 7 x 7 grid's, where the pin capacitances and so the effort
+# loads come from, and only the tables' own intervals, which the effort figures do not use, are
+# coarser.
 proc stage {} {
-    global root paths corner bounds capacitances scratch
+    global root paths corner cellnames scratch
     set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
     set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
-    set library [dict create cells [dict create]]
-    dict for {cellname pins} $capacitances {
-        dict for {pin value} $pins {
-            dict set library cells $cellname pins $pin [dict create direction input capacitance [expr {$value * 1e-12}]]
-        }
-    }
-    lassign [flow::jobs [list $corner] [dict keys $capacitances] $cells $paths $header plain] sessions jobs
+    set points $table::points
+    set passes $table::passes
+    set table::points 3
+    set table::passes 0
     set flow::buildroot [file join $scratch build]
     try {
-        set outcome [effort::stage [list $corner] [dict create tt_025C_1v80 $library] $sessions $jobs $paths 2 \
+        lassign [flow::jobs [list $corner] $cellnames $cells $paths $header plain] sessions jobs
+        lassign [flow::gather $sessions $jobs 2] tables failed efforts
+        set ::efforts $efforts
+        set ::folders [lmap job $jobs {dict get $job folder}]
+        set library [dict create cells [dict create]]
+        dict for {jobname table} $tables {
+            set cellname [lindex [split $jobname @] 0]
+            set pins [table::pin_capacitances [dict get $table store] [dict get $sessions $jobname] \
+                [dict get $table probes] 1v80 1.8]
+            dict for {pin data} $pins {
+                dict set library cells $cellname pins $pin [dict create direction input capacitance [dict get $data capacitance]]
+            }
+        }
+        set outcome [effort::stage [list $corner] [dict create tt_025C_1v80 $library] $efforts $jobs $paths 2 \
             anchor plain tests/effort_accuracy.test [file join $root spec whet.spec]]
     } finally {
         set flow::buildroot ""
+        set table::points $points
+        set table::passes $passes
     }
     return [effort_file::read [lindex [dict get $outcome written] 0]]
 }
@@ -151,6 +169,34 @@ test effort-accuracy-stage {the stage wrote an effort file at the anchor holding
     }
     list [dict get $effort corner] [dict get $effort view] [lsort [dict keys [dict get $effort cells]]] [dict keys [dict get $effort left_out]]
 } -result {tt_025C_1v80 plain {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nand3_1} {}}
+
+# every analysis of a cell ran in its one session: the FO4 runs, the effort loads, the small-signal
+# pass and both DC measurements are blocks of the same log, which shows one model load
+test effort-accuracy-one-load {each of the six sessions loaded the models once for its tables and every effort pass} -body {
+    if {$failure ne ""} {
+        return $failure
+    }
+    lmap folder $folders {
+        set channel [open [file join $folder ngspice.log]]
+        set log [read $channel]
+        close $channel
+        list [file tail $folder] [run::model_loads [file join $folder ngspice.log]] \
+            [regexp {meas tran m_slew1 trig v\(fo4_y\)} $log] [regexp {ac lin 1 } $log] \
+            [regexp {meas dc m_found when} $log]
+    }
+} -result {{sky130_fd_sc_hd__nand3_1 1 1 1 1} {sky130_fd_sc_hd__inv_1 1 1 1 1} {sky130_fd_sc_hd__inv_2 1 1 1 1} {sky130_fd_sc_hd__inv_4 1 1 1 1} {sky130_fd_sc_hd__inv_6 1 1 1 1} {sky130_fd_sc_hd__inv_8 1 1 1 1}}
+
+# design review R3-1: the sessions of different cells each find the FO4 slew themselves, with the
+# same circuit and iteration, so they agree to the digits that ngspice prints
+test effort-accuracy-fo4-sessions {the FO4 slew and its runs are the same in the session of every cell} -body {
+    if {$failure ne ""} {
+        return $failure
+    }
+    set found [lsort -unique [lmap {jobname work} $efforts {
+        list [dict get $work fo4 1v80] [dict get $work history 1v80] [dict get $work fo4cin 1v80]
+    }]]
+    list [dict size $efforts] [llength $found] [dict get $effort fo4 sessions] [dict get $effort fo4 spread_pct]
+} -result {6 1 6 0}
 
 # the FO4 slew: inv_1 at four times its input capacitance, driven at the file's FO4 slew, gives it
 # back as the mean of its output slews, within the 1% at which the iteration stops and the 2 ps

@@ -80,13 +80,12 @@ test flow-revision-changed {a changed file alone keeps its wording} -body {
 
 # a run of two cells in which one session fails: the pool is replaced by one that answers
 # every measure with a constant and each level with its rail, except for the failing cell,
-# so no ngspice runs
+# so no ngspice runs; an error in a session's callback fails that session, as in the real pool
 proc constant {name} {
     set fields [measure::fields $name]
     switch -- [dict get $fields kind] {
         level {
-            set live [expr {[dict exists $flow::live $::current] ? $flow::live : $effort::live}]
-            set vector [lindex [dict get $live $::current asked vectors] [dict get $fields vector]]
+            set vector [lindex [dict get $flow::live $::current asked vectors] [dict get $fields vector]]
             return [expr {[dict get $vector outputs [dict get $fields output]] * 1.8}]
         }
         cmax {return 1e-13}
@@ -122,7 +121,15 @@ proc constant_sessions {jobs workers cachefolder} {
         set pass 0
         set result [dict create status ok passes {} loads 1 seconds 0 transients 0 warnings {}]
         set ::current $name
-        while {[set request [{*}[dict get $job next] $name $last]] ne ""} {
+        while 1 {
+            if {[catch {{*}[dict get $job next] $name $last} request]} {
+                dict set result status failed
+                dict set result error "$name: $request"
+                break
+            }
+            if {$request eq ""} {
+                break
+            }
             incr pass
             set values [dict create]
             foreach measure [dict get $request expected] {
@@ -200,7 +207,7 @@ test flow-characterise-rest {a cell whose session fails is a miss, and the rest 
     set ::whet::root $savedroot
 } -result {1 1 1 {sky130_fd_sc_hd__inv_2 sf_025C_1v80} 1}
 
-test flow-characterise-effort-fails {an effort stage that fails keeps the library, removes the old effort file and is a corner miss} -setup {
+test flow-characterise-effort-fails {sessions that fail in their effort passes keep their cells in the library, and the corner loses its old effort file and is a miss} -setup {
     set project [file join $scratch effort]
     file mkdir $project
     foreach folder {cells decks spec} {
@@ -229,7 +236,7 @@ test flow-characterise-effort-fails {an effort stage that fails keeps the librar
     rename saved_sessions run::sessions
     set ::whet::root $savedroot
     set ::failing *inv_2@*
-} -result {1 5 0 {- sf_025C_1v80 {the effort stage failed: transfer curve never reaches a slope of -1, and the old effort file is removed}}}
+} -result {1 5 0 {- sf_025C_1v80 {the effort stage failed: corner sf_025C_1v80: tau can't be fitted, because sky130_fd_sc_hd__inv_1 its effort runs failed: sky130_fd_sc_hd__inv_1@sf_025C_1v80: transfer curve never reaches a slope of -1, and the old effort file is removed}}}
 
 file delete -force $scratch
 cleanupTests

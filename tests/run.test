@@ -96,6 +96,24 @@ test run-session-folder {the folder holds the circuit, the kit's spinit, each bl
         [lindex [split [string trim $log] \n] end]
 } -result [list {.spiceinit deck.sp ngspice.log pass1.txt pass2.txt pass3.txt} 1 1 1 1 "[run::version] done"]
 
+test run-session-log-loads {the log of a session of three passes shows one model load} -body {
+    set job [job loads one $three]
+    pool loads [list $job]
+    run::model_loads [file join [dict get $job folder] ngspice.log]
+} -result 1
+
+test run-model-loads-two {a log that shows a second start of ngspice counts two loads} -body {
+    set path [file join $scratch twice.log]
+    set channel [open $path w]
+    puts $channel "[run::start_line]\nCircuit: * whet arc deck\nquit\n[run::start_line]\nCircuit: * whet arc deck"
+    close $channel
+    run::model_loads $path
+} -result 2
+
+test run-model-loads-missing {a missing log is an error, not zero loads} -body {
+    run::model_loads [file join $scratch nothing.log]
+} -returnCodes error -match glob -result {no session log */nothing.log}
+
 test run-session-own-output {sessions printing different values under one name keep their own} -body {
     set jobs {}
     foreach index {1 2 3 4 5} {

@@ -480,11 +480,11 @@ test table-9.6 {input limit is the largest slew of its arcs} -body {
 
 test table-9.7 {a rising edge whose charge has the wrong sign fails its point} -body {
     celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 3.0e-15 2.9e-15 3.3e-15]
-} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_rise of A.Y side state 1 at slew 2e-11, load 2e-15 is 3.0e-15 C, of the wrong sign for a rise edge, so its window did not hold that edge}
+} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_rise of A.Y side state 1 at slew 2e-11, load 2e-15 is 3.0e-15 C, of the wrong sign for a rise edge}
 
 test table-9.8 {a falling edge whose charge has the wrong sign fails its point} -body {
     celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 -3.0e-15 -2.9e-15 3.3e-15]
-} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_fall of A.Y side state 0 at slew 2e-11, load 2e-15 is -2.9e-15 C, of the wrong sign for a fall edge, so its window did not hold that edge}
+} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_fall of A.Y side state 0 at slew 2e-11, load 2e-15 is -2.9e-15 C, of the wrong sign for a fall edge}
 
 test table-9.9 {a state that was not chosen stays out of the table} -body {
     set store [charged [plane [plane {} 0 0] 1 3] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]

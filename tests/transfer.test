@@ -256,13 +256,13 @@ test transfer-block-supply {a supply that is not a whole number of millivolts is
     control::dc_expected [session inv_1 1.8005]
 } -returnCodes error -result {a transfer sweep needs a supply of whole 1 mV steps, got 1.8005 V}
 
-test transfer-block-lines {the transfer block frees the output, holds the side inputs at the rails and sweeps the input in 1 mV steps} -body {
+test transfer-block-lines {the transfer block frees and unloads the output, holds the side inputs at the rails and sweeps the input in 1 mV steps} -body {
     set block [control::dc_block [session nand3_1 1.6]]
     set lines [split $block \n]
     set start [lsearch -exact $lines "* transfer of B to Y, side state 0, at 1v60"]
     list [lrange $lines 0 4] [lsearch -all -inline -glob $lines "alterparam *"] [lrange $lines $start+1 $start+9] \
         [lsort -unique [lmap pair [echoed $block] {lindex $pair 0}]]
-} -result {{{set num_threads=1} {save v(a) v(b) v(c) v(y)} {let k = 0} {let point = 0} {* supply 1v60}} {{alterparam vdd = 1.6} {alterparam rf_y = 1e12}} {{alter va dc = 1.6} {alter vc dc = 1.6} {dc vb 0 1.6 0.001} {let k = 0} {while k < length(v(y))} {  let point = v(y)[k]} {  echo "vtc:1v60:B.Y:0:$&k = $&point"} {  let k = k + 1} end} {{vtc:1v60:A.Y:0:$&k} {vtc:1v60:B.Y:0:$&k} {vtc:1v60:C.Y:0:$&k}}}
+} -result {{{set num_threads=1} {save v(a) v(b) v(c) v(y)} {let k = 0} {let point = 0} {* supply 1v60}} {{alterparam vdd = 1.6} {alterparam rf_y = 1e12} {alterparam cload_y = 0}} {{alter va dc = 1.6} {alter vc dc = 1.6} {dc vb 0 1.6 0.001} {let k = 0} {while k < length(v(y))} {  let point = v(y)[k]} {  echo "vtc:1v60:B.Y:0:$&k = $&point"} {  let k = k + 1} end} {{vtc:1v60:A.Y:0:$&k} {vtc:1v60:B.Y:0:$&k} {vtc:1v60:C.Y:0:$&k}}}
 
 # typed lines are not lower-cased, and destroy all keeps only the vectors made before the first analysis
 test transfer-block-lower {every word both blocks type is lower case and every vector they let is made before the first analysis} -body {
@@ -341,7 +341,7 @@ set second [dict create]
 set seconds [dict create]
 
 proc job {name session {windows {}}} {
-    dict create name $name folder [file join $::scratch runs $name] circuit [deck::ac_circuit $session] \
+    dict create name $name folder [file join $::scratch runs $name] circuit [deck::circuit $session] \
         files {} spiceinit [dict get $::paths spinit] next [list apply {{session windows name last} {
             if {$last eq ""} {
                 return [dict create block [control::dc_block $session] expected [control::dc_expected $session]]

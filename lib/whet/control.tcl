@@ -81,94 +81,98 @@ proc control::point_names {tag arc stateindex state point} {
     return [list {delay1 delay2 slew1 slew2 charge1 charge2} $names]
 }
 
-# one transient holding both edges; the window doubles until the output settles on each rail
-# and every crossing is found, and the point fails once the tries are spent
-proc control::attempt {session supply arc state measures} {
+# the two transients of one point, one per input edge; an edge that has not settled once its
+# tries are spent counts in fail. The input is left still at 0, so that nothing switches in
+# the session's next transient but the input that it ramps.
+proc control::transients {session supply arc state measures} {
+    set lines {"let fail = 0"}
+    foreach edge {rise fall} index {1 2} {
+        set wanted [lsearch -all -inline -glob $measures *$index]
+        lappend lines {*}[control::edge $session $supply $arc $state $edge $wanted]
+    }
+    set input [dict get $arc input]
+    lappend lines "alterparam [control::lower lo_ $input] = 0" "alterparam [control::lower hi_ $input] = 0"
+    return $lines
+}
+
+# one input edge from the operating point with the input at its start level. The window starts
+# at settle0 and doubles until the output settles on its rail and every measure is found; the
+# crossings are measured only once it has settled, because a meas that finds none prints an
+# error that ends the session.
+proc control::edge {session supply arc state edge measures} {
     variable tries
     variable rail_fraction
-    set input [string tolower [dict get $arc input]]
+    set pin [dict get $arc input]
+    set input [string tolower $pin]
     set output [string tolower [dict get $arc output]]
-    set thresholds [dict get $session thresholds]
     lassign [control::edges $state] first second
+    if {$edge eq "rise"} {
+        lassign [list $first 0 1] direction start end
+    } else {
+        lassign [list $second 1 0] direction start end
+    }
     set level [dict create]
-    foreach {key fraction} $thresholds {
+    foreach {key fraction} [dict get $session thresholds] {
         dict set level $key [control::number [expr {$supply * $fraction}]]
     }
+    set rail [dict get {rise 1 fall 0} $direction]
+    set tolerance [control::number [expr {$rail_fraction * $supply}]]
 
-    set lines {"let tries = 0" "let bad = 1"}
+    set lines [list "* input $edge" "alterparam [control::lower lo_ $pin] = $start" \
+        "alterparam [control::lower hi_ $pin] = $end" "let settle = settle0" "let tries = 0" "let bad = 1"]
     lappend lines "while bad > 0" "  let tries = tries + 1" "  if tries > $tries" "    break" "  end"
-    lappend lines "  let t2 = 50e-12 + settle" "  let tstop = t2 + settle" "  let tend = tstop - settle / 100"
-    # charges split in the quiet time between the edges, because an integral that starts on
-    # the second edge's breakpoint differed by up to 0.25% between batch and pipe runs of one block
-    lappend lines "  let tsplit = t2 - (settle - slew * [control::number [dict get $session ramp]]) / 2"
-    lappend lines "  alterparam t2 = \$&t2" "  alterparam tstop = \$&tstop" "  reset"
+    lappend lines "  let tstop = 50e-12 + settle" "  let tend = tstop - settle / 100" "  reset"
     lappend lines "  tran \$&step \$&tstop"
-    foreach measure [list {*}$measures end1 end2] {
-        lappend lines "  let m_$measure = -1"
-    }
+    lappend lines "  meas tran m_end find v($output) at=\$&tend" "  let bad = 0"
+    lappend lines "  if abs(m_end - [control::number [expr {$rail * $supply}]]) > $tolerance" "    let bad = 1" "  end"
+    lappend lines "  if bad = 0"
     foreach measure $measures {
-        switch -- $measure {
-            delay1 {
-                lappend lines "  meas tran m_delay1 trig v($input) val=[dict get $level input_rise] rise=1 targ v($output) val=[dict get $level output_$first] $first=1"
+        switch -glob -- $measure {
+            delay* {
+                lappend lines "    meas tran m_$measure trig v($input) val=[dict get $level input_$edge] $edge=1 targ v($output) val=[dict get $level output_$direction] $direction=1"
             }
-            delay2 {
-                lappend lines "  meas tran m_delay2 trig v($input) val=[dict get $level input_fall] fall=1 targ v($output) val=[dict get $level output_$second] $second=1"
-            }
-            slew1 - slew2 {
-                set direction [expr {$measure eq "slew1" ? $first : $second}]
+            slew* {
                 set lower [dict get $level slew_lower_$direction]
                 set upper [dict get $level slew_upper_$direction]
                 if {$direction eq "rise"} {
-                    lappend lines "  meas tran m_$measure trig v($output) val=$lower rise=1 targ v($output) val=$upper rise=1"
+                    lappend lines "    meas tran m_$measure trig v($output) val=$lower rise=1 targ v($output) val=$upper rise=1"
                 } else {
-                    lappend lines "  meas tran m_$measure trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
+                    lappend lines "    meas tran m_$measure trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
                 }
             }
-            charge1 {
-                lappend lines "  meas tran m_charge1 integ i(v$input) from=0 to=\$&tsplit"
-            }
-            charge2 {
-                lappend lines "  meas tran m_charge2 integ i(v$input) from=\$&tsplit to=\$&tstop"
+            charge* {
+                lappend lines "    meas tran m_$measure integ i(v$input) from=0 to=\$&tstop"
             }
             default {
                 error "unknown measure $measure"
             }
         }
-    }
-
-    # settled on each rail before the next edge and at the stop
-    set rail [dict create rise $supply fall 0]
-    set tolerance [control::number [expr {$rail_fraction * $supply}]]
-    lappend lines "  meas tran m_end1 find v($output) at=\$&t2" "  meas tran m_end2 find v($output) at=\$&tend"
-    lappend lines "  let bad = 0"
-    lappend lines "  if abs(m_end1 - [dict get $rail $first]) > $tolerance" "    let bad = bad + 1" "  end"
-    lappend lines "  if abs(m_end2 - [dict get $rail $second]) > $tolerance" "    let bad = bad + 1" "  end"
-    # a delay may be negative at a slow ramp and a light load, so only the preset marks a miss
-    foreach measure $measures {
-        switch -glob -- $measure {
-            delay* - charge* {
-                lappend lines "  if m_$measure < -0.5" "    let bad = bad + 1" "  end"
-            }
-            default {
-                lappend lines "  if m_$measure <= 0" "    let bad = bad + 1" "  end"
-            }
+        # a delay may be negative at a slow ramp and a light load, so only a slew must be positive
+        if {[string match slew* $measure]} {
+            lappend lines "    if m_$measure <= 0" "      let bad = bad + 1" "    end"
         }
     }
+    lappend lines "  end"
     lappend lines "  if bad > 0" "    let settle = settle * 2" "    destroy all" "  end"
     lappend lines "end"
+    lappend lines "if bad > 0" "  let fail = fail + 1" "else"
+    foreach measure $measures {
+        lappend lines "  let r_$measure = m_$measure"
+    }
+    lappend lines "  destroy all" "end"
     return $lines
 }
 
 proc control::report {measures names} {
-    set lines {"if bad > 0"}
+    set lines {"if fail > 0"}
     foreach name $names {
         lappend lines "  echo \"$name = failed\""
     }
     lappend lines "else"
     foreach measure $measures name $names {
-        lappend lines "  echo \"$name = \$&m_$measure\""
+        lappend lines "  echo \"$name = \$&r_$measure\""
     }
-    lappend lines "  destroy all" "end"
+    lappend lines "end"
     return $lines
 }
 
@@ -215,12 +219,12 @@ proc control::sizing {session supply arc stateindex state} {
 
 proc control::sizing_run {session supply arc state load slew target} {
     set lines [control::set_loads $session [dict get $arc output] "\$&$load"]
-    lappend lines "let settle = [control::number [expr {4 * $target}]]"
+    lappend lines "let settle0 = [control::number [expr {4 * $target}]]"
     lappend lines "let step = [control::number [expr {$target / 100}]]"
-    lappend lines {*}[control::attempt $session $supply $arc $state {slew1 slew2}]
-    lappend lines "if bad > 0" "  let sizefail = sizefail + 1" "  let $slew = 1" "else"
-    lappend lines "  let $slew = m_slew1" "  if m_slew2 > m_slew1" "    let $slew = m_slew2" "  end"
-    lappend lines "  destroy all" "end"
+    lappend lines {*}[control::transients $session $supply $arc $state {slew1 slew2}]
+    lappend lines "if fail > 0" "  let sizefail = sizefail + 1" "  let $slew = 1" "else"
+    lappend lines "  let $slew = r_slew1" "  if r_slew2 > r_slew1" "    let $slew = r_slew2" "  end"
+    lappend lines "end"
     return $lines
 }
 
@@ -235,10 +239,10 @@ proc control::point {session supply arc stateindex state point} {
     lappend lines {*}[control::set_loads $session $output "\$&load"]
     lappend lines "let guess = [control::lower intercept_ $output] + [control::lower slope_ $output] * load"
     lappend lines "if guess < 2e-12" "  let guess = 2e-12" "end"
-    lappend lines "let settle = slew * $ramp + 4 * guess + 20e-12"
+    lappend lines "let settle0 = slew * $ramp + 4 * guess + 20e-12"
     lappend lines "let step = guess / 20"
     lappend lines "if slew * $ramp < guess" "  let step = slew * $ramp / 20" "end"
-    lappend lines {*}[control::attempt $session $supply $arc $state $measures]
+    lappend lines {*}[control::transients $session $supply $arc $state $measures]
     lappend lines {*}[control::report $measures $names]
     return $lines
 }
@@ -303,8 +307,9 @@ proc control::block {session} {
     lappend lines "save [join $saves]"
 
     # vectors made here live in the const plot, so destroy all leaves them
-    set vectors {sizefail tries bad settle step t2 tstop tend tsplit slew load guess level
-        load_a load_b slew_a slew_b size_cmax size_slope size_intercept}
+    set vectors {sizefail tries bad fail settle settle0 step tstop tend slew load guess level
+        load_a load_b slew_a slew_b size_cmax size_slope size_intercept
+        r_delay1 r_delay2 r_slew1 r_slew2 r_charge1 r_charge2}
     foreach output [dict get $session outputs] {
         foreach prefix {slope_ intercept_} {
             lappend vectors [control::lower $prefix $output]
@@ -444,7 +449,6 @@ proc control::ac_forced {session} {
 # the small-signal pass: at each supply the input capacitance of every arc and side state
 # with the outputs free, then C_par with the output forced and the input at each rail
 proc control::ac_block {session} {
-    variable free_resistance
     variable forced_resistance
     set forced [control::ac_forced $session]
     set lines [list "set num_threads=1"]
@@ -462,11 +466,7 @@ proc control::ac_block {session} {
 
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
-        lappend lines "* supply $tag" "alterparam vdd = $supply"
-        foreach pin [dict get $session outputs] {
-            lappend lines "alterparam [control::lower rf_ $pin] = $free_resistance"
-        }
-        lappend lines "reset"
+        lappend lines {*}[control::dc_supply $session $supply]
 
         foreach arc [dict get $session arcs] {
             set input [dict get $arc input]
@@ -570,12 +570,12 @@ proc control::dc_start {session vectors} {
     return $lines
 }
 
-# a new supply with every output free, whatever an earlier pass of the session left
+# a new supply with every output free and unloaded, whatever an earlier pass of the session left
 proc control::dc_supply {session supply} {
     variable free_resistance
     set lines [list "* supply [control::supply_tag $supply]" "alterparam vdd = $supply"]
     foreach pin [dict get $session outputs] {
-        lappend lines "alterparam [control::lower rf_ $pin] = $free_resistance"
+        lappend lines "alterparam [control::lower rf_ $pin] = $free_resistance" "alterparam [control::lower cload_ $pin] = 0"
     }
     lappend lines "reset"
     return $lines

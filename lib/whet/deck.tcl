@@ -1,5 +1,6 @@
 namespace eval deck {
     variable supply_pins {VPWR vpwr VPB vpwr VGND vgnd VNB vgnd}
+    variable fo4_cell sky130_fd_sc_hd__inv_1
 }
 
 # the placeholders that every circuit of a session fills alike
@@ -68,8 +69,24 @@ proc deck::ramp {header} {
     return [expr {[dict get $header slew_derate_from_library] / $rise}]
 }
 
-# one session: a cell at every supply of a corner spec
+# one session: a cell at every supply of a corner spec, with the FO4 inverter beside it
 proc deck::session {cellname celldict pins corner paths header grid} {
+    set session [deck::instance $cellname $celldict $pins $corner $paths $header $grid]
+    dict set session fo4 [deck::fo4 $corner $paths $header $grid]
+    return $session
+}
+
+# inv_1 as the FO4 inverter, its pins renamed so that its nodes, parameters and measures stand
+# apart from the cell's
+proc deck::fo4 {corner paths header grid} {
+    variable fo4_cell
+    set pins [lmap pin [kit::pins [dict get $paths netlist] $fo4_cell] {
+        expr {$pin in {A Y} ? "FO4_$pin" : $pin}
+    }]
+    return [deck::instance $fo4_cell {class inverter outputs {FO4_Y (!FO4_A)}} $pins $corner $paths $header $grid]
+}
+
+proc deck::instance {cellname celldict pins corner paths header grid} {
     set inputs {}
     set outputs {}
     dict for {output function} [dict get $celldict outputs] {
@@ -93,29 +110,50 @@ proc deck::session {cellname celldict pins corner paths header grid} {
         load_count [dict get $grid load_count]]
 }
 
-# the circuit of a live session; every pass reaches it as a block on standard input
+# the circuit of a live session, which every pass reaches as a block on standard input. Each
+# input source starts at its level lo_ for the operating point and ramps to hi_ once; its DC
+# value is that start level, which a DC sweep or an alter overrides until the next reset.
 proc deck::circuit {session} {
-    set levels {}
-    set sources {}
+    set fo4 [dict get $session fo4]
+    set cell [deck::parts $session]
+    set inverter [deck::parts $fo4]
+    set resistances {}
+    set forces {}
+    foreach pin [dict get $session outputs] {
+        set node [string tolower $pin]
+        set resistance [control::lower rf_ $pin]
+        lappend resistances "$resistance=$control::free_resistance"
+        lappend forces "vforce_$node force_$node vgnd dc 0 ac 0" "rforce_$node $node force_$node {$resistance}"
+    }
+    set values [dict merge [deck::values $session] [dict create \
+        RAMP [control::number [dict get $session ramp]] \
+        LEVELS ".param [join [list {*}[dict get $cell levels] {*}[dict get $inverter levels]]]" \
+        LOADS ".param [join [list {*}[dict get $cell loads] {*}[dict get $inverter loads]]]" \
+        RESISTANCES ".param [join $resistances]" \
+        SOURCES [join [dict get $cell sources] \n] PINS [deck::nodes $session] \
+        CAPACITORS [join [dict get $cell capacitors] \n] FORCES [join $forces \n] \
+        FO4 [join [list {*}[dict get $inverter sources] "xfo4 [deck::nodes $fo4] [dict get $fo4 cell]" \
+            {*}[dict get $inverter capacitors]] \n]]]
+    return [deck::render [deck::template arc] $values]
+}
+
+# the level parameters and source of each input, and the load parameter and capacitor of each
+# output
+proc deck::parts {session} {
+    set parts [dict create levels {} sources {} loads {} capacitors {}]
     foreach pin [dict get $session inputs] {
         set node [string tolower $pin]
         set low [control::lower lo_ $pin]
         set high [control::lower hi_ $pin]
-        lappend levels "$low=0 $high=0"
-        lappend sources "v$node $node vgnd pwl(0 {$low*vdd} {t1} {$low*vdd} {t1+ramp} {$high*vdd} {t2} {$high*vdd} {t2+ramp} {$low*vdd})"
+        dict lappend parts levels "$low=0 $high=0"
+        dict lappend parts sources "v$node $node vgnd dc {$low*vdd} ac 0 pwl(0 {$low*vdd} {t1} {$low*vdd} {t1+ramp} {$high*vdd})"
     }
-    set loads {}
-    set capacitors {}
     foreach pin [dict get $session outputs] {
         set load [control::lower cload_ $pin]
-        lappend loads "$load=1f"
-        lappend capacitors "$load [string tolower $pin] vgnd {$load}"
+        dict lappend parts loads "$load=1f"
+        dict lappend parts capacitors "$load [string tolower $pin] vgnd {$load}"
     }
-    set values [dict merge [deck::values $session] [dict create \
-        RAMP [control::number [dict get $session ramp]] \
-        LEVELS ".param [join $levels]" LOADS ".param [join $loads]" \
-        SOURCES [join $sources \n] PINS [deck::nodes $session] CAPACITORS [join $capacitors \n]]]
-    return [deck::render [deck::template arc] $values]
+    return $parts
 }
 
 # the subcircuit's ports in order, supplies tied to the rails
@@ -130,26 +168,4 @@ proc deck::nodes {session} {
         }
     }
     return [join $nodes]
-}
-
-# small-signal circuit; each output reaches its forcing source through a resistor that the
-# block sets large while the output is free and small while it is forced
-proc deck::ac_circuit {session} {
-    set sources {}
-    foreach pin [dict get $session inputs] {
-        set node [string tolower $pin]
-        lappend sources "v$node $node vgnd dc 0 ac 0"
-    }
-    set resistances {}
-    set forces {}
-    foreach pin [dict get $session outputs] {
-        set node [string tolower $pin]
-        set resistance [control::lower rf_ $pin]
-        lappend resistances "$resistance=$control::free_resistance"
-        lappend forces "vforce_$node force_$node vgnd dc 0 ac 0" "rforce_$node $node force_$node {$resistance}"
-    }
-    set values [dict merge [deck::values $session] [dict create \
-        RESISTANCES ".param [join $resistances]" SOURCES [join $sources \n] \
-        PINS [deck::nodes $session] FORCES [join $forces \n]]]
-    return [deck::render [deck::template ac] $values]
 }

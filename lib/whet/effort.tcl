@@ -5,12 +5,11 @@ namespace eval effort {
     variable fo4_h 4
     variable fo4_tolerance 0.01
     variable fo4_runs 5
-    variable fo4_cell sky130_fd_sc_hd__inv_1
+    # every session finds the FO4 slew itself, and they may differ by this share at most
+    variable fo4_agreement 0.001
     variable family {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4
         sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__inv_8}
     variable edges {rise fall}
-    # per job: its kind, session, the pass asked for, and what its passes gave
-    variable live [dict create]
 }
 
 # least squares line through {h delay} points, with each point's residual
@@ -119,6 +118,18 @@ proc effort::slowest {store tag arcname states edge point} {
         }
     }
     return [lindex $best 0]
+}
+
+# whether a run of these cells does the effort passes: only a run with the whole inverter family
+# writes an effort file
+proc effort::wanted {cellnames} {
+    variable family
+    foreach member $family {
+        if {$member ni $cellnames} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # the points at which one arc runs: every h of the fit and the unseen check, and h = 16 for the
@@ -286,83 +297,78 @@ proc effort::gamma {cpar_low cpar_high cin} {
     return [dict create cpar_low $cpar_low cpar_high $cpar_high cpar $cpar cin $cin gamma [expr {$cpar / $cin}]]
 }
 
-# one pass of points for a job, as flow::request makes it, with the session asked for kept
-proc effort::ask {jobname pass {more {}}} {
-    variable live
-    return [flow::ask $jobname [flow::request [dict get $live $jobname session] $pass $more] ::effort::live]
-}
-
-proc effort::points_pass {jobname runs} {
-    variable live
-    return [effort::ask $jobname points [dict create axes [dict get $live $jobname axes] runs $runs]]
-}
-
-# the pool's callback. Each transient job replays the truth table and sizing pass of the
-# characterisation, which come from the cache, for the window lines. The FO4 job then runs
-# inv_1 at four times its input capacitance until its slew settles; a cell's job runs every side
-# state at h = 4 where an arc has more than one, and then the slowest state of each output edge
-# at every h. The AC job runs one block.
-proc effort::next {jobname last} {
-    variable live
-    set entry [dict get $live $jobname]
+# the effort passes of a cell's live session, which follow its table passes: the FO4 inverter's
+# sizing pass, its input capacitance at the centre of its grid, and its FO4 runs until the slew
+# settles; every side state at h = 4 where an arc has more than one, and the slowest state of
+# each output edge at every h; the small-signal pass; the DC transfer sweeps, and ngspice's own
+# measures in windows around what Whet's slope code found in them. ENTRY is the session's live
+# entry, with the tables' store, axes and probes; the result is the entry with its effort work
+# and the next request, empty once the work is done.
+proc effort::next {entry last} {
+    variable family
     set session [dict get $entry session]
-    if {[dict get $entry kind] eq "ac"} {
-        return [effort::ac_next $jobname $last]
-    }
-    if {$last eq ""} {
-        return [effort::ask $jobname truth]
+    set fo4 [dict get $session fo4]
+    if {![dict exists $entry effort]} {
+        dict set entry effort [dict create step fo4_sizing session $session \
+            member [expr {[dict get $session cell] in $family}] fo4 [dict create] cin [dict create] \
+            history [dict create] pending [dict create]]
+        return [effort::ask $entry $fo4 sizing]
     }
 
+    set work [dict get $entry effort]
     set values [dict get $last values]
-    set asked [dict get $entry asked]
-    switch -- [dict get $asked pass] {
-        truth {
-            table::truth $session $values
-            return [effort::ask $jobname sizing]
-        }
-        sizing {
-            dict set live $jobname axes [table::size $session $values]
-            dict set live $jobname store [dict create]
-            if {[dict get $entry kind] eq "fo4"} {
-                return [effort::fo4_next $jobname]
+    switch -- [dict get $work step] {
+        fo4_sizing {
+            set axes [table::size $fo4 $values]
+            set probes [table::probes $axes]
+            set arcname [table::arcname [lindex [dict get $fo4 arcs] 0]]
+            set runs [dict create]
+            dict for {tag outputs} $probes {
+                dict set runs $tag $arcname 0 [list [lindex [dict values $outputs] 0 4]]
             }
-            return [effort::choice_next $jobname]
+            dict set work fo4axes $axes
+            dict set work fo4probes $probes
+            dict set work step fo4_centre
+            dict set entry effort $work
+            return [effort::ask $entry $fo4 points [dict create axes $axes runs $runs]]
         }
-        points {
-            dict set live $jobname store [table::collect [dict get $entry store] $asked $values]
-            switch -- [dict get $entry stage] {
-                fo4 {
-                    return [effort::fo4_next $jobname]
-                }
-                choice {
-                    effort::choose $jobname
-                    return [effort::fit_next $jobname]
-                }
-                fit {
-                    return ""
-                }
+        fo4_centre {
+            set store [table::collect {} [dict get $work asked] $values]
+            foreach supply [dict get $fo4 supplies] {
+                set tag [control::supply_tag $supply]
+                set pins [table::pin_capacitances $store $fo4 [dict get $work fo4probes] $tag $supply]
+                dict set work fo4cin $tag [dict get [lindex [dict values $pins] 0] capacitance]
             }
+            dict set work fo4store [dict create]
+            dict set entry effort $work
+            return [effort::fo4_next $entry]
         }
-    }
-    error "effort job $jobname has no pass after [dict get $asked pass]"
-}
-
-# the small-signal job: the AC pass, then the DC transfer sweep of every arc and side state read
-# with Whet's own slope code, then ngspice's own measures in windows around what it found
-proc effort::ac_next {jobname last} {
-    variable live
-    set entry [dict get $live $jobname]
-    set session [dict get $entry session]
-    if {$last eq ""} {
-        dict set live $jobname stage ac
-        return [dict create block [control::ac_block $session] expected [control::ac_expected $session]]
-    }
-    set values [dict get $last values]
-    switch -- [dict get $entry stage] {
+        fo4 {
+            dict set work fo4store [table::collect [dict get $work fo4store] [dict get $work asked] $values]
+            dict set entry effort $work
+            return [effort::fo4_next $entry]
+        }
+        choice {
+            dict set work store [table::collect [dict get $work store] [dict get $work asked] $values]
+            dict set work chosen [effort::choose $work [dict get $entry axes]]
+            dict set entry effort $work
+            return [effort::fit_next $entry]
+        }
+        fit {
+            dict set work store [table::collect [dict get $work store] [dict get $work asked] $values]
+            if {[dict get $work member]} {
+                dict set work session cpar 1
+            }
+            dict set work step ac
+            dict set entry effort $work
+            set session [dict get $work session]
+            return [list $entry [dict create block [control::ac_block $session] expected [control::ac_expected $session]]]
+        }
         ac {
-            dict set live $jobname values $values
-            dict set live $jobname stage dc
-            return [dict create block [control::dc_block $session] expected [control::dc_expected $session]]
+            dict set work values $values
+            dict set work step dc
+            dict set entry effort $work
+            return [list $entry [dict create block [control::dc_block $session] expected [control::dc_expected $session]]]
         }
         dc {
             set first [dict create]
@@ -375,78 +381,98 @@ proc effort::ac_next {jobname last} {
                     }
                 }
             }
-            dict set live $jobname transfer $first
-            dict set live $jobname stage check
+            dict set work transfer $first
+            dict set work step check
+            dict set entry effort $work
             set windows [transfer::windows $first]
-            return [dict create block [control::dc_check_block $session $windows] \
-                expected [control::dc_check_expected $session $windows]]
+            return [list $entry [dict create block [control::dc_check_block $session $windows] \
+                expected [control::dc_check_expected $session $windows]]]
         }
         check {
-            dict set live $jobname checked $values
-            return ""
+            dict set work checked $values
+            dict set work step done
+            dict set entry effort $work
+            return [list $entry ""]
         }
     }
-    error "small-signal job $jobname has no pass after [dict get $entry stage]"
+    error "the effort work of [dict get $session cell] has no pass after [dict get $work step]"
 }
 
-# one FO4 run per supply that has not settled; the first input slew is the sizing line's
-# output slew at the FO4 load, and each later one is the output slew of the run before
-proc effort::fo4_next {jobname} {
-    variable live
+# one pass of points, as flow::request makes it, with the session asked for kept in the work
+proc effort::ask {entry session pass {more {}}} {
+    set request [flow::request $session $pass $more]
+    dict set entry effort asked [dict get $request session]
+    return [list $entry [dict remove $request session]]
+}
+
+# one FO4 run per supply that has not settled; the first input slew is the sizing line's output
+# slew at the FO4 load, and each later one is the output slew of the run before. Once every
+# supply has settled, the cell's own input capacitances are taken from its tables, as its
+# Liberty file will give them, and the side states are compared.
+proc effort::fo4_next {entry} {
     variable fo4_h
-    set entry [dict get $live $jobname]
-    set session [dict get $entry session]
-    set arc [lindex [dict get $session arcs] 0]
+    set work [dict get $entry effort]
+    set fo4 [dict get $work session fo4]
+    set arc [lindex [dict get $fo4 arcs] 0]
     set arcname [table::arcname $arc]
     set runs [dict create]
-    dict for {tag capacitances} [dict get $entry cin] {
-        if {[dict exists $entry fo4 $tag]} {
+    dict for {tag cin} [dict get $work fo4cin] {
+        if {[dict exists $work fo4 $tag]} {
             continue
         }
-        set load [expr {$fo4_h * [dict get $capacitances [dict get $arc input]]}]
-        if {[dict exists $entry pending $tag]} {
-            set slew [dict get $entry pending $tag]
+        set load [expr {$fo4_h * $cin}]
+        if {[dict exists $work pending $tag]} {
+            set slew [dict get $work pending $tag]
             set key [table::key $slew $load]
             set found {}
             foreach kind {rise_transition fall_transition} {
                 set stored [list $kind $tag $arcname 0]
-                if {![dict exists $entry store $stored $key]} {
-                    error "the FO4 run of $arcname at $tag has no $kind"
+                if {![dict exists $work fo4store $stored $key]} {
+                    error "the FO4 run at $tag has no $kind"
                 }
-                lappend found [dict get $entry store $stored $key]
+                lappend found [dict get $work fo4store $stored $key]
             }
             set history {}
-            if {[dict exists $entry history $tag]} {
-                set history [dict get $entry history $tag]
+            if {[dict exists $work history $tag]} {
+                set history [dict get $work history $tag]
             }
             lappend history [list $slew [expr {([lindex $found 0] + [lindex $found 1]) / 2.0}]]
-            dict set entry history $tag $history
+            dict set work history $tag $history
             lassign [effort::fo4_step $history] verdict slew
             if {$verdict eq "done"} {
-                dict set entry fo4 $tag $slew
-                dict unset entry pending $tag
+                dict set work fo4 $tag $slew
+                dict unset work pending $tag
                 continue
             }
         } else {
-            set axis [dict get $entry axes $tag [dict get $arc output]]
-            set slew [expr {([dict get $axis intercept] + [dict get $axis slope] * $load) / [dict get $session derate]}]
+            set axis [dict get $work fo4axes $tag [dict get $arc output]]
+            set slew [expr {([dict get $axis intercept] + [dict get $axis slope] * $load) / [dict get $fo4 derate]}]
         }
-        dict set entry pending $tag $slew
+        dict set work pending $tag $slew
         dict set runs $tag $arcname 0 [list [list $slew $load]]
     }
-    dict set entry stage fo4
-    dict set live $jobname $entry
-    if {[dict size $runs] == 0} {
-        return ""
+    dict set work step fo4
+    dict set entry effort $work
+    if {[dict size $runs] > 0} {
+        return [effort::ask $entry $fo4 points [dict create axes [dict get $work fo4axes] runs $runs]]
     }
-    return [effort::points_pass $jobname $runs]
+
+    set session [dict get $work session]
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        set pins [table::pin_capacitances [dict get $entry store] $session [dict get $entry probes] $tag $supply]
+        dict set work cin $tag [dict map {pin data} $pins {dict get $data capacitance}]
+    }
+    dict set work store [dict create]
+    dict set entry effort $work
+    return [effort::choice_next $entry]
 }
 
-# each supply with a settled FO4 slew and each arc of the job, as {tag arc}
-proc effort::tag_arcs {entry} {
+# each supply with a settled FO4 slew and each arc of the cell, as {tag arc}
+proc effort::tag_arcs {work} {
     set pairs {}
-    foreach tag [dict keys [dict get $entry fo4]] {
-        foreach arc [dict get $entry session arcs] {
+    foreach tag [dict keys [dict get $work fo4]] {
+        foreach arc [dict get $work session arcs] {
             lappend pairs [list $tag $arc]
         }
     }
@@ -454,68 +480,64 @@ proc effort::tag_arcs {entry} {
 }
 
 # the point where side states are compared: the FO4 slew and h = 4
-proc effort::choice_point {entry tag arc} {
+proc effort::choice_point {work tag arc} {
     variable fo4_h
-    return [list [dict get $entry fo4 $tag] [expr {$fo4_h * [dict get $entry cin $tag [dict get $arc input]]}]]
+    return [list [dict get $work fo4 $tag] [expr {$fo4_h * [dict get $work cin $tag [dict get $arc input]]}]]
 }
 
 # every side state of the arcs that have more than one, at the choice point
-proc effort::choice_next {jobname} {
-    variable live
-    set entry [dict get $live $jobname]
+proc effort::choice_next {entry} {
+    set work [dict get $entry effort]
     set runs [dict create]
-    foreach pair [effort::tag_arcs $entry] {
+    foreach pair [effort::tag_arcs $work] {
         lassign $pair tag arc
         set count [llength [dict get $arc states]]
         foreach stateindex [expr {$count > 1 ? [control::range $count] : {}}] {
-            dict set runs $tag [table::arcname $arc] $stateindex [list [effort::choice_point $entry $tag $arc]]
+            dict set runs $tag [table::arcname $arc] $stateindex [list [effort::choice_point $work $tag $arc]]
         }
     }
-    dict set live $jobname stage choice
+    dict set entry effort step choice
     if {[dict size $runs] == 0} {
-        effort::choose $jobname
-        return [effort::fit_next $jobname]
+        dict set entry effort chosen [effort::choose $work [dict get $entry axes]]
+        return [effort::fit_next $entry]
     }
-    return [effort::points_pass $jobname $runs]
+    return [effort::ask $entry [dict get $work session] points [dict create axes [dict get $entry axes] runs $runs]]
 }
 
 # the slowest side state of each arc and output edge at the choice point, the only one where
 # an arc has one
-proc effort::choose {jobname} {
-    variable live
-    set entry [dict get $live $jobname]
+proc effort::choose {work axes} {
     set chosen [dict create]
-    foreach pair [effort::tag_arcs $entry] {
+    foreach pair [effort::tag_arcs $work] {
         lassign $pair tag arc
         set states [control::range [llength [dict get $arc states]]]
         foreach edge {rise fall} {
             set state 0
             if {[llength $states] > 1} {
-                set state [effort::slowest [dict get $entry store] $tag [table::arcname $arc] $states $edge \
-                    [effort::choice_point $entry $tag $arc]]
+                set state [effort::slowest [dict get $work store] $tag [table::arcname $arc] $states $edge \
+                    [effort::choice_point $work $tag $arc]]
             }
             dict set chosen $tag [table::arcname $arc] $edge $state
         }
     }
-    dict set live $jobname chosen $chosen
+    return $chosen
 }
 
 # the chosen states of every arc at each h
-proc effort::fit_next {jobname} {
-    variable live
-    set entry [dict get $live $jobname]
-    set member [dict get $entry member]
+proc effort::fit_next {entry} {
+    set work [dict get $entry effort]
     set runs [dict create]
-    foreach pair [effort::tag_arcs $entry] {
+    foreach pair [effort::tag_arcs $work] {
         lassign $pair tag arc
         set arcname [table::arcname $arc]
-        set points [effort::points [dict get $entry fo4 $tag] [dict get $entry cin $tag [dict get $arc input]] $member]
-        foreach stateindex [lsort -integer -unique [dict values [dict get $entry chosen $tag $arcname]]] {
+        set points [effort::points [dict get $work fo4 $tag] [dict get $work cin $tag [dict get $arc input]] \
+            [dict get $work member]]
+        foreach stateindex [lsort -integer -unique [dict values [dict get $work chosen $tag $arcname]]] {
             dict set runs $tag $arcname $stateindex $points
         }
     }
-    dict set live $jobname stage fit
-    return [effort::points_pass $jobname $runs]
+    dict set entry effort step fit
+    return [effort::ask $entry [dict get $work session] points [dict create axes [dict get $entry axes] runs $runs]]
 }
 
 # the input capacitance of each pin of a cell in a written library, in farads
@@ -529,13 +551,13 @@ proc effort::capacitances {library cellname} {
     return $capacitances
 }
 
-# the effort runs and files of the corners whose libraries hold the inverter family; a corner
-# without it gets no effort file, and an old one is removed so that no stale file is checked
-proc effort::stage {corners libraries sessions jobs paths workers mode view command specification} {
-    variable live
+# the effort files of the corners whose libraries hold the inverter family, from the effort work
+# that each cell's session did after its tables; a corner without the family gets no effort file,
+# and an old one is removed so that no stale file is checked. EFFORTS holds each session's work
+# by its job name, or the error that ended it after its tables. The inv_1 ring, a circuit of
+# its own, runs here in a session of its own.
+proc effort::stage {corners libraries efforts jobs paths workers mode view command specification} {
     variable family
-    variable fo4_cell
-    set live [dict create]
     set notes {}
     set written {}
     set misses {}
@@ -569,98 +591,10 @@ proc effort::stage {corners libraries sessions jobs paths workers mode view comm
         return [dict create written {} misses {} notes $notes]
     }
     set bounds [spec::load $specification]
-
-    # the FO4 slew of each supply, then every cell's runs, with the model files of its
-    # characterisation job
-    set files [dict create]
-    foreach job $jobs {
-        dict set files [dict get $job name] [dict filter $job key files spiceinit]
-    }
-    foreach corner $ready {
-        set spec [dict get $corner spec]
-        set tag [control::supply_tag [dict get $corner supply]]
-        dict for {cellname data} [dict get $libraries [dict get $corner name] cells] {
-            foreach kind {effort ac} {
-                set jobname $cellname@$spec/$kind
-                set session [dict get $sessions $cellname@$spec]
-                if {$kind eq "ac" && $cellname in $family} {
-                    dict set session cpar 1
-                }
-                if {![dict exists $live $jobname]} {
-                    dict set live $jobname [dict merge [dict get $files $cellname@$spec] [dict create kind $kind \
-                        session $session member [expr {$cellname in $family}] \
-                        cin [dict create] fo4 [dict create]]]
-                }
-                dict set live $jobname cin $tag [effort::capacitances [dict get $libraries [dict get $corner name]] $cellname]
-            }
-        }
-        set jobname $fo4_cell@$spec/fo4
-        if {![dict exists $live $jobname]} {
-            dict set live $jobname [dict merge [dict get $files $fo4_cell@$spec] [dict create kind fo4 \
-                session [dict get $sessions $fo4_cell@$spec] member 1 cin [dict create] fo4 [dict create]]]
-        }
-        dict set live $jobname cin $tag [dict get $live $fo4_cell@$spec/effort cin $tag]
-    }
-    set results [effort::run [dict filter $live key */fo4] $workers $view]
-    dict for {jobname result} $results {
-        if {[dict get $result status] ne "ok"} {
-            error "the FO4 slew could not be found: [dict get $result error]"
-        }
-        set spec [lindex [split [lindex [split $jobname /] 0] @] 1]
-        foreach effortjob [dict keys [dict filter $live key *@$spec/effort]] {
-            dict set live $effortjob fo4 [dict get $live $jobname fo4]
-        }
-    }
-    # the ring of each spec, its window sized by the fixed point of inv_1's own tables
-    set rings [dict create]
-    set estimates [dict create]
-    foreach corner $ready {
-        set name [dict get $corner name]
-        set inverter [dict get $libraries $name cells $fo4_cell]
-        if {[catch {ring::fixed_point [lindex [dict get $inverter arcs] 0] [dict get $inverter pins A capacitance]} fixed]} {
-            dict set rings $name [dict create error "the fixed point of inv_1's tables: $fixed"]
-            continue
-        }
-        dict set rings $name [dict create fixed $fixed]
-        dict set estimates [dict get $corner spec] [control::supply_tag [dict get $corner supply]] [dict get $fixed tp]
-    }
-    set ringjobs {}
-    set ringsessions [dict create]
-    dict for {spec tags} $estimates {
-        set members [lsearch -all -inline -exact -index 1 [lmap corner $ready {list $corner [dict get $corner spec]}] $spec]
-        set first [lindex $members 0 0]
-        set supplies {}
-        foreach member $members {
-            set supply [dict get [lindex $member 0] supply]
-            if {[dict exists $tags [control::supply_tag $supply]]} {
-                lappend supplies $supply
-            }
-        }
-        set session [ring::session $paths [dict create spec $spec process [dict get $first process] \
-            temperature [dict get $first temperature] supplies $supplies] $tags]
-        set jobname $fo4_cell@$spec/ring
-        dict set ringsessions $jobname $session
-        lappend ringjobs [ring::job $jobname [flow::build runs $spec $view $fo4_cell-ring] \
-            $session [dict get $files $fo4_cell@$spec files] [dict get $files $fo4_cell@$spec spiceinit]]
-    }
-    set results [dict merge $results [effort::run [dict filter $live key */effort */ac] $workers $view $ringjobs]]
-    foreach corner $ready {
-        set name [dict get $corner name]
-        set jobname $fo4_cell@[dict get $corner spec]/ring
-        if {[dict exists $rings $name error] || ![dict exists $results $jobname]} {
-            continue
-        }
-        set result [dict get $results $jobname]
-        if {[dict get $result status] ne "ok"} {
-            dict set rings $name error "the ring run failed: [lindex [split [dict get $result error] \n] 0]"
-            continue
-        }
-        set figures [ring::figures [dict get $ringsessions $jobname] [dict get $ring::values $jobname]]
-        dict set rings $name figures [dict get $figures [control::supply_tag [dict get $corner supply]]]
-    }
+    set rings [effort::rings $ready $libraries $jobs $paths $workers $view]
 
     foreach corner $ready {
-        set outcome [effort::corner $corner [dict get $libraries [dict get $corner name]] $results $bounds]
+        set outcome [effort::corner $corner [dict get $libraries [dict get $corner name]] $efforts $bounds]
         dict set outcome ring [effort::ring [dict get $rings [dict get $corner name]] [dict get $outcome inverter] \
             [spec::get $bounds ring_pct]]
         set path [effort::path $mode $view [dict get $corner name]]
@@ -675,6 +609,66 @@ proc effort::stage {corners libraries sessions jobs paths workers mode view comm
     return [dict create written $written misses $misses notes $notes]
 }
 
+# the ring of each corner, its window sized by the fixed point of inv_1's own tables, run in one
+# session per spec with the model files of inv_1's session; a ring that can't be predicted or
+# run keeps its error
+proc effort::rings {corners libraries jobs paths workers view} {
+    set cell $ring::cell
+    set files [dict create]
+    foreach job $jobs {
+        dict set files [dict get $job name] [dict filter $job key files spiceinit]
+    }
+    set rings [dict create]
+    set estimates [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set inverter [dict get $libraries $name cells $cell]
+        if {[catch {ring::fixed_point [lindex [dict get $inverter arcs] 0] [dict get $inverter pins A capacitance]} fixed]} {
+            dict set rings $name [dict create error "the fixed point of inv_1's tables: $fixed"]
+            continue
+        }
+        dict set rings $name [dict create fixed $fixed]
+        dict set estimates [dict get $corner spec] [control::supply_tag [dict get $corner supply]] [dict get $fixed tp]
+    }
+    set jobs {}
+    set sessions [dict create]
+    dict for {spec tags} $estimates {
+        set members [lsearch -all -inline -exact -index 1 [lmap corner $corners {list $corner [dict get $corner spec]}] $spec]
+        set first [lindex $members 0 0]
+        set supplies {}
+        foreach member $members {
+            set supply [dict get [lindex $member 0] supply]
+            if {[dict exists $tags [control::supply_tag $supply]]} {
+                lappend supplies $supply
+            }
+        }
+        set session [ring::session $paths [dict create spec $spec process [dict get $first process] \
+            temperature [dict get $first temperature] supplies $supplies] $tags]
+        set jobname $cell@$spec/ring
+        dict set sessions $jobname $session
+        lappend jobs [ring::job $jobname [flow::build runs $spec $view $cell-ring] \
+            $session [dict get $files $cell@$spec files] [dict get $files $cell@$spec spiceinit]]
+    }
+    set results [run::sessions $jobs $workers [flow::build cache]]
+    flow::sessions $results
+
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set jobname $cell@[dict get $corner spec]/ring
+        if {[dict exists $rings $name error] || ![dict exists $results $jobname]} {
+            continue
+        }
+        set result [dict get $results $jobname]
+        if {[dict get $result status] ne "ok"} {
+            dict set rings $name error "the ring run failed: [lindex [split [dict get $result error] \n] 0]"
+            continue
+        }
+        set figures [ring::figures [dict get $sessions $jobname] [dict get $ring::values $jobname]]
+        dict set rings $name figures [dict get $figures [control::supply_tag [dict get $corner supply]]]
+    }
+    return $rings
+}
+
 proc effort::path {mode view corner} {
     if {$mode eq "anchor"} {
         return [flow::build anchor effort $view $corner.json]
@@ -682,77 +676,94 @@ proc effort::path {mode view corner} {
     return [flow::build effort $view $corner.json]
 }
 
-# the jobs of LIVE on the pool, each in a run folder of its own, with any jobs made elsewhere
-proc effort::run {entries workers view {jobs {}}} {
-    dict for {jobname entry} $entries {
-        lassign [split $jobname /] cellspec kind
-        lassign [split $cellspec @] cellname spec
-        set session [dict get $entry session]
-        if {$kind eq "ac"} {
-            set circuit [deck::ac_circuit $session]
-        } else {
-            set circuit [deck::circuit $session]
+# the FO4 slew that every cell's session found for itself at one supply; the sessions run the
+# same circuit and iteration, so they must agree, and the spread between them is kept
+proc effort::fo4_agreed {works tag} {
+    variable fo4_agreement
+    variable fo4_h
+    set slews [dict create]
+    dict for {cellname work} $works {
+        if {![dict exists $work fo4 $tag]} {
+            error "$cellname found no FO4 slew at $tag"
         }
-        lappend jobs [dict create name $jobname folder [flow::build runs $spec $view $cellname-$kind] \
-            circuit $circuit files [dict get $entry files] spiceinit [dict get $entry spiceinit] next effort::next]
+        dict set slews $cellname [dict get $work fo4 $tag]
     }
-    set results [run::sessions $jobs $workers [flow::build cache]]
-    flow::sessions $results
-    return $results
+    if {[dict size $slews] == 0} {
+        error "no session found an FO4 slew at $tag"
+    }
+    set values [dict values $slews]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    set spread [expr {($high - $low) / $low}]
+    if {$spread > $fo4_agreement} {
+        set slowest [lindex [lsort -real -stride 2 -index 1 -decreasing $slews] 0]
+        set fastest [lindex [lsort -real -stride 2 -index 1 $slews] 0]
+        error [format "the FO4 slew at %s differs between sessions by %.3g%%, more than %g%%: %s %.4f ps, %s %.4f ps" \
+            $tag [expr {$spread * 100}] [expr {$fo4_agreement * 100}] \
+            $slowest [expr {[dict get $slews $slowest] * 1e12}] $fastest [expr {[dict get $slews $fastest] * 1e12}]]
+    }
+    set first [lindex [dict keys $works] 0]
+    set work [dict get $works $first]
+    return [dict create slew [dict get $work fo4 $tag] runs [dict get $work history $tag] \
+        load [expr {$fo4_h * [dict get $work fo4cin $tag]}] sessions [dict size $slews] spread $spread]
 }
 
-# the figures of one corner from its jobs, and the cells that leave its effort file with the reason
-proc effort::corner {corner library results bounds} {
-    variable live
+# the figures of one corner from the effort work of its cells' sessions, and the cells that leave
+# its effort file with the reason
+proc effort::corner {corner library efforts bounds} {
     variable family
-    variable fo4_cell
     set spec [dict get $corner spec]
     set tag [control::supply_tag [dict get $corner supply]]
     set pct [spec::get $bounds unseen_stage_pct]
     set ps [spec::get $bounds unseen_stage_ps]
     set cells [dict keys [dict get $library cells]]
 
-    # a failed job leaves its cell out; the inverter family is needed whole
+    # a session that failed after its tables leaves its cell out; the inverter family is needed whole
     set left_out [dict create]
+    set works [dict create]
     foreach cellname $cells {
-        foreach kind {effort ac} {
-            set result [dict get $results $cellname@$spec/$kind]
-            if {[dict get $result status] ne "ok"} {
-                dict set left_out $cellname [dict create text "its $kind runs failed: [lindex [split [dict get $result error] \n] 0]"]
+        if {![dict exists $efforts $cellname@$spec]} {
+            error "corner [dict get $corner name]: $cellname has no effort runs"
+        }
+        set work [dict get $efforts $cellname@$spec]
+        if {[dict exists $work error]} {
+            dict set left_out $cellname [dict create text "its effort runs failed: [lindex [split [dict get $work error] \n] 0]"]
+            continue
+        }
+        # the loads were set from the same tables as the library, so the capacitances agree exactly
+        dict for {pin capacitance} [effort::capacitances $library $cellname] {
+            set used [dict get $work cin $tag $pin]
+            if {abs($used - $capacitance) > 1e-9 * $capacitance} {
+                error "corner [dict get $corner name]: the effort loads of $cellname pin $pin used $used F, its library gives $capacitance F"
             }
         }
+        dict set works $cellname $work
     }
     foreach member $family {
         if {[dict exists $left_out $member]} {
             error "corner [dict get $corner name]: tau can't be fitted, because $member [dict get $left_out $member text]"
         }
     }
+    set fo4 [effort::fo4_agreed $works $tag]
 
     set fits [dict create]
-    foreach cellname $cells {
-        if {[dict exists $left_out $cellname]} {
-            continue
-        }
-        set entry [dict get $live $cellname@$spec/effort]
-        dict set fits $cellname [effort::cell_fits [dict get $entry store] [dict get $entry session] $tag \
-            [dict get $entry chosen] [dict get $entry fo4 $tag] [dict get $entry cin $tag] [dict get $entry member]]
+    dict for {cellname work} $works {
+        dict set fits $cellname [effort::cell_fits [dict get $work store] [dict get $work session] $tag \
+            [dict get $work chosen] [dict get $work fo4 $tag] [dict get $work cin $tag] [dict get $work member]]
     }
     set inverter [effort::family_fit [dict filter $fits script {cellname arcs} {expr {$cellname in $family}}]]
     set taus [dict create rise [dict get $inverter tau_rise] fall [dict get $inverter tau_fall]]
 
     set figures [dict create]
     set members [dict create]
-    foreach cellname $cells {
-        if {[dict exists $left_out $cellname]} {
-            continue
-        }
+    dict for {cellname work} $works {
         set arcs [effort::normalise [dict get $fits $cellname] $inverter]
         set unseen [effort::unseen $arcs $taus $pct $ps]
-        set capacitances [dict get $live $cellname@$spec/effort cin $tag]
-        set values [dict get $live $cellname@$spec/ac values]
-        set pins [effort::pins [dict get $live $cellname@$spec/ac session] $tag $values $capacitances \
+        set capacitances [dict get $work cin $tag]
+        set values [dict get $work values]
+        set pins [effort::pins [dict get $work session] $tag $values $capacitances \
             [spec::get $bounds pin_capacitance_pct]]
-        set transfer [effort::transfer [dict get $live $cellname@$spec/ac] $tag [spec::get $bounds noise_margin_mv]]
+        set transfer [effort::transfer $work $tag [spec::get $bounds noise_margin_mv]]
         set figure [dict create arcs $arcs unseen $unseen pins $pins transfer $transfer]
         if {$cellname in $family} {
             set delays [dict create]
@@ -786,11 +797,7 @@ proc effort::corner {corner library results bounds} {
     set gammas [lmap member $family {dict get $members $member gamma}]
     dict set inverter gamma [expr {[tcl::mathop::+ {*}$gammas] / [llength $gammas]}]
     dict set inverter members $members
-
-    set fo4 [dict get $live $fo4_cell@$spec/fo4]
-    return [dict create inverter $inverter cells $figures left_out $left_out \
-        fo4 [dict create slew [dict get $fo4 fo4 $tag] runs [dict get $fo4 history $tag] \
-            load [expr {$effort::fo4_h * [dict get $fo4 cin $tag A]}]]]
+    return [dict create inverter $inverter cells $figures left_out $left_out fo4 $fo4]
 }
 
 # both DC measurements of every arc and side state, compared figure by figure, with the worst
@@ -890,10 +897,10 @@ proc effort::reason {figure bounds} {
 # one line of a corner's effort figures, with its worst unseen point
 proc effort::summary {name outcome} {
     set inverter [dict get $outcome inverter]
-    set text [format "effort %s: tau %.3f ps (rise %.3f, fall %.3f), p_inv %.3f, gamma %.3f, FO4 slew %.2f ps" $name \
+    set text [format "effort %s: tau %.3f ps (rise %.3f, fall %.3f), p_inv %.3f, gamma %.3f, FO4 slew %.2f ps in %d sessions (spread %.3g%%)" $name \
         [expr {[dict get $inverter tau] * 1e12}] [expr {[dict get $inverter tau_rise] * 1e12}] \
         [expr {[dict get $inverter tau_fall] * 1e12}] [dict get $inverter p_inv] [dict get $inverter gamma] \
-        [expr {[dict get $outcome fo4 slew] * 1e12}]]
+        [expr {[dict get $outcome fo4 slew] * 1e12}] [dict get $outcome fo4 sessions] [expr {100.0 * [dict get $outcome fo4 spread]}]]
     set points {}
     dict for {cellname figure} [dict get $outcome cells] {
         foreach point [dict get $figure unseen] {

@@ -207,6 +207,7 @@ proc effort_file::text {data} {
         h_fit [effort_file::items $effort::fit_h] h_unseen [effort_file::items $effort::unseen_h] \
         h_reff [effort_file::number $effort::reff_h] \
         fo4 [effort_file::object slew_ps [effort_file::ps [dict get $fo4 slew]] load_ff [effort_file::ff [dict get $fo4 load]] \
+            sessions [dict get $fo4 sessions] spread_pct [effort_file::number [expr {100.0 * [dict get $fo4 spread]}]] \
             runs [effort_file::items [lmap run [dict get $fo4 runs] {
                 effort_file::object input_slew_ps [effort_file::ps [lindex $run 0]] output_slew_ps [effort_file::ps [lindex $run 1]]
             }]]] \

@@ -112,16 +112,16 @@ proc flow::characterise {corners cellnames workers mode command} {
     # every pass of a cell goes to its own live session, refined as its passes come back
     lassign [flow::stage runs {
         flow::gather $sessions $jobs $workers
-    }] tables failed
+    }] tables failed efforts
 
     lassign [flow::stage liberty {
         flow::libraries $corners $cellnames $cells $paths $header $sessions $tables $failed $mode $view $command
     }] written removed misses libraries
 
-    # the effort runs follow the libraries, whose capacitances set their loads; a failure here
-    # keeps the libraries and writes no effort file
+    # the effort figures come from each session's own effort passes, and only the ring runs
+    # here; a failure keeps the libraries and writes no effort file
     set efforts [flow::stage effort {
-        if {[catch {effort::stage $corners $libraries $sessions $jobs $paths $workers $mode $view $command \
+        if {[catch {effort::stage $corners $libraries $efforts $jobs $paths $workers $mode $view $command \
                 [file join $::whet::root spec whet.spec]} outcome]} {
             set reason "the effort stage failed: [lindex [split $outcome \n] 0]"
             foreach corner $corners {
@@ -172,8 +172,9 @@ proc flow::row {key reason} {
     return [format "%-44s %s" $key [lindex [split $reason \n] 0]]
 }
 
-# one session per cell and spec, serving every supply of the spec; the cells with the most arc
-# and side-state pairs go first, so that the longest session does not start last
+# one session per cell and spec, serving every supply of the spec, which goes on to the effort
+# passes when the run holds the inverter family; the cells with the most arc and side-state pairs
+# go first, so that the longest session does not start last
 proc flow::jobs {corners cellnames cells paths header view} {
     set pairs [lmap name $cellnames {
         set count 0
@@ -188,6 +189,7 @@ proc flow::jobs {corners cellnames cells paths header view} {
         dict lappend specs [dict get $corner spec] $corner
     }
     set grid [table::grid]
+    set effort [effort::wanted $cellnames]
     set sessions [dict create]
     set jobs {}
     dict for {spec members} $specs {
@@ -200,6 +202,7 @@ proc flow::jobs {corners cellnames cells paths header view} {
         foreach name $cellnames {
             set pins [kit::pins [dict get $paths netlist] $name]
             set session [deck::session $name [dict get $cells $name] $pins $sessioncorner $paths $header $grid]
+            dict set session effort $effort
             set jobname $name@$spec
             dict set sessions $jobname $session
             lappend jobs [dict create name $jobname folder [flow::build runs $spec $view $name] \
@@ -375,9 +378,10 @@ proc flow::warnings {kinds} {
     return [format "%d warning%s: %s" $total [expr {$total == 1 ? "" : "s"}] [join $parts ", "]]
 }
 
-# runs every session and returns the tables of those that finished and the reasons of
-# those that failed: a failed session under CELL@SPEC, an interval still past the bound after
-# the last pass under CELL@SPEC/SUPPLY, so a miss at one supply leaves the others alone
+# runs every session and returns the tables of those that finished them, the reasons of those
+# that failed and the effort work of each session that did it: a session that failed before its
+# tables were done under CELL@SPEC, an interval still past the bound after the last pass under
+# CELL@SPEC/SUPPLY, so a miss at one supply leaves the others alone
 proc flow::gather {sessions jobs workers} {
     variable live
     set live [dict create]
@@ -389,18 +393,25 @@ proc flow::gather {sessions jobs workers} {
 
     set tables [dict create]
     set failed [dict create]
+    set efforts [dict create]
     dict for {jobname result} $results {
-        if {[dict get $result status] ne "ok"} {
+        set entry [dict get $live $jobname]
+        # a session that failed in its effort passes keeps its tables
+        if {![dict exists $entry missed]} {
             dict set failed $jobname [dict get $result error]
             continue
         }
-        set entry [dict get $live $jobname]
         dict set tables $jobname [dict filter $entry key store axes chosen probes]
         dict for {tag reason} [dict get $entry missed] {
             dict set failed $jobname/$tag $reason
         }
+        if {[dict get $result status] ne "ok"} {
+            dict set efforts $jobname [dict create error [dict get $result error]]
+        } elseif {[dict exists $entry effort]} {
+            dict set efforts $jobname [dict get $entry effort]
+        }
     }
-    return [list $tables $failed]
+    return [list $tables $failed $efforts]
 }
 
 proc flow::request {session pass {more {}}} {
@@ -419,6 +430,11 @@ proc flow::next {jobname last} {
     set session [dict get $entry session]
     if {$last eq ""} {
         return [flow::ask $jobname [flow::request $session truth]]
+    }
+    if {[dict exists $entry effort]} {
+        lassign [effort::next $entry $last] entry request
+        dict set live $jobname $entry
+        return $request
     }
 
     set values [dict get $last values]
@@ -480,8 +496,12 @@ proc flow::next {jobname last} {
 
     # what is still past the full bound leaves the library at that supply
     dict set entry missed [flow::missed [table::review $store $session [dict get $entry axes] $chosen $table::arc_bound]]
+    set request ""
+    if {[dict exists $session effort] && [dict get $session effort]} {
+        lassign [effort::next $entry ""] entry request
+    }
     dict set live $jobname $entry
-    return ""
+    return $request
 }
 
 # the request goes out with the session it describes kept, so its values can be filed

@@ -184,7 +184,9 @@ proc run::type {name text failure} {
     }
 }
 
-# the deck holds only the circuit; the kit's spinit sits beside it as .spiceinit
+# the deck holds only the circuit; the kit's spinit sits beside it as .spiceinit. Every start
+# of ngspice loads the models and is marked in the log, which a second start in the same run
+# adds to rather than replaces.
 proc run::launch {name} {
     variable state
     set job [dict get $state($name) job]
@@ -192,7 +194,9 @@ proc run::launch {name} {
     file mkdir $folder
     run::write [file join $folder deck.sp] [dict get $job circuit]
     file copy -force [dict get $job spiceinit] [file join $folder .spiceinit]
-    set log [open [file join $folder ngspice.log] w]
+    set log [open [file join $folder ngspice.log] [expr {[dict get $state($name) loads] == 0 ? "w" : "a"}]]
+    puts $log [run::start_line]
+    flush $log
     set command [list sh -c {cd "$1" && exec ngspice -p deck.sp 2>&1} sh $folder]
     if {[catch {open |$command r+} channel]} {
         close $log
@@ -206,6 +210,21 @@ proc run::launch {name} {
     dict set state($name) compatibility ""
     dict incr state($name) loads
     fileevent $channel readable [list run::readable $name]
+}
+
+proc run::start_line {} {
+    return "* whet: ngspice -p deck.sp started, loading the models"
+}
+
+# the model loads that a session's log shows
+proc run::model_loads {path} {
+    if {![file readable $path]} {
+        error "no session log $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [llength [lsearch -all -exact [split $text \n] [run::start_line]]]
 }
 
 proc run::write {path text} {

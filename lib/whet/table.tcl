@@ -488,22 +488,32 @@ proc table::cell {store session axes chosen probes supply celldict area} {
         lappend spreads [list $input $output {*}$spread]
     }
 
+    dict for {input capacitance} [table::pin_capacitances $store $session $probes $tag $supply] {
+        dict set pins $input [dict merge [dict create direction input] $capacitance \
+            [dict create max_transition [dict get $largest $input]]]
+    }
+    return [dict create area $area pins $pins arcs $arcs spreads $spreads]
+}
+
+# each input's capacitance, rise_capacitance and fall_capacitance as Liberty gives them
+proc table::pin_capacitances {store session probes tag supply} {
     set capacitance [table::capacitance $store $session $probes $tag $supply]
+    set pins [dict create]
     foreach input [dict get $session inputs] {
         if {![dict exists $capacitance $input]} {
             error "[dict get $session cell]: input $input drives no arc, so it has no capacitance"
         }
         set rise [dict get $capacitance $input rise]
         set fall [dict get $capacitance $input fall]
-        dict set pins $input [dict create direction input capacitance [expr {($rise + $fall) / 2}] \
-            rise_capacitance $rise fall_capacitance $fall max_transition [dict get $largest $input]]
+        dict set pins $input [dict create capacitance [expr {($rise + $fall) / 2}] \
+            rise_capacitance $rise fall_capacitance $fall]
     }
-    return [dict create area $area pins $pins arcs $arcs spreads $spreads]
+    return $pins
 }
 
-# charge over swing at the centre of the grid, the largest over arcs and side states; the
-# source delivers charge on the rising edge and takes it back on the falling one, so a charge
-# of the other sign means its window caught the other edge and the point fails
+# charge over swing at the centre of the grid, the largest over arcs and side states, each edge
+# from its own transient; the source delivers charge on the rising edge and takes it back on the
+# falling one, so a charge of the other sign fails the point
 proc table::capacitance {store session probes tag supply} {
     set capacitance [dict create]
     foreach arc [dict get $session arcs] {
@@ -519,7 +529,7 @@ proc table::capacitance {store session probes tag supply} {
                 }
                 set charge [dict get $store $entry $key]
                 if {$sign * $charge <= 0} {
-                    error "[dict get $session cell]: charge_$edge of $arcname side state $stateindex at slew [lindex $point 0], load [lindex $point 1] is $charge C, of the wrong sign for a $edge edge, so its window did not hold that edge"
+                    error "[dict get $session cell]: charge_$edge of $arcname side state $stateindex at slew [lindex $point 0], load [lindex $point 1] is $charge C, of the wrong sign for a $edge edge"
                 }
                 set value [expr {$sign * $charge / $supply}]
                 if {![dict exists $capacitance $input $edge] || $value > [dict get $capacitance $input $edge]} {

@@ -50,6 +50,6 @@ proc synthetic {} {
     return [dict create corner $corner command "whet anchor tt_025C_1v80" \
         bounds [dict create unseen_stage_pct 5 unseen_stage_ps 2 reff_pct 5 pin_capacitance_pct 10 ring_pct 5 noise_margin_mv 10] \
         inverter $family cells $cells left_out [dict create] ring $ring \
-        fo4 [dict create slew 50e-12 load 8e-15 runs {{40e-12 49e-12} {49e-12 50e-12}}]]
+        fo4 [dict create slew 50e-12 load 8e-15 runs {{40e-12 49e-12} {49e-12 50e-12}} sessions 2 spread 0.0]]
 }
 

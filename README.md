@@ -24,9 +24,9 @@ Run the tests:
 | `whet check CORNER [-view plain\|extracted]` | the project's own accuracy checks of the corner's effort file (unseen h, R_eff, second pin capacitance, noise margins against ngspice's own measures, the inv_1 rings), each figure printed against its bound in spec/whet.spec; fails on a miss or on a cell left out of the file that signoff/pending does not name |
 | `whet pending` | prints signoff/pending and fails if an accuracy check or a pattern row stands on it |
 
-CORNER is a spec name from corners/ (every supply of the spec) or one expanded corner name. Cells are given by short or full name, and leaving `-cells` out runs the whole table in cells/sky130_fd_sc_hd.cells. An empty list and a cell named twice are refused. `-jobs` takes a count of one or more, and leaving it out uses the core count. The view of a new corner is its spec's view key, so `whet characterise` takes no `-view`. Each cell and corner spec has one live ngspice session on one thread, which loads the models once and takes every pass of that cell, and a run that was stopped resumes at the first pass that is not in build/cache. A spec whose corner equals a shipped one is refused with the name of the shipped file. A temperature outside -40 to 125 C is announced as an extrapolation before the first run and noted in the library's comment. A spec in corners/ that can't be read, or that gives the same corner name as another, is skipped with a one-line notice, and asking for it fails with its error.
+CORNER is a spec name from corners/ (every supply of the spec) or one expanded corner name. Cells are given by short or full name, and leaving `-cells` out runs the whole table in cells/sky130_fd_sc_hd.cells. An empty list and a cell named twice are refused. `-jobs` takes a count of one or more, and leaving it out uses the core count. The view of a new corner is its spec's view key, so `whet characterise` takes no `-view`. Each cell and corner spec has one live ngspice session on one thread, which loads the models once and takes every pass of that cell: its tables and, when the run holds the inverter family, its effort passes, with an inv_1 of its own that finds the FO4 slew. Only the inv_1 ring runs in a session of its own. Every timing point runs one transient per input edge, each from the DC operating point. A run that was stopped resumes at the first pass that is not in build/cache. A spec whose corner equals a shipped one is refused with the name of the shipped file. A temperature outside -40 to 125 C is announced as an extrapolation before the first run and noted in the library's comment. A spec in corners/ that can't be read, or that gives the same corner name as another, is skipped with a one-line notice, and asking for it fails with its error.
 
-Once the libraries are written, a corner whose library holds the inverter family (inv_1, inv_2, inv_4, inv_6 and inv_8) gets its logical-effort file, build/effort/VIEW/CORNER.json (under build/anchor for `whet anchor`), with the run that made it. doc/method.rst describes the fits and checks.
+Once the libraries are written, a corner whose library holds the inverter family (inv_1, inv_2, inv_4, inv_6 and inv_8) gets its logical-effort file, build/effort/VIEW/CORNER.json (under build/anchor for `whet anchor`), with the run that made it. A session that fails in its effort passes keeps its cell in the library and leaves it out of the effort file. doc/method.rst describes the fits and checks.
 
 `whet characterise` and `whet anchor` exit 0 when every cell is written. A cell that misses is left out of its library, or of its effort file, the rest is written, each miss is printed on standard error with its error, and the command exits 3. A corner that writes no cell removes its old library, so that no stale file is judged. Any other failure exits 1.
 
