@@ -118,6 +118,24 @@ test effort-fo4-agreed-none {no session at all fails} -body {
     effort::fo4_agreed {} 1v80
 } -returnCodes error -result {no session found an FO4 slew at 1v80}
 
+# the effort loads against the library's capacitances
+
+test effort-same-capacitances {capacitances 0.9e-9 apart agree, above and below} -body {
+    effort::same_capacitances nand3_1 {A 2.0000000018e-15 B 1.9999999982e-15} {A 2e-15 B 2e-15}
+} -result {}
+
+test effort-capacitances-apart-above {a load capacitance 1.1e-9 above the library's is refused} -body {
+    effort::same_capacitances nand3_1 {A 2e-15 B 2.0000000022e-15} {A 2e-15 B 2e-15}
+} -returnCodes error -result {the effort loads of nand3_1 pin B used 2.0000000022e-15 F, its library gives 2e-15 F}
+
+test effort-capacitances-apart-below {a load capacitance 1.1e-9 below the library's is refused} -body {
+    effort::same_capacitances nand3_1 {A 1.9999999978e-15 B 2e-15} {A 2e-15 B 2e-15}
+} -returnCodes error -result {the effort loads of nand3_1 pin A used 1.9999999978e-15 F, its library gives 2e-15 F}
+
+test effort-capacitances-pins {loads set for other pins than the library's are refused} -body {
+    effort::same_capacitances nand3_1 {A 2e-15} {A 2e-15 B 2e-15}
+} -returnCodes error -result {the effort loads of nand3_1 are set for pins A, its library has A, B}
+
 # the slowest side state
 
 proc store_of {values} {

@@ -676,6 +676,20 @@ proc effort::path {mode view corner} {
     return [flow::build effort $view $corner.json]
 }
 
+# the effort loads were set from the same tables as the library, so their capacitances must agree
+# to rounding, pin for pin
+proc effort::same_capacitances {cellname used library} {
+    if {[lsort [dict keys $used]] ne [lsort [dict keys $library]]} {
+        error "the effort loads of $cellname are set for pins [join [lsort [dict keys $used]] {, }], its library has [join [lsort [dict keys $library]] {, }]"
+    }
+    dict for {pin capacitance} $library {
+        set value [dict get $used $pin]
+        if {abs($value - $capacitance) > 1e-9 * $capacitance} {
+            error "the effort loads of $cellname pin $pin used $value F, its library gives $capacitance F"
+        }
+    }
+}
+
 # the FO4 slew that every cell's session found for itself at one supply; the sessions run the
 # same circuit and iteration, so they must agree, and the spread between them is kept
 proc effort::fo4_agreed {works tag} {
@@ -730,13 +744,7 @@ proc effort::corner {corner library efforts bounds} {
             dict set left_out $cellname [dict create text "its effort runs failed: [lindex [split [dict get $work error] \n] 0]"]
             continue
         }
-        # the loads were set from the same tables as the library, so the capacitances agree exactly
-        dict for {pin capacitance} [effort::capacitances $library $cellname] {
-            set used [dict get $work cin $tag $pin]
-            if {abs($used - $capacitance) > 1e-9 * $capacitance} {
-                error "corner [dict get $corner name]: the effort loads of $cellname pin $pin used $used F, its library gives $capacitance F"
-            }
-        }
+        effort::same_capacitances $cellname [dict get $work cin $tag] [effort::capacitances $library $cellname]
         dict set works $cellname $work
     }
     foreach member $family {
