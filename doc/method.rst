@@ -6,7 +6,7 @@ Whet characterises one cell at one corner spec in one live ngspice session. The 
 Decks
 -----
 
-decks/arc.sp holds the cell, its supplies, one source per input, an ideal capacitor per output, a forcing source per output behind a resistor, and inv_1 as the FO4 inverter with a source and capacitor of its own. Each input source starts at its level ``lo_`` and ramps once to its level ``hi_``. Its DC value is the start level, so a transient starts from the operating point with the switching input at its start level and the side inputs at their state, and the same source is swept by ``dc`` and driven by ``ac`` once ``alter`` sets its DC value and AC magnitude. ``reset`` undoes every ``alter``. The output's resistor is a parameter, 1 Tohm while the output is free and 1 milliohm while it is forced. The FO4 inverter's pins are renamed FO4_A and FO4_Y, so that its nodes, parameters and measures stand apart from the cell's. Every source that a block does not ramp is still, so the FO4 inverter and the cell do not disturb each other's time steps. The blocks are written by lib/whet/control.tcl.
+decks/arc.sp holds the cell, its supplies, one source per input, an ideal capacitor per output, a forcing source per output behind a resistor, and inv_1 as the FO4 inverter with a source and capacitor of its own. Each input source holds its level parameter, which is also its DC value, and ``reset`` puts every source back to it. A block sets the side inputs at their state and the switching input at 0 through those parameters, with one ``reset`` per arc and side state, and each transient then sets the switching input's ramp from its start level to its end level with ``alter`` on the source's PWL, and the load with ``alter`` on the output's capacitor. A reset cost about as much as a whole transient of a221oi_1 (22 ms against 28 ms in a trial of 200 of each at 86 ps and 5 fF, outside the tests), and the ``alter`` and ``reset`` routes gave the same delay and charge to the digits printed. The same source is swept by ``dc`` and driven by ``ac`` once ``alter`` sets its DC value and AC magnitude, and ``reset`` undoes every ``alter``. The output's resistor is a parameter, 1 Tohm while the output is free and 1 milliohm while it is forced. The FO4 inverter's pins are renamed FO4_A and FO4_Y, so that its nodes, parameters and measures stand apart from the cell's. Every source that a block does not ramp is still, so the FO4 inverter and the cell do not disturb each other's time steps. The blocks are written by lib/whet/control.tcl.
 
 .. list-table::
    :header-rows: 1

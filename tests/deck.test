@@ -231,7 +231,7 @@ test deck-block-parameters {every parameter that each pass of a221oi_1 alters is
         set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} [control::block $pass]] {set name}]]
         list [llength $altered] [lmap name $altered {expr {$name in $known && $name eq [string tolower $name] ? [continue] : $name}}]
     }
-} -result {{11 {}} {13 {}} {13 {}}}
+} -result {{11 {}} {12 {}} {12 {}}}
 
 test deck-block-vectors {no vector or node of a221oi_1's passes carries an upper-case letter} -body {
     set session [session a221oi_1 1.8]
@@ -254,11 +254,29 @@ test deck-block-vectors {no vector or node of a221oi_1's passes carries an upper
 
 # side inputs of nand3_1
 
-test deck-block-side-levels {nand3_1 holds its side inputs high through their level parameters} -body {
+test deck-block-side-levels {nand3_1 holds its side inputs high and the switching input still at 0 through their level parameters, with the output unloaded} -body {
     set deck [control::block [pass [session nand3_1 1.8] points]]
     list [block $deck "* A to Y, side state 0, at 1v80, 9 points"] [block $deck "* B to Y, side state 0, at 1v80, 9 points"] \
         [block $deck "* C to Y, side state 0, at 1v80, 9 points"]
-} -result {{{alterparam lo_a = 0} {alterparam hi_a = 1} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 1} {alterparam hi_c = 1}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 0} {alterparam hi_b = 1} {alterparam lo_c = 1} {alterparam hi_c = 1}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 0} {alterparam hi_c = 1}}}
+} -result {{{alterparam lo_a = 0} {alterparam hi_a = 0} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 1} {alterparam hi_c = 1} {alterparam cload_y = 0}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 0} {alterparam hi_b = 0} {alterparam lo_c = 1} {alterparam hi_c = 1} {alterparam cload_y = 0}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 0} {alterparam hi_c = 0} {alterparam cload_y = 0}}}
+
+test deck-block-edges {each point of nand3_1's B sets its load and then ramps B up and down from its operating point by alter, with no reset between} -body {
+    set lines [split [control::block [pass [session nand3_1 1.8] points]] \n]
+    set start [lsearch -exact $lines "* B to Y, side state 0, at 1v80, 9 points"]
+    set end [lsearch -start $start -exact $lines "* C to Y, side state 0, at 1v80, 9 points"]
+    set part [lrange $lines $start $end]
+    list [lsearch -all -inline -regexp $part {^\s*(alter |reset)}] [llength [lsearch -all -regexp $part {^\s*tran }]]
+} -result {{reset {  alter cload_y = $&load} {  alter @vb[pwl] = [ 0 0 50e-12 0 $&tramp 1.8 ]} {  alter @vb[pwl] = [ 0 1.8 50e-12 1.8 $&tramp 0 ]}} 2}
+
+test deck-block-altered-devices {every device that the passes of a221oi_1 and its FO4 inverter alter is a device of its circuit} -body {
+    set session [session a221oi_1 1.8]
+    set devices [lmap line [split [deck::circuit $session] \n] {expr {[regexp {^([a-z][a-z0-9_]*) } $line -> name] ? $name : [continue]}}]
+    set fo4 [dict get $session fo4]
+    set blocks [join [list {*}[lmap pass [passes $session] {control::block $pass}] [control::block [pass $fo4 points]] \
+        [control::ac_block $session] [control::dc_block $session]] \n]
+    set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {^\s*alter @?([a-z0-9_]+)} $blocks] {set name}]]
+    list $altered [lmap name $altered {expr {$name in $devices ? [continue] : $name}}]
+} -result {{cload_fo4_y cload_y va1 va2 vb1 vb2 vc1 vfo4_a} {}}
 
 test deck-circuit-side-sources {every input of nand3_1 is a source between its level parameters} -body {
     set lines [split [deck::circuit [session nand3_1 1.8]] \n]
@@ -282,6 +300,6 @@ test deck-effort-parameters {every parameter that the FO4, small-signal and tran
         set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} $block] {set name}]]
         list [llength $altered] [lmap name $altered {expr {$name in $known && $name eq [string tolower $name] ? [continue] : $name}}]
     }
-} -result {{5 {}} {5 {}} {3 {}} {3 {}}}
+} -result {{4 {}} {4 {}} {3 {}} {3 {}}}
 
 cleanupTests

@@ -50,25 +50,24 @@ proc control::set_levels {session arc state} {
     set side [dict get $state side]
     foreach pin [dict get $session inputs] {
         if {$pin eq [dict get $arc input]} {
-            lassign {0 1} low high
+            set level 0
         } elseif {[dict exists $side $pin]} {
-            set low [dict get $side $pin]
-            set high $low
+            set level [dict get $side $pin]
         } else {
             error "side state of [dict get $arc input] to [dict get $arc output] gives no level for $pin"
         }
-        lappend lines "alterparam [control::lower lo_ $pin] = $low" "alterparam [control::lower hi_ $pin] = $high"
+        lappend lines "alterparam [control::lower lo_ $pin] = $level" "alterparam [control::lower hi_ $pin] = $level"
     }
+    foreach pin [dict get $session outputs] {
+        lappend lines "alterparam [control::lower cload_ $pin] = 0"
+    }
+    lappend lines "reset"
     return $lines
 }
 
-proc control::set_loads {session output load} {
-    set lines {}
-    foreach pin [dict get $session outputs] {
-        set value [expr {$pin eq $output ? $load : 0}]
-        lappend lines "alterparam [control::lower cload_ $pin] = $value"
-    }
-    return $lines
+# the load of the arc's output, set on its capacitor until the next reset
+proc control::set_load {output load} {
+    return "alter [control::lower cload_ $output] = $load"
 }
 
 # the measures of one point and the names they are printed under
@@ -82,21 +81,20 @@ proc control::point_names {tag arc stateindex state point} {
 }
 
 # the two transients of one point, one per input edge; an edge that has not settled once its
-# tries are spent counts in fail. The input is left still at 0, so that nothing switches in
-# the session's next transient but the input that it ramps.
+# tries are spent counts in fail
 proc control::transients {session supply arc state measures} {
     set lines {"let fail = 0"}
     foreach edge {rise fall} index {1 2} {
         set wanted [lsearch -all -inline -glob $measures *$index]
         lappend lines {*}[control::edge $session $supply $arc $state $edge $wanted]
     }
-    set input [dict get $arc input]
-    lappend lines "alterparam [control::lower lo_ $input] = 0" "alterparam [control::lower hi_ $input] = 0"
     return $lines
 }
 
-# one input edge from the operating point with the input at its start level. The window starts
-# at settle0 and doubles until the output settles on its rail and every measure is found; the
+# one input edge at the slew vector, from the operating point with the input at its start level.
+# The ramp is set on the input's source by alter, because a reset costs about as much as a
+# transient of a221oi_1; the next reset leaves the input still again. The window starts at
+# settle0 and doubles until the output settles on its rail and every measure is found; the
 # crossings are measured only once it has settled, because a meas that finds none prints an
 # error that ends the session.
 proc control::edge {session supply arc state edge measures} {
@@ -118,10 +116,13 @@ proc control::edge {session supply arc state edge measures} {
     set rail [dict get {rise 1 fall 0} $direction]
     set tolerance [control::number [expr {$rail_fraction * $supply}]]
 
-    set lines [list "* input $edge" "alterparam [control::lower lo_ $pin] = $start" \
-        "alterparam [control::lower hi_ $pin] = $end" "let settle = settle0" "let tries = 0" "let bad = 1"]
+    set first [control::number [expr {$start * $supply}]]
+    set last [control::number [expr {$end * $supply}]]
+    set lines [list "* input $edge" "let tramp = 50e-12 + slew * [control::number [dict get $session ramp]]" \
+        "alter @v$input\[pwl\] = \[ 0 $first 50e-12 $first \$&tramp $last \]" \
+        "let settle = settle0" "let tries = 0" "let bad = 1"]
     lappend lines "while bad > 0" "  let tries = tries + 1" "  if tries > $tries" "    break" "  end"
-    lappend lines "  let tstop = 50e-12 + settle" "  let tend = tstop - settle / 100" "  reset"
+    lappend lines "  let tstop = 50e-12 + settle" "  let tend = tstop - settle / 100"
     lappend lines "  tran \$&step \$&tstop"
     lappend lines "  meas tran m_end find v($output) at=\$&tend" "  let bad = 0"
     lappend lines "  if abs(m_end - [control::number [expr {$rail * $supply}]]) > $tolerance" "    let bad = 1" "  end"
@@ -192,7 +193,7 @@ proc control::sizing {session supply arc stateindex state} {
 
     set lines [list "* sizing [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag"]
     lappend lines {*}[control::set_levels $session $arc $state]
-    lappend lines "let slew = [control::number [lindex $slews 0]]" "alterparam slew = \$&slew"
+    lappend lines "let slew = [control::number [lindex $slews 0]]"
     lappend lines "let load_a = $sizing_load" "let sizefail = 0"
     lappend lines {*}[control::sizing_run $session $supply $arc $state load_a slew_a $target]
     lappend lines "let load_b = load_a * $target / slew_a"
@@ -218,7 +219,7 @@ proc control::sizing {session supply arc stateindex state} {
 }
 
 proc control::sizing_run {session supply arc state load slew target} {
-    set lines [control::set_loads $session [dict get $arc output] "\$&$load"]
+    set lines [list [control::set_load [dict get $arc output] "\$&$load"]]
     lappend lines "let settle0 = [control::number [expr {4 * $target}]]"
     lappend lines "let step = [control::number [expr {$target / 100}]]"
     lappend lines {*}[control::transients $session $supply $arc $state {slew1 slew2}]
@@ -235,8 +236,7 @@ proc control::point {session supply arc stateindex state point} {
     set output [dict get $arc output]
     set ramp [dict get $session ramp]
     lassign [control::point_names $tag $arc $stateindex $state $point] measures names
-    set lines [list "alterparam slew = \$&slew"]
-    lappend lines {*}[control::set_loads $session $output "\$&load"]
+    set lines [list [control::set_load $output "\$&load"]]
     lappend lines "let guess = [control::lower intercept_ $output] + [control::lower slope_ $output] * load"
     lappend lines "if guess < 2e-12" "  let guess = 2e-12" "end"
     lappend lines "let settle0 = slew * $ramp + 4 * guess + 20e-12"
@@ -307,7 +307,7 @@ proc control::block {session} {
     lappend lines "save [join $saves]"
 
     # vectors made here live in the const plot, so destroy all leaves them
-    set vectors {sizefail tries bad fail settle settle0 step tstop tend slew load guess level
+    set vectors {sizefail tries bad fail settle settle0 step tstop tend tramp slew load guess level
         load_a load_b slew_a slew_b size_cmax size_slope size_intercept
         r_delay1 r_delay2 r_slew1 r_slew2 r_charge1 r_charge2}
     foreach output [dict get $session outputs] {
