@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
+The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Row R3-1 comes from the review of the per-edge, per-sense and one-session change, made on the code of revision db1fc8b with small ngspice and signoff experiments, and row 29 is the history effect that the per-edge transients removed. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The architecture was reviewed before any design work, and the first eight rows b
      - A session without cleanup grew about 2.6 MB a point, so 2,000 transients reached about 5 GB.
      - high
      - Each point saves only the input and output nodes and ends with ``destroy all``.
-     - tests/accuracy.test (accuracy-memory) runs 85 points of inv_1, reads ngspice's own size after sizing and at the end, and bounds both the peak and the size carried to 2,000 points by 300 MB.
+     - tests/accuracy.test (accuracy-memory) runs 85 points of inv_1 (170 transients, one per input edge), reads ngspice's own size after sizing and at the end, and bounds both the peak and the size carried to 2,000 points by 300 MB.
    * - 5
      - signoff's own extraction and Whet's Magic extraction differ, and drain and source geometry alone moves inv_1 by 8.5 to 10.9%.
      - medium
@@ -162,3 +162,13 @@ The architecture was reviewed before any design work, and the first eight rows b
      - low
      - The tests were added, and no fix was needed.
      - tests/refine.test (refine-third-pass: three passes keep the cell, and with two it leaves), tests/measure.test (measure-parse-missing-cap: five names listed, the sixth counted), tests/kit.test (kit-area-below-zero), tests/liberty.test (liberty-6.6 at -0.0001).
+   * - R3-1
+     - With every analysis in the cell's own session, nand3_1 at sf_025C_1v80 needs inv_1's FO4 slew for its effort loads while inv_1's session is still in its grid, and the pool has no waiting state, so sessions could no longer run apart.
+     - high
+     - Every session's circuit holds inv_1 as an FO4 inverter of its own, on renamed nodes, and the session sizes it, takes its input capacitance at the centre of its grid and iterates the FO4 slew itself in 12 transients at tt_025C_1v80. The effort file records how many sessions found the slew and their spread, and a spread past 0.1% fails the effort stage.
+     - tests/effort_accuracy.test (effort-accuracy-fo4-sessions: the six sessions of the family and nand3_1 give the same slew, runs and capacitance; effort-accuracy-one-load: each session's log shows one model load and holds the FO4, small-signal and DC blocks), tests/effort.test (effort-fo4-agreed, -disagreed, -disagreed-order, -agreed-missing, -agreed-none), tests/run.test (run-session-log-loads, run-model-loads-two, run-model-loads-missing). In the .ci/run of revision 8b6d774 on two cores, each of the eight cells had one session with one model load at each corner, plus inv_1's ring session, and the effort summary of each corner found the FO4 slew in 8 sessions with a spread of 0% (66.68 ps at tt_025C_1v80, 74.97 ps at sf_025C_1v80).
+   * - 29
+     - One transient held both edges of a point, so a stack's internal nodes had not returned to their DC levels when the second edge came. a221oi_1's A1 to Y rise came out 160.2 ps against 172.3 ps from the operating point (7.0% fast), 1.39 times the arc bound below signoff's slowest side state at tt_025C_1v80, and nor2_4's rise was 3.4% fast between points.
+     - high
+     - Every point runs one transient per input edge, each from the DC operating point with the switching input at its start level and the side inputs at their state, and each edge's charge comes from its own transient.
+     - tests/accuracy.test (accuracy-stack-history in the default suite; accuracy-history-node and accuracy-history-rise, where a transient holding both edges leaves nor2_4's stack node at 0.80 V against 0.48 V at DC and its rise 2.0% fast, while Whet's rise lies within 0.2% of the single edge; accuracy-charge-rise, -fall and -sign against the batch run of each edge). signoff's arcs items of the .ci/run of revision 8b6d774 put no table below signoff's slowest side state by more than the bound; reports/edges-and-sessions.md gives the largest share per cell before and after.

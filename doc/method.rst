@@ -66,7 +66,7 @@ Once the grid has run, the centre of each interval runs with the states that are
 Cost
 ----
 
-The sizing pass runs two points for each arc and side state, and the probes nine. Each chosen state then runs the other 40 grid points, and each centre runs once for every state slowest at its corners, so an inverter runs 2, 9, 40 and 36 points before refinement, 87 in all. Every point is two transients, one per input edge. Up to revision db1fc8b a point was one transient holding both edges, so the transient counts quoted below for revisions up to db1fc8b are counts of points. Each later pass runs the points that its splits add. The table below compares revision f63191f, where every pass was an ngspice session of its own, with revision e1f2fa0, where every pass of a cell goes to one live session. Both ran the inverter family at tt_025C_1v80 (``whet anchor``) and then at sf_025C_1v80 (``whet characterise``), side by side on this machine, each from a fresh clone with no build folder, on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) with ``-jobs 2``. Seconds run from a session's start, or from the sending of a block, to its end, summed over the cell's sessions or blocks, so they add up to core seconds. A model load is an ngspice process started.
+The sizing pass runs two points for each arc and side state, and the probes nine. Each chosen state then runs the other 40 grid points, and each centre runs once for every state slowest at its corners, so an inverter runs 2, 9, 40 and 36 points before refinement, 87 in all. Every point is two transients, one per input edge. Up to revision db1fc8b a point was one transient holding both edges, so the transient counts quoted below for revisions up to db1fc8b are counts of points. The cost of per-edge transients and of one session per cell, run side by side with revision db1fc8b, is in reports/edges-and-sessions.md. Each later pass runs the points that its splits add. The table below compares revision f63191f, where every pass was an ngspice session of its own, with revision e1f2fa0, where every pass of a cell goes to one live session. Both ran the inverter family at tt_025C_1v80 (``whet anchor``) and then at sf_025C_1v80 (``whet characterise``), side by side on this machine, each from a fresh clone with no build folder, on two cores of its own (``taskset -c 0,1`` and ``taskset -c 2,3``) with ``-jobs 2``. Seconds run from a session's start, or from the sending of a block, to its end, summed over the cell's sessions or blocks, so they add up to core seconds. A model load is an ngspice process started.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +268,7 @@ Agreement with signoff
 
 The libraries of the run of revision e4f65f3 ended in SIGNOFF PASS on both configurations. The kit median at the anchor is 8.61% over 10936 entries. The run of revision e811e7a also ended in SIGNOFF PASS on both, with the same kit median of 8.61%, and its faults check caught both planted faults: effort_fit_swapped through ``whet check``, which printed the unseen points past their bound, and delay_from_10pct through signoff's arcs check on inv_1's fall delay. Run on one cell at a time with ``signoff run --only reference``, it is 11.00% for inv_1, 5.16% for inv_2, 5.02% for inv_4, 8.10% for inv_6, 9.23% for inv_8, 7.29% for nand3_1, 10.78% for nor2_4 and 9.67% for a221oi_1.
 
-Rise delays through stacked pull-ups come out below the slowest of signoff's own runs. For a221oi_1 the rise delay items are up to 6.9% below signoff's slowest side state at tt_025C_1v80 and up to 4.8% at sf_025C_1v80, and each lies within the range of signoff's runs over side states. The largest gap is A1 to Y at 86.6 ps and 1.06 fF: 160.2 ps in the table against 136.6 to 172.2 ps in signoff's runs. For nor2_4, whose arcs have one side state, the rise delays are up to 3.4% below signoff's run at tt_025C_1v80 and 2.9% at sf_025C_1v80. Signoff passes every one of these items. Whet's three A1 states at that point give 124.7, 130.8 and 160.2 ps in a separate run outside CI, so the table holds the slowest of its own. The a221oi_1 decks of signoff that were read start each edge from the operating point, while a Whet transient reaches its rising output edge after the falling one, before the internal nodes of the stack have settled back to their DC levels. tests/accuracy.test (accuracy-stack-history, which runs only with ``-constraints listedMiss``) runs that state's edge both ways at that point: 160.2 ps in Whet's session and 172.3 ps from the operating point, 7.0% apart, so the history accounts for the gap. The case stands on signoff/pending as miss:case:stack-rise-history.
+Up to revision db1fc8b, rise delays through stacked pull-ups came out below the slowest of signoff's own runs, because a transient reached its rising output edge after the falling one, before the internal nodes of the stack had settled back to their DC levels. a221oi_1's A1 to Y rise at 86.6 ps and 1.06 fF was 160.2 ps in the table against 172.2 ps in signoff's slowest side state, 1.39 times the arc bound below it, and signoff passed the item only because it accepts any side state's value. Every edge now starts from its operating point, and in the .ci/run of revision 8b6d774 no table lies below signoff's slowest side state by more than the arc bound. reports/edges-and-sessions.md gives the largest share of the bound per cell before and after, the kit median per cell, and the cost of both revisions side by side.
 
 
 The libraries of the same side-by-side run were judged by ``signoff run`` on both configurations, and both revisions ended in SIGNOFF PASS with the same figures. The kit median at the anchor is 7.71% against the limit of 25%. The largest arc error as a share of its bound (5% or 2 ps) is 0.265 at tt_025C_1v80 (inv_8 fall_transition between grid points, 250.96 ps in the table against 254.32 ps) and 0.233 at sf_025C_1v80 (inv_1 rise_transition between grid points, 59.70 ps against 60.41 ps). Only the pin capacitances moved, by less than 0.1%, with the charge window.
@@ -311,7 +311,7 @@ The small-signal pass runs in the session's circuit, with every input source's D
 
 Four checks decide whether a cell stays in the effort file. Every input and output edge is predicted at the unseen h and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. Each figure of the DC transfer must agree with ngspice's own measure within 10 mV (section DC transfer). A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:NAME, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff, pin capacitance, noise margin comparison and ring prediction from the figures it holds and from the pin capacitances of the library as written (a file whose Liberty capacitance differs from the library's is stale and fails), prints each against its bound together with tau, p_inv, gamma, g and p, and names the worst unseen point. It fails when a figure of the file misses or a cell left out is not on signoff/pending by name. CI runs it at both corners.
 
-The .ci/run of revision e811e7a, on a fresh clone with an empty HOME pinned to two cores, wrote these figures, and ``whet check`` passed every one of its 110 figures at each corner. The effort stage took 61.7 s at tt_025C_1v80 and 76.5 s at sf_025C_1v80, with 17 model loads at each corner. The run of revision 992191f, which adds the DC transfer and the ring, gave the same figures, and its ``whet check`` output is committed as reports/check.tt_025C_1v80.txt and reports/check.sf_025C_1v80.txt.
+The .ci/run of revision e811e7a, on a fresh clone with an empty HOME pinned to two cores, wrote these figures, and ``whet check`` passed every one of its 110 figures at each corner. The effort stage took 61.7 s at tt_025C_1v80 and 76.5 s at sf_025C_1v80, with 17 model loads at each corner. The run of revision 992191f, which adds the DC transfer and the ring, gave the same figures. The .ci/run of revision 8b6d774, with per-edge transients and every effort pass in the cell's own session, moved the FO4 slews, tau and p_inv below by at most 0.03 ps and 0.001, R_eff by at most 0.03 percentage point, and the worst unseen points not at all to the digits printed. The second pin capacitance came closer: a221oi_1's A1 now takes 2.026 fF by charge over swing at tt_025C_1v80 against 2.016 fF before, and its largest miss is +0.17% (a221oi_1 A1) at tt_025C_1v80 and +0.12% at sf_025C_1v80. That run's ``whet check`` output, 267 figures within their bounds at each corner, is committed as reports/check.tt_025C_1v80.txt and reports/check.sf_025C_1v80.txt.
 
 .. list-table::
    :header-rows: 1
