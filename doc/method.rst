@@ -24,7 +24,7 @@ decks/arc.sp holds the cell, its supplies, one source per input, an ideal capaci
    * - load
      - an ideal capacitor on the arc's output; other outputs carry none
 
-Each point runs one transient per input edge, rising and then falling, and each starts from the DC operating point with the switching input at its start level and the side inputs at their state, as signoff's decks and the kit's tables start it. A transient that held both edges left the node between nor2_4's pull-up pfets at 0.80 V when the second edge came, against 0.48 V at DC, and its rise came out 2.0% fast (87.4 ps against 89.1 ps at 86.6 ps and 5 fF, tests/accuracy.test accuracy-history-node). The edge starts 50 ps after t = 0, and its window is the ramp, four output slews estimated from the sizing line below, and 20 ps. A transient whose output has not come within 2% of its rail at the stop is run again with its window doubled, three times at most, and the point then prints ``failed``. The crossings are measured only once the output has settled, because a ``meas`` that finds no crossing prints an ngspice ``Error:`` line, which ends the session. After its two edges the input is left still at 0. The time step is at most a twentieth of the shorter of the ramp and the estimated output slew. In a one-off trial on first-pass decks at tt_025C_1v80, outside the tests, halving it moved no value of inv_1 by more than 0.36% (1.7 ps), and doubling it moved values of inv_8 by up to 1.5% (3.5 ps), so a twentieth is kept. Each transient saves only the input and output nodes and the input sources' currents, and ends with ``destroy all``.
+Each point runs one transient per input edge, rising and then falling, and each starts from the DC operating point with the switching input at its start level and the side inputs at their state, as signoff's decks and the kit's tables start it. A transient that held both edges left the node between nor2_4's pull-up pfets at 0.80 V when the second edge came, against 0.48 V at DC, and its rise came out 2.0% fast (87.4 ps against 89.1 ps at 86.6 ps and 5 fF, tests/accuracy.test accuracy-history-node). The edge starts 50 ps after t = 0, and its window is the ramp, four output slews estimated from the sizing line below, and 20 ps. A transient whose output has not come within 2% of its rail at the stop is run again with its window doubled, three times at most, and the point then prints ``failed``. The crossings are measured only once the output has settled, because a ``meas`` that finds no crossing prints an ngspice ``Error:`` line, which ends the session (tests/accuracy.test accuracy-window-doubled and accuracy-window-spent run inv_1 with a first window far too short). After its two edges the input is left still at 0. The time step is at most a twentieth of the shorter of the ramp and the estimated output slew. In a one-off trial on first-pass decks at tt_025C_1v80, outside the tests, halving it moved no value of inv_1 by more than 0.36% (1.7 ps), and doubling it moved values of inv_8 by up to 1.5% (3.5 ps), so a twentieth is kept. Each transient saves only the input and output nodes and the input sources' currents, and ends with ``destroy all``.
 
 Sessions
 --------

@@ -209,9 +209,10 @@ test accuracy-truth-right {nor2_4 passes its truth table} -body {
     truth sky130_fd_sc_hd__nor2_4
 } -result {ok {} 0}
 
-# one point of one arc and side state of a kit cell at tt_025C_1v80, run live as a pass of points;
-# the axes give only the sizing line that sets the window
-proc one_point {cellname arcname side slew load} {
+# one point of one arc and side state of a kit cell at tt_025C_1v80, run live as a pass of points,
+# with its measures by kind and the transients it took; the axes give only the sizing line, which
+# sets the first window and the time step
+proc one_point {cellname arcname side slew load {slope 2e4} {intercept 2e-11}} {
     global root
     set paths [kit::paths sky130_fd_sc_hd]
     set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
@@ -229,9 +230,9 @@ proc one_point {cellname arcname side slew load} {
     if {$state < 0} {
         error "$arcname of $cellname has no side state $side"
     }
-    set axes [dict create 1v80 [dict create Y [dict create slews [list $slew] loads [list $load] slope 2e4 intercept 2e-11]]]
+    set axes [dict create 1v80 [dict create Y [dict create slews [list $slew] loads [list $load] slope $slope intercept $intercept]]]
     set pass [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list $arcname [list $state [list [list $slew $load]]]]]]]
-    set folder [file join $root build work history-[pid] $cellname]
+    set folder [file join $root build work history-[pid] $cellname-[incr ::points]]
     set job [dict create name $cellname folder [file join $folder whet] \
         circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
         next [list apply {{pass name last} {
@@ -245,12 +246,13 @@ proc one_point {cellname arcname side slew load} {
     if {[dict get $result status] ne "ok"} {
         error [dict get $result error]
     }
-    set values [dict create]
+    set values [dict create transients [dict get $result transients]]
     dict for {measure value} $::pointvalues {
         dict set values [dict get [measure::fields $measure] kind] $value
     }
     return $values
 }
+set points 0
 
 # a batch deck of tests/cases at tt_025C_1v80, and the NAME = VALUE lines it prints
 proc batch_deck {template name values names} {
@@ -324,6 +326,29 @@ test accuracy-charge-sign {the rising edge draws charge from the source and the 
     list [expr {[dict get $point charge_rise] < 0}] [expr {[dict get $point charge_fall] > 0}] \
         [expr {[dict get $nor2 charge_rise] < 0}] [expr {[dict get $nor2 charge_fall] > 0}]
 } -result {1 1 1 1}
+
+# the window: a sizing line that puts inv_1's output slew at 2 ps at 5 fF gives a first window
+# of 36 ps after the ramp's start, which its output does not settle in, so each edge doubles its
+# window until it does; at 200 fF it never settles within the four tries, and the point fails
+set short [one_point inv_1 A.Y {} 20e-12 5e-15 0 2e-12]
+set normal [one_point inv_1 A.Y {} 20e-12 5e-15]
+puts [format "inv_1 at 20 ps and 5 fF: %d transients with the short window, %d with the sizing line's; fall %.3f against %.3f ps, rise %.3f against %.3f ps" \
+    [dict get $short transients] [dict get $normal transients] [expr {[dict get $short cell_fall] * 1e12}] \
+    [expr {[dict get $normal cell_fall] * 1e12}] [expr {[dict get $short cell_rise] * 1e12}] [expr {[dict get $normal cell_rise] * 1e12}]]
+
+test accuracy-window-doubled {inv_1 at 5 fF with a window far too short doubles it on both edges and agrees with the first window that fits within 0.5%} -body {
+    set far {}
+    foreach kind {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall} {
+        if {abs([dict get $short $kind] - [dict get $normal $kind]) > 0.005 * abs([dict get $normal $kind])} {
+            lappend far $kind [dict get $short $kind] [dict get $normal $kind]
+        }
+    }
+    list [expr {[dict get $short transients] > 4}] [dict get $normal transients] $far
+} -result {1 2 {}}
+
+test accuracy-window-spent {inv_1 at 200 fF with the same short window has not settled after four tries, and its point fails} -body {
+    one_point inv_1 A.Y {} 20e-12 200e-15 0 2e-12
+} -returnCodes error -match glob -result {*measure cell_fall:1v80:A.Y:0:0 failed*}
 
 file delete -force [file join $root build work accuracy-[pid]] [file join $root build work truth-[pid]] [file join $root build work history-[pid]] [file join $root build work second-[pid]]
 cleanupTests

@@ -116,10 +116,10 @@ proc control::edge {session supply arc state edge measures} {
     set rail [dict get {rise 1 fall 0} $direction]
     set tolerance [control::number [expr {$rail_fraction * $supply}]]
 
-    set first [control::number [expr {$start * $supply}]]
-    set last [control::number [expr {$end * $supply}]]
+    set from [control::number [expr {$start * $supply}]]
+    set to [control::number [expr {$end * $supply}]]
     set lines [list "* input $edge" "let tramp = 50e-12 + slew * [control::number [dict get $session ramp]]" \
-        "alter @v$input\[pwl\] = \[ 0 $first 50e-12 $first \$&tramp $last \]" \
+        "alter @v$input\[pwl\] = \[ 0 $from 50e-12 $from \$&tramp $to \]" \
         "let settle = settle0" "let tries = 0" "let bad = 1"]
     lappend lines "while bad > 0" "  let tries = tries + 1" "  if tries > $tries" "    break" "  end"
     lappend lines "  let tstop = 50e-12 + settle" "  let tend = tstop - settle / 100"
