@@ -350,7 +350,7 @@ proc effort::next {entry last} {
         }
         choice {
             dict set work store [table::collect [dict get $work store] [dict get $work asked] $values]
-            dict set work chosen [effort::choose $work [dict get $entry axes]]
+            dict set work chosen [effort::choose $work]
             dict set entry effort $work
             return [effort::fit_next $entry]
         }
@@ -498,7 +498,7 @@ proc effort::choice_next {entry} {
     }
     dict set entry effort step choice
     if {[dict size $runs] == 0} {
-        dict set entry effort chosen [effort::choose $work [dict get $entry axes]]
+        dict set entry effort chosen [effort::choose $work]
         return [effort::fit_next $entry]
     }
     return [effort::ask $entry [dict get $work session] points [dict create axes [dict get $entry axes] runs $runs]]
@@ -506,7 +506,7 @@ proc effort::choice_next {entry} {
 
 # the slowest side state of each arc and output edge at the choice point, the only one where
 # an arc has one
-proc effort::choose {work axes} {
+proc effort::choose {work} {
     set chosen [dict create]
     foreach pair [effort::tag_arcs $work] {
         lassign $pair tag arc
