@@ -6,7 +6,7 @@ Whet re-characterises sky130_fd_sc_hd combinational cells at process, voltage an
 
 The machine needs Tcl 8.6 with tcllib and its compiled accelerators (Debian packages `tcl`, `tcllib` and `tcllib-critcl`), ngspice 45, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `.ci/run` installs the Debian packages when they are missing.
 
-Characterise the cells that CI characterises at the default new corner, sf_025C_1v80 (756 s on two cores, its effort file included, in the CI run of revision 992191f recorded in doc/method.rst):
+Characterise the cells that CI characterises at the default new corner, sf_025C_1v80 (773 s on two cores, its effort file included, in the CI run of revision 8b6d774 recorded in reports/edges-and-sessions.md):
 
     ./bin/whet characterise sf_025C_1v80 -cells inv_1,inv_2,inv_4,inv_6,inv_8,nand3_1,nor2_4,a221oi_1
 
