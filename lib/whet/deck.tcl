@@ -111,8 +111,8 @@ proc deck::instance {cellname celldict pins corner paths header grid} {
 }
 
 # the circuit of a live session, which every pass reaches as a block on standard input. Each
-# input source starts at its level lo_ for the operating point and ramps to hi_ once; its DC
-# value is that start level, which a DC sweep or an alter overrides until the next reset.
+# input source holds its level parameter, also its DC value, after every reset; a transient's
+# ramp, a DC sweep and an AC drive are set on the source by alter until the next reset.
 proc deck::circuit {session} {
     set fo4 [dict get $session fo4]
     set cell [deck::parts $session]
