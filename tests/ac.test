@@ -35,13 +35,13 @@ proc standin {name supplies cpar} {
 # one small-signal pass per session, values kept in ::acvalues by session name
 proc job {name session} {
     dict create name $name folder [file join $::scratch runs $name] circuit [deck::circuit $session] \
-        files {} spiceinit [dict get $::paths spinit] next [list apply {{session name last} {
+        files {} spiceinit [dict get $::paths spinit] next [list apply {{session name state last} {
             if {$last ne ""} {
                 dict set ::acvalues $name [dict get $last values]
-                return ""
+                return [list $state ""]
             }
-            dict create block [control::ac_block $session] expected [control::ac_expected $session]
-        }} $session]
+            list $state [dict create block [control::ac_block $session] expected [control::ac_expected $session]]
+        }} $session $name]
 }
 
 proc echoed {block} {

@@ -62,13 +62,13 @@ proc first_passes {} {
 
 # the pool's callback: the sizing block, then a block of every grid point and centre on its
 # axes, with the batch run of both started as the second goes out
-proc accuracy_next {name last} {
+proc accuracy_next {state last} {
     if {$last eq ""} {
-        return [dict create block [dict get $::accuracy sizing] expected [dict get $::accuracy sizingnames]]
+        return [list $state [dict create block [dict get $::accuracy sizing] expected [dict get $::accuracy sizingnames]]]
     }
     if {[dict get $last pass] == 2} {
         dict set ::accuracy gridvalues [dict get $last values]
-        return ""
+        return [list $state ""]
     }
     set session [dict get $::accuracy session]
     set axes [table::size $session [dict get $last values]]
@@ -97,7 +97,7 @@ proc accuracy_next {name last} {
         "[string range $circuit 0 end-5].control\n[dict get $::accuracy sizing]$block.endc\n.end\n"
     file copy [dict get $::accuracy paths spinit] [file join $folder .spiceinit]
     dict set ::accuracy batch [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder] r]
-    return [dict create block $block expected [dict get $::accuracy gridnames]]
+    return [list $state [dict create block $block expected [dict get $::accuracy gridnames]]]
 }
 
 proc second_simulation {slew load} {
@@ -189,12 +189,12 @@ proc truth {name} {
     set truth [dict merge $session {pass truth}]
     set job [dict create name truth folder [file join $root build work truth-[pid] $name] \
         circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
-        next [list apply {{truth name last} {
+        next [list apply {{truth state last} {
             if {$last eq ""} {
-                return [dict create block [control::block $truth] expected [control::expected $truth]]
+                return [list $state [dict create block [control::block $truth] expected [control::expected $truth]]]
             }
             table::truth $truth [dict get $last values]
-            return ""
+            return [list $state ""]
         }} $truth]]
     set result [dict get [run::sessions [list $job] 1 [file join $root build work truth-[pid] cache]] truth]
     list [dict get $result status] [expr {[dict exists $result error] ? [dict get $result error] : ""}] \
@@ -235,12 +235,12 @@ proc one_point {cellname arcname side slew load {slope 2e4} {intercept 2e-11}} {
     set folder [file join $root build work history-[pid] $cellname-[incr ::points]]
     set job [dict create name $cellname folder [file join $folder whet] \
         circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
-        next [list apply {{pass name last} {
+        next [list apply {{pass state last} {
             if {$last ne ""} {
                 set ::pointvalues [dict get $last values]
-                return ""
+                return [list $state ""]
             }
-            dict create block [control::block $pass] expected [control::expected $pass]
+            list $state [dict create block [control::block $pass] expected [control::expected $pass]]
         }} $pass]]
     set result [dict get [run::sessions [list $job] 1 [file join $folder cache]] $cellname]
     if {[dict get $result status] ne "ok"} {

@@ -175,12 +175,12 @@ test cache-measures {only the measure lines are kept} -body {
 # kept in ::values
 proc job {name folder block expected} {
     dict create name $name folder [file join $folder run] circuit $::deck files {} spiceinit $::spinit \
-        next [list apply {{block expected name last} {
+        next [list apply {{block expected state last} {
             if {$last ne ""} {
                 set ::values [dict get $last values]
-                return ""
+                return [list $state ""]
             }
-            dict create block $block expected $expected
+            list $state [dict create block $block expected $expected]
         }} $block $expected]
 }
 
@@ -239,11 +239,11 @@ test cache-session-folder {an entry that is a folder is refused as unreadable, a
 test cache-truncated {an entry that lacks a measure is refused, announced, run again and written whole} -body {
     set folder [file join $scratch truncated]
     set job [dict create name truncated folder [file join $folder run] circuit $deck files {} spiceinit $spinit \
-        next [list apply {{block name last} {
+        next [list apply {{block state last} {
             if {$last ne ""} {
-                return ""
+                return [list $state ""]
             }
-            dict create block $block expected {a:1 b:1}
+            list $state [dict create block $block expected {a:1 b:1}]
         }} $block]]
     set first [dict get [run::sessions [list $job] 1 [file join $folder cache]] truncated]
     set key [cache::key [list $deck $block] [list $spinit] [run::version]]

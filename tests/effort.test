@@ -448,4 +448,50 @@ test effort-check-empty {a file with no cell misses} -body {
 } -result {{the effort file holds no cell}}
 
 file delete [file join [temporaryDirectory] effort-written.json] [file join [temporaryDirectory] effort-part.json]
+# the steps of the check and of the stage, each on its own
+
+test effort-check-steps {the check's steps each judge one kind of figure, and the whole check is their sum} -body {
+    set data [effort_file::read [written [synthetic]]]
+    set family [check::family $data]
+    set start [dict create lines {} count 0 misses {} unseen {}]
+    set counts {}
+    dict for {cellname cell} [dict get $data cells] {
+        lappend counts [dict get [check::unseen $cellname $cell $family [bounds]] count] \
+            [dict get [check::transfer $cellname $cell [bounds] $start] count] \
+            [dict get [check::reff $cellname $cell $family [bounds] $start] count] \
+            [dict get [check::pins $cellname $cell [library_of] [bounds] $start] count]
+    }
+    lappend counts [dict get [check::ring $data [bounds] $start] count]
+    set whole [dict get [check::effort $data [bounds] {} [library_of]] count]
+    list [expr {[tcl::mathop::+ {*}$counts] == $whole}] [expr {0 ni $counts}] [llength $counts]
+} -result {1 1 9}
+
+test effort-check-judged {a judged line counts once and is a miss only when it fails} -body {
+    set result [dict create lines {} count 0 misses {}]
+    set result [check::judged $result "a within" 1 "past a"]
+    set result [check::judged $result "b MISS" 0 "past b"]
+    list [dict get $result count] [dict get $result lines] [dict get $result misses]
+} -result {2 {{a within} {b MISS}} {{b MISS: past b}}}
+
+test effort-ready {a corner whose library lacks part of the family loses its old effort file, and the other is ready} -setup {
+    set build [file join [temporaryDirectory] effort-ready-[pid]]
+    set old [file join $build effort plain ss_100C_1v60.json]
+    file mkdir [file dirname $old]
+    close [open $old w]
+} -body {
+    set family [lmap size {1 2 4 6 8} {string cat sky130_fd_sc_hd__inv_ $size}]
+    set whole [dict create cells [dict create]]
+    foreach member $family {
+        dict set whole cells $member {}
+    }
+    set part [dict create cells [dict remove [dict get $whole cells] sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__inv_2]]
+    set run [dict create mode release view plain build $build \
+        corners [list {name ss_100C_1v80} {name ss_100C_1v60}] \
+        libraries [dict create ss_100C_1v80 $whole ss_100C_1v60 $part]]
+    lassign [effort::ready $run] ready notes
+    list [lmap corner $ready {dict get $corner name}] $notes [file exists $old]
+} -cleanup {
+    file delete -force $build
+} -result {ss_100C_1v80 {{corner ss_100C_1v60: no effort file, because the library lacks sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_8 of the inverter family, and the old one is removed}} 0}
+
 cleanupTests

@@ -25,35 +25,25 @@ proc capacitance {cellname pin} {
 # loads come from, and only the tables' own intervals, which the effort figures do not use, are
 # coarser.
 proc stage {} {
-    global root paths corner cellnames scratch
-    set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
-    set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
-    set points $table::points
-    set passes $table::passes
-    set table::points 3
-    set table::passes 0
-    set flow::buildroot [file join $scratch build]
-    try {
-        lassign [flow::jobs [list $corner] $cellnames $cells $paths $header plain] sessions jobs
-        lassign [flow::gather $sessions $jobs 2] tables failed efforts
-        set ::efforts $efforts
-        set ::folders [lmap job $jobs {dict get $job folder}]
-        set library [dict create cells [dict create]]
-        dict for {jobname table} $tables {
-            set cellname [lindex [split $jobname @] 0]
-            set pins [table::pin_capacitances [dict get $table store] [dict get $sessions $jobname] \
-                [dict get $table probes] 1v80 1.8]
-            dict for {pin data} $pins {
-                dict set library cells $cellname pins $pin [dict create direction input capacitance [dict get $data capacitance]]
-            }
-        }
-        set outcome [effort::stage [list $corner] [dict create tt_025C_1v80 $library] $efforts $jobs $paths 2 \
-            anchor plain tests/effort_accuracy.test [file join $root spec whet.spec]]
-    } finally {
-        set flow::buildroot ""
-        set table::points $points
-        set table::passes $passes
+    global root corner cellnames scratch bounds
+    set run [flow::checked [dict create corners [list $corner] cells $cellnames workers 2 mode anchor \
+        command tests/effort_accuracy.test root $root build [file join $scratch build] bounds $bounds \
+        settings {points 3 passes 0}]]
+    foreach step {flow::setup flow::jobs flow::gather} {
+        set run [dict merge $run [$step $run]]
     }
+    set ::efforts [dict get $run efforts tt_025C_1v80]
+    set ::folders [lmap job [dict get $run jobs] {dict get $job folder}]
+    set library [dict create cells [dict create]]
+    dict for {cellname table} [dict get $run tables tt_025C_1v80] {
+        set pins [table::pin_capacitances [dict get $table store] [dict get $table session] \
+            [dict get $table probes] 1v80 1.8]
+        dict for {pin data} $pins {
+            dict set library cells $cellname pins $pin [dict create direction input capacitance [dict get $data capacitance]]
+        }
+    }
+    dict set run libraries [dict create tt_025C_1v80 $library]
+    set outcome [effort::stage $run]
     return [effort_file::read [lindex [dict get $outcome written] 0]]
 }
 
@@ -192,7 +182,7 @@ test effort-accuracy-fo4-sessions {the FO4 slew and its runs are the same in the
     if {$failure ne ""} {
         return $failure
     }
-    set found [lsort -unique [lmap {jobname work} $efforts {
+    set found [lsort -unique [lmap {cellname work} $efforts {
         list [dict get $work fo4 1v80] [dict get $work history 1v80] [dict get $work fo4cin 1v80]
     }]]
     list [dict size $efforts] [llength $found] [dict get $effort fo4 sessions] [dict get $effort fo4 spread_pct]

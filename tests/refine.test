@@ -68,18 +68,20 @@ proc run::sessions {jobs workers cachefolder} {
         set name [dict get $job name]
         set last {}
         set pass 0
+        set state [dict get $job state]
         set result [dict create status ok passes {} loads 1 seconds 0 transients 0 warnings {}]
         while 1 {
-            if {[catch {{*}[dict get $job next] $name $last} request]} {
+            if {[catch {{*}[dict get $job next] $state $last} answer]} {
                 dict set result status failed
-                dict set result error "$name: $request"
+                dict set result error "$name: $answer"
                 break
             }
+            lassign $answer state request
             if {$request eq ""} {
                 break
             }
             incr pass
-            set values [answer [dict get $flow::live $name asked] [dict get $request expected] [dict get $job skip]]
+            set values [answer [dict get $state asked] [dict get $request expected] [dict get $job skip]]
             if {![dict exists $job lenient] && [dict size $values] < [llength [dict get $request expected]]} {
                 dict set result status failed
                 dict set result error "$name: pass $pass: [expr {[llength [dict get $request expected]] - [dict size $values]}] measures missing"
@@ -88,27 +90,56 @@ proc run::sessions {jobs workers cachefolder} {
             dict lappend result passes [dict create pass $pass cached 0 seconds 0 transients 0]
             set last [dict create pass $pass values $values cached 0]
         }
+        dict set result state $state
         dict set results $name $result
     }
     return $results
+}
+
+# a job of the cell session SESSION under NAME, as flow::jobs makes it
+proc job {name session skip {settings {}}} {
+    set settings [dict merge [table::settings] $settings]
+    dict create name $name cell [lindex [split $name @] 0] spec refine skip $skip next flow::next \
+        state [dict create label $name session $session effort_wanted 0 settings $settings]
+}
+
+# the tables, the failures and the entries of a gather; a missed supply is named CELL/TAG
+proc gathered {jobs} {
+    set gathered [flow::gather [dict create jobs $jobs workers 1 build [file join $::root build work refine-[pid]]]]
+    set tables [dict create]
+    set failed [dict create]
+    dict for {cell table} [expr {[dict exists $gathered tables refine] ? [dict get $gathered tables refine] : {}}] {
+        dict set tables $cell@refine $table
+        dict for {tag reason} [dict get $table missed] {
+            dict set failed $cell@refine/$tag $reason
+        }
+    }
+    if {[dict exists $gathered failed refine]} {
+        dict for {cell reason} [dict get $gathered failed refine] {
+            dict set failed $cell@refine $reason
+        }
+    }
+    set ::entries $tables
+    return [list $tables $failed]
 }
 
 # the tables, the failures and the refinement passes of the first session
 proc refine {args} {
     set jobs {}
     foreach {name skip} $args {
-        lappend jobs [dict create name $name skip $skip next flow::next]
+        lappend jobs [job $name [dict get $::sessions $name] $skip $::settings]
     }
-    lassign [flow::gather $::sessions $jobs 1] tables failed
+    lassign [gathered $jobs] tables failed
     set first [lindex $args 0]
     set passes 0
-    if {[dict exists $flow::live $first refinements]} {
-        set passes [dict get $flow::live $first refinements]
+    if {[dict exists $::entries $first refinements]} {
+        set passes [dict get $::entries $first refinements]
     }
     return [list $tables $failed $passes]
 }
 
 set sessions [dict create test_cell@refine $session other@refine $session]
+set settings {}
 
 test refine-bilinear {a bilinear table needs no pass and keeps its cell} -body {
     set shape bilinear
@@ -127,14 +158,14 @@ test refine-third-pass {a table resolved exactly on the third pass keeps its cel
     set kink {0.04 2e-10}
     lassign [refine test_cell@refine {}] tables failed passes
     set three [list $passes [dict keys $tables] [dict size $failed]]
-    set entry [dict get $flow::live test_cell@refine]
-    set remaining [table::review [dict get $entry store] $session [dict get $entry axes] [dict get $entry chosen] $table::refine_bound]
-    set table::passes 2
+    set entry [dict get $::entries test_cell@refine]
+    set remaining [table::review [dict get $entry store] $session [dict get $entry axes] [dict get $entry chosen] \
+        [dict get [table::settings] refine_bound]]
+    set settings {passes 2}
     lassign [refine test_cell@refine {}] tables failed passes
-    set table::passes 3
     list {*}$three [llength $remaining] [dict keys $failed]
 } -cleanup {
-    set table::passes 3
+    set settings {}
 } -result {3 test_cell@refine 0 0 test_cell@refine/1v80}
 
 test refine-missing-centre {a session without one centre run fails its cell and leaves the others} -body {
@@ -145,8 +176,8 @@ test refine-missing-centre {a session without one centre run fails its cell and 
 
 test refine-asked-again {points still missing after the pass that ran them fail the cell rather than being asked for again} -body {
     set shape bilinear
-    set jobs [list [dict create name test_cell@refine skip [list [list cell_rise 5.5e-11 5.5e-15]] lenient 1 next flow::next]]
-    lassign [flow::gather $sessions $jobs 1] tables failed
+    set jobs [list [dict merge [job test_cell@refine $session [list [list cell_rise 5.5e-11 5.5e-15]]] {lenient 1}]]
+    lassign [gathered $jobs] tables failed
     dict get $failed test_cell@refine
 } -result {test_cell@refine: the points of the last pass are still missing after it ran}
 
@@ -162,7 +193,7 @@ test refine-one-supply {a step at one supply of a two-supply spec leaves the cel
 test refine-step-axis {the passes split the slew axis where the step lies and leave the loads} -body {
     set shape step
     lassign [refine test_cell@refine {}] tables failed passes
-    set axes [dict get $flow::live test_cell@refine axes]
+    set axes [dict get $::entries test_cell@refine axes]
     list $passes [llength [dict get $axes 1v80 Y slews]] [llength [dict get $axes 1v80 Y loads]]
 } -result {3 6 3}
 
@@ -173,33 +204,32 @@ set quiet [dict create status ok passes {{pass 1 cached 0 seconds 1.5 transients
 set noisy [dict replace $quiet warnings {{Warning: Eta0 = # is negative.} 2 {warning(<name>): Vds = #} 5}]
 
 test refine-warnings-line {a session's line gives its warnings, most frequent kind first, and nothing when there are none} -body {
-    set flow::costs {}
-    flow::sessions [dict create quiet@refine $quiet noisy@refine $noisy \
-        failed@refine [dict replace $noisy status failed error "failed@refine: ngspice exited"]]
+    foreach {name result} [list quiet@refine $quiet noisy@refine $noisy \
+            failed@refine [dict replace $noisy status failed error "failed@refine: ngspice exited"]] {
+        run::summary $name $result 0
+    }
 } -output "session quiet@refine: 1 pass (0 from the cache), 1.5 s, 4 transients, 1 model load
 session noisy@refine: 1 pass (0 from the cache), 1.5 s, 4 transients, 1 model load, 7 warnings: 5 of 'warning(<name>): Vds = #', 2 of 'Warning: Eta0 = # is negative.'
 session failed@refine: 1 pass (0 from the cache), 1.5 s, 4 transients, 1 model load, 7 warnings: 5 of 'warning(<name>): Vds = #', 2 of 'Warning: Eta0 = # is negative.', failed
 "
 
 test refine-warnings-order {kinds of unequal counts are ordered by count whichever comes first, equal ones by text} -body {
-    list [flow::warnings {b 2 a 5}] [flow::warnings {a 5 b 2}] [flow::warnings {b 3 a 3}] \
-        [flow::warnings {a 1}] [flow::warnings {}]
+    list [run::warnings {b 2 a 5}] [run::warnings {a 5 b 2}] [run::warnings {b 3 a 3}] \
+        [run::warnings {a 1}] [run::warnings {}]
 } -result {{7 warnings: 5 of 'a', 2 of 'b'} {7 warnings: 5 of 'a', 2 of 'b'} {6 warnings: 3 of 'a', 3 of 'b'} {1 warning: 1 of 'a'} {}}
 
 test refine-warnings-times {the times file gives each session's warning count and its refinement points} -setup {
-    set savedroot $::whet::root
-    set ::whet::root [file join $root build work refine-[pid]]
+    set build [file join $root build work refine-times-[pid]]
+    file mkdir [file join $build times]
 } -body {
-    set flow::costs {}
-    flow::sessions [dict create quiet@refine $quiet noisy@refine $noisy]
-    flow::record release plain [list [dict create spec refine]] {runs 1.5} 1.5
-    set channel [open [file join $::whet::root build times release-plain-refine.txt]]
+    set costs [list {*}[run::summary quiet@refine $quiet 0] {*}[run::summary noisy@refine $noisy 12]]
+    set run [dict create build $build mode release view plain specs refine spreads {}]
+    set channel [open [flow::record $run {runs 1.5} 1.5 $costs]]
     set lines [split [string trim [read $channel]] \n]
     close $channel
     lrange $lines 2 end
 } -cleanup {
-    file delete -force $::whet::root
-    set ::whet::root $savedroot
-} -match glob -output * -result [list "session\tquiet@refine\t1.5\t4\t1\t0\t0" "session\tnoisy@refine\t1.5\t4\t1\t7\t0"]
+    file delete -force $build
+} -match glob -output * -result [list "session\tquiet@refine\t1.5\t4\t1\t0\t0" "session\tnoisy@refine\t1.5\t4\t1\t7\t12"]
 
 cleanupTests

@@ -267,7 +267,7 @@ proc standin_values {name} {
     if {[dict get $result status] ne "ok"} {
         error [dict get $result error]
     }
-    dict get $ring::values $name
+    dict get $result state values
 }
 
 proc printed {name} {
@@ -393,7 +393,7 @@ dict for {corner result} $live {
         continue
     }
     set data [dict get $inverter $corner]
-    set rings [ring::figures [dict get $data session] [dict get $ring::values $corner]]
+    set rings [ring::figures [dict get $data session] [dict get $result state values]]
     foreach stages {11 31} {
         set predicted [ring::predict [dict get $data tp] $stages]
         set simulated [dict get $rings 1v80 $stages frequency]
@@ -436,7 +436,7 @@ foreach corner {tt_025C_1v80 sf_025C_1v80} {
         if {[dict get $live $corner status] ne "ok"} {
             return [dict get $live $corner error]
         }
-        lmap stages {11 31} {expr {[dict get $ring::values $corner swing:1v80:$stages] >= 1.8}}
+        lmap stages {11 31} {expr {[dict get $live $corner state values swing:1v80:$stages] >= 1.8}}
     } -result {1 1}
 }
 

@@ -36,21 +36,22 @@ proc job {test name passes {spiceinit ""}} {
         set spiceinit $::spinit
     }
     dict create name $name folder [file join $::scratch $test runs $name] circuit $::circuit \
-        files {} spiceinit $spiceinit next [list scripted $passes]
+        files {} spiceinit $spiceinit next [list scripted $passes] state [dict create name $name]
 }
 
 set seen {}
-proc scripted {passes name last} {
+proc scripted {passes state last} {
+    set name [dict get $state name]
     set index 0
     if {$last ne ""} {
         lappend ::seen [list $name [dict get $last pass] [dict get $last cached] [dict get $last values]]
         set index [dict get $last pass]
     }
     if {$index >= [llength $passes]} {
-        return ""
+        return [list $state ""]
     }
     lassign [lindex $passes $index] text expected
-    return [dict create block $text expected $expected]
+    return [list $state [dict create block $text expected $expected]]
 }
 
 proc pool {test jobs {workers 2}} {
@@ -187,9 +188,9 @@ test run-session-missing-measure {a measure the block never prints fails the ses
 
 test run-session-callback-error {an error of the review after a pass fails the session with it} -body {
     set job [job review one $three]
-    dict set job next [list apply {{name last} {
+    dict set job next [list apply {{state last} {
         if {$last eq ""} {
-            return [dict create block [block "a:1 = 1e-12"] expected {a:1}]
+            return [list $state [dict create block [block "a:1 = 1e-12"] expected {a:1}]]
         }
         error "no centre run at slew 1e-11"
     }}]

@@ -67,7 +67,7 @@ set curved_slew {{x y} {expr {100 + 2.0 * $x * $x + 3.0 * $y}}}
 set curved_load {{x y} {expr {100 + 3.0 * $x + 2.0 * $y * $y}}}
 
 proc misses {store} {
-    lmap miss [table::review $store $::session $::axes $::chosen $table::refine_bound] {
+    lmap miss [table::review $store $::session $::axes $::chosen [dict get [table::settings] refine_bound]] {
         dict with miss {list $kind $i $j $split_slew $split_load}
     }
 }
@@ -209,25 +209,25 @@ test table-3.7 {matrix of the chosen state alone leaves the other out} -body {
 # bounds
 
 test table-4.1 {relative half bound} -body {
-    list [table::outside 410.1e-12 400e-12 $table::refine_bound] \
-        [table::outside 409.9e-12 400e-12 $table::refine_bound] \
-        [table::outside 389.9e-12 400e-12 $table::refine_bound] \
-        [table::outside 390.1e-12 400e-12 $table::refine_bound]
+    list [table::outside 410.1e-12 400e-12 [dict get [table::settings] refine_bound]] \
+        [table::outside 409.9e-12 400e-12 [dict get [table::settings] refine_bound]] \
+        [table::outside 389.9e-12 400e-12 [dict get [table::settings] refine_bound]] \
+        [table::outside 390.1e-12 400e-12 [dict get [table::settings] refine_bound]]
 } -result {1 0 1 0}
 
 test table-4.2 {absolute floor of the half bound} -body {
-    list [table::outside 21.01e-12 20e-12 $table::refine_bound] \
-        [table::outside 20.99e-12 20e-12 $table::refine_bound]
+    list [table::outside 21.01e-12 20e-12 [dict get [table::settings] refine_bound]] \
+        [table::outside 20.99e-12 20e-12 [dict get [table::settings] refine_bound]]
 } -result {1 0}
 
 test table-4.3 {relative arc bound} -body {
-    list [table::outside 420.1e-12 400e-12 $table::arc_bound] \
-        [table::outside 419.9e-12 400e-12 $table::arc_bound]
+    list [table::outside 420.1e-12 400e-12 [dict get [table::settings] arc_bound]] \
+        [table::outside 419.9e-12 400e-12 [dict get [table::settings] arc_bound]]
 } -result {1 0}
 
 test table-4.4 {absolute floor of the arc bound} -body {
-    list [table::outside 22.01e-12 20e-12 $table::arc_bound] \
-        [table::outside 21.99e-12 20e-12 $table::arc_bound]
+    list [table::outside 22.01e-12 20e-12 [dict get [table::settings] arc_bound]] \
+        [table::outside 21.99e-12 20e-12 [dict get [table::settings] arc_bound]]
 } -result {1 0}
 
 # bend
@@ -270,7 +270,7 @@ test table-6.5 {missing centre run} -body {
     set slew [table::centre [lindex $slews 0] [lindex $slews 1]]
     set load [table::centre [lindex $loads 1] [lindex $loads 2]]
     dict unset store {cell_rise 1v80 A.Y 0} [table::key $slew $load]
-    table::review $store $session $axes $chosen $table::refine_bound
+    table::review $store $session $axes $chosen [dict get [table::settings] refine_bound]
 } -returnCodes error -result "sky130_fd_sc_hd__inv_1 A to Y: no centre run at slew [table::centre 1e-11 2e-11], load [table::centre 2e-15 4e-15]"
 
 # refine
@@ -278,7 +278,7 @@ test table-6.5 {missing centre run} -body {
 # the axes after one round, the grid points that round runs, and the centres that follow once
 # those points hold values
 proc refined {store} {
-    set misses [table::review $store $::session $::axes $::chosen $table::refine_bound]
+    set misses [table::review $store $::session $::axes $::chosen [dict get [table::settings] refine_bound]]
     set axes [table::refine $::axes $misses]
     set grid [table::grid_runs $store $::session $axes $::chosen]
     foreach point [dict get $grid 1v80 A.Y 0] {

@@ -342,9 +342,9 @@ set seconds [dict create]
 
 proc job {name session {windows {}}} {
     dict create name $name folder [file join $::scratch runs $name] circuit [deck::circuit $session] \
-        files {} spiceinit [dict get $::paths spinit] next [list apply {{session windows name last} {
+        files {} spiceinit [dict get $::paths spinit] next [list apply {{session windows name state last} {
             if {$last eq ""} {
-                return [dict create block [control::dc_block $session] expected [control::dc_expected $session]]
+                return [list $state [dict create block [control::dc_block $session] expected [control::dc_expected $session]]]
             }
             if {[dict get $last pass] == 1} {
                 set results [dict create]
@@ -361,12 +361,12 @@ proc job {name session {windows {}}} {
                 if {$windows eq ""} {
                     set windows [transfer::windows $results]
                 }
-                return [dict create block [control::dc_check_block $session $windows] \
-                    expected [control::dc_check_expected $session $windows]]
+                return [list $state [dict create block [control::dc_check_block $session $windows] \
+                    expected [control::dc_check_expected $session $windows]]]
             }
             dict set ::second $name [dict get $last values]
-            return ""
-        }} $session $windows]
+            return [list $state ""]
+        }} $session $windows $name]
 }
 
 set sessions [dict create inv_1 [session inv_1 1.8] nand3_1 [session nand3_1 1.8] xnor2_1 [session xnor2_1 1.8]]

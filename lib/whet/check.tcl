@@ -15,14 +15,29 @@ proc check::verdict {pass} {
     return [expr {$pass ? "within" : "MISS"}]
 }
 
-# the effort figures of one corner's file, each against its bound, recomputed from the fit and the
-# direct runs that the file keeps; a cell left out must stand on the pending list as miss:cell:NAME.
-# LIBERTY holds the pin capacitances of the corner's library, which the file's must match, so a
-# file older than its library fails.
+# the effort figures of one corner's file, each against its bound, recomputed from the fit and
+# the direct runs that the file keeps. LIBERTY holds the pin capacitances of the corner's library,
+# which the file's must match, so a file older than its library fails.
 proc check::effort {data bounds rows liberty} {
-    set lines {}
-    set misses {}
-    set count 0
+    set family [check::family $data]
+    set result [dict create lines [list [check::family_line $data $family]] count 0 misses {} unseen {}]
+    if {[dict size [dict get $data cells]] == 0} {
+        dict lappend result misses "the effort file holds no cell"
+    }
+    dict for {cellname cell} [dict get $data cells] {
+        set result [check::merge $result [check::unseen $cellname $cell $family $bounds]]
+        set result [check::transfer $cellname $cell $bounds $result]
+        set result [check::reff $cellname $cell $family $bounds $result]
+        set result [check::pins $cellname $cell $liberty $bounds $result]
+    }
+    set result [check::worst $result]
+    set result [check::ring $data $bounds $result]
+    set result [check::left_out $data $rows $result]
+    return [dict remove $result unseen]
+}
+
+# tau, p_inv and gamma of the inverter family, in seconds where they are times
+proc check::family {data} {
     set inverter [dict get $data inverter]
     set family [dict create]
     foreach key {tau_rise tau_fall tau} {
@@ -31,193 +46,217 @@ proc check::effort {data bounds rows liberty} {
     foreach key {p_inv_rise p_inv_fall p_inv gamma} {
         dict set family $key [check::field $inverter inverter $key]
     }
-    set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
-    lappend lines [format "figure tau %.3f ps (rise %.3f ps, fall %.3f ps), p_inv %.3f (rise %.3f, fall %.3f), gamma %.3f, FO4 slew %.2f ps" \
+    return $family
+}
+
+proc check::family_line {data family} {
+    return [format "figure tau %.3f ps (rise %.3f ps, fall %.3f ps), p_inv %.3f (rise %.3f, fall %.3f), gamma %.3f, FO4 slew %.2f ps" \
         [expr {[dict get $family tau] * 1e12}] [expr {[dict get $family tau_rise] * 1e12}] \
         [expr {[dict get $family tau_fall] * 1e12}] [dict get $family p_inv] [dict get $family p_inv_rise] \
         [dict get $family p_inv_fall] [dict get $family gamma] [check::field $data fo4 fo4 slew_ps]]
+}
 
-    set pct [spec::get $bounds unseen_stage_pct]
-    set ps [spec::get $bounds unseen_stage_ps]
-    set everything {}
-    if {[dict size [dict get $data cells]] == 0} {
-        lappend misses "the effort file holds no cell"
-    }
-    dict for {cellname cell} [dict get $data cells] {
-        # the fit of each arc and edge, with its unseen points
-        set arcs {}
-        foreach arc [dict get $cell arcs] {
-            foreach key {input output edge} {
-                if {![dict exists $arc $key]} {
-                    error "effort file: an arc of $cellname has no $key"
-                }
-            }
-            set unseen {}
-            foreach point [dict get $cell unseen] {
-                if {[dict get $point input] eq [dict get $arc input] && [dict get $point output] eq [dict get $arc output]
-                        && [dict get $point edge] eq [dict get $arc edge]} {
-                    lappend unseen [list [check::field $point "$cellname unseen" h] \
-                        [expr {[check::field $point "$cellname unseen" simulated_ps] * 1e-12}]]
-                }
-            }
-            if {[llength $unseen] == 0} {
-                error "effort file: $cellname [dict get $arc input] to [dict get $arc output] [dict get $arc edge] has no unseen point"
-            }
-            lappend arcs [dict create input [dict get $arc input] output [dict get $arc output] edge [dict get $arc edge] \
-                g [check::field $arc $cellname g] p [check::field $arc $cellname p] unseen $unseen]
-            lappend lines [format "figure %s %s to %s %s: g %.3f, p %.3f, largest residual %.2f ps (%.2f%%)" \
-                $cellname [dict get $arc input] [dict get $arc output] [dict get $arc edge] \
-                [dict get $arc g] [dict get $arc p] [check::field $arc $cellname fit largest_residual residual_ps] \
-                [check::field $arc $cellname fit largest_residual residual_pct]]
-        }
-        foreach point [effort::unseen $arcs $taus $pct $ps] {
-            incr count
-            lappend everything [dict set point cell $cellname]
-            set line [format "unseen %s %s to %s %s at h = %g: predicted %.2f ps, simulated %.2f ps, shift %.2f ps against %.2f ps, %s" \
-                $cellname [dict get $point input] [dict get $point output] [dict get $point edge] [dict get $point h] \
-                [expr {[dict get $point predicted] * 1e12}] [expr {[dict get $point simulated] * 1e12}] \
-                [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}] \
-                [check::verdict [dict get $point pass]]]
-            lappend lines $line
-            if {![dict get $point pass]} {
-                lappend misses "$line: past the unseen-h bound"
-            }
-        }
-
-        # both DC measurements of every arc and side state
-        if {![dict exists $cell transfer] || [llength [dict get $cell transfer]] == 0} {
-            error "effort file: $cellname has no DC transfer"
-        }
-        foreach arc [dict get $cell transfer] {
-            set label "$cellname [dict get $arc input] to [dict get $arc output]"
-            foreach record [dict get $arc side_states] {
-                set state [check::field $record $label side_state_index]
-                set measured [dict create]
-                foreach part {sweep check} {
-                    foreach name {vil vih vm vol voh nm_l nm_h} {
-                        dict set measured $part $name [check::field $record "$label side state $state $part" $part ${name}_v]
-                    }
-                }
-                set compared [transfer::compare [dict get $measured sweep] [dict get $measured check] \
-                    [spec::get $bounds noise_margin_mv]]
-                set parts {}
-                set pass 1
-                dict for {name result} $compared {
-                    lappend parts [format "%s %.4f/%.4f V (%+.2f mV)" [string toupper $name] [dict get $result first] \
-                        [dict get $result second] [dict get $result difference_mv]]
-                    set pass [expr {$pass && [dict get $result pass]}]
-                    incr count
-                }
-                set line [format "noise margins %s side state %d, Whet's sweep/ngspice's measure: %s, against %g mV, %s" \
-                    $label $state [join $parts ", "] [spec::get $bounds noise_margin_mv] [check::verdict $pass]]
-                lappend lines $line
-                if {!$pass} {
-                    lappend misses "$line: past the noise margin bound"
-                }
-            }
-            set worst [check::field $arc $label worst_side_state_index]
-            set record ""
-            foreach candidate [dict get $arc side_states] {
-                if {[dict get $candidate side_state_index] == $worst} {
-                    set record $candidate
-                }
-            }
-            if {$record eq ""} {
-                error "effort file: $label names side state $worst as its worst, which it does not hold"
-            }
-            lappend lines [format "figure %s worst side state %d: V_M %.4f V, NM_L %.4f V, NM_H %.4f V" $label $worst \
-                [dict get $record sweep vm_v] [dict get $record sweep nm_l_v] [dict get $record sweep nm_h_v]]
-        }
-
-        # R_eff of the inverter family at h = 16
-        if {[dict exists $cell reff]} {
-            set reff [dict get $cell reff]
-            set cin [expr {[check::field $reff "$cellname reff" load_ff] * 1e-15 / [check::field $reff "$cellname reff" h]}]
-            set result [effort::reff [expr {[check::field $reff "$cellname reff" delay_rise_ps] * 1e-12}] \
-                [expr {[check::field $reff "$cellname reff" delay_fall_ps] * 1e-12}] $cin $family [spec::get $bounds reff_pct]]
-            incr count
-            set line [format "reff %s at h = %g: %.4g kohm, %.4g kohm from tau, %.2f%% against %g%%, %s" $cellname \
-                [dict get $result h] [expr {[dict get $result measured] / 1e3}] [expr {[dict get $result predicted] / 1e3}] \
-                [dict get $result error_pct] [spec::get $bounds reff_pct] [check::verdict [dict get $result pass]]]
-            lappend lines $line
-            if {![dict get $result pass]} {
-                lappend misses "$line: past the R_eff bound"
-            }
-        }
-
-        # the second pin capacitance, against the library as it is written
-        dict for {pin data_pin} [dict get $cell pins] {
-            set recorded [expr {[check::field $data_pin "$cellname pin $pin" liberty_capacitance_ff] * 1e-15}]
-            if {![dict exists $liberty $cellname $pin]} {
-                lappend misses "$cellname pin $pin is not in the Liberty file"
-                continue
-            }
-            set written [dict get $liberty $cellname $pin]
-            if {abs($written - $recorded) > 1e-4 * $written} {
-                lappend misses [format "%s pin %s has %.6g fF in the Liberty file and %.6g fF in the effort file, so one of them is stale" \
-                    $cellname $pin [expr {$written * 1e15}] [expr {$recorded * 1e15}]]
-                continue
-            }
-            set states [lmap value [dict get $data_pin ac_by_side_state_ff] {
-                if {![string is double -strict $value]} {
-                    error "effort file: $cellname pin $pin has AC capacitance '$value'"
-                }
-                expr {$value * 1e-15}
-            }]
-            set result [effort::pin_capacitance $written $states [spec::get $bounds pin_capacitance_pct]]
-            incr count
-            set line [format "pin_capacitance %s %s: %.4g fF along the DC sweep, %.4g fF in the Liberty file, %.2f%% against %g%%, %s" \
-                $cellname $pin [expr {[dict get $result ac] * 1e15}] [expr {[dict get $result liberty] * 1e15}] \
-                [dict get $result error_pct] [spec::get $bounds pin_capacitance_pct] [check::verdict [dict get $result pass]]]
-            lappend lines $line
-            if {![dict get $result pass]} {
-                lappend misses "$line: past the pin capacitance bound"
-            }
+# one check's lines, count, misses and unseen points added to the result so far
+proc check::merge {result part} {
+    foreach key {lines misses unseen} {
+        if {[dict exists $part $key]} {
+            dict lappend result $key {*}[dict get $part $key]
         }
     }
-    if {[llength $everything] > 0} {
-        set worst [effort::worst $everything]
-        lappend lines [format "worst unseen point: %s pin %s %s at h = %g, shift %.2f ps (%.2f%%) against %.2f ps" \
-            [dict get $worst cell] [dict get $worst input] [dict get $worst edge] [dict get $worst h] \
-            [expr {[dict get $worst shift] * 1e12}] [expr {100.0 * [dict get $worst shift] / [dict get $worst simulated]}] \
-            [expr {[dict get $worst bound] * 1e12}]]
-    }
+    dict incr result count [dict get $part count]
+    return $result
+}
 
-    # the ring, which no pending row can excuse
+# one line judged, and a miss where it fails
+proc check::judged {result line pass why} {
+    dict lappend result lines $line
+    dict incr result count
+    if {!$pass} {
+        dict lappend result misses "$line: $why"
+    }
+    return $result
+}
+
+# the fit of each arc and edge, with its unseen points
+proc check::unseen {cellname cell family bounds} {
+    set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
+    set arcs {}
+    set lines {}
+    foreach arc [dict get $cell arcs] {
+        foreach key {input output edge} {
+            if {![dict exists $arc $key]} {
+                error "effort file: an arc of $cellname has no $key"
+            }
+        }
+        set unseen {}
+        foreach point [dict get $cell unseen] {
+            if {[dict get $point input] eq [dict get $arc input] && [dict get $point output] eq [dict get $arc output]
+                    && [dict get $point edge] eq [dict get $arc edge]} {
+                lappend unseen [list [check::field $point "$cellname unseen" h] \
+                    [expr {[check::field $point "$cellname unseen" simulated_ps] * 1e-12}]]
+            }
+        }
+        if {[llength $unseen] == 0} {
+            error "effort file: $cellname [dict get $arc input] to [dict get $arc output] [dict get $arc edge] has no unseen point"
+        }
+        lappend arcs [dict create input [dict get $arc input] output [dict get $arc output] edge [dict get $arc edge] \
+            g [check::field $arc $cellname g] p [check::field $arc $cellname p] unseen $unseen]
+        lappend lines [format "figure %s %s to %s %s: g %.3f, p %.3f, largest residual %.2f ps (%.2f%%)" \
+            $cellname [dict get $arc input] [dict get $arc output] [dict get $arc edge] \
+            [dict get $arc g] [dict get $arc p] [check::field $arc $cellname fit largest_residual residual_ps] \
+            [check::field $arc $cellname fit largest_residual residual_pct]]
+    }
+    set result [dict create lines $lines count 0 misses {} unseen {}]
+    foreach point [effort::unseen $arcs $taus [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps]] {
+        dict lappend result unseen [dict set point cell $cellname]
+        set line [format "unseen %s %s to %s %s at h = %g: predicted %.2f ps, simulated %.2f ps, shift %.2f ps against %.2f ps, %s" \
+            $cellname [dict get $point input] [dict get $point output] [dict get $point edge] [dict get $point h] \
+            [expr {[dict get $point predicted] * 1e12}] [expr {[dict get $point simulated] * 1e12}] \
+            [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}] \
+            [check::verdict [dict get $point pass]]]
+        set result [check::judged $result $line [dict get $point pass] "past the unseen-h bound"]
+    }
+    return $result
+}
+
+# both DC measurements of every arc and side state
+proc check::transfer {cellname cell bounds result} {
+    if {![dict exists $cell transfer] || [llength [dict get $cell transfer]] == 0} {
+        error "effort file: $cellname has no DC transfer"
+    }
+    set bound [spec::get $bounds noise_margin_mv]
+    foreach arc [dict get $cell transfer] {
+        set label "$cellname [dict get $arc input] to [dict get $arc output]"
+        foreach record [dict get $arc side_states] {
+            set state [check::field $record $label side_state_index]
+            set measured [dict create]
+            foreach part {sweep check} {
+                foreach name {vil vih vm vol voh nm_l nm_h} {
+                    dict set measured $part $name [check::field $record "$label side state $state $part" $part ${name}_v]
+                }
+            }
+            set compared [transfer::compare [dict get $measured sweep] [dict get $measured check] $bound]
+            set parts {}
+            set pass 1
+            dict for {name figure} $compared {
+                lappend parts [format "%s %.4f/%.4f V (%+.2f mV)" [string toupper $name] [dict get $figure first] \
+                    [dict get $figure second] [dict get $figure difference_mv]]
+                set pass [expr {$pass && [dict get $figure pass]}]
+            }
+            set line [format "noise margins %s side state %d, Whet's sweep/ngspice's measure: %s, against %g mV, %s" \
+                $label $state [join $parts ", "] $bound [check::verdict $pass]]
+            set result [check::judged $result $line $pass "past the noise margin bound"]
+            # the line counts once, each figure in it once
+            dict incr result count [expr {[dict size $compared] - 1}]
+        }
+        set worst [check::field $arc $label worst_side_state_index]
+        set record ""
+        foreach candidate [dict get $arc side_states] {
+            if {[dict get $candidate side_state_index] == $worst} {
+                set record $candidate
+            }
+        }
+        if {$record eq ""} {
+            error "effort file: $label names side state $worst as its worst, which it does not hold"
+        }
+        dict lappend result lines [format "figure %s worst side state %d: V_M %.4f V, NM_L %.4f V, NM_H %.4f V" $label $worst \
+            [dict get $record sweep vm_v] [dict get $record sweep nm_l_v] [dict get $record sweep nm_h_v]]
+    }
+    return $result
+}
+
+# R_eff of the inverter family at h = 16
+proc check::reff {cellname cell family bounds result} {
+    if {![dict exists $cell reff]} {
+        return $result
+    }
+    set reff [dict get $cell reff]
+    set cin [expr {[check::field $reff "$cellname reff" load_ff] * 1e-15 / [check::field $reff "$cellname reff" h]}]
+    set figure [effort::reff [expr {[check::field $reff "$cellname reff" delay_rise_ps] * 1e-12}] \
+        [expr {[check::field $reff "$cellname reff" delay_fall_ps] * 1e-12}] $cin $family [spec::get $bounds reff_pct]]
+    set line [format "reff %s at h = %g: %.4g kohm, %.4g kohm from tau, %.2f%% against %g%%, %s" $cellname \
+        [dict get $figure h] [expr {[dict get $figure measured] / 1e3}] [expr {[dict get $figure predicted] / 1e3}] \
+        [dict get $figure error_pct] [spec::get $bounds reff_pct] [check::verdict [dict get $figure pass]]]
+    return [check::judged $result $line [dict get $figure pass] "past the R_eff bound"]
+}
+
+# the second pin capacitance, against the library as it is written
+proc check::pins {cellname cell liberty bounds result} {
+    dict for {pin data_pin} [dict get $cell pins] {
+        set recorded [expr {[check::field $data_pin "$cellname pin $pin" liberty_capacitance_ff] * 1e-15}]
+        if {![dict exists $liberty $cellname $pin]} {
+            dict lappend result misses "$cellname pin $pin is not in the Liberty file"
+            continue
+        }
+        set written [dict get $liberty $cellname $pin]
+        if {abs($written - $recorded) > 1e-4 * $written} {
+            dict lappend result misses [format "%s pin %s has %.6g fF in the Liberty file and %.6g fF in the effort file, so one of them is stale" \
+                $cellname $pin [expr {$written * 1e15}] [expr {$recorded * 1e15}]]
+            continue
+        }
+        set states [lmap value [dict get $data_pin ac_by_side_state_ff] {
+            if {![string is double -strict $value]} {
+                error "effort file: $cellname pin $pin has AC capacitance '$value'"
+            }
+            expr {$value * 1e-15}
+        }]
+        set figure [effort::pin_capacitance $written $states [spec::get $bounds pin_capacitance_pct]]
+        set line [format "pin_capacitance %s %s: %.4g fF along the DC sweep, %.4g fF in the Liberty file, %.2f%% against %g%%, %s" \
+            $cellname $pin [expr {[dict get $figure ac] * 1e15}] [expr {[dict get $figure liberty] * 1e15}] \
+            [dict get $figure error_pct] [spec::get $bounds pin_capacitance_pct] [check::verdict [dict get $figure pass]]]
+        set result [check::judged $result $line [dict get $figure pass] "past the pin capacitance bound"]
+    }
+    return $result
+}
+
+proc check::worst {result} {
+    set points [dict get $result unseen]
+    if {[llength $points] == 0} {
+        return $result
+    }
+    set worst [effort::worst $points]
+    dict lappend result lines [format "worst unseen point: %s pin %s %s at h = %g, shift %.2f ps (%.2f%%) against %.2f ps" \
+        [dict get $worst cell] [dict get $worst input] [dict get $worst edge] [dict get $worst h] \
+        [expr {[dict get $worst shift] * 1e12}] [expr {100.0 * [dict get $worst shift] / [dict get $worst simulated]}] \
+        [expr {[dict get $worst bound] * 1e12}]]
+    return $result
+}
+
+# the ring, which no pending row can excuse
+proc check::ring {data bounds result} {
     set ring [dict get $data ring]
     if {[dict exists $ring error]} {
-        lappend misses "ring: [dict get $ring error]"
-    } else {
-        if {![dict exists $ring rings] || [llength [dict get $ring rings]] == 0} {
-            error "effort file: the ring has no run"
-        }
-        foreach figure [dict get $ring rings] {
-            set stages [check::field $figure ring stages]
-            set result [ring::compare [ring::predict [expr {[check::field $ring ring tp_ps] * 1e-12}] $stages] \
-                [expr {[check::field $figure "ring $stages" simulated_ghz] * 1e9}] [spec::get $bounds ring_pct]]
-            set line [format "ring of %d inv_1: %.4f GHz predicted from t_p %.3f ps at the slew %.3f ps, %.4f GHz simulated, %.2f%% against %g%%, %s (the FO4-slew effort model gives %.4f GHz, not judged)" \
-                $stages [expr {[dict get $result predicted] / 1e9}] [check::field $ring ring tp_ps] [check::field $ring ring slew_ps] \
-                [expr {[dict get $result simulated] / 1e9}] [dict get $result error_pct] [spec::get $bounds ring_pct] \
-                [check::verdict [dict get $result pass]] [check::field $figure "ring $stages" effort_model_ghz]]
-            incr count
-            lappend lines $line
-            if {![dict get $result pass]} {
-                lappend misses "$line: past the ring bound"
-            }
-        }
+        dict lappend result misses "ring: [dict get $ring error]"
+        return $result
     }
+    if {![dict exists $ring rings] || [llength [dict get $ring rings]] == 0} {
+        error "effort file: the ring has no run"
+    }
+    foreach figure [dict get $ring rings] {
+        set stages [check::field $figure ring stages]
+        set compared [ring::compare [ring::predict [expr {[check::field $ring ring tp_ps] * 1e-12}] $stages] \
+            [expr {[check::field $figure "ring $stages" simulated_ghz] * 1e9}] [spec::get $bounds ring_pct]]
+        set line [format "ring of %d inv_1: %.4f GHz predicted from t_p %.3f ps at the slew %.3f ps, %.4f GHz simulated, %.2f%% against %g%%, %s (the FO4-slew effort model gives %.4f GHz, not judged)" \
+            $stages [expr {[dict get $compared predicted] / 1e9}] [check::field $ring ring tp_ps] [check::field $ring ring slew_ps] \
+            [expr {[dict get $compared simulated] / 1e9}] [dict get $compared error_pct] [spec::get $bounds ring_pct] \
+            [check::verdict [dict get $compared pass]] [check::field $figure "ring $stages" effort_model_ghz]]
+        set result [check::judged $result $line [dict get $compared pass] "past the ring bound"]
+    }
+    return $result
+}
 
-    # the cells left out, each of which the pending list must name
+# the cells left out, each of which the pending list must name as miss:cell:NAME
+proc check::left_out {data rows result} {
     set listed [lmap row $rows {lindex $row 0}]
     dict for {cellname entry} [dict get $data left_out] {
         set reason [dict get $entry reason]
         if {"miss:cell:$cellname" in $listed} {
-            lappend lines "left out $cellname, listed on signoff/pending: $reason"
+            dict lappend result lines "left out $cellname, listed on signoff/pending: $reason"
         } else {
             set line "left out $cellname and not listed on signoff/pending as miss:cell:$cellname: $reason"
-            lappend lines $line
-            lappend misses $line
+            dict lappend result lines $line
+            dict lappend result misses $line
         }
     }
-    return [dict create lines $lines count $count misses $misses]
+    return $result
 }

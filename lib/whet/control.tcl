@@ -526,6 +526,19 @@ proc control::ac_expected {session} {
     return $names
 }
 
+# the output resistance while the output is free or forced
+proc control::resistance {state} {
+    variable free_resistance
+    variable forced_resistance
+    return [dict get [dict create free $free_resistance forced $forced_resistance] $state]
+}
+
+# the input of each point of a transfer sweep from 0 to the supply
+proc control::dc_inputs {supply} {
+    variable dc_step
+    return [lmap k [control::range [control::dc_points $supply]] {expr {$k * $dc_step}}]
+}
+
 # the number of points of a transfer sweep from 0 to the supply
 proc control::dc_points {supply} {
     variable dc_step

@@ -25,7 +25,7 @@ proc deck::render {template values} {
 }
 
 proc deck::template {name} {
-    set path [file join $::whet::root decks $name.sp]
+    set path [file join [whet::root] decks $name.sp]
     if {![file readable $path]} {
         error "deck template $path is missing"
     }
@@ -122,7 +122,7 @@ proc deck::circuit {session} {
     foreach pin [dict get $session outputs] {
         set node [string tolower $pin]
         set resistance [control::lower rf_ $pin]
-        lappend resistances "$resistance=$control::free_resistance"
+        lappend resistances "$resistance=[control::resistance free]"
         lappend forces "vforce_$node force_$node vgnd dc 0 ac 0" "rforce_$node $node force_$node {$resistance}"
     }
     set values [dict merge [deck::values $session] [dict create \
@@ -154,6 +154,15 @@ proc deck::parts {session} {
         dict lappend parts capacitors "$load [string tolower $pin] vgnd {$load}"
     }
     return $parts
+}
+
+# the rail that a supply pin is tied to, or nothing for another pin
+proc deck::supply_node {pin} {
+    variable supply_pins
+    if {[dict exists $supply_pins $pin]} {
+        return [dict get $supply_pins $pin]
+    }
+    return ""
 }
 
 # the subcircuit's ports in order, supplies tied to the rails

@@ -297,13 +297,7 @@ proc effort::gamma {cpar_low cpar_high cin} {
     return [dict create cpar_low $cpar_low cpar_high $cpar_high cpar $cpar cin $cin gamma [expr {$cpar / $cin}]]
 }
 
-# the effort passes of a cell's live session, which follow its table passes: the FO4 inverter's
-# sizing pass, its input capacitance at the centre of its grid, and its FO4 runs until the slew
-# settles; every side state at h = 4 where an arc has more than one, and the slowest state of
-# each output edge at every h; the small-signal pass; the DC transfer sweeps, and ngspice's own
-# measures in windows around what Whet's slope code found in them. ENTRY is the session's live
-# entry, with the tables' store, axes and probes; the result is the entry with its effort work
-# and the next request, empty once the work is done.
+# the effort passes of a cell session after its tables
 proc effort::next {entry last} {
     variable family
     set session [dict get $entry session]
@@ -551,24 +545,50 @@ proc effort::capacitances {library cellname} {
     return $capacitances
 }
 
+# the h of the fit, of the unseen check and of R_eff
+proc effort::heights {} {
+    variable fit_h
+    variable unseen_h
+    variable reff_h
+    return [dict create fit $fit_h unseen $unseen_h reff $reff_h]
+}
+
 # the effort files of the corners whose libraries hold the inverter family, from the effort work
-# that each cell's session did after its tables; a corner without the family gets no effort file,
-# and an old one is removed so that no stale file is checked. EFFORTS holds each session's work
-# by its job name, or the error that ended it after its tables. The inv_1 ring, a circuit of
-# its own, runs here in a session of its own.
-proc effort::stage {corners libraries efforts jobs paths workers mode view command specification} {
-    variable family
-    set notes {}
+# of each cell's session, with the inv_1 ring run here in a session of its own
+proc effort::stage {run} {
+    lassign [effort::ready $run] ready notes
+    if {[llength $ready] == 0} {
+        return [dict create written {} misses {} notes $notes costs {}]
+    }
+    set rings [ring::stage $run $ready]
+
     set written {}
     set misses {}
-
-    set ready {}
-    foreach corner $corners {
+    foreach corner $ready {
         set name [dict get $corner name]
-        set path [effort::path $mode $view $name]
+        set outcome [effort::outcome $run $corner [dict get $rings figures $name]]
+        set path [effort::path $run $name]
+        effort_file::write $path $outcome
+        lappend written $path
+        lappend notes [effort::summary $name $outcome]
+        dict for {cell reason} [dict get $outcome left_out] {
+            lappend misses $cell $name [dict get $reason text]
+        }
+    }
+    return [dict create written $written misses $misses notes $notes costs [dict get $rings costs]]
+}
+
+# the corners whose library holds the whole inverter family; any other loses its old effort
+# file, so that no stale file is checked
+proc effort::ready {run} {
+    variable family
+    set ready {}
+    set notes {}
+    foreach corner [dict get $run corners] {
+        set name [dict get $corner name]
         set cells {}
-        if {[dict exists $libraries $name]} {
-            set cells [dict keys [dict get $libraries $name cells]]
+        if {[dict exists $run libraries $name]} {
+            set cells [dict keys [dict get $run libraries $name cells]]
         }
         set lacking {}
         foreach member $family {
@@ -576,104 +596,36 @@ proc effort::stage {corners libraries efforts jobs paths workers mode view comma
                 lappend lacking $member
             }
         }
-        if {[llength $lacking] > 0} {
-            set note "corner $name: no effort file, because the library lacks [join $lacking {, }] of the inverter family"
-            if {[file exists $path]} {
-                file delete $path
-                append note ", and the old one is removed"
-            }
-            lappend notes $note
+        if {[llength $lacking] == 0} {
+            lappend ready $corner
             continue
         }
-        lappend ready $corner
-    }
-    if {[llength $ready] == 0} {
-        return [dict create written {} misses {} notes $notes]
-    }
-    set bounds [spec::load $specification]
-    set rings [effort::rings $ready $libraries $jobs $paths $workers $view]
-
-    foreach corner $ready {
-        set outcome [effort::corner $corner [dict get $libraries [dict get $corner name]] $efforts $bounds]
-        dict set outcome ring [effort::ring [dict get $rings [dict get $corner name]] [dict get $outcome inverter] \
-            [spec::get $bounds ring_pct]]
-        set path [effort::path $mode $view [dict get $corner name]]
-        file mkdir [file dirname $path]
-        effort_file::write $path [dict merge $outcome [dict create corner $corner command $command bounds $bounds]]
-        lappend written $path
-        lappend notes [effort::summary [dict get $corner name] $outcome]
-        dict for {cellname reason} [dict get $outcome left_out] {
-            lappend misses $cellname [dict get $corner name] [dict get $reason text]
+        set note "corner $name: no effort file, because the library lacks [join $lacking {, }] of the inverter family"
+        set path [effort::path $run $name]
+        if {[file exists $path]} {
+            file delete $path
+            append note ", and the old one is removed"
         }
+        lappend notes $note
     }
-    return [dict create written $written misses $misses notes $notes]
+    return [list $ready $notes]
 }
 
-# the ring of each corner, its window sized by the fixed point of inv_1's own tables, run in one
-# session per spec with the model files of inv_1's session; a ring that can't be predicted or
-# run keeps its error
-proc effort::rings {corners libraries jobs paths workers view} {
-    set cell $ring::cell
-    set files [dict create]
-    foreach job $jobs {
-        dict set files [dict get $job name] [dict filter $job key files spiceinit]
-    }
-    set rings [dict create]
-    set estimates [dict create]
-    foreach corner $corners {
-        set name [dict get $corner name]
-        set inverter [dict get $libraries $name cells $cell]
-        if {[catch {ring::fixed_point [lindex [dict get $inverter arcs] 0] [dict get $inverter pins A capacitance]} fixed]} {
-            dict set rings $name [dict create error "the fixed point of inv_1's tables: $fixed"]
-            continue
-        }
-        dict set rings $name [dict create fixed $fixed]
-        dict set estimates [dict get $corner spec] [control::supply_tag [dict get $corner supply]] [dict get $fixed tp]
-    }
-    set jobs {}
-    set sessions [dict create]
-    dict for {spec tags} $estimates {
-        set members [lsearch -all -inline -exact -index 1 [lmap corner $corners {list $corner [dict get $corner spec]}] $spec]
-        set first [lindex $members 0 0]
-        set supplies {}
-        foreach member $members {
-            set supply [dict get [lindex $member 0] supply]
-            if {[dict exists $tags [control::supply_tag $supply]]} {
-                lappend supplies $supply
-            }
-        }
-        set session [ring::session $paths [dict create spec $spec process [dict get $first process] \
-            temperature [dict get $first temperature] supplies $supplies] $tags]
-        set jobname $cell@$spec/ring
-        dict set sessions $jobname $session
-        lappend jobs [ring::job $jobname [flow::build runs $spec $view $cell-ring] \
-            $session [dict get $files $cell@$spec files] [dict get $files $cell@$spec spiceinit]]
-    }
-    set results [run::sessions $jobs $workers [flow::build cache]]
-    flow::sessions $results
-
-    foreach corner $corners {
-        set name [dict get $corner name]
-        set jobname $cell@[dict get $corner spec]/ring
-        if {[dict exists $rings $name error] || ![dict exists $results $jobname]} {
-            continue
-        }
-        set result [dict get $results $jobname]
-        if {[dict get $result status] ne "ok"} {
-            dict set rings $name error "the ring run failed: [lindex [split [dict get $result error] \n] 0]"
-            continue
-        }
-        set figures [ring::figures [dict get $sessions $jobname] [dict get $ring::values $jobname]]
-        dict set rings $name figures [dict get $figures [control::supply_tag [dict get $corner supply]]]
-    }
-    return $rings
+# everything that one corner's effort file holds
+proc effort::outcome {run corner ring} {
+    set bounds [dict get $run bounds]
+    set outcome [effort::corner $corner [dict get $run libraries [dict get $corner name]] \
+        [dict get $run efforts] $bounds]
+    dict set outcome ring [effort::ring $ring [dict get $outcome inverter] [spec::get $bounds ring_pct]]
+    return [dict merge $outcome [dict create corner $corner command [dict get $run command] bounds $bounds \
+        revision [dict get $run revision] heights [effort::heights]]]
 }
 
-proc effort::path {mode view corner} {
-    if {$mode eq "anchor"} {
-        return [flow::build anchor effort $view $corner.json]
+proc effort::path {run corner} {
+    if {[dict get $run mode] eq "anchor"} {
+        return [flow::path $run anchor effort [dict get $run view] $corner.json]
     }
-    return [flow::build effort $view $corner.json]
+    return [flow::path $run effort [dict get $run view] $corner.json]
 }
 
 # the effort loads were set from the same tables as the library, so their capacitances must agree
@@ -726,32 +678,8 @@ proc effort::fo4_agreed {works tag} {
 # its effort file with the reason
 proc effort::corner {corner library efforts bounds} {
     variable family
-    set spec [dict get $corner spec]
     set tag [control::supply_tag [dict get $corner supply]]
-    set pct [spec::get $bounds unseen_stage_pct]
-    set ps [spec::get $bounds unseen_stage_ps]
-    set cells [dict keys [dict get $library cells]]
-
-    # a session that failed after its tables leaves its cell out; the inverter family is needed whole
-    set left_out [dict create]
-    set works [dict create]
-    foreach cellname $cells {
-        if {![dict exists $efforts $cellname@$spec]} {
-            error "corner [dict get $corner name]: $cellname has no effort runs"
-        }
-        set work [dict get $efforts $cellname@$spec]
-        if {[dict exists $work error]} {
-            dict set left_out $cellname [dict create text "its effort runs failed: [lindex [split [dict get $work error] \n] 0]"]
-            continue
-        }
-        effort::same_capacitances $cellname [dict get $work cin $tag] [effort::capacitances $library $cellname]
-        dict set works $cellname $work
-    }
-    foreach member $family {
-        if {[dict exists $left_out $member]} {
-            error "corner [dict get $corner name]: tau can't be fitted, because $member [dict get $left_out $member text]"
-        }
-    }
+    lassign [effort::works $corner $library $efforts] works left_out
     set fo4 [effort::fo4_agreed $works $tag]
 
     set fits [dict create]
@@ -760,40 +688,14 @@ proc effort::corner {corner library efforts bounds} {
             [dict get $work chosen] [dict get $work fo4 $tag] [dict get $work cin $tag] [dict get $work member]]
     }
     set inverter [effort::family_fit [dict filter $fits script {cellname arcs} {expr {$cellname in $family}}]]
-    set taus [dict create rise [dict get $inverter tau_rise] fall [dict get $inverter tau_fall]]
 
     set figures [dict create]
     set members [dict create]
     dict for {cellname work} $works {
-        set arcs [effort::normalise [dict get $fits $cellname] $inverter]
-        set unseen [effort::unseen $arcs $taus $pct $ps]
-        set capacitances [dict get $work cin $tag]
-        set values [dict get $work values]
-        set pins [effort::pins [dict get $work session] $tag $values $capacitances \
-            [spec::get $bounds pin_capacitance_pct]]
-        set transfer [effort::transfer $work $tag [spec::get $bounds noise_margin_mv]]
-        set figure [dict create arcs $arcs unseen $unseen pins $pins transfer $transfer]
-        if {$cellname in $family} {
-            set delays [dict create]
-            foreach arc $arcs {
-                dict set delays [dict get $arc edge] [dict get $arc reff]
-            }
-            set arc [lindex $arcs 0]
-            set input [dict get $arc input]
-            set cin [dict get $capacitances $input]
-            set member [dict create reff [effort::reff [dict get $delays rise] [dict get $delays fall] $cin \
-                $inverter [spec::get $bounds reff_pct]]]
-            set cpar {}
-            foreach level {0 1} {
-                set name [measure::name cpar $tag $input [dict get $arc output] $level]
-                if {![dict exists $values $name]} {
-                    error "$cellname: no $name"
-                }
-                lappend cpar [dict get $values $name]
-            }
-            set member [dict merge $member [effort::gamma {*}$cpar $cin]]
-            dict set members $cellname $member
-            dict set figure reff [dict get $member reff]
+        set figure [effort::figure $work $tag [dict get $fits $cellname] $inverter $bounds]
+        if {[dict exists $figure member]} {
+            dict set members $cellname [dict get $figure member]
+            set figure [dict remove $figure member]
         }
         set reason [effort::reason $figure $bounds]
         if {$reason ne ""} {
@@ -806,6 +708,74 @@ proc effort::corner {corner library efforts bounds} {
     dict set inverter gamma [expr {[tcl::mathop::+ {*}$gammas] / [llength $gammas]}]
     dict set inverter members $members
     return [dict create inverter $inverter cells $figures left_out $left_out fo4 $fo4]
+}
+
+# the effort work of each cell of the library, and the cells whose sessions failed after their
+# tables; the inverter family is needed whole
+proc effort::works {corner library efforts} {
+    variable family
+    set spec [dict get $corner spec]
+    set tag [control::supply_tag [dict get $corner supply]]
+    set left_out [dict create]
+    set works [dict create]
+    foreach cellname [dict keys [dict get $library cells]] {
+        if {![dict exists $efforts $spec $cellname]} {
+            error "corner [dict get $corner name]: $cellname has no effort runs"
+        }
+        set work [dict get $efforts $spec $cellname]
+        if {[dict exists $work error]} {
+            dict set left_out $cellname [dict create text "its effort runs failed: [lindex [split [dict get $work error] \n] 0]"]
+            continue
+        }
+        effort::same_capacitances $cellname [dict get $work cin $tag] [effort::capacitances $library $cellname]
+        dict set works $cellname $work
+    }
+    foreach member $family {
+        if {[dict exists $left_out $member]} {
+            error "corner [dict get $corner name]: tau can't be fitted, because $member [dict get $left_out $member text]"
+        }
+    }
+    return [list $works $left_out]
+}
+
+# one cell's figures; an inverter of the family also gets R_eff, C_par and gamma under member
+proc effort::figure {work tag fits inverter bounds} {
+    variable family
+    set taus [dict create rise [dict get $inverter tau_rise] fall [dict get $inverter tau_fall]]
+    set arcs [effort::normalise $fits $inverter]
+    set unseen [effort::unseen $arcs $taus [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps]]
+    set capacitances [dict get $work cin $tag]
+    set values [dict get $work values]
+    set pins [effort::pins [dict get $work session] $tag $values $capacitances \
+        [spec::get $bounds pin_capacitance_pct]]
+    set transfer [effort::transfer $work $tag [spec::get $bounds noise_margin_mv]]
+    set figure [dict create arcs $arcs unseen $unseen pins $pins transfer $transfer]
+    set cellname [dict get $work session cell]
+    if {$cellname ni $family} {
+        return $figure
+    }
+
+    set delays [dict create]
+    foreach arc $arcs {
+        dict set delays [dict get $arc edge] [dict get $arc reff]
+    }
+    set arc [lindex $arcs 0]
+    set input [dict get $arc input]
+    set cin [dict get $capacitances $input]
+    set member [dict create reff [effort::reff [dict get $delays rise] [dict get $delays fall] $cin \
+        $inverter [spec::get $bounds reff_pct]]]
+    set cpar {}
+    foreach level {0 1} {
+        set name [measure::name cpar $tag $input [dict get $arc output] $level]
+        if {![dict exists $values $name]} {
+            error "$cellname: no $name"
+        }
+        lappend cpar [dict get $values $name]
+    }
+    set member [dict merge $member [effort::gamma {*}$cpar $cin]]
+    dict set figure reff [dict get $member reff]
+    dict set figure member $member
+    return $figure
 }
 
 # both DC measurements of every arc and side state, compared figure by figure, with the worst

@@ -199,13 +199,13 @@ proc effort_file::text {data} {
         view [json::write string [dict get $corner view]] \
         extrapolation [effort_file::boolean [dict get $corner extrapolation]] \
         run [effort_file::object command [json::write string [dict get $data command]] \
-            revision [json::write string [flow::git_revision]] ngspice [json::write string [run::version]] \
+            revision [json::write string [dict get $data revision]] ngspice [json::write string [run::version]] \
             written_utc [json::write string [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]]] \
         bounds [effort_file::object {*}[concat {*}[lmap key {unseen_stage_pct unseen_stage_ps reff_pct pin_capacitance_pct ring_pct noise_margin_mv} {
             list $key [effort_file::number [spec::get $bounds $key]]
         }]]] \
-        h_fit [effort_file::items $effort::fit_h] h_unseen [effort_file::items $effort::unseen_h] \
-        h_reff [effort_file::number $effort::reff_h] \
+        h_fit [effort_file::items [dict get $data heights fit]] h_unseen [effort_file::items [dict get $data heights unseen]] \
+        h_reff [effort_file::number [dict get $data heights reff]] \
         fo4 [effort_file::object slew_ps [effort_file::ps [dict get $fo4 slew]] load_ff [effort_file::ff [dict get $fo4 load]] \
             sessions [dict get $fo4 sessions] spread_pct [effort_file::number [expr {100.0 * [dict get $fo4 spread]}]] \
             runs [effort_file::items [lmap run [dict get $fo4 runs] {

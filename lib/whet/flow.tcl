@@ -1,45 +1,210 @@
 namespace eval flow {
     variable kit sky130_fd_sc_hd
     variable header_corner tt_025C_1v80
-    variable stages {}
-    variable costs {}
-    variable spreads_seen {}
-    # per session: the session, the pass asked for, the axes, probes, chosen states and store so far
-    variable live [dict create]
-    variable buildroot ""
 }
 
-proc flow::stage {name script} {
-    variable stages
-    set start [clock milliseconds]
-    set result [uplevel 1 $script]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    lappend stages $name $seconds
-    puts [format "stage %-10s %8.1f s" $name $seconds]
-    return $result
-}
-
-# every built file lies under the build folder, which a test may move elsewhere
-proc flow::build {args} {
-    variable buildroot
-    if {$buildroot eq ""} {
-        return [file join $::whet::root build {*}$args]
+# RUN holds corners, cells, workers, mode, command, root, build, bounds and, for tests,
+# settings that replace the table's own; each stage takes the run and returns its own part
+proc flow::characterise {run} {
+    set run [flow::checked $run]
+    set lock [flow::lock $run]
+    try {
+        return [flow::stages $run]
+    } finally {
+        flow::unlock $lock
     }
-    return [file join $buildroot {*}$args]
 }
 
-proc flow::library_path {mode view corner} {
+proc flow::stages {run} {
+    set stages {}
+    foreach {name step} {kit flow::setup decks flow::jobs runs flow::gather liberty flow::libraries} {
+        set start [clock milliseconds]
+        set run [dict merge $run [$step $run]]
+        lappend stages $name [flow::timed $name $start]
+    }
+    set start [clock milliseconds]
+    set effort [flow::effort $run]
+    lappend stages effort [flow::timed effort $start]
+
+    set written [list {*}[dict get $run written] {*}[dict get $effort written]]
+    set misses [list {*}[dict get $run misses] {*}[dict get $effort failed]]
+    foreach note [dict get $effort notes] {
+        puts $note
+    }
+    foreach path $written {
+        puts "wrote [flow::relative $run $path]"
+    }
+    foreach path [dict get $run removed] {
+        puts "removed [flow::relative $run $path]"
+    }
+    set total 0.0
+    foreach {name seconds} $stages {
+        set total [expr {$total + $seconds}]
+    }
+    puts [format "stage %-10s %8.1f s" total $total]
+
+    # a failure to record the times must not hide the misses before it
+    set failures {}
+    set costs [list {*}[dict get $run costs] {*}[dict get $effort costs]]
+    if {[catch {flow::record $run $stages $total $costs} path]} {
+        lappend failures "the times could not be recorded: $path"
+    } else {
+        puts "times in [flow::relative $run $path]"
+    }
+    return [dict create written $written removed [dict get $run removed] misses $misses \
+        effort_misses [dict get $effort misses] failures $failures tables [dict get $run tables] \
+        configuration [flow::configuration [dict get $run mode] [dict get $run view]]]
+}
+
+proc flow::timed {name start} {
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts [format "stage %-10s %8.1f s" $name $seconds]
+    return $seconds
+}
+
+# the effort figures come from each session's own effort passes, and only the ring runs in
+# this stage; a failure keeps the libraries, writes no effort file and removes the old one
+proc flow::effort {run} {
+    if {![catch {effort::stage $run} outcome]} {
+        return [dict merge [dict create failed {}] $outcome]
+    }
+    set reason "the effort stage failed: [lindex [split $outcome \n] 0]"
+    set failed {}
+    foreach corner [dict get $run corners] {
+        set text $reason
+        set path [effort::path $run [dict get $corner name]]
+        if {[file exists $path]} {
+            file delete $path
+            append text ", and the old effort file is removed"
+        }
+        lappend failed - [dict get $corner name] $text
+    }
+    return [dict create written {} misses {} notes {} costs {} failed $failed]
+}
+
+# the run's view, its defaults, and every folder it writes, before any session starts
+proc flow::checked {run} {
+    set corners [dict get $run corners]
+    set views [lsort -unique [lmap corner $corners {dict get $corner view}]]
+    if {[llength $views] != 1} {
+        error "one run takes corners of one view, got [join $views { and }]"
+    }
+    set view [lindex $views 0]
+    if {$view ne "plain"} {
+        error "view $view is not built yet; only plain netlists can be characterised"
+    }
+    dict set run view $view
+    dict set run specs [lsort -unique [lmap corner $corners {dict get $corner spec}]]
+    set settings [table::settings]
+    if {[dict exists $run settings]} {
+        set settings [dict merge $settings [dict get $run settings]]
+    }
+    dict set run settings $settings
+    foreach corner $corners {
+        if {[dict get $corner extrapolation]} {
+            puts "corner [dict get $corner name]: temperature [dict get $corner temperature] C is outside the kit's range, an extrapolation"
+        }
+    }
+    foreach folder [flow::folders $run] {
+        flow::writable $folder
+    }
+    return $run
+}
+
+# every folder that a run writes to
+proc flow::folders {run} {
+    set view [dict get $run view]
+    set mode [dict get $run mode]
+    set folders [list [flow::path $run cache] [flow::path $run times] [flow::path $run locks] \
+        [file dirname [flow::library_path $run x]] [file dirname [effort::path $run x]]]
+    foreach spec [dict get $run specs] {
+        lappend folders [flow::path $run runs $spec $view]
+    }
+    return $folders
+}
+
+# root ignores permission bits, so a folder is tried by writing a file in it
+proc flow::writable {folder} {
+    if {[catch {file mkdir $folder} message]} {
+        error "the run can't write to $folder: $message"
+    }
+    set probe [file join $folder .whet-write-[pid]]
+    if {[catch {close [open $probe w]} message]} {
+        error "the run can't write to $folder: $message"
+    }
+    file delete $probe
+}
+
+proc flow::path {run args} {
+    return [file join [dict get $run build] {*}$args]
+}
+
+proc flow::library_path {run corner} {
     variable kit
     set name ${kit}__$corner.lib
-    if {$mode eq "anchor"} {
-        return [flow::build anchor lib $view $name]
+    if {[dict get $run mode] eq "anchor"} {
+        return [flow::path $run anchor lib [dict get $run view] $name]
     }
-    return [flow::build lib $view $name]
+    return [flow::path $run lib [dict get $run view] $name]
+}
+
+# one lock per corner spec and view, holding the process id, so that two runs never share a
+# run folder; a lock whose process is gone is cleared
+proc flow::lock {run} {
+    set taken {}
+    try {
+        foreach spec [dict get $run specs] {
+            set path [flow::path $run locks $spec.[dict get $run view].lock]
+            flow::take $path $spec [dict get $run view]
+            lappend taken $path
+        }
+    } on error {message options} {
+        flow::unlock $taken
+        return -options $options $message
+    }
+    return $taken
+}
+
+proc flow::take {path spec view} {
+    for {set tries 0} {$tries < 2} {incr tries} {
+        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            return
+        }
+        if {![file exists $path]} {
+            error "can't take the lock $path: $channel"
+        }
+        set holder [flow::holder $path]
+        if {[file exists /proc/$holder]} {
+            error "corner spec $spec, view $view, is being characterised by process $holder (lock $path)"
+        }
+        puts "cleared the lock of corner spec $spec, view $view, left by process $holder, which has ended"
+        file delete $path
+    }
+    error "can't take the lock $path after clearing it"
+}
+
+proc flow::holder {path} {
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {![regexp {^[0-9]+$} $text]} {
+        error "the lock $path holds '$text', not a process id; remove it once no run of that spec is going"
+    }
+    return $text
+}
+
+proc flow::unlock {paths} {
+    foreach path $paths {
+        if {![catch {flow::holder $path} holder] && $holder == [pid]} {
+            file delete $path
+        }
+    }
 }
 
 # a corner spec or cell table not yet added to git changes the library as much as an edit does
-proc flow::git_revision {} {
-    set root $::whet::root
+proc flow::git_revision {root} {
     if {[catch {exec git -C $root rev-parse --short HEAD} revision]} {
         return "no git revision"
     }
@@ -63,98 +228,24 @@ proc flow::git_revision {} {
     return $revision
 }
 
-# CORNERS are expanded corner dicts of one view; one session per cell serves every supply of a spec
-proc flow::characterise {corners cellnames workers mode command} {
+proc flow::setup {run} {
     variable kit
     variable header_corner
-    variable stages
-    variable costs
-    variable spreads_seen
-    set stages {}
-    set costs {}
-    set spreads_seen {}
-
-    set views [lsort -unique [lmap corner $corners {dict get $corner view}]]
-    if {[llength $views] != 1} {
-        error "one run takes corners of one view, got [join $views { and }]"
+    set paths [kit::paths $kit]
+    set header [kit::header [file join [dict get $paths libdir] ${kit}__$header_corner.lib]]
+    set table [cell::load [file join [dict get $run root] cells $kit.cells]]
+    set names [dict get $run cells]
+    if {[llength $names] == 0} {
+        set names [dict keys $table]
     }
-    set view [lindex $views 0]
-    if {$view ne "plain"} {
-        error "view $view is not built yet; only plain netlists can be characterised"
-    }
-    foreach corner $corners {
-        if {[dict get $corner extrapolation]} {
-            puts "corner [dict get $corner name]: temperature [dict get $corner temperature] C is outside the kit's range, an extrapolation"
+    foreach name $names {
+        if {![dict exists $table $name]} {
+            error "cell $name is not in cells/$kit.cells"
         }
+        cell::check_pins [dict get $table $name] [kit::pins [dict get $paths netlist] $name]
     }
-
-    set setup [flow::stage kit {
-        set paths [kit::paths $kit]
-        set header [kit::header [file join [dict get $paths libdir] ${kit}__$header_corner.lib]]
-        set cells [cell::load [file join $::whet::root cells $kit.cells]]
-        if {[llength $cellnames] == 0} {
-            set cellnames [dict keys $cells]
-        }
-        foreach name $cellnames {
-            if {![dict exists $cells $name]} {
-                error "cell $name is not in cells/$kit.cells"
-            }
-            cell::check_pins [dict get $cells $name] [kit::pins [dict get $paths netlist] $name]
-        }
-        list $paths $header $cells
-    }]
-    lassign $setup paths header cells
-
-    lassign [flow::stage decks {
-        flow::jobs $corners $cellnames $cells $paths $header $view
-    }] sessions jobs
-
-    # every pass of a cell goes to its own live session, refined as its passes come back
-    lassign [flow::stage runs {
-        flow::gather $sessions $jobs $workers
-    }] tables failed efforts
-
-    lassign [flow::stage liberty {
-        flow::libraries $corners $cellnames $cells $paths $header $sessions $tables $failed $mode $view $command
-    }] written removed misses libraries
-
-    # the effort figures come from each session's own effort passes, and only the ring runs
-    # here; a failure keeps the libraries and writes no effort file
-    set efforts [flow::stage effort {
-        if {[catch {effort::stage $corners $libraries $efforts $jobs $paths $workers $mode $view $command \
-                [file join $::whet::root spec whet.spec]} outcome]} {
-            set reason "the effort stage failed: [lindex [split $outcome \n] 0]"
-            foreach corner $corners {
-                set path [effort::path $mode $view [dict get $corner name]]
-                if {[file exists $path]} {
-                    file delete $path
-                    append reason ", and the old effort file is removed"
-                }
-                lappend misses - [dict get $corner name] $reason
-            }
-            set outcome [dict create written {} misses {} notes {}]
-        }
-        set outcome
-    }]
-    lappend written {*}[dict get $efforts written]
-    foreach note [dict get $efforts notes] {
-        puts $note
-    }
-
-    foreach path $written {
-        puts "wrote [flow::relative $path]"
-    }
-    foreach path $removed {
-        puts "removed [flow::relative $path]"
-    }
-    set total 0.0
-    foreach {name seconds} $stages {
-        set total [expr {$total + $seconds}]
-    }
-    puts [format "stage %-10s %8.1f s" total $total]
-    flow::record $mode $view $corners $stages $total
-    return [dict create written $written removed $removed misses $misses \
-        effort_misses [dict get $efforts misses] configuration [flow::configuration $mode $view]]
+    return [dict create paths $paths header $header table $table cells $names \
+        revision [flow::git_revision [dict get $run root]]]
 }
 
 # the sign-off configuration that judges a library of this mode and view
@@ -162,93 +253,132 @@ proc flow::configuration {mode view} {
     return [dict get {anchor,plain hd_anchor release,plain hd_corners anchor,extracted hd_extracted release,extracted hd_extracted} $mode,$view]
 }
 
-# the row that a cell left out of a library takes on signoff/pending, with the first line of its error
+# the row that a cell left out of a library takes on signoff/pending
 proc flow::pending_row {configuration cell corner reason} {
     return [flow::row $configuration:liberty:$cell/$corner/present $reason]
 }
 
-# a row of signoff/pending, keyed and with the first line of its reason
 proc flow::row {key reason} {
     return [format "%-44s %s" $key [lindex [split $reason \n] 0]]
 }
 
-# one session per cell and spec, serving every supply of the spec, which goes on to the effort
-# passes when the run holds the inverter family; the cells with the most arc and side-state pairs
-# go first, so that the longest session does not start last
-proc flow::jobs {corners cellnames cells paths header view} {
-    set pairs [lmap name $cellnames {
+proc flow::job_name {cell spec {kind ""}} {
+    if {$kind eq ""} {
+        return $cell@$spec
+    }
+    return $cell@$spec/$kind
+}
+
+# one session per cell and spec, serving every supply of the spec; the cells with the most arc
+# and side-state pairs start first, so that the longest session does not start last
+proc flow::jobs {run} {
+    set table [dict get $run table]
+    set paths [dict get $run paths]
+    set pairs [lmap name [dict get $run cells] {
         set count 0
-        foreach arc [cell::arcs [dict get $cells $name]] {
+        foreach arc [cell::arcs [dict get $table $name]] {
             incr count [llength [dict get $arc states]]
         }
         list $name $count
     }]
-    set cellnames [lmap pair [lsort -integer -decreasing -index 1 $pairs] {lindex $pair 0}]
-    set specs [dict create]
-    foreach corner $corners {
-        dict lappend specs [dict get $corner spec] $corner
-    }
-    set grid [table::grid]
-    set effort [effort::wanted $cellnames]
-    set sessions [dict create]
+    set names [lmap pair [lsort -integer -decreasing -index 1 $pairs] {lindex $pair 0}]
+    set grid [table::grid [dict get $run settings points]]
+    set effort [effort::wanted $names]
     set jobs {}
-    dict for {spec members} $specs {
-        set first [lindex $members 0]
-        set sessioncorner [dict create spec $spec process [dict get $first process] \
+    foreach spec [dict get $run specs] {
+        set members [lsearch -all -inline -exact -index 1 \
+            [lmap corner [dict get $run corners] {list $corner [dict get $corner spec]}] $spec]
+        set first [lindex $members 0 0]
+        set specdict [dict create spec $spec process [dict get $first process] \
             temperature [dict get $first temperature] \
-            supplies [lmap member $members {dict get $member supply}]]
+            supplies [lmap member $members {dict get [lindex $member 0] supply}]]
         set files [list {*}[kit::model_files [dict get $paths models] [dict get $first process]] \
             [dict get $paths netlist]]
-        foreach name $cellnames {
+        foreach name $names {
             set pins [kit::pins [dict get $paths netlist] $name]
-            set session [deck::session $name [dict get $cells $name] $pins $sessioncorner $paths $header $grid]
-            dict set session effort $effort
-            set jobname $name@$spec
-            dict set sessions $jobname $session
-            lappend jobs [dict create name $jobname folder [flow::build runs $spec $view $name] \
+            set session [deck::session $name [dict get $table $name] $pins $specdict $paths [dict get $run header] $grid]
+            set label [flow::job_name $name $spec]
+            lappend jobs [dict create name $label cell $name spec $spec \
+                folder [flow::path $run runs $spec [dict get $run view] $name] \
                 circuit [deck::circuit $session] files $files spiceinit [dict get $paths spinit] \
-                next flow::next]
+                next flow::next state [dict create label $label session $session effort_wanted $effort \
+                    settings [dict get $run settings]]]
         }
     }
-    return [list $sessions $jobs]
+    return [dict create jobs $jobs]
+}
+
+# every session's tables, the reasons of those that failed and the effort work of each; a
+# session that failed before its tables were done misses at every supply of its spec, and an
+# interval still past the bound after the last pass at its own supply
+proc flow::gather {run} {
+    set jobs [dict get $run jobs]
+    set results [run::sessions $jobs [dict get $run workers] [flow::path $run cache]]
+    set tables [dict create]
+    set failed [dict create]
+    set efforts [dict create]
+    set costs {}
+    foreach job $jobs {
+        set result [dict get $results [dict get $job name]]
+        set entry [dict get $result state]
+        set cell [dict get $job cell]
+        set spec [dict get $job spec]
+        lappend costs {*}[run::summary [dict get $job name] $result \
+            [expr {[dict exists $entry added] ? [dict get $entry added] : 0}]]
+
+        # a session that failed in its effort passes keeps its tables
+        if {![dict exists $entry missed]} {
+            dict set failed $spec $cell [dict get $result error]
+            continue
+        }
+        dict set tables $spec $cell [dict filter $entry key store axes chosen probes session missed refinements]
+        if {[dict get $result status] ne "ok"} {
+            dict set efforts $spec $cell [dict create error [dict get $result error]]
+        } elseif {[dict exists $entry effort]} {
+            dict set efforts $spec $cell [dict get $entry effort]
+        }
+    }
+    return [dict create tables $tables failed $failed efforts $efforts costs $costs]
 }
 
 # one library per expanded corner, without the cells that missed there; a corner left without
 # a cell loses its old library, so that sign-off never judges a library this run did not write
-proc flow::libraries {corners cellnames cells paths header sessions tables failed mode view command} {
+proc flow::libraries {run} {
     variable kit
     set misses {}
     set written {}
     set removed {}
+    set spreads {}
     set libraries [dict create]
-    foreach corner $corners {
+    set paths [dict get $run paths]
+    foreach corner [dict get $run corners] {
         set name [dict get $corner name]
-        set library [dict create name ${kit}__$name corner $corner header $header \
-            comment [flow::comment $corner $command] cells [dict create]]
-        foreach cellname $cellnames {
-            set jobname $cellname@[dict get $corner spec]
-            set tagged $jobname/[control::supply_tag [dict get $corner supply]]
-            if {[dict exists $failed $jobname]} {
-                lappend misses $cellname $name [dict get $failed $jobname]
+        set spec [dict get $corner spec]
+        set tag [control::supply_tag [dict get $corner supply]]
+        set library [dict create name ${kit}__$name corner $corner header [dict get $run header] \
+            comment [flow::comment $run $corner] cells [dict create]]
+        foreach cell [dict get $run cells] {
+            if {[dict exists $run failed $spec $cell]} {
+                lappend misses $cell $name [dict get $run failed $spec $cell]
                 continue
             }
-            if {[dict exists $failed $tagged]} {
-                lappend misses $cellname $name [dict get $failed $tagged]
+            set table [dict get $run tables $spec $cell]
+            if {[dict exists $table missed $tag]} {
+                lappend misses $cell $name [dict get $table missed $tag]
                 continue
             }
-            set area [kit::area [dict get $paths lef] $cellname]
-            set table [dict get $tables $jobname]
-            if {[catch {table::cell [dict get $table store] [dict get $sessions $jobname] \
+            set area [kit::area [dict get $paths lef] $cell]
+            if {[catch {table::cell [dict get $table store] [dict get $table session] \
                     [dict get $table axes] [dict get $table chosen] [dict get $table probes] \
-                    [dict get $corner supply] [dict get $cells $cellname] $area} entry]} {
-                lappend misses $cellname $name $entry
+                    [dict get $corner supply] [dict get $run table $cell] $area} entry]} {
+                lappend misses $cell $name $entry
                 continue
             }
-            flow::spread $cellname $name [dict get $entry spreads]
-            dict set library cells $cellname [dict remove $entry spreads]
+            lappend spreads {*}[flow::spread $cell $name [dict get $entry spreads]]
+            dict set library cells $cell [dict remove $entry spreads]
         }
 
-        set path [flow::library_path $mode $view $name]
+        set path [flow::library_path $run $name]
         if {[dict size [dict get $library cells]] == 0} {
             set reason "no cell was characterised, so no library is written"
             if {[file exists $path]} {
@@ -259,41 +389,41 @@ proc flow::libraries {corners cellnames cells paths header sessions tables faile
             lappend misses - $name $reason
             continue
         }
-        file mkdir [file dirname $path]
-        liberty::write $library $path
+        if {[catch {liberty::write $library $path} message]} {
+            lappend misses - $name "the library could not be written: $message"
+            continue
+        }
         lappend written $path
         dict set libraries $name $library
     }
-    return [list $written $removed $misses $libraries]
+    return [dict create written $written removed $removed misses $misses libraries $libraries spreads $spreads]
 }
 
-# the largest spread between the fastest and slowest side state of each arc at the probe points
-proc flow::spread {cellname corner spreads} {
-    variable spreads_seen
+# the largest spread between the fastest and slowest side state of each arc at the probe
+# points, printed, and every arc's spread as a row of the times file
+proc flow::spread {cell corner spreads} {
+    set rows {}
     foreach spread $spreads {
         lassign $spread input output value kind point
         if {$kind eq ""} {
             continue
         }
-        lappend spreads_seen $cellname $corner $input $output $value $kind {*}$point
+        lappend rows [list $cell $corner $input $output $value $kind {*}$point]
     }
     set widest [lindex [lsort -real -index 2 -decreasing $spreads] 0]
     lassign $widest input output value kind point
     if {$kind eq ""} {
-        puts "spread $cellname $corner: every arc has one side state"
-        return
+        puts "spread $cell $corner: every arc has one side state"
+        return $rows
     }
-    puts [format "spread %s %s: %.2f ps largest, %s to %s %s at slew %.4g ps, load %.4g fF" $cellname $corner \
+    puts [format "spread %s %s: %.2f ps largest, %s to %s %s at slew %.4g ps, load %.4g fF" $cell $corner \
         [expr {$value * 1e12}] $input $output $kind [expr {[lindex $point 0] * 1e12}] [expr {[lindex $point 1] * 1e15}]]
+    return $rows
 }
 
-# stage times and the cost of each session, kept beside the runs
-proc flow::record {mode view corners stages total} {
-    variable costs
-    variable spreads_seen
-    set name [join [lsort -unique [lmap corner $corners {dict get $corner spec}]] +]
-    set path [flow::build times $mode-$view-$name.txt]
-    file mkdir [file dirname $path]
+# stage times, the cost of each session and the spreads, kept beside the runs
+proc flow::record {run stages total costs} {
+    set path [flow::path $run times [dict get $run mode]-[dict get $run view]-[join [dict get $run specs] +].txt]
     set lines {}
     foreach {stage seconds} $stages {
         lappend lines [format "stage\t%s\t%.1f" $stage $seconds]
@@ -302,18 +432,19 @@ proc flow::record {mode view corners stages total} {
     foreach {session seconds transients loads warnings added} $costs {
         lappend lines [format "session\t%s\t%.1f\t%d\t%d\t%d\t%d" $session $seconds $transients $loads $warnings $added]
     }
-    foreach {cellname corner input output value kind slew load} $spreads_seen {
-        lappend lines [format "spread\t%s\t%s\t%s.%s\t%.3f\t%s\t%.4g\t%.4g" $cellname $corner $input $output \
+    foreach row [dict get $run spreads] {
+        lassign $row cell corner input output value kind slew load
+        lappend lines [format "spread\t%s\t%s\t%s.%s\t%.3f\t%s\t%.4g\t%.4g" $cell $corner $input $output \
             [expr {$value * 1e12}] $kind [expr {$slew * 1e12}] [expr {$load * 1e15}]]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-    puts "times in [flow::relative $path]"
+    return $path
 }
 
-proc flow::relative {path} {
-    set root [file normalize $::whet::root]
+proc flow::relative {run path} {
+    set root [file normalize [dict get $run root]]
     set path [file normalize $path]
     if {[string first $root/ $path] == 0} {
         return [string range $path [string length $root/] end]
@@ -321,120 +452,34 @@ proc flow::relative {path} {
     return $path
 }
 
-proc flow::comment {corner command} {
-    set lines [list "Written by Whet ($command) from its own ngspice runs ([run::version]) of the kit's netlists."]
-    lappend lines "Revision [flow::git_revision], [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC."
+proc flow::comment {run corner} {
+    set lines [list "Written by Whet ([dict get $run command]) from its own ngspice runs ([run::version]) of the kit's netlists."]
+    lappend lines "Revision [dict get $run revision], [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC."
     lappend lines "Corner [dict get $corner name]: process [dict get $corner process], [dict get $corner temperature] C, [dict get $corner supply] V."
     return [join $lines \n]
 }
 
-proc flow::sessions {results} {
-    variable costs
-    variable live
-    dict for {jobname result} $results {
-        set passes [dict get $result passes]
-        set cached 0
-        foreach pass $passes {
-            incr cached [dict get $pass cached]
-        }
-        set loads [dict get $result loads]
-        set text [format "session %s: %d pass%s (%d from the cache), %.1f s, %d transients, %d model load%s" \
-            $jobname [llength $passes] [expr {[llength $passes] == 1 ? "" : "es"}] $cached \
-            [dict get $result seconds] [dict get $result transients] $loads [expr {$loads == 1 ? "" : "s"}]]
-        set warnings [flow::warnings [dict get $result warnings]]
-        if {$warnings ne ""} {
-            append text ", " $warnings
-        }
-        if {[dict get $result status] ne "ok"} {
-            append text ", failed"
-        }
-        puts $text
-        if {$cached < [llength $passes] || $loads > 0} {
-            set count 0
-            foreach number [dict values [dict get $result warnings]] {
-                incr count $number
-            }
-            set added 0
-            if {[dict exists $live $jobname added]} {
-                set added [dict get $live $jobname added]
-            }
-            lappend costs $jobname [dict get $result seconds] [dict get $result transients] $loads $count $added
-        }
-    }
-}
-
-# a session's warnings, most frequent kind first, or nothing when it printed none
-proc flow::warnings {kinds} {
-    set total 0
-    set parts {}
-    set ordered [lsort -stride 2 -index 1 -integer -decreasing [lsort -stride 2 -index 0 $kinds]]
-    foreach {kind count} $ordered {
-        incr total $count
-        lappend parts "$count of '$kind'"
-    }
-    if {$total == 0} {
-        return ""
-    }
-    return [format "%d warning%s: %s" $total [expr {$total == 1 ? "" : "s"}] [join $parts ", "]]
-}
-
-# runs every session and returns the tables of those that finished them, the reasons of those
-# that failed and the effort work of each session that did it: a session that failed before its
-# tables were done under CELL@SPEC, an interval still past the bound after the last pass under
-# CELL@SPEC/SUPPLY, so a miss at one supply leaves the others alone
-proc flow::gather {sessions jobs workers} {
-    variable live
-    set live [dict create]
-    dict for {jobname session} $sessions {
-        dict set live $jobname [dict create session $session]
-    }
-    set results [run::sessions $jobs $workers [flow::build cache]]
-    flow::sessions $results
-
-    set tables [dict create]
-    set failed [dict create]
-    set efforts [dict create]
-    dict for {jobname result} $results {
-        set entry [dict get $live $jobname]
-        # a session that failed in its effort passes keeps its tables
-        if {![dict exists $entry missed]} {
-            dict set failed $jobname [dict get $result error]
-            continue
-        }
-        dict set tables $jobname [dict filter $entry key store axes chosen probes]
-        dict for {tag reason} [dict get $entry missed] {
-            dict set failed $jobname/$tag $reason
-        }
-        if {[dict get $result status] ne "ok"} {
-            dict set efforts $jobname [dict create error [dict get $result error]]
-        } elseif {[dict exists $entry effort]} {
-            dict set efforts $jobname [dict get $entry effort]
-        }
-    }
-    return [list $tables $failed $efforts]
-}
-
+# the request goes out with the session it describes kept in the entry, so its values can be
+# filed when they come back
 proc flow::request {session pass {more {}}} {
     set session [dict merge $session [dict create pass $pass] $more]
     return [dict create block [control::block $session] expected [control::expected $session] session $session]
 }
 
-# the pool's callback after each pass of a cell. The truth table comes first, then the sizing
-# pass, which gives the axes, and the probes of every side state, which choose the states
-# slowest at any probe point. Those run the whole grid, and each interval's centre runs with
-# the states slowest at its corners. Up to three rounds of new grid points and centres then
-# split each interval whose centre misses its interpolation by more than half the arc bound.
-proc flow::next {jobname last} {
-    variable live
-    set entry [dict get $live $jobname]
+proc flow::ask {entry request} {
+    dict set entry asked [dict get $request session]
+    return [list $entry [dict remove $request session]]
+}
+
+# the pool's callback after each pass of a cell session; doc/method.rst, section Sessions,
+# gives the order of the passes
+proc flow::next {entry last} {
     set session [dict get $entry session]
     if {$last eq ""} {
-        return [flow::ask $jobname [flow::request $session truth]]
+        return [flow::ask $entry [flow::request $session truth]]
     }
     if {[dict exists $entry effort]} {
-        lassign [effort::next $entry $last] entry request
-        dict set live $jobname $entry
-        return $request
+        return [effort::next $entry $last]
     }
 
     set values [dict get $last values]
@@ -442,29 +487,30 @@ proc flow::next {jobname last} {
     switch -- [dict get $asked pass] {
         truth {
             table::truth $session $values
-            return [flow::ask $jobname [flow::request $session sizing]]
+            return [flow::ask $entry [flow::request $session sizing]]
         }
         sizing {
             set axes [table::size $session $values]
             set probes [table::probes $axes]
-            dict set live $jobname axes $axes
-            dict set live $jobname probes $probes
-            dict set live $jobname store [dict create]
-            dict set live $jobname refinements 0
-            dict set live $jobname added 0
-            return [flow::ask $jobname [flow::request $session points \
+            set entry [dict merge $entry [dict create axes $axes probes $probes store {} refinements 0 added 0]]
+            return [flow::ask $entry [flow::request $session points \
                 [dict create axes $axes runs [table::probe_runs $session $probes]]]]
         }
         points {
-            set store [table::collect [dict get $entry store] $asked $values]
-            dict set live $jobname store $store
+            dict set entry store [table::collect [dict get $entry store] $asked $values]
             if {![dict exists $entry chosen]} {
-                dict set live $jobname chosen [table::chosen $store $session [dict get $entry probes]]
+                dict set entry chosen [table::chosen [dict get $entry store] $session [dict get $entry probes]]
             }
         }
     }
+    return [flow::refine $entry]
+}
 
-    set entry [dict get $live $jobname]
+# the grid, the centres and each round of refinement, then the effort passes
+proc flow::refine {entry} {
+    set session [dict get $entry session]
+    set settings [dict get $entry settings]
+    set asked [dict get $entry asked]
     set store [dict get $entry store]
     set chosen [dict get $entry chosen]
     while 1 {
@@ -477,13 +523,12 @@ proc flow::next {jobname last} {
             if {[dict exists $asked runs] && [dict get $asked runs] eq $runs} {
                 error "the points of the last pass are still missing after it ran"
             }
-            dict set live $jobname $entry
-            return [flow::ask $jobname [flow::request $session points [dict create axes [dict get $entry axes] runs $runs]]]
+            return [flow::ask $entry [flow::request $session points [dict create axes [dict get $entry axes] runs $runs]]]
         }
-        if {[dict get $entry refinements] >= $table::passes} {
+        if {[dict get $entry refinements] >= [dict get $settings passes]} {
             break
         }
-        set misses [table::review $store $session [dict get $entry axes] $chosen $table::refine_bound]
+        set misses [table::review $store $session [dict get $entry axes] $chosen [dict get $settings refine_bound]]
         if {[llength $misses] == 0} {
             break
         }
@@ -491,24 +536,16 @@ proc flow::next {jobname last} {
         dict incr entry refinements
         set count [flow::count [table::grid_runs $store $session [dict get $entry axes] $chosen]]
         dict incr entry added $count
-        puts "$jobname refinement pass [dict get $entry refinements]: [llength $misses] intervals past half the bound, $count grid points added"
+        puts "[dict get $entry label] refinement pass [dict get $entry refinements]: [llength $misses] intervals past half the bound, $count grid points added"
     }
 
     # what is still past the full bound leaves the library at that supply
-    dict set entry missed [flow::missed [table::review $store $session [dict get $entry axes] $chosen $table::arc_bound]]
-    set request ""
-    if {[dict exists $session effort] && [dict get $session effort]} {
-        lassign [effort::next $entry ""] entry request
+    dict set entry missed [flow::missed [table::review $store $session [dict get $entry axes] $chosen \
+        [dict get $settings arc_bound]] $settings]
+    if {[dict get $entry effort_wanted]} {
+        return [effort::next $entry ""]
     }
-    dict set live $jobname $entry
-    return $request
-}
-
-# the request goes out with the session it describes kept, so its values can be filed
-proc flow::ask {jobname request {livename ::flow::live}} {
-    upvar #0 $livename live
-    dict set live $jobname asked [dict get $request session]
-    return [dict remove $request session]
+    return [list $entry ""]
 }
 
 proc flow::count {runs} {
@@ -524,13 +561,13 @@ proc flow::count {runs} {
 }
 
 # the reason for each supply with an interval still past the arc bound, naming the worst
-proc flow::missed {misses} {
+proc flow::missed {misses settings} {
     set bytag [dict create]
     foreach miss $misses {
         dict lappend bytag [dict get $miss tag] $miss
     }
     set missed [dict create]
-    lassign $table::arc_bound fraction floor
+    lassign [dict get $settings arc_bound] fraction floor
     dict for {tag list} $bytag {
         set worst [lindex $list 0]
         foreach miss $list {
@@ -539,7 +576,7 @@ proc flow::missed {misses} {
             }
         }
         dict set missed $tag [format "%d intervals past %g%% or %g ps after %d passes, worst %s %s at slew %.4g ps, load %.4g fF: interpolated %.4g ps, simulated %.4g ps (%.3g ps)" \
-            [llength $list] [expr {$fraction * 100}] [expr {$floor * 1e12}] $table::passes \
+            [llength $list] [expr {$fraction * 100}] [expr {$floor * 1e12}] [dict get $settings passes] \
             [dict get $worst arc] [dict get $worst kind] \
             [expr {[dict get $worst slew] * 1e12}] [expr {[dict get $worst load] * 1e15}] \
             [expr {[dict get $worst interpolated] * 1e12}] [expr {[dict get $worst simulated] * 1e12}] \

@@ -16,8 +16,6 @@ namespace eval ring {
     variable margin 1.25
     variable tries 4
     variable steps_per_delay 10
-    # the values of each finished job, by job name
-    variable values [dict create]
 }
 
 # a finite positive number, or an error naming it
@@ -136,17 +134,18 @@ proc ring::compare {predicted simulated pct} {
 
 # one session: both rings of one cell at every supply of a corner spec; ESTIMATES gives t_p
 # in seconds by supply tag, which sizes the window, the step and the swing window
-proc ring::session {paths corner estimates {stages ""}} {
+proc ring::session {paths corner estimates {counts ""}} {
     variable cell
-    if {$stages eq ""} {
-        set stages $ring::stages
+    variable stages
+    if {$counts eq ""} {
+        set counts $stages
     }
     return [dict create cell $cell corner [dict get $corner spec] \
         process [dict get $corner process] temperature [dict get $corner temperature] \
         supplies [dict get $corner supplies] \
         models [dict get $paths models] netlist [dict get $paths netlist] \
         pins [kit::pins [dict get $paths netlist] $cell] input A output Y \
-        stages $stages estimates $estimates]
+        stages $counts estimates $estimates]
 }
 
 proc ring::checked {session} {
@@ -191,8 +190,8 @@ proc ring::circuit {session} {
                     lappend nodes [ring::node $stages $index]
                 } elseif {$pin eq [dict get $session output]} {
                     lappend nodes [ring::node $stages [expr {$index + 1}]]
-                } elseif {[dict exists $deck::supply_pins $pin]} {
-                    lappend nodes [dict get $deck::supply_pins $pin]
+                } elseif {[deck::supply_node $pin] ne ""} {
+                    lappend nodes [deck::supply_node $pin]
                 } else {
                     error "[dict get $session cell] pin $pin is neither the ring's input, its output nor a supply"
                 }
@@ -302,19 +301,76 @@ proc ring::expected {session} {
     return $names
 }
 
-# a job for run::sessions; its values are kept under its name in ring::values
+# a job for run::sessions, whose state keeps the values of its one pass
 proc ring::job {name folder session files spiceinit} {
     return [dict create name $name folder $folder circuit [ring::circuit $session] \
-        files $files spiceinit $spiceinit next [list ring::next $session]]
+        files $files spiceinit $spiceinit next [list ring::next $session] state {}]
 }
 
-proc ring::next {session name last} {
-    variable values
+proc ring::next {session entry last} {
     if {$last ne ""} {
-        dict set values $name [dict get $last values]
-        return ""
+        return [list [dict create values [dict get $last values]] ""]
     }
-    return [dict create block [ring::block $session] expected [ring::expected $session]]
+    return [list $entry [dict create block [ring::block $session] expected [ring::expected $session]]]
+}
+
+# the ring of each corner, its window sized by the fixed point of inv_1's own tables, run in one
+# session per spec with the model files of the cell sessions; a ring that can't be predicted or
+# run keeps its error
+proc ring::stage {run corners} {
+    variable cell
+    set paths [dict get $run paths]
+    set rings [dict create]
+    set estimates [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set inverter [dict get $run libraries $name cells $cell]
+        if {[catch {ring::fixed_point [lindex [dict get $inverter arcs] 0] [dict get $inverter pins A capacitance]} fixed]} {
+            dict set rings $name [dict create error "the fixed point of inv_1's tables: $fixed"]
+            continue
+        }
+        dict set rings $name [dict create fixed $fixed]
+        dict set estimates [dict get $corner spec] [control::supply_tag [dict get $corner supply]] [dict get $fixed tp]
+    }
+
+    set jobs {}
+    dict for {spec tags} $estimates {
+        set members [lsearch -all -inline -exact -index 1 [lmap corner $corners {list $corner [dict get $corner spec]}] $spec]
+        set first [lindex $members 0 0]
+        set supplies {}
+        foreach member $members {
+            set supply [dict get [lindex $member 0] supply]
+            if {[dict exists $tags [control::supply_tag $supply]]} {
+                lappend supplies $supply
+            }
+        }
+        set session [ring::session $paths [dict create spec $spec process [dict get $first process] \
+            temperature [dict get $first temperature] supplies $supplies] $tags]
+        set files [list {*}[kit::model_files [dict get $paths models] [dict get $first process]] [dict get $paths netlist]]
+        set job [ring::job [flow::job_name $cell $spec ring] [flow::path $run runs $spec [dict get $run view] $cell-ring] \
+            $session $files [dict get $paths spinit]]
+        lappend jobs [dict merge $job [dict create spec $spec session $session]]
+    }
+    set results [run::sessions $jobs [dict get $run workers] [flow::path $run cache]]
+
+    set costs {}
+    foreach job $jobs {
+        set result [dict get $results [dict get $job name]]
+        lappend costs {*}[run::summary [dict get $job name] $result 0]
+        foreach corner $corners {
+            set name [dict get $corner name]
+            if {[dict get $corner spec] ne [dict get $job spec] || [dict exists $rings $name error]} {
+                continue
+            }
+            if {[dict get $result status] ne "ok"} {
+                dict set rings $name error "the ring run failed: [lindex [split [dict get $result error] \n] 0]"
+                continue
+            }
+            set figures [ring::figures [dict get $job session] [dict get $result state values]]
+            dict set rings $name figures [dict get $figures [control::supply_tag [dict get $corner supply]]]
+        }
+    }
+    return [dict create figures $rings costs $costs]
 }
 
 # period, frequency and swing of every ring by supply tag and number of stages

@@ -36,11 +36,8 @@ proc run::marker {pass} {
     return whet-end-$pass
 }
 
-# one live ngspice per job {name folder circuit files spiceinit next}; NEXT is called with the
-# job's name and the last pass ({} before the first) and returns {block TEXT expected NAMES}
-# for the next pass, or nothing once the job is done. Each result holds the status, the error
-# of a failed job, every pass with its cost, the number of model loads and ngspice's
-# warnings counted by kind.
+# NEXT is called with the job's state and the last pass and returns the state and the next
+# request, so every job carries its own state and the pool keeps it
 proc run::sessions {jobs count folder} {
     variable state
     variable results
@@ -66,7 +63,8 @@ proc run::sessions {jobs count folder} {
         if {[info exists state($name)]} {
             error "two sessions are named $name"
         }
-        set state($name) [dict create job $job pass 0 blocks {} channel "" phase idle \
+        set initial [expr {[dict exists $job state] ? [dict get $job state] : {}}]
+        set state($name) [dict create job $job entry $initial pass 0 blocks {} channel "" phase idle \
             passes {} loads 0 partial "" output "" recent {} compatibility "" finished 0 \
             warnings [dict create]]
         incr unfinished
@@ -88,10 +86,12 @@ proc run::advance {name last} {
     variable cachefolder
     while 1 {
         set job [dict get $state($name) job]
-        if {[catch {{*}[dict get $job next] $name $last} request]} {
-            run::fail $name $request 0
+        if {[catch {{*}[dict get $job next] [dict get $state($name) entry] $last} answer]} {
+            run::fail $name $answer 0
             return
         }
+        lassign $answer entry request
+        dict set state($name) entry $entry
         if {$request eq ""} {
             run::finish $name
             return
@@ -412,10 +412,56 @@ proc run::settle {name status error} {
         }
     }
     set result [dict create status $status passes $passes loads [dict get $state($name) loads] \
-        seconds $seconds transients $transients warnings [dict get $state($name) warnings]]
+        seconds $seconds transients $transients warnings [dict get $state($name) warnings] \
+        state [dict get $state($name) entry]]
     if {$status ne "ok"} {
         dict set result error $error
     }
     dict set results $name $result
     incr unfinished -1
+}
+
+# a session's line, printed, and its cost row for the times file, empty when it ran nothing;
+# ADDED is the number of grid points that its refinement added
+proc run::summary {name result added} {
+    set passes [dict get $result passes]
+    set cached 0
+    foreach pass $passes {
+        incr cached [dict get $pass cached]
+    }
+    set loads [dict get $result loads]
+    set text [format "session %s: %d pass%s (%d from the cache), %.1f s, %d transients, %d model load%s" \
+        $name [llength $passes] [expr {[llength $passes] == 1 ? "" : "es"}] $cached \
+        [dict get $result seconds] [dict get $result transients] $loads [expr {$loads == 1 ? "" : "s"}]]
+    set warnings [run::warnings [dict get $result warnings]]
+    if {$warnings ne ""} {
+        append text ", " $warnings
+    }
+    if {[dict get $result status] ne "ok"} {
+        append text ", failed"
+    }
+    puts $text
+    if {$cached == [llength $passes] && $loads == 0} {
+        return {}
+    }
+    set count 0
+    foreach number [dict values [dict get $result warnings]] {
+        incr count $number
+    }
+    return [list $name [dict get $result seconds] [dict get $result transients] $loads $count $added]
+}
+
+# a session's warnings, most frequent kind first, or nothing when it printed none
+proc run::warnings {kinds} {
+    set total 0
+    set parts {}
+    set ordered [lsort -stride 2 -index 1 -integer -decreasing [lsort -stride 2 -index 0 $kinds]]
+    foreach {kind count} $ordered {
+        incr total $count
+        lappend parts "$count of '$kind'"
+    }
+    if {$total == 0} {
+        return ""
+    }
+    return [format "%d warning%s: %s" $total [expr {$total == 1 ? "" : "s"}] [join $parts ", "]]
 }

@@ -25,12 +25,24 @@ proc table::geometric {low high count} {
     return $values
 }
 
-proc table::grid {} {
+# the grid's size, the refinement passes and both bounds, which a run may replace
+proc table::settings {} {
+    variable points
+    variable passes
+    variable refine_bound
+    variable arc_bound
+    return [dict create points $points passes $passes refine_bound $refine_bound arc_bound $arc_bound]
+}
+
+proc table::grid {{count ""}} {
     variable slew_min
     variable slew_max
     variable load_min
     variable points
-    return [dict create slews [table::geometric $slew_min $slew_max $points] load_min $load_min load_count $points]
+    if {$count eq ""} {
+        set count $points
+    }
+    return [dict create slews [table::geometric $slew_min $slew_max $count] load_min $load_min load_count $count]
 }
 
 proc table::key {slew load} {

@@ -119,14 +119,13 @@ proc transfer::supply {session tag} {
 # the points {inputs outputs} of one sweep from the parsed transfer pass
 proc transfer::curve {session tag values arc stateindex} {
     set supply [transfer::supply $session $tag]
-    set vin {}
+    set vin [control::dc_inputs $supply]
     set vout {}
-    foreach k [control::range [control::dc_points $supply]] {
+    foreach k [control::range [llength $vin]] {
         set name [measure::name vtc $tag [dict get $arc input] [dict get $arc output] $stateindex $k]
         if {![dict exists $values $name]} {
             error "the transfer sweep of [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag has no point $k ($name)"
         }
-        lappend vin [expr {$k * $control::dc_step}]
         lappend vout [dict get $values $name]
     }
     return [list $vin $vout]

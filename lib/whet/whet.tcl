@@ -5,6 +5,11 @@ namespace eval whet {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
+proc whet::root {} {
+    variable root
+    return $root
+}
+
 foreach stage {spec corner kit cell deck control cache run measure table transfer liberty effort ring effort_file check flow pending} {
     set path [file join [file dirname [info script]] $stage.tcl]
     if {![file isfile $path]} {

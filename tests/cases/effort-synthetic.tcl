@@ -47,7 +47,7 @@ proc synthetic {} {
         fixed [dict create slew 20e-12 tp 26.66e-12 load 2e-15 history {{5e-12 18e-12} {18e-12 19.95e-12}}] \
         figures [dict create 11 {frequency 1.7155e9 swing 1.9} 31 {frequency 0.6087e9 swing 1.9}]] $family 5]
     set corner [dict create name tt_025C_1v80 process tt temperature 25 supply 1.8 view plain extrapolation 0]
-    return [dict create corner $corner command "whet anchor tt_025C_1v80" \
+    return [dict create corner $corner command "whet anchor tt_025C_1v80" revision abc1234 heights [effort::heights] \
         bounds [dict create unseen_stage_pct 5 unseen_stage_ps 2 reff_pct 5 pin_capacitance_pct 10 ring_pct 5 noise_margin_mv 10] \
         inverter $family cells $cells left_out [dict create] ring $ring \
         fo4 [dict create slew 50e-12 load 8e-15 runs {{40e-12 49e-12} {49e-12 50e-12}} sessions 2 spread 0.0]]
