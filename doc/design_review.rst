@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Row R3-1 comes from the review of the per-edge, per-sense and one-session change, made on the code of revision db1fc8b with small ngspice and signoff experiments, and row 29 is the history effect that the per-edge transients removed. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
+The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Row R3-1 comes from the review of the per-edge, per-sense and one-session change, made on the code of revision db1fc8b with small ngspice and signoff experiments, and row 29 is the history effect that the per-edge transients removed. Rows 30 to 39 come from a review of revision db1fc8b that read its code in full as an engineer who will carry it on and ran it with 34 bad inputs. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,23 @@ The architecture was reviewed before any design work, and the first eight rows b
      - high
      - Every point runs one transient per input edge, each from the DC operating point with the switching input at its start level and the side inputs at their state, and each edge's charge comes from its own transient.
      - tests/accuracy.test (accuracy-stack-history in the default suite; accuracy-history-node and accuracy-history-rise, where a transient holding both edges leaves nor2_4's stack node at 0.80 V against 0.48 V at DC and its rise 2.0% fast, while Whet's rise lies within 0.2% of the single edge; accuracy-charge-rise, -fall and -sign against the batch run of each edge). signoff's arcs items of the .ci/run of revision 8b6d774 put no table below signoff's slowest side state by more than the bound; reports/edges-and-sessions.md gives the largest share per cell before and after.
+   * - 30
+     - The effort stage shared writable state with flow and ring. effort::ask handed ``::effort::live`` to flow::ask, which wrote into it with ``upvar #0``, effort's ring run added its costs to flow's through flow::sessions, effort::stage read ``$ring::values`` that ring::next had filled, and flow read ``$table::passes``, ``$table::arc_bound`` and others. Job names such as CELL@SPEC/KIND were built in flow and effort and split apart again.
+     - medium
+     - Every stage (flow::setup, flow::jobs, flow::gather, flow::libraries, effort::stage) takes the run dict and returns its own part, which flow::characterise merges. A job is a dict with its cell, spec, folder and state, and the pool calls its callback with that state and keeps what it returns, so a session's tables, effort work and ring values come back in its result. Settings that a test replaces travel in the run, and another namespace's values are read through its procedures.
+     - tests/flow.test (flow-no-shared-state: a run through every stage changes no variable of the package's namespaces but the pool's and the cache's; flow-no-shared-reads: no file of lib/whet names another namespace's variable or uses ``upvar #0``; flow-stages-take-a-run). The libraries and cache keys of the refactor are compared with those of the revision before it in the closing note of the change.
+   * - 32
+     - check::effort was 202 lines of six checks and effort::stage 143 lines of six steps, and spec/whet.spec was located in two places and loaded three times in one run.
+     - low
+     - check::effort calls one procedure per check (check::unseen, check::transfer, check::reff, check::pins, check::ring, check::left_out), each adding its lines, count and misses. effort::stage calls effort::ready, ring::stage, effort::outcome and effort_file::write, and effort::corner is split into effort::works and effort::figure. The command loads the specification once and passes its bounds in the run.
+     - tests/effort.test (effort-check-steps: the steps' counts add up to the whole check's; effort-check-judged; effort-ready), tests/flow.test (flow-spec-once: a run with spec::load replaced by an error writes its libraries and effort stage; flow-spec-one-place: whet.spec is named only in bin/whet).
+   * - 35
+     - A read-only build folder was found only at the library write, after the simulation, and with the whole tree read-only the only message was about build/times, so the misses and their cause were lost.
+     - medium
+     - Before the first session, the run makes every folder it writes (the cache, the run folders of each spec, the library and effort folders, build/times and build/locks) and writes a file in each, because root ignores permission bits. A library that can't be written is a miss of its corner, and a times file that can't be written is reported after the misses, which stay.
+     - tests/flow.test (flow-unwritable-folder and flow-unwritable-cache: a file in place of the folder is named before any session; flow-record-keeps-misses: the times folder taken away during the runs leaves the misses and the written library, and the failure is reported).
+   * - 36
+     - Two runs of one corner started together both simulated every pass into one run folder and one log, and the last rename won.
+     - medium
+     - Each run takes build/locks/SPEC.VIEW.lock, created exclusively with its process id, for every spec it runs, and releases it when it ends, also on an error. A lock held by a live process refuses the second run with the holder's process id, a lock whose process has ended is cleared with a line naming it, and a lock that holds no process id is refused, naming the file.
+     - tests/flow.test (flow-lock-held, flow-lock-stale, flow-lock-garbled, flow-lock-released).

@@ -30,6 +30,8 @@ Once the libraries are written, a corner whose library holds the inverter family
 
 `whet characterise` and `whet anchor` exit 0 when every cell is written. A cell that misses is left out of its library, or of its effort file, the rest is written, each miss is printed on standard error with its error, and the command exits 3. A corner that writes no cell removes its old library, so that no stale file is judged. Any other failure exits 1.
 
+Before its first session a run makes every folder it writes (build/cache, build/runs/SPEC/VIEW, the library and effort folders, build/times and build/locks) and writes a file in each, and it stops with the name of the first that it can't write. Each run holds build/locks/SPEC.VIEW.lock, with its process id, for every corner spec it runs. A second run of the same spec and view is refused with the holder's process id, and a lock whose process has ended is cleared with a line that says so. A library or times file that can't be written at the end is reported after the misses, which are printed in full.
+
 ## Sign-off
 
 `signoff run signoff/hd_anchor.toml` and `signoff run signoff/hd_corners.toml` judge the written libraries against fresh ngspice runs and, at the anchor, against the kit's own tables. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every part of the specification not built yet and every miss with its measured error. The anchor's configuration also plants the faults in tests/faults in a copy of the project: effort_fit_swapped and unity_gain_half must fail `whet check`, and delay_from_10pct, rebuilt on inv_1 and nand3_1, must fail signoff's arcs check. `signoff` is a tool that the project needs and does not carry. `whet check` covers the effort figures, which signoff does not judge, and CI runs it at both corners.
