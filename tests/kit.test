@@ -163,6 +163,38 @@ test kit-header-missing-file {a missing Liberty file is an error} -body {
     kit::header [file join $scratch absent.lib]
 } -returnCodes error -match glob -result {cannot read Liberty file *absent.lib*}
 
+test kit-header-one-reader {the header is read by the Liberty reader, and kit has no reader of its own} -body {
+    list [info procs ::kit::liberty_*] [info procs ::liberty::parse]
+} -result {{} ::liberty::parse}
+
+test kit-header-garbled-line {a garbled attribute after continued lines names its own line} -body {
+    set text [slurp [file join $fixtures kit-header.lib]]
+    regsub {nom_voltage : 1.8000000000;} $text {nom_voltage = 1.8000000000;} text
+    write [file join $scratch late.lib] $text
+    kit::header [file join $scratch late.lib]
+} -returnCodes error -match glob -result {*late.lib:73: cannot parse "nom_voltage = 1.8000000000;"}
+
+test kit-header-string {an unterminated string names file and line} -body {
+    set text [slurp [file join $fixtures kit-header.lib]]
+    regsub {time_unit : "1ns";} $text {time_unit : "1ns;} text
+    write [file join $scratch string.lib] $text
+    kit::header [file join $scratch string.lib]
+} -returnCodes error -match glob -result {*string.lib:15: string is not closed}
+
+test kit-header-open {a driver waveform left open names file and line} -body {
+    set text [slurp [file join $fixtures kit-header.lib]]
+    set text [string range $text 0 [string first "\n        driver_waveform_name" $text]]
+    write [file join $scratch open.lib] $text
+    kit::header [file join $scratch open.lib]
+} -returnCodes error -match glob -result {*open.lib:44: normalized_driver_waveform group is not closed, so *open.lib ends with 2 groups open}
+
+test kit-header-open-before-cell {a driver waveform left open before the first cell names file and line} -body {
+    set text [slurp [file join $fixtures kit-header.lib]]
+    regsub {(index_2\("0.0000000000, 0.5000000000, 1.0000000000"\);)} $text "\\1\n    cell (\"inv\") \{" text
+    write [file join $scratch before.lib] $text
+    kit::header [file join $scratch before.lib]
+} -returnCodes error -match glob -result {*before.lib:44: normalized_driver_waveform group is not closed before the cell group on line 47}
+
 # cells
 
 test kit-pins-inverter {inv_1's ports in the subcircuit's order} -body {

@@ -5,6 +5,7 @@ lappend auto_path [file join $root lib]
 package require whet
 
 set cases [file join $root tests cases]
+set fixtures [file join $root tests fixtures]
 source [file join $cases liberty-header.tcl]
 source [file join $cases liberty-library.tcl]
 
@@ -72,6 +73,14 @@ proc arc_removed {library cell number key} {
 proc listing {folder} {
     lsort [lsearch -all -inline -not -regexp \
         [glob -nocomplain -tails -directory $folder .* *] {^\.\.?$}]
+}
+
+proc scratch_file {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
 proc line_of {text pattern} {
@@ -154,6 +163,94 @@ test liberty-pin-capacitances-unit {a library without a load unit is refused} -b
 test liberty-pin-capacitances-missing {a missing library is refused} -body {
     liberty::pin_capacitances [file join $scratch none.lib]
 } -returnCodes error -match glob -result {can't read Liberty file *none.lib: *}
+
+# reading
+test liberty-read-kit-header {the reader takes the kit's header with its own line numbers} -body {
+    set path [file join $fixtures kit-header.lib]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set top [liberty::parse $path $text cell]
+    lassign [lindex $top 0] kind name arguments line statements
+    set waveform [lindex [liberty::groups $statements normalized_driver_waveform] 0]
+    list [llength $top] $kind $name $arguments $line [llength $statements] \
+        [lsearch -inline -index 1 $statements capacitive_load_unit] \
+        [lsearch -inline -index 1 $statements library_features] \
+        [lsearch -inline -index 1 $statements slew_upper_threshold_pct_rise] \
+        [lrange $waveform 0 3] [llength [lindex [lsearch -inline -index 1 [lindex $waveform 4] values] 2]]
+} -result {1 group library sky130_fd_sc_hd__tt_025C_1v80 1 59 {complex capacitive_load_unit {1.0000000000 pf} 20} {complex library_features report_delay_calculation 57} {simple slew_upper_threshold_pct_rise 80.00000000 81} {group normalized_driver_waveform driver_waveform_template 44} 8}
+
+test liberty-read-written {the reader takes a written library's cells, pins and lines} -body {
+    set text [liberty::text $library]
+    set top [liberty::parse written.lib $text]
+    set cells [liberty::groups [lindex $top 0 4] cell]
+    set pins [liberty::groups [lindex $cells 0 4] pin]
+    set capacitance [lsearch -inline -index 1 [lindex $pins 0 4] capacitance]
+    set number [expr {[lsearch [split $text \n] "*  capacitance : 0.00206;"] + 1}]
+    list [llength $top] [lmap cell $cells {lindex $cell 2}] [lmap pin $pins {lindex $pin 2}] \
+        [lrange $capacitance 0 2] [expr {[lindex $capacitance 3] == $number}]
+} -result {1 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__xor2_1} {A Y} {simple capacitance 0.00206} 1}
+
+test liberty-read-written-header {the kit's header reader takes a written library's header as written} -body {
+    liberty::write $library $written
+    set read [kit::header $written]
+    set results {}
+    foreach key [dict keys $header] {
+        if {$key eq "driver_waveform"} {
+            continue
+        }
+        lappend results [expr {[dict get $read $key] == [dict get $header $key]
+            || [dict get $read $key] eq [dict get $header $key]}]
+    }
+    set waveform [dict get $read driver_waveform]
+    foreach key {index_1 index_2 values} {
+        lappend results [expr {[lmap value [concat {*}[dict get $waveform $key]] {format %.9g $value}]
+            eq [lmap value [concat {*}[dict get $header driver_waveform $key]] {format %.9g $value}]}]
+    }
+    list [lsort -unique $results] [dict get $waveform driver_waveform_name]
+} -result {1 ramp}
+
+test liberty-read-synthetic {the check's synthetic library reads in farads} -body {
+    liberty::pin_capacitances [file join $cases check-synthetic.lib]
+} -result {inv_a {A 2e-15} inv_b {A 2e-15}}
+
+test liberty-read-compact {a pin group on one line and a unit in a comment read as Liberty has them} -body {
+    liberty::pin_capacitances [scratch_file compact.lib "library (compact) \{\n    /* capacitive_load_unit (1, ff); before revision 2 */\n    capacitive_load_unit (1, pf);\n    cell (inv) \{ pin (A) \{ direction : input; capacitance : 0.002; \} \}\n\}\n"]
+} -result {inv {A 2e-15}}
+
+test liberty-read-open {a group left open names file and line} -body {
+    set path [scratch_file open.lib "library (x) \{\n    capacitive_load_unit (1, pf);\n    cell (inv) \{\n        pin (A) \{\n            capacitance : 0.002;\n"]
+    list [catch {liberty::pin_capacitances $path} message] [string equal $message \
+        "$path:4: pin group is not closed, so $path ends with 3 groups open"]
+} -result {1 1}
+
+test liberty-read-open-one {one group left open is named in the singular} -body {
+    liberty::parse one.lib "library (x) \{\n    nom_voltage : 1.8;\n"
+} -returnCodes error -result {one.lib:1: library group is not closed, so one.lib ends with 1 group open}
+
+test liberty-read-string {an unterminated string names file and line} -body {
+    liberty::pin_capacitances [scratch_file string.lib "library (x) \{\n    capacitive_load_unit (1, pf);\n    cell (inv) \{\n        pin (A) \{\n            direction : \"input;\n            capacitance : 0.002;\n        \}\n    \}\n\}\n"]
+} -returnCodes error -match glob -result {*string.lib:5: string is not closed}
+
+test liberty-read-garbled {an attribute without its colon names file and line} -body {
+    liberty::pin_capacitances [scratch_file colon.lib "library (x) \{\n    capacitive_load_unit (1, pf);\n    cell (inv) \{\n        pin (A) \{\n            capacitance 0.002;\n        \}\n    \}\n\}\n"]
+} -returnCodes error -match glob -result {*colon.lib:5: cannot parse "capacitance 0.002;"}
+
+test liberty-read-comment {an unterminated comment names file and line} -body {
+    liberty::parse comment.lib "library (x) \{\n    /* first\n    second\n\}\n"
+} -returnCodes error -result {comment.lib:2: comment is not closed}
+
+test liberty-read-brace {a brace that closes no group names file and line} -body {
+    liberty::parse brace.lib "library (x) \{\n\}\n\}\n"
+} -returnCodes error -result "brace.lib:3: \} closes no group"
+
+test liberty-read-continued {line numbers count continued lines and comments} -body {
+    liberty::parse continued.lib "library (x) \{\n    values (\"1, 2\", \\\n        \"3, 4\");\n    /* a comment\n       of two lines */ nom_voltage : 1.8;\n    semicolon (1)\n\}\n"
+} -result {{group library x 1 {{complex values {{1, 2} {3, 4}} 2} {simple nom_voltage 1.8 5} {complex semicolon 1 6}}}}
+
+test liberty-read-unit {a load unit that is not ff or pf names file and line} -body {
+    liberty::pin_capacitances [scratch_file nf.lib "library (x) \{\n    capacitive_load_unit (1, nf);\n\}\n"]
+} -returnCodes error -match glob -result {*nf.lib:2: capacitive_load_unit (1, nf) is not a value and ff or pf}
 
 # an inverter whose input allows 0.8 ns driving an xor whose inputs allow 0.5 ns
 proc slew_violations {slew} {

@@ -52,39 +52,29 @@ proc kit::header {libfile} {
     variable header_numbers
     variable header_units
 
-    # read line by line and stop at the first cell, so no table is ever loaded
+    # lines up to the first cell, so no table is read
     if {[catch {open $libfile r} channel]} {
         error "cannot read Liberty file $libfile: $channel"
     }
     set text ""
     while {[gets $channel line] >= 0} {
+        append text $line \n
         if {[regexp {^\s*cell\s*\(} $line]} {
             break
         }
-        append text $line \n
     }
     close $channel
 
     set header [dict create]
-    set groups {}
-    foreach statement [kit::liberty_statements $libfile $text] {
-        lassign $statement kind name argument line
-        if {$kind eq "close"} {
-            if {[llength $groups] == 0} {
-                error "$libfile:$line: unbalanced \}"
-            }
-            set groups [lrange $groups 0 end-1]
-            continue
+    foreach library [liberty::parse $libfile $text cell] {
+        lassign $library kind name arguments line statements
+        if {$kind ne "group" || $name ne "library"} {
+            error "$libfile:$line: $name outside the library group"
         }
-        if {[llength $groups] == 0 && !($kind eq "group" && $name eq "library")} {
-            error "$libfile:$line: $name before the library group"
-        }
-
-        # library level
-        if {$groups eq "library"} {
+        foreach statement $statements {
+            lassign $statement kind name value line members
             if {$kind eq "simple" && ($name in $header_numbers || $name in $header_units)} {
                 kit::header_once $libfile $line $header $name
-                set value [kit::liberty_unquote $argument]
                 if {$name in $header_numbers} {
                     if {![spec::is_number $value]} {
                         error "$libfile:$line: $name \"$value\" is not a number"
@@ -94,42 +84,35 @@ proc kit::header {libfile} {
                 dict set header $name $value
             } elseif {$kind eq "complex" && $name eq "capacitive_load_unit"} {
                 kit::header_once $libfile $line $header $name
-                set parts [kit::liberty_arguments $argument]
-                if {[llength $parts] != 2 || ![spec::is_number [lindex $parts 0]]} {
-                    error "$libfile:$line: capacitive_load_unit \"$argument\" is not (number, unit)"
+                if {[llength $value] != 2 || ![spec::is_number [lindex $value 0]]} {
+                    error "$libfile:$line: capacitive_load_unit \"[join $value {, }]\" is not (number, unit)"
                 }
-                dict set header $name [list [spec::number [lindex $parts 0]] [lindex $parts 1]]
+                dict set header $name [list [spec::number [lindex $value 0]] [lindex $value 1]]
             } elseif {$kind eq "group" && $name eq "normalized_driver_waveform"} {
                 kit::header_once $libfile $line $header $name
-                dict set header $name template [kit::liberty_unquote $argument]
+                dict set header $name [kit::driver_waveform $libfile $value $members]
             }
-        }
-
-        # driver waveform
-        if {$groups eq {library normalized_driver_waveform}} {
-            if {$kind eq "simple" && $name eq "driver_waveform_name"} {
-                dict set header normalized_driver_waveform $name [kit::liberty_unquote $argument]
-            } elseif {$kind eq "complex" && $name in {index_1 index_2}} {
-                dict set header normalized_driver_waveform $name \
-                    [kit::liberty_numbers $libfile $line $name $argument]
-            } elseif {$kind eq "complex" && $name eq "values"} {
-                set rows {}
-                foreach row [kit::liberty_arguments $argument] {
-                    lappend rows [kit::liberty_numbers $libfile $line $name $row]
-                }
-                dict set header normalized_driver_waveform values $rows
-            }
-        }
-
-        if {$kind eq "group"} {
-            lappend groups $name
         }
     }
-
     return [kit::header_checked $libfile $header]
 }
 
-# every name the writer and the decks need, and the driver waveform in seconds
+proc kit::driver_waveform {libfile arguments statements} {
+    set waveform [dict create template [lindex $arguments 0]]
+    foreach statement $statements {
+        lassign $statement kind name value line
+        if {$kind eq "simple" && $name eq "driver_waveform_name"} {
+            dict set waveform $name $value
+        } elseif {$kind eq "complex" && $name in {index_1 index_2}} {
+            dict set waveform $name [liberty::numbers $libfile $line $name $value]
+        } elseif {$kind eq "complex" && $name eq "values"} {
+            dict set waveform values [lmap row $value {liberty::numbers $libfile $line $name [list $row]}]
+        }
+    }
+    return $waveform
+}
+
+# required names, waveform in seconds
 proc kit::header_checked {libfile header} {
     variable header_numbers
     variable header_units
@@ -166,7 +149,7 @@ proc kit::header_checked {libfile header} {
         }
     }
 
-    # the waveform's times in seconds, as every later stage holds them
+    # waveform times in seconds
     set scale [kit::time_scale $libfile [dict get $header time_unit]]
     dict set header driver_waveform [dict create \
         driver_waveform_name [dict get $waveform driver_waveform_name] \
@@ -192,79 +175,6 @@ proc kit::header_once {libfile line header name} {
     }
 }
 
-# split Liberty text into {kind name argument line}, kind being simple, complex, group or close
-proc kit::liberty_statements {libfile text} {
-    regsub -all {/\*.*?\*/} $text { } text
-    regsub -all {\\\n} $text { } text
-
-    set quoted {"(?:[^"\\]|\\.)*"}
-    set simple "\\A(\[A-Za-z_\]\[A-Za-z0-9_.\]*)\\s*:\\s*($quoted|\[^;\\n\]*?)\\s*;"
-    set complex {\A([A-Za-z_][A-Za-z0-9_]*)\s*\(((?:[^()"]|"(?:[^"\\]|\\.)*")*)\)\s*(\{|;?)}
-
-    set statements {}
-    set index 0
-    set length [string length $text]
-    while {1} {
-        regexp -start $index {\A\s*} $text blank
-        incr index [string length $blank]
-        if {$index >= $length} {
-            break
-        }
-        set line [expr {[regexp -all \n [string range $text 0 $index]] + 1}]
-
-        if {[string index $text $index] eq "\}"} {
-            lappend statements [list close "" "" $line]
-            incr index
-        } elseif {[regexp -start $index $simple $text match name value]} {
-            lappend statements [list simple $name $value $line]
-            incr index [string length $match]
-        } elseif {[regexp -start $index $complex $text match name value brace]} {
-            if {$brace eq "\{"} {
-                lappend statements [list group $name $value $line]
-            } else {
-                lappend statements [list complex $name $value $line]
-            }
-            incr index [string length $match]
-        } else {
-            set fragment [string range $text $index [expr {$index + 40}]]
-            error "$libfile:$line: cannot parse \"[lindex [split $fragment \n] 0]\""
-        }
-    }
-    return $statements
-}
-
-proc kit::liberty_unquote {text} {
-    set text [string trim $text]
-    if {[regexp {^"(.*)"$} $text -> inner]} {
-        return $inner
-    }
-    return $text
-}
-
-# comma separated arguments of a complex attribute, quotes removed
-proc kit::liberty_arguments {text} {
-    set arguments {}
-    foreach match [regexp -all -inline {"[^"]*"|[^,"]+} $text] {
-        set match [string trim $match]
-        if {$match ne ""} {
-            lappend arguments [kit::liberty_unquote $match]
-        }
-    }
-    return $arguments
-}
-
-proc kit::liberty_numbers {libfile line name text} {
-    set numbers {}
-    foreach word [split [kit::liberty_unquote $text] ,] {
-        set word [string trim $word]
-        if {![spec::is_number $word]} {
-            error "$libfile:$line: $name holds \"$word\", not a number"
-        }
-        lappend numbers [spec::number $word]
-    }
-    return $numbers
-}
-
 # cell subcircuit and area
 
 proc kit::subckt_name {name cell} {
@@ -278,7 +188,7 @@ proc kit::pins {netlist cell} {
     set text [read $channel]
     close $channel
 
-    # join continuation lines, dropping comments between them
+    # continuation lines joined
     set cards {}
     set number 0
     foreach line [split $text \n] {
@@ -377,7 +287,7 @@ proc kit::area {lef cell} {
     return $area
 }
 
-# model files read for one .lib section
+# model files of one section
 
 proc kit::model_files {models section} {
     set files [dict create]

@@ -24,7 +24,7 @@ proc liberty::write {library path} {
         error "liberty path $path is a folder"
     }
 
-    # temporary name beside the target, renamed once complete
+    # write beside, then rename
     set folder [file dirname [file normalize $path]]
     set temporary [file join $folder .[file tail $path].[pid].[clock microseconds].tmp]
     try {
@@ -219,7 +219,7 @@ proc liberty::pin_lines {pin pin_data arcs scales templates} {
     lappend lines "            related_ground_pin : \"VGND\";"
     lappend lines "            related_power_pin : \"VPWR\";"
 
-    # arcs ending on this pin, by related pin
+    # arcs ending here
     set ending {}
     foreach arc $arcs {
         if {[dict get $arc pin] eq $pin} {
@@ -248,7 +248,7 @@ proc liberty::pin_lines {pin pin_data arcs scales templates} {
     return $lines
 }
 
-# validation, returning the SI size of one header unit of time, capacitance and voltage
+# checks, and the SI sizes of the header units
 proc liberty::check {library} {
     variable header_keys
     variable prefixes
@@ -509,7 +509,7 @@ proc liberty::table {rows index_1 index_2 label} {
     }
 }
 
-# a unit such as 1ns or 1kohm, returned as its size in SI
+# unit size in SI
 proc liberty::unit {text base label} {
     variable prefixes
     if {![regexp "^(\[0-9\]+(?:\\.\[0-9\]+)?)(\[fpnumkM\]?)$base\$" $text -> value prefix]
@@ -563,49 +563,250 @@ proc liberty::comment_lines {text} {
     return $lines
 }
 
-# the capacitance of every input pin of a written library, in farads, read back from its text
+# written input capacitances in farads
 proc liberty::pin_capacitances {path} {
     if {[catch {open $path r} channel]} {
         error "can't read Liberty file $path: $channel"
     }
     set text [read $channel]
     close $channel
-    if {![regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(ff|pf)\s*\)\s*;} $text -> value unit]} {
+
+    set libraries [groups [parse $path $text] library]
+    if {[llength $libraries] == 0} {
         error "Liberty file $path has no capacitive_load_unit in ff or pf"
     }
-    set scale [expr {[real $value] * ($unit eq "pf" ? 1e-12 : 1e-15)}]
-
     set found [dict create]
-    set depth 0
-    set cell ""
-    set pin ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$depth == 1 && [regexp {^cell\s*\(\s*"?([^")]+)"?\s*\)\s*\{$} $line -> name]} {
-            set cell $name
-        } elseif {$depth == 2 && $cell ne "" && [regexp {^pin\s*\(\s*"?([^")]+)"?\s*\)\s*\{$} $line -> name]} {
-            set pin $name
-        } elseif {$depth == 3 && $pin ne "" && [regexp {^capacitance\s*:\s*(\S+)\s*;$} $line -> value]} {
-            if {![string is double -strict $value]} {
-                error "$path:$number: capacitance of $cell pin $pin is '$value', not a number"
+    foreach library $libraries {
+        set statements [lindex $library 4]
+
+        # load unit
+        set scale {}
+        foreach statement $statements {
+            lassign $statement kind name arguments line
+            if {$kind eq "complex" && $name eq "capacitive_load_unit" && $scale eq {}} {
+                lassign $arguments value unit
+                if {[llength $arguments] != 2 || ![spec::is_number $value] || $value <= 0 || $unit ni {ff pf}} {
+                    error "$path:$line: capacitive_load_unit ([join $arguments {, }]) is not a value and ff or pf"
+                }
+                set scale [expr {[real $value] * ($unit eq "pf" ? 1e-12 : 1e-15)}]
             }
-            dict set found $cell $pin [expr {$value * $scale}]
         }
-        incr depth [expr {[regexp -all {\{} $line] - [regexp -all {\}} $line]}]
-        if {$depth < 0} {
-            error "$path:$number: a brace closes more groups than are open"
+        if {$scale eq {}} {
+            error "Liberty file $path has no capacitive_load_unit in ff or pf"
         }
-        if {$depth < 3} {
-            set pin ""
+
+        # pin capacitances
+        foreach cell [groups $statements cell] {
+            foreach pin [groups [lindex $cell 4] pin] {
+                foreach statement [lindex $pin 4] {
+                    lassign $statement kind name value line
+                    if {$kind ne "simple" || $name ne "capacitance"} {
+                        continue
+                    }
+                    foreach cell_name [lindex $cell 2] {
+                        foreach pin_name [lindex $pin 2] {
+                            if {![string is double -strict $value]} {
+                                error "$path:$line: capacitance of $cell_name pin $pin_name is '$value', not a number"
+                            }
+                            dict set found $cell_name $pin_name [expr {$value * $scale}]
+                        }
+                    }
+                }
+            }
         }
-        if {$depth < 2} {
-            set cell ""
-        }
-    }
-    if {$depth != 0} {
-        error "$path ends with $depth groups open"
     }
     return $found
+}
+
+# reader
+
+# groups of one name
+proc liberty::groups {statements name} {
+    lmap statement $statements {
+        if {[lindex $statement 0] ne "group" || [lindex $statement 1] ne $name} {
+            continue
+        }
+        set statement
+    }
+}
+
+# numbers of index strings
+proc liberty::numbers {path line name arguments} {
+    set numbers {}
+    foreach argument $arguments {
+        foreach word [split $argument ,] {
+            set word [string trim $word]
+            if {![spec::is_number $word]} {
+                error "$path:$line: $name holds \"$word\", not a number"
+            }
+            lappend numbers [spec::number $word]
+        }
+    }
+    return $numbers
+}
+
+# statements of Liberty text, each {simple name value line}, {complex name arguments line}
+# or {group name arguments line statements}, unquoted. With stop, reading ends before the
+# first group of that name and the outermost group may stay open, as in a kit header.
+proc liberty::parse {path text {stop {}}} {
+    set index 0
+    set line 1
+    set statements {}
+    set open {}
+    while {1} {
+        lassign [token $path $text index line] kind name first start
+        if {$kind eq "end"} {
+            break
+        }
+
+        # group close
+        if {$kind eq "\}"} {
+            if {[llength $open] == 0} {
+                error "$path:$first: \} closes no group"
+            }
+            lassign [lindex $open end] group arguments opened outer
+            set open [lrange $open 0 end-1]
+            lappend outer [list group $group $arguments $opened $statements]
+            set statements $outer
+            continue
+        }
+        if {$kind ne "word"} {
+            parse_error $path $text $start $first $kind $open $stop
+        }
+
+        # simple attribute
+        lassign [token $path $text index line] kind
+        if {$kind eq ":"} {
+            lassign [token $path $text index line] kind value
+            lassign [token $path $text index line] semicolon
+            if {$kind ni {word string}} {
+                parse_error $path $text $start $first $kind $open $stop
+            }
+            if {$semicolon ne ";"} {
+                parse_error $path $text $start $first $semicolon $open $stop
+            }
+            lappend statements [list simple $name $value $first]
+            continue
+        }
+        if {$kind ne "("} {
+            parse_error $path $text $start $first $kind $open $stop
+        }
+
+        # arguments
+        set arguments {}
+        lassign [token $path $text index line] kind value
+        if {$kind ne ")"} {
+            while {1} {
+                if {$kind ni {word string}} {
+                    parse_error $path $text $start $first $kind $open $stop
+                }
+                lappend arguments $value
+                lassign [token $path $text index line] kind
+                if {$kind eq ")"} {
+                    break
+                }
+                if {$kind ne ","} {
+                    parse_error $path $text $start $first $kind $open $stop
+                }
+                lassign [token $path $text index line] kind value
+            }
+        }
+
+        # complex attribute or group open
+        set after [list $index $line]
+        lassign [token $path $text index line] kind
+        if {$kind ne "\{"} {
+            if {$kind ne ";"} {
+                lassign $after index line
+            }
+            lappend statements [list complex $name $arguments $first]
+            continue
+        }
+        if {$name eq $stop} {
+            if {[llength $open] > 1} {
+                lassign [lindex $open end] group arguments opened
+                error "$path:$opened: $group group is not closed before the $stop group on line $first"
+            }
+            break
+        }
+        lappend open [list $name $arguments $first $statements]
+        set statements {}
+    }
+
+    if {[llength $open] > ($stop eq {} ? 0 : 1)} {
+        left_open $path $open
+    }
+    foreach group [lreverse $open] {
+        lassign $group name arguments opened outer
+        lappend outer [list group $name $arguments $opened $statements]
+        set statements $outer
+    }
+    return $statements
+}
+
+proc liberty::left_open {path open} {
+    lassign [lindex $open end] name arguments line
+    set count [llength $open]
+    error "$path:$line: $name group is not closed, so $path ends with $count group[expr {$count == 1 ? "" : "s"}] open"
+}
+
+# a statement cut short by the end of the text is reported by the groups it leaves open
+proc liberty::parse_error {path text start line kind open stop} {
+    if {$kind eq "end" && [llength $open] > ($stop eq {} ? 0 : 1)} {
+        left_open $path $open
+    }
+    set fragment [string range $text $start [expr {$start + 40}]]
+    error "$path:$line: cannot parse \"[lindex [split $fragment \n] 0]\""
+}
+
+# next token and its line
+proc liberty::token {path text indexName lineName} {
+    upvar 1 $indexName index $lineName line
+
+    # blanks, comments, continuations
+    while {1} {
+        if {[regexp -start $index {\A\s+} $text blank]} {
+            incr line [regexp -all \n $blank]
+            incr index [string length $blank]
+        }
+        set character [string index $text $index]
+        if {$character eq "/" && [string index $text $index+1] eq "*"} {
+            set close [string first */ $text $index+2]
+            if {$close < 0} {
+                error "$path:$line: comment is not closed"
+            }
+            incr line [regexp -all \n [string range $text $index $close]]
+            set index [expr {$close + 2}]
+        } elseif {$character eq "\\" && [regexp -start $index {\A\\[ \t]*\r?\n} $text continuation]} {
+            incr line
+            incr index [string length $continuation]
+        } else {
+            break
+        }
+    }
+
+    set start $index
+    switch -- $character {
+        "" {
+            return [list end {} $line $start]
+        }
+        "\"" {
+            if {![regexp -start $index {\A"((?:[^"\\\n]|\\.)*)"} $text match content]} {
+                error "$path:$line: string is not closed"
+            }
+            set first $line
+            incr line [regexp -all \n $match]
+            incr index [string length $match]
+            return [list string [regsub -all {\\[ \t]*\r?\n} $content " "] $first $start]
+        }
+        ( - ) - \{ - \} - : - ; - , {
+            incr index
+            return [list $character $character $line $start]
+        }
+    }
+    if {![regexp -start $index {\A(?:[^\s(){}:;,"\\/]|/(?!\*))+} $text word]} {
+        return [list other $character $line $start]
+    }
+    incr index [string length $word]
+    return [list word $word $line $start]
 }
