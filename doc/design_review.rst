@@ -172,3 +172,8 @@ The architecture was reviewed before any design work, and the first eight rows b
      - high
      - Every point runs one transient per input edge, each from the DC operating point with the switching input at its start level and the side inputs at their state, and each edge's charge comes from its own transient.
      - tests/accuracy.test (accuracy-stack-history in the default suite; accuracy-history-node and accuracy-history-rise, where a transient holding both edges leaves nor2_4's stack node at 0.80 V against 0.48 V at DC and its rise 2.0% fast, while Whet's rise lies within 0.2% of the single edge; accuracy-charge-rise, -fall and -sign against the batch run of each edge). signoff's arcs items of the .ci/run of revision 8b6d774 put no table below signoff's slowest side state by more than the bound; reports/edges-and-sessions.md gives the largest share per cell before and after.
+   * - 31
+     - Two Liberty readers could disagree about the same syntax. The kit's header reader dropped continuations before counting lines, so a garbled attribute after the driver waveform's continued rows was reported 7 lines early (line 66 for 73 in the kit's header). The reader of the written library went line by line and took the first capacitive_load_unit in the text, even one inside a comment. A pin group on one line or a capacitance without its colon was passed over without a word, and ``whet check`` then reported the pin as missing from the library rather than naming the line it could not read.
+     - medium
+     - One reader of Liberty syntax (groups, simple and complex attributes, quoted strings, comments, continuations) builds a tree of statements with their lines, and both the kit's header and the check of the written library read through it. An open group, an unterminated string or comment, a stray brace and a statement it can't read each fail with the file and line. Run beside revision 7810ee2, kit::header returned the same dict for the kit's tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95 files and the header fixtures, and liberty::pin_capacitances the same for a library written from tests/cases/liberty-library.tcl, tests/cases/check-synthetic.lib and both ring fixtures. The writer is unchanged.
+     - tests/liberty.test (liberty-read-kit-header, -written, -written-header, -synthetic, -compact, -open, -open-one, -string, -garbled, -comment, -brace, -continued, -unit, and the existing liberty-pin-capacitances tests), tests/kit.test (kit-header-one-reader, which finds no Liberty procedure in kit, kit-header-garbled-line, -string, -open, -open-before-cell, and the existing kit-header tests).
