@@ -23,7 +23,7 @@ proc slurp {path} {
     return $text
 }
 
-# time from a to b volts (normalised) by linear interpolation along one waveform row
+# crossing time of a normalized level
 proc crossing {voltages times level} {
     foreach v0 [lrange $voltages 0 end-1] v1 [lrange $voltages 1 end] \
             t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] {
@@ -34,7 +34,7 @@ proc crossing {voltages times level} {
     error "level $level outside $voltages"
 }
 
-# files relative to a tree, for short results
+# paths relative to a tree
 proc relative {tree files} {
     set tree [file normalize $tree]
     lmap file $files {string range $file [string length $tree/] end}

@@ -96,7 +96,7 @@ set inverter sky130_fd_sc_hd__inv_1
 set xor sky130_fd_sc_hd__xor2_1
 set written [file join $scratch library.lib]
 
-# readers
+# other readers
 test liberty-1.1 {opensta reads the library quietly} -body {
     liberty::write $library $written
     set output [sta_run read [join [list \
@@ -164,7 +164,7 @@ test liberty-pin-capacitances-missing {a missing library is refused} -body {
     liberty::pin_capacitances [file join $scratch none.lib]
 } -returnCodes error -match glob -result {can't read Liberty file *none.lib: *}
 
-# reading
+# reading back
 test liberty-read-kit-header {the reader takes the kit's header with its own line numbers} -body {
     set path [file join $fixtures kit-header.lib]
     set channel [open $path]
