@@ -177,6 +177,11 @@ The architecture was reviewed before any design work, and the first eight rows b
      - medium
      - Every stage (flow::setup, flow::jobs, flow::gather, flow::libraries, effort::stage) takes the run dict and returns its own part, which flow::characterise merges. A job is a dict with its cell, spec, folder and state, and the pool calls its callback with that state and keeps what it returns, so a session's tables, effort work and ring values come back in its result. Settings that a test replaces travel in the run, and another namespace's values are read through its procedures.
      - tests/flow.test (flow-no-shared-state: a run through every stage changes no variable of the package's namespaces but the pool's and the cache's; flow-no-shared-reads: no file of lib/whet names another namespace's variable or uses ``upvar #0``; flow-stages-take-a-run). The libraries and cache keys of the refactor are compared with those of the revision before it in the closing note of the change.
+   * - 31
+     - Two Liberty readers could disagree about the same syntax. The kit's header reader dropped continuations before counting lines, so a garbled attribute after the driver waveform's continued rows was reported 7 lines early (line 66 for 73 in the kit's header). The reader of the written library went line by line and took the first capacitive_load_unit in the text, even one inside a comment. A pin group on one line or a capacitance without its colon was passed over without a word, and ``whet check`` then reported the pin as missing from the library rather than naming the line it could not read.
+     - medium
+     - One reader of Liberty syntax (groups, simple and complex attributes, quoted strings, comments, continuations) builds a tree of statements with their lines, and both the kit's header and the check of the written library read through it. An open group, an unterminated string or comment, a stray brace and a statement it can't read each fail with the file and line. Run beside revision 7810ee2, kit::header returned the same dict for the kit's tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95 files and the header fixtures, and liberty::pin_capacitances the same for a library written from tests/cases/liberty-library.tcl, tests/cases/check-synthetic.lib and both ring fixtures. The writer is unchanged.
+     - tests/liberty.test (liberty-read-kit-header, -written, -written-header, -synthetic, -compact, -open, -open-one, -string, -garbled, -comment, -brace, -continued, -unit, and the existing liberty-pin-capacitances tests), tests/kit.test (kit-header-one-reader, which finds no Liberty procedure in kit, kit-header-garbled-line, -string, -open, -open-before-cell, and the existing kit-header tests).
    * - 32
      - check::effort was 202 lines of six checks and effort::stage 143 lines of six steps, and spec/whet.spec was located in two places and loaded three times in one run.
      - low
