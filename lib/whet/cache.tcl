@@ -9,6 +9,7 @@ proc cache::file_digest {path} {
     if {![file readable $path]} {
         error "cache key: $path is not readable"
     }
+    # reuse a digest while unchanged
     set stamp [list [file mtime $path] [file size $path]]
     if {[dict exists $digests $path] && [lindex [dict get $digests $path] 0] eq $stamp} {
         return [lindex [dict get $digests $path] 1]
@@ -18,8 +19,8 @@ proc cache::file_digest {path} {
     return $digest
 }
 
-# the texts in order (a pass is keyed by the circuit and every block up to its own), every
-# file they read and the simulator's version line
+# a pass is keyed by the circuit and every block up to its own, every file they read and the
+# simulator's version line
 proc cache::key {texts files version} {
     set parts [list version $version]
     foreach text $texts {
@@ -35,8 +36,7 @@ proc cache::path {folder key} {
     return [file join $folder $key]
 }
 
-# an entry is the line "sha256 DIGEST", taken over the text below it, and then the text. A
-# damaged entry is an error that names the fault, and an absent one loads as empty.
+# digest line, then text
 proc cache::load {folder key} {
     set path [cache::path $folder $key]
     if {![file exists $path]} {
@@ -51,6 +51,8 @@ proc cache::load {folder key} {
     if {$failed} {
         error "unreadable: $entry"
     }
+
+    # check the digest
     set end [string first \n $entry]
     if {$end < 0 || ![regexp {^sha256 ([0-9a-f]{64})$} [string range $entry 0 $end-1] -> digest]} {
         error "no digest line"
@@ -66,14 +68,14 @@ proc cache::drop {folder key} {
     file delete -force [cache::path $folder $key]
 }
 
-# written under a temporary name and renamed, so a reader never sees half an entry. A folder
-# in the entry's place is refused, because the rename would move the entry into it.
 proc cache::store {folder key text} {
     file mkdir $folder
     set path [cache::path $folder $key]
+    # refuse a folder in the entry's place, because the rename would move the entry into it
     if {[file isdirectory $path]} {
         error "the entry $path is a folder"
     }
+    # replace the entry whole
     set temporary $path.[pid].tmp
     set channel [open $temporary w]
     fconfigure $channel -encoding utf-8 -translation lf
@@ -82,7 +84,7 @@ proc cache::store {folder key text} {
     file rename -force $temporary $path
 }
 
-# only the measure lines are kept
+# measure lines only
 proc cache::measures {text} {
     set kept {}
     foreach line [split $text \n] {

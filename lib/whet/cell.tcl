@@ -2,7 +2,7 @@ namespace eval cell {
     variable classes {inverter nand_nor aoi_mux xor_adder}
     variable supplies {VGND VNB VPB VPWR}
 
-    # parser state, one function at a time
+    # parser state per function
     variable text {}
     variable tokens {}
     variable position 0
@@ -11,6 +11,7 @@ namespace eval cell {
 proc cell::load {path} {
     variable classes
 
+    # read the table
     if {![file readable $path]} {
         error "cell table $path: cannot read the file"
     }
@@ -28,6 +29,7 @@ proc cell::load {path} {
             continue
         }
 
+        # name and class
         if {[catch {llength $line} count]} {
             error "$where: not a Tcl list ($count)"
         }
@@ -62,7 +64,7 @@ proc cell::load {path} {
             dict set outputs $output $function
         }
 
-        # combinational cells only, so no output feeds a function
+        # no output feeds a function
         set inputs [CellInputs $outputs]
         foreach output [dict keys $outputs] {
             if {$output in $inputs} {
@@ -124,7 +126,7 @@ proc cell::arcs {celldict} {
         foreach input $inputs {
             set others [lsearch -all -inline -exact -not $inputs $input]
 
-            # side states that let the input through
+            # side states passing the input
             set states {}
             set senses {}
             for {set count 0} {$count < (1 << [llength $others])} {incr count} {
@@ -142,6 +144,7 @@ proc cell::arcs {celldict} {
                 continue
             }
 
+            # timing sense of the arc
             set senses [lsort -unique $senses]
             set timing_sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
             lappend arcs [dict create output $output input $input \
@@ -171,6 +174,7 @@ proc cell::check_pins {celldict pins} {
     set outputs [dict keys [dict get $celldict outputs]]
     set inputs [CellInputs [dict get $celldict outputs]]
 
+    # table pins are ports
     foreach pin [concat $outputs $inputs] {
         if {$pin in $supplies} {
             error "table pin $pin is a supply port of the subcircuit"
@@ -179,6 +183,8 @@ proc cell::check_pins {celldict pins} {
             error "table pin $pin is not a port of the subcircuit ($pins)"
         }
     }
+
+    # ports are table pins
     foreach port $pins {
         if {$port ni $supplies && $port ni $outputs && $port ni $inputs} {
             error "subcircuit port $port is neither an input nor an output of the table"
@@ -186,8 +192,6 @@ proc cell::check_pins {celldict pins} {
     }
     return
 }
-
-# helpers
 
 proc cell::CellInputs {outputs} {
     set inputs {}
@@ -240,9 +244,6 @@ proc cell::Value {tree assignment} {
     }
 }
 
-# parser
-
-# tokens are {kind text offset}, kind being pin, const or the operator itself
 proc cell::Tokens {function} {
     set tokens {}
     set offset 0

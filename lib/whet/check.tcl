@@ -15,28 +15,28 @@ proc check::verdict {pass} {
     return [expr {$pass ? "within" : "MISS"}]
 }
 
-# the effort figures of one corner's file, each against its bound, recomputed from the fit and
-# the direct runs that the file keeps. LIBERTY holds the pin capacitances of the corner's library,
-# which the file's must match, so a file older than its library fails.
 proc check::effort {data bounds rows liberty} {
     set family [check::family $data]
     set result [dict create lines [list [check::family_line $data $family]] count 0 misses {} unseen {}]
     if {[dict size [dict get $data cells]] == 0} {
         dict lappend result misses "the effort file holds no cell"
     }
+
+    # each cell
     dict for {cellname cell} [dict get $data cells] {
         set result [check::merge $result [check::unseen $cellname $cell $family $bounds]]
         set result [check::transfer $cellname $cell $bounds $result]
         set result [check::reff $cellname $cell $family $bounds $result]
         set result [check::pins $cellname $cell $liberty $bounds $result]
     }
+
+    # corner-wide figures
     set result [check::worst $result]
     set result [check::ring $data $bounds $result]
     set result [check::left_out $data $rows $result]
     return [dict remove $result unseen]
 }
 
-# tau, p_inv and gamma of the inverter family, in seconds where they are times
 proc check::family {data} {
     set inverter [dict get $data inverter]
     set family [dict create]
@@ -56,7 +56,6 @@ proc check::family_line {data family} {
         [dict get $family p_inv_fall] [dict get $family gamma] [check::field $data fo4 fo4 slew_ps]]
 }
 
-# one check's lines, count, misses and unseen points added to the result so far
 proc check::merge {result part} {
     foreach key {lines misses unseen} {
         if {[dict exists $part $key]} {
@@ -67,7 +66,6 @@ proc check::merge {result part} {
     return $result
 }
 
-# one line judged, and a miss where it fails
 proc check::judged {result line pass why} {
     dict lappend result lines $line
     dict incr result count
@@ -77,11 +75,11 @@ proc check::judged {result line pass why} {
     return $result
 }
 
-# the fit of each arc and edge, with its unseen points
 proc check::unseen {cellname cell family bounds} {
     set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
     set arcs {}
     set lines {}
+    # fit of each arc
     foreach arc [dict get $cell arcs] {
         foreach key {input output edge} {
             if {![dict exists $arc $key]} {
@@ -106,6 +104,8 @@ proc check::unseen {cellname cell family bounds} {
             [dict get $arc g] [dict get $arc p] [check::field $arc $cellname fit largest_residual residual_ps] \
             [check::field $arc $cellname fit largest_residual residual_pct]]
     }
+
+    # unseen points judged
     set result [dict create lines $lines count 0 misses {} unseen {}]
     foreach point [effort::unseen $arcs $taus [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps]] {
         dict lappend result unseen [dict set point cell $cellname]
@@ -119,12 +119,12 @@ proc check::unseen {cellname cell family bounds} {
     return $result
 }
 
-# both DC measurements of every arc and side state
 proc check::transfer {cellname cell bounds result} {
     if {![dict exists $cell transfer] || [llength [dict get $cell transfer]] == 0} {
         error "effort file: $cellname has no DC transfer"
     }
     set bound [spec::get $bounds noise_margin_mv]
+    # each arc and side state
     foreach arc [dict get $cell transfer] {
         set label "$cellname [dict get $arc input] to [dict get $arc output]"
         foreach record [dict get $arc side_states] {
@@ -146,9 +146,11 @@ proc check::transfer {cellname cell bounds result} {
             set line [format "noise margins %s side state %d, Whet's sweep/ngspice's measure: %s, against %g mV, %s" \
                 $label $state [join $parts ", "] $bound [check::verdict $pass]]
             set result [check::judged $result $line $pass "past the noise margin bound"]
-            # the line counts once, each figure in it once
+            # count every figure of the line, which check::judged counted once
             dict incr result count [expr {[dict size $compared] - 1}]
         }
+
+        # worst side state
         set worst [check::field $arc $label worst_side_state_index]
         set record ""
         foreach candidate [dict get $arc side_states] {
@@ -165,7 +167,6 @@ proc check::transfer {cellname cell bounds result} {
     return $result
 }
 
-# R_eff of the inverter family at h = 16
 proc check::reff {cellname cell family bounds result} {
     if {![dict exists $cell reff]} {
         return $result
@@ -180,7 +181,6 @@ proc check::reff {cellname cell family bounds result} {
     return [check::judged $result $line [dict get $figure pass] "past the R_eff bound"]
 }
 
-# the second pin capacitance, against the library as it is written
 proc check::pins {cellname cell liberty bounds result} {
     dict for {pin data_pin} [dict get $cell pins] {
         set recorded [expr {[check::field $data_pin "$cellname pin $pin" liberty_capacitance_ff] * 1e-15}]
@@ -189,11 +189,14 @@ proc check::pins {cellname cell liberty bounds result} {
             continue
         }
         set written [dict get $liberty $cellname $pin]
+        # a file older than its library fails here, because both must hold the same pin capacitances
         if {abs($written - $recorded) > 1e-4 * $written} {
             dict lappend result misses [format "%s pin %s has %.6g fF in the Liberty file and %.6g fF in the effort file, so one of them is stale" \
                 $cellname $pin [expr {$written * 1e15}] [expr {$recorded * 1e15}]]
             continue
         }
+
+        # AC capacitance against library
         set states [lmap value [dict get $data_pin ac_by_side_state_ff] {
             if {![string is double -strict $value]} {
                 error "effort file: $cellname pin $pin has AC capacitance '$value'"
@@ -222,7 +225,7 @@ proc check::worst {result} {
     return $result
 }
 
-# the ring, which no pending row can excuse
+# no pending row can excuse a ring miss
 proc check::ring {data bounds result} {
     set ring [dict get $data ring]
     if {[dict exists $ring error]} {
@@ -232,6 +235,8 @@ proc check::ring {data bounds result} {
     if {![dict exists $ring rings] || [llength [dict get $ring rings]] == 0} {
         error "effort file: the ring has no run"
     }
+
+    # each ring judged
     foreach figure [dict get $ring rings] {
         set stages [check::field $figure ring stages]
         set compared [ring::compare [ring::predict [expr {[check::field $ring ring tp_ps] * 1e-12}] $stages] \
@@ -245,7 +250,6 @@ proc check::ring {data bounds result} {
     return $result
 }
 
-# the cells left out, each of which the pending list must name as miss:cell:NAME
 proc check::left_out {data rows result} {
     set listed [lmap row $rows {lindex $row 0}]
     dict for {cellname entry} [dict get $data left_out] {

@@ -1,15 +1,17 @@
 namespace eval control {
-    # the first window and up to three doublings
+    # first window, three doublings
     variable tries 4
     variable sizing_load 50e-15
     variable rail_fraction 0.02
-    # small-signal runs: one frequency, equal steps over each sweep, output resistances
+    # small-signal runs
     variable ac_frequency 1e6
     variable ac_steps 180
     variable free_resistance 1e12
     variable forced_resistance 1e-3
-    # DC transfer: the sweep step, and the window and step of the second measurement
+    # DC transfer sweeps
     variable dc_step 1e-3
+    # the second measurement's window is 50 mV either side because unity_gain_half moves inv_1's
+    # V_IL by about 30 mV, and the crossing must stay inside it to be measured
     variable check_window 0.05
     variable check_step 1e-4
 }
@@ -19,7 +21,7 @@ proc control::supply_tag {supply} {
     return [format %dv%02d [expr {$centivolts / 100}] [expr {$centivolts % 100}]]
 }
 
-# typed lines reach ngspice as they are, so parameter, vector and node names are lower case
+# write names in lower case because ngspice takes typed lines as they are, without folding case
 proc control::lower {prefix pin} {
     return ${prefix}[string tolower $pin]
 }
@@ -36,7 +38,7 @@ proc control::range {count} {
     return $values
 }
 
-# output directions after the rising and then the falling input edge
+# output edges per input edge
 proc control::edges {state} {
     switch -- [dict get $state sense] {
         negative_unate {return {fall rise}}
@@ -65,12 +67,11 @@ proc control::set_levels {session arc state} {
     return $lines
 }
 
-# the load of the arc's output, set on its capacitor until the next reset
+# an alter of the load lasts only until the next reset
 proc control::set_load {output load} {
     return "alter [control::lower cload_ $output] = $load"
 }
 
-# the measures of one point and the names they are printed under
 proc control::point_names {tag arc stateindex state point} {
     lassign [control::edges $state] first second
     set names {}
@@ -80,8 +81,6 @@ proc control::point_names {tag arc stateindex state point} {
     return [list {delay1 delay2 slew1 slew2 charge1 charge2} $names]
 }
 
-# the two transients of one point, one per input edge; an edge that has not settled once its
-# tries are spent counts in fail
 proc control::transients {session supply arc state measures} {
     set lines {"let fail = 0"}
     foreach edge {rise fall} index {1 2} {
@@ -91,12 +90,6 @@ proc control::transients {session supply arc state measures} {
     return $lines
 }
 
-# one input edge at the slew vector, from the operating point with the input at its start level.
-# The ramp is set on the input's source by alter, because a reset costs about as much as a
-# transient of a221oi_1; the next reset leaves the input still again. The window starts at
-# settle0 and doubles until the output settles on its rail and every measure is found; the
-# crossings are measured only once it has settled, because a meas that finds none prints an
-# error that ends the session.
 proc control::edge {session supply arc state edge measures} {
     variable tries
     variable rail_fraction
@@ -109,6 +102,7 @@ proc control::edge {session supply arc state edge measures} {
     } else {
         lassign [list $second 1 0] direction start end
     }
+    # threshold levels
     set level [dict create]
     foreach {key fraction} [dict get $session thresholds] {
         dict set level $key [control::number [expr {$supply * $fraction}]]
@@ -116,16 +110,21 @@ proc control::edge {session supply arc state edge measures} {
     set rail [dict get {rise 1 fall 0} $direction]
     set tolerance [control::number [expr {$rail_fraction * $supply}]]
 
+    # set the ramp on the input's source by alter because a reset costs about as much as a
+    # transient of a221oi_1, and the next reset leaves the input still again
     set from [control::number [expr {$start * $supply}]]
     set to [control::number [expr {$end * $supply}]]
     set lines [list "* input $edge" "let tramp = 50e-12 + slew * [control::number [dict get $session ramp]]" \
         "alter @v$input\[pwl\] = \[ 0 $from 50e-12 $from \$&tramp $to \]" \
         "let settle = settle0" "let tries = 0" "let bad = 1"]
+    # double the window until settled
     lappend lines "while bad > 0" "  let tries = tries + 1" "  if tries > $tries" "    break" "  end"
     lappend lines "  let tstop = 50e-12 + settle" "  let tend = tstop - settle / 100"
     lappend lines "  tran \$&step \$&tstop"
     lappend lines "  meas tran m_end find v($output) at=\$&tend" "  let bad = 0"
     lappend lines "  if abs(m_end - [control::number [expr {$rail * $supply}]]) > $tolerance" "    let bad = 1" "  end"
+    # measure the crossings only once the output has settled, because a meas that finds none
+    # prints an error that ends the session
     lappend lines "  if bad = 0"
     foreach measure $measures {
         switch -glob -- $measure {
@@ -156,6 +155,7 @@ proc control::edge {session supply arc state edge measures} {
     lappend lines "  end"
     lappend lines "  if bad > 0" "    let settle = settle * 2" "    destroy all" "  end"
     lappend lines "end"
+    # fail or keep the results
     lappend lines "if bad > 0" "  let fail = fail + 1" "else"
     foreach measure $measures {
         lappend lines "  let r_$measure = m_$measure"
@@ -181,16 +181,16 @@ proc control::indent {prefix lines} {
     return [lmap line $lines {string cat $prefix $line}]
 }
 
-# secant search for the load at which the output slew of one arc and side state reaches the
-# largest table slew, which also gives the slew line that sizes every later window; the
-# output slew is measured between its thresholds, so the target is the table slew times the derate
 proc control::sizing {session supply arc stateindex state} {
     variable sizing_load
     set tag [control::supply_tag $supply]
     set slews [dict get $session slews]
+    # the output slew is measured between its thresholds, so the target is the table slew times
+    # the derate
     set target [control::number [expr {[lindex $slews end] * [dict get $session derate]}]]
     set minimum [dict get $session load_min]
 
+    # secant search for cmax
     set lines [list "* sizing [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag"]
     lappend lines {*}[control::set_levels $session $arc $state]
     lappend lines "let slew = [control::number [lindex $slews 0]]"
@@ -203,6 +203,7 @@ proc control::sizing {session supply arc stateindex state} {
     lappend lines "let size_cmax = ($target - size_intercept) / size_slope"
     lappend lines "if size_cmax <= $minimum" "  let sizefail = sizefail + 1" "end"
 
+    # report the slew line
     set names [lmap kind {cmax slope intercept} {
         measure::name $kind $tag [dict get $arc input] [dict get $arc output] $stateindex
     }]
@@ -229,14 +230,13 @@ proc control::sizing_run {session supply arc state load slew target} {
     return $lines
 }
 
-# one point at the vectors slew and load; the window is the ramp, four output slews
-# from the sizing line and a margin
 proc control::point {session supply arc stateindex state point} {
     set tag [control::supply_tag $supply]
     set output [dict get $arc output]
     set ramp [dict get $session ramp]
     lassign [control::point_names $tag $arc $stateindex $state $point] measures names
     set lines [list [control::set_load $output "\$&load"]]
+    # window from the sizing line
     lappend lines "let guess = [control::lower intercept_ $output] + [control::lower slope_ $output] * load"
     lappend lines "if guess < 2e-12" "  let guess = 2e-12" "end"
     lappend lines "let settle0 = slew * $ramp + 4 * guess + 20e-12"
@@ -247,7 +247,6 @@ proc control::point {session supply arc stateindex state point} {
     return $lines
 }
 
-# the points that a pass lists for one arc and side state at one supply
 proc control::points {session supply arc stateindex state points} {
     set tag [control::supply_tag $supply]
     set lines [list "* [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag, [llength $points] points"]
@@ -260,6 +259,8 @@ proc control::points {session supply arc stateindex state points} {
         lappend lines {*}[control::point $session $supply $arc $stateindex $state 0]
         return $lines
     }
+
+    # slews and loads as vectors
     lappend lines "compose run_slews values [join [lmap point $points {control::number [lindex $point 0]}]]"
     lappend lines "compose run_loads values [join [lmap point $points {control::number [lindex $point 1]}]]"
     lappend lines "foreach k [control::range [llength $points]]"
@@ -269,8 +270,6 @@ proc control::points {session supply arc stateindex state points} {
     return $lines
 }
 
-# the operating point of every input vector, each output's level printed; a source's DC
-# value is its level before the first edge
 proc control::truth {session supply} {
     set tag [control::supply_tag $supply]
     set lines [list "* truth table at $tag"]
@@ -290,11 +289,9 @@ proc control::truth {session supply} {
     return $lines
 }
 
-# one pass as typed into the live session: the truth table, the sizing lines, or the points
-# that the session's runs list for each supply, arc and side state; every pass sets up its own
-# vectors, so a pass run after a resume needs nothing from the passes before it
 proc control::block {session} {
     set pass [dict get $session pass]
+    # saved nodes
     set lines [list "set num_threads=1"]
     set saves {}
     foreach pin [dict get $session inputs] {
@@ -306,7 +303,8 @@ proc control::block {session} {
     }
     lappend lines "save [join $saves]"
 
-    # vectors made here live in the const plot, so destroy all leaves them
+    # every pass makes its own vectors for a pass run after a resume, and made here they live in
+    # the const plot, which destroy all leaves alone
     set vectors {sizefail tries bad fail settle settle0 step tstop tend tramp slew load guess level
         load_a load_b slew_a slew_b size_cmax size_slope size_intercept
         r_delay1 r_delay2 r_slew1 r_slew2 r_charge1 r_charge2}
@@ -319,6 +317,7 @@ proc control::block {session} {
         lappend lines "let $vector = 0"
     }
 
+    # each supply
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
         if {$pass eq "points" && ![dict exists $session runs $tag]} {
@@ -362,7 +361,7 @@ proc control::block {session} {
     return [join $lines \n]\n
 }
 
-# every name a pass prints, for the strict parser
+# names for the strict parser
 proc control::expected {session} {
     set pass [dict get $session pass]
     set names {}
@@ -401,18 +400,18 @@ proc control::expected {session} {
     return $names
 }
 
-# C(V) = -imag(i) / (2 pi f) of one source at each DC point from 0 to the supply, integrated
-# by the trapezoid rule and divided by the supply. An ac whose operating point fails leaves
-# the const plot current, so strcmp on the plot name counts it as a failed point.
 proc control::ac_sweep {source supply name} {
     variable ac_frequency
     variable ac_steps
     set frequency [control::number $ac_frequency]
     set omega [control::number [expr {2 * acos(-1) * $ac_frequency}]]
     set lines [list "alter $source acmag = 1" "let k = 0" "let csum = 0" "let acfail = 0" "destroy all"]
+    # trapezoid sum of C(V)
     lappend lines "while k <= $ac_steps"
     lappend lines "  let bias = k * [control::number $supply] / $ac_steps" "  alter $source dc = \$&bias"
     lappend lines "  ac lin 1 $frequency $frequency"
+    # an ac whose operating point fails leaves the const plot current, so strcmp on the plot name
+    # counts it as a failed point
     lappend lines "  strcmp acplot \$curplot const"
     lappend lines "  if \$acplot = 0" "    let acfail = acfail + 1" "  else"
     lappend lines "    let cnow = -imag(i($source)) / $omega"
@@ -426,7 +425,6 @@ proc control::ac_sweep {source supply name} {
     return $lines
 }
 
-# C_par needs the one input held and the one output forced
 proc control::ac_forced {session} {
     if {![dict exists $session cpar]} {
         return 0
@@ -446,12 +444,11 @@ proc control::ac_forced {session} {
     return 1
 }
 
-# the small-signal pass: at each supply the input capacitance of every arc and side state
-# with the outputs free, then C_par with the output forced and the input at each rail
 proc control::ac_block {session} {
     variable forced_resistance
     set forced [control::ac_forced $session]
     set lines [list "set num_threads=1"]
+    # saved currents
     set saves {}
     foreach pin [dict get $session inputs] {
         lappend saves "i(v[string tolower $pin])"
@@ -468,6 +465,7 @@ proc control::ac_block {session} {
         set tag [control::supply_tag $supply]
         lappend lines {*}[control::dc_supply $session $supply]
 
+        # input capacitance, outputs free
         foreach arc [dict get $session arcs] {
             set input [dict get $arc input]
             set output [dict get $arc output]
@@ -491,6 +489,7 @@ proc control::ac_block {session} {
             }
         }
 
+        # C_par, output forced
         if {$forced} {
             set input [lindex [dict get $session inputs] 0]
             set output [lindex [dict get $session outputs] 0]
@@ -505,7 +504,7 @@ proc control::ac_block {session} {
     return [join $lines \n]\n
 }
 
-# every name the small-signal pass prints, for the strict parser
+# names for the strict parser
 proc control::ac_expected {session} {
     set forced [control::ac_forced $session]
     set names {}
@@ -526,20 +525,17 @@ proc control::ac_expected {session} {
     return $names
 }
 
-# the output resistance while the output is free or forced
 proc control::resistance {state} {
     variable free_resistance
     variable forced_resistance
     return [dict get [dict create free $free_resistance forced $forced_resistance] $state]
 }
 
-# the input of each point of a transfer sweep from 0 to the supply
 proc control::dc_inputs {supply} {
     variable dc_step
     return [lmap k [control::range [control::dc_points $supply]] {expr {$k * $dc_step}}]
 }
 
-# the number of points of a transfer sweep from 0 to the supply
 proc control::dc_points {supply} {
     variable dc_step
     set steps [expr {round($supply / $dc_step)}]
@@ -549,7 +545,6 @@ proc control::dc_points {supply} {
     return [expr {$steps + 1}]
 }
 
-# the side inputs of one state held at their rails
 proc control::hold_sides {session arc state supply} {
     set input [dict get $arc input]
     set side [dict get $state side]
@@ -583,7 +578,7 @@ proc control::dc_start {session vectors} {
     return $lines
 }
 
-# a new supply with every output free and unloaded, whatever an earlier pass of the session left
+# free, unloaded outputs
 proc control::dc_supply {session supply} {
     variable free_resistance
     set lines [list "* supply [control::supply_tag $supply]" "alterparam vdd = $supply"]
@@ -594,9 +589,6 @@ proc control::dc_supply {session supply} {
     return $lines
 }
 
-# the transfer pass: each input swept from 0 to the supply in every side state, and every
-# step of the output printed. echo prints six significant digits, 10 uV near a 1.8 V supply,
-# which moves a central difference over two steps by at most 0.005.
 proc control::dc_block {session} {
     variable dc_step
     set lines [control::dc_start $session {k point}]
@@ -604,6 +596,7 @@ proc control::dc_block {session} {
         set tag [control::supply_tag $supply]
         control::dc_points $supply
         lappend lines {*}[control::dc_supply $session $supply]
+        # each arc and side state
         foreach arc [dict get $session arcs] {
             set input [dict get $arc input]
             set output [string tolower [dict get $arc output]]
@@ -613,6 +606,8 @@ proc control::dc_block {session} {
                 lappend lines "* transfer of $input to [dict get $arc output], side state $stateindex, at $tag"
                 lappend lines {*}[control::hold_sides $session $arc $state $supply]
                 lappend lines "dc [control::lower v $input] 0 [control::number $supply] [control::number $dc_step]"
+                # echo prints six significant digits (10 uV near 1.8 V), which moves a central difference over
+                # two steps by at most 0.005
                 lappend lines "let k = 0" "while k < length(v($output))" "  let point = v($output)\[k\]"
                 lappend lines "  echo \"$name = \$&point\"" "  let k = k + 1" "end" "destroy all"
                 incr stateindex
@@ -622,7 +617,7 @@ proc control::dc_block {session} {
     return [join $lines \n]\n
 }
 
-# every step of every sweep, for the strict parser
+# names for the strict parser
 proc control::dc_expected {session} {
     set names {}
     foreach supply [dict get $session supplies] {
@@ -639,9 +634,8 @@ proc control::dc_expected {session} {
     return $names
 }
 
-# the sweeps that the second measurement runs, in block order: each a supply, arc, side state
-# and the first measurement's V_IL, V_IH and V_M
 proc control::dc_check_entries {session windows} {
+    # windows name known arcs
     set tags {}
     foreach supply [dict get $session supplies] {
         lappend tags [control::supply_tag $supply]
@@ -663,6 +657,7 @@ proc control::dc_check_entries {session windows} {
         }
     }
 
+    # one sweep per window
     set entries {}
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
@@ -701,10 +696,6 @@ proc control::dc_check_names {tag arc stateindex} {
     }
 }
 
-# one window of the second measurement: the input swept in fine steps around a level, and
-# WHEN found by ngspice's meas where GAP changes sign. A meas that finds nothing prints an
-# Error line, which ends the whole session, so the sign change is looked for first and the
-# figure alone prints as failed.
 proc control::dc_window {input output supply centre gap when cross name} {
     variable check_window
     variable check_step
@@ -715,21 +706,19 @@ proc control::dc_window {input output supply centre gap when cross name} {
         lappend lines "let slope = deriv(v($output))"
     }
     lappend lines "let gap = $gap" "let low = vecmin(gap)" "let high = vecmax(gap)"
+    # look for the sign change first, because a meas that finds nothing prints an Error line that
+    # ends the whole session
     lappend lines "if low < 0 & high > 0"
     lappend lines "  meas dc m_found when $when $cross" "  echo \"$name = \$&m_found\""
     lappend lines "else" "  echo \"$name = failed\"" "end" "destroy all"
     return $lines
 }
 
-# the noise margin check's own sweeps: the rails from a two-point sweep, V_IL and V_IH where
-# ngspice's deriv of the output crosses a slope of -1 (+1 on a positive-unate path) in a
-# window around the first measurement's figure, and V_M by meas. The window is 50 mV either
-# side because unity_gain_half moves inv_1's V_IL by about 30 mV, and the crossing must stay
-# inside to be measured rather than failed.
 proc control::dc_check_block {session windows} {
     set entries [control::dc_check_entries $session $windows]
     set lines [control::dc_start $session {slope gap low high voh vol}]
     set supplies {}
+    # each window entry
     foreach entry $entries {
         lassign $entry supply tag arc stateindex state window
         if {$supply ni $supplies} {
@@ -740,6 +729,7 @@ proc control::dc_check_block {session windows} {
         set node [string tolower [dict get $arc input]]
         set output [string tolower [dict get $arc output]]
         lassign [control::dc_check_names $tag $arc $stateindex] voh vol vil vih vm
+        # slope sign by sense
         switch -- [dict get $state sense] {
             negative_unate {
                 lassign {0 1} high low
@@ -761,6 +751,7 @@ proc control::dc_check_block {session windows} {
             }
         }
 
+        # rails, V_IL, V_IH and V_M
         lappend lines "* second measurement of [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag"
         lappend lines {*}[control::hold_sides $session $arc $state $supply]
         lappend lines "dc $source 0 [control::number $supply] [control::number $supply]"
@@ -773,7 +764,7 @@ proc control::dc_check_block {session windows} {
     return [join $lines \n]\n
 }
 
-# every figure the second measurement prints, for the strict parser
+# names for the strict parser
 proc control::dc_check_expected {session windows} {
     set names {}
     foreach entry [control::dc_check_entries $session $windows] {

@@ -3,7 +3,6 @@ namespace eval deck {
     variable fo4_cell sky130_fd_sc_hd__inv_1
 }
 
-# the placeholders that every circuit of a session fills alike
 proc deck::values {session} {
     return [dict create \
         CELL [dict get $session cell] CORNER [dict get $session corner] \
@@ -12,7 +11,7 @@ proc deck::values {session} {
         VDD [lindex [dict get $session supplies] 0] TEMP [dict get $session temperature]]
 }
 
-# fill {NAME} placeholders; lower-case braces are ngspice expressions and stay
+# fill only upper-case {NAME} placeholders, because lower-case braces are ngspice expressions
 proc deck::render {template values} {
     set text $template
     dict for {name value} $values {
@@ -35,7 +34,6 @@ proc deck::template {name} {
     return $text
 }
 
-# thresholds as fractions of the supply, and the full-swing ramp time per unit of table slew
 proc deck::thresholds {header} {
     set thresholds [dict create]
     foreach {key name} {
@@ -52,6 +50,7 @@ proc deck::thresholds {header} {
     return $thresholds
 }
 
+# full-swing ramp per unit slew
 proc deck::ramp {header} {
     set thresholds [deck::thresholds $header]
     set rise [expr {[dict get $thresholds slew_upper_rise] - [dict get $thresholds slew_lower_rise]}]
@@ -62,6 +61,8 @@ proc deck::ramp {header} {
     if {abs($rise - $fall) > 1e-9} {
         error "rise and fall slew thresholds differ, so one input ramp can't serve both edges"
     }
+
+    # ramp driver only
     set waveform [dict get $header driver_waveform]
     if {[dict get $waveform driver_waveform_name] ne "ramp"} {
         error "driver waveform is [dict get $waveform driver_waveform_name], only a ramp is supported"
@@ -69,15 +70,15 @@ proc deck::ramp {header} {
     return [expr {[dict get $header slew_derate_from_library] / $rise}]
 }
 
-# one session: a cell at every supply of a corner spec, with the FO4 inverter beside it
+# cell beside the FO4 inverter
 proc deck::session {cellname celldict pins corner paths header grid} {
     set session [deck::instance $cellname $celldict $pins $corner $paths $header $grid]
     dict set session fo4 [deck::fo4 $corner $paths $header $grid]
     return $session
 }
 
-# inv_1 as the FO4 inverter, its pins renamed so that its nodes, parameters and measures stand
-# apart from the cell's
+# rename the inverter's pins so that its nodes, parameters and measures stand apart from the
+# cell's
 proc deck::fo4 {corner paths header grid} {
     variable fo4_cell
     set pins [lmap pin [kit::pins [dict get $paths netlist] $fo4_cell] {
@@ -110,13 +111,13 @@ proc deck::instance {cellname celldict pins corner paths header grid} {
         load_count [dict get $grid load_count]]
 }
 
-# the circuit of a live session, which every pass reaches as a block on standard input. Each
-# input source holds its level parameter, also its DC value, after every reset; a transient's
-# ramp, a DC sweep and an AC drive are set on the source by alter until the next reset.
+# each input source holds its level parameter, also its DC value, after every reset, and alter
+# sets a transient's ramp, a DC sweep or an AC drive on it until the next reset
 proc deck::circuit {session} {
     set fo4 [dict get $session fo4]
     set cell [deck::parts $session]
     set inverter [deck::parts $fo4]
+    # forcing source per output
     set resistances {}
     set forces {}
     foreach pin [dict get $session outputs] {
@@ -125,6 +126,8 @@ proc deck::circuit {session} {
         lappend resistances "$resistance=[control::resistance free]"
         lappend forces "vforce_$node force_$node vgnd dc 0 ac 0" "rforce_$node $node force_$node {$resistance}"
     }
+
+    # fill the arc deck
     set values [dict merge [deck::values $session] [dict create \
         RAMP [control::number [dict get $session ramp]] \
         LEVELS ".param [join [list {*}[dict get $cell levels] {*}[dict get $inverter levels]]]" \
@@ -137,10 +140,9 @@ proc deck::circuit {session} {
     return [deck::render [deck::template arc] $values]
 }
 
-# the level parameters and source of each input, and the load parameter and capacitor of each
-# output
 proc deck::parts {session} {
     set parts [dict create levels {} sources {} loads {} capacitors {}]
+    # input levels and sources
     foreach pin [dict get $session inputs] {
         set node [string tolower $pin]
         set low [control::lower lo_ $pin]
@@ -148,6 +150,8 @@ proc deck::parts {session} {
         dict lappend parts levels "$low=0 $high=0"
         dict lappend parts sources "v$node $node vgnd dc {$low*vdd} ac 0 pwl(0 {$low*vdd} {t1} {$low*vdd} {t1+ramp} {$high*vdd})"
     }
+
+    # output loads
     foreach pin [dict get $session outputs] {
         set load [control::lower cload_ $pin]
         dict lappend parts loads "$load=1f"
@@ -156,7 +160,6 @@ proc deck::parts {session} {
     return $parts
 }
 
-# the rail that a supply pin is tied to, or nothing for another pin
 proc deck::supply_node {pin} {
     variable supply_pins
     if {[dict exists $supply_pins $pin]} {
@@ -165,7 +168,7 @@ proc deck::supply_node {pin} {
     return ""
 }
 
-# the subcircuit's ports in order, supplies tied to the rails
+# ports, supplies on rails
 proc deck::nodes {session} {
     variable supply_pins
     set nodes {}

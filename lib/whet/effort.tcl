@@ -5,20 +5,21 @@ namespace eval effort {
     variable fo4_h 4
     variable fo4_tolerance 0.01
     variable fo4_runs 5
-    # every session finds the FO4 slew itself, and they may differ by this share at most
+    # largest FO4 spread between sessions
     variable fo4_agreement 0.001
     variable family {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4
         sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__inv_8}
     variable edges {rise fall}
 }
 
-# least squares line through {h delay} points, with each point's residual
 proc effort::fit {points} {
     # refuse a short fit, because two points always lie on a line
     set n [llength $points]
     if {$n < 3} {
         error "effort fit needs three points or more, got $n"
     }
+
+    # finite points, positive delays
     foreach point $points {
         if {[llength $point] != 2} {
             error "effort fit point '$point' is not an electrical effort and a delay"
@@ -32,11 +33,14 @@ proc effort::fit {points} {
             error "effort fit point '$point' has a delay that is not positive"
         }
     }
+
+    # at least two h
     set hs [lsort -real -unique [lmap point $points {lindex $point 0}]]
     if {[llength $hs] < 2} {
         error "effort fit points all lie at h = [lindex $hs 0]"
     }
 
+    # least squares
     set sx 0.0
     set sy 0.0
     foreach point $points {
@@ -56,7 +60,7 @@ proc effort::fit {points} {
     set slope [expr {$sxy / $sxx}]
     set intercept [expr {$my - $slope * $mx}]
 
-    # residuals, measured less fitted, with the largest in time kept
+    # residuals
     set residuals {}
     set largest {}
     foreach point $points {
@@ -73,9 +77,6 @@ proc effort::fit {points} {
     return [dict create slope $slope intercept $intercept residuals $residuals largest $largest]
 }
 
-# an iteration that feeds each run's output slew back as the next input: HISTORY holds the
-# {input output} slews of the runs so far; it has settled once a run moves the slew by less than
-# TOLERANCE, and the last output is its slew, and it fails after RUNS runs that do not settle
 proc effort::settle {what history tolerance runs} {
     if {[llength $history] == 0} {
         error "$what has no run yet"
@@ -96,14 +97,12 @@ proc effort::settle {what history tolerance runs} {
     return [list next $output]
 }
 
-# the FO4 slew of inv_1 at four times its input capacitance
 proc effort::fo4_step {history} {
     variable fo4_tolerance
     variable fo4_runs
     return [effort::settle "the FO4 slew" $history $fo4_tolerance $fo4_runs]
 }
 
-# the side state of one arc whose output EDGE is slowest at one point; the lowest index wins a tie
 proc effort::slowest {store tag arcname states edge point} {
     set key [table::key {*}$point]
     set best ""
@@ -120,8 +119,7 @@ proc effort::slowest {store tag arcname states edge point} {
     return [lindex $best 0]
 }
 
-# whether a run of these cells does the effort passes: only a run with the whole inverter family
-# writes an effort file
+# whole inverter family only
 proc effort::wanted {cellnames} {
     variable family
     foreach member $family {
@@ -132,8 +130,6 @@ proc effort::wanted {cellnames} {
     return 1
 }
 
-# the points at which one arc runs: every h of the fit and the unseen check, and h = 16 for the
-# inverter family, all at the FO4 slew
 proc effort::points {fo4 cin member} {
     variable fit_h
     variable unseen_h
@@ -145,7 +141,6 @@ proc effort::points {fo4 cin member} {
     return [lmap h $hs {list $fo4 [expr {$h * $cin}]}]
 }
 
-# a delay of the store at one h, or an error naming it
 proc effort::delay {store tag arcname state edge fo4 cin h} {
     set key [table::key $fo4 [expr {$h * $cin}]]
     set entry [list cell_$edge $tag $arcname $state]
@@ -155,7 +150,6 @@ proc effort::delay {store tag arcname state edge fo4 cin h} {
     return [dict get $store $entry $key]
 }
 
-# the fit of every arc and output edge of one cell at one supply, each in the slowest side state
 proc effort::cell_fits {store session tag chosen fo4 capacitances member} {
     variable fit_h
     variable unseen_h
@@ -185,9 +179,9 @@ proc effort::cell_fits {store session tag chosen fo4 capacitances member} {
     return $fits
 }
 
-# tau and p_inv from the inverter family fitted together, one line per output edge
 proc effort::family_fit {fits} {
     set result [dict create]
+    # one line per edge
     foreach edge {rise fall} {
         set points {}
         set labels {}
@@ -220,6 +214,8 @@ proc effort::family_fit {fits} {
         dict set result p_inv_$edge [expr {[dict get $fit intercept] / [dict get $fit slope]}]
         dict set result fit_$edge $fit
     }
+
+    # both edges together
     set tau [expr {([dict get $result tau_rise] + [dict get $result tau_fall]) / 2.0}]
     set intercept [expr {([dict get $result fit_rise intercept] + [dict get $result fit_fall intercept]) / 2.0}]
     dict set result tau $tau
@@ -227,7 +223,6 @@ proc effort::family_fit {fits} {
     return $result
 }
 
-# g and p of every arc and edge, divided by tau of the same edge
 proc effort::normalise {arcs family} {
     lmap arc $arcs {
         set tau [dict get $family tau_[dict get $arc edge]]
@@ -237,7 +232,6 @@ proc effort::normalise {arcs family} {
     }
 }
 
-# each unseen point against the fit's prediction, within the larger of the two bounds
 proc effort::unseen {arcs tau_by_edge pct ps} {
     set points {}
     foreach arc $arcs {
@@ -255,7 +249,6 @@ proc effort::unseen {arcs tau_by_edge pct ps} {
     return $points
 }
 
-# the point that uses most of its bound; the first wins a tie
 proc effort::worst {points} {
     set worst ""
     foreach point $points {
@@ -270,7 +263,6 @@ proc effort::worst {points} {
     return [lindex $worst 1]
 }
 
-# R_eff of an inverter at h = 16 against the one that the family's tau gives
 proc effort::reff {rise fall cin family pct} {
     variable reff_h
     set tp [expr {($rise + $fall) / 2.0}]
@@ -281,7 +273,6 @@ proc effort::reff {rise fall cin family pct} {
         measured $measured predicted $predicted error_pct $error pass [expr {abs($error) <= $pct}]]
 }
 
-# the second pin capacitance, the largest over side states, against the Liberty's
 proc effort::pin_capacitance {liberty states pct} {
     if {[llength $states] == 0} {
         error "no AC capacitance to compare"
@@ -291,13 +282,12 @@ proc effort::pin_capacitance {liberty states pct} {
     return [dict create liberty $liberty ac $ac states $states error_pct $error pass [expr {abs($error) <= $pct}]]
 }
 
-# C_par of an inverter, the mean over the input held low and high, and its gamma
 proc effort::gamma {cpar_low cpar_high cin} {
     set cpar [expr {($cpar_low + $cpar_high) / 2.0}]
     return [dict create cpar_low $cpar_low cpar_high $cpar_high cpar $cpar cin $cin gamma [expr {$cpar / $cin}]]
 }
 
-# the effort passes of a cell session after its tables
+# effort passes after the tables
 proc effort::next {entry last} {
     variable family
     set session [dict get $entry session]
@@ -392,23 +382,19 @@ proc effort::next {entry last} {
     error "the effort work of [dict get $session cell] has no pass after [dict get $work step]"
 }
 
-# one pass of points, as flow::request makes it, with the session asked for kept in the work
 proc effort::ask {entry session pass {more {}}} {
     set request [flow::request $session $pass $more]
     dict set entry effort asked [dict get $request session]
     return [list $entry [dict remove $request session]]
 }
 
-# one FO4 run per supply that has not settled; the first input slew is the sizing line's output
-# slew at the FO4 load, and each later one is the output slew of the run before. Once every
-# supply has settled, the cell's own input capacitances are taken from its tables, as its
-# Liberty file will give them, and the side states are compared.
 proc effort::fo4_next {entry} {
     variable fo4_h
     set work [dict get $entry effort]
     set fo4 [dict get $work session fo4]
     set arc [lindex [dict get $fo4 arcs] 0]
     set arcname [table::arcname $arc]
+    # FO4 runs not yet settled
     set runs [dict create]
     dict for {tag cin} [dict get $work fo4cin] {
         if {[dict exists $work fo4 $tag]} {
@@ -439,6 +425,7 @@ proc effort::fo4_next {entry} {
                 continue
             }
         } else {
+            # first slew from the sizing line
             set axis [dict get $work fo4axes $tag [dict get $arc output]]
             set slew [expr {([dict get $axis intercept] + [dict get $axis slope] * $load) / [dict get $fo4 derate]}]
         }
@@ -451,6 +438,7 @@ proc effort::fo4_next {entry} {
         return [effort::ask $entry $fo4 points [dict create axes [dict get $work fo4axes] runs $runs]]
     }
 
+    # input capacitances from the tables
     set session [dict get $work session]
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
@@ -462,7 +450,6 @@ proc effort::fo4_next {entry} {
     return [effort::choice_next $entry]
 }
 
-# each supply with a settled FO4 slew and each arc of the cell, as {tag arc}
 proc effort::tag_arcs {work} {
     set pairs {}
     foreach tag [dict keys [dict get $work fo4]] {
@@ -473,13 +460,11 @@ proc effort::tag_arcs {work} {
     return $pairs
 }
 
-# the point where side states are compared: the FO4 slew and h = 4
 proc effort::choice_point {work tag arc} {
     variable fo4_h
     return [list [dict get $work fo4 $tag] [expr {$fo4_h * [dict get $work cin $tag [dict get $arc input]]}]]
 }
 
-# every side state of the arcs that have more than one, at the choice point
 proc effort::choice_next {entry} {
     set work [dict get $entry effort]
     set runs [dict create]
@@ -498,8 +483,6 @@ proc effort::choice_next {entry} {
     return [effort::ask $entry [dict get $work session] points [dict create axes [dict get $entry axes] runs $runs]]
 }
 
-# the slowest side state of each arc and output edge at the choice point, the only one where
-# an arc has one
 proc effort::choose {work} {
     set chosen [dict create]
     foreach pair [effort::tag_arcs $work] {
@@ -517,7 +500,6 @@ proc effort::choose {work} {
     return $chosen
 }
 
-# the chosen states of every arc at each h
 proc effort::fit_next {entry} {
     set work [dict get $entry effort]
     set runs [dict create]
@@ -534,7 +516,6 @@ proc effort::fit_next {entry} {
     return [effort::ask $entry [dict get $work session] points [dict create axes [dict get $entry axes] runs $runs]]
 }
 
-# the input capacitance of each pin of a cell in a written library, in farads
 proc effort::capacitances {library cellname} {
     set capacitances [dict create]
     dict for {pin data} [dict get $library cells $cellname pins] {
@@ -545,7 +526,6 @@ proc effort::capacitances {library cellname} {
     return $capacitances
 }
 
-# the h of the fit, of the unseen check and of R_eff
 proc effort::heights {} {
     variable fit_h
     variable unseen_h
@@ -553,15 +533,16 @@ proc effort::heights {} {
     return [dict create fit $fit_h unseen $unseen_h reff $reff_h]
 }
 
-# the effort files of the corners whose libraries hold the inverter family, from the effort work
-# of each cell's session, with the inv_1 ring run here in a session of its own
 proc effort::stage {run} {
+    # corners with the family
     lassign [effort::ready $run] ready notes
     if {[llength $ready] == 0} {
         return [dict create written {} misses {} notes $notes costs {}]
     }
+    # ring sessions
     set rings [ring::stage $run $ready]
 
+    # one effort file per corner
     set written {}
     set misses {}
     foreach corner $ready {
@@ -578,8 +559,6 @@ proc effort::stage {run} {
     return [dict create written $written misses $misses notes $notes costs [dict get $rings costs]]
 }
 
-# the corners whose library holds the whole inverter family; any other loses its old effort
-# file, so that no stale file is checked
 proc effort::ready {run} {
     variable family
     set ready {}
@@ -600,6 +579,7 @@ proc effort::ready {run} {
             lappend ready $corner
             continue
         }
+        # remove the old effort file of a corner without the family to avoid checking a stale one
         set note "corner $name: no effort file, because the library lacks [join $lacking {, }] of the inverter family"
         set path [effort::path $run $name]
         if {[file exists $path]} {
@@ -611,7 +591,6 @@ proc effort::ready {run} {
     return [list $ready $notes]
 }
 
-# everything that one corner's effort file holds
 proc effort::outcome {run corner ring} {
     set bounds [dict get $run bounds]
     set outcome [effort::corner $corner [dict get $run libraries [dict get $corner name]] \
@@ -628,7 +607,7 @@ proc effort::path {run corner} {
     return [flow::path $run effort [dict get $run view] $corner.json]
 }
 
-# the effort loads were set from the same tables as the library, so their capacitances must agree
+# the effort loads come from the same tables as the library, so their capacitances must agree
 # to rounding, pin for pin
 proc effort::same_capacitances {cellname used library} {
     if {[lsort [dict keys $used]] ne [lsort [dict keys $library]]} {
@@ -642,8 +621,8 @@ proc effort::same_capacitances {cellname used library} {
     }
 }
 
-# the FO4 slew that every cell's session found for itself at one supply; the sessions run the
-# same circuit and iteration, so they must agree, and the spread between them is kept
+# every session finds the FO4 slew for itself from the same circuit and iteration, so the
+# sessions must agree, and the spread between them is kept
 proc effort::fo4_agreed {works tag} {
     variable fo4_agreement
     variable fo4_h
@@ -674,14 +653,13 @@ proc effort::fo4_agreed {works tag} {
         load [expr {$fo4_h * [dict get $work fo4cin $tag]}] sessions [dict size $slews] spread $spread]
 }
 
-# the figures of one corner from the effort work of its cells' sessions, and the cells that leave
-# its effort file with the reason
 proc effort::corner {corner library efforts bounds} {
     variable family
     set tag [control::supply_tag [dict get $corner supply]]
     lassign [effort::works $corner $library $efforts] works left_out
     set fo4 [effort::fo4_agreed $works $tag]
 
+    # fits of every cell
     set fits [dict create]
     dict for {cellname work} $works {
         dict set fits $cellname [effort::cell_fits [dict get $work store] [dict get $work session] $tag \
@@ -689,6 +667,7 @@ proc effort::corner {corner library efforts bounds} {
     }
     set inverter [effort::family_fit [dict filter $fits script {cellname arcs} {expr {$cellname in $family}}]]
 
+    # figures and misses
     set figures [dict create]
     set members [dict create]
     dict for {cellname work} $works {
@@ -704,14 +683,14 @@ proc effort::corner {corner library efforts bounds} {
         }
         dict set figures $cellname $figure
     }
+
+    # family gamma
     set gammas [lmap member $family {dict get $members $member gamma}]
     dict set inverter gamma [expr {[tcl::mathop::+ {*}$gammas] / [llength $gammas]}]
     dict set inverter members $members
     return [dict create inverter $inverter cells $figures left_out $left_out fo4 $fo4]
 }
 
-# the effort work of each cell of the library, and the cells whose sessions failed after their
-# tables; the inverter family is needed whole
 proc effort::works {corner library efforts} {
     variable family
     set spec [dict get $corner spec]
@@ -730,6 +709,7 @@ proc effort::works {corner library efforts} {
         effort::same_capacitances $cellname [dict get $work cin $tag] [effort::capacitances $library $cellname]
         dict set works $cellname $work
     }
+    # whole family needed
     foreach member $family {
         if {[dict exists $left_out $member]} {
             error "corner [dict get $corner name]: tau can't be fitted, because $member [dict get $left_out $member text]"
@@ -738,7 +718,6 @@ proc effort::works {corner library efforts} {
     return [list $works $left_out]
 }
 
-# one cell's figures; an inverter of the family also gets R_eff, C_par and gamma under member
 proc effort::figure {work tag fits inverter bounds} {
     variable family
     set taus [dict create rise [dict get $inverter tau_rise] fall [dict get $inverter tau_fall]]
@@ -755,6 +734,7 @@ proc effort::figure {work tag fits inverter bounds} {
         return $figure
     }
 
+    # R_eff, C_par and gamma
     set delays [dict create]
     foreach arc $arcs {
         dict set delays [dict get $arc edge] [dict get $arc reff]
@@ -778,8 +758,6 @@ proc effort::figure {work tag fits inverter bounds} {
     return $figure
 }
 
-# both DC measurements of every arc and side state, compared figure by figure, with the worst
-# side state of each arc named
 proc effort::transfer {entry tag bound} {
     set session [dict get $entry session]
     set arcs {}
@@ -801,7 +779,6 @@ proc effort::transfer {entry tag bound} {
     return $arcs
 }
 
-# the second pin capacitance of each input, the largest over the side states of its arcs
 proc effort::pins {session tag values capacitances pct} {
     set pins [dict create]
     foreach input [dict get $session inputs] {
@@ -823,8 +800,8 @@ proc effort::pins {session tag values capacitances pct} {
     return $pins
 }
 
-# why a cell misses, naming its worst figure of each kind, or nothing when it passes
 proc effort::reason {figure bounds} {
+    # unseen points
     set parts {}
     set failing {}
     foreach point [dict get $figure unseen] {
@@ -840,12 +817,16 @@ proc effort::reason {figure bounds} {
             [expr {[dict get $point predicted] * 1e12}] [expr {[dict get $point simulated] * 1e12}] \
             [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}]]
     }
+
+    # R_eff against tau
     if {[dict exists $figure reff] && ![dict get $figure reff pass]} {
         set reff [dict get $figure reff]
         lappend parts [format "R_eff at h = %g is %.4g kohm against %.4g kohm from tau (%.2f%%, bound %g%%)" \
             [dict get $reff h] [expr {[dict get $reff measured] / 1e3}] [expr {[dict get $reff predicted] / 1e3}] \
             [dict get $reff error_pct] [spec::get $bounds reff_pct]]
     }
+
+    # DC transfer figures
     set failing {}
     foreach arc [dict get $figure transfer] {
         foreach record [dict get $arc states] {
@@ -862,6 +843,8 @@ proc effort::reason {figure bounds} {
             [llength $failing] [spec::get $bounds noise_margin_mv] $name $input $output $state \
             [dict get $compared first] [dict get $compared second] [dict get $compared difference_mv]]
     }
+
+    # pin capacitances
     dict for {pin data} [dict get $figure pins] {
         if {![dict get $data pass]} {
             lappend parts [format "pin %s capacitance along the DC sweep %.4g fF against %.4g fF in the Liberty file (%.2f%%, bound %g%%)" \
@@ -872,7 +855,6 @@ proc effort::reason {figure bounds} {
     return [join $parts "; "]
 }
 
-# one line of a corner's effort figures, with its worst unseen point
 proc effort::summary {name outcome} {
     set inverter [dict get $outcome inverter]
     set text [format "effort %s: tau %.3f ps (rise %.3f, fall %.3f), p_inv %.3f, gamma %.3f, FO4 slew %.2f ps in %d sessions (spread %.3g%%)" $name \
@@ -903,8 +885,6 @@ proc effort::summary {name outcome} {
     return $text
 }
 
-# the ring of one corner: each count's prediction from the tables' fixed point against its
-# direct run, and the FO4-slew effort model's figure beside it, which is not judged
 proc effort::ring {ring inverter pct} {
     if {[dict exists $ring error]} {
         return [dict create error [dict get $ring error]]
@@ -914,6 +894,7 @@ proc effort::ring {ring inverter pct} {
     dict for {count figure} [dict get $ring figures] {
         set compared [ring::compare [ring::predict [dict get $fixed tp] $count] [dict get $figure frequency] $pct]
         dict set compared swing [dict get $figure swing]
+        # the effort model's ring figure is kept beside the judged one but is not judged itself
         dict set compared effort [ring::effort_figure [dict get $inverter tau] [dict get $inverter p_inv] $count]
         dict set stages $count $compared
     }
@@ -921,8 +902,6 @@ proc effort::ring {ring inverter pct} {
         runs [dict get $fixed history] stages $stages]
 }
 
-# of {input output state figure compared} items, the one whose two measurements differ most; the
-# first wins a tie
 proc effort::largest_shift {items} {
     set largest ""
     foreach item $items {

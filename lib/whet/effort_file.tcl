@@ -162,15 +162,17 @@ proc effort_file::ring {ring} {
         rings [effort_file::items $stages]]
 }
 
-# the logical-effort file of one corner, with every figure, the run that made it and the bounds
 proc effort_file::text {data} {
     variable version
     set corner [dict get $data corner]
     set inverter [dict get $data inverter]
+    # family members
     set members {}
     dict for {cellname member} [dict get $inverter members] {
         lappend members $cellname [effort_file::member $member]
     }
+
+    # cells and unseen points
     set cells {}
     set unseen {}
     dict for {cellname figure} [dict get $data cells] {
@@ -179,10 +181,14 @@ proc effort_file::text {data} {
             lappend unseen [dict set point cell $cellname]
         }
     }
+
+    # cells left out
     set left {}
     dict for {cellname entry} [dict get $data left_out] {
         lappend left $cellname [effort_file::object reason [json::write string [dict get $entry text]]]
     }
+
+    # worst unseen point
     set worst null
     if {[llength $unseen] > 0} {
         set worst [effort_file::unseen [effort::worst $unseen]]
@@ -190,6 +196,7 @@ proc effort_file::text {data} {
     set bounds [dict get $data bounds]
     set fo4 [dict get $data fo4]
 
+    # the whole file
     set text [effort_file::object \
         format [json::write string "whet logical effort $version"] \
         corner [json::write string [dict get $corner name]] \
@@ -231,6 +238,7 @@ proc effort_file::text {data} {
 
 proc effort_file::write {path data} {
     set text [effort_file::text $data]
+    # replace the file whole
     set temporary $path.part
     set channel [open $temporary w]
     puts -nonewline $channel $text
@@ -238,18 +246,21 @@ proc effort_file::write {path data} {
     file rename -force $temporary $path
 }
 
-# the file as a dict, refused when it can't be read, does not parse or lacks a part
 proc effort_file::read {path} {
     variable version
     if {![file readable $path]} {
         error "effort file $path is missing"
     }
+
+    # read and parse
     set channel [open $path r]
     set text [::read $channel]
     close $channel
     if {[catch {json::json2dict $text} data]} {
         error "effort file $path does not parse: $data"
     }
+
+    # format and parts
     if {[catch {dict size $data}] || ![dict exists $data format]} {
         error "effort file $path is not a logical-effort file"
     }

@@ -3,8 +3,6 @@ namespace eval flow {
     variable header_corner tt_025C_1v80
 }
 
-# RUN holds corners, cells, workers, mode, command, root, build, bounds and, for tests,
-# settings that replace the table's own; each stage takes the run and returns its own part
 proc flow::characterise {run} {
     set run [flow::checked $run]
     set lock [flow::lock $run]
@@ -16,6 +14,7 @@ proc flow::characterise {run} {
 }
 
 proc flow::stages {run} {
+    # timed stages
     set stages {}
     foreach {name step} {kit flow::setup decks flow::jobs runs flow::gather liberty flow::libraries} {
         set start [clock milliseconds]
@@ -26,6 +25,7 @@ proc flow::stages {run} {
     set effort [flow::effort $run]
     lappend stages effort [flow::timed effort $start]
 
+    # report the outcome
     set written [list {*}[dict get $run written] {*}[dict get $effort written]]
     set misses [list {*}[dict get $run misses] {*}[dict get $effort failed]]
     foreach note [dict get $effort notes] {
@@ -37,13 +37,15 @@ proc flow::stages {run} {
     foreach path [dict get $run removed] {
         puts "removed [flow::relative $run $path]"
     }
+
+    # total time
     set total 0.0
     foreach {name seconds} $stages {
         set total [expr {$total + $seconds}]
     }
     puts [format "stage %-10s %8.1f s" total $total]
 
-    # a failure to record the times must not hide the misses before it
+    # catch a failure to record the times because it must not hide the misses before it
     set failures {}
     set costs [list {*}[dict get $run costs] {*}[dict get $effort costs]]
     if {[catch {flow::record $run $stages $total $costs} path]} {
@@ -62,8 +64,6 @@ proc flow::timed {name start} {
     return $seconds
 }
 
-# the effort figures come from each session's own effort passes, and only the ring runs in
-# this stage; a failure keeps the libraries, writes no effort file and removes the old one
 proc flow::effort {run} {
     if {![catch {effort::stage $run} outcome]} {
         return [dict merge [dict create failed {}] $outcome]
@@ -82,8 +82,8 @@ proc flow::effort {run} {
     return [dict create written {} misses {} notes {} costs {} failed $failed]
 }
 
-# the run's view, its defaults, and every folder it writes, before any session starts
 proc flow::checked {run} {
+    # one view per run
     set corners [dict get $run corners]
     set views [lsort -unique [lmap corner $corners {dict get $corner view}]]
     if {[llength $views] != 1} {
@@ -95,23 +95,28 @@ proc flow::checked {run} {
     }
     dict set run view $view
     dict set run specs [lsort -unique [lmap corner $corners {dict get $corner spec}]]
+
+    # table settings, test overrides
     set settings [table::settings]
     if {[dict exists $run settings]} {
         set settings [dict merge $settings [dict get $run settings]]
     }
     dict set run settings $settings
+
+    # extrapolated corners
     foreach corner $corners {
         if {[dict get $corner extrapolation]} {
             puts "corner [dict get $corner name]: temperature [dict get $corner temperature] C is outside the kit's range, an extrapolation"
         }
     }
+
+    # writable folders
     foreach folder [flow::folders $run] {
         flow::writable $folder
     }
     return $run
 }
 
-# every folder that a run writes to
 proc flow::folders {run} {
     set view [dict get $run view]
     set mode [dict get $run mode]
@@ -123,7 +128,7 @@ proc flow::folders {run} {
     return $folders
 }
 
-# root ignores permission bits, so a folder is tried by writing a file in it
+# try each folder by writing a file in it because root ignores permission bits
 proc flow::writable {folder} {
     if {[catch {file mkdir $folder} message]} {
         error "the run can't write to $folder: $message"
@@ -148,8 +153,7 @@ proc flow::library_path {run corner} {
     return [flow::path $run lib [dict get $run view] $name]
 }
 
-# one lock per corner spec and view, holding the process id, so that two runs never share a
-# run folder; a lock whose process is gone is cleared
+# lock per spec and view
 proc flow::lock {run} {
     set taken {}
     try {
@@ -203,7 +207,6 @@ proc flow::unlock {paths} {
     }
 }
 
-# a corner spec or cell table not yet added to git changes the library as much as an edit does
 proc flow::git_revision {root} {
     if {[catch {exec git -C $root rev-parse --short HEAD} revision]} {
         return "no git revision"
@@ -215,6 +218,8 @@ proc flow::git_revision {root} {
     if {$changes ne ""} {
         lappend notes "uncommitted changes"
     }
+
+    # untracked corner specs and cell tables change the library as much as an edit does
     if {[catch {exec git -C $root status --porcelain --untracked-files=all -- corners cells} listed]} {
         return "$revision with a git status that failed"
     }
@@ -248,12 +253,11 @@ proc flow::setup {run} {
         revision [flow::git_revision [dict get $run root]]]
 }
 
-# the sign-off configuration that judges a library of this mode and view
 proc flow::configuration {mode view} {
     return [dict get {anchor,plain hd_anchor release,plain hd_corners anchor,extracted hd_extracted release,extracted hd_extracted} $mode,$view]
 }
 
-# the row that a cell left out of a library takes on signoff/pending
+# row for signoff/pending
 proc flow::pending_row {configuration cell corner reason} {
     return [flow::row $configuration:liberty:$cell/$corner/present $reason]
 }
@@ -269,11 +273,10 @@ proc flow::job_name {cell spec {kind ""}} {
     return $cell@$spec/$kind
 }
 
-# one session per cell and spec, serving every supply of the spec; the cells with the most arc
-# and side-state pairs start first, so that the longest session does not start last
 proc flow::jobs {run} {
     set table [dict get $run table]
     set paths [dict get $run paths]
+    # longest sessions first
     set pairs [lmap name [dict get $run cells] {
         set count 0
         foreach arc [cell::arcs [dict get $table $name]] {
@@ -284,6 +287,8 @@ proc flow::jobs {run} {
     set names [lmap pair [lsort -integer -decreasing -index 1 $pairs] {lindex $pair 0}]
     set grid [table::grid [dict get $run settings points]]
     set effort [effort::wanted $names]
+
+    # one session per cell and spec
     set jobs {}
     foreach spec [dict get $run specs] {
         set members [lsearch -all -inline -exact -index 1 \
@@ -308,9 +313,6 @@ proc flow::jobs {run} {
     return [dict create jobs $jobs]
 }
 
-# every session's tables, the reasons of those that failed and the effort work of each; a
-# session that failed before its tables were done misses at every supply of its spec, and an
-# interval still past the bound after the last pass at its own supply
 proc flow::gather {run} {
     set jobs [dict get $run jobs]
     set results [run::sessions $jobs [dict get $run workers] [flow::path $run cache]]
@@ -326,7 +328,8 @@ proc flow::gather {run} {
         lappend costs {*}[run::summary [dict get $job name] $result \
             [expr {[dict exists $entry added] ? [dict get $entry added] : 0}]]
 
-        # a session that failed in its effort passes keeps its tables
+        # a session that failed before its tables were done misses at every supply of its spec,
+        # and one that failed in its effort passes keeps its tables
         if {![dict exists $entry missed]} {
             dict set failed $spec $cell [dict get $result error]
             continue
@@ -341,8 +344,6 @@ proc flow::gather {run} {
     return [dict create tables $tables failed $failed efforts $efforts costs $costs]
 }
 
-# one library per expanded corner, without the cells that missed there; a corner left without
-# a cell loses its old library, so that sign-off never judges a library this run did not write
 proc flow::libraries {run} {
     variable kit
     set misses {}
@@ -357,6 +358,8 @@ proc flow::libraries {run} {
         set tag [control::supply_tag [dict get $corner supply]]
         set library [dict create name ${kit}__$name corner $corner header [dict get $run header] \
             comment [flow::comment $run $corner] cells [dict create]]
+
+        # cells at this corner
         foreach cell [dict get $run cells] {
             if {[dict exists $run failed $spec $cell]} {
                 lappend misses $cell $name [dict get $run failed $spec $cell]
@@ -378,6 +381,8 @@ proc flow::libraries {run} {
             dict set library cells $cell [dict remove $entry spreads]
         }
 
+        # remove the old library of a corner left without a cell, to avoid sign-off judging a
+        # library that this run did not write
         set path [flow::library_path $run $name]
         if {[dict size [dict get $library cells]] == 0} {
             set reason "no cell was characterised, so no library is written"
@@ -399,9 +404,8 @@ proc flow::libraries {run} {
     return [dict create written $written removed $removed misses $misses libraries $libraries spreads $spreads]
 }
 
-# the largest spread between the fastest and slowest side state of each arc at the probe
-# points, printed, and every arc's spread as a row of the times file
 proc flow::spread {cell corner spreads} {
+    # rows for the times file
     set rows {}
     foreach spread $spreads {
         lassign $spread input output value kind point
@@ -410,6 +414,8 @@ proc flow::spread {cell corner spreads} {
         }
         lappend rows [list $cell $corner $input $output $value $kind {*}$point]
     }
+
+    # print the widest
     set widest [lindex [lsort -real -index 2 -decreasing $spreads] 0]
     lassign $widest input output value kind point
     if {$kind eq ""} {
@@ -421,7 +427,6 @@ proc flow::spread {cell corner spreads} {
     return $rows
 }
 
-# stage times, the cost of each session and the spreads, kept beside the runs
 proc flow::record {run stages total costs} {
     set path [flow::path $run times [dict get $run mode]-[dict get $run view]-[join [dict get $run specs] +].txt]
     set lines {}
@@ -459,20 +464,18 @@ proc flow::comment {run corner} {
     return [join $lines \n]
 }
 
-# the request goes out with the session it describes kept in the entry, so its values can be
-# filed when they come back
 proc flow::request {session pass {more {}}} {
     set session [dict merge $session [dict create pass $pass] $more]
     return [dict create block [control::block $session] expected [control::expected $session] session $session]
 }
 
+# keep the session asked for in the entry to file its values when they come back
 proc flow::ask {entry request} {
     dict set entry asked [dict get $request session]
     return [list $entry [dict remove $request session]]
 }
 
-# the pool's callback after each pass of a cell session; doc/method.rst, section Sessions,
-# gives the order of the passes
+# pool callback per pass
 proc flow::next {entry last} {
     set session [dict get $entry session]
     if {$last eq ""} {
@@ -506,13 +509,14 @@ proc flow::next {entry last} {
     return [flow::refine $entry]
 }
 
-# the grid, the centres and each round of refinement, then the effort passes
 proc flow::refine {entry} {
     set session [dict get $entry session]
     set settings [dict get $entry settings]
     set asked [dict get $entry asked]
     set store [dict get $entry store]
     set chosen [dict get $entry chosen]
+
+    # grid, centres, refinement rounds
     while 1 {
         foreach wanted {grid_runs centre_runs} {
             set runs [table::$wanted $store $session [dict get $entry axes] $chosen]
@@ -525,6 +529,8 @@ proc flow::refine {entry} {
             }
             return [flow::ask $entry [flow::request $session points [dict create axes [dict get $entry axes] runs $runs]]]
         }
+
+        # refine or stop
         if {[dict get $entry refinements] >= [dict get $settings passes]} {
             break
         }
@@ -539,7 +545,7 @@ proc flow::refine {entry} {
         puts "[dict get $entry label] refinement pass [dict get $entry refinements]: [llength $misses] intervals past half the bound, $count grid points added"
     }
 
-    # what is still past the full bound leaves the library at that supply
+    # misses past the arc bound
     dict set entry missed [flow::missed [table::review $store $session [dict get $entry axes] $chosen \
         [dict get $settings arc_bound]] $settings]
     if {[dict get $entry effort_wanted]} {
@@ -560,12 +566,14 @@ proc flow::count {runs} {
     return $count
 }
 
-# the reason for each supply with an interval still past the arc bound, naming the worst
 proc flow::missed {misses settings} {
+    # misses by supply
     set bytag [dict create]
     foreach miss $misses {
         dict lappend bytag [dict get $miss tag] $miss
     }
+
+    # worst of each
     set missed [dict create]
     lassign [dict get $settings arc_bound] fraction floor
     dict for {tag list} $bytag {

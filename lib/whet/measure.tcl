@@ -7,14 +7,15 @@ namespace eval measure {
     variable check_kinds {vil2 vih2 vm2 voh2 vol2}
 }
 
-# lines NAME = VALUE; names with a colon are the session's own, the rest is ngspice's chatter
 proc measure::parse {text expected deck} {
+    # expected names
     set wanted [dict create]
     foreach name $expected {
         dict set wanted $name 1
     }
     set values [dict create]
     set number 0
+    # a name with a colon is the session's own, and every other line is ngspice's chatter
     foreach line [split $text \n] {
         incr number
         if {![regexp {^(\S+:\S*) = (.*)$} $line -> name value]} {
@@ -41,6 +42,8 @@ proc measure::parse {text expected deck} {
         }
         dict set values $name $reading
     }
+
+    # missing measures
     set missing {}
     foreach name $expected {
         if {![dict exists $values $name]} {
@@ -67,14 +70,6 @@ proc measure::kinds {} {
     return [list {*}$point_kinds {*}$line_kinds {*}$ac_kinds {*}$ring_kinds {*}$curve_kinds {*}$check_kinds level]
 }
 
-# a point of one arc and side state, KIND:TAG:INPUT.OUTPUT:STATE:K, K counting the points that
-# its pass lists for that state; the sizing line of one arc and side state, LINE:TAG:INPUT.OUTPUT:STATE;
-# an input's capacitance in one side state, cin:TAG:INPUT.OUTPUT:STATE; the output's C_par with
-# the input held low or high, cpar:TAG:INPUT.OUTPUT:LEVEL; step K of a DC transfer sweep,
-# vtc:TAG:INPUT.OUTPUT:STATE:K; a figure of the second DC measurement, such as
-# vil2:TAG:INPUT.OUTPUT:STATE; an output's level under input vector K of the truth table,
-# level:TAG:OUTPUT:K; and the mean period or the first swing of a ring of N stages, period:TAG:N
-# and swing:TAG:N. An index may be a loop variable of the block ($k) or a vector ($&k).
 proc measure::name {kind tag args} {
     variable point_kinds
     variable line_kinds
@@ -82,6 +77,7 @@ proc measure::name {kind tag args} {
     variable curve_kinds
     variable check_kinds
     measure::word $tag "supply tag"
+    # rings and levels
     if {$kind in $ring_kinds} {
         if {[llength $args] != 1 || ![measure::index [lindex $args 0]]} {
             error "measure name: $kind takes a number of stages, got '$args'"
@@ -97,6 +93,8 @@ proc measure::name {kind tag args} {
         measure::slot $vector
         return level:$tag:$output:$vector
     }
+
+    # arc names
     if {$kind in $point_kinds || $kind in $curve_kinds} {
         set count 4
         set takes "an input, an output, a side state and a point"
@@ -127,7 +125,6 @@ proc measure::name {kind tag args} {
     return $name
 }
 
-# the fields of a printed name; a missing or extra field is an error
 proc measure::fields {name} {
     variable point_kinds
     variable line_kinds
@@ -135,6 +132,7 @@ proc measure::fields {name} {
     variable ring_kinds
     variable curve_kinds
     variable check_kinds
+    # plain fields
     set fields [split $name :]
     set kind [lindex $fields 0]
     foreach field [lrange $fields 1 end] {
@@ -142,6 +140,8 @@ proc measure::fields {name} {
             error "measure $name has an empty or garbled field '$field'"
         }
     }
+
+    # field count by kind
     if {$kind eq "level"} {
         set count 4
     } elseif {$kind in $ring_kinds} {
@@ -170,6 +170,8 @@ proc measure::fields {name} {
         }
         return [dict create kind $kind tag $tag stages $stages]
     }
+
+    # arc names
     lassign $fields kind tag arc state point
     set pins [split $arc .]
     if {[llength $pins] != 2 || [lindex $pins 0] eq "" || [lindex $pins 1] eq ""} {
@@ -203,8 +205,7 @@ proc measure::index {value} {
     return [regexp {^(0|[1-9][0-9]*)$} $value]
 }
 
-# an index in a name being made: a number, a loop variable of the block such as $i, or a
-# vector that a while loop counts with, such as $&k
+# number, loop variable or vector
 proc measure::slot {value} {
     if {![measure::index $value] && ![regexp {^\$&?[a-z]+$} $value]} {
         error "measure name: index '$value' is neither a number nor a loop variable"

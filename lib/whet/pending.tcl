@@ -1,9 +1,8 @@
 namespace eval pending {
-    # signoff's accuracy checks, and the project's own under check:
+    # accuracy check keys
     variable accuracy {{^[^:\s]+:(arcs|reference)(:|$)} {^check:}}
 }
 
-# rows of KEY and reason; a row without a reason is garbled
 proc pending::read {path} {
     if {![file readable $path]} {
         error "pending list $path is missing"
@@ -11,6 +10,7 @@ proc pending::read {path} {
     set channel [open $path]
     set text [::read $channel]
     close $channel
+    # key and reason rows
     set rows {}
     set number 0
     foreach line [split $text \n] {

@@ -1,24 +1,22 @@
 namespace eval ring {
     variable cell sky130_fd_sc_hd__inv_1
     variable stages {11 31}
-    # the transition fixed point settles once a run moves the slew by less than this share
+    # fixed point settling share
     variable tolerance 0.005
     variable runs 10
     variable kinds {cell_rise cell_fall rise_transition fall_transition}
-    # the mean period spans rise crossings 3 to 8 of half the supply on node 0
+    # period between rise crossings
     variable first_rise 3
     variable last_rise 8
-    # node 1 must reach within a tenth of each rail within 20 stage delays
+    # swing on node 1
     variable swing_delays 20
     variable rail_fraction 0.1
-    # the first window holds the swing window and the last crossing with a quarter to spare,
-    # and doubles at most three times
+    # window sizing and retries
     variable margin 1.25
     variable tries 4
     variable steps_per_delay 10
 }
 
-# a finite positive number, or an error naming it
 proc ring::positive {value label} {
     if {![string is double -strict $value] || !($value > 0) || $value > 1e300} {
         error "$label is '$value', not a finite positive number"
@@ -33,9 +31,9 @@ proc ring::odd {stages} {
     return $stages
 }
 
-# the arc's four tables, each a row per index_1 slew of one value per index_2 load
 proc ring::arc_checked {arc} {
     variable kinds
+    # four tables present
     foreach key [list index_1 index_2 {*}$kinds] {
         if {![dict exists $arc $key]} {
             error "the ring's arc has no $key"
@@ -43,11 +41,15 @@ proc ring::arc_checked {arc} {
     }
     set slews [dict get $arc index_1]
     set loads [dict get $arc index_2]
+
+    # finite positive indices
     foreach index {index_1 index_2} {
         foreach value [dict get $arc $index] {
             ring::positive $value "a value of $index"
         }
     }
+
+    # table shapes
     foreach kind $kinds {
         set rows [dict get $arc $kind]
         if {[llength $rows] != [llength $slews]} {
@@ -71,19 +73,17 @@ proc ring::lookup {arc kind slew load} {
     table::interpolate [dict get $arc index_1] [dict get $arc index_2] [dict get $arc $kind] $slew $load
 }
 
-# one step of the transition fixed point of the tables
 proc ring::step {history} {
     variable tolerance
     variable runs
     return [effort::settle "the transition fixed point" $history $tolerance $runs]
 }
 
-# the slew at which a stage's output slew, the mean of rise_transition and fall_transition at
-# LOAD, equals its input slew, starting from the smallest slew of index_1; t_p is the mean of
-# cell_rise and cell_fall there
 proc ring::fixed_point {arc load} {
     ring::arc_checked $arc
     ring::positive $load "the ring's load"
+
+    # transition fixed point
     set slew [lindex [dict get $arc index_1] 0]
     set history {}
     while 1 {
@@ -98,6 +98,8 @@ proc ring::fixed_point {arc load} {
             break
         }
     }
+
+    # t_p at the fixed point
     set rise [ring::lookup $arc cell_rise $slew $load]
     set fall [ring::lookup $arc cell_fall $slew $load]
     set tp [expr {($rise + $fall) / 2.0}]
@@ -113,7 +115,7 @@ proc ring::predict {tp stages} {
     return [expr {1.0 / (2 * $stages * $tp)}]
 }
 
-# the effort model at h = 1, printed beside the prediction and never judged
+# effort model at unit h
 proc ring::effort_figure {tau p_inv stages} {
     ring::positive $tau "tau"
     if {![string is double -strict $p_inv] || !($p_inv >= 0) || $p_inv > 1e300} {
@@ -132,8 +134,6 @@ proc ring::compare {predicted simulated pct} {
         pass [expr {abs($error) <= $pct}]]
 }
 
-# one session: both rings of one cell at every supply of a corner spec; ESTIMATES gives t_p
-# in seconds by supply tag, which sizes the window, the step and the swing window
 proc ring::session {paths corner estimates {counts ""}} {
     variable cell
     variable stages
@@ -215,10 +215,6 @@ proc ring::vectors {session} {
     return $vectors
 }
 
-# one transient per supply holds every ring. Node 1 gives the swing, because node 0 starts at
-# its initial condition. A crossing that meas can't find prints an ngspice error, so the rise
-# crossings of node 0 are counted first and meas runs only on a ring that has enough of them.
-# A window too short for the last crossing doubles, unless a ring did not swing.
 proc ring::block {session} {
     variable first_rise
     variable last_rise
@@ -232,6 +228,7 @@ proc ring::block {session} {
     set longest [tcl::mathfunc::max {*}$stages]
     set periods [expr {$last_rise - $first_rise}]
 
+    # saved nodes and vectors
     set lines [list "set num_threads=1"]
     lappend lines "save [join [lmap count $stages {
         string cat "v([ring::node $count 0]) v([ring::node $count 1])"
@@ -240,6 +237,7 @@ proc ring::block {session} {
         lappend lines "let $vector = 0"
     }
 
+    # one supply at a time
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
         set estimate [dict get $session estimates $tag]
@@ -252,6 +250,7 @@ proc ring::block {session} {
                 lappend lines "let $prefix$count = 0"
             }
         }
+        # window and step
         lappend lines "let window = [control::number $window]"
         lappend lines "let step = [control::number [expr {$estimate / $steps_per_delay}]]"
         set top [control::number [expr {(1 - $rail_fraction) * $supply}]]
@@ -262,6 +261,7 @@ proc ring::block {session} {
         foreach count $stages {
             set first [ring::node $count 0]
             set second [ring::node $count 1]
+            # take the swing from node 1 because node 0 starts at its initial condition
             lappend lines "  meas tran m_high max v($second) from=0 to=$swing_end"
             lappend lines "  meas tran m_low min v($second) from=0 to=$swing_end"
             lappend lines "  let high_$count = m_high" "  let low_$count = m_low"
@@ -270,13 +270,17 @@ proc ring::block {session} {
             lappend lines "  let above = v($first) gt $half"
             lappend lines "  let last = length(above) - 1" "  let prev = last - 1"
             lappend lines "  let rises_$count = mean(above\[1,\$&last\] * (1 - above\[0,\$&prev\])) * last"
+            # run meas only on a ring with enough rise crossings, because a meas that finds none
+            # prints an ngspice error
             lappend lines "  if rises_$count < [expr {$last_rise - 0.5}]" "    let bad = bad + 1" "  else"
             lappend lines "    meas tran m_first when v($first)=$half rise=$first_rise"
             lappend lines "    meas tran m_last when v($first)=$half rise=$last_rise"
             lappend lines "    let period_$count = (m_last - m_first) / $periods" "  end"
         }
+        # stop or double the window
         lappend lines "  destroy all" "  if flat > 0" "    break" "  end" "  if bad > 0" "    let window = window * 2" "  end" "end"
 
+        # swing and period
         foreach count $stages {
             set swing [measure::name swing $tag $count]
             set period [measure::name period $tag $count]
@@ -301,7 +305,6 @@ proc ring::expected {session} {
     return $names
 }
 
-# a job for run::sessions, whose state keeps the values of its one pass
 proc ring::job {name folder session files spiceinit} {
     return [dict create name $name folder $folder circuit [ring::circuit $session] \
         files $files spiceinit $spiceinit next [list ring::next $session] state {}]
@@ -314,12 +317,10 @@ proc ring::next {session entry last} {
     return [list $entry [dict create block [ring::block $session] expected [ring::expected $session]]]
 }
 
-# the ring of each corner, its window sized by the fixed point of inv_1's own tables, run in one
-# session per spec with the model files of the cell sessions; a ring that can't be predicted or
-# run keeps its error
 proc ring::stage {run corners} {
     variable cell
     set paths [dict get $run paths]
+    # fixed point per corner
     set rings [dict create]
     set estimates [dict create]
     foreach corner $corners {
@@ -333,6 +334,7 @@ proc ring::stage {run corners} {
         dict set estimates [dict get $corner spec] [control::supply_tag [dict get $corner supply]] [dict get $fixed tp]
     }
 
+    # one session per spec
     set jobs {}
     dict for {spec tags} $estimates {
         set members [lsearch -all -inline -exact -index 1 [lmap corner $corners {list $corner [dict get $corner spec]}] $spec]
@@ -353,6 +355,7 @@ proc ring::stage {run corners} {
     }
     set results [run::sessions $jobs [dict get $run workers] [flow::path $run cache]]
 
+    # figures or errors
     set costs {}
     foreach job $jobs {
         set result [dict get $results [dict get $job name]]
@@ -373,7 +376,6 @@ proc ring::stage {run corners} {
     return [dict create figures $rings costs $costs]
 }
 
-# period, frequency and swing of every ring by supply tag and number of stages
 proc ring::figures {session values} {
     set figures [dict create]
     foreach supply [dict get $session supplies] {

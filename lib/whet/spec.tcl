@@ -1,6 +1,6 @@
 namespace eval spec {}
 
-# a plain decimal number, so that units, hex, Inf and NaN are refused
+# refuse units, hex, Inf, NaN
 proc spec::is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
@@ -25,6 +25,7 @@ proc spec::load {path} {
     set text [read $channel]
     close $channel
 
+    # key and number per line
     set bounds [dict create]
     set lines [dict create]
     set number 0
@@ -40,6 +41,7 @@ proc spec::load {path} {
         if {![spec::is_number $value]} {
             error "$path:$number: $key: \"$value\" is not a plain number"
         }
+        # no repeated key
         if {[dict exists $lines $key]} {
             error "$path:$number: $key repeated, first on line [dict get $lines $key]"
         }

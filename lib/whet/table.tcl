@@ -5,9 +5,9 @@ namespace eval table {
     variable points 7
     variable kinds {cell_rise cell_fall rise_transition fall_transition}
     variable delays {cell_rise cell_fall}
-    # an output within this share of the supply of the rail that its function gives
+    # truth level tolerance
     variable truth_fraction 0.1
-    # refinement below half the arc bound, and the arc bound itself after the last pass
+    # bounds as fraction and floor
     variable refine_bound {0.025 1e-12}
     variable arc_bound {0.05 2e-12}
     variable passes 3
@@ -25,7 +25,6 @@ proc table::geometric {low high count} {
     return $values
 }
 
-# the grid's size, the refinement passes and both bounds, which a run may replace
 proc table::settings {} {
     variable points
     variable passes
@@ -53,14 +52,13 @@ proc table::centre {low high} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# the axes of each supply and output from the sizing pass: the slowest arc and side state,
-# whose output slew reaches the largest table slew at the smallest load, sets the load axis,
-# so max_transition holds up to max_capacitance in every state
 proc table::size {session values} {
     set axes [dict create]
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
         foreach output [dict get $session outputs] {
+            # the state that reaches the largest slew at the smallest load sets the load axis, so that
+            # max_transition holds up to max_capacitance in every state
             set slowest {}
             foreach arc [dict get $session arcs] {
                 if {[dict get $arc output] ne $output} {
@@ -80,6 +78,8 @@ proc table::size {session values} {
             if {$slowest eq ""} {
                 error "output $output of [dict get $session cell] has no arc to size it by"
             }
+
+            # load axis up to cmax
             set cmax [dict get $slowest cmax]
             if {$cmax <= [dict get $session load_min]} {
                 error "output $output of [dict get $session cell] reaches the largest slew at $cmax F, not above the smallest load"
@@ -93,8 +93,6 @@ proc table::size {session values} {
     return $axes
 }
 
-# the truth table: every output of every input vector within a tenth of the supply of the
-# rail that the function gives, checked before any timing run
 proc table::truth {session values} {
     variable truth_fraction
     foreach supply [dict get $session supplies] {
@@ -115,9 +113,6 @@ proc table::truth {session values} {
     return
 }
 
-# every value of a pass filed under its kind, supply, arc and side state and keyed by its point;
-# a transition is the time between the slew thresholds divided by the derate, as the input
-# ramp is built
 proc table::collect {store session values} {
     set derate [dict get $session derate]
     dict for {name value} $values {
@@ -130,6 +125,8 @@ proc table::collect {store session values} {
         set arcname [dict get $fields input].[dict get $fields output]
         set state [dict get $fields state]
         set k [dict get $fields point]
+
+        # the run it belongs to
         if {![dict exists $session runs $tag $arcname $state]} {
             error "measure $name belongs to no run of the pass"
         }
@@ -137,6 +134,8 @@ proc table::collect {store session values} {
         if {$k >= [llength $points]} {
             error "measure $name lies past the [llength $points] points of its run"
         }
+        # a transition is the time between the slew thresholds divided by the derate, as the input
+        # ramp is built
         if {$kind in {rise_transition fall_transition}} {
             set value [expr {$value / $derate}]
         }
@@ -149,7 +148,7 @@ proc table::arcname {arc} {
     return [dict get $arc input].[dict get $arc output]
 }
 
-# the corners, edge centres and centre of each output's grid, the centre fifth
+# fifth probe at the centre
 proc table::probes {axes} {
     set probes [dict create]
     dict for {tag outputs} $axes {
@@ -168,7 +167,6 @@ proc table::probes {axes} {
     return $probes
 }
 
-# every side state of every arc at the probe points
 proc table::probe_runs {session probes} {
     set runs [dict create]
     dict for {tag outputs} $probes {
@@ -182,8 +180,6 @@ proc table::probe_runs {session probes} {
     return $runs
 }
 
-# the slowest of STATES at one point, and the spread between fastest and slowest; empty where
-# a state has no value there
 proc table::slowest {store kind tag arcname states slew load} {
     set found {}
     set key [table::key $slew $load]
@@ -198,7 +194,6 @@ proc table::slowest {store kind tag arcname states slew load} {
     return [list $high [expr {$high - [tcl::mathfunc::min {*}$found]}]]
 }
 
-# the states that are slowest in any kind at one of POINTS, every state of a tie included
 proc table::slowest_states {store tag arcname states points} {
     variable kinds
     set slowest {}
@@ -219,7 +214,7 @@ proc table::slowest_states {store tag arcname states points} {
     return [lsort -integer -unique $slowest]
 }
 
-# the states that run the full grid: those slowest at any probe point
+# states for the full grid
 proc table::chosen {store session probes} {
     set chosen [dict create]
     dict for {tag outputs} $probes {
@@ -233,7 +228,6 @@ proc table::chosen {store session probes} {
     return $chosen
 }
 
-# each supply and arc with the axes of the arc's output, as {tag arc arcname slews loads}
 proc table::arcs {session axes} {
     set arcs {}
     dict for {tag outputs} $axes {
@@ -245,7 +239,6 @@ proc table::arcs {session axes} {
     return $arcs
 }
 
-# grid points of the chosen states that no pass has run yet
 proc table::grid_runs {store session axes chosen} {
     set runs [dict create]
     foreach item [table::arcs $session $axes] {
@@ -268,7 +261,6 @@ proc table::grid_runs {store session axes chosen} {
     return $runs
 }
 
-# the states slowest at the four corners of interval I, J, all of them where the corners disagree
 proc table::centre_states {store tag arcname chosen slews loads i j} {
     set corners {}
     foreach slew [lrange $slews $i $i+1] {
@@ -279,7 +271,6 @@ proc table::centre_states {store tag arcname chosen slews loads i j} {
     return [table::slowest_states $store $tag $arcname $chosen $corners]
 }
 
-# centres whose slowest corner states have not run there yet
 proc table::centre_runs {store session axes chosen} {
     set runs [dict create]
     foreach item [table::arcs $session $axes] {
@@ -320,7 +311,7 @@ proc table::matrix {store kind tag arcname states slews loads} {
     return $rows
 }
 
-# bilinear interpolation inside the table, the last interval serving a point on the far edge
+# bilinear interpolation
 proc table::interpolate {xs ys rows x y} {
     set i [table::interval $xs $x]
     set j [table::interval $ys $y]
@@ -359,8 +350,7 @@ proc table::outside {value reference bound} {
     return [expr {$error > max($fraction * abs($reference), $floor)}]
 }
 
-# the error of linear interpolation at the middle of interval K of one row, from the second
-# divided differences of the triples on either side of it
+# bend from second differences
 proc table::bend {xs values k} {
     set largest 0.0
     foreach first [list [expr {$k - 1}] $k] {
@@ -378,9 +368,6 @@ proc table::bend {xs values k} {
     return $largest
 }
 
-# every interval whose bilinear interpolation misses the run at its centre by more than BOUND,
-# with the axis to split; the table holds the chosen states and the centre those slowest at
-# the interval's corners
 proc table::review {store session axes chosen bound} {
     variable kinds
     set misses {}
@@ -388,12 +375,15 @@ proc table::review {store session axes chosen bound} {
         lassign $item tag arc arcname slews loads
         set output [dict get $arc output]
         set states [dict get $chosen $tag $arcname]
+        # states each centre needs
         set required [dict create]
         foreach i [control::range [expr {[llength $slews] - 1}]] {
             foreach j [control::range [expr {[llength $loads] - 1}]] {
                 dict set required $i,$j [table::centre_states $store $tag $arcname $states $slews $loads $i $j]
             }
         }
+
+        # centres against interpolation
         foreach kind $kinds {
             set rows [table::matrix $store $kind $tag $arcname $states $slews $loads]
             foreach i [control::range [expr {[llength $slews] - 1}]] {
@@ -409,6 +399,8 @@ proc table::review {store session axes chosen bound} {
                     if {![table::outside $interpolated $simulated $bound]} {
                         continue
                     }
+
+                    # bend along each axis
                     set alongslew 0.0
                     foreach column [list $j [expr {$j + 1}]] {
                         set values [lmap row $rows {lindex $row $column}]
@@ -418,7 +410,8 @@ proc table::review {store session axes chosen bound} {
                     foreach index [list $i [expr {$i + 1}]] {
                         set alongload [expr {max($alongload, [table::bend $loads [lindex $rows $index] $j])}]
                     }
-                    # the axis with the larger bend, or both where neither explains the miss
+                    # split along the axis with the larger bend, or both when neither bend reaches a quarter of
+                    # the miss
                     set error [expr {abs($interpolated - $simulated)}]
                     set larger [expr {max($alongslew, $alongload)}]
                     set both [expr {$larger < $error / 4}]
@@ -435,7 +428,6 @@ proc table::review {store session axes chosen bound} {
     return $misses
 }
 
-# each missed interval split on the axes its review named
 proc table::refine {axes misses} {
     foreach miss $misses {
         set tag [dict get $miss tag]
@@ -450,11 +442,11 @@ proc table::refine {axes misses} {
     return $axes
 }
 
-# Liberty entries of one cell at one supply
 proc table::cell {store session axes chosen probes supply celldict area} {
     variable kinds
     variable delays
     set tag [control::supply_tag $supply]
+    # output pins
     set pins [dict create]
     foreach output [dict get $session outputs] {
         set axis [dict get $axes $tag $output]
@@ -463,6 +455,7 @@ proc table::cell {store session axes chosen probes supply celldict area} {
             max_transition [lindex [dict get $axis slews] end] max_capacitance [lindex [dict get $axis loads] end]]
     }
 
+    # timing arcs
     set arcs {}
     set spreads {}
     set largest [dict create]
@@ -500,6 +493,7 @@ proc table::cell {store session axes chosen probes supply celldict area} {
         lappend spreads [list $input $output {*}$spread]
     }
 
+    # input pins
     dict for {input capacitance} [table::pin_capacitances $store $session $probes $tag $supply] {
         dict set pins $input [dict merge [dict create direction input] $capacitance \
             [dict create max_transition [dict get $largest $input]]]
@@ -507,7 +501,6 @@ proc table::cell {store session axes chosen probes supply celldict area} {
     return [dict create area $area pins $pins arcs $arcs spreads $spreads]
 }
 
-# each input's capacitance, rise_capacitance and fall_capacitance as Liberty gives them
 proc table::pin_capacitances {store session probes tag supply} {
     set capacitance [table::capacitance $store $session $probes $tag $supply]
     set pins [dict create]
@@ -523,14 +516,12 @@ proc table::pin_capacitances {store session probes tag supply} {
     return $pins
 }
 
-# charge over swing at the centre of the grid, the largest over arcs and side states, each edge
-# from its own transient; the source delivers charge on the rising edge and takes it back on the
-# falling one, so a charge of the other sign fails the point
 proc table::capacitance {store session probes tag supply} {
     set capacitance [dict create]
     foreach arc [dict get $session arcs] {
         set input [dict get $arc input]
         set arcname [table::arcname $arc]
+        # centre probe
         set point [lindex [dict get $probes $tag [dict get $arc output]] 4]
         set key [table::key {*}$point]
         foreach stateindex [control::range [llength [dict get $arc states]]] {
@@ -540,6 +531,8 @@ proc table::capacitance {store session probes tag supply} {
                     error "[dict get $session cell]: $arcname side state $stateindex has no charge_$edge at the centre of the grid"
                 }
                 set charge [dict get $store $entry $key]
+                # the source delivers charge on a rising edge and takes it back on a falling one, so a charge
+                # of the other sign fails the point
                 if {$sign * $charge <= 0} {
                     error "[dict get $session cell]: charge_$edge of $arcname side state $stateindex at slew [lindex $point 0], load [lindex $point 1] is $charge C, of the wrong sign for a $edge edge"
                 }

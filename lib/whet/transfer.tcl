@@ -1,5 +1,5 @@
 namespace eval transfer {
-    # the magnitude of the slope at which V_IL and V_IH are read
+    # unity-gain slope magnitude
     variable unity 1
     variable figures {vil vih vm nm_l nm_h}
 }
@@ -8,15 +8,14 @@ proc transfer::finite {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) <= 1.7976931348623157e308}
 }
 
-# the inputs at which VALUE crosses TARGET, by linear interpolation between the two points
-# around each change of side; a point exactly on the target is no crossing by itself, so a
-# slope that touches the target and turns back is not counted
 proc transfer::crossings {points target} {
     set found {}
     set last ""
     foreach point $points {
         lassign $point x value
         set side [expr {$value > $target ? 1 : ($value < $target ? -1 : 0)}]
+        # a point exactly on the target is no crossing by itself, so a curve that touches the target
+        # and turns back is not counted
         if {$side == 0} {
             continue
         }
@@ -29,10 +28,9 @@ proc transfer::crossings {points target} {
     return $found
 }
 
-# V_IL, V_IH, V_M, V_OH, V_OL and both noise margins of one transfer curve; the points may
-# come in any order of input
 proc transfer::analyse {vin vout sense supply} {
     variable unity
+    # target slope by sense
     switch -- $sense {
         negative_unate {set target [expr {-$unity}]}
         positive_unate {set target $unity}
@@ -47,6 +45,8 @@ proc transfer::analyse {vin vout sense supply} {
     if {[llength $vin] < 3} {
         error "transfer curve needs three points or more, got [llength $vin]"
     }
+
+    # points sorted by input
     set points {}
     set k 0
     foreach x $vin y $vout {
@@ -80,7 +80,7 @@ proc transfer::analyse {vin vout sense supply} {
     set vil [tcl::mathfunc::min {*}$crossings]
     set vih [tcl::mathfunc::max {*}$crossings]
 
-    # rails at the sweep ends, and the switching threshold
+    # rails and switching threshold
     set first [lindex $points 0 1]
     set final [lindex $points end 1]
     if {$sense eq "negative_unate"} {
@@ -116,7 +116,6 @@ proc transfer::supply {session tag} {
     error "[dict get $session cell] is not run at supply $tag"
 }
 
-# the points {inputs outputs} of one sweep from the parsed transfer pass
 proc transfer::curve {session tag values arc stateindex} {
     set supply [transfer::supply $session $tag]
     set vin [control::dc_inputs $supply]
@@ -131,7 +130,6 @@ proc transfer::curve {session tag values arc stateindex} {
     return [list $vin $vout]
 }
 
-# the first measurement's figures of one arc and side state
 proc transfer::figures {session tag values arc stateindex} {
     lassign [transfer::curve $session $tag $values $arc $stateindex] vin vout
     set state [lindex [dict get $arc states] $stateindex]
@@ -141,8 +139,6 @@ proc transfer::figures {session tag values arc stateindex} {
     return [transfer::analyse $vin $vout [dict get $state sense] [transfer::supply $session $tag]]
 }
 
-# the windows of the second measurement from the first one's figures, by supply tag,
-# arc name and side state
 proc transfer::windows {results} {
     set windows [dict create]
     dict for {tag arcs} $results {
@@ -157,7 +153,6 @@ proc transfer::windows {results} {
     return $windows
 }
 
-# the second measurement's figures of one arc and side state from the parsed check pass
 proc transfer::checked {tag values arc stateindex} {
     set figures [dict create]
     foreach kind {vil2 vih2 vm2 voh2 vol2} {
@@ -172,8 +167,6 @@ proc transfer::checked {tag values arc stateindex} {
     return $figures
 }
 
-# the side state with the smaller of its two noise margins least, from figures by state
-# index; the lowest index wins a tie
 proc transfer::worst {states} {
     if {[dict size $states] == 0} {
         error "no side state to judge"
@@ -194,7 +187,6 @@ proc transfer::worst {states} {
     return [lindex $worst 0]
 }
 
-# each figure of the first measurement against the second, the difference in mV
 proc transfer::compare {first second bound_mv} {
     variable figures
     if {![transfer::finite $bound_mv] || $bound_mv <= 0} {
