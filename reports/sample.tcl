@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+# Generates the Liberty samples of one cell that reports/README.md lists.
 # usage: tclsh reports/sample.tcl LIBERTY CELL OUTPUT
 
 lassign $argv source cell output
