@@ -7,7 +7,15 @@
 | check.tt_025C_1v80.txt | `bin/whet check tt_025C_1v80 > reports/check.tt_025C_1v80.txt`, run on the build of `.ci/run` of revision 8b6d774 on a fresh clone pinned to two cores |
 | check.sf_025C_1v80.txt | `bin/whet check sf_025C_1v80 > reports/check.sf_025C_1v80.txt`, on the same build |
 | edges-and-sessions.md | written from the build/times files, signoff's report.json and signoff's reference CSV of the `.ci/run` of revisions db1fc8b and 8b6d774, run side by side on fresh clones, each on two cores of its own |
+| ci-times.md | the stage times printed by `.ci/run` of revisions 85857ef to 7810ee2, each on a fresh clone pinned to two cores |
+| live-sessions.md | `whet anchor tt_025C_1v80` and `whet characterise sf_025C_1v80` on the inverter family by revisions f63191f and e1f2fa0, side by side on two cores each, and `signoff run` on their libraries |
+| side-state-sessions.md | the sessions of the `.ci/run` of revision e4f65f3, and the kit medians of the runs of e4f65f3 and e811e7a |
+| effort-figures.md | the effort, DC transfer and ring figures of the `.ci/run` of revisions e811e7a, 992191f, 8b6d774 and 7810ee2 |
+| test-figures.md | the figures that the accuracy tests printed in the `.ci/run` of revision 7810ee2, and a run of tests/effort_accuracy.test at revision b266825 |
+| timestep-trial.md | `tclsh reports/timestep-trial.tcl` at revision 7810ee2 on cores 4 and 5 |
+| side-state-spread.md | `tclsh reports/side-state-spread.tcl` on the build folder of the `.ci/run` of revision 7810ee2 |
+| ff-probe.md | `sh reports/ff-probe.sh` with revisions f63191f, e1f2fa0 and 7810ee2 on cores 4 and 5, which runs `whet anchor ff_n40C_1v95 -cells inv_1,inv_8`, then `signoff run reports/ff_n40C_1v95.toml` in each revision's worktree, then `tclsh reports/ff-probe.tcl` |
 
-Each sample keeps the library's header, whose comment names the command and revision that wrote it (with any uncommitted change and any untracked file under corners/ and cells/), and one cell. Both libraries of that run ended in SIGNOFF PASS (signoff/hd_anchor.toml and signoff/hd_corners.toml), and the kit median error at the anchor was 7.71% over 4108 entries against a limit of 25%.
+Each Markdown report names the revision, command and machine arrangement of its figures, and each script under reports/ says at its top which report it generates. Each sample keeps the library's header, whose comment names the command and revision that wrote it (with any uncommitted change and any untracked file under corners/ and cells/), and one cell. Both libraries of that run ended in SIGNOFF PASS (signoff/hd_anchor.toml and signoff/hd_corners.toml), and the kit median error at the anchor was 7.71% over 4108 entries against a limit of 25%.
 
 Each check report is the whole output of `whet check` on that corner's effort file: its first line names the file and the command and revision that wrote it, then tau, p_inv, gamma, the FO4 slew, g and p of every input and output edge with the largest residual of its fit, every unseen point, R_eff, second pin capacitance and noise margin comparison against its bound, the worst side state of each arc, the worst unseen point and both rings. Both ended with every figure within its bound.

@@ -43,7 +43,7 @@ A point is one slew and load of one arc and side state. Before, a point was one 
 | a221oi_1 | sf_025C_1v80 | 2986 / 3209 | 2986 / 6418 | 502.2 / 529.7 | 3 (3) / 1 (1) |
 | all eight | sf_025C_1v80 | 9215 / 9293 | 9216 / 18587 | 1447.0 / 1405.7 | 26 / 9 |
 
-A point costs about what it did, although it now holds two transients, because each edge sets its ramp and load with `alter` and a block resets the circuit once per arc and side state. The first per-edge revision, cbf5166, reset the circuit before every transient. Its `.ci/run`, alone on cores 4 and 5 with other jobs on other cores, took 2666 s, and the eight cells took 1700.5 core seconds at tt_025C_1v80 and 1875.3 at sf_025C_1v80 for the same transients. A batch trial outside the tests put a reset at 22 ms against 28 ms for a whole transient of a221oi_1 at 86 ps and 5 fF.
+A point costs about what it did, although it now holds two transients, because each edge sets its ramp and load with `alter` and a block resets the circuit once per arc and side state. The first per-edge revision, cbf5166, reset the circuit before every transient. Its `.ci/run`, alone on cores 4 and 5 with other jobs on other cores, took 2666 s, and the eight cells took 1700.5 core seconds at tt_025C_1v80 and 1875.3 at sf_025C_1v80 for the same transients. A batch trial outside the tests, 200 of each, put a reset at 22 ms against 28 ms for a whole transient of a221oi_1 at 86 ps and 5 fF. The revision and machine arrangement of that trial were not recorded.
 
 ## Agreement with signoff
 

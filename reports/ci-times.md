@@ -1,0 +1,28 @@
+# CI times
+
+Every run below is `.ci/run` on a fresh clone with an empty HOME, pinned to two cores with `taskset`. The stages are those that `.ci/run` prints (`ci stage NAME N s`): the unit tests (`tclsh tests/all.tcl`), `whet anchor tt_025C_1v80` and `whet characterise sf_025C_1v80` on the CI cells, `whet check` at both corners, and `signoff run` on both configurations. The runs were made at different times on a shared machine, so a difference in time between two revisions is not put down to their change unless they ran side by side.
+
+| revision | change | unit tests (s) | anchor (s) | sf_025C_1v80 (s) | whet check (s) | signoff (s) | total (s) |
+|---|---|---|---|---|---|---|---|
+| 85857ef | live sessions | 46 | 315 | 369 | | 14 | 744 |
+| 886bc79 | CI script | | | | | | 889 |
+| b9362f2 | the sizing pass | 68 | 230 | 284 | | 12 | 595 |
+| e4f65f3 | truth table, probes, nand3_1, nor2_4 and a221oi_1 | 89 | 806 | 925 | | 24 | 1844 |
+| b77db7e | sessions start with the cell that has the most arc and side-state pairs | 98 | 626 | 734 | | 19 | 1477 |
+| e811e7a | effort stage, `whet check`, two planted faults | 154 | 552 | 624 | under 1 | 246 | 1577 |
+| 992191f | DC transfer, rings, the unity_gain_half fault | 222 | 628 | 756 | 1 | 276 | 1883 |
+| db1fc8b | | 227 | 755 | 799 | 0 | 278 | 2059 |
+| 8b6d774 | per-edge transients, one session per cell | 272 | 718 | 773 | 1 | 303 | 2067 |
+| 7810ee2 | | 275 | 806 | 893 | 0 | 289 | 2263 |
+
+The inverter family alone made up the CI cells up to b9362f2, and the eight cells of the anchor's configuration from e4f65f3 on. The run of b9362f2, which added the sizing pass, had the transients per cell of reports/live-sessions.md. The run of 85857ef was pinned with `taskset -c 0,1`, and the core pairs of the runs from 886bc79 to 992191f were not recorded. The pair of db1fc8b and 8b6d774 ran side by side (reports/edges-and-sessions.md gives their arrangement and stages). The runs of db1fc8b, 8b6d774 and 7810ee2 exited 0. The run of 7810ee2 was pinned with `taskset -c 0,1`, and its log gives 282 s for signoff hd_anchor and 7 s for signoff hd_corners.
+
+## Notes by revision
+
+In the run of e4f65f3, a221oi_1 started last of the eight sessions and ran alone at the end. Revision b77db7e starts sessions with the cell that has the most arc and side-state pairs, and its run had the same transients and refinement points per cell (reports/side-state-sessions.md).
+
+In the run of e811e7a, the anchor's 552 s hold 62 s of effort stage and sf_025C_1v80's 624 s hold 77 s. Of its 246 s of sign-off, 232 s were the two planted faults. In the run of 992191f, the anchor's 628 s hold 109 s of effort stage and sf_025C_1v80's 756 s hold 156 s, and 261 s of its 276 s of sign-off were the three planted faults.
+
+Revision cbf5166, the first with per-edge transients, reset the circuit before every transient. Its `.ci/run`, alone on cores 4 and 5 with other jobs on other cores, took 2666 s (reports/edges-and-sessions.md).
+
+In the run of 7810ee2, the stage lines of build/times give 780.1 s of sessions and 18.1 s of effort stage (the effort files and the ring session) for the anchor, and 869.6 s and 14.4 s for sf_025C_1v80.

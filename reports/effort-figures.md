@@ -1,0 +1,64 @@
+# Effort, DC transfer and ring figures of CI runs
+
+Each run below is `.ci/run` on a fresh clone with an empty HOME, pinned to two cores (reports/ci-times.md). The effort files are those of `whet anchor tt_025C_1v80` and `whet characterise sf_025C_1v80` on the eight CI cells, and the checks are `whet check tt_025C_1v80` and `whet check sf_025C_1v80` on them.
+
+## Effort figures
+
+The run of revision e811e7a, which adds the effort stage, wrote these figures, and `whet check` passed every one of its 110 figures at each corner. Its effort stage took 61.7 s at tt_025C_1v80 and 76.5 s at sf_025C_1v80, with 17 model loads at each corner. The run of revision 992191f, which adds the DC transfer and the ring, gave the same figures.
+
+| figure | tt_025C_1v80 | sf_025C_1v80 |
+|---|---|---|
+| FO4 slew (runs) | 66.70 ps (3) | 74.94 ps (3) |
+| tau_rise, tau_fall, tau | 15.363, 7.332, 11.347 ps | 18.307, 7.182, 12.744 ps |
+| p_inv_rise, p_inv_fall, p_inv | 2.605, 3.618, 2.932 | 2.584, 3.151, 2.744 |
+| gamma | 0.309 | 0.308 |
+| R_eff against tau, the largest miss | -1.98% (inv_1) | -2.93% (inv_1) |
+| second pin capacitance, the largest miss | +0.66% (a221oi_1 A1) | +0.57% (a221oi_1 A1) |
+| worst unseen point | inv_8 A fall, h = 2.5, -1.42 ps against 2.31 ps | inv_4 A fall, h = 2.5, -1.57 ps against 2.11 ps |
+
+In that run, at each corner 60 of the 90 unseen points ran slower than predicted, by up to 1.42 ps at tt_025C_1v80 and 1.73 ps at sf_025C_1v80, and the rest faster, by up to 0.59 and 0.77 ps. The inverters' falling output bends below the family's line at small h. At h = 1 inv_1 fell in 31.16 ps against 33.86 ps on the line at tt_025C_1v80 (-8.7%) and in 26.32 ps against 29.81 ps at sf_025C_1v80 (-13.3%), while the largest rise residual was 0.10%. The worst unseen points sit on that bend, and they pass through the 2 ps floor of the bound.
+
+The FO4 slew settled after three runs at both corners. With one transient per input edge, as every run since revision 8b6d774 has, that is 12 transients of the FO4 inverter in each session: four for sizing, two at the centre of its grid and two for each of the three runs.
+
+The run of revision 8b6d774, with per-edge transients and every effort pass in the cell's own session, moved the FO4 slews, tau and p_inv above by at most 0.03 ps and 0.001, R_eff by at most 0.03 percentage point, and the worst unseen points not at all to the digits printed. Each corner's FO4 slew was found in 8 sessions with a spread of 0% (66.68 ps at tt_025C_1v80, 74.97 ps at sf_025C_1v80). The second pin capacitance came closer: a221oi_1's A1 took 2.026 fF by charge over swing at tt_025C_1v80 against 2.016 fF before, and the largest miss was +0.17% (a221oi_1 A1) at tt_025C_1v80 and +0.12% at sf_025C_1v80. That run's `whet check` output, 267 figures within their bounds at each corner, is committed as reports/check.tt_025C_1v80.txt and reports/check.sf_025C_1v80.txt.
+
+The run of revision 7810ee2 printed these effort summaries in its log of `whet anchor` and `whet characterise`.
+
+| figure | tt_025C_1v80 | sf_025C_1v80 |
+|---|---|---|
+| tau (rise, fall) | 11.347 ps (15.362, 7.331) | 12.746 ps (18.308, 7.183) |
+| p_inv | 2.932 | 2.745 |
+| gamma | 0.309 | 0.308 |
+| FO4 slew | 66.68 ps in 8 sessions, spread 0% | 74.97 ps in 8 sessions, spread 0% |
+| worst unseen point | inv_8 A fall, h = 2.5, -1.41 ps against 2.31 ps | inv_4 A fall, h = 2.5, -1.57 ps against 2.11 ps |
+
+## DC transfer
+
+In the run of revision 992191f the two measurements agreed within 1.13 mV at tt_025C_1v80 and 0.93 mV at sf_025C_1v80 over all 155 figures of each corner. The worst side state of each arc of three cells gave these figures (V_M, NM_L and NM_H in volts).
+
+| arc (worst side state) | V_M tt | NM_L tt | NM_H tt | V_M sf | NM_L sf | NM_H sf |
+|---|---|---|---|---|---|---|
+| inv_1 A (0) | 0.7972 | 0.6959 | 0.9242 | 0.7150 | 0.6115 | 1.0117 |
+| nand3_1 A (0) | 0.8092 | 0.7075 | 0.9113 | 0.7255 | 0.6216 | 1.0005 |
+| nand3_1 B (0) | 0.8049 | 0.7238 | 0.9153 | 0.7212 | 0.6358 | 1.0040 |
+| nand3_1 C (0) | 0.7998 | 0.7214 | 0.9196 | 0.7164 | 0.6338 | 1.0078 |
+| a221oi_1 A1 (1) | 0.7928 | 0.6853 | 0.9452 | 0.7058 | 0.5990 | 1.0362 |
+| a221oi_1 A2 (1) | 0.7882 | 0.7043 | 0.9489 | 0.7015 | 0.6159 | 1.0392 |
+| a221oi_1 B1 (2 at tt, 1 at sf) | 0.7841 | 0.6823 | 0.9527 | 0.6971 | 0.5960 | 1.0437 |
+| a221oi_1 B2 (2 at tt, 1 at sf) | 0.7796 | 0.7014 | 0.9564 | 0.6930 | 0.6128 | 1.0468 |
+| a221oi_1 C1 (4) | 0.7759 | 0.6745 | 0.9480 | 0.6926 | 0.5891 | 1.0366 |
+
+The second measurement sweeps a window of 50 mV either side of each crossing of the first. In the faults check of signoff hd_anchor in the run of revision 7810ee2, the unity_gain_half fault moved Whet's V_IL by up to 36.76 mV (a221oi_1 A1 to Y in side state 1, 0.6485 V against 0.6853 V by ngspice's own measure), by 33.54 mV on nand3_1 and 30.25 mV on inv_1, and ngspice's measure found every one of those crossings inside its window. The method formerly gave 35 mV as the largest shift on a221oi_1, from a run that was not recorded.
+
+## Ring oscillator
+
+In the run of revision 992191f the fixed point settled in three steps at both corners.
+
+| corner | slew | t_p | N | predicted | simulated | error | effort model |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 19.85 ps | 26.66 ps | 11 | 1.7049 GHz | 1.7155 GHz | -0.62% | 1.0187 GHz |
+| tt_025C_1v80 | 19.85 ps | 26.66 ps | 31 | 0.6050 GHz | 0.6087 GHz | -0.62% | 0.3615 GHz |
+| sf_025C_1v80 | 22.03 ps | 28.83 ps | 11 | 1.5765 GHz | 1.6335 GHz | -3.49% | 0.9526 GHz |
+| sf_025C_1v80 | 22.03 ps | 28.83 ps | 31 | 0.5594 GHz | 0.5796 GHz | -3.49% | 0.3380 GHz |
+
+The effort model's figure is 41% below the direct run at both corners, because a ring stage sees an FO1 edge rather than the FO4 slew. In the run of revision 7810ee2, tests/ring.test printed the same rings to the digits above during the unit tests, each fixed point after three runs. The effort summaries of its `whet anchor` and `whet characterise` printed 1.7052 GHz predicted against 1.7155 GHz simulated (-0.60%) for N = 11 and 0.6051 GHz against 0.6087 GHz (-0.60%) for N = 31 at tt_025C_1v80, and 1.5759 GHz against 1.6335 GHz (-3.52%) and 0.5592 GHz against 0.5796 GHz (-3.53%) at sf_025C_1v80.

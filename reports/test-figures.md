@@ -1,0 +1,30 @@
+# Figures of the accuracy tests
+
+Several test files compare Whet with a second simulation of their own and print the figures that they compare. This report gives those figures from two runs.
+
+## The unit tests of the CI run of 7810ee2
+
+`.ci/run` of revision 7810ee2 on a fresh clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), ran `tclsh tests/all.tcl` in 275 s with 655 cases passed, none failed and 3 skipped under listedMiss. The files printed these figures.
+
+| test file | figure | Whet | second simulation |
+|---|---|---|---|
+| ac.test | inv_1's C_par, input low and high, at tt_025C_1v80 | 0.6679 and 0.6039 fF by the AC sweep | 0.6618 and 0.6024 fF by a triangle drive |
+| accuracy.test | nor2_4 A to Y rise at 86.6 ps and 5 fF | 89.197 ps | 89.136 ps from a single edge, 87.388 ps (2.0% fast) after a fall in one transient |
+| accuracy.test | nor2_4's stack node at the second edge of one transient holding both | | 0.8044 V against 0.4786 V at DC |
+| accuracy.test | inv_1 at 20 ps and 5 fF with a first window far too short, fall and rise | 29.223 and 56.700 ps, after 5 transients | 29.213 and 56.688 ps with the sizing line's window, in 2 transients |
+| effort_accuracy.test | FO4 slew | 66.6817 ps | 66.5473 ps (-0.20%, bound 2%) |
+| effort_accuracy.test | tau_rise and p_inv_rise of inv_4 from h = 2 and 6 | 15.3622 ps, 2.6047 | 15.3875 ps, 2.5979 |
+| effort_accuracy.test | tau_fall and p_inv_fall of inv_4 from h = 2 and 6 | 7.3308 ps, 3.6181 | 7.1849 ps (-1.99%, bound 3%), 3.8324 (+5.92%, bound 8%) |
+| effort_accuracy.test | gamma of inv_1, and of the family against inv_1's triangle | 0.3095, 0.3093 | 0.3076 |
+| effort_accuracy.test | nand3_1 A rise into a real inv_4 at h = 4.0032 | 106.3838 ps predicted | 102.2151 ps (-3.92%, bound 10%) |
+| effort_accuracy.test | nand3_1 A fall into a real inv_4 at h = 4.0032 | 99.7360 ps predicted | 86.9269 ps (-12.84%, bound 10%) |
+| transfer.test | V_M of inv_1 at tt_025C_1v80 | 0.7972 V from the sweep | 0.8481 V by hand, devices fitted at V_GS 0.9, 1.35 and 1.8 V |
+| transfer.test | V_M of inv_1, devices fitted near the hvt pfet's threshold (V_GS 0.7, 0.9 and 1.1 V) | 0.7972 V | 0.9287 V by hand, alpha_p 4.985 |
+
+The sweep's NM_L and NM_H of inv_1 were 0.6959 V and 0.9242 V, under the bounds V_M - V_OL and V_OH - V_M that the hand V_M of 0.8481 V sets. The nand3_1 fall and the hand V_M near the threshold are listed misses, run with `-constraints listedMiss`, and stand on signoff/pending as miss:case:effort-real-gate-fall and miss:case:hand-vm-near-threshold.
+
+## tests/effort_accuracy.test at revision b266825
+
+In a run of tests/effort_accuracy.test as committed at revision b266825, whose machine arrangement was not recorded, inv_1 at four times its input capacitance, driven at the file's FO4 slew of 66.70 ps, gave back 66.56 ps. inv_4 at 2 and 6 times its input capacitance gave tau_rise 15.390 ps and tau_fall 7.186 ps against 15.363 and 7.332 ps in the file, and p_inv_rise 2.598 and p_inv_fall 3.832 against 2.605 and 3.618. The fall figures differ more because the family's fall line bends at small h (inv_1's fall delay lies 8.7% under the line at h = 1), so two points do not give the six-point fit. A triangle drive of inv_1's output gave C_par 0.6618 fF (input low) and 0.6024 fF (input high) against 0.6679 and 0.6039 fF from the AC sweep, and gamma 0.3076 against 0.3094. nand3_1's pin A driving a real inv_4 (h = 4.02) rose in 102.2 ps against 106.4 ps predicted (3.9% fast), but fell in 86.9 ps against 99.8 ps (12.9% fast), while a capacitor equal to inv_4's Liberty capacitance gives 100.0 ps.
+
+The same 86.7 to 87.3 ps came with inv_4 unloaded, at 8 fF, at 1 pF and with four inv_1 in its place, and inv_1 driving a real inv_4 ran 10.2% fast on its fall and 4.4% on its rise against a capacitor. The runs that gave these last figures were not recorded. A likely cause, which no run has shown yet, is that a gate takes less charge up to the driver's 50% crossing than its full-swing average, so that a capacitor of the Liberty capacitance overstates the load of a falling edge.
