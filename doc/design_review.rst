@@ -172,3 +172,13 @@ The architecture was reviewed before any design work, and the first eight rows b
      - high
      - Every point runs one transient per input edge, each from the DC operating point with the switching input at its start level and the side inputs at their state, and each edge's charge comes from its own transient.
      - tests/accuracy.test (accuracy-stack-history in the default suite; accuracy-history-node and accuracy-history-rise, where a transient holding both edges leaves nor2_4's stack node at 0.80 V against 0.48 V at DC and its rise 2.0% fast, while Whet's rise lies within 0.2% of the single edge; accuracy-charge-rise, -fall and -sign against the batch run of each edge). signoff's arcs items of the .ci/run of revision 8b6d774 put no table below signoff's slowest side state by more than the bound; reports/edges-and-sessions.md gives the largest share per cell before and after.
+   * - 33
+     - Two comments retold algorithms. The one above flow::next gave the order of a session's passes, and measure.tcl's gave the grammar of measure names, while the method gave neither.
+     - low
+     - doc/method.rst gives both as tables in section Sessions, one row per pass with what it runs and what it decides, and one row per measure kind with its name's form, its value and the pass that prints it.
+     - tests/doc.test (doc-grammar-kinds: every kind that measure::kinds returns is a row of the grammar table; doc-grammar-forms: each row's form, filled in, reads back through measure::fields as its own kind).
+   * - 34
+     - About 40% of doc/method.rst was run logs (CI times of nine revisions, session tables, effort, transfer and ring figures, kit medians), and three figures named no run: the time-step trial, the side-state spread of a221oi_1 and the ff_n40C_1v95 probe.
+     - medium
+     - The method states the design and points to reports/, where each log is a short report naming the revision, command and machine arrangement of every figure, or saying plainly where one was not recorded. The three figures were run again at revision 7810ee2, the probe also at f63191f and e1f2fa0, by scripts committed beside their reports.
+     - tests/doc.test (doc-method-no-revision and doc-revisions-found: the method names no revision; doc-reports-runs: every report names a revision and a command or test; doc-method-reports-exist and doc-report-paths-missing: every report that the method names exists). The runs of reports/timestep-trial.tcl and reports/ff-probe.sh on cores 4 and 5, and of reports/side-state-spread.tcl on the kept build of the CI run of 7810ee2, whose figures are in reports/timestep-trial.md, reports/side-state-spread.md and reports/ff-probe.md.
