@@ -16,6 +16,8 @@
 | side-state-spread.md | `tclsh reports/side-state-spread.tcl` on the build folder of the `.ci/run` of revision 7810ee2 |
 | ff-probe.md | `sh reports/ff-probe.sh` with revisions f63191f, e1f2fa0 and 7810ee2 on cores 4 and 5, which runs `whet anchor ff_n40C_1v95 -cells inv_1,inv_8`, then `signoff run reports/ff_n40C_1v95.toml` in each revision's worktree, then `tclsh reports/ff-probe.tcl` |
 
-Each Markdown report names the revision, command and machine arrangement of its figures, and each script under reports/ says at its top which report it generates. Each sample keeps the library's header, whose comment names the command and revision that wrote it (with any uncommitted change and any untracked file under corners/ and cells/), and one cell. Both libraries of that run ended in SIGNOFF PASS (signoff/hd_anchor.toml and signoff/hd_corners.toml), and the kit median error at the anchor was 7.71% over 4108 entries against a limit of 25%.
+Each sample keeps the library's header, whose comment names the command and revision that wrote it (with any uncommitted change and any untracked file under corners/ and cells/), and one cell. Both libraries of that run ended in SIGNOFF PASS (signoff/hd_anchor.toml and signoff/hd_corners.toml), and the kit median error at the anchor was 7.71% over 4108 entries against a limit of 25%.
 
 Each check report is the whole output of `whet check` on that corner's effort file: its first line names the file and the command and revision that wrote it, then tau, p_inv, gamma, the FO4 slew, g and p of every input and output edge with the largest residual of its fit, every unseen point, R_eff, second pin capacitance and noise margin comparison against its bound, the worst side state of each arc, the worst unseen point and both rings. Both ended with every figure within its bound.
+
+Each Markdown report names the revision, command and machine arrangement of its figures, or says where one was not recorded, and each script under reports/ says at its top which report it generates.
