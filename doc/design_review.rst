@@ -187,6 +187,16 @@ The architecture was reviewed before any design work, and the first eight rows b
      - low
      - check::effort calls one procedure per check (check::unseen, check::transfer, check::reff, check::pins, check::ring, check::left_out), each adding its lines, count and misses. effort::stage calls effort::ready, ring::stage, effort::outcome and effort_file::write, and effort::corner is split into effort::works and effort::figure. The command loads the specification once and passes its bounds in the run.
      - tests/effort.test (effort-check-steps: the steps' counts add up to the whole check's; effort-check-judged; effort-ready), tests/flow.test (flow-spec-once: a run with spec::load replaced by an error writes its libraries and effort stage; flow-spec-one-place: whet.spec is named only in bin/whet).
+   * - 33
+     - Two comments retold algorithms. The one above flow::next gave the order of a session's passes, and measure.tcl's gave the grammar of measure names, while the method gave neither.
+     - low
+     - doc/method.rst gives both as tables in section Sessions, one row per pass with what it runs and what it decides, and one row per measure kind with its name's form, its value and the pass that prints it.
+     - tests/doc.test (doc-grammar-kinds: every kind that measure::kinds returns is a row of the grammar table; doc-grammar-forms: each row's form, filled in, reads back through measure::fields as its own kind).
+   * - 34
+     - About 40% of doc/method.rst was run logs (CI times of nine revisions, session tables, effort, transfer and ring figures, kit medians), and three figures named no run: the time-step trial, the side-state spread of a221oi_1 and the ff_n40C_1v95 probe.
+     - medium
+     - The method states the design and points to reports/, where each log is a short report naming the revision, command and machine arrangement of every figure, or saying plainly where one was not recorded. The three figures were run again at revision 7810ee2, the probe also at f63191f and e1f2fa0, by scripts committed beside their reports.
+     - tests/doc.test (doc-method-no-revision and doc-revisions-found: the method names no revision; doc-reports-runs: every report names a revision and a command or test; doc-method-reports-exist and doc-report-paths-missing: every report that the method names exists). The runs of reports/timestep-trial.tcl and reports/ff-probe.sh on cores 4 and 5, and of reports/side-state-spread.tcl on the kept build of the CI run of 7810ee2, whose figures are in reports/timestep-trial.md, reports/side-state-spread.md and reports/ff-probe.md.
    * - 35
      - A read-only build folder was found only at the library write, after the simulation, and with the whole tree read-only the only message was about build/times, so the misses and their cause were lost.
      - medium
