@@ -47,5 +47,5 @@ Before its first session a run makes every folder it writes (build/cache, build/
 | spec/whet.spec | the specification's bounds (locked) |
 | signoff/ | sign-off configurations, locked limits, the pending list |
 | tests/ | tcltest files, with inputs written here in tests/cases, files taken from the kit in tests/fixtures and the planted faults in tests/faults |
-| doc/ | the method, its cost and the design review table |
-| reports/ | small committed Liberty samples, each naming the run that made it |
+| doc/ | the method and the design review table |
+| reports/ | the figures of runs, small Liberty samples and the scripts that made them, each naming its run |
