@@ -66,6 +66,35 @@ test corner-read-supply-clash {two supplies with one name are refused} -body {
     corner::read [file join $cases corner-supply-clash.corner]
 } -returnCodes error -match glob -result {*corner-supply-clash.corner:3: key supplies: 1.80 and 1.8 both give tt_025C_1v80}
 
+test corner-read-supply-tiny {a supply of 1 mV is refused, naming file, line and the lowest switching supply} -body {
+    corner::read [file join $cases corner-supply-tiny.corner]
+} -returnCodes error -match glob -result {*corner-supply-tiny.corner:3: key supplies: 0.001 is below 0.09 V, the lowest supply at which inv_1, the simplest cell, switches at any process at -40, 25 or 125 C}
+
+test corner-read-supply-below {a supply 10 mV below the lowest switching supply is refused} -body {
+    corner::read [file join $cases corner-supply-below.corner]
+} -returnCodes error -match glob -result {*corner-supply-below.corner:3: key supplies: 0.08 is below 0.09 V, *}
+
+test corner-read-supply-bound {the lowest switching supply and the highest the name carries are taken} -body {
+    set spec [corner::read [file join $cases corner-supply-bound.corner]]
+    list [dict get $spec supplies] [lmap corner [corner::expand $spec $bounds] {dict get $corner name}]
+} -result {{0.09 9.99} {ss_125C_0v09 ss_125C_9v99}}
+
+test corner-read-supply-between {a supply between two 10 mV steps is refused, since its name would round it} -body {
+    corner::read [file join $cases corner-supply-between.corner]
+} -returnCodes error -match glob -result {*corner-supply-between.corner:3: key supplies: 1.805 is not a whole number of 10 mV, so a corner name (1v80) can't carry it exactly}
+
+test corner-read-supply-high {a supply past 9.99 V is refused, since the name has one digit of volts} -body {
+    corner::read [file join $cases corner-supply-high.corner]
+} -returnCodes error -match glob -result {*corner-supply-high.corner:3: key supplies: 10.00 is above 9.99 V, the highest supply that a corner name (1v80) carries}
+
+test corner-read-supply-exponent {a supply written with an exponent is taken at its value} -body {
+    set path [file join $scratch exponent.corner]
+    set channel [open $path w]
+    puts $channel "process tt\ntemperature 25\nsupplies 18e-1 1.2E0\nview plain"
+    close $channel
+    dict get [corner::read $path] supplies
+} -result {1.8 1.2}
+
 # names
 
 test corner-name-kit {names follow the kit} -body {
@@ -246,6 +275,13 @@ test corner-specs-bad {a spec that does not read is kept with its error beside t
     set entries [corner::specs $bad]
     list [verdicts $entries] [lindex $entries 0]
 } -match glob -result {{{sf_025C_1v80 ok} {tt_bad {*bad/tt_bad.corner:3: unknown key voltage *}}} {spec sf_025C_1v80 process sf temperature 25 supplies 1.8 view plain}}
+
+test corner-find-low-supply {a spec with a supply below the lowest switching supply is bad, and asking for it fails with its file and line} -body {
+    set dir [folder low [file join $cases corner-supply-tiny.corner] tt_025C_low \
+        [file join $root corners sf_025C_1v80.corner] sf_025C_1v80]
+    list [verdicts [corner::specs $dir]] [catch {corner::find $dir tt_025C_low $bounds} message] $message \
+        [names [corner::find $dir sf_025C_1v80 $bounds]]
+} -match glob -result {{{sf_025C_1v80 ok} {tt_025C_low {*low/tt_025C_low.corner:3: key supplies: 0.001 is below 0.09 V, *}}} 1 {*low/tt_025C_low.corner:3: key supplies: 0.001 is below 0.09 V, *} sf_025C_1v80}
 
 test corner-find-beside-bad {a good spec is found beside a bad one} -body {
     names [corner::find $bad sf_025C_1v80 $bounds]

@@ -61,6 +61,11 @@ set badproject [copy_project badproject]
 file copy [file join $cases corner-bad-key.corner] [file join $badproject corners]
 file copy [file join $cases corner-clash.corner] [file join $badproject corners tt_025C_1v20.corner]
 
+# a copy with specs whose supplies a corner name can't carry or no cell switches at
+set lowproject [copy_project lowproject]
+file copy [file join $cases corner-supply-tiny.corner] [file join $lowproject corners tt_025C_low.corner]
+file copy [file join $cases corner-supply-between.corner] [file join $lowproject corners tt_025C_odd.corner]
+
 # every session ends at once under the stand-in, so a refusal that does not hold costs
 # no simulation
 set savedpath $env(PATH)
@@ -184,6 +189,12 @@ test whet-unknown-subcommand {an unknown subcommand is refused with the usage} -
     lassign [whet $root frobnicate] code out err
     list $code $out [lindex [split $err \n] 0] [lindex [split $err \n] 1]
 } -result {1 {} {whet: unknown subcommand frobnicate} {usage: whet corners}}
+
+test whet-characterise-low-supply {a spec with a supply of 1 mV or between two 10 mV steps is refused before any run, naming file and line} -body {
+    list [whet $lowproject characterise tt_025C_low -cells inv_1 -jobs 1] \
+        [whet $lowproject characterise tt_025C_odd -cells inv_1 -jobs 1] \
+        [file exists [file join $lowproject build]]
+} -match glob -result {{1 {} {whet: */corners/tt_025C_low.corner:3: key supplies: 0.001 is below 0.09 V, *}} {1 {} {whet: */corners/tt_025C_odd.corner:3: key supplies: 1.805 is not a whole number of 10 mV, *}} 0}
 
 # bad specs
 

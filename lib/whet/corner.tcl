@@ -2,12 +2,18 @@ namespace eval corner {
     variable processes {tt ss ff sf fs}
     variable views {plain extracted}
     variable keys {process temperature supplies view}
+    # the lowest supply at which inv_1 switches at any process and temperature, reports/lowest-supply.md
+    variable lowest_supply 0.09
+    # the name's form, one digit, v and two digits
+    variable highest_supply 9.99
 }
 
 proc corner::read {path} {
     variable processes
     variable views
     variable keys
+    variable lowest_supply
+    variable highest_supply
 
     if {[catch {open $path r} channel]} {
         error "cannot read corner spec $path: $channel"
@@ -60,6 +66,17 @@ proc corner::read {path} {
                     set supply [spec::number $word]
                     if {$supply <= 0} {
                         error "$path:$number: key supplies: $word is not a positive supply"
+                    }
+                    if {$supply < $lowest_supply - 1e-9} {
+                        error "$path:$number: key supplies: $word is below $lowest_supply V, the lowest supply at which inv_1, the simplest cell, switches at any process at -40, 25 or 125 C"
+                    }
+                    if {$supply > $highest_supply + 1e-9} {
+                        error "$path:$number: key supplies: $word is above $highest_supply V, the highest supply that a corner name (1v80) carries"
+                    }
+
+                    # a corner name carries whole 10 mV, and floating point puts 1.80 V slightly off 180 hundredths
+                    if {abs($supply * 100 - round($supply * 100)) > 1e-6} {
+                        error "$path:$number: key supplies: $word is not a whole number of 10 mV, so a corner name (1v80) can't carry it exactly"
                     }
                     lappend supplies $supply
                 }
