@@ -119,12 +119,30 @@ test whet-characterise-unknown {an unknown corner names the specs and corners th
 
 test whet-characterise-jobs {a job count that is not a number is refused} -body {
     whet $root characterise sf_025C_1v80 -jobs x
-} -result {1 {} {whet: -jobs takes a count of one or more, got 'x' (leave -jobs out for the core count)}}
+} -result {1 {} {whet: -jobs takes a count of one or more in decimal digits, got 'x' (leave -jobs out for the core count)}}
 
 test whet-characterise-jobs-zero {a job count of zero is refused, not taken as the core count} -body {
     lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 0] code out err
     list $code $out $err [file exists [file join $project build]]
-} -result {1 {} {whet: -jobs takes a count of one or more, got '0' (leave -jobs out for the core count)} 0}
+} -result {1 {} {whet: -jobs takes a count of one or more in decimal digits, got '0' (leave -jobs out for the core count)} 0}
+
+test whet-characterise-jobs-digits {a job count in anything but decimal digits is refused before any run} -body {
+    set result {}
+    foreach count {0x1 " 1" "1 " +1 1.0 0} {
+        lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs $count] code out err
+        lappend result [list $code $out $err]
+    }
+    list $result [file exists [file join $project build]]
+} -result [list [lmap count {0x1 " 1" "1 " +1 1.0 0} {
+    list 1 {} "whet: -jobs takes a count of one or more in decimal digits, got '$count' (leave -jobs out for the core count)"
+}] 0]
+
+test whet-characterise-jobs-two {a job count of 2 is taken, and the run goes on to its sessions} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 2] code out err
+    list $code [llength [lsearch -all [lines $err] "whet: -jobs *"]] [lindex [lines $err] end]
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {3 0 {whet: 1 cell missing from the libraries}}
 
 test whet-characterise-cells-empty {an empty cell list is refused, not taken as the whole table} -body {
     set result {}
