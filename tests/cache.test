@@ -95,74 +95,150 @@ test cache-key-vanished {a file that vanished is an error naming it} -body {
 
 # entries
 
+set digest [string repeat 0123456789abcdef 4]
+
 test cache-store-load {an entry reads back as written, under a digest line of its text} -body {
     set folder [file join $scratch entries]
     set texts [list "a:1 = 1e-12\nb:1 = 2e-12\n" "a:1 = 3.65199E-15" "-a:1 = 1\r\n" ""]
     set back {}
     foreach text $texts {
-        cache::store $folder abc $text
-        lappend back [string equal [cache::load $folder abc] $text] \
-            [string equal [raw [cache::path $folder abc]] "sha256 [sha2::sha256 -hex -- $text]\n$text"]
+        cache::store $folder $digest $text
+        lappend back [string equal [cache::load $folder $digest] $text] \
+            [string equal [raw [cache::path $folder $digest]] "sha256 [sha2::sha256 -hex -- $text]\n$text"]
     }
-    list $back [glob -nocomplain -tails -directory $folder *]
-} -result {{1 1 1 1 1 1 1 1} abc}
+    list $back [lsort [glob -nocomplain -tails -directory $folder *]]
+} -result [list {1 1 1 1 1 1 1 1} [list $digest ledger]]
 
 test cache-store-replace {a second store replaces the entry and leaves no temporary file} -body {
     set folder [file join $scratch replace]
-    cache::store $folder abc "a:1 = 1e-12\n"
-    cache::store $folder abc "a:1 = 3e-12\n"
-    list [cache::load $folder abc] [glob -nocomplain -tails -directory $folder *.tmp] \
-        [glob -nocomplain -tails -directory $folder *]
-} -result [list "a:1 = 3e-12\n" {} abc]
+    cache::store $folder $digest "a:1 = 1e-12\n"
+    cache::store $folder $digest "a:1 = 3e-12\n"
+    list [cache::load $folder $digest] [glob -nocomplain -tails -directory $folder *.tmp] \
+        [lsort [glob -nocomplain -tails -directory $folder *]]
+} -result [list "a:1 = 3e-12\n" {} [list $digest ledger]]
 
 test cache-load-absent {an absent entry loads as empty} -body {
-    cache::load [file join $scratch absent] abc
+    cache::load [file join $scratch absent] $digest
 } -result {}
 
 test cache-drop {a dropped entry is gone} -body {
     set folder [file join $scratch drop]
-    cache::store $folder abc "a:1 = 1e-12\n"
-    cache::drop $folder abc
-    list [file exists [cache::path $folder abc]] [cache::load $folder abc]
+    cache::store $folder $digest "a:1 = 1e-12\n"
+    cache::drop $folder $digest
+    list [file exists [cache::path $folder $digest]] [cache::load $folder $digest]
 } -result {0 {}}
 
 test cache-store-folder {an entry whose place is taken by a folder is refused, and the folder is left alone} -body {
     set folder [file join $scratch store-folder]
-    file mkdir [cache::path $folder abc]
-    list [catch {cache::store $folder abc "a:1 = 1e-12"} message] $message \
-        [glob -nocomplain -tails -directory [cache::path $folder abc] *]
-} -match glob -result {1 {the entry */store-folder/abc is a folder} {}}
+    file mkdir [cache::path $folder $digest]
+    list [catch {cache::store $folder $digest "a:1 = 1e-12"} message] $message \
+        [glob -nocomplain -tails -directory [cache::path $folder $digest] *]
+} -match glob -result {1 {the entry */store-folder/0123456789abcdef* is a folder} {}}
+
+test cache-store-not-digest {a key that is not a SHA-256 digest is refused, so the ledger holds only digests} -body {
+    set folder [file join $scratch store-not-digest]
+    list [catch {cache::store $folder abc "a:1 = 1e-12"} message] $message [file exists $folder]
+} -result {1 {cache key "abc" is not a SHA-256 digest} 0}
+
+# the ledger of stored keys
+
+set other [string repeat fedcba9876543210 4]
+set third [string repeat 00112233 8]
+
+test cache-ledger-stored {the ledger lists every stored key once a store, and a key never stored is not in it} -body {
+    set folder [file join $scratch ledger-stored]
+    cache::store $folder $digest "a:1 = 1e-12"
+    cache::store $folder $other "a:1 = 2e-12"
+    cache::drop $folder $digest
+    list [cache::stored $folder $digest] [cache::stored $folder $other] [cache::stored $folder $third] \
+        [string equal [slurp [cache::ledger $folder]] "$digest\n$other\n"]
+} -result {1 1 0 1}
+
+test cache-ledger-none {a folder without a ledger has stored nothing} -body {
+    cache::stored [file join $scratch ledger-none] $digest
+} -result 0
+
+test cache-ledger-read-on {a key stored after a look is found by the next look} -body {
+    set folder [file join $scratch ledger-read-on]
+    cache::store $folder $digest "a:1 = 1e-12"
+    set before [cache::stored $folder $other]
+    cache::store $folder $other "a:1 = 2e-12"
+    list $before [cache::stored $folder $other] [cache::stored $folder $digest]
+} -result {0 1 1}
+
+test cache-ledger-afresh {a ledger removed and begun again is read from its start} -body {
+    set folder [file join $scratch ledger-afresh]
+    cache::store $folder $digest "a:1 = 1e-12"
+    cache::store $folder $other "a:1 = 2e-12"
+    set before [cache::stored $folder $digest]
+    file delete [cache::ledger $folder] [cache::path $folder $digest] [cache::path $folder $other]
+    cache::store $folder $third "a:1 = 3e-12"
+    list $before [cache::stored $folder $digest] [cache::stored $folder $third]
+} -result {1 0 1}
+
+test cache-ledger-seeded {a cache from before the ledger has its entries listed by the first store} -body {
+    set folder [file join $scratch ledger-seeded]
+    file mkdir $folder
+    write [cache::path $folder $other] "sha256 [sha2::sha256 -hex -- {}]\n"
+    write [file join $folder notes.txt] "not an entry\n"
+    cache::store $folder $digest "a:1 = 1e-12"
+    list [cache::stored $folder $other] [cache::stored $folder $digest] \
+        [lsort [split [string trimright [slurp [cache::ledger $folder]] \n] \n]]
+} -result [list 1 1 [lsort [list $digest $other]]]
+
+test cache-ledger-garbled {a ledger line that is not a key is an error naming the ledger and the line} -body {
+    set folder [file join $scratch ledger-garbled]
+    cache::store $folder $digest "a:1 = 1e-12"
+    set channel [open [cache::ledger $folder] a]
+    puts $channel "[string range $other 0 31] [string range $other 32 end]"
+    close $channel
+    cache::stored $folder $third
+} -returnCodes error -match glob -result {cache ledger */ledger-garbled/ledger: line 2 is not a key ("fedcba9876543210fedcba9876543210 fedcba9876543210fedcba9876543210"); remove the ledger to start it afresh}
+
+test cache-ledger-garbled-again {a garbled ledger fails every look, not only the first} -body {
+    set folder [file join $scratch ledger-garbled-again]
+    cache::store $folder $digest "a:1 = 1e-12"
+    write [cache::ledger $folder] "$digest\nnot a key\n"
+    list [catch {cache::stored $folder $digest}] [catch {cache::stored $folder $digest}]
+} -result {1 1}
+
+test cache-ledger-cut {a last ledger line without its line end is an error} -body {
+    set folder [file join $scratch ledger-cut]
+    cache::store $folder $digest "a:1 = 1e-12"
+    write [cache::ledger $folder] "$digest\n[string range $other 0 40]"
+    cache::stored $folder $digest
+} -returnCodes error -match glob -result {cache ledger */ledger-cut/ledger: line 2 has no line end, so it may be cut short; remove the ledger to start it afresh}
 
 # damaged entries
 
 test cache-load-cut {an entry cut inside its last number is refused} -body {
     set folder [file join $scratch load-cut]
-    cache::store $folder abc "a:1 = 1e-12\nb:1 = 3.65199E-15"
-    set path [cache::path $folder abc]
+    cache::store $folder $digest "a:1 = 1e-12\nb:1 = 3.65199E-15"
+    set path [cache::path $folder $digest]
     write $path [string range [slurp $path] 0 end-1]
-    list [string match "*b:1 = 3.65199E-1" [slurp $path]] [catch {cache::load $folder abc} message] $message
+    list [string match "*b:1 = 3.65199E-1" [slurp $path]] [catch {cache::load $folder $digest} message] $message
 } -result {1 1 {digest mismatch}}
 
 test cache-load-no-digest {an entry without its digest line is refused} -body {
     set folder [file join $scratch load-no-digest]
-    cache::store $folder abc "a:1 = 1e-12\nb:1 = 3.65199E-15"
-    set path [cache::path $folder abc]
+    cache::store $folder $digest "a:1 = 1e-12\nb:1 = 3.65199E-15"
+    set path [cache::path $folder $digest]
     write $path [join [lrange [split [slurp $path] \n] 1 end] \n]
-    list [catch {cache::load $folder abc} message] $message
+    list [catch {cache::load $folder $digest} message] $message
 } -result {1 {no digest line}}
 
 test cache-load-garbled-digest {an entry whose digest line is cut short is refused} -body {
     set folder [file join $scratch load-garbled]
-    cache::store $folder abc "a:1 = 1e-12"
-    set path [cache::path $folder abc]
+    cache::store $folder $digest "a:1 = 1e-12"
+    set path [cache::path $folder $digest]
     write $path [string range [slurp $path] 0 39]
-    list [catch {cache::load $folder abc} message] $message
+    list [catch {cache::load $folder $digest} message] $message
 } -result {1 {no digest line}}
 
 test cache-load-folder {an entry that is a folder is refused as unreadable} -body {
     set folder [file join $scratch load-folder]
-    file mkdir [cache::path $folder abc]
-    list [catch {cache::load $folder abc} message] $message
+    file mkdir [cache::path $folder $digest]
+    list [catch {cache::load $folder $digest} message] $message
 } -match glob -result {1 {unreadable: *}}
 
 test cache-measures {only the measure lines are kept} -body {

@@ -58,6 +58,11 @@ proc pool {test jobs {workers 2}} {
     run::sessions $jobs $workers [file join $::scratch $test cache]
 }
 
+# the cache's entries, without its ledger
+proc entries {cache} {
+    lsearch -all -inline -not -exact [glob -nocomplain -tails -directory $cache *] ledger
+}
+
 proc brief {result} {
     set list [list [dict get $result status] [llength [dict get $result passes]] \
         [lmap pass [dict get $result passes] {dict get $pass cached}] [dict get $result loads]]
@@ -157,7 +162,7 @@ test run-session-error-line {an Error: line fails the session in that pass with 
     list [lrange [brief [dict get $results one]] 0 end-1] \
         [string match "one: pass 2: ngspice printed an error; ngspice's last lines:*Error: parameter 'lo_A' not found*" \
             [dict get $results one error]] \
-        [llength [glob -nocomplain -directory $cache *]] [file exists [cache::path $cache $first]]
+        [llength [entries $cache]] [file exists [cache::path $cache $first]]
 } -result {{failed 1 0 1} 1 1 1}
 
 test run-session-exit {a session that exits before its end marker fails with ngspice's last lines} -body {
@@ -177,7 +182,7 @@ test run-session-failed-measure {a failed measure fails the session, names the m
     set results [pool failed [list [job failed bad [list [list [block "a:1 = failed"] {a:1}]]] \
         [job failed good [lrange $three 0 0]]]]
     list [dict get $results bad status] [string match "bad: bad pass 1: measure a:1 failed*" [dict get $results bad error]] \
-        [dict get $results good status] [llength [glob -nocomplain -directory [file join $scratch failed cache] *]]
+        [dict get $results good status] [llength [entries [file join $scratch failed cache]]]
 } -result {failed 1 ok 1}
 
 test run-session-missing-measure {a measure the block never prints fails the session} -body {
@@ -194,7 +199,7 @@ test run-session-callback-error {an error of the review after a pass fails the s
         error "no centre run at slew 1e-11"
     }}]
     set results [pool review [list $job]]
-    list [brief [dict get $results one]] [llength [glob -nocomplain -directory [file join $scratch review cache] *]]
+    list [brief [dict get $results one]] [llength [entries [file join $scratch review cache]]]
 } -result {{failed 1 0 1 {one: no centre run at slew 1e-11}} 1}
 
 test run-session-no-folder {a session whose folder can't be made fails with the cause instead of waiting} -body {
@@ -304,6 +309,38 @@ test run-session-spinit-key {another spinit gives other keys, so nothing is take
     brief [dict get [pool spinit [list [job spinit one $three $copy]]] one]
 } -result {ok 3 {0 0 0} 1}
 
+# the key of pass INDEX of the three
+proc key_of {index} {
+    cache::key [list $::circuit {*}[lmap pass [lrange $::three 0 $index-1] {lindex $pass 0}]] [list $::spinit] [run::version]
+}
+
+test run-session-gone {a pass whose entry was stored and is gone is announced once and simulated again} -body {
+    set job [job gone one $three]
+    pool gone [list $job]
+    set cache [file join $scratch gone cache]
+    file delete [cache::path $cache [key_of 2]]
+    set results [pool gone [list $job]]
+    list [brief [dict get $results one]] [llength [entries $cache]]
+} -output "session one pass 2: its cache entry was stored by an earlier run and is gone, so the pass is simulated again\n" \
+    -result {{ok 3 {1 0 1} 1} 3}
+
+test run-session-gone-never {a pass never cached is simulated without a word, and a ledger that lists other keys changes nothing} -body {
+    pool never [list [job never one [lrange $three 0 0]]]
+    brief [dict get [pool never [list [job never one $three]]] one]
+} -output {} -result {ok 3 {1 0 0} 1}
+
+test run-session-ledger-garbled {a garbled ledger fails the session whose entry is missing, naming the ledger's line} -body {
+    set job [job garbled one $three]
+    pool garbled [list $job]
+    set cache [file join $scratch garbled cache]
+    set channel [open [cache::ledger $cache] a]
+    puts $channel "pass 4"
+    close $channel
+    file delete [cache::path $cache [key_of 3]]
+    set result [dict get [pool garbled [list $job]] one]
+    list [brief $result] [file exists [cache::path $cache [key_of 3]]]
+} -output {} -match glob -result {{failed 2 {1 1} 0 {one: pass 3: cache ledger */garbled/cache/ledger: line 4 is not a key ("pass 4"); remove the ledger to start it afresh}} 0}
+
 # ngspice killed in the middle of pass 2 by a stand-in, then run again with the real one
 # (design review, finding 10)
 test run-session-resume {a session killed in pass 2 keeps pass 1 cached, and the rerun loads once and runs the rest} -setup {
@@ -315,7 +352,7 @@ test run-session-resume {a session killed in pass 2 keeps pass 1 cached, and the
     set killed [dict get [pool resume [list $job]] one]
     set env(PATH) $savedpath
     set cache [file join $scratch resume cache]
-    set entries [llength [glob -nocomplain -directory $cache *]]
+    set entries [llength [entries $cache]]
     set rerun [dict get [pool resume [list $job]] one]
     list [lrange [brief $killed] 0 end-1] \
         [string match "one: ngspice exited in pass 2 before its end marker*" [dict get $killed error]] \

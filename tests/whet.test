@@ -275,6 +275,68 @@ test whet-characterise-no-cell-fresh {a corner without a cell fails with no libr
     file delete -force [file join $project build]
 } -match glob -result {3 {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: *} {miss sky130_fd_sc_hd__inv_2 sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written} {whet: 2 cells missing from the libraries}}}
 
+# an interrupt: bin/whet is run by its shell, under a stand-in whose first session writes the
+# whet process's id and then waits, and TARGET (whet or shell) gets SIGINT. env gives the shell
+# SIGINT back in case this test runs in a background job, which ignores it.
+proc interrupt {target} {
+    set started [file join $::scratch started]
+    set err [file join $::scratch interrupt.err]
+    file delete $started
+    set ::env(WHET_TEST_STARTED) $started
+    set ::env(PATH) [file join $::cases whet-ngspice-waits]:$::savedpath
+    set channel [open |[list env --default-signal=INT [file join $::project bin whet] \
+        characterise sf_025C_1v80 -cells inv_1 -jobs 1 2> $err] r]
+    set shell [pid $channel]
+    for {set try 0} {$try < 400 && ![file exists $started]} {incr try} {
+        after 50
+    }
+    if {![file exists $started]} {
+        exec kill -TERM $shell
+        catch {close $channel}
+        return "no session started"
+    }
+    set whet [string trim [slurp $started]]
+    exec kill -INT [expr {$target eq "shell" ? $shell : $whet}]
+
+    # wait for the shell to end, by count, and stop both if it does not
+    for {set try 0} {$try < 400 && [ended $shell] == 0} {incr try} {
+        after 50
+    }
+    if {![ended $shell]} {
+        catch {exec kill -KILL $whet $shell}
+    }
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
+    }
+    list $status [lines [slurp $err]] [file exists /proc/$whet]
+}
+
+# a process that is gone or a zombie has ended
+proc ended {process} {
+    if {[catch {open /proc/$process/stat} channel]} {
+        return 1
+    }
+    set stat [read $channel]
+    close $channel
+    expr {[lindex [regexp -inline {\) (\S)} $stat] 1] eq "Z"}
+}
+
+test whet-interrupt {SIGINT to the whet process ends the run with one line and the signal's status} -body {
+    interrupt whet
+} -cleanup {
+    set env(PATH) [file join $cases whet-ngspice-exits]:$savedpath
+    file delete -force [file join $project build]
+} -result {130 {{whet: interrupted by SIGINT; finished passes stay in build/cache and the next run resumes at the first pass not in it}} 0}
+
+test whet-interrupt-shell {SIGINT to the shell of bin/whet alone is passed on to the whet process} -body {
+    interrupt shell
+} -cleanup {
+    set env(PATH) [file join $cases whet-ngspice-exits]:$savedpath
+    file delete -force [file join $project build]
+} -result {130 {{whet: interrupted by SIGINT; finished passes stay in build/cache and the next run resumes at the first pass not in it}} 0}
+
 # the effort file
 
 source [file join $root tests cases effort-synthetic.tcl]

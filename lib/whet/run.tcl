@@ -114,6 +114,13 @@ proc run::advance {name last} {
             break
         }
         if {$text eq ""} {
+            if {[catch {cache::stored $cachefolder $key} stored]} {
+                run::fail $name "pass $pass: $stored" 0
+                return
+            }
+            if {$stored} {
+                puts "session $name pass $pass: its cache entry was stored by an earlier run and is gone, so the pass is simulated again"
+            }
             break
         }
         if {[catch {measure::parse $text [dict get $request expected] "$name pass $pass"} values]} {
