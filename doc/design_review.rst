@@ -172,3 +172,18 @@ The architecture was reviewed before any design work, and the first eight rows b
      - high
      - Every point runs one transient per input edge, each from the DC operating point with the switching input at its start level and the side inputs at their state, and each edge's charge comes from its own transient.
      - tests/accuracy.test (accuracy-stack-history in the default suite; accuracy-history-node and accuracy-history-rise, where a transient holding both edges leaves nor2_4's stack node at 0.80 V against 0.48 V at DC and its rise 2.0% fast, while Whet's rise lies within 0.2% of the single edge; accuracy-charge-rise, -fall and -sign against the batch run of each edge). signoff's arcs items of the .ci/run of revision 8b6d774 put no table below signoff's slowest side state by more than the bound; reports/edges-and-sessions.md gives the largest share per cell before and after.
+   * - 37
+     - ``supplies 0.001`` was taken as tt_025C_0v00 and simulated, and its failure was blamed on the cell's function with a pending row offered. A supply between two 10 mV steps (1.805) was rounded into its name.
+     - medium
+     - corner::read refuses, with the spec's file and line, a supply that is not a whole number of 10 mV, one above 9.99 V, which the name's single digit of volts can't carry, and one below 0.09 V. That bound is the lowest supply at which inv_1, the simplest cell, switches (a gain magnitude above 1 and the output within 10% of each rail) at any of the five processes at -40, 25 and 125 C. It comes from reports/lowest-supply.md, where ss at 125 C switches at 0.09 V and not at 0.08 V. A bad spec is listed by ``whet corners`` with that error and refused by ``whet characterise`` before any run.
+     - tests/corner.test (corner-read-supply-tiny, -below, -bound, -between, -high, -exponent, corner-find-low-supply), tests/whet.test (whet-characterise-low-supply), tests/lowest_supply.test (the switching rule just inside and past each limit, a garbled or missing curve, and a second simulation of ss at 125 C at 0.09 and 0.08 V with ngspice's own measures).
+   * - 38
+     - ``-jobs 0x1`` and ``-jobs " 1"`` were taken as one job, since ``string is integer`` reads hexadecimal and allows spaces.
+     - low
+     - -jobs takes decimal digits only, read with ``scan`` so that 010 is ten and not octal, and a count below one is refused.
+     - tests/whet.test (whet-characterise-jobs-digits: 0x1, " 1", "1 ", +1, 1.0 and 0 refused before any run; whet-characterise-jobs-two: 2 taken).
+   * - 39
+     - A cache entry that was removed was simulated again without a line of its own, and an interrupt ended the run with nothing printed.
+     - low
+     - The cache appends every key it stores to build/cache/ledger, and a pass whose entry is absent but listed there prints one line before it is simulated again. A ledger line that is not a key, or a last line without its line end, fails the session that looks it up, naming the ledger and line. bin/whet begins with a shell header, so that run as bin/whet a shell starts tclsh on the same file as a child, passes SIGINT, SIGTERM and SIGHUP on to it, and prints one line and exits with the child's status when a signal ends it. ``tclsh bin/whet`` reads the header as a comment.
+     - tests/run.test (run-session-gone: one line for pass 2 of three, run-session-gone-never, run-session-ledger-garbled), tests/cache.test (cache-store-not-digest, cache-ledger-stored, -none, -read-on, -afresh, -seeded, -garbled, -garbled-again, -cut), tests/whet.test (whet-interrupt: SIGINT to the whet process, whet-interrupt-shell: SIGINT to the shell alone, each ending with the one line and status 130). A Ctrl-C typed at a terminal was tried once by hand, through a pseudo-terminal made by ``script -qfec``, and gave the same line and status 130.
