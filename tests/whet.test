@@ -61,6 +61,11 @@ set badproject [copy_project badproject]
 file copy [file join $cases corner-bad-key.corner] [file join $badproject corners]
 file copy [file join $cases corner-clash.corner] [file join $badproject corners tt_025C_1v20.corner]
 
+# a copy with specs whose supplies a corner name can't carry or no cell switches at
+set lowproject [copy_project lowproject]
+file copy [file join $cases corner-supply-tiny.corner] [file join $lowproject corners tt_025C_low.corner]
+file copy [file join $cases corner-supply-between.corner] [file join $lowproject corners tt_025C_odd.corner]
+
 # every session ends at once under the stand-in, so a refusal that does not hold costs
 # no simulation
 set savedpath $env(PATH)
@@ -114,12 +119,30 @@ test whet-characterise-unknown {an unknown corner names the specs and corners th
 
 test whet-characterise-jobs {a job count that is not a number is refused} -body {
     whet $root characterise sf_025C_1v80 -jobs x
-} -result {1 {} {whet: -jobs takes a count of one or more, got 'x' (leave -jobs out for the core count)}}
+} -result {1 {} {whet: -jobs takes a count of one or more in decimal digits, got 'x' (leave -jobs out for the core count)}}
 
 test whet-characterise-jobs-zero {a job count of zero is refused, not taken as the core count} -body {
     lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 0] code out err
     list $code $out $err [file exists [file join $project build]]
-} -result {1 {} {whet: -jobs takes a count of one or more, got '0' (leave -jobs out for the core count)} 0}
+} -result {1 {} {whet: -jobs takes a count of one or more in decimal digits, got '0' (leave -jobs out for the core count)} 0}
+
+test whet-characterise-jobs-digits {a job count in anything but decimal digits is refused before any run} -body {
+    set result {}
+    foreach count {0x1 " 1" "1 " +1 1.0 0} {
+        lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs $count] code out err
+        lappend result [list $code $out $err]
+    }
+    list $result [file exists [file join $project build]]
+} -result [list [lmap count {0x1 " 1" "1 " +1 1.0 0} {
+    list 1 {} "whet: -jobs takes a count of one or more in decimal digits, got '$count' (leave -jobs out for the core count)"
+}] 0]
+
+test whet-characterise-jobs-two {a job count of 2 is taken, and the run goes on to its sessions} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 2] code out err
+    list $code [llength [lsearch -all [lines $err] "whet: -jobs *"]] [lindex [lines $err] end]
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {3 0 {whet: 1 cell missing from the libraries}}
 
 test whet-characterise-cells-empty {an empty cell list is refused, not taken as the whole table} -body {
     set result {}
@@ -185,6 +208,12 @@ test whet-unknown-subcommand {an unknown subcommand is refused with the usage} -
     list $code $out [lindex [split $err \n] 0] [lindex [split $err \n] 1]
 } -result {1 {} {whet: unknown subcommand frobnicate} {usage: whet corners}}
 
+test whet-characterise-low-supply {a spec with a supply of 1 mV or between two 10 mV steps is refused before any run, naming file and line} -body {
+    list [whet $lowproject characterise tt_025C_low -cells inv_1 -jobs 1] \
+        [whet $lowproject characterise tt_025C_odd -cells inv_1 -jobs 1] \
+        [file exists [file join $lowproject build]]
+} -match glob -result {{1 {} {whet: */corners/tt_025C_low.corner:3: key supplies: 0.001 is below 0.09 V, *}} {1 {} {whet: */corners/tt_025C_odd.corner:3: key supplies: 1.805 is not a whole number of 10 mV, *}} 0}
+
 # bad specs
 
 test whet-corners-bad {the listing shows every spec, a bad one with its error, and then fails} -body {
@@ -245,6 +274,68 @@ test whet-characterise-no-cell-fresh {a corner without a cell fails with no libr
 } -cleanup {
     file delete -force [file join $project build]
 } -match glob -result {3 {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: *} {miss sky130_fd_sc_hd__inv_2 sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written} {whet: 2 cells missing from the libraries}}}
+
+# an interrupt: bin/whet is run by its shell, under a stand-in whose first session writes the
+# whet process's id and then waits, and TARGET (whet or shell) gets SIGINT. env gives the shell
+# SIGINT back in case this test runs in a background job, which ignores it.
+proc interrupt {target} {
+    set started [file join $::scratch started]
+    set err [file join $::scratch interrupt.err]
+    file delete $started
+    set ::env(WHET_TEST_STARTED) $started
+    set ::env(PATH) [file join $::cases whet-ngspice-waits]:$::savedpath
+    set channel [open |[list env --default-signal=INT [file join $::project bin whet] \
+        characterise sf_025C_1v80 -cells inv_1 -jobs 1 2> $err] r]
+    set shell [pid $channel]
+    for {set try 0} {$try < 400 && ![file exists $started]} {incr try} {
+        after 50
+    }
+    if {![file exists $started]} {
+        exec kill -TERM $shell
+        catch {close $channel}
+        return "no session started"
+    }
+    set whet [string trim [slurp $started]]
+    exec kill -INT [expr {$target eq "shell" ? $shell : $whet}]
+
+    # wait for the shell to end, by count, and stop both if it does not
+    for {set try 0} {$try < 400 && [ended $shell] == 0} {incr try} {
+        after 50
+    }
+    if {![ended $shell]} {
+        catch {exec kill -KILL $whet $shell}
+    }
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
+    }
+    list $status [lines [slurp $err]] [file exists /proc/$whet]
+}
+
+# a process that is gone or a zombie has ended
+proc ended {process} {
+    if {[catch {open /proc/$process/stat} channel]} {
+        return 1
+    }
+    set stat [read $channel]
+    close $channel
+    expr {[lindex [regexp -inline {\) (\S)} $stat] 1] eq "Z"}
+}
+
+test whet-interrupt {SIGINT to the whet process ends the run with one line and the signal's status} -body {
+    interrupt whet
+} -cleanup {
+    set env(PATH) [file join $cases whet-ngspice-exits]:$savedpath
+    file delete -force [file join $project build]
+} -result {130 {{whet: interrupted by SIGINT; finished passes stay in build/cache and the next run resumes at the first pass not in it}} 0}
+
+test whet-interrupt-shell {SIGINT to the shell of bin/whet alone is passed on to the whet process} -body {
+    interrupt shell
+} -cleanup {
+    set env(PATH) [file join $cases whet-ngspice-exits]:$savedpath
+    file delete -force [file join $project build]
+} -result {130 {{whet: interrupted by SIGINT; finished passes stay in build/cache and the next run resumes at the first pass not in it}} 0}
 
 # the effort file
 
