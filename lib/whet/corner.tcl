@@ -114,7 +114,7 @@ proc corner::read {path} {
     return $spec
 }
 
-# kit style (ss_n40C_1v28); a fractional temperature, which the kit never has, gets p for its point
+# kit style (ss_n40C_1v28), with p for a fractional temperature's point
 proc corner::name {process temperature supply} {
     set milli [expr {round(abs($temperature) * 1000)}]
     set whole [expr {$milli / 1000}]
@@ -209,8 +209,7 @@ proc corner::duplicate {corner shipped} {
     return $best
 }
 
-# every spec in DIR in name order; a spec that does not read, or that gives a corner name
-# another spec gives too, carries an error in place of being refused, so the good ones still run
+# a bad spec carries its error, so the good ones still run
 proc corner::specs {dir} {
     if {![file isdirectory $dir]} {
         error "no corner folder $dir"
@@ -345,4 +344,9 @@ proc corner::listing {shipped specs bounds} {
         }
     }
     return [join $lines \n]
+}
+
+proc corner::views {} {
+    variable views
+    return $views
 }

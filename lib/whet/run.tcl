@@ -1,6 +1,6 @@
 namespace eval run {
     variable version ""
-    # lines of ngspice's output quoted when a session fails
+    # ngspice lines quoted on failure
     variable tail 12
     variable state
     variable results [dict create]
@@ -36,8 +36,7 @@ proc run::marker {pass} {
     return whet-end-$pass
 }
 
-# NEXT is called with the job's state and the last pass and returns the state and the next
-# request, so every job carries its own state and the pool keeps it
+# a job's NEXT takes its state and the last pass and returns its state and the next request
 proc run::sessions {jobs count folder} {
     variable state
     variable results
@@ -79,7 +78,6 @@ proc run::sessions {jobs count folder} {
     return $results
 }
 
-# ask the job for its next pass and take it from the cache where it can
 proc run::advance {name last} {
     variable state
     variable queue
@@ -107,7 +105,7 @@ proc run::advance {name last} {
         dict set state($name) key $key
         dict set state($name) expected [dict get $request expected]
 
-        # a damaged entry is announced and dropped, and the pass is simulated again
+        # cached pass
         if {[catch {cache::load $cachefolder $key} text]} {
             puts "session $name pass $pass: cache entry refused ($text), so the pass is simulated again"
             catch {cache::drop $cachefolder $key}
@@ -191,9 +189,7 @@ proc run::type {name text failure} {
     }
 }
 
-# the deck holds only the circuit; the kit's spinit sits beside it as .spiceinit. Every start
-# of ngspice loads the models and is marked in the log, which a second start in the same run
-# adds to rather than replaces.
+# a second start in the same run appends to the log, so each model load shows there
 proc run::launch {name} {
     variable state
     set job [dict get $state($name) job]
@@ -223,7 +219,6 @@ proc run::start_line {} {
     return "* whet: ngspice -p deck.sp started, loading the models"
 }
 
-# the model loads that a session's log shows
 proc run::model_loads {path} {
     if {![file readable $path]} {
         error "no session log $path"
@@ -290,7 +285,7 @@ proc run::line {name line} {
     }
 }
 
-# the block's end marker: the worker is free, the pass is read, cached and reviewed
+# end marker of a block
 proc run::done {name} {
     variable state
     variable busy
@@ -337,7 +332,7 @@ proc run::finish {name} {
 }
 
 # numbers and instance or model names become placeholders, so a warning that ngspice repeats
-# for every instance, bin and analysis counts as one kind. A top-level name such as m1 is kept.
+# for every instance, bin and analysis counts once; a top-level name such as m1 is kept
 proc run::warning_kind {line} {
     set text [regsub -all {\s+} [string trim $line] " "]
     set text [regsub -all {[A-Za-z_][A-Za-z0-9_]*(?:[.:/#][A-Za-z0-9_]+)+|[A-Za-z0-9]*_[A-Za-z0-9_]*} $text <name>]
@@ -369,8 +364,7 @@ proc run::ended {name} {
     run::settle $name ok ""
 }
 
-# the session ends here, its process killed, with no cache entry for the pass and, where
-# ngspice is at fault, its last lines
+# failed session
 proc run::fail {name message {quote 1}} {
     variable state
     variable busy
@@ -428,8 +422,7 @@ proc run::settle {name status error} {
     incr unfinished -1
 }
 
-# a session's line, printed, and its cost row for the times file, empty when it ran nothing;
-# ADDED is the number of grid points that its refinement added
+# session line and cost row
 proc run::summary {name result added} {
     set passes [dict get $result passes]
     set cached 0
@@ -458,7 +451,7 @@ proc run::summary {name result added} {
     return [list $name [dict get $result seconds] [dict get $result transients] $loads $count $added]
 }
 
-# a session's warnings, most frequent kind first, or nothing when it printed none
+# warnings, most frequent first
 proc run::warnings {kinds} {
     set total 0
     set parts {}
