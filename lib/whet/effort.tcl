@@ -600,11 +600,15 @@ proc effort::outcome {run corner ring} {
         revision [dict get $run revision] heights [effort::heights]]]
 }
 
-proc effort::path {run corner} {
+proc effort::folder {run} {
     if {[dict get $run mode] eq "anchor"} {
-        return [flow::path $run anchor effort [dict get $run view] $corner.json]
+        return [flow::path $run anchor effort [dict get $run view]]
     }
-    return [flow::path $run effort [dict get $run view] $corner.json]
+    return [flow::path $run effort [dict get $run view]]
+}
+
+proc effort::path {run corner} {
+    return [file join [effort::folder $run] $corner.json]
 }
 
 # the effort loads come from the same tables as the library, so their capacitances must agree

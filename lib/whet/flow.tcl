@@ -118,12 +118,10 @@ proc flow::checked {run} {
 }
 
 proc flow::folders {run} {
-    set view [dict get $run view]
-    set mode [dict get $run mode]
     set folders [list [flow::path $run cache] [flow::path $run times] [flow::path $run locks] \
-        [file dirname [flow::library_path $run x]] [file dirname [effort::path $run x]]]
+        [flow::library_folder $run] [effort::folder $run]]
     foreach spec [dict get $run specs] {
-        lappend folders [flow::path $run runs $spec $view]
+        lappend folders [flow::path $run runs $spec [dict get $run view]]
     }
     return $folders
 }
@@ -144,13 +142,16 @@ proc flow::path {run args} {
     return [file join [dict get $run build] {*}$args]
 }
 
+proc flow::library_folder {run} {
+    if {[dict get $run mode] eq "anchor"} {
+        return [flow::path $run anchor lib [dict get $run view]]
+    }
+    return [flow::path $run lib [dict get $run view]]
+}
+
 proc flow::library_path {run corner} {
     variable kit
-    set name ${kit}__$corner.lib
-    if {[dict get $run mode] eq "anchor"} {
-        return [flow::path $run anchor lib [dict get $run view] $name]
-    }
-    return [flow::path $run lib [dict get $run view] $name]
+    return [file join [flow::library_folder $run] ${kit}__$corner.lib]
 }
 
 # lock per spec and view
@@ -169,24 +170,36 @@ proc flow::lock {run} {
     return $taken
 }
 
+# the lock appears by a hard link to a file that already holds the process id, so no run
+# ever reads it empty
 proc flow::take {path spec view} {
-    for {set tries 0} {$tries < 2} {incr tries} {
-        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
-            puts $channel [pid]
-            close $channel
-            return
+    set own $path.[pid]
+    set channel [open $own w]
+    puts $channel [pid]
+    close $channel
+    try {
+        for {set tries 0} {$tries < 2} {incr tries} {
+            if {![catch {file link -hard $path $own} message]} {
+                return
+            }
+            if {![file exists $path]} {
+                error "can't take the lock $path: $message"
+            }
+            flow::clear $path $spec $view
         }
-        if {![file exists $path]} {
-            error "can't take the lock $path: $channel"
-        }
-        set holder [flow::holder $path]
-        if {[file exists /proc/$holder]} {
-            error "corner spec $spec, view $view, is being characterised by process $holder (lock $path)"
-        }
-        puts "cleared the lock of corner spec $spec, view $view, left by process $holder, which has ended"
-        file delete $path
+        error "can't take the lock $path after clearing it"
+    } finally {
+        file delete $own
     }
-    error "can't take the lock $path after clearing it"
+}
+
+proc flow::clear {path spec view} {
+    set holder [flow::holder $path]
+    if {[file exists /proc/$holder]} {
+        error "corner spec $spec, view $view, is being characterised by process $holder (lock $path)"
+    }
+    puts "cleared the lock of corner spec $spec, view $view, left by process $holder, which has ended"
+    file delete $path
 }
 
 proc flow::holder {path} {
