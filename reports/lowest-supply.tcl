@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+# Generates the table of reports/lowest-supply.md.
 # usage: tclsh reports/lowest-supply.tcl [FOLDER]
 
 set root [file dirname [file dirname [file normalize [info script]]]]

@@ -6,6 +6,7 @@
 | sky130_fd_sc_hd__sf_025C_1v80.inv_1.lib | `whet characterise sf_025C_1v80 -cells inv_1,inv_2,inv_4,inv_6,inv_8` in the same run, then `tclsh reports/sample.tcl build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib sky130_fd_sc_hd__inv_1 reports/sky130_fd_sc_hd__sf_025C_1v80.inv_1.lib` |
 | check.tt_025C_1v80.txt | `bin/whet check tt_025C_1v80 > reports/check.tt_025C_1v80.txt`, run on the build of `.ci/run` of revision 8b6d774 on a fresh clone pinned to two cores |
 | check.sf_025C_1v80.txt | `bin/whet check sf_025C_1v80 > reports/check.sf_025C_1v80.txt`, on the same build |
+| refactor-identity.md | `sh reports/refactor-identity.sh` at revision 887f98b on cores 0 to 3, with the build folder of the `.ci/run` of revision 7810ee2 |
 | lowest-supply.md | the table is the output of `taskset -c 6 tclsh reports/lowest-supply.tcl` at revision 9003c0f, with the rest written by hand |
 | edges-and-sessions.md | written from the build/times files, signoff's report.json and signoff's reference CSV of the `.ci/run` of revisions db1fc8b and 8b6d774, run side by side on fresh clones, each on two cores of its own |
 | ci-times.md | the stage times printed by `.ci/run` of revisions 85857ef to 7810ee2, each on a fresh clone pinned to two cores |
