@@ -176,7 +176,7 @@ The architecture was reviewed before any design work, and the first eight rows b
      - The effort stage shared writable state with flow and ring. effort::ask handed ``::effort::live`` to flow::ask, which wrote into it with ``upvar #0``, effort's ring run added its costs to flow's through flow::sessions, effort::stage read ``$ring::values`` that ring::next had filled, and flow read ``$table::passes``, ``$table::arc_bound`` and others. Job names such as CELL@SPEC/KIND were built in flow and effort and split apart again.
      - medium
      - Every stage (flow::setup, flow::jobs, flow::gather, flow::libraries, effort::stage) takes the run dict and returns its own part, which flow::characterise merges. A job is a dict with its cell, spec, folder and state, and the pool calls its callback with that state and keeps what it returns, so a session's tables, effort work and ring values come back in its result. Settings that a test replaces travel in the run, and another namespace's values are read through its procedures.
-     - tests/flow.test (flow-no-shared-state: a run through every stage changes no variable of the package's namespaces but the pool's and the cache's; flow-no-shared-reads: no file of lib/whet names another namespace's variable or uses ``upvar #0``; flow-stages-take-a-run). The libraries and cache keys of the refactor are compared with those of the revision before it in the closing note of the change.
+     - tests/flow.test (flow-no-shared-state: a run through every stage changes no variable of the package's namespaces but the pool's and the cache's; flow-no-shared-reads: no file of lib/whet names another namespace's variable or uses ``upvar #0``; flow-stages-take-a-run). reports/refactor-identity.md: CI's two corners at revision 887f98b, from the cache of the CI run of 7810ee2, took all 320 passes from the cache and wrote the same libraries and effort files but for the revision and the time of writing.
    * - 31
      - Two Liberty readers could disagree about the same syntax. The kit's header reader dropped continuations before counting lines, so a garbled attribute after the driver waveform's continued rows was reported 7 lines early (line 66 for 73 in the kit's header). The reader of the written library went line by line and took the first capacitive_load_unit in the text, even one inside a comment. A pin group on one line or a capacitance without its colon was passed over without a word, and ``whet check`` then reported the pin as missing from the library rather than naming the line it could not read.
      - medium
@@ -205,7 +205,7 @@ The architecture was reviewed before any design work, and the first eight rows b
    * - 36
      - Two runs of one corner started together both simulated every pass into one run folder and one log, and the last rename won.
      - medium
-     - Each run takes build/locks/SPEC.VIEW.lock, created exclusively with its process id, for every spec it runs, and releases it when it ends, also on an error. A lock held by a live process refuses the second run with the holder's process id, a lock whose process has ended is cleared with a line naming it, and a lock that holds no process id is refused, naming the file.
+     - Each run takes build/locks/SPEC.VIEW.lock for every spec it runs, made by a hard link to a file that already holds its process id, so no other run reads it empty, and releases it when it ends, also on an error. A lock held by a live process refuses the second run with the holder's process id, a lock whose process has ended is cleared with a line naming it, and a lock that holds no process id is refused, naming the file.
      - tests/flow.test (flow-lock-held, flow-lock-stale, flow-lock-garbled, flow-lock-released).
    * - 37
      - ``supplies 0.001`` was taken as tt_025C_0v00 and simulated, and its failure was blamed on the cell's function with a pending row offered. A supply between two 10 mV steps (1.805) was rounded into its name.
