@@ -304,14 +304,8 @@ proc flow::jobs {run} {
     # one session per cell and spec
     set jobs {}
     foreach spec [dict get $run specs] {
-        set members [lsearch -all -inline -exact -index 1 \
-            [lmap corner [dict get $run corners] {list $corner [dict get $corner spec]}] $spec]
-        set first [lindex $members 0 0]
-        set specdict [dict create spec $spec process [dict get $first process] \
-            temperature [dict get $first temperature] \
-            supplies [lmap member $members {dict get [lindex $member 0] supply}]]
-        set files [list {*}[kit::model_files [dict get $paths models] [dict get $first process]] \
-            [dict get $paths netlist]]
+        set specdict [flow::spec [dict get $run corners] $spec]
+        set files [flow::files $paths [dict get $specdict process]]
         foreach name $names {
             set pins [kit::pins [dict get $paths netlist] $name]
             set session [deck::session $name [dict get $table $name] $pins $specdict $paths [dict get $run header] $grid]
@@ -324,6 +318,19 @@ proc flow::jobs {run} {
         }
     }
     return [dict create jobs $jobs]
+}
+
+# one spec's process, temperature and supplies, gathered from its expanded corners
+proc flow::spec {corners spec} {
+    set members [lsearch -all -inline -exact -index 1 [lmap corner $corners {list $corner [dict get $corner spec]}] $spec]
+    set first [lindex $members 0 0]
+    return [dict create spec $spec process [dict get $first process] temperature [dict get $first temperature] \
+        supplies [lmap member $members {dict get [lindex $member 0] supply}]]
+}
+
+# the files a session of that process reads, which key its cache entries
+proc flow::files {paths process} {
+    return [list {*}[kit::model_files [dict get $paths models] $process] [dict get $paths netlist]]
 }
 
 proc flow::gather {run} {

@@ -337,18 +337,16 @@ proc ring::stage {run corners} {
     # one session per spec
     set jobs {}
     dict for {spec tags} $estimates {
-        set members [lsearch -all -inline -exact -index 1 [lmap corner $corners {list $corner [dict get $corner spec]}] $spec]
-        set first [lindex $members 0 0]
+        set specdict [flow::spec $corners $spec]
         set supplies {}
-        foreach member $members {
-            set supply [dict get [lindex $member 0] supply]
+        foreach supply [dict get $specdict supplies] {
             if {[dict exists $tags [control::supply_tag $supply]]} {
                 lappend supplies $supply
             }
         }
-        set session [ring::session $paths [dict create spec $spec process [dict get $first process] \
-            temperature [dict get $first temperature] supplies $supplies] $tags]
-        set files [list {*}[kit::model_files [dict get $paths models] [dict get $first process]] [dict get $paths netlist]]
+        dict set specdict supplies $supplies
+        set session [ring::session $paths $specdict $tags]
+        set files [flow::files $paths [dict get $specdict process]]
         set job [ring::job [flow::job_name $cell $spec ring] [flow::path $run runs $spec [dict get $run view] $cell-ring] \
             $session $files [dict get $paths spinit]]
         lappend jobs [dict merge $job [dict create spec $spec session $session]]
