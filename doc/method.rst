@@ -291,6 +291,33 @@ Ring oscillator
 
 The ring prediction uses Whet's own inv_1 tables at the load of one inv_1 input, its Liberty capacitance. Starting from the smallest slew of the table, each step takes the mean of the rise and fall transitions at the current slew as the next one, until a step moves it by less than 0.5%, ten steps at most. t_p is the mean of cell_rise and cell_fall there, and the prediction is 1 / (2 N t_p). Odd rings of N = 11 and N = 31 inv_1 (decks/ring.sp), each stage driving the next input alone, run in one transient per supply. An ``.ic`` holds the first node low for the operating point. The period is the mean over periods 3 to 8 on that node, and a ring whose next node does not come within 10% of each rail within 20 stage delays fails. The prediction must lie within 5% of the direct run, and no pending row can excuse a miss. The FO4-slew effort model's figure, 1 / (2 N tau (1 + p_inv)), is printed beside it and not judged. It lies far below the direct run, because a ring stage sees an FO1 edge rather than the FO4 slew. The rings of CI runs are in reports/effort-figures.md.
 
+Error histograms
+----------------
+
+``whet report CORNER [-view plain|extracted]`` reads what signoff wrote for the corner and prints, for each source of reference, a histogram of the signed error of every table kind (cell_rise, cell_fall, rise_transition, fall_transition) in each cell class of cells/sky130_fd_sc_hd.cells. A corner that the kit ships is an anchor corner, and its signoff configuration is the anchor's (hd_anchor for the plain view), otherwise the release one (hd_corners). The extracted view of either is hd_extracted. Nothing is printed until both sources have been read in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - source
+     - file
+     - error in %
+   * - kit
+     - build/signoff/NAME/models/reference.CORNER.csv, at an anchor corner only
+     - 100 (own_ps - kit_ps) / kit_ps
+   * - ngspice
+     - build/signoff/NAME/report.json, the delay and slew items of checks.arcs of the corner
+     - 100 (table_ps - greatest) / greatest
+
+An item's ngspice_ps holds the least and the greatest delay or slew over the side states that signoff ran. The error is taken against the greatest, because a table entry must hold the slowest side state that its arc allows. A delay item maps to cell_rise or cell_fall and a slew item to rise_transition or fall_transition by its output edge. An item's name is CELL/CORNER/KIND/INPUT-OUTPUT/EDGE, and the only field accepted after the edge is ``between``. Capacitance items carry no table value and are not counted.
+
+Each histogram has 22 bins. Bin k, for k from 0 to 19, holds the errors e with -50 + 5k <= e < -45 + 5k, except that the last regular bin (45 to 50) also holds exactly 50. The low tail holds e < -50 and the high tail e > 50. So -50 falls in the first regular bin, 0 in the bin from 0 to 5, and 50.001 in the high tail. A column is headed by its lower edge, and the tails by <-50 and >50.
+
+Over the four kinds of a class together, the report gives the count, the median and the 90th percentile of the absolute error, and the median of the signed error. A median of an even count is the mean of the two middle values. The 90th percentile is the nearest rank, the ceil(0.9 n)-th smallest of the n values. The furthest class of a source is the one with the largest median absolute error, and a tie goes to the class that comes first in the order inverter, nand_nor, aoi_mux, xor_adder.
+
+The command fails, naming the file and line or the item, on a missing or unreadable file, a report.json without checks.arcs.items or without a delay or slew item of the corner, a CSV header other than cell,arc,timing_type,table,index,own_ps,kit_ps, a row of another column count, a number that does not read, an unknown table or item kind, a name that does not read as above, a cell that is not in the cell table, a reference value (kit_ps or the greatest ngspice value) that is zero or negative, and a class with no entry in a source.
+
 Release
 -------
 

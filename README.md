@@ -22,6 +22,7 @@ Run the tests:
 | `whet characterise CORNER [-cells LIST] [-jobs N]` | characterises a spec or one of its expanded corners and writes build/lib/VIEW/sky130_fd_sc_hd__CORNER.lib, VIEW being the spec's view key |
 | `whet anchor CORNER [-cells LIST] [-view plain\|extracted] [-jobs N]` | the same at a corner the kit ships, written under build/anchor and never released |
 | `whet check CORNER [-view plain\|extracted]` | the project's own accuracy checks of the corner's effort file (unseen h, R_eff, second pin capacitance, noise margins against ngspice's own measures, the inv_1 rings), each figure printed against its bound in spec/whet.spec; fails on a miss or on a cell left out of the file that signoff/pending does not name |
+| `whet report CORNER [-view plain\|extracted]` | prints signoff's errors for the corner as histograms per cell class and table kind, against the kit's tables at a shipped corner and against signoff's own ngspice runs at every corner, with the median and 90th percentile of each class and the furthest class (doc/method.rst, section Error histograms) |
 | `whet pending` | prints signoff/pending and fails if an accuracy check or a pattern row stands on it |
 
 CORNER is a spec name from corners/ (every supply of the spec) or one expanded corner name. Cells are given by short or full name, and leaving `-cells` out runs the whole table in cells/sky130_fd_sc_hd.cells. An empty list and a cell named twice are refused. `-jobs` takes a count of one or more in decimal digits only (0x1, +1, 1.0 and a count with spaces are refused), and leaving it out uses the core count. The view of a new corner is its spec's view key, so `whet characterise` takes no `-view`. Each cell and corner spec has one live ngspice session on one thread, which loads the models once and takes every pass of that cell: its tables and, when the run holds the inverter family, its effort passes, with an inv_1 of its own that finds the FO4 slew. Only the inv_1 ring runs in a session of its own. Every timing point runs one transient per input edge, each from the DC operating point. A run that was stopped resumes at the first pass that is not in build/cache. build/cache/ledger lists every key the cache has stored, so a pass whose entry was stored and has since been removed gets a line of its own before it is simulated again. Run as `bin/whet`, a shell starts tclsh on the same file as a child and passes SIGINT, SIGTERM and SIGHUP on to it, and a run ended by a signal prints one line naming the signal and exits with the child's status (130 for SIGINT). `tclsh bin/whet` runs the same commands without that line. A spec whose corner equals a shipped one is refused with the name of the shipped file. A supply that a corner name can't carry exactly (not a whole number of 10 mV, or above 9.99 V) or that lies below 0.09 V, the lowest at which inv_1 switches at any process at -40, 25 or 125 C (reports/lowest-supply.md), is refused before any run with the spec's file and line. A temperature outside -40 to 125 C is announced as an extrapolation before the first run and noted in the library's comment. A spec in corners/ that can't be read, or that gives the same corner name as another, is skipped with a one-line notice, and asking for it fails with its error.
