@@ -73,11 +73,8 @@ A cell's session takes its passes in the order below, each pass being one block.
    * - FO4 runs
      - the FO4 inverter at four times that capacitance, at each supply whose slew has not settled
      - The next run's input slew, the mean output slew of this one, until a run moves it by less than 1%. After five runs that do not settle the effort passes fail. Once every supply has settled, the cell's input capacitances are taken from its tables.
-   * - choice
-     - every side state of each arc that has more than one, at the FO4 slew and h = 4
-     - The slowest state of each output edge, the lowest index winning a tie.
    * - fit
-     - the chosen state of each output edge at every h of the fit, the unseen h and, for the inverter family, h = 16
+     - every side state of every timing group at every h of the fit, the unseen h and, for the inverter family, h = 16
      - Nothing. The small-signal pass follows.
    * - small-signal
      - the input capacitance of every arc and side state and, for the inverter family, C_par
@@ -104,10 +101,10 @@ Every value that a pass prints is a line ``NAME = VALUE`` whose name holds colon
      - content
    * - TAG
      - the supply, in volts with the point written as v (1v80)
-   * - INPUT.OUTPUT
-     - the arc, by its pins
+   * - INPUT.OUTPUT.SENSE
+     - the timing group: the arc by its pins, and the sense of the group, negative_unate or positive_unate. C_par's name takes the arc alone, INPUT.OUTPUT.
    * - STATE
-     - the index of the side state among the arc's sensitising states
+     - the index of the side state among the sensitising states of the group's sense
    * - K
      - the index of a point in the list that its pass gives for that arc and side state, of a step in a sweep, or of an input vector in the truth table. In a block it may be the loop's variable (``$k``) or a vector (``$&k``), which ngspice replaces as it prints.
    * - LEVEL
@@ -126,43 +123,43 @@ Each kind has one form.
      - value
      - pass
    * - cell_rise
-     - cell_rise:TAG:INPUT.OUTPUT:STATE:K
+     - cell_rise:TAG:INPUT.OUTPUT.SENSE:STATE:K
      - the delay to the output's rising edge, in s
      - every pass of points
    * - cell_fall
-     - cell_fall:TAG:INPUT.OUTPUT:STATE:K
+     - cell_fall:TAG:INPUT.OUTPUT.SENSE:STATE:K
      - the delay to the output's falling edge, in s
      - every pass of points
    * - rise_transition
-     - rise_transition:TAG:INPUT.OUTPUT:STATE:K
+     - rise_transition:TAG:INPUT.OUTPUT.SENSE:STATE:K
      - the rising output's time between the slew thresholds, in s
      - every pass of points
    * - fall_transition
-     - fall_transition:TAG:INPUT.OUTPUT:STATE:K
+     - fall_transition:TAG:INPUT.OUTPUT.SENSE:STATE:K
      - the falling output's time between the slew thresholds, in s
      - every pass of points
    * - charge_rise
-     - charge_rise:TAG:INPUT.OUTPUT:STATE:K
+     - charge_rise:TAG:INPUT.OUTPUT.SENSE:STATE:K
      - the input source's current integrated over the transient of the rising input, in C
      - every pass of points
    * - charge_fall
-     - charge_fall:TAG:INPUT.OUTPUT:STATE:K
+     - charge_fall:TAG:INPUT.OUTPUT.SENSE:STATE:K
      - the input source's current integrated over the transient of the falling input, in C
      - every pass of points
    * - cmax
-     - cmax:TAG:INPUT.OUTPUT:STATE
+     - cmax:TAG:INPUT.OUTPUT.SENSE:STATE
      - the load at which the sizing line reaches the largest table slew times the derate, in F
      - sizing, FO4 sizing
    * - slope
-     - slope:TAG:INPUT.OUTPUT:STATE
+     - slope:TAG:INPUT.OUTPUT.SENSE:STATE
      - the slope of the sizing line, output slew over load, in s/F
      - sizing, FO4 sizing
    * - intercept
-     - intercept:TAG:INPUT.OUTPUT:STATE
+     - intercept:TAG:INPUT.OUTPUT.SENSE:STATE
      - the output slew of the sizing line at no load, in s
      - sizing, FO4 sizing
    * - cin
-     - cin:TAG:INPUT.OUTPUT:STATE
+     - cin:TAG:INPUT.OUTPUT.SENSE:STATE
      - the input's small-signal capacitance integrated over its sweep and divided by the supply, with the output free, in F
      - small-signal
    * - cpar
@@ -174,27 +171,27 @@ Each kind has one form.
      - the output's voltage at the operating point of input vector K, in V
      - truth table
    * - vtc
-     - vtc:TAG:INPUT.OUTPUT:STATE:K
+     - vtc:TAG:INPUT.OUTPUT.SENSE:STATE:K
      - the output's voltage at step K of the input's sweep, in V
      - transfer
    * - voh2
-     - voh2:TAG:INPUT.OUTPUT:STATE
+     - voh2:TAG:INPUT.OUTPUT.SENSE:STATE
      - V_OH, the output at the end of the input's sweep where the output is high, in V
      - second DC measurement
    * - vol2
-     - vol2:TAG:INPUT.OUTPUT:STATE
+     - vol2:TAG:INPUT.OUTPUT.SENSE:STATE
      - V_OL, the output at the end of the input's sweep where the output is low, in V
      - second DC measurement
    * - vil2
-     - vil2:TAG:INPUT.OUTPUT:STATE
+     - vil2:TAG:INPUT.OUTPUT.SENSE:STATE
      - V_IL by ngspice's measure, in V
      - second DC measurement
    * - vih2
-     - vih2:TAG:INPUT.OUTPUT:STATE
+     - vih2:TAG:INPUT.OUTPUT.SENSE:STATE
      - V_IH by ngspice's measure, in V
      - second DC measurement
    * - vm2
-     - vm2:TAG:INPUT.OUTPUT:STATE
+     - vm2:TAG:INPUT.OUTPUT.SENSE:STATE
      - V_M by ngspice's measure, in V
      - second DC measurement
    * - period
@@ -225,7 +222,7 @@ Every pass after sizing lists its points for each supply, arc and side state, an
 Side states
 -----------
 
-cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/whet/cell.tcl derives every arc, its timing_sense and its sensitising side states from the function. After sizing, every side state of every arc runs at nine probe points: the corners, the edge centres and the centre of the grid. A state that is slowest at any probe point in any of the four tables runs the whole grid, and so does every state of a tie. Each table entry is the slowest of those states at that point. The spread between the fastest and slowest state at the probe points is printed for each cell, with the arc, table and point where it is largest, and kept in build/times. reports/side-state-spread.md gives a221oi_1's spread for every arc and table. Pin capacitance is taken at the centre of the grid, where every state ran.
+cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/whet/cell.tcl derives every arc, its timing_sense and its sensitising side states from the function, each state with its own sense: with the state's side inputs held, the output follows the input (positive) or inverts it (negative). An arc whose states are all of one sense is one timing group. A non-unate arc, one whose states hold both senses (xnor2_1's A and B, mux2i_1's S, fa_2's SUM), is two: one negative_unate and one positive_unate group for the same pin pair, each holding only the states of its sense, which is how the kit writes them, so that STA knows which input edge makes which output edge. Everything below runs per group: the probes, the chosen states, the grid, the centre checks and refinement, the tables, the measure names, the cache, the effort records and the DC transfer. The load axis, its sizing line and the window line belong to the output, and are set by its slowest group and state, so each group's window is at least as long as its own line would make it. A refinement split of one group adds its row or column to the output's axes, which every group of that output then runs. After sizing, every side state of every group runs at nine probe points: the corners, the edge centres and the centre of the grid. A state that is slowest at any probe point in any of the four tables runs the whole grid, and so does every state of a tie. Each table entry is the slowest of those states at that point, and a state of the other sense never enters it. The spread between the fastest and slowest state at the probe points is printed for each cell, with the arc, table and point where it is largest, and kept in build/times. reports/side-state-spread.md gives a221oi_1's spread for every arc and table. Pin capacitance is taken at the centre of the grid, where every state ran.
 
 Centre checks and refinement
 ----------------------------
@@ -244,7 +241,7 @@ Once the libraries of a run are written, every corner whose library holds the wh
 
 The model is d_abs = tau (g h + p), where h is the load over the Liberty capacitance of the driving pin and d_abs is the delay between 50% crossings. Every run has its input ramp at the FO4 slew of inv_1 at that corner. Each session finds that slew itself with the FO4 inverter of its circuit, so no session waits for another cell's result. It sizes the inverter as the sizing pass sizes a cell, takes its input capacitance at the centre of its grid as inv_1's own Liberty capacitance is taken, and runs it at four times that capacitance, starting from the sizing line's output slew and feeding each run's output slew (the mean of rise and fall) back as the next input, until a run moves it by less than 1%. Five runs that do not settle fail the session's effort passes. Four transients size it, two run at the centre of its grid and two more run for each iteration (reports/effort-figures.md gives the count of a CI run). The circuit and the iteration are the same in every session, so the slews agree to the digits that ngspice prints (effort-accuracy-fo4-sessions); the effort file records how many sessions found the slew and their spread, and a spread past 0.1% fails the stage. The cell's own input capacitances for h come from its tables in the same session, as its Liberty file gives them.
 
-Each arc with more than one side state runs every state at h = 4, and each output edge then takes its slowest state, the lowest index winning a tie. That state runs at h = 1, 2, 3, 4, 6 and 8 for the fit, at the unseen h = 2.5, 5 and 7, and, for the inverter family, at h = 16. A least-squares line through the six fit points gives the slope and intercept of each input and output edge, and each point's residual (measured less fitted) is kept in ps and %, with the largest. A fit of fewer than three points, or of points that are not positive finite delays, fails.
+Every side state of every timing group runs at h = 1, 2, 3, 4, 6 and 8 for the fit, at the unseen h = 2.5, 5 and 7, and, for the inverter family, at h = 16, so g and p are given for every input, output, sense, side state and output edge. The record of the state that is slowest in its group at the FO4 point (h = 4) for that output edge, the lowest index winning a tie, is marked slowest_at_fo4; it is the state that the table holds there. A least-squares line through the six fit points gives the slope and intercept of each input and output edge, and each point's residual (measured less fitted) is kept in ps and %, with the largest. A fit of fewer than three points, or of points that are not positive finite delays, fails.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +270,7 @@ The small-signal pass runs in the session's circuit, with every input source's D
 
 Four checks decide whether a cell stays in the effort file. Every input and output edge is predicted at the unseen h and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. Each figure of the DC transfer must agree with ngspice's own measure within 10 mV (section DC transfer). A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:NAME, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff, pin capacitance, noise margin comparison and ring prediction from the figures it holds and from the pin capacitances of the library as written (a file whose Liberty capacitance differs from the library's is stale and fails), prints each against its bound together with tau, p_inv, gamma, g and p, and names the worst unseen point. It fails when a figure of the file misses or a cell left out is not on signoff/pending by name. CI runs it at both corners. The figures of CI runs, and their ``whet check`` reports, are in reports/effort-figures.md.
 
-The file keys every record by input, output, side state and output edge, because one input can reach two outputs (fa_2's CIN drives COUT and SUM) or one output by two paths (mux2i_1's S, depending on A0 and A1). Its keys carry their units (tau_rise_ps, cin_ff, reff_kohm), and it names its corner, its bounds, the command, the revision and the ngspice version that made it. A chain stage will name its cell, input, output and side state, and the prediction and the transistor-level deck of a chain will both use that path.
+The file keys every record by input, output, timing_sense, side state and output edge, because one input can reach two outputs (fa_2's CIN drives COUT and SUM) or one output by two paths (mux2i_1's S, depending on A0 and A1). Its keys carry their units (tau_rise_ps, cin_ff, reff_kohm), and it names its corner, its bounds, the command, the revision and the ngspice version that made it. A chain stage will name its cell, input, output and side state, and the prediction and the transistor-level deck of a chain will both use that path.
 
 tests/effort_accuracy.test runs the effort stage on the inverter family and nand3_1 at tt_025C_1v80 and compares its figures with batch decks of its own, whose ramps and measures share no code with Whet's: inv_1's FO4 slew, tau and p_inv of inv_4 from two loads, C_par of inv_1 under a triangle drive, and nand3_1 driving a real inv_4. The last case is fast against the fit on the falling edge, and stands on signoff/pending as miss:case:effort-real-gate-fall. reports/test-figures.md gives the figures of these cases.
 
@@ -305,18 +302,18 @@ Error histograms
      - error in %
    * - kit
      - build/signoff/NAME/models/reference.CORNER.csv, at an anchor corner only
-     - 100 (own_ps - kit_ps) / kit_ps
+     - 100 (own_ps - kit_ps) / abs(kit_ps)
    * - ngspice
      - build/signoff/NAME/report.json, the delay and slew items of checks.arcs of the corner
-     - 100 (table_ps - greatest) / greatest
+     - 100 (table_ps - greatest) / abs(greatest)
 
-An item's ngspice_ps holds the least and the greatest delay or slew over the side states that signoff ran. The error is taken against the greatest, because a table entry must hold the slowest side state that its arc allows. A delay item maps to cell_rise or cell_fall and a slew item to rise_transition or fall_transition by its output edge. An item's name is CELL/CORNER/KIND/INPUT-OUTPUT/EDGE, and the only field accepted after the edge is ``between``. Capacitance items carry no table value and are not counted.
+An item's ngspice_ps holds the least and the greatest delay or slew over the side states that signoff ran. The error is taken against the greatest, because a table entry must hold the slowest side state that its arc allows. The error is divided by the size of the reference, because the kit's tables and signoff's runs both hold negative delays at slow ramps and light loads, and a value above a negative reference is still a positive error. A delay item maps to cell_rise or cell_fall and a slew item to rise_transition or fall_transition by its output edge. An item's name is CELL/CORNER/KIND/INPUT-OUTPUT/EDGE, where signoff adds ``~neg`` or ``~pos`` to the arc of a pin pair that has one group of each sense, and the only field accepted after the edge is ``between``. Capacitance items carry no table value and are not counted.
 
 Each histogram has 22 bins. Bin k, for k from 0 to 19, holds the errors e with -50 + 5k <= e < -45 + 5k, except that the last regular bin (45 to 50) also holds exactly 50. The low tail holds e < -50 and the high tail e > 50. So -50 falls in the first regular bin, 0 in the bin from 0 to 5, and 50.001 in the high tail. A column is headed by its lower edge, and the tails by <-50 and >50.
 
 Over the four kinds of a class together, the report gives the count, the median and the 90th percentile of the absolute error, and the median of the signed error. A median of an even count is the mean of the two middle values. The 90th percentile is the nearest rank, the ceil(0.9 n)-th smallest of the n values. The furthest class of a source is the one with the largest median absolute error, and a tie goes to the class that comes first in the order inverter, nand_nor, aoi_mux, xor_adder.
 
-The command fails, naming the file and line or the item, on a missing or unreadable file, a report.json without checks.arcs.items or without a delay or slew item of the corner, a CSV header other than cell,arc,timing_type,table,index,own_ps,kit_ps, a row of another column count, a number that does not read, an unknown table or item kind, a name that does not read as above, a cell that is not in the cell table, a reference value (kit_ps or the greatest ngspice value) that is zero or negative, and a class with no entry in a source.
+The command fails, naming the file and line or the item, on a missing or unreadable file, a report.json without checks.arcs.items or without a delay or slew item of the corner, a CSV header other than cell,arc,timing_type,table,index,own_ps,kit_ps, a row of another column count, a number that does not read, an unknown table or item kind, a name that does not read as above, a cell that is not in the cell table, a reference value (kit_ps or the greatest ngspice value) of zero, and a class with no entry in a source.
 
 Release
 -------

@@ -86,11 +86,11 @@ test ac-block-names {the blocks of inv_1 and nand3_1 print every expected name e
 
 test ac-expected-order {each supply lists cin of every arc and side state, then cpar low and high} -body {
     list [control::ac_expected [session inv_1 {1.6 1.8} 1]] [control::ac_expected [session nand3_1 1.8]]
-} -result {{cin:1v60:A.Y:0 cpar:1v60:A.Y:0 cpar:1v60:A.Y:1 cin:1v80:A.Y:0 cpar:1v80:A.Y:0 cpar:1v80:A.Y:1} {cin:1v80:A.Y:0 cin:1v80:B.Y:0 cin:1v80:C.Y:0}}
+} -result {{cin:1v60:A.Y.negative_unate:0 cpar:1v60:A.Y:0 cpar:1v60:A.Y:1 cin:1v80:A.Y.negative_unate:0 cpar:1v80:A.Y:0 cpar:1v80:A.Y:1} {cin:1v80:A.Y.negative_unate:0 cin:1v80:B.Y.negative_unate:0 cin:1v80:C.Y.negative_unate:0}}
 
 test ac-expected-no-cpar {a session without the cpar key measures cin alone} -body {
     control::ac_expected [dict remove [session inv_1 1.8] cpar]
-} -result {cin:1v80:A.Y:0}
+} -result {cin:1v80:A.Y.negative_unate:0}
 
 test ac-expected-cpar-inputs {cpar is refused on a cell of more than one input, by the names and by the block} -body {
     set session [session nand3_1 1.8 1]
@@ -141,7 +141,7 @@ test ac-block-declared {every vector the sweeps assign is made with let before t
 
 test ac-block-side-levels {nand3_1 holds the side inputs of each sweep at the supply and drives the swept input alone} -body {
     set lines [split [control::ac_block [session nand3_1 1.6]] \n]
-    set start [lsearch -exact $lines "* cin of B to Y, side state 0, at 1v60"]
+    set start [lsearch -exact $lines "* cin of B to Y negative_unate, side state 0, at 1v60"]
     list [lrange $lines $start+1 $start+3] [lsearch -all -inline -glob $lines "alter v? acmag = *"] \
         [lsearch -inline -glob $lines "  let bias = *"]
 } -result {{{alter va dc = 1.6} {alter vc dc = 1.6} {alter vb acmag = 1}} {{alter va acmag = 1} {alter va acmag = 0} {alter vb acmag = 1} {alter vb acmag = 0} {alter vc acmag = 1} {alter vc acmag = 0}} {  let bias = k * 1.6 / 180}}
@@ -190,7 +190,7 @@ test ac-standin-bridge {1 fF from input to output gives cin 2.75 fF with the out
 test ac-standin-negative {an input whose capacitance comes out negative fails its session on the measure} -body {
     set result [dict get $standins inductor]
     list [dict get $result status] [lindex [split [dict get $result error] \n] 0]
-} -result {failed {inductor: inductor pass 1: measure cin:1v80:A.Y:0 failed; ngspice's last lines:}}
+} -result {failed {inductor: inductor pass 1: measure cin:1v80:A.Y.negative_unate:0 failed; ngspice's last lines:}}
 
 test ac-standin-no-operating-point {a sweep with no operating point fails its session} -body {
     set result [dict get $standins clamp]
@@ -224,7 +224,7 @@ foreach {all level value} [regexp -all -inline -line {^cpar:([01]) = (\S+)$} $tr
 if {[dict get $inverter status] eq "ok"} {
     set values [dict get $acvalues inv_1]
     puts [format "inv_1 at tt_025C_1v80: cin of A %.4f fF, cpar %.4f fF low and %.4f fF high, in %.1f s with the model load" \
-        [expr {[dict get $values cin:1v80:A.Y:0] * 1e15}] [expr {[dict get $values cpar:1v80:A.Y:0] * 1e15}] \
+        [expr {[dict get $values cin:1v80:A.Y.negative_unate:0] * 1e15}] [expr {[dict get $values cpar:1v80:A.Y:0] * 1e15}] \
         [expr {[dict get $values cpar:1v80:A.Y:1] * 1e15}] [dict get $inverter seconds]]
 }
 if {[dict size $triangle] == 2} {
@@ -237,7 +237,7 @@ test ac-inv1-cin {the small-signal capacitance of inv_1's A over the sweep is wi
     if {[dict get $inverter status] ne "ok"} {
         return [dict get $inverter error]
     }
-    expr {[relative [dict get $acvalues inv_1 cin:1v80:A.Y:0] 2.06e-15] < 0.01}
+    expr {[relative [dict get $acvalues inv_1 cin:1v80:A.Y.negative_unate:0] 2.06e-15] < 0.01}
 } -result 1
 
 # at 50 ps ramps the triangle gave C_par 0.9% below the AC figure with the input low and 0.25%

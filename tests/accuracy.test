@@ -85,7 +85,7 @@ proc accuracy_next {state last} {
             lappend points [list [table::centre $low $high] [table::centre $near $far]]
         }
     }
-    set grid [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list A.Y [list 0 $points]]]]]
+    set grid [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list A.Y.negative_unate [list 0 $points]]]]]
     set block "rusage space\n[control::block $grid]rusage space\n"
     dict set ::accuracy sizingvalues [dict get $last values]
     dict set ::accuracy axes $axes
@@ -161,20 +161,20 @@ foreach {name kind} {
     fall_delay cell_fall rise_delay cell_rise fall_slew fall_transition rise_slew rise_transition
 } {
     test accuracy-$name "inv_1 $kind at slew 86.6 ps and the middle load agrees with a second simulation" -body {
-        set whet [dict get $values $kind:1v80:A.Y:0:24]
+        set whet [dict get $values $kind:1v80:A.Y.negative_unate:0:24]
         set other [dict get $second $name]
         expr {abs($whet - $other) / $other < 0.01 ? "agree" : "whet [expr {$whet * 1e12}] ps, second [expr {$other * 1e12}] ps"}
     } -result agree
 }
 
 test accuracy-edges {the falling output is the faster edge of inv_1 here, in both simulations} -body {
-    list [expr {[dict get $values cell_fall:1v80:A.Y:0:24] < [dict get $values cell_rise:1v80:A.Y:0:24]}] \
+    list [expr {[dict get $values cell_fall:1v80:A.Y.negative_unate:0:24] < [dict get $values cell_rise:1v80:A.Y.negative_unate:0:24]}] \
         [expr {[dict get $second fall_delay] < [dict get $second rise_delay]}]
 } -result {1 1}
 
 test accuracy-capacitance {charge over swing of pin A over the supply is near the 2.06 fF of the design review check run} -body {
-    set rise [expr {abs([dict get $values charge_rise:1v80:A.Y:0:24]) / 1.8}]
-    set fall [expr {abs([dict get $values charge_fall:1v80:A.Y:0:24]) / 1.8}]
+    set rise [expr {abs([dict get $values charge_rise:1v80:A.Y.negative_unate:0:24]) / 1.8}]
+    set fall [expr {abs([dict get $values charge_fall:1v80:A.Y.negative_unate:0:24]) / 1.8}]
     list [expr {abs($rise - 2.06e-15) < 0.1e-15}] [expr {abs($fall - 2.06e-15) < 0.1e-15}]
 } -result {1 1}
 
@@ -279,7 +279,7 @@ proc batch_deck {template name values names} {
 # a221oi_1's rise through its stacked pull-up at 86.6 ps and 1.06 fF, which a transient holding
 # both edges put 7% fast (160.2 against 172.3 ps), against the same edge from its operating point
 proc stack_history {slew load} {
-    set whet [dict get [one_point a221oi_1 A1.Y {A2 1 B1 1 B2 0 C1 0} $slew $load] cell_rise]
+    set whet [dict get [one_point a221oi_1 A1.Y.negative_unate {A2 1 B1 1 B2 0 C1 0} $slew $load] cell_rise]
     set single [dict get [batch_deck stack-history.sp single [list {{LOAD}} $load {{EDGE_END}} [expr {100e-12 + $slew / 0.6}] {{STOP}} 2n] rise_delay] rise_delay]
     return [list $whet $single]
 }
@@ -294,7 +294,7 @@ test accuracy-stack-history {a221oi_1's rise after a falling output agrees with 
 # is fast; Whet's rise starts from the operating point, as the batch deck's single edge does
 set slew 86.6e-12
 set load 5e-15
-set point [one_point nor2_4 A.Y {B 0} $slew $load]
+set point [one_point nor2_4 A.Y.negative_unate {B 0} $slew $load]
 set nor2 [batch_deck history-nor2.sp nor2 [list {{LOAD}} $load {{RAMP}} [expr {$slew / 0.6}]] \
     {held dc_node both_rise single_rise charge_fall charge_rise}]
 puts [format "nor2_4 A to Y rise at 86.6 ps, 5 fF: Whet %.3f ps, single edge %.3f ps, after a fall in one transient %.3f ps; the stack node at the second edge %.4f V against %.4f V at DC" \
@@ -330,8 +330,8 @@ test accuracy-charge-sign {the rising edge draws charge from the source and the 
 # the window: a sizing line that puts inv_1's output slew at 2 ps at 5 fF gives a first window
 # of 36 ps after the ramp's start, which its output does not settle in, so each edge doubles its
 # window until it does; at 200 fF it never settles within the four tries, and the point fails
-set short [one_point inv_1 A.Y {} 20e-12 5e-15 0 2e-12]
-set normal [one_point inv_1 A.Y {} 20e-12 5e-15]
+set short [one_point inv_1 A.Y.negative_unate {} 20e-12 5e-15 0 2e-12]
+set normal [one_point inv_1 A.Y.negative_unate {} 20e-12 5e-15]
 puts [format "inv_1 at 20 ps and 5 fF: %d transients with the short window, %d with the sizing line's; fall %.3f against %.3f ps, rise %.3f against %.3f ps" \
     [dict get $short transients] [dict get $normal transients] [expr {[dict get $short cell_fall] * 1e12}] \
     [expr {[dict get $normal cell_fall] * 1e12}] [expr {[dict get $short cell_rise] * 1e12}] [expr {[dict get $normal cell_rise] * 1e12}]]
@@ -347,8 +347,39 @@ test accuracy-window-doubled {inv_1 at 5 fF with a window far too short doubles 
 } -result {1 2 {}}
 
 test accuracy-window-spent {inv_1 at 200 fF with the same short window has not settled after four tries, and its point fails} -body {
-    one_point inv_1 A.Y {} 20e-12 200e-15 0 2e-12
-} -returnCodes error -match glob -result {*measure cell_fall:1v80:A.Y:0:0 failed*}
+    one_point inv_1 A.Y.negative_unate {} 20e-12 200e-15 0 2e-12
+} -returnCodes error -match glob -result {*measure cell_fall:1v80:A.Y.negative_unate:0:0 failed*}
 
 file delete -force [file join $root build work accuracy-[pid]] [file join $root build work truth-[pid]] [file join $root build work history-[pid]] [file join $root build work second-[pid]]
+# xnor2_1's positive_unate group of A (B high, so Y follows A) at slew 86.6 ps and 9.72 fF, a
+# grid point of its table in the anchor run of the change that split non-unate arcs by sense,
+# against a batch deck written for the test
+set slew 86.60254038e-12
+set load 9.721678811e-15
+set xnor [one_point xnor2_1 A.Y.positive_unate {B 1} $slew $load]
+set xnorbatch [batch_deck accuracy-xnor2.sp xnor2 [list {{LOAD}} $load {{EDGE_END}} [expr {100e-12 + $slew / 0.6}] {{STOP}} 3n] \
+    {rise_delay rise_slew fall_delay fall_slew}]
+puts [format "xnor2_1 A to Y positive_unate at 86.6 ps, 9.72 fF: Whet rise %.3f ps, fall %.3f ps; batch deck rise %.3f ps, fall %.3f ps" \
+    [expr {[dict get $xnor cell_rise] * 1e12}] [expr {[dict get $xnor cell_fall] * 1e12}] \
+    [expr {[dict get $xnorbatch rise_delay] * 1e12}] [expr {[dict get $xnorbatch fall_delay] * 1e12}]]
+
+foreach {kind name} {cell_rise rise_delay cell_fall fall_delay rise_transition rise_slew fall_transition fall_slew} {
+    test accuracy-xnor2-$kind "xnor2_1's positive_unate $kind at a grid point agrees with a batch deck within 1%" -body {
+        set whet [dict get $xnor $kind]
+        set other [dict get $xnorbatch $name]
+        expr {abs($whet - $other) <= 0.01 * abs($other) ? "agree" : [format "whet %.3f ps, batch %.3f ps" [expr {$whet * 1e12}] [expr {$other * 1e12}]]}
+    } -result agree
+}
+
+# the other group's delays at the same point, to show that 1% tells the groups and edges apart
+set xnornegative [one_point xnor2_1 A.Y.negative_unate {B 0} $slew $load]
+
+test accuracy-xnor2-apart {a swapped edge or the other sense's group lies more than twice the 1% bound from the batch deck} -body {
+    set rise [dict get $xnorbatch rise_delay]
+    set fall [dict get $xnorbatch fall_delay]
+    list [expr {abs($rise - $fall) > 0.02 * $fall}] \
+        [expr {abs([dict get $xnornegative cell_rise] - $rise) > 0.02 * $rise}] \
+        [expr {abs([dict get $xnornegative cell_fall] - $fall) > 0.02 * $fall}]
+} -result {1 1 1}
+
 cleanupTests

@@ -103,6 +103,39 @@ test cell-2.13 {fa_2 carry passes A only when B and CIN differ} -body {
     dict get [lindex [cell::arcs [entry fa_2]] 0] states
 } -result {{side {B 0 CIN 1} sense positive_unate} {side {B 1 CIN 0} sense positive_unate}}
 
+# timing groups, one per arc and sense
+
+proc groups {name} {
+    lmap group [cell::groups [entry $name]] {
+        list [dict get $group output] [dict get $group input] [dict get $group timing_sense] \
+            [dict get $group arc_sense] [lmap state [dict get $group states] {dict get $state side}]
+    }
+}
+
+test cell-groups-mux2i {mux2i_1: A0 and A1 one negative group each, S a negative and a positive group} -body {
+    groups mux2i_1
+} -result {{Y A0 negative_unate negative_unate {{A1 0 S 0} {A1 1 S 0}}} {Y A1 negative_unate negative_unate {{A0 0 S 1} {A0 1 S 1}}} {Y S negative_unate non_unate {{A0 0 A1 1}}} {Y S positive_unate non_unate {{A0 1 A1 0}}}}
+
+test cell-groups-xnor2 {xnor2_1: each input a negative group with the other low and a positive group with it high} -body {
+    groups xnor2_1
+} -result {{Y A negative_unate non_unate {{B 0}}} {Y A positive_unate non_unate {{B 1}}} {Y B negative_unate non_unate {{A 0}}} {Y B positive_unate non_unate {{A 1}}}}
+
+test cell-groups-unate {a unate arc is one group holding every side state} -body {
+    list [groups nand3_1] [llength [lindex [groups a221oi_1] 4 4]]
+} -result {{{Y A negative_unate negative_unate {{B 1 C 1}}} {Y B negative_unate negative_unate {{A 1 C 1}}} {Y C negative_unate negative_unate {{A 1 B 1}}}} 9}
+
+test cell-groups-states {the groups of the first list hold each side state once: 32 groups, six arcs split in two} -body {
+    set groups 0
+    set states 0
+    dict for {name entry} $cells {
+        foreach group [cell::groups $entry] {
+            incr groups
+            incr states [llength [dict get $group states]]
+        }
+    }
+    list $groups $states
+} -result {32 59}
+
 # totals
 
 test cell-3.1 {first list has 26 arcs and 59 side states} -body {

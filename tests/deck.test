@@ -151,7 +151,7 @@ test deck-expected-one {one supply gives each level of the truth table, the sizi
     lassign [lmap session [passes $session] {control::expected $session}] truth sizing points
     list $truth $sizing [llength $points] [llength [lsort -unique $points]] \
         [lsort -unique [lmap name $points {dict get [measure::fields $name] tag}]]
-} -result {{level:1v80:Y:0 level:1v80:Y:1} {cmax:1v80:A.Y:0 slope:1v80:A.Y:0 intercept:1v80:A.Y:0} 54 54 1v80}
+} -result {{level:1v80:Y:0 level:1v80:Y:1} {cmax:1v80:A.Y.negative_unate:0 slope:1v80:A.Y.negative_unate:0 intercept:1v80:A.Y.negative_unate:0} 54 54 1v80}
 
 test deck-expected-two {two supplies double the names, each under its tag} -body {
     set names [control::expected [pass [session inv_1 {1.6 1.8}] points]]
@@ -191,15 +191,15 @@ test deck-block-points {a pass of points runs the slews and loads that its runs 
     list [lsearch -all -inline -glob $lines "\\* A to Y*"] \
         [lrange [lsearch -inline -glob $lines "compose run_loads values *"] 3 end] \
         [lsearch -all -inline -glob $lines "let slope_y = *"]
-} -result {{{* A to Y, side state 0, at 1v80, 9 points}} {5e-16 7.07106781e-15 1e-13 5e-16 7.07106781e-15 1e-13 5e-16 7.07106781e-15 1e-13} {{let slope_y = 0} {let slope_y = 9000}}}
+} -result {{{* A to Y negative_unate, side state 0, at 1v80, 9 points}} {5e-16 7.07106781e-15 1e-13 5e-16 7.07106781e-15 1e-13 5e-16 7.07106781e-15 1e-13} {{let slope_y = 0} {let slope_y = 9000}}}
 
 test deck-block-one-point {a run of one point sets its slew and load without a vector, which ngspice would make a scalar} -body {
     set session [pass [session inv_1 1.8] points]
-    dict set session runs 1v80 A.Y 0 {{2e-11 3e-15}}
+    dict set session runs 1v80 A.Y.negative_unate 0 {{2e-11 3e-15}}
     set lines [split [control::block $session] \n]
     list [lsearch -all -inline -glob $lines "compose run_*"] [lsearch -all -inline -glob $lines "let slew = *"] \
         [lsearch -all -inline -glob $lines "let load = *"] [control::expected $session]
-} -result {{} {{let slew = 0} {let slew = 2e-11}} {{let load = 0} {let load = 3e-15}} {cell_fall:1v80:A.Y:0:0 cell_rise:1v80:A.Y:0:0 fall_transition:1v80:A.Y:0:0 rise_transition:1v80:A.Y:0:0 charge_rise:1v80:A.Y:0:0 charge_fall:1v80:A.Y:0:0}}
+} -result {{} {{let slew = 0} {let slew = 2e-11}} {{let load = 0} {let load = 3e-15}} {cell_fall:1v80:A.Y.negative_unate:0:0 cell_rise:1v80:A.Y.negative_unate:0:0 fall_transition:1v80:A.Y.negative_unate:0:0 rise_transition:1v80:A.Y.negative_unate:0:0 charge_rise:1v80:A.Y.negative_unate:0:0 charge_fall:1v80:A.Y.negative_unate:0:0}}
 
 test deck-block-two-supplies {a two-supply block sets each supply in turn} -body {
     set lines [split [control::block [pass [session inv_1 {1.6 1.8}] sizing]] \n]
@@ -256,14 +256,14 @@ test deck-block-vectors {no vector or node of a221oi_1's passes carries an upper
 
 test deck-block-side-levels {nand3_1 holds its side inputs high and the switching input still at 0 through their level parameters, with the output unloaded} -body {
     set deck [control::block [pass [session nand3_1 1.8] points]]
-    list [block $deck "* A to Y, side state 0, at 1v80, 9 points"] [block $deck "* B to Y, side state 0, at 1v80, 9 points"] \
-        [block $deck "* C to Y, side state 0, at 1v80, 9 points"]
+    list [block $deck "* A to Y negative_unate, side state 0, at 1v80, 9 points"] [block $deck "* B to Y negative_unate, side state 0, at 1v80, 9 points"] \
+        [block $deck "* C to Y negative_unate, side state 0, at 1v80, 9 points"]
 } -result {{{alterparam lo_a = 0} {alterparam hi_a = 0} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 1} {alterparam hi_c = 1} {alterparam cload_y = 0}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 0} {alterparam hi_b = 0} {alterparam lo_c = 1} {alterparam hi_c = 1} {alterparam cload_y = 0}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 0} {alterparam hi_c = 0} {alterparam cload_y = 0}}}
 
 test deck-block-edges {each point of nand3_1's B sets its load and then ramps B up and down from its operating point by alter, with no reset between} -body {
     set lines [split [control::block [pass [session nand3_1 1.8] points]] \n]
-    set start [lsearch -exact $lines "* B to Y, side state 0, at 1v80, 9 points"]
-    set end [lsearch -start $start -exact $lines "* C to Y, side state 0, at 1v80, 9 points"]
+    set start [lsearch -exact $lines "* B to Y negative_unate, side state 0, at 1v80, 9 points"]
+    set end [lsearch -start $start -exact $lines "* C to Y negative_unate, side state 0, at 1v80, 9 points"]
     set part [lrange $lines $start $end]
     list [lsearch -all -inline -regexp $part {^\s*(alter |reset)}] [llength [lsearch -all -regexp $part {^\s*tran }]]
 } -result {{reset {  alter cload_y = $&load} {  alter @vb[pwl] = [ 0 0 50e-12 0 $&tramp 1.8 ]} {  alter @vb[pwl] = [ 0 1.8 50e-12 1.8 $&tramp 0 ]}} 2}

@@ -71,7 +71,7 @@ test doc-grammar-forms {each kind's row gives a name that measure::fields reads 
             continue
         }
         # an example name from the form, with each field given a plausible value
-        set example [string map {TAG 1v80 INPUT.OUTPUT A.Y STATE 0 LEVEL 1 OUTPUT Y :K :3 :N :11} $form]
+        set example [string map {TAG 1v80 INPUT.OUTPUT.SENSE A.Y.negative_unate INPUT.OUTPUT A.Y STATE 0 LEVEL 1 OUTPUT Y :K :3 :N :11} $form]
         if {[catch {dict get [measure::fields $example] kind} read] || $read ne $kind} {
             lappend wrong $kind $form
         }

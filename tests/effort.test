@@ -142,36 +142,36 @@ proc store_of {values} {
     set store [dict create]
     set key [table::key 5e-11 8e-15]
     foreach {state value} $values {
-        dict set store [list cell_rise 1v80 A.Y $state] $key $value
+        dict set store [list cell_rise 1v80 A.Y.negative_unate $state] $key $value
     }
     return $store
 }
 
 test effort-slowest-order {the slowest state is found in either order} -body {
     set point {5e-11 8e-15}
-    list [effort::slowest [store_of {0 10e-12 1 12e-12 2 11e-12}] 1v80 A.Y {0 1 2} rise $point] \
-        [effort::slowest [store_of {0 12e-12 1 10e-12 2 11e-12}] 1v80 A.Y {0 1 2} rise $point]
+    list [effort::slowest [store_of {0 10e-12 1 12e-12 2 11e-12}] 1v80 A.Y.negative_unate {0 1 2} rise $point] \
+        [effort::slowest [store_of {0 12e-12 1 10e-12 2 11e-12}] 1v80 A.Y.negative_unate {0 1 2} rise $point]
 } -result {1 0}
 
 test effort-slowest-tie {a tie goes to the lowest index} -body {
-    effort::slowest [store_of {0 10e-12 1 12e-12 2 12e-12}] 1v80 A.Y {0 1 2} rise {5e-11 8e-15}
+    effort::slowest [store_of {0 10e-12 1 12e-12 2 12e-12}] 1v80 A.Y.negative_unate {0 1 2} rise {5e-11 8e-15}
 } -result 1
 
 test effort-slowest-missing {a state without a delay fails} -body {
-    effort::slowest [store_of {0 10e-12}] 1v80 A.Y {0 1} rise {5e-11 8e-15}
-} -returnCodes error -result {A.Y side state 1 has no cell_rise at slew 5e-11, load 8e-15}
+    effort::slowest [store_of {0 10e-12}] 1v80 A.Y.negative_unate {0 1} rise {5e-11 8e-15}
+} -returnCodes error -result {A.Y.negative_unate side state 1 has no cell_rise at slew 5e-11, load 8e-15}
 
 test effort-slowest-edge {the edge asked for is the one compared} -body {
     set store [store_of {0 10e-12 1 12e-12}]
-    effort::slowest $store 1v80 A.Y {0 1} fall {5e-11 8e-15}
-} -returnCodes error -result {A.Y side state 0 has no cell_fall at slew 5e-11, load 8e-15}
+    effort::slowest $store 1v80 A.Y.negative_unate {0 1} fall {5e-11 8e-15}
+} -returnCodes error -result {A.Y.negative_unate side state 0 has no cell_fall at slew 5e-11, load 8e-15}
 
 test effort-delay-missing {a point that the store lacks fails, named} -body {
-    effort::delay [store_of {0 10e-12}] 1v80 A.Y 0 rise 5e-11 2e-15 2.5
-} -returnCodes error -result {A.Y side state 0 has no cell_rise at h = 2.5}
+    effort::delay [store_of {0 10e-12}] 1v80 A.Y.negative_unate 0 rise 5e-11 2e-15 2.5
+} -returnCodes error -result {A.Y.negative_unate side state 0 has no cell_rise at h = 2.5}
 
 test effort-delay-found {a point of the store is found from its h} -body {
-    effort::delay [store_of {0 10e-12}] 1v80 A.Y 0 rise 5e-11 2e-15 4
+    effort::delay [store_of {0 10e-12}] 1v80 A.Y.negative_unate 0 rise 5e-11 2e-15 4
 } -result 10e-12
 
 # the family, g and p
@@ -200,7 +200,7 @@ test effort-family-flat {a family whose delay does not grow with h fails} -body 
 # the unseen check
 
 proc unseen_arc {g p simulated} {
-    dict create input A output Y edge rise g $g p $p unseen [list [list 5 $simulated]]
+    dict create input A output Y timing_sense negative_unate state 0 edge rise g $g p $p unseen [list [list 5 $simulated]]
 }
 
 test effort-unseen-percent {past 5% of a slow stage misses, just inside passes} -body {
@@ -327,7 +327,7 @@ test effort-file-garbled {a cut file fails} -body {
 test effort-file-part {a file without its cells fails} -body {
     set path [file join [temporaryDirectory] effort-part.json]
     set channel [open $path w]
-    puts $channel {{"format": "whet logical effort 1", "corner": "tt_025C_1v80"}}
+    puts $channel {{"format": "whet logical effort 2", "corner": "tt_025C_1v80"}}
     close $channel
     effort_file::read $path
 } -returnCodes error -match glob -result {effort file * has no run}
@@ -347,7 +347,7 @@ test effort-check-unseen {an unseen point shifted past its bound misses and is n
     dict set data cells inv_b arcs $arcs
     set result [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
     lindex [dict get $result misses] 0
-} -match glob -result {unseen inv_b A to Y rise at h = 2.5: predicted * MISS: past the unseen-h bound}
+} -match glob -result {unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5: predicted * MISS: past the unseen-h bound}
 
 test effort-check-pin {a pin capacitance past its bound misses} -body {
     set data [synthetic]
@@ -428,13 +428,13 @@ test effort-check-noise-margin {a DC figure whose two measurements differ just p
     dict set data cells inv_a transfer [transfer_of -0.00999]
     set inside [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
     list [llength [dict get $past misses]] [llength [dict get $inside misses]] [lindex [dict get $past misses] 0]
-} -match glob -result {1 0 {noise margins inv_a A to Y side state 0, Whet's sweep/ngspice's measure: VIL 0.6900/0.7000 V (-10.01 mV), * against 10 mV, MISS: past the noise margin bound}}
+} -match glob -result {1 0 {noise margins inv_a A to Y negative_unate side state 0, Whet's sweep/ngspice's measure: VIL 0.6900/0.7000 V (-10.01 mV), * against 10 mV, MISS: past the noise margin bound}}
 
 test effort-largest-shift-order {the figure whose two measurements differ most is found in either order} -body {
-    set a [list A Y 0 vil [dict create difference_mv 3.0]]
-    set b [list A Y 1 vih [dict create difference_mv -12.0]]
-    set c [list B Y 0 vm [dict create difference_mv 11.0]]
-    list [lindex [effort::largest_shift [list $a $b $c]] 3] [lindex [effort::largest_shift [list $c $b $a]] 3]
+    set a [list {A to Y negative_unate} 0 vil [dict create difference_mv 3.0]]
+    set b [list {A to Y negative_unate} 1 vih [dict create difference_mv -12.0]]
+    set c [list {B to Y positive_unate} 0 vm [dict create difference_mv 11.0]]
+    list [lindex [effort::largest_shift [list $a $b $c]] 2] [lindex [effort::largest_shift [list $c $b $a]] 2]
 } -result {vih vih}
 
 test effort-largest-shift-empty {no figure to judge fails} -body {
@@ -493,5 +493,32 @@ test effort-ready {a corner whose library lacks part of the family loses its old
 } -cleanup {
     file delete -force $build
 } -result {ss_100C_1v80 {{corner ss_100C_1v60: no effort file, because the library lacks sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_8 of the inverter family, and the old one is removed}} 0}
+
+# two timing groups of one pin pair, whose lines differ, each judged on its own unseen points
+proc two_senses {} {
+    set data [synthetic]
+    set family [dict get $data inverter]
+    set arcs [dict get $data cells inv_b arcs]
+    foreach edge {rise fall} slope {20.0 16.0} intercept {30.0 25.0} {
+        lappend arcs {*}[effort::normalise [list [dict create input A output Y timing_sense positive_unate edge $edge \
+            state 0 side {} slowest 1 cin 2e-15 fit [effort::fit [line $slope $intercept {1 2 3 4 6 8}]] \
+            unseen [line $slope $intercept {2.5 5 7}]]] $family]
+    }
+    set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
+    dict set data cells inv_b arcs $arcs
+    dict set data cells inv_b unseen [effort::unseen $arcs $taus 5 2]
+    return $data
+}
+
+test effort-check-senses {each group of a pin pair meets its own unseen points, and a record without its sense fails} -body {
+    set data [effort_file::read [written [two_senses]]]
+    set result [check::effort $data [bounds] {} [library_of]]
+    set arcs [dict get $data cells inv_b arcs]
+    lset arcs 2 [dict remove [lindex $arcs 2] timing_sense]
+    dict set data cells inv_b arcs $arcs
+    list [dict get $result count] [dict get $result misses] \
+        [llength [lsearch -all [dict get $result lines] "unseen inv_b A to Y positive_unate*"]] \
+        [catch {check::effort $data [bounds] {} [library_of]} message] $message
+} -result {34 {} 6 1 {effort file: an arc of inv_b has no timing_sense}}
 
 cleanupTests

@@ -24,9 +24,9 @@ proc faults {} {
     return $faults
 }
 
-test faults-named {the anchor's configuration names its three faults} -body {
+test faults-named {the anchor's configuration names its four faults} -body {
     dict keys [faults]
-} -result {effort_fit_swapped delay_from_10pct unity_gain_half}
+} -result {effort_fit_swapped delay_from_10pct unity_gain_half mux2i_select_capacitance}
 
 test faults-apply {every fault's patch says it is a deliberate test bug and applies to the tree as it is} -body {
     set failing {}

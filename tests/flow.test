@@ -93,7 +93,7 @@ proc constant {name} {
             }
             # a step in slew that no split resolves
             set asked $::asked
-            set arcname [dict get $fields input].[dict get $fields output]
+            set arcname [measure::arc $fields]
             set slew [lindex [dict get $asked runs [dict get $fields tag] $arcname [dict get $fields state]] [dict get $fields point] 0]
             return [expr {$slew > 3.3e-10 ? 5.8e-11 : 5e-11}]
         }
@@ -183,7 +183,7 @@ test flow-characterise-step {a cell still past the bound after three rounds leav
     set stepped 0
     rename run::sessions constant_sessions
     rename saved_sessions run::sessions
-} -match glob -result {{} sky130_fd_sc_hd__inv_1 tt_025C_1v80 3 {hd_anchor:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present * intervals past 5% or 2 ps after 3 passes, worst A.Y *}}
+} -match glob -result {{} sky130_fd_sc_hd__inv_1 tt_025C_1v80 3 {hd_anchor:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present * intervals past 5% or 2 ps after 3 passes, worst A.Y.negative_unate *}}
 
 test flow-characterise-rest {a cell whose session fails is a miss, and the rest is written} -setup {
     set project [project rest {cells decks}]

@@ -431,7 +431,7 @@ test liberty-5.2 {an arc ending on an input is refused} -body {
 
 test liberty-5.3 {a repeated arc is refused} -body {
     liberty::text [arc_altered $library $xor 1 related_pin A]
-} -returnCodes error -result {cell sky130_fd_sc_hd__xor2_1 pin X arc from A appears twice}
+} -returnCodes error -result {cell sky130_fd_sc_hd__xor2_1 pin X arc from A appears 2 times, as non_unate, non_unate; a pin pair takes one group, or one positive_unate and one negative_unate}
 
 test liberty-5.4 {an unknown timing sense is refused} -body {
     liberty::text [arc_altered $library $inverter 0 timing_sense unate]
@@ -590,6 +590,88 @@ test liberty-9.2 {each distinct pair of indices has one template} -body {
     set text [liberty::text [arc_altered $library $xor 0 index_1 {12.5e-12 1e-10}]]
     list [regexp -all $pattern [liberty::text $library]] [regexp -all $pattern $text]
 } -result {2 3}
+
+# a non-unate arc in the kit's form: A to X as one negative_unate and one positive_unate group,
+# given positive first, whose cell_rise tables differ
+
+set negative [dict merge {related_pin A pin X} $xor_tables {timing_sense negative_unate}]
+set positive [dict merge {related_pin A pin X} $xor_tables {timing_sense positive_unate}]
+dict set positive cell_rise {{4.41e-11 8.02e-11 2.937e-10} {2.265e-10 2.688e-10 3.904e-10}}
+set grouped [altered $library [list cells $xor arcs] \
+    [list $positive [dict merge {related_pin B pin X} $xor_tables] $negative]]
+
+# related_pin, timing_sense and first cell_rise value of each timing group of the xor, as read
+# back by the project's Liberty reader
+proc groups_read {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach statement [liberty::parse $path $text] {
+        lassign $statement kind name arguments line body
+        foreach cell $body {
+            if {[lindex $cell 0] ne "group" || [lindex $cell 1] ne "cell" || [lindex $cell 2] ne $::xor} {
+                continue
+            }
+            foreach pin [lindex $cell 4] {
+                foreach timing [lindex $pin 4] {
+                    if {[lindex $timing 0] ne "group" || [lindex $timing 1] ne "timing"} {
+                        continue
+                    }
+                    set row {}
+                    foreach item [lindex $timing 4] {
+                        if {[lindex $item 1] in {related_pin timing_sense}} {
+                            lappend row [lindex $item 2]
+                        }
+                        if {[lindex $item 0] eq "group" && [lindex $item 1] eq "cell_rise"} {
+                            foreach value [lindex $item 4] {
+                                if {[lindex $value 1] eq "values"} {
+                                    lappend row [lindex [split [lindex $value 2 0] ,] 0]
+                                }
+                            }
+                        }
+                    }
+                    lappend found $row
+                }
+            }
+        }
+    }
+    return $found
+}
+
+test liberty-groups-written {two groups of one pin pair are written negative first and read back with their own tables} -body {
+    liberty::write $grouped $written
+    groups_read $written
+} -result {{A negative_unate 0.0341} {A positive_unate 0.0441} {B non_unate 0.0341}}
+
+test liberty-groups-opensta {OpenSTA reads both groups quietly and times each input edge by its own group} -body {
+    liberty::write $grouped $written
+    set output [sta_run groups [join [list \
+        "read_liberty $written" \
+        "read_verilog [file join $cases liberty-xor.v]" \
+        "link_design xor_top" \
+        "set_input_transition 0.0125 \[all_inputs\]" \
+        "set_load 0.00206 \[all_outputs\]" \
+        "report_dcalc -from gate/A -to gate/X -digits 6"] \n]]
+    lmap line [split $output \n] {
+        if {![regexp {^(Arc sense|A [v^] -> X [v^]|Delay =)} $line]} {
+            continue
+        }
+        set line
+    }
+} -result {{Arc sense: positive_unate} {A ^ -> X ^} {Delay = 0.044100} {A v -> X v} {Delay = 0.029600} {Arc sense: negative_unate} {A ^ -> X v} {Delay = 0.029600} {A v -> X ^} {Delay = 0.034100}}
+
+test liberty-groups-third {a third group of one pin pair is refused} -body {
+    liberty::text [altered $grouped [list cells $xor arcs] \
+        [list $positive $negative [dict merge {related_pin B pin X} $xor_tables] $negative]]
+} -returnCodes error -result {cell sky130_fd_sc_hd__xor2_1 pin X arc from A appears 3 times, as positive_unate, negative_unate, negative_unate; a pin pair takes one group, or one positive_unate and one negative_unate}
+
+test liberty-groups-one-sense {two groups of one sense, or a non_unate beside a unate group, are refused} -body {
+    list [catch {liberty::text [altered $grouped [list cells $xor arcs] [list $positive $positive \
+            [dict merge {related_pin B pin X} $xor_tables]]]} first] $first \
+        [catch {liberty::text [altered $grouped [list cells $xor arcs] [list $negative \
+            [dict merge {related_pin A pin X} $xor_tables] [dict merge {related_pin B pin X} $xor_tables]]]} second] $second
+} -result {1 {cell sky130_fd_sc_hd__xor2_1 pin X arc from A appears 2 times, as positive_unate, positive_unate; a pin pair takes one group, or one positive_unate and one negative_unate} 1 {cell sky130_fd_sc_hd__xor2_1 pin X arc from A appears 2 times, as negative_unate, non_unate; a pin pair takes one group, or one positive_unate and one negative_unate}}
 
 file delete -force $scratch
 cleanupTests

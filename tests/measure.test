@@ -14,13 +14,13 @@ No. of Data Rows : 412
 # clean output
 
 test measure-parse-clean {measure lines are read among ngspice's chatter} -body {
-    set text "$chatter\ncell_fall:1v80:A.Y:0:0 = 1.25E-11\n$chatter\ncmax:1v80:A.Y:0 = 5e-14\nslope:1v80:A.Y:0 = 4123.5\n"
-    measure::parse $text {cell_fall:1v80:A.Y:0:0 slope:1v80:A.Y:0 cmax:1v80:A.Y:0} inv_1@tt
-} -result {cell_fall:1v80:A.Y:0:0 1.25e-11 cmax:1v80:A.Y:0 5e-14 slope:1v80:A.Y:0 4123.5}
+    set text "$chatter\ncell_fall:1v80:A.Y.negative_unate:0:0 = 1.25E-11\n$chatter\ncmax:1v80:A.Y.negative_unate:0 = 5e-14\nslope:1v80:A.Y.negative_unate:0 = 4123.5\n"
+    measure::parse $text {cell_fall:1v80:A.Y.negative_unate:0:0 slope:1v80:A.Y.negative_unate:0 cmax:1v80:A.Y.negative_unate:0} inv_1@tt
+} -result {cell_fall:1v80:A.Y.negative_unate:0:0 1.25e-11 cmax:1v80:A.Y.negative_unate:0 5e-14 slope:1v80:A.Y.negative_unate:0 4123.5}
 
 test measure-parse-negative {a negative delay reads as a number} -body {
-    measure::parse "cell_rise:1v80:A.Y:0:48 = -3.5e-12\n" {cell_rise:1v80:A.Y:0:48} inv_1@tt
-} -result {cell_rise:1v80:A.Y:0:48 -3.5e-12}
+    measure::parse "cell_rise:1v80:A.Y.negative_unate:0:48 = -3.5e-12\n" {cell_rise:1v80:A.Y.negative_unate:0:48} inv_1@tt
+} -result {cell_rise:1v80:A.Y.negative_unate:0:48 -3.5e-12}
 
 test measure-parse-leading-zero {a leading zero still reads as a decimal number} -body {
     measure::parse "a:1 = 010\n" {a:1} deck
@@ -83,97 +83,117 @@ test measure-parse-unexpected {a colon name the deck does not measure is refused
 } -returnCodes error -result {inv_1@tt: line 2 prints c:9, which the deck does not measure}
 
 test measure-parse-garbled {a line cut inside a measure name is refused, not skipped} -body {
-    measure::parse "cell_fall:1v80:A.Y:0:0 = 1e-11\ncell_rise:1v80:A.Y:0:\n" \
-        {cell_fall:1v80:A.Y:0:0 cell_rise:1v80:A.Y:0:0} inv_1@tt
-} -returnCodes error -result {inv_1@tt: line 2 is garbled: 'cell_rise:1v80:A.Y:0:'}
+    measure::parse "cell_fall:1v80:A.Y.negative_unate:0:0 = 1e-11\ncell_rise:1v80:A.Y.negative_unate:0:\n" \
+        {cell_fall:1v80:A.Y.negative_unate:0:0 cell_rise:1v80:A.Y.negative_unate:0:0} inv_1@tt
+} -returnCodes error -result {inv_1@tt: line 2 is garbled: 'cell_rise:1v80:A.Y.negative_unate:0:'}
 
 test measure-parse-garbled-ac {a capacitance line cut inside its name is refused, not skipped} -body {
-    measure::parse "cin:1v80:A.Y:0 = 2.05e-15\ncpar:1v80:A.\n" {cin:1v80:A.Y:0 cpar:1v80:A.Y:0} inv_1@tt
+    measure::parse "cin:1v80:A.Y.negative_unate:0 = 2.05e-15\ncpar:1v80:A.\n" {cin:1v80:A.Y.negative_unate:0 cpar:1v80:A.Y:0} inv_1@tt
 } -returnCodes error -result {inv_1@tt: line 2 is garbled: 'cpar:1v80:A.'}
 
 test measure-parse-ac-failed {a failed capacitance names its measure} -body {
-    measure::parse "cin:1v80:A.Y:0 = 2.05e-15\ncpar:1v80:A.Y:1 = failed\n" {cin:1v80:A.Y:0 cpar:1v80:A.Y:1} inv_1@tt
+    measure::parse "cin:1v80:A.Y.negative_unate:0 = 2.05e-15\ncpar:1v80:A.Y:1 = failed\n" {cin:1v80:A.Y.negative_unate:0 cpar:1v80:A.Y:1} inv_1@tt
 } -returnCodes error -result {inv_1@tt: measure cpar:1v80:A.Y:1 failed}
 
 # names, made and read back by the same pair of procedures
 
 test measure-name-forms {each form of name reads back to the fields it was made from} -body {
     lmap name [list \
-        [measure::name cell_rise 1v80 A1 Y 2 34] \
-        [measure::name charge_fall 1v60 B X 0 5] \
-        [measure::name slope 1v80 A Y 3] \
-        [measure::name cmax 1v60 C1 X 12] \
+        [measure::name cell_rise 1v80 A1.Y.negative_unate 2 34] \
+        [measure::name charge_fall 1v60 B.X.positive_unate 0 5] \
+        [measure::name slope 1v80 A.Y.negative_unate 3] \
+        [measure::name cmax 1v60 C1.X.positive_unate 12] \
         [measure::name level 1v80 Y 31]] {
         list $name [measure::fields $name]
     }
-} -result {{cell_rise:1v80:A1.Y:2:34 {kind cell_rise tag 1v80 input A1 output Y state 2 point 34}} {charge_fall:1v60:B.X:0:5 {kind charge_fall tag 1v60 input B output X state 0 point 5}} {slope:1v80:A.Y:3 {kind slope tag 1v80 input A output Y state 3}} {cmax:1v60:C1.X:12 {kind cmax tag 1v60 input C1 output X state 12}} {level:1v80:Y:31 {kind level tag 1v80 output Y vector 31}}}
+} -result {{cell_rise:1v80:A1.Y.negative_unate:2:34 {kind cell_rise tag 1v80 input A1 output Y timing_sense negative_unate state 2 point 34}} {charge_fall:1v60:B.X.positive_unate:0:5 {kind charge_fall tag 1v60 input B output X timing_sense positive_unate state 0 point 5}} {slope:1v80:A.Y.negative_unate:3 {kind slope tag 1v80 input A output Y timing_sense negative_unate state 3}} {cmax:1v60:C1.X.positive_unate:12 {kind cmax tag 1v60 input C1 output X timing_sense positive_unate state 12}} {level:1v80:Y:31 {kind level tag 1v80 output Y vector 31}}}
+
+test measure-arc {a timing group's arc name holds its input, output and sense, and reads back to them} -body {
+    set group {input S output Y timing_sense positive_unate states {}}
+    set name [measure::name cell_fall 1v80 [measure::arc $group] 0 3]
+    list [measure::arc $group] [measure::arc [measure::fields $name]] [measure::label [measure::arc $group]]
+} -result {S.Y.positive_unate S.Y.positive_unate {S to Y positive_unate}}
+
+test measure-arc-senses {the two senses of one pin pair make two names} -body {
+    list [measure::name cell_rise 1v80 A.Y.negative_unate 0 1] [measure::name cell_rise 1v80 A.Y.positive_unate 0 1]
+} -result {cell_rise:1v80:A.Y.negative_unate:0:1 cell_rise:1v80:A.Y.positive_unate:0:1}
 
 test measure-name-loop {a block's loop variables may stand for the indices} -body {
-    list [measure::name cell_fall 1v80 A Y 0 {$k}] [measure::name level 1v80 Y {$k}]
-} -result {{cell_fall:1v80:A.Y:0:$k} {level:1v80:Y:$k}}
+    list [measure::name cell_fall 1v80 A.Y.negative_unate 0 {$k}] [measure::name level 1v80 Y {$k}]
+} -result {{cell_fall:1v80:A.Y.negative_unate:0:$k} {level:1v80:Y:$k}}
 
 test measure-name-count {a name with the wrong number of fields is not made} -body {
-    list [catch {measure::name cell_rise 1v80 A Y 0} first] $first \
-        [catch {measure::name slope 1v80 A Y 0 3} second] $second \
+    list [catch {measure::name cell_rise 1v80 A.Y.negative_unate 0} first] $first \
+        [catch {measure::name slope 1v80 A.Y.negative_unate 0 3} second] $second \
         [catch {measure::name level 1v80 Y} third] $third
-} -result {1 {measure name: cell_rise takes an input, an output, a side state and a point, got 'A Y 0'} 1 {measure name: slope takes an input, an output and a side state, got 'A Y 0 3'} 1 {measure name: level takes an output and a vector, got 'Y'}}
+} -result {1 {measure name: cell_rise takes an arc and its sense, a side state and a point, got 'A.Y.negative_unate 0'} 1 {measure name: slope takes an arc and its sense and a side state, got 'A.Y.negative_unate 0 3'} 1 {measure name: level takes an output and a vector, got 'Y'}}
 
 test measure-name-pin {a pin that would break the fields is not named} -body {
-    measure::name cell_rise 1v80 A.B Y 0 1
-} -returnCodes error -result {measure name: input 'A.B' is not a plain name}
+    list [catch {measure::name cell_rise 1v80 A.B.Y.negative_unate 0 1} first] $first \
+        [catch {measure::name cell_rise 1v80 A-B.Y.negative_unate 0 1} second] $second
+} -result {1 {measure name: arc 'A.B.Y.negative_unate' is not INPUT.OUTPUT.SENSE} 1 {measure name: input 'A-B' is not a plain name}}
+
+test measure-name-sense {an arc without its sense, or with non_unate or another word, is not named} -body {
+    lmap arc {A.Y A.Y.non_unate A.Y.unate A.Y.positive_unate.x} {
+        catch {measure::name cell_rise 1v80 $arc 0 1} message
+        set message
+    }
+} -result {{measure name: arc 'A.Y' is not INPUT.OUTPUT.SENSE} {measure name: arc 'A.Y.non_unate' has sense 'non_unate', not negative_unate or positive_unate} {measure name: arc 'A.Y.unate' has sense 'unate', not negative_unate or positive_unate} {measure name: arc 'A.Y.positive_unate.x' is not INPUT.OUTPUT.SENSE}}
 
 test measure-fields-missing {a name with a missing field is refused} -body {
-    list [catch {measure::fields cell_rise:1v80:A.Y:0} first] $first \
-        [catch {measure::fields cmax:1v80:A.Y} second] $second \
+    list [catch {measure::fields cell_rise:1v80:A.Y.negative_unate:0} first] $first \
+        [catch {measure::fields cmax:1v80:A.Y.negative_unate} second] $second \
         [catch {measure::fields level:1v80:Y} third] $third
-} -result {1 {measure cell_rise:1v80:A.Y:0 has 4 fields, cell_rise has 5} 1 {measure cmax:1v80:A.Y has 3 fields, cmax has 4} 1 {measure level:1v80:Y has 3 fields, level has 4}}
+} -result {1 {measure cell_rise:1v80:A.Y.negative_unate:0 has 4 fields, cell_rise has 5} 1 {measure cmax:1v80:A.Y.negative_unate has 3 fields, cmax has 4} 1 {measure level:1v80:Y has 3 fields, level has 4}}
 
 test measure-fields-extra {a name with an extra field is refused} -body {
-    list [catch {measure::fields cell_rise:1v80:A.Y:0:3:1} first] $first \
-        [catch {measure::fields intercept:1v80:A.Y:0:1} second] $second \
+    list [catch {measure::fields cell_rise:1v80:A.Y.negative_unate:0:3:1} first] $first \
+        [catch {measure::fields intercept:1v80:A.Y.negative_unate:0:1} second] $second \
         [catch {measure::fields level:1v80:Y:3:1} third] $third
-} -result {1 {measure cell_rise:1v80:A.Y:0:3:1 has 6 fields, cell_rise has 5} 1 {measure intercept:1v80:A.Y:0:1 has 5 fields, intercept has 4} 1 {measure level:1v80:Y:3:1 has 5 fields, level has 4}}
+} -result {1 {measure cell_rise:1v80:A.Y.negative_unate:0:3:1 has 6 fields, cell_rise has 5} 1 {measure intercept:1v80:A.Y.negative_unate:0:1 has 5 fields, intercept has 4} 1 {measure level:1v80:Y:3:1 has 5 fields, level has 4}}
 
-test measure-fields-garbled {an index that is not a number, a name with no arc and an unknown kind are refused} -body {
-    list [catch {measure::fields cell_rise:1v80:A.Y:0:x} first] $first \
+test measure-fields-garbled {an index that is not a number, a name with no arc or no sense and an unknown kind are refused} -body {
+    list [catch {measure::fields cell_rise:1v80:A.Y.negative_unate:0:x} first] $first \
         [catch {measure::fields cell_rise:1v80:AY:0:3} second] $second \
-        [catch {measure::fields delay:1v80:A.Y:0:3} third] $third \
-        [catch {measure::fields level:1v80:Y:x} fourth] $fourth
-} -result {1 {measure cell_rise:1v80:A.Y:0:x has 'x' where an index belongs} 1 {measure cell_rise:1v80:AY:0:3 names no arc INPUT.OUTPUT} 1 {measure delay:1v80:A.Y:0:3 has an unknown kind} 1 {measure level:1v80:Y:x has 'x' where an index belongs}}
+        [catch {measure::fields cell_rise:1v80:A.Y:0:3} third] $third \
+        [catch {measure::fields delay:1v80:A.Y.negative_unate:0:3} fourth] $fourth \
+        [catch {measure::fields level:1v80:Y:x} fifth] $fifth
+} -result {1 {measure cell_rise:1v80:A.Y.negative_unate:0:x has 'x' where an index belongs} 1 {measure cell_rise:1v80:AY:0:3 names no arc INPUT.OUTPUT.SENSE} 1 {measure cell_rise:1v80:A.Y:0:3 names no arc INPUT.OUTPUT.SENSE} 1 {measure delay:1v80:A.Y.negative_unate:0:3 has an unknown kind} 1 {measure level:1v80:Y:x has 'x' where an index belongs}}
 
 test measure-fields-empty {a name with an empty field is refused} -body {
-    list [catch {measure::fields slope:1v80:A.Y:} first] $first \
-        [catch {measure::fields cell_rise::A.Y:0:3} second] $second
-} -result {1 {measure slope:1v80:A.Y: has an empty or garbled field ''} 1 {measure cell_rise::A.Y:0:3 has an empty or garbled field ''}}
+    list [catch {measure::fields slope:1v80:A.Y.negative_unate:} first] $first \
+        [catch {measure::fields cell_rise::A.Y.negative_unate:0:3} second] $second
+} -result {1 {measure slope:1v80:A.Y.negative_unate: has an empty or garbled field ''} 1 {measure cell_rise::A.Y.negative_unate:0:3 has an empty or garbled field ''}}
 
 test measure-name-index {an index that is neither a number nor a loop variable is not named} -body {
-    measure::name cmax 1v80 A Y 07
+    measure::name cmax 1v80 A.Y.negative_unate 07
 } -returnCodes error -result {measure name: index '07' is neither a number nor a loop variable}
 
-test measure-name-ac {an input capacitance is named by its side state and C_par by the level of its input} -body {
-    lmap name [list [measure::name cin 1v80 B Y 2] [measure::name cpar 1v60 A Y 0] [measure::name cpar 1v80 A Y 1]] {
+test measure-name-ac {an input capacitance is named by its group and side state and C_par by its arc and the level of its input} -body {
+    lmap name [list [measure::name cin 1v80 B.Y.positive_unate 2] [measure::name cpar 1v60 A.Y 0] [measure::name cpar 1v80 A.Y 1]] {
         list $name [measure::fields $name]
     }
-} -result {{cin:1v80:B.Y:2 {kind cin tag 1v80 input B output Y state 2}} {cpar:1v60:A.Y:0 {kind cpar tag 1v60 input A output Y level 0}} {cpar:1v80:A.Y:1 {kind cpar tag 1v80 input A output Y level 1}}}
+} -result {{cin:1v80:B.Y.positive_unate:2 {kind cin tag 1v80 input B output Y timing_sense positive_unate state 2}} {cpar:1v60:A.Y:0 {kind cpar tag 1v60 input A output Y level 0}} {cpar:1v80:A.Y:1 {kind cpar tag 1v80 input A output Y level 1}}}
 
 test measure-name-ac-count {a capacitance name with the wrong number of fields is not made} -body {
-    list [catch {measure::name cin 1v80 A Y} first] $first \
-        [catch {measure::name cpar 1v80 A Y 0 1} second] $second
-} -result {1 {measure name: cin takes an input, an output and a side state, got 'A Y'} 1 {measure name: cpar takes an input, an output and an input level, got 'A Y 0 1'}}
+    list [catch {measure::name cin 1v80 A.Y.negative_unate} first] $first \
+        [catch {measure::name cpar 1v80 A.Y 0 1} second] $second \
+        [catch {measure::name cpar 1v80 A.Y.negative_unate 0} third] $third
+} -result {1 {measure name: cin takes an arc and its sense and a side state, got 'A.Y.negative_unate'} 1 {measure name: cpar takes an arc and an input level, got 'A.Y 0 1'} 1 {measure name: arc 'A.Y.negative_unate' is not INPUT.OUTPUT}}
 
 test measure-name-cpar-level {a level just past 1 is not named} -body {
-    list [catch {measure::name cpar 1v80 A Y 2} first] $first [catch {measure::name cpar 1v80 A Y {$k}} second] $second
+    list [catch {measure::name cpar 1v80 A.Y 2} first] $first [catch {measure::name cpar 1v80 A.Y {$k}} second] $second
 } -result {1 {measure name: cpar holds its input at level 0 or 1, not '2'} 1 {measure name: cpar holds its input at level 0 or 1, not '$k'}}
 
 test measure-fields-ac {a capacitance name with a missing, extra or garbled field is refused} -body {
-    lmap name {cin:1v80:A.Y cpar:1v80:A.Y:0:1 cin:1v80:A.Y:x cin:1v80:AY:0 cpar:1v80:A.Y:2 cpar::A.Y:0} {
+    lmap name {cin:1v80:A.Y.negative_unate cpar:1v80:A.Y:0:1 cin:1v80:A.Y.negative_unate:x cin:1v80:A.Y:0 cpar:1v80:A.Y.negative_unate:0 cpar:1v80:A.Y:2 cpar::A.Y:0} {
         catch {measure::fields $name} message
         set message
     }
-} -result {{measure cin:1v80:A.Y has 3 fields, cin has 4} {measure cpar:1v80:A.Y:0:1 has 5 fields, cpar has 4} {measure cin:1v80:A.Y:x has 'x' where an index belongs} {measure cin:1v80:AY:0 names no arc INPUT.OUTPUT} {measure cpar:1v80:A.Y:2 has level '2', cpar holds its input at 0 or 1} {measure cpar::A.Y:0 has an empty or garbled field ''}}
+} -result {{measure cin:1v80:A.Y.negative_unate has 3 fields, cin has 4} {measure cpar:1v80:A.Y:0:1 has 5 fields, cpar has 4} {measure cin:1v80:A.Y.negative_unate:x has 'x' where an index belongs} {measure cin:1v80:A.Y:0 names no arc INPUT.OUTPUT.SENSE} {measure cpar:1v80:A.Y.negative_unate:0 names no arc INPUT.OUTPUT} {measure cpar:1v80:A.Y:2 has level '2', cpar holds its input at 0 or 1} {measure cpar::A.Y:0 has an empty or garbled field ''}}
 
 test measure-fields-loop {a loop variable left in a printed name is refused} -body {
-    measure::fields {cell_rise:1v80:A.Y:0:$k}
-} -returnCodes error -result {measure cell_rise:1v80:A.Y:0:$k has an empty or garbled field '$k'}
+    measure::fields {cell_rise:1v80:A.Y.negative_unate:0:$k}
+} -returnCodes error -result {measure cell_rise:1v80:A.Y.negative_unate:0:$k has an empty or garbled field '$k'}
 
 cleanupTests

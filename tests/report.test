@@ -110,11 +110,12 @@ test report-kit-cell {a cell not in the cell table fails} -body {
 
 test report-kit-zero {a zero reference fails} -body {
     report::kit [case report-kit-zero.csv] $cells
-} -returnCodes error -match glob -result {*report-kit-zero.csv:3: reference value 0.0 ps is not positive}
+} -returnCodes error -match glob -result {*report-kit-zero.csv:3: reference value 0.0 ps is zero, so no error in % can be taken}
 
-test report-kit-negative {a negative reference fails} -body {
-    report::kit [case report-kit-negative.csv] $cells
-} -returnCodes error -match glob -result {*report-kit-negative.csv:3: reference value -4.1 ps is not positive}
+test report-kit-negative {a value above a negative reference is a positive error over the reference's size} -body {
+    # (-3.2 + 4.1) / 4.1 = +21.95%, beside (110 - 100) / 100 = +10%
+    lmap row [report::kit [case report-kit-negative.csv] $cells] {lreplace $row 2 2 [format %.2f [lindex $row 2]]}
+} -result {{inverter cell_rise 10.00} {inverter cell_fall 21.95}}
 
 test report-kit-class {a class without a row fails, naming the class and the source} -body {
     report::summary [report::kit [case report-kit-class.csv] $cells] kit report-kit-class.csv
@@ -152,9 +153,21 @@ test report-ngspice-garbled {a garbled ngspice number fails} -body {
     report::ngspice [case report-signoff-garbled.json] tt_025C_1v80 $cells
 } -returnCodes error -match glob -result {*: item sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/fall: ngspice_ps '1OO' is not a number}
 
-test report-ngspice-negative {a negative slowest state fails} -body {
-    report::ngspice [case report-signoff-negative.json] tt_025C_1v80 $cells
-} -returnCodes error -match glob -result {*: item sky130_fd_sc_hd__nand3_1/tt_025C_1v80/delay/A-Y/fall: reference value -11.3301 ps is not positive}
+test report-ngspice-negative {a table above a negative slowest state is a positive error over its size} -body {
+    # (-11.0863 + 11.3301) / 11.3301 = +2.152%
+    format %.3f [lindex [report::ngspice [case report-signoff-negative.json] tt_025C_1v80 $cells] end 2]
+} -result 2.152
+
+test report-ngspice-senses {an item of one group of a non-unate pin pair names its sense, and is counted} -body {
+    # (82 - 80) / 80 = +2.5% for cell_fall, (27 - 30) / 30 = -10% for rise_transition
+    lmap row [report::ngspice [case report-signoff-senses.json] tt_025C_1v80 $cells] {
+        lreplace $row 2 2 [format %.1f [lindex $row 2]]
+    }
+} -result {{xor_adder cell_fall 2.5} {xor_adder rise_transition -10.0}}
+
+test report-ngspice-sense-garbled {a sense other than ~neg or ~pos fails, naming the item} -body {
+    report::ngspice [case report-signoff-sense-garbled.json] tt_025C_1v80 $cells
+} -returnCodes error -match glob -result {*: item sky130_fd_sc_hd__xnor2_1/tt_025C_1v80/slew/A-Y~both/rise/between: name does not read as *}
 
 # the command, on a copy of the project whose build holds the case files
 

@@ -10,8 +10,9 @@ set slews [lmap x $units {expr {$x * 10e-12}}]
 set loads [lmap y $units {expr {$y * 1e-15}}]
 set axes [dict create 1v80 [dict create Y [dict create slews $slews loads $loads slope 1 intercept 0]]]
 
-set arc {input A output Y timing_sense non_unate states {{side {B 0} sense positive_unate} {side {B 1} sense negative_unate}}}
-set inverter {input A output Y timing_sense negative_unate states {{side {} sense negative_unate}}}
+# A of !(A & (B ^ C)), a group of two side states of one sense, and an inverter's group
+set arc {input A output Y timing_sense negative_unate arc_sense negative_unate states {{side {B 0 C 1} sense negative_unate} {side {B 1 C 0} sense negative_unate}}}
+set inverter {input A output Y timing_sense negative_unate arc_sense negative_unate states {{side {} sense negative_unate}}}
 set session [dict create cell sky130_fd_sc_hd__inv_1 arcs [list $inverter]]
 
 proc number {value} {
@@ -52,13 +53,13 @@ proc reviewed {kind function i j ratio} {
         } else {
             set sheet [sheet {{x y} {expr {50.0}}}]
         }
-        dict set store [list $other 1v80 A.Y 0] $sheet
+        dict set store [list $other 1v80 A.Y.negative_unate 0] $sheet
     }
     set slew [table::centre [lindex $::slews $i] [lindex $::slews $i+1]]
     set load [table::centre [lindex $::loads $j] [lindex $::loads $j+1]]
     set key [table::key $slew $load]
-    set centre [dict get $store [list $kind 1v80 A.Y 0] $key]
-    dict set store [list $kind 1v80 A.Y 0] $key [expr {$centre / $ratio}]
+    set centre [dict get $store [list $kind 1v80 A.Y.negative_unate 0] $key]
+    dict set store [list $kind 1v80 A.Y.negative_unate 0] $key [expr {$centre / $ratio}]
     return $store
 }
 
@@ -77,7 +78,7 @@ proc plane {store stateindex offset} {
     foreach kind $table::kinds {
         foreach x $::units slew $::slews {
             foreach y $::units load $::loads {
-                dict set store [list $kind 1v80 A.Y $stateindex] [table::key $slew $load] \
+                dict set store [list $kind 1v80 A.Y.negative_unate $stateindex] [table::key $slew $load] \
                     [expr {(50 + 10 * $x + 5 * $y + $offset) * 1e-12}]
             }
         }
@@ -163,11 +164,11 @@ test table-2.7 {index of one point} -body {
 
 proc pair {first second} {
     set key [table::key 2e-11 2e-15]
-    dict create {cell_rise 1v80 A.Y 0} [list $key $first] {cell_rise 1v80 A.Y 1} [list $key $second]
+    dict create {cell_rise 1v80 A.Y.negative_unate 0} [list $key $first] {cell_rise 1v80 A.Y.negative_unate 1} [list $key $second]
 }
 
 proc slowest {store} {
-    lmap value [table::slowest $store cell_rise 1v80 A.Y {0 1} 2e-11 2e-15] {number $value}
+    lmap value [table::slowest $store cell_rise 1v80 A.Y.negative_unate {0 1} 2e-11 2e-15] {number $value}
 }
 
 test table-3.1 {first state slower} -body {
@@ -184,26 +185,26 @@ test table-3.3 {tie} -body {
 
 test table-3.4 {state missing at the point} -body {
     set store [pair 100e-12 120e-12]
-    dict set store {cell_rise 1v80 A.Y 1} [table::key 2e-11 4e-15] 130e-12
-    dict unset store {cell_rise 1v80 A.Y 1} [table::key 2e-11 2e-15]
+    dict set store {cell_rise 1v80 A.Y.negative_unate 1} [table::key 2e-11 4e-15] 130e-12
+    dict unset store {cell_rise 1v80 A.Y.negative_unate 1} [table::key 2e-11 2e-15]
     slowest $store
 } -result {}
 
 test table-3.5 {matrix takes the slower state} -body {
     set store [plane [plane {} 0 0] 1 3]
-    table::matrix $store cell_rise 1v80 A.Y {0 1} $slews $loads
+    table::matrix $store cell_rise 1v80 A.Y.negative_unate {0 1} $slews $loads
 } -result [lmap x $units {lmap y $units {expr {(50 + 10 * $x + 5 * $y + 3) * 1e-12}}}]
 
 test table-3.6 {matrix names the point a state misses} -body {
     set store [plane [plane {} 0 0] 1 3]
-    dict unset store {cell_rise 1v80 A.Y 1} [table::key 2e-11 4e-15]
-    table::matrix $store cell_rise 1v80 A.Y {0 1} $slews $loads
-} -returnCodes error -result {A to Y has no cell_rise at slew 2e-11, load 4e-15 for every side state}
+    dict unset store {cell_rise 1v80 A.Y.negative_unate 1} [table::key 2e-11 4e-15]
+    table::matrix $store cell_rise 1v80 A.Y.negative_unate {0 1} $slews $loads
+} -returnCodes error -result {A to Y negative_unate has no cell_rise at slew 2e-11, load 4e-15 for every side state}
 
 test table-3.7 {matrix of the chosen state alone leaves the other out} -body {
     set store [plane [plane {} 0 0] 1 3]
-    dict unset store {cell_rise 1v80 A.Y 1} [table::key 2e-11 4e-15]
-    lindex [table::matrix $store cell_rise 1v80 A.Y {0} $slews $loads] 1 2
+    dict unset store {cell_rise 1v80 A.Y.negative_unate 1} [table::key 2e-11 4e-15]
+    lindex [table::matrix $store cell_rise 1v80 A.Y.negative_unate {0} $slews $loads] 1 2
 } -result [expr {(50 + 10 * 2 + 5 * 4) * 1e-12}]
 
 # bounds
@@ -247,7 +248,7 @@ test table-5.2 {straight line} -body {
 
 # review
 
-set chosen {1v80 {A.Y 0}}
+set chosen {1v80 {A.Y.negative_unate 0}}
 
 test table-6.1 {miss just past the half bound splits the curved slew axis} -body {
     misses [reviewed cell_fall $curved_slew 1 0 1.0251]
@@ -269,7 +270,7 @@ test table-6.5 {missing centre run} -body {
     set store [reviewed cell_fall $curved_slew 1 0 1]
     set slew [table::centre [lindex $slews 0] [lindex $slews 1]]
     set load [table::centre [lindex $loads 1] [lindex $loads 2]]
-    dict unset store {cell_rise 1v80 A.Y 0} [table::key $slew $load]
+    dict unset store {cell_rise 1v80 A.Y.negative_unate 0} [table::key $slew $load]
     table::review $store $session $axes $chosen [dict get [table::settings] refine_bound]
 } -returnCodes error -result "sky130_fd_sc_hd__inv_1 A to Y: no centre run at slew [table::centre 1e-11 2e-11], load [table::centre 2e-15 4e-15]"
 
@@ -281,13 +282,13 @@ proc refined {store} {
     set misses [table::review $store $::session $::axes $::chosen [dict get [table::settings] refine_bound]]
     set axes [table::refine $::axes $misses]
     set grid [table::grid_runs $store $::session $axes $::chosen]
-    foreach point [dict get $grid 1v80 A.Y 0] {
+    foreach point [dict get $grid 1v80 A.Y.negative_unate 0] {
         foreach kind $table::kinds {
-            dict set store [list $kind 1v80 A.Y 0] [table::key {*}$point] 60e-12
+            dict set store [list $kind 1v80 A.Y.negative_unate 0] [table::key {*}$point] 60e-12
         }
     }
     set centres [table::centre_runs $store $::session $axes $::chosen]
-    list [dict get $axes 1v80 Y slews] [dict get $axes 1v80 Y loads] [dict get $grid 1v80 A.Y 0] [dict get $centres 1v80 A.Y 0]
+    list [dict get $axes 1v80 Y slews] [dict get $axes 1v80 Y loads] [dict get $grid 1v80 A.Y.negative_unate 0] [dict get $centres 1v80 A.Y.negative_unate 0]
 }
 
 test table-7.1 {slew split adds three grid points and four centres} -body {
@@ -320,7 +321,7 @@ test table-7.3 {a new point already in the store is not run again} -body {
     set store [reviewed cell_fall $curved_slew 1 0 1.0251]
     set added [table::centre 2e-11 4e-11]
     foreach kind $table::kinds {
-        dict set store [list $kind 1v80 A.Y 0] [table::key $added 2e-15] 110e-12
+        dict set store [list $kind 1v80 A.Y.negative_unate 0] [table::key $added 2e-15] 110e-12
     }
     set points [lindex [refined $store] 2]
     list [llength $points] [expr {[list $added 2e-15] in $points}]
@@ -328,31 +329,31 @@ test table-7.3 {a new point already in the store is not run again} -body {
 
 # collect
 
-set collected [dict create derate 1.0 runs {1v80 {A.Y {0 {{3e-11 3e-15} {2e-11 4e-15}} 1 {{1e-11 1e-15}}}}}]
+set collected [dict create derate 1.0 runs {1v80 {A.Y.negative_unate {0 {{3e-11 3e-15} {2e-11 4e-15}} 1 {{1e-11 1e-15}}}}}]
 
 test table-8.1 {each value is filed under its kind, state and listed point} -body {
     set values {
-        cell_rise:1v80:A.Y:0:1 1.1e-10
-        cell_rise:1v80:A.Y:0:0 1.3e-10
-        charge_rise:1v80:A.Y:0:1 -3.7e-15
-        fall_transition:1v80:A.Y:1:0 4e-11
-        cmax:1v80:A.Y:0 1e-13
+        cell_rise:1v80:A.Y.negative_unate:0:1 1.1e-10
+        cell_rise:1v80:A.Y.negative_unate:0:0 1.3e-10
+        charge_rise:1v80:A.Y.negative_unate:0:1 -3.7e-15
+        fall_transition:1v80:A.Y.negative_unate:1:0 4e-11
+        cmax:1v80:A.Y.negative_unate:0 1e-13
     }
     table::collect {} $collected $values
-} -result {{cell_rise 1v80 A.Y 0} {{2.000000e-11 4.000000e-15} 1.1e-10 {3.000000e-11 3.000000e-15} 1.3e-10} {charge_rise 1v80 A.Y 0} {{2.000000e-11 4.000000e-15} -3.7e-15} {fall_transition 1v80 A.Y 1} {{1.000000e-11 1.000000e-15} 4e-11}}
+} -result {{cell_rise 1v80 A.Y.negative_unate 0} {{2.000000e-11 4.000000e-15} 1.1e-10 {3.000000e-11 3.000000e-15} 1.3e-10} {charge_rise 1v80 A.Y.negative_unate 0} {{2.000000e-11 4.000000e-15} -3.7e-15} {fall_transition 1v80 A.Y.negative_unate 1} {{1.000000e-11 1.000000e-15} 4e-11}}
 
 test table-8.2 {later pass adds to the store} -body {
-    set store [table::collect {} $collected {cell_rise:1v80:A.Y:0:0 1e-10}]
-    dict size [dict get [table::collect $store $collected {cell_rise:1v80:A.Y:0:1 1.3e-10}] {cell_rise 1v80 A.Y 0}]
+    set store [table::collect {} $collected {cell_rise:1v80:A.Y.negative_unate:0:0 1e-10}]
+    dict size [dict get [table::collect $store $collected {cell_rise:1v80:A.Y.negative_unate:0:1 1.3e-10}] {cell_rise 1v80 A.Y.negative_unate 0}]
 } -result 2
 
 test table-8.3 {a state that the pass did not run is refused} -body {
-    table::collect {} $collected {cell_rise:1v80:A.Y:2:0 1.1e-10}
-} -returnCodes error -result {measure cell_rise:1v80:A.Y:2:0 belongs to no run of the pass}
+    table::collect {} $collected {cell_rise:1v80:A.Y.negative_unate:2:0 1.1e-10}
+} -returnCodes error -result {measure cell_rise:1v80:A.Y.negative_unate:2:0 belongs to no run of the pass}
 
 test table-8.4 {a point past the run's list is refused} -body {
-    table::collect {} $collected {cell_rise:1v80:A.Y:1:1 1.1e-10}
-} -returnCodes error -result {measure cell_rise:1v80:A.Y:1:1 lies past the 1 points of its run}
+    table::collect {} $collected {cell_rise:1v80:A.Y.negative_unate:1:1 1.1e-10}
+} -returnCodes error -result {measure cell_rise:1v80:A.Y.negative_unate:1:1 lies past the 1 points of its run}
 
 # the input ramp lasts the table slew times the derate between the slew thresholds, so a stage
 # whose output has the same time between those thresholds has its own input slew as its
@@ -364,11 +365,11 @@ test table-8.5 {a transition is its time between the slew thresholds over the de
     set span [expr {[dict get $thresholds slew_upper_rise] - [dict get $thresholds slew_lower_rise]}]
     set slew [lindex $slews 1]
     set measured [expr {$slew * [deck::ramp $header] * $span}]
-    set store [table::collect {} [dict replace $collected derate $derate runs [list 1v80 [list A.Y [list 0 [list [list $slew 1e-15]]]]]] \
-        [list rise_transition:1v80:A.Y:0:0 $measured cell_rise:1v80:A.Y:0:0 $measured]]
+    set store [table::collect {} [dict replace $collected derate $derate runs [list 1v80 [list A.Y.negative_unate [list 0 [list [list $slew 1e-15]]]]]] \
+        [list rise_transition:1v80:A.Y.negative_unate:0:0 $measured cell_rise:1v80:A.Y.negative_unate:0:0 $measured]]
     list $derate [number [expr {$measured / $slew}]] \
-        [number [dict get $store {rise_transition 1v80 A.Y 0} [table::key $slew 1e-15]]] \
-        [number [dict get $store {cell_rise 1v80 A.Y 0} [table::key $slew 1e-15]]]
+        [number [dict get $store {rise_transition 1v80 A.Y.negative_unate 0} [table::key $slew 1e-15]]] \
+        [number [dict get $store {cell_rise 1v80 A.Y.negative_unate 0} [table::key $slew 1e-15]]]
 } -result {0.5 0.5 2e-11 1e-11}
 
 # sizing: the load axis comes from the arc and side state that reaches the largest slew first
@@ -379,9 +380,9 @@ set sizedsession [dict create cell sky130_fd_sc_hd__test supplies 1.8 outputs Y 
 proc sizing {cmax0 cmax1 cmaxb} {
     set values [dict create]
     foreach {input state cmax slope} [list A 0 $cmax0 1e4 A 1 $cmax1 2e4 B 0 $cmaxb 3e4] {
-        dict set values cmax:1v80:$input.Y:$state $cmax
-        dict set values slope:1v80:$input.Y:$state $slope
-        dict set values intercept:1v80:$input.Y:$state 1e-12
+        dict set values cmax:1v80:$input.Y.negative_unate:$state $cmax
+        dict set values slope:1v80:$input.Y.negative_unate:$state $slope
+        dict set values intercept:1v80:$input.Y.negative_unate:$state 1e-12
     }
     set axis [dict get [table::size $::sizedsession $values] 1v80 Y]
     list [number [lindex [dict get $axis loads] end]] [dict get $axis sized_by] [number [dict get $axis slope]]
@@ -389,54 +390,54 @@ proc sizing {cmax0 cmax1 cmaxb} {
 
 test table-10.1 {the slower side state of an arc sizes the load axis} -body {
     list [sizing 80e-15 60e-15 90e-15] [sizing 60e-15 80e-15 90e-15]
-} -result {{6e-14 {A 1} 20000} {6e-14 {A 0} 10000}}
+} -result {{6e-14 {A.Y.negative_unate 1} 20000} {6e-14 {A.Y.negative_unate 0} 10000}}
 
 test table-10.2 {the slower arc sizes the load axis, in both orders} -body {
     list [sizing 80e-15 90e-15 70e-15] [sizing 70e-15 90e-15 80e-15]
-} -result {{7e-14 {B 0} 30000} {7e-14 {A 0} 10000}}
+} -result {{7e-14 {B.Y.negative_unate 0} 30000} {7e-14 {A.Y.negative_unate 0} 10000}}
 
 test table-10.3 {a tie keeps the first state} -body {
     sizing 70e-15 70e-15 80e-15
-} -result {7e-14 {A 0} 10000}
+} -result {7e-14 {A.Y.negative_unate 0} 10000}
 
 test table-10.4 {the load axis is geometric from the smallest load} -body {
     set values [dict create]
     foreach {input state} {A 0 A 1 B 0} {
-        dict set values cmax:1v80:$input.Y:$state 100e-15
-        dict set values slope:1v80:$input.Y:$state 1e4
-        dict set values intercept:1v80:$input.Y:$state 1e-12
+        dict set values cmax:1v80:$input.Y.negative_unate:$state 100e-15
+        dict set values slope:1v80:$input.Y.negative_unate:$state 1e4
+        dict set values intercept:1v80:$input.Y.negative_unate:$state 1e-12
     }
     lmap load [dict get [table::size $sizedsession $values] 1v80 Y loads] {number $load}
 } -result {1e-15 1e-14 1e-13}
 
 test table-10.5 {a missing sizing line fails} -body {
-    set values [dict create cmax:1v80:A.Y:0 1e-13 slope:1v80:A.Y:0 1e4 intercept:1v80:A.Y:0 1e-12]
+    set values [dict create cmax:1v80:A.Y.negative_unate:0 1e-13 slope:1v80:A.Y.negative_unate:0 1e4 intercept:1v80:A.Y.negative_unate:0 1e-12]
     table::size $sizedsession $values
-} -returnCodes error -match glob -result {*cmax:1v80:A.Y:1*}
+} -returnCodes error -match glob -result {*cmax:1v80:A.Y.negative_unate:1*}
 
 test table-10.6 {a largest load at or below the smallest fails} -body {
     set values [dict create]
     foreach {input state} {A 0 A 1 B 0} {
-        dict set values cmax:1v80:$input.Y:$state 2e-15
-        dict set values slope:1v80:$input.Y:$state 1e4
-        dict set values intercept:1v80:$input.Y:$state 1e-12
+        dict set values cmax:1v80:$input.Y.negative_unate:$state 2e-15
+        dict set values slope:1v80:$input.Y.negative_unate:$state 1e4
+        dict set values intercept:1v80:$input.Y.negative_unate:$state 1e-12
     }
-    dict set values cmax:1v80:A.Y:1 1e-15
+    dict set values cmax:1v80:A.Y.negative_unate:1 1e-15
     table::size $sizedsession $values
 } -returnCodes error -result {output Y of sky130_fd_sc_hd__test reaches the largest slew at 1e-15 F, not above the smallest load}
 
 # Liberty entries of a cell
 
-set celldict {outputs {Y {!(A ^ B)}}}
+set celldict {outputs {Y {!(A & (B ^ C))}}}
 set probes [table::probes $axes]
 
 # the planes of both states and charges of rise and fall at the centre of the grid
 proc charged {store rise0 rise1 fall0 fall1} {
     set key [table::key 2e-11 2e-15]
     foreach {kind state value} [list charge_rise 0 $rise0 charge_rise 1 $rise1 charge_fall 0 $fall0 charge_fall 1 $fall1] {
-        dict set store [list $kind 1v80 A.Y $state] $key $value
+        dict set store [list $kind 1v80 A.Y.negative_unate $state] $key $value
     }
-    dict set store {charge_rise 1v80 A.Y 0} [table::key 4e-11 4e-15] -9e-15
+    dict set store {charge_rise 1v80 A.Y.negative_unate 0} [table::key 4e-11 4e-15] -9e-15
     return $store
 }
 
@@ -445,11 +446,11 @@ proc capacitance {entry} {
     lmap name {rise_capacitance fall_capacitance capacitance} {format %.4f [expr {[dict get $pin $name] * 1e15}]}
 }
 
-proc celled {store {chosen {1v80 {A.Y {0 1}}}}} {
+proc celled {store {chosen {1v80 {A.Y.negative_unate {0 1}}}}} {
     table::cell $store $::cellsession $::axes $chosen $::probes 1.8 $::celldict 10
 }
 
-set cellsession [dict create cell sky130_fd_sc_hd__xnor2_1 inputs {A} outputs {Y} arcs [list $arc]]
+set cellsession [dict create cell sky130_fd_sc_hd__test inputs {A} outputs {Y} arcs [list $arc]]
 
 test table-9.1 {capacitance from the larger state, rise at state 0 and fall at state 1} -body {
     capacitance [celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]]
@@ -462,16 +463,16 @@ test table-9.2 {capacitance from the larger state, rise at state 1 and fall at s
 test table-9.3 {output limits are the last slew and load} -body {
     set pin [dict get [celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]] pins Y]
     list [dict get $pin max_transition] [dict get $pin max_capacitance] [dict get $pin function]
-} -result {4e-11 4e-15 {!(A ^ B)}}
+} -result {4e-11 4e-15 {!(A & (B ^ C))}}
 
 test table-9.4 {tables from the slower state, and the largest spread at the probe points} -body {
     set store [charged [plane [plane {} 0 0] 1 3] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]
-    dict set store {cell_fall 1v80 A.Y 0} [table::key 4e-11 2e-15] 90e-12
+    dict set store {cell_fall 1v80 A.Y.negative_unate 0} [table::key 4e-11 2e-15] 90e-12
     set entry [celled $store]
-    lassign [lindex [dict get $entry spreads] 0] input output spread kind point
+    lassign [lindex [dict get $entry spreads] 0] arcname spread kind point
     list [number [lindex [dict get [lindex [dict get $entry arcs] 0] cell_fall] 2 2]] \
-        $input $output [number $spread] $kind $point
-} -result {1.13e-10 A Y 1.3e-11 cell_fall {4e-11 2e-15}}
+        $arcname [number $spread] $kind $point
+} -result {1.13e-10 A.Y.negative_unate 1.3e-11 cell_fall {4e-11 2e-15}}
 
 test table-9.6 {input limit is the largest slew of its arcs} -body {
     set pin [dict get [celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]] pins A]
@@ -480,21 +481,21 @@ test table-9.6 {input limit is the largest slew of its arcs} -body {
 
 test table-9.7 {a rising edge whose charge has the wrong sign fails its point} -body {
     celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 3.0e-15 2.9e-15 3.3e-15]
-} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_rise of A.Y side state 1 at slew 2e-11, load 2e-15 is 3.0e-15 C, of the wrong sign for a rise edge}
+} -returnCodes error -result {sky130_fd_sc_hd__test: charge_rise of A.Y.negative_unate side state 1 at slew 2e-11, load 2e-15 is 3.0e-15 C, of the wrong sign for a rise edge}
 
 test table-9.8 {a falling edge whose charge has the wrong sign fails its point} -body {
     celled [charged [plane [plane {} 0 3] 1 0] -3.7e-15 -3.0e-15 -2.9e-15 3.3e-15]
-} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: charge_fall of A.Y side state 0 at slew 2e-11, load 2e-15 is -2.9e-15 C, of the wrong sign for a fall edge}
+} -returnCodes error -result {sky130_fd_sc_hd__test: charge_fall of A.Y.negative_unate side state 0 at slew 2e-11, load 2e-15 is -2.9e-15 C, of the wrong sign for a fall edge}
 
 test table-9.9 {a state that was not chosen stays out of the table} -body {
     set store [charged [plane [plane {} 0 0] 1 3] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]
-    number [lindex [dict get [lindex [dict get [celled $store {1v80 {A.Y 0}}] arcs] 0] cell_fall] 2 2]
+    number [lindex [dict get [lindex [dict get [celled $store {1v80 {A.Y.negative_unate 0}}] arcs] 0] cell_fall] 2 2]
 } -result 1.1e-10
 
 test table-9.5 {input without an arc} -body {
     table::cell [charged [plane [plane {} 0 0] 1 3] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15] \
-        [dict replace $cellsession inputs {A B}] $axes {1v80 {A.Y {0 1}}} $probes 1.8 $celldict 10
-} -returnCodes error -result {sky130_fd_sc_hd__xnor2_1: input B drives no arc, so it has no capacitance}
+        [dict replace $cellsession inputs {A B}] $axes {1v80 {A.Y.negative_unate {0 1}}} $probes 1.8 $celldict 10
+} -returnCodes error -result {sky130_fd_sc_hd__test: input B drives no arc, so it has no capacitance}
 
 # probes and the choice of side states
 
@@ -505,7 +506,7 @@ test table-11.1 {nine probe points: corners, edge centres and the centre fifth} 
 
 test table-11.2 {every side state of every arc is probed} -body {
     table::probe_runs $cellsession $probes
-} -result [list 1v80 [list A.Y [list 0 [dict get $probes 1v80 Y] 1 [dict get $probes 1v80 Y]]]]
+} -result [list 1v80 [list A.Y.negative_unate [list 0 [dict get $probes 1v80 Y] 1 [dict get $probes 1v80 Y]]]]
 
 # both states on the probe points, SLOW everywhere 1 ps above the other, and the other
 # raised by OFFSET ps at one point for one kind
@@ -513,57 +514,57 @@ proc probed {slow kind point offset} {
     set fast [expr {1 - $slow}]
     set store [plane [plane {} $slow 1] $fast 0]
     set key [table::key {*}$point]
-    set entry [list $kind 1v80 A.Y $fast]
+    set entry [list $kind 1v80 A.Y.negative_unate $fast]
     dict set store $entry $key [expr {[dict get $store $entry $key] + $offset * 1e-12}]
     table::chosen $store $::cellsession $::probes
 }
 
 test table-11.3 {the slower state alone runs the grid, in both orders} -body {
     list [probed 0 cell_rise {1e-11 4e-15} 0] [probed 1 cell_rise {1e-11 4e-15} 0]
-} -result {{1v80 {A.Y 0}} {1v80 {A.Y 1}}}
+} -result {{1v80 {A.Y.negative_unate 0}} {1v80 {A.Y.negative_unate 1}}}
 
 test table-11.4 {a state slower at one probe point in one kind runs the grid too, in both orders} -body {
     list [probed 0 cell_rise {1e-11 4e-15} 2] [probed 1 fall_transition {4e-11 1e-15} 1.5]
-} -result {{1v80 {A.Y {0 1}}} {1v80 {A.Y {0 1}}}}
+} -result {{1v80 {A.Y.negative_unate {0 1}}} {1v80 {A.Y.negative_unate {0 1}}}}
 
 test table-11.5 {a probe point where two states tie chooses both, and one just below does not} -body {
     set key [table::key 1e-11 4e-15]
     set results {}
     foreach lower {0 1e-16} {
         set store [plane [plane {} 0 1] 1 0]
-        dict set store {cell_rise 1v80 A.Y 1} $key [expr {[dict get $store {cell_rise 1v80 A.Y 0} $key] - $lower}]
+        dict set store {cell_rise 1v80 A.Y.negative_unate 1} $key [expr {[dict get $store {cell_rise 1v80 A.Y.negative_unate 0} $key] - $lower}]
         lappend results [table::chosen $store $cellsession $probes]
     }
     return $results
-} -result {{1v80 {A.Y {0 1}}} {1v80 {A.Y 0}}}
+} -result {{1v80 {A.Y.negative_unate {0 1}}} {1v80 {A.Y.negative_unate 0}}}
 
 test table-11.6 {a state slower at one point and faster at another: both run the grid} -body {
     set store [plane [plane {} 0 0] 1 -1]
-    dict set store {cell_fall 1v80 A.Y 1} [table::key 4e-11 4e-15] 1e-9
+    dict set store {cell_fall 1v80 A.Y.negative_unate 1} [table::key 4e-11 4e-15] 1e-9
     table::chosen $store $cellsession $probes
-} -result {1v80 {A.Y {0 1}}}
+} -result {1v80 {A.Y.negative_unate {0 1}}}
 
 test table-11.7 {a probe point a state has not run fails} -body {
     set store [plane [plane {} 0 0] 1 1]
-    dict unset store {cell_rise 1v80 A.Y 0} [table::key 2e-11 2e-15]
+    dict unset store {cell_rise 1v80 A.Y.negative_unate 0} [table::key 2e-11 2e-15]
     table::chosen $store $cellsession $probes
-} -returnCodes error -result {A.Y has no cell_rise at slew 2e-11, load 2e-15 for every side state}
+} -returnCodes error -result {A.Y.negative_unate has no cell_rise at slew 2e-11, load 2e-15 for every side state}
 
 # the centre of an interval runs the states slowest at its corners
 
 test table-11.8 {corners that agree give one state, corners that disagree give both} -body {
     set store [plane [plane {} 0 0] 1 -1]
-    set agree [table::centre_states $store 1v80 A.Y {0 1} $slews $loads 0 0]
-    dict set store {cell_rise 1v80 A.Y 1} [table::key 4e-11 4e-15] 1e-9
-    list $agree [table::centre_states $store 1v80 A.Y {0 1} $slews $loads 0 0] \
-        [table::centre_states $store 1v80 A.Y {0 1} $slews $loads 1 1]
+    set agree [table::centre_states $store 1v80 A.Y.negative_unate {0 1} $slews $loads 0 0]
+    dict set store {cell_rise 1v80 A.Y.negative_unate 1} [table::key 4e-11 4e-15] 1e-9
+    list $agree [table::centre_states $store 1v80 A.Y.negative_unate {0 1} $slews $loads 0 0] \
+        [table::centre_states $store 1v80 A.Y.negative_unate {0 1} $slews $loads 1 1]
 } -result {0 0 {0 1}}
 
 test table-11.9 {centre runs list each state where it is needed} -body {
     set store [plane [plane {} 0 0] 1 -1]
-    dict set store {cell_rise 1v80 A.Y 1} [table::key 4e-11 4e-15] 1e-9
-    set runs [table::centre_runs $store $cellsession $axes {1v80 {A.Y {0 1}}}]
-    list [llength [dict get $runs 1v80 A.Y 0]] [dict get $runs 1v80 A.Y 1]
+    dict set store {cell_rise 1v80 A.Y.negative_unate 1} [table::key 4e-11 4e-15] 1e-9
+    set runs [table::centre_runs $store $cellsession $axes {1v80 {A.Y.negative_unate {0 1}}}]
+    list [llength [dict get $runs 1v80 A.Y.negative_unate 0]] [dict get $runs 1v80 A.Y.negative_unate 1]
 } -result [list 4 [list [list [table::centre 2e-11 4e-11] [table::centre 2e-15 4e-15]]]]
 
 # truth table
@@ -594,5 +595,51 @@ test table-12.2 {a level just past a tenth of the supply from its rail rejects t
 test table-12.3 {a missing level fails} -body {
     table::truth $truthsession [dict remove [levels] level:1v80:Y:2]
 } -returnCodes error -match glob -result {*level:1v80:Y:2*}
+
+# timing groups: A of A ^ B ^ C holds two side states in each sense, each group its own table
+
+set xorcell {outputs {Y {A ^ B ^ C}}}
+set xorgroups [lrange [cell::groups $xorcell] 0 1]
+set xorsession [dict create cell sky130_fd_sc_hd__test inputs {A} outputs {Y} arcs $xorgroups]
+
+# every kind of each group's two states OFFSETS ps above the plane, in the order negative 0 and 1,
+# positive 0 and 1, with charges at the centre of the grid
+proc xored {offsets} {
+    set store [dict create]
+    foreach {arcname stateindex} {A.Y.negative_unate 0 A.Y.negative_unate 1 A.Y.positive_unate 0 A.Y.positive_unate 1} offset $offsets {
+        foreach kind $table::kinds {
+            foreach x $::units slew $::slews {
+                foreach y $::units load $::loads {
+                    dict set store [list $kind 1v80 $arcname $stateindex] [table::key $slew $load] \
+                        [expr {(50 + 10 * $x + 5 * $y + $offset) * 1e-12}]
+                }
+            }
+        }
+        dict set store [list charge_rise 1v80 $arcname $stateindex] [table::key 2e-11 2e-15] -3.6e-15
+        dict set store [list charge_fall 1v80 $arcname $stateindex] [table::key 2e-11 2e-15] 3.6e-15
+    }
+    return $store
+}
+
+# the first cell_rise of each group and its sense, in ps
+proc xor_tables {offsets} {
+    set chosen {1v80 {A.Y.negative_unate {0 1} A.Y.positive_unate {0 1}}}
+    set entry [table::cell [xored $offsets] $::xorsession $::axes $chosen $::probes 1.8 $::xorcell 10]
+    lmap arc [dict get $entry arcs] {
+        list [dict get $arc related_pin] [dict get $arc timing_sense] [number [expr {[lindex [dict get $arc cell_rise] 0 0] * 1e12}]]
+    }
+}
+
+test table-groups-senses {A of a three-input xor makes one group per sense, each with the states of its own sense} -body {
+    lmap group $xorgroups {list [measure::arc $group] [dict get $group arc_sense] [lmap state [dict get $group states] {dict get $state side}]}
+} -result {{A.Y.negative_unate non_unate {{B 0 C 1} {B 1 C 0}}} {A.Y.positive_unate non_unate {{B 0 C 0} {B 1 C 1}}}}
+
+test table-groups-slowest {each group holds the slower of its own states, in both orders} -body {
+    list [xor_tables {4 1 2 7}] [xor_tables {1 4 7 2}]
+} -result {{{A negative_unate 69} {A positive_unate 72}} {{A negative_unate 69} {A positive_unate 72}}}
+
+test table-groups-other-sense {a much slower state of the other sense enters neither group's table} -body {
+    list [xor_tables {1 2 40 3}] [xor_tables {40 2 1 3}]
+} -result {{{A negative_unate 67} {A positive_unate 105}} {{A negative_unate 105} {A positive_unate 68}}}
 
 cleanupTests

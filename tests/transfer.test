@@ -147,7 +147,7 @@ test transfer-curve-points {the points of a sweep come back in step order at 1 m
     set session [standin 0.5]
     set values [dict create]
     foreach k [control::range 501] {
-        dict set values vtc:0v50:A.Y:0:$k [expr {0.5 - $k * 0.001}]
+        dict set values vtc:0v50:A.Y.negative_unate:0:$k [expr {0.5 - $k * 0.001}]
     }
     lassign [transfer::curve $session 0v50 $values [lindex [dict get $session arcs] 0] 0] vin vout
     list [llength $vin] [lindex $vin 250] [lindex $vout 250] [lindex $vin end] [lindex $vout end]
@@ -158,11 +158,11 @@ test transfer-curve-missing {a sweep with a step missing fails and names it} -bo
     set values [dict create]
     foreach k [control::range 501] {
         if {$k != 317} {
-            dict set values vtc:0v50:A.Y:0:$k 0.1
+            dict set values vtc:0v50:A.Y.negative_unate:0:$k 0.1
         }
     }
     transfer::curve $session 0v50 $values [lindex [dict get $session arcs] 0] 0
-} -returnCodes error -result {the transfer sweep of A to Y, side state 0, at 0v50 has no point 317 (vtc:0v50:A.Y:0:317)}
+} -returnCodes error -result {the transfer sweep of A to Y, side state 0, at 0v50 has no point 317 (vtc:0v50:A.Y.negative_unate:0:317)}
 
 test transfer-curve-supply {a supply the session does not run is refused} -body {
     transfer::curve [standin 0.5] 1v80 {} [lindex [dict get [standin 0.5] arcs] 0] 0
@@ -221,14 +221,14 @@ test transfer-compare-missing {a missing or garbled figure in either measurement
 # names and blocks
 
 test transfer-names {a sweep step and a second-measurement figure read back to their fields} -body {
-    list [measure::fields [measure::name vtc 1v80 A Y 0 1800]] [measure::fields [measure::name vil2 1v80 B1 Y 2]] \
-        [measure::name vtc 1v80 A Y 0 {$&k}] [catch {measure::fields vtc:1v80:A.Y:0} short] $short \
-        [catch {measure::fields vm2:1v80:A.Y:0:3} long] $long
-} -result {{kind vtc tag 1v80 input A output Y state 0 point 1800} {kind vil2 tag 1v80 input B1 output Y state 2} {vtc:1v80:A.Y:0:$&k} 1 {measure vtc:1v80:A.Y:0 has 4 fields, vtc has 5} 1 {measure vm2:1v80:A.Y:0:3 has 5 fields, vm2 has 4}}
+    list [measure::fields [measure::name vtc 1v80 A.Y.negative_unate 0 1800]] [measure::fields [measure::name vil2 1v80 B1.Y.positive_unate 2]] \
+        [measure::name vtc 1v80 A.Y.negative_unate 0 {$&k}] [catch {measure::fields vtc:1v80:A.Y.negative_unate:0} short] $short \
+        [catch {measure::fields vm2:1v80:A.Y.negative_unate:0:3} long] $long
+} -result {{kind vtc tag 1v80 input A output Y timing_sense negative_unate state 0 point 1800} {kind vil2 tag 1v80 input B1 output Y timing_sense positive_unate state 2} {vtc:1v80:A.Y.negative_unate:0:$&k} 1 {measure vtc:1v80:A.Y.negative_unate:0 has 4 fields, vtc has 5} 1 {measure vm2:1v80:A.Y.negative_unate:0:3 has 5 fields, vm2 has 4}}
 
 test transfer-parse-garbled {a sweep line cut inside its name is refused, not skipped} -body {
-    measure::parse "vtc:1v80:A.Y:0:0 = 1.8\nvtc:1v80:A.Y\n" {vtc:1v80:A.Y:0:0} inv_1
-} -returnCodes error -result {inv_1: line 2 is garbled: 'vtc:1v80:A.Y'}
+    measure::parse "vtc:1v80:A.Y.negative_unate:0:0 = 1.8\nvtc:1v80:A.Y.negative_unate\n" {vtc:1v80:A.Y.negative_unate:0:0} inv_1
+} -returnCodes error -result {inv_1: line 2 is garbled: 'vtc:1v80:A.Y.negative_unate'}
 
 set paths [kit::paths sky130_fd_sc_hd]
 set kitheader [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
@@ -250,7 +250,7 @@ proc echoed {block} {
 test transfer-block-expected {the sweeps of nand3_1 at two supplies list one name per millivolt step} -body {
     set names [control::dc_expected [session nand3_1 {1.6 1.8}]]
     list [llength $names] [lindex $names 0] [lindex $names 1600] [lindex $names 1601] [lindex $names end]
-} -result {10206 vtc:1v60:A.Y:0:0 vtc:1v60:A.Y:0:1600 vtc:1v60:B.Y:0:0 vtc:1v80:C.Y:0:1800}
+} -result {10206 vtc:1v60:A.Y.negative_unate:0:0 vtc:1v60:A.Y.negative_unate:0:1600 vtc:1v60:B.Y.negative_unate:0:0 vtc:1v80:C.Y.negative_unate:0:1800}
 
 test transfer-block-supply {a supply that is not a whole number of millivolts is refused} -body {
     control::dc_expected [session inv_1 1.8005]
@@ -259,15 +259,15 @@ test transfer-block-supply {a supply that is not a whole number of millivolts is
 test transfer-block-lines {the transfer block frees and unloads the output, holds the side inputs at the rails and sweeps the input in 1 mV steps} -body {
     set block [control::dc_block [session nand3_1 1.6]]
     set lines [split $block \n]
-    set start [lsearch -exact $lines "* transfer of B to Y, side state 0, at 1v60"]
+    set start [lsearch -exact $lines "* transfer of B to Y negative_unate, side state 0, at 1v60"]
     list [lrange $lines 0 4] [lsearch -all -inline -glob $lines "alterparam *"] [lrange $lines $start+1 $start+9] \
         [lsort -unique [lmap pair [echoed $block] {lindex $pair 0}]]
-} -result {{{set num_threads=1} {save v(a) v(b) v(c) v(y)} {let k = 0} {let point = 0} {* supply 1v60}} {{alterparam vdd = 1.6} {alterparam rf_y = 1e12} {alterparam cload_y = 0}} {{alter va dc = 1.6} {alter vc dc = 1.6} {dc vb 0 1.6 0.001} {let k = 0} {while k < length(v(y))} {  let point = v(y)[k]} {  echo "vtc:1v60:B.Y:0:$&k = $&point"} {  let k = k + 1} end} {{vtc:1v60:A.Y:0:$&k} {vtc:1v60:B.Y:0:$&k} {vtc:1v60:C.Y:0:$&k}}}
+} -result {{{set num_threads=1} {save v(a) v(b) v(c) v(y)} {let k = 0} {let point = 0} {* supply 1v60}} {{alterparam vdd = 1.6} {alterparam rf_y = 1e12} {alterparam cload_y = 0}} {{alter va dc = 1.6} {alter vc dc = 1.6} {dc vb 0 1.6 0.001} {let k = 0} {while k < length(v(y))} {  let point = v(y)[k]} {  echo "vtc:1v60:B.Y.negative_unate:0:$&k = $&point"} {  let k = k + 1} end} {{vtc:1v60:A.Y.negative_unate:0:$&k} {vtc:1v60:B.Y.negative_unate:0:$&k} {vtc:1v60:C.Y.negative_unate:0:$&k}}}
 
 # typed lines are not lower-cased, and destroy all keeps only the vectors made before the first analysis
 test transfer-block-lower {every word both blocks type is lower case and every vector they let is made before the first analysis} -body {
     set session [session nand3_1 {1.6 1.8}]
-    set windows [dict create 1v80 [dict create B.Y [dict create 0 {vil 0.72 vih 0.88 vm 0.80}]]]
+    set windows [dict create 1v80 [dict create B.Y.negative_unate [dict create 0 {vil 0.72 vih 0.88 vm 0.80}]]]
     lmap block [list [control::dc_block $session] [control::dc_check_block $session $windows]] {
         set lines [split $block \n]
         set first [lsearch -glob $lines "dc *"]
@@ -296,7 +296,7 @@ test transfer-block-lower {every word both blocks type is lower case and every v
 
 test transfer-check-block {the second measurement of one window sweeps the rails and three fine windows, each figure printed once as a value and once as failed} -body {
     set session [session nand3_1 {1.6 1.8}]
-    set windows [dict create 1v80 [dict create B.Y [dict create 0 {vil 0.72 vih 0.88 vm 0.80}]]]
+    set windows [dict create 1v80 [dict create B.Y.negative_unate [dict create 0 {vil 0.72 vih 0.88 vm 0.80}]]]
     set block [control::dc_check_block $session $windows]
     set lines [split $block \n]
     set expected [control::dc_check_expected $session $windows]
@@ -305,11 +305,11 @@ test transfer-check-block {the second measurement of one window sweeps the rails
         [lsearch -all -inline -glob $lines "alter *"] \
         [expr {[lmap pair $printed {expr {[lindex $pair 1] eq "failed" ? [continue] : [lindex $pair 0]}}] eq $expected}] \
         [lmap pair $printed {expr {[lindex $pair 1] eq "failed" ? [lindex $pair 0] : [continue]}}]
-} -result {{voh2:1v80:B.Y:0 vol2:1v80:B.Y:0 vil2:1v80:B.Y:0 vih2:1v80:B.Y:0 vm2:1v80:B.Y:0} {{dc vb 0 1.8 1.8} {dc vb 0.67 0.77 0.0001} {dc vb 0.83 0.93 0.0001} {dc vb 0.75 0.85 0.0001}} {{  meas dc m_found when slope=-1 cross=1} {  meas dc m_found when slope=-1 cross=last} {  meas dc m_found when v(y)=v(b) cross=1}} {{alter va dc = 1.8} {alter vc dc = 1.8}} 1 {vil2:1v80:B.Y:0 vih2:1v80:B.Y:0 vm2:1v80:B.Y:0}}
+} -result {{voh2:1v80:B.Y.negative_unate:0 vol2:1v80:B.Y.negative_unate:0 vil2:1v80:B.Y.negative_unate:0 vih2:1v80:B.Y.negative_unate:0 vm2:1v80:B.Y.negative_unate:0} {{dc vb 0 1.8 1.8} {dc vb 0.67 0.77 0.0001} {dc vb 0.83 0.93 0.0001} {dc vb 0.75 0.85 0.0001}} {{  meas dc m_found when slope=-1 cross=1} {  meas dc m_found when slope=-1 cross=last} {  meas dc m_found when v(y)=v(b) cross=1}} {{alter va dc = 1.8} {alter vc dc = 1.8}} 1 {vil2:1v80:B.Y.negative_unate:0 vih2:1v80:B.Y.negative_unate:0 vm2:1v80:B.Y.negative_unate:0}}
 
 test transfer-check-positive {a positive-unate window reads the slope at +1 and V_M at half the supply, and a window is cut at the rails} -body {
     set session [session xnor2_1 1.8]
-    set windows [dict create 1v80 [dict create A.Y [dict create 1 {vil 0.02 vih 1.79 vm 0.9}]]]
+    set windows [dict create 1v80 [dict create A.Y.positive_unate [dict create 0 {vil 0.02 vih 1.79 vm 0.9}]]]
     set lines [split [control::dc_check_block $session $windows] \n]
     list [lsearch -all -inline -glob $lines "dc *"] [lsearch -all -inline -glob $lines "*meas *"] \
         [lsearch -all -inline -glob $lines "let gap = *"] [lsearch -all -inline -glob $lines "let vo? = *"] \
@@ -319,16 +319,16 @@ test transfer-check-positive {a positive-unate window reads the slope at +1 and 
 test transfer-check-windows {windows naming a supply, arc or side state that the session lacks, or a figure missing or off the supply, are refused} -body {
     set session [session nand3_1 1.8]
     lmap windows [list \
-        {1v60 {A.Y {0 {vil 0.7 vih 0.9 vm 0.8}}}} \
+        {1v60 {A.Y.negative_unate {0 {vil 0.7 vih 0.9 vm 0.8}}}} \
         {1v80 {A.X {0 {vil 0.7 vih 0.9 vm 0.8}}}} \
-        {1v80 {A.Y {1 {vil 0.7 vih 0.9 vm 0.8}}}} \
-        {1v80 {A.Y {0 {vil 0.7 vm 0.8}}}} \
-        {1v80 {A.Y {0 {vil 0.7 vih 1.9 vm 0.8}}}} \
-        {1v80 {A.Y {0 {vil 0.7x vih 0.9 vm 0.8}}}}] {
+        {1v80 {A.Y.negative_unate {1 {vil 0.7 vih 0.9 vm 0.8}}}} \
+        {1v80 {A.Y.negative_unate {0 {vil 0.7 vm 0.8}}}} \
+        {1v80 {A.Y.negative_unate {0 {vil 0.7 vih 1.9 vm 0.8}}}} \
+        {1v80 {A.Y.negative_unate {0 {vil 0.7x vih 0.9 vm 0.8}}}}] {
         catch {control::dc_check_expected $session $windows} message
         set message
     }
-} -result {{the noise margin windows name supply 1v60, which sky130_fd_sc_hd__nand3_1 is not run at} {the noise margin windows name arc A.X, which sky130_fd_sc_hd__nand3_1 does not have} {the noise margin windows name side state '1' of A.Y, which has 1} {the noise margin window of A.Y, side state 0, at 1v80 has no vih} {the noise margin window of A.Y, side state 0, at 1v80 has vih '1.9', not a level from 0 to 1.8 V} {the noise margin window of A.Y, side state 0, at 1v80 has vil '0.7x', not a level from 0 to 1.8 V}}
+} -result {{the noise margin windows name supply 1v60, which sky130_fd_sc_hd__nand3_1 is not run at} {the noise margin windows name arc A.X, which sky130_fd_sc_hd__nand3_1 does not have} {the noise margin windows name side state '1' of A.Y.negative_unate, which has 1} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80 has no vih} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80 has vih '1.9', not a level from 0 to 1.8 V} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80 has vil '0.7x', not a level from 0 to 1.8 V}}
 
 # inv_1, nand3_1 and xnor2_1, whose A to Y is positive unate with B high, live through both
 # measurements; another inv_1 session is given a V_IL window far below the crossing, where the
@@ -352,7 +352,7 @@ proc job {name session {windows {}}} {
                     set tag [control::supply_tag $supply]
                     foreach arc [dict get $session arcs] {
                         foreach stateindex [control::range [llength [dict get $arc states]]] {
-                            dict set results $tag [dict get $arc input].[dict get $arc output] $stateindex \
+                            dict set results $tag [measure::arc $arc] $stateindex \
                                 [transfer::figures $session $tag [dict get $last values] $arc $stateindex]
                         }
                     }
@@ -372,7 +372,7 @@ proc job {name session {windows {}}} {
 set sessions [dict create inv_1 [session inv_1 1.8] nand3_1 [session nand3_1 1.8] xnor2_1 [session xnor2_1 1.8]]
 set live [run::sessions [list [job inv_1 [dict get $sessions inv_1]] [job nand3_1 [dict get $sessions nand3_1]] \
     [job xnor2_1 [dict get $sessions xnor2_1]] \
-    [job inv_1_off [dict get $sessions inv_1] {1v80 {A.Y {0 {vil 0.2 vih 0.876 vm 0.797}}}}]] 2 [file join $scratch cache]]
+    [job inv_1_off [dict get $sessions inv_1] {1v80 {A.Y.negative_unate {0 {vil 0.2 vih 0.876 vm 0.797}}}}]] 2 [file join $scratch cache]]
 
 # both measurements of every arc, printed with their pass times
 set agreement [dict create]
@@ -385,7 +385,7 @@ foreach name {inv_1 nand3_1 xnor2_1} {
     puts "$name at tt_025C_1v80: transfer pass [format %.1f [dict get [lindex [dict get $result passes] 0] seconds]] s (models loaded in it), second measurement [format %.1f [dict get [lindex [dict get $result passes] 1] seconds]] s"
     set session [dict get $sessions $name]
     foreach arc [dict get $session arcs] {
-        set arcname [dict get $arc input].[dict get $arc output]
+        set arcname [measure::arc $arc]
         dict for {stateindex one} [dict get $first $name 1v80 $arcname] {
             set two [transfer::checked 1v80 [dict get $second $name] $arc $stateindex]
             foreach {label figures} [list first $one second $two] {
@@ -420,7 +420,7 @@ test transfer-live-margins {inv_1 switches below mid-supply, so its NM_L is the 
     if {[dict get $live inv_1 status] ne "ok"} {
         return [dict get $live inv_1 error]
     }
-    set one [dict get $first inv_1 1v80 A.Y 0]
+    set one [dict get $first inv_1 1v80 A.Y.negative_unate 0]
     set two [transfer::checked 1v80 [dict get $second inv_1] [lindex [dict get $sessions inv_1 arcs] 0] 0]
     list [expr {[dict get $one vm] < 0.9}] [expr {[dict get $one nm_l] < [dict get $one nm_h]}] \
         [expr {[dict get $two nm_l] < [dict get $two nm_h]}]
@@ -429,7 +429,7 @@ test transfer-live-margins {inv_1 switches below mid-supply, so its NM_L is the 
 test transfer-live-failed {a window that holds no unity-gain point prints its figure as failed, which fails the session on that measure} -body {
     set result [dict get $live inv_1_off]
     list [dict get $result status] [lindex [split [dict get $result error] \n] 0]
-} -result {failed {inv_1_off: inv_1_off pass 2: measure vil2:1v80:A.Y:0 failed; ngspice's last lines:}}
+} -result {failed {inv_1_off: inv_1_off pass 2: measure vil2:1v80:A.Y.negative_unate:0 failed; ngspice's last lines:}}
 
 # V_M of inv_1 by hand, from the two transistors of its own subcircuit biased alone: the
 # alpha-power law I_D = k W (V_GS - V_t)^alpha of The CMOS Inverter, section Switching
@@ -521,7 +521,7 @@ test transfer-hand-vm {V_M of inv_1 at tt_025C_1v80 is within 100 mV of the alph
     if {[dict get $live inv_1 status] ne "ok"} {
         return [dict get $live inv_1 error]
     }
-    set vm [dict get $first inv_1 1v80 A.Y 0 vm]
+    set vm [dict get $first inv_1 1v80 A.Y.negative_unate 0 vm]
     list [expr {abs($vm - [dict get $hand vm]) <= $handbound}] [expr {abs(1.8 - $vm - [dict get $hand vm]) <= $handbound}] \
         [expr {[dict get $hand vm] < 0.9}]
 } -result {1 0 1}
@@ -537,7 +537,7 @@ test transfer-hand-margins {NM_L and NM_H of inv_1 lie under the bounds that the
     if {[dict get $live inv_1 status] ne "ok"} {
         return [dict get $live inv_1 error]
     }
-    set figures [dict get $first inv_1 1v80 A.Y 0]
+    set figures [dict get $first inv_1 1v80 A.Y.negative_unate 0]
     set vm [dict get $hand vm]
     set low [expr {$vm - [dict get $figures vol]}]
     set high [expr {[dict get $figures voh] - $vm}]
@@ -551,7 +551,7 @@ test transfer-hand-margins {NM_L and NM_H of inv_1 lie under the bounds that the
 # the hvt pfet's threshold, where the fitted alpha_p of 5 shows that the law does not hold
 test transfer-hand-vm-threshold {V_M of inv_1 is within 100 mV of the hand calculation fitted at gate levels 0.7, 0.9 and 1.1 V} -constraints listedMiss -body {
     set near [hand_vm $currents 0.9 {0.7 0.9 1.1} 1.8]
-    expr {abs([dict get $first inv_1 1v80 A.Y 0 vm] - [dict get $near vm]) <= $handbound}
+    expr {abs([dict get $first inv_1 1v80 A.Y.negative_unate 0 vm] - [dict get $near vm]) <= $handbound}
 } -result 1
 
 file delete -force $scratch

@@ -95,6 +95,11 @@ proc cell::load {path} {
     return $cells
 }
 
+proc cell::classes {} {
+    variable classes
+    return $classes
+}
+
 proc cell::parse {function} {
     variable text $function
     variable tokens [Tokens $function]
@@ -152,6 +157,28 @@ proc cell::arcs {celldict} {
         }
     }
     return $arcs
+}
+
+# one timing group per arc and sense, negative first as the kit writes them, each holding the
+# side states of its own sense
+proc cell::groups {celldict} {
+    set groups {}
+    foreach arc [cell::arcs $celldict] {
+        foreach sense {negative_unate positive_unate} {
+            set states {}
+            foreach state [dict get $arc states] {
+                if {[dict get $state sense] eq $sense} {
+                    lappend states $state
+                }
+            }
+            if {[llength $states] == 0} {
+                continue
+            }
+            lappend groups [dict create output [dict get $arc output] input [dict get $arc input] \
+                timing_sense $sense arc_sense [dict get $arc timing_sense] states $states]
+        }
+    }
+    return $groups
 }
 
 proc cell::vectors {celldict} {

@@ -80,27 +80,40 @@ proc check::unseen {cellname cell family bounds} {
     set arcs {}
     set lines {}
     # fit of each arc
+    # a record's key: its group, side state and output edge
+    set keys {input output timing_sense side_state_index edge}
     foreach arc [dict get $cell arcs] {
-        foreach key {input output edge} {
+        foreach key $keys {
             if {![dict exists $arc $key]} {
                 error "effort file: an arc of $cellname has no $key"
             }
         }
         set unseen {}
         foreach point [dict get $cell unseen] {
-            if {[dict get $point input] eq [dict get $arc input] && [dict get $point output] eq [dict get $arc output]
-                    && [dict get $point edge] eq [dict get $arc edge]} {
+            set same 1
+            foreach key $keys {
+                if {![dict exists $point $key]} {
+                    error "effort file: an unseen point of $cellname has no $key"
+                }
+                if {[dict get $point $key] ne [dict get $arc $key]} {
+                    set same 0
+                }
+            }
+            if {$same} {
                 lappend unseen [list [check::field $point "$cellname unseen" h] \
                     [expr {[check::field $point "$cellname unseen" simulated_ps] * 1e-12}]]
             }
         }
+        set group [measure::label [measure::arc $arc]]
+        set state [dict get $arc side_state_index]
         if {[llength $unseen] == 0} {
-            error "effort file: $cellname [dict get $arc input] to [dict get $arc output] [dict get $arc edge] has no unseen point"
+            error "effort file: $cellname $group, side state $state, [dict get $arc edge] has no unseen point"
         }
-        lappend arcs [dict create input [dict get $arc input] output [dict get $arc output] edge [dict get $arc edge] \
+        lappend arcs [dict create input [dict get $arc input] output [dict get $arc output] \
+            timing_sense [dict get $arc timing_sense] state $state edge [dict get $arc edge] \
             g [check::field $arc $cellname g] p [check::field $arc $cellname p] unseen $unseen]
-        lappend lines [format "figure %s %s to %s %s: g %.3f, p %.3f, largest residual %.2f ps (%.2f%%)" \
-            $cellname [dict get $arc input] [dict get $arc output] [dict get $arc edge] \
+        lappend lines [format "figure %s %s, side state %s, %s: g %.3f, p %.3f, largest residual %.2f ps (%.2f%%)" \
+            $cellname $group $state [dict get $arc edge] \
             [dict get $arc g] [dict get $arc p] [check::field $arc $cellname fit largest_residual residual_ps] \
             [check::field $arc $cellname fit largest_residual residual_pct]]
     }
@@ -109,8 +122,8 @@ proc check::unseen {cellname cell family bounds} {
     set result [dict create lines $lines count 0 misses {} unseen {}]
     foreach point [effort::unseen $arcs $taus [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps]] {
         dict lappend result unseen [dict set point cell $cellname]
-        set line [format "unseen %s %s to %s %s at h = %g: predicted %.2f ps, simulated %.2f ps, shift %.2f ps against %.2f ps, %s" \
-            $cellname [dict get $point input] [dict get $point output] [dict get $point edge] [dict get $point h] \
+        set line [format "unseen %s %s, side state %s, %s at h = %g: predicted %.2f ps, simulated %.2f ps, shift %.2f ps against %.2f ps, %s" \
+            $cellname [measure::label [measure::arc $point]] [dict get $point state] [dict get $point edge] [dict get $point h] \
             [expr {[dict get $point predicted] * 1e12}] [expr {[dict get $point simulated] * 1e12}] \
             [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}] \
             [check::verdict [dict get $point pass]]]
@@ -126,7 +139,10 @@ proc check::transfer {cellname cell bounds result} {
     set bound [spec::get $bounds noise_margin_mv]
     # each arc and side state
     foreach arc [dict get $cell transfer] {
-        set label "$cellname [dict get $arc input] to [dict get $arc output]"
+        if {![dict exists $arc timing_sense]} {
+            error "effort file: a transfer record of $cellname has no timing_sense"
+        }
+        set label "$cellname [measure::label [measure::arc $arc]]"
         foreach record [dict get $arc side_states] {
             set state [check::field $record $label side_state_index]
             set measured [dict create]
@@ -218,8 +234,8 @@ proc check::worst {result} {
         return $result
     }
     set worst [effort::worst $points]
-    dict lappend result lines [format "worst unseen point: %s pin %s %s at h = %g, shift %.2f ps (%.2f%%) against %.2f ps" \
-        [dict get $worst cell] [dict get $worst input] [dict get $worst edge] [dict get $worst h] \
+    dict lappend result lines [format "worst unseen point: %s %s, side state %s, %s at h = %g, shift %.2f ps (%.2f%%) against %.2f ps" \
+        [dict get $worst cell] [measure::label [measure::arc $worst]] [dict get $worst state] [dict get $worst edge] [dict get $worst h] \
         [expr {[dict get $worst shift] * 1e12}] [expr {100.0 * [dict get $worst shift] / [dict get $worst simulated]}] \
         [expr {[dict get $worst bound] * 1e12}]]
     return $result

@@ -76,7 +76,7 @@ proc control::point_names {tag arc stateindex state point} {
     lassign [control::edges $state] first second
     set names {}
     foreach kind [list cell_$first cell_$second ${first}_transition ${second}_transition charge_rise charge_fall] {
-        lappend names [measure::name $kind $tag [dict get $arc input] [dict get $arc output] $stateindex $point]
+        lappend names [measure::name $kind $tag [measure::arc $arc] $stateindex $point]
     }
     return [list {delay1 delay2 slew1 slew2 charge1 charge2} $names]
 }
@@ -191,7 +191,7 @@ proc control::sizing {session supply arc stateindex state} {
     set minimum [dict get $session load_min]
 
     # secant search for cmax
-    set lines [list "* sizing [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag"]
+    set lines [list "* sizing [measure::label [measure::arc $arc]], side state $stateindex, at $tag"]
     lappend lines {*}[control::set_levels $session $arc $state]
     lappend lines "let slew = [control::number [lindex $slews 0]]"
     lappend lines "let load_a = $sizing_load" "let sizefail = 0"
@@ -205,7 +205,7 @@ proc control::sizing {session supply arc stateindex state} {
 
     # report the slew line
     set names [lmap kind {cmax slope intercept} {
-        measure::name $kind $tag [dict get $arc input] [dict get $arc output] $stateindex
+        measure::name $kind $tag [measure::arc $arc] $stateindex
     }]
     lappend lines "if sizefail > 0"
     foreach name $names {
@@ -249,7 +249,7 @@ proc control::point {session supply arc stateindex state point} {
 
 proc control::points {session supply arc stateindex state points} {
     set tag [control::supply_tag $supply]
-    set lines [list "* [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag, [llength $points] points"]
+    set lines [list "* [measure::label [measure::arc $arc]], side state $stateindex, at $tag, [llength $points] points"]
     lappend lines {*}[control::set_levels $session $arc $state]
 
     # ngspice makes a vector of one value a scalar, which can't be indexed
@@ -343,7 +343,7 @@ proc control::block {session} {
                     lappend lines "let [control::lower intercept_ $output] = [control::number [dict get $axis intercept]]"
                 }
                 foreach arc [dict get $session arcs] {
-                    set arcname [dict get $arc input].[dict get $arc output]
+                    set arcname [measure::arc $arc]
                     if {![dict exists $session runs $tag $arcname]} {
                         continue
                     }
@@ -376,20 +376,19 @@ proc control::expected {session} {
             continue
         }
         foreach arc [dict get $session arcs] {
-            set input [dict get $arc input]
-            set output [dict get $arc output]
+            set arcname [measure::arc $arc]
             if {$pass eq "sizing"} {
                 foreach stateindex [control::range [llength [dict get $arc states]]] {
                     foreach line {cmax slope intercept} {
-                        lappend names [measure::name $line $tag $input $output $stateindex]
+                        lappend names [measure::name $line $tag $arcname $stateindex]
                     }
                 }
                 continue
             }
-            if {![dict exists $session runs $tag $input.$output]} {
+            if {![dict exists $session runs $tag $arcname]} {
                 continue
             }
-            dict for {stateindex points} [dict get $session runs $tag $input.$output] {
+            dict for {stateindex points} [dict get $session runs $tag $arcname] {
                 set state [lindex [dict get $arc states] $stateindex]
                 foreach k [control::range [llength $points]] {
                     lappend names {*}[lindex [control::point_names $tag $arc $stateindex $state $k] 1]
@@ -471,7 +470,7 @@ proc control::ac_block {session} {
             set output [dict get $arc output]
             set stateindex 0
             foreach state [dict get $arc states] {
-                lappend lines "* cin of $input to $output, side state $stateindex, at $tag"
+                lappend lines "* cin of [measure::label [measure::arc $arc]], side state $stateindex, at $tag"
                 set side [dict get $state side]
                 foreach pin [dict get $session inputs] {
                     if {$pin eq $input} {
@@ -484,7 +483,7 @@ proc control::ac_block {session} {
                     lappend lines "alter [control::lower v $pin] dc = $level"
                 }
                 lappend lines {*}[control::ac_sweep [control::lower v $input] $supply \
-                    [measure::name cin $tag $input $output $stateindex]]
+                    [measure::name cin $tag [measure::arc $arc] $stateindex]]
                 incr stateindex
             }
         }
@@ -497,7 +496,7 @@ proc control::ac_block {session} {
             foreach level {0 1} {
                 lappend lines "alter [control::lower v $input] dc = [control::number [expr {$level * $supply}]]"
                 lappend lines {*}[control::ac_sweep [control::lower vforce_ $output] $supply \
-                    [measure::name cpar $tag $input $output $level]]
+                    [measure::name cpar $tag $input.$output $level]]
             }
         }
     }
@@ -512,13 +511,13 @@ proc control::ac_expected {session} {
         set tag [control::supply_tag $supply]
         foreach arc [dict get $session arcs] {
             foreach stateindex [control::range [llength [dict get $arc states]]] {
-                lappend names [measure::name cin $tag [dict get $arc input] [dict get $arc output] $stateindex]
+                lappend names [measure::name cin $tag [measure::arc $arc] $stateindex]
             }
         }
         if {$forced} {
             foreach level {0 1} {
-                lappend names [measure::name cpar $tag [lindex [dict get $session inputs] 0] \
-                    [lindex [dict get $session outputs] 0] $level]
+                lappend names [measure::name cpar $tag \
+                    [lindex [dict get $session inputs] 0].[lindex [dict get $session outputs] 0] $level]
             }
         }
     }
@@ -602,8 +601,8 @@ proc control::dc_block {session} {
             set output [string tolower [dict get $arc output]]
             set stateindex 0
             foreach state [dict get $arc states] {
-                set name [measure::name vtc $tag $input [dict get $arc output] $stateindex {$&k}]
-                lappend lines "* transfer of $input to [dict get $arc output], side state $stateindex, at $tag"
+                set name [measure::name vtc $tag [measure::arc $arc] $stateindex {$&k}]
+                lappend lines "* transfer of [measure::label [measure::arc $arc]], side state $stateindex, at $tag"
                 lappend lines {*}[control::hold_sides $session $arc $state $supply]
                 lappend lines "dc [control::lower v $input] 0 [control::number $supply] [control::number $dc_step]"
                 # echo prints six significant digits (10 uV near 1.8 V), which moves a central difference over
@@ -626,7 +625,7 @@ proc control::dc_expected {session} {
         foreach arc [dict get $session arcs] {
             foreach stateindex [control::range [llength [dict get $arc states]]] {
                 foreach k [control::range $count] {
-                    lappend names [measure::name vtc $tag [dict get $arc input] [dict get $arc output] $stateindex $k]
+                    lappend names [measure::name vtc $tag [measure::arc $arc] $stateindex $k]
                 }
             }
         }
@@ -647,7 +646,7 @@ proc control::dc_check_entries {session windows} {
         dict for {arcname states} $arcs {
             set found 0
             foreach arc [dict get $session arcs] {
-                if {"[dict get $arc input].[dict get $arc output]" eq $arcname} {
+                if {[measure::arc $arc] eq $arcname} {
                     set found 1
                 }
             }
@@ -665,7 +664,7 @@ proc control::dc_check_entries {session windows} {
             continue
         }
         foreach arc [dict get $session arcs] {
-            set arcname [dict get $arc input].[dict get $arc output]
+            set arcname [measure::arc $arc]
             if {![dict exists $windows $tag $arcname]} {
                 continue
             }
@@ -692,7 +691,7 @@ proc control::dc_check_entries {session windows} {
 
 proc control::dc_check_names {tag arc stateindex} {
     lmap kind {voh2 vol2 vil2 vih2 vm2} {
-        measure::name $kind $tag [dict get $arc input] [dict get $arc output] $stateindex
+        measure::name $kind $tag [measure::arc $arc] $stateindex
     }
 }
 
@@ -752,7 +751,7 @@ proc control::dc_check_block {session windows} {
         }
 
         # rails, V_IL, V_IH and V_M
-        lappend lines "* second measurement of [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag"
+        lappend lines "* second measurement of [measure::label [measure::arc $arc]], side state $stateindex, at $tag"
         lappend lines {*}[control::hold_sides $session $arc $state $supply]
         lappend lines "dc $source 0 [control::number $supply] [control::number $supply]"
         lappend lines "let voh = v($output)\[$high\]" "let vol = v($output)\[$low\]"

@@ -104,7 +104,7 @@ proc deck::instance {cellname celldict pins corner paths header grid} {
         supplies [dict get $corner supplies] \
         models [dict get $paths models] netlist [dict get $paths netlist] \
         pins $pins inputs [lsort $inputs] outputs $outputs \
-        arcs [cell::arcs $celldict] vectors [cell::vectors $celldict] \
+        arcs [cell::groups $celldict] vectors [cell::vectors $celldict] \
         thresholds [deck::thresholds $header] ramp [deck::ramp $header] \
         derate [dict get $header slew_derate_from_library] \
         slews [dict get $grid slews] load_min [dict get $grid load_min] \

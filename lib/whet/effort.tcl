@@ -150,30 +150,38 @@ proc effort::delay {store tag arcname state edge fo4 cin h} {
     return [dict get $store $entry $key]
 }
 
-proc effort::cell_fits {store session tag chosen fo4 capacitances member} {
+# a fit for every timing group, side state and output edge, each marked where it is its group's
+# slowest state at the FO4 point, the state that the table holds there
+proc effort::cell_fits {store session tag fo4 capacitances member} {
     variable fit_h
     variable unseen_h
     variable reff_h
+    variable fo4_h
     set fits {}
     foreach arc [dict get $session arcs] {
         set input [dict get $arc input]
         set arcname [table::arcname $arc]
         set cin [dict get $capacitances $input]
+        set states [control::range [llength [dict get $arc states]]]
         foreach edge {rise fall} {
-            set state [dict get $chosen $tag $arcname $edge]
-            set points [lmap h $fit_h {
-                list $h [effort::delay $store $tag $arcname $state $edge $fo4 $cin $h]
-            }]
-            set fit [effort::fit $points]
-            set unseen [lmap h $unseen_h {
-                list $h [effort::delay $store $tag $arcname $state $edge $fo4 $cin $h]
-            }]
-            set entry [dict create input $input output [dict get $arc output] edge $edge state $state \
-                side [dict get [lindex [dict get $arc states] $state] side] cin $cin fit $fit unseen $unseen]
-            if {$member} {
-                dict set entry reff [effort::delay $store $tag $arcname $state $edge $fo4 $cin $reff_h]
+            set slowest [effort::slowest $store $tag $arcname $states $edge [list $fo4 [expr {$fo4_h * $cin}]]]
+            foreach state $states {
+                set points [lmap h $fit_h {
+                    list $h [effort::delay $store $tag $arcname $state $edge $fo4 $cin $h]
+                }]
+                set fit [effort::fit $points]
+                set unseen [lmap h $unseen_h {
+                    list $h [effort::delay $store $tag $arcname $state $edge $fo4 $cin $h]
+                }]
+                set entry [dict create input $input output [dict get $arc output] \
+                    timing_sense [dict get $arc timing_sense] edge $edge state $state \
+                    side [dict get [lindex [dict get $arc states] $state] side] slowest [expr {$state == $slowest}] \
+                    cin $cin fit $fit unseen $unseen]
+                if {$member} {
+                    dict set entry reff [effort::delay $store $tag $arcname $state $edge $fo4 $cin $reff_h]
+                }
+                lappend fits $entry
             }
-            lappend fits $entry
         }
     }
     return $fits
@@ -242,6 +250,7 @@ proc effort::unseen {arcs tau_by_edge pct ps} {
             set shift [expr {$predicted - $simulated}]
             set bound [expr {max($pct / 100.0 * $simulated, $ps * 1e-12)}]
             lappend points [dict create input [dict get $arc input] output [dict get $arc output] \
+                timing_sense [dict get $arc timing_sense] state [dict get $arc state] \
                 edge [dict get $arc edge] h $h predicted $predicted simulated $simulated \
                 shift $shift bound $bound pass [expr {abs($shift) <= $bound}]]
         }
@@ -331,12 +340,6 @@ proc effort::next {entry last} {
             dict set work fo4store [table::collect [dict get $work fo4store] [dict get $work asked] $values]
             dict set entry effort $work
             return [effort::fo4_next $entry]
-        }
-        choice {
-            dict set work store [table::collect [dict get $work store] [dict get $work asked] $values]
-            dict set work chosen [effort::choose $work]
-            dict set entry effort $work
-            return [effort::fit_next $entry]
         }
         fit {
             dict set work store [table::collect [dict get $work store] [dict get $work asked] $values]
@@ -447,7 +450,7 @@ proc effort::fo4_next {entry} {
     }
     dict set work store [dict create]
     dict set entry effort $work
-    return [effort::choice_next $entry]
+    return [effort::fit_next $entry]
 }
 
 proc effort::tag_arcs {work} {
@@ -460,46 +463,6 @@ proc effort::tag_arcs {work} {
     return $pairs
 }
 
-proc effort::choice_point {work tag arc} {
-    variable fo4_h
-    return [list [dict get $work fo4 $tag] [expr {$fo4_h * [dict get $work cin $tag [dict get $arc input]]}]]
-}
-
-proc effort::choice_next {entry} {
-    set work [dict get $entry effort]
-    set runs [dict create]
-    foreach pair [effort::tag_arcs $work] {
-        lassign $pair tag arc
-        set count [llength [dict get $arc states]]
-        foreach stateindex [expr {$count > 1 ? [control::range $count] : {}}] {
-            dict set runs $tag [table::arcname $arc] $stateindex [list [effort::choice_point $work $tag $arc]]
-        }
-    }
-    dict set entry effort step choice
-    if {[dict size $runs] == 0} {
-        dict set entry effort chosen [effort::choose $work]
-        return [effort::fit_next $entry]
-    }
-    return [effort::ask $entry [dict get $work session] points [dict create axes [dict get $entry axes] runs $runs]]
-}
-
-proc effort::choose {work} {
-    set chosen [dict create]
-    foreach pair [effort::tag_arcs $work] {
-        lassign $pair tag arc
-        set states [control::range [llength [dict get $arc states]]]
-        foreach edge {rise fall} {
-            set state 0
-            if {[llength $states] > 1} {
-                set state [effort::slowest [dict get $work store] $tag [table::arcname $arc] $states $edge \
-                    [effort::choice_point $work $tag $arc]]
-            }
-            dict set chosen $tag [table::arcname $arc] $edge $state
-        }
-    }
-    return $chosen
-}
-
 proc effort::fit_next {entry} {
     set work [dict get $entry effort]
     set runs [dict create]
@@ -508,7 +471,7 @@ proc effort::fit_next {entry} {
         set arcname [table::arcname $arc]
         set points [effort::points [dict get $work fo4 $tag] [dict get $work cin $tag [dict get $arc input]] \
             [dict get $work member]]
-        foreach stateindex [lsort -integer -unique [dict values [dict get $work chosen $tag $arcname]]] {
+        foreach stateindex [control::range [llength [dict get $arc states]]] {
             dict set runs $tag $arcname $stateindex $points
         }
     }
@@ -667,7 +630,7 @@ proc effort::corner {corner library efforts bounds} {
     set fits [dict create]
     dict for {cellname work} $works {
         dict set fits $cellname [effort::cell_fits [dict get $work store] [dict get $work session] $tag \
-            [dict get $work chosen] [dict get $work fo4 $tag] [dict get $work cin $tag] [dict get $work member]]
+            [dict get $work fo4 $tag] [dict get $work cin $tag] [dict get $work member]]
     }
     set inverter [effort::family_fit [dict filter $fits script {cellname arcs} {expr {$cellname in $family}}]]
 
@@ -750,7 +713,7 @@ proc effort::figure {work tag fits inverter bounds} {
         $inverter [spec::get $bounds reff_pct]]]
     set cpar {}
     foreach level {0 1} {
-        set name [measure::name cpar $tag $input [dict get $arc output] $level]
+        set name [measure::name cpar $tag $input.[dict get $arc output] $level]
         if {![dict exists $values $name]} {
             error "$cellname: no $name"
         }
@@ -778,7 +741,7 @@ proc effort::transfer {entry tag bound} {
                 first $first second $second compared [transfer::compare $first $second $bound]]
         }
         lappend arcs [dict create input [dict get $arc input] output [dict get $arc output] \
-            worst [transfer::worst $states] states $records]
+            timing_sense [dict get $arc timing_sense] worst [transfer::worst $states] states $records]
     }
     return $arcs
 }
@@ -792,7 +755,7 @@ proc effort::pins {session tag values capacitances pct} {
                 continue
             }
             foreach stateindex [control::range [llength [dict get $arc states]]] {
-                set name [measure::name cin $tag $input [dict get $arc output] $stateindex]
+                set name [measure::name cin $tag [measure::arc $arc] $stateindex]
                 if {![dict exists $values $name]} {
                     error "[dict get $session cell]: no $name"
                 }
@@ -815,9 +778,9 @@ proc effort::reason {figure bounds} {
     }
     if {[llength $failing] > 0} {
         set point [effort::worst $failing]
-        lappend parts [format "%d unseen points past the unseen-h bound of %g%% or %g ps, worst %s to %s %s at h = %g: predicted %.2f ps, simulated %.2f ps, shift %.2f ps against %.2f ps" \
+        lappend parts [format "%d unseen points past the unseen-h bound of %g%% or %g ps, worst %s, side state %d, %s at h = %g: predicted %.2f ps, simulated %.2f ps, shift %.2f ps against %.2f ps" \
             [llength $failing] [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps] \
-            [dict get $point input] [dict get $point output] [dict get $point edge] [dict get $point h] \
+            [measure::label [measure::arc $point]] [dict get $point state] [dict get $point edge] [dict get $point h] \
             [expr {[dict get $point predicted] * 1e12}] [expr {[dict get $point simulated] * 1e12}] \
             [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}]]
     }
@@ -836,22 +799,22 @@ proc effort::reason {figure bounds} {
         foreach record [dict get $arc states] {
             dict for {name compared} [dict get $record compared] {
                 if {![dict get $compared pass]} {
-                    lappend failing [list [dict get $arc input] [dict get $arc output] [dict get $record state] $name $compared]
+                    lappend failing [list [measure::label [measure::arc $arc]] [dict get $record state] $name $compared]
                 }
             }
         }
     }
     if {[llength $failing] > 0} {
-        lassign [effort::largest_shift $failing] input output state name compared
-        lappend parts [format "%d DC transfer figures past the noise margin bound of %g mV, worst %s of %s to %s in side state %d: %.4f V by Whet's sweep, %.4f V by ngspice's own measure (%.2f mV)" \
-            [llength $failing] [spec::get $bounds noise_margin_mv] $name $input $output $state \
+        lassign [effort::largest_shift $failing] group state name compared
+        lappend parts [format "%d DC transfer figures past the noise margin bound of %g mV, worst %s of %s in side state %d: %.4f V by Whet's sweep, %.4f V by ngspice's own measure (%.2f mV)" \
+            [llength $failing] [spec::get $bounds noise_margin_mv] $name $group $state \
             [dict get $compared first] [dict get $compared second] [dict get $compared difference_mv]]
     }
 
     # pin capacitances
     dict for {pin data} [dict get $figure pins] {
         if {![dict get $data pass]} {
-            lappend parts [format "pin %s capacitance along the DC sweep %.4g fF against %.4g fF in the Liberty file (%.2f%%, bound %g%%)" \
+            lappend parts [format "pin %s capacitance along the DC sweep %.4g fF against %.4g fF in the Liberty file, %.2f%% past the pin capacitance bound of %g%%" \
                 $pin [expr {[dict get $data ac] * 1e15}] [expr {[dict get $data liberty] * 1e15}] \
                 [dict get $data error_pct] [spec::get $bounds pin_capacitance_pct]]
         }
@@ -882,8 +845,8 @@ proc effort::summary {name outcome} {
     }
     if {[llength $points] > 0} {
         set worst [effort::worst $points]
-        append text [format ", worst unseen point %s pin %s %s at h = %g, shift %.2f ps against %.2f ps" \
-            [dict get $worst cell] [dict get $worst input] [dict get $worst edge] [dict get $worst h] \
+        append text [format ", worst unseen point %s %s, side state %d, %s at h = %g, shift %.2f ps against %.2f ps" \
+            [dict get $worst cell] [measure::label [measure::arc $worst]] [dict get $worst state] [dict get $worst edge] [dict get $worst h] \
             [expr {[dict get $worst shift] * 1e12}] [expr {[dict get $worst bound] * 1e12}]]
     }
     return $text
@@ -909,7 +872,7 @@ proc effort::ring {ring inverter pct} {
 proc effort::largest_shift {items} {
     set largest ""
     foreach item $items {
-        set difference [expr {abs([dict get [lindex $item 4] difference_mv])}]
+        set difference [expr {abs([dict get [lindex $item 3] difference_mv])}]
         if {$largest eq "" || $difference > [lindex $largest 0]} {
             set largest [list $difference $item]
         }

@@ -2,7 +2,7 @@ package require json
 package require json::write
 
 namespace eval effort_file {
-    variable version 1
+    variable version 2
 }
 
 proc effort_file::number {value {scale 1}} {
@@ -57,7 +57,9 @@ proc effort_file::unseen {point} {
         lappend fields cell [json::write string [dict get $point cell]]
     }
     lappend fields input [json::write string [dict get $point input]] \
-        output [json::write string [dict get $point output]] edge [json::write string [dict get $point edge]] \
+        output [json::write string [dict get $point output]] \
+        timing_sense [json::write string [dict get $point timing_sense]] side_state_index [dict get $point state] \
+        edge [json::write string [dict get $point edge]] \
         h [effort_file::number [dict get $point h]] \
         predicted_ps [effort_file::ps [dict get $point predicted]] \
         simulated_ps [effort_file::ps [dict get $point simulated]] \
@@ -77,9 +79,12 @@ proc effort_file::reff {reff} {
 
 proc effort_file::arc {arc} {
     return [effort_file::object input [json::write string [dict get $arc input]] \
-        output [json::write string [dict get $arc output]] edge [json::write string [dict get $arc edge]] \
+        output [json::write string [dict get $arc output]] \
+        timing_sense [json::write string [dict get $arc timing_sense]] \
         side_state_index [dict get $arc state] \
         side_state [effort_file::object {*}[dict get $arc side]] \
+        edge [json::write string [dict get $arc edge]] \
+        slowest_at_fo4 [effort_file::boolean [dict get $arc slowest]] \
         cin_ff [effort_file::ff [dict get $arc cin]] \
         g [effort_file::number [dict get $arc g]] p [effort_file::number [dict get $arc p]] \
         fit [effort_file::fit [dict get $arc fit]]]
@@ -114,7 +119,8 @@ proc effort_file::transfer {arc} {
             difference [effort_file::object {*}$differences]
     }]
     return [effort_file::object input [json::write string [dict get $arc input]] \
-        output [json::write string [dict get $arc output]] worst_side_state_index [dict get $arc worst] \
+        output [json::write string [dict get $arc output]] \
+        timing_sense [json::write string [dict get $arc timing_sense]] worst_side_state_index [dict get $arc worst] \
         side_states [effort_file::items $states]]
 }
 

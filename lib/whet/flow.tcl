@@ -292,7 +292,7 @@ proc flow::jobs {run} {
     # longest sessions first
     set pairs [lmap name [dict get $run cells] {
         set count 0
-        foreach arc [cell::arcs [dict get $table $name]] {
+        foreach arc [cell::groups [dict get $table $name]] {
             incr count [llength [dict get $arc states]]
         }
         list $name $count
@@ -428,22 +428,22 @@ proc flow::spread {cell corner spreads} {
     # rows for the times file
     set rows {}
     foreach spread $spreads {
-        lassign $spread input output value kind point
+        lassign $spread arcname value kind point
         if {$kind eq ""} {
             continue
         }
-        lappend rows [list $cell $corner $input $output $value $kind {*}$point]
+        lappend rows [list $cell $corner $arcname $value $kind {*}$point]
     }
 
     # print the widest
-    set widest [lindex [lsort -real -index 2 -decreasing $spreads] 0]
-    lassign $widest input output value kind point
+    set widest [lindex [lsort -real -index 1 -decreasing $spreads] 0]
+    lassign $widest arcname value kind point
     if {$kind eq ""} {
-        puts "spread $cell $corner: every arc has one side state"
+        puts "spread $cell $corner: every timing group has one side state"
         return $rows
     }
-    puts [format "spread %s %s: %.2f ps largest, %s to %s %s at slew %.4g ps, load %.4g fF" $cell $corner \
-        [expr {$value * 1e12}] $input $output $kind [expr {[lindex $point 0] * 1e12}] [expr {[lindex $point 1] * 1e15}]]
+    puts [format "spread %s %s: %.2f ps largest, %s %s at slew %.4g ps, load %.4g fF" $cell $corner \
+        [expr {$value * 1e12}] [measure::label $arcname] $kind [expr {[lindex $point 0] * 1e12}] [expr {[lindex $point 1] * 1e15}]]
     return $rows
 }
 
@@ -458,8 +458,8 @@ proc flow::record {run stages total costs} {
         lappend lines [format "session\t%s\t%.1f\t%d\t%d\t%d\t%d" $session $seconds $transients $loads $warnings $added]
     }
     foreach row [dict get $run spreads] {
-        lassign $row cell corner input output value kind slew load
-        lappend lines [format "spread\t%s\t%s\t%s.%s\t%.3f\t%s\t%.4g\t%.4g" $cell $corner $input $output \
+        lassign $row cell corner arcname value kind slew load
+        lappend lines [format "spread\t%s\t%s\t%s\t%.3f\t%s\t%.4g\t%.4g" $cell $corner $arcname \
             [expr {$value * 1e12}] $kind [expr {$slew * 1e12}] [expr {$load * 1e15}]]
     }
     set channel [open $path w]

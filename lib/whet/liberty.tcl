@@ -223,11 +223,12 @@ proc liberty::pin_lines {pin pin_data arcs scales templates} {
     set ending {}
     foreach arc $arcs {
         if {[dict get $arc pin] eq $pin} {
-            lappend ending [list [dict get $arc related_pin] $arc]
+            lappend ending [list [dict get $arc related_pin] [dict get $arc timing_sense] $arc]
         }
     }
-    foreach pair [lsort -dictionary -index 0 $ending] {
-        set arc [lindex $pair 1]
+    # by related pin, negative_unate first as the kit orders them
+    foreach pair [lsort -dictionary -index 0 [lsort -index 1 $ending]] {
+        set arc [lindex $pair 2]
         set index_1 [scaled [dict get $arc index_1] $time]
         set index_2 [scaled [dict get $arc index_2] $capacitance]
         set template [dict get $templates [list $index_1 $index_2]]
@@ -396,8 +397,8 @@ proc liberty::check_cell {cell data} {
         }
     }
 
-    # arcs
-    set seen {}
+    # arcs, at most one group per sense of a pin pair, as the kit writes a non-unate arc
+    set seen [dict create]
     foreach arc [dict get $data arcs] {
         require $arc {related_pin pin} "$where arc"
         set pin [dict get $arc pin]
@@ -409,14 +410,22 @@ proc liberty::check_cell {cell data} {
         if {$related ni $inputs} {
             error "$label starts on $related, which is not an input pin"
         }
-        if {[list $related $pin] in $seen} {
-            error "$label appears twice"
-        }
-        lappend seen [list $related $pin]
         require $arc [list timing_sense index_1 index_2 {*}$tables] $label
-        if {[dict get $arc timing_sense] ni $senses} {
-            error "$label timing_sense \"[dict get $arc timing_sense]\" is not one of [join $senses {, }]"
+        set sense [dict get $arc timing_sense]
+        if {$sense ni $senses} {
+            error "$label timing_sense \"$sense\" is not one of [join $senses {, }]"
         }
+        set groups {}
+        if {[dict exists $seen $related,$pin]} {
+            set groups [dict get $seen $related,$pin]
+        }
+        if {[llength $groups] > 0} {
+            set all [list {*}$groups $sense]
+            if {[llength $all] > 2 || [lsort $all] ne {negative_unate positive_unate}} {
+                error "$label appears [llength $all] times, as [join $all {, }]; a pin pair takes one group, or one positive_unate and one negative_unate"
+            }
+        }
+        dict lappend seen $related,$pin $sense
         index [dict get $arc index_1] time "$label index_1"
         index [dict get $arc index_2] capacitance "$label index_2"
         foreach table $tables {

@@ -5,6 +5,7 @@ namespace eval measure {
     variable ring_kinds {period swing}
     variable curve_kinds {vtc}
     variable check_kinds {vil2 vih2 vm2 voh2 vol2}
+    variable senses {negative_unate positive_unate}
 }
 
 proc measure::parse {text expected deck} {
@@ -96,33 +97,65 @@ proc measure::name {kind tag args} {
 
     # arc names
     if {$kind in $point_kinds || $kind in $curve_kinds} {
-        set count 4
-        set takes "an input, an output, a side state and a point"
+        set count 3
+        set takes "an arc and its sense, a side state and a point"
     } elseif {$kind in $line_kinds || $kind in $check_kinds || $kind eq "cin"} {
-        set count 3
-        set takes "an input, an output and a side state"
+        set count 2
+        set takes "an arc and its sense and a side state"
     } elseif {$kind eq "cpar"} {
-        set count 3
-        set takes "an input, an output and an input level"
+        set count 2
+        set takes "an arc and an input level"
     } else {
         error "measure name: unknown kind $kind"
     }
     if {[llength $args] != $count} {
         error "measure name: $kind takes $takes, got '$args'"
     }
-    lassign $args input output state point
-    if {$kind eq "cpar" && $state ni {0 1}} {
-        error "measure name: cpar holds its input at level 0 or 1, not '$state'"
+    lassign $args arc state
+    if {$kind eq "cpar"} {
+        if {$state ni {0 1}} {
+            error "measure name: cpar holds its input at level 0 or 1, not '$state'"
+        }
+        measure::pins $arc 2
+    } else {
+        measure::pins $arc 3
     }
-    foreach {value label} [list $input input $output output] {
-        measure::word $value $label
-    }
-    set name $kind:$tag:$input.$output
-    foreach index [lrange $args 2 end] {
+    set name $kind:$tag:$arc
+    foreach index [lrange $args 1 end] {
         measure::slot $index
         append name :$index
     }
     return $name
+}
+
+# INPUT.OUTPUT.SENSE of a timing group, from its input, output and timing_sense
+proc measure::arc {group} {
+    set name [dict get $group input].[dict get $group output].[dict get $group timing_sense]
+    measure::pins $name 3
+    return $name
+}
+
+# A to Y negative_unate
+proc measure::label {arcname} {
+    lassign [split $arcname .] input output sense
+    return [string trimright "$input to $output $sense"]
+}
+
+# the fields of an arc, with its sense where COUNT is three
+proc measure::pins {arc count} {
+    variable senses
+    set fields [split $arc .]
+    set form [expr {$count == 3 ? "INPUT.OUTPUT.SENSE" : "INPUT.OUTPUT"}]
+    if {[llength $fields] != $count} {
+        error "measure name: arc '$arc' is not $form"
+    }
+    foreach value [lrange $fields 0 1] label {input output} {
+        measure::word $value $label
+    }
+    if {$count == 3 && [lindex $fields 2] ni $senses} {
+        error "measure name: arc '$arc' has sense '[lindex $fields 2]', not [join $senses { or }]"
+    }
+    return $fields
 }
 
 proc measure::fields {name} {
@@ -173,9 +206,9 @@ proc measure::fields {name} {
 
     # arc names
     lassign $fields kind tag arc state point
-    set pins [split $arc .]
-    if {[llength $pins] != 2 || [lindex $pins 0] eq "" || [lindex $pins 1] eq ""} {
-        error "measure $name names no arc INPUT.OUTPUT"
+    set count [expr {$kind eq "cpar" ? 2 : 3}]
+    if {[catch {measure::pins $arc $count} pins]} {
+        error "measure $name names no arc [expr {$count == 3 ? "INPUT.OUTPUT.SENSE" : "INPUT.OUTPUT"}]"
     }
     foreach index [lrange $fields 3 end] {
         if {![measure::index $index]} {
@@ -188,7 +221,8 @@ proc measure::fields {name} {
         }
         return [dict create kind $kind tag $tag input [lindex $pins 0] output [lindex $pins 1] level $state]
     }
-    set result [dict create kind $kind tag $tag input [lindex $pins 0] output [lindex $pins 1] state $state]
+    set result [dict create kind $kind tag $tag input [lindex $pins 0] output [lindex $pins 1] \
+        timing_sense [lindex $pins 2] state $state]
     if {$kind in $point_kinds || $kind in $curve_kinds} {
         dict set result point $point
     }

@@ -50,11 +50,13 @@ proc report::class {cells cell where} {
     return [dict get $cells $cell class]
 }
 
+# over the reference's size, so that a value above a negative delay, as the kit has at slow ramps
+# and light loads, is still a positive error
 proc report::error_pct {value reference where} {
-    if {$reference <= 0} {
-        error "$where: reference value $reference ps is not positive"
+    if {$reference == 0} {
+        error "$where: reference value $reference ps is zero, so no error in % can be taken"
     }
-    return [expr {100.0 * ($value - $reference) / $reference}]
+    return [expr {100.0 * ($value - $reference) / abs($reference)}]
 }
 
 # class, table kind and error of each row of signoff's reference CSV
@@ -120,11 +122,12 @@ proc report::ngspice {path corner cells} {
             error "$where: unknown item kind '$kind', expected delay, slew or one of [join $plain {, }]"
         }
 
-        # CELL/CORNER/KIND/ARC/EDGE and known further fields
+        # CELL/CORNER/KIND/ARC/EDGE and known further fields, the arc of a non-unate pin pair
+        # carrying its group's sense as ~neg or ~pos
         set extra [lassign $fields cell named kind arc edge]
-        if {[llength $fields] < 5 || ![regexp {^[A-Za-z0-9_]+-[A-Za-z0-9_]+$} $arc]
+        if {[llength $fields] < 5 || ![regexp {^[A-Za-z0-9_]+-[A-Za-z0-9_]+(~(neg|pos))?$} $arc]
             || $edge ni {rise fall} || $cell eq "" || $named eq ""} {
-            error "$where: name does not read as CELL/CORNER/$kind/INPUT-OUTPUT/rise|fall"
+            error "$where: name does not read as CELL/CORNER/$kind/INPUT-OUTPUT\[~neg|~pos\]/rise|fall"
         }
         foreach field $extra {
             if {$field ni $further} {
@@ -203,7 +206,7 @@ proc report::p90 {values} {
 proc report::summary {errors source path} {
     variable kinds
     set summary [dict create]
-    foreach class $cell::classes {
+    foreach class [cell::classes] {
         set values [lmap entry $errors {
             if {[lindex $entry 0] ne $class} {
                 continue

@@ -64,11 +64,11 @@ proc table::size {session values} {
                 if {[dict get $arc output] ne $output} {
                     continue
                 }
-                set input [dict get $arc input]
+                set arcname [table::arcname $arc]
                 foreach stateindex [control::range [llength [dict get $arc states]]] {
-                    set line [dict create sized_by [list $input $stateindex]]
+                    set line [dict create sized_by [list $arcname $stateindex]]
                     foreach kind {cmax slope intercept} {
-                        dict set line $kind [dict get $values [measure::name $kind $tag $input $output $stateindex]]
+                        dict set line $kind [dict get $values [measure::name $kind $tag $arcname $stateindex]]
                     }
                     if {$slowest eq "" || [dict get $line cmax] < [dict get $slowest cmax]} {
                         set slowest $line
@@ -122,7 +122,7 @@ proc table::collect {store session values} {
             continue
         }
         set tag [dict get $fields tag]
-        set arcname [dict get $fields input].[dict get $fields output]
+        set arcname [measure::arc $fields]
         set state [dict get $fields state]
         set k [dict get $fields point]
 
@@ -144,8 +144,9 @@ proc table::collect {store session values} {
     return $store
 }
 
+# a timing group's key: its arc and sense
 proc table::arcname {arc} {
-    return [dict get $arc input].[dict get $arc output]
+    return [measure::arc $arc]
 }
 
 # fifth probe at the centre
@@ -302,7 +303,7 @@ proc table::matrix {store kind tag arcname states slews loads} {
         foreach load $loads {
             set value [table::slowest $store $kind $tag $arcname $states $slew $load]
             if {$value eq ""} {
-                error "[string map {. { to }} $arcname] has no $kind at slew $slew, load $load for every side state"
+                error "[measure::label $arcname] has no $kind at slew $slew, load $load for every side state"
             }
             lappend row [lindex $value 0]
         }
@@ -490,7 +491,7 @@ proc table::cell {store session axes chosen probes supply celldict area} {
                 }
             }
         }
-        lappend spreads [list $input $output {*}$spread]
+        lappend spreads [list $arcname {*}$spread]
     }
 
     # input pins

@@ -121,7 +121,7 @@ proc transfer::curve {session tag values arc stateindex} {
     set vin [control::dc_inputs $supply]
     set vout {}
     foreach k [control::range [llength $vin]] {
-        set name [measure::name vtc $tag [dict get $arc input] [dict get $arc output] $stateindex $k]
+        set name [measure::name vtc $tag [measure::arc $arc] $stateindex $k]
         if {![dict exists $values $name]} {
             error "the transfer sweep of [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag has no point $k ($name)"
         }
@@ -156,7 +156,7 @@ proc transfer::windows {results} {
 proc transfer::checked {tag values arc stateindex} {
     set figures [dict create]
     foreach kind {vil2 vih2 vm2 voh2 vol2} {
-        set name [measure::name $kind $tag [dict get $arc input] [dict get $arc output] $stateindex]
+        set name [measure::name $kind $tag [measure::arc $arc] $stateindex]
         if {![dict exists $values $name]} {
             error "the second measurement of [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag has no $name"
         }

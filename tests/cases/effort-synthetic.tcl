@@ -9,7 +9,8 @@ proc family_fits {} {
     foreach cellname {inv_a inv_b} {
         set arcs {}
         foreach edge {rise fall} slope {12.0 8.0} intercept {18.0 10.0} {
-            lappend arcs [dict create input A output Y edge $edge state 0 side {} cin 2e-15 \
+            lappend arcs [dict create input A output Y timing_sense negative_unate edge $edge state 0 side {} \
+                slowest 1 cin 2e-15 \
                 fit [effort::fit [line $slope $intercept {1 2 3 4 6 8}]] \
                 unseen [line $slope $intercept {2.5 5 7}]]
         }
@@ -22,7 +23,7 @@ proc family_fits {} {
 proc transfer_of {shift} {
     set first [dict create vil 0.69 vih 0.88 vm 0.80 vol 0.0 voh 1.8 nm_l 0.69 nm_h 0.92]
     set second [dict map {name value} $first {expr {$value + $shift}}]
-    list [dict create input A output Y worst 0 states [list [dict create state 0 side {} sense negative_unate \
+    list [dict create input A output Y timing_sense negative_unate worst 0 states [list [dict create state 0 side {} sense negative_unate \
         first $first second $second compared [transfer::compare $first $second 10]]]]
 }
 

@@ -1,14 +1,14 @@
 # Whet
 
-Whet re-characterises sky130_fd_sc_hd combinational cells at process, voltage and temperature corners that the kit does not ship. For each corner it writes a Liberty file that OpenSTA and Yosys read, with NLDM delay and transition tables, pin capacitances, functions and timing senses, and every number in it comes from Whet's own ngspice runs on the kit's netlists. Beside each library it writes a logical-effort file with tau, p_inv, gamma, and g and p of every input and output edge, fitted from its own runs and checked against direct runs at unseen loads, the noise margins of every input, and the inv_1 ring predicted from its own tables. Whet is a Tcl 8.6 package driven by the command `bin/whet`.
+Whet re-characterises sky130_fd_sc_hd combinational cells at process, voltage and temperature corners that the kit does not ship. For each corner it writes a Liberty file that OpenSTA and Yosys read, with NLDM delay and transition tables, pin capacitances, functions and timing senses, a non-unate arc written as the kit writes it (one positive_unate and one negative_unate timing group for the pin pair, each with the slowest side state of its sense), and every number in it comes from Whet's own ngspice runs on the kit's netlists. Beside each library it writes a logical-effort file with tau, p_inv, gamma, and g and p of every input, output, sense, side state and output edge, fitted from its own runs and checked against direct runs at unseen loads, the noise margins of every input, and the inv_1 ring predicted from its own tables. Whet is a Tcl 8.6 package driven by the command `bin/whet`.
 
 ## Set-up
 
 The machine needs Tcl 8.6 with tcllib and its compiled accelerators (Debian packages `tcl`, `tcllib` and `tcllib-critcl`), ngspice 45, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `.ci/run` installs the Debian packages when they are missing.
 
-Characterise the cells that CI characterises at the default new corner, sf_025C_1v80 (773 s on two cores, its effort file included, in the CI run of revision 8b6d774 recorded in reports/edges-and-sessions.md):
+Characterise the cells that CI characterises at the default new corner, sf_025C_1v80 (its time on two cores is in reports/ci-times.md):
 
-    ./bin/whet characterise sf_025C_1v80 -cells inv_1,inv_2,inv_4,inv_6,inv_8,nand3_1,nor2_4,a221oi_1
+    ./bin/whet characterise sf_025C_1v80 -cells inv_1,inv_2,inv_4,inv_6,inv_8,nand3_1,nor2_4,a221oi_1,mux2i_1,xnor2_1
 
 Run the tests:
 
@@ -35,7 +35,7 @@ Before its first session a run makes every folder it writes (build/cache, build/
 
 ## Sign-off
 
-`signoff run signoff/hd_anchor.toml` and `signoff run signoff/hd_corners.toml` judge the written libraries against fresh ngspice runs and, at the anchor, against the kit's own tables. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every part of the specification not built yet and every miss with its measured error. The anchor's configuration also plants the faults in tests/faults in a copy of the project: effort_fit_swapped and unity_gain_half must fail `whet check`, and delay_from_10pct, rebuilt on inv_1 and nand3_1, must fail signoff's arcs check. `signoff` is a tool that the project needs and does not carry. `whet check` covers the effort figures, which signoff does not judge, and CI runs it at both corners.
+`signoff run signoff/hd_anchor.toml` and `signoff run signoff/hd_corners.toml` judge the written libraries against fresh ngspice runs and, at the anchor, against the kit's own tables. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists every part of the specification not built yet and every miss with its measured error. The anchor's configuration also plants the faults in tests/faults in a copy of the project: effort_fit_swapped, unity_gain_half and mux2i_select_capacitance must fail `whet check`, and delay_from_10pct, rebuilt on inv_1 and nand3_1, must fail signoff's arcs check. `signoff` is a tool that the project needs and does not carry. `whet check` covers the effort figures, which signoff does not judge, and CI runs it at both corners. CI then prints `whet report` of both corners.
 
 ## Layout
 
