@@ -213,7 +213,7 @@ Grid and sizing
 
 index_1 is input_net_transition: seven slews from 5 ps to 1.5 ns, geometric. index_2 is total_output_net_capacitance: seven loads from 0.5 fF to the largest load, geometric. The largest load of an output is the one at which its output slew reaches 1.5 ns in its slowest arc and side state.
 
-The sizing pass finds that load for every arc and side state of the cell. Two points at the smallest slew, each run with both input edges, give the larger output slew at 50 fF and at the load that this first slew points to, and the line through them gives the load at which the slew reaches 1.5 ns. The arc and side state with the smallest such load set the output's load axis, and their line sizes every later window, so max_transition holds up to max_capacitance in every state. The output slew is measured between the slew thresholds, so the target of the line is 1.5 ns times slew_derate_from_library.
+The sizing pass finds that load for every arc and side state of the cell. Two points at the smallest slew, each run with both input edges, give the larger output slew at 50 fF and at the load that this first slew points to, and the line through them gives the load at which the slew reaches 1.5 ns. The arc and side state with the smallest such load set the output's load axis, so max_transition holds up to max_capacitance in every state. Every later window of a timing group comes from the line of the group's own state with the smallest such load (section Side states). The output slew is measured between the slew thresholds, so the target of the line is 1.5 ns times slew_derate_from_library.
 
 Every pin carries max_transition, the largest slew that its tables were run at, and every output carries max_capacitance, the largest load of its final grid. The library's default_max_transition is the smallest max_transition of its pins.
 
@@ -222,7 +222,7 @@ Every pass after sizing lists its points for each supply, arc and side state, an
 Side states
 -----------
 
-cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/whet/cell.tcl derives every arc, its timing_sense and its sensitising side states from the function, each state with its own sense: with the state's side inputs held, the output follows the input (positive) or inverts it (negative). An arc whose states are all of one sense is one timing group. A non-unate arc, one whose states hold both senses (xnor2_1's A and B, mux2i_1's S, fa_2's SUM), is two: one negative_unate and one positive_unate group for the same pin pair, each holding only the states of its sense, which is how the kit writes them, so that STA knows which input edge makes which output edge. Everything below runs per group: the probes, the chosen states, the grid, the centre checks and refinement, the tables, the measure names, the cache, the effort records and the DC transfer. The load axis, its sizing line and the window line belong to the output, and are set by its slowest group and state, so each group's window is at least as long as its own line would make it. A refinement split of one group adds its row or column to the output's axes, which every group of that output then runs. After sizing, every side state of every group runs at nine probe points: the corners, the edge centres and the centre of the grid. A state that is slowest at any probe point in any of the four tables runs the whole grid, and so does every state of a tie. Each table entry is the slowest of those states at that point, and a state of the other sense never enters it. The spread between the fastest and slowest state at the probe points is printed for each cell, with the arc, table and point where it is largest, and kept in build/times. reports/side-state-spread.md gives a221oi_1's spread for every arc and table. Pin capacitance is taken at the centre of the grid, where every state ran.
+cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/whet/cell.tcl derives every arc, its timing_sense and its sensitising side states from the function, each state with its own sense: with the state's side inputs held, the output follows the input (positive) or inverts it (negative). An arc whose states are all of one sense is one timing group. A non-unate arc, one whose states hold both senses (xnor2_1's A and B, mux2i_1's S, fa_2's SUM), is two: one negative_unate and one positive_unate group for the same pin pair, each holding only the states of its sense, which is how the kit writes them, so that STA knows which input edge makes which output edge. Everything below runs per group: the probes, the chosen states, the grid, the centre checks and refinement, the tables, the measure names, the cache, the effort records and the DC transfer. The load axis belongs to the output, and is set by its slowest group and state, since Liberty gives an output one max_capacitance. The window line of each group is the sizing line of its own slowest state, so a fast group is stepped finely and a slow one gets a long enough window. A refinement split of one group adds its row or column to the output's axes, which every group of that output then runs. After sizing, every side state of every group runs at nine probe points: the corners, the edge centres and the centre of the grid. A state that is slowest at any probe point in any of the four tables runs the whole grid, and so does every state of a tie. Each table entry is the slowest of those states at that point, and a state of the other sense never enters it. The spread between the fastest and slowest state at the probe points is printed for each cell, with the arc, table and point where it is largest, and kept in build/times. reports/side-state-spread.md gives a221oi_1's spread for every arc and table. Pin capacitance is taken at the centre of the grid, where every state ran.
 
 Centre checks and refinement
 ----------------------------

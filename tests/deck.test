@@ -185,13 +185,26 @@ test deck-block-sizing-target {the sizing target is the largest table slew times
     return $targets
 } -result {1.5e-09 7.5e-10}
 
-test deck-block-points {a pass of points runs the slews and loads that its runs list, with the window line of each output} -body {
+test deck-block-points {a pass of points runs the slews and loads that its runs list, with its output's window line where sizing gave no line of the group} -body {
     set session [pass [session inv_1 1.8] points]
     set lines [split [control::block $session] \n]
     list [lsearch -all -inline -glob $lines "\\* A to Y*"] \
         [lrange [lsearch -inline -glob $lines "compose run_loads values *"] 3 end] \
         [lsearch -all -inline -glob $lines "let slope_y = *"]
 } -result {{{* A to Y negative_unate, side state 0, at 1v80, 9 points}} {5e-16 7.07106781e-15 1e-13 5e-16 7.07106781e-15 1e-13 5e-16 7.07106781e-15 1e-13} {{let slope_y = 0} {let slope_y = 9000}}}
+
+test deck-block-window-lines {each timing group of xnor2_1 sets its own window line before its points, and a group without one takes its output's} -body {
+    set session [pass [session xnor2_1 1.8] points]
+    dict set session axes 1v80 Y lines [dict create A.Y.negative_unate {slope 7e3 intercept 4e-12} \
+        A.Y.positive_unate {slope 8e3 intercept 6e-12} B.Y.negative_unate {slope 1.1e4 intercept 3e-12}]
+    set lines [split [control::block $session] \n]
+    lmap line $lines {
+        if {![string match "let slope_y = *" $line] && ![string match "let intercept_y = *" $line] && ![string match "\\* ? to Y *" $line]} {
+            continue
+        }
+        set line
+    }
+} -result {{let slope_y = 0} {let intercept_y = 0} {let slope_y = 7000} {let intercept_y = 4e-12} {* A to Y negative_unate, side state 0, at 1v80, 9 points} {let slope_y = 8000} {let intercept_y = 6e-12} {* A to Y positive_unate, side state 0, at 1v80, 9 points} {let slope_y = 11000} {let intercept_y = 3e-12} {* B to Y negative_unate, side state 0, at 1v80, 9 points} {let slope_y = 9000} {let intercept_y = 5e-12} {* B to Y positive_unate, side state 0, at 1v80, 9 points}}
 
 test deck-block-one-point {a run of one point sets its slew and load without a vector, which ngspice would make a scalar} -body {
     set session [pass [session inv_1 1.8] points]

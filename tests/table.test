@@ -396,6 +396,21 @@ test table-10.2 {the slower arc sizes the load axis, in both orders} -body {
     list [sizing 80e-15 90e-15 70e-15] [sizing 70e-15 90e-15 80e-15]
 } -result {{7e-14 {B.Y.negative_unate 0} 30000} {7e-14 {A.Y.negative_unate 0} 10000}}
 
+# the window line of each group, from its own slowest state
+proc group_lines {cmax0 cmax1} {
+    set values [dict create]
+    foreach {input state cmax slope intercept} [list A 0 $cmax0 1e4 1e-12 A 1 $cmax1 2e4 2e-12 B 0 50e-15 3e4 3e-12] {
+        dict set values cmax:1v80:$input.Y.negative_unate:$state $cmax
+        dict set values slope:1v80:$input.Y.negative_unate:$state $slope
+        dict set values intercept:1v80:$input.Y.negative_unate:$state $intercept
+    }
+    dict get [table::size $::sizedsession $values] 1v80 Y lines
+}
+
+test table-10.7 {each group's window line is its slower state's, in both orders, beside the output's slowest} -body {
+    list [group_lines 80e-15 60e-15] [group_lines 60e-15 80e-15]
+} -result {{A.Y.negative_unate {slope 2e4 intercept 2e-12} B.Y.negative_unate {slope 3e4 intercept 3e-12}} {A.Y.negative_unate {slope 1e4 intercept 1e-12} B.Y.negative_unate {slope 3e4 intercept 3e-12}}}
+
 test table-10.3 {a tie keeps the first state} -body {
     sizing 70e-15 70e-15 80e-15
 } -result {7e-14 {A.Y.negative_unate 0} 10000}

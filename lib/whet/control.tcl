@@ -338,15 +338,12 @@ proc control::block {session} {
                 }
             }
             points {
-                dict for {output axis} [dict get $session axes $tag] {
-                    lappend lines "let [control::lower slope_ $output] = [control::number [dict get $axis slope]]"
-                    lappend lines "let [control::lower intercept_ $output] = [control::number [dict get $axis intercept]]"
-                }
                 foreach arc [dict get $session arcs] {
                     set arcname [measure::arc $arc]
                     if {![dict exists $session runs $tag $arcname]} {
                         continue
                     }
+                    lappend lines {*}[control::window_line [dict get $session axes $tag [dict get $arc output]] $arc]
                     dict for {stateindex points} [dict get $session runs $tag $arcname] {
                         set state [lindex [dict get $arc states] $stateindex]
                         lappend lines {*}[control::points $session $supply $arc $stateindex $state $points]
@@ -359,6 +356,17 @@ proc control::block {session} {
         }
     }
     return [join $lines \n]\n
+}
+
+# the window line of a timing group, where sizing gave it one, else its output's
+proc control::window_line {axis arc} {
+    set line $axis
+    if {[dict exists $axis lines [measure::arc $arc]]} {
+        set line [dict get $axis lines [measure::arc $arc]]
+    }
+    set output [dict get $arc output]
+    return [list "let [control::lower slope_ $output] = [control::number [dict get $line slope]]" \
+        "let [control::lower intercept_ $output] = [control::number [dict get $line intercept]]"]
 }
 
 # names for the strict parser

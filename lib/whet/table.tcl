@@ -60,11 +60,13 @@ proc table::size {session values} {
             # the state that reaches the largest slew at the smallest load sets the load axis, so that
             # max_transition holds up to max_capacitance in every state
             set slowest {}
+            set lines [dict create]
             foreach arc [dict get $session arcs] {
                 if {[dict get $arc output] ne $output} {
                     continue
                 }
                 set arcname [table::arcname $arc]
+                set group {}
                 foreach stateindex [control::range [llength [dict get $arc states]]] {
                     set line [dict create sized_by [list $arcname $stateindex]]
                     foreach kind {cmax slope intercept} {
@@ -73,7 +75,12 @@ proc table::size {session values} {
                     if {$slowest eq "" || [dict get $line cmax] < [dict get $slowest cmax]} {
                         set slowest $line
                     }
+                    if {$group eq "" || [dict get $line cmax] < [dict get $group cmax]} {
+                        set group $line
+                    }
                 }
+                # each group's window line is its own slowest state's
+                dict set lines $arcname [dict filter $group key slope intercept]
             }
             if {$slowest eq ""} {
                 error "output $output of [dict get $session cell] has no arc to size it by"
@@ -87,7 +94,7 @@ proc table::size {session values} {
             dict set axes $tag $output [dict create slews [dict get $session slews] \
                 loads [table::geometric [dict get $session load_min] $cmax [dict get $session load_count]] \
                 slope [dict get $slowest slope] intercept [dict get $slowest intercept] \
-                sized_by [dict get $slowest sized_by]]
+                sized_by [dict get $slowest sized_by] lines $lines]
         }
     }
     return $axes
