@@ -66,7 +66,7 @@ foreach line [split [string range $log $from $to] \n] {
     if {![string is double -strict $value]} {
         error "$name is '$value'"
     }
-    set arcname [dict get $fields input].[dict get $fields output]
+    set arcname [measure::arc $fields]
     dict set values [dict get $fields tag] $arcname $kind [dict get $fields point] [dict get $fields state] $value
 }
 

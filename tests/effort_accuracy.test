@@ -161,7 +161,9 @@ test effort-accuracy-stage {the stage wrote an effort file at the anchor holding
 } -result {tt_025C_1v80 plain {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__inv_6 sky130_fd_sc_hd__inv_8 sky130_fd_sc_hd__nand3_1} {}}
 
 # every analysis of a cell ran in its one session: the FO4 runs, the effort loads, the small-signal
-# pass and both DC measurements are blocks of the same log, which shows one model load
+# pass and both DC measurements are blocks of the same log, which shows one model load. ngspice
+# echoed only the tail of a typed line past 80 characters when run with no TERM set, so each
+# marker is a short line
 test effort-accuracy-one-load {each of the six sessions loaded the models once for its tables and every effort pass} -body {
     if {$failure ne ""} {
         return $failure
@@ -171,7 +173,7 @@ test effort-accuracy-one-load {each of the six sessions loaded the models once f
         set log [read $channel]
         close $channel
         list [file tail $folder] [run::model_loads [file join $folder ngspice.log]] \
-            [regexp {meas tran m_slew1 trig v\(fo4_y\)} $log] [regexp {ac lin 1 } $log] \
+            [regexp {save v\(fo4_a\) i\(vfo4_a\) v\(fo4_y\)} $log] [regexp {ac lin 1 } $log] \
             [regexp {meas dc m_found when} $log]
     }
 } -result {{sky130_fd_sc_hd__nand3_1 1 1 1 1} {sky130_fd_sc_hd__inv_1 1 1 1 1} {sky130_fd_sc_hd__inv_2 1 1 1 1} {sky130_fd_sc_hd__inv_4 1 1 1 1} {sky130_fd_sc_hd__inv_6 1 1 1 1} {sky130_fd_sc_hd__inv_8 1 1 1 1}}
