@@ -307,7 +307,7 @@ Error histograms
      - build/signoff/NAME/report.json, the delay and slew items of checks.arcs of the corner
      - 100 (table_ps - greatest) / abs(greatest)
 
-An item's ngspice_ps holds the least and the greatest delay or slew over the side states that signoff ran. The error is taken against the greatest, because a table entry must hold the slowest side state that its arc allows. The error is divided by the size of the reference, because the kit's tables and signoff's runs both hold negative delays at slow ramps and light loads, and a value above a negative reference is still a positive error. A delay item maps to cell_rise or cell_fall and a slew item to rise_transition or fall_transition by its output edge. An item's name is CELL/CORNER/KIND/INPUT-OUTPUT/EDGE, where signoff adds ``~neg`` or ``~pos`` to the arc of a pin pair that has one group of each sense, and the only field accepted after the edge is ``between``. Capacitance items carry no table value and are not counted.
+An item's ngspice_ps holds the least and the greatest delay or slew over the side states that signoff ran. The error is taken against the greatest, because a table entry must hold the slowest side state that its arc allows. The error is divided by the size of the reference, because the kit's tables and signoff's runs both hold negative delays at slow ramps and light loads (reports/histograms.md counts the kit's in a CI run), and a value above a negative reference is still a positive error. A delay item maps to cell_rise or cell_fall and a slew item to rise_transition or fall_transition by its output edge. An item's name is CELL/CORNER/KIND/INPUT-OUTPUT/EDGE, where signoff adds ``~neg`` or ``~pos`` to the arc of a pin pair that has one group of each sense, and the only field accepted after the edge is ``between``. Capacitance items carry no table value and are not counted.
 
 Each histogram has 22 bins. Bin k, for k from 0 to 19, holds the errors e with -50 + 5k <= e < -45 + 5k, except that the last regular bin (45 to 50) also holds exactly 50. The low tail holds e < -50 and the high tail e > 50. So -50 falls in the first regular bin, 0 in the bin from 0 to 5, and 50.001 in the high tail. A column is headed by its lower edge, and the tails by <-50 and >50.
 

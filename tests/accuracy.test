@@ -352,8 +352,8 @@ test accuracy-window-spent {inv_1 at 200 fF with the same short window has not s
 
 file delete -force [file join $root build work accuracy-[pid]] [file join $root build work truth-[pid]] [file join $root build work history-[pid]] [file join $root build work second-[pid]]
 # xnor2_1's positive_unate group of A (B high, so Y follows A) at slew 86.6 ps and 9.72 fF, a
-# grid point of its table in the anchor run of the change that split non-unate arcs by sense,
-# against a batch deck written for the test
+# grid point of its table in the anchor library of a CI run (reports/test-figures.md), against a
+# batch deck written for the test
 set slew 86.60254038e-12
 set load 9.721678811e-15
 set xnor [one_point xnor2_1 A.Y.positive_unate {B 1} $slew $load]

@@ -591,6 +591,21 @@ test liberty-9.2 {each distinct pair of indices has one template} -body {
     list [regexp -all $pattern [liberty::text $library]] [regexp -all $pattern $text]
 } -result {2 3}
 
+test liberty-samples-xnor2 {the committed xnor2_1 samples of both CI corners hold one group of each sense per input, and OpenSTA reads them quietly} -body {
+    lmap corner {tt_025C_1v80 sf_025C_1v80} {
+        set path [file join $root reports sky130_fd_sc_hd__$corner.xnor2_1.lib]
+        sta_run sample-$corner "read_liberty $path"
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        regexp -all -inline {related_pin : "[AB]";\s+timing_sense : "[a-z_]+"} $text
+    }
+} -result [lrepeat 2 [list {related_pin : "A";
+                timing_sense : "negative_unate"} {related_pin : "A";
+                timing_sense : "positive_unate"} {related_pin : "B";
+                timing_sense : "negative_unate"} {related_pin : "B";
+                timing_sense : "positive_unate"}]]
+
 # a non-unate arc in the kit's form: A to X as one negative_unate and one positive_unate group,
 # given positive first, whose cell_rise tables differ
 

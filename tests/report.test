@@ -211,7 +211,7 @@ test report-command-anchor {at a shipped corner both sources are printed, kit fi
     list $code $err [lindex $lines 0] [lsearch -all -inline -regexp $lines {^(kit|ngspice|furthest|inverter   cell_rise|class)}]
 } -cleanup {
     file delete -force [file join $project build]
-} -result {0 {} {report tt_025C_1v80: anchor corner, view plain, signoff configuration hd_anchor} {{kit: 100 (own - kit) / kit in %, from build/signoff/hd_anchor/models/reference.tt_025C_1v80.csv} {class      kind             <-50  -50  -45  -40  -35  -30  -25  -20  -15  -10   -5    0    5   10   15   20   25   30   35   40   45  >50} {inverter   cell_rise           1    1    1    0    0    0    0    0    0    0    0    1    0    0    0    0    0    0    0    0    2    1} {furthest: aoi_mux, |error| median 50.00%} {ngspice: 100 (table - slowest state) / slowest state in %, from build/signoff/hd_anchor/report.json} {class      kind             <-50  -50  -45  -40  -35  -30  -25  -20  -15  -10   -5    0    5   10   15   20   25   30   35   40   45  >50} {inverter   cell_rise           0    0    0    0    0    0    0    0    0    0    1    0    0    0    0    0    0    0    0    0    0    0} {furthest: aoi_mux, |error| median 30.00%}}}
+} -result {0 {} {report tt_025C_1v80: anchor corner, view plain, signoff configuration hd_anchor} {{kit: 100 (own - kit) / |kit| in %, from build/signoff/hd_anchor/models/reference.tt_025C_1v80.csv} {class      kind             <-50  -50  -45  -40  -35  -30  -25  -20  -15  -10   -5    0    5   10   15   20   25   30   35   40   45  >50} {inverter   cell_rise           1    1    1    0    0    0    0    0    0    0    0    1    0    0    0    0    0    0    0    0    2    1} {furthest: aoi_mux, |error| median 50.00%} {ngspice: 100 (table - slowest state) / |slowest state| in %, from build/signoff/hd_anchor/report.json} {class      kind             <-50  -50  -45  -40  -35  -30  -25  -20  -15  -10   -5    0    5   10   15   20   25   30   35   40   45  >50} {inverter   cell_rise           0    0    0    0    0    0    0    0    0    0    1    0    0    0    0    0    0    0    0    0    0    0} {furthest: aoi_mux, |error| median 30.00%}}}
 
 test report-command-summary {each class's line gives its count, medians and p90} -body {
     signoff_files hd_anchor report-signoff.json report-kit.csv

@@ -284,7 +284,7 @@ proc report::text {run corner cells} {
     if {[dict exists $paths kit]} {
         set path [dict get $paths kit]
         set summary [report::summary [report::kit $path $cells] kit $path]
-        lappend blocks [report::block "kit: 100 (own - kit) / kit in %, from [flow::relative $run $path]" $summary]
+        lappend blocks [report::block "kit: 100 (own - kit) / |kit| in %, from [flow::relative $run $path]" $summary]
     }
     set path [dict get $paths ngspice]
     set errors [report::ngspice $path $corner $cells]
@@ -292,6 +292,6 @@ proc report::text {run corner cells} {
         error "signoff report $path holds no delay or slew item of corner $corner"
     }
     set summary [report::summary $errors ngspice $path]
-    lappend blocks [report::block "ngspice: 100 (table - slowest state) / slowest state in %, from [flow::relative $run $path]" $summary]
+    lappend blocks [report::block "ngspice: 100 (table - slowest state) / |slowest state| in %, from [flow::relative $run $path]" $summary]
     return [join $blocks \n\n]
 }

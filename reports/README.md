@@ -4,6 +4,10 @@
 |---|---|
 | sky130_fd_sc_hd__tt_025C_1v80.inv_1.lib | `whet anchor tt_025C_1v80 -cells inv_1,inv_2,inv_4,inv_6,inv_8` in `.ci/run` of revision b9362f2 on a fresh clone, then `tclsh reports/sample.tcl build/anchor/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib sky130_fd_sc_hd__inv_1 reports/sky130_fd_sc_hd__tt_025C_1v80.inv_1.lib` |
 | sky130_fd_sc_hd__sf_025C_1v80.inv_1.lib | `whet characterise sf_025C_1v80 -cells inv_1,inv_2,inv_4,inv_6,inv_8` in the same run, then `tclsh reports/sample.tcl build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib sky130_fd_sc_hd__inv_1 reports/sky130_fd_sc_hd__sf_025C_1v80.inv_1.lib` |
+| sky130_fd_sc_hd__tt_025C_1v80.xnor2_1.lib | `whet anchor tt_025C_1v80` on the ten CI cells in `.ci/run` of revision a1cf160 on a fresh clone with an empty HOME, pinned to two cores, then `tclsh reports/sample.tcl build/anchor/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib sky130_fd_sc_hd__xnor2_1 reports/sky130_fd_sc_hd__tt_025C_1v80.xnor2_1.lib`; each input has one negative_unate and one positive_unate timing group, and tests/liberty.test liberty-samples-xnor2 reads both samples with OpenSTA and fails on any warning |
+| sky130_fd_sc_hd__sf_025C_1v80.xnor2_1.lib | `whet characterise sf_025C_1v80` in the same run, then `tclsh reports/sample.tcl build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib sky130_fd_sc_hd__xnor2_1 reports/sky130_fd_sc_hd__sf_025C_1v80.xnor2_1.lib` |
+| effort.tt_025C_1v80.xnor2_1.json | the effort file of the anchor in the same run, cut to xnor2_1 by `tclsh reports/effort-sample.tcl build/anchor/effort/plain/tt_025C_1v80.json sky130_fd_sc_hd__xnor2_1 reports/effort.tt_025C_1v80.xnor2_1.json`; g and p of each of its groups, side states and output edges, the unseen points, pin capacitances and noise margins of each input in each sensitising state, beside the whole file's inverter family, FO4 slew and ring |
+| histograms.md | `sh reports/histograms.sh` on the signoff reports of the same run; the output of `whet report` at both CI corners |
 | check.tt_025C_1v80.txt | `bin/whet check tt_025C_1v80 > reports/check.tt_025C_1v80.txt`, run on the build of `.ci/run` of revision 8b6d774 on a fresh clone pinned to two cores |
 | check.sf_025C_1v80.txt | `bin/whet check sf_025C_1v80 > reports/check.sf_025C_1v80.txt`, on the same build |
 | refactor-identity.md | `sh reports/refactor-identity.sh` at revision 887f98b on cores 0 to 3, with the build folder of the `.ci/run` of revision 7810ee2 |
@@ -19,6 +23,8 @@
 | ff-probe.md | `sh reports/ff-probe.sh` with revisions f63191f, e1f2fa0 and 7810ee2 on cores 4 and 5, which runs `whet anchor ff_n40C_1v95 -cells inv_1,inv_8`, then `signoff run reports/ff_n40C_1v95.toml` in each revision's worktree, then `tclsh reports/ff-probe.tcl` |
 
 Each sample keeps the library's header, whose comment names the command and revision that wrote it (with any uncommitted change and any untracked file under corners/ and cells/), and one cell. Both libraries of that run ended in SIGNOFF PASS (signoff/hd_anchor.toml and signoff/hd_corners.toml), and the kit median error at the anchor was 7.71% over 4108 entries against a limit of 25%.
+
+The xnor2_1 samples and the effort sample come from a run whose two libraries ended in SIGNOFF PASS (signoff/hd_anchor.toml with its four faults, and signoff/hd_corners.toml), with a kit median error at the anchor of 8.62% over 14824 entries against a limit of 25%.
 
 Each check report is the whole output of `whet check` on that corner's effort file: its first line names the file and the command and revision that wrote it, then tau, p_inv, gamma, the FO4 slew, g and p of every input and output edge with the largest residual of its fit, every unseen point, R_eff, second pin capacitance and noise margin comparison against its bound, the worst side state of each arc, the worst unseen point and both rings. Both ended with every figure within its bound.
 

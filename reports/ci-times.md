@@ -14,6 +14,8 @@ Every run below is `.ci/run` on a fresh clone with an empty HOME, pinned to two 
 | db1fc8b | | 227 | 755 | 799 | 0 | 278 | 2059 |
 | 8b6d774 | per-edge transients, one session per cell | 272 | 718 | 773 | 1 | 303 | 2067 |
 | 7810ee2 | | 275 | 806 | 893 | 0 | 289 | 2263 |
+| 865e459 | one way through the stages | 326 | 741 | 864 | 0 | 336 | 2267 |
+| a1cf160 | mux2i_1 and xnor2_1 with one timing group per sense, every side state fitted, the fourth fault, `whet report` | 295 | 886 | 1014 | 0 | 296 | 2493 |
 
 The inverter family alone made up the CI cells up to b9362f2, and the eight cells of the anchor's configuration from e4f65f3 on. The run of b9362f2, which added the sizing pass, had the transients per cell of reports/live-sessions.md. The run of 85857ef was pinned with `taskset -c 0,1`, and the core pairs of the runs from 886bc79 to 992191f were not recorded. The pair of db1fc8b and 8b6d774 ran side by side (reports/edges-and-sessions.md gives their arrangement and stages). The runs of db1fc8b, 8b6d774 and 7810ee2 exited 0. The run of 7810ee2 was pinned with `taskset -c 0,1`, and its log gives 282 s for signoff hd_anchor and 7 s for signoff hd_corners.
 
@@ -24,5 +26,7 @@ In the run of e4f65f3, a221oi_1 started last of the eight sessions and ran alone
 In the run of e811e7a, the anchor's 552 s hold 62 s of effort stage and sf_025C_1v80's 624 s hold 77 s. Of its 246 s of sign-off, 232 s were the two planted faults. In the run of 992191f, the anchor's 628 s hold 109 s of effort stage and sf_025C_1v80's 756 s hold 156 s, and 261 s of its 276 s of sign-off were the three planted faults.
 
 Revision cbf5166, the first with per-edge transients, reset the circuit before every transient. Its `.ci/run`, alone on cores 4 and 5 with other jobs on other cores, took 2666 s (reports/edges-and-sessions.md).
+
+The runs of 865e459 and a1cf160 were pinned with `taskset -c 0,1`; the run of a1cf160 ran under `env -i` with PATH, PDK_ROOT and an empty HOME only, and its CI cells were the ten of both signoff configurations. Its 296 s of sign-off are 288 s for hd_anchor, 278 s of it the four planted faults, and 8 s for hd_corners, and `whet report` of both corners took 1 s.
 
 In the run of 7810ee2, the stage lines of build/times give 780.1 s of sessions and 18.1 s of effort stage (the effort files and the ring session) for the anchor, and 869.6 s and 14.4 s for sf_025C_1v80.

@@ -62,3 +62,7 @@ In the run of revision 992191f the fixed point settled in three steps at both co
 | sf_025C_1v80 | 22.03 ps | 28.83 ps | 31 | 0.5594 GHz | 0.5796 GHz | -3.49% | 0.3380 GHz |
 
 The effort model's figure is 41% below the direct run at both corners, because a ring stage sees an FO1 edge rather than the FO4 slew. In the run of revision 7810ee2, tests/ring.test printed the same rings to the digits above during the unit tests, each fixed point after three runs. The effort summaries of its `whet anchor` and `whet characterise` printed 1.7052 GHz predicted against 1.7155 GHz simulated (-0.60%) for N = 11 and 0.6051 GHz against 0.6087 GHz (-0.60%) for N = 31 at tt_025C_1v80, and 1.5759 GHz against 1.6335 GHz (-3.52%) and 0.5592 GHz against 0.5796 GHz (-3.53%) at sf_025C_1v80.
+
+## The mux2i_select_capacitance fault
+
+In the faults check of signoff hd_anchor in the `.ci/run` of revision a1cf160, the fault's patch gave mux2i_1's A0 the capacitance that the run measured on S. The build left mux2i_1 out of the effort file and `whet check` printed: pin A0 capacitance along the DC sweep 2.056 fF against 4.032 fF in the Liberty file, -49.00% past the pin capacitance bound of 10%. Without the fault, the same run's `whet check` gave A0 2.056 fF along the sweep against 2.056 fF in the Liberty file (+0.03%) and S 4.037 fF against 4.032 fF (+0.13%) at tt_025C_1v80, so S takes 1.96 times A0's capacitance there. At sf_025C_1v80 A0 was 2.034 fF against 2.032 fF and S 3.995 fF against 4.001 fF.

@@ -28,3 +28,7 @@ The sweep's NM_L and NM_H of inv_1 were 0.6959 V and 0.9242 V, under the bounds 
 In a run of tests/effort_accuracy.test as committed at revision b266825, whose machine arrangement was not recorded, inv_1 at four times its input capacitance, driven at the file's FO4 slew of 66.70 ps, gave back 66.56 ps. inv_4 at 2 and 6 times its input capacitance gave tau_rise 15.390 ps and tau_fall 7.186 ps against 15.363 and 7.332 ps in the file, and p_inv_rise 2.598 and p_inv_fall 3.832 against 2.605 and 3.618. The fall figures differ more because the family's fall line bends at small h (inv_1's fall delay lies 8.7% under the line at h = 1), so two points do not give the six-point fit. A triangle drive of inv_1's output gave C_par 0.6618 fF (input low) and 0.6024 fF (input high) against 0.6679 and 0.6039 fF from the AC sweep, and gamma 0.3076 against 0.3094. nand3_1's pin A driving a real inv_4 (h = 4.02) rose in 102.2 ps against 106.4 ps predicted (3.9% fast), but fell in 86.9 ps against 99.8 ps (12.9% fast), while a capacitor equal to inv_4's Liberty capacitance gives 100.0 ps.
 
 The same 86.7 to 87.3 ps came with inv_4 unloaded, at 8 fF, at 1 pF and with four inv_1 in its place, and inv_1 driving a real inv_4 ran 10.2% fast on its fall and 4.4% on its rise against a capacitor. The runs that gave these last figures were not recorded. A likely cause, which no run has shown yet, is that a gate takes less charge up to the driver's 50% crossing than its full-swing average, so that a capacitor of the Liberty capacitance overstates the load of a falling edge.
+
+## xnor2_1's positive_unate group against a batch deck
+
+In the `.ci/run` of revision a1cf160, tests/accuracy.test ran xnor2_1's A to Y positive_unate group (B high) at slew 86.6 ps and 9.72 fF, the fourth slew of the first grid and the seventh load of xnor2_1's table in that run's anchor library, and printed: Whet rise 146.129 ps, fall 150.674 ps; batch deck rise 146.048 ps, fall 150.624 ps (0.06% and 0.03% apart). The two edges differ by 3.0%, and the test also requires the negative_unate group (B low) at the same point to lie more than 2% from the batch deck, so a swapped edge or sense fails the 1% comparison.
