@@ -107,7 +107,7 @@ test cache-store-load {an entry reads back as written, under a digest line of it
             [string equal [raw [cache::path $folder $digest]] "sha256 [sha2::sha256 -hex -- $text]\n$text"]
     }
     list $back [lsort [glob -nocomplain -tails -directory $folder *]]
-} -result [list {1 1 1 1 1 1 1 1} [list $digest ledger]]
+} -result [list {1 1 1 1 1 1 1 1} [list $digest ledger.d]]
 
 test cache-store-replace {a second store replaces the entry and leaves no temporary file} -body {
     set folder [file join $scratch replace]
@@ -115,7 +115,7 @@ test cache-store-replace {a second store replaces the entry and leaves no tempor
     cache::store $folder $digest "a:1 = 3e-12\n"
     list [cache::load $folder $digest] [glob -nocomplain -tails -directory $folder *.tmp] \
         [lsort [glob -nocomplain -tails -directory $folder *]]
-} -result [list "a:1 = 3e-12\n" {} [list $digest ledger]]
+} -result [list "a:1 = 3e-12\n" {} [list $digest ledger.d]]
 
 test cache-load-absent {an absent entry loads as empty} -body {
     cache::load [file join $scratch absent] $digest
@@ -145,14 +145,15 @@ test cache-store-not-digest {a key that is not a SHA-256 digest is refused, so t
 set other [string repeat fedcba9876543210 4]
 set third [string repeat 00112233 8]
 
-test cache-ledger-stored {the ledger lists every stored key once a store, and a key never stored is not in it} -body {
+test cache-ledger-stored {the writer's own ledger lists every stored key once a store, and a key never stored is not in it} -body {
     set folder [file join $scratch ledger-stored]
     cache::store $folder $digest "a:1 = 1e-12"
     cache::store $folder $other "a:1 = 2e-12"
     cache::drop $folder $digest
     list [cache::stored $folder $digest] [cache::stored $folder $other] [cache::stored $folder $third] \
-        [string equal [slurp [cache::ledger $folder]] "$digest\n$other\n"]
-} -result {1 1 0 1}
+        [string equal [slurp [cache::ledger $folder]] "$digest\n$other\n"] \
+        [string equal [cache::ledger $folder] [file join $folder ledger.d [info hostname].[pid]]]
+} -result {1 1 0 1 1}
 
 test cache-ledger-none {a folder without a ledger has stored nothing} -body {
     cache::stored [file join $scratch ledger-none] $digest
@@ -166,17 +167,38 @@ test cache-ledger-read-on {a key stored after a look is found by the next look} 
     list $before [cache::stored $folder $other] [cache::stored $folder $digest]
 } -result {0 1 1}
 
-test cache-ledger-afresh {a ledger removed and begun again is read from its start} -body {
-    set folder [file join $scratch ledger-afresh]
+test cache-ledger-begin {a run's start reads every ledger whole, and its ledgers removed leave no key} -body {
+    set folder [file join $scratch ledger-begin]
     cache::store $folder $digest "a:1 = 1e-12"
     cache::store $folder $other "a:1 = 2e-12"
     set before [cache::stored $folder $digest]
-    file delete [cache::ledger $folder] [cache::path $folder $digest] [cache::path $folder $other]
+    file delete -force [file join $folder ledger.d] [cache::path $folder $digest] [cache::path $folder $other]
+    cache::begin $folder
     cache::store $folder $third "a:1 = 3e-12"
     list $before [cache::stored $folder $digest] [cache::stored $folder $third]
 } -result {1 0 1}
 
-test cache-ledger-seeded {a cache from before the ledger has its entries listed by the first store} -body {
+test cache-ledger-union {the ledgers of two hosts and the single ledger of earlier versions are read as their union} -body {
+    set folder [file join $scratch ledger-union]
+    file mkdir [file join $folder ledger.d]
+    write [file join $folder ledger.d east.101] "$digest\n"
+    write [file join $folder ledger.d west.202] "$other\n"
+    write [file join $folder ledger] "$third\n"
+    cache::begin $folder
+    list [cache::stored $folder $digest] [cache::stored $folder $other] [cache::stored $folder $third] \
+        [cache::stored $folder [string repeat 4 64]]
+} -result {1 1 1 0}
+
+test cache-ledger-own {a store appends to this writer's ledger alone, and another host's is left as it was} -body {
+    set folder [file join $scratch ledger-own]
+    file mkdir [file join $folder ledger.d]
+    set foreign [file join $folder ledger.d east.101]
+    write $foreign "$digest\n"
+    cache::store $folder $other "a:1 = 2e-12"
+    list [slurp $foreign] [slurp [cache::ledger $folder]]
+} -result [list "$digest\n" "$other\n"]
+
+test cache-ledger-seeded {a cache from before any ledger has its entries listed by the first store} -body {
     set folder [file join $scratch ledger-seeded]
     file mkdir $folder
     write [cache::path $folder $other] "sha256 [sha2::sha256 -hex -- {}]\n"
@@ -186,28 +208,53 @@ test cache-ledger-seeded {a cache from before the ledger has its entries listed 
         [lsort [split [string trimright [slurp [cache::ledger $folder]] \n] \n]]
 } -result [list 1 1 [lsort [list $digest $other]]]
 
+test cache-ledger-not-seeded {a cache with another writer's ledger lists only the key stored} -body {
+    set folder [file join $scratch ledger-not-seeded]
+    file mkdir [file join $folder ledger.d]
+    write [cache::path $folder $other] "sha256 [sha2::sha256 -hex -- {}]\n"
+    write [file join $folder ledger.d east.101] "$other\n"
+    cache::store $folder $digest "a:1 = 1e-12"
+    slurp [cache::ledger $folder]
+} -result "[string repeat 0123456789abcdef 4]\n"
+
 test cache-ledger-garbled {a ledger line that is not a key is an error naming the ledger and the line} -body {
     set folder [file join $scratch ledger-garbled]
     cache::store $folder $digest "a:1 = 1e-12"
     set channel [open [cache::ledger $folder] a]
     puts $channel "[string range $other 0 31] [string range $other 32 end]"
     close $channel
-    cache::stored $folder $third
-} -returnCodes error -match glob -result {cache ledger */ledger-garbled/ledger: line 2 is not a key ("fedcba9876543210fedcba9876543210 fedcba9876543210fedcba9876543210"); remove the ledger to start it afresh}
+    cache::begin $folder
+} -returnCodes error -match glob -result {cache ledger */ledger-garbled/ledger.d/*: line 2 is not a key ("fedcba9876543210fedcba9876543210 fedcba9876543210fedcba9876543210"); remove that ledger to start it afresh}
 
-test cache-ledger-garbled-again {a garbled ledger fails every look, not only the first} -body {
-    set folder [file join $scratch ledger-garbled-again]
-    cache::store $folder $digest "a:1 = 1e-12"
-    write [cache::ledger $folder] "$digest\nnot a key\n"
-    list [catch {cache::stored $folder $digest}] [catch {cache::stored $folder $digest}]
-} -result {1 1}
+test cache-ledger-garbled-code {a garbled ledger is a fault of Whet's own files, by its error code} -body {
+    set folder [file join $scratch ledger-garbled-code]
+    file mkdir [file join $folder ledger.d]
+    write [file join $folder ledger.d east.101] "not a key\n"
+    catch {cache::begin $folder} message options
+    dict get $options -errorcode
+} -result {WHET FAULT}
+
+test cache-ledger-garbled-one-of-two {a garbled line in one of two hosts' ledgers fails, naming that ledger} -body {
+    set folder [file join $scratch ledger-garbled-two]
+    file mkdir [file join $folder ledger.d]
+    write [file join $folder ledger.d east.101] "$digest\n"
+    write [file join $folder ledger.d west.202] "$other\n[string range $third 1 end]\n"
+    cache::begin $folder
+} -returnCodes error -match glob -result {cache ledger */ledger-garbled-two/ledger.d/west.202: line 2 is not a key ("*"); remove that ledger to start it afresh}
+
+test cache-ledger-garbled-every-look {a ledger that failed its run's start fails every look after it} -body {
+    set folder [file join $scratch ledger-garbled-every]
+    file mkdir [file join $folder ledger.d]
+    write [file join $folder ledger.d east.101] "$digest\nnot a key\n"
+    list [catch {cache::begin $folder}] [catch {cache::stored $folder $digest}] [catch {cache::stored $folder $digest}]
+} -result {1 1 1}
 
 test cache-ledger-cut {a last ledger line without its line end is an error} -body {
     set folder [file join $scratch ledger-cut]
     cache::store $folder $digest "a:1 = 1e-12"
     write [cache::ledger $folder] "$digest\n[string range $other 0 40]"
-    cache::stored $folder $digest
-} -returnCodes error -match glob -result {cache ledger */ledger-cut/ledger: line 2 has no line end, so it may be cut short; remove the ledger to start it afresh}
+    cache::begin $folder
+} -returnCodes error -match glob -result {cache ledger */ledger-cut/ledger.d/*: line 2 has no line end, so it may be cut short; remove that ledger to start it afresh}
 
 # damaged entries
 

@@ -473,7 +473,7 @@ test effort-check-judged {a judged line counts once and is a miss only when it f
     list [dict get $result count] [dict get $result lines] [dict get $result misses]
 } -result {2 {{a within} {b MISS}} {{b MISS: past b}}}
 
-test effort-ready {a corner whose library lacks part of the family loses its old effort file, and the other is ready} -setup {
+test effort-ready {a corner whose library lacks part of the family is named with its effort file, which goes when the outputs are written, and the other is ready} -setup {
     set build [file join [temporaryDirectory] effort-ready-[pid]]
     set old [file join $build effort plain ss_100C_1v60.json]
     file mkdir [file dirname $old]
@@ -488,11 +488,11 @@ test effort-ready {a corner whose library lacks part of the family loses its old
     set run [dict create mode release view plain build $build \
         corners [list {name ss_100C_1v80} {name ss_100C_1v60}] \
         libraries [dict create ss_100C_1v80 $whole ss_100C_1v60 $part]]
-    lassign [effort::ready $run] ready notes
-    list [lmap corner $ready {dict get $corner name}] $notes [file exists $old]
+    lassign [effort::ready $run] ready stale notes
+    list [lmap corner $ready {dict get $corner name}] [string equal $stale [list $old]] $notes [file exists $old]
 } -cleanup {
     file delete -force $build
-} -result {ss_100C_1v80 {{corner ss_100C_1v60: no effort file, because the library lacks sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_8 of the inverter family, and the old one is removed}} 0}
+} -result {ss_100C_1v80 1 {{corner ss_100C_1v60: no effort file, because the library lacks sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_8 of the inverter family}} 1}
 
 # two timing groups of one pin pair, whose lines differ, each judged on its own unseen points
 proc two_senses {} {

@@ -44,7 +44,8 @@ proc stage {} {
     }
     dict set run libraries [dict create tt_025C_1v80 $library]
     set outcome [effort::stage $run]
-    return [effort_file::read [lindex [dict get $outcome written] 0]]
+    lassign [flow::publish [dict get $outcome files] {}] written
+    return [effort_file::read [lindex $written 0]]
 }
 
 # a deck of tests/cases started in batch in a folder of its own, with the kit's spinit as .spiceinit

@@ -46,6 +46,26 @@ test faults-apply {every fault's patch says it is a deliberate test bug and appl
     set failing
 } -result {}
 
+test faults-test-patches {every patch in tests/faults that no configuration names says it is a deliberate test bug and applies to the tree} -body {
+    set named [lmap {name patch} [faults] {file tail $patch}]
+    set failing {}
+    set others {}
+    foreach path [lsort [glob -directory [file join $root tests faults] *.patch]] {
+        if {[file tail $path] in $named} {
+            continue
+        }
+        set name [file rootname [file tail $path]]
+        lappend others $name
+        if {[lindex [split [slurp $path] \n] 0] ne "deliberate test bug: $name"} {
+            lappend failing "$name: the first line does not say it is a deliberate test bug"
+        }
+        if {[catch {exec git -C $root apply --check $path} message]} {
+            lappend failing "$name: $message"
+        }
+    }
+    list $others $failing
+} -result {signal_between_outputs {}}
+
 test faults-stale {a patch whose context the tree no longer holds is refused by the same check} -setup {
     set stale [file join [temporaryDirectory] stale.patch]
     set channel [open $stale w]

@@ -227,7 +227,7 @@ test flow-characterise-effort-fails {sessions that fail in their effort passes k
     rename run::sessions constant_sessions
     rename saved_sessions run::sessions
     set ::failing *inv_2@*
-} -result {1 5 0 {- sf_025C_1v80 {the effort stage failed: corner sf_025C_1v80: tau can't be fitted, because sky130_fd_sc_hd__inv_1 its effort runs failed: sky130_fd_sc_hd__inv_1@sf_025C_1v80: transfer curve never reaches a slope of -1, and the old effort file is removed}}}
+} -result {1 5 0 {- sf_025C_1v80 {the effort stage failed: corner sf_025C_1v80: tau can't be fitted, because sky130_fd_sc_hd__inv_1 its effort runs failed: sky130_fd_sc_hd__inv_1@sf_025C_1v80: transfer curve never reaches a slope of -1}}}
 
 # every variable of the package's namespaces but the pool's and the cache's, by name
 proc namespace_state {} {
@@ -373,24 +373,193 @@ proc times_lost_sessions {jobs workers cachefolder} {
     constant_sessions $jobs $workers $cachefolder
 }
 
-test flow-record-keeps-misses {a times file that can't be written is reported after the misses, which stay} -setup {
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test flow-record-keeps-misses {a times file that can't be written fails the run after the misses, which stay, and replaces no library} -setup {
     set project [project lost {cells decks}]
+    set library [file join $project build lib plain sky130_fd_sc_hd__sf_025C_1v80.lib]
+    file mkdir [file dirname $library]
+    set channel [open $library w]
+    puts $channel "the library of an earlier run"
+    close $channel
     rename run::sessions saved_sessions
     rename times_lost_sessions run::sessions
 } -body {
     set result [flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2} release]]
     list [lrange [dict get $result misses] 0 1] [llength [dict get $result written]] \
-        [string match "the times could not be recorded: *" [lindex [dict get $result failures] 0]]
+        [string match "the times could not be recorded: *" [lindex [dict get $result failures] 0]] \
+        [slurp $library]
 } -cleanup {
     rename run::sessions times_lost_sessions
     rename saved_sessions run::sessions
-} -match glob -output * -result {{sky130_fd_sc_hd__inv_2 sf_025C_1v80} 1 1}
+} -match glob -output * -result {{sky130_fd_sc_hd__inv_2 sf_025C_1v80} 0 1 {the library of an earlier run
+}}
 
-# a process that lives until the test ends, and the id of one that has ended
-proc living {} {
-    set channel [open |[list sleep 60] r]
+# the outputs of an earlier run, which a run that fails must leave as they were
+
+proc earlier {project} {
+    set library [file join $project build lib plain sky130_fd_sc_hd__sf_025C_1v80.lib]
+    set effort [file join $project build effort plain sf_025C_1v80.json]
+    file mkdir [file dirname $library] [file dirname $effort]
+    foreach path [list $library $effort] {
+        set channel [open $path w]
+        puts $channel "earlier [file tail $path]"
+        close $channel
+    }
+    return [list $library $effort]
+}
+
+test flow-library-unwritable {a library that can't be written fails the run, not a cell, and the earlier pair stays} -setup {
+    set project [project unwritten {cells decks spec}]
+    set earlier [earlier $project]
+    rename run::sessions saved_sessions
+    rename constant_sessions run::sessions
+    rename liberty::text saved_text
+    proc liberty::text {library} {
+        error "capacitive_load_unit (1,nokit) can't be read"
+    }
+} -body {
+    set result [flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
+    list [dict get $result misses] [dict get $result written] [dict get $result failures] \
+        [lmap path $earlier {slurp $path}]
+} -cleanup {
+    rename liberty::text {}
+    rename saved_text liberty::text
+    rename run::sessions constant_sessions
+    rename saved_sessions run::sessions
+} -output * -match glob -result {{} {} {{the library build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib can't be written: capacitive_load_unit (1,nokit) can't be read}} {{earlier sky130_fd_sc_hd__sf_025C_1v80.lib
+} {earlier sf_025C_1v80.json
+}}}
+
+test flow-effort-unwritable {an effort file that can't be written fails the run, not the corner, and the earlier pair stays} -setup {
+    set project [project effortless {cells decks spec}]
+    set earlier [earlier $project]
+    rename run::sessions saved_sessions
+    rename constant_sessions run::sessions
+    rename effort::stage saved_stage
+    proc effort::stage {run} {
+        return -code error -errorcode {WHET WRITE} "the effort file build/effort/plain/sf_025C_1v80.json can't be written: 'NaN' is not a finite number"
+    }
+} -body {
+    set result [flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
+    list [dict get $result misses] [dict get $result written] [dict get $result failures] \
+        [lmap path $earlier {slurp $path}]
+} -cleanup {
+    rename effort::stage {}
+    rename saved_stage effort::stage
+    rename run::sessions constant_sessions
+    rename saved_sessions run::sessions
+} -output * -match glob -result {{} {} {{the effort file build/effort/plain/sf_025C_1v80.json can't be written: 'NaN' is not a finite number}} {{earlier sky130_fd_sc_hd__sf_025C_1v80.lib
+} {earlier sf_025C_1v80.json
+}}}
+
+test flow-effort-fault {a fault of Whet's own files in the effort stage ends the run with it, and the earlier pair stays} -setup {
+    set project [project effortfault {cells decks spec}]
+    set earlier [earlier $project]
+    rename run::sessions saved_sessions
+    rename constant_sessions run::sessions
+    rename effort::stage saved_stage
+    proc effort::stage {run} {
+        return -code error -errorcode {WHET FAULT} "cache ledger build/cache/ledger.d/east.101: line 3 is not a key"
+    }
+} -body {
+    set failed [catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message options]
+    list $failed [dict get $options -errorcode] $message [lmap path $earlier {slurp $path}] \
+        [glob -nocomplain -directory [file join $project build locks] *]
+} -cleanup {
+    rename effort::stage {}
+    rename saved_stage effort::stage
+    rename run::sessions constant_sessions
+    rename saved_sessions run::sessions
+} -output * -match glob -result {1 {WHET FAULT} {cache ledger build/cache/ledger.d/east.101: line 3 is not a key} {{earlier sky130_fd_sc_hd__sf_025C_1v80.lib
+} {earlier sf_025C_1v80.json
+}} {}}
+
+# inv_1 on a 3 x 3 grid, written whatever its interpolation error, because the test is of the
+# cache and not of the tables
+test flow-ledger-garbled {a garbled ledger line with every entry present fails the run before any session, and the earlier library stays byte for byte} -body {
+    set project [project ledger {cells decks spec}]
+    set settings [dict create settings {points 3 passes 0 arc_bound {10.0 1e-6}}]
+    set first [flow::characterise [dict merge [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release] $settings]]
+    set library [lindex [dict get $first written] 0]
+    set before [slurp $library]
+    set ledger [lindex [cache::ledgers [file join $project build cache]] 0]
+    set channel [open $ledger a]
+    puts $channel "not a key"
+    close $channel
+    set failed [catch {flow::characterise [dict merge [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release] $settings]} message options]
+    list [llength [dict get $first written]] $failed [dict get $options -errorcode] \
+        [string match "cache ledger */build/cache/ledger.d/*: line * is not a key (\"not a key\"); remove that ledger to start it afresh" $message] \
+        [string equal [slurp $library] $before] [glob -nocomplain -directory [file join $project build locks] *]
+} -output * -match glob -result {1 1 {WHET FAULT} 1 1 {}}
+
+test flow-publish-pair {a corner's library and effort file are renamed into place together, and a stale file goes} -body {
+    set project [project publish {}]
+    lassign [earlier $project] library effort
+    set stale [file join $project build effort plain sf_025C_1v60.json]
+    close [open $stale w]
+    lassign [flow::publish [dict create $library "library two\n" $effort "effort two\n"] \
+        [list $stale [file join $project build effort plain tt_100C_1v60.json]]] written removed
+    list [lmap path $written {file tail $path}] [lmap path $removed {file tail $path}] [slurp $library] [slurp $effort] \
+        [glob -nocomplain -tails -directory [file dirname $library] .*.part] [file exists $stale]
+} -result {{sky130_fd_sc_hd__sf_025C_1v80.lib sf_025C_1v80.json} sf_025C_1v60.json {library two
+} {effort two
+} {} 0}
+
+# the writer of a copy of lib/ with tests/faults/signal_between_outputs.patch applied, which
+# sends itself SIGTERM after the library of the corner and before its effort file
+test flow-publish-signal {a signal between a corner's library and its effort file leaves the earlier pair} -body {
+    set project [project signal {lib}]
+    exec git -C $project apply [file join $root tests faults signal_between_outputs.patch]
+    lassign [earlier $project] library effort
+    set script [file join $project publish.tcl]
+    set channel [open $script w]
+    puts $channel [list lappend auto_path [file join $project lib]]
+    puts $channel "package require whet"
+    puts $channel [list flow::publish [dict create $library "library two\n" $effort "effort two\n"] {}]
+    close $channel
+    catch {exec tclsh $script} message options
+    list [lrange [dict get $options -errorcode] 0 0] [lrange [dict get $options -errorcode] 2 2] [slurp $library] [slurp $effort]
+} -result {CHILDKILLED SIGTERM {earlier sky130_fd_sc_hd__sf_025C_1v80.lib
+} {earlier sf_025C_1v80.json
+}}
+
+test flow-publish-unwritable {an output that can't be written replaces none, and leaves no part behind} -body {
+    set project [project unpublished {}]
+    lassign [earlier $project] library effort
+    file mkdir [file join [file dirname $effort] .[file tail $effort].part]
+    set failed [catch {flow::publish [dict create $library "library two\n" $effort "effort two\n"] {}} message]
+    list $failed [string match "the outputs could not be written, so none is replaced: *" $message] \
+        [slurp $library] [slurp $effort] [glob -nocomplain -tails -directory [file dirname $library] .*.part]
+} -result {1 1 {earlier sky130_fd_sc_hd__sf_025C_1v80.lib
+} {earlier sf_025C_1v80.json
+} {}}
+
+test flow-publish-folder {an output whose place is a folder is refused before anything is replaced} -body {
+    set project [project publishfolder {}]
+    lassign [earlier $project] library effort
+    file delete $effort
+    file mkdir $effort
+    list [catch {flow::publish [dict create $library "library two\n" $effort "effort two\n"] {}} message] \
+        $message [slurp $library]
+} -match glob -result {1 {the outputs could not be written, so none is replaced: */sf_025C_1v80.json is a folder} {earlier sky130_fd_sc_hd__sf_025C_1v80.lib
+}}
+
+# a process that lives until the test ends, once it runs its own command, and the id of one
+# that has ended
+proc living {command} {
+    set channel [open |$command r]
     lappend ::children $channel
-    return [pid $channel]
+    set id [pid $channel]
+    for {set try 0} {$try < 100 && [flow::command $id] ne [join $command " "]} {incr try} {
+        after 20
+    }
+    return $id
 }
 proc ended {} {
     set channel [open |[list true] r]
@@ -409,10 +578,10 @@ proc lockfile {project text} {
     return $path
 }
 
-test flow-lock-held {a second run of a spec and view that another live process holds is refused with its process id} -setup {
+test flow-lock-held {a second run of a spec and view that a live whet run holds is refused with its process id} -setup {
     set project [project held {cells decks}]
-    set holder [living]
-    set path [lockfile $project $holder]
+    set holder [living [list tclsh [file join $cases lock-holder bin whet]]]
+    set path [lockfile $project "$holder [info hostname]"]
     set ::started 0
     rename run::sessions saved_sessions
     rename counting_sessions run::sessions
@@ -425,10 +594,40 @@ test flow-lock-held {a second run of a spec and view that another live process h
     rename saved_sessions run::sessions
 } -result {1 1 0 1}
 
+test flow-lock-not-whet {a lock whose live process is no whet run is cleared with a line naming it, and the run goes on} -setup {
+    set project [project notwhet {cells decks}]
+    set holder [living [list sleep 60]]
+    set path [lockfile $project "$holder [info hostname]"]
+    rename run::sessions saved_sessions
+    rename constant_sessions run::sessions
+} -body {
+    set result [flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
+    list [llength [dict get $result written]] [file exists $path]
+} -cleanup {
+    rename run::sessions constant_sessions
+    rename saved_sessions run::sessions
+} -match glob -output "cleared the lock of corner spec sf_025C_1v80, view plain, left by process *, which is not a whet run (sleep 60)\n*" \
+    -result {1 0}
+
+test flow-lock-other-host {a lock of another host is refused naming that host, never judged by this host's processes} -setup {
+    set project [project otherhost {cells decks}]
+    set path [lockfile $project "[ended] nokit-build-07"]
+    set ::started 0
+    rename run::sessions saved_sessions
+    rename counting_sessions run::sessions
+} -body {
+    set failed [catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
+    list $failed [string match "corner spec sf_025C_1v80, view plain, is held by process * on host nokit-build-07 (lock $path); remove the lock once no run of that spec is going there" $message] \
+        $::started [file exists $path]
+} -cleanup {
+    rename run::sessions counting_sessions
+    rename saved_sessions run::sessions
+} -result {1 1 0 1}
+
 set stale [ended]
 test flow-lock-stale {a lock whose process has ended is cleared with a line naming it, the run goes on and leaves no lock} -setup {
     set project [project stale {cells decks}]
-    set path [lockfile $project $stale]
+    set path [lockfile $project "$stale [info hostname]"]
     rename run::sessions saved_sessions
     rename constant_sessions run::sessions
 } -body {
@@ -440,13 +639,40 @@ test flow-lock-stale {a lock whose process has ended is cleared with a line nami
 } -match glob -output "cleared the lock of corner spec sf_025C_1v80, view plain, left by process $stale, which has ended*" \
     -result {1 0}
 
-test flow-lock-garbled {a lock that holds no process id is refused, naming it} -setup {
+test flow-lock-garbled {a lock that holds no process id and host is refused, naming it} -setup {
     set project [project garbled {cells decks}]
     set path [lockfile $project "12a"]
 } -body {
     set failed [catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
     list $failed $message
-} -result [list 1 "the lock [file join $scratch garbled build locks sf_025C_1v80.plain.lock] holds '12a', not a process id; remove it once no run of that spec is going"]
+} -result [list 1 "the lock [file join $scratch garbled build locks sf_025C_1v80.plain.lock] holds '12a', not a process id and host; remove it once no run of that spec is going"]
+
+test flow-lock-written {a run's lock holds its process id and this host} -setup {
+    set project [project written {cells decks}]
+    rename run::sessions saved_sessions
+    proc run::sessions {jobs workers cachefolder} {
+        set ::seen [flow::holder [file join [file dirname $cachefolder] locks sf_025C_1v80.plain.lock]]
+        error "stopped after reading the lock"
+    }
+} -body {
+    catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]}
+    set ::seen
+} -cleanup {
+    rename run::sessions {}
+    rename saved_sessions run::sessions
+} -output * -match glob -result [list [pid] [info hostname]]
+
+test flow-whet-run {a command line runs whet when a word is bin/whet} -body {
+    lmap command {
+        {tclsh bin/whet characterise sf_025C_1v80}
+        {/bin/sh /home/x/whet/bin/whet anchor tt_025C_1v80}
+        {tclsh ./bin/whet}
+        {sleep 60}
+        {tclsh tests/flow.test}
+        {vi bin/whet.tcl}
+        {tclsh whet}
+    } {flow::whet_run $command}
+} -result {1 1 1 0 0 0 0}
 
 test flow-lock-released {a run that fails in its stages leaves no lock} -setup {
     set project [project released {cells decks}]
@@ -463,7 +689,7 @@ test flow-lock-released {a run that fails in its stages leaves no lock} -setup {
 } -match glob -output * -result {1 {the pool broke} {}}
 
 foreach child $children {
-    catch {exec kill [pid $child]}
+    catch {exec kill {*}[pid $child]}
     catch {close $child}
 }
 

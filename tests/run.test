@@ -59,9 +59,9 @@ proc pool {test jobs {workers 2}} {
     run::sessions $jobs $workers [file join $::scratch $test cache]
 }
 
-# the cache's entries, without its ledger
+# the cache's entries, without its ledgers
 proc entries {cache} {
-    lsearch -all -inline -not -exact [glob -nocomplain -tails -directory $cache *] ledger
+    lsearch -all -inline -not -exact [glob -nocomplain -tails -directory $cache *] ledger.d
 }
 
 proc brief {result} {
@@ -203,34 +203,46 @@ test run-session-callback-error {an error of the review after a pass fails the s
     list [brief [dict get $results one]] [llength [entries [file join $scratch review cache]]]
 } -result {{failed 1 0 1 {one: no centre run at slew 1e-11}} 1}
 
-test run-session-no-folder {a session whose folder can't be made fails with the cause instead of waiting} -body {
+# a fault of Whet's own files stops the pool with its error, because it is no cell's miss
+
+# the pool's error and its code
+proc fault {test jobs} {
+    set failed [catch {pool $test $jobs} message options]
+    list $failed [dict get $options -errorcode] $message
+}
+
+test run-session-no-folder {a session whose folder can't be made stops the pool with the cause} -body {
     set blocker [file join $scratch blocker]
     file mkdir $scratch
     set channel [open $blocker w]
     close $channel
     set job [job nofolder one $three]
     dict set job folder [file join $blocker one]
-    set results [pool nofolder [list $job [job nofolder two $three]]]
-    list [dict get $results one status] [string match "one: can't start ngspice: *" [dict get $results one error]] \
-        [dict get $results two status]
-} -result {failed 1 ok}
+    fault nofolder [list $job [job nofolder two $three]]
+} -match glob -result {1 {WHET FAULT} {one: can't start ngspice: *}}
 
-test run-session-no-log {a session whose log can't be opened fails with the cause instead of waiting} -body {
+test run-session-no-log {a session whose log can't be opened stops the pool with the cause} -body {
     set job [job nolog one $three]
     file mkdir [file join [dict get $job folder] ngspice.log]
-    set results [pool nolog [list $job [job nolog two $three]]]
-    list [lrange [brief [dict get $results one]] 0 end-1] [dict get $results one error] \
-        [dict get $results two status]
-} -match glob -result {{failed 0 {} 0} {one: can't start ngspice: couldn't open "*/nolog/runs/one/ngspice.log": illegal operation on a directory} ok}
+    fault nolog [list $job [job nolog two $three]]
+} -match glob -result {1 {WHET FAULT} {one: can't start ngspice: couldn't open "*/nolog/runs/one/ngspice.log": illegal operation on a directory}}
 
-test run-session-no-cache {a pass whose cache entry can't be stored fails its session with the cause instead of waiting} -body {
+test run-session-no-cache {a pass whose cache entry can't be stored stops the pool with the cause, and no pass is reviewed} -body {
     set cache [file join $scratch nocache cache]
     file mkdir [file dirname $cache]
     set channel [open $cache w]
     close $channel
-    set results [pool nocache [list [job nocache one $three]]]
-    list [lrange [brief [dict get $results one]] 0 end-1] [dict get $results one error] $::seen
-} -match glob -result {{failed 0 {} 1} {one: pass 1 could not be cached: can't create directory "*/nocache/cache": file already exists} {}}
+    list [fault nocache [list [job nocache one $three] [job nocache two $three]]] $::seen
+} -match glob -result {{1 {WHET FAULT} {*: pass 1 could not be cached: can't create directory "*/nocache/cache": file already exists}} {}}
+
+test run-session-fault-stops {a fault in one session stops the one beside it, whose cached pass stays} -body {
+    set slow [list [lindex $three 0] [list "tran 1n 20m\n[block {a:2 = 2e-12}]" {a:2}] [lindex $three 2]]
+    pool stops [list [job stops two [lrange $slow 0 0]]]
+    set job [job stops one $three]
+    dict set job folder [file join $scratch stops blocked one]
+    close [open [file join $scratch stops blocked] w]
+    list [fault stops [list [job stops two $slow] $job]] [llength [entries [file join $scratch stops cache]]]
+} -match glob -result {{1 {WHET FAULT} {one: can't start ngspice: *}} 1}
 
 test run-pool-workers {a pool without a worker is refused rather than left waiting} -body {
     run::sessions {} 0 [file join $scratch cache]
@@ -330,17 +342,15 @@ test run-session-gone-never {a pass never cached is simulated without a word, an
     brief [dict get [pool never [list [job never one $three]]] one]
 } -output {} -result {ok 3 {1 0 0} 1}
 
-test run-session-ledger-garbled {a garbled ledger fails the session whose entry is missing, naming the ledger's line} -body {
+test run-session-ledger-garbled {a garbled ledger stops the pool before any session starts, naming the ledger's line} -body {
     set job [job garbled one $three]
     pool garbled [list $job]
     set cache [file join $scratch garbled cache]
     set channel [open [cache::ledger $cache] a]
     puts $channel "pass 4"
     close $channel
-    file delete [cache::path $cache [key_of 3]]
-    set result [dict get [pool garbled [list $job]] one]
-    list [brief $result] [file exists [cache::path $cache [key_of 3]]]
-} -output {} -match glob -result {{failed 2 {1 1} 0 {one: pass 3: cache ledger */garbled/cache/ledger: line 4 is not a key ("pass 4"); remove the ledger to start it afresh}} 0}
+    list [fault garbled [list $job]] $::seen [llength [glob -nocomplain -directory [file join $scratch garbled runs one] pass*.txt]]
+} -output {} -match glob -result {{1 {WHET FAULT} {cache ledger */garbled/cache/ledger.d/*: line 4 is not a key ("pass 4"); remove that ledger to start it afresh}} {} 3}
 
 # ngspice killed in the middle of pass 2 by a stand-in, then run again with the real one
 # (design review, finding 10)

@@ -142,7 +142,7 @@ test whet-characterise-jobs-two {a job count of 2 is taken, and the run goes on 
     list $code [llength [lsearch -all [lines $err] "whet: -jobs *"]] [lindex [lines $err] end]
 } -cleanup {
     file delete -force [file join $project build]
-} -result {3 0 {whet: 1 cell missing from the libraries}}
+} -result {3 0 {whet: 1 cell missing from the libraries and 1 corner without a library or an effort file}}
 
 test whet-characterise-cells-empty {an empty cell list is refused, not taken as the whole table} -body {
     set result {}
@@ -258,7 +258,7 @@ test whet-characterise-no-cell {a corner without a cell fails with status 3, rem
         [lsearch -all -inline -regexp [lines $err] {^(miss|corner|whet)}]
 } -cleanup {
     file delete -force [file join $project build]
-} -match glob -result {3 0 {{removed build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib}} {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: sky130_fd_sc_hd__inv_1@sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written and the old one is removed} {whet: 1 cell missing from the libraries}}}
+} -match glob -result {3 0 {{removed build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib}} {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: sky130_fd_sc_hd__inv_1@sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written} {whet: 1 cell missing from the libraries and 1 corner without a library or an effort file}}}
 
 test whet-characterise-miss-row {each miss is printed with the row that it takes on the pending list} -body {
     lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
@@ -273,32 +273,33 @@ test whet-characterise-no-cell-fresh {a corner without a cell fails with no libr
         [lsearch -all -inline -regexp [lines $err] {^(miss|corner|whet)}]
 } -cleanup {
     file delete -force [file join $project build]
-} -match glob -result {3 {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: *} {miss sky130_fd_sc_hd__inv_2 sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written} {whet: 2 cells missing from the libraries}}}
+} -match glob -result {3 {} {{miss sky130_fd_sc_hd__inv_1 sf_025C_1v80: *} {miss sky130_fd_sc_hd__inv_2 sf_025C_1v80: *} {corner sf_025C_1v80: no cell was characterised, so no library is written} {whet: 2 cells missing from the libraries and 1 corner without a library or an effort file}}}
 
-# an interrupt: bin/whet is run by its shell, under a stand-in whose first session writes the
-# whet process's id and then waits, and TARGET (whet or shell) gets SIGINT. env gives the shell
+# a signal: bin/whet is run by its shell, under a stand-in whose first session writes the
+# whet process's id and then waits, and TARGET (whet or shell) gets SIGNAL. env gives the shell
 # SIGINT back in case this test runs in a background job, which ignores it.
-proc interrupt {target} {
+proc waiting {} {
     set started [file join $::scratch started]
-    set err [file join $::scratch interrupt.err]
     file delete $started
     set ::env(WHET_TEST_STARTED) $started
     set ::env(PATH) [file join $::cases whet-ngspice-waits]:$::savedpath
     set channel [open |[list env --default-signal=INT [file join $::project bin whet] \
-        characterise sf_025C_1v80 -cells inv_1 -jobs 1 2> $err] r]
+        characterise sf_025C_1v80 -cells inv_1 -jobs 1 2> [file join $::scratch signal.err]] r]
     set shell [pid $channel]
     for {set try 0} {$try < 400 && ![file exists $started]} {incr try} {
         after 50
     }
+    set ::env(PATH) [file join $::cases whet-ngspice-exits]:$::savedpath
     if {![file exists $started]} {
         exec kill -TERM $shell
         catch {close $channel}
-        return "no session started"
+        error "no session started"
     }
-    set whet [string trim [slurp $started]]
-    exec kill -INT [expr {$target eq "shell" ? $shell : $whet}]
+    return [list $channel $shell [string trim [slurp $started]]]
+}
 
-    # wait for the shell to end, by count, and stop both if it does not
+# wait for the shell to end, by count, and stop both if it does not
+proc finish {channel shell whet} {
     for {set try 0} {$try < 400 && [ended $shell] == 0} {incr try} {
         after 50
     }
@@ -310,7 +311,19 @@ proc interrupt {target} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
     }
-    list $status [lines [slurp $err]] [file exists /proc/$whet]
+    return $status
+}
+
+proc interrupt {target {signal INT}} {
+    if {[catch waiting started]} {
+        return $started
+    }
+    lassign $started channel shell whet
+    set locks [glob -nocomplain -tails -directory [file join $::project build locks] *]
+    exec kill -$signal [expr {$target eq "shell" ? $shell : $whet}]
+    set status [finish $channel $shell $whet]
+    list $status [lines [slurp [file join $::scratch signal.err]]] [file exists /proc/$whet] $locks \
+        [glob -nocomplain -tails -directory [file join $::project build locks] *]
 }
 
 # a process that is gone or a zombie has ended
@@ -323,19 +336,113 @@ proc ended {process} {
     expr {[lindex [regexp -inline {\) (\S)} $stat] 1] eq "Z"}
 }
 
-test whet-interrupt {SIGINT to the whet process ends the run with one line and the signal's status} -body {
+test whet-interrupt {SIGINT to the whet process ends the run with one line and the signal's status, and releases its lock} -body {
     interrupt whet
 } -cleanup {
-    set env(PATH) [file join $cases whet-ngspice-exits]:$savedpath
     file delete -force [file join $project build]
-} -result {130 {{whet: interrupted by SIGINT; finished passes stay in build/cache and the next run resumes at the first pass not in it}} 0}
+} -result {130 {{whet: interrupted by SIGINT; finished passes stay in build/cache and the next run resumes at the first pass not in it}} 0 sf_025C_1v80.plain.lock {}}
 
 test whet-interrupt-shell {SIGINT to the shell of bin/whet alone is passed on to the whet process} -body {
     interrupt shell
 } -cleanup {
-    set env(PATH) [file join $cases whet-ngspice-exits]:$savedpath
     file delete -force [file join $project build]
-} -result {130 {{whet: interrupted by SIGINT; finished passes stay in build/cache and the next run resumes at the first pass not in it}} 0}
+} -result {130 {{whet: interrupted by SIGINT; finished passes stay in build/cache and the next run resumes at the first pass not in it}} 0 sf_025C_1v80.plain.lock {}}
+
+test whet-terminate {SIGTERM to the shell ends the run with the one line alone, and releases its lock} -body {
+    interrupt shell TERM
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {143 {{whet: interrupted by SIGTERM; finished passes stay in build/cache and the next run resumes at the first pass not in it}} 0 sf_025C_1v80.plain.lock {}}
+
+test whet-terminate-whet {SIGTERM to the whet process ends the run with the one line alone, and releases its lock} -body {
+    interrupt whet TERM
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {143 {{whet: interrupted by SIGTERM; finished passes stay in build/cache and the next run resumes at the first pass not in it}} 0 sf_025C_1v80.plain.lock {}}
+
+test whet-hangup {SIGHUP to the shell ends the run with one line, and releases its lock} -body {
+    interrupt shell HUP
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {129 {{whet: interrupted by SIGHUP; finished passes stay in build/cache and the next run resumes at the first pass not in it}} 0 sf_025C_1v80.plain.lock {}}
+
+# locks
+
+test whet-lock-held {a second run of a spec that a live whet run holds is refused with its process id} -body {
+    lassign [waiting] channel shell whet
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
+    exec kill -INT $shell
+    finish $channel $shell $whet
+    list $code $out $err
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {1 {} {whet: corner spec sf_025C_1v80, view plain, is being characterised by process * (lock */build/locks/sf_025C_1v80.plain.lock)}}
+
+test whet-lock-not-whet {a lock of a live process that is no whet run is cleared with a line, and the run goes on} -setup {
+    set sleeper [open |[list sleep 60] r]
+    for {set try 0} {$try < 100 && [flow::command [pid $sleeper]] ne "sleep 60"} {incr try} {
+        after 20
+    }
+    file mkdir [file join $project build locks]
+    set channel [open [file join $project build locks sf_025C_1v80.plain.lock] w]
+    puts $channel "[pid $sleeper] [info hostname]"
+    close $channel
+} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
+    list $code [lsearch -all -inline [lines $out] "cleared the lock *"] \
+        [glob -nocomplain -directory [file join $project build locks] *]
+} -cleanup {
+    catch {exec kill [pid $sleeper]}
+    catch {close $sleeper}
+    file delete -force [file join $project build]
+} -match glob -result {3 {{cleared the lock of corner spec sf_025C_1v80, view plain, left by process *, which is not a whet run (sleep 60)}} {}}
+
+test whet-lock-other-host {a lock of another host fails the run with status 1, naming the host, and stays} -setup {
+    set lock [file join $project build locks sf_025C_1v80.plain.lock]
+    file mkdir [file dirname $lock]
+    set channel [open $lock w]
+    puts $channel "1 nokit-build-07"
+    close $channel
+} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
+    list $code $err [file exists $lock]
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {1 {whet: corner spec sf_025C_1v80, view plain, is held by process 1 on host nokit-build-07 (lock *); remove the lock once no run of that spec is going there} 1}
+
+# faults of Whet's own files
+
+# the library of an earlier run beside a cache whose ledgers hold LEDGERS, name and text
+proc garbled_cache {ledgers} {
+    set library [file join $::project build lib plain sky130_fd_sc_hd__sf_025C_1v80.lib]
+    file mkdir [file dirname $library] [file join $::project build cache ledger.d]
+    file copy [file join $::cases check-synthetic.lib] $library
+    foreach {name text} $ledgers {
+        set channel [open [file join $::project build cache ledger.d $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $library
+}
+
+test whet-ledger-garbled {a garbled ledger line fails the run with status 1 before any session, and the earlier library stays byte for byte} -setup {
+    set library [garbled_cache [list east.101 "[string repeat 0a 32]\nnot a key\n"]]
+} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
+    list $code [lsearch -all -inline [lines $out] "session *"] $err \
+        [string equal [slurp $library] [slurp [file join $cases check-synthetic.lib]]]
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {1 {} {whet: cache ledger */build/cache/ledger.d/east.101: line 2 is not a key ("not a key"); remove that ledger to start it afresh} 1}
+
+test whet-ledger-garbled-one-of-two {a garbled line in one of two hosts' ledgers fails the run, naming that ledger} -setup {
+    set library [garbled_cache [list east.101 "[string repeat 0a 32]\n" west.202 "[string repeat 0b 32]\n[string repeat 0c 31]\n"]]
+} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
+    list $code $err [string equal [slurp $library] [slurp [file join $cases check-synthetic.lib]]]
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {1 {whet: cache ledger */build/cache/ledger.d/west.202: line 2 is not a key ("0c0c*"); remove that ledger to start it afresh} 1}
 
 # the effort file
 
@@ -399,10 +506,11 @@ test whet-check-other-corner {a file that holds another corner fails} -body {
 test whet-characterise-effort-no-family {a corner without the inverter family gets no effort file, and an old one goes} -body {
     set old [effort_file_of [synthetic] sf_025C_1v80 release]
     lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
-    list $code [file exists $old] [lsearch -all -inline [lines $out] "corner sf_025C_1v80: no effort file*"]
+    list $code [file exists $old] [lsearch -all -inline [lines $out] "corner sf_025C_1v80: no effort file*"] \
+        [lsearch -all -inline [lines $out] "removed *"]
 } -cleanup {
     file delete -force [file join $project build]
-} -result {3 0 {{corner sf_025C_1v80: no effort file, because the library lacks sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__inv_6, sky130_fd_sc_hd__inv_8 of the inverter family, and the old one is removed}}}
+} -result {3 0 {{corner sf_025C_1v80: no effort file, because the library lacks sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__inv_6, sky130_fd_sc_hd__inv_8 of the inverter family}} {{removed build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib} {removed build/effort/plain/sf_025C_1v80.json}}}
 
 # the package
 

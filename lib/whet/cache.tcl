@@ -2,7 +2,7 @@ package require sha256
 
 namespace eval cache {
     variable digests [dict create]
-    # per ledger the bytes read so far, its line count and its keys
+    # per cache folder, the keys its ledgers list, read whole when a run starts
     variable ledgers [dict create]
 }
 
@@ -88,65 +88,84 @@ proc cache::store {folder key text} {
     close $channel
     file rename -force $temporary $path
 
-    # a cache from before the ledger has its entries listed when the ledger begins
-    set ledger [cache::ledger $folder]
-    if {[file exists $ledger]} {
+    cache::enter $folder $key
+}
+
+# each writer appends to a ledger of its own, build/cache/ledger.d/HOST.PID, so that writers on
+# several machines sharing the cache never interleave their lines; a cache from before any ledger
+# has its entries listed when the first ledger begins
+proc cache::enter {folder key} {
+    variable ledgers
+    set own [cache::ledger $folder]
+    if {[file exists $own] || [llength [cache::ledgers $folder]] > 0} {
         set keys [list $key]
     } else {
         set keys [lsearch -all -inline -regexp [lsort [glob -nocomplain -tails -types f -directory $folder *]] {^[0-9a-f]{64}$}]
     }
-    set channel [open $ledger a]
+    file mkdir [file dirname $own]
+    set channel [open $own a]
     fconfigure $channel -translation lf
     puts -nonewline $channel [join $keys \n]\n
     close $channel
+    if {[dict exists $ledgers $folder]} {
+        foreach entered $keys {
+            dict set ledgers $folder $entered 1
+        }
+    }
 }
 
 # every key the cache stored, one a line and never removed, so that an entry deleted later
 # can be told from one never made
 proc cache::ledger {folder} {
-    return [file join $folder ledger]
+    return [file join $folder ledger.d [info hostname].[pid]]
 }
 
-# the ledger is read on from where the last look stopped, since a run adds to it with every pass
-proc cache::stored {folder key} {
-    variable ledgers
-    set path [cache::ledger $folder]
-    if {![file exists $path]} {
-        return 0
+# every writer's ledger, and the single ledger of earlier versions
+proc cache::ledgers {folder} {
+    set paths [lsort [glob -nocomplain -types f -directory [file join $folder ledger.d] *]]
+    if {[file isfile [file join $folder ledger]]} {
+        lappend paths [file join $folder ledger]
     }
-    file stat $path stat
-    set state [list $stat(ino) 0 0 [dict create]]
-    if {[dict exists $ledgers $path]} {
-        set state [dict get $ledgers $path]
-    }
-    lassign $state inode offset count keys
+    return $paths
+}
 
-    # a ledger made afresh is read from its start
-    if {$inode != $stat(ino) || $stat(size) < $offset} {
-        lassign [list $stat(ino) 0 0 [dict create]] inode offset count keys
-    }
-    set size $stat(size)
-    if {$size > $offset} {
-        set channel [open $path r]
+# read every ledger whole, as a run starts, so that a garbled line stops the run before any
+# session rather than failing the one cell that happens to look it up
+proc cache::begin {folder} {
+    variable ledgers
+    dict unset ledgers $folder
+    set keys [dict create]
+    foreach path [cache::ledgers $folder] {
+        if {[catch {open $path r} channel]} {
+            return -code error -errorcode {WHET FAULT} "cache ledger $path can't be read: $channel"
+        }
         fconfigure $channel -translation binary
-        seek $channel $offset
         set text [read $channel]
         close $channel
         set lines [split $text \n]
+        set count 0
         foreach line [lrange $lines 0 end-1] {
             incr count
             if {![regexp {^[0-9a-f]{64}$} $line]} {
-                error "cache ledger $path: line $count is not a key (\"[string range $line 0 79]\"); remove the ledger to start it afresh"
+                return -code error -errorcode {WHET FAULT} \
+                    "cache ledger $path: line $count is not a key (\"[string range $line 0 79]\"); remove that ledger to start it afresh"
             }
             dict set keys $line 1
         }
         if {[lindex $lines end] ne ""} {
-            error "cache ledger $path: line [incr count] has no line end, so it may be cut short; remove the ledger to start it afresh"
+            return -code error -errorcode {WHET FAULT} \
+                "cache ledger $path: line [incr count] has no line end, so it may be cut short; remove that ledger to start it afresh"
         }
-        incr offset [string length $text]
-        dict set ledgers $path [list $inode $offset $count $keys]
     }
-    return [dict exists $keys $key]
+    dict set ledgers $folder $keys
+}
+
+proc cache::stored {folder key} {
+    variable ledgers
+    if {![dict exists $ledgers $folder]} {
+        cache::begin $folder
+    }
+    return [dict exists $ledgers $folder $key]
 }
 
 # measure lines only

@@ -496,35 +496,41 @@ proc effort::heights {} {
     return [dict create fit $fit_h unseen $unseen_h reff $reff_h]
 }
 
+# the effort files' texts, written into place by flow::publish with the libraries
 proc effort::stage {run} {
     # corners with the family
-    lassign [effort::ready $run] ready notes
+    lassign [effort::ready $run] ready stale notes
     if {[llength $ready] == 0} {
-        return [dict create written {} misses {} notes $notes costs {}]
+        return [dict create files {} stale $stale misses {} notes $notes costs {}]
     }
     # ring sessions
     set rings [ring::stage $run $ready]
 
     # one effort file per corner
-    set written {}
+    set files [dict create]
     set misses {}
     foreach corner $ready {
         set name [dict get $corner name]
         set outcome [effort::outcome $run $corner [dict get $rings figures $name]]
         set path [effort::path $run $name]
-        effort_file::write $path $outcome
-        lappend written $path
+        if {[catch {effort_file::text $outcome} text]} {
+            return -code error -errorcode {WHET WRITE} "the effort file [flow::relative $run $path] can't be written: $text"
+        }
+        dict set files $path $text
         lappend notes [effort::summary $name $outcome]
         dict for {cell reason} [dict get $outcome left_out] {
             lappend misses $cell $name [dict get $reason text]
         }
     }
-    return [dict create written $written misses $misses notes $notes costs [dict get $rings costs]]
+    return [dict create files $files stale $stale misses $misses notes $notes costs [dict get $rings costs]]
 }
 
+# corners whose library holds the family, and the effort files of the others, which go, so
+# that no stale file is checked
 proc effort::ready {run} {
     variable family
     set ready {}
+    set stale {}
     set notes {}
     foreach corner [dict get $run corners] {
         set name [dict get $corner name]
@@ -542,16 +548,10 @@ proc effort::ready {run} {
             lappend ready $corner
             continue
         }
-        # remove the old effort file of a corner without the family to avoid checking a stale one
-        set note "corner $name: no effort file, because the library lacks [join $lacking {, }] of the inverter family"
-        set path [effort::path $run $name]
-        if {[file exists $path]} {
-            file delete $path
-            append note ", and the old one is removed"
-        }
-        lappend notes $note
+        lappend stale [effort::path $run $name]
+        lappend notes "corner $name: no effort file, because the library lacks [join $lacking {, }] of the inverter family"
     }
-    return [list $ready $notes]
+    return [list $ready $stale $notes]
 }
 
 proc effort::outcome {run corner ring} {

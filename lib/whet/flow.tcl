@@ -21,21 +21,17 @@ proc flow::stages {run} {
         set run [dict merge $run [$step $run]]
         lappend stages $name [flow::timed $name $start]
     }
-    set start [clock milliseconds]
-    set effort [flow::effort $run]
-    lappend stages effort [flow::timed effort $start]
-
-    # report the outcome
-    set written [list {*}[dict get $run written] {*}[dict get $effort written]]
+    set failures [dict get $run failures]
+    set effort [dict create files {} stale {} misses {} notes {} costs {} failed {}]
+    if {[llength $failures] == 0} {
+        set start [clock milliseconds]
+        set effort [flow::effort $run]
+        lappend stages effort [flow::timed effort $start]
+        lappend failures {*}[dict get $effort failures]
+    }
     set misses [list {*}[dict get $run misses] {*}[dict get $effort failed]]
     foreach note [dict get $effort notes] {
         puts $note
-    }
-    foreach path $written {
-        puts "wrote [flow::relative $run $path]"
-    }
-    foreach path [dict get $run removed] {
-        puts "removed [flow::relative $run $path]"
     }
 
     # total time
@@ -45,15 +41,33 @@ proc flow::stages {run} {
     }
     puts [format "stage %-10s %8.1f s" total $total]
 
-    # catch a failure to record the times because it must not hide the misses before it
-    set failures {}
+    # a run that fails in Whet's own files writes nothing, so the outputs of an earlier run stay
     set costs [list {*}[dict get $run costs] {*}[dict get $effort costs]]
-    if {[catch {flow::record $run $stages $total $costs} path]} {
-        lappend failures "the times could not be recorded: $path"
-    } else {
-        puts "times in [flow::relative $run $path]"
+    if {[llength $failures] == 0} {
+        if {[catch {flow::record $run $stages $total $costs} path]} {
+            lappend failures "the times could not be recorded: $path"
+        } else {
+            puts "times in [flow::relative $run $path]"
+        }
     }
-    return [dict create written $written removed [dict get $run removed] misses $misses \
+    set written {}
+    set removed {}
+    if {[llength $failures] == 0} {
+        set files [dict merge [dict get $run files] [dict get $effort files]]
+        set stale [list {*}[dict get $run stale] {*}[dict get $effort stale]]
+        if {[catch {flow::publish $files $stale} published]} {
+            lappend failures $published
+        } else {
+            lassign $published written removed
+        }
+    }
+    foreach path $written {
+        puts "wrote [flow::relative $run $path]"
+    }
+    foreach path $removed {
+        puts "removed [flow::relative $run $path]"
+    }
+    return [dict create written $written removed $removed misses $misses \
         effort_misses [dict get $effort misses] failures $failures tables [dict get $run tables] \
         configuration [flow::configuration [dict get $run mode] [dict get $run view]]]
 }
@@ -64,22 +78,72 @@ proc flow::timed {name start} {
     return $seconds
 }
 
+# a fault of Whet's own files stops the run, an effort file that can't be written fails it, and
+# any other failure of the stage costs every corner its effort file
 proc flow::effort {run} {
-    if {![catch {effort::stage $run} outcome]} {
-        return [dict merge [dict create failed {}] $outcome]
+    set outcome [dict create files {} stale {} misses {} notes {} costs {} failed {} failures {}]
+    if {![catch {effort::stage $run} result options]} {
+        return [dict merge $outcome $result]
     }
-    set reason "the effort stage failed: [lindex [split $outcome \n] 0]"
-    set failed {}
-    foreach corner [dict get $run corners] {
-        set text $reason
-        set path [effort::path $run [dict get $corner name]]
-        if {[file exists $path]} {
-            file delete $path
-            append text ", and the old effort file is removed"
+    switch -- [dict get $options -errorcode] {
+        {WHET FAULT} {
+            return -options $options $result
         }
-        lappend failed - [dict get $corner name] $text
+        {WHET WRITE} {
+            dict set outcome failures [list $result]
+            return $outcome
+        }
     }
-    return [dict create written {} misses {} notes {} costs {} failed $failed]
+    set reason "the effort stage failed: [lindex [split $result \n] 0]"
+    foreach corner [dict get $run corners] {
+        dict lappend outcome stale [effort::path $run [dict get $corner name]]
+        dict lappend outcome failed - [dict get $corner name] $reason
+    }
+    return $outcome
+}
+
+# each file is written beside its place first, and only once every one is whole are they renamed
+# into place, so that a run stopped on the way leaves the libraries and effort files of the run
+# before it as they were, never a library of one run beside an effort file of another
+proc flow::publish {files stale} {
+    set parts {}
+    try {
+        dict for {path text} $files {
+            # a rename onto a folder would move the file into it
+            if {[file isdirectory $path]} {
+                error "$path is a folder"
+            }
+            set part [file join [file dirname $path] .[file tail $path].part]
+            lappend parts $part
+            set channel [open $part w]
+            try {
+                fconfigure $channel -encoding utf-8 -translation lf
+                puts -nonewline $channel $text
+            } finally {
+                close $channel
+            }
+        }
+    } on error {message} {
+        foreach part $parts {
+            file delete -force -- $part
+        }
+        error "the outputs could not be written, so none is replaced: $message"
+    }
+
+    # into place
+    set written {}
+    foreach {path text} $files part $parts {
+        file rename -force -- $part $path
+        lappend written $path
+    }
+    set removed {}
+    foreach path $stale {
+        if {[file exists $path] && ![dict exists $files $path]} {
+            file delete -- $path
+            lappend removed $path
+        }
+    }
+    return [list $written $removed]
 }
 
 proc flow::checked {run} {
@@ -170,12 +234,12 @@ proc flow::lock {run} {
     return $taken
 }
 
-# the lock appears by a hard link to a file that already holds the process id, so no run
-# ever reads it empty
+# the lock appears by a hard link to a file that already holds the process id and host, so no
+# run ever reads it empty
 proc flow::take {path spec view} {
     set own $path.[pid]
     set channel [open $own w]
-    puts $channel [pid]
+    puts $channel "[pid] [info hostname]"
     close $channel
     try {
         for {set tries 0} {$tries < 2} {incr tries} {
@@ -193,28 +257,59 @@ proc flow::take {path spec view} {
     }
 }
 
+# another host's process table is not this one's, so its lock is never judged here
 proc flow::clear {path spec view} {
-    set holder [flow::holder $path]
-    if {[file exists /proc/$holder]} {
-        error "corner spec $spec, view $view, is being characterised by process $holder (lock $path)"
+    lassign [flow::holder $path] holder host
+    set what "corner spec $spec, view $view"
+    if {$host ne [info hostname]} {
+        error "$what, is held by process $holder on host $host (lock $path); remove the lock once no run of that spec is going there"
     }
-    puts "cleared the lock of corner spec $spec, view $view, left by process $holder, which has ended"
+    set command [flow::command $holder]
+    if {$command eq ""} {
+        puts "cleared the lock of $what, left by process $holder, which has ended"
+    } elseif {![flow::whet_run $command]} {
+        puts "cleared the lock of $what, left by process $holder, which is not a whet run ([string range $command 0 79])"
+    } else {
+        error "$what, is being characterised by process $holder (lock $path)"
+    }
     file delete $path
 }
 
+# process id and host
 proc flow::holder {path} {
     set channel [open $path r]
     set text [string trim [read $channel]]
     close $channel
-    if {![regexp {^[0-9]+$} $text]} {
-        error "the lock $path holds '$text', not a process id; remove it once no run of that spec is going"
+    if {![regexp {^([0-9]+) (\S+)$} $text -> holder host]} {
+        error "the lock $path holds '$text', not a process id and host; remove it once no run of that spec is going"
     }
-    return $text
+    return [list $holder $host]
+}
+
+# a live process's command line, its words joined by spaces, or nothing for a process that has ended
+proc flow::command {process} {
+    if {[catch {open /proc/$process/cmdline r} channel]} {
+        return ""
+    }
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return [join [split [string trimright $text \0] \0] " "]
+}
+
+# bin/whet, run by its shell header or by tclsh
+proc flow::whet_run {command} {
+    foreach word [split $command " "] {
+        if {[file tail $word] eq "whet" && [file tail [file dirname $word]] eq "bin"} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc flow::unlock {paths} {
     foreach path $paths {
-        if {![catch {flow::holder $path} holder] && $holder == [pid]} {
+        if {![catch {flow::holder $path} holder] && $holder eq [list [pid] [info hostname]]} {
             file delete $path
         }
     }
@@ -364,11 +459,13 @@ proc flow::gather {run} {
     return [dict create tables $tables failed $failed efforts $efforts costs $costs]
 }
 
+# the libraries' texts, written into place by flow::publish with the effort files
 proc flow::libraries {run} {
     variable kit
     set misses {}
-    set written {}
-    set removed {}
+    set files [dict create]
+    set stale {}
+    set failures {}
     set spreads {}
     set libraries [dict create]
     set paths [dict get $run paths]
@@ -401,27 +498,24 @@ proc flow::libraries {run} {
             dict set library cells $cell [dict remove $entry spreads]
         }
 
-        # remove the old library of a corner left without a cell, to avoid sign-off judging a
+        # the old library of a corner left without a cell goes, to avoid sign-off judging a
         # library that this run did not write
         set path [flow::library_path $run $name]
         if {[dict size [dict get $library cells]] == 0} {
-            set reason "no cell was characterised, so no library is written"
-            if {[file exists $path]} {
-                file delete $path
-                lappend removed $path
-                append reason " and the old one is removed"
-            }
-            lappend misses - $name $reason
+            lappend stale $path
+            lappend misses - $name "no cell was characterised, so no library is written"
             continue
         }
-        if {[catch {liberty::write $library $path} message]} {
-            lappend misses - $name "the library could not be written: $message"
+
+        # a library that can't be written is no cell's miss
+        if {[catch {liberty::text $library} text]} {
+            lappend failures "the library [flow::relative $run $path] can't be written: $text"
             continue
         }
-        lappend written $path
+        dict set files $path $text
         dict set libraries $name $library
     }
-    return [dict create written $written removed $removed misses $misses libraries $libraries spreads $spreads]
+    return [dict create files $files stale $stale failures $failures misses $misses libraries $libraries spreads $spreads]
 }
 
 proc flow::spread {cell corner spreads} {

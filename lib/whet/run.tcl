@@ -9,6 +9,8 @@ namespace eval run {
     variable workers 1
     variable unfinished 0
     variable cachefolder ""
+    # the first fault of Whet's own files or of starting ngspice, which stops the pool
+    variable fault ""
 }
 
 proc run::cores {} {
@@ -45,6 +47,7 @@ proc run::sessions {jobs count folder} {
     variable unfinished
     variable workers
     variable cachefolder
+    variable fault
     if {![string is integer -strict $count] || $count < 1} {
         error "the pool needs one worker or more, got '$count'"
     }
@@ -55,7 +58,9 @@ proc run::sessions {jobs count folder} {
     set queue {}
     set busy 0
     set unfinished 0
+    set fault ""
     run::version
+    cache::begin $folder
 
     foreach job $jobs {
         set name [dict get $job name]
@@ -75,6 +80,9 @@ proc run::sessions {jobs count folder} {
     while {$unfinished > 0} {
         vwait ::run::unfinished
     }
+    if {$fault ne ""} {
+        return -code error -errorcode {WHET FAULT} $fault
+    }
     return $results
 }
 
@@ -82,6 +90,9 @@ proc run::advance {name last} {
     variable state
     variable queue
     variable cachefolder
+    if {[dict get $state($name) finished]} {
+        return
+    }
     while 1 {
         set job [dict get $state($name) job]
         if {[catch {{*}[dict get $job next] [dict get $state($name) entry] $last} answer]} {
@@ -97,7 +108,7 @@ proc run::advance {name last} {
         set pass [expr {[dict get $state($name) pass] + 1}]
         set blocks [list {*}[dict get $state($name) blocks] [dict get $request block]]
         if {[catch {cache::key [list [dict get $job circuit] {*}$blocks] [run::files $job] [run::version]} key]} {
-            run::fail $name "pass $pass: $key" 0
+            run::fault $name "pass $pass: $key"
             return
         }
         dict set state($name) pass $pass
@@ -113,7 +124,7 @@ proc run::advance {name last} {
         }
         if {$text eq ""} {
             if {[catch {cache::stored $cachefolder $key} stored]} {
-                run::fail $name "pass $pass: $stored" 0
+                run::fault $name "pass $pass: $stored"
                 return
             }
             if {$stored} {
@@ -146,7 +157,8 @@ proc run::schedule {} {
     variable queue
     variable busy
     variable workers
-    while {$busy < $workers && [llength $queue] > 0} {
+    variable fault
+    while {$fault eq "" && $busy < $workers && [llength $queue] > 0} {
         set queue [lassign $queue name]
         run::send $name
     }
@@ -157,7 +169,7 @@ proc run::send {name} {
     variable busy
     if {[dict get $state($name) channel] eq ""} {
         if {[catch {run::launch $name} message]} {
-            run::fail $name "can't start ngspice: $message"
+            run::fault $name "can't start ngspice: $message"
             return
         }
     }
@@ -165,7 +177,7 @@ proc run::send {name} {
     set block [lindex [dict get $state($name) blocks] end]
     set folder [dict get $state($name) job folder]
     if {[catch {run::write [file join $folder pass$pass.txt] $block} message]} {
-        run::fail $name "pass $pass could not be written to its folder: $message" 0
+        run::fault $name "pass $pass could not be written to its folder: $message"
         return
     }
 
@@ -309,7 +321,7 @@ proc run::done {name} {
         return
     }
     if {[catch {cache::store $cachefolder [dict get $state($name) key] [cache::measures $text]} message]} {
-        run::fail $name "pass $pass could not be cached: $message" 0
+        run::fault $name "pass $pass could not be cached: $message"
         return
     }
     dict lappend state($name) passes [dict create pass $pass cached 0 seconds $seconds \
@@ -396,6 +408,20 @@ proc run::fail {name message {quote 1}} {
     }
     run::settle $name failed $text
     run::schedule
+}
+
+# a fault of Whet's own files (the cache, its ledger, a run folder) or of starting ngspice is no
+# cell's miss, so it stops every session, keeps what is cached, and ends the pool with its error
+proc run::fault {name message} {
+    variable fault
+    variable state
+    if {$fault eq ""} {
+        set fault "$name: $message"
+    }
+    run::fail $name $message 0
+    foreach other [lsort [array names state]] {
+        run::fail $other "stopped by the fault of $name" 0
+    }
 }
 
 proc run::settle {name status error} {
