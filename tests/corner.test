@@ -28,6 +28,27 @@ proc libdir {name files} {
     return $dir
 }
 
+# a folder of corner specs copied from the project and tests/cases, each under its new name
+proc folder {name args} {
+    set dir [file join $::scratch $name]
+    file mkdir $dir
+    foreach {from to} $args {
+        file copy $from [file join $dir $to.corner]
+    }
+    return $dir
+}
+
+# a spec of TEXT written as NAME.corner in a folder of its own
+proc written {folder name text} {
+    set dir [file join $::scratch $folder]
+    file mkdir $dir
+    set path [file join $dir $name.corner]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
 # reading a spec
 
 test corner-read-good {a spec reads into its dict} -body {
@@ -75,7 +96,7 @@ test corner-read-supply-below {a supply 10 mV below the lowest switching supply 
 } -returnCodes error -match glob -result {*corner-supply-below.corner:3: key supplies: 0.08 is below 0.09 V, *}
 
 test corner-read-supply-bound {the lowest switching supply and the highest the name carries are taken} -body {
-    set spec [corner::read [file join $cases corner-supply-bound.corner]]
+    set spec [corner::read [file join $cases ss_125C.corner]]
     list [dict get $spec supplies] [lmap corner [corner::expand $spec $bounds] {dict get $corner name}]
 } -result {{0.09 9.99} {ss_125C_0v09 ss_125C_9v99}}
 
@@ -88,12 +109,58 @@ test corner-read-supply-high {a supply past 9.99 V is refused, since the name ha
 } -returnCodes error -match glob -result {*corner-supply-high.corner:3: key supplies: 10.00 is above 9.99 V, the highest supply that a corner name (1v80) carries}
 
 test corner-read-supply-exponent {a supply written with an exponent is taken at its value} -body {
-    set path [file join $scratch exponent.corner]
-    set channel [open $path w]
-    puts $channel "process tt\ntemperature 25\nsupplies 18e-1 1.2E0\nview plain"
-    close $channel
-    dict get [corner::read $path] supplies
+    dict get [corner::read [written exponent tt_025C "process tt\ntemperature 25\nsupplies 18e-1 1.2E0\nview plain"]] supplies
 } -result {1.8 1.2}
+
+test corner-read-temperature-fraction {a temperature of 24.5 C is refused, since a corner name carries whole degrees} -body {
+    corner::read [file join $cases corner-temperature-fraction.corner]
+} -returnCodes error -match glob -result {*corner-temperature-fraction.corner:2: key temperature: 24.5 is not a whole number of degrees C, so a corner name (025C) can't carry it exactly}
+
+test corner-read-temperature-huge {a temperature past the range of a number is refused with file and line} -body {
+    corner::read [written huge tt_025C_1v80 "process tt\ntemperature 1e999\nsupplies 1.80\nview plain"]
+} -returnCodes error -match glob -result {*huge/tt_025C_1v80.corner:2: key temperature: 1e999 is not a whole number of degrees C, *}
+
+test corner-read-temperature-whole {a whole temperature written with a point or an exponent reads as whole degrees} -body {
+    list [dict get [corner::read [file join $cases tt_025C_1v20.corner]] temperature] \
+        [dict get [corner::read [written exponent-temperature ff_n40C_1v95 "process ff\ntemperature -4.0e1\nsupplies 1.95\nview plain"]] temperature]
+} -result {25 -40}
+
+# the name of a spec
+
+test corner-read-name-mismatch {a spec whose name does not match its contents is refused naming both} -body {
+    set dir [folder mismatch [file join $cases corner-name-mismatch.corner] tt_080C_1v80]
+    corner::read [file join $dir tt_080C_1v80.corner]
+} -returnCodes error -match glob -result {*mismatch/tt_080C_1v80.corner: its contents (ss, 100 C, 1.50 V) give the name ss_100C_1v50, not tt_080C_1v80}
+
+test corner-read-name-forms {a spec of several supplies is named without a supply, and a spec of one with it} -body {
+    set result {}
+    foreach {folder name text} {
+        several tt_025C_1v50 "process tt\ntemperature 25\nsupplies 1.50 1.20\nview plain"
+        three tt_025C_1v60 "process tt\ntemperature 25\nsupplies 1.60 1.80 1.95\nview plain"
+        one tt_025C "process tt\ntemperature 25\nsupplies 1.50\nview plain"
+        cold ss_040C_1v60 "process ss\ntemperature -40\nsupplies 1.60\nview plain"
+    } {
+        catch {corner::read [written $folder $name $text]} message
+        lappend result [regsub {^.*/} $message ""]
+    }
+    set result
+} -result {{tt_025C_1v50.corner: its contents (tt, 25 C, 1.50 and 1.20 V) give the name tt_025C, not tt_025C_1v50} {tt_025C_1v60.corner: its contents (tt, 25 C, 1.60, 1.80 and 1.95 V) give the name tt_025C, not tt_025C_1v60} {tt_025C.corner: its contents (tt, 25 C, 1.50 V) give the name tt_025C_1v50, not tt_025C} {ss_040C_1v60.corner: its contents (ss, -40 C, 1.60 V) give the name ss_n40C_1v60, not ss_040C_1v60}}
+
+test corner-read-name-good {a spec named for its contents reads, in either form} -body {
+    list [dict get [corner::read [file join $cases sf_025C.corner]] spec] \
+        [dict get [corner::read [file join $cases tt_025C_1v80.corner]] spec] \
+        [dict get [corner::read [written good ss_n40C_1v60 "process ss\ntemperature -40\nsupplies 1.60\nview plain"]] spec]
+} -result {sf_025C tt_025C_1v80 ss_n40C_1v60}
+
+test corner-read-name-after-content {the name is checked after the contents, so a bad spec with a wrong name gets its own error} -body {
+    set dir [folder order [file join $cases corner-bad-key.corner] tt_080C_1v80 \
+        [file join $cases corner-temperature-fraction.corner] tt_025C_1v80 \
+        [file join $cases corner-supply-clash.corner] tt_025C]
+    lmap name {tt_080C_1v80 tt_025C_1v80 tt_025C} {
+        catch {corner::read [file join $dir $name.corner]} message
+        regsub {^.*/} $message ""
+    }
+} -result {{tt_080C_1v80.corner:3: unknown key voltage (keys are process, temperature, supplies, view)} {tt_025C_1v80.corner:2: key temperature: 24.5 is not a whole number of degrees C, so a corner name (025C) can't carry it exactly} {tt_025C.corner:3: key supplies: 1.80 and 1.8 both give tt_025C_1v80}}
 
 # names
 
@@ -104,25 +171,32 @@ test corner-name-kit {names follow the kit} -body {
 
 test corner-name-negative {negative and three-digit temperatures} -body {
     list [corner::name ss -5 1.60] [corner::name ss -100 1.60] [corner::name ff 125 1.95] \
-        [corner::name ff 150 1.95]
-} -result {ss_n05C_1v60 ss_n100C_1v60 ff_125C_1v95 ff_150C_1v95}
+        [corner::name ff 150 1.95] [corner::name tt -0.0 1.80]
+} -result {ss_n05C_1v60 ss_n100C_1v60 ff_125C_1v95 ff_150C_1v95 tt_000C_1v80}
 
-test corner-name-fraction {a fractional temperature keeps its digits} -body {
-    list [corner::name ss 125.5 1.60] [corner::name ss -40.5 1.60] [corner::name ss 25.25 1.60]
-} -result {ss_125p5C_1v60 ss_n40p5C_1v60 ss_025p25C_1v60}
+test corner-name-between {a temperature between whole degrees or a supply between 10 mV steps has no name} -body {
+    lmap {temperature supply} {125.5 1.60 -40.5 1.60 24.9 1.80 25 1.805 25 1.799} {
+        catch {corner::name ss $temperature $supply} message
+        set message
+    }
+} -result {{corner name: temperature 125.5 C is not a whole number of degrees} {corner name: temperature -40.5 C is not a whole number of degrees} {corner name: temperature 24.9 C is not a whole number of degrees} {corner name: supply 1.805 V is not a whole number of 10 mV} {corner name: supply 1.799 V is not a whole number of 10 mV}}
 
-test corner-name-supply {the supply is rounded to 10 mV} -body {
-    list [corner::name tt 25 1.804] [corner::name tt 25 1.806] [corner::name tt 25 0.9] \
-        [corner::name tt 25 3.3]
-} -result {tt_025C_1v80 tt_025C_1v81 tt_025C_0v90 tt_025C_3v30}
+test corner-name-supply {a supply just off its 10 mV step by floating point keeps its step} -body {
+    list [corner::name tt 25 1.15] [corner::name tt 25 [expr {0.6 * 3}]] [corner::name tt 25 0.29] \
+        [corner::name tt 25 0.9] [corner::name tt 25 3.3] [corner::name tt 25.0 1.8]
+} -result {tt_025C_1v15 tt_025C_1v80 tt_025C_0v29 tt_025C_0v90 tt_025C_3v30 tt_025C_1v80}
+
+test corner-name-spec {without a supply the name is that of a spec of several supplies} -body {
+    list [corner::name tt 25] [corner::name ss -40] [corner::name ff 100]
+} -result {tt_025C ss_n40C ff_100C}
 
 # expansion
 
 test corner-expand-multi {a spec expands into one corner per supply} -body {
-    set corners [corner::expand [corner::read [file join $cases corner-multi.corner]] $bounds]
+    set corners [corner::expand [corner::read [file join $cases sf_025C.corner]] $bounds]
     list [names $corners] [lmap corner $corners {dict get $corner supply}] \
         [dict get [lindex $corners 0] spec]
-} -result {{sf_025C_1v60 sf_025C_1v80} {1.6 1.8} corner-multi}
+} -result {{sf_025C_1v60 sf_025C_1v80} {1.6 1.8} sf_025C}
 
 test corner-expand-shape {an expanded corner carries every key} -body {
     lindex [corner::expand [corner::read [file join $root corners tt_025C.corner]] $bounds] 1
@@ -133,9 +207,9 @@ test corner-expand-bounds {the bounds themselves are inside} -body {
         [dict get [lindex [corner::expand [spec_at -40 1.80] $bounds] 0] extrapolation]
 } -result {0 0}
 
-test corner-expand-past {just past either bound is an extrapolation} -body {
-    list [dict get [lindex [corner::expand [spec_at 125.5 1.80] $bounds] 0] extrapolation] \
-        [dict get [lindex [corner::expand [spec_at -40.5 1.80] $bounds] 0] extrapolation]
+test corner-expand-past {a degree past either bound is an extrapolation} -body {
+    list [dict get [lindex [corner::expand [spec_at 126 1.80] $bounds] 0] extrapolation] \
+        [dict get [lindex [corner::expand [spec_at -41 1.80] $bounds] 0] extrapolation]
 } -result {1 1}
 
 test corner-expand-no-bound {bounds without a temperature limit are refused} -body {
@@ -175,45 +249,38 @@ test corner-shipped-kit {the kit ships tt_025C_1v80 and no ccsnoise corner} -bod
 
 set near {{name tt_025C_1v80 process tt temperature 25 supply 1.8 file tt.lib}}
 
-test corner-duplicate-supply-inside {9 mV either side is the shipped corner} -body {
-    list [corner::duplicate {process tt temperature 25 supply 1.809} $near] \
-        [corner::duplicate {process tt temperature 25 supply 1.791} $near] \
-        [corner::duplicate {process tt temperature 25 supply 1.81} $near]
-} -result {tt.lib tt.lib tt.lib}
+test corner-duplicate-rule {at tt, 1.80 V and 25 C is the shipped corner, while 1.79 V at 25 C and 1.80 V at 26 C are new} -body {
+    list [corner::duplicate {process tt temperature 25 supply 1.80} $near] \
+        [corner::duplicate {process tt temperature 25 supply 1.79} $near] \
+        [corner::duplicate {process tt temperature 26 supply 1.80} $near]
+} -result {tt.lib {} {}}
 
-test corner-duplicate-supply-past {11 mV either side is a new corner} -body {
-    list [corner::duplicate {process tt temperature 25 supply 1.811} $near] \
-        [corner::duplicate {process tt temperature 25 supply 1.789} $near]
-} -result {{} {}}
+test corner-duplicate-steps {one 10 mV step or one degree to either side is a new corner} -body {
+    list [corner::duplicate {process tt temperature 25 supply 1.81} $near] \
+        [corner::duplicate {process tt temperature 24 supply 1.80} $near] \
+        [corner::duplicate {process tt temperature 26 supply 1.81} $near]
+} -result {{} {} {}}
 
-test corner-duplicate-temperature-inside {0.4 C either side is the shipped corner} -body {
-    list [corner::duplicate {process tt temperature 25.4 supply 1.8} $near] \
-        [corner::duplicate {process tt temperature 24.6 supply 1.8} $near] \
-        [corner::duplicate {process tt temperature 25.5 supply 1.8} $near]
-} -result {tt.lib tt.lib tt.lib}
-
-test corner-duplicate-temperature-past {0.6 C either side is a new corner} -body {
-    list [corner::duplicate {process tt temperature 25.6 supply 1.8} $near] \
-        [corner::duplicate {process tt temperature 24.4 supply 1.8} $near]
-} -result {{} {}}
+test corner-duplicate-float {a supply just off its 10 mV step by floating point is still the shipped corner} -body {
+    list [corner::duplicate [list process tt temperature 25 supply [expr {0.6 * 3}]] $near] \
+        [corner::duplicate {process tt temperature 25.0 supply 18e-1} $near]
+} -result {tt.lib tt.lib}
 
 test corner-duplicate-process {another process is never a duplicate} -body {
     corner::duplicate {process ss temperature 25 supply 1.8} $near
 } -result {}
 
-test corner-duplicate-closest {the nearer of two shipped corners is named} -body {
-    set pair {
-        {name tt_025C_1v80 process tt temperature 25 supply 1.80 file a.lib}
-        {name tt_025C_1v81 process tt temperature 25 supply 1.81 file b.lib}
+test corner-duplicate-kit {specs at tt read from files: 1.80 V at 25 C is shipped by the kit, 1.79 V at 25 C and 1.80 V at 26 C are not} -body {
+    set shipped [corner::shipped [dict get [kit::paths sky130_fd_sc_hd] libdir]]
+    lmap name {tt_025C_1v80 tt_025C_1v79 tt_026C_1v80} {
+        set corner [lindex [corner::expand [corner::read [file join $cases $name.corner]] $bounds] 0]
+        list [dict get $corner name] [corner::duplicate $corner $shipped]
     }
-    list [corner::duplicate {process tt temperature 25 supply 1.802} $pair] \
-        [corner::duplicate {process tt temperature 25 supply 1.808} $pair] \
-        [corner::duplicate {process tt temperature 25 supply 1.808} [lreverse $pair]]
-} -result {a.lib b.lib b.lib}
+} -result {{tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80.lib} {tt_025C_1v79 {}} {tt_026C_1v80 {}}}
 
 test corner-duplicate-among-new {one shipped supply among new ones is found} -body {
     set shipped [corner::shipped [dict get [kit::paths sky130_fd_sc_hd] libdir]]
-    set spec [corner::read [file join $cases corner-shipped-supply.corner]]
+    set spec [corner::read [file join $cases tt_025C.corner]]
     lmap corner [corner::expand $spec $bounds] {
         list [dict get $corner name] [corner::duplicate $corner $shipped]
     }
@@ -232,17 +299,8 @@ test corner-specs-project {every spec in corners/ reads and is new} -body {
     set result
 } -result {ff_n40C_1v98 {} fs_025C_1v80 {} sf_025C_1v80 {} ss_125C_1v62 {} tt_025C_1v50 {} tt_025C_1v20 {} tt_085C_1v80 {}}
 
-# a folder of corner specs copied from the project and tests/cases, each under its new name
-proc folder {name args} {
-    set dir [file join $::scratch $name]
-    file mkdir $dir
-    foreach {from to} $args {
-        file copy $from [file join $dir $to.corner]
-    }
-    return $dir
-}
 set clash [folder clash [file join $root corners tt_025C.corner] tt_025C \
-    [file join $cases corner-clash.corner] tt_025C_1v20 \
+    [file join $cases tt_025C_1v20.corner] tt_025C_1v20 \
     [file join $root corners sf_025C_1v80.corner] sf_025C_1v80]
 set bad [folder bad [file join $cases corner-bad-key.corner] tt_bad \
     [file join $root corners sf_025C_1v80.corner] sf_025C_1v80]
@@ -258,18 +316,12 @@ test corner-specs-clash {two specs giving one corner are both bad, and a third s
     verdicts [corner::specs $clash]
 } -match glob -result {{sf_025C_1v80 ok} {tt_025C {corner tt_025C_1v20 comes from both *clash/tt_025C.corner and *clash/tt_025C_1v20.corner}} {tt_025C_1v20 {corner tt_025C_1v20 comes from both *clash/tt_025C.corner and *clash/tt_025C_1v20.corner}}}
 
-test corner-specs-clash-three {three specs giving one corner are all bad} -body {
-    set dir [folder three [file join $root corners tt_025C.corner] a \
-        [file join $cases corner-clash.corner] b [file join $cases corner-clash.corner] c]
-    lsort -unique [lmap entry [corner::specs $dir] {dict get $entry error}]
-} -match glob -result {{corner tt_025C_1v20 comes from *three/a.corner, *three/b.corner and *three/c.corner}}
-
-test corner-specs-name-clash {a spec named as another spec's corner makes both bad} -body {
+test corner-specs-name-clash {a spec named as another spec's corner, but holding another, makes both bad} -body {
     set dir [folder named [file join $root corners tt_025C.corner] tt_025C \
         [file join $cases corner-name-clash.corner] tt_025C_1v20 \
         [file join $root corners sf_025C_1v80.corner] sf_025C_1v80]
     list [verdicts [corner::specs $dir]] [catch {corner::find $dir tt_025C_1v20 $bounds} message] $message
-} -match glob -result {{{sf_025C_1v80 ok} {tt_025C {tt_025C_1v20 names both the spec *named/tt_025C_1v20.corner and a corner of *named/tt_025C.corner}} {tt_025C_1v20 {tt_025C_1v20 names both the spec *named/tt_025C_1v20.corner and a corner of *named/tt_025C.corner}}} 1 {tt_025C_1v20 names both the spec *}}
+} -match glob -result {{{sf_025C_1v80 ok} {tt_025C {tt_025C_1v20 names both the spec *named/tt_025C_1v20.corner and a corner of *named/tt_025C.corner}} {tt_025C_1v20 {*named/tt_025C_1v20.corner: its contents (tt, 25 C, 1.60 V) give the name tt_025C_1v60, not tt_025C_1v20; tt_025C_1v20 names both the spec *named/tt_025C_1v20.corner and a corner of *named/tt_025C.corner}}} 1 {tt_025C_1v20 names both the spec *}}
 
 test corner-specs-bad {a spec that does not read is kept with its error beside the good ones} -body {
     set entries [corner::specs $bad]
@@ -282,6 +334,14 @@ test corner-find-low-supply {a spec with a supply below the lowest switching sup
     list [verdicts [corner::specs $dir]] [catch {corner::find $dir tt_025C_low $bounds} message] $message \
         [names [corner::find $dir sf_025C_1v80 $bounds]]
 } -match glob -result {{{sf_025C_1v80 ok} {tt_025C_low {*low/tt_025C_low.corner:3: key supplies: 0.001 is below 0.09 V, *}}} 1 {*low/tt_025C_low.corner:3: key supplies: 0.001 is below 0.09 V, *} sf_025C_1v80}
+
+test corner-find-misnamed {a misnamed spec is bad beside a good one, and asking for it fails with its error} -body {
+    set dir [folder misnamed [file join $cases corner-name-mismatch.corner] tt_080C_1v80 \
+        [file join $root corners sf_025C_1v80.corner] sf_025C_1v80]
+    list [verdicts [corner::specs $dir]] [catch {corner::find $dir tt_080C_1v80 $bounds} message] $message \
+        [names [corner::find $dir sf_025C_1v80 $bounds]] \
+        [catch {corner::find $dir ss_100C_1v50 $bounds} message] $message
+} -match glob -result {{{sf_025C_1v80 ok} {tt_080C_1v80 {*misnamed/tt_080C_1v80.corner: its contents (ss, 100 C, 1.50 V) give the name ss_100C_1v50, not tt_080C_1v80}}} 1 {*misnamed/tt_080C_1v80.corner: its contents (ss, 100 C, 1.50 V) give the name ss_100C_1v50, not tt_080C_1v80} sf_025C_1v80 1 {no corner ss_100C_1v50 in *misnamed (specs sf_025C_1v80; corners sf_025C_1v80; bad specs tt_080C_1v80)}}
 
 test corner-find-beside-bad {a good spec is found beside a bad one} -body {
     names [corner::find $bad sf_025C_1v80 $bounds]
@@ -317,17 +377,17 @@ test corner-listing {the listing marks duplicates and extrapolations} -body {
     set shipped {
         {name tt_025C_1v80 process tt temperature 25 supply 1.8 file sky130_fd_sc_hd__tt_025C_1v80.lib}
     }
-    set specs [list [corner::read [file join $cases corner-shipped-supply.corner]] \
-        [spec_at 125.5 1.80]]
+    set specs [list [corner::read [file join $cases tt_025C.corner]] \
+        [spec_at 126 1.80]]
     corner::listing $shipped $specs $bounds
 } -result {shipped
   tt_025C_1v80   sky130_fd_sc_hd__tt_025C_1v80.lib
-spec corner-shipped-supply (plain)
+spec tt_025C (plain)
   tt_025C_1v60   tt 25 C 1.60 V
   tt_025C_1v80   tt 25 C 1.80 V, duplicate of sky130_fd_sc_hd__tt_025C_1v80.lib
   tt_025C_1v95   tt 25 C 1.95 V
 spec probe (plain)
-  tt_125p5C_1v80 tt 125.5 C 1.80 V, extrapolation}
+  tt_126C_1v80   tt 126 C 1.80 V, extrapolation}
 
 test corner-listing-bad {the listing shows a bad spec with its error in its place} -body {
     corner::listing {} [corner::specs $bad] $bounds

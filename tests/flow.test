@@ -37,13 +37,13 @@ test flow-revision-clean {a clean checkout is its short revision alone} -body {
 
 test flow-revision-untracked {an untracked corner spec is counted} -body {
     set repository [repository untracked]
-    file copy [file join $cases whet-extrapolation.corner] [file join $repository corners tt_150C.corner]
+    file copy [file join $cases tt_150C_1v80.corner] [file join $repository corners]
     string map [list [git $repository rev-parse --short HEAD] HEAD] [revision $repository]
 } -result {HEAD with 1 untracked file under corners/ and cells/}
 
 test flow-revision-untracked-both {untracked files in both folders, one in a subfolder, are counted} -body {
     set repository [repository both]
-    file copy [file join $cases whet-extrapolation.corner] [file join $repository corners tt_150C.corner]
+    file copy [file join $cases tt_150C_1v80.corner] [file join $repository corners]
     file mkdir [file join $repository cells extra]
     file copy [file join $cases cell-duplicate.cells] [file join $repository cells extra]
     string map [list [git $repository rev-parse --short HEAD] HEAD] [revision $repository]
@@ -60,7 +60,7 @@ test flow-revision-changed-untracked {a changed file and an untracked spec are b
     set channel [open [file join $repository corners sf_025C_1v80.corner] a]
     puts $channel "# changed"
     close $channel
-    file copy [file join $cases whet-extrapolation.corner] [file join $repository corners tt_150C.corner]
+    file copy [file join $cases tt_150C_1v80.corner] [file join $repository corners]
     string map [list [git $repository rev-parse --short HEAD] HEAD] [revision $repository]
 } -result {HEAD with uncommitted changes and 1 untracked file under corners/ and cells/}
 

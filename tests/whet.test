@@ -41,30 +41,34 @@ proc sections {listing} {
     return $sections
 }
 
-# a copy of the project with more specs: tt at 1.40 and 1.80 V, one past the kit's
-# temperatures and one whose view key is extracted
-proc copy_project {name} {
+# a copy of the project with more specs from tests/cases, under the names given
+proc copy_project {name args} {
     set project [file join $::scratch $name]
     file mkdir $project
     foreach folder {bin lib cells spec corners decks} {
         file copy [file join $::root $folder] [file join $project $folder]
     }
+    foreach {from to} $args {
+        file copy [file join $::cases $from] [file join $project corners $to.corner]
+    }
     return $project
 }
-set project [copy_project project]
-file copy [file join $cases whet-shipped.corner] [file join $project corners tt_025C_mixed.corner]
-file copy [file join $cases whet-extrapolation.corner] [file join $project corners tt_150C.corner]
-file copy [file join $cases whet-extracted.corner] [file join $project corners fs_030C_1v70.corner]
 
-# a copy with a spec that does not read and two specs that both give tt_025C_1v20
-set badproject [copy_project badproject]
-file copy [file join $cases corner-bad-key.corner] [file join $badproject corners]
-file copy [file join $cases corner-clash.corner] [file join $badproject corners tt_025C_1v20.corner]
+# tt at 100 C with 1.40 and 1.80 V, tt at 1.80 V and 25 C as shipped and one step from it in
+# supply or temperature, one past the kit's temperatures and one whose view key is extracted
+set project [copy_project project tt_100C.corner tt_100C tt_025C_1v80.corner tt_025C_1v80 \
+    tt_025C_1v79.corner tt_025C_1v79 tt_026C_1v80.corner tt_026C_1v80 \
+    tt_150C_1v80.corner tt_150C_1v80 fs_030C_1v70.corner fs_030C_1v70]
 
-# a copy with specs whose supplies a corner name can't carry or no cell switches at
-set lowproject [copy_project lowproject]
-file copy [file join $cases corner-supply-tiny.corner] [file join $lowproject corners tt_025C_low.corner]
-file copy [file join $cases corner-supply-between.corner] [file join $lowproject corners tt_025C_odd.corner]
+# a copy with a spec that does not read, two specs that both give tt_025C_1v20 and a spec
+# whose contents give another name than its own
+set badproject [copy_project badproject corner-bad-key.corner corner-bad-key \
+    tt_025C_1v20.corner tt_025C_1v20 corner-name-mismatch.corner tt_080C_1v80]
+
+# a copy with specs whose supplies a corner name can't carry or no cell switches at, and one
+# at 24.5 C named as the shipped corner
+set lowproject [copy_project lowproject corner-supply-tiny.corner tt_025C_low \
+    corner-supply-between.corner tt_025C_odd corner-temperature-fraction.corner tt_025C_1v80]
 
 # every session ends at once under the stand-in, so a refusal that does not hold costs
 # no simulation
@@ -93,20 +97,38 @@ test whet-corners-newline {the listing ends with a newline} -body {
 
 test whet-corners-duplicate {the listing marks a spec's shipped supply} -body {
     lassign [whet $project corners] code out err
-    list $code $err [lsearch -all -inline -regexp [split $out \n] {^\s+tt_025C_1v[48]0 +tt }]
-} -result {0 {} {{  tt_025C_1v40   tt 25 C 1.40 V} {  tt_025C_1v80   tt 25 C 1.80 V, duplicate of sky130_fd_sc_hd__tt_025C_1v80.lib}}}
+    list $code $err [lsearch -all -inline -regexp [split $out \n] {^\s+tt_100C_1v[48]0 +tt }]
+} -result {0 {} {{  tt_100C_1v40   tt 100 C 1.40 V} {  tt_100C_1v80   tt 100 C 1.80 V, duplicate of sky130_fd_sc_hd__tt_100C_1v80.lib}}}
+
+test whet-corners-duplicate-rule {at tt, 1.80 V and 25 C is marked as shipped, 1.79 V at 25 C and 1.80 V at 26 C are not} -body {
+    lassign [whet $project corners] code out err
+    list $code $err [lsearch -all -inline -regexp [split $out \n] {^\s+tt_02[56]C_1v(79|80) +tt }]
+} -result {0 {} {{  tt_025C_1v79   tt 25 C 1.79 V} {  tt_025C_1v80   tt 25 C 1.80 V, duplicate of sky130_fd_sc_hd__tt_025C_1v80.lib} {  tt_026C_1v80   tt 26 C 1.80 V}}}
 
 # refusals before any run
 
 test whet-characterise-shipped {a spec holding a shipped corner is refused before any run} -body {
-    lassign [whet $project characterise tt_025C_mixed -jobs 1] code out err
+    lassign [whet $project characterise tt_100C -jobs 1] code out err
     list $code $out $err [file exists [file join $project build]]
-} -result {1 {} {whet: corner tt_025C_1v80 of spec tt_025C_mixed is shipped by the kit as sky130_fd_sc_hd__tt_025C_1v80.lib; use whet anchor for a shipped corner} 0}
+} -result {1 {} {whet: corner tt_100C_1v80 of spec tt_100C is shipped by the kit as sky130_fd_sc_hd__tt_100C_1v80.lib; use whet anchor for a shipped corner} 0}
 
 test whet-characterise-shipped-name {an expanded name that is shipped is refused as well} -body {
-    lassign [whet $project characterise tt_025C_1v80 -jobs 1] code out err
+    lassign [whet $project characterise tt_100C_1v80 -jobs 1] code out err
     list $code $out $err [file exists [file join $project build]]
-} -result {1 {} {whet: corner tt_025C_1v80 of spec tt_025C_mixed is shipped by the kit as sky130_fd_sc_hd__tt_025C_1v80.lib; use whet anchor for a shipped corner} 0}
+} -result {1 {} {whet: corner tt_100C_1v80 of spec tt_100C is shipped by the kit as sky130_fd_sc_hd__tt_100C_1v80.lib; use whet anchor for a shipped corner} 0}
+
+test whet-characterise-duplicate-rule {at tt, 1.80 V and 25 C is refused as shipped before any run, while 1.79 V at 25 C and 1.80 V at 26 C go on to their sessions} -body {
+    set shipped [whet $project characterise tt_025C_1v80 -cells inv_1 -jobs 1]
+    set built [file exists [file join $project build]]
+    set result [list $shipped $built]
+    foreach name {tt_025C_1v79 tt_026C_1v80} {
+        lassign [whet $project characterise $name -cells inv_1 -jobs 1] code out err
+        lappend result $code [lsearch -inline [lines $out] "stage runs *"] [lindex [lines $err] end]
+    }
+    set result
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {{1 {} {whet: corner tt_025C_1v80 of spec tt_025C_1v80 is shipped by the kit as sky130_fd_sc_hd__tt_025C_1v80.lib; use whet anchor for a shipped corner}} 0 3 {stage runs *} {whet: 1 cell missing from the libraries} 3 {stage runs *} {whet: 1 cell missing from the libraries}}
 
 test whet-anchor-new {anchor refuses a corner the kit does not ship} -body {
     whet $root anchor sf_025C_1v80 -jobs 1
@@ -214,6 +236,11 @@ test whet-characterise-low-supply {a spec with a supply of 1 mV or between two 1
         [file exists [file join $lowproject build]]
 } -match glob -result {{1 {} {whet: */corners/tt_025C_low.corner:3: key supplies: 0.001 is below 0.09 V, *}} {1 {} {whet: */corners/tt_025C_odd.corner:3: key supplies: 1.805 is not a whole number of 10 mV, *}} 0}
 
+test whet-characterise-temperature-fraction {a spec at 24.5 C named as the shipped corner is refused for its temperature before any run, naming file and line} -body {
+    list [whet $lowproject characterise tt_025C_1v80 -cells inv_1 -jobs 1] \
+        [file exists [file join $lowproject build]]
+} -match glob -result {{1 {} {whet: */corners/tt_025C_1v80.corner:2: key temperature: 24.5 is not a whole number of degrees C, so a corner name (025C) can't carry it exactly}} 0}
+
 # bad specs
 
 test whet-corners-bad {the listing shows every spec, a bad one with its error, and then fails} -body {
@@ -221,14 +248,14 @@ test whet-corners-bad {the listing shows every spec, a bad one with its error, a
     set headings [lsearch -all -inline -regexp [lines $out] {^spec }]
     list $code [lsearch -all -inline -glob $headings "* is bad: *"] \
         [llength [lsearch -all -inline -glob $headings "* (plain)"]] $err
-} -match glob -result {1 {{spec corner-bad-key is bad: *corner-bad-key.corner:3: unknown key voltage *} {spec tt_025C is bad: corner tt_025C_1v20 comes from both *corners/tt_025C.corner and *corners/tt_025C_1v20.corner} {spec tt_025C_1v20 is bad: corner tt_025C_1v20 comes from both *corners/tt_025C.corner and *corners/tt_025C_1v20.corner}} 5 {whet: bad corner specs: corner-bad-key, tt_025C, tt_025C_1v20}}
+} -match glob -result {1 {{spec corner-bad-key is bad: *corner-bad-key.corner:3: unknown key voltage *} {spec tt_025C is bad: corner tt_025C_1v20 comes from both *corners/tt_025C.corner and *corners/tt_025C_1v20.corner} {spec tt_025C_1v20 is bad: corner tt_025C_1v20 comes from both *corners/tt_025C.corner and *corners/tt_025C_1v20.corner} {spec tt_080C_1v80 is bad: */corners/tt_080C_1v80.corner: its contents (ss, 100 C, 1.50 V) give the name ss_100C_1v50, not tt_080C_1v80}} 5 {whet: bad corner specs: corner-bad-key, tt_025C, tt_025C_1v20, tt_080C_1v80}}
 
 test whet-characterise-beside-bad {a good spec is characterised beside bad ones, with one notice} -body {
     lassign [whet $badproject characterise sf_025C_1v80 -cells inv_1 -jobs 1] code out err
     list [lindex [lines $err] 0] [llength [lsearch -all [lines $err] "*corner-bad-key*"]] \
         [lsearch -inline [lines $out] "stage runs *"] \
         [file exists [file join $badproject build runs sf_025C_1v80 plain sky130_fd_sc_hd__inv_1]]
-} -match glob -result {{whet: corner specs corner-bad-key, tt_025C, tt_025C_1v20 are bad and skipped (whet corners shows why)} 1 {stage runs *} 1}
+} -match glob -result {{whet: corner specs corner-bad-key, tt_025C, tt_025C_1v20, tt_080C_1v80 are bad and skipped (whet corners shows why)} 1 {stage runs *} 1}
 
 test whet-characterise-bad-itself {asking for a bad spec or its corner fails with the spec's error} -body {
     list [whet $badproject characterise corner-bad-key -jobs 1] \
@@ -236,10 +263,16 @@ test whet-characterise-bad-itself {asking for a bad spec or its corner fails wit
         [whet $badproject characterise tt_025C -jobs 1]
 } -match glob -result {{1 {} {whet: *corner-bad-key.corner:3: unknown key voltage *}} {1 {} {whet: corner tt_025C_1v20 comes from both *tt_025C.corner and *tt_025C_1v20.corner}} {1 {} {whet: corner tt_025C_1v20 comes from both *tt_025C.corner and *tt_025C_1v20.corner}}}
 
+test whet-characterise-misnamed {a spec whose name does not match its contents is refused naming both, before any run} -body {
+    list [whet $badproject characterise tt_080C_1v80 -cells inv_1 -jobs 1] \
+        [file exists [file join $badproject build runs tt_080C_1v80]] \
+        [file exists [file join $badproject build runs ss_100C_1v50]]
+} -match glob -result {{1 {} {whet: */corners/tt_080C_1v80.corner: its contents (ss, 100 C, 1.50 V) give the name ss_100C_1v50, not tt_080C_1v80}} 0 0}
+
 # announcements and the exit code of a characterisation; every session fails under the stand-in
 
 test whet-characterise-extrapolation {an extrapolation is announced before the first run} -body {
-    lassign [whet $project characterise tt_150C -cells inv_1 -jobs 1] code out err
+    lassign [whet $project characterise tt_150C_1v80 -cells inv_1 -jobs 1] code out err
     set out [lines $out]
     set announced [lsearch -all $out "corner tt_150C_1v80: temperature 150 C is outside the kit's range, an extrapolation"]
     list $announced [expr {[lindex $announced 0] < [lsearch $out "session *"]}]

@@ -55,7 +55,11 @@ proc corner::read {path} {
                 if {[llength $words] != 1 || ![spec::is_number $value]} {
                     error "$path:$number: key temperature: \"$value\" is not a plain number of degrees C"
                 }
-                dict set spec temperature [spec::number $value]
+                set degrees [corner::steps [spec::number $value] 1]
+                if {$degrees eq ""} {
+                    error "$path:$number: key temperature: $value is not a whole number of degrees C, so a corner name (025C) can't carry it exactly"
+                }
+                dict set spec temperature $degrees
             }
             supplies {
                 set supplies {}
@@ -73,9 +77,7 @@ proc corner::read {path} {
                     if {$supply > $highest_supply + 1e-9} {
                         error "$path:$number: key supplies: $word is above $highest_supply V, the highest supply that a corner name (1v80) carries"
                     }
-
-                    # a corner name carries whole 10 mV, and floating point puts 1.80 V slightly off 180 hundredths
-                    if {abs($supply * 100 - round($supply * 100)) > 1e-6} {
+                    if {[corner::steps $supply 100] eq ""} {
                         error "$path:$number: key supplies: $word is not a whole number of 10 mV, so a corner name (1v80) can't carry it exactly"
                     }
                     lappend supplies $supply
@@ -102,7 +104,7 @@ proc corner::read {path} {
         error "$path: missing key [join $missing {, }] (the spec ends on line $last)"
     }
 
-    # two supplies that round to one name would write one set of files
+    # two supplies that give one name would write one set of files
     set names [dict create]
     foreach supply [dict get $spec supplies] word $written {
         set name [corner::name [dict get $spec process] [dict get $spec temperature] $supply]
@@ -111,25 +113,56 @@ proc corner::read {path} {
         }
         dict set names $name $word
     }
+
+    # the file is named for its contents, so a name never runs another corner
+    set process [dict get $spec process]
+    set temperature [dict get $spec temperature]
+    set supplies [dict get $spec supplies]
+    if {[llength $supplies] == 1} {
+        set name [corner::name $process $temperature [lindex $supplies 0]]
+    } else {
+        set name [corner::name $process $temperature]
+    }
+    if {$name ne [dict get $spec spec]} {
+        set volts [lmap supply $supplies {format %.2f $supply}]
+        if {[llength $volts] > 1} {
+            set volts "[join [lrange $volts 0 end-1] {, }] and [lindex $volts end]"
+        }
+        error "$path: its contents ($process, $temperature C, $volts V) give the name $name, not [dict get $spec spec]"
+    }
     return $spec
 }
 
-# kit style (ss_n40C_1v28), with p for a fractional temperature's point
-proc corner::name {process temperature supply} {
-    set milli [expr {round(abs($temperature) * 1000)}]
-    set whole [expr {$milli / 1000}]
-    if {$temperature < 0 && $milli > 0} {
-        set text n[format %02d $whole]
-    } else {
-        set text [format %03d $whole]
+# a value in whole steps (1 for degrees, 100 for 10 mV), or nothing when it lies between two or
+# is infinite. Floating point puts 1.80 V slightly off 180 hundredths, hence the allowance.
+proc corner::steps {value scale} {
+    set scaled [expr {$value * $scale}]
+    if {[catch {expr {round($scaled)}} steps] || abs($scaled - $steps) > 1e-6} {
+        return ""
     }
-    if {$milli % 1000} {
-        append text p[string trimright [format %03d [expr {$milli % 1000}]] 0]
+    return $steps
+}
+
+# kit style (ss_n40C_1v28), or without a supply the name of a spec of several (ss_n40C)
+proc corner::name {process temperature {supply ""}} {
+    set degrees [corner::steps $temperature 1]
+    if {$degrees eq ""} {
+        error "corner name: temperature $temperature C is not a whole number of degrees"
+    }
+    if {$degrees < 0} {
+        set name ${process}_n[format %02d [expr {-$degrees}]]C
+    } else {
+        set name ${process}_[format %03d $degrees]C
+    }
+    if {$supply eq ""} {
+        return $name
     }
 
-    set centi [expr {round($supply * 100)}]
-    set volts [expr {$centi / 100}]v[format %02d [expr {$centi % 100}]]
-    return ${process}_${text}C_$volts
+    set centi [corner::steps $supply 100]
+    if {$centi eq ""} {
+        error "corner name: supply $supply V is not a whole number of 10 mV"
+    }
+    return ${name}_[expr {$centi / 100}]v[format %02d [expr {$centi % 100}]]
 }
 
 proc corner::expand {spec bounds} {
@@ -187,26 +220,16 @@ proc corner::shipped {libdir} {
     return [dict values $corners]
 }
 
-# compare in whole millidegrees and microvolts, so that exactly 10 mV or 0.5 C still counts
+# equal in whole degrees and whole 10 mV, the resolution of a corner name
 proc corner::duplicate {corner shipped} {
-    set best ""
-    set closest ""
     foreach candidate $shipped {
-        if {[dict get $candidate process] ne [dict get $corner process]} {
-            continue
-        }
-        set heat [expr {abs(round([dict get $candidate temperature] * 1000) - round([dict get $corner temperature] * 1000))}]
-        set volts [expr {abs(round([dict get $candidate supply] * 1e6) - round([dict get $corner supply] * 1e6))}]
-        if {$heat > 500 || $volts > 10000} {
-            continue
-        }
-        set distance [expr {$heat / 500.0 + $volts / 10000.0}]
-        if {$closest eq "" || $distance < $closest} {
-            set closest $distance
-            set best [dict get $candidate file]
+        if {[dict get $candidate process] eq [dict get $corner process]
+                && round([dict get $candidate temperature]) == round([dict get $corner temperature])
+                && round([dict get $candidate supply] * 100) == round([dict get $corner supply] * 100)} {
+            return [dict get $candidate file]
         }
     }
-    return $best
+    return ""
 }
 
 # a bad spec carries its error, so the good ones still run
@@ -230,18 +253,16 @@ proc corner::specs {dir} {
         lappend paths $path
     }
 
-    # both sides of a clash are bad, since either would overwrite the other's library
+    # both sides of a clash are bad, since either would overwrite the other's library. A spec is
+    # named for its contents, so only a spec of several supplies and the spec of one of its
+    # corners alone can clash.
     set clashes {}
     dict for {name indices} $owners {
         if {[llength $indices] < 2} {
             continue
         }
         set from [lmap index $indices {lindex $paths $index}]
-        if {[llength $from] == 2} {
-            lappend clashes $indices "corner $name comes from both [join $from { and }]"
-        } else {
-            lappend clashes $indices "corner $name comes from [join [lrange $from 0 end-1] {, }] and [lindex $from end]"
-        }
+        lappend clashes $indices "corner $name comes from both [join $from { and }]"
     }
 
     # a spec named as another spec's corner would make a corner name mean two runs
