@@ -363,14 +363,28 @@ test effort-check-reff {an R_eff past its bound misses} -body {
     dict get $result misses
 } -match glob -result {{reff inv_a at h = 16: * MISS: past the R_eff bound}}
 
-test effort-check-left-out {a cell left out must be listed by name} -body {
+test effort-check-left-out {a cell left out must be listed by cell, corner and view} -body {
     set data [synthetic]
     dict set data left_out nand3_x [dict create text "3 unseen points past 5% or 2 ps"]
     set path [written $data]
-    set unlisted [check::effort [effort_file::read $path] [bounds] {{miss:cell:other x}} [library_of]]
-    set listed [check::effort [effort_file::read $path] [bounds] {{miss:cell:nand3_x {3 unseen points}}} [library_of]]
-    list [dict get $unlisted misses] [llength [dict get $listed misses]]
-} -result {{{left out nand3_x and not listed on signoff/pending as miss:cell:nand3_x: 3 unseen points past 5% or 2 ps}} 0}
+    set misses {}
+    foreach key {miss:cell:other/tt_025C_1v80/plain miss:cell:nand3_x miss:cell:nand3_x/sf_025C_1v80/plain
+            miss:cell:nand3_x/tt_025C_1v80/extracted miss:cell:nand3_x/tt_025C_1v80/plain} {
+        lappend misses [llength [dict get [check::effort [effort_file::read $path] [bounds] [list [list $key x]] [library_of]] misses]]
+    }
+    list [dict get [check::effort [effort_file::read $path] [bounds] {} [library_of]] misses] $misses
+} -result {{{left out nand3_x and not listed on signoff/pending as miss:cell:nand3_x/tt_025C_1v80/plain: 3 unseen points past 5% or 2 ps}} {1 1 1 1 0}}
+
+test effort-check-no-view {an effort file without its view fails} -body {
+    set path [written [synthetic]]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {"view"\s*:\s*"plain",} $text {}]
+    close $channel
+    effort_file::read $path
+} -returnCodes error -match glob -result {effort file * has no view}
 
 test effort-check-stale {a Liberty capacitance that differs from the file's fails as stale} -body {
     set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} \

@@ -360,6 +360,7 @@ test effort-accuracy-nand3-g-rise {the g that nand3_1's rise into inv_4 implies 
 # inv_4's Liberty capacitance in place of the gate gave 100.0 ps, and inv_4 unloaded, at 8 fF or
 # at 1 pF, or four inv_1, gave 86.7 to 87.3 ps, so the gap lies in the gate load itself: the charge
 # a falling gate draws up to its 50% crossing is likely below half of its full-swing charge
+# figure: real-gate-stage
 test effort-accuracy-nand3-delay-fall {nand3_1 A to Y fall into inv_4 agrees with tau_fall (g h + p) within chain_pct, and not with the rise edge's p or a factor of 2 in p} -constraints listedMiss -body {
     if {$failure ne ""} {
         return $failure
@@ -367,6 +368,7 @@ test effort-accuracy-nand3-delay-fall {nand3_1 A to Y fall into inv_4 agrees wit
     nand_delays fall rise
 } -result {within outside outside outside}
 
+# figure: real-gate-stage
 test effort-accuracy-nand3-g-fall {the g that nand3_1's fall into inv_4 implies agrees with the file's, and not with the rise edge's or a factor of 2} -constraints listedMiss -body {
     if {$failure ne ""} {
         return $failure

@@ -549,6 +549,7 @@ test transfer-hand-margins {NM_L and NM_H of inv_1 lie under the bounds that the
 
 # the first gate levels tried, around the middle of the supply at half-supply drains, lie near
 # the hvt pfet's threshold, where the fitted alpha_p of 5 shows that the law does not hold
+# figure: hand-calculation
 test transfer-hand-vm-threshold {V_M of inv_1 is within 100 mV of the hand calculation fitted at gate levels 0.7, 0.9 and 1.1 V} -constraints listedMiss -body {
     set near [hand_vm $currents 0.9 {0.7 0.9 1.1} 1.8]
     expr {abs([dict get $first inv_1 1v80 A.Y.negative_unate 0 vm] - [dict get $near vm]) <= $handbound}

@@ -378,7 +378,28 @@ test whet-check-left-out {a cell left out and not on the pending list fails, wit
     list $code [lindex [lines $err] 0] [lindex [lines $err] end]
 } -cleanup {
     file delete -force [file join $project build]
-} -result {1 {miss: left out inv_c and not listed on signoff/pending as miss:cell:inv_c: 6 unseen points past the unseen-h bound of 5% or 2 ps} {whet: check sf_025C_1v80: 1 of 28 figures miss their bounds or stand unlisted}}
+} -result {1 {miss: left out inv_c and not listed on signoff/pending as miss:cell:inv_c/sf_025C_1v80/plain: 6 unseen points past the unseen-h bound of 5% or 2 ps} {whet: check sf_025C_1v80: 1 of 28 figures miss their bounds or stand unlisted}}
+
+test whet-check-left-out-listed {a cell left out passes when listed by cell, corner and view, and not by cell alone} -setup {
+    set list [file join $project signoff pending]
+    file copy -force $list $list.kept
+} -body {
+    set data [synthetic]
+    dict set data left_out inv_c [dict create text "6 unseen points past the unseen-h bound of 5% or 2 ps"]
+    effort_file_of $data sf_025C_1v80 release
+    set codes {}
+    foreach key {miss:cell:inv_c miss:cell:inv_c/sf_025C_1v80/plain} {
+        file copy -force $list.kept $list
+        set channel [open $list a]
+        puts $channel [flow::row $key "6 unseen points past 5% or 2 ps"]
+        close $channel
+        lappend codes [lindex [whet $project check sf_025C_1v80] 0]
+    }
+    set codes
+} -cleanup {
+    file rename -force $list.kept $list
+    file delete -force [file join $project build]
+} -result {1 0}
 
 test whet-check-no-library {an effort file without its library fails, naming the library} -body {
     effort_file_of [synthetic] sf_025C_1v80 release

@@ -1,4 +1,57 @@
-namespace eval check {}
+namespace eval check {
+    # The figures a test case can measure. The accuracy checks are a gate's own figures, each
+    # built by signoff, by whet check (a judge of each cell or of the corner) or not yet, with the
+    # words a pending row could name it by and its build rows. The rest measure no gate: a stage
+    # into a real gate, a hand calculation from a reference document, a stage outside its fit's
+    # h range and a refused release.
+    variable figures {
+        kit-median {gate 1 built signoff words {kit-median median reference kit-reference} build {}}
+        arcs {gate 1 built signoff words {arcs arc} build {}}
+        unseen-stage {gate 1 built {whet check} judge {cell check::unseen}
+            words {unseen unseen-h unseen-point unseen-points unseen-stage unseen-stages} build {build:effort:unseen}}
+        noise-margins {gate 1 built {whet check} judge {cell check::transfer}
+            words {noise-margins noise-margin noise margins nm} build {build:transfer:noise-margins}}
+        reff {gate 1 built {whet check} judge {cell check::reff} words {reff r-eff effective-resistance} build {build:effort:reff}}
+        pin-capacitance {gate 1 built {whet check} judge {cell check::pins}
+            words {pin-capacitance pin-capacitances pin-cap pins} build {build:effort:pin-capacitance}}
+        ring {gate 1 built {whet check} judge {corner check::ring} words {ring rings ring-oscillator oscillator} build {build:effort:ring}}
+        chain {gate 1 built no words {chain chains effort-chain effort-chains} build {build:effort:chains}}
+        timed-path {gate 1 built no words {timed-path timed-paths path paths path-delay path-delays opensta sta}
+            build {build:path:opensta}}
+        real-gate-stage {gate 0}
+        hand-calculation {gate 0}
+        extrapolated-stage {gate 0}
+        release {gate 0}
+    }
+}
+
+proc check::figures {} {
+    variable figures
+    return $figures
+}
+
+# the judges of SCOPE (cell or corner), in the order of the list
+proc check::judges {scope} {
+    variable figures
+    set judges {}
+    dict for {name figure} $figures {
+        if {[dict exists $figure judge] && [lindex [dict get $figure judge] 0] eq $scope} {
+            lappend judges [lindex [dict get $figure judge] 1]
+        }
+    }
+    return $judges
+}
+
+# a judge takes its arguments by name from VALUES, and returns the whole result or, if it takes
+# none, its own part of it
+proc check::judge {judge values} {
+    set arguments [info args $judge]
+    set part [$judge {*}[lmap name $arguments {dict get $values $name}]]
+    if {"result" in $arguments} {
+        return $part
+    }
+    return [check::merge [dict get $values result] $part]
+}
 
 proc check::field {data label args} {
     if {![dict exists $data {*}$args]} {
@@ -24,15 +77,17 @@ proc check::effort {data bounds rows liberty} {
 
     # each cell
     dict for {cellname cell} [dict get $data cells] {
-        set result [check::merge $result [check::unseen $cellname $cell $family $bounds]]
-        set result [check::transfer $cellname $cell $bounds $result]
-        set result [check::reff $cellname $cell $family $bounds $result]
-        set result [check::pins $cellname $cell $liberty $bounds $result]
+        foreach judge [check::judges cell] {
+            set result [check::judge $judge [dict create cellname $cellname cell $cell family $family \
+                bounds $bounds liberty $liberty result $result]]
+        }
     }
 
     # corner-wide figures
     set result [check::worst $result]
-    set result [check::ring $data $bounds $result]
+    foreach judge [check::judges corner] {
+        set result [check::judge $judge [dict create data $data bounds $bounds result $result]]
+    }
     set result [check::left_out $data $rows $result]
     return [dict remove $result unseen]
 }
@@ -270,10 +325,11 @@ proc check::left_out {data rows result} {
     set listed [lmap row $rows {lindex $row 0}]
     dict for {cellname entry} [dict get $data left_out] {
         set reason [dict get $entry reason]
-        if {"miss:cell:$cellname" in $listed} {
+        set key [pending::cell_key $cellname [dict get $data corner] [dict get $data view]]
+        if {$key in $listed} {
             dict lappend result lines "left out $cellname, listed on signoff/pending: $reason"
         } else {
-            set line "left out $cellname and not listed on signoff/pending as miss:cell:$cellname: $reason"
+            set line "left out $cellname and not listed on signoff/pending as $key: $reason"
             dict lappend result lines $line
             dict lappend result misses $line
         }

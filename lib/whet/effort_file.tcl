@@ -273,7 +273,7 @@ proc effort_file::read {path} {
     if {[dict get $data format] ne "whet logical effort $version"} {
         error "effort file $path has format '[dict get $data format]', expected 'whet logical effort $version'"
     }
-    foreach key {corner run bounds fo4 inverter ring cells left_out worst_unseen} {
+    foreach key {corner run view bounds fo4 inverter ring cells left_out worst_unseen} {
         if {![dict exists $data $key]} {
             error "effort file $path has no $key"
         }

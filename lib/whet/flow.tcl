@@ -55,7 +55,7 @@ proc flow::stages {run} {
     }
     return [dict create written $written removed [dict get $run removed] misses $misses \
         effort_misses [dict get $effort misses] failures $failures tables [dict get $run tables] \
-        configuration [flow::configuration [dict get $run mode] [dict get $run view]]]
+        configuration [flow::configuration [dict get $run mode] [dict get $run view]] view [dict get $run view]]
 }
 
 proc flow::timed {name start} {
