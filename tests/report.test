@@ -69,6 +69,34 @@ test report-ngspice {errors against the greatest of ngspice_ps, by kind and outp
         [figures $summary inverter] [figures $summary nand_nor] [report::furthest $summary]
 } -result {{{inverter cell_fall 10} {inverter cell_rise -5} {inverter rise_transition 0} {nand_nor fall_transition -20} {aoi_mux cell_fall 30} {xor_adder cell_rise -2}} {3 5 10 0} {1 20 20 -20} aoi_mux}
 
+# sources that hold some classes: the kit rows inv_1 +4%, inv_2 -8% and nor2_4 +15%, the ngspice
+# items inv_1 103 on 100 and nor2_4 88 on 100 (its fastest state 80 is not the reference), beside an
+# xnor2_1 item of sf_025C_1v80 that is not counted
+
+test report-kit-partial {a kit source of two classes gives their figures and names the two it lacks} -body {
+    set summary [report::summary [report::kit [case report-kit-partial.csv] $cells] kit report-kit-partial.csv]
+    list [dict keys $summary] [figures $summary inverter] [figures $summary nand_nor] \
+        [report::lacking $summary] [report::furthest $summary]
+} -result {{inverter nand_nor} {2 6 8 -2} {1 15 15 15} {aoi_mux xor_adder} nand_nor}
+
+test report-ngspice-partial {an ngspice source of two classes gives their figures and names the two it lacks} -body {
+    set summary [report::summary [report::ngspice [case report-signoff-partial.json] tt_025C_1v80 $cells] \
+        ngspice report-signoff-partial.json]
+    list [dict keys $summary] [figures $summary inverter] [figures $summary nand_nor] \
+        [report::lacking $summary] [report::furthest $summary]
+} -result {{inverter nand_nor} {1 3 3 3} {1 12 12 -12} {aoi_mux xor_adder} nand_nor}
+
+# the block's line on the classes that ERRORS lack
+proc lacking_line {errors} {
+    lsearch -all -inline [split [report::block title [report::summary $errors test -]] \n] "no entry *"
+}
+
+test report-block-lacking {the block names one lacking class or several on one line, and none when every class is there} -body {
+    list [lacking_line {{inverter cell_rise 1} {nand_nor cell_rise 2} {aoi_mux cell_rise 3}}] \
+        [lacking_line {{aoi_mux cell_rise 3}}] \
+        [lacking_line {{inverter cell_rise 1} {nand_nor cell_rise 2} {aoi_mux cell_rise 3} {xor_adder cell_rise 4}}]
+} -result {{{no entry for class xor_adder in this source}} {{no entry for classes inverter, nand_nor, xor_adder in this source}} {}}
+
 # the furthest class
 
 proc furthest_of {errors} {
@@ -85,6 +113,11 @@ test report-furthest-tie {a tie goes to the class that comes first in the cell t
     list [furthest_of {{inverter cell_rise 1} {nand_nor cell_rise 4} {aoi_mux cell_rise -4} {xor_adder cell_rise 2}}] \
         [furthest_of {{inverter cell_rise 1} {nand_nor cell_rise -4} {aoi_mux cell_rise 4} {xor_adder cell_rise 2}}]
 } -result {nand_nor nand_nor}
+
+test report-furthest-partial {among the classes a source holds, the larger median |error| is furthest either way round} -body {
+    list [furthest_of {{inverter cell_rise 3} {xor_adder cell_rise -7}}] \
+        [furthest_of {{inverter cell_rise -7} {xor_adder cell_rise 3}}]
+} -result {xor_adder inverter}
 
 # inputs that must fail
 
@@ -117,9 +150,13 @@ test report-kit-negative {a value above a negative reference is a positive error
     lmap row [report::kit [case report-kit-negative.csv] $cells] {lreplace $row 2 2 [format %.2f [lindex $row 2]]}
 } -result {{inverter cell_rise 10.00} {inverter cell_fall 21.95}}
 
-test report-kit-class {a class without a row fails, naming the class and the source} -body {
-    report::summary [report::kit [case report-kit-class.csv] $cells] kit report-kit-class.csv
-} -returnCodes error -result {class xor_adder has no entry in the kit source (report-kit-class.csv)}
+test report-kit-class {a class without a row is left out of the summary} -body {
+    dict keys [report::summary [report::kit [case report-kit-class.csv] $cells] kit report-kit-class.csv]
+} -result {inverter nand_nor aoi_mux}
+
+test report-kit-empty {a source without a row of any class fails, naming the source} -body {
+    report::summary [report::kit [case report-kit-empty.csv] $cells] kit report-kit-empty.csv
+} -returnCodes error -result {no class has an entry in the kit source (report-kit-empty.csv)}
 
 test report-kit-missing {a missing CSV fails, naming it} -body {
     report::kit [case report-kit-none.csv] $cells
@@ -191,7 +228,7 @@ proc slurp {path} {
 
 set project [file join $scratch project]
 file mkdir $project
-foreach folder {bin lib cells spec} {
+foreach folder {bin lib cells spec corners} {
     file copy [file join $root $folder] [file join $project $folder]
 }
 
@@ -230,10 +267,29 @@ test report-command-anchor-csv {at a shipped corner the reference CSV is needed}
 
 test report-command-release {a new corner reads hd_corners' report.json alone, and only its own corner's items} -body {
     signoff_files hd_corners report-signoff.json
-    whet $project report sf_025C_1v80
+    lassign [whet $project report sf_025C_1v80] code out err
+    set lines [split $out \n]
+    list $code $err [lindex $lines 0] [lsearch -all -inline -regexp $lines {^(kit|ngspice|no entry|furthest|\S+ +count)}]
 } -cleanup {
     file delete -force [file join $project build]
-} -match glob -result {1 {} {whet: class nand_nor has no entry in the ngspice source (*/build/signoff/hd_corners/report.json)}}
+} -result {0 {} {report sf_025C_1v80: release corner, view plain, signoff configuration hd_corners} {{ngspice: 100 (table - slowest state) / |slowest state| in %, from build/signoff/hd_corners/report.json} {inverter   count 1, |error| median 100.00%, p90 100.00%, signed median +100.00%} {no entry for classes nand_nor, aoi_mux, xor_adder in this source} {furthest: inverter, |error| median 100.00%}}}
+
+test report-command-partial {at a corner whose sources hold two classes, both blocks give those two and name the two lacking} -body {
+    signoff_files hd_anchor report-signoff-partial.json report-kit-partial.csv
+    lassign [whet $project report tt_025C_1v80] code out err
+    set lines [split $out \n]
+    list $code $err [lsearch -all -inline -regexp $lines {^(no entry|furthest|\S+ +count)}] \
+        [lsort -unique [lmap line [lsearch -all -inline -regexp $lines {^\S+ +(cell|rise|fall)_}] {lindex $line 0}]]
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {0 {} {{inverter   count 2, |error| median 6.00%, p90 8.00%, signed median -2.00%} {nand_nor   count 1, |error| median 15.00%, p90 15.00%, signed median +15.00%} {no entry for classes aoi_mux, xor_adder in this source} {furthest: nand_nor, |error| median 15.00%} {inverter   count 1, |error| median 3.00%, p90 3.00%, signed median +3.00%} {nand_nor   count 1, |error| median 12.00%, p90 12.00%, signed median -12.00%} {no entry for classes aoi_mux, xor_adder in this source} {furthest: nand_nor, |error| median 12.00%}} {inverter nand_nor}}
+
+test report-command-empty {a reference CSV without a row of any class fails with nothing printed} -body {
+    signoff_files hd_anchor report-signoff-partial.json report-kit-empty.csv
+    whet $project report tt_025C_1v80
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {1 {} {whet: no class has an entry in the kit source (*/build/signoff/hd_anchor/models/reference.tt_025C_1v80.csv)}}
 
 test report-command-no-corner {a report.json without an item of the corner fails} -body {
     signoff_files hd_corners report-signoff.json
@@ -249,6 +305,20 @@ test report-command-nothing-printed {a failure in the second source prints nothi
 } -cleanup {
     file delete -force [file join $project build]
 } -result {1 {}}
+
+test report-command-unknown {a name that no spec gives and the kit does not ship is refused as no corner} -body {
+    signoff_files hd_corners report-signoff.json
+    whet $project report nokit_corner
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {1 {} {whet: no corner nokit_corner in */corners (specs *sf_025C_1v80, *tt_025C, *; corners *sf_025C_1v80, *tt_025C_1v50, tt_025C_1v20, *)}}
+
+test report-command-spec {a spec name is refused, naming its corners} -body {
+    signoff_files hd_corners report-signoff.json
+    whet $project report tt_025C
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {1 {} {whet: whet report takes a corner, and tt_025C is a spec of the corners tt_025C_1v50, tt_025C_1v20}}
 
 test report-command-view {-view extracted reads hd_extracted} -body {
     whet $project report tt_025C_1v80 -view extracted

@@ -144,6 +144,37 @@ test whet-characterise-jobs-two {a job count of 2 is taken, and the run goes on 
     file delete -force [file join $project build]
 } -result {3 0 {whet: 1 cell missing from the libraries}}
 
+test whet-characterise-jobs-huge {a job count past 2147483647 is refused with its own message before any run} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 99999999999999999999] code out err
+    list $code $out $err [file exists [file join $project build]]
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {1 {} {whet: -jobs takes at most 2147483647 workers, got '99999999999999999999' (leave -jobs out for the core count)} 0}
+
+test whet-characterise-jobs-limit {a job count of 2147483647 is taken and 2147483648 is refused} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 2147483648] code out err
+    set refused [list $code $out $err [file exists [file join $project build]]]
+    lassign [whet $project characterise sf_025C_1v80 -cells inv_1 -jobs 2147483647] code out err
+    list $refused $code [llength [lsearch -all [lines $err] "whet: -jobs *"]] [lindex [lines $err] end]
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {{1 {} {whet: -jobs takes at most 2147483647 workers, got '2147483648' (leave -jobs out for the core count)} 0} 3 0 {whet: 1 cell missing from the libraries}}
+
+test whet-characterise-cells-other-library {a cell of another library is refused as typed, before any run} -body {
+    lassign [whet $project characterise sf_025C_1v80 -cells sky130_fd_sc_hdll__inv_1 -jobs 1] code out err
+    list $code $out $err [file exists [file join $project build]]
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {1 {} {whet: -cells names sky130_fd_sc_hdll__inv_1, a cell of sky130_fd_sc_hdll, and whet characterises sky130_fd_sc_hd cells only} 0}
+
+test whet-characterise-cells-unknown {a cell that is not in the table is refused as typed, in either spelling, before any run} -body {
+    list [whet $project characterise sf_025C_1v80 -cells inv_1,inv_3 -jobs 1] \
+        [whet $project anchor tt_025C_1v80 -cells sky130_fd_sc_hd__inv_3 -jobs 1] \
+        [file exists [file join $project build]]
+} -cleanup {
+    file delete -force [file join $project build]
+} -result {{1 {} {whet: -cells names inv_3, which is not in cells/sky130_fd_sc_hd.cells}} {1 {} {whet: -cells names sky130_fd_sc_hd__inv_3, which is not in cells/sky130_fd_sc_hd.cells}} 0}
+
 test whet-characterise-cells-empty {an empty cell list is refused, not taken as the whole table} -body {
     set result {}
     foreach list {"" "," " , "} {
@@ -207,6 +238,28 @@ test whet-unknown-subcommand {an unknown subcommand is refused with the usage} -
     lassign [whet $root frobnicate] code out err
     list $code $out [lindex [split $err \n] 0] [lindex [split $err \n] 1]
 } -result {1 {} {whet: unknown subcommand frobnicate} {usage: whet corners}}
+
+test whet-bare {whet alone prints the usage on standard error and exits 2} -body {
+    lassign [whet $root] code out err
+    list $code $out [lindex [lines $err] 0] [llength [lines $err]]
+} -result {2 {} {usage: whet corners} 6}
+
+test whet-help {help, -h and --help print the usage on standard output and exit 0} -body {
+    lmap word {help -h --help} {
+        lassign [whet $root $word] code out err
+        list $code [lindex [lines $out] 0] [llength [lines $out]] $err
+    }
+} -result [lrepeat 3 {0 {usage: whet corners} 6 {}}]
+
+test whet-corners-extra {a word after whet corners is refused with the usage} -body {
+    lassign [whet $root corners extra] code out err
+    list $code $out [lindex [lines $err] 0] [lindex [lines $err] 1]
+} -result {1 {} {whet: whet corners takes no arguments, got: extra} {usage: whet corners}}
+
+test whet-pending-extra {a word after whet pending is refused with the usage} -body {
+    lassign [whet $root pending extra words] code out err
+    list $code $out [lindex [lines $err] 0] [lindex [lines $err] 1]
+} -result {1 {} {whet: whet pending takes no arguments, got: extra words} {usage: whet corners}}
 
 test whet-characterise-low-supply {a spec with a supply of 1 mV or between two 10 mV steps is refused before any run, naming file and line} -body {
     list [whet $lowproject characterise tt_025C_low -cells inv_1 -jobs 1] \
@@ -361,6 +414,18 @@ test whet-check-missing {a corner without an effort file fails, naming the file}
 test whet-check-anchor {a shipped corner is looked for under build/anchor} -body {
     whet $project check tt_025C_1v80
 } -match glob -result {1 {} {whet: effort file */build/anchor/effort/plain/tt_025C_1v80.json is missing}}
+
+test whet-check-spec-corner {a corner of a spec with two supplies is looked for under build} -body {
+    whet $project check tt_025C_1v20
+} -match glob -result {1 {} {whet: effort file */build/effort/plain/tt_025C_1v20.json is missing}}
+
+test whet-check-unknown {a name that no spec gives and the kit does not ship is refused as no corner} -body {
+    whet $project check nokit_corner
+} -match glob -result {1 {} {whet: no corner nokit_corner in */corners (specs *sf_025C_1v80, *tt_025C, *; corners *sf_025C_1v80, *tt_025C_1v50, tt_025C_1v20, *)}}
+
+test whet-check-spec {a spec name is refused, naming its corners} -body {
+    whet $project check tt_025C
+} -result {1 {} {whet: whet check takes a corner, and tt_025C is a spec of the corners tt_025C_1v50, tt_025C_1v20}}
 
 test whet-check-pass {every figure within its bound passes, each printed} -body {
     effort_file_of [synthetic] sf_025C_1v80 release

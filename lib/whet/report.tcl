@@ -202,7 +202,7 @@ proc report::p90 {values} {
     return [lindex $sorted [expr {(9 * [llength $sorted] + 9) / 10 - 1}]]
 }
 
-# figures and histograms per class
+# figures and histograms of each class that the source holds, in the cell table's order
 proc report::summary {errors source path} {
     variable kinds
     set summary [dict create]
@@ -214,7 +214,7 @@ proc report::summary {errors source path} {
             lindex $entry 2
         }]
         if {[llength $values] == 0} {
-            error "class $class has no entry in the $source source ($path)"
+            continue
         }
         set absolute [lmap value $values {expr {abs($value)}}]
         set histograms [dict create]
@@ -229,7 +229,20 @@ proc report::summary {errors source path} {
         dict set summary $class [dict create count [llength $values] median [report::median $absolute] \
             p90 [report::p90 $absolute] signed [report::median $values] histograms $histograms]
     }
+    if {[dict size $summary] == 0} {
+        error "no class has an entry in the $source source ($path)"
+    }
     return $summary
+}
+
+# classes of the cell table that SUMMARY lacks
+proc report::lacking {summary} {
+    lmap class [cell::classes] {
+        if {[dict exists $summary $class]} {
+            continue
+        }
+        set class
+    }
 }
 
 # largest median absolute error, the earlier class of the cell table's order on a tie
@@ -271,6 +284,12 @@ proc report::block {title summary} {
     dict for {class figures} $summary {
         lappend lines [format "%-10s count %d, |error| median %.2f%%, p90 %.2f%%, signed median %+.2f%%" \
             $class [dict get $figures count] [dict get $figures median] [dict get $figures p90] [dict get $figures signed]]
+    }
+    set lacking [report::lacking $summary]
+    if {[llength $lacking] == 1} {
+        lappend lines "no entry for class [lindex $lacking 0] in this source"
+    } elseif {[llength $lacking] > 1} {
+        lappend lines "no entry for classes [join $lacking {, }] in this source"
     }
     set furthest [report::furthest $summary]
     lappend lines [format "furthest: %s, |error| median %.2f%%" $furthest [dict get $summary $furthest median]]
