@@ -128,7 +128,7 @@ test whet-characterise-duplicate-rule {at tt, 1.80 V and 25 C is refused as ship
     set result
 } -cleanup {
     file delete -force [file join $project build]
-} -match glob -result {{1 {} {whet: corner tt_025C_1v80 of spec tt_025C_1v80 is shipped by the kit as sky130_fd_sc_hd__tt_025C_1v80.lib; use whet anchor for a shipped corner}} 0 3 {stage runs *} {whet: 1 cell missing from the libraries} 3 {stage runs *} {whet: 1 cell missing from the libraries}}
+} -match glob -result {{1 {} {whet: corner tt_025C_1v80 of spec tt_025C_1v80 is shipped by the kit as sky130_fd_sc_hd__tt_025C_1v80.lib; use whet anchor for a shipped corner}} 0 3 {stage runs *} {whet: 1 cell missing from the libraries and 1 corner without a library or an effort file} 3 {stage runs *} {whet: 1 cell missing from the libraries and 1 corner without a library or an effort file}}
 
 test whet-anchor-new {anchor refuses a corner the kit does not ship} -body {
     whet $root anchor sf_025C_1v80 -jobs 1
@@ -180,7 +180,7 @@ test whet-characterise-jobs-limit {a job count of 2147483647 is taken and 214748
     list $refused $code [llength [lsearch -all [lines $err] "whet: -jobs *"]] [lindex [lines $err] end]
 } -cleanup {
     file delete -force [file join $project build]
-} -result {{1 {} {whet: -jobs takes at most 2147483647 workers, got '2147483648' (leave -jobs out for the core count)} 0} 3 0 {whet: 1 cell missing from the libraries}}
+} -result {{1 {} {whet: -jobs takes at most 2147483647 workers, got '2147483648' (leave -jobs out for the core count)} 0} 3 0 {whet: 1 cell missing from the libraries and 1 corner without a library or an effort file}}
 
 test whet-characterise-cells-other-library {a cell of another library is refused as typed, before any run} -body {
     lassign [whet $project characterise sf_025C_1v80 -cells sky130_fd_sc_hdll__inv_1 -jobs 1] code out err
