@@ -5,7 +5,7 @@ lappend auto_path [file join $root lib]
 package require whet
 
 set cases [file join $root tests cases]
-set scratch [file join $root build work ac-[pid]]
+set scratch [file join [temporaryDirectory] ac-[pid]]
 file delete -force $scratch
 
 # sessions from the kit

@@ -4,6 +4,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require whet
 
+set scratch [file join [temporaryDirectory] accuracy-[pid]]
+file delete -force $scratch
+
 proc slurp {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -22,7 +25,7 @@ proc write {path text} {
 # sizing and at the end, and both blocks run in batch beside the grid pass; the values serve
 # the second simulation below
 proc first_passes {} {
-    global root
+    global root scratch
     set paths [kit::paths sky130_fd_sc_hd]
     set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
     set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
@@ -33,8 +36,7 @@ proc first_passes {} {
     if {![string match "*\n.end\n" $circuit]} {
         error "circuit does not end in .end"
     }
-    set work [file join $root build work accuracy-[pid]]
-    file delete -force $work
+    set work [file join $scratch first]
     set sizing [dict merge $session {pass sizing}]
     set ::accuracy [dict create session $session sizing [control::block $sizing] \
         sizingnames [control::expected $sizing] circuit $circuit paths $paths \
@@ -109,7 +111,7 @@ proc second_simulation {slew load} {
     set full [expr {$slew / 0.6}]
     set deck [string map [list {{MODELS}} [dict get $paths models] {{NETLIST}} [dict get $paths netlist] \
         {{LOAD}} $load {{EDGE_END}} [expr {100e-12 + $full}] {{STOP}} 3n] $template]
-    set folder [file join $root build work second-[pid]]
+    set folder [file join $::scratch second]
     write [file join $folder deck.sp] $deck
     file copy -force [dict get $paths spinit] [file join $folder .spiceinit]
     set text [exec sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder]
@@ -187,7 +189,7 @@ proc truth {name} {
     set session [deck::session $name [dict get $cells $name] [kit::pins [dict get $paths netlist] $name] \
         {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [table::grid]]
     set truth [dict merge $session {pass truth}]
-    set job [dict create name truth folder [file join $root build work truth-[pid] $name] \
+    set job [dict create name truth folder [file join $::scratch truth $name] \
         circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
         next [list apply {{truth state last} {
             if {$last eq ""} {
@@ -196,7 +198,7 @@ proc truth {name} {
             table::truth $truth [dict get $last values]
             return [list $state ""]
         }} $truth]]
-    set result [dict get [run::sessions [list $job] 1 [file join $root build work truth-[pid] cache]] truth]
+    set result [dict get [run::sessions [list $job] 1 [file join $::scratch truth cache]] truth]
     list [dict get $result status] [expr {[dict exists $result error] ? [dict get $result error] : ""}] \
         [dict get $result transients]
 }
@@ -232,7 +234,7 @@ proc one_point {cellname arcname side slew load {slope 2e4} {intercept 2e-11}} {
     }
     set axes [dict create 1v80 [dict create Y [dict create slews [list $slew] loads [list $load] slope $slope intercept $intercept]]]
     set pass [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list $arcname [list $state [list [list $slew $load]]]]]]]
-    set folder [file join $root build work history-[pid] $cellname-[incr ::points]]
+    set folder [file join $::scratch history $cellname-[incr ::points]]
     set job [dict create name $cellname folder [file join $folder whet] \
         circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
         next [list apply {{pass state last} {
@@ -262,7 +264,7 @@ proc batch_deck {template name values names} {
     set text [read $channel]
     close $channel
     set deck [string map [list {{MODELS}} [dict get $paths models] {{NETLIST}} [dict get $paths netlist] {*}$values] $text]
-    set folder [file join $root build work history-[pid] $name]
+    set folder [file join $::scratch history $name]
     write [file join $folder deck.sp] $deck
     file copy -force [dict get $paths spinit] [file join $folder .spiceinit]
     set output [exec sh -c {cd "$1" && exec ngspice -b deck.sp 2>&1} sh $folder]
@@ -350,7 +352,6 @@ test accuracy-window-spent {inv_1 at 200 fF with the same short window has not s
     one_point inv_1 A.Y.negative_unate {} 20e-12 200e-15 0 2e-12
 } -returnCodes error -match glob -result {*measure cell_fall:1v80:A.Y.negative_unate:0:0 failed*}
 
-file delete -force [file join $root build work accuracy-[pid]] [file join $root build work truth-[pid]] [file join $root build work history-[pid]] [file join $root build work second-[pid]]
 # xnor2_1's positive_unate group of A (B high, so Y follows A) at slew 86.6 ps and 9.72 fF, a
 # grid point of its table in the anchor library of a CI run (reports/test-figures.md), against a
 # batch deck written for the test
@@ -382,4 +383,5 @@ test accuracy-xnor2-apart {a swapped edge or the other sense's group lies more t
         [expr {abs([dict get $xnornegative cell_fall] - $fall) > 0.02 * $fall}]
 } -result {1 1 1}
 
+file delete -force $scratch
 cleanupTests

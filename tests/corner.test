@@ -6,7 +6,7 @@ package require whet
 
 set cases [file join $root tests cases]
 set bounds [spec::load [file join $root spec whet.spec]]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] whet-corner-[pid]]
+set scratch [file join [temporaryDirectory] corner-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 

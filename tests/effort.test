@@ -5,6 +5,10 @@ lappend auto_path [file join $root lib]
 package require whet
 source [file join $root tests cases effort-synthetic.tcl]
 
+set scratch [file join [temporaryDirectory] effort-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
 proc near {a b {tolerance 1e-9}} {
     expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-300)}
 }
@@ -297,7 +301,7 @@ proc library_of {} {
 }
 
 proc written {data} {
-    set path [file join [temporaryDirectory] effort-written.json]
+    set path [file join $::scratch written.json]
     effort_file::write $path $data
     return $path
 }
@@ -310,7 +314,7 @@ test effort-file-round {a written file reads back with its figures in ps and fF}
 } -result {tt_025C_1v80 12 8 50 2 fall inv_a}
 
 test effort-file-missing {a missing file fails} -body {
-    effort_file::read [file join [temporaryDirectory] nothing.json]
+    effort_file::read [file join $scratch nothing.json]
 } -returnCodes error -match glob -result {effort file * is missing}
 
 test effort-file-garbled {a cut file fails} -body {
@@ -325,7 +329,7 @@ test effort-file-garbled {a cut file fails} -body {
 } -returnCodes error -match glob -result {effort file * does not parse: *}
 
 test effort-file-part {a file without its cells fails} -body {
-    set path [file join [temporaryDirectory] effort-part.json]
+    set path [file join $scratch part.json]
     set channel [open $path w]
     puts $channel {{"format": "whet logical effort 2", "corner": "tt_025C_1v80"}}
     close $channel
@@ -447,7 +451,6 @@ test effort-check-empty {a file with no cell misses} -body {
     dict get [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]] misses
 } -result {{the effort file holds no cell}}
 
-file delete [file join [temporaryDirectory] effort-written.json] [file join [temporaryDirectory] effort-part.json]
 # the steps of the check and of the stage, each on its own
 
 test effort-check-steps {the check's steps each judge one kind of figure, and the whole check is their sum} -body {
@@ -474,7 +477,7 @@ test effort-check-judged {a judged line counts once and is a miss only when it f
 } -result {2 {{a within} {b MISS}} {{b MISS: past b}}}
 
 test effort-ready {a corner whose library lacks part of the family loses its old effort file, and the other is ready} -setup {
-    set build [file join [temporaryDirectory] effort-ready-[pid]]
+    set build [file join $scratch ready]
     set old [file join $build effort plain ss_100C_1v60.json]
     file mkdir [file dirname $old]
     close [open $old w]
@@ -521,4 +524,5 @@ test effort-check-senses {each group of a pin pair meets its own unseen points, 
         [catch {check::effort $data [bounds] {} [library_of]} message] $message
 } -result {34 {} 6 1 {effort file: an arc of inv_b has no timing_sense}}
 
+file delete -force $scratch
 cleanupTests

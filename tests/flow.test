@@ -5,7 +5,7 @@ lappend auto_path [file join $root lib]
 package require whet
 
 set cases [file join $root tests cases]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] whet-flow-[pid]]
+set scratch [file join [temporaryDirectory] flow-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 

@@ -6,7 +6,7 @@ package require whet
 
 set cases [file join $root tests cases]
 set fixtures [file join $root tests fixtures]
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] whet-kit-[pid]]
+set scratch [file join [temporaryDirectory] kit-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 

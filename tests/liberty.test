@@ -9,7 +9,7 @@ set fixtures [file join $root tests fixtures]
 source [file join $cases liberty-header.tcl]
 source [file join $cases liberty-library.tcl]
 
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] whet-liberty-[pid]]
+set scratch [file join [temporaryDirectory] liberty-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 

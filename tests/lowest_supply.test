@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root reports lowest-supply.tcl]
 
-set scratch [file join $root build work lowest-supply-[pid]]
+set scratch [file join [temporaryDirectory] lowest-supply-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 

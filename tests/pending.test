@@ -5,6 +5,8 @@ lappend auto_path [file join $root lib]
 package require whet
 
 set cases [file join $root tests cases]
+set scratch [file join [temporaryDirectory] pending-[pid]]
+file delete -force $scratch
 
 test pending-read {the project's list reads, and no row of it is an accuracy check} -body {
     set rows [pending::read [file join $root signoff pending]]
@@ -45,8 +47,7 @@ test pending-missing {a missing list fails} -body {
 } -returnCodes error -match glob -result {pending list * is missing}
 
 test pending-command {whet pending fails when an accuracy check stands on the list} -body {
-    set folder [file join $root build work pending]
-    file delete -force $folder
+    set folder [file join $scratch accuracy]
     file mkdir [file join $folder signoff]
     foreach part {bin lib spec cells corners} {
         file copy [file join $root $part] [file join $folder $part]
@@ -57,8 +58,7 @@ test pending-command {whet pending fails when an accuracy check stands on the li
 } -result {1 1}
 
 test pending-command-pattern {whet pending fails when a row names misses by pattern} -body {
-    set folder [file join $root build work pending]
-    file delete -force $folder
+    set folder [file join $scratch pattern]
     file mkdir [file join $folder signoff]
     foreach part {bin lib spec cells corners} {
         file copy [file join $root $part] [file join $folder $part]
@@ -68,4 +68,5 @@ test pending-command-pattern {whet pending fails when a row names misses by patt
         [string match "*names misses by pattern rather than by name: miss:case:\\*" $message]
 } -result {1 1}
 
+file delete -force $scratch
 cleanupTests

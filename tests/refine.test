@@ -4,6 +4,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require whet
 
+set scratch [file join [temporaryDirectory] refine-[pid]]
+file delete -force $scratch
+
 # a one-arc cell whose tables follow a formula; run::sessions is replaced by one that answers
 # each pass from the session it was asked for: the truth table by the function, the sizing
 # line with a largest load of 100 fF, and every listed point by the formula below
@@ -105,7 +108,7 @@ proc job {name session skip {settings {}}} {
 
 # the tables, the failures and the entries of a gather; a missed supply is named CELL/TAG
 proc gathered {jobs} {
-    set gathered [flow::gather [dict create jobs $jobs workers 1 build [file join $::root build work refine-[pid]]]]
+    set gathered [flow::gather [dict create jobs $jobs workers 1 build [file join $::scratch gather]]]
     set tables [dict create]
     set failed [dict create]
     dict for {cell table} [expr {[dict exists $gathered tables refine] ? [dict get $gathered tables refine] : {}}] {
@@ -219,7 +222,7 @@ test refine-warnings-order {kinds of unequal counts are ordered by count whichev
 } -result {{7 warnings: 5 of 'a', 2 of 'b'} {7 warnings: 5 of 'a', 2 of 'b'} {6 warnings: 3 of 'a', 3 of 'b'} {1 warning: 1 of 'a'} {}}
 
 test refine-warnings-times {the times file gives each session's warning count and its refinement points} -setup {
-    set build [file join $root build work refine-times-[pid]]
+    set build [file join $scratch times]
     file mkdir [file join $build times]
 } -body {
     set costs [list {*}[run::summary quiet@refine $quiet 0] {*}[run::summary noisy@refine $noisy 12]]
@@ -232,4 +235,5 @@ test refine-warnings-times {the times file gives each session's warning count an
     file delete -force $build
 } -match glob -output * -result [list "session\tquiet@refine\t1.5\t4\t1\t0\t0" "session\tnoisy@refine\t1.5\t4\t1\t7\t12"]
 
+file delete -force $scratch
 cleanupTests

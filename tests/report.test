@@ -6,7 +6,7 @@ package require whet
 
 set cases [file join $root tests cases]
 set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
-set scratch [file join $root build work report-[pid]]
+set scratch [file join [temporaryDirectory] report-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 

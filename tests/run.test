@@ -5,7 +5,7 @@ lappend auto_path [file join $root lib]
 package require whet
 
 set cases [file join $root tests cases]
-set scratch [file join $root build work run-[pid]]
+set scratch [file join [temporaryDirectory] run-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 set spinit [dict get [kit::paths sky130_fd_sc_hd] spinit]

@@ -5,7 +5,7 @@ lappend auto_path [file join $root lib]
 package require whet
 
 set cases [file join $root tests cases]
-set scratch [file join $root build work transfer-[pid]]
+set scratch [file join [temporaryDirectory] transfer-[pid]]
 file delete -force $scratch
 
 # synthetic curves at 1 mV steps

@@ -14,6 +14,8 @@ Run the tests:
 
     tclsh tests/all.tcl
 
+The runner runs as many test files at once as the machine has cores (`-jobs N` sets another count), the longest first. Each file runs in a tclsh of its own, with its own temporary folder under build/tests, which is also its HOME, and its output is printed whole when it ends. tcltest options such as `-constraints listedMiss`, `-file` and `-match` are passed on to every file. A file that exits with an error or without a totals line that parses counts as one failure, and the run fails when any case or file fails or nothing passes.
+
 ## Commands
 
 | command | action |
