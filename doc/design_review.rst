@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Row R3-1 comes from the review of the per-edge, per-sense and one-session change, made on the code of revision db1fc8b with small ngspice and signoff experiments, and row 29 is the history effect that the per-edge transients removed. Rows 30 to 39 come from a review of revision db1fc8b that read its code in full as an engineer who will carry it on and ran it with 34 bad inputs. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
+The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Row R3-1 comes from the review of the per-edge, per-sense and one-session change, made on the code of revision db1fc8b with small ngspice and signoff experiments, and row 29 is the history effect that the per-edge transients removed. Rows 30 to 39 come from a review of revision db1fc8b that read its code in full as an engineer who will carry it on and ran it with 34 bad inputs. Rows 40 to 51 are the twelve bad inputs, of 65 tried on revision e713144 with inv_1 alone, that gave no clear error or lost a result, and rows R4-1 to R4-4, R4-6, R4-7 and R4-10 to R4-13 are the third review's findings against the plan, clarified by a reading of the changed plan. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The architecture was reviewed before any design work, and the first eight rows b
      - A spec with supplies 1.60 and 1.80 wrote one library name for both, and the duplicate rule saw one supply.
      - medium
      - A spec expands into one corner per supply, named in the kit's style, and every file and check is keyed by the expanded name.
-     - tests/corner.test: corner-expand-multi, corner-duplicate-among-new. tests/whet.test: a spec with 1.40 and 1.80 V at tt, 25 C is refused naming sky130_fd_sc_hd__tt_025C_1v80.lib.
+     - tests/corner.test: corner-expand-multi, corner-duplicate-among-new. tests/whet.test: a spec with 1.40 and 1.80 V at tt, 100 C runs both corners (whet-characterise-shipped-name), and whet-characterise-duplicate-rule refuses tt at 1.80 V and 25 C naming sky130_fd_sc_hd__tt_025C_1v80.lib.
    * - 7
      - The cache key left out the files that the selected .lib section includes, so a changed model file left a stale entry.
      - medium
@@ -116,7 +116,7 @@ The architecture was reviewed before any design work, and the first eight rows b
      - One bad spec in corners/ stopped every command, ``whet corners`` too.
      - medium
      - A spec that can't be read, or that gives the same corner name as another (also where a spec is named as another spec's corner), is bad on every side. ``whet corners`` lists it with its error and exits 1, characterisation of a good spec goes on with a one-line notice, and asking for a bad spec fails with its error.
-     - tests/corner.test (corner-specs-clash, -clash-three, -name-clash, -bad, corner-find-beside-bad, -bad, -unknown-bad, -all-bad, corner-listing-bad), tests/whet.test (whet-corners-bad, whet-characterise-beside-bad, whet-characterise-bad-itself).
+     - tests/corner.test (corner-specs-clash, -name-clash, -bad, corner-find-beside-bad, -bad, -unknown-bad, -all-bad, corner-listing-bad), tests/whet.test (whet-corners-bad, whet-characterise-beside-bad, whet-characterise-bad-itself).
    * - 20
      - An extrapolated temperature was announced only after the simulations.
      - low
@@ -151,7 +151,7 @@ The architecture was reviewed before any design work, and the first eight rows b
      - signoff/pending carried pattern rows copied from the lock (miss:case:*, miss:cell:*, hd_extracted:liberty:*/present), which excuse every future miss in advance.
      - medium
      - The pattern rows are gone, and ``whet pending``, which CI runs, fails on a row whose key holds a pattern.
-     - tests/pending.test (pending-concrete, pending-patterns, pending-command-pattern).
+     - tests/pending.test (pending-pattern, pending-project, pending-command).
    * - 27
      - ngspice's warnings were not counted, so a corner whose models complain on every transient looked like any other.
      - low
@@ -185,7 +185,7 @@ The architecture was reviewed before any design work, and the first eight rows b
    * - 32
      - check::effort was 202 lines of six checks and effort::stage 143 lines of six steps, and spec/whet.spec was located in two places and loaded three times in one run.
      - low
-     - check::effort calls one procedure per check (check::unseen, check::transfer, check::reff, check::pins, check::ring, check::left_out), each adding its lines, count and misses. effort::stage calls effort::ready, ring::stage, effort::outcome and effort_file::write, and effort::corner is split into effort::works and effort::figure. The command loads the specification once and passes its bounds in the run.
+     - check::effort calls one procedure per check (check::unseen, check::transfer, check::reff, check::pins, check::ring, check::left_out), each adding its lines, count and misses, and since the third review takes them from the list of accuracy checks in check.tcl. effort::stage calls effort::ready, ring::stage, effort::outcome and effort_file::text, and effort::corner is split into effort::works and effort::figure. The command loads the specification once and passes its bounds in the run.
      - tests/effort.test (effort-check-steps: the steps' counts add up to the whole check's; effort-check-judged; effort-ready), tests/flow.test (flow-spec-once: a run with spec::load replaced by an error writes its libraries and effort stage; flow-spec-one-place: whet.spec is named only in bin/whet).
    * - 33
      - Two comments retold algorithms. The one above flow::next gave the order of a session's passes, and measure.tcl's gave the grammar of measure names, while the method gave neither.
@@ -206,7 +206,7 @@ The architecture was reviewed before any design work, and the first eight rows b
      - Two runs of one corner started together both simulated every pass into one run folder and one log, and the last rename won.
      - medium
      - Each run takes build/locks/SPEC.VIEW.lock for every spec it runs, made by a hard link to a file that already holds its process id, so no other run reads it empty, and releases it when it ends, also on an error. A lock held by a live process refuses the second run with the holder's process id, a lock whose process has ended is cleared with a line naming it, and a lock that holds no process id is refused, naming the file.
-     - tests/flow.test (flow-lock-held, flow-lock-stale, flow-lock-garbled, flow-lock-released).
+     - tests/flow.test (flow-lock-held, flow-lock-stale, flow-lock-garbled, flow-lock-released, and since the third review flow-lock-not-whet, flow-lock-other-host and flow-lock-written).
    * - 37
      - ``supplies 0.001`` was taken as tt_025C_0v00 and simulated, and its failure was blamed on the cell's function with a pending row offered. A supply between two 10 mV steps (1.805) was rounded into its name.
      - medium
@@ -220,5 +220,111 @@ The architecture was reviewed before any design work, and the first eight rows b
    * - 39
      - A cache entry that was removed was simulated again without a line of its own, and an interrupt ended the run with nothing printed.
      - low
-     - The cache appends every key it stores to build/cache/ledger, and a pass whose entry is absent but listed there prints one line before it is simulated again. A ledger line that is not a key, or a last line without its line end, fails the session that looks it up, naming the ledger and line. bin/whet begins with a shell header, so that run as bin/whet a shell starts tclsh on the same file as a child, passes SIGINT, SIGTERM and SIGHUP on to it, and prints one line and exits with the child's status when a signal ends it. ``tclsh bin/whet`` reads the header as a comment.
-     - tests/run.test (run-session-gone: one line for pass 2 of three, run-session-gone-never, run-session-ledger-garbled), tests/cache.test (cache-store-not-digest, cache-ledger-stored, -none, -read-on, -afresh, -seeded, -garbled, -garbled-again, -cut), tests/whet.test (whet-interrupt: SIGINT to the whet process, whet-interrupt-shell: SIGINT to the shell alone, each ending with the one line and status 130). A Ctrl-C typed at a terminal was tried once by hand, through a pseudo-terminal made by ``script -qfec``, and gave the same line and status 130.
+     - The cache appends every key it stores to a ledger, and a pass whose entry is absent but listed there prints one line before it is simulated again. A ledger line that is not a key, or a last line without its line end, fails the session that looks it up, naming the ledger and line (since the third review, the ledgers are one per writer and a garbled line stops the run, rows R4-2 and R4-11). bin/whet begins with a shell header, so that run as bin/whet a shell starts tclsh on the same file as a child, passes SIGINT, SIGTERM and SIGHUP on to it, and prints one line and exits with the child's status when a signal ends it. ``tclsh bin/whet`` reads the header as a comment.
+     - tests/run.test (run-session-gone: one line for pass 2 of three, run-session-gone-never, run-session-ledger-garbled), tests/cache.test (cache-store-not-digest, cache-ledger-stored, -none, -read-on, -begin, -seeded, -garbled, -garbled-every-look, -cut), tests/whet.test (whet-interrupt: SIGINT to the whet process, whet-interrupt-shell: SIGINT to the shell alone, each ending with the one line and status 130). A Ctrl-C typed at a terminal, through a pseudo-terminal made by ``script -qfec``, was tried once and gave the same line and status 130.
+
+   * - 40
+     - ``whet pending`` took any two words as a row, and took rows naming an accuracy check in the project's own keys (miss:case:kit-median, miss:case:unseen-points, miss:path:opensta, miss:effort:unseen) with exit 0.
+     - high
+     - Rows R4-1, R4-6 and R4-7.
+     - tests/pending.test (pending-forms, pending-accuracy-spellings, pending-command-accuracy).
+   * - 41
+     - A garbled line in build/cache/ledger was silent while every entry was present. With one entry also gone, the cell failed as a model miss (exit 3, a hd_corners:liberty row offered), and the run then deleted the good library of an earlier run.
+     - high
+     - Rows R4-2 and R4-11.
+     - tests/flow.test (flow-ledger-garbled: inv_1 run twice with every entry present, the second run refused with the ledger's line and the library's bytes unchanged), tests/whet.test (whet-ledger-garbled: status 1 before any session, the earlier library unchanged).
+   * - 42
+     - corners/tt_080C_1v80.corner holding ss, 100 C and 1.50 V ran without a word and wrote sky130_fd_sc_hd__ss_100C_1v50.lib.
+     - medium
+     - Row R4-3.
+     - tests/corner.test (corner-read-name-mismatch), tests/whet.test (whet-characterise-misnamed).
+   * - 43
+     - ``-jobs 99999999999999999999`` passed the option check, because ``scan %lld`` took it.
+     - low
+     - -jobs takes at most 2147483647 workers, refused past it with a message of its own before the kit stage.
+     - tests/whet.test (whet-characterise-jobs-huge, whet-characterise-jobs-limit: 2147483647 taken, 2147483648 refused).
+   * - 44
+     - ``whet`` with no arguments printed the usage and exited 0, and words after ``whet pending`` or ``whet corners`` were ignored.
+     - low
+     - ``whet`` alone prints the usage on standard error and exits 2, ``whet help`` prints it and exits 0, and a word after corners or pending is refused with the usage.
+     - tests/whet.test (whet-bare, whet-help, whet-corners-extra, whet-pending-extra).
+   * - 45
+     - ``whet check NAME`` and ``whet report NAME`` for a name that is no corner failed later, with a missing-file message.
+     - low
+     - A name that the kit does not ship goes through the same lookup as ``whet characterise``, which names the specs and corners there are, and a spec name is refused naming its corners.
+     - tests/whet.test (whet-check-unknown, whet-check-spec, whet-check-spec-corner), tests/report.test (report-command-unknown, report-command-spec).
+   * - 46
+     - ``-cells sky130_fd_sc_hdll__inv_1`` was named sky130_fd_sc_hd__sky130_fd_sc_hdll__inv_1 in its error.
+     - low
+     - Every word of -cells is checked against the cell table before any run, and a cell of another library or one the table lacks is refused naming the word as typed.
+     - tests/whet.test (whet-characterise-cells-other-library, whet-characterise-cells-unknown).
+   * - 47
+     - ``whet report`` on a corner whose library held some classes failed with "class X has no entry".
+     - low
+     - The report gives the classes that a source holds and names the classes of the cell table that it lacks; a source with no class at all still fails.
+     - tests/report.test (report-kit-partial, report-ngspice-partial, report-block-lacking, report-command-partial, report-kit-empty, report-command-empty).
+   * - 48
+     - A lock naming a live process that was no whet run refused every later run of its spec, and a run ended by a signal left its lock behind.
+     - medium
+     - A lock whose process is alive but runs no bin/whet by its /proc command line is cleared with a line, as an ended one is. bin/whet's shell removes the locks that name its child and this host when a signal ends the child.
+     - tests/flow.test (flow-lock-not-whet, flow-lock-held with a stand-in whose command line runs bin/whet, flow-whet-run), tests/whet.test (whet-lock-not-whet, whet-lock-held with a live bin/whet run, and the lock gone after whet-interrupt, whet-interrupt-shell, whet-terminate, whet-terminate-whet and whet-hangup).
+   * - 49
+     - SIGTERM printed the shell's own "Terminated" before the one line that the README promises.
+     - low
+     - The shell waits for its child with its own messages sent to /dev/null.
+     - tests/whet.test (whet-terminate, whet-terminate-whet: status 143 and the one line alone; whet-hangup: status 129).
+   * - 50
+     - A library that could not be written (a Liberty header unit that can't be read, a table check that fails) ended the run with status 3 and "0 cells missing", as if a cell had missed.
+     - medium
+     - A library or effort file that can't be written fails the run with status 1 and replaces no output, and the misses printed before it stay. A corner left without a library is counted as a corner, not as a cell.
+     - tests/flow.test (flow-library-unwritable, flow-effort-unwritable, flow-record-keeps-misses), tests/whet.test (whet-characterise-no-cell).
+   * - R4-1
+     - ``whet pending`` took any two words as a row, and only CONFIG:arcs, CONFIG:reference and check: keys failed, so CI's promise that an accuracy check on the list fails the run held for those keys alone.
+     - high
+     - Four key forms, anything else refused with its file and line; the accuracy checks listed once in lib/whet/check.tcl beside whet check's own, each marked built or not with the words a row could name it by; a miss:case row names a test file and cases that exist and run only as listed misses.
+     - tests/pending.test (pending-forms, pending-forms-message, pending-accuracy-spellings, pending-accuracy-every-word, pending-good, pending-cases, pending-cases-read, pending-project, pending-project-command).
+   * - R4-2
+     - A garbled ledger line with one entry gone failed the cell as a model miss, and the run then deleted the good library of an earlier run.
+     - high
+     - Every ledger is read whole when a pool of sessions starts, and a garbled line stops the run before any session. A fault of Whet's own files (ledger, cache entry that can't be written, run folder, ngspice that can't be started) stops every session, whose cached passes stay, and ends the run with status 1. The libraries and effort files are renamed into place only once every one is whole.
+     - tests/cache.test (cache-ledger-begin, cache-ledger-garbled, cache-ledger-garbled-code, cache-ledger-garbled-every-look, cache-ledger-cut), tests/run.test (run-session-ledger-garbled, run-session-no-folder, run-session-no-log, run-session-no-cache, run-session-fault-stops), tests/flow.test (flow-ledger-garbled, flow-effort-fault), tests/whet.test (whet-ledger-garbled).
+   * - R4-3
+     - A spec's file name and its contents could give two corner names.
+     - medium
+     - A spec's file name must be the corner name from its contents, PROCESS_TEMPC_SUPPLY, or PROCESS_TEMPC for a spec of several supplies, and a mismatch is refused naming both, after every check of the contents.
+     - tests/corner.test (corner-read-name-mismatch, corner-read-name-forms, corner-read-name-good, corner-read-name-after-content, corner-find-misnamed), tests/whet.test (whet-characterise-misnamed, whet-corners-bad).
+   * - R4-4
+     - tt at 1.79 V was refused as "shipped as ...tt_025C_1v80.lib", because the duplicate rule took 10 mV and 0.5 C as an inclusive tolerance.
+     - low
+     - A spec duplicates a shipped corner only when process, whole degrees and whole 10 mV are all equal.
+     - tests/corner.test (corner-duplicate-rule: 1.80 V at 25 C a duplicate, 1.79 V at 25 C and 1.80 V at 26 C new, corner-duplicate-steps, corner-duplicate-float), tests/whet.test (whet-corners-duplicate-rule, whet-characterise-duplicate-rule).
+   * - R4-6
+     - A first wording failed CI on any row naming an accuracy check, which would have failed build:effort:chains and build:path:opensta, parts not built yet, and a rule reading a row's words passed miss:case:effort-real-gate-fall, which names no check.
+     - high
+     - A build: row may name a check only while it is not built; a miss row may never name a gate's figure; each listedMiss case declares the figure it measures as ``# figure: NAME`` on the line above it, and a case declaring a gate's own figure, none or an unknown one is refused.
+     - tests/pending.test (pending-built: build:effort:unseen and the other built checks refused, build:effort:chains and build:path:opensta taken; pending-gate-figure, pending-undeclared, pending-unknown-figure, pending-checks).
+   * - R4-7
+     - The key of a cell left out of a library was written CONFIG:liberty:CELL/present, while signoff's item is NAME:liberty:CELL/CORNER/present, so the row that signoff matches would have been refused.
+     - high
+     - signoff's own forms NAME:liberty:CELL/CORNER/present and NAME:liberty:CORNER/present, NAME a configuration under signoff/; miss:cell:CELL/CORNER/VIEW for a cell left out of an effort file, also in ``whet check`` and in the row that the command offers.
+     - tests/pending.test (pending-good, pending-configurations, pending-cell-key), tests/effort.test (effort-check-left-out, effort-check-no-view), tests/whet.test (whet-check-left-out, whet-check-left-out-listed). signoff matches the liberty forms in CI's hd_anchor and hd_corners runs.
+   * - R4-10
+     - The lock lets the project's list drop and narrow rows but add none, so turning the review2 rows into new build: rows would fail signoff's lock check.
+     - medium
+     - review2-effort-keys is folded into the reason of build:effort:chains and its row dropped; review2-release-signoff keeps its row, whose test is written now as a listed miss.
+     - tests/release.test (release-pending-refused, figure release, run with -constraints listedMiss), and ``signoff lock`` in CI's signoff runs.
+   * - R4-11
+     - With build/cache on a file system that several machines share, appends to one ledger could interleave, and a lock's process id was judged against this host's process table.
+     - medium
+     - One ledger per writer, build/cache/ledger.d/HOST.PID, read as their union; every lock holds its process id and host, and a lock of another host is refused naming it and never cleared here.
+     - tests/cache.test (cache-ledger-union, cache-ledger-own, cache-ledger-not-seeded, cache-ledger-garbled-one-of-two), tests/whet.test (whet-ledger-garbled-one-of-two), tests/flow.test (flow-lock-other-host, flow-lock-written), tests/whet.test (whet-lock-other-host).
+   * - R4-12
+     - A kit-style name cannot say 24.5 C, so tt at 24.5 C and 1.80 V would be named tt_025C_1v80, the shipped name.
+     - low
+     - Temperatures are whole degrees and supplies whole 10 mV, the resolution of the name, refused otherwise with the spec's file and line.
+     - tests/corner.test (corner-read-temperature-fraction, corner-read-temperature-huge, corner-read-temperature-whole, corner-name-between), tests/whet.test (whet-characterise-temperature-fraction).
+   * - R4-13
+     - A signal after a corner's library was written and before its effort file left the two files from different runs.
+     - low
+     - Every output of a run is written beside its place first and renamed into place only once all are whole.
+     - tests/flow.test (flow-publish-signal, which applies tests/faults/signal_between_outputs.patch to a copy of lib/ so that the writer sends itself SIGTERM between a corner's library and its effort file, and finds the earlier pair; flow-publish-pair, flow-publish-unwritable, flow-publish-folder), tests/faults.test (faults-test-patches).

@@ -35,6 +35,10 @@ A pass is written to the session's standard input in the background while its ou
 
 Pass n is cached under the SHA-256 of the circuit, of blocks 1 to n, of every model file that the .lib section reads, of .spiceinit and of ngspice's version line. A run that was stopped resumes at the first pass without an entry, with one model load for the rest. Each entry begins with the SHA-256 of its own text. An entry without that line, with a digest that does not match, or that can't be read is announced with its session and pass, deleted and simulated again. A cell's folder keeps the deck, each pass's block (pass1.txt, ...) and the session's log.
 
+Each run appends the key of every entry it stores to a ledger of its own, build/cache/ledger.d/HOST.PID, because build/cache may be shared by runs on several machines, whose appends to one file could interleave. When a pool of sessions starts, every ledger is read whole, as their union, so that a pass whose entry is listed but absent is announced before it is simulated again, and a ledger line that is not a key, or a last line without its line end, stops the run before any session starts. A fault of Whet's own files or tools (a ledger, a cache entry that can't be written, a run folder, ngspice that can't be started) is no cell's miss: it stops every session of the pool, whose finished passes stay cached, and the run ends with status 1.
+
+The libraries and effort files of a run are made in memory. Once every one of them is whole, each is written beside its place (a hidden .NAME.part file) and then all are renamed into place, so a run that ends on the way by an error or a signal leaves the outputs of the run before it as they were, never a library of one run beside an effort file of another. tests/flow.test flow-publish-signal plants tests/faults/signal_between_outputs.patch, which sends the run SIGTERM between a corner's library and its effort file.
+
 ngspice's warnings are counted by kind, the kind being the warning's text with numbers and instance or model names replaced, and the count is printed with the session's cost and kept in build/times. The kit's spinit sets ``ng_nomodcheck``, so the BSIM4 parameter check is off, and inv_1 at ff and -40 C prints no warning. With the check on (tests/cases/run-spinit-modcheck), the kit's models print ``Eta0 = ... is negative`` once per analysis.
 
 Passes
@@ -268,7 +272,7 @@ Every side state of every timing group runs at h = 1, 2, 3, 4, 6 and 8 for the f
 
 The small-signal pass runs in the session's circuit, with every input source's DC value and AC magnitude set by ``alter``, every output's load capacitor set to 0, and its forcing source joined through the resistor of 1 Tohm (output free) or 1 milliohm (output forced). Each sweep has 180 equal steps from 0 to the supply, with ``ac lin 1`` at 1 MHz at each step, and C is -Im(I) / (2 pi f) of the swept source. Integrated by the trapezoid rule, it is the charge over swing of a quasi-static edge, which is the quantity that the Liberty capacitance measures by charge over swing.
 
-Four checks decide whether a cell stays in the effort file. Every input and output edge is predicted at the unseen h and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. Each figure of the DC transfer must agree with ngspice's own measure within 10 mV (section DC transfer). A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:NAME, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff, pin capacitance, noise margin comparison and ring prediction from the figures it holds and from the pin capacitances of the library as written (a file whose Liberty capacitance differs from the library's is stale and fails), prints each against its bound together with tau, p_inv, gamma, g and p, and names the worst unseen point. It fails when a figure of the file misses or a cell left out is not on signoff/pending by name. CI runs it at both corners. The figures of CI runs, and their ``whet check`` reports, are in reports/effort-figures.md.
+Four checks decide whether a cell stays in the effort file. Every input and output edge is predicted at the unseen h and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. Each figure of the DC transfer must agree with ngspice's own measure within 10 mV (section DC transfer). A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:CELL/CORNER/VIEW, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff, pin capacitance, noise margin comparison and ring prediction from the figures it holds and from the pin capacitances of the library as written (a file whose Liberty capacitance differs from the library's is stale and fails), prints each against its bound together with tau, p_inv, gamma, g and p, and names the worst unseen point. It fails when a figure of the file misses or a cell left out is not on signoff/pending by its row. CI runs it at both corners. The figures of CI runs, and their ``whet check`` reports, are in reports/effort-figures.md.
 
 The file keys every record by input, output, timing_sense, side state and output edge, because one input can reach two outputs (fa_2's CIN drives COUT and SUM) or one output by two paths (mux2i_1's S, depending on A0 and A1). Its keys carry their units (tau_rise_ps, cin_ff, reff_kohm), and it names its corner, its bounds, the command, the revision and the ngspice version that made it. A chain stage will name its cell, input, output and side state, and the prediction and the transistor-level deck of a chain will both use that path.
 
@@ -313,9 +317,33 @@ Each histogram has 22 bins. Bin k, for k from 0 to 19, holds the errors e with -
 
 Over the four kinds of a class together, the report gives the count, the median and the 90th percentile of the absolute error, and the median of the signed error. A median of an even count is the mean of the two middle values. The 90th percentile is the nearest rank, the ceil(0.9 n)-th smallest of the n values. The furthest class of a source is the one with the largest median absolute error, and a tie goes to the class that comes first in the order inverter, nand_nor, aoi_mux, xor_adder.
 
-The command fails, naming the file and line or the item, on a missing or unreadable file, a report.json without checks.arcs.items or without a delay or slew item of the corner, a CSV header other than cell,arc,timing_type,table,index,own_ps,kit_ps, a row of another column count, a number that does not read, an unknown table or item kind, a name that does not read as above, a cell that is not in the cell table, a reference value (kit_ps or the greatest ngspice value) of zero, and a class with no entry in a source.
+The command fails, naming the file and line or the item, on a missing or unreadable file, a report.json without checks.arcs.items or without a delay or slew item of the corner, a CSV header other than cell,arc,timing_type,table,index,own_ps,kit_ps, a row of another column count, a number that does not read, an unknown table or item kind, a name that does not read as above, a cell that is not in the cell table, a reference value (kit_ps or the greatest ngspice value) of zero, and a source with no entry of any class. A source that holds some classes only, as a run of a few cells gives, is reported for the classes it holds, and one line names the classes of the cell table that it lacks.
 
 Release
 -------
 
-There is no release target yet. A release must run ``whet check`` and ``signoff run`` with the locked limits on every cell, corner and view that it publishes, not only on the CI sample, and it may publish only on SIGNOFF PASS with an empty pending list.
+There is no release target yet. A release must run ``whet check`` and ``signoff run`` with the locked limits on every cell, corner and view that it publishes, not only on the CI sample, and it may publish only on SIGNOFF PASS with an empty pending list. tests/release.test release-pending-refused asks a release of a project whose pending list holds a row to be refused, and it stands as a listed miss (miss:case:review2-release-signoff) until the release is built.
+
+Pending list
+------------
+
+signoff/pending holds one row for every part of the specification that is not built yet and for every miss, each with its measured error. ``whet pending`` prints it and fails, naming the file and line, on any row whose key is not one of the forms below, on a pattern row, and on a row that names an accuracy check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - key
+     - row
+   * - build:AREA:ITEM
+     - a part not built yet, removed by the change that builds it
+   * - miss:case:NAME
+     - a listed miss; its reason names the test file under tests/ and every case, as (tests/FILE.test CASE and CASE), and each case must exist and run only under the listedMiss constraint
+   * - miss:cell:CELL/CORNER/VIEW
+     - a cell left out of an effort file, VIEW being plain or extracted
+   * - NAME:liberty:CELL/CORNER/present, NAME:liberty:CORNER/present
+     - signoff's own forms for a cell or corner left out of a library, NAME being a configuration signoff/NAME.toml
+
+The accuracy checks are listed once, in lib/whet/check.tcl beside the checks that ``whet check`` runs, each with who runs it, the words a row could name it by and its build rows: the kit median and the arcs (signoff), unseen h, the noise margins, R_eff, pin capacitance and the ring (``whet check``), and the chains and timed paths, which are not built yet. A row names a check when one of its words stands in the key as a whole hyphenated word, in any case and with underscores or dots read as hyphens. A miss row that names one fails, and so does a build: row of a check that is built (build:effort:unseen), because its part exists and its figures must pass. build:effort:chains and build:path:opensta are taken while those checks are not built.
+
+Every case that runs under listedMiss declares the figure it measures on the line above it, as ``# figure: NAME``, from the same list. The figures that are no gate's own are a stage into a real gate (real-gate-stage), a hand calculation from a reference document (hand-calculation), a stage outside the h range of its fit (extrapolated-stage) and a refused release (release). A listed miss that declares no figure, an unknown one or a gate's own (the kit median, an unseen point of an effort file, a committed chain or path) fails ``whet pending``, which CI runs last.

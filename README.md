@@ -25,15 +25,15 @@ The runner runs as many test files at once as the machine has cores (`-jobs N` s
 | `whet anchor CORNER [-cells LIST] [-view plain\|extracted] [-jobs N]` | the same at a corner the kit ships, written under build/anchor and never released |
 | `whet check CORNER [-view plain\|extracted]` | the project's own accuracy checks of the corner's effort file (unseen h, R_eff, second pin capacitance, noise margins against ngspice's own measures, the inv_1 rings), each figure printed against its bound in spec/whet.spec; fails on a miss or on a cell left out of the file that signoff/pending does not name |
 | `whet report CORNER [-view plain\|extracted]` | prints signoff's errors for the corner as histograms per cell class and table kind, against the kit's tables at a shipped corner and against signoff's own ngspice runs at every corner, with the median and 90th percentile of each class and the furthest class (doc/method.rst, section Error histograms) |
-| `whet pending` | prints signoff/pending and fails if an accuracy check or a pattern row stands on it |
+| `whet pending` | prints signoff/pending and fails, naming the file and line, on a row of none of the project's key forms, a pattern row, a row that names an accuracy check, and a listed miss whose test case is missing, runs outside the listedMiss constraint or declares no figure or a gate's own (doc/method.rst, section Pending list) |
 
-CORNER is a spec name from corners/ (every supply of the spec) or one expanded corner name. Cells are given by short or full name, and leaving `-cells` out runs the whole table in cells/sky130_fd_sc_hd.cells. An empty list and a cell named twice are refused. `-jobs` takes a count of one or more in decimal digits only (0x1, +1, 1.0 and a count with spaces are refused), and leaving it out uses the core count. The view of a new corner is its spec's view key, so `whet characterise` takes no `-view`. Each cell and corner spec has one live ngspice session on one thread, which loads the models once and takes every pass of that cell: its tables and, when the run holds the inverter family, its effort passes, with an inv_1 of its own that finds the FO4 slew. Only the inv_1 ring runs in a session of its own. Every timing point runs one transient per input edge, each from the DC operating point. A run that was stopped resumes at the first pass that is not in build/cache. build/cache/ledger lists every key the cache has stored, so a pass whose entry was stored and has since been removed gets a line of its own before it is simulated again. Run as `bin/whet`, a shell starts tclsh on the same file as a child and passes SIGINT, SIGTERM and SIGHUP on to it, and a run ended by a signal prints one line naming the signal and exits with the child's status (130 for SIGINT). `tclsh bin/whet` runs the same commands without that line. A spec whose corner equals a shipped one is refused with the name of the shipped file. A supply that a corner name can't carry exactly (not a whole number of 10 mV, or above 9.99 V) or that lies below 0.09 V, the lowest at which inv_1 switches at any process at -40, 25 or 125 C (reports/lowest-supply.md), is refused before any run with the spec's file and line. A temperature outside -40 to 125 C is announced as an extrapolation before the first run and noted in the library's comment. A spec in corners/ that can't be read, or that gives the same corner name as another, is skipped with a one-line notice, and asking for it fails with its error.
+CORNER is a spec name from corners/ (every supply of the spec) or one expanded corner name, and `whet check` and `whet report` take one corner, shipped or expanded from a spec, refusing any other name as `whet characterise` does. Cells are given by short or full name, and leaving `-cells` out runs the whole table in cells/sky130_fd_sc_hd.cells. An empty list, a cell named twice, a cell of another library and a cell that the table lacks are refused, naming the word as it was typed. `-jobs` takes a count from 1 to 2147483647 in decimal digits only (0x1, +1, 1.0 and a count with spaces are refused), and leaving it out uses the core count. `whet` alone prints the usage on standard error and exits 2, and `whet corners` and `whet pending` take no further words. The view of a new corner is its spec's view key, so `whet characterise` takes no `-view`. Each cell and corner spec has one live ngspice session on one thread, which loads the models once and takes every pass of that cell: its tables and, when the run holds the inverter family, its effort passes, with an inv_1 of its own that finds the FO4 slew. Only the inv_1 ring runs in a session of its own. Every timing point runs one transient per input edge, each from the DC operating point. A run that was stopped resumes at the first pass that is not in build/cache. Each run appends every key it stores to a ledger of its own, build/cache/ledger.d/HOST.PID, so that runs on several machines can share the cache, and reads all the ledgers whole when it starts. A pass whose entry was stored and has since been removed gets a line of its own before it is simulated again, and a ledger line that is not a key stops the run before any session, naming the ledger and line. Run as `bin/whet`, a shell starts tclsh on the same file as a child and passes SIGINT, SIGTERM and SIGHUP on to it, and a run ended by a signal prints one line naming the signal, releases the locks it held and exits with the child's status (130 for SIGINT, 143 for SIGTERM, 129 for SIGHUP). `tclsh bin/whet` runs the same commands without that line, and a lock it leaves is cleared by the next run. A spec's file name must be the corner name that its contents give, PROCESS_TEMPC_SUPPLY (sf_025C_1v80), or PROCESS_TEMPC for a spec of several supplies (tt_025C), and temperatures are whole degrees, so that a name always gives back its values. A spec whose corner equals a shipped one in process, temperature and supply is refused with the name of the shipped file, and tt at 1.79 V or at 26 C is a new corner. A supply that a corner name can't carry exactly (not a whole number of 10 mV, or above 9.99 V) or that lies below 0.09 V, the lowest at which inv_1 switches at any process at -40, 25 or 125 C (reports/lowest-supply.md), is refused before any run with the spec's file and line. A temperature outside -40 to 125 C is announced as an extrapolation before the first run and noted in the library's comment. A spec in corners/ that can't be read, or that gives the same corner name as another, is skipped with a one-line notice, and asking for it fails with its error.
 
 Once the libraries are written, a corner whose library holds the inverter family (inv_1, inv_2, inv_4, inv_6 and inv_8) gets its logical-effort file, build/effort/VIEW/CORNER.json (under build/anchor for `whet anchor`), with the run that made it. A session that fails in its effort passes keeps its cell in the library and leaves it out of the effort file. doc/method.rst describes the fits and checks.
 
-`whet characterise` and `whet anchor` exit 0 when every cell is written. A cell that misses is left out of its library, or of its effort file, the rest is written, each miss is printed on standard error with its error, and the command exits 3. A corner that writes no cell removes its old library, so that no stale file is judged. Any other failure exits 1.
+`whet characterise` and `whet anchor` exit 0 when every cell is written. A cell that misses is left out of its library, or of its effort file, the rest is written, each miss is printed on standard error with its error, and the command exits 3. A corner that writes no cell removes its old library, so that no stale file is judged. Any other failure exits 1. A fault of Whet's own files (the cache, its ledgers, a run folder, a lock) and a library or effort file that can't be written are never a cell's miss, and they end the run with status 1. Every library and effort file of a run is written beside its place and renamed into place only once all of them are whole, so a run that ends with status 1 or by a signal leaves the libraries and effort files of the run before it as they were.
 
-Before its first session a run makes every folder it writes (build/cache, build/runs/SPEC/VIEW, the library and effort folders, build/times and build/locks) and writes a file in each, and it stops with the name of the first that it can't write. Each run holds build/locks/SPEC.VIEW.lock, with its process id, for every corner spec it runs. A second run of the same spec and view is refused with the holder's process id, and a lock whose process has ended is cleared with a line that says so. A library or times file that can't be written at the end is reported after the misses, which are printed in full.
+Before its first session a run makes every folder it writes (build/cache, build/runs/SPEC/VIEW, the library and effort folders, build/times and build/locks) and writes a file in each, and it stops with the name of the first that it can't write. Each run holds build/locks/SPEC.VIEW.lock, with its process id and host, for every corner spec it runs. A second run of the same spec and view is refused with the holder's process id while the holder is a live whet run on this host. A lock whose process has ended, or whose process runs no bin/whet by its command line, is cleared with a line that says so, and a lock of another host is refused naming that host, because this host's process table can't judge it. A times file that can't be written fails the run after the misses, which are printed in full, and no output is replaced.
 
 ## Sign-off
 
