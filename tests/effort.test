@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require whet
 source [file join $root tests cases effort-synthetic.tcl]
+source [file join $root tests cases effort-fields.tcl]
 
 proc near {a b {tolerance 1e-9}} {
     expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-300)}
@@ -43,6 +44,11 @@ test effort-fit-negative {a delay below zero is refused} -body {
 test effort-fit-one-h {points at one h make no line} -body {
     effort::fit {{2 10e-12} {2 11e-12} {2 12e-12}}
 } -returnCodes error -result {effort fit points all lie at h = 2}
+
+test effort-fit-range {the fit's range is the least and greatest h of its own points, in any order} -body {
+    set fit [effort::fit {{11 60e-12} {1.5 20e-12} {2 24e-12}}]
+    list [dict get $fit h_min] [dict get $fit h_max]
+} -result {1.5 11}
 
 test effort-fit-largest-order {the largest residual is found in either order} -body {
     set points {{1 10} {2 12} {3 14} {4 17} {5 18}}
@@ -200,7 +206,8 @@ test effort-family-flat {a family whose delay does not grow with h fails} -body 
 # the unseen check
 
 proc unseen_arc {g p simulated} {
-    dict create input A output Y timing_sense negative_unate state 0 edge rise g $g p $p unseen [list [list 5 $simulated]]
+    dict create input A output Y timing_sense negative_unate state 0 edge rise g $g p $p fit {h_min 1 h_max 8} \
+        unseen [list [list 5 $simulated]]
 }
 
 test effort-unseen-percent {past 5% of a slow stage misses, just inside passes} -body {
@@ -228,6 +235,49 @@ test effort-unseen-edge-tau {each edge's prediction uses its own tau} -body {
     set point [lindex [effort::unseen [list $arc] {rise 20e-12 fall 10e-12} 5 2] 0]
     list [format %.1f [expr {[dict get $point predicted] * 1e12}]] [dict get $point pass]
 } -result {100.0 1}
+
+# a prediction and its range
+
+proc range_record {fit} {
+    dict create input A output Y timing_sense negative_unate edge fall g 2.0 p 3.0 fit $fit
+}
+
+test effort-predict-ends {h just inside each end of the range is a prediction, just past it an extrapolation} -body {
+    set record [range_record {h_min 1 h_max 8}]
+    lmap h {0.999 1 1.001 7.999 8 8.001} {
+        dict get [effort::predict $record {rise 20e-12 fall 10e-12} $h] extrapolation
+    }
+} -result {1 0 0 0 0 1}
+
+test effort-predict-figure {the prediction is tau of the record's own edge times (g h + p), printed with the range past which it extrapolates} -body {
+    # 10 ps x (2 x 11 + 3) = 250 ps, where the rise edge's tau would give 500 ps
+    set record [range_record {h_min 1 h_max 8}]
+    set past [effort::predict $record {rise 20e-12 fall 10e-12} 11]
+    set inside [effort::predict $record {rise 20e-12 fall 10e-12} 1.5]
+    list [effort::predicted $past] [effort::predicted $inside]
+} -result {{predicted 250.00 ps (extrapolation, fit h = 1 to 8)} {predicted 60.00 ps}}
+
+test effort-predict-order {a range whose h_min lies below its h_max is taken, the other order refused} -body {
+    set taken [effort::predict [range_record {h_min 1 h_max 8}] {rise 20e-12 fall 10e-12} 4]
+    list [dict get $taken h_min] [dict get $taken h_max] \
+        [catch {effort::predict [range_record {h_min 8 h_max 1}] {rise 20e-12 fall 10e-12} 4} message] $message
+} -result {1 8 1 {the fit of the fall record of A to Y negative_unate has h_min 8 above h_max 1}}
+
+test effort-predict-no-range {a record without its range is refused} -body {
+    list [catch {effort::predict [dict remove [range_record {}] fit] {rise 20e-12 fall 10e-12} 4} message] $message \
+        [catch {effort::predict [range_record {h_min 1}] {rise 20e-12 fall 10e-12} 4} message] $message
+} -result {1 {the fall record of A to Y negative_unate has no fit range} 1 {the fit of the fall record of A to Y negative_unate has no h_max}}
+
+test effort-predict-garbled {a range that is not a number is refused} -body {
+    effort::predict [range_record {h_min abc h_max 8}] {rise 20e-12 fall 10e-12} 4
+} -returnCodes error -result {the fit of the fall record of A to Y negative_unate has h_min 'abc', not a finite number}
+
+test effort-reason-extrapolation {an unseen point past its record's range is named as an extrapolation in the reason} -body {
+    set arc [unseen_arc 2.0 0.0 80e-12]
+    dict set arc fit {h_min 1 h_max 4}
+    set figure [dict create unseen [effort::unseen [list $arc] {rise 10e-12 fall 10e-12} 5 2] transfer {} pins {}]
+    effort::reason $figure [dict create unseen_stage_pct 5 unseen_stage_ps 2]
+} -result {1 unseen points past the unseen-h bound of 5% or 2 ps, worst A to Y negative_unate, side state 0, rise at h = 5: predicted 100.00 ps (extrapolation, fit h = 1 to 4), simulated 80.00 ps, shift 20.00 ps against 4.00 ps}
 
 test effort-worst-order {the point using most of its bound is the worst in either order} -body {
     set a [dict create name a shift 1e-12 bound 2e-12]
@@ -309,6 +359,181 @@ test effort-file-round {a written file reads back with its figures in ps and fF}
         [dict get [lindex [dict get $data cells inv_a arcs] 1] edge] [dict get $data worst_unseen cell]
 } -result {tt_025C_1v80 12 8 50 2 fall inv_a}
 
+# the leaves of a JSON text by path, each with its kind (number, string, boolean, null, or empty
+# for an empty object or array), its value as written and the keys and indices that reach it
+
+proc json_leaves {text} {
+    set position 0
+    set leaves [dict create]
+    json_value $text position {} leaves
+    if {![regexp -start $position {\A\s*\Z} $text]} {
+        error "JSON text goes on past character $position"
+    }
+    return $leaves
+}
+
+# the submatches of a pattern at the position, which moves past it, or 0 where it does not match
+proc json_match {text positionVar pattern} {
+    upvar 1 $positionVar position
+    set found [regexp -start $position -inline -indices "\\A\\s*(?:$pattern)" $text]
+    if {[llength $found] == 0} {
+        return 0
+    }
+    set position [expr {[lindex $found 0 1] + 1}]
+    return [list 1 {*}[lmap pair [lrange $found 1 end] {string range $text {*}$pair}]]
+}
+
+proc json_value {text positionVar steps leavesVar} {
+    upvar 1 $positionVar position $leavesVar leaves
+    set name [join [lmap step $steps {lindex $step 1}] .]
+
+    # objects and arrays
+    lassign [json_match $text position {([\{\[])}] matched bracket
+    if {$matched} {
+        set close [expr {$bracket eq "\{" ? "\\\}" : "\\\]"}]
+        set count 0
+        while {![lindex [json_match $text position $close] 0]} {
+            if {$count > 0 && ![lindex [json_match $text position ,] 0]} {
+                error "JSON text has no comma at character $position"
+            }
+            if {$bracket eq "\{"} {
+                lassign [json_match $text position {"([^"\\]*)"\s*:}] matched key
+                if {!$matched} {
+                    error "JSON text has no key at character $position"
+                }
+                set step [list key $key]
+            } else {
+                set step [list index $count]
+            }
+            json_value $text position [list {*}$steps $step] leaves
+            incr count
+        }
+        if {$count == 0} {
+            dict set leaves $name [dict create kind empty value {} steps $steps]
+        }
+        return
+    }
+
+    # single values
+    foreach {kind pattern} {string {"((?:[^"\\]|\\.)*)"} literal {(true|false|null)} number {(-?[0-9][-+.eE0-9]*)}} {
+        lassign [json_match $text position $pattern] matched value
+        if {$matched} {
+            if {$kind eq "literal"} {
+                set kind [expr {$value eq "null" ? "null" : "boolean"}]
+            }
+            dict set leaves $name [dict create kind $kind value $value steps $steps]
+            return
+        }
+    }
+    error "JSON text has no value at character $position"
+}
+
+test effort-json-leaves {the leaves of a JSON text are found with their kinds, an empty object among them} -body {
+    set leaves [json_leaves {{"a": [1.5, "x y", true], "b": {"c": null, "d": {}}, "e": -2e-3}}]
+    dict map {name leaf} $leaves {list [dict get $leaf kind] [dict get $leaf value]}
+} -result {a.0 {number 1.5} a.1 {string {x y}} a.2 {boolean true} b.c {null null} b.d {empty {}} e {number -2e-3}}
+
+test effort-json-leaves-garbled {a JSON text cut short is refused} -body {
+    json_leaves {{"a": [1.5, "x"}}
+} -returnCodes error -result {JSON text has no comma at character 15}
+
+# what the reader gives at the steps of a leaf
+proc reached {data steps} {
+    foreach step $steps {
+        lassign $step kind name
+        if {$kind eq "key"} {
+            set data [dict get $data $name]
+        } else {
+            set data [lindex $data $name]
+        }
+    }
+    return $data
+}
+
+# every leaf of a written file against the table, each wrong one named
+proc field_errors {path} {
+    set channel [open $path]
+    set leaves [json_leaves [read $channel]]
+    close $channel
+    set data [effort_file::read $path]
+    set errors {}
+    set names {}
+    foreach {name kind value} [fields_expected] {
+        lappend names $name
+        if {![dict exists $leaves $name]} {
+            lappend errors "$name is not in the file"
+            continue
+        }
+        set leaf [dict get $leaves $name]
+        if {[catch {reached $data [dict get $leaf steps]} read]} {
+            lappend errors "$name does not read back: $read"
+            continue
+        }
+        set written [dict get $leaf kind]
+        switch -- $kind {
+            number {set right [expr {$written eq "number" && $read == $value}]}
+            string - boolean - empty {set right [expr {$written eq $kind && $read eq $value}]}
+            version {set right [expr {$written eq "string" && $read eq [run::version]}]}
+            utc {set right [expr {$written eq "string" && [regexp {^\d{4}-\d\d-\d\d \d\d:\d\d$} $read]}]}
+            default {error "the table gives $name the kind $kind"}
+        }
+        if {!$right} {
+            lappend errors "$name reads back as $written '$read', the table gives $kind '$value'"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        lappend errors "the table names a leaf twice"
+    }
+    foreach name [dict keys $leaves] {
+        if {$name ni $names} {
+            lappend errors "$name is in the file but not in the table"
+        }
+    }
+    return $errors
+}
+
+test effort-file-every-field {every leaf of a written file reads back in the file's units as the table gives it, and the file holds no leaf the table lacks} -body {
+    field_errors [written [fields_data]]
+} -result {}
+
+test effort-file-leaves-named {a leaf that the table does not list and one that the file lacks are both named} -body {
+    set data [fields_data]
+    dict set data cells inv_a pins A states {4.924e-15 2.3e-15}
+    dict set data cells nand2_a pins B states {3.207e-15}
+    field_errors [written $data]
+} -result {{cells.nand2_a.pins.B.ac_by_side_state_ff.1 is not in the file} {cells.inv_a.pins.A.ac_by_side_state_ff.1 is in the file but not in the table}}
+
+proc garbled {pattern replacement {after {}}} {
+    set channel [open [written [synthetic]]]
+    set text [read $channel]
+    close $channel
+    set start [expr {$after eq "" ? 0 : [string first $after $text]}]
+    if {![regsub -start $start $pattern $text $replacement text]} {
+        error "$pattern is not in the file"
+    }
+    set path [file join [temporaryDirectory] effort-garbled.json]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test effort-file-old-format {a file of the format before the fit ranges is refused by its format line} -body {
+    effort_file::read [garbled {logical effort 3} {logical effort 2}]
+} -returnCodes error -match glob -result {effort file * has format 'whet logical effort 2', expected 'whet logical effort 3'}
+
+test effort-file-range-missing {an arc record's fit without its h_max is refused} -body {
+    effort_file::read [garbled {\s*"h_max"\s*: [^,]*,} {} {"cells"}]
+} -returnCodes error -match glob -result {effort file *: the fit of arc record 0 of inv_a has no h_max}
+
+test effort-file-range-garbled {an arc record's fit whose h_min is not a number is refused} -body {
+    effort_file::read [garbled {"h_min"(\s*): [^,]*,} {"h_min"\1: "one",} {"cells"}]
+} -returnCodes error -match glob -result {effort file *: the fit of arc record 0 of inv_a has h_min 'one', not a finite number}
+
+test effort-file-range-reversed {the inverter's fall fit whose h_min lies above its h_max is refused} -body {
+    effort_file::read [garbled {"h_min"(\s*): [^,]*,} {"h_min"\1: 9,} {"fit_fall"}]
+} -returnCodes error -match glob -result {effort file *: the inverter's fit_fall has h_min 9 above h_max 8}
+
 test effort-file-missing {a missing file fails} -body {
     effort_file::read [file join [temporaryDirectory] nothing.json]
 } -returnCodes error -match glob -result {effort file * is missing}
@@ -327,7 +552,7 @@ test effort-file-garbled {a cut file fails} -body {
 test effort-file-part {a file without its cells fails} -body {
     set path [file join [temporaryDirectory] effort-part.json]
     set channel [open $path w]
-    puts $channel {{"format": "whet logical effort 2", "corner": "tt_025C_1v80"}}
+    puts $channel {{"format": "whet logical effort 3", "corner": "tt_025C_1v80"}}
     close $channel
     effort_file::read $path
 } -returnCodes error -match glob -result {effort file * has no run}
@@ -348,6 +573,19 @@ test effort-check-unseen {an unseen point shifted past its bound misses and is n
     set result [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
     lindex [dict get $result misses] 0
 } -match glob -result {unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5: predicted * MISS: past the unseen-h bound}
+
+test effort-check-extrapolation {an unseen point past its record's range is printed as an extrapolation, one inside it is not} -body {
+    set data [synthetic]
+    set arcs [dict get $data cells inv_b arcs]
+    set arc [lindex $arcs 0]
+    dict set arc fit h_max 4
+    lset arcs 0 $arc
+    dict set data cells inv_b arcs $arcs
+    set lines [dict get [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]] lines]
+    list [llength [lsearch -all $lines "unseen *(extrapolation*"]] \
+        [lsearch -all -inline $lines "unseen inv_b A to Y negative_unate, side state 0, rise at h = 5:*"] \
+        [lsearch -all -inline $lines "unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5:*"]
+} -match glob -result {2 {{unseen inv_b A to Y negative_unate, side state 0, rise at h = 5: predicted 78.00 ps (extrapolation, fit h = 1 to 4), simulated 78.00 ps, shift 0.00 ps against 3.90 ps, within}} {{unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5: predicted 48.00 ps, simulated 48.00 ps, *within}}}
 
 test effort-check-pin {a pin capacitance past its bound misses} -body {
     set data [synthetic]
@@ -447,7 +685,6 @@ test effort-check-empty {a file with no cell misses} -body {
     dict get [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]] misses
 } -result {{the effort file holds no cell}}
 
-file delete [file join [temporaryDirectory] effort-written.json] [file join [temporaryDirectory] effort-part.json]
 # the steps of the check and of the stage, each on its own
 
 test effort-check-steps {the check's steps each judge one kind of figure, and the whole check is their sum} -body {
@@ -521,4 +758,6 @@ test effort-check-senses {each group of a pin pair meets its own unseen points, 
         [catch {check::effort $data [bounds] {} [library_of]} message] $message
 } -result {34 {} 6 1 {effort file: an arc of inv_b has no timing_sense}}
 
+file delete [file join [temporaryDirectory] effort-written.json] [file join [temporaryDirectory] effort-part.json] \
+    [file join [temporaryDirectory] effort-garbled.json]
 cleanupTests

@@ -111,7 +111,9 @@ proc check::unseen {cellname cell family bounds} {
         }
         lappend arcs [dict create input [dict get $arc input] output [dict get $arc output] \
             timing_sense [dict get $arc timing_sense] state $state edge [dict get $arc edge] \
-            g [check::field $arc $cellname g] p [check::field $arc $cellname p] unseen $unseen]
+            g [check::field $arc $cellname g] p [check::field $arc $cellname p] \
+            fit [dict create h_min [check::field $arc $cellname fit h_min] h_max [check::field $arc $cellname fit h_max]] \
+            unseen $unseen]
         lappend lines [format "figure %s %s, side state %s, %s: g %.3f, p %.3f, largest residual %.2f ps (%.2f%%)" \
             $cellname $group $state [dict get $arc edge] \
             [dict get $arc g] [dict get $arc p] [check::field $arc $cellname fit largest_residual residual_ps] \
@@ -122,9 +124,9 @@ proc check::unseen {cellname cell family bounds} {
     set result [dict create lines $lines count 0 misses {} unseen {}]
     foreach point [effort::unseen $arcs $taus [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps]] {
         dict lappend result unseen [dict set point cell $cellname]
-        set line [format "unseen %s %s, side state %s, %s at h = %g: predicted %.2f ps, simulated %.2f ps, shift %.2f ps against %.2f ps, %s" \
+        set line [format "unseen %s %s, side state %s, %s at h = %g: %s, simulated %.2f ps, shift %.2f ps against %.2f ps, %s" \
             $cellname [measure::label [measure::arc $point]] [dict get $point state] [dict get $point edge] [dict get $point h] \
-            [expr {[dict get $point predicted] * 1e12}] [expr {[dict get $point simulated] * 1e12}] \
+            [effort::predicted $point] [expr {[dict get $point simulated] * 1e12}] \
             [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}] \
             [check::verdict [dict get $point pass]]]
         set result [check::judged $result $line [dict get $point pass] "past the unseen-h bound"]

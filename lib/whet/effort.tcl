@@ -74,7 +74,8 @@ proc effort::fit {points} {
             set largest $entry
         }
     }
-    return [dict create slope $slope intercept $intercept residuals $residuals largest $largest]
+    return [dict create slope $slope intercept $intercept h_min [lindex $hs 0] h_max [lindex $hs end] \
+        residuals $residuals largest $largest]
 }
 
 proc effort::settle {what history tolerance runs} {
@@ -240,19 +241,58 @@ proc effort::normalise {arcs family} {
     }
 }
 
+# least and greatest h of a record's fit points
+proc effort::range {fit what} {
+    foreach key {h_min h_max} {
+        if {![dict exists $fit $key]} {
+            error "$what has no $key"
+        }
+        set value [dict get $fit $key]
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+            error "$what has $key '$value', not a finite number"
+        }
+    }
+    set low [dict get $fit h_min]
+    set high [dict get $fit h_max]
+    if {$low > $high} {
+        error "$what has h_min $low above h_max $high"
+    }
+    return [list $low $high]
+}
+
+# tau of the record's output edge times (g h + p), flagged as an extrapolation where h lies
+# outside the record's fit range
+proc effort::predict {record taus h} {
+    set edge [dict get $record edge]
+    set what "the $edge record of [measure::label [measure::arc $record]]"
+    if {![dict exists $record fit]} {
+        error "$what has no fit range"
+    }
+    lassign [effort::range [dict get $record fit] "the fit of $what"] low high
+    set predicted [expr {[dict get $taus $edge] * ([dict get $record g] * $h + [dict get $record p])}]
+    return [dict create h $h predicted $predicted h_min $low h_max $high extrapolation [expr {$h < $low || $h > $high}]]
+}
+
+# a prediction as printed, marked where it is an extrapolation
+proc effort::predicted {prediction} {
+    set text [format "predicted %.2f ps" [expr {[dict get $prediction predicted] * 1e12}]]
+    if {[dict get $prediction extrapolation]} {
+        append text [format " (extrapolation, fit h = %g to %g)" [dict get $prediction h_min] [dict get $prediction h_max]]
+    }
+    return $text
+}
+
 proc effort::unseen {arcs tau_by_edge pct ps} {
     set points {}
     foreach arc $arcs {
-        set tau [dict get $tau_by_edge [dict get $arc edge]]
         foreach pair [dict get $arc unseen] {
             lassign $pair h simulated
-            set predicted [expr {$tau * ([dict get $arc g] * $h + [dict get $arc p])}]
-            set shift [expr {$predicted - $simulated}]
+            set prediction [effort::predict $arc $tau_by_edge $h]
+            set shift [expr {[dict get $prediction predicted] - $simulated}]
             set bound [expr {max($pct / 100.0 * $simulated, $ps * 1e-12)}]
-            lappend points [dict create input [dict get $arc input] output [dict get $arc output] \
-                timing_sense [dict get $arc timing_sense] state [dict get $arc state] \
-                edge [dict get $arc edge] h $h predicted $predicted simulated $simulated \
-                shift $shift bound $bound pass [expr {abs($shift) <= $bound}]]
+            lappend points [dict merge [dict create input [dict get $arc input] output [dict get $arc output] \
+                timing_sense [dict get $arc timing_sense] state [dict get $arc state] edge [dict get $arc edge]] \
+                $prediction [dict create simulated $simulated shift $shift bound $bound pass [expr {abs($shift) <= $bound}]]]
         }
     }
     return $points
@@ -778,10 +818,10 @@ proc effort::reason {figure bounds} {
     }
     if {[llength $failing] > 0} {
         set point [effort::worst $failing]
-        lappend parts [format "%d unseen points past the unseen-h bound of %g%% or %g ps, worst %s, side state %d, %s at h = %g: predicted %.2f ps, simulated %.2f ps, shift %.2f ps against %.2f ps" \
+        lappend parts [format "%d unseen points past the unseen-h bound of %g%% or %g ps, worst %s, side state %d, %s at h = %g: %s, simulated %.2f ps, shift %.2f ps against %.2f ps" \
             [llength $failing] [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps] \
             [measure::label [measure::arc $point]] [dict get $point state] [dict get $point edge] [dict get $point h] \
-            [expr {[dict get $point predicted] * 1e12}] [expr {[dict get $point simulated] * 1e12}] \
+            [effort::predicted $point] [expr {[dict get $point simulated] * 1e12}] \
             [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}]]
     }
 

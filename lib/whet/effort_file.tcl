@@ -2,7 +2,7 @@ package require json
 package require json::write
 
 namespace eval effort_file {
-    variable version 2
+    variable version 3
 }
 
 proc effort_file::number {value {scale 1}} {
@@ -47,6 +47,7 @@ proc effort_file::residual {residual} {
 proc effort_file::fit {fit} {
     return [effort_file::object slope_ps [effort_file::ps [dict get $fit slope]] \
         intercept_ps [effort_file::ps [dict get $fit intercept]] \
+        h_min [effort_file::number [dict get $fit h_min]] h_max [effort_file::number [dict get $fit h_max]] \
         largest_residual [effort_file::residual [dict get $fit largest]] \
         points [effort_file::items [lmap residual [dict get $fit residuals] {effort_file::residual $residual}]]]
 }
@@ -281,6 +282,27 @@ proc effort_file::read {path} {
     foreach key {tau_rise_ps tau_fall_ps tau_ps p_inv_rise p_inv_fall p_inv gamma members} {
         if {![dict exists $data inverter $key]} {
             error "effort file $path has no inverter $key"
+        }
+    }
+
+    # the range of every fit
+    foreach edge {rise fall} {
+        if {![dict exists $data inverter fit_$edge]} {
+            error "effort file $path has no inverter fit_$edge"
+        }
+        effort::range [dict get $data inverter fit_$edge] "effort file $path: the inverter's fit_$edge"
+    }
+    dict for {cellname cell} [dict get $data cells] {
+        if {![dict exists $cell arcs]} {
+            error "effort file $path: $cellname has no arcs"
+        }
+        set index 0
+        foreach arc [dict get $cell arcs] {
+            if {![dict exists $arc fit]} {
+                error "effort file $path: arc record $index of $cellname has no fit"
+            }
+            effort::range [dict get $arc fit] "effort file $path: the fit of arc record $index of $cellname"
+            incr index
         }
     }
     return $data
