@@ -19,32 +19,33 @@ proc capacitance {cellname pin} {
     expr {[dict get $::effort cells sky130_fd_sc_hd__$cellname pins $pin liberty_capacitance_ff] * 1e-15}
 }
 
-# the sessions of the inverter family and nand3_1 through their effort passes, then the effort
-# stage, with every built file in the scratch folder. A 3 x 3 grid without refinement stands in
-# for the tables: its centre is the 7 x 7 grid's, where the pin capacitances and so the effort
-# loads come from, and only the tables' own intervals, which the effort figures do not use, are
-# coarser.
-proc stage {} {
-    global root corner cellnames scratch bounds
-    set run [flow::checked [dict create corners [list $corner] cells $cellnames workers 2 mode anchor \
-        command tests/effort_accuracy.test root $root build [file join $scratch build] bounds $bounds \
+# the sessions of CELLNAMES at CORNER through their effort passes, then the effort stage, with every
+# built file in FOLDER; gives the effort file as read, the effort work of each session and the run
+# folders. A 3 x 3 grid without refinement stands in for the tables: its centre is the 7 x 7 grid's,
+# where the pin capacitances and so the effort loads come from, and only the tables' own intervals,
+# which the effort figures do not use, are coarser.
+proc stage {corner cellnames mode folder} {
+    global root bounds
+    set name [dict get $corner name]
+    set tag [control::supply_tag [dict get $corner supply]]
+    set run [flow::checked [dict create corners [list $corner] cells $cellnames workers 2 mode $mode \
+        command tests/effort_accuracy.test root $root build $folder bounds $bounds \
         settings {points 3 passes 0}]]
     foreach step {flow::setup flow::jobs flow::gather} {
         set run [dict merge $run [$step $run]]
     }
-    set ::efforts [dict get $run efforts tt_025C_1v80]
-    set ::folders [lmap job [dict get $run jobs] {dict get $job folder}]
     set library [dict create cells [dict create]]
-    dict for {cellname table} [dict get $run tables tt_025C_1v80] {
+    dict for {cellname table} [dict get $run tables [dict get $corner spec]] {
         set pins [table::pin_capacitances [dict get $table store] [dict get $table session] \
-            [dict get $table probes] 1v80 1.8]
+            [dict get $table probes] $tag [dict get $corner supply]]
         dict for {pin data} $pins {
             dict set library cells $cellname pins $pin [dict create direction input capacitance [dict get $data capacitance]]
         }
     }
-    dict set run libraries [dict create tt_025C_1v80 $library]
+    dict set run libraries [dict create $name $library]
     set outcome [effort::stage $run]
-    return [effort_file::read [lindex [dict get $outcome written] 0]]
+    return [dict create effort [effort_file::read [lindex [dict get $outcome written] 0]] \
+        efforts [dict get $run efforts [dict get $corner spec]] folders [lmap job [dict get $run jobs] {dict get $job folder}]]
 }
 
 # a deck of tests/cases started in batch in a folder of its own, with the kit's spinit as .spiceinit
@@ -137,7 +138,10 @@ test effort-accuracy-verdict {a difference at the bound is within, just past it 
 set failure ""
 set start [clock milliseconds]
 if {[catch {
-    set effort [stage]
+    set outcome [stage $corner $cellnames anchor [file join $scratch build]]
+    set effort [dict get $outcome effort]
+    set efforts [dict get $outcome efforts]
+    set folders [dict get $outcome folders]
     set staged [clock milliseconds]
     set slew [expr {[dict get $effort fo4 slew_ps] * 1e-12}]
     set cin [capacitance inv_4 A]
@@ -374,6 +378,122 @@ test effort-accuracy-nand3-g-fall {the g that nand3_1's fall into inv_4 implies 
     nand_g fall rise
 } -result {within outside outside outside}
 
+# inv_4 past the effort fit's range at sf_025C_1v80. The inverter family alone runs its effort
+# passes there, then one batch run drives inv_4 at the file's FO4 slew into h = 11 and h = 1.5 times
+# the C_in of the slowest_at_fo4 record of each output edge. The fit covers h = 1 to 8.
+
+set sf [dict create name sf_025C_1v80 spec sf_025C_1v80 process sf temperature 25 supply 1.8 view plain extrapolation 0]
+set range_failure ""
+set range_start [clock milliseconds]
+if {[catch {
+    set range_effort [dict get [stage $sf $family release [file join $scratch build-sf]] effort]
+    set range_staged [clock milliseconds]
+    set range_slew [expr {[dict get $range_effort fo4 slew_ps] * 1e-12}]
+    set range_taus [dict create rise [expr {[dict get $range_effort inverter tau_rise_ps] * 1e-12}] \
+        fall [expr {[dict get $range_effort inverter tau_fall_ps] * 1e-12}]]
+    set range_records [dict create]
+    foreach arc [dict get $range_effort cells sky130_fd_sc_hd__inv_4 arcs] {
+        if {[dict get $arc input] eq "A" && [dict get $arc slowest_at_fo4]} {
+            dict set range_records [dict get $arc edge] $arc
+        }
+    }
+    # one copy of inv_4 per h serves both edges, so both records must give one C_in
+    set range_cin [expr {[dict get $range_records fall cin_ff] * 1e-15}]
+    if {[dict get $range_records rise cin_ff] != [dict get $range_records fall cin_ff]} {
+        error "inv_4's rise and fall records give C_in [dict get $range_records rise cin_ff] and [dict get $range_records fall cin_ff] fF"
+    }
+    set range_run [batch range effort-range-inv4.sp [list {{EDGE_END}} [expr {100e-12 + $range_slew / 0.6}] {{STOP}} 0.8n \
+        {{PAST_LOAD}} [expr {11 * $range_cin}] {{INSIDE_LOAD}} [expr {1.5 * $range_cin}]]]
+    set range_delays [printed $range_run range {past_fall inside_fall past_rise inside_rise}]
+    puts [format "effort range stage %.1f s, batch run %.1f s, FO4 slew %.2f ps, inv_4 C_in %.4f fF" \
+        [expr {($range_staged - $range_start) / 1000.0}] [expr {([clock milliseconds] - $range_staged) / 1000.0}] \
+        [expr {$range_slew * 1e12}] [expr {$range_cin * 1e15}]]
+} message]} {
+    set range_failure $message
+    puts "effort range setup failed: $message"
+}
+
+# the prediction from the file's tau and the record's g and p, as printed, and the direct delay
+# against the unseen-stage bound
+proc range_figure {edge h} {
+    global range_records range_taus range_delays bounds
+    set prediction [effort::predict [dict get $range_records $edge] $range_taus $h]
+    set simulated [dict get $range_delays [dict get {11 past 1.5 inside} $h]_$edge]
+    set bound [expr {max([spec::get $bounds unseen_stage_pct] / 100.0 * $simulated, [spec::get $bounds unseen_stage_ps] * 1e-12)}]
+    set shift [expr {[dict get $prediction predicted] - $simulated}]
+    return [dict merge $prediction [dict create simulated $simulated bound $bound shift $shift \
+        text [format "inv_4 A to Y %s at h = %g, sf_025C_1v80: %s, second simulation %.2f ps, shift %+.2f ps (%+.2f%%), %.2f of the bound of %.2f ps" \
+            $edge $h [effort::predicted $prediction] [expr {$simulated * 1e12}] [expr {$shift * 1e12}] \
+            [expr {100.0 * $shift / $simulated}] [expr {abs($shift) / $bound}] [expr {$bound * 1e12}]]]]
+}
+
+# the direct delay against the prediction, then against the other edge's tau, twice g and half g
+proc range_verdicts {edge h} {
+    global range_records range_taus
+    set figure [range_figure $edge $h]
+    set record [dict get $range_records $edge]
+    set other [dict get $range_taus [expr {$edge eq "rise" ? "fall" : "rise"}]]
+    set g [dict get $record g]
+    set p [dict get $record p]
+    set tau [dict get $range_taus $edge]
+    lmap predicted [list [dict get $figure predicted] [expr {$other * ($g * $h + $p)}] \
+            [expr {$tau * (2 * $g * $h + $p)}] [expr {$tau * ($g / 2 * $h + $p)}]] {
+        verdict [dict get $figure simulated] $predicted [dict get $figure bound]
+    }
+}
+
+if {$range_failure eq ""} {
+    foreach edge {fall rise} {
+        foreach h {11 1.5} {
+            puts [dict get [range_figure $edge $h] text]
+        }
+    }
+}
+
+test effort-accuracy-range-printed {the printed prediction at h = 11 carries extrapolation and the one at h = 1.5 does not, on both edges} -body {
+    if {$range_failure ne ""} {
+        return $range_failure
+    }
+    lmap edge {fall rise} {
+        lmap h {11 1.5} {
+            regexp {\(extrapolation, fit h = 1 to 8\)} [dict get [range_figure $edge $h] text]
+        }
+    }
+} -result {{1 0} {1 0}}
+
+# the output edge here is fall, Y falling on a rising A. It ran 95.74 ps against 101.65 ps predicted
+# (+6.18%, 1.24 of the bound). The fall delay lies under the fit's line at both ends of its range
+# (inv_4 by 3.49 ps at h = 1 and 2.06 ps at h = 8), and past h = 8 the gap grows
+# figure: extrapolated-stage
+test effort-accuracy-extrapolated-fall {inv_4 A to Y fall at h = 11, past the fit's range, agrees with tau_fall (g h + p) within the unseen-stage bound, and not with tau_rise, 2 g or g / 2} -constraints listedMiss -body {
+    if {$range_failure ne ""} {
+        return $range_failure
+    }
+    range_verdicts fall 11
+} -result {within outside outside outside}
+
+test effort-accuracy-inside-fall {inv_4 A to Y fall at h = 1.5, inside the fit's range, agrees with tau_fall (g h + p) within the unseen-stage bound, and not with tau_rise, 2 g or g / 2} -body {
+    if {$range_failure ne ""} {
+        return $range_failure
+    }
+    range_verdicts fall 1.5
+} -result {within outside outside outside}
+
+test effort-accuracy-extrapolated-rise {inv_4 A to Y rise at h = 11, past the fit's range, agrees with tau_rise (g h + p) within the unseen-stage bound, and not with tau_fall, 2 g or g / 2} -body {
+    if {$range_failure ne ""} {
+        return $range_failure
+    }
+    range_verdicts rise 11
+} -result {within outside outside outside}
+
+test effort-accuracy-inside-rise {inv_4 A to Y rise at h = 1.5, inside the fit's range, agrees with tau_rise (g h + p) within the unseen-stage bound, and not with tau_fall, 2 g or g / 2} -body {
+    if {$range_failure ne ""} {
+        return $range_failure
+    }
+    range_verdicts rise 1.5
+} -result {within outside outside outside}
+
+puts [format "effort range: %.1f s" [expr {([clock milliseconds] - $range_start) / 1000.0}]]
 puts [format "effort accuracy: %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
 file delete -force $scratch
 cleanupTests
