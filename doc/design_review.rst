@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Row R3-1 comes from the review of the per-edge, per-sense and one-session change, made on the code of revision db1fc8b with small ngspice and signoff experiments, and row 29 is the history effect that the per-edge transients removed. Rows 30 to 39 come from a review of revision db1fc8b that read its code in full as an engineer who will carry it on and ran it with 34 bad inputs. Rows 40 to 51 are the twelve bad inputs, of 65 tried on revision e713144 with inv_1 alone, that gave no clear error or lost a result, and rows R4-1 to R4-4, R4-6, R4-7 and R4-10 to R4-13 are the third review's findings against the plan, clarified by a reading of the changed plan. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
+The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Row R3-1 comes from the review of the per-edge, per-sense and one-session change, made on the code of revision db1fc8b with small ngspice and signoff experiments, and row 29 is the history effect that the per-edge transients removed. Rows 30 to 39 come from a review of revision db1fc8b that read its code in full as an engineer who will carry it on and ran it with 34 bad inputs. Rows 40 to 50 are eleven of the 65 bad inputs tried on revision e713144 with inv_1 alone that gave no clear error or lost a result (the twelfth, tt at 1.79 V, is row R4-4), row 51 is the survivor of that review's mutation score, and rows R4-1 to R4-4, R4-6, R4-7 and R4-10 to R4-13 are the third review's findings against the plan, clarified by a reading of the changed plan. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +278,11 @@ The architecture was reviewed before any design work, and the first eight rows b
      - medium
      - A library or effort file that can't be written fails the run with status 1 and replaces no output, and the misses printed before it stay. A corner left without a library is counted as a corner, not as a cell.
      - tests/flow.test (flow-library-unwritable, flow-effort-unwritable, flow-record-keeps-misses), tests/whet.test (whet-characterise-no-cell).
+   * - 51
+     - A mutation score of the post-processing code (ten one-line mutants drawn at random, each rebuilt from the cache and judged by ``whet check``, signoff and the unit tests) caught eight of the nine that change an output. The survivor wrote the ring's swing_v a billion times too small, and nothing read it back.
+     - medium
+     - Every field of the effort file goes through the writer and the reader in a test, against a table of all its leaves in the file's units, each value with digits of its own so that a slip of a power of ten reads as another value, and a leaf that the table does not list fails as well.
+     - tests/effort.test (effort-file-every-field and effort-file-leaves-named on tests/cases/effort-fields.tcl, 271 leaves; effort-json-leaves, effort-json-leaves-garbled). Mutants made in a scratch copy and not committed, swing_v scaled by 1e-9, the delays of the fit points written in seconds and h_max written from h_min, each failed effort-file-every-field.
    * - R4-1
      - ``whet pending`` took any two words as a row, and only CONFIG:arcs, CONFIG:reference and check: keys failed, so CI's promise that an accuracy check on the list fails the run held for those keys alone.
      - high

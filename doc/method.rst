@@ -276,6 +276,8 @@ Four checks decide whether a cell stays in the effort file. Every input and outp
 
 The file keys every record by input, output, timing_sense, side state and output edge, because one input can reach two outputs (fa_2's CIN drives COUT and SUM) or one output by two paths (mux2i_1's S, depending on A0 and A1). Its keys carry their units (tau_rise_ps, cin_ff, reff_kohm), and it names its corner, its bounds, the command, the revision and the ngspice version that made it. A chain stage will name its cell, input, output and side state, and the prediction and the transistor-level deck of a chain will both use that path.
 
+Each fit in the effort file states its range as h_min and h_max, the least and greatest h of its own fit points (1 and 8), in every arc record's fit and in the inverter's fit_rise and fit_fall. Every prediction, tau of the record's output edge times (g h + p), is made by effort::predict, which also reports whether h lies outside the record's range, and a prediction outside it is printed with "(extrapolation, fit h = 1 to 8)" after its figure, in ``whet check``'s unseen lines and in the reason of a cell left out. The unseen h of 2.5, 5 and 7 lie inside the range, so the chains and timed paths are where extrapolations will appear. tests/effort_accuracy.test runs inv_4 at sf_025C_1v80 at h = 11 and 1.5 against a batch deck of its own. The falling output at h = 11 ran 95.74 ps against 101.65 ps predicted (+6.18%, 1.24 of the unseen-stage bound), a listed miss (miss:case:effort-stage-extrapolated), while the rising output at h = 11 and both edges at h = 1.5 lie within the bound.
+
 tests/effort_accuracy.test runs the effort stage on the inverter family and nand3_1 at tt_025C_1v80 and compares its figures with batch decks of its own, whose ramps and measures share no code with Whet's: inv_1's FO4 slew, tau and p_inv of inv_4 from two loads, C_par of inv_1 under a triangle drive, and nand3_1 driving a real inv_4. The last case is fast against the fit on the falling edge, and stands on signoff/pending as miss:case:effort-real-gate-fall. reports/test-figures.md gives the figures of these cases.
 
 DC transfer

@@ -515,7 +515,7 @@ proc garbled {pattern replacement {after {}}} {
     if {![regsub -start $start $pattern $text $replacement text]} {
         error "$pattern is not in the file"
     }
-    set path [file join $scratch effort-garbled.json]
+    set path [file join $::scratch effort-garbled.json]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
