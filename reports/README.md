@@ -13,11 +13,11 @@
 | refactor-identity.md | `sh reports/refactor-identity.sh` at revision 887f98b on cores 0 to 3, with the build folder of the `.ci/run` of revision 7810ee2 |
 | lowest-supply.md | the table is the output of `taskset -c 6 tclsh reports/lowest-supply.tcl` at revision 9003c0f, with the rest written by hand |
 | edges-and-sessions.md | written from the build/times files, signoff's report.json and signoff's reference CSV of the `.ci/run` of revisions db1fc8b and 8b6d774, run side by side on fresh clones, each on two cores of its own |
-| ci-times.md | the stage times printed by `.ci/run` of revisions 85857ef to 7810ee2, each on a fresh clone pinned to two cores |
+| ci-times.md | the stage times printed by `.ci/run` of revisions 85857ef to 315f781, each on a fresh clone pinned to two cores, and a run of the unit tests of e713144 beside that of 315f781 |
 | live-sessions.md | `whet anchor tt_025C_1v80` and `whet characterise sf_025C_1v80` on the inverter family by revisions f63191f and e1f2fa0, side by side on two cores each, and `signoff run` on their libraries |
 | side-state-sessions.md | the sessions of the `.ci/run` of revision e4f65f3, and the kit medians of the runs of e4f65f3 and e811e7a |
 | effort-figures.md | the effort, DC transfer and ring figures of the `.ci/run` of revisions e811e7a, 992191f, 8b6d774 and 7810ee2 |
-| test-figures.md | the figures that the accuracy tests printed in the `.ci/run` of revision 7810ee2, and a run of tests/effort_accuracy.test at revision b266825 |
+| test-figures.md | the figures that the accuracy tests printed in the `.ci/run` of revisions 7810ee2 and 315f781, and a run of tests/effort_accuracy.test at revision b266825 |
 | timestep-trial.md | `tclsh reports/timestep-trial.tcl` at revision 7810ee2 on cores 4 and 5 |
 | side-state-spread.md | `tclsh reports/side-state-spread.tcl` on the build folder of the `.ci/run` of revision 7810ee2; measure names carry the group's sense since the change that split non-unate arcs, so the script as it is now reads builds from that change on, and the version that made the report is the one at 7810ee2 |
 | ff-probe.md | `sh reports/ff-probe.sh` with revisions f63191f, e1f2fa0 and 7810ee2 on cores 4 and 5, which runs `whet anchor ff_n40C_1v95 -cells inv_1,inv_8`, then `signoff run reports/ff_n40C_1v95.toml` in each revision's worktree, then `tclsh reports/ff-probe.tcl` |

@@ -1,6 +1,6 @@
 # Figures of the accuracy tests
 
-Several test files compare Whet with a second simulation of their own and print the figures that they compare. This report gives those figures from two runs.
+Several test files compare Whet with a second simulation of their own and print the figures that they compare. This report gives those figures from three runs.
 
 ## The unit tests of the CI run of 7810ee2
 
@@ -32,3 +32,16 @@ The same 86.7 to 87.3 ps came with inv_4 unloaded, at 8 fF, at 1 pF and with fou
 ## xnor2_1's positive_unate group against a batch deck
 
 In the `.ci/run` of revision a1cf160, tests/accuracy.test ran xnor2_1's A to Y positive_unate group (B high) at slew 86.6 ps and 9.72 fF, the fourth slew of the first grid and the seventh load of xnor2_1's table in that run's anchor library, and printed: Whet rise 146.129 ps, fall 150.674 ps; batch deck rise 146.048 ps, fall 150.624 ps (0.06% and 0.03% apart). The two edges differ by 3.0%, and the test also requires the negative_unate group (B low) at the same point to lie more than 2% from the batch deck, so a swapped edge or sense fails the 1% comparison.
+
+## The fit's range in the CI run of 315f781
+
+`.ci/run` of revision 315f781 on a fresh clone with an empty HOME, pinned to two cores, ran tests/effort_accuracy.test with the other unit test files. Its effort stage of the inverter family at sf_025C_1v80 (a 3 x 3 grid without refinement, whose centre gives the same FO4 slew of 74.97 ps and the same C_in as the CI corner's) took 40.9 s, and a batch deck of its own drove inv_4 at the FO4 slew into h times the slowest_at_fo4 record's C_in of 8.1348 fF.
+
+| output edge, h | predicted by tau (g h + p) | second simulation | shift | share of the unseen-stage bound |
+|---|---|---|---|---|
+| fall, 11 | 101.65 ps (extrapolation, fit h = 1 to 8) | 95.74 ps | +6.18% | 1.24 of 4.79 ps |
+| fall, 1.5 | 33.41 ps | 32.41 ps | +3.09% | 0.50 of 2.00 ps |
+| rise, 11 | 248.73 ps (extrapolation, fit h = 1 to 8) | 248.34 ps | +0.16% | 0.03 of 12.42 ps |
+| rise, 1.5 | 74.79 ps | 74.74 ps | +0.08% | 0.02 of 3.74 ps |
+
+The falling output at h = 11 is a listed miss (miss:case:effort-stage-extrapolated, tests/effort_accuracy.test effort-accuracy-extrapolated-fall). The other three cases pass, and in each of them the other edge's tau, g doubled and g halved give predictions outside the bound.
