@@ -709,14 +709,14 @@ test effort-check-steps {the check's steps each judge one kind of figure, and th
     set data [effort_file::read [written [synthetic]]]
     set family [check::family $data]
     set start [dict create lines {} count 0 misses {} unseen {}]
+    set context [dict create family $family bounds [bounds] liberty [library_of]]
     set counts {}
     dict for {cellname cell} [dict get $data cells] {
-        lappend counts [dict get [check::unseen $cellname $cell $family [bounds]] count] \
-            [dict get [check::transfer $cellname $cell [bounds] $start] count] \
-            [dict get [check::reff $cellname $cell $family [bounds] $start] count] \
-            [dict get [check::pins $cellname $cell [library_of] [bounds] $start] count]
+        foreach step {check::unseen check::transfer check::reff check::pins} {
+            lappend counts [dict get [$step $cellname $cell $context $start] count]
+        }
     }
-    lappend counts [dict get [check::ring $data [bounds] $start] count]
+    lappend counts [dict get [check::ring $data $context $start] count]
     set whole [dict get [check::effort $data [bounds] {} [library_of]] count]
     list [expr {[tcl::mathop::+ {*}$counts] == $whole}] [expr {0 ni $counts}] [llength $counts]
 } -result {1 1 9}

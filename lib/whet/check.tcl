@@ -30,7 +30,9 @@ proc check::figures {} {
     return $figures
 }
 
-# the judges of SCOPE (cell or corner), in the order of the list
+# the judges of SCOPE, in the order of the list. A cell's judge takes the cell's name, its part
+# of the file, the context (family, bounds, liberty) and the result so far, and a corner's judge
+# the whole file, the context and the result, and each returns the result with its lines added
 proc check::judges {scope} {
     variable figures
     set judges {}
@@ -40,17 +42,6 @@ proc check::judges {scope} {
         }
     }
     return $judges
-}
-
-# a judge takes its arguments by name from VALUES, and returns the whole result or, if it takes
-# none, its own part of it
-proc check::judge {judge values} {
-    set arguments [info args $judge]
-    set part [$judge {*}[lmap name $arguments {dict get $values $name}]]
-    if {"result" in $arguments} {
-        return $part
-    }
-    return [check::merge [dict get $values result] $part]
 }
 
 proc check::field {data label args} {
@@ -75,18 +66,16 @@ proc check::effort {data bounds rows liberty} {
         dict lappend result misses "the effort file holds no cell"
     }
 
-    # each cell
+    # each cell, then the corner-wide figures
+    set context [dict create family $family bounds $bounds liberty $liberty]
     dict for {cellname cell} [dict get $data cells] {
         foreach judge [check::judges cell] {
-            set result [check::judge $judge [dict create cellname $cellname cell $cell family $family \
-                bounds $bounds liberty $liberty result $result]]
+            set result [$judge $cellname $cell $context $result]
         }
     }
-
-    # corner-wide figures
     set result [check::worst $result]
     foreach judge [check::judges corner] {
-        set result [check::judge $judge [dict create data $data bounds $bounds result $result]]
+        set result [$judge $data $context $result]
     }
     set result [check::left_out $data $rows $result]
     return [dict remove $result unseen]
@@ -111,16 +100,6 @@ proc check::family_line {data family} {
         [dict get $family p_inv_fall] [dict get $family gamma] [check::field $data fo4 fo4 slew_ps]]
 }
 
-proc check::merge {result part} {
-    foreach key {lines misses unseen} {
-        if {[dict exists $part $key]} {
-            dict lappend result $key {*}[dict get $part $key]
-        }
-    }
-    dict incr result count [dict get $part count]
-    return $result
-}
-
 proc check::judged {result line pass why} {
     dict lappend result lines $line
     dict incr result count
@@ -130,7 +109,9 @@ proc check::judged {result line pass why} {
     return $result
 }
 
-proc check::unseen {cellname cell family bounds} {
+proc check::unseen {cellname cell context result} {
+    set family [dict get $context family]
+    set bounds [dict get $context bounds]
     set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
     set arcs {}
     set lines {}
@@ -176,7 +157,7 @@ proc check::unseen {cellname cell family bounds} {
     }
 
     # unseen points judged
-    set result [dict create lines $lines count 0 misses {} unseen {}]
+    dict lappend result lines {*}$lines
     foreach point [effort::unseen $arcs $taus [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps]] {
         dict lappend result unseen [dict set point cell $cellname]
         set line [format "unseen %s %s, side state %s, %s at h = %g: %s, simulated %.2f ps, shift %.2f ps against %.2f ps, %s" \
@@ -189,7 +170,8 @@ proc check::unseen {cellname cell family bounds} {
     return $result
 }
 
-proc check::transfer {cellname cell bounds result} {
+proc check::transfer {cellname cell context result} {
+    set bounds [dict get $context bounds]
     if {![dict exists $cell transfer] || [llength [dict get $cell transfer]] == 0} {
         error "effort file: $cellname has no DC transfer"
     }
@@ -240,7 +222,9 @@ proc check::transfer {cellname cell bounds result} {
     return $result
 }
 
-proc check::reff {cellname cell family bounds result} {
+proc check::reff {cellname cell context result} {
+    set family [dict get $context family]
+    set bounds [dict get $context bounds]
     if {![dict exists $cell reff]} {
         return $result
     }
@@ -254,7 +238,9 @@ proc check::reff {cellname cell family bounds result} {
     return [check::judged $result $line [dict get $figure pass] "past the R_eff bound"]
 }
 
-proc check::pins {cellname cell liberty bounds result} {
+proc check::pins {cellname cell context result} {
+    set liberty [dict get $context liberty]
+    set bounds [dict get $context bounds]
     dict for {pin data_pin} [dict get $cell pins] {
         set recorded [expr {[check::field $data_pin "$cellname pin $pin" liberty_capacitance_ff] * 1e-15}]
         if {![dict exists $liberty $cellname $pin]} {
@@ -299,7 +285,8 @@ proc check::worst {result} {
 }
 
 # no pending row can excuse a ring miss
-proc check::ring {data bounds result} {
+proc check::ring {data context result} {
+    set bounds [dict get $context bounds]
     set ring [dict get $data ring]
     if {[dict exists $ring error]} {
         dict lappend result misses "ring: [dict get $ring error]"

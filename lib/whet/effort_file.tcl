@@ -243,14 +243,9 @@ proc effort_file::text {data} {
     return $text\n
 }
 
+# written beside its place and renamed, as every output of a run is
 proc effort_file::write {path data} {
-    set text [effort_file::text $data]
-    # replace the file whole
-    set temporary $path.part
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
+    flow::publish [dict create $path [effort_file::text $data]] {}
 }
 
 proc effort_file::read {path} {

@@ -18,28 +18,9 @@ namespace eval liberty {
     variable largest_capacitance 1e-9
 }
 
+# written beside its place and renamed, as every output of a run is
 proc liberty::write {library path} {
-    set text [text $library]
-    if {[file isdirectory $path]} {
-        error "liberty path $path is a folder"
-    }
-
-    # write beside, then rename
-    set folder [file dirname [file normalize $path]]
-    set temporary [file join $folder .[file tail $path].[pid].[clock microseconds].tmp]
-    try {
-        set channel [open $temporary w]
-        try {
-            fconfigure $channel -encoding ascii -translation lf
-            puts -nonewline $channel $text
-        } finally {
-            close $channel
-        }
-        file rename -force -- $temporary $path
-    } on error {message options} {
-        file delete -force -- $temporary
-        return -options $options $message
-    }
+    flow::publish [dict create $path [text $library]] {}
     return $path
 }
 
