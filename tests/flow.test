@@ -158,14 +158,26 @@ proc project {name folders} {
     return $project
 }
 
-test flow-jobs-order {the cell with the most arc and side-state pairs starts first, the rest in the order given} -body {
+test flow-jobs-order {the session of most side-state pairs times devices starts first, so fa_2 goes before a221oi_1, which has more pairs, and the rest keep the order given} -body {
     set corner [dict create name tt_025C_1v80 spec tt_025C_1v80 process tt temperature 25 supply 1.8 \
         view plain extrapolation 0]
     set run [flow::checked [run [project order {cells decks}] [list $corner] {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor2_4 \
-        sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__nand3_1} anchor]]
+        sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__fa_2} anchor]]
     set run [dict merge $run [flow::setup $run]]
-    lmap job [dict get [flow::jobs $run] jobs] {string map {sky130_fd_sc_hd__ "" @tt_025C_1v80 ""} [dict get $job name]}
-} -result {a221oi_1 nand3_1 nor2_4 inv_2 inv_1}
+    set jobs [dict get [flow::jobs $run] jobs]
+    list [lmap job $jobs {dict get $job weight}] \
+        [lmap job [flow::ordered $jobs] {string map {sky130_fd_sc_hd__ "" @tt_025C_1v80 ""} [dict get $job name]}]
+} -result {{4 32 2 210 18 576} {fa_2 a221oi_1 nor2_4 nand3_1 inv_2 inv_1}}
+
+test flow-ordered-ties {sessions of unequal weight go heaviest first in either order given, and equal weights keep their order} -body {
+    set jobs [lmap {name weight} {a 3 b 5 c 3 d 1} {dict create name $name weight $weight}]
+    list [lmap job [flow::ordered $jobs] {dict get $job name}] \
+        [lmap job [flow::ordered [lreverse $jobs]] {dict get $job name}]
+} -result {{b a c d} {b c a d}}
+
+test flow-ordered-weightless {a job without a weight is an error, not the last in the queue} -body {
+    flow::ordered [list [dict create name a weight 2] [dict create name b]]
+} -returnCodes error -result {key "weight" not known in dictionary}
 
 test flow-characterise-step {a cell still past the bound after three rounds leaves the library, and its pending row is named} -setup {
     set project [project step {cells decks}]

@@ -213,6 +213,24 @@ test kit-pins-missing {a missing cell is an error} -body {
     kit::pins [dict get [kit::paths sky130_fd_sc_hd] netlist] inv_99
 } -returnCodes error -match glob -result {no subcircuit for cell inv_99 in *sky130_fd_sc_hd.spice}
 
+test kit-devices {inv_1 has two transistors, inv_8 sixteen fingers and fa_2 thirty-two} -body {
+    set netlist [dict get [kit::paths sky130_fd_sc_hd] netlist]
+    lmap cell {inv_1 inv_8 fa_2} {kit::devices $netlist $cell}
+} -result {2 16 32}
+
+test kit-devices-continued {a device card on continuation lines counts once, and a cell of no device is an error} -setup {
+    set path [file join $scratch devices.spice]
+    set channel [open $path w]
+    puts $channel ".subckt two A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8\n+ w=0.65 l=0.15\n* comment\nX1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt\n+ w=1 l=0.15\n.ends\n.subckt none A Y\n.ends"
+    close $channel
+} -body {
+    list [kit::devices $path two] [catch {kit::devices $path none} message] $message
+} -match glob -result {2 1 {*devices.spice:8: subcircuit of cell none has no devices}}
+
+test kit-devices-missing {a missing cell is an error} -body {
+    kit::devices [dict get [kit::paths sky130_fd_sc_hd] netlist] inv_99
+} -returnCodes error -match glob -result {no subcircuit for cell inv_99 in *sky130_fd_sc_hd.spice}
+
 test kit-area-inverter {inv_1's area is width times height} -body {
     set area [kit::area [dict get [kit::paths sky130_fd_sc_hd] lef] inv_1]
     list [expr {$area > 0}] [format %.4f $area]

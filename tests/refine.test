@@ -102,7 +102,7 @@ proc run::sessions {jobs workers cachefolder} {
 # a job of the cell session SESSION under NAME, as flow::jobs makes it
 proc job {name session skip {settings {}}} {
     set settings [dict merge [table::settings] $settings]
-    dict create name $name cell [lindex [split $name @] 0] spec refine skip $skip next flow::next \
+    dict create name $name cell [lindex [split $name @] 0] spec refine weight 1 skip $skip next flow::next \
         state [dict create label $name session $session effort_wanted 0 settings $settings]
 }
 
@@ -163,7 +163,7 @@ test refine-third-pass {a table resolved exactly on the third pass keeps its cel
     set three [list $passes [dict keys $tables] [dict size $failed]]
     set entry [dict get $::entries test_cell@refine]
     set remaining [table::review [dict get $entry store] $session [dict get $entry axes] [dict get $entry chosen] \
-        [dict get [table::settings] refine_bound]]
+        [dict get [table::settings] refine_bound] [list [dict get [table::settings] refine_bound] [dict get [table::settings] screen_share]]]
     set settings {passes 2}
     lassign [refine test_cell@refine {}] tables failed passes
     list {*}$three [llength $remaining] [dict keys $failed]
@@ -171,15 +171,16 @@ test refine-third-pass {a table resolved exactly on the third pass keeps its cel
     set settings {}
 } -result {3 test_cell@refine 0 0 test_cell@refine/1v80}
 
+# the step's slew interval is curved, so its centres are simulated
 test refine-missing-centre {a session without one centre run fails its cell and leaves the others} -body {
-    set shape bilinear
-    lassign [refine test_cell@refine [list [list cell_rise 5.5e-11 5.5e-15]] other@refine {}] tables failed passes
+    set shape step
+    lassign [refine test_cell@refine [list [list cell_rise 5.5e-10 5.5e-15]] other@refine {}] tables failed passes
     list [dict keys $tables] [string match "*1 measures missing*" [dict get $failed test_cell@refine]]
 } -result {other@refine 1}
 
 test refine-asked-again {points still missing after the pass that ran them fail the cell rather than being asked for again} -body {
-    set shape bilinear
-    set jobs [list [dict merge [job test_cell@refine $session [list [list cell_rise 5.5e-11 5.5e-15]]] {lenient 1}]]
+    set shape step
+    set jobs [list [dict merge [job test_cell@refine $session [list [list cell_rise 5.5e-10 5.5e-15]]] {lenient 1}]]
     lassign [gathered $jobs] tables failed
     dict get $failed test_cell@refine
 } -result {test_cell@refine: the points of the last pass are still missing after it ran}

@@ -67,8 +67,11 @@ proc reviewed {kind function i j ratio} {
 set curved_slew {{x y} {expr {100 + 2.0 * $x * $x + 3.0 * $y}}}
 set curved_load {{x y} {expr {100 + 3.0 * $x + 2.0 * $y * $y}}}
 
+# the refine bound and the share of it at which a centre's estimate asks for its run
+set screen [list [dict get [table::settings] refine_bound] [dict get [table::settings] screen_share]]
+
 proc misses {store} {
-    lmap miss [table::review $store $::session $::axes $::chosen [dict get [table::settings] refine_bound]] {
+    lmap miss [table::review $store $::session $::axes $::chosen [dict get [table::settings] refine_bound] $::screen] {
         dict with miss {list $kind $i $j $split_slew $split_load}
     }
 }
@@ -266,20 +269,28 @@ test table-6.4 {centre at its bilinear value} -body {
     misses [reviewed cell_rise $curved_slew 1 0 1]
 } -result {}
 
-test table-6.5 {missing centre run} -body {
+test table-6.5 {missing run of a centre that the estimate asks for} -body {
     set store [reviewed cell_fall $curved_slew 1 0 1]
-    set slew [table::centre [lindex $slews 0] [lindex $slews 1]]
+    set slew [table::centre [lindex $slews 1] [lindex $slews 2]]
     set load [table::centre [lindex $loads 1] [lindex $loads 2]]
     dict unset store {cell_rise 1v80 A.Y.negative_unate 0} [table::key $slew $load]
-    table::review $store $session $axes $chosen [dict get [table::settings] refine_bound]
-} -returnCodes error -result "sky130_fd_sc_hd__inv_1 A to Y: no centre run at slew [table::centre 1e-11 2e-11], load [table::centre 2e-15 4e-15]"
+    table::review $store $session $axes $chosen [dict get [table::settings] refine_bound] $screen
+} -returnCodes error -result "sky130_fd_sc_hd__inv_1 A to Y: no centre run at slew [table::centre 2e-11 4e-11], load [table::centre 2e-15 4e-15]"
+
+test table-6.6 {a centre that the estimate clears is neither asked for nor judged} -body {
+    set store [reviewed cell_fall $curved_slew 0 0 1.5]
+    set slew [table::centre [lindex $slews 0] [lindex $slews 1]]
+    set load [table::centre [lindex $loads 0] [lindex $loads 1]]
+    dict unset store {cell_rise 1v80 A.Y.negative_unate 0} [table::key $slew $load]
+    misses $store
+} -result {}
 
 # refine
 
 # the axes after one round, the grid points that round runs, and the centres that follow once
 # those points hold values
 proc refined {store} {
-    set misses [table::review $store $::session $::axes $::chosen [dict get [table::settings] refine_bound]]
+    set misses [table::review $store $::session $::axes $::chosen [dict get [table::settings] refine_bound] $::screen]
     set axes [table::refine $::axes $misses]
     set grid [table::grid_runs $store $::session $axes $::chosen]
     foreach point [dict get $grid 1v80 A.Y.negative_unate 0] {
@@ -287,7 +298,7 @@ proc refined {store} {
             dict set store [list $kind 1v80 A.Y.negative_unate 0] [table::key {*}$point] 60e-12
         }
     }
-    set centres [table::centre_runs $store $::session $axes $::chosen]
+    set centres [table::centre_runs $store $::session $axes $::chosen $::screen]
     list [dict get $axes 1v80 Y slews] [dict get $axes 1v80 Y loads] [dict get $grid 1v80 A.Y.negative_unate 0] [dict get $centres 1v80 A.Y.negative_unate 0]
 }
 
@@ -575,12 +586,104 @@ test table-11.8 {corners that agree give one state, corners that disagree give b
         [table::centre_states $store 1v80 A.Y.negative_unate {0 1} $slews $loads 1 1]
 } -result {0 0 {0 1}}
 
-test table-11.9 {centre runs list each state where it is needed} -body {
+test table-11.9 {centre runs list each state where it is needed, and leave out the plane's interval that the spike at the far corner does not reach} -body {
     set store [plane [plane {} 0 0] 1 -1]
     dict set store {cell_rise 1v80 A.Y.negative_unate 1} [table::key 4e-11 4e-15] 1e-9
-    set runs [table::centre_runs $store $cellsession $axes {1v80 {A.Y.negative_unate {0 1}}}]
-    list [llength [dict get $runs 1v80 A.Y.negative_unate 0]] [dict get $runs 1v80 A.Y.negative_unate 1]
-} -result [list 4 [list [list [table::centre 2e-11 4e-11] [table::centre 2e-15 4e-15]]]]
+    set runs [table::centre_runs $store $cellsession $axes {1v80 {A.Y.negative_unate {0 1}}} $screen]
+    list [dict get $runs 1v80 A.Y.negative_unate 0] [dict get $runs 1v80 A.Y.negative_unate 1]
+} -result [list [list [list [table::centre 1e-11 2e-11] [table::centre 2e-15 4e-15]] \
+    [list [table::centre 2e-11 4e-11] [table::centre 1e-15 2e-15]] \
+    [list [table::centre 2e-11 4e-11] [table::centre 2e-15 4e-15]]] \
+    [list [list [table::centre 2e-11 4e-11] [table::centre 2e-15 4e-15]]]]
+
+# centre screen
+
+# rows over the 3 x 3 grid of FUNCTION of the units, in ps
+proc rows {function} {
+    lmap x $::units {
+        lmap y $::units {expr {[apply $function $x $y] * 1e-12}}
+    }
+}
+
+# the inverter's grid with KIND given by FUNCTION and every other kind flat at 50 ps
+proc screened {kind function} {
+    set store [dict create]
+    foreach other $table::kinds {
+        foreach x $::units slew $::slews {
+            foreach y $::units load $::loads {
+                set value [expr {$other eq $kind ? [apply $function $x $y] : 50.0}]
+                dict set store [list $other 1v80 A.Y.negative_unate 0] [table::key $slew $load] [expr {$value * 1e-12}]
+            }
+        }
+    }
+    table::wanted $store 1v80 A.Y.negative_unate 0 $::slews $::loads $::screen
+}
+
+test table-13.1 {the estimate of a quadratic in both axes is its bilinear error at the centre, by hand a h^2 / 4 + b k^2 / 4} -body {
+    # f = 3 x^2 + 2 y^2 ps over widths of 1 and 2 units: at the centre of interval 1, 1 the bilinear
+    # value lies 3 * 4 / 4 + 2 * 4 / 4 = 5 ps above the function
+    set function {{x y} {expr {3.0 * $x * $x + 2.0 * $y * $y}}}
+    set rows [rows $function]
+    set estimate [table::estimate $units $units [lmap row $rows {lmap value $row {expr {$value * 1e12}}}] 1 1]
+    set interpolated [expr {[table::interpolate $units $units $rows 3.0 3.0] * 1e12}]
+    list [lmap value $estimate {number $value}] [number [expr {$interpolated - [apply $function 3 3]}]]
+} -result {{3 2} 5}
+
+test table-13.2 {an estimate just past half the refine bound's 1 ps floor asks for the curved intervals' centres, and just inside it for none} -body {
+    # f = 10 + k x^2 ps: the estimate of slew interval 1 is k ps, of interval 0 k / 4
+    list [screened cell_rise {{x y} {expr {10 + 0.5001 * $x * $x}}}] [screened cell_rise {{x y} {expr {10 + 0.4999 * $x * $x}}}]
+} -result {{{1 0} {1 1}} {}}
+
+test table-13.3 {an estimate just past half the refine bound's 2.5% asks for the centre, and just inside it for none} -body {
+    # f = 200 + k x^2 ps: interval 1 interpolates to 200 + 10 k at its centre, so its run is asked for
+    # once k >= 2.5% / 2 of that, at k = 2.857
+    list [screened fall_transition {{x y} {expr {200 + 2.86 * $x * $x}}}] [screened fall_transition {{x y} {expr {200 + 2.85 * $x * $x}}}]
+} -result {{{1 0} {1 1}} {}}
+
+test table-13.4 {the larger bend of an interval's two columns and two rows counts, whichever of them holds it} -body {
+    # interval 0, 0: x^2 (a bend of 2 / 8) in load column 0 or 1 beside straight columns, then y^2 in
+    # slew row 0 or 1 beside straight rows
+    set axis {1.0 2.0 4.0}
+    set result {}
+    foreach rows {{{1.0 1.0 1.0} {4.0 2.0 2.0} {16.0 4.0 4.0}} {{1.0 1.0 1.0} {2.0 4.0 2.0} {4.0 16.0 4.0}}} {
+        lappend result [number [lindex [table::estimate $axis $axis $rows 0 0] 0]]
+    }
+    foreach rows {{{1.0 4.0 16.0} {1.0 2.0 4.0} {1.0 2.0 4.0}} {{1.0 2.0 4.0} {1.0 4.0 16.0} {1.0 2.0 4.0}}} {
+        lappend result [number [lindex [table::estimate $axis $axis $rows 0 0] 1]]
+    }
+    set result
+} -result {0.25 0.25 0.25 0.25}
+
+test table-13.5 {any kind's estimate asks for the centre, the first kind or the last} -body {
+    set curve {{x y} {expr {10 + 0.6 * $y * $y}}}
+    list [screened cell_rise $curve] [screened fall_transition $curve]
+} -result {{{0 1} {1 1}} {{0 1} {1 1}}}
+
+test table-13.6 {an axis of two points has no second difference, so every centre is asked for} -body {
+    set store [dict create]
+    foreach kind $table::kinds {
+        foreach slew {1e-11 2e-11} {
+            foreach load $loads {
+                dict set store [list $kind 1v80 A.Y.negative_unate 0] [table::key $slew $load] 50e-12
+            }
+        }
+    }
+    list [table::estimate {1e-11 2e-11} $loads {{1 2 3} {4 5 6}} 0 0] \
+        [table::wanted $store 1v80 A.Y.negative_unate 0 {1e-11 2e-11} $loads $screen]
+} -result {{} {{0 0} {0 1}}}
+
+test table-13.7 {a grid point missing from the store fails the screen} -body {
+    set store [dict create]
+    foreach kind $table::kinds {
+        foreach slew $slews {
+            foreach load $loads {
+                dict set store [list $kind 1v80 A.Y.negative_unate 0] [table::key $slew $load] 50e-12
+            }
+        }
+    }
+    dict unset store {cell_fall 1v80 A.Y.negative_unate 0} [table::key 2e-11 4e-15]
+    table::wanted $store 1v80 A.Y.negative_unate 0 $slews $loads $screen
+} -returnCodes error -result {A to Y negative_unate has no cell_fall at slew 2e-11, load 4e-15 for every side state}
 
 # truth table
 

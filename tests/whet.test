@@ -246,6 +246,33 @@ test whet-anchor-view {anchor keeps -view and refuses a view that does not exist
         [whet $root anchor tt_025C_1v80 -view layout -jobs 1]
 } -result {{1 {} {whet: whet anchor takes a corner the kit ships; sf_025C_1v80 is not one (see whet corners)}} {1 {} {whet: -view takes plain or extracted, got 'layout'}}}
 
+# batch
+
+test whet-batch-two-corners {an anchor and a characterise run share one pool, then each corner reports its own miss} -body {
+    lassign [whet $project batch "anchor tt_025C_1v80 -cells inv_1" "characterise tt_025C_1v79 -cells inv_1" -jobs 1] code out err
+    list $code [llength [lsearch -all [lines $out] "stage runs *"]] [lsearch -all -inline [lines $out] "run *"] \
+        [lsearch -all -inline -regexp [lines $err] {^miss \S+ \S+:}] [lindex [lines $err] end]
+} -cleanup {
+    file delete -force [file join $project build]
+} -match glob -result {3 1 {{run whet anchor tt_025C_1v80 -cells inv_1} {run whet characterise tt_025C_1v79 -cells inv_1}} {{miss sky130_fd_sc_hd__inv_1 tt_025C_1v80:*} {miss sky130_fd_sc_hd__inv_1 tt_025C_1v79:*}} {whet: 1 cell missing from the libraries and 1 corner without a library or an effort file and 1 cell missing from the libraries and 1 corner without a library or an effort file}}
+
+test whet-batch-refused {a batch of no command, another subcommand, a command with its own -jobs, a garbled command or a corner asked twice is refused before any run} -body {
+    set result {}
+    set garbled "anchor \{tt_025C_1v80"
+    foreach arguments [list {} {{check tt_025C_1v80}} {{anchor tt_025C_1v80 -jobs 2}} [list $garbled] \
+            {{anchor tt_025C_1v80 -cells inv_1} {anchor tt_025C_1v80 -cells inv_2}} {{anchor tt_025C_1v80} -jobs}] {
+        lassign [whet $project batch {*}$arguments] code out err
+        # the garbled command's brace is shown as < to keep the expected result a list
+        lappend result [list $code $out [string map {\{ <} [lindex [lines $err] 0]]]
+    }
+    list $result [file exists [file join $project build]]
+} -result {{{1 {} {whet: whet batch needs one anchor or characterise command or more}} {1 {} {whet: whet batch takes anchor and characterise commands, got 'check tt_025C_1v80'}} {1 {} {whet: whet batch: -jobs is given to the batch, not to its command 'anchor tt_025C_1v80 -jobs 2'}} {1 {} {whet: whet batch: the command 'anchor <tt_025C_1v80' is not a list of words: unmatched open brace in list}} {1 {} {whet: corner spec tt_025C_1v80, view plain, is asked for twice in one batch (whet anchor tt_025C_1v80 -cells inv_1 and whet anchor tt_025C_1v80 -cells inv_2)}} {1 {} {whet: option -jobs needs a value}}} 0}
+
+test whet-batch-bad-command {a bad command anywhere in the batch stops it before any run} -body {
+    lassign [whet $project batch "anchor tt_025C_1v80 -cells inv_1" "characterise nokit_corner -cells inv_1" -jobs 1] code out err
+    list $code $out [lindex [lines $err] 0] [file exists [file join $project build]]
+} -match glob -result {1 {} {whet: no corner nokit_corner in *} 0}
+
 test whet-characterise-no-corner {characterise without a corner is refused} -body {
     lassign [whet $root characterise] code out err
     list $code $out [lindex [split $err \n] 0]

@@ -4,23 +4,85 @@ namespace eval flow {
 }
 
 proc flow::characterise {run} {
-    set run [flow::checked $run]
-    set lock [flow::lock $run]
+    return [lindex [flow::batch [list $run]] 0]
+}
+
+# runs of several corners whose sessions share one pool of workers, each writing its own outputs
+proc flow::batch {runs} {
+    set seen [dict create]
+    foreach run $runs {
+        foreach key [lsort -unique [lmap corner [dict get $run corners] {list [dict get $corner spec] [dict get $corner view]}]] {
+            lassign $key spec view
+            if {[dict exists $seen $key]} {
+                error "corner spec $spec, view $view, is asked for twice in one batch ([dict get $seen $key] and [dict get $run command])"
+            }
+            dict set seen $key [dict get $run command]
+        }
+    }
+    set runs [lmap run $runs {flow::checked $run}]
+    set locks {}
     try {
-        return [flow::stages $run]
+        foreach run $runs {
+            lappend locks {*}[flow::lock $run]
+        }
+        return [flow::stages $runs]
     } finally {
-        flow::unlock $lock
+        flow::unlock $locks
     }
 }
 
-proc flow::stages {run} {
-    # timed stages
-    set stages {}
-    foreach {name step} {kit flow::setup decks flow::jobs runs flow::gather liberty flow::libraries} {
-        set start [clock milliseconds]
-        set run [dict merge $run [$step $run]]
-        lappend stages $name [flow::timed $name $start]
+proc flow::stages {runs} {
+    # kit and decks of each run
+    set prepared {}
+    foreach run $runs {
+        if {[llength $runs] > 1} {
+            puts "run [dict get $run command]"
+        }
+        set stages {}
+        foreach {name step} {kit flow::setup decks flow::jobs} {
+            set start [clock milliseconds]
+            set run [dict merge $run [$step $run]]
+            lappend stages $name [flow::timed $name $start]
+        }
+        dict set run stages $stages
+        lappend prepared $run
     }
+
+    # one pool for the sessions of every run
+    set start [clock milliseconds]
+    set jobs {}
+    foreach run $prepared {
+        lappend jobs {*}[dict get $run jobs]
+    }
+    set first [lindex $prepared 0]
+    set results [run::sessions [flow::ordered $jobs] [dict get $first workers] [flow::path $first cache]]
+    set seconds [flow::timed runs $start]
+
+    # each run's outputs
+    set outcomes {}
+    foreach run $prepared {
+        if {[llength $runs] > 1} {
+            puts "outputs of [dict get $run command]"
+        }
+        dict set run results $results
+        set stages [list {*}[dict get $run stages] runs $seconds]
+        set run [dict merge $run [flow::gather $run]]
+        set start [clock milliseconds]
+        set run [dict merge $run [flow::libraries $run]]
+        lappend stages liberty [flow::timed liberty $start]
+        lappend outcomes [flow::outputs $run $stages]
+    }
+    return $outcomes
+}
+
+# the costliest sessions first, by side-state pairs times the cell's devices, because a transient
+# of fa_2 costs about four of a221oi_1. lsort is a merge sort, so equal weights keep their order.
+proc flow::ordered {jobs} {
+    set weighted [lmap job $jobs {list [dict get $job weight] $job}]
+    return [lmap pair [lsort -integer -decreasing -index 0 $weighted] {lindex $pair 1}]
+}
+
+proc flow::outputs {run stages} {
     set failures [dict get $run failures]
     set effort [dict create files {} stale {} misses {} notes {} costs {} failed {}]
     if {[llength $failures] == 0} {
@@ -384,15 +446,7 @@ proc flow::job_name {cell spec {kind ""}} {
 proc flow::jobs {run} {
     set table [dict get $run table]
     set paths [dict get $run paths]
-    # longest sessions first
-    set pairs [lmap name [dict get $run cells] {
-        set count 0
-        foreach arc [cell::groups [dict get $table $name]] {
-            incr count [llength [dict get $arc states]]
-        }
-        list $name $count
-    }]
-    set names [lmap pair [lsort -integer -decreasing -index 1 $pairs] {lindex $pair 0}]
+    set names [dict get $run cells]
     set grid [table::grid [dict get $run settings points]]
     set effort [effort::wanted $names]
 
@@ -402,10 +456,15 @@ proc flow::jobs {run} {
         set specdict [flow::spec [dict get $run corners] $spec]
         set files [flow::files $paths [dict get $specdict process]]
         foreach name $names {
+            set pairs 0
+            foreach arc [cell::groups [dict get $table $name]] {
+                incr pairs [llength [dict get $arc states]]
+            }
+            set weight [expr {$pairs * [kit::devices [dict get $paths netlist] $name]}]
             set pins [kit::pins [dict get $paths netlist] $name]
             set session [deck::session $name [dict get $table $name] $pins $specdict $paths [dict get $run header] $grid]
             set label [flow::job_name $name $spec]
-            lappend jobs [dict create name $label cell $name spec $spec \
+            lappend jobs [dict create name $label cell $name spec $spec weight $weight \
                 folder [flow::path $run runs $spec [dict get $run view] $name] \
                 circuit [deck::circuit $session] files $files spiceinit [dict get $paths spinit] \
                 next flow::next state [dict create label $label session $session effort_wanted $effort \
@@ -430,7 +489,11 @@ proc flow::files {paths process} {
 
 proc flow::gather {run} {
     set jobs [dict get $run jobs]
-    set results [run::sessions $jobs [dict get $run workers] [flow::path $run cache]]
+    if {[dict exists $run results]} {
+        set results [dict get $run results]
+    } else {
+        set results [run::sessions [flow::ordered $jobs] [dict get $run workers] [flow::path $run cache]]
+    }
     set tables [dict create]
     set failed [dict create]
     set efforts [dict create]
@@ -631,12 +694,13 @@ proc flow::refine {entry} {
     set chosen [dict get $entry chosen]
 
     # grid, centres, refinement rounds
+    set screen [list [dict get $settings refine_bound] [dict get $settings screen_share]]
     while 1 {
-        foreach wanted {grid_runs centre_runs} {
-            set runs [table::$wanted $store $session [dict get $entry axes] $chosen]
-            if {[dict size $runs] == 0} {
-                continue
-            }
+        set runs [table::grid_runs $store $session [dict get $entry axes] $chosen]
+        if {[dict size $runs] == 0} {
+            set runs [table::centre_runs $store $session [dict get $entry axes] $chosen $screen]
+        }
+        if {[dict size $runs] > 0} {
             # a pass that came back without the points it ran would otherwise be asked for again
             if {[dict exists $asked runs] && [dict get $asked runs] eq $runs} {
                 error "the points of the last pass are still missing after it ran"
@@ -648,7 +712,7 @@ proc flow::refine {entry} {
         if {[dict get $entry refinements] >= [dict get $settings passes]} {
             break
         }
-        set misses [table::review $store $session [dict get $entry axes] $chosen [dict get $settings refine_bound]]
+        set misses [table::review $store $session [dict get $entry axes] $chosen [dict get $settings refine_bound] $screen]
         if {[llength $misses] == 0} {
             break
         }
@@ -661,7 +725,7 @@ proc flow::refine {entry} {
 
     # misses past the arc bound
     dict set entry missed [flow::missed [table::review $store $session [dict get $entry axes] $chosen \
-        [dict get $settings arc_bound]] $settings]
+        [dict get $settings arc_bound] $screen] $settings]
     if {[dict get $entry effort_wanted]} {
         return [effort::next $entry ""]
     }

@@ -181,7 +181,8 @@ proc kit::subckt_name {name cell} {
     expr {[string equal -nocase $name $cell] || [string match -nocase *__$cell $name]}
 }
 
-proc kit::pins {netlist cell} {
+# the cell's subcircuit: its line, the words of its header after the name, and its element cards
+proc kit::subckt {netlist cell} {
     if {[catch {open $netlist r} channel]} {
         error "cannot read netlist $netlist: $channel"
     }
@@ -204,32 +205,56 @@ proc kit::pins {netlist cell} {
     }
 
     set found {}
+    set inside 0
     foreach card $cards {
         lassign $card line number
         set words [regexp -all -inline {[^ \t\r]+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt] && [kit::subckt_name [lindex $words 1] $cell]} {
-            lappend found [list $number [lrange $words 2 end]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [kit::subckt_name [lindex $words 1] $cell]
+            if {$inside} {
+                lappend found [dict create number $number words [lrange $words 2 end] elements {}]
+            }
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && $first ne "" && ![string match .* $first]} {
+            set last [lindex $found end]
+            dict lappend last elements $line
+            lset found end $last
         }
     }
     if {[llength $found] == 0} {
         error "no subcircuit for cell $cell in $netlist"
     }
     if {[llength $found] > 1} {
-        error "cell $cell matches [llength $found] subcircuits in $netlist (lines [join [lmap item $found {lindex $item 0}] {, }])"
+        error "cell $cell matches [llength $found] subcircuits in $netlist (lines [join [lmap item $found {dict get $item number}] {, }])"
     }
+    return [lindex $found 0]
+}
 
+proc kit::pins {netlist cell} {
+    set subckt [kit::subckt $netlist $cell]
     set pins {}
-    lassign [lindex $found 0] number words
-    foreach word $words {
+    foreach word [dict get $subckt words] {
         if {[string first = $word] >= 0 || [string equal -nocase $word params:]} {
             break
         }
         lappend pins $word
     }
     if {[llength $pins] == 0} {
-        error "$netlist:$number: subcircuit of cell $cell has no pins"
+        error "$netlist:[dict get $subckt number]: subcircuit of cell $cell has no pins"
     }
     return $pins
+}
+
+# transistors and subcircuit instances of the cell, which set the cost of one of its transients
+proc kit::devices {netlist cell} {
+    set subckt [kit::subckt $netlist $cell]
+    set count [llength [dict get $subckt elements]]
+    if {$count == 0} {
+        error "$netlist:[dict get $subckt number]: subcircuit of cell $cell has no devices"
+    }
+    return $count
 }
 
 proc kit::area {lef cell} {

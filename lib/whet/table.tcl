@@ -11,6 +11,9 @@ namespace eval table {
     variable refine_bound {0.025 1e-12}
     variable arc_bound {0.05 2e-12}
     variable passes 3
+    # a centre is simulated once the grid's second differences put its error at half the refine
+    # bound or more
+    variable screen_share 0.5
 }
 
 proc table::geometric {low high count} {
@@ -30,7 +33,9 @@ proc table::settings {} {
     variable passes
     variable refine_bound
     variable arc_bound
-    return [dict create points $points passes $passes refine_bound $refine_bound arc_bound $arc_bound]
+    variable screen_share
+    return [dict create points $points passes $passes refine_bound $refine_bound arc_bound $arc_bound \
+        screen_share $screen_share]
 }
 
 proc table::grid {{count ""}} {
@@ -279,28 +284,77 @@ proc table::centre_states {store tag arcname chosen slews loads i j} {
     return [table::slowest_states $store $tag $arcname $chosen $corners]
 }
 
-proc table::centre_runs {store session axes chosen} {
+proc table::centre_runs {store session axes chosen screen} {
     set runs [dict create]
     foreach item [table::arcs $session $axes] {
         lassign $item tag arc arcname slews loads
-        foreach i [control::range [expr {[llength $slews] - 1}]] {
-            foreach j [control::range [expr {[llength $loads] - 1}]] {
-                set centre [list [table::centre {*}[lrange $slews $i $i+1]] [table::centre {*}[lrange $loads $j $j+1]]]
-                set key [table::key {*}$centre]
-                foreach stateindex [table::centre_states $store $tag $arcname [dict get $chosen $tag $arcname] $slews $loads $i $j] {
-                    if {[dict exists $store [list cell_rise $tag $arcname $stateindex] $key]} {
-                        continue
-                    }
-                    set listed {}
-                    if {[dict exists $runs $tag $arcname $stateindex]} {
-                        set listed [dict get $runs $tag $arcname $stateindex]
-                    }
-                    dict set runs $tag $arcname $stateindex [list {*}$listed $centre]
+        set wanted [table::wanted $store $tag $arcname [dict get $chosen $tag $arcname] $slews $loads $screen]
+        foreach interval $wanted {
+            lassign $interval i j
+            set centre [list [table::centre {*}[lrange $slews $i $i+1]] [table::centre {*}[lrange $loads $j $j+1]]]
+            set key [table::key {*}$centre]
+            foreach stateindex [table::centre_states $store $tag $arcname [dict get $chosen $tag $arcname] $slews $loads $i $j] {
+                if {[dict exists $store [list cell_rise $tag $arcname $stateindex] $key]} {
+                    continue
                 }
+                set listed {}
+                if {[dict exists $runs $tag $arcname $stateindex]} {
+                    set listed [dict get $runs $tag $arcname $stateindex]
+                }
+                dict set runs $tag $arcname $stateindex [list {*}$listed $centre]
             }
         }
     }
     return $runs
+}
+
+# the grid's estimate of the interpolation error at the centre of interval I, J: the bends along
+# both axes, each the larger of its two neighbouring rows or columns. An axis of two points has
+# no second difference, so it gives no estimate.
+proc table::estimate {slews loads rows i j} {
+    if {[llength $slews] < 3 || [llength $loads] < 3} {
+        return ""
+    }
+    set alongslew 0.0
+    foreach column [list $j [expr {$j + 1}]] {
+        set values [lmap row $rows {lindex $row $column}]
+        set alongslew [expr {max($alongslew, [table::bend $slews $values $i])}]
+    }
+    set alongload 0.0
+    foreach index [list $i [expr {$i + 1}]] {
+        set alongload [expr {max($alongload, [table::bend $loads [lindex $rows $index] $j])}]
+    }
+    return [list $alongslew $alongload]
+}
+
+# intervals whose centre must be simulated: those where, for any kind, the estimate reaches the
+# screen's share of the refine bound at the interpolated value, or where there is no estimate
+proc table::wanted {store tag arcname states slews loads screen} {
+    variable kinds
+    lassign $screen bound share
+    set matrices [lmap kind $kinds {table::matrix $store $kind $tag $arcname $states $slews $loads}]
+    set wanted {}
+    foreach i [control::range [expr {[llength $slews] - 1}]] {
+        foreach j [control::range [expr {[llength $loads] - 1}]] {
+            set slew [table::centre [lindex $slews $i] [lindex $slews $i+1]]
+            set load [table::centre [lindex $loads $j] [lindex $loads $j+1]]
+            foreach rows $matrices {
+                set estimate [table::estimate $slews $loads $rows $i $j]
+                if {$estimate eq ""} {
+                    lappend wanted [list $i $j]
+                    break
+                }
+                set interpolated [table::interpolate $slews $loads $rows $slew $load]
+                lassign $bound fraction floor
+                set allowed [expr {max($fraction * abs($interpolated), $floor)}]
+                if {[tcl::mathop::+ {*}$estimate] >= $share * $allowed} {
+                    lappend wanted [list $i $j]
+                    break
+                }
+            }
+        }
+    }
+    return $wanted
 }
 
 proc table::matrix {store kind tag arcname states slews loads} {
@@ -376,60 +430,54 @@ proc table::bend {xs values k} {
     return $largest
 }
 
-proc table::review {store session axes chosen bound} {
+proc table::review {store session axes chosen bound screen} {
     variable kinds
     set misses {}
     foreach item [table::arcs $session $axes] {
         lassign $item tag arc arcname slews loads
         set output [dict get $arc output]
         set states [dict get $chosen $tag $arcname]
-        # states each centre needs
+
+        # simulated centres and the states each needs
         set required [dict create]
-        foreach i [control::range [expr {[llength $slews] - 1}]] {
-            foreach j [control::range [expr {[llength $loads] - 1}]] {
-                dict set required $i,$j [table::centre_states $store $tag $arcname $states $slews $loads $i $j]
-            }
+        foreach interval [table::wanted $store $tag $arcname $states $slews $loads $screen] {
+            lassign $interval i j
+            dict set required $i,$j [table::centre_states $store $tag $arcname $states $slews $loads $i $j]
         }
 
         # centres against interpolation
         foreach kind $kinds {
             set rows [table::matrix $store $kind $tag $arcname $states $slews $loads]
-            foreach i [control::range [expr {[llength $slews] - 1}]] {
-                foreach j [control::range [expr {[llength $loads] - 1}]] {
-                    set slew [table::centre [lindex $slews $i] [lindex $slews $i+1]]
-                    set load [table::centre [lindex $loads $j] [lindex $loads $j+1]]
-                    set found [table::slowest $store $kind $tag $arcname [dict get $required $i,$j] $slew $load]
-                    if {$found eq ""} {
-                        error "[dict get $session cell] [dict get $arc input] to $output: no centre run at slew $slew, load $load"
-                    }
-                    set simulated [lindex $found 0]
-                    set interpolated [table::interpolate $slews $loads $rows $slew $load]
-                    if {![table::outside $interpolated $simulated $bound]} {
-                        continue
-                    }
-
-                    # bend along each axis
-                    set alongslew 0.0
-                    foreach column [list $j [expr {$j + 1}]] {
-                        set values [lmap row $rows {lindex $row $column}]
-                        set alongslew [expr {max($alongslew, [table::bend $slews $values $i])}]
-                    }
-                    set alongload 0.0
-                    foreach index [list $i [expr {$i + 1}]] {
-                        set alongload [expr {max($alongload, [table::bend $loads [lindex $rows $index] $j])}]
-                    }
-                    # split along the axis with the larger bend, or both when neither bend reaches a quarter of
-                    # the miss
-                    set error [expr {abs($interpolated - $simulated)}]
-                    set larger [expr {max($alongslew, $alongload)}]
-                    set both [expr {$larger < $error / 4}]
-                    lappend misses [dict create tag $tag output $output \
-                        arc $arcname kind $kind i $i j $j \
-                        slew $slew load $load simulated $simulated interpolated $interpolated \
-                        error $error \
-                        split_slew [expr {$both || $alongslew >= $alongload}] \
-                        split_load [expr {$both || $alongload > $alongslew}]]
+            dict for {interval needed} $required {
+                lassign [split $interval ,] i j
+                set slew [table::centre [lindex $slews $i] [lindex $slews $i+1]]
+                set load [table::centre [lindex $loads $j] [lindex $loads $j+1]]
+                set found [table::slowest $store $kind $tag $arcname $needed $slew $load]
+                if {$found eq ""} {
+                    error "[dict get $session cell] [dict get $arc input] to $output: no centre run at slew $slew, load $load"
                 }
+                set simulated [lindex $found 0]
+                set interpolated [table::interpolate $slews $loads $rows $slew $load]
+                if {![table::outside $interpolated $simulated $bound]} {
+                    continue
+                }
+
+                # split along the axis with the larger bend, or both when neither bend reaches a quarter of
+                # the miss
+                lassign [table::estimate $slews $loads $rows $i $j] alongslew alongload
+                if {$alongslew eq ""} {
+                    set alongslew 0.0
+                    set alongload 0.0
+                }
+                set error [expr {abs($interpolated - $simulated)}]
+                set larger [expr {max($alongslew, $alongload)}]
+                set both [expr {$larger < $error / 4}]
+                lappend misses [dict create tag $tag output $output \
+                    arc $arcname kind $kind i $i j $j \
+                    slew $slew load $load simulated $simulated interpolated $interpolated \
+                    error $error \
+                    split_slew [expr {$both || $alongslew >= $alongload}] \
+                    split_load [expr {$both || $alongload > $alongslew}]]
             }
         }
     }
