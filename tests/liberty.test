@@ -8,6 +8,7 @@ set cases [file join $root tests cases]
 set fixtures [file join $root tests fixtures]
 source [file join $cases liberty-header.tcl]
 source [file join $cases liberty-library.tcl]
+source [file join $cases liberty-adder.tcl]
 
 set scratch [file join [temporaryDirectory] liberty-[pid]]
 file delete -force $scratch
@@ -687,6 +688,96 @@ test liberty-groups-one-sense {two groups of one sense, or a non_unate beside a 
         [catch {liberty::text [altered $grouped [list cells $xor arcs] [list $negative \
             [dict merge {related_pin A pin X} $xor_tables] [dict merge {related_pin B pin X} $xor_tables]]]} second] $second
 } -result {1 {cell sky130_fd_sc_hd__xor2_1 pin X arc from A appears 2 times, as positive_unate, positive_unate; a pin pair takes one group, or one positive_unate and one negative_unate} 1 {cell sky130_fd_sc_hd__xor2_1 pin X arc from A appears 2 times, as negative_unate, non_unate; a pin pair takes one group, or one positive_unate and one negative_unate}}
+
+# a full adder: two outputs, each with its own load axis and max_capacitance
+
+set adder_written [file join $scratch adder.lib]
+
+# each output pin of the adder as read back by the project's Liberty reader: its
+# max_capacitance, its number of timing groups and the distinct index_2 of their tables
+proc adder_outputs {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set top [liberty::parse $path $text]
+    set cell [lsearch -inline -index 2 [liberty::groups [lindex $top 0 4] cell] $::adder]
+    set found {}
+    foreach pin [liberty::groups [lindex $cell 4] pin] {
+        set body [lindex $pin 4]
+        set limit [lsearch -inline -index 1 $body max_capacitance]
+        if {$limit eq {}} {
+            continue
+        }
+        set timings [liberty::groups $body timing]
+        set axes {}
+        foreach timing $timings {
+            foreach table [lindex $timing 4] {
+                if {[lindex $table 0] ne "group"} {
+                    continue
+                }
+                foreach item [lindex $table 4] {
+                    if {[lindex $item 1] eq "index_2"} {
+                        lappend axes [join [lindex $item 2]]
+                    }
+                }
+            }
+        }
+        lappend found [list [lindex $pin 2] [lindex $limit 2] [llength $timings] [lsort -unique $axes]]
+    }
+    return $found
+}
+
+# violators of max_capacitance with the sum and the carry loaded as given, each row as
+# pin, limit, load and slack
+proc adder_violations {sum carry} {
+    liberty::write $::adder_library $::adder_written
+    set output [sta_run adder-limits [join [list \
+        "read_liberty $::adder_written" \
+        "read_verilog [file join $::cases liberty-adder.v]" \
+        "link_design adder_top" \
+        "set_input_transition 0.0125 \[all_inputs\]" \
+        "set_load $sum \[get_ports sum\]" \
+        "set_load $carry \[get_ports cout\]" \
+        "report_check_types -max_capacitance -violators -digits 4" \
+        "puts done"] \n]]
+    if {![string match *done* $output]} {
+        error "sta stopped before its report: $output"
+    }
+    lsort [lmap row [regexp -all -inline -line {^\S+\s+[0-9.]+\s+[0-9.]+\s+-[0-9.]+ \(VIOLATED\)$} $output] {
+        lrange $row 0 3
+    }]
+}
+
+test liberty-two-outputs-written {each output of the adder carries its own max_capacitance and its groups its own index_2} -body {
+    liberty::write $adder_library $adder_written
+    adder_outputs $adder_written
+} -result {{COUT 0.07 3 {{0.00206, 0.025, 0.07}}} {SUM 0.045 6 {{0.00206, 0.015, 0.045}}}}
+
+# the loads sit 2 fF either side of each limit because OpenSTA's violator list leaves out a load
+# 0.5 fF past its limit. The carry's inside load is past the sum's limit and the sum's past load
+# is inside the carry's, so a limit taken from the other output shows.
+test liberty-two-outputs-opensta-limits {OpenSTA reads the adder quietly and holds each output to its own max_capacitance} -body {
+    list [adder_violations 0.043 0.068] [adder_violations 0.047 0.068] [adder_violations 0.043 0.072]
+} -result {{} {{adder/SUM 0.0450 0.0470 -0.0020}} {{adder/COUT 0.0700 0.0720 -0.0020}}}
+
+test liberty-two-outputs-opensta-tables {OpenSTA looks each output up on its own load axis} -body {
+    liberty::write $adder_library $adder_written
+    set output [sta_run adder-tables [join [list \
+        "read_liberty $adder_written" \
+        "read_verilog [file join $cases liberty-adder.v]" \
+        "link_design adder_top" \
+        "set_input_transition 0.0125 \[all_inputs\]" \
+        "set_load 0.015 \[get_ports sum\]" \
+        "set_load 0.025 \[get_ports cout\]" \
+        "report_dcalc -from adder/A -to adder/SUM -digits 6" \
+        "report_dcalc -from adder/A -to adder/COUT -digits 6"] \n]]
+    lmap line [split $output \n] {
+        if {![regexp {^(A [v^] -> (SUM|COUT) [v^]|Delay =)} $line]} {
+            continue
+        }
+        set line
+    }
+} -result {{A ^ -> SUM ^} {Delay = 0.137600} {A v -> SUM v} {Delay = 0.145100} {A ^ -> SUM v} {Delay = 0.145100} {A v -> SUM ^} {Delay = 0.137600} {A ^ -> COUT ^} {Delay = 0.114300} {A v -> COUT v} {Delay = 0.126200}}
 
 file delete -force $scratch
 cleanupTests

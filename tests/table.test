@@ -441,6 +441,63 @@ test table-10.6 {a largest load at or below the smallest fails} -body {
     table::size $sizedsession $values
 } -returnCodes error -result {output Y of sky130_fd_sc_hd__test reaches the largest slew at 1e-15 F, not above the smallest load}
 
+# sizing of a full adder: each output from the slowest state of its own groups
+
+set adder [dict get [cell::load [file join $root cells sky130_fd_sc_hd.cells]] sky130_fd_sc_hd__fa_2]
+set addersession [dict create cell sky130_fd_sc_hd__fa_2 supplies 1.8 outputs {COUT SUM} \
+    slews $slews load_min 1e-15 load_count 3 arcs [cell::groups $adder]]
+
+# every state at 100 fF except the two given as {group state cmax slope intercept}
+proc adder_values {carry sum} {
+    set values [dict create]
+    foreach group [dict get $::addersession arcs] {
+        set arcname [measure::arc $group]
+        foreach state [control::range [llength [dict get $group states]]] {
+            dict set values [measure::name cmax 1v80 $arcname $state] 100e-15
+            dict set values [measure::name slope 1v80 $arcname $state] 1e4
+            dict set values [measure::name intercept 1v80 $arcname $state] 1e-12
+        }
+    }
+    foreach line [list $carry $sum] {
+        lassign $line arcname state cmax slope intercept
+        foreach kind {cmax slope intercept} {
+            set name [measure::name $kind 1v80 $arcname $state]
+            if {![dict exists $values $name]} {
+                error "the adder has no $name"
+            }
+            dict set values $name [set $kind]
+        }
+    }
+    return $values
+}
+
+proc adder_sizing {carry sum} {
+    set axes [table::size $::addersession [adder_values $carry $sum]]
+    lmap output {COUT SUM} {
+        set axis [dict get $axes 1v80 $output]
+        list $output [lmap load [dict get $axis loads] {number $load}] [dict get $axis sized_by] \
+            [number [dict get $axis slope]] [number [dict get $axis intercept]]
+    }
+}
+
+test table-10.8 {each output of two is sized by its own slowest state, the carry's the smaller} -body {
+    adder_sizing {B.COUT.positive_unate 1 40e-15 5e4 4e-12} {CIN.SUM.negative_unate 0 70e-15 2e4 3e-12}
+} -result {{COUT {1e-15 6.32455532e-15 4e-14} {B.COUT.positive_unate 1} 50000 4e-12} {SUM {1e-15 8.36660027e-15 7e-14} {CIN.SUM.negative_unate 0} 20000 3e-12}}
+
+test table-10.9 {each output of two is sized by its own slowest state, the sum's the smaller} -body {
+    adder_sizing {A.COUT.positive_unate 0 70e-15 2e4 3e-12} {B.SUM.positive_unate 1 40e-15 5e4 4e-12}
+} -result {{COUT {1e-15 8.36660027e-15 7e-14} {A.COUT.positive_unate 0} 20000 3e-12} {SUM {1e-15 6.32455532e-15 4e-14} {B.SUM.positive_unate 1} 50000 4e-12}}
+
+test table-10.10 {each output of two holds the window lines of its own groups alone} -body {
+    set sized [table::size $addersession [adder_values {B.COUT.positive_unate 1 40e-15 5e4 4e-12} {CIN.SUM.negative_unate 0 70e-15 2e4 3e-12}]]
+    lmap output {COUT SUM} {dict get $sized 1v80 $output lines}
+} -result {{A.COUT.positive_unate {slope 1e4 intercept 1e-12} B.COUT.positive_unate {slope 5e4 intercept 4e-12} CIN.COUT.positive_unate {slope 1e4 intercept 1e-12}} {A.SUM.negative_unate {slope 1e4 intercept 1e-12} A.SUM.positive_unate {slope 1e4 intercept 1e-12} B.SUM.negative_unate {slope 1e4 intercept 1e-12} B.SUM.positive_unate {slope 1e4 intercept 1e-12} CIN.SUM.negative_unate {slope 2e4 intercept 3e-12} CIN.SUM.positive_unate {slope 1e4 intercept 1e-12}}}
+
+test table-10.11 {a missing sizing line of the second output fails} -body {
+    set values [adder_values {B.COUT.positive_unate 1 40e-15 5e4 4e-12} {CIN.SUM.negative_unate 0 70e-15 2e4 3e-12}]
+    table::size $addersession [dict remove $values cmax:1v80:CIN.SUM.positive_unate:1]
+} -returnCodes error -match glob -result {*cmax:1v80:CIN.SUM.positive_unate:1*}
+
 # Liberty entries of a cell
 
 set celldict {outputs {Y {!(A & (B ^ C))}}}
@@ -610,6 +667,42 @@ test table-12.2 {a level just past a tenth of the supply from its rail rejects t
 test table-12.3 {a missing level fails} -body {
     table::truth $truthsession [dict remove [levels] level:1v80:Y:2]
 } -returnCodes error -match glob -result {*level:1v80:Y:2*}
+
+# truth table of a full adder, every level 10 mV inside its rail except those given as
+# OUTPUT VECTOR LEVEL
+set addertruth [dict create cell sky130_fd_sc_hd__fa_2 supplies {1.8} outputs {COUT SUM} \
+    vectors [cell::vectors $adder]]
+
+proc adder_levels {args} {
+    set values [dict create]
+    set k 0
+    foreach vector [dict get $::addertruth vectors] {
+        dict for {output expected} [dict get $vector outputs] {
+            dict set values level:1v80:$output:$k [expr {$expected ? 1.79 : 0.01}]
+        }
+        incr k
+    }
+    foreach {output k level} $args {
+        dict set values level:1v80:$output:$k $level
+    }
+    return $values
+}
+
+test table-12.4 {levels of both outputs of a full adder within a tenth of the supply pass} -body {
+    table::truth $addertruth [adder_levels COUT 3 1.621 SUM 3 0.179 COUT 4 0.179 SUM 4 1.621]
+} -result {}
+
+test table-12.5 {a wrong carry beside a right sum is refused, naming the carry and the inputs} -body {
+    table::truth $addertruth [adder_levels COUT 3 0.01]
+} -returnCodes error -result {sky130_fd_sc_hd__fa_2 disagrees with its function at 1v80: inputs A=0 B=1 CIN=1 give COUT = 0.010 V, where the function gives 1 (1.80 V)}
+
+test table-12.6 {a wrong sum beside a right carry is refused, naming the sum and the inputs} -body {
+    table::truth $addertruth [adder_levels SUM 4 0.01]
+} -returnCodes error -result {sky130_fd_sc_hd__fa_2 disagrees with its function at 1v80: inputs A=1 B=0 CIN=0 give SUM = 0.010 V, where the function gives 1 (1.80 V)}
+
+test table-12.7 {a missing level of the second output fails} -body {
+    table::truth $addertruth [dict remove [adder_levels] level:1v80:SUM:7]
+} -returnCodes error -match glob -result {*level:1v80:SUM:7*}
 
 # timing groups: A of A ^ B ^ C holds two side states in each sense, each group its own table
 
