@@ -197,8 +197,8 @@ test refine-one-supply {a step at one supply of a two-supply spec leaves the cel
 test refine-step-axis {the passes split the slew axis where the step lies and leave the loads} -body {
     set shape step
     lassign [refine test_cell@refine {}] tables failed passes
-    set axes [dict get $::entries test_cell@refine axes]
-    list $passes [llength [dict get $axes 1v80 Y slews]] [llength [dict get $axes 1v80 Y loads]]
+    set axis [table::axis [dict get $::entries test_cell@refine axes] 1v80 [lindex [dict get $session arcs] 0]]
+    list $passes [llength [dict get $axis slews]] [llength [dict get $axis loads]]
 } -result {3 6 3}
 
 # session lines and the times file

@@ -299,7 +299,8 @@ proc refined {store} {
         }
     }
     set centres [table::centre_runs $store $::session $axes $::chosen $::screen]
-    list [dict get $axes 1v80 Y slews] [dict get $axes 1v80 Y loads] [dict get $grid 1v80 A.Y.negative_unate 0] [dict get $centres 1v80 A.Y.negative_unate 0]
+    set axis [table::axis $axes 1v80 $::inverter]
+    list [dict get $axis slews] [dict get $axis loads] [dict get $grid 1v80 A.Y.negative_unate 0] [dict get $centres 1v80 A.Y.negative_unate 0]
 }
 
 test table-7.1 {slew split adds three grid points and four centres} -body {
@@ -337,6 +338,19 @@ test table-7.3 {a new point already in the store is not run again} -body {
     set points [lindex [refined $store] 2]
     list [llength $points] [expr {[list $added 2e-15] in $points}]
 } -result {2 0}
+
+test table-7.4 {a split goes into the axes of the group that missed, and the output's other group keeps its own, in either order} -body {
+    set group_miss [dict create tag 1v80 output Y arc A.Y.negative_unate slew 3e-11 load 3e-15 split_slew 1 split_load 0]
+    set group_b {input B output Y timing_sense negative_unate arc_sense negative_unate states {{side {} sense negative_unate}}}
+    set result {}
+    foreach group_first [list $group_miss [dict replace $group_miss arc B.Y.negative_unate split_slew 0 split_load 1]] {
+        set group_refined [table::refine $axes [list $group_first]]
+        lappend result [lmap group_arc [list $inverter $group_b] {table::axis $group_refined 1v80 $group_arc}] \
+            [dict get $group_refined 1v80 Y slews] [dict get $group_refined 1v80 Y loads]
+    }
+    set result
+} -result [list [list [list slews {1e-11 2e-11 3e-11 4e-11} loads $loads] [list slews $slews loads $loads]] $slews $loads \
+    [list [list slews $slews loads $loads] [list slews $slews loads {1e-15 2e-15 3e-15 4e-15}]] $slews $loads]
 
 # collect
 

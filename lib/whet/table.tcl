@@ -241,11 +241,21 @@ proc table::chosen {store session probes} {
     return $chosen
 }
 
+# a timing group's own slews and loads: its output's until a split of the group's own
+proc table::axis {axes tag arc} {
+    set axis [dict get $axes $tag [dict get $arc output]]
+    set arcname [table::arcname $arc]
+    if {[dict exists $axis groups $arcname]} {
+        return [dict get $axis groups $arcname]
+    }
+    return [dict filter $axis key slews loads]
+}
+
 proc table::arcs {session axes} {
     set arcs {}
-    dict for {tag outputs} $axes {
+    foreach tag [dict keys $axes] {
         foreach arc [dict get $session arcs] {
-            set axis [dict get $outputs [dict get $arc output]]
+            set axis [table::axis $axes $tag $arc]
             lappend arcs [list $tag $arc [table::arcname $arc] [dict get $axis slews] [dict get $axis loads]]
         }
     }
@@ -484,16 +494,25 @@ proc table::review {store session axes chosen bound screen} {
     return $misses
 }
 
+# a split goes into the axes of the timing group that missed alone, since Liberty gives every
+# group its own index
 proc table::refine {axes misses} {
     foreach miss $misses {
         set tag [dict get $miss tag]
         set output [dict get $miss output]
-        foreach {split axis value} [list split_slew slews [dict get $miss slew] split_load loads [dict get $miss load]] {
+        set arcname [dict get $miss arc]
+        set axis [dict get $axes $tag $output]
+        if {[dict exists $axis groups $arcname]} {
+            set group [dict get $axis groups $arcname]
+        } else {
+            set group [dict filter $axis key slews loads]
+        }
+        foreach {split name value} [list split_slew slews [dict get $miss slew] split_load loads [dict get $miss load]] {
             if {[dict get $miss $split]} {
-                set values [dict get $axes $tag $output $axis]
-                dict set axes $tag $output $axis [lsort -real -unique [list {*}$values $value]]
+                dict set group $name [lsort -real -unique [list {*}[dict get $group $name] $value]]
             }
         }
+        dict set axes $tag $output groups $arcname $group
     }
     return $axes
 }
@@ -519,7 +538,7 @@ proc table::cell {store session axes chosen probes supply celldict area} {
         set input [dict get $arc input]
         set output [dict get $arc output]
         set arcname [table::arcname $arc]
-        set axis [dict get $axes $tag $output]
+        set axis [table::axis $axes $tag $arc]
         set slews [dict get $axis slews]
         set loads [dict get $axis loads]
         set entry [dict create related_pin $input pin $output timing_sense [dict get $arc timing_sense] \
