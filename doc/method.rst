@@ -22,7 +22,7 @@ decks/arc.sp holds the cell, its supplies, one source per input, an ideal capaci
    * - pin capacitance
      - charge drawn from the input source over the transient of each edge, from t = 0 to its stop, divided by the supply, at the middle slew and middle load of the grid pass; rise_capacitance for the rising input, fall_capacitance for the falling one, and capacitance their mean. The source delivers charge on the rising edge and takes it back on the falling one, so a charge of the other sign fails the cell with that point named
    * - load
-     - an ideal capacitor on the arc's output; other outputs carry none
+     - an ideal capacitor on the arc's output; other outputs carry none, as in signoff's decks for an edge from the operating point
 
 Each point runs one transient per input edge, rising and then falling, and each starts from the DC operating point with the switching input at its start level and the side inputs at their state, as signoff's decks and the kit's tables start it. A transient that held both edges left the node between nor2_4's pull-up pfets well above its DC level when the second edge came, and its rise came out fast (tests/accuracy.test accuracy-history-node, whose figures are in reports/test-figures.md). The edge starts 50 ps after t = 0, and its window is the ramp, four output slews estimated from the sizing line below, and 20 ps. A transient whose output has not come within 2% of its rail at the stop is run again with its window doubled, three times at most, and the point then prints ``failed``. The crossings are measured only once the output has settled, because a ``meas`` that finds no crossing prints an ngspice ``Error:`` line, which ends the session (tests/accuracy.test accuracy-window-doubled and accuracy-window-spent run inv_1 with a first window far too short). After its two edges the input is left still at 0. The time step is at most a twentieth of the shorter of the ramp and the estimated output slew. Halving it moves no value of the inverters' first grids at tt_025C_1v80 by more than 0.79% or 1.32 ps, and doubling it moves values by up to 1.72% or 5.07 ps (reports/timestep-trial.md), so a twentieth is kept. Each transient saves only the input and output nodes and the input sources' currents, and ends with ``destroy all``.
 
@@ -31,7 +31,7 @@ Sessions
 
 Each session runs ``ngspice -p deck.sp`` in a folder of its own (build/runs/SPEC/VIEW/CELL) with the kit's libs.tech/combined/spinit copied beside the deck as .spiceinit. The spinit sets ``ngbehavior=hsa``, the BSIM compatibility of nf against W that signoff's own runs use, and a session whose output does not report a compatibility mode fails its cell with ngspice's line. Without it, inv_1's rise at a fast cold corner comes out about 2% slower than signoff's runs (reports/ff-probe.md). Lines typed into ngspice are not lower-cased as deck lines are, so every parameter, vector and node name in a block is lower case.
 
-A pass is written to the session's standard input in the background while its output is read, because ngspice echoes every line it reads and a large block fills both pipes. The block ends by echoing a marker, which is matched as a whole line. At the marker the worker is free, and the pass is parsed, cached and reviewed in the reader's callback. A cell's next pass goes to its own session ahead of any session that has not started yet, so no cell waits for another and the models are loaded once per cell, corner and view. The last pass is followed by ``quit``, and the output is read to its end before the channel is closed. A session that exits, prints an ngspice ``Error:`` line or a garbled measure line, or ends a block without its marker fails its cell with ngspice's last lines, and that pass leaves no cache entry. Every block sets up the vectors it uses, so it needs nothing from the passes before it.
+A pass is written to the session's standard input in the background while its output is read, because ngspice echoes every line it reads and a large block fills both pipes. The block ends by echoing a marker, which is matched as a whole line. At the marker the worker is free, and the pass is parsed, cached and reviewed in the reader's callback. A cell's next pass goes to its own session ahead of any session that has not started yet, so no cell waits for another and the models are loaded once per cell, corner and view. Sessions start in order of their estimated cost, the cell's side-state pairs times the devices of its netlist (fa_2 18 times 32, a221oi_1 21 times 10, inv_1 1 times 2), because a transient of fa_2 costs about four of a221oi_1 and the longest session sets the length of a run. ``whet batch`` puts the sessions of several runs, an anchor and a new corner say, into one pool in that order, and each run then writes its own libraries, effort files and times file as it would alone. The last pass is followed by ``quit``, and the output is read to its end before the channel is closed. A session that exits, prints an ngspice ``Error:`` line or a garbled measure line, or ends a block without its marker fails its cell with ngspice's last lines, and that pass leaves no cache entry. Every block sets up the vectors it uses, so it needs nothing from the passes before it.
 
 Pass n is cached under the SHA-256 of the circuit, of blocks 1 to n, of every model file that the .lib section reads, of .spiceinit and of ngspice's version line. A run that was stopped resumes at the first pass without an entry, with one model load for the rest. Each entry begins with the SHA-256 of its own text. An entry without that line, with a digest that does not match, or that can't be read is announced with its session and pass, deleted and simulated again. A cell's folder keeps the deck, each pass's block (pass1.txt, ...) and the session's log.
 
@@ -226,12 +226,12 @@ Every pass after sizing lists its points for each supply, arc and side state, an
 Side states
 -----------
 
-cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/whet/cell.tcl derives every arc, its timing_sense and its sensitising side states from the function, each state with its own sense: with the state's side inputs held, the output follows the input (positive) or inverts it (negative). An arc whose states are all of one sense is one timing group. A non-unate arc, one whose states hold both senses (xnor2_1's A and B, mux2i_1's S, fa_2's SUM), is two: one negative_unate and one positive_unate group for the same pin pair, each holding only the states of its sense, which is how the kit writes them, so that STA knows which input edge makes which output edge. Everything below runs per group: the probes, the chosen states, the grid, the centre checks and refinement, the tables, the measure names, the cache, the effort records and the DC transfer. The load axis belongs to the output, and is set by its slowest group and state, since Liberty gives an output one max_capacitance. The window line of each group is the sizing line of its own slowest state, so a fast group is stepped finely and a slow one gets a long enough window. A refinement split of one group adds its row or column to the output's axes, which every group of that output then runs. After sizing, every side state of every group runs at nine probe points: the corners, the edge centres and the centre of the grid. A state that is slowest at any probe point in any of the four tables runs the whole grid, and so does every state of a tie. Each table entry is the slowest of those states at that point, and a state of the other sense never enters it. The spread between the fastest and slowest state at the probe points is printed for each cell, with the arc, table and point where it is largest, and kept in build/times. reports/side-state-spread.md gives a221oi_1's spread for every arc and table. Pin capacitance is taken at the centre of the grid, where every state ran.
+cells/sky130_fd_sc_hd.cells gives each output's function in Liberty syntax. lib/whet/cell.tcl derives every arc, its timing_sense and its sensitising side states from the function, each state with its own sense: with the state's side inputs held, the output follows the input (positive) or inverts it (negative). An arc whose states are all of one sense is one timing group. A non-unate arc, one whose states hold both senses (xnor2_1's A and B, mux2i_1's S, fa_2's SUM), is two: one negative_unate and one positive_unate group for the same pin pair, each holding only the states of its sense, which is how the kit writes them, so that STA knows which input edge makes which output edge. Everything below runs per group: the probes, the chosen states, the grid, the centre checks and refinement, the tables, the measure names, the cache, the effort records and the DC transfer. The load axis belongs to the output, and is set by its slowest group and state, since Liberty gives an output one max_capacitance. The window line of each group is the sizing line of its own slowest state, so a fast group is stepped finely and a slow one gets a long enough window. A refinement split of one group adds its row or column to that group's own axes only, since Liberty gives every timing group its own index_1 and index_2, so the other groups of the output run no point for it. Every group keeps the first grid's ends, so max_transition and max_capacitance stay the output's. After sizing, every side state of every group runs at nine probe points: the corners, the edge centres and the centre of the grid. A state that is slowest at any probe point in any of the four tables runs the whole grid, and so does every state of a tie. Each table entry is the slowest of those states at that point, and a state of the other sense never enters it. The spread between the fastest and slowest state at the probe points is printed for each cell, with the arc, table and point where it is largest, and kept in build/times. reports/side-state-spread.md gives a221oi_1's spread for every arc and table. Pin capacitance is taken at the centre of the grid, where every state ran.
 
 Centre checks and refinement
 ----------------------------
 
-Once the grid has run, the centre of each interval runs with the states that are slowest at its four corners in any table, which is every such state where the corners disagree. Bilinear interpolation of the table at each centre is compared with the slowest of those runs. Where they differ by more than half of the arc bound (2.5% or 1 ps, whichever is larger), the interval is split on one axis: the axis whose second divided differences on the grid predict the larger interpolation error, or both where neither prediction reaches a quarter of the miss. A split adds a whole row or column to the table. The next pass runs the new grid points of the chosen states, and the one after it the centres of the new intervals. After three such rounds, an interval still past the full bound (5% or 2 ps) takes its cell out of the written library. The cell is printed on standard error as a miss with the worst interval and its error, together with the row that it takes on signoff/pending, and the command writes the rest and exits 3.
+Once the grid has run, the grid itself estimates the interpolation error at the centre of each interval: the bend along each axis, the second divided difference times the interval's width squared over 8, the larger of the two neighbouring triples of points and of the interval's two rows or columns, summed over the two axes, in each of the four tables. For a function that is quadratic along each axis this is exactly the bilinear error at the centre (tests/table.test table-13.1). A centre whose estimate reaches half of the refine bound below at its interpolated value in any table is simulated, and the others are left to the estimate, as is every centre of an axis of two points, which has no estimate. Once the centres that it asks for have run, each is simulated with the states that are slowest at its four corners in any table, which is every such state where the corners disagree. Bilinear interpolation of the table at each centre is compared with the slowest of those runs. Where they differ by more than half of the arc bound (2.5% or 1 ps, whichever is larger, the refine bound), the interval is split on one axis: the axis whose second divided differences on the grid predict the larger interpolation error, or both where neither prediction reaches a quarter of the miss. A split adds a whole row or column to the tables of the timing group that missed, and to no other group's (section Side states). The next pass runs the new grid points of the chosen states, and the one after it the centres of the new intervals. After three such rounds, an interval still past the full bound (5% or 2 ps) takes its cell out of the written library. The cell is printed on standard error as a miss with the worst interval and its error, together with the row that it takes on signoff/pending, and the command writes the rest and exits 3.
 
 Cost
 ----

@@ -281,6 +281,18 @@ test deck-block-edges {each point of nand3_1's B sets its load and then ramps B 
     list [lsearch -all -inline -regexp $part {^\s*(alter |reset)}] [llength [lsearch -all -regexp $part {^\s*tran }]]
 } -result {{reset {  alter cload_y = $&load} {  alter @vb[pwl] = [ 0 0 50e-12 0 $&tramp 1.8 ]} {  alter @vb[pwl] = [ 0 1.8 50e-12 1.8 $&tramp 0 ]}} 2}
 
+test deck-block-other-output {each group of fa_2 loads its own output and leaves the other at 0, as signoff's decks time an edge from its operating point, for COUT and for SUM} -body {
+    set lines [split [control::block [pass [session fa_2 1.8] points]] \n]
+    set result {}
+    foreach {heading next} {"* A to COUT positive_unate, side state 0, at 1v80, 9 points" "* A to COUT positive_unate, side state 1, at 1v80, 9 points"
+            "* CIN to SUM negative_unate, side state 1, at 1v80, 9 points" "* CIN to SUM positive_unate, side state 0, at 1v80, 9 points"} {
+        set start [lsearch -exact $lines $heading]
+        set part [lrange $lines $start [lsearch -start $start -exact $lines $next]]
+        lappend result [lsearch -all -inline -regexp $part {cload_}]
+    }
+    set result
+} -result {{{alterparam cload_cout = 0} {alterparam cload_sum = 0} {  alter cload_cout = $&load}} {{alterparam cload_cout = 0} {alterparam cload_sum = 0} {  alter cload_sum = $&load}}}
+
 test deck-block-altered-devices {every device that the passes of a221oi_1 and its FO4 inverter alter is a device of its circuit} -body {
     set session [session a221oi_1 1.8]
     set devices [lmap line [split [deck::circuit $session] \n] {expr {[regexp {^([a-z][a-z0-9_]*) } $line -> name] ? $name : [continue]}}]

@@ -181,7 +181,7 @@ test effort-accuracy-one-load {each of the six sessions loaded the models once f
             [regexp {save v\(fo4_a\) i\(vfo4_a\) v\(fo4_y\)} $log] [regexp {ac lin 1 } $log] \
             [regexp {meas dc m_found when} $log]
     }
-} -result {{sky130_fd_sc_hd__nand3_1 1 1 1 1} {sky130_fd_sc_hd__inv_1 1 1 1 1} {sky130_fd_sc_hd__inv_2 1 1 1 1} {sky130_fd_sc_hd__inv_4 1 1 1 1} {sky130_fd_sc_hd__inv_6 1 1 1 1} {sky130_fd_sc_hd__inv_8 1 1 1 1}}
+} -result {{sky130_fd_sc_hd__inv_1 1 1 1 1} {sky130_fd_sc_hd__inv_2 1 1 1 1} {sky130_fd_sc_hd__inv_4 1 1 1 1} {sky130_fd_sc_hd__inv_6 1 1 1 1} {sky130_fd_sc_hd__inv_8 1 1 1 1} {sky130_fd_sc_hd__nand3_1 1 1 1 1}}
 
 # design review R3-1: the sessions of different cells each find the FO4 slew themselves, with the
 # same circuit and iteration, so they agree to the digits that ngspice prints

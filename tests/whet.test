@@ -291,14 +291,14 @@ test whet-unknown-subcommand {an unknown subcommand is refused with the usage} -
 test whet-bare {whet alone prints the usage on standard error and exits 2} -body {
     lassign [whet $root] code out err
     list $code $out [lindex [lines $err] 0] [llength [lines $err]]
-} -result {2 {} {usage: whet corners} 6}
+} -result {2 {} {usage: whet corners} 7}
 
 test whet-help {help, -h and --help print the usage on standard output and exit 0} -body {
     lmap word {help -h --help} {
         lassign [whet $root $word] code out err
         list $code [lindex [lines $out] 0] [llength [lines $out]] $err
     }
-} -result [lrepeat 3 {0 {usage: whet corners} 6 {}}]
+} -result [lrepeat 3 {0 {usage: whet corners} 7 {}}]
 
 test whet-corners-extra {a word after whet corners is refused with the usage} -body {
     lassign [whet $root corners extra] code out err
