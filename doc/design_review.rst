@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Row R3-1 comes from the review of the per-edge, per-sense and one-session change, made on the code of revision db1fc8b with small ngspice and signoff experiments, and row 29 is the history effect that the per-edge transients removed. Rows 30 to 39 come from a review of revision db1fc8b that read its code in full as an engineer who will carry it on and ran it with 34 bad inputs. Rows 40 to 50 are eleven of the 65 bad inputs tried on revision e713144 with inv_1 alone that gave no clear error or lost a result (the twelfth, tt at 1.79 V, is row R4-4), row 51 is the survivor of that review's mutation score, and rows R4-1 to R4-4, R4-6, R4-7 and R4-10 to R4-13 are the third review's findings against the plan, clarified by a reading of the changed plan. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
+The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Row R3-1 comes from the review of the per-edge, per-sense and one-session change, made on the code of revision db1fc8b with small ngspice and signoff experiments, and row 29 is the history effect that the per-edge transients removed. Rows R3-2 and R3-3, CI's composition and fa_2's cost, come from the same review and were carried by the change that added fa_2. Rows 30 to 39 come from a review of revision db1fc8b that read its code in full as an engineer who will carry it on and ran it with 34 bad inputs. Rows 40 to 50 are eleven of the 65 bad inputs tried on revision e713144 with inv_1 alone that gave no clear error or lost a result (the twelfth, tt at 1.79 V, is row R4-4), row 51 is the survivor of that review's mutation score, and rows R4-1 to R4-4, R4-6, R4-7 and R4-10 to R4-13 are the third review's findings against the plan, clarified by a reading of the changed plan. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,16 @@ The architecture was reviewed before any design work, and the first eight rows b
      - high
      - Every point runs one transient per input edge, each from the DC operating point with the switching input at its start level and the side inputs at their state, and each edge's charge comes from its own transient.
      - tests/accuracy.test (accuracy-stack-history in the default suite; accuracy-history-node and accuracy-history-rise, where a transient holding both edges leaves nor2_4's stack node at 0.80 V against 0.48 V at DC and its rise 2.0% fast, while Whet's rise lies within 0.2% of the single edge; accuracy-charge-rise, -fall and -sign against the batch run of each edge). signoff's arcs items of the .ci/run of revision 8b6d774 put no table below signoff's slowest side state by more than the bound; reports/edges-and-sessions.md gives the largest share per cell before and after.
+   * - R3-2
+     - The sessions measured at e4f65f3 added up to 1297 core seconds at tt and 1504 at sf, and fa_2 with the two non-unate cells brought the whole list at two corners to about 6,500 core seconds, 54 minutes on two cores for timing alone. A sample at sf of inv_1, nand3_1, mux2i_1 and xnor2_1 would lack inv_2 to inv_8, so no effort file would be written there and ``whet check sf_025C_1v80`` could not run.
+     - high
+     - CI builds the whole first list at the anchor and, at sf_025C_1v80, the inverter family with nand3_1, mux2i_1 and xnor2_1, in one ``whet batch`` so that the two corners share one pool of workers. signoff/hd_corners.toml judges that sample, and ``whet check sf_025C_1v80`` runs on its effort file. The extracted anchor is not built yet and stands on signoff/pending (build:corner:anchor-extracted).
+     - The .ci/run of revision CIREV on two cores, whose stage times are in reports/ci-times.md. tests/whet.test (whet-batch-two-corners: one pool, one miss per corner; whet-batch-refused, whet-batch-bad-command), tests/flow.test (flow-jobs-order, flow-ordered-ties, flow-ordered-weightless).
+   * - R3-3
+     - fa_2 has nine timing groups, and at the 392 to 539 points per group measured on nand3_1, nor2_4 and a221oi_1 its session was estimated at 3,528 points or more, 36 minutes or more of one serial session at 0.62 s a point, against the plan's 25.
+     - medium
+     - Sessions start by their estimated cost, side-state pairs times the devices of the netlist, so fa_2's starts first. A centre is simulated only where the grid's second differences put its error at half of the refine bound or more, and a split goes into the axes of the timing group that missed alone. No bound changed. reports/refinement-splits.md gives where the splits went before the change and the points after it.
+     - fa_2 at tt_025C_1v80 took 2324 points and 6215 transients for its tables at ef3ccfe, and 1795 points and 5169 transients with its effort passes at 78f6469 (reports/refinement-splits.md). Its session in the .ci/run of revision CIREV is in reports/ci-times.md. tests/table.test (table-13.1 to table-13.7, table-6.5, table-6.6, table-7.4), tests/refine.test.
    * - 30
      - The effort stage shared writable state with flow and ring. effort::ask handed ``::effort::live`` to flow::ask, which wrote into it with ``upvar #0``, effort's ring run added its costs to flow's through flow::sessions, effort::stage read ``$ring::values`` that ring::next had filled, and flow read ``$table::passes``, ``$table::arc_bound`` and others. Job names such as CELL@SPEC/KIND were built in flow and effort and split apart again.
      - medium

@@ -20,6 +20,7 @@
 | test-figures.md | the figures that the accuracy tests printed in the `.ci/run` of revisions 7810ee2 and 315f781, and a run of tests/effort_accuracy.test at revision b266825 |
 | timestep-trial.md | `tclsh reports/timestep-trial.tcl` at revision 7810ee2 on cores 4 and 5 |
 | side-state-spread.md | `tclsh reports/side-state-spread.tcl` on the build folder of the `.ci/run` of revision 7810ee2; measure names carry the group's sense since the change that split non-unate arcs, so the script as it is now reads builds from that change on, and the version that made the report is the one at 7810ee2 |
+| refinement-splits.md | the tables are the output of `tclsh reports/refinement-splits.tcl` on the logs of revision ef3ccfe with reports/refinement-splits.patch applied in a scratch copy, and the transients of the change are the session lines of `whet anchor tt_025C_1v80` by revision 78f6469, with the rest written by hand |
 | ff-probe.md | `sh reports/ff-probe.sh` with revisions f63191f, e1f2fa0 and 7810ee2 on cores 4 and 5, which runs `whet anchor ff_n40C_1v95 -cells inv_1,inv_8`, then `signoff run reports/ff_n40C_1v95.toml` in each revision's worktree, then `tclsh reports/ff-probe.tcl` |
 
 Each sample keeps the library's header, whose comment names the command and revision that wrote it (with any uncommitted change and any untracked file under corners/ and cells/), and one cell. Both libraries of that run ended in SIGNOFF PASS (signoff/hd_anchor.toml and signoff/hd_corners.toml), and the kit median error at the anchor was 7.71% over 4108 entries against a limit of 25%.
