@@ -22,7 +22,9 @@ decks/arc.sp holds the cell, its supplies, one source per input, an ideal capaci
    * - pin capacitance
      - charge drawn from the input source over the transient of each edge, from t = 0 to its stop, divided by the supply, at the middle slew and middle load of the grid pass; rise_capacitance for the rising input, fall_capacitance for the falling one, and capacitance their mean. The source delivers charge on the rising edge and takes it back on the falling one, so a charge of the other sign fails the cell with that point named
    * - load
-     - an ideal capacitor on the arc's output; other outputs carry none, as in signoff's decks for an edge from the operating point
+     - an ideal capacitor on each output, all of a cell's outputs at the table's load, as in signoff's decks
+
+A cell of two outputs (fa_2) is timed with the table's load on both outputs at every point, sizing and effort run alike, because signoff's decks load both of fa_2's outputs alike in every transient of its arcs check. COUT's delay moves by less than 0.01% with SUM's load, and SUM's fall by up to 2.4% with COUT's (reports/other-output.md).
 
 Each point runs one transient per input edge, rising and then falling, and each starts from the DC operating point with the switching input at its start level and the side inputs at their state, as signoff's decks and the kit's tables start it. A transient that held both edges left the node between nor2_4's pull-up pfets well above its DC level when the second edge came, and its rise came out fast (tests/accuracy.test accuracy-history-node, whose figures are in reports/test-figures.md). The edge starts 50 ps after t = 0, and its window is the ramp, four output slews estimated from the sizing line below, and 20 ps. A transient whose output has not come within 2% of its rail at the stop is run again with its window doubled, three times at most, and the point then prints ``failed``. The crossings are measured only once the output has settled, because a ``meas`` that finds no crossing prints an ngspice ``Error:`` line, which ends the session (tests/accuracy.test accuracy-window-doubled and accuracy-window-spent run inv_1 with a first window far too short). After its two edges the input is left still at 0. The time step is at most a twentieth of the shorter of the ramp and the estimated output slew. Halving it moves no value of the inverters' first grids at tt_025C_1v80 by more than 0.79% or 1.32 ps, and doubling it moves values by up to 1.72% or 5.07 ps (reports/timestep-trial.md), so a twentieth is kept. Each transient saves only the input and output nodes and the input sources' currents, and ends with ``destroy all``.
 
@@ -66,7 +68,7 @@ A cell's session takes its passes in the order below, each pass being one block.
      - the chosen states at every grid point not yet run
      - Nothing. The centres follow.
    * - centres
-     - each interval's centre with the states slowest at its corners
+     - the centre of each interval whose estimate from the grid's second differences reaches half the refine bound, with the states slowest at its corners
      - Each interval whose centre misses its interpolation by more than half the arc bound is split, and the new grid points and then the new centres run as the next two passes, for three rounds at most. An interval still past the full bound after them takes its cell out of the library at that supply.
    * - FO4 sizing
      - the sizing pass of the session's FO4 inverter
@@ -236,7 +238,7 @@ Once the grid has run, the grid itself estimates the interpolation error at the 
 Cost
 ----
 
-The sizing pass runs two points for each arc and side state, and the probes nine. Each chosen state then runs the other 40 grid points, and each centre runs once for every state slowest at its corners, so an inverter runs 2, 9, 40 and 36 points before refinement, 87 in all. Every point is two transients, one per input edge. Each later pass runs the points that its splits add. A transient costs more as the cell's transistor count grows (2 for inv_1, 16 for inv_8), and one session per cell loads the models once for all of its passes. The times of CI runs are in reports/ci-times.md, the cost of each cell's session in reports/live-sessions.md, reports/side-state-sessions.md and reports/edges-and-sessions.md.
+The sizing pass runs two points for each arc and side state, and the probes nine. Each chosen state then runs the other 40 grid points, and each centre that the grid's estimate asks for runs once for every state slowest at its corners, so an inverter runs 2, 9 and 40 points and at most 36 centres before refinement. Every point is two transients, one per input edge. Each later pass runs the points that its splits add. A transient costs more as the cell's transistor count grows (2 for inv_1, 16 for inv_8), and one session per cell loads the models once for all of its passes. reports/refinement-splits.md gives where the splits went and what the centres cost before the screen and the per-group splits, and the points and transients after them. The times of CI runs are in reports/ci-times.md, the cost of each cell's session in reports/live-sessions.md, reports/side-state-sessions.md and reports/edges-and-sessions.md.
 
 Logical effort
 --------------

@@ -281,7 +281,7 @@ test deck-block-edges {each point of nand3_1's B sets its load and then ramps B 
     list [lsearch -all -inline -regexp $part {^\s*(alter |reset)}] [llength [lsearch -all -regexp $part {^\s*tran }]]
 } -result {{reset {  alter cload_y = $&load} {  alter @vb[pwl] = [ 0 0 50e-12 0 $&tramp 1.8 ]} {  alter @vb[pwl] = [ 0 1.8 50e-12 1.8 $&tramp 0 ]}} 2}
 
-test deck-block-other-output {each group of fa_2 loads its own output and leaves the other at 0, as signoff's decks time an edge from its operating point, for COUT and for SUM} -body {
+test deck-block-other-output {every group of fa_2 puts its load on both outputs, as signoff's decks do, for COUT and for SUM, and the reset before it leaves both at 0} -body {
     set lines [split [control::block [pass [session fa_2 1.8] points]] \n]
     set result {}
     foreach {heading next} {"* A to COUT positive_unate, side state 0, at 1v80, 9 points" "* A to COUT positive_unate, side state 1, at 1v80, 9 points"
@@ -291,7 +291,12 @@ test deck-block-other-output {each group of fa_2 loads its own output and leaves
         lappend result [lsearch -all -inline -regexp $part {cload_}]
     }
     set result
-} -result {{{alterparam cload_cout = 0} {alterparam cload_sum = 0} {  alter cload_cout = $&load}} {{alterparam cload_cout = 0} {alterparam cload_sum = 0} {  alter cload_sum = $&load}}}
+} -result [lrepeat 2 {{alterparam cload_cout = 0} {alterparam cload_sum = 0} {  alter cload_cout = $&load} {  alter cload_sum = $&load}}]
+
+test deck-block-one-output {a cell of one output alters its one load, so its blocks are those of the runs before fa_2} -body {
+    set lines [split [control::block [pass [session nand3_1 1.8] points]] \n]
+    lsort -unique [lsearch -all -inline -regexp $lines {alter cload_}]
+} -result {{  alter cload_y = $&load}}
 
 test deck-block-altered-devices {every device that the passes of a221oi_1 and its FO4 inverter alter is a device of its circuit} -body {
     set session [session a221oi_1 1.8]

@@ -67,9 +67,12 @@ proc control::set_levels {session arc state} {
     return $lines
 }
 
-# an alter of the load lasts only until the next reset
-proc control::set_load {output load} {
-    return "alter [control::lower cload_ $output] = $load"
+# the arc's load goes on every output, as signoff's decks load a cell of two outputs. An alter
+# of the load lasts only until the next reset.
+proc control::set_loads {session load} {
+    lmap output [dict get $session outputs] {
+        string cat "alter [control::lower cload_ $output] = " $load
+    }
 }
 
 proc control::point_names {tag arc stateindex state point} {
@@ -220,7 +223,7 @@ proc control::sizing {session supply arc stateindex state} {
 }
 
 proc control::sizing_run {session supply arc state load slew target} {
-    set lines [list [control::set_load [dict get $arc output] "\$&$load"]]
+    set lines [control::set_loads $session "\$&$load"]
     lappend lines "let settle0 = [control::number [expr {4 * $target}]]"
     lappend lines "let step = [control::number [expr {$target / 100}]]"
     lappend lines {*}[control::transients $session $supply $arc $state {slew1 slew2}]
@@ -235,7 +238,7 @@ proc control::point {session supply arc stateindex state point} {
     set output [dict get $arc output]
     set ramp [dict get $session ramp]
     lassign [control::point_names $tag $arc $stateindex $state $point] measures names
-    set lines [list [control::set_load $output "\$&load"]]
+    set lines [control::set_loads $session "\$&load"]
     # window from the sizing line
     lappend lines "let guess = [control::lower intercept_ $output] + [control::lower slope_ $output] * load"
     lappend lines "if guess < 2e-12" "  let guess = 2e-12" "end"
