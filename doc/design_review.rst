@@ -176,12 +176,12 @@ The architecture was reviewed before any design work, and the first eight rows b
      - The sessions measured at e4f65f3 added up to 1297 core seconds at tt and 1504 at sf, and fa_2 with the two non-unate cells brought the whole list at two corners to about 6,500 core seconds, 54 minutes on two cores for timing alone. A sample at sf of inv_1, nand3_1, mux2i_1 and xnor2_1 would lack inv_2 to inv_8, so no effort file would be written there and ``whet check sf_025C_1v80`` could not run.
      - high
      - CI builds the whole first list at the anchor and, at sf_025C_1v80, the inverter family with nand3_1, mux2i_1 and xnor2_1, in one ``whet batch`` so that the two corners share one pool of workers. signoff/hd_corners.toml judges that sample, and ``whet check sf_025C_1v80`` runs on its effort file. The extracted anchor is not built yet and stands on signoff/pending (build:corner:anchor-extracted).
-     - The .ci/run of revision 27caf10 on two cores, whose stage times are in reports/ci-times.md. tests/whet.test (whet-batch-two-corners: one pool, one miss per corner; whet-batch-refused, whet-batch-bad-command), tests/flow.test (flow-jobs-order, flow-ordered-ties, flow-ordered-weightless).
+     - The .ci/run of revisions 27caf10 and 093c0cb on two cores, whose stage times are in reports/ci-times.md beside a run of revision ef3ccfe, the one before the change, on the same machine. tests/whet.test (whet-batch-two-corners: one pool, one miss per corner; whet-batch-refused, whet-batch-bad-command), tests/flow.test (flow-jobs-order, flow-ordered-ties, flow-ordered-weightless).
    * - R3-3
      - fa_2 has nine timing groups, and at the 392 to 539 points per group measured on nand3_1, nor2_4 and a221oi_1 its session was estimated at 3,528 points or more, 36 minutes or more of one serial session at 0.62 s a point, against the plan's 25.
      - medium
      - Sessions start by their estimated cost, side-state pairs times the devices of the netlist, so fa_2's starts first. A centre is simulated only where the grid's second differences put its error at half of the refine bound or more, and a split goes into the axes of the timing group that missed alone. No bound changed. reports/refinement-splits.md gives where the splits went before the change and the points after it.
-     - fa_2 at tt_025C_1v80 took 2324 points and 6215 transients for its tables at ef3ccfe, and 1795 points and 5169 transients with its effort passes at 78f6469 (reports/refinement-splits.md). Its session in the .ci/run of revision 27caf10 is in reports/ci-times.md. tests/table.test (table-13.1 to table-13.7, table-6.5, table-6.6, table-7.4), tests/refine.test.
+     - fa_2 at tt_025C_1v80 took 2324 points and 6215 transients for its tables at ef3ccfe, and 1795 points and 5169 transients with its effort passes at 78f6469 (reports/refinement-splits.md). Its sessions in the .ci/run of revisions 27caf10 and 093c0cb are in reports/ci-times.md. tests/table.test (table-13.1 to table-13.7, table-6.5, table-6.6, table-7.4), tests/refine.test.
    * - 30
      - The effort stage shared writable state with flow and ring. effort::ask handed ``::effort::live`` to flow::ask, which wrote into it with ``upvar #0``, effort's ring run added its costs to flow's through flow::sessions, effort::stage read ``$ring::values`` that ring::next had filled, and flow read ``$table::passes``, ``$table::arc_bound`` and others. Job names such as CELL@SPEC/KIND were built in flow and effort and split apart again.
      - medium

@@ -21,4 +21,4 @@ A rises in 100 ps with B = 0 and CIN = 1, so COUT rises and SUM falls.
 | 100 fF | 4 fF | 140.906 | 509.212 |
 | 100 fF | 100 fF | 507.660 | 502.481 |
 
-COUT's delay moves by less than 0.01% with SUM's load. SUM's fall is 1.3 to 2.4% faster with 100 fF on COUT than with 4 fF in this state. With the arc's output loaded alone, signoff's arcs items of the run of 27caf10 put fa_2's tables at -0.549 to +0.774 of the arc bound against the slowest of signoff's runs.
+COUT's delay moves by less than 0.01% with SUM's load. SUM's fall is 1.3 to 2.4% faster with 100 fF on COUT than with 4 fF in this state. With the arc's output loaded alone, signoff's arcs items of the run of 27caf10 put fa_2's tables at -0.549 to +0.774 of the arc bound against the slowest of signoff's runs. With both outputs loaded, those of the `.ci/run` of revision 093c0cb put them at -0.460 to +0.147.
