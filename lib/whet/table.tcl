@@ -243,8 +243,10 @@ proc table::chosen {store session probes} {
 
 # a timing group's own slews and loads: its output's until a split of the group's own
 proc table::axis {axes tag arc} {
-    set axis [dict get $axes $tag [dict get $arc output]]
-    set arcname [table::arcname $arc]
+    return [table::group_axis [dict get $axes $tag [dict get $arc output]] [table::arcname $arc]]
+}
+
+proc table::group_axis {axis arcname} {
     if {[dict exists $axis groups $arcname]} {
         return [dict get $axis groups $arcname]
     }
@@ -341,8 +343,13 @@ proc table::estimate {slews loads rows i j} {
 # screen's share of the refine bound at the interpolated value, or where there is no estimate
 proc table::wanted {store tag arcname states slews loads screen} {
     variable kinds
-    lassign $screen bound share
     set matrices [lmap kind $kinds {table::matrix $store $kind $tag $arcname $states $slews $loads}]
+    return [table::screened $slews $loads $matrices $screen]
+}
+
+proc table::screened {slews loads matrices screen} {
+    lassign $screen bound share
+    lassign $bound fraction floor
     set wanted {}
     foreach i [control::range [expr {[llength $slews] - 1}]] {
         foreach j [control::range [expr {[llength $loads] - 1}]] {
@@ -355,7 +362,6 @@ proc table::wanted {store tag arcname states slews loads screen} {
                     break
                 }
                 set interpolated [table::interpolate $slews $loads $rows $slew $load]
-                lassign $bound fraction floor
                 set allowed [expr {max($fraction * abs($interpolated), $floor)}]
                 if {[tcl::mathop::+ {*}$estimate] >= $share * $allowed} {
                     lappend wanted [list $i $j]
@@ -449,15 +455,15 @@ proc table::review {store session axes chosen bound screen} {
         set states [dict get $chosen $tag $arcname]
 
         # simulated centres and the states each needs
+        set matrices [lmap kind $kinds {table::matrix $store $kind $tag $arcname $states $slews $loads}]
         set required [dict create]
-        foreach interval [table::wanted $store $tag $arcname $states $slews $loads $screen] {
+        foreach interval [table::screened $slews $loads $matrices $screen] {
             lassign $interval i j
             dict set required $i,$j [table::centre_states $store $tag $arcname $states $slews $loads $i $j]
         }
 
         # centres against interpolation
-        foreach kind $kinds {
-            set rows [table::matrix $store $kind $tag $arcname $states $slews $loads]
+        foreach kind $kinds rows $matrices {
             dict for {interval needed} $required {
                 lassign [split $interval ,] i j
                 set slew [table::centre [lindex $slews $i] [lindex $slews $i+1]]
@@ -501,12 +507,7 @@ proc table::refine {axes misses} {
         set tag [dict get $miss tag]
         set output [dict get $miss output]
         set arcname [dict get $miss arc]
-        set axis [dict get $axes $tag $output]
-        if {[dict exists $axis groups $arcname]} {
-            set group [dict get $axis groups $arcname]
-        } else {
-            set group [dict filter $axis key slews loads]
-        }
+        set group [table::group_axis [dict get $axes $tag $output] $arcname]
         foreach {split name value} [list split_slew slews [dict get $miss slew] split_load loads [dict get $miss load]] {
             if {[dict get $miss $split]} {
                 dict set group $name [lsort -real -unique [list {*}[dict get $group $name] $value]]
