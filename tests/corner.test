@@ -397,4 +397,25 @@ spec sf_025C_1v80 (plain)
 spec tt_bad is bad: *bad/tt_bad.corner:3: unknown key voltage (keys are process, temperature, supplies, view)}
 
 file delete -force $scratch
+# the supply tag and its inverse
+
+test corner-supply-tag-pair {a supply's tag gives the supply back, in both directions} -body {
+    lmap supply {1.8 1.6 0.5 1.95 1.28 3.3} {
+        set tag [control::supply_tag $supply]
+        list $tag [control::tag_supply $tag] [control::supply_tag [control::tag_supply $tag]]
+    }
+} -result {{1v80 1.8 1v80} {1v60 1.6 1v60} {0v50 0.5 0v50} {1v95 1.95 1v95} {1v28 1.28 1v28} {3v30 3.3 3v30}}
+
+test corner-supply-tag-garbled {a tag that is not volts and hundredths joined by v is refused} -body {
+    lmap tag {1.80 v80 1v 1V80 {} 1v80x} {
+        list [catch {control::tag_supply $tag} message] $message
+    }
+} -result {{1 {supply tag '1.80' is not volts and hundredths joined by v (1v80)}} {1 {supply tag 'v80' is not volts and hundredths joined by v (1v80)}} {1 {supply tag '1v' is not volts and hundredths joined by v (1v80)}} {1 {supply tag '1V80' is not volts and hundredths joined by v (1v80)}} {1 {supply tag '' is not volts and hundredths joined by v (1v80)}} {1 {supply tag '1v80x' is not volts and hundredths joined by v (1v80)}}}
+
+test corner-corner-name-tag {a corner name ends in its supply's tag} -body {
+    lmap supply {1.8 1.6 1.95} {
+        expr {[corner::name tt 25 $supply] eq "tt_025C_[control::supply_tag $supply]"}
+    }
+} -result {1 1 1}
+
 cleanupTests

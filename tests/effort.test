@@ -128,25 +128,7 @@ test effort-fo4-agreed-none {no session at all fails} -body {
     effort::fo4_agreed {} 1v80
 } -returnCodes error -result {no session found an FO4 slew at 1v80}
 
-# the effort loads against the library's capacitances
-
-test effort-same-capacitances {capacitances 0.9e-9 apart agree, above and below} -body {
-    effort::same_capacitances nand3_1 {A 2.0000000018e-15 B 1.9999999982e-15} {A 2e-15 B 2e-15}
-} -result {}
-
-test effort-capacitances-apart-above {a load capacitance 1.1e-9 above the library's is refused} -body {
-    effort::same_capacitances nand3_1 {A 2e-15 B 2.0000000022e-15} {A 2e-15 B 2e-15}
-} -returnCodes error -result {the effort loads of nand3_1 pin B used 2.0000000022e-15 F, its library gives 2e-15 F}
-
-test effort-capacitances-apart-below {a load capacitance 1.1e-9 below the library's is refused} -body {
-    effort::same_capacitances nand3_1 {A 1.9999999978e-15 B 2e-15} {A 2e-15 B 2e-15}
-} -returnCodes error -result {the effort loads of nand3_1 pin A used 1.9999999978e-15 F, its library gives 2e-15 F}
-
-test effort-capacitances-pins {loads set for other pins than the library's are refused} -body {
-    effort::same_capacitances nand3_1 {A 2e-15} {A 2e-15 B 2e-15}
-} -returnCodes error -result {the effort loads of nand3_1 are set for pins A, its library has A, B}
-
-# the slowest side state
+# the slowest side state at the FO4 point marks one fit of each group and edge
 
 proc store_of {values} {
     set store [dict create]
@@ -157,24 +139,49 @@ proc store_of {values} {
     return $store
 }
 
-test effort-slowest-order {the slowest state is found in either order} -body {
-    set point {5e-11 8e-15}
-    list [effort::slowest [store_of {0 10e-12 1 12e-12 2 11e-12}] 1v80 A.Y.negative_unate {0 1 2} rise $point] \
-        [effort::slowest [store_of {0 12e-12 1 10e-12 2 11e-12}] 1v80 A.Y.negative_unate {0 1 2} rise $point]
-} -result {1 0}
+# delays of OFFSETS ps above a line in h at every height of the fit, for both edges
+proc fit_store {offsets} {
+    set store [dict create]
+    foreach edge {rise fall} {
+        foreach offset $offsets state [control::range [llength $offsets]] {
+            foreach h {1 2 2.5 3 4 5 6 7 8} {
+                dict set store [list cell_$edge 1v80 A.Y.negative_unate $state] [table::key 5e-11 [expr {$h * 2e-15}]] \
+                    [expr {(10.0 + $offset + 5.0 * $h) * 1e-12}]
+            }
+        }
+    }
+    return $store
+}
+
+proc slowest_marks {store count} {
+    set states [lmap index [control::range $count] {dict create side {} sense negative_unate}]
+    set session [dict create arcs [list [dict create input A output Y timing_sense negative_unate states $states]]]
+    set fits [effort::cell_fits $store $session 1v80 5e-11 {A 2e-15} 0]
+    lmap fit $fits {
+        if {![dict get $fit slowest]} continue
+        list [dict get $fit edge] [dict get $fit state]
+    }
+}
+
+test effort-slowest-order {the slowest state at the FO4 point is marked in either order} -body {
+    list [slowest_marks [fit_store {0 2 1}] 3] [slowest_marks [fit_store {2 0 1}] 3]
+} -result {{{rise 1} {fall 1}} {{rise 0} {fall 0}}}
 
 test effort-slowest-tie {a tie goes to the lowest index} -body {
-    effort::slowest [store_of {0 10e-12 1 12e-12 2 12e-12}] 1v80 A.Y.negative_unate {0 1 2} rise {5e-11 8e-15}
-} -result 1
+    slowest_marks [fit_store {0 2 2}] 3
+} -result {{rise 1} {fall 1}}
 
-test effort-slowest-missing {a state without a delay fails} -body {
-    effort::slowest [store_of {0 10e-12}] 1v80 A.Y.negative_unate {0 1} rise {5e-11 8e-15}
-} -returnCodes error -result {A.Y.negative_unate side state 1 has no cell_rise at slew 5e-11, load 8e-15}
+test effort-slowest-missing {a state without a delay at the FO4 point fails} -body {
+    set store [fit_store {0 2}]
+    dict unset store {cell_rise 1v80 A.Y.negative_unate 1} [table::key 5e-11 8e-15]
+    slowest_marks $store 2
+} -returnCodes error -result {A.Y.negative_unate has no cell_rise at slew 5e-11, load 8e-15 for every side state}
 
-test effort-slowest-edge {the edge asked for is the one compared} -body {
-    set store [store_of {0 10e-12 1 12e-12}]
-    effort::slowest $store 1v80 A.Y.negative_unate {0 1} fall {5e-11 8e-15}
-} -returnCodes error -result {A.Y.negative_unate side state 0 has no cell_fall at slew 5e-11, load 8e-15}
+test effort-slowest-edge {the edge of the fit is the one compared} -body {
+    set store [fit_store {0 2}]
+    dict unset store {cell_fall 1v80 A.Y.negative_unate 0} [table::key 5e-11 8e-15]
+    slowest_marks $store 2
+} -returnCodes error -result {A.Y.negative_unate has no cell_fall at slew 5e-11, load 8e-15 for every side state}
 
 test effort-delay-missing {a point that the store lacks fails, named} -body {
     effort::delay [store_of {0 10e-12}] 1v80 A.Y.negative_unate 0 rise 5e-11 2e-15 2.5

@@ -36,9 +36,7 @@ proc stage {corner cellnames mode folder} {
     }
     set library [dict create cells [dict create]]
     dict for {cellname table} [dict get $run tables [dict get $corner spec]] {
-        set pins [table::pin_capacitances [dict get $table store] [dict get $table session] \
-            [dict get $table probes] $tag [dict get $corner supply]]
-        dict for {pin data} $pins {
+        dict for {pin data} [passes::capacitances $table $tag] {
             dict set library cells $cellname pins $pin [dict create direction input capacitance [dict get $data capacitance]]
         }
     }

@@ -125,8 +125,8 @@ proc constant_sessions {jobs workers cachefolder} {
             if {$request eq ""} {
                 break
             }
-            if {[dict exists $state asked]} {
-                set ::asked [dict get $state asked]
+            if {[dict get $job next] eq "passes::next"} {
+                set ::asked [passes::get $state asked]
             }
             incr pass
             set values [dict create]
@@ -189,7 +189,7 @@ test flow-characterise-step {a cell still past the bound after three rounds leav
         view plain extrapolation 0]
     set result [flow::characterise [run $project [list $corner] {sky130_fd_sc_hd__inv_1} anchor]]
     lassign [dict get $result misses] cell where reason
-    list [dict get $result written] $cell $where [dict get $result tables tt_025C_1v80 sky130_fd_sc_hd__inv_1 refinements] \
+    list [dict get $result written] $cell $where [passes::refinements [dict get $result tables tt_025C_1v80 sky130_fd_sc_hd__inv_1]] \
         [flow::pending_row [dict get $result configuration] $cell $where $reason]
 } -cleanup {
     set stepped 0
@@ -244,7 +244,7 @@ test flow-characterise-effort-fails {sessions that fail in their effort passes k
 # every variable of the package's namespaces but the pool's and the cache's, by name
 proc namespace_state {} {
     set state [dict create]
-    foreach namespace {spec corner kit cell deck control measure table transfer liberty effort ring effort_file check flow pending whet} {
+    foreach namespace {spec corner kit cell deck control measure table transfer liberty effort ring effort_file passes check flow pending whet} {
         foreach name [lsort [info vars ::${namespace}::*]] {
             if {[array exists $name]} {
                 dict set state $name [array get $name]

@@ -84,7 +84,7 @@ proc run::sessions {jobs workers cachefolder} {
                 break
             }
             incr pass
-            set values [answer [dict get $state asked] [dict get $request expected] [dict get $job skip]]
+            set values [answer [passes::get $state asked] [dict get $request expected] [dict get $job skip]]
             if {![dict exists $job lenient] && [dict size $values] < [llength [dict get $request expected]]} {
                 dict set result status failed
                 dict set result error "$name: pass $pass: [expr {[llength [dict get $request expected]] - [dict size $values]}] measures missing"
@@ -102,8 +102,8 @@ proc run::sessions {jobs workers cachefolder} {
 # a job of the cell session SESSION under NAME, as flow::jobs makes it
 proc job {name session skip {settings {}}} {
     set settings [dict merge [table::settings] $settings]
-    dict create name $name cell [lindex [split $name @] 0] spec refine weight 1 skip $skip next flow::next \
-        state [dict create label $name session $session effort_wanted 0 settings $settings]
+    dict create name $name cell [lindex [split $name @] 0] spec refine weight 1 skip $skip next passes::next \
+        state [passes::state $name $session 0 $settings]
 }
 
 # the tables, the failures and the entries of a gather; a missed supply is named CELL/TAG
@@ -113,7 +113,7 @@ proc gathered {jobs} {
     set failed [dict create]
     dict for {cell table} [expr {[dict exists $gathered tables refine] ? [dict get $gathered tables refine] : {}}] {
         dict set tables $cell@refine $table
-        dict for {tag reason} [dict get $table missed] {
+        dict for {tag reason} [passes::misses $table] {
             dict set failed $cell@refine/$tag $reason
         }
     }
@@ -135,8 +135,8 @@ proc refine {args} {
     lassign [gathered $jobs] tables failed
     set first [lindex $args 0]
     set passes 0
-    if {[dict exists $::entries $first refinements]} {
-        set passes [dict get $::entries $first refinements]
+    if {[dict exists $::entries $first]} {
+        set passes [passes::refinements [dict get $::entries $first]]
     }
     return [list $tables $failed $passes]
 }
@@ -162,7 +162,7 @@ test refine-third-pass {a table resolved exactly on the third pass keeps its cel
     lassign [refine test_cell@refine {}] tables failed passes
     set three [list $passes [dict keys $tables] [dict size $failed]]
     set entry [dict get $::entries test_cell@refine]
-    set remaining [table::review [dict get $entry store] $session [dict get $entry axes] [dict get $entry chosen] \
+    set remaining [table::review [passes::get $entry store] $session [passes::get $entry axes] [passes::get $entry chosen] \
         [dict get [table::settings] refine_bound] [list [dict get [table::settings] refine_bound] [dict get [table::settings] screen_share]]]
     set settings {passes 2}
     lassign [refine test_cell@refine {}] tables failed passes
@@ -197,7 +197,7 @@ test refine-one-supply {a step at one supply of a two-supply spec leaves the cel
 test refine-step-axis {the passes split the slew axis where the step lies and leave the loads} -body {
     set shape step
     lassign [refine test_cell@refine {}] tables failed passes
-    set axis [table::axis [dict get $::entries test_cell@refine axes] 1v80 [lindex [dict get $session arcs] 0]]
+    set axis [table::axis [passes::get [dict get $::entries test_cell@refine] axes] 1v80 [lindex [dict get $session arcs] 0]]
     list $passes [llength [dict get $axis slews]] [llength [dict get $axis loads]]
 } -result {3 6 3}
 

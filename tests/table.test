@@ -170,21 +170,43 @@ proc pair {first second} {
     dict create {cell_rise 1v80 A.Y.negative_unate 0} [list $key $first] {cell_rise 1v80 A.Y.negative_unate 1} [list $key $second]
 }
 
-proc slowest {store} {
-    lmap value [table::slowest $store cell_rise 1v80 A.Y.negative_unate {0 1} 2e-11 2e-15] {number $value}
+proc slowest {store {states {0 1}}} {
+    set found [table::slowest $store cell_rise 1v80 A.Y.negative_unate $states 2e-11 2e-15]
+    if {$found eq ""} {
+        return {}
+    }
+    lassign $found high spread slowest
+    list [number $high] [number $spread] $slowest
 }
 
 test table-3.1 {first state slower} -body {
     slowest [pair 120e-12 100e-12]
-} -result {1.2e-10 2e-11}
+} -result {1.2e-10 2e-11 0}
 
 test table-3.2 {second state slower} -body {
     slowest [pair 100e-12 120e-12]
-} -result {1.2e-10 2e-11}
+} -result {1.2e-10 2e-11 1}
 
 test table-3.3 {tie} -body {
     slowest [pair 100e-12 100e-12]
-} -result {1e-10 0}
+} -result {1e-10 0 {0 1}}
+
+proc three {values} {
+    set store [dict create]
+    foreach {state value} $values {
+        dict set store [list cell_rise 1v80 A.Y.negative_unate $state] [table::key 2e-11 2e-15] $value
+    }
+    return $store
+}
+
+test table-3.6 {of three states the slowest is found in either order, and a tie keeps the order of the states given} -body {
+    list [slowest [three {0 10e-12 1 12e-12 2 11e-12}] {0 1 2}] [slowest [three {0 12e-12 1 10e-12 2 11e-12}] {0 1 2}] \
+        [slowest [three {0 10e-12 1 12e-12 2 12e-12}] {0 1 2}] [slowest [three {0 10e-12 1 12e-12 2 12e-12}] {2 1 0}]
+} -result {{1.2e-11 2e-12 1} {1.2e-11 2e-12 0} {1.2e-11 2e-12 {1 2}} {1.2e-11 2e-12 {2 1}}}
+
+test table-3.7 {the kind asked for is the one compared} -body {
+    table::slowest [three {0 10e-12 1 12e-12}] cell_fall 1v80 A.Y.negative_unate {0 1} 2e-11 2e-15
+} -result {}
 
 test table-3.4 {state missing at the point} -body {
     set store [pair 100e-12 120e-12]
@@ -544,7 +566,8 @@ proc capacitance {entry} {
 }
 
 proc celled {store {chosen {1v80 {A.Y.negative_unate {0 1}}}}} {
-    table::cell $store $::cellsession $::axes $chosen $::probes 1.8 $::celldict 10
+    table::cell $store $::cellsession $::axes $chosen $::probes 1v80 \
+        [table::pin_capacitances $store $::cellsession $::probes 1v80 1.8] $::celldict 10
 }
 
 set cellsession [dict create cell sky130_fd_sc_hd__test inputs {A} outputs {Y} arcs [list $arc]]
@@ -590,8 +613,8 @@ test table-9.9 {a state that was not chosen stays out of the table} -body {
 } -result 1.1e-10
 
 test table-9.5 {input without an arc} -body {
-    table::cell [charged [plane [plane {} 0 0] 1 3] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15] \
-        [dict replace $cellsession inputs {A B}] $axes {1v80 {A.Y.negative_unate {0 1}}} $probes 1.8 $celldict 10
+    table::pin_capacitances [charged [plane [plane {} 0 0] 1 3] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15] \
+        [dict replace $cellsession inputs {A B}] $probes 1v80 1.8
 } -returnCodes error -result {sky130_fd_sc_hd__test: input B drives no arc, so it has no capacitance}
 
 # probes and the choice of side states
@@ -849,7 +872,9 @@ proc xored {offsets} {
 # the first cell_rise of each group and its sense, in ps
 proc xor_tables {offsets} {
     set chosen {1v80 {A.Y.negative_unate {0 1} A.Y.positive_unate {0 1}}}
-    set entry [table::cell [xored $offsets] $::xorsession $::axes $chosen $::probes 1.8 $::xorcell 10]
+    set store [xored $offsets]
+    set entry [table::cell $store $::xorsession $::axes $chosen $::probes 1v80 \
+        [table::pin_capacitances $store $::xorsession $::probes 1v80 1.8] $::xorcell 10]
     lmap arc [dict get $entry arcs] {
         list [dict get $arc related_pin] [dict get $arc timing_sense] [number [expr {[lindex [dict get $arc cell_rise] 0 0] * 1e12}]]
     }

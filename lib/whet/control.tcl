@@ -21,6 +21,14 @@ proc control::supply_tag {supply} {
     return [format %dv%02d [expr {$centivolts / 100}] [expr {$centivolts % 100}]]
 }
 
+# the supply a tag or a corner name's supply part stands for
+proc control::tag_supply {tag} {
+    if {![regexp {^([0-9]+)v([0-9]+)$} $tag -> volts hundredths]} {
+        error "supply tag '$tag' is not volts and hundredths joined by v (1v80)"
+    }
+    return [spec::number $volts.$hundredths]
+}
+
 # write names in lower case because ngspice takes typed lines as they are, without folding case
 proc control::lower {prefix pin} {
     return ${prefix}[string tolower $pin]

@@ -158,11 +158,10 @@ proc corner::name {process temperature {supply ""}} {
         return $name
     }
 
-    set centi [corner::steps $supply 100]
-    if {$centi eq ""} {
+    if {[corner::steps $supply 100] eq ""} {
         error "corner name: supply $supply V is not a whole number of 10 mV"
     }
-    return ${name}_[expr {$centi / 100}]v[format %02d [expr {$centi % 100}]]
+    return ${name}_[control::supply_tag $supply]
 }
 
 proc corner::expand {spec bounds} {
@@ -185,6 +184,14 @@ proc corner::expand {spec bounds} {
     return $corners
 }
 
+# one spec's process, temperature and supplies, gathered from its expanded corners
+proc corner::session_spec {corners spec} {
+    set members [lsearch -all -inline -exact -index 1 [lmap corner $corners {list $corner [dict get $corner spec]}] $spec]
+    set first [lindex $members 0 0]
+    return [dict create spec $spec process [dict get $first process] temperature [dict get $first temperature] \
+        supplies [lmap member $members {dict get [lindex $member 0] supply}]]
+}
+
 proc corner::shipped {libdir} {
     if {![file isdirectory $libdir]} {
         error "no Liberty folder $libdir"
@@ -196,15 +203,15 @@ proc corner::shipped {libdir} {
 
     set corners [dict create]
     foreach file $files {
-        if {![regexp {^[a-z0-9_]+?__([a-z]{2})_(n?)([0-9]+)C_([0-9]+)v([0-9]+)(_ccsnoise)?\.lib$} \
-                $file -> process sign degrees volts hundredths noise]} {
+        if {![regexp {^[a-z0-9_]+?__([a-z]{2})_(n?)([0-9]+)C_([0-9]+v[0-9]+)(_ccsnoise)?\.lib$} \
+                $file -> process sign degrees tag noise]} {
             error "shipped Liberty name $file in $libdir is not LIBRARY__PROCESS_TEMPC_SUPPLY.lib"
         }
         set temperature [spec::number $degrees]
         if {$sign eq "n"} {
             set temperature [expr {-$temperature}]
         }
-        set name ${process}_$sign${degrees}C_${volts}v$hundredths
+        set name ${process}_$sign${degrees}C_$tag
 
         # a ccsnoise file is the same corner with extra tables
         if {[dict exists $corners $name] && $noise ne ""} {
@@ -214,7 +221,7 @@ proc corner::shipped {libdir} {
             name $name \
             process $process \
             temperature $temperature \
-            supply [spec::number $volts.$hundredths] \
+            supply [control::tag_supply $tag] \
             file $file]
     }
     return [dict values $corners]

@@ -104,22 +104,6 @@ proc effort::fo4_step {history} {
     return [effort::settle "the FO4 slew" $history $fo4_tolerance $fo4_runs]
 }
 
-proc effort::slowest {store tag arcname states edge point} {
-    set key [table::key {*}$point]
-    set best ""
-    foreach stateindex $states {
-        set entry [list cell_$edge $tag $arcname $stateindex]
-        if {![dict exists $store $entry $key]} {
-            error "$arcname side state $stateindex has no cell_$edge at slew [lindex $point 0], load [lindex $point 1]"
-        }
-        set delay [dict get $store $entry $key]
-        if {$best eq "" || $delay > [lindex $best 1]} {
-            set best [list $stateindex $delay]
-        }
-    }
-    return [lindex $best 0]
-}
-
 # whole inverter family only
 proc effort::wanted {cellnames} {
     variable family
@@ -129,6 +113,16 @@ proc effort::wanted {cellnames} {
         }
     }
     return 1
+}
+
+proc effort::member {cellname} {
+    variable family
+    return [expr {$cellname in $family}]
+}
+
+proc effort::fo4_load {cin} {
+    variable fo4_h
+    return [expr {$fo4_h * $cin}]
 }
 
 proc effort::points {fo4 cin member} {
@@ -157,7 +151,6 @@ proc effort::cell_fits {store session tag fo4 capacitances member} {
     variable fit_h
     variable unseen_h
     variable reff_h
-    variable fo4_h
     set fits {}
     foreach arc [dict get $session arcs] {
         set input [dict get $arc input]
@@ -165,7 +158,12 @@ proc effort::cell_fits {store session tag fo4 capacitances member} {
         set cin [dict get $capacitances $input]
         set states [control::range [llength [dict get $arc states]]]
         foreach edge {rise fall} {
-            set slowest [effort::slowest $store $tag $arcname $states $edge [list $fo4 [expr {$fo4_h * $cin}]]]
+            set load [effort::fo4_load $cin]
+            set found [table::slowest $store cell_$edge $tag $arcname $states $fo4 $load]
+            if {$found eq ""} {
+                error "$arcname has no cell_$edge at slew $fo4, load $load for every side state"
+            }
+            set slowest [lindex $found 2 0]
             foreach state $states {
                 set points [lmap h $fit_h {
                     list $h [effort::delay $store $tag $arcname $state $edge $fo4 $cin $h]
@@ -336,197 +334,15 @@ proc effort::gamma {cpar_low cpar_high cin} {
     return [dict create cpar_low $cpar_low cpar_high $cpar_high cpar $cpar cin $cin gamma [expr {$cpar / $cin}]]
 }
 
-# effort passes after the tables
-proc effort::next {entry last} {
-    variable family
-    set session [dict get $entry session]
-    set fo4 [dict get $session fo4]
-    if {![dict exists $entry effort]} {
-        dict set entry effort [dict create step fo4_sizing session $session \
-            member [expr {[dict get $session cell] in $family}] fo4 [dict create] cin [dict create] \
-            history [dict create] pending [dict create]]
-        return [effort::ask $entry $fo4 sizing]
-    }
-
-    set work [dict get $entry effort]
-    set values [dict get $last values]
-    switch -- [dict get $work step] {
-        fo4_sizing {
-            set axes [table::size $fo4 $values]
-            set probes [table::probes $axes]
-            set arcname [table::arcname [lindex [dict get $fo4 arcs] 0]]
-            set runs [dict create]
-            dict for {tag outputs} $probes {
-                dict set runs $tag $arcname 0 [list [lindex [dict values $outputs] 0 4]]
-            }
-            dict set work fo4axes $axes
-            dict set work fo4probes $probes
-            dict set work step fo4_centre
-            dict set entry effort $work
-            return [effort::ask $entry $fo4 points [dict create axes $axes runs $runs]]
-        }
-        fo4_centre {
-            set store [table::collect {} [dict get $work asked] $values]
-            foreach supply [dict get $fo4 supplies] {
-                set tag [control::supply_tag $supply]
-                set pins [table::pin_capacitances $store $fo4 [dict get $work fo4probes] $tag $supply]
-                dict set work fo4cin $tag [dict get [lindex [dict values $pins] 0] capacitance]
-            }
-            dict set work fo4store [dict create]
-            dict set entry effort $work
-            return [effort::fo4_next $entry]
-        }
-        fo4 {
-            dict set work fo4store [table::collect [dict get $work fo4store] [dict get $work asked] $values]
-            dict set entry effort $work
-            return [effort::fo4_next $entry]
-        }
-        fit {
-            dict set work store [table::collect [dict get $work store] [dict get $work asked] $values]
-            if {[dict get $work member]} {
-                dict set work session cpar 1
-            }
-            dict set work step ac
-            dict set entry effort $work
-            set session [dict get $work session]
-            return [list $entry [dict create block [control::ac_block $session] expected [control::ac_expected $session]]]
-        }
-        ac {
-            dict set work values $values
-            dict set work step dc
-            dict set entry effort $work
-            return [list $entry [dict create block [control::dc_block $session] expected [control::dc_expected $session]]]
-        }
-        dc {
-            set first [dict create]
-            foreach supply [dict get $session supplies] {
-                set tag [control::supply_tag $supply]
-                foreach arc [dict get $session arcs] {
-                    foreach stateindex [control::range [llength [dict get $arc states]]] {
-                        dict set first $tag [table::arcname $arc] $stateindex \
-                            [transfer::figures $session $tag $values $arc $stateindex]
-                    }
-                }
-            }
-            dict set work transfer $first
-            dict set work step check
-            dict set entry effort $work
-            set windows [transfer::windows $first]
-            return [list $entry [dict create block [control::dc_check_block $session $windows] \
-                expected [control::dc_check_expected $session $windows]]]
-        }
-        check {
-            dict set work checked $values
-            dict set work step done
-            dict set entry effort $work
-            return [list $entry ""]
-        }
-    }
-    error "the effort work of [dict get $session cell] has no pass after [dict get $work step]"
+# what the effort stage takes from a cell session's effort passes
+proc effort::work {session member fo4 history fo4cin cin store values transfer checked} {
+    return [dict create session $session member $member fo4 $fo4 history $history fo4cin $fo4cin \
+        cin $cin store $store values $values transfer $transfer checked $checked]
 }
 
-proc effort::ask {entry session pass {more {}}} {
-    set request [flow::request $session $pass $more]
-    dict set entry effort asked [dict get $request session]
-    return [list $entry [dict remove $request session]]
-}
-
-proc effort::fo4_next {entry} {
-    variable fo4_h
-    set work [dict get $entry effort]
-    set fo4 [dict get $work session fo4]
-    set arc [lindex [dict get $fo4 arcs] 0]
-    set arcname [table::arcname $arc]
-    # FO4 runs not yet settled
-    set runs [dict create]
-    dict for {tag cin} [dict get $work fo4cin] {
-        if {[dict exists $work fo4 $tag]} {
-            continue
-        }
-        set load [expr {$fo4_h * $cin}]
-        if {[dict exists $work pending $tag]} {
-            set slew [dict get $work pending $tag]
-            set key [table::key $slew $load]
-            set found {}
-            foreach kind {rise_transition fall_transition} {
-                set stored [list $kind $tag $arcname 0]
-                if {![dict exists $work fo4store $stored $key]} {
-                    error "the FO4 run at $tag has no $kind"
-                }
-                lappend found [dict get $work fo4store $stored $key]
-            }
-            set history {}
-            if {[dict exists $work history $tag]} {
-                set history [dict get $work history $tag]
-            }
-            lappend history [list $slew [expr {([lindex $found 0] + [lindex $found 1]) / 2.0}]]
-            dict set work history $tag $history
-            lassign [effort::fo4_step $history] verdict slew
-            if {$verdict eq "done"} {
-                dict set work fo4 $tag $slew
-                dict unset work pending $tag
-                continue
-            }
-        } else {
-            # first slew from the sizing line
-            set axis [dict get $work fo4axes $tag [dict get $arc output]]
-            set slew [expr {([dict get $axis intercept] + [dict get $axis slope] * $load) / [dict get $fo4 derate]}]
-        }
-        dict set work pending $tag $slew
-        dict set runs $tag $arcname 0 [list [list $slew $load]]
-    }
-    dict set work step fo4
-    dict set entry effort $work
-    if {[dict size $runs] > 0} {
-        return [effort::ask $entry $fo4 points [dict create axes [dict get $work fo4axes] runs $runs]]
-    }
-
-    # input capacitances from the tables
-    set session [dict get $work session]
-    foreach supply [dict get $session supplies] {
-        set tag [control::supply_tag $supply]
-        set pins [table::pin_capacitances [dict get $entry store] $session [dict get $entry probes] $tag $supply]
-        dict set work cin $tag [dict map {pin data} $pins {dict get $data capacitance}]
-    }
-    dict set work store [dict create]
-    dict set entry effort $work
-    return [effort::fit_next $entry]
-}
-
-proc effort::tag_arcs {work} {
-    set pairs {}
-    foreach tag [dict keys [dict get $work fo4]] {
-        foreach arc [dict get $work session arcs] {
-            lappend pairs [list $tag $arc]
-        }
-    }
-    return $pairs
-}
-
-proc effort::fit_next {entry} {
-    set work [dict get $entry effort]
-    set runs [dict create]
-    foreach pair [effort::tag_arcs $work] {
-        lassign $pair tag arc
-        set arcname [table::arcname $arc]
-        set points [effort::points [dict get $work fo4 $tag] [dict get $work cin $tag [dict get $arc input]] \
-            [dict get $work member]]
-        foreach stateindex [control::range [llength [dict get $arc states]]] {
-            dict set runs $tag $arcname $stateindex $points
-        }
-    }
-    dict set entry effort step fit
-    return [effort::ask $entry [dict get $work session] points [dict create axes [dict get $entry axes] runs $runs]]
-}
-
-proc effort::capacitances {library cellname} {
-    set capacitances [dict create]
-    dict for {pin data} [dict get $library cells $cellname pins] {
-        if {[dict get $data direction] eq "input"} {
-            dict set capacitances $pin [dict get $data capacitance]
-        }
-    }
-    return $capacitances
+# the work of a session whose effort passes failed
+proc effort::failed {error} {
+    return [dict create error $error]
 }
 
 proc effort::heights {} {
@@ -544,7 +360,7 @@ proc effort::stage {run} {
         return [dict create files {} stale $stale misses {} notes $notes costs {}]
     }
     # ring sessions
-    set rings [ring::stage $run $ready]
+    set rings [ring::stage $run $ready [flow::path $run cache] [flow::path $run runs]]
 
     # one effort file per corner
     set files [dict create]
@@ -614,25 +430,10 @@ proc effort::path {run corner} {
     return [file join [effort::folder $run] $corner.json]
 }
 
-# the effort loads come from the same tables as the library, so their capacitances must agree
-# to rounding, pin for pin
-proc effort::same_capacitances {cellname used library} {
-    if {[lsort [dict keys $used]] ne [lsort [dict keys $library]]} {
-        error "the effort loads of $cellname are set for pins [join [lsort [dict keys $used]] {, }], its library has [join [lsort [dict keys $library]] {, }]"
-    }
-    dict for {pin capacitance} $library {
-        set value [dict get $used $pin]
-        if {abs($value - $capacitance) > 1e-9 * $capacitance} {
-            error "the effort loads of $cellname pin $pin used $value F, its library gives $capacitance F"
-        }
-    }
-}
-
 # every session finds the FO4 slew for itself from the same circuit and iteration, so the
 # sessions must agree, and the spread between them is kept
 proc effort::fo4_agreed {works tag} {
     variable fo4_agreement
-    variable fo4_h
     set slews [dict create]
     dict for {cellname work} $works {
         if {![dict exists $work fo4 $tag]} {
@@ -657,7 +458,7 @@ proc effort::fo4_agreed {works tag} {
     set first [lindex [dict keys $works] 0]
     set work [dict get $works $first]
     return [dict create slew [dict get $work fo4 $tag] runs [dict get $work history $tag] \
-        load [expr {$fo4_h * [dict get $work fo4cin $tag]}] sessions [dict size $slews] spread $spread]
+        load [effort::fo4_load [dict get $work fo4cin $tag]] sessions [dict size $slews] spread $spread]
 }
 
 proc effort::corner {corner library efforts bounds} {
@@ -701,7 +502,6 @@ proc effort::corner {corner library efforts bounds} {
 proc effort::works {corner library efforts} {
     variable family
     set spec [dict get $corner spec]
-    set tag [control::supply_tag [dict get $corner supply]]
     set left_out [dict create]
     set works [dict create]
     foreach cellname [dict keys [dict get $library cells]] {
@@ -713,7 +513,6 @@ proc effort::works {corner library efforts} {
             dict set left_out $cellname [dict create text "its effort runs failed: [lindex [split [dict get $work error] \n] 0]"]
             continue
         }
-        effort::same_capacitances $cellname [dict get $work cin $tag] [effort::capacitances $library $cellname]
         dict set works $cellname $work
     }
     # whole family needed

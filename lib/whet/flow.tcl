@@ -436,13 +436,6 @@ proc flow::row {key reason} {
     return [format "%-44s %s" $key [lindex [split $reason \n] 0]]
 }
 
-proc flow::job_name {cell spec {kind ""}} {
-    if {$kind eq ""} {
-        return $cell@$spec
-    }
-    return $cell@$spec/$kind
-}
-
 proc flow::jobs {run} {
     set table [dict get $run table]
     set paths [dict get $run paths]
@@ -453,8 +446,8 @@ proc flow::jobs {run} {
     # one session per cell and spec
     set jobs {}
     foreach spec [dict get $run specs] {
-        set specdict [flow::spec [dict get $run corners] $spec]
-        set files [flow::files $paths [dict get $specdict process]]
+        set specdict [corner::session_spec [dict get $run corners] $spec]
+        set files [kit::session_files $paths [dict get $specdict process]]
         foreach name $names {
             set pairs 0
             foreach arc [cell::groups [dict get $table $name]] {
@@ -463,28 +456,14 @@ proc flow::jobs {run} {
             set weight [expr {$pairs * [kit::devices [dict get $paths netlist] $name]}]
             set pins [kit::pins [dict get $paths netlist] $name]
             set session [deck::session $name [dict get $table $name] $pins $specdict $paths [dict get $run header] $grid]
-            set label [flow::job_name $name $spec]
+            set label [run::job_name $name $spec]
             lappend jobs [dict create name $label cell $name spec $spec weight $weight \
                 folder [flow::path $run runs $spec [dict get $run view] $name] \
                 circuit [deck::circuit $session] files $files spiceinit [dict get $paths spinit] \
-                next flow::next state [dict create label $label session $session effort_wanted $effort \
-                    settings [dict get $run settings]]]
+                next passes::next state [passes::state $label $session $effort [dict get $run settings]]]
         }
     }
     return [dict create jobs $jobs]
-}
-
-# one spec's process, temperature and supplies, gathered from its expanded corners
-proc flow::spec {corners spec} {
-    set members [lsearch -all -inline -exact -index 1 [lmap corner $corners {list $corner [dict get $corner spec]}] $spec]
-    set first [lindex $members 0 0]
-    return [dict create spec $spec process [dict get $first process] temperature [dict get $first temperature] \
-        supplies [lmap member $members {dict get [lindex $member 0] supply}]]
-}
-
-# the files a session of that process reads, which key its cache entries
-proc flow::files {paths process} {
-    return [list {*}[kit::model_files [dict get $paths models] $process] [dict get $paths netlist]]
 }
 
 proc flow::gather {run} {
@@ -500,23 +479,22 @@ proc flow::gather {run} {
     set costs {}
     foreach job $jobs {
         set result [dict get $results [dict get $job name]]
-        set entry [dict get $result state]
+        set state [dict get $result state]
         set cell [dict get $job cell]
         set spec [dict get $job spec]
-        lappend costs {*}[run::summary [dict get $job name] $result \
-            [expr {[dict exists $entry added] ? [dict get $entry added] : 0}]]
+        lappend costs {*}[run::summary [dict get $job name] $result [passes::added $state]]
 
         # a session that failed before its tables were done misses at every supply of its spec,
         # and one that failed in its effort passes keeps its tables
-        if {![dict exists $entry missed]} {
+        if {![passes::tables_done $state]} {
             dict set failed $spec $cell [dict get $result error]
             continue
         }
-        dict set tables $spec $cell [dict filter $entry key store axes chosen probes session missed refinements]
+        dict set tables $spec $cell [passes::tables $state]
         if {[dict get $result status] ne "ok"} {
-            dict set efforts $spec $cell [dict create error [dict get $result error]]
-        } elseif {[dict exists $entry effort]} {
-            dict set efforts $spec $cell [dict get $entry effort]
+            dict set efforts $spec $cell [effort::failed [dict get $result error]]
+        } elseif {[passes::effort_done $state]} {
+            dict set efforts $spec $cell [passes::effort_work $state]
         }
     }
     return [dict create tables $tables failed $failed efforts $efforts costs $costs]
@@ -545,15 +523,14 @@ proc flow::libraries {run} {
                 lappend misses $cell $name [dict get $run failed $spec $cell]
                 continue
             }
-            set table [dict get $run tables $spec $cell]
-            if {[dict exists $table missed $tag]} {
-                lappend misses $cell $name [dict get $table missed $tag]
+            set tables [dict get $run tables $spec $cell]
+            set missed [passes::missed_at $tables $tag]
+            if {$missed ne ""} {
+                lappend misses $cell $name $missed
                 continue
             }
             set area [kit::area [dict get $paths lef] $cell]
-            if {[catch {table::cell [dict get $table store] [dict get $table session] \
-                    [dict get $table axes] [dict get $table chosen] [dict get $table probes] \
-                    [dict get $corner supply] [dict get $run table $cell] $area} entry]} {
+            if {[catch {passes::library_cell $tables $tag [dict get $run table $cell] $area} entry]} {
                 lappend misses $cell $name $entry
                 continue
             }
@@ -639,134 +616,4 @@ proc flow::comment {run corner} {
     lappend lines "Revision [dict get $run revision], [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC."
     lappend lines "Corner [dict get $corner name]: process [dict get $corner process], [dict get $corner temperature] C, [dict get $corner supply] V."
     return [join $lines \n]
-}
-
-proc flow::request {session pass {more {}}} {
-    set session [dict merge $session [dict create pass $pass] $more]
-    return [dict create block [control::block $session] expected [control::expected $session] session $session]
-}
-
-# keep the session asked for in the entry to file its values when they come back
-proc flow::ask {entry request} {
-    dict set entry asked [dict get $request session]
-    return [list $entry [dict remove $request session]]
-}
-
-# pool callback per pass
-proc flow::next {entry last} {
-    set session [dict get $entry session]
-    if {$last eq ""} {
-        return [flow::ask $entry [flow::request $session truth]]
-    }
-    if {[dict exists $entry effort]} {
-        return [effort::next $entry $last]
-    }
-
-    set values [dict get $last values]
-    set asked [dict get $entry asked]
-    switch -- [dict get $asked pass] {
-        truth {
-            table::truth $session $values
-            return [flow::ask $entry [flow::request $session sizing]]
-        }
-        sizing {
-            set axes [table::size $session $values]
-            set probes [table::probes $axes]
-            set entry [dict merge $entry [dict create axes $axes probes $probes store {} refinements 0 added 0]]
-            return [flow::ask $entry [flow::request $session points \
-                [dict create axes $axes runs [table::probe_runs $session $probes]]]]
-        }
-        points {
-            dict set entry store [table::collect [dict get $entry store] $asked $values]
-            if {![dict exists $entry chosen]} {
-                dict set entry chosen [table::chosen [dict get $entry store] $session [dict get $entry probes]]
-            }
-        }
-    }
-    return [flow::refine $entry]
-}
-
-proc flow::refine {entry} {
-    set session [dict get $entry session]
-    set settings [dict get $entry settings]
-    set asked [dict get $entry asked]
-    set store [dict get $entry store]
-    set chosen [dict get $entry chosen]
-
-    # grid, centres, refinement rounds
-    set screen [list [dict get $settings refine_bound] [dict get $settings screen_share]]
-    while 1 {
-        set runs [table::grid_runs $store $session [dict get $entry axes] $chosen]
-        if {[dict size $runs] == 0} {
-            set runs [table::centre_runs $store $session [dict get $entry axes] $chosen $screen]
-        }
-        if {[dict size $runs] > 0} {
-            # a pass that came back without the points it ran would otherwise be asked for again
-            if {[dict exists $asked runs] && [dict get $asked runs] eq $runs} {
-                error "the points of the last pass are still missing after it ran"
-            }
-            return [flow::ask $entry [flow::request $session points [dict create axes [dict get $entry axes] runs $runs]]]
-        }
-
-        # refine or stop
-        if {[dict get $entry refinements] >= [dict get $settings passes]} {
-            break
-        }
-        set misses [table::review $store $session [dict get $entry axes] $chosen [dict get $settings refine_bound] $screen]
-        if {[llength $misses] == 0} {
-            break
-        }
-        dict set entry axes [table::refine [dict get $entry axes] $misses]
-        dict incr entry refinements
-        set count [flow::count [table::grid_runs $store $session [dict get $entry axes] $chosen]]
-        dict incr entry added $count
-        puts "[dict get $entry label] refinement pass [dict get $entry refinements]: [llength $misses] intervals past half the bound, $count grid points added"
-    }
-
-    # misses past the arc bound
-    dict set entry missed [flow::missed [table::review $store $session [dict get $entry axes] $chosen \
-        [dict get $settings arc_bound] $screen] $settings]
-    if {[dict get $entry effort_wanted]} {
-        return [effort::next $entry ""]
-    }
-    return [list $entry ""]
-}
-
-proc flow::count {runs} {
-    set count 0
-    dict for {tag arcs} $runs {
-        dict for {arcname states} $arcs {
-            dict for {stateindex points} $states {
-                incr count [llength $points]
-            }
-        }
-    }
-    return $count
-}
-
-proc flow::missed {misses settings} {
-    # misses by supply
-    set bytag [dict create]
-    foreach miss $misses {
-        dict lappend bytag [dict get $miss tag] $miss
-    }
-
-    # worst of each
-    set missed [dict create]
-    lassign [dict get $settings arc_bound] fraction floor
-    dict for {tag list} $bytag {
-        set worst [lindex $list 0]
-        foreach miss $list {
-            if {[dict get $miss error] > [dict get $worst error]} {
-                set worst $miss
-            }
-        }
-        dict set missed $tag [format "%d intervals past %g%% or %g ps after %d passes, worst %s %s at slew %.4g ps, load %.4g fF: interpolated %.4g ps, simulated %.4g ps (%.3g ps)" \
-            [llength $list] [expr {$fraction * 100}] [expr {$floor * 1e12}] [dict get $settings passes] \
-            [dict get $worst arc] [dict get $worst kind] \
-            [expr {[dict get $worst slew] * 1e12}] [expr {[dict get $worst load] * 1e15}] \
-            [expr {[dict get $worst interpolated] * 1e12}] [expr {[dict get $worst simulated] * 1e12}] \
-            [expr {[dict get $worst error] * 1e12}]]
-    }
-    return $missed
 }

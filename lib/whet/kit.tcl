@@ -314,6 +314,11 @@ proc kit::area {lef cell} {
 
 # model files of one section
 
+# the files a session of that process reads, which key its cache entries
+proc kit::session_files {paths process} {
+    return [list {*}[kit::model_files [dict get $paths models] $process] [dict get $paths netlist]]
+}
+
 proc kit::model_files {models section} {
     set files [dict create]
     set visited [dict create]

@@ -317,7 +317,8 @@ proc ring::next {session entry last} {
     return [list $entry [dict create block [ring::block $session] expected [ring::expected $session]]]
 }
 
-proc ring::stage {run corners} {
+# sessions in folders under RUNS, their cache in CACHE
+proc ring::stage {run corners cache runs} {
     variable cell
     set paths [dict get $run paths]
     # fixed point per corner
@@ -337,7 +338,7 @@ proc ring::stage {run corners} {
     # one session per spec
     set jobs {}
     dict for {spec tags} $estimates {
-        set specdict [flow::spec $corners $spec]
+        set specdict [corner::session_spec $corners $spec]
         set supplies {}
         foreach supply [dict get $specdict supplies] {
             if {[dict exists $tags [control::supply_tag $supply]]} {
@@ -346,12 +347,12 @@ proc ring::stage {run corners} {
         }
         dict set specdict supplies $supplies
         set session [ring::session $paths $specdict $tags]
-        set files [flow::files $paths [dict get $specdict process]]
-        set job [ring::job [flow::job_name $cell $spec ring] [flow::path $run runs $spec [dict get $run view] $cell-ring] \
+        set files [kit::session_files $paths [dict get $specdict process]]
+        set job [ring::job [run::job_name $cell $spec ring] [file join $runs $spec [dict get $run view] $cell-ring] \
             $session $files [dict get $paths spinit]]
         lappend jobs [dict merge $job [dict create spec $spec session $session]]
     }
-    set results [run::sessions $jobs [dict get $run workers] [flow::path $run cache]]
+    set results [run::sessions $jobs [dict get $run workers] $cache]
 
     # figures or errors
     set costs {}

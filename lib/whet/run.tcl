@@ -149,6 +149,13 @@ proc run::advance {name last} {
     }
 }
 
+proc run::job_name {cell spec {kind ""}} {
+    if {$kind eq ""} {
+        return $cell@$spec
+    }
+    return $cell@$spec/$kind
+}
+
 proc run::files {job} {
     return [list {*}[dict get $job files] [dict get $job spiceinit]]
 }

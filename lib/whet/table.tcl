@@ -193,35 +193,42 @@ proc table::probe_runs {session probes} {
     return $runs
 }
 
+# the greatest value of KIND over the side states at a point, its spread over them and the
+# states that reach it, in the order given; nothing where a state lacks the point
 proc table::slowest {store kind tag arcname states slew load} {
-    set found {}
     set key [table::key $slew $load]
+    set high ""
+    set low ""
+    set slowest {}
     foreach stateindex $states {
         set entry [list $kind $tag $arcname $stateindex]
         if {![dict exists $store $entry $key]} {
             return {}
         }
-        lappend found [dict get $store $entry $key]
+        set value [dict get $store $entry $key]
+        if {$high eq "" || $value > $high} {
+            set high $value
+            set slowest [list $stateindex]
+        } elseif {$value == $high} {
+            lappend slowest $stateindex
+        }
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
     }
-    set high [tcl::mathfunc::max {*}$found]
-    return [list $high [expr {$high - [tcl::mathfunc::min {*}$found]}]]
+    return [list $high [expr {$high - $low}] $slowest]
 }
 
 proc table::slowest_states {store tag arcname states points} {
     variable kinds
     set slowest {}
     foreach point $points {
-        set key [table::key {*}$point]
         foreach kind $kinds {
             set found [table::slowest $store $kind $tag $arcname $states {*}$point]
             if {$found eq ""} {
                 error "$arcname has no $kind at slew [lindex $point 0], load [lindex $point 1] for every side state"
             }
-            foreach stateindex $states {
-                if {[dict get $store [list $kind $tag $arcname $stateindex] $key] == [lindex $found 0]} {
-                    lappend slowest $stateindex
-                }
-            }
+            lappend slowest {*}[lindex $found 2]
         }
     }
     return [lsort -integer -unique $slowest]
@@ -518,10 +525,9 @@ proc table::refine {axes misses} {
     return $axes
 }
 
-proc table::cell {store session axes chosen probes supply celldict area} {
+proc table::cell {store session axes chosen probes tag capacitances celldict area} {
     variable kinds
     variable delays
-    set tag [control::supply_tag $supply]
     # output pins
     set pins [dict create]
     foreach output [dict get $session outputs] {
@@ -570,7 +576,7 @@ proc table::cell {store session axes chosen probes supply celldict area} {
     }
 
     # input pins
-    dict for {input capacitance} [table::pin_capacitances $store $session $probes $tag $supply] {
+    dict for {input capacitance} $capacitances {
         dict set pins $input [dict merge [dict create direction input] $capacitance \
             [dict create max_transition [dict get $largest $input]]]
     }
