@@ -23,6 +23,7 @@
 | refinement-splits.md | the tables are the output of `tclsh reports/refinement-splits.tcl` on the logs of revision ef3ccfe with reports/refinement-splits.patch applied in a scratch copy, and the transients of the change are the session lines of `whet anchor tt_025C_1v80` by revision 78f6469, with the rest written by hand |
 | other-output.md | the decks of signoff's run in the `.ci/run` of revision 27caf10, read for the loads of fa_2's outputs, and the output of reports/other-output.sp run by ngspice at revision 27caf10, with the rest written by hand |
 | ff-probe.md | `sh reports/ff-probe.sh` with revisions f63191f, e1f2fa0 and 7810ee2 on cores 4 and 5, which runs `whet anchor ff_n40C_1v95 -cells inv_1,inv_8`, then `signoff run reports/ff_n40C_1v95.toml` in each revision's worktree, then `tclsh reports/ff-probe.tcl` |
+| structure-counts.md | the counts and lists are the output of `tclsh reports/structure-counts.tcl TREE` on a fresh clone checked out at revision 8fd9ac5, with the rest written by hand, and the after column is for the revision that closes issue 24 |
 
 Each sample keeps the library's header, whose comment names the command and revision that wrote it (with any uncommitted change and any untracked file under corners/ and cells/), and one cell. Both libraries of that run ended in SIGNOFF PASS (signoff/hd_anchor.toml and signoff/hd_corners.toml), and the kit median error at the anchor was 7.71% over 4108 entries against a limit of 25%.
 
