@@ -3,6 +3,95 @@ Method
 
 Whet characterises one cell at one corner spec in one live ngspice session. The session loads libs.tech/combined/sky130.lib.spice once, at the spec's process section, and every pass of the cell is typed into it as a block: the truth table, the sizing pass, the probes of every side state, the grid and its centres, up to three rounds of refinement and, when the run holds the inverter family, the effort passes (the FO4 slew, the effort loads, the small-signal pass and both DC transfer measurements). A block loops over the spec's supplies, the cell's arcs and side states, the input slews and the loads with ``alterparam`` and ``reset``. Every number that reaches a Liberty or effort file is printed by the session as ``NAME = VALUE``, read back by a strict parser and cached per pass. Only the inv_1 ring, a circuit of its own, runs in a session of its own.
 
+Stages
+------
+
+A run, one ``whet characterise``, one ``whet anchor`` or each run of a ``whet batch``, takes the stages below in order. Before the first, it checks its corners, makes every folder that it writes and takes the lock of each corner spec. Each timed stage prints ``stage NAME SECONDS s`` as it ends, and the times file keeps the same figures. Libraries and effort files are made in memory and reach build/ only in the last stage, so a run that fails before it leaves the outputs of the run before it as they were.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - stage
+     - does
+     - writes and prints
+   * - kit
+     - reads the kit's paths, the header of the kit's tt_025C_1v80 library and cells/sky130_fd_sc_hd.cells, checks each cell's pins against the kit's netlist and takes the git revision
+     - nothing but its stage line
+   * - decks
+     - builds one session per cell and corner spec, with its circuit, the files that key its cache entries and its estimated cost, and marks the effort passes wanted when the run holds the inverter family
+     - nothing but its stage line
+   * - runs
+     - runs every session of the pool, each taking its cell's passes from the cache or from ngspice (section Passes). A batch runs one pool for all of its runs.
+     - the session folders under build/runs, one cache entry per pass simulated and the run's ledger. It prints a line for each refinement round and for each cache entry refused or gone, and after its stage line one ``session`` line per session with its passes, those from the cache, seconds, transients, model loads and warnings.
+   * - liberty
+     - builds each corner's library from the tables of its cells, leaving out the cells that missed
+     - one ``spread`` line per cell and corner with its largest side-state spread
+   * - ring
+     - runs inside the effort stage, whose time it shares: the inv_1 ring of every spec whose corners get an effort file, in a session of its own (section Ring oscillator)
+     - its session folder and cache entries, and one ``session`` line per ring session
+   * - effort
+     - builds the effort file of each corner whose library holds the inverter family from its cells' effort passes and the ring. It runs only when every library could be made.
+     - a line for each corner without the family, and one ``effort`` line per corner with tau, p_inv, gamma, the FO4 slew, the ring and the worst unseen point
+   * - outputs
+     - writes the times file, then writes every library and effort file beside its place and renames all of them into place, and removes the old outputs of corners left without one
+     - the times file, the libraries and the effort files, with ``stage total``, ``times in PATH``, ``wrote PATH`` and ``removed PATH``. The command then prints each miss on standard error with its row on signoff/pending, and exits 3 if there was one.
+
+The times file, build/times/MODE-VIEW-SPECS.txt, is replaced by every run of the same mode (anchor or release), view and corner specs, and holds tab-separated rows of three kinds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - row
+     - fields
+   * - stage
+     - the stage's name (kit, decks, runs, liberty, effort or total) and its seconds
+   * - session
+     - the session's name (CELL@SPEC, or CELL@SPEC/ring), seconds, transients, model loads, ngspice warnings and grid points added by refinement, for every session that did not take all of its passes from the cache
+   * - spread
+     - cell, corner, timing group, the spread between the fastest and slowest side state in ps, the table kind, and the slew in ps and load in fF of the probe point where it lies
+
+Build tree
+~~~~~~~~~~
+
+Every file that Whet writes lies under build/, which git ignores. SPEC is a corner spec, CORNER an expanded corner, VIEW plain or extracted, and CELL a cell's full name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - path
+     - content
+   * - build/cache/KEY
+     - the values of one pass, named by its cache key and beginning with the SHA-256 of its own text (section Sessions)
+   * - build/cache/ledger.d/HOST.PID
+     - the key of every entry that one run stored
+   * - build/runs/SPEC/VIEW/CELL
+     - a session's deck.sp, the kit's spinit as .spiceinit, the block of each pass (pass1.txt, ...) and ngspice.log
+   * - build/runs/SPEC/VIEW/sky130_fd_sc_hd__inv_1-ring
+     - the ring session of that spec, in the same form
+   * - build/lib/VIEW/sky130_fd_sc_hd__CORNER.lib
+     - the library of ``whet characterise``
+   * - build/anchor/lib/VIEW/sky130_fd_sc_hd__CORNER.lib
+     - the library of ``whet anchor``, never released
+   * - build/effort/VIEW/CORNER.json
+     - the effort file of ``whet characterise`` (section Effort file)
+   * - build/anchor/effort/VIEW/CORNER.json
+     - the effort file of ``whet anchor``
+   * - build/times/MODE-VIEW-SPECS.txt
+     - the stage, session and spread rows of the last run of those specs
+   * - build/locks/SPEC.VIEW.lock
+     - the process id and host of the run that holds that spec and view
+   * - build/signoff/NAME
+     - what ``signoff run signoff/NAME.toml`` writes, of which ``whet report`` reads report.json and models/reference.CORNER.csv
+   * - build/signoff-NAME.txt
+     - the output of ``signoff run`` in .ci/run, whose last line CI judges
+   * - build/tests/FILE
+     - the temporary folder and HOME of one unit test file in a run of tests/all.tcl
+
+A library or effort file being written lies beside its place as a hidden .NAME.part file until every output of the run is whole (section Sessions).
+
 Decks
 -----
 
@@ -46,7 +135,7 @@ ngspice's warnings are counted by kind, the kind being the warning's text with n
 Passes
 ~~~~~~
 
-A cell's session takes its passes in the order below, each pass being one block. The tables come first. The effort passes follow only when the run holds the whole inverter family, and a pass that has nothing to run is left out.
+A cell's session takes its passes in the order below, each pass being one block. The sequence is one table of steps, each of which takes the session's state and the values of the pass before it and gives the next state and the next block. The tables come first. The effort passes follow only when the run holds the whole inverter family, and a pass that has nothing to run is left out.
 
 .. list-table::
    :header-rows: 1
