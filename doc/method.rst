@@ -113,16 +113,16 @@ decks/arc.sp holds the cell, its supplies, one source per input, an ideal capaci
    * - load
      - an ideal capacitor on each output, all of a cell's outputs at the table's load, as in signoff's decks
 
-A cell of two outputs (fa_2) is timed with the table's load on both outputs at every point, sizing and effort run alike, because signoff's decks load both of fa_2's outputs alike in every transient of its arcs check. COUT's delay moves by less than 0.01% with SUM's load, and SUM's fall by up to 2.4% with COUT's (reports/other-output.md).
+A cell of two outputs (fa_2) is timed with the table's load on both outputs at every point, sizing and effort run alike, because signoff's decks load both of fa_2's outputs alike in every transient of its arcs check. reports/other-output.md gives how far each output's delay moves with the other's load.
 
-Each point runs one transient per input edge, rising and then falling, and each starts from the DC operating point with the switching input at its start level and the side inputs at their state, as signoff's decks and the kit's tables start it. A transient that held both edges left the node between nor2_4's pull-up pfets well above its DC level when the second edge came, and its rise came out fast (tests/accuracy.test accuracy-history-node, whose figures are in reports/test-figures.md). The edge starts 50 ps after t = 0, and its window is the ramp, four output slews estimated from the sizing line below, and 20 ps. A transient whose output has not come within 2% of its rail at the stop is run again with its window doubled, three times at most, and the point then prints ``failed``. The crossings are measured only once the output has settled, because a ``meas`` that finds no crossing prints an ngspice ``Error:`` line, which ends the session (tests/accuracy.test accuracy-window-doubled and accuracy-window-spent run inv_1 with a first window far too short). After its two edges the input is left still at 0. The time step is at most a twentieth of the shorter of the ramp and the estimated output slew. Halving it moves no value of the inverters' first grids at tt_025C_1v80 by more than 0.79% or 1.32 ps, and doubling it moves values by up to 1.72% or 5.07 ps (reports/timestep-trial.md), so a twentieth is kept. Each transient saves only the input and output nodes and the input sources' currents, and ends with ``destroy all``.
+Each point runs one transient per input edge, rising and then falling, and each starts from the DC operating point with the switching input at its start level and the side inputs at their state, as signoff's decks and the kit's tables start it. A transient that held both edges left the node between nor2_4's pull-up pfets well above its DC level when the second edge came, and its rise came out fast (tests/accuracy.test accuracy-history-node, whose figures are in reports/test-figures.md). The edge starts 50 ps after t = 0, and its window is the ramp, four output slews estimated from the sizing line below, and 20 ps. A transient whose output has not come within 2% of its rail at the stop is run again with its window doubled, three times at most, and the point then prints ``failed``. The crossings are measured only once the output has settled, because a ``meas`` that finds no crossing prints an ngspice ``Error:`` line, which ends the session (tests/accuracy.test accuracy-window-doubled and accuracy-window-spent run inv_1 with a first window far too short). After its two edges the input is left still at 0. The time step is at most a twentieth of the shorter of the ramp and the estimated output slew. A twentieth is kept after a trial that halved and doubled it on the inverters' first grids at tt_025C_1v80, whose figures are in reports/timestep-trial.md. Each transient saves only the input and output nodes and the input sources' currents, and ends with ``destroy all``.
 
 Sessions
 --------
 
-Each session runs ``ngspice -p deck.sp`` in a folder of its own (build/runs/SPEC/VIEW/CELL) with the kit's libs.tech/combined/spinit copied beside the deck as .spiceinit. The spinit sets ``ngbehavior=hsa``, the BSIM compatibility of nf against W that signoff's own runs use, and a session whose output does not report a compatibility mode fails its cell with ngspice's line. Without it, inv_1's rise at a fast cold corner comes out about 2% slower than signoff's runs (reports/ff-probe.md). Lines typed into ngspice are not lower-cased as deck lines are, so every parameter, vector and node name in a block is lower case.
+Each session runs ``ngspice -p deck.sp`` in a folder of its own (build/runs/SPEC/VIEW/CELL) with the kit's libs.tech/combined/spinit copied beside the deck as .spiceinit. The spinit sets ``ngbehavior=hsa``, the BSIM compatibility of nf against W that signoff's own runs use, and a session whose output does not report a compatibility mode fails its cell with ngspice's line. Without it, inv_1's rise at a fast cold corner comes out slower than signoff's runs, by the figures of reports/ff-probe.md. Lines typed into ngspice are not lower-cased as deck lines are, so every parameter, vector and node name in a block is lower case.
 
-A pass is written to the session's standard input in the background while its output is read, because ngspice echoes every line it reads and a large block fills both pipes. The block ends by echoing a marker, which is matched as a whole line. At the marker the worker is free, and the pass is parsed, cached and reviewed in the reader's callback. A cell's next pass goes to its own session ahead of any session that has not started yet, so no cell waits for another and the models are loaded once per cell, corner and view. Sessions start in order of their estimated cost, the cell's side-state pairs times the devices of its netlist (fa_2 18 times 32, a221oi_1 21 times 10, inv_1 1 times 2), because a transient of fa_2 costs about four of a221oi_1 and the longest session sets the length of a run. ``whet batch`` puts the sessions of several runs, an anchor and a new corner say, into one pool in that order, and each run then writes its own libraries, effort files and times file as it would alone. The last pass is followed by ``quit``, and the output is read to its end before the channel is closed. A session that exits, prints an ngspice ``Error:`` line or a garbled measure line, or ends a block without its marker fails its cell with ngspice's last lines, and that pass leaves no cache entry. Every block sets up the vectors it uses, so it needs nothing from the passes before it.
+A pass is written to the session's standard input in the background while its output is read, because ngspice echoes every line it reads and a large block fills both pipes. The block ends by echoing a marker, which is matched as a whole line. At the marker the worker is free, and the pass is parsed, cached and reviewed in the reader's callback. A cell's next pass goes to its own session ahead of any session that has not started yet, so no cell waits for another and the models are loaded once per cell, corner and view. Sessions start in order of their estimated cost, the cell's side-state pairs times the devices of its netlist (fa_2 18 times 32, a221oi_1 21 times 10, inv_1 1 times 2), because a transient costs more as the netlist grows (section Cost) and the longest session sets the length of a run. ``whet batch`` puts the sessions of several runs, an anchor and a new corner say, into one pool in that order, and each run then writes its own libraries, effort files and times file as it would alone. The last pass is followed by ``quit``, and the output is read to its end before the channel is closed. A session that exits, prints an ngspice ``Error:`` line or a garbled measure line, or ends a block without its marker fails its cell with ngspice's last lines, and that pass leaves no cache entry. Every block sets up the vectors it uses, so it needs nothing from the passes before it.
 
 Pass n is cached under the SHA-256 of the circuit, of blocks 1 to n, of every model file that the .lib section reads, of .spiceinit and of ngspice's version line. A run that was stopped resumes at the first pass without an entry, with one model load for the rest. Each entry begins with the SHA-256 of its own text. An entry without that line, with a digest that does not match, or that can't be read is announced with its session and pass, deleted and simulated again. A cell's folder keeps the deck, each pass's block (pass1.txt, ...) and the session's log.
 
@@ -367,9 +367,148 @@ Four checks decide whether a cell stays in the effort file. Every input and outp
 
 The file keys every record by input, output, timing_sense, side state and output edge, because one input can reach two outputs (fa_2's CIN drives COUT and SUM) or one output by two paths (mux2i_1's S, depending on A0 and A1). Its keys carry their units (tau_rise_ps, cin_ff, reff_kohm), and it names its corner, its bounds, the command, the revision and the ngspice version that made it. A chain stage will name its cell, input, output and side state, and the prediction and the transistor-level deck of a chain will both use that path.
 
-Each fit in the effort file states its range as h_min and h_max, the least and greatest h of its own fit points (1 and 8), in every arc record's fit and in the inverter's fit_rise and fit_fall. Every prediction, tau of the record's output edge times (g h + p), is made by effort::predict, which also reports whether h lies outside the record's range, and a prediction outside it is printed with "(extrapolation, fit h = 1 to 8)" after its figure, in ``whet check``'s unseen lines and in the reason of a cell left out. The unseen h of 2.5, 5 and 7 lie inside the range, so the chains and timed paths are where extrapolations will appear. tests/effort_accuracy.test runs inv_4 at sf_025C_1v80 at h = 11 and 1.5 against a batch deck of its own. The falling output at h = 11 ran 95.74 ps against 101.65 ps predicted (+6.18%, 1.24 of the unseen-stage bound), a listed miss (miss:case:effort-stage-extrapolated), while the rising output at h = 11 and both edges at h = 1.5 lie within the bound.
+Each fit in the effort file states its range as h_min and h_max, the least and greatest h of its own fit points (1 and 8), in every arc record's fit and in the inverter's fit_rise and fit_fall. Every prediction, tau of the record's output edge times (g h + p), is made by effort::predict, which also reports whether h lies outside the record's range, and a prediction outside it is printed with "(extrapolation, fit h = 1 to 8)" after its figure, in ``whet check``'s unseen lines and in the reason of a cell left out. The unseen h of 2.5, 5 and 7 lie inside the range, so the chains and timed paths are where extrapolations will appear. tests/effort_accuracy.test runs inv_4 at sf_025C_1v80 at h = 11 and 1.5 against a batch deck of its own. The falling output at h = 11 misses the unseen-stage bound and is a listed miss (miss:case:effort-stage-extrapolated), while the rising output at h = 11 and both edges at h = 1.5 lie within the bound. reports/test-figures.md gives the figures.
 
 tests/effort_accuracy.test runs the effort stage on the inverter family and nand3_1 at tt_025C_1v80 and compares its figures with batch decks of its own, whose ramps and measures share no code with Whet's: inv_1's FO4 slew, tau and p_inv of inv_4 from two loads, C_par of inv_1 under a triangle drive, and nand3_1 driving a real inv_4. The last case is fast against the fit on the falling edge, and stands on signoff/pending as miss:case:effort-real-gate-fall. reports/test-figures.md gives the figures of these cases.
+
+Effort file
+~~~~~~~~~~~
+
+An effort file is one JSON object, written by lib/whet/effort_file.tcl and read back by ``whet check``, which refuses a file of another format or one that lacks a part or a fit's range. Every figure carries its unit in its key and is printed to six significant digits. reports/effort.tt_025C_1v80.xnor2_1.json is a sample cut to one cell, written in format 2, which had no h_min and h_max. A fit and an R_eff record have the same fields wherever they stand, and are given once below, as fit and R_eff record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 56
+
+   * - field
+     - unit
+     - meaning
+   * - format
+     -
+     - "whet logical effort 3"
+   * - corner, process, view
+     -
+     - the expanded corner, its process section and its view
+   * - temperature_c, supply_v
+     - C, V
+     - the corner's temperature and supply
+   * - extrapolation
+     -
+     - true when the temperature lies outside -40 to 125 C
+   * - run.command, run.revision, run.ngspice, run.written_utc
+     -
+     - the command, the revision with any uncommitted change, ngspice's version line and the minute of writing in UTC
+   * - bounds.unseen_stage_pct, bounds.unseen_stage_ps
+     - %, ps
+     - the unseen-point bound, the larger of the two
+   * - bounds.reff_pct, bounds.pin_capacitance_pct, bounds.ring_pct
+     - %
+     - the bounds of R_eff, the second pin capacitance and the ring
+   * - bounds.noise_margin_mv
+     - mV
+     - the bound between the two DC measurements
+   * - h_fit, h_unseen, h_reff
+     -
+     - the h of the fit points, of the unseen points and of R_eff
+   * - fo4.slew_ps, fo4.load_ff
+     - ps, fF
+     - the FO4 slew, the input ramp of every effort run, and the FO4 inverter's load, four times its input capacitance
+   * - fo4.sessions, fo4.spread_pct
+     - count, %
+     - the sessions that found the FO4 slew, and their spread, greatest less least over least
+   * - fo4.runs[].input_slew_ps, fo4.runs[].output_slew_ps
+     - ps
+     - each FO4 run's input slew and its mean output slew
+   * - inverter.tau_rise_ps, inverter.tau_fall_ps, inverter.tau_ps
+     - ps
+     - tau of each output edge and their mean
+   * - inverter.p_inv_rise, inverter.p_inv_fall, inverter.p_inv, inverter.gamma
+     -
+     - p_inv of each output edge, p_inv and gamma
+   * - inverter.fit_rise, inverter.fit_fall
+     -
+     - the family's fit of each output edge, whose points name their cell
+   * - inverter.members.CELL.cin_ff
+     - fF
+     - the member's input capacitance from its tables
+   * - inverter.members.CELL.cpar_input_low_ff, .cpar_input_high_ff, .cpar_ff, .gamma
+     - fF
+     - C_par with the input held low and high, their mean, and that mean over cin_ff (no unit)
+   * - inverter.members.CELL.reff, cells.CELL.reff
+     -
+     - the member's R_eff record
+   * - fit: slope_ps, intercept_ps
+     - ps
+     - slope and intercept of the least-squares line of delay against h
+   * - fit: h_min, h_max
+     -
+     - the least and greatest h of the fit's own points
+   * - fit: points[], largest_residual
+     - ps, %
+     - each point's h, delay_ps, fitted_ps, residual_ps (delay less fitted) and residual_pct (over the delay), and the point of largest residual
+   * - R_eff record: h, load_ff
+     - fF
+     - the h of R_eff (no unit) and its load
+   * - R_eff record: delay_rise_ps, delay_fall_ps, tp_ps
+     - ps
+     - the delays of both output edges at that load and their mean
+   * - R_eff record: reff_kohm, predicted_kohm, error_pct
+     - kohm, %
+     - R_eff from t_p, R_eff from tau and p_inv, and the first's error over the second
+   * - ring.slew_ps, ring.tp_ps, ring.load_ff
+     - ps, fF
+     - the transition's fixed point in inv_1's tables, t_p there and the load of one inv_1 input
+   * - ring.runs[].input_slew_ps, ring.runs[].output_slew_ps
+     - ps
+     - each step of the fixed point
+   * - ring.rings[].stages, .predicted_ghz, .simulated_ghz, .error_pct
+     - count, GHz, %
+     - for each ring, its stages, the predicted and simulated frequency, and the prediction's error over the simulation
+   * - ring.rings[].swing_v, ring.rings[].effort_model_ghz
+     - V, GHz
+     - the swing of the ring's second node, and the FO4-slew effort model's figure, which is not judged
+   * - ring.error
+     -
+     - why the ring has no figures, in place of the fields above
+   * - cells.CELL.arcs[]: input, output, timing_sense, side_state_index, side_state, edge
+     -
+     - the record's timing group, its side state by index and by the level of each side pin, and its output edge
+   * - cells.CELL.arcs[]: slowest_at_fo4
+     -
+     - true for the state slowest in its group at h = 4 for that edge
+   * - cells.CELL.arcs[]: cin_ff, g, p, fit
+     - fF
+     - the input's capacitance from the tables, which h is taken over, g and p (no unit), and the fit
+   * - cells.CELL.unseen[]: input, output, timing_sense, side_state_index, edge, h
+     -
+     - the unseen point
+   * - cells.CELL.unseen[]: predicted_ps, simulated_ps, shift_ps, bound_ps
+     - ps
+     - the prediction, the direct run, predicted less simulated, and the bound at that point
+   * - cells.CELL.pins.PIN: liberty_capacitance_ff, ac_capacitance_ff, ac_by_side_state_ff
+     - fF
+     - the Liberty capacitance, the second pin capacitance, and the small-signal capacitance in each side state of the pin's arcs, whose greatest is the second
+   * - cells.CELL.pins.PIN: error_pct
+     - %
+     - the second pin capacitance's error over the Liberty one
+   * - cells.CELL.transfer[]: input, output, timing_sense, worst_side_state_index
+     -
+     - the timing group and its state of least noise margin
+   * - cells.CELL.transfer[].side_states[]: side_state_index, side_state, sense
+     -
+     - the side state and its own sense
+   * - cells.CELL.transfer[].side_states[]: sweep, check
+     - V
+     - vil_v, vih_v, vm_v, vol_v, voh_v, nm_l_v and nm_h_v of the transfer pass and of the second DC measurement
+   * - cells.CELL.transfer[].side_states[]: difference
+     - mV
+     - each of those figures, sweep less check, as NAME_mv
+   * - left_out.CELL.reason
+     -
+     - why a cell left the file
+   * - worst_unseen
+     -
+     - the unseen point, with its cell, whose shift is the largest share of its bound, or null
 
 DC transfer
 -----------
