@@ -43,8 +43,7 @@ proc trial_next {name last} {
     global trial divisors
     set session [dict get $trial $name session]
     if {$last eq ""} {
-        set sizing [dict merge $session {pass sizing}]
-        return [dict create block [control::block $sizing] expected [control::expected $sizing]]
+        return [control::block [dict merge $session {pass sizing}]]
     }
     set pass [dict get $last pass]
     if {$pass == 1} {
@@ -66,8 +65,9 @@ proc trial_next {name last} {
         }
         set grid [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list $arcname [list 0 $points]]]]]
         dict set trial $name points $points
-        dict set trial $name block [control::block $grid]
-        dict set trial $name expected [control::expected $grid]
+        set request [control::block $grid]
+        dict set trial $name block [dict get $request block]
+        dict set trial $name expected [dict get $request expected]
     } else {
         dict set trial $name values [lindex $divisors [expr {$pass - 2}]] [dict get $last values]
     }

@@ -40,7 +40,7 @@ proc job {name session} {
                 dict set ::acvalues $name [dict get $last values]
                 return [list $state ""]
             }
-            list $state [dict create block [control::ac_block $session] expected [control::ac_expected $session]]
+            list $state [control::ac_block $session]
         }} $session $name]
 }
 
@@ -73,10 +73,11 @@ test ac-circuit-nand3 {every input of nand3_1 is a source whose DC value is its 
 
 # block and names
 
-test ac-block-names {the blocks of inv_1 and nand3_1 print every expected name exactly once as a value and once as failed, and nothing else} -body {
+test ac-block-names {the blocks of inv_1 and nand3_1 print every name they return exactly once as a value and once as failed, and nothing else} -body {
     lmap session [list [session inv_1 {1.6 1.8} 1] [session nand3_1 1.8]] {
-        set expected [control::ac_expected $session]
-        set printed [echoed [control::ac_block $session]]
+        set request [control::ac_block $session]
+        set expected [dict get $request expected]
+        set printed [echoed [dict get $request block]]
         set values [lmap pair $printed {lassign $pair name value; expr {$value eq "failed" ? [continue] : $name}}]
         set failed [lmap pair $printed {lassign $pair name value; expr {$value eq "failed" ? $name : [continue]}}]
         list [llength $expected] [expr {$values eq $expected}] [expr {$failed eq $expected}] \
@@ -85,26 +86,26 @@ test ac-block-names {the blocks of inv_1 and nand3_1 print every expected name e
 } -result {{6 1 1 {{$&cvalue} failed}} {3 1 1 {{$&cvalue} failed}}}
 
 test ac-expected-order {each supply lists cin of every arc and side state, then cpar low and high} -body {
-    list [control::ac_expected [session inv_1 {1.6 1.8} 1]] [control::ac_expected [session nand3_1 1.8]]
+    list [dict get [control::ac_block [session inv_1 {1.6 1.8} 1]] expected] \
+        [dict get [control::ac_block [session nand3_1 1.8]] expected]
 } -result {{cin:1v60:A.Y.negative_unate:0 cpar:1v60:A.Y:0 cpar:1v60:A.Y:1 cin:1v80:A.Y.negative_unate:0 cpar:1v80:A.Y:0 cpar:1v80:A.Y:1} {cin:1v80:A.Y.negative_unate:0 cin:1v80:B.Y.negative_unate:0 cin:1v80:C.Y.negative_unate:0}}
 
 test ac-expected-no-cpar {a session without the cpar key measures cin alone} -body {
-    control::ac_expected [dict remove [session inv_1 1.8] cpar]
+    dict get [control::ac_block [dict remove [session inv_1 1.8] cpar]] expected
 } -result {cin:1v80:A.Y.negative_unate:0}
 
-test ac-expected-cpar-inputs {cpar is refused on a cell of more than one input, by the names and by the block} -body {
-    set session [session nand3_1 1.8 1]
-    list [catch {control::ac_expected $session} first] $first [catch {control::ac_block $session} second] $second
-} -result {1 {cpar needs a cell of one input and one output, sky130_fd_sc_hd__nand3_1 has 3 inputs and 1 outputs} 1 {cpar needs a cell of one input and one output, sky130_fd_sc_hd__nand3_1 has 3 inputs and 1 outputs}}
+test ac-expected-cpar-inputs {cpar is refused on a cell of more than one input} -body {
+    control::ac_block [session nand3_1 1.8 1]
+} -returnCodes error -result {cpar needs a cell of one input and one output, sky130_fd_sc_hd__nand3_1 has 3 inputs and 1 outputs}
 
 test ac-expected-cpar-value {a cpar key other than 0 or 1 is refused} -body {
-    control::ac_expected [session inv_1 1.8 2]
+    control::ac_block [session inv_1 1.8 2]
 } -returnCodes error -result {cpar is '2', expected 0 or 1}
 
 # typed lines are not lower-cased, so every name a block types must be lower case
 test ac-block-lower {every parameter, vector and node the blocks type is lower case, and each altered parameter is the circuit's own} -body {
     lmap session [list [session inv_1 1.8 1] [session nand3_1 1.8]] {
-        set block [control::ac_block $session]
+        set block [dict get [control::ac_block $session] block]
         set parameters [lmap {all name} [regexp -all -inline -line {^\.param (.*)$} [deck::circuit $session]] {
             lmap {all word} [regexp -all -inline {([a-z_][a-z0-9_]*)=} $name] {set word}
         }]
@@ -127,7 +128,7 @@ test ac-block-lower {every parameter, vector and node the blocks type is lower c
 
 # destroy all after each analysis keeps only the const plot, where the lets before it put them
 test ac-block-declared {every vector the sweeps assign is made with let before the first analysis} -body {
-    set lines [split [control::ac_block [session nand3_1 {1.6 1.8}]] \n]
+    set lines [split [dict get [control::ac_block [session nand3_1 {1.6 1.8}]] block] \n]
     set first [lsearch -glob $lines "*ac lin *"]
     set declared [lmap line [lrange $lines 0 $first] {
         expr {[regexp {^let (\S+) = 0$} $line -> name] ? $name : [continue]}
@@ -140,14 +141,14 @@ test ac-block-declared {every vector the sweeps assign is made with let before t
 } -result {{set num_threads=1} {} 6 12}
 
 test ac-block-side-levels {nand3_1 holds the side inputs of each sweep at the supply and drives the swept input alone} -body {
-    set lines [split [control::ac_block [session nand3_1 1.6]] \n]
+    set lines [split [dict get [control::ac_block [session nand3_1 1.6]] block] \n]
     set start [lsearch -exact $lines "* cin of B to Y negative_unate, side state 0, at 1v60"]
     list [lrange $lines $start+1 $start+3] [lsearch -all -inline -glob $lines "alter v? acmag = *"] \
         [lsearch -inline -glob $lines "  let bias = *"]
 } -result {{{alter va dc = 1.6} {alter vc dc = 1.6} {alter vb acmag = 1}} {{alter va acmag = 1} {alter va acmag = 0} {alter vb acmag = 1} {alter vb acmag = 0} {alter vc acmag = 1} {alter vc acmag = 0}} {  let bias = k * 1.6 / 180}}
 
 test ac-block-forced {C_par forces the output through the small resistance and holds the input low, then high} -body {
-    set lines [split [control::ac_block [session inv_1 1.6 1]] \n]
+    set lines [split [dict get [control::ac_block [session inv_1 1.6 1]] block] \n]
     set start [lsearch -exact $lines "* cpar of Y at 1v60"]
     list [lsearch -all -inline -glob $lines "alterparam rf_y = *"] [lrange $lines $start+1 $start+4] \
         [lsearch -all -inline -glob [lrange $lines $start end] "alter va dc = *"] \

@@ -38,8 +38,9 @@ proc first_passes {} {
     }
     set work [file join $scratch first]
     set sizing [dict merge $session {pass sizing}]
-    set ::accuracy [dict create session $session sizing [control::block $sizing] \
-        sizingnames [control::expected $sizing] circuit $circuit paths $paths \
+    set request [control::block $sizing]
+    set ::accuracy [dict create session $session sizing [dict get $request block] \
+        sizingnames [dict get $request expected] circuit $circuit paths $paths \
         batchfolder [file join $work batch]]
 
     set job [dict create name inv_1 folder [file join $work live] circuit $circuit files {} \
@@ -88,10 +89,11 @@ proc accuracy_next {state last} {
         }
     }
     set grid [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list A.Y.negative_unate [list 0 $points]]]]]
-    set block "rusage space\n[control::block $grid]rusage space\n"
+    set request [control::block $grid]
+    set block "rusage space\n[dict get $request block]rusage space\n"
     dict set ::accuracy sizingvalues [dict get $last values]
     dict set ::accuracy axes $axes
-    dict set ::accuracy gridnames [control::expected $grid]
+    dict set ::accuracy gridnames [dict get $request expected]
 
     set folder [dict get $::accuracy batchfolder]
     set circuit [dict get $::accuracy circuit]
@@ -193,7 +195,7 @@ proc truth {name} {
         circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
         next [list apply {{truth state last} {
             if {$last eq ""} {
-                return [list $state [dict create block [control::block $truth] expected [control::expected $truth]]]
+                return [list $state [control::block $truth]]
             }
             table::truth $truth [dict get $last values]
             return [list $state ""]
@@ -242,7 +244,7 @@ proc one_point {cellname arcname side slew load {slope 2e4} {intercept 2e-11}} {
                 set ::pointvalues [dict get $last values]
                 return [list $state ""]
             }
-            list $state [dict create block [control::block $pass] expected [control::expected $pass]]
+            list $state [control::block $pass]
         }} $pass]]
     set result [dict get [run::sessions [list $job] 1 [file join $folder cache]] $cellname]
     if {[dict get $result status] ne "ok"} {

@@ -138,7 +138,7 @@ test deck-circuit-models {the model library line names the kit's file and the pr
 
 test deck-block-inverter {every pass of inv_1 sets one thread, saves its pins and cleans up} -body {
     lmap session [passes [session inv_1 1.8]] {
-        set lines [split [control::block $session] \n]
+        set lines [split [dict get [control::block $session] block] \n]
         list [lindex $lines 0] \
             [expr {[lsearch -glob $lines "*destroy all"] >= 0}] \
             [lsearch -all -inline -glob $lines "save *"] \
@@ -148,27 +148,27 @@ test deck-block-inverter {every pass of inv_1 sets one thread, saves its pins an
 
 test deck-expected-one {one supply gives each level of the truth table, the sizing line and every point listed} -body {
     set session [session inv_1 1.8]
-    lassign [lmap session [passes $session] {control::expected $session}] truth sizing points
+    lassign [lmap session [passes $session] {dict get [control::block $session] expected}] truth sizing points
     list $truth $sizing [llength $points] [llength [lsort -unique $points]] \
         [lsort -unique [lmap name $points {dict get [measure::fields $name] tag}]]
 } -result {{level:1v80:Y:0 level:1v80:Y:1} {cmax:1v80:A.Y.negative_unate:0 slope:1v80:A.Y.negative_unate:0 intercept:1v80:A.Y.negative_unate:0} 54 54 1v80}
 
 test deck-expected-two {two supplies double the names, each under its tag} -body {
-    set names [control::expected [pass [session inv_1 {1.6 1.8}] points]]
+    set names [dict get [control::block [pass [session inv_1 {1.6 1.8}] points]] expected]
     list [llength $names] [llength [lsort -unique $names]] \
         [lsort -unique [lmap name $names {dict get [measure::fields $name] tag}]]
 } -result {108 108 {1v60 1v80}}
 
 test deck-expected-sizing {every arc and side state of a221oi_1 is sized and probed at nine points} -body {
     set session [session a221oi_1 1.8]
-    set sizing [control::expected [pass $session sizing]]
-    set points [control::expected [pass $session points]]
+    set sizing [dict get [control::block [pass $session sizing]] expected]
+    set points [dict get [control::block [pass $session points]] expected]
     list [llength $sizing] [lsort -unique [lmap name $sizing {dict get [measure::fields $name] kind}]] \
         [llength $points] [expr {21 * 9 * 6}]
 } -result {63 {cmax intercept slope} 1134 1134}
 
 test deck-block-truth {the truth table of nand3_1 sets every vector and reads each level at its operating point} -body {
-    set lines [split [control::block [pass [session nand3_1 1.8] truth]] \n]
+    set lines [split [dict get [control::block [pass [session nand3_1 1.8] truth]] block] \n]
     set first [lsearch -exact $lines "* truth table at 1v80"]
     list [llength [lsearch -all -exact $lines op]] [lrange $lines $first+1 $first+10] \
         [lsearch -all -inline -glob $lines "echo \"level:1v80:Y:7 *"]
@@ -178,7 +178,7 @@ test deck-block-sizing-target {the sizing target is the largest table slew times
     set session [pass [session inv_1 1.8] sizing]
     set targets {}
     foreach derate {1.0 0.5} {
-        set block [control::block [dict replace $session derate $derate]]
+        set block [dict get [control::block [dict replace $session derate $derate]] block]
         regexp -line {^let size_cmax = \((\S+) - size_intercept\) / size_slope$} $block -> target
         lappend targets $target
     }
@@ -187,7 +187,7 @@ test deck-block-sizing-target {the sizing target is the largest table slew times
 
 test deck-block-points {a pass of points runs the slews and loads that its runs list, with its output's window line where sizing gave no line of the group} -body {
     set session [pass [session inv_1 1.8] points]
-    set lines [split [control::block $session] \n]
+    set lines [split [dict get [control::block $session] block] \n]
     list [lsearch -all -inline -glob $lines "\\* A to Y*"] \
         [lrange [lsearch -inline -glob $lines "compose run_loads values *"] 3 end] \
         [lsearch -all -inline -glob $lines "let slope_y = *"]
@@ -197,7 +197,7 @@ test deck-block-window-lines {each timing group of xnor2_1 sets its own window l
     set session [pass [session xnor2_1 1.8] points]
     dict set session axes 1v80 Y lines [dict create A.Y.negative_unate {slope 7e3 intercept 4e-12} \
         A.Y.positive_unate {slope 8e3 intercept 6e-12} B.Y.negative_unate {slope 1.1e4 intercept 3e-12}]
-    set lines [split [control::block $session] \n]
+    set lines [split [dict get [control::block $session] block] \n]
     lmap line $lines {
         if {![string match "let slope_y = *" $line] && ![string match "let intercept_y = *" $line] && ![string match "\\* ? to Y *" $line]} {
             continue
@@ -209,19 +209,106 @@ test deck-block-window-lines {each timing group of xnor2_1 sets its own window l
 test deck-block-one-point {a run of one point sets its slew and load without a vector, which ngspice would make a scalar} -body {
     set session [pass [session inv_1 1.8] points]
     dict set session runs 1v80 A.Y.negative_unate 0 {{2e-11 3e-15}}
-    set lines [split [control::block $session] \n]
+    set lines [split [dict get [control::block $session] block] \n]
     list [lsearch -all -inline -glob $lines "compose run_*"] [lsearch -all -inline -glob $lines "let slew = *"] \
-        [lsearch -all -inline -glob $lines "let load = *"] [control::expected $session]
+        [lsearch -all -inline -glob $lines "let load = *"] [dict get [control::block $session] expected]
 } -result {{} {{let slew = 0} {let slew = 2e-11}} {{let load = 0} {let load = 3e-15}} {cell_fall:1v80:A.Y.negative_unate:0:0 cell_rise:1v80:A.Y.negative_unate:0:0 fall_transition:1v80:A.Y.negative_unate:0:0 rise_transition:1v80:A.Y.negative_unate:0:0 charge_rise:1v80:A.Y.negative_unate:0:0 charge_fall:1v80:A.Y.negative_unate:0:0}}
 
 test deck-block-two-supplies {a two-supply block sets each supply in turn} -body {
-    set lines [split [control::block [pass [session inv_1 {1.6 1.8}] sizing]] \n]
+    set lines [split [dict get [control::block [pass [session inv_1 {1.6 1.8}] sizing]] block] \n]
     list [lsearch -all -inline -glob $lines "alterparam vdd = *"] [lsearch -all -inline -glob $lines "\\* supply *"]
 } -result {{{alterparam vdd = 1.6} {alterparam vdd = 1.8}} {{* supply 1v60} {* supply 1v80}}}
 
 test deck-block-unknown-pass {a pass of another kind is refused} -body {
     control::block [pass [session inv_1 1.8] grid]
 } -returnCodes error -result {a pass is a truth table, a sizing pass or a pass of points, not 'grid'}
+
+# names and the lines that print them
+
+# the names a block prints as ngspice runs it: the value arm of each echo, and the names inside
+# a foreach over k once for each of the loop's values
+proc printed {block} {
+    set names {}
+    set looped {}
+    set values {}
+    foreach line [split $block \n] {
+        if {[regexp {^foreach k (.*)$} $line -> values]} {
+            continue
+        }
+        if {$line eq "end" && [llength $values] > 0} {
+            foreach k $values {
+                foreach name $looped {
+                    lappend names [string map [list {$k} $k] $name]
+                }
+            }
+            set looped {}
+            set values {}
+            continue
+        }
+        if {![regexp {^\s*echo "(\S+) = (.*)"$} $line -> name value] || $value eq "failed"} {
+            continue
+        }
+        if {[llength $values] > 0} {
+            lappend looped $name
+        } else {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+test deck-block-printed {the names each pass returns are those its block prints, in order, for runs of many points and of one} -body {
+    lmap {name supplies} {inv_1 {1.6 1.8} nand3_1 1.8 xnor2_1 1.8 fa_2 1.8} {
+        set session [session $name $supplies]
+        set single [pass $session points]
+        dict set single runs 1v80 [measure::arc [lindex [dict get $session arcs] 0]] 0 {{2e-11 3e-15}}
+        lmap pass [list {*}[passes $session] $single] {
+            set request [control::block $pass]
+            list [llength [dict get $request expected]] [expr {[printed [dict get $request block]] eq [dict get $request expected]}]
+        }
+    }
+} -result {{{4 1} {6 1} {108 1} {60 1}} {{8 1} {9 1} {162 1} {114 1}} {{4 1} {12 1} {216 1} {168 1}} {{16 1} {54 1} {972 1} {924 1}}}
+
+test deck-unroll {a loop's names are listed once for each value of its variable, substituted as $k or as $&k} -body {
+    set names {}
+    control::unroll names {a:$k {} b:$&k {}} k {0 1 2}
+    dict keys $names
+} -result {a:0 b:0 a:1 b:1 a:2 b:2}
+
+test deck-echo {an echo line's name joins the names once, though echoed in both arms of an if} -body {
+    set names {}
+    list [control::echo names a:1 failed] [control::echo names a:1 {$&r}] [control::echo names b:1 {$&r}] [dict keys $names]
+} -result {{echo "a:1 = failed"} {echo "a:1 = $&r"} {echo "b:1 = $&r"} {a:1 b:1}}
+
+# side levels
+
+test deck-side-levels {the side levels of each arc of nand3_1 hold every input but the arc's own, in the order of the inputs} -body {
+    set session [session nand3_1 1.8]
+    lmap arc [dict get $session arcs] {
+        control::side_levels $session $arc [lindex [dict get $arc states] 0]
+    }
+} -result {{B 1 C 1} {A 1 C 1} {A 1 B 1}}
+
+test deck-side-levels-refused {a side state that misses an input or holds one at other than 0 or 1 is refused, by the levels and by every block that holds the sides} -body {
+    set session [session nand3_1 1.8]
+    set arc [lindex [dict get $session arcs] 1]
+    set messages [lmap side {{A 1} {A 1 C 2} {A 0.5 C 1} {A 1 C {}}} {
+        catch {control::side_levels $session $arc [dict create side $side sense negative_unate]} message
+        set message
+    }]
+    dict set arc states [list [dict create side {A 1} sense negative_unate]]
+    set broken [dict replace $session arcs [lreplace [dict get $session arcs] 1 1 $arc]]
+    foreach script {
+        {control::block [pass $broken sizing]}
+        {control::block [pass $broken points]}
+        {control::ac_block $broken}
+        {control::dc_block $broken}
+        {control::dc_check_block $broken {1v80 {B.Y.negative_unate {0 {vil 0.7 vih 0.9 vm 0.8}}}}}
+    } {
+        lappend messages [list [catch $script message] $message]
+    }
+    set messages
+} -result {{side state of B to Y gives no level for C} {side state of B to Y holds C at '2', not 0 or 1} {side state of B to Y holds A at '0.5', not 0 or 1} {side state of B to Y holds C at '', not 0 or 1} {1 {side state of B to Y gives no level for C}} {1 {side state of B to Y gives no level for C}} {1 {side state of B to Y gives no level for C}} {1 {side state of B to Y gives no level for C}} {1 {side state of B to Y gives no level for C}}}
 
 # typed lines are not lower-cased, so every parameter a block alters must be spelled as
 # ngspice stores the circuit's own (design review, finding 9)
@@ -241,14 +328,14 @@ test deck-block-parameters {every parameter that each pass of a221oi_1 alters is
     set session [session a221oi_1 1.8]
     set known [parameters [deck::circuit $session]]
     lmap pass [passes $session] {
-        set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} [control::block $pass]] {set name}]]
+        set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} [dict get [control::block $pass] block]] {set name}]]
         list [llength $altered] [lmap name $altered {expr {$name in $known && $name eq [string tolower $name] ? [continue] : $name}}]
     }
 } -result {{11 {}} {12 {}} {12 {}}}
 
 test deck-block-vectors {no vector or node of a221oi_1's passes carries an upper-case letter} -body {
     set session [session a221oi_1 1.8]
-    set block [join [lmap pass [passes $session] {control::block $pass}] \n]
+    set block [join [lmap pass [passes $session] {dict get [control::block $pass] block}] \n]
     set names {}
     foreach line [split $block \n] {
         # comments and the measure names inside echo strings keep the pins as the kit spells them
@@ -268,13 +355,13 @@ test deck-block-vectors {no vector or node of a221oi_1's passes carries an upper
 # side inputs of nand3_1
 
 test deck-block-side-levels {nand3_1 holds its side inputs high and the switching input still at 0 through their level parameters, with the output unloaded} -body {
-    set deck [control::block [pass [session nand3_1 1.8] points]]
+    set deck [dict get [control::block [pass [session nand3_1 1.8] points]] block]
     list [block $deck "* A to Y negative_unate, side state 0, at 1v80, 9 points"] [block $deck "* B to Y negative_unate, side state 0, at 1v80, 9 points"] \
         [block $deck "* C to Y negative_unate, side state 0, at 1v80, 9 points"]
 } -result {{{alterparam lo_a = 0} {alterparam hi_a = 0} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 1} {alterparam hi_c = 1} {alterparam cload_y = 0}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 0} {alterparam hi_b = 0} {alterparam lo_c = 1} {alterparam hi_c = 1} {alterparam cload_y = 0}} {{alterparam lo_a = 1} {alterparam hi_a = 1} {alterparam lo_b = 1} {alterparam hi_b = 1} {alterparam lo_c = 0} {alterparam hi_c = 0} {alterparam cload_y = 0}}}
 
 test deck-block-edges {each point of nand3_1's B sets its load and then ramps B up and down from its operating point by alter, with no reset between} -body {
-    set lines [split [control::block [pass [session nand3_1 1.8] points]] \n]
+    set lines [split [dict get [control::block [pass [session nand3_1 1.8] points]] block] \n]
     set start [lsearch -exact $lines "* B to Y negative_unate, side state 0, at 1v80, 9 points"]
     set end [lsearch -start $start -exact $lines "* C to Y negative_unate, side state 0, at 1v80, 9 points"]
     set part [lrange $lines $start $end]
@@ -282,7 +369,7 @@ test deck-block-edges {each point of nand3_1's B sets its load and then ramps B 
 } -result {{reset {  alter cload_y = $&load} {  alter @vb[pwl] = [ 0 0 50e-12 0 $&tramp 1.8 ]} {  alter @vb[pwl] = [ 0 1.8 50e-12 1.8 $&tramp 0 ]}} 2}
 
 test deck-block-other-output {every group of fa_2 puts its load on both outputs, as signoff's decks do, for COUT and for SUM, and the reset before it leaves both at 0} -body {
-    set lines [split [control::block [pass [session fa_2 1.8] points]] \n]
+    set lines [split [dict get [control::block [pass [session fa_2 1.8] points]] block] \n]
     set result {}
     foreach {heading next} {"* A to COUT positive_unate, side state 0, at 1v80, 9 points" "* A to COUT positive_unate, side state 1, at 1v80, 9 points"
             "* CIN to SUM negative_unate, side state 1, at 1v80, 9 points" "* CIN to SUM positive_unate, side state 0, at 1v80, 9 points"} {
@@ -294,7 +381,7 @@ test deck-block-other-output {every group of fa_2 puts its load on both outputs,
 } -result [lrepeat 2 {{alterparam cload_cout = 0} {alterparam cload_sum = 0} {  alter cload_cout = $&load} {  alter cload_sum = $&load}}]
 
 test deck-block-one-output {a cell of one output alters its one load, so its blocks are those of the runs before fa_2} -body {
-    set lines [split [control::block [pass [session nand3_1 1.8] points]] \n]
+    set lines [split [dict get [control::block [pass [session nand3_1 1.8] points]] block] \n]
     lsort -unique [lsearch -all -inline -regexp $lines {alter cload_}]
 } -result {{  alter cload_y = $&load}}
 
@@ -302,8 +389,8 @@ test deck-block-altered-devices {every device that the passes of a221oi_1 and it
     set session [session a221oi_1 1.8]
     set devices [lmap line [split [deck::circuit $session] \n] {expr {[regexp {^([a-z][a-z0-9_]*) } $line -> name] ? $name : [continue]}}]
     set fo4 [dict get $session fo4]
-    set blocks [join [list {*}[lmap pass [passes $session] {control::block $pass}] [control::block [pass $fo4 points]] \
-        [control::ac_block $session] [control::dc_block $session]] \n]
+    set blocks [join [list {*}[lmap pass [passes $session] {dict get [control::block $pass] block}] [dict get [control::block [pass $fo4 points]] block] \
+        [dict get [control::ac_block $session] block] [dict get [control::dc_block $session] block]] \n]
     set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {^\s*alter @?([a-z0-9_]+)} $blocks] {set name}]]
     list $altered [lmap name $altered {expr {$name in $devices ? [continue] : $name}}]
 } -result {{cload_fo4_y cload_y va1 va2 vb1 vb2 vc1 vfo4_a} {}}
@@ -311,7 +398,7 @@ test deck-block-altered-devices {every device that the passes of a221oi_1 and it
 test deck-circuit-side-sources {every input of nand3_1 is a source between its level parameters} -body {
     set lines [split [deck::circuit [session nand3_1 1.8]] \n]
     list [lsearch -all -inline -glob $lines ".param lo_*"] [llength [lsearch -all -glob $lines "v\[abc\] *"]] \
-        [lsearch -inline -glob $lines "vb *"] [lsearch -all -inline -glob [split [control::block [pass [session nand3_1 1.8] sizing]] \n] "save *"]
+        [lsearch -inline -glob $lines "vb *"] [lsearch -all -inline -glob [split [dict get [control::block [pass [session nand3_1 1.8] sizing]] block] \n] "save *"]
 } -result {{{.param lo_a=0 hi_a=0 lo_b=0 hi_b=0 lo_c=0 hi_c=0 lo_fo4_a=0 hi_fo4_a=0}} 3 {vb b vgnd dc {lo_b*vdd} ac 0 pwl(0 {lo_b*vdd} {t1} {lo_b*vdd} {t1+ramp} {hi_b*vdd})} {{save v(a) i(va) v(b) i(vb) v(c) i(vc) v(y)}}}
 
 test deck-circuit-fo4 {the FO4 inverter of nand3_1's session is inv_1 on nodes of its own, with its own source and load} -body {
@@ -324,8 +411,8 @@ test deck-effort-parameters {every parameter that the FO4, small-signal and tran
     set session [session a221oi_1 1.8]
     set known [parameters [deck::circuit $session]]
     set fo4 [dict get $session fo4]
-    set blocks [list [control::block [pass $fo4 sizing]] [control::block [pass $fo4 points]] \
-        [control::ac_block $session] [control::dc_block $session]]
+    set blocks [list [dict get [control::block [pass $fo4 sizing]] block] [dict get [control::block [pass $fo4 points]] block] \
+        [dict get [control::ac_block $session] block] [dict get [control::dc_block $session] block]]
     lmap block $blocks {
         set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} $block] {set name}]]
         list [llength $altered] [lmap name $altered {expr {$name in $known && $name eq [string tolower $name] ? [continue] : $name}}]

@@ -192,12 +192,12 @@ test ring-circuit-refused {an even ring, a ring listed twice and a supply withou
 } -result {1 {a ring needs an odd number of stages, three or more, got '10'} 1 {the ring session lists a ring twice (11 11)} 1 {the ring session has no t_p estimate at 1v60}}
 
 test ring-expected {each supply lists the swing and the period of every ring} -body {
-    ring::expected [session {1.6 1.8}]
+    dict get [ring::block [session {1.6 1.8}]] expected
 } -result {swing:1v60:11 period:1v60:11 swing:1v60:31 period:1v60:31 swing:1v80:11 period:1v80:11 swing:1v80:31 period:1v80:31}
 
-test ring-block-names {the block prints every expected name once as a value and once as failed} -body {
-    set session [session {1.6 1.8}]
-    set printed [regexp -all -inline -line {^\s*echo "(\S+) = (.*)"$} [ring::block $session]]
+test ring-block-names {the block prints every name it returns once as a value and once as failed} -body {
+    set request [ring::block [session {1.6 1.8}]]
+    set printed [regexp -all -inline -line {^\s*echo "(\S+) = (.*)"$} [dict get $request block]]
     set values {}
     set failed {}
     foreach {all name value} $printed {
@@ -207,13 +207,13 @@ test ring-block-names {the block prints every expected name once as a value and 
             lappend values $name
         }
     }
-    list [expr {$values eq [ring::expected $session]}] [expr {$failed eq [ring::expected $session]}]
+    list [expr {$values eq [dict get $request expected]}] [expr {$failed eq [dict get $request expected]}]
 } -result {1 1}
 
 # typed lines are not lower-cased, and destroy all keeps only what the lets before the first
 # analysis made
 test ring-block-typed {the block starts with one thread, declares every assigned vector before the first transient, and types only lower case} -body {
-    set lines [split [ring::block [session {1.6 1.8}]] \n]
+    set lines [split [dict get [ring::block [session {1.6 1.8}]] block] \n]
     set first [lsearch -glob $lines "*tran *"]
     set declared [lmap line [lrange $lines 0 $first] {
         expr {[regexp {^let (\S+) = } $line -> name] ? $name : [continue]}
@@ -231,7 +231,7 @@ test ring-block-typed {the block starts with one thread, declares every assigned
 # at 20 ps a stage: the swing window is 400 ps, and the window holds it and the eighth rise of
 # the 31-stage ring with a quarter to spare, 400 ps + 1.25 x 8 x 62 x 20 ps = 12.8 ns
 test ring-block-window {the window, step, swing window and rails come from the estimate and the supply} -body {
-    set lines [split [ring::block [session 1.6]] \n]
+    set lines [split [dict get [ring::block [session 1.6]] block] \n]
     list [lindex [lsearch -all -inline -glob $lines "let window = *"] end] [lindex [lsearch -all -inline -glob $lines "let step = *"] end] \
         [lsearch -inline -glob $lines "*max v(r31_1)*"] [lsearch -inline -glob $lines "if high_11 >= *"] \
         [lsearch -all -inline -glob $lines "*when v(r11_0)=*"]

@@ -248,16 +248,32 @@ proc echoed {block} {
 }
 
 test transfer-block-expected {the sweeps of nand3_1 at two supplies list one name per millivolt step} -body {
-    set names [control::dc_expected [session nand3_1 {1.6 1.8}]]
+    set names [dict get [control::dc_block [session nand3_1 {1.6 1.8}]] expected]
     list [llength $names] [lindex $names 0] [lindex $names 1600] [lindex $names 1601] [lindex $names end]
 } -result {10206 vtc:1v60:A.Y.negative_unate:0:0 vtc:1v60:A.Y.negative_unate:0:1600 vtc:1v60:B.Y.negative_unate:0:0 vtc:1v80:C.Y.negative_unate:0:1800}
 
+test transfer-block-printed {the names the transfer block returns are those it echoes, k running over every point of the sweep before each echo} -body {
+    set request [control::dc_block [session nand3_1 {1.6 1.8}]]
+    set names {}
+    foreach line [split [dict get $request block] \n] {
+        if {[regexp {^dc \S+ (\S+) (\S+) (\S+)$} $line -> from to step]} {
+            set count [expr {round(($to - $from) / $step) + 1}]
+        }
+        if {[regexp {^\s*echo "(\S+):\$&k = (.*)"$} $line -> name value]} {
+            for {set k 0} {$k < $count} {incr k} {
+                lappend names $name:$k
+            }
+        }
+    }
+    list [llength $names] [expr {$names eq [dict get $request expected]}]
+} -result {10206 1}
+
 test transfer-block-supply {a supply that is not a whole number of millivolts is refused} -body {
-    control::dc_expected [session inv_1 1.8005]
+    control::dc_block [session inv_1 1.8005]
 } -returnCodes error -result {a transfer sweep needs a supply of whole 1 mV steps, got 1.8005 V}
 
 test transfer-block-lines {the transfer block frees and unloads the output, holds the side inputs at the rails and sweeps the input in 1 mV steps} -body {
-    set block [control::dc_block [session nand3_1 1.6]]
+    set block [dict get [control::dc_block [session nand3_1 1.6]] block]
     set lines [split $block \n]
     set start [lsearch -exact $lines "* transfer of B to Y negative_unate, side state 0, at 1v60"]
     list [lrange $lines 0 4] [lsearch -all -inline -glob $lines "alterparam *"] [lrange $lines $start+1 $start+9] \
@@ -268,7 +284,8 @@ test transfer-block-lines {the transfer block frees and unloads the output, hold
 test transfer-block-lower {every word both blocks type is lower case and every vector they let is made before the first analysis} -body {
     set session [session nand3_1 {1.6 1.8}]
     set windows [dict create 1v80 [dict create B.Y.negative_unate [dict create 0 {vil 0.72 vih 0.88 vm 0.80}]]]
-    lmap block [list [control::dc_block $session] [control::dc_check_block $session $windows]] {
+    lmap request [list [control::dc_block $session] [control::dc_check_block $session $windows]] {
+        set block [dict get $request block]
         set lines [split $block \n]
         set first [lsearch -glob $lines "dc *"]
         set declared [lmap line [lrange $lines 0 $first] {
@@ -297,9 +314,10 @@ test transfer-block-lower {every word both blocks type is lower case and every v
 test transfer-check-block {the second measurement of one window sweeps the rails and three fine windows, each figure printed once as a value and once as failed} -body {
     set session [session nand3_1 {1.6 1.8}]
     set windows [dict create 1v80 [dict create B.Y.negative_unate [dict create 0 {vil 0.72 vih 0.88 vm 0.80}]]]
-    set block [control::dc_check_block $session $windows]
+    set request [control::dc_check_block $session $windows]
+    set block [dict get $request block]
     set lines [split $block \n]
-    set expected [control::dc_check_expected $session $windows]
+    set expected [dict get $request expected]
     set printed [echoed $block]
     list $expected [lsearch -all -inline -glob $lines "dc *"] [lsearch -all -inline -glob $lines "*meas *"] \
         [lsearch -all -inline -glob $lines "alter *"] \
@@ -310,7 +328,7 @@ test transfer-check-block {the second measurement of one window sweeps the rails
 test transfer-check-positive {a positive-unate window reads the slope at +1 and V_M at half the supply, and a window is cut at the rails} -body {
     set session [session xnor2_1 1.8]
     set windows [dict create 1v80 [dict create A.Y.positive_unate [dict create 0 {vil 0.02 vih 1.79 vm 0.9}]]]
-    set lines [split [control::dc_check_block $session $windows] \n]
+    set lines [split [dict get [control::dc_check_block $session $windows] block] \n]
     list [lsearch -all -inline -glob $lines "dc *"] [lsearch -all -inline -glob $lines "*meas *"] \
         [lsearch -all -inline -glob $lines "let gap = *"] [lsearch -all -inline -glob $lines "let vo? = *"] \
         [lsearch -all -inline -glob $lines "alter *"]
@@ -325,7 +343,7 @@ test transfer-check-windows {windows naming a supply, arc or side state that the
         {1v80 {A.Y.negative_unate {0 {vil 0.7 vm 0.8}}}} \
         {1v80 {A.Y.negative_unate {0 {vil 0.7 vih 1.9 vm 0.8}}}} \
         {1v80 {A.Y.negative_unate {0 {vil 0.7x vih 0.9 vm 0.8}}}}] {
-        catch {control::dc_check_expected $session $windows} message
+        catch {control::dc_check_block $session $windows} message
         set message
     }
 } -result {{the noise margin windows name supply 1v60, which sky130_fd_sc_hd__nand3_1 is not run at} {the noise margin windows name arc A.X, which sky130_fd_sc_hd__nand3_1 does not have} {the noise margin windows name side state '1' of A.Y.negative_unate, which has 1} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80 has no vih} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80 has vih '1.9', not a level from 0 to 1.8 V} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80 has vil '0.7x', not a level from 0 to 1.8 V}}
@@ -344,7 +362,7 @@ proc job {name session {windows {}}} {
     dict create name $name folder [file join $::scratch runs $name] circuit [deck::circuit $session] \
         files {} spiceinit [dict get $::paths spinit] next [list apply {{session windows name state last} {
             if {$last eq ""} {
-                return [list $state [dict create block [control::dc_block $session] expected [control::dc_expected $session]]]
+                return [list $state [control::dc_block $session]]
             }
             if {[dict get $last pass] == 1} {
                 set results [dict create]
@@ -361,8 +379,7 @@ proc job {name session {windows {}}} {
                 if {$windows eq ""} {
                     set windows [transfer::windows $results]
                 }
-                return [list $state [dict create block [control::dc_check_block $session $windows] \
-                    expected [control::dc_check_expected $session $windows]]]
+                return [list $state [control::dc_check_block $session $windows]]
             }
             dict set ::second $name [dict get $last values]
             return [list $state ""]

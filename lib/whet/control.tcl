@@ -38,6 +38,29 @@ proc control::range {count} {
     return $values
 }
 
+# an echo line, its name added to the names in the caller's variable. A measure is echoed as a
+# value in one arm of an if and as failed in the other, so its name is listed once.
+proc control::echo {into name value} {
+    upvar 1 $into printed
+    dict set printed $name {}
+    return "echo \"$name = $value\""
+}
+
+# the names a loop prints, once for each value ngspice gives its variable
+proc control::unroll {into names variable values} {
+    upvar 1 $into printed
+    foreach value $values {
+        foreach name [dict keys $names] {
+            dict set printed [string map [list \$&$variable $value \$$variable $value] $name] {}
+        }
+    }
+}
+
+# a pass's request: its block and the names the block prints, in the order it prints them
+proc control::request {lines printed} {
+    return [dict create block [join $lines \n]\n expected [dict keys $printed]]
+}
+
 # output edges per input edge
 proc control::edges {state} {
     switch -- [dict get $state sense] {
@@ -47,16 +70,34 @@ proc control::edges {state} {
     }
 }
 
+# the level of every input but the arc's own
+proc control::side_levels {session arc state} {
+    set input [dict get $arc input]
+    set side [dict get $state side]
+    set levels [dict create]
+    foreach pin [dict get $session inputs] {
+        if {$pin eq $input} {
+            continue
+        }
+        if {![dict exists $side $pin]} {
+            error "side state of $input to [dict get $arc output] gives no level for $pin"
+        }
+        set level [dict get $side $pin]
+        if {$level ni {0 1}} {
+            error "side state of $input to [dict get $arc output] holds $pin at '$level', not 0 or 1"
+        }
+        dict set levels $pin $level
+    }
+    return $levels
+}
+
 proc control::set_levels {session arc state} {
     set lines {}
-    set side [dict get $state side]
+    set levels [control::side_levels $session $arc $state]
     foreach pin [dict get $session inputs] {
-        if {$pin eq [dict get $arc input]} {
-            set level 0
-        } elseif {[dict exists $side $pin]} {
-            set level [dict get $side $pin]
-        } else {
-            error "side state of [dict get $arc input] to [dict get $arc output] gives no level for $pin"
+        set level 0
+        if {[dict exists $levels $pin]} {
+            set level [dict get $levels $pin]
         }
         lappend lines "alterparam [control::lower lo_ $pin] = $level" "alterparam [control::lower hi_ $pin] = $level"
     }
@@ -167,14 +208,15 @@ proc control::edge {session supply arc state edge measures} {
     return $lines
 }
 
-proc control::report {measures names} {
+proc control::report {into measures names} {
+    upvar 1 $into printed
     set lines {"if fail > 0"}
     foreach name $names {
-        lappend lines "  echo \"$name = failed\""
+        lappend lines "  [control::echo printed $name failed]"
     }
     lappend lines "else"
     foreach measure $measures name $names {
-        lappend lines "  echo \"$name = \$&r_$measure\""
+        lappend lines "  [control::echo printed $name \$&r_$measure]"
     }
     lappend lines "end"
     return $lines
@@ -184,8 +226,9 @@ proc control::indent {prefix lines} {
     return [lmap line $lines {string cat $prefix $line}]
 }
 
-proc control::sizing {session supply arc stateindex state} {
+proc control::sizing {into session supply arc stateindex state} {
     variable sizing_load
+    upvar 1 $into printed
     set tag [control::supply_tag $supply]
     set slews [dict get $session slews]
     # the output slew is measured between its thresholds, so the target is the table slew times
@@ -212,11 +255,11 @@ proc control::sizing {session supply arc stateindex state} {
     }]
     lappend lines "if sizefail > 0"
     foreach name $names {
-        lappend lines "  echo \"$name = failed\""
+        lappend lines "  [control::echo printed $name failed]"
     }
     lappend lines "else"
     foreach name $names vector {size_cmax size_slope size_intercept} {
-        lappend lines "  echo \"$name = \$&$vector\""
+        lappend lines "  [control::echo printed $name \$&$vector]"
     }
     lappend lines "end"
     return $lines
@@ -233,7 +276,8 @@ proc control::sizing_run {session supply arc state load slew target} {
     return $lines
 }
 
-proc control::point {session supply arc stateindex state point} {
+proc control::point {into session supply arc stateindex state point} {
+    upvar 1 $into printed
     set tag [control::supply_tag $supply]
     set output [dict get $arc output]
     set ramp [dict get $session ramp]
@@ -246,11 +290,12 @@ proc control::point {session supply arc stateindex state point} {
     lappend lines "let step = guess / 20"
     lappend lines "if slew * $ramp < guess" "  let step = slew * $ramp / 20" "end"
     lappend lines {*}[control::transients $session $supply $arc $state $measures]
-    lappend lines {*}[control::report $measures $names]
+    lappend lines {*}[control::report printed $measures $names]
     return $lines
 }
 
-proc control::points {session supply arc stateindex state points} {
+proc control::points {into session supply arc stateindex state points} {
+    upvar 1 $into printed
     set tag [control::supply_tag $supply]
     set lines [list "* [measure::label [measure::arc $arc]], side state $stateindex, at $tag, [llength $points] points"]
     lappend lines {*}[control::set_levels $session $arc $state]
@@ -259,7 +304,7 @@ proc control::points {session supply arc stateindex state points} {
     if {[llength $points] == 1} {
         lassign [lindex $points 0] slew load
         lappend lines "let slew = [control::number $slew]" "let load = [control::number $load]"
-        lappend lines {*}[control::point $session $supply $arc $stateindex $state 0]
+        lappend lines {*}[control::point printed $session $supply $arc $stateindex $state 0]
         return $lines
     }
 
@@ -268,12 +313,15 @@ proc control::points {session supply arc stateindex state points} {
     lappend lines "compose run_loads values [join [lmap point $points {control::number [lindex $point 1]}]]"
     lappend lines "foreach k [control::range [llength $points]]"
     lappend lines "  let slew = run_slews\[\$k\]" "  let load = run_loads\[\$k\]"
-    lappend lines {*}[control::indent "  " [control::point $session $supply $arc $stateindex $state {$k}]]
+    set looped {}
+    lappend lines {*}[control::indent "  " [control::point looped $session $supply $arc $stateindex $state {$k}]]
     lappend lines "end"
+    control::unroll printed $looped k [control::range [llength $points]]
     return $lines
 }
 
-proc control::truth {session supply} {
+proc control::truth {into session supply} {
+    upvar 1 $into printed
     set tag [control::supply_tag $supply]
     set lines [list "* truth table at $tag"]
     set k 0
@@ -284,7 +332,7 @@ proc control::truth {session supply} {
         lappend lines "reset" "op"
         foreach pin [dict get $session outputs] {
             lappend lines "let level = v([string tolower $pin])"
-            lappend lines "echo \"[measure::name level $tag $pin $k] = \$&level\""
+            lappend lines [control::echo printed [measure::name level $tag $pin $k] {$&level}]
         }
         lappend lines "destroy all"
         incr k
@@ -294,6 +342,7 @@ proc control::truth {session supply} {
 
 proc control::block {session} {
     set pass [dict get $session pass]
+    set printed {}
     # saved nodes
     set lines [list "set num_threads=1"]
     set saves {}
@@ -329,13 +378,13 @@ proc control::block {session} {
         lappend lines "* supply $tag" "alterparam vdd = $supply"
         switch -- $pass {
             truth {
-                lappend lines {*}[control::truth $session $supply]
+                lappend lines {*}[control::truth printed $session $supply]
             }
             sizing {
                 foreach arc [dict get $session arcs] {
                     set stateindex 0
                     foreach state [dict get $arc states] {
-                        lappend lines {*}[control::sizing $session $supply $arc $stateindex $state]
+                        lappend lines {*}[control::sizing printed $session $supply $arc $stateindex $state]
                         incr stateindex
                     }
                 }
@@ -349,7 +398,7 @@ proc control::block {session} {
                     lappend lines {*}[control::window_line [dict get $session axes $tag [dict get $arc output]] $arc]
                     dict for {stateindex points} [dict get $session runs $tag $arcname] {
                         set state [lindex [dict get $arc states] $stateindex]
-                        lappend lines {*}[control::points $session $supply $arc $stateindex $state $points]
+                        lappend lines {*}[control::points printed $session $supply $arc $stateindex $state $points]
                     }
                 }
             }
@@ -358,7 +407,7 @@ proc control::block {session} {
             }
         }
     }
-    return [join $lines \n]\n
+    return [control::request $lines $printed]
 }
 
 # the window line of a timing group, where sizing gave it one, else its output's
@@ -372,47 +421,10 @@ proc control::window_line {axis arc} {
         "let [control::lower intercept_ $output] = [control::number [dict get $line intercept]]"]
 }
 
-# names for the strict parser
-proc control::expected {session} {
-    set pass [dict get $session pass]
-    set names {}
-    foreach supply [dict get $session supplies] {
-        set tag [control::supply_tag $supply]
-        if {$pass eq "truth"} {
-            foreach k [control::range [llength [dict get $session vectors]]] {
-                foreach output [dict get $session outputs] {
-                    lappend names [measure::name level $tag $output $k]
-                }
-            }
-            continue
-        }
-        foreach arc [dict get $session arcs] {
-            set arcname [measure::arc $arc]
-            if {$pass eq "sizing"} {
-                foreach stateindex [control::range [llength [dict get $arc states]]] {
-                    foreach line {cmax slope intercept} {
-                        lappend names [measure::name $line $tag $arcname $stateindex]
-                    }
-                }
-                continue
-            }
-            if {![dict exists $session runs $tag $arcname]} {
-                continue
-            }
-            dict for {stateindex points} [dict get $session runs $tag $arcname] {
-                set state [lindex [dict get $arc states] $stateindex]
-                foreach k [control::range [llength $points]] {
-                    lappend names {*}[lindex [control::point_names $tag $arc $stateindex $state $k] 1]
-                }
-            }
-        }
-    }
-    return $names
-}
-
-proc control::ac_sweep {source supply name} {
+proc control::ac_sweep {into source supply name} {
     variable ac_frequency
     variable ac_steps
+    upvar 1 $into printed
     set frequency [control::number $ac_frequency]
     set omega [control::number [expr {2 * acos(-1) * $ac_frequency}]]
     set lines [list "alter $source acmag = 1" "let k = 0" "let csum = 0" "let acfail = 0" "destroy all"]
@@ -431,7 +443,8 @@ proc control::ac_sweep {source supply name} {
     lappend lines "  destroy all" "  let k = k + 1" "end"
     lappend lines "alter $source acmag = 0" "alter $source dc = 0"
     lappend lines "let cvalue = csum / $ac_steps"
-    lappend lines "if acfail > 0 | cvalue <= 0" "  echo \"$name = failed\"" "else" "  echo \"$name = \$&cvalue\"" "end"
+    lappend lines "if acfail > 0 | cvalue <= 0" "  [control::echo printed $name failed]" "else" \
+        "  [control::echo printed $name {$&cvalue}]" "end"
     return $lines
 }
 
@@ -457,6 +470,7 @@ proc control::ac_forced {session} {
 proc control::ac_block {session} {
     variable forced_resistance
     set forced [control::ac_forced $session]
+    set printed {}
     set lines [list "set num_threads=1"]
     # saved currents
     set saves {}
@@ -478,22 +492,11 @@ proc control::ac_block {session} {
         # input capacitance, outputs free
         foreach arc [dict get $session arcs] {
             set input [dict get $arc input]
-            set output [dict get $arc output]
             set stateindex 0
             foreach state [dict get $arc states] {
                 lappend lines "* cin of [measure::label [measure::arc $arc]], side state $stateindex, at $tag"
-                set side [dict get $state side]
-                foreach pin [dict get $session inputs] {
-                    if {$pin eq $input} {
-                        continue
-                    }
-                    if {![dict exists $side $pin]} {
-                        error "side state of $input to $output gives no level for $pin"
-                    }
-                    set level [control::number [expr {[dict get $side $pin] * $supply}]]
-                    lappend lines "alter [control::lower v $pin] dc = $level"
-                }
-                lappend lines {*}[control::ac_sweep [control::lower v $input] $supply \
+                lappend lines {*}[control::hold_sides $session $arc $state $supply]
+                lappend lines {*}[control::ac_sweep printed [control::lower v $input] $supply \
                     [measure::name cin $tag [measure::arc $arc] $stateindex]]
                 incr stateindex
             }
@@ -506,33 +509,12 @@ proc control::ac_block {session} {
             lappend lines "* cpar of $output at $tag" "alterparam [control::lower rf_ $output] = $forced_resistance" "reset"
             foreach level {0 1} {
                 lappend lines "alter [control::lower v $input] dc = [control::number [expr {$level * $supply}]]"
-                lappend lines {*}[control::ac_sweep [control::lower vforce_ $output] $supply \
+                lappend lines {*}[control::ac_sweep printed [control::lower vforce_ $output] $supply \
                     [measure::name cpar $tag $input.$output $level]]
             }
         }
     }
-    return [join $lines \n]\n
-}
-
-# names for the strict parser
-proc control::ac_expected {session} {
-    set forced [control::ac_forced $session]
-    set names {}
-    foreach supply [dict get $session supplies] {
-        set tag [control::supply_tag $supply]
-        foreach arc [dict get $session arcs] {
-            foreach stateindex [control::range [llength [dict get $arc states]]] {
-                lappend names [measure::name cin $tag [measure::arc $arc] $stateindex]
-            }
-        }
-        if {$forced} {
-            foreach level {0 1} {
-                lappend names [measure::name cpar $tag \
-                    [lindex [dict get $session inputs] 0].[lindex [dict get $session outputs] 0] $level]
-            }
-        }
-    }
-    return $names
+    return [control::request $lines $printed]
 }
 
 proc control::resistance {state} {
@@ -556,20 +538,8 @@ proc control::dc_points {supply} {
 }
 
 proc control::hold_sides {session arc state supply} {
-    set input [dict get $arc input]
-    set side [dict get $state side]
     set lines {}
-    foreach pin [dict get $session inputs] {
-        if {$pin eq $input} {
-            continue
-        }
-        if {![dict exists $side $pin]} {
-            error "side state of $input to [dict get $arc output] gives no level for $pin"
-        }
-        set level [dict get $side $pin]
-        if {$level ni {0 1}} {
-            error "side state of $input to [dict get $arc output] holds $pin at '$level', not 0 or 1"
-        }
+    dict for {pin level} [control::side_levels $session $arc $state] {
         lappend lines "alter [control::lower v $pin] dc = [control::number [expr {$level * $supply}]]"
     }
     return $lines
@@ -601,10 +571,11 @@ proc control::dc_supply {session supply} {
 
 proc control::dc_block {session} {
     variable dc_step
+    set printed {}
     set lines [control::dc_start $session {k point}]
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
-        control::dc_points $supply
+        set count [control::dc_points $supply]
         lappend lines {*}[control::dc_supply $session $supply]
         # each arc and side state
         foreach arc [dict get $session arcs] {
@@ -618,30 +589,15 @@ proc control::dc_block {session} {
                 lappend lines "dc [control::lower v $input] 0 [control::number $supply] [control::number $dc_step]"
                 # echo prints six significant digits (10 uV near 1.8 V), which moves a central difference over
                 # two steps by at most 0.005
+                set looped {}
                 lappend lines "let k = 0" "while k < length(v($output))" "  let point = v($output)\[k\]"
-                lappend lines "  echo \"$name = \$&point\"" "  let k = k + 1" "end" "destroy all"
+                lappend lines "  [control::echo looped $name {$&point}]" "  let k = k + 1" "end" "destroy all"
+                control::unroll printed $looped k [control::range $count]
                 incr stateindex
             }
         }
     }
-    return [join $lines \n]\n
-}
-
-# names for the strict parser
-proc control::dc_expected {session} {
-    set names {}
-    foreach supply [dict get $session supplies] {
-        set tag [control::supply_tag $supply]
-        set count [control::dc_points $supply]
-        foreach arc [dict get $session arcs] {
-            foreach stateindex [control::range [llength [dict get $arc states]]] {
-                foreach k [control::range $count] {
-                    lappend names [measure::name vtc $tag [measure::arc $arc] $stateindex $k]
-                }
-            }
-        }
-    }
-    return $names
+    return [control::request $lines $printed]
 }
 
 proc control::dc_check_entries {session windows} {
@@ -706,9 +662,10 @@ proc control::dc_check_names {tag arc stateindex} {
     }
 }
 
-proc control::dc_window {input output supply centre gap when cross name} {
+proc control::dc_window {into input output supply centre gap when cross name} {
     variable check_window
     variable check_step
+    upvar 1 $into printed
     set low [expr {max(0.0, $centre - $check_window)}]
     set high [expr {min($supply, $centre + $check_window)}]
     set lines [list "dc $input [control::number $low] [control::number $high] [control::number $check_step]"]
@@ -719,13 +676,14 @@ proc control::dc_window {input output supply centre gap when cross name} {
     # look for the sign change first, because a meas that finds nothing prints an Error line that
     # ends the whole session
     lappend lines "if low < 0 & high > 0"
-    lappend lines "  meas dc m_found when $when $cross" "  echo \"$name = \$&m_found\""
-    lappend lines "else" "  echo \"$name = failed\"" "end" "destroy all"
+    lappend lines "  meas dc m_found when $when $cross" "  [control::echo printed $name {$&m_found}]"
+    lappend lines "else" "  [control::echo printed $name failed]" "end" "destroy all"
     return $lines
 }
 
 proc control::dc_check_block {session windows} {
     set entries [control::dc_check_entries $session $windows]
+    set printed {}
     set lines [control::dc_start $session {slope gap low high voh vol}]
     set supplies {}
     # each window entry
@@ -766,20 +724,10 @@ proc control::dc_check_block {session windows} {
         lappend lines {*}[control::hold_sides $session $arc $state $supply]
         lappend lines "dc $source 0 [control::number $supply] [control::number $supply]"
         lappend lines "let voh = v($output)\[$high\]" "let vol = v($output)\[$low\]"
-        lappend lines "echo \"$voh = \$&voh\"" "echo \"$vol = \$&vol\"" "destroy all"
-        lappend lines {*}[control::dc_window $source $output $supply [dict get $window vil] $gap "slope=$unity" cross=1 $vil]
-        lappend lines {*}[control::dc_window $source $output $supply [dict get $window vih] $gap "slope=$unity" cross=last $vih]
-        lappend lines {*}[control::dc_window $source $output $supply [dict get $window vm] $crossing $equal cross=1 $vm]
+        lappend lines [control::echo printed $voh {$&voh}] [control::echo printed $vol {$&vol}] "destroy all"
+        lappend lines {*}[control::dc_window printed $source $output $supply [dict get $window vil] $gap "slope=$unity" cross=1 $vil]
+        lappend lines {*}[control::dc_window printed $source $output $supply [dict get $window vih] $gap "slope=$unity" cross=last $vih]
+        lappend lines {*}[control::dc_window printed $source $output $supply [dict get $window vm] $crossing $equal cross=1 $vm]
     }
-    return [join $lines \n]\n
-}
-
-# names for the strict parser
-proc control::dc_check_expected {session windows} {
-    set names {}
-    foreach entry [control::dc_check_entries $session $windows] {
-        lassign $entry supply tag arc stateindex
-        lappend names {*}[control::dc_check_names $tag $arc $stateindex]
-    }
-    return $names
+    return [control::request $lines $printed]
 }

@@ -389,13 +389,13 @@ proc effort::next {entry last} {
             dict set work step ac
             dict set entry effort $work
             set session [dict get $work session]
-            return [list $entry [dict create block [control::ac_block $session] expected [control::ac_expected $session]]]
+            return [list $entry [control::ac_block $session]]
         }
         ac {
             dict set work values $values
             dict set work step dc
             dict set entry effort $work
-            return [list $entry [dict create block [control::dc_block $session] expected [control::dc_expected $session]]]
+            return [list $entry [control::dc_block $session]]
         }
         dc {
             set first [dict create]
@@ -412,8 +412,7 @@ proc effort::next {entry last} {
             dict set work step check
             dict set entry effort $work
             set windows [transfer::windows $first]
-            return [list $entry [dict create block [control::dc_check_block $session $windows] \
-                expected [control::dc_check_expected $session $windows]]]
+            return [list $entry [control::dc_check_block $session $windows]]
         }
         check {
             dict set work checked $values

@@ -643,7 +643,7 @@ proc flow::comment {run corner} {
 
 proc flow::request {session pass {more {}}} {
     set session [dict merge $session [dict create pass $pass] $more]
-    return [dict create block [control::block $session] expected [control::expected $session] session $session]
+    return [dict merge [control::block $session] [dict create session $session]]
 }
 
 # keep the session asked for in the entry to file its values when they come back

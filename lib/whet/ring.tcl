@@ -227,6 +227,7 @@ proc ring::block {session} {
     set stages [dict get $session stages]
     set longest [tcl::mathfunc::max {*}$stages]
     set periods [expr {$last_rise - $first_rise}]
+    set printed {}
 
     # saved nodes and vectors
     set lines [list "set num_threads=1"]
@@ -286,23 +287,12 @@ proc ring::block {session} {
             set period [measure::name period $tag $count]
             lappend lines "let swing_$count = high_$count - low_$count"
             lappend lines "if high_$count >= $top & low_$count <= $bottom" \
-                "  echo \"$swing = \$&swing_$count\"" "else" "  echo \"$swing = failed\"" "end"
+                "  [control::echo printed $swing \$&swing_$count]" "else" "  [control::echo printed $swing failed]" "end"
             lappend lines "if rises_$count < [expr {$last_rise - 0.5}] | period_$count <= 0" \
-                "  echo \"$period = failed\"" "else" "  echo \"$period = \$&period_$count\"" "end"
+                "  [control::echo printed $period failed]" "else" "  [control::echo printed $period \$&period_$count]" "end"
         }
     }
-    return [join $lines \n]\n
-}
-
-proc ring::expected {session} {
-    set names {}
-    foreach supply [dict get $session supplies] {
-        set tag [control::supply_tag $supply]
-        foreach count [dict get $session stages] {
-            lappend names [measure::name swing $tag $count] [measure::name period $tag $count]
-        }
-    }
-    return $names
+    return [control::request $lines $printed]
 }
 
 proc ring::job {name folder session files spiceinit} {
@@ -314,7 +304,7 @@ proc ring::next {session entry last} {
     if {$last ne ""} {
         return [list [dict create values [dict get $last values]] ""]
     }
-    return [list $entry [dict create block [ring::block $session] expected [ring::expected $session]]]
+    return [list $entry [ring::block $session]]
 }
 
 proc ring::stage {run corners} {
