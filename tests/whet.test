@@ -310,6 +310,68 @@ test whet-pending-extra {a word after whet pending is refused with the usage} -b
     list $code $out [lindex [lines $err] 0] [lindex [lines $err] 1]
 } -result {1 {} {whet: whet pending takes no arguments, got: extra words} {usage: whet corners}}
 
+# the declaration table
+
+# bin/whet sourced into an interpreter of its own, which declares its commands and runs none
+proc declared {} {
+    set interpreter [interp create]
+    try {
+        $interpreter eval [list source [file join $::root bin whet]]
+        list [$interpreter eval {dict keys $command::commands}] [$interpreter eval command::usage]
+    } finally {
+        interp delete $interpreter
+    }
+}
+
+# the usage as whet help prints it, for the refusals that end with it
+set printed [string trimright [lindex [whet $root help] 1] \n]
+
+test whet-usage-declared {the usage gives every declared command on a line of its own, once, and nothing else} -body {
+    lassign [declared] names text
+    set lines [lines $text]
+    set counts [lmap name $names {
+        llength [lsearch -all -regexp $lines "^(usage: |       )whet ${name}( |\$)"]
+    }]
+    list [llength $names] $counts [llength $lines] [string equal $text $::printed]
+} -result {7 {1 1 1 1 1 1 1} 7 1}
+
+test whet-usage-readme {the commands table of the README gives the usage lines in their order} -body {
+    set rows [regexp -all -inline -line {^\| `(whet [^`]*)` \|} [slurp [file join $root README.md]]]
+    set documented [lmap {row command} $rows {string map {\\| |} $command}]
+    set lines [lmap line [lines $::printed] {regsub {^(usage: |       )} $line ""}]
+    list [llength $lines] [string equal $documented $lines]
+} -result {7 1}
+
+test whet-refused-command {an unknown command is refused with the usage} -body {
+    whet $root corner
+} -result [list 1 {} "whet: unknown subcommand corner\n$printed"]
+
+test whet-refused-option {an option that the command does not declare is refused with the usage, naming those it does} -body {
+    list [whet $root anchor tt_025C_1v80 -cell inv_1] [whet $root report tt_025C_1v80 -jobs 2] \
+        [whet $root batch "anchor tt_025C_1v80" -cells inv_1]
+} -result [list [list 1 {} "whet: unknown option -cell for whet anchor (options are -cells, -view, -jobs)\n$printed"] \
+    [list 1 {} "whet: unknown option -jobs for whet report (the option is -view)\n$printed"] \
+    [list 1 {} "whet: unknown option -cells for whet batch (the option is -jobs)\n$printed"]]
+
+test whet-refused-option-twice {an option given twice is refused with the usage, the batch's own as well} -body {
+    list [whet $root check tt_025C_1v80 -view plain -view plain] \
+        [whet $root batch "anchor tt_025C_1v80" -jobs 1 -jobs 2]
+} -result [list [list 1 {} "whet: option -view is given twice\n$printed"] [list 1 {} "whet: option -jobs is given twice\n$printed"]]
+
+test whet-refused-option-value {an option without its value is refused with the usage, at the end or before another option} -body {
+    list [whet $root anchor tt_025C_1v80 -cells inv_1 -view] [whet $root anchor tt_025C_1v80 -view -jobs 1]
+} -result [lrepeat 2 [list 1 {} "whet: option -view needs a value\n$printed"]]
+
+test whet-refused-corner {a command that takes a corner is refused with the usage without one, or with an option in its place} -body {
+    lmap arguments {check {report -view plain} {anchor -jobs 1}} {
+        whet $root {*}$arguments
+    }
+} -result [lrepeat 3 [list 1 {} "whet: a corner name is needed\n$printed"]]
+
+test whet-refused-accepted {a command line that the declarations take gets past them, to the refusal of its corner} -body {
+    list [whet $root report nokit_corner -view plain] [whet $root anchor nokit_corner -cells inv_1 -view plain -jobs 1]
+} -match glob -result {{1 {} {whet: no corner nokit_corner in *}} {1 {} {whet: whet anchor takes a corner the kit ships; nokit_corner is not one (see whet corners)}}}
+
 test whet-characterise-low-supply {a spec with a supply of 1 mV or between two 10 mV steps is refused before any run, naming file and line} -body {
     list [whet $lowproject characterise tt_025C_low -cells inv_1 -jobs 1] \
         [whet $lowproject characterise tt_025C_odd -cells inv_1 -jobs 1] \

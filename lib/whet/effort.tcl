@@ -604,10 +604,7 @@ proc effort::outcome {run corner ring} {
 }
 
 proc effort::folder {run} {
-    if {[dict get $run mode] eq "anchor"} {
-        return [flow::path $run anchor effort [dict get $run view]]
-    }
-    return [flow::path $run effort [dict get $run view]]
+    return [flow::output_folder $run effort]
 }
 
 proc effort::path {run corner} {

@@ -268,11 +268,16 @@ proc flow::path {run args} {
     return [file join [dict get $run build] {*}$args]
 }
 
-proc flow::library_folder {run} {
+# anchor runs write under build/anchor, apart from the released outputs
+proc flow::output_folder {run kind} {
     if {[dict get $run mode] eq "anchor"} {
-        return [flow::path $run anchor lib [dict get $run view]]
+        return [flow::path $run anchor $kind [dict get $run view]]
     }
-    return [flow::path $run lib [dict get $run view]]
+    return [flow::path $run $kind [dict get $run view]]
+}
+
+proc flow::library_folder {run} {
+    return [flow::output_folder $run lib]
 }
 
 proc flow::library_path {run corner} {
