@@ -109,11 +109,11 @@ test cache-store-load {an entry reads back as written, under a digest line of it
     list $back [lsort [glob -nocomplain -tails -directory $folder *]]
 } -result [list {1 1 1 1 1 1 1 1} [list $digest ledger.d]]
 
-test cache-store-replace {a second store replaces the entry and leaves no temporary file} -body {
+test cache-store-replace {a second store replaces the entry and leaves no part file} -body {
     set folder [file join $scratch replace]
     cache::store $folder $digest "a:1 = 1e-12\n"
     cache::store $folder $digest "a:1 = 3e-12\n"
-    list [cache::load $folder $digest] [glob -nocomplain -tails -directory $folder *.tmp] \
+    list [cache::load $folder $digest] [glob -nocomplain -tails -directory $folder .*.part] \
         [lsort [glob -nocomplain -tails -directory $folder *]]
 } -result [list "a:1 = 3e-12\n" {} [list $digest ledger.d]]
 
@@ -133,7 +133,7 @@ test cache-store-folder {an entry whose place is taken by a folder is refused, a
     file mkdir [cache::path $folder $digest]
     list [catch {cache::store $folder $digest "a:1 = 1e-12"} message] $message \
         [glob -nocomplain -tails -directory [cache::path $folder $digest] *]
-} -match glob -result {1 {the entry */store-folder/0123456789abcdef* is a folder} {}}
+} -match glob -result {1 {*/store-folder/0123456789abcdef* is a folder} {}}
 
 test cache-store-not-digest {a key that is not a SHA-256 digest is refused, so the ledger holds only digests} -body {
     set folder [file join $scratch store-not-digest]

@@ -65,7 +65,7 @@ test corner-read-nokit {a spec naming a kit is refused, since a spec names none}
 
 test corner-read-supply-unit {a supply with a unit names file, line and key} -body {
     corner::read [file join $cases corner-supply-unit.corner]
-} -returnCodes error -match glob -result {*corner-supply-unit.corner:3: key supplies: "1.8V" is not a plain number of volts}
+} -returnCodes error -match glob -result {*corner-supply-unit.corner:3: key supplies '1.8V' is not a decimal number}
 
 test corner-read-missing-key {a missing key is named} -body {
     corner::read [file join $cases corner-missing-key.corner]
@@ -77,11 +77,11 @@ test corner-read-repeated-key {a repeated key names both lines} -body {
 
 test corner-read-zero-supply {a supply of zero is refused} -body {
     corner::read [file join $cases corner-zero-supply.corner]
-} -returnCodes error -match glob -result {*corner-zero-supply.corner:3: key supplies: 0 is not a positive supply}
+} -returnCodes error -match glob -result {*corner-zero-supply.corner:3: key supplies '0' is not a finite positive number}
 
 test corner-read-temperature-word {a temperature that is not a number is refused} -body {
     corner::read [file join $cases corner-temperature-word.corner]
-} -returnCodes error -match glob -result {*corner-temperature-word.corner:2: key temperature: "hot" is not a plain number of degrees C}
+} -returnCodes error -match glob -result {*corner-temperature-word.corner:2: key temperature 'hot' is not a decimal number}
 
 test corner-read-supply-clash {two supplies with one name are refused} -body {
     corner::read [file join $cases corner-supply-clash.corner]

@@ -35,7 +35,7 @@ test effort-fit-two-points {a fit of two points is refused} -body {
 
 test effort-fit-garbled {a point that is not a number is refused} -body {
     effort::fit {{1 10e-12} {2 abc} {3 14e-12}}
-} -returnCodes error -result {effort fit point '2 abc' holds 'abc', not a finite number}
+} -returnCodes error -result {effort fit point '2 abc' value 'abc' is not a finite number}
 
 test effort-fit-short-point {a point of one field is refused} -body {
     effort::fit {{1 10e-12} {2} {3 14e-12}}
@@ -85,11 +85,11 @@ test effort-fo4-five-runs {five runs that do not settle fail} -body {
 
 test effort-fo4-garbled {a run without a slew fails} -body {
     effort::fo4_step {{1e-10 failed}}
-} -returnCodes error -result {run 1 of the FO4 slew gave input slew '1e-10' and output slew 'failed', not two positive numbers}
+} -returnCodes error -result {run 1 of the FO4 slew output slew 'failed' is not a finite positive number}
 
 test effort-fo4-zero {a slew of zero fails} -body {
     effort::fo4_step {{1e-10 0}}
-} -returnCodes error -match glob -result {run 1 of the FO4 slew gave *not two positive numbers}
+} -returnCodes error -match glob -result {run 1 of the FO4 slew output slew '0' is not a finite positive number}
 
 test effort-fo4-empty {no run yet fails} -body {
     effort::fo4_step {}
@@ -274,7 +274,7 @@ test effort-predict-no-range {a record without its range is refused} -body {
 
 test effort-predict-garbled {a range that is not a number is refused} -body {
     effort::predict [range_record {h_min abc h_max 8}] {rise 20e-12 fall 10e-12} 4
-} -returnCodes error -result {the fit of the fall record of A to Y negative_unate has h_min 'abc', not a finite number}
+} -returnCodes error -result {the fit of the fall record of A to Y negative_unate h_min 'abc' is not a finite number}
 
 test effort-reason-extrapolation {an unseen point past its record's range is named as an extrapolation in the reason} -body {
     set arc [unseen_arc 2.0 0.0 80e-12]
@@ -532,7 +532,7 @@ test effort-file-range-missing {an arc record's fit without its h_max is refused
 
 test effort-file-range-garbled {an arc record's fit whose h_min is not a number is refused} -body {
     effort_file::read [garbled {"h_min"(\s*): [^,]*,} {"h_min"\1: "one",} {"cells"}]
-} -returnCodes error -match glob -result {effort file *: the fit of arc record 0 of inv_a has h_min 'one', not a finite number}
+} -returnCodes error -match glob -result {effort file *: the fit of arc record 0 of inv_a h_min 'one' is not a finite number}
 
 test effort-file-range-reversed {the inverter's fall fit whose h_min lies above its h_max is refused} -body {
     effort_file::read [garbled {"h_min"(\s*): [^,]*,} {"h_min"\1: 9,} {"fit_fall"}]

@@ -455,7 +455,7 @@ test flow-effort-unwritable {an effort file that can't be written fails the run,
     rename constant_sessions run::sessions
     rename effort::stage saved_stage
     proc effort::stage {run} {
-        return -code error -errorcode {WHET WRITE} "the effort file build/effort/plain/sf_025C_1v80.json can't be written: 'NaN' is not a finite number"
+        return -code error -errorcode {WHET WRITE} "the effort file build/effort/plain/sf_025C_1v80.json can't be written: effort file value 'NaN' is not a finite number"
     }
 } -body {
     set result [flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
@@ -466,7 +466,7 @@ test flow-effort-unwritable {an effort file that can't be written fails the run,
     rename saved_stage effort::stage
     rename run::sessions constant_sessions
     rename saved_sessions run::sessions
-} -output * -match glob -result {{} {} {{the effort file build/effort/plain/sf_025C_1v80.json can't be written: 'NaN' is not a finite number}} {{earlier sky130_fd_sc_hd__sf_025C_1v80.lib
+} -output * -match glob -result {{} {} {{the effort file build/effort/plain/sf_025C_1v80.json can't be written: effort file value 'NaN' is not a finite number}} {{earlier sky130_fd_sc_hd__sf_025C_1v80.lib
 } {earlier sf_025C_1v80.json
 }}}
 
@@ -544,7 +544,7 @@ test flow-publish-signal {a signal between a corner's library and its effort fil
 test flow-publish-unwritable {an output that can't be written replaces none, and leaves no part behind} -body {
     set project [project unpublished {}]
     lassign [earlier $project] library effort
-    file mkdir [file join [file dirname $effort] .[file tail $effort].part]
+    file mkdir [file join [file dirname $effort] .[file tail $effort].[pid].part]
     set failed [catch {flow::publish [dict create $library "library two\n" $effort "effort two\n"] {}} message]
     list $failed [string match "the outputs could not be written, so none is replaced: *" $message] \
         [slurp $library] [slurp $effort] [glob -nocomplain -tails -directory [file dirname $library] .*.part]

@@ -136,7 +136,15 @@ test kit-header-word {a threshold that is not a number names file, line and attr
     regsub {input_threshold_pct_rise : 50.000000000} $text {input_threshold_pct_rise : "half"} text
     write [file join $scratch word.lib] $text
     kit::header [file join $scratch word.lib]
-} -returnCodes error -match regexp -result {word\.lib:[0-9]+: input_threshold_pct_rise "half" is not a number$}
+} -returnCodes error -match regexp -result {word\.lib:[0-9]+: input_threshold_pct_rise 'half' is not a decimal number$}
+
+test kit-header-load-unit {a load unit in capitals reads as written, and one that is neither pf nor ff names file and line} -body {
+    set text [slurp [file join $fixtures kit-header.lib]]
+    write [file join $scratch capitals.lib] [string map {{"pf"} {"PF"}} $text]
+    write [file join $scratch nano.lib] [string map {{"pf"} {"nf"}} $text]
+    list [dict get [kit::header [file join $scratch capitals.lib]] capacitive_load_unit] \
+        [catch {kit::header [file join $scratch nano.lib]} message] $message
+} -match glob -result {{1.0 PF} 1 {*nano.lib:20: capacitive_load_unit (1.0000000000, nf) is not a value and pf or ff}}
 
 test kit-header-twice {a repeated threshold is refused} -body {
     set text [slurp [file join $fixtures kit-header.lib]]

@@ -151,7 +151,7 @@ test liberty-pin-capacitances-garbled {a capacitance that is not a number is ref
     puts -nonewline $channel [regsub {capacitance : [0-9.]+;} $text {capacitance : 0.00x2;}]
     close $channel
     liberty::pin_capacitances $garbled
-} -returnCodes error -match glob -result {*garbled.lib:*: capacitance of sky130_fd_sc_hd__inv_1 pin A is '0.00x2', not a number}
+} -returnCodes error -match glob -result {*garbled.lib:*: capacitance of sky130_fd_sc_hd__inv_1 pin A '0.00x2' is not a finite number}
 
 test liberty-pin-capacitances-unit {a library without a load unit is refused} -body {
     set bare [file join $scratch bare.lib]
@@ -251,7 +251,26 @@ test liberty-read-continued {line numbers count continued lines and comments} -b
 
 test liberty-read-unit {a load unit that is not ff or pf names file and line} -body {
     liberty::pin_capacitances [scratch_file nf.lib "library (x) \{\n    capacitive_load_unit (1, nf);\n\}\n"]
-} -returnCodes error -match glob -result {*nf.lib:2: capacitive_load_unit (1, nf) is not a value and ff or pf}
+} -returnCodes error -match glob -result {*nf.lib:2: capacitive_load_unit (1, nf) is not a value and pf or ff}
+
+test liberty-load-unit {a load unit of pf or ff in either case gives its size in farads} -body {
+    lmap arguments {{1 pf} {1.0 PF} {1 ff} {2 fF} {4.9e-324 pf}} {liberty::capacitive_load_unit x: $arguments}
+} -result {1e-12 1e-12 1e-15 2e-15 0.0}
+
+test liberty-load-unit-refused {another unit, a count other than two and a value that is not positive are refused} -body {
+    lmap arguments {{1 nf} {1 p} {1} {1 pf x} {0 pf} {-1e-300 ff} {nan pf} {inf ff} {one pf} {010 pf} {{} pf}} {
+        catch {liberty::capacitive_load_unit lib.lib:20: $arguments} message
+        set message
+    }
+} -result {{lib.lib:20: capacitive_load_unit (1, nf) is not a value and pf or ff} {lib.lib:20: capacitive_load_unit (1, p) is not a value and pf or ff} {lib.lib:20: capacitive_load_unit (1) is not a value and pf or ff} {lib.lib:20: capacitive_load_unit (1, pf, x) is not a value and pf or ff} {lib.lib:20: capacitive_load_unit value '0' is not a finite positive number} {lib.lib:20: capacitive_load_unit value '-1e-300' is not a finite positive number} {lib.lib:20: capacitive_load_unit value 'nan' is not a finite positive number} {lib.lib:20: capacitive_load_unit value 'inf' is not a finite positive number} {lib.lib:20: capacitive_load_unit value 'one' is not a finite positive number} {lib.lib:20: capacitive_load_unit value '010' is not a finite positive number} {lib.lib:20: capacitive_load_unit value '' is not a finite positive number}}
+
+test liberty-read-unit-capitals {a load unit in capitals scales the pin capacitances as in lower case} -body {
+    liberty::pin_capacitances [scratch_file capitals.lib "library (x) \{\n    capacitive_load_unit (1, FF);\n    cell (inv) \{ pin (A) \{ direction : input; capacitance : 2; \} \}\n\}\n"]
+} -result {inv {A 2e-15}}
+
+test liberty-header-keys {the header's keys come in the order the writer prints them, and an unknown part is refused} -body {
+    list [liberty::header_keys all] [catch {liberty::header_keys thresholds_rise} message] $message
+} -result {{time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit capacitive_load_unit input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library driver_waveform} 1 {header part 'thresholds_rise' is not one of units, thresholds, numbers, scalars, all}}
 
 # an inverter whose input allows 0.8 ns driving an xor whose inputs allow 0.5 ns
 proc slew_violations {slew} {
@@ -301,7 +320,7 @@ test liberty-2.3 {a time unit the writer does not know is refused} -body {
 
 test liberty-2.4 {a capacitance unit the writer does not know is refused} -body {
     liberty::text [altered $library {header capacitive_load_unit} {1 nf}]
-} -returnCodes error -result {library sky130_fd_sc_hd__sf_025C_1v80 header capacitive_load_unit "1 nf" is not a value and pf or ff}
+} -returnCodes error -result {library sky130_fd_sc_hd__sf_025C_1v80 header capacitive_load_unit (1, nf) is not a value and pf or ff}
 
 test liberty-2.5 {a current unit the writer does not know is refused} -body {
     liberty::text [altered $library {header current_unit} 1amp]
@@ -334,7 +353,7 @@ foreach {number value} {4 NaN 5 Inf 6 -inf 7 1e999 8 fast 9 010 10 0x1f 11 {}} {
         set rows [dict get [lindex [dict get $library cells $xor arcs] 0] cell_fall]
         lset rows 1 1 $value
         liberty::text [arc_altered $library $xor 0 cell_fall $rows]
-    } -returnCodes error -result "cell sky130_fd_sc_hd__xor2_1 pin X arc from A cell_fall row 2 \"$value\" is not a finite number"
+    } -returnCodes error -result "cell sky130_fd_sc_hd__xor2_1 pin X arc from A cell_fall row 2 '$value' is not a finite number"
 }
 
 test liberty-3.12 {an index with a repeated value is refused} -body {
@@ -347,7 +366,7 @@ test liberty-3.13 {a falling index is refused} -body {
 
 test liberty-3.14 {a negative index is refused} -body {
     liberty::text [arc_altered $library $xor 0 index_1 {-1e-12 5e-10}]
-} -returnCodes error -result {cell sky130_fd_sc_hd__xor2_1 pin X arc from A index_1 value -1e-12 is negative}
+} -returnCodes error -result {cell sky130_fd_sc_hd__xor2_1 pin X arc from A index_1 '-1e-12' is not a finite number of zero or more}
 
 test liberty-3.15 {an empty index is refused} -body {
     liberty::text [arc_altered $library $xor 0 index_1 {}]
@@ -367,11 +386,11 @@ test liberty-3.19 {an input pin without a limit is refused} -body {
 
 test liberty-3.16 {a non-finite pin capacitance is refused} -body {
     liberty::text [altered $library [list cells $inverter pins A rise_capacitance] nan]
-} -returnCodes error -result {cell sky130_fd_sc_hd__inv_1 pin A rise_capacitance "nan" is not a finite number}
+} -returnCodes error -result {cell sky130_fd_sc_hd__inv_1 pin A rise_capacitance 'nan' is not a finite positive number}
 
 test liberty-3.17 {a non-finite corner temperature is refused} -body {
     liberty::text [altered $library {corner temperature} inf]
-} -returnCodes error -result {library sky130_fd_sc_hd__sf_025C_1v80 corner temperature "inf" is not a finite number}
+} -returnCodes error -result {library sky130_fd_sc_hd__sf_025C_1v80 corner temperature 'inf' is not a finite number}
 
 # missing keys
 test liberty-4.1 {a library without a header is refused} -body {
@@ -509,7 +528,7 @@ test liberty-6.6 {slew derate, supply and area must be positive} -body {
         lappend results [catch {liberty::text [altered $library $path $past]} message] $message
     }
     set results
-} -result {0 1 {library sky130_fd_sc_hd__sf_025C_1v80 header slew_derate_from_library 0 is not positive} 0 1 {library sky130_fd_sc_hd__sf_025C_1v80 corner supply 0 is not positive} 0 1 {cell sky130_fd_sc_hd__inv_1 area -0.0001 is not positive}}
+} -result {0 1 {library sky130_fd_sc_hd__sf_025C_1v80 header slew_derate_from_library '0' is not a finite positive number} 0 1 {library sky130_fd_sc_hd__sf_025C_1v80 corner supply '0' is not a finite positive number} 0 1 {cell sky130_fd_sc_hd__inv_1 area '-0.0001' is not a finite positive number}}
 
 test liberty-6.7 {driver waveform voltages must lie within 0 and 1} -body {
     set waveform [dict get $header driver_waveform]

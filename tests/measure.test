@@ -55,28 +55,28 @@ test measure-parse-twice {a repeated name names the deck, the measure and the li
 
 test measure-parse-text {text in place of a number is refused} -body {
     measure::parse "a:1 = 1.2e-11 targ=6e-11\n" {a:1} inv_1@tt
-} -returnCodes error -result {inv_1@tt: measure a:1 is '1.2e-11 targ=6e-11', not a finite number (line 1)}
+} -returnCodes error -result {inv_1@tt: line 1: measure a:1 '1.2e-11 targ=6e-11' is not a finite number}
 
 test measure-parse-empty-value {an empty value is refused} -body {
     measure::parse "a:1 = \n" {a:1} inv_1@tt
-} -returnCodes error -result {inv_1@tt: measure a:1 is '', not a finite number (line 1)}
+} -returnCodes error -result {inv_1@tt: line 1: measure a:1 '' is not a finite number}
 
 test measure-parse-nan {nan is refused} -body {
     measure::parse "a:1 = nan\n" {a:1} inv_1@tt
-} -returnCodes error -result {inv_1@tt: measure a:1 is 'nan', not a finite number (line 1)}
+} -returnCodes error -result {inv_1@tt: line 1: measure a:1 'nan' is not a finite number}
 
 test measure-parse-minus-nan {-nan is refused} -body {
     measure::parse "a:1 = -nan\n" {a:1} inv_1@tt
-} -returnCodes error -result {inv_1@tt: measure a:1 is '-nan', not a finite number (line 1)}
+} -returnCodes error -result {inv_1@tt: line 1: measure a:1 '-nan' is not a finite number}
 
 test measure-parse-inf {inf and -Inf are refused} -body {
     list [catch {measure::parse "a:1 = inf\n" {a:1} inv_1@tt} first] $first \
         [catch {measure::parse "a:1 = -Inf\n" {a:1} inv_1@tt} second] $second
-} -result {1 {inv_1@tt: measure a:1 is 'inf', not a finite number (line 1)} 1 {inv_1@tt: measure a:1 is '-Inf', not a finite number (line 1)}}
+} -result {1 {inv_1@tt: line 1: measure a:1 'inf' is not a finite number} 1 {inv_1@tt: line 1: measure a:1 '-Inf' is not a finite number}}
 
 test measure-parse-overflow {a number past the double range is refused} -body {
     measure::parse "a:1 = 1e999\n" {a:1} inv_1@tt
-} -returnCodes error -result {inv_1@tt: measure a:1 is '1e999', not a finite number (line 1)}
+} -returnCodes error -result {inv_1@tt: line 1: measure a:1 '1e999' is not a finite number}
 
 test measure-parse-unexpected {a colon name the deck does not measure is refused} -body {
     measure::parse "a:1 = 1e-12\nc:9 = 2e-12\n" {a:1} inv_1@tt

@@ -62,11 +62,19 @@ test pending-read {the project's list reads} -body {
 
 test pending-garbled {a row without a reason fails naming its line} -body {
     pending::read [file join $cases pending-garbled]
-} -returnCodes error -match glob -result {*pending-garbled:2: a row needs a key and a reason*}
+} -returnCodes error -match glob -result {*pending-garbled:2: key build:cell:sky130_fd_sc_hd__nor2_4 has no value}
+
+test pending-repeated {a key listed twice reads as two rows, as lists joined for a test do} -body {
+    lmap row [pending::read [file join $cases pending-repeated]] {lindex $row 1}
+} -result {{not characterised yet} {OpenSTA path delays are not compared with direct runs yet} {listed again}}
+
+test pending-comments {a comment line and a blank line are skipped, a # in a reason is kept, and an indented row reads} -body {
+    pending::numbered [file join $cases pending-comments]
+} -result {{3 build:cell:sky130_fd_sc_hd__nand3_1 {not characterised yet, see # 24 of the issues}} {4 build:path:opensta {an indented row}}}
 
 test pending-missing {a missing list fails} -body {
     pending::read [file join $cases no-such-pending]
-} -returnCodes error -match glob -result {pending list * is missing}
+} -returnCodes error -match glob -result {cannot read pending list *no-such-pending: *}
 
 # the project's own list
 

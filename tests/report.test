@@ -131,7 +131,7 @@ test report-kit-short-row {a row of six columns fails, naming its line} -body {
 
 test report-kit-garbled {a garbled number fails, naming its line} -body {
     report::kit [case report-kit-garbled.csv] $cells
-} -returnCodes error -match glob -result {*report-kit-garbled.csv:3: own_ps '11O' is not a number}
+} -returnCodes error -match glob -result {*report-kit-garbled.csv:3: own_ps '11O' is not a finite number}
 
 test report-kit-table {an unknown table kind fails} -body {
     report::kit [case report-kit-table.csv] $cells
@@ -188,7 +188,7 @@ test report-ngspice-numbers {a delay item without ngspice_ps fails} -body {
 
 test report-ngspice-garbled {a garbled ngspice number fails} -body {
     report::ngspice [case report-signoff-garbled.json] tt_025C_1v80 $cells
-} -returnCodes error -match glob -result {*: item sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/fall: ngspice_ps '1OO' is not a number}
+} -returnCodes error -match glob -result {*: item sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/fall: ngspice_ps '1OO' is not a finite number}
 
 test report-ngspice-negative {a table above a negative slowest state is a positive error over its size} -body {
     # (-11.0863 + 11.3301) / 11.3301 = +2.152%

@@ -88,7 +88,7 @@ test ring-fixed-point-garbled {a short row, a word in a table and a load that is
     list [catch {ring::fixed_point [arc {cell_rise {{1 2 3} {1 2} {1 2 3}}}] 1.5e-15} first] $first \
         [catch {ring::fixed_point [arc {cell_fall {{1 2 3} {1 x 3} {1 2 3}}}] 1.5e-15} second] $second \
         [catch {ring::fixed_point [arc] 1.5fF} third] $third
-} -result {1 {a row of cell_rise has 2 values, index_2 has 3 loads} 1 {cell_fall holds 'x', not a finite number} 1 {the ring's load is '1.5fF', not a finite positive number}}
+} -result {1 {a row of cell_rise has 2 values, index_2 has 3 loads} 1 {a value of cell_fall 'x' is not a finite number} 1 {the ring's load '1.5fF' is not a finite positive number}}
 
 test ring-fixed-point-off-table {a load past index_2 fails, naming the run it stopped in} -body {
     ring::fixed_point [arc] 5e-15
@@ -118,7 +118,7 @@ test ring-predict {20 ps a stage in 11 stages is 1 / 440 ps} -body {
 test ring-predict-refused {an even ring, a ring of one stage and a t_p that is not positive are refused} -body {
     list [catch {ring::predict 20e-12 10} first] $first [catch {ring::predict 20e-12 1} second] \
         [catch {ring::predict 0 11} third] $third
-} -result {1 {a ring needs an odd number of stages, three or more, got '10'} 1 1 {t_p is '0', not a finite positive number}}
+} -result {1 {a ring needs an odd number of stages, three or more, got '10'} 1 1 {t_p '0' is not a finite positive number}}
 
 test ring-compare-past {5.02% fast or slow fails} -body {
     lmap predicted {1.0502e9 0.9498e9} {
@@ -140,7 +140,7 @@ test ring-compare-order {the error is taken against the simulated frequency, not
 
 test ring-compare-garbled {a missing frequency fails} -body {
     ring::compare "" 1e9 5
-} -returnCodes error -result {the predicted frequency is '', not a finite positive number}
+} -returnCodes error -result {the predicted frequency '' is not a finite positive number}
 
 test ring-effort-figure {tau 10 ps and p_inv 1.5 give 1 / (2 x 11 x 10 ps x 2.5) = 1.81818 GHz} -body {
     number [ring::effort_figure 10e-12 1.5 11]
@@ -148,7 +148,7 @@ test ring-effort-figure {tau 10 ps and p_inv 1.5 give 1 / (2 x 11 x 10 ps x 2.5)
 
 test ring-effort-figure-refused {a negative p_inv is refused} -body {
     ring::effort_figure 10e-12 -1 11
-} -returnCodes error -result {p_inv is '-1', not a finite number of zero or more}
+} -returnCodes error -result {p_inv '-1' is not a finite number of zero or more}
 
 # measure names
 

@@ -121,7 +121,7 @@ test transfer-analyse-garbled {a garbled or empty point fails and is named} -bod
     list [catch {transfer::analyse $vin [lreplace $vout 900 900 0.8x] negative_unate 1.8} first] $first \
         [catch {transfer::analyse $vin [lreplace $vout 12 12 {}] negative_unate 1.8} second] $second \
         [catch {transfer::analyse $vin [lreplace $vout 3 3 nan] negative_unate 1.8} third] $third
-} -result {1 {transfer curve point 900 is input '0.9' and output '0.8x', not two finite numbers} 1 {transfer curve point 12 is input '0.012' and output '', not two finite numbers} 1 {transfer curve point 3 is input '0.003' and output 'nan', not two finite numbers}}
+} -result {1 {transfer curve point 900 output '0.8x' is not a finite number} 1 {transfer curve point 12 output '' is not a finite number} 1 {transfer curve point 3 output 'nan' is not a finite number}}
 
 test transfer-analyse-short {two points are refused} -body {
     transfer::analyse {0 1.8} {1.8 0} negative_unate 1.8
@@ -187,7 +187,7 @@ test transfer-worst-garbled {a state without a finite margin, or no state, is re
     list [catch {transfer::worst [dict create 0 {nm_l 0.6 nm_h 0.9} 1 {nm_l 0.6}]} first] $first \
         [catch {transfer::worst [dict create 0 {nm_l 0.6x nm_h 0.9}]} second] $second \
         [catch {transfer::worst {}} third] $third
-} -result {1 {side state 1 has no finite nm_h} 1 {side state 0 has no finite nm_l} 1 {no side state to judge}}
+} -result {1 {side state 1 has no nm_h} 1 {side state 0 nm_l '0.6x' is not a finite number} 1 {no side state to judge}}
 
 # comparison against the second measurement
 
@@ -216,7 +216,7 @@ test transfer-compare-missing {a missing or garbled figure in either measurement
     list [catch {transfer::compare [dict remove $reference vm] $reference 10} first] $first \
         [catch {transfer::compare $reference [dict replace $reference nm_h failed] 10} second] $second \
         [catch {transfer::compare $reference $reference 0} third] $third
-} -result {1 {the first measurement has no finite vm} 1 {the second measurement has no finite nm_h} 1 {noise margin bound '0' is not a positive number of mV}}
+} -result {1 {the first measurement has no vm} 1 {the second measurement's nm_h 'failed' is not a finite number} 1 {noise margin bound in mV '0' is not a finite positive number}}
 
 # names and blocks
 
@@ -328,7 +328,7 @@ test transfer-check-windows {windows naming a supply, arc or side state that the
         catch {control::dc_check_expected $session $windows} message
         set message
     }
-} -result {{the noise margin windows name supply 1v60, which sky130_fd_sc_hd__nand3_1 is not run at} {the noise margin windows name arc A.X, which sky130_fd_sc_hd__nand3_1 does not have} {the noise margin windows name side state '1' of A.Y.negative_unate, which has 1} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80 has no vih} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80 has vih '1.9', not a level from 0 to 1.8 V} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80 has vil '0.7x', not a level from 0 to 1.8 V}}
+} -result {{the noise margin windows name supply 1v60, which sky130_fd_sc_hd__nand3_1 is not run at} {the noise margin windows name arc A.X, which sky130_fd_sc_hd__nand3_1 does not have} {the noise margin windows name side state '1' of A.Y.negative_unate, which has 1} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80 has no vih} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80, vih in V '1.9' is not a number from 0 to 1.8} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80, vil in V '0.7x' is not a number from 0 to 1.8}}
 
 # inv_1, nand3_1 and xnor2_1, whose A to Y is positive unate with B high, live through both
 # measurements; another inv_1 session is given a V_IL window far below the crossing, where the

@@ -75,18 +75,7 @@ proc cache::store {folder key text} {
         error "cache key \"$key\" is not a SHA-256 digest"
     }
     file mkdir $folder
-    set path [cache::path $folder $key]
-    # refuse a folder in the entry's place, because the rename would move the entry into it
-    if {[file isdirectory $path]} {
-        error "the entry $path is a folder"
-    }
-    # replace the entry whole
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    fconfigure $channel -encoding utf-8 -translation lf
-    puts -nonewline $channel "sha256 [sha2::sha256 -hex -- $text]\n$text"
-    close $channel
-    file rename -force $temporary $path
+    files::write_whole [cache::path $folder $key] "sha256 [sha2::sha256 -hex -- $text]\n$text"
 
     cache::enter $folder $key
 }

@@ -48,11 +48,7 @@ proc check::field {data label args} {
     if {![dict exists $data {*}$args]} {
         error "effort file: $label has no [join $args .]"
     }
-    set value [dict get $data {*}$args]
-    if {![string is double -strict $value]} {
-        error "effort file: $label [join $args .] is '$value', not a number"
-    }
-    return $value
+    return [numbers::finite "effort file: $label [join $args .]" [dict get $data {*}$args]]
 }
 
 proc check::verdict {pass} {
@@ -257,9 +253,7 @@ proc check::pins {cellname cell context result} {
 
         # AC capacitance against library
         set states [lmap value [dict get $data_pin ac_by_side_state_ff] {
-            if {![string is double -strict $value]} {
-                error "effort file: $cellname pin $pin has AC capacitance '$value'"
-            }
+            numbers::finite "effort file: $cellname pin $pin AC capacitance" $value
             expr {$value * 1e-15}
         }]
         set figure [effort::pin_capacitance $written $states [spec::get $bounds pin_capacitance_pct]]

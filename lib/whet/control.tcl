@@ -688,10 +688,8 @@ proc control::dc_check_entries {session windows} {
                     if {![dict exists $window $figure]} {
                         error "the noise margin window of $arcname, side state $stateindex, at $tag has no $figure"
                     }
-                    set value [dict get $window $figure]
-                    if {![string is double -strict $value] || $value != $value || $value < 0 || $value > $supply} {
-                        error "the noise margin window of $arcname, side state $stateindex, at $tag has $figure '$value', not a level from 0 to $supply V"
-                    }
+                    numbers::between "the noise margin window of $arcname, side state $stateindex, at $tag, $figure in V" \
+                        [dict get $window $figure] 0 $supply
                 }
                 lappend entries [list $supply $tag $arc $stateindex [lindex $states $stateindex] $window]
             }

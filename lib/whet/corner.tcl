@@ -15,31 +15,14 @@ proc corner::read {path} {
     variable lowest_supply
     variable highest_supply
 
-    if {[catch {open $path r} channel]} {
-        error "cannot read corner spec $path: $channel"
-    }
-    set text [::read $channel]
-    close $channel
-
     set spec [dict create spec [file rootname [file tail $path]]]
     set lines [dict create]
-    set number 0
     set last 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
+    foreach row [files::key_lines $path "corner spec"] {
+        lassign $row number key value
         set last $number
-        if {![regexp {^([^ \t]+)[ \t]+(.*)$} $line -> key value]} {
-            error "$path:$number: key $line has no value"
-        }
         if {$key ni $keys} {
             error "$path:$number: unknown key $key (keys are [join $keys {, }])"
-        }
-        if {[dict exists $lines $key]} {
-            error "$path:$number: key $key repeated, first on line [dict get $lines $key]"
         }
         dict set lines $key $number
         set words [regexp -all -inline {[^ \t]+} $value]
@@ -52,10 +35,7 @@ proc corner::read {path} {
                 dict set spec process $value
             }
             temperature {
-                if {[llength $words] != 1 || ![spec::is_number $value]} {
-                    error "$path:$number: key temperature: \"$value\" is not a plain number of degrees C"
-                }
-                set degrees [corner::steps [spec::number $value] 1]
+                set degrees [corner::steps [numbers::decimal "$path:$number: key temperature" $value] 1]
                 if {$degrees eq ""} {
                     error "$path:$number: key temperature: $value is not a whole number of degrees C, so a corner name (025C) can't carry it exactly"
                 }
@@ -64,13 +44,9 @@ proc corner::read {path} {
             supplies {
                 set supplies {}
                 foreach word $words {
-                    if {![spec::is_number $word]} {
-                        error "$path:$number: key supplies: \"$word\" is not a plain number of volts"
-                    }
-                    set supply [spec::number $word]
-                    if {$supply <= 0} {
-                        error "$path:$number: key supplies: $word is not a positive supply"
-                    }
+                    set label "$path:$number: key supplies"
+                    set supply [numbers::decimal $label $word]
+                    numbers::positive $label $word decimal
                     if {$supply < $lowest_supply - 1e-9} {
                         error "$path:$number: key supplies: $word is below $lowest_supply V, the lowest supply at which inv_1, the simplest cell, switches at any process at -40, 25 or 125 C"
                     }
@@ -200,7 +176,7 @@ proc corner::shipped {libdir} {
                 $file -> process sign degrees volts hundredths noise]} {
             error "shipped Liberty name $file in $libdir is not LIBRARY__PROCESS_TEMPC_SUPPLY.lib"
         }
-        set temperature [spec::number $degrees]
+        set temperature [numbers::decimal "shipped Liberty name $file" $degrees]
         if {$sign eq "n"} {
             set temperature [expr {-$temperature}]
         }
@@ -214,7 +190,7 @@ proc corner::shipped {libdir} {
             name $name \
             process $process \
             temperature $temperature \
-            supply [spec::number $volts.$hundredths] \
+            supply [numbers::decimal "shipped Liberty name $file" $volts.$hundredths] \
             file $file]
     }
     return [dict values $corners]

@@ -36,16 +36,12 @@ proc deck::template {name} {
 
 proc deck::thresholds {header} {
     set thresholds [dict create]
-    foreach {key name} {
-        input_rise input_threshold_pct_rise input_fall input_threshold_pct_fall
-        output_rise output_threshold_pct_rise output_fall output_threshold_pct_fall
-        slew_lower_rise slew_lower_threshold_pct_rise slew_lower_fall slew_lower_threshold_pct_fall
-        slew_upper_rise slew_upper_threshold_pct_rise slew_upper_fall slew_upper_threshold_pct_fall
-    } {
+    # input_threshold_pct_rise as input_rise
+    foreach name [liberty::header_keys thresholds] {
         if {![dict exists $header $name]} {
             error "header has no $name"
         }
-        dict set thresholds $key [expr {[dict get $header $name] / 100.0}]
+        dict set thresholds [regsub {_threshold_pct} $name ""] [expr {[dict get $header $name] / 100.0}]
     }
     return $thresholds
 }

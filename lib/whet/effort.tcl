@@ -25,9 +25,7 @@ proc effort::fit {points} {
             error "effort fit point '$point' is not an electrical effort and a delay"
         }
         foreach value $point {
-            if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-                error "effort fit point '$point' holds '$value', not a finite number"
-            }
+            numbers::finite "effort fit point '$point' value" $value
         }
         if {[lindex $point 1] <= 0} {
             error "effort fit point '$point' has a delay that is not positive"
@@ -83,11 +81,8 @@ proc effort::settle {what history tolerance runs} {
         error "$what has no run yet"
     }
     lassign [lindex $history end] input output
-    foreach value [list $input $output] {
-        if {![string is double -strict $value] || !($value > 0) || $value > 1e300} {
-            error "run [llength $history] of $what gave input slew '$input' and output slew '$output', not two positive numbers"
-        }
-    }
+    numbers::positive "run [llength $history] of $what input slew" $input
+    numbers::positive "run [llength $history] of $what output slew" $output
     if {abs($output - $input) / $input < $tolerance} {
         return [list done $output]
     }
@@ -247,10 +242,7 @@ proc effort::range {fit what} {
         if {![dict exists $fit $key]} {
             error "$what has no $key"
         }
-        set value [dict get $fit $key]
-        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-            error "$what has $key '$value', not a finite number"
-        }
+        numbers::finite "$what $key" [dict get $fit $key]
     }
     set low [dict get $fit h_min]
     set high [dict get $fit h_max]

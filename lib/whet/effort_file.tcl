@@ -6,9 +6,7 @@ namespace eval effort_file {
 }
 
 proc effort_file::number {value {scale 1}} {
-    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-        error "effort file: '$value' is not a finite number"
-    }
+    numbers::finite "effort file value" $value
     return [format %.6g [expr {$value * $scale}]]
 }
 
@@ -245,7 +243,7 @@ proc effort_file::text {data} {
 
 # written beside its place and renamed, as every output of a run is
 proc effort_file::write {path data} {
-    flow::publish [dict create $path [effort_file::text $data]] {}
+    files::write_whole $path [effort_file::text $data]
 }
 
 proc effort_file::read {path} {

@@ -171,19 +171,7 @@ proc flow::publish {files stale} {
     set parts {}
     try {
         dict for {path text} $files {
-            # a rename onto a folder would move the file into it
-            if {[file isdirectory $path]} {
-                error "$path is a folder"
-            }
-            set part [file join [file dirname $path] .[file tail $path].part]
-            lappend parts $part
-            set channel [open $part w]
-            try {
-                fconfigure $channel -encoding utf-8 -translation lf
-                puts -nonewline $channel $text
-            } finally {
-                close $channel
-            }
+            lappend parts [files::write_part $path $text]
         }
     } on error {message} {
         foreach part $parts {

@@ -1,15 +1,5 @@
 namespace eval kit {
     variable kits {sky130_fd_sc_hd}
-    variable header_numbers {
-        input_threshold_pct_rise input_threshold_pct_fall
-        output_threshold_pct_rise output_threshold_pct_fall
-        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-        slew_derate_from_library
-    }
-    variable header_units {
-        time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit
-    }
 }
 
 proc kit::paths {kit} {
@@ -49,8 +39,8 @@ proc kit::paths {kit} {
 # library header
 
 proc kit::header {libfile} {
-    variable header_numbers
-    variable header_units
+    set number_keys [liberty::header_keys numbers]
+    set unit_keys [liberty::header_keys units]
 
     # lines up to the first cell, so no table is read
     if {[catch {open $libfile r} channel]} {
@@ -73,21 +63,16 @@ proc kit::header {libfile} {
         }
         foreach statement $statements {
             lassign $statement kind name value line members
-            if {$kind eq "simple" && ($name in $header_numbers || $name in $header_units)} {
+            if {$kind eq "simple" && ($name in $number_keys || $name in $unit_keys)} {
                 kit::header_once $libfile $line $header $name
-                if {$name in $header_numbers} {
-                    if {![spec::is_number $value]} {
-                        error "$libfile:$line: $name \"$value\" is not a number"
-                    }
-                    set value [spec::number $value]
+                if {$name in $number_keys} {
+                    set value [numbers::decimal "$libfile:$line: $name" $value]
                 }
                 dict set header $name $value
             } elseif {$kind eq "complex" && $name eq "capacitive_load_unit"} {
                 kit::header_once $libfile $line $header $name
-                if {[llength $value] != 2 || ![spec::is_number [lindex $value 0]]} {
-                    error "$libfile:$line: capacitive_load_unit \"[join $value {, }]\" is not (number, unit)"
-                }
-                dict set header $name [list [spec::number [lindex $value 0]] [lindex $value 1]]
+                liberty::capacitive_load_unit $libfile:$line: $value
+                dict set header $name [list [numbers::decimal "$libfile:$line: $name" [lindex $value 0]] [lindex $value 1]]
             } elseif {$kind eq "group" && $name eq "normalized_driver_waveform"} {
                 kit::header_once $libfile $line $header $name
                 dict set header $name [kit::driver_waveform $libfile $value $members]
@@ -114,10 +99,8 @@ proc kit::driver_waveform {libfile arguments statements} {
 
 # required names, waveform in seconds
 proc kit::header_checked {libfile header} {
-    variable header_numbers
-    variable header_units
     set missing {}
-    foreach name [concat $header_units capacitive_load_unit $header_numbers] {
+    foreach name [liberty::header_keys scalars] {
         if {![dict exists $header $name]} {
             lappend missing $name
         }
@@ -162,11 +145,11 @@ proc kit::header_checked {libfile header} {
 
 proc kit::time_scale {libfile unit} {
     if {![regexp {^\s*([0-9.eE+-]+)\s*(fs|ps|ns|us|ms|s)$} $unit -> value prefix]
-            || ![spec::is_number $value]} {
+            || ![numbers::is_decimal $value]} {
         error "$libfile: time_unit \"$unit\" is not a number of s, ms, us, ns, ps or fs"
     }
     set scales {s 1.0 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15}
-    return [expr {[spec::number $value] * [dict get $scales $prefix]}]
+    return [expr {[numbers::decimal "$libfile: time_unit" $value] * [dict get $scales $prefix]}]
 }
 
 proc kit::header_once {libfile line header name} {
@@ -302,10 +285,10 @@ proc kit::area {lef cell} {
 
     lassign [lindex $sizes 0] number words
     lassign $words keyword width by height
-    if {$by ne "BY" || [llength $words] != 4 || ![spec::is_number $width] || ![spec::is_number $height]} {
+    if {$by ne "BY" || [llength $words] != 4 || ![numbers::is_decimal $width] || ![numbers::is_decimal $height]} {
         error "$lef:$number: SIZE of cell $cell is not \"SIZE width BY height\""
     }
-    set area [expr {[spec::number $width] * [spec::number $height]}]
+    set area [expr {[numbers::decimal "$lef:$number: SIZE width" $width] * [numbers::decimal "$lef:$number: SIZE height" $height]}]
     if {$area <= 0} {
         error "$lef:$number: cell $cell has area $area"
     }

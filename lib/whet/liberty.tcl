@@ -1,14 +1,14 @@
 namespace eval liberty {
     variable prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0 k 1e3 M 1e6}
-    variable header_keys {
-        time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit
-        capacitive_load_unit
+    # the library header's keys, in the order the kit and the writer give them
+    variable header_units {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit}
+    variable header_thresholds {
         input_threshold_pct_rise input_threshold_pct_fall
         output_threshold_pct_rise output_threshold_pct_fall
         slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
         slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-        slew_derate_from_library driver_waveform
     }
+    variable header_parts {units thresholds numbers scalars all}
     variable tables {cell_rise cell_fall rise_transition fall_transition}
     variable senses {positive_unate negative_unate non_unate}
 
@@ -20,8 +20,25 @@ namespace eval liberty {
 
 # written beside its place and renamed, as every output of a run is
 proc liberty::write {library path} {
-    flow::publish [dict create $path [text $library]] {}
-    return $path
+    return [files::write_whole $path [text $library]]
+}
+
+# the header's keys: its units, its thresholds, the numbers (the thresholds and the slew
+# derate), the scalars (units, load unit and numbers) or all, which adds the driver waveform
+proc liberty::header_keys {part} {
+    variable header_units
+    variable header_thresholds
+    variable header_parts
+    set numbers [list {*}$header_thresholds slew_derate_from_library]
+    set scalars [list {*}$header_units capacitive_load_unit {*}$numbers]
+    switch -- $part {
+        units {return $header_units}
+        thresholds {return $header_thresholds}
+        numbers {return $numbers}
+        scalars {return $scalars}
+        all {return [list {*}$scalars driver_waveform]}
+    }
+    error "header part '$part' is not one of [join $header_parts {, }]"
 }
 
 proc liberty::text {library} {
@@ -75,20 +92,14 @@ proc liberty::header_lines {library scales} {
     lappend lines "    delay_model : \"table_lookup\";"
 
     # units
-    foreach key {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {
+    foreach key [header_keys units] {
         lappend lines "    $key : [quote [dict get $header $key]];"
     }
     lassign [dict get $header capacitive_load_unit] value unit
     lappend lines "    capacitive_load_unit ([number $value], [string tolower $unit]);"
 
     # thresholds
-    foreach key {
-        input_threshold_pct_rise input_threshold_pct_fall
-        output_threshold_pct_rise output_threshold_pct_fall
-        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-        slew_derate_from_library
-    } {
+    foreach key [header_keys numbers] {
         lappend lines "    $key : [number [dict get $header $key]];"
     }
 
@@ -232,9 +243,6 @@ proc liberty::pin_lines {pin pin_data arcs scales templates} {
 
 # checks, and the SI sizes of the header units
 proc liberty::check {library} {
-    variable header_keys
-    variable prefixes
-
     require $library {name comment corner header cells} "library"
     set name [dict get $library name]
     identifier $name "library name"
@@ -247,45 +255,38 @@ proc liberty::check {library} {
     set corner [dict get $library corner]
     require $corner {name process temperature supply extrapolation} "$where corner"
     identifier [dict get $corner name] "$where corner name"
-    finite [dict get $corner temperature] "$where corner temperature"
-    positive [dict get $corner supply] "$where corner supply"
+    numbers::finite "$where corner temperature" [dict get $corner temperature] unpadded
+    numbers::positive "$where corner supply" [dict get $corner supply] unpadded
     if {[dict get $corner extrapolation] ni {0 1}} {
         error "$where corner extrapolation must be 0 or 1, got \"[dict get $corner extrapolation]\""
     }
 
     # header units
     set header [dict get $library header]
-    require $header $header_keys "$where header"
+    require $header [header_keys all] "$where header"
     set time [unit [dict get $header time_unit] s "$where header time_unit"]
     set voltage [unit [dict get $header voltage_unit] V "$where header voltage_unit"]
     unit [dict get $header current_unit] A "$where header current_unit"
     unit [dict get $header leakage_power_unit] W "$where header leakage_power_unit"
     unit [dict get $header pulling_resistance_unit] ohm "$where header pulling_resistance_unit"
-    set load [dict get $header capacitive_load_unit]
-    if {[llength $load] != 2
-        || ![regexp {^(p|f)f$} [string tolower [lindex $load 1]] -> prefix]} {
-        error "$where header capacitive_load_unit \"$load\" is not a value and pf or ff"
-    }
-    positive [lindex $load 0] "$where header capacitive_load_unit value"
-    set capacitance [expr {[real [lindex $load 0]] * [dict get $prefixes $prefix]}]
+    set capacitance [capacitive_load_unit "$where header" [dict get $header capacitive_load_unit]]
 
     # thresholds
-    foreach edge {rise fall} {
-        foreach kind {input_threshold output_threshold slew_lower_threshold slew_upper_threshold} {
-            set key ${kind}_pct_$edge
-            set value [dict get $header $key]
-            finite $value "$where header $key"
-            if {$value <= 0 || $value >= 100} {
-                error "$where header $key $value is not between 0 and 100"
-            }
+    foreach key [header_keys thresholds] {
+        set value [dict get $header $key]
+        numbers::finite "$where header $key" $value unpadded
+        if {$value <= 0 || $value >= 100} {
+            error "$where header $key $value is not between 0 and 100"
         }
+    }
+    foreach edge {rise fall} {
         set lower [dict get $header slew_lower_threshold_pct_$edge]
         set upper [dict get $header slew_upper_threshold_pct_$edge]
         if {$lower >= $upper} {
             error "$where header slew_lower_threshold_pct_$edge $lower is not below slew_upper_threshold_pct_$edge $upper"
         }
     }
-    positive [dict get $header slew_derate_from_library] "$where header slew_derate_from_library"
+    numbers::positive "$where header slew_derate_from_library" [dict get $header slew_derate_from_library] unpadded
 
     # driver waveform
     set waveform [dict get $header driver_waveform]
@@ -322,7 +323,7 @@ proc liberty::check_cell {cell data} {
     identifier $cell "cell name"
     set where "cell $cell"
     require $data {area pins arcs} $where
-    positive [dict get $data area] "$where area"
+    numbers::positive "$where area" [dict get $data area] unpadded
 
     # pins
     set pins [dict get $data pins]
@@ -340,18 +341,18 @@ proc liberty::check_cell {cell data} {
             input {
                 require $pin_data {capacitance rise_capacitance fall_capacitance max_transition} $label
                 foreach key {capacitance rise_capacitance fall_capacitance} {
-                    positive [dict get $pin_data $key] "$label $key"
+                    numbers::positive "$label $key" [dict get $pin_data $key] unpadded
                     plausible [dict get $pin_data $key] capacitance "$label $key"
                 }
-                positive [dict get $pin_data max_transition] "$label max_transition"
+                numbers::positive "$label max_transition" [dict get $pin_data max_transition] unpadded
                 plausible [dict get $pin_data max_transition] time "$label max_transition"
                 lappend inputs $pin
             }
             output {
                 require $pin_data {function max_transition max_capacitance} $label
-                positive [dict get $pin_data max_transition] "$label max_transition"
+                numbers::positive "$label max_transition" [dict get $pin_data max_transition] unpadded
                 plausible [dict get $pin_data max_transition] time "$label max_transition"
-                positive [dict get $pin_data max_capacitance] "$label max_capacitance"
+                numbers::positive "$label max_capacitance" [dict get $pin_data max_capacitance] unpadded
                 plausible [dict get $pin_data max_capacitance] capacitance "$label max_capacitance"
                 lappend outputs $pin
             }
@@ -432,34 +433,28 @@ proc liberty::identifier {text label} {
     }
 }
 
-# decimal only, because Tcl reads 010 as octal and takes nan and inf as numbers
-proc liberty::finite {text label} {
-    if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-        || [real $text] in {Inf -Inf}} {
-        error "$label \"$text\" is not a finite number"
-    }
-}
+# Values are checked as unpadded decimal text, because the writer hands them to expr, which
+# reads 010 as octal and takes nan and inf as numbers.
 
-proc liberty::positive {text label} {
-    finite $text $label
-    if {[real $text] <= 0} {
-        error "$label $text is not positive"
+# farads of one unit of capacitive_load_unit (VALUE, UNIT), the unit pf or ff in either case
+proc liberty::capacitive_load_unit {label arguments} {
+    lassign $arguments value unit
+    set unit [string tolower $unit]
+    if {[llength $arguments] != 2 || $unit ni {pf ff}} {
+        error "$label capacitive_load_unit ([join $arguments {, }]) is not a value and pf or ff"
     }
+    numbers::positive "$label capacitive_load_unit value" $value unpadded
+    return [expr {[numbers::real $value] * ($unit eq "pf" ? 1e-12 : 1e-15)}]
 }
 
 proc liberty::plausible {value quantity label} {
     variable largest_time
     variable largest_capacitance
     set largest [set largest_$quantity]
-    if {abs([real $value]) >= $largest} {
+    if {abs([numbers::real $value]) >= $largest} {
         set unit [dict get {time seconds capacitance farads} $quantity]
         error "$label $value is not in $unit (not below $largest)"
     }
-}
-
-proc liberty::real {text} {
-    scan $text %e value
-    return $value
 }
 
 proc liberty::index {values quantity label} {
@@ -468,14 +463,11 @@ proc liberty::index {values quantity label} {
     }
     set previous {}
     foreach value $values {
-        finite $value $label
-        if {[real $value] < 0} {
-            error "$label value $value is negative"
-        }
+        numbers::nonnegative $label $value unpadded
         if {$quantity ne {}} {
             plausible $value $quantity $label
         }
-        if {$previous ne {} && [real $value] <= [real $previous]} {
+        if {$previous ne {} && [numbers::real $value] <= [numbers::real $previous]} {
             error "$label is not increasing ($previous then $value)"
         }
         set previous $value
@@ -493,7 +485,7 @@ proc liberty::table {rows index_1 index_2 label} {
             error "$label row $number has [llength $row] values for [llength $index_2] values of index_2"
         }
         foreach value $row {
-            finite $value "$label row $number"
+            numbers::finite "$label row $number" $value unpadded
             plausible $value time "$label row $number"
         }
     }
@@ -503,10 +495,10 @@ proc liberty::table {rows index_1 index_2 label} {
 proc liberty::unit {text base label} {
     variable prefixes
     if {![regexp "^(\[0-9\]+(?:\\.\[0-9\]+)?)(\[fpnumkM\]?)$base\$" $text -> value prefix]
-        || [real $value] <= 0} {
+        || [numbers::real $value] <= 0} {
         error "$label \"$text\" is not a unit of $base that the writer understands"
     }
-    return [expr {[real $value] * [dict get $prefixes $prefix]}]
+    return [expr {[numbers::real $value] * [dict get $prefixes $prefix]}]
 }
 
 # ten significant digits keep 0.5 ps and 1% round trips at any table value
@@ -521,7 +513,7 @@ proc liberty::number {value} {
 proc liberty::scaled {values scale} {
     set result {}
     foreach value $values {
-        lappend result [number [expr {[real $value] / $scale}]]
+        lappend result [number [expr {[numbers::real $value] / $scale}]]
     }
     return $result
 }
@@ -574,11 +566,7 @@ proc liberty::pin_capacitances {path} {
         foreach statement $statements {
             lassign $statement kind name arguments line
             if {$kind eq "complex" && $name eq "capacitive_load_unit" && $scale eq {}} {
-                lassign $arguments value unit
-                if {[llength $arguments] != 2 || ![spec::is_number $value] || $value <= 0 || $unit ni {ff pf}} {
-                    error "$path:$line: capacitive_load_unit ([join $arguments {, }]) is not a value and ff or pf"
-                }
-                set scale [expr {[real $value] * ($unit eq "pf" ? 1e-12 : 1e-15)}]
+                set scale [capacitive_load_unit $path:$line: $arguments]
             }
         }
         if {$scale eq {}} {
@@ -595,10 +583,8 @@ proc liberty::pin_capacitances {path} {
                     }
                     foreach cell_name [lindex $cell 2] {
                         foreach pin_name [lindex $pin 2] {
-                            if {![string is double -strict $value]} {
-                                error "$path:$line: capacitance of $cell_name pin $pin_name is '$value', not a number"
-                            }
-                            dict set found $cell_name $pin_name [expr {$value * $scale}]
+                            numbers::finite "$path:$line: capacitance of $cell_name pin $pin_name" $value decimal
+                            dict set found $cell_name $pin_name [expr {[numbers::real $value] * $scale}]
                         }
                     }
                 }
@@ -626,10 +612,7 @@ proc liberty::numbers {path line name arguments} {
     foreach argument $arguments {
         foreach word [split $argument ,] {
             set word [string trim $word]
-            if {![spec::is_number $word]} {
-                error "$path:$line: $name holds \"$word\", not a number"
-            }
-            lappend numbers [spec::number $word]
+            lappend numbers [numbers::decimal "$path:$line: $name value" $word]
         }
     }
     return $numbers

@@ -36,12 +36,8 @@ proc measure::parse {text expected deck} {
         if {$value eq "failed"} {
             error "$deck: measure $name failed"
         }
-        # decimal only, because Tcl would read 010 as octal, and finite after reading
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-                || [scan $value %g reading] != 1 || abs($reading) > 1.7976931348623157e308} {
-            error "$deck: measure $name is '$value', not a finite number (line $number)"
-        }
-        dict set values $name $reading
+        numbers::finite "$deck: line $number: measure $name" $value decimal
+        dict set values $name [numbers::real $value]
     }
 
     # missing measures

@@ -4,27 +4,9 @@ proc pending::read {path} {
     return [lmap row [pending::numbered $path] {lrange $row 1 2}]
 }
 
-# each row as its line number, key and reason
+# each row as its line number, key and reason, where a # is part of the reason
 proc pending::numbered {path} {
-    if {![file readable $path]} {
-        error "pending list $path is missing"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-    set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string match #* [string trim $line]]} {
-            continue
-        }
-        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
-            error "$path:$number: a row needs a key and a reason, got '$line'"
-        }
-        lappend rows [list $number $key $reason]
-    }
-    return $rows
+    return [files::key_lines $path "pending list" -comments whole -repeats allowed]
 }
 
 proc pending::cell_key {cell corner view} {

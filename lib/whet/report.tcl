@@ -37,10 +37,8 @@ proc report::slurp {path what} {
 }
 
 proc report::number {text where what} {
-    if {![spec::is_number $text] || abs([set value [expr {double([spec::number $text])}]]) > 1e300} {
-        error "$where: $what '$text' is not a number"
-    }
-    return $value
+    numbers::finite "$where: $what" $text decimal
+    return [expr {double([numbers::decimal "$where: $what" $text])}]
 }
 
 proc report::class {cells cell where} {

@@ -17,13 +17,6 @@ namespace eval ring {
     variable steps_per_delay 10
 }
 
-proc ring::positive {value label} {
-    if {![string is double -strict $value] || !($value > 0) || $value > 1e300} {
-        error "$label is '$value', not a finite positive number"
-    }
-    return $value
-}
-
 proc ring::odd {stages} {
     if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
         error "a ring needs an odd number of stages, three or more, got '$stages'"
@@ -45,7 +38,7 @@ proc ring::arc_checked {arc} {
     # finite positive indices
     foreach index {index_1 index_2} {
         foreach value [dict get $arc $index] {
-            ring::positive $value "a value of $index"
+            numbers::positive "a value of $index" $value
         }
     }
 
@@ -60,9 +53,7 @@ proc ring::arc_checked {arc} {
                 error "a row of $kind has [llength $row] values, index_2 has [llength $loads] loads"
             }
             foreach value $row {
-                if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-                    error "$kind holds '$value', not a finite number"
-                }
+                numbers::finite "a value of $kind" $value
             }
         }
     }
@@ -81,7 +72,7 @@ proc ring::step {history} {
 
 proc ring::fixed_point {arc load} {
     ring::arc_checked $arc
-    ring::positive $load "the ring's load"
+    numbers::positive "the ring's load" $load
 
     # transition fixed point
     set slew [lindex [dict get $arc index_1] 0]
@@ -110,25 +101,23 @@ proc ring::fixed_point {arc load} {
 }
 
 proc ring::predict {tp stages} {
-    ring::positive $tp "t_p"
+    numbers::positive "t_p" $tp
     ring::odd $stages
     return [expr {1.0 / (2 * $stages * $tp)}]
 }
 
 # effort model at unit h
 proc ring::effort_figure {tau p_inv stages} {
-    ring::positive $tau "tau"
-    if {![string is double -strict $p_inv] || !($p_inv >= 0) || $p_inv > 1e300} {
-        error "p_inv is '$p_inv', not a finite number of zero or more"
-    }
+    numbers::positive "tau" $tau
+    numbers::nonnegative p_inv $p_inv
     ring::odd $stages
     return [expr {1.0 / (2 * $stages * $tau * (1 + $p_inv))}]
 }
 
 proc ring::compare {predicted simulated pct} {
-    ring::positive $predicted "the predicted frequency"
-    ring::positive $simulated "the simulated frequency"
-    ring::positive $pct "the ring bound"
+    numbers::positive "the predicted frequency" $predicted
+    numbers::positive "the simulated frequency" $simulated
+    numbers::positive "the ring bound" $pct
     set error [expr {100.0 * ($predicted - $simulated) / $simulated}]
     return [dict create predicted $predicted simulated $simulated error_pct $error pct $pct \
         pass [expr {abs($error) <= $pct}]]
@@ -164,7 +153,7 @@ proc ring::checked {session} {
         if {![dict exists $session estimates $tag]} {
             error "the ring session has no t_p estimate at $tag"
         }
-        ring::positive [dict get $session estimates $tag] "the t_p estimate at $tag"
+        numbers::positive "the t_p estimate at $tag" [dict get $session estimates $tag]
     }
     foreach pin [list [dict get $session input] [dict get $session output]] {
         if {$pin ni [dict get $session pins]} {
@@ -385,7 +374,7 @@ proc ring::figures {session values} {
                     error "the ring session has no $name"
                 }
             }
-            set period [ring::positive [dict get $values [measure::name period $tag $count]] "the period of ring $count at $tag"]
+            set period [numbers::positive "the period of ring $count at $tag" [dict get $values [measure::name period $tag $count]]]
             dict set figures $tag $count [dict create period $period frequency [expr {1.0 / $period}] \
                 swing [dict get $values [measure::name swing $tag $count]]]
         }

@@ -4,10 +4,6 @@ namespace eval transfer {
     variable figures {vil vih vm nm_l nm_h}
 }
 
-proc transfer::finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) <= 1.7976931348623157e308}
-}
-
 proc transfer::crossings {points target} {
     set found {}
     set last ""
@@ -36,9 +32,7 @@ proc transfer::analyse {vin vout sense supply} {
         positive_unate {set target $unity}
         default {error "transfer curve has sense '$sense', expected positive_unate or negative_unate"}
     }
-    if {![transfer::finite $supply] || $supply <= 0} {
-        error "transfer curve has supply '$supply', not a positive number"
-    }
+    numbers::positive "transfer curve supply" $supply
     if {[llength $vin] != [llength $vout]} {
         error "transfer curve has [llength $vin] inputs and [llength $vout] outputs"
     }
@@ -50,9 +44,8 @@ proc transfer::analyse {vin vout sense supply} {
     set points {}
     set k 0
     foreach x $vin y $vout {
-        if {![transfer::finite $x] || ![transfer::finite $y]} {
-            error "transfer curve point $k is input '$x' and output '$y', not two finite numbers"
-        }
+        numbers::finite "transfer curve point $k input" $x
+        numbers::finite "transfer curve point $k output" $y
         lappend points [list [expr {double($x)}] [expr {double($y)}]]
         incr k
     }
@@ -175,9 +168,10 @@ proc transfer::worst {states} {
     foreach stateindex [lsort -integer [dict keys $states]] {
         set figures [dict get $states $stateindex]
         foreach figure {nm_l nm_h} {
-            if {![dict exists $figures $figure] || ![transfer::finite [dict get $figures $figure]]} {
-                error "side state $stateindex has no finite $figure"
+            if {![dict exists $figures $figure]} {
+                error "side state $stateindex has no $figure"
             }
+            numbers::finite "side state $stateindex $figure" [dict get $figures $figure]
         }
         set margin [expr {min([dict get $figures nm_l], [dict get $figures nm_h])}]
         if {$worst eq "" || $margin < [lindex $worst 1]} {
@@ -189,15 +183,14 @@ proc transfer::worst {states} {
 
 proc transfer::compare {first second bound_mv} {
     variable figures
-    if {![transfer::finite $bound_mv] || $bound_mv <= 0} {
-        error "noise margin bound '$bound_mv' is not a positive number of mV"
-    }
+    numbers::positive "noise margin bound in mV" $bound_mv
     set result [dict create]
     foreach figure $figures {
         foreach {label set} [list first $first second $second] {
-            if {![dict exists $set $figure] || ![transfer::finite [dict get $set $figure]]} {
-                error "the $label measurement has no finite $figure"
+            if {![dict exists $set $figure]} {
+                error "the $label measurement has no $figure"
             }
+            numbers::finite "the $label measurement's $figure" [dict get $set $figure]
         }
         set one [dict get $first $figure]
         set two [dict get $second $figure]

@@ -10,7 +10,7 @@ proc whet::root {} {
     return $root
 }
 
-foreach stage {spec corner kit cell deck control cache run measure table transfer liberty effort ring effort_file check flow pending report} {
+foreach stage {numbers files spec corner kit cell deck control cache run measure table transfer liberty effort ring effort_file check flow pending report} {
     set path [file join [file dirname [info script]] $stage.tcl]
     if {![file isfile $path]} {
         error "whet stage file $path is missing"

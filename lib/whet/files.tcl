@@ -1,0 +1,77 @@
+namespace eval files {
+    variable key_options {-comments {trailing whole} -repeats {refused allowed}}
+}
+
+# Each line of a key file as its number, key and value. The first word of a line is its key and
+# the rest its value. Blank lines and lines that begin with # are skipped, and with -comments
+# trailing the rest of any line from a #, which whole keeps for values of free text. A key given
+# twice is refused unless -repeats is allowed.
+proc files::key_lines {path what args} {
+    variable key_options
+    set options [dict create -comments trailing -repeats refused]
+    foreach {option value} $args {
+        if {![dict exists $key_options $option] || $value ni [dict get $key_options $option]} {
+            error "key file option '$option $value' is none of [join [lmap {name values} $key_options {string cat "$name [join $values |]"}] {, }]"
+        }
+        dict set options $option $value
+    }
+    if {[catch {open $path r} channel]} {
+        error "cannot read $what $path: $channel"
+    }
+    set text [::read $channel]
+    close $channel
+
+    set rows {}
+    set first [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[dict get $options -comments] eq "trailing"} {
+            set line [regsub {#.*$} $line ""]
+        }
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key value]} {
+            error "$path:$number: key $line has no value"
+        }
+        if {[dict exists $first $key] && [dict get $options -repeats] eq "refused"} {
+            error "$path:$number: key $key repeated, first on line [dict get $first $key]"
+        }
+        if {![dict exists $first $key]} {
+            dict set first $key $number
+        }
+        lappend rows [list $number $key $value]
+    }
+    return $rows
+}
+
+# TEXT written whole beside PATH as .NAME.PID.part, for a rename into place; a part that
+# can't be written whole is removed
+proc files::write_part {path text} {
+    # a rename onto a folder would move the file into it
+    if {[file isdirectory $path]} {
+        error "$path is a folder"
+    }
+    set part [file join [file dirname $path] .[file tail $path].[pid].part]
+    try {
+        set channel [open $part w]
+        try {
+            fconfigure $channel -encoding utf-8 -translation lf
+            puts -nonewline $channel $text
+        } finally {
+            close $channel
+        }
+    } on error {message options} {
+        file delete -force -- $part
+        return -options $options $message
+    }
+    return $part
+}
+
+# a reader of PATH finds the earlier file or the new one whole, never a part
+proc files::write_whole {path text} {
+    file rename -force -- [files::write_part $path $text] $path
+    return $path
+}
