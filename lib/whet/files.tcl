@@ -2,10 +2,8 @@ namespace eval files {
     variable key_options {-comments {trailing whole} -repeats {refused allowed}}
 }
 
-# Each line of a key file as its number, key and value. The first word of a line is its key and
-# the rest its value. Blank lines and lines that begin with # are skipped, and with -comments
-# trailing the rest of any line from a #, which whole keeps for values of free text. A key given
-# twice is refused unless -repeats is allowed.
+# rows of a key file as line number, first word and the rest of the line. Blank lines and lines
+# that begin with # are skipped, and with -comments trailing so is the rest of a line from a #.
 proc files::key_lines {path what args} {
     variable key_options
     set options [dict create -comments trailing -repeats refused]
@@ -47,8 +45,7 @@ proc files::key_lines {path what args} {
     return $rows
 }
 
-# TEXT written whole beside PATH as .NAME.PID.part, for a rename into place; a part that
-# can't be written whole is removed
+# TEXT beside PATH as .NAME.PID.part, for a rename into place, or no part at all
 proc files::write_part {path text} {
     # a rename onto a folder would move the file into it
     if {[file isdirectory $path]} {
@@ -70,7 +67,7 @@ proc files::write_part {path text} {
     return $part
 }
 
-# a reader of PATH finds the earlier file or the new one whole, never a part
+# a reader of PATH finds the earlier file or the new one, never a part
 proc files::write_whole {path text} {
     file rename -force -- [files::write_part $path $text] $path
     return $path

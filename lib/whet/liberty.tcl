@@ -433,7 +433,7 @@ proc liberty::identifier {text label} {
     }
 }
 
-# Values are checked as unpadded decimal text, because the writer hands them to expr, which
+# values are checked as unpadded decimal text, because the writer hands them to expr, which
 # reads 010 as octal and takes nan and inf as numbers.
 
 # farads of one unit of capacitive_load_unit (VALUE, UNIT), the unit pf or ff in either case

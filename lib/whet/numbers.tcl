@@ -32,8 +32,8 @@ proc numbers::real {text} {
     return $value
 }
 
-# A double is Tcl's own number, as a computed value is; decimal and unpadded texts are read
-# from files and judged by the value they read as, so 1e999 is not finite.
+# a double is Tcl's own number, as a computed value is. Decimal and unpadded texts come from
+# files and are judged by the value they read as, so 1e999 is not finite.
 proc numbers::is_finite {value {form double}} {
     variable largest
     switch -- $form {
