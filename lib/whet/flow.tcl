@@ -171,19 +171,7 @@ proc flow::publish {files stale} {
     set parts {}
     try {
         dict for {path text} $files {
-            # a rename onto a folder would move the file into it
-            if {[file isdirectory $path]} {
-                error "$path is a folder"
-            }
-            set part [file join [file dirname $path] .[file tail $path].part]
-            lappend parts $part
-            set channel [open $part w]
-            try {
-                fconfigure $channel -encoding utf-8 -translation lf
-                puts -nonewline $channel $text
-            } finally {
-                close $channel
-            }
+            lappend parts [files::write_part $path $text]
         }
     } on error {message} {
         foreach part $parts {
@@ -268,11 +256,16 @@ proc flow::path {run args} {
     return [file join [dict get $run build] {*}$args]
 }
 
-proc flow::library_folder {run} {
+# anchor runs write under build/anchor, apart from the released outputs
+proc flow::output_folder {run kind} {
     if {[dict get $run mode] eq "anchor"} {
-        return [flow::path $run anchor lib [dict get $run view]]
+        return [flow::path $run anchor $kind [dict get $run view]]
     }
-    return [flow::path $run lib [dict get $run view]]
+    return [flow::path $run $kind [dict get $run view]]
+}
+
+proc flow::library_folder {run} {
+    return [flow::output_folder $run lib]
 }
 
 proc flow::library_path {run corner} {

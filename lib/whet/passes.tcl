@@ -48,7 +48,7 @@ proc passes::ask {state step session pass {more {}}} {
     set session [dict merge $session [dict create pass $pass] $more]
     dict set state asked $session
     dict set state step $step
-    return [list $state [dict create block [control::block $session] expected [control::expected $session]]]
+    return [list $state [control::block $session]]
 }
 
 # a request of its own block, not a pass of points
@@ -305,13 +305,13 @@ proc passes::fit {state values} {
         dict set state effort_session cpar 1
     }
     set session [dict get $state effort_session]
-    return [passes::then $state ac [dict create block [control::ac_block $session] expected [control::ac_expected $session]]]
+    return [passes::then $state ac [control::ac_block $session]]
 }
 
 proc passes::small_signal {state values} {
     dict set state small_signal $values
     set session [passes::get $state session]
-    return [passes::then $state dc [dict create block [control::dc_block $session] expected [control::dc_expected $session]]]
+    return [passes::then $state dc [control::dc_block $session]]
 }
 
 proc passes::dc {state values} {
@@ -328,8 +328,7 @@ proc passes::dc {state values} {
     }
     dict set state transfer $first
     set windows [transfer::windows $first]
-    return [passes::then $state dc_check [dict create block [control::dc_check_block $session $windows] \
-        expected [control::dc_check_expected $session $windows]]]
+    return [passes::then $state dc_check [control::dc_check_block $session $windows]]
 }
 
 proc passes::dc_check {state values} {

@@ -17,13 +17,6 @@ namespace eval ring {
     variable steps_per_delay 10
 }
 
-proc ring::positive {value label} {
-    if {![string is double -strict $value] || !($value > 0) || $value > 1e300} {
-        error "$label is '$value', not a finite positive number"
-    }
-    return $value
-}
-
 proc ring::odd {stages} {
     if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
         error "a ring needs an odd number of stages, three or more, got '$stages'"
@@ -45,7 +38,7 @@ proc ring::arc_checked {arc} {
     # finite positive indices
     foreach index {index_1 index_2} {
         foreach value [dict get $arc $index] {
-            ring::positive $value "a value of $index"
+            numbers::positive "a value of $index" $value
         }
     }
 
@@ -60,9 +53,7 @@ proc ring::arc_checked {arc} {
                 error "a row of $kind has [llength $row] values, index_2 has [llength $loads] loads"
             }
             foreach value $row {
-                if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
-                    error "$kind holds '$value', not a finite number"
-                }
+                numbers::finite "a value of $kind" $value
             }
         }
     }
@@ -81,7 +72,7 @@ proc ring::step {history} {
 
 proc ring::fixed_point {arc load} {
     ring::arc_checked $arc
-    ring::positive $load "the ring's load"
+    numbers::positive "the ring's load" $load
 
     # transition fixed point
     set slew [lindex [dict get $arc index_1] 0]
@@ -110,25 +101,23 @@ proc ring::fixed_point {arc load} {
 }
 
 proc ring::predict {tp stages} {
-    ring::positive $tp "t_p"
+    numbers::positive "t_p" $tp
     ring::odd $stages
     return [expr {1.0 / (2 * $stages * $tp)}]
 }
 
 # effort model at unit h
 proc ring::effort_figure {tau p_inv stages} {
-    ring::positive $tau "tau"
-    if {![string is double -strict $p_inv] || !($p_inv >= 0) || $p_inv > 1e300} {
-        error "p_inv is '$p_inv', not a finite number of zero or more"
-    }
+    numbers::positive "tau" $tau
+    numbers::nonnegative p_inv $p_inv
     ring::odd $stages
     return [expr {1.0 / (2 * $stages * $tau * (1 + $p_inv))}]
 }
 
 proc ring::compare {predicted simulated pct} {
-    ring::positive $predicted "the predicted frequency"
-    ring::positive $simulated "the simulated frequency"
-    ring::positive $pct "the ring bound"
+    numbers::positive "the predicted frequency" $predicted
+    numbers::positive "the simulated frequency" $simulated
+    numbers::positive "the ring bound" $pct
     set error [expr {100.0 * ($predicted - $simulated) / $simulated}]
     return [dict create predicted $predicted simulated $simulated error_pct $error pct $pct \
         pass [expr {abs($error) <= $pct}]]
@@ -164,7 +153,7 @@ proc ring::checked {session} {
         if {![dict exists $session estimates $tag]} {
             error "the ring session has no t_p estimate at $tag"
         }
-        ring::positive [dict get $session estimates $tag] "the t_p estimate at $tag"
+        numbers::positive "the t_p estimate at $tag" [dict get $session estimates $tag]
     }
     foreach pin [list [dict get $session input] [dict get $session output]] {
         if {$pin ni [dict get $session pins]} {
@@ -227,6 +216,7 @@ proc ring::block {session} {
     set stages [dict get $session stages]
     set longest [tcl::mathfunc::max {*}$stages]
     set periods [expr {$last_rise - $first_rise}]
+    set printed {}
 
     # saved nodes and vectors
     set lines [list "set num_threads=1"]
@@ -286,23 +276,12 @@ proc ring::block {session} {
             set period [measure::name period $tag $count]
             lappend lines "let swing_$count = high_$count - low_$count"
             lappend lines "if high_$count >= $top & low_$count <= $bottom" \
-                "  echo \"$swing = \$&swing_$count\"" "else" "  echo \"$swing = failed\"" "end"
+                "  [control::echo printed $swing \$&swing_$count]" "else" "  [control::echo printed $swing failed]" "end"
             lappend lines "if rises_$count < [expr {$last_rise - 0.5}] | period_$count <= 0" \
-                "  echo \"$period = failed\"" "else" "  echo \"$period = \$&period_$count\"" "end"
+                "  [control::echo printed $period failed]" "else" "  [control::echo printed $period \$&period_$count]" "end"
         }
     }
-    return [join $lines \n]\n
-}
-
-proc ring::expected {session} {
-    set names {}
-    foreach supply [dict get $session supplies] {
-        set tag [control::supply_tag $supply]
-        foreach count [dict get $session stages] {
-            lappend names [measure::name swing $tag $count] [measure::name period $tag $count]
-        }
-    }
-    return $names
+    return [control::request $lines $printed]
 }
 
 proc ring::job {name folder session files spiceinit} {
@@ -314,7 +293,7 @@ proc ring::next {session entry last} {
     if {$last ne ""} {
         return [list [dict create values [dict get $last values]] ""]
     }
-    return [list $entry [dict create block [ring::block $session] expected [ring::expected $session]]]
+    return [list $entry [ring::block $session]]
 }
 
 # sessions in folders under RUNS, their cache in CACHE
@@ -386,7 +365,7 @@ proc ring::figures {session values} {
                     error "the ring session has no $name"
                 }
             }
-            set period [ring::positive [dict get $values [measure::name period $tag $count]] "the period of ring $count at $tag"]
+            set period [numbers::positive "the period of ring $count at $tag" [dict get $values [measure::name period $tag $count]]]
             dict set figures $tag $count [dict create period $period frequency [expr {1.0 / $period}] \
                 swing [dict get $values [measure::name swing $tag $count]]]
         }
