@@ -167,7 +167,7 @@ A cell's session takes its passes in the order below, each pass being one block.
      - Its input capacitance.
    * - FO4 runs
      - the FO4 inverter at four times that capacitance, at each supply whose slew has not settled
-     - The next run's input slew, the mean output slew of this one, until a run moves it by less than 1%. After five runs that do not settle the effort passes fail. Once every supply has settled, the cell's input capacitances are taken from its tables.
+     - The next run's input slew, the mean output slew of this one, until a run moves it by less than 1%. After five runs that do not settle the effort passes fail. Once every supply has settled, the fit loads are set from the cell's input capacitances, which the session takes once from its finished tables for its library as well.
    * - fit
      - every side state of every timing group at every h of the fit, the unseen h and, for the inverter family, h = 16
      - Nothing. The small-signal pass follows.
@@ -334,7 +334,7 @@ Logical effort
 
 Once the libraries of a run are written, every corner whose library holds the whole inverter family (inv_1, inv_2, inv_4, inv_6 and inv_8) gets a logical-effort file, build/effort/VIEW/CORNER.json (build/anchor/effort/VIEW/CORNER.json for ``whet anchor``). A corner without the family gets none, an old file is removed, and the run says so. The effort runs are passes of each cell's own session, after its tables, so the models are loaded once per cell and spec for every analysis (tests/effort_accuracy.test effort-accuracy-one-load). They run only when the run holds the whole family, because no effort file is written otherwise.
 
-The model is d_abs = tau (g h + p), where h is the load over the Liberty capacitance of the driving pin and d_abs is the delay between 50% crossings. Every run has its input ramp at the FO4 slew of inv_1 at that corner. Each session finds that slew itself with the FO4 inverter of its circuit, so no session waits for another cell's result. It sizes the inverter as the sizing pass sizes a cell, takes its input capacitance at the centre of its grid as inv_1's own Liberty capacitance is taken, and runs it at four times that capacitance, starting from the sizing line's output slew and feeding each run's output slew (the mean of rise and fall) back as the next input, until a run moves it by less than 1%. Five runs that do not settle fail the session's effort passes. Four transients size it, two run at the centre of its grid and two more run for each iteration (reports/effort-figures.md gives the count of a CI run). The circuit and the iteration are the same in every session, so the slews agree to the digits that ngspice prints (effort-accuracy-fo4-sessions); the effort file records how many sessions found the slew and their spread, and a spread past 0.1% fails the stage. The cell's own input capacitances for h come from its tables in the same session, as its Liberty file gives them.
+The model is d_abs = tau (g h + p), where h is the load over the Liberty capacitance of the driving pin and d_abs is the delay between 50% crossings. Every run has its input ramp at the FO4 slew of inv_1 at that corner. Each session finds that slew itself with the FO4 inverter of its circuit, so no session waits for another cell's result. It sizes the inverter as the sizing pass sizes a cell, takes its input capacitance at the centre of its grid as inv_1's own Liberty capacitance is taken, and runs it at four times that capacitance, starting from the sizing line's output slew and feeding each run's output slew (the mean of rise and fall) back as the next input, until a run moves it by less than 1%. Five runs that do not settle fail the session's effort passes. Four transients size it, two run at the centre of its grid and two more run for each iteration (reports/effort-figures.md gives the count of a CI run). The circuit and the iteration are the same in every session, so the slews agree to the digits that ngspice prints (effort-accuracy-fo4-sessions); the effort file records how many sessions found the slew and their spread, and a spread past 0.1% fails the stage. The cell's own input capacitances for h are taken once in the same session from its finished tables, and its Liberty file gives the same values.
 
 Every side state of every timing group runs at h = 1, 2, 3, 4, 6 and 8 for the fit, at the unseen h = 2.5, 5 and 7, and, for the inverter family, at h = 16, so g and p are given for every input, output, sense, side state and output edge. The record of the state that is slowest in its group at the FO4 point (h = 4) for that output edge, the lowest index winning a tie, is marked slowest_at_fo4; it is the state that the table holds there. A least-squares line through the six fit points gives the slope and intercept of each input and output edge, and each point's residual (measured less fitted) is kept in ps and %, with the largest. A fit of fewer than three points, or of points that are not positive finite delays, fails.
 

@@ -11,7 +11,7 @@ set seconds {
     flow.test 25 run.test 18 ac.test 16 lowest_supply.test 7.3 deck.test 4.5
     kit.test 1.5 report.test 1.2 liberty.test 1.0 effort.test 1.0 runner.test 0.7
     cache.test 0.7 cell.test 0.6 refine.test 0.3 pending.test 0.3 corner.test 0.3
-    table.test 0.2 spec.test 0.2 measure.test 0.2 structure.test 0.2 files.test 0.2 numbers.test 0.1
+    table.test 0.2 passes.test 0.2 spec.test 0.2 measure.test 0.2 structure.test 0.2 files.test 0.2 numbers.test 0.1
     faults.test 0.1 doc.test 0.1
 }
 

@@ -76,27 +76,10 @@ proc effort::fit {points} {
         residuals $residuals largest $largest]
 }
 
-proc effort::settle {what history tolerance runs} {
-    if {[llength $history] == 0} {
-        error "$what has no run yet"
-    }
-    lassign [lindex $history end] input output
-    numbers::positive "run [llength $history] of $what input slew" $input
-    numbers::positive "run [llength $history] of $what output slew" $output
-    if {abs($output - $input) / $input < $tolerance} {
-        return [list done $output]
-    }
-    if {[llength $history] >= $runs} {
-        set steps [join [lmap run $history {format "%.4g to %.4g ps" [expr {[lindex $run 0] * 1e12}] [expr {[lindex $run 1] * 1e12}]}] ", "]
-        error "$what did not settle within [format %g [expr {$tolerance * 100}]]% in $runs runs ($steps)"
-    }
-    return [list next $output]
-}
-
 proc effort::fo4_step {history} {
     variable fo4_tolerance
     variable fo4_runs
-    return [effort::settle "the FO4 slew" $history $fo4_tolerance $fo4_runs]
+    return [ring::settle "the FO4 slew" $history $fo4_tolerance $fo4_runs]
 }
 
 # whole inverter family only

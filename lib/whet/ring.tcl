@@ -64,10 +64,28 @@ proc ring::lookup {arc kind slew load} {
     table::interpolate [dict get $arc index_1] [dict get $arc index_2] [dict get $arc $kind] $slew $load
 }
 
+# the verdict on a fixed-point iteration of slews: done, or the next input
+proc ring::settle {what history tolerance runs} {
+    if {[llength $history] == 0} {
+        error "$what has no run yet"
+    }
+    lassign [lindex $history end] input output
+    numbers::positive "run [llength $history] of $what input slew" $input
+    numbers::positive "run [llength $history] of $what output slew" $output
+    if {abs($output - $input) / $input < $tolerance} {
+        return [list done $output]
+    }
+    if {[llength $history] >= $runs} {
+        set steps [join [lmap run $history {format "%.4g to %.4g ps" [expr {[lindex $run 0] * 1e12}] [expr {[lindex $run 1] * 1e12}]}] ", "]
+        error "$what did not settle within [format %g [expr {$tolerance * 100}]]% in $runs runs ($steps)"
+    }
+    return [list next $output]
+}
+
 proc ring::step {history} {
     variable tolerance
     variable runs
-    return [effort::settle "the transition fixed point" $history $tolerance $runs]
+    return [ring::settle "the transition fixed point" $history $tolerance $runs]
 }
 
 proc ring::fixed_point {arc load} {
