@@ -66,14 +66,14 @@ foreach line [split [string range $log $from $to] \n] {
     if {![string is double -strict $value]} {
         error "$name is '$value'"
     }
-    set arcname [measure::arc $fields]
-    dict set values [dict get $fields tag] $arcname $kind [dict get $fields point] [dict get $fields state] $value
+    set group_key [measure::group_key $fields]
+    dict set values [dict get $fields tag] $group_key $kind [dict get $fields point] [dict get $fields state] $value
 }
 
 puts "| arc | table | states | largest spread (ps) | at | largest spread (%) | at |"
 puts "|---|---|---|---|---|---|---|"
 dict for {tag arcs} $values {
-    dict for {arcname kinds} $arcs {
+    dict for {group_key kinds} $arcs {
         foreach kind {cell_rise cell_fall rise_transition fall_transition} {
             set widest {0 0 -}
             set relative {0 0 -}
@@ -82,8 +82,8 @@ dict for {tag arcs} $values {
                 set fast [tcl::mathfunc::min {*}$list]
                 set slow [tcl::mathfunc::max {*}$list]
                 set state [lindex [dict keys $states] 0]
-                set slew [lindex [dict get $points $tag $arcname $state slews] $point]
-                set load [lindex [dict get $points $tag $arcname $state loads] $point]
+                set slew [lindex [dict get $points $tag $group_key $state slews] $point]
+                set load [lindex [dict get $points $tag $group_key $state loads] $point]
                 set where [format "%.4g ps, %.4g fF: %.2f to %.2f ps" [expr {$slew * 1e12}] [expr {$load * 1e15}] \
                     [expr {$fast * 1e12}] [expr {$slow * 1e12}]]
                 set spread [expr {($slow - $fast) * 1e12}]
@@ -96,7 +96,7 @@ dict for {tag arcs} $values {
                     set relative [list $spread $share $where]
                 }
             }
-            puts [format "| %s | %s | %d | %.3f | %s | %.1f%% | %s |" $arcname $kind [dict size $states] \
+            puts [format "| %s | %s | %d | %.3f | %s | %.1f%% | %s |" $group_key $kind [dict size $states] \
                 [lindex $widest 0] [lindex $widest 2] [lindex $relative 1] [lindex $relative 2]]
         }
     }

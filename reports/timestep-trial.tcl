@@ -48,7 +48,7 @@ proc trial_next {name last} {
     set pass [dict get $last pass]
     if {$pass == 1} {
         set axes [table::size $session [dict get $last values]]
-        set arcname [table::arcname [lindex [dict get $session arcs] 0]]
+        set group_key [measure::group_key [lindex [dict get $session arcs] 0]]
         set output [dict get [lindex [dict get $session arcs] 0] output]
         set slews [dict get $axes 1v80 $output slews]
         set loads [dict get $axes 1v80 $output loads]
@@ -63,7 +63,7 @@ proc trial_next {name last} {
                 lappend points [list [table::centre $low $high] [table::centre $near $far]]
             }
         }
-        set grid [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list $arcname [list 0 $points]]]]]
+        set grid [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list $group_key [list 0 $points]]]]]
         dict set trial $name points $points
         set request [control::block $grid]
         dict set trial $name block [dict get $request block]

@@ -216,7 +216,7 @@ test accuracy-truth-right {nor2_4 passes its truth table} -body {
 # one point of one arc and side state of a kit cell at tt_025C_1v80, run live as a pass of points,
 # with its measures by kind and the transients it took; the axes give only the sizing line, which
 # sets the first window and the time step
-proc one_point {cellname arcname side slew load {slope 2e4} {intercept 2e-11}} {
+proc one_point {cellname group_key side slew load {slope 2e4} {intercept 2e-11}} {
     global root
     set paths [kit::paths sky130_fd_sc_hd]
     set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
@@ -226,16 +226,16 @@ proc one_point {cellname arcname side slew load {slope 2e4} {intercept 2e-11}} {
         {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [table::grid]]
     set states {}
     foreach arc [dict get $session arcs] {
-        if {[table::arcname $arc] eq $arcname} {
+        if {[measure::group_key $arc] eq $group_key} {
             set states [lmap state [dict get $arc states] {dict get $state side}]
         }
     }
     set state [lsearch -exact $states $side]
     if {$state < 0} {
-        error "$arcname of $cellname has no side state $side"
+        error "$group_key of $cellname has no side state $side"
     }
     set axes [dict create 1v80 [dict create Y [dict create slews [list $slew] loads [list $load] slope $slope intercept $intercept]]]
-    set pass [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list $arcname [list $state [list [list $slew $load]]]]]]]
+    set pass [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list $group_key [list $state [list [list $slew $load]]]]]]]
     set folder [file join $::scratch history $cellname-[incr ::points]]
     set job [dict create name $cellname folder [file join $folder whet] \
         circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \

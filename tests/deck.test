@@ -261,7 +261,7 @@ test deck-block-printed {the names each pass returns are those its block prints,
     lmap {name supplies} {inv_1 {1.6 1.8} nand3_1 1.8 xnor2_1 1.8 fa_2 1.8} {
         set session [session $name $supplies]
         set single [pass $session points]
-        dict set single runs 1v80 [measure::arc [lindex [dict get $session arcs] 0]] 0 {{2e-11 3e-15}}
+        dict set single runs 1v80 [measure::group_key [lindex [dict get $session arcs] 0]] 0 {{2e-11 3e-15}}
         lmap pass [list {*}[passes $session] $single] {
             set request [control::block $pass]
             list [llength [dict get $request expected]] [expr {[printed [dict get $request block]] eq [dict get $request expected]}]

@@ -294,11 +294,11 @@ test effort-worst-order {the point using most of its bound is the worst in eithe
     set a [dict create name a shift 1e-12 bound 2e-12]
     set b [dict create name b shift -3e-12 bound 4e-12]
     set c [dict create name c shift 2e-12 bound 5e-12]
-    list [dict get [effort::worst [list $a $b $c]] name] [dict get [effort::worst [list $c $b $a]] name]
+    list [dict get [effort_file::worst_unseen [list $a $b $c]] name] [dict get [effort_file::worst_unseen [list $c $b $a]] name]
 } -result {b b}
 
 test effort-worst-empty {no point to judge fails} -body {
-    effort::worst {}
+    effort_file::worst_unseen {}
 } -returnCodes error -result {no unseen point to judge}
 
 # R_eff

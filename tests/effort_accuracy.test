@@ -28,7 +28,7 @@ proc stage {corner cellnames mode folder} {
     global root bounds
     set name [dict get $corner name]
     set tag [control::supply_tag [dict get $corner supply]]
-    set run [flow::checked [dict create corners [list $corner] cells $cellnames workers 2 mode $mode \
+    set run [flow::prepared [dict create corners [list $corner] cells $cellnames workers 2 mode $mode \
         command tests/effort_accuracy.test root $root build $folder bounds $bounds \
         settings {points 3 passes 0}]]
     foreach step {flow::setup flow::jobs flow::gather} {

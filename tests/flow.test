@@ -93,8 +93,8 @@ proc constant {name} {
             }
             # a step in slew that no split resolves
             set asked $::asked
-            set arcname [measure::arc $fields]
-            set slew [lindex [dict get $asked runs [dict get $fields tag] $arcname [dict get $fields state]] [dict get $fields point] 0]
+            set group_key [measure::group_key $fields]
+            set slew [lindex [dict get $asked runs [dict get $fields tag] $group_key [dict get $fields state]] [dict get $fields point] 0]
             return [expr {$slew > 3.3e-10 ? 5.8e-11 : 5e-11}]
         }
     }
@@ -161,7 +161,7 @@ proc project {name folders} {
 test flow-jobs-order {the session of most side-state pairs times devices starts first, so fa_2 goes before a221oi_1, which has more pairs, and the rest keep the order given} -body {
     set corner [dict create name tt_025C_1v80 spec tt_025C_1v80 process tt temperature 25 supply 1.8 \
         view plain extrapolation 0]
-    set run [flow::checked [run [project order {cells decks}] [list $corner] {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor2_4 \
+    set run [flow::prepared [run [project order {cells decks}] [list $corner] {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor2_4 \
         sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__fa_2} anchor]]
     set run [dict merge $run [flow::setup $run]]
     set jobs [dict get [flow::jobs $run] jobs]

@@ -110,8 +110,8 @@ test measure-name-forms {each form of name reads back to the fields it was made 
 
 test measure-arc {a timing group's arc name holds its input, output and sense, and reads back to them} -body {
     set group {input S output Y timing_sense positive_unate states {}}
-    set name [measure::name cell_fall 1v80 [measure::arc $group] 0 3]
-    list [measure::arc $group] [measure::arc [measure::fields $name]] [measure::label [measure::arc $group]]
+    set name [measure::name cell_fall 1v80 [measure::group_key $group] 0 3]
+    list [measure::group_key $group] [measure::group_key [measure::fields $name]] [measure::label [measure::group_key $group]]
 } -result {S.Y.positive_unate S.Y.positive_unate {S to Y positive_unate}}
 
 test measure-arc-senses {the two senses of one pin pair make two names} -body {

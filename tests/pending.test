@@ -222,7 +222,7 @@ test pending-command-pass {whet pending passes a list of good rows, ending with 
 # the row of a cell left out of an effort file
 
 test pending-cell-key {a cell left out of an effort file is keyed by cell, corner and view} -body {
-    pending::cell_key sky130_fd_sc_hd__nand3_1 sf_025C_1v80 plain
+    check::cell_key sky130_fd_sc_hd__nand3_1 sf_025C_1v80 plain
 } -result miss:cell:sky130_fd_sc_hd__nand3_1/sf_025C_1v80/plain
 
 file delete -force $scratch

@@ -53,8 +53,8 @@ proc answer {asked expected skip} {
             charge_rise {dict set values $name -3.7e-15}
             charge_fall {dict set values $name 3.7e-15}
             default {
-                set arcname [measure::arc $fields]
-                lassign [lindex [dict get $asked runs $tag $arcname [dict get $fields state]] [dict get $fields point]] slew load
+                set group_key [measure::group_key $fields]
+                lassign [lindex [dict get $asked runs $tag $group_key [dict get $fields state]] [dict get $fields point]] slew load
                 if {[list [dict get $fields kind] [table::key $slew $load]] in [lmap point $skip {list [lindex $point 0] [table::key {*}[lrange $point 1 2]]}]} {
                     continue
                 }

@@ -77,11 +77,11 @@ proc misses {store} {
 }
 
 # every kind of one side state of A to Y on the grid points, OFFSET ps above a plane
-proc plane {store stateindex offset} {
+proc plane {store state_index offset} {
     foreach kind $table::kinds {
         foreach x $::units slew $::slews {
             foreach y $::units load $::loads {
-                dict set store [list $kind 1v80 A.Y.negative_unate $stateindex] [table::key $slew $load] \
+                dict set store [list $kind 1v80 A.Y.negative_unate $state_index] [table::key $slew $load] \
                     [expr {(50 + 10 * $x + 5 * $y + $offset) * 1e-12}]
             }
         }
@@ -498,17 +498,17 @@ set addersession [dict create cell sky130_fd_sc_hd__fa_2 supplies 1.8 outputs {C
 proc adder_values {carry sum} {
     set values [dict create]
     foreach group [dict get $::addersession arcs] {
-        set arcname [measure::arc $group]
+        set group_key [measure::group_key $group]
         foreach state [control::range [llength [dict get $group states]]] {
-            dict set values [measure::name cmax 1v80 $arcname $state] 100e-15
-            dict set values [measure::name slope 1v80 $arcname $state] 1e4
-            dict set values [measure::name intercept 1v80 $arcname $state] 1e-12
+            dict set values [measure::name cmax 1v80 $group_key $state] 100e-15
+            dict set values [measure::name slope 1v80 $group_key $state] 1e4
+            dict set values [measure::name intercept 1v80 $group_key $state] 1e-12
         }
     }
     foreach line [list $carry $sum] {
-        lassign $line arcname state cmax slope intercept
+        lassign $line group_key state cmax slope intercept
         foreach kind {cmax slope intercept} {
-            set name [measure::name $kind 1v80 $arcname $state]
+            set name [measure::name $kind 1v80 $group_key $state]
             if {![dict exists $values $name]} {
                 error "the adder has no $name"
             }
@@ -589,9 +589,9 @@ test table-9.4 {tables from the slower state, and the largest spread at the prob
     set store [charged [plane [plane {} 0 0] 1 3] -3.7e-15 -3.0e-15 2.9e-15 3.3e-15]
     dict set store {cell_fall 1v80 A.Y.negative_unate 0} [table::key 4e-11 2e-15] 90e-12
     set entry [celled $store]
-    lassign [lindex [dict get $entry spreads] 0] arcname spread kind point
+    lassign [lindex [dict get $entry spreads] 0] group_key spread kind point
     list [number [lindex [dict get [lindex [dict get $entry arcs] 0] cell_fall] 2 2]] \
-        $arcname [number $spread] $kind $point
+        $group_key [number $spread] $kind $point
 } -result {1.13e-10 A.Y.negative_unate 1.3e-11 cell_fall {4e-11 2e-15}}
 
 test table-9.6 {input limit is the largest slew of its arcs} -body {
@@ -854,17 +854,17 @@ set xorsession [dict create cell sky130_fd_sc_hd__test inputs {A} outputs {Y} ar
 # positive 0 and 1, with charges at the centre of the grid
 proc xored {offsets} {
     set store [dict create]
-    foreach {arcname stateindex} {A.Y.negative_unate 0 A.Y.negative_unate 1 A.Y.positive_unate 0 A.Y.positive_unate 1} offset $offsets {
+    foreach {group_key state_index} {A.Y.negative_unate 0 A.Y.negative_unate 1 A.Y.positive_unate 0 A.Y.positive_unate 1} offset $offsets {
         foreach kind $table::kinds {
             foreach x $::units slew $::slews {
                 foreach y $::units load $::loads {
-                    dict set store [list $kind 1v80 $arcname $stateindex] [table::key $slew $load] \
+                    dict set store [list $kind 1v80 $group_key $state_index] [table::key $slew $load] \
                         [expr {(50 + 10 * $x + 5 * $y + $offset) * 1e-12}]
                 }
             }
         }
-        dict set store [list charge_rise 1v80 $arcname $stateindex] [table::key 2e-11 2e-15] -3.6e-15
-        dict set store [list charge_fall 1v80 $arcname $stateindex] [table::key 2e-11 2e-15] 3.6e-15
+        dict set store [list charge_rise 1v80 $group_key $state_index] [table::key 2e-11 2e-15] -3.6e-15
+        dict set store [list charge_fall 1v80 $group_key $state_index] [table::key 2e-11 2e-15] 3.6e-15
     }
     return $store
 }
@@ -881,7 +881,7 @@ proc xor_tables {offsets} {
 }
 
 test table-groups-senses {A of a three-input xor makes one group per sense, each with the states of its own sense} -body {
-    lmap group $xorgroups {list [measure::arc $group] [dict get $group arc_sense] [lmap state [dict get $group states] {dict get $state side}]}
+    lmap group $xorgroups {list [measure::group_key $group] [dict get $group arc_sense] [lmap state [dict get $group states] {dict get $state side}]}
 } -result {{A.Y.negative_unate non_unate {{B 0 C 1} {B 1 C 0}}} {A.Y.positive_unate non_unate {{B 0 C 0} {B 1 C 1}}}}
 
 test table-groups-slowest {each group holds the slower of its own states, in both orders} -body {

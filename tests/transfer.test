@@ -369,9 +369,9 @@ proc job {name session {windows {}}} {
                 foreach supply [dict get $session supplies] {
                     set tag [control::supply_tag $supply]
                     foreach arc [dict get $session arcs] {
-                        foreach stateindex [control::range [llength [dict get $arc states]]] {
-                            dict set results $tag [measure::arc $arc] $stateindex \
-                                [transfer::figures $session $tag [dict get $last values] $arc $stateindex]
+                        foreach state_index [control::range [llength [dict get $arc states]]] {
+                            dict set results $tag [measure::group_key $arc] $state_index \
+                                [transfer::figures $session $tag [dict get $last values] $arc $state_index]
                         }
                     }
                 }
@@ -402,16 +402,16 @@ foreach name {inv_1 nand3_1 xnor2_1} {
     puts "$name at tt_025C_1v80: transfer pass [format %.1f [dict get [lindex [dict get $result passes] 0] seconds]] s (models loaded in it), second measurement [format %.1f [dict get [lindex [dict get $result passes] 1] seconds]] s"
     set session [dict get $sessions $name]
     foreach arc [dict get $session arcs] {
-        set arcname [measure::arc $arc]
-        dict for {stateindex one} [dict get $first $name 1v80 $arcname] {
-            set two [transfer::checked 1v80 [dict get $second $name] $arc $stateindex]
+        set group_key [measure::group_key $arc]
+        dict for {state_index one} [dict get $first $name 1v80 $group_key] {
+            set two [transfer::second_figures 1v80 [dict get $second $name] $arc $state_index]
             foreach {label figures} [list first $one second $two] {
                 puts [format "  %s side state %d %-6s V_IL %.4f V_IH %.4f V_M %.4f V_OL %.3g V_OH %.4f NM_L %.4f NM_H %.4f" \
-                    $arcname $stateindex $label {*}[lmap figure {vil vih vm vol voh nm_l nm_h} {dict get $figures $figure}]]
+                    $group_key $state_index $label {*}[lmap figure {vil vih vm vol voh nm_l nm_h} {dict get $figures $figure}]]
             }
             set compared [transfer::compare $one $two $bound]
-            puts "  $arcname side state $stateindex differences: [join [lmap figure {vil vih vm nm_l nm_h} {format "%s %+.3f mV" $figure [dict get $compared $figure difference_mv]}] {, }]"
-            dict set agreement $name $arcname:$stateindex $compared
+            puts "  $group_key side state $state_index differences: [join [lmap figure {vil vih vm nm_l nm_h} {format "%s %+.3f mV" $figure [dict get $compared $figure difference_mv]}] {, }]"
+            dict set agreement $name $group_key:$state_index $compared
         }
     }
 }
@@ -438,7 +438,7 @@ test transfer-live-margins {inv_1 switches below mid-supply, so its NM_L is the 
         return [dict get $live inv_1 error]
     }
     set one [dict get $first inv_1 1v80 A.Y.negative_unate 0]
-    set two [transfer::checked 1v80 [dict get $second inv_1] [lindex [dict get $sessions inv_1 arcs] 0] 0]
+    set two [transfer::second_figures 1v80 [dict get $second inv_1] [lindex [dict get $sessions inv_1 arcs] 0] 0]
     list [expr {[dict get $one vm] < 0.9}] [expr {[dict get $one nm_l] < [dict get $one nm_h]}] \
         [expr {[dict get $two nm_l] < [dict get $two nm_h]}]
 } -result {1 1 1}

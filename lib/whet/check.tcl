@@ -136,7 +136,7 @@ proc check::unseen {cellname cell context result} {
                     [expr {[check::field $point "$cellname unseen" simulated_ps] * 1e-12}]]
             }
         }
-        set group [measure::label [measure::arc $arc]]
+        set group [measure::label [measure::group_key $arc]]
         set state [dict get $arc side_state_index]
         if {[llength $unseen] == 0} {
             error "effort file: $cellname $group, side state $state, [dict get $arc edge] has no unseen point"
@@ -157,7 +157,7 @@ proc check::unseen {cellname cell context result} {
     foreach point [effort::unseen $arcs $taus [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps]] {
         dict lappend result unseen [dict set point cell $cellname]
         set line [format "unseen %s %s, side state %s, %s at h = %g: %s, simulated %.2f ps, shift %.2f ps against %.2f ps, %s" \
-            $cellname [measure::label [measure::arc $point]] [dict get $point state] [dict get $point edge] [dict get $point h] \
+            $cellname [measure::label [measure::group_key $point]] [dict get $point state] [dict get $point edge] [dict get $point h] \
             [effort::predicted $point] [expr {[dict get $point simulated] * 1e12}] \
             [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}] \
             [check::verdict [dict get $point pass]]]
@@ -177,7 +177,7 @@ proc check::transfer {cellname cell context result} {
         if {![dict exists $arc timing_sense]} {
             error "effort file: a transfer record of $cellname has no timing_sense"
         }
-        set label "$cellname [measure::label [measure::arc $arc]]"
+        set label "$cellname [measure::label [measure::group_key $arc]]"
         foreach record [dict get $arc side_states] {
             set state [check::field $record $label side_state_index]
             set measured [dict create]
@@ -270,9 +270,9 @@ proc check::worst {result} {
     if {[llength $points] == 0} {
         return $result
     }
-    set worst [effort::worst $points]
+    set worst [effort_file::worst_unseen $points]
     dict lappend result lines [format "worst unseen point: %s %s, side state %s, %s at h = %g, shift %.2f ps (%.2f%%) against %.2f ps" \
-        [dict get $worst cell] [measure::label [measure::arc $worst]] [dict get $worst state] [dict get $worst edge] [dict get $worst h] \
+        [dict get $worst cell] [measure::label [measure::group_key $worst]] [dict get $worst state] [dict get $worst edge] [dict get $worst h] \
         [expr {[dict get $worst shift] * 1e12}] [expr {100.0 * [dict get $worst shift] / [dict get $worst simulated]}] \
         [expr {[dict get $worst bound] * 1e12}]]
     return $result
@@ -308,7 +308,7 @@ proc check::left_out {data rows result} {
     set listed [lmap row $rows {lindex $row 0}]
     dict for {cellname entry} [dict get $data left_out] {
         set reason [dict get $entry reason]
-        set key [pending::cell_key $cellname [dict get $data corner] [dict get $data view]]
+        set key [check::cell_key $cellname [dict get $data corner] [dict get $data view]]
         if {$key in $listed} {
             dict lappend result lines "left out $cellname, listed on signoff/pending: $reason"
         } else {
@@ -318,4 +318,8 @@ proc check::left_out {data rows result} {
         }
     }
     return $result
+}
+
+proc check::cell_key {cell corner view} {
+    return miss:cell:$cell/$corner/$view
 }

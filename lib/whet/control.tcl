@@ -34,7 +34,7 @@ proc control::lower {prefix pin} {
     return ${prefix}[string tolower $pin]
 }
 
-proc control::number {value} {
+proc control::deck_number {value} {
     return [format %.9g $value]
 }
 
@@ -124,11 +124,11 @@ proc control::set_loads {session load} {
     }
 }
 
-proc control::point_names {tag arc stateindex state point} {
+proc control::point_names {tag arc state_index state point} {
     lassign [control::edges $state] first second
     set names {}
     foreach kind [list cell_$first cell_$second ${first}_transition ${second}_transition charge_rise charge_fall] {
-        lappend names [measure::name $kind $tag [measure::arc $arc] $stateindex $point]
+        lappend names [measure::name $kind $tag [measure::group_key $arc] $state_index $point]
     }
     return [list {delay1 delay2 slew1 slew2 charge1 charge2} $names]
 }
@@ -157,16 +157,16 @@ proc control::edge {session supply arc state edge measures} {
     # threshold levels
     set level [dict create]
     foreach {key fraction} [dict get $session thresholds] {
-        dict set level $key [control::number [expr {$supply * $fraction}]]
+        dict set level $key [control::deck_number [expr {$supply * $fraction}]]
     }
     set rail [dict get {rise 1 fall 0} $direction]
-    set tolerance [control::number [expr {$rail_fraction * $supply}]]
+    set tolerance [control::deck_number [expr {$rail_fraction * $supply}]]
 
     # set the ramp on the input's source by alter because a reset costs about as much as a
     # transient of a221oi_1, and the next reset leaves the input still again
-    set from [control::number [expr {$start * $supply}]]
-    set to [control::number [expr {$end * $supply}]]
-    set lines [list "* input $edge" "let tramp = 50e-12 + slew * [control::number [dict get $session ramp]]" \
+    set from [control::deck_number [expr {$start * $supply}]]
+    set to [control::deck_number [expr {$end * $supply}]]
+    set lines [list "* input $edge" "let tramp = 50e-12 + slew * [control::deck_number [dict get $session ramp]]" \
         "alter @v$input\[pwl\] = \[ 0 $from 50e-12 $from \$&tramp $to \]" \
         "let settle = settle0" "let tries = 0" "let bad = 1"]
     # double the window until settled
@@ -174,7 +174,7 @@ proc control::edge {session supply arc state edge measures} {
     lappend lines "  let tstop = 50e-12 + settle" "  let tend = tstop - settle / 100"
     lappend lines "  tran \$&step \$&tstop"
     lappend lines "  meas tran m_end find v($output) at=\$&tend" "  let bad = 0"
-    lappend lines "  if abs(m_end - [control::number [expr {$rail * $supply}]]) > $tolerance" "    let bad = 1" "  end"
+    lappend lines "  if abs(m_end - [control::deck_number [expr {$rail * $supply}]]) > $tolerance" "    let bad = 1" "  end"
     # measure the crossings only once the output has settled, because a meas that finds none
     # prints an error that ends the session
     lappend lines "  if bad = 0"
@@ -234,20 +234,20 @@ proc control::indent {prefix lines} {
     return [lmap line $lines {string cat $prefix $line}]
 }
 
-proc control::sizing {into session supply arc stateindex state} {
+proc control::sizing {into session supply arc state_index state} {
     variable sizing_load
     upvar 1 $into printed
     set tag [control::supply_tag $supply]
     set slews [dict get $session slews]
     # the output slew is measured between its thresholds, so the target is the table slew times
     # the derate
-    set target [control::number [expr {[lindex $slews end] * [dict get $session derate]}]]
+    set target [control::deck_number [expr {[lindex $slews end] * [dict get $session derate]}]]
     set minimum [dict get $session load_min]
 
     # secant search for cmax
-    set lines [list "* sizing [measure::label [measure::arc $arc]], side state $stateindex, at $tag"]
+    set lines [list "* sizing [measure::label [measure::group_key $arc]], side state $state_index, at $tag"]
     lappend lines {*}[control::set_levels $session $arc $state]
-    lappend lines "let slew = [control::number [lindex $slews 0]]"
+    lappend lines "let slew = [control::deck_number [lindex $slews 0]]"
     lappend lines "let load_a = $sizing_load" "let sizefail = 0"
     lappend lines {*}[control::sizing_run $session $supply $arc $state load_a slew_a $target]
     lappend lines "let load_b = load_a * $target / slew_a"
@@ -259,7 +259,7 @@ proc control::sizing {into session supply arc stateindex state} {
 
     # report the slew line
     set names [lmap kind {cmax slope intercept} {
-        measure::name $kind $tag [measure::arc $arc] $stateindex
+        measure::name $kind $tag [measure::group_key $arc] $state_index
     }]
     lappend lines "if sizefail > 0"
     foreach name $names {
@@ -275,8 +275,8 @@ proc control::sizing {into session supply arc stateindex state} {
 
 proc control::sizing_run {session supply arc state load slew target} {
     set lines [control::set_loads $session "\$&$load"]
-    lappend lines "let settle0 = [control::number [expr {4 * $target}]]"
-    lappend lines "let step = [control::number [expr {$target / 100}]]"
+    lappend lines "let settle0 = [control::deck_number [expr {4 * $target}]]"
+    lappend lines "let step = [control::deck_number [expr {$target / 100}]]"
     lappend lines {*}[control::transients $session $supply $arc $state {slew1 slew2}]
     lappend lines "if fail > 0" "  let sizefail = sizefail + 1" "  let $slew = 1" "else"
     lappend lines "  let $slew = r_slew1" "  if r_slew2 > r_slew1" "    let $slew = r_slew2" "  end"
@@ -284,12 +284,12 @@ proc control::sizing_run {session supply arc state load slew target} {
     return $lines
 }
 
-proc control::point {into session supply arc stateindex state point} {
+proc control::point {into session supply arc state_index state point} {
     upvar 1 $into printed
     set tag [control::supply_tag $supply]
     set output [dict get $arc output]
     set ramp [dict get $session ramp]
-    lassign [control::point_names $tag $arc $stateindex $state $point] measures names
+    lassign [control::point_names $tag $arc $state_index $state $point] measures names
     set lines [control::set_loads $session "\$&load"]
     # window from the sizing line
     lappend lines "let guess = [control::lower intercept_ $output] + [control::lower slope_ $output] * load"
@@ -302,27 +302,27 @@ proc control::point {into session supply arc stateindex state point} {
     return $lines
 }
 
-proc control::points {into session supply arc stateindex state points} {
+proc control::points {into session supply arc state_index state points} {
     upvar 1 $into printed
     set tag [control::supply_tag $supply]
-    set lines [list "* [measure::label [measure::arc $arc]], side state $stateindex, at $tag, [llength $points] points"]
+    set lines [list "* [measure::label [measure::group_key $arc]], side state $state_index, at $tag, [llength $points] points"]
     lappend lines {*}[control::set_levels $session $arc $state]
 
     # ngspice makes a vector of one value a scalar, which can't be indexed
     if {[llength $points] == 1} {
         lassign [lindex $points 0] slew load
-        lappend lines "let slew = [control::number $slew]" "let load = [control::number $load]"
-        lappend lines {*}[control::point printed $session $supply $arc $stateindex $state 0]
+        lappend lines "let slew = [control::deck_number $slew]" "let load = [control::deck_number $load]"
+        lappend lines {*}[control::point printed $session $supply $arc $state_index $state 0]
         return $lines
     }
 
     # slews and loads as vectors
-    lappend lines "compose run_slews values [join [lmap point $points {control::number [lindex $point 0]}]]"
-    lappend lines "compose run_loads values [join [lmap point $points {control::number [lindex $point 1]}]]"
+    lappend lines "compose run_slews values [join [lmap point $points {control::deck_number [lindex $point 0]}]]"
+    lappend lines "compose run_loads values [join [lmap point $points {control::deck_number [lindex $point 1]}]]"
     lappend lines "foreach k [control::range [llength $points]]"
     lappend lines "  let slew = run_slews\[\$k\]" "  let load = run_loads\[\$k\]"
     set looped {}
-    lappend lines {*}[control::indent "  " [control::point looped $session $supply $arc $stateindex $state {$k}]]
+    lappend lines {*}[control::indent "  " [control::point looped $session $supply $arc $state_index $state {$k}]]
     lappend lines "end"
     control::unroll printed $looped k [control::range [llength $points]]
     return $lines
@@ -390,23 +390,23 @@ proc control::block {session} {
             }
             sizing {
                 foreach arc [dict get $session arcs] {
-                    set stateindex 0
+                    set state_index 0
                     foreach state [dict get $arc states] {
-                        lappend lines {*}[control::sizing printed $session $supply $arc $stateindex $state]
-                        incr stateindex
+                        lappend lines {*}[control::sizing printed $session $supply $arc $state_index $state]
+                        incr state_index
                     }
                 }
             }
             points {
                 foreach arc [dict get $session arcs] {
-                    set arcname [measure::arc $arc]
-                    if {![dict exists $session runs $tag $arcname]} {
+                    set group_key [measure::group_key $arc]
+                    if {![dict exists $session runs $tag $group_key]} {
                         continue
                     }
                     lappend lines {*}[control::window_line [dict get $session axes $tag [dict get $arc output]] $arc]
-                    dict for {stateindex points} [dict get $session runs $tag $arcname] {
-                        set state [lindex [dict get $arc states] $stateindex]
-                        lappend lines {*}[control::points printed $session $supply $arc $stateindex $state $points]
+                    dict for {state_index points} [dict get $session runs $tag $group_key] {
+                        set state [lindex [dict get $arc states] $state_index]
+                        lappend lines {*}[control::points printed $session $supply $arc $state_index $state $points]
                     }
                 }
             }
@@ -421,24 +421,24 @@ proc control::block {session} {
 # the window line of a timing group, where sizing gave it one, else its output's
 proc control::window_line {axis arc} {
     set line $axis
-    if {[dict exists $axis lines [measure::arc $arc]]} {
-        set line [dict get $axis lines [measure::arc $arc]]
+    if {[dict exists $axis lines [measure::group_key $arc]]} {
+        set line [dict get $axis lines [measure::group_key $arc]]
     }
     set output [dict get $arc output]
-    return [list "let [control::lower slope_ $output] = [control::number [dict get $line slope]]" \
-        "let [control::lower intercept_ $output] = [control::number [dict get $line intercept]]"]
+    return [list "let [control::lower slope_ $output] = [control::deck_number [dict get $line slope]]" \
+        "let [control::lower intercept_ $output] = [control::deck_number [dict get $line intercept]]"]
 }
 
 proc control::ac_sweep {into source supply name} {
     variable ac_frequency
     variable ac_steps
     upvar 1 $into printed
-    set frequency [control::number $ac_frequency]
-    set omega [control::number [expr {2 * acos(-1) * $ac_frequency}]]
+    set frequency [control::deck_number $ac_frequency]
+    set omega [control::deck_number [expr {2 * acos(-1) * $ac_frequency}]]
     set lines [list "alter $source acmag = 1" "let k = 0" "let csum = 0" "let acfail = 0" "destroy all"]
     # trapezoid sum of C(V)
     lappend lines "while k <= $ac_steps"
-    lappend lines "  let bias = k * [control::number $supply] / $ac_steps" "  alter $source dc = \$&bias"
+    lappend lines "  let bias = k * [control::deck_number $supply] / $ac_steps" "  alter $source dc = \$&bias"
     lappend lines "  ac lin 1 $frequency $frequency"
     # an ac whose operating point fails leaves the const plot current, so strcmp on the plot name
     # counts it as a failed point
@@ -500,13 +500,13 @@ proc control::ac_block {session} {
         # input capacitance, outputs free
         foreach arc [dict get $session arcs] {
             set input [dict get $arc input]
-            set stateindex 0
+            set state_index 0
             foreach state [dict get $arc states] {
-                lappend lines "* cin of [measure::label [measure::arc $arc]], side state $stateindex, at $tag"
+                lappend lines "* cin of [measure::label [measure::group_key $arc]], side state $state_index, at $tag"
                 lappend lines {*}[control::hold_sides $session $arc $state $supply]
                 lappend lines {*}[control::ac_sweep printed [control::lower v $input] $supply \
-                    [measure::name cin $tag [measure::arc $arc] $stateindex]]
-                incr stateindex
+                    [measure::name cin $tag [measure::group_key $arc] $state_index]]
+                incr state_index
             }
         }
 
@@ -516,7 +516,7 @@ proc control::ac_block {session} {
             set output [lindex [dict get $session outputs] 0]
             lappend lines "* cpar of $output at $tag" "alterparam [control::lower rf_ $output] = $forced_resistance" "reset"
             foreach level {0 1} {
-                lappend lines "alter [control::lower v $input] dc = [control::number [expr {$level * $supply}]]"
+                lappend lines "alter [control::lower v $input] dc = [control::deck_number [expr {$level * $supply}]]"
                 lappend lines {*}[control::ac_sweep printed [control::lower vforce_ $output] $supply \
                     [measure::name cpar $tag $input.$output $level]]
             }
@@ -540,7 +540,7 @@ proc control::dc_points {supply} {
     variable dc_step
     set steps [expr {round($supply / $dc_step)}]
     if {$steps < 2 || abs($steps * $dc_step - $supply) > 1e-9} {
-        error "a transfer sweep needs a supply of whole [control::number [expr {$dc_step * 1e3}]] mV steps, got $supply V"
+        error "a transfer sweep needs a supply of whole [control::deck_number [expr {$dc_step * 1e3}]] mV steps, got $supply V"
     }
     return [expr {$steps + 1}]
 }
@@ -548,7 +548,7 @@ proc control::dc_points {supply} {
 proc control::hold_sides {session arc state supply} {
     set lines {}
     dict for {pin level} [control::side_levels $session $arc $state] {
-        lappend lines "alter [control::lower v $pin] dc = [control::number [expr {$level * $supply}]]"
+        lappend lines "alter [control::lower v $pin] dc = [control::deck_number [expr {$level * $supply}]]"
     }
     return $lines
 }
@@ -589,19 +589,19 @@ proc control::dc_block {session} {
         foreach arc [dict get $session arcs] {
             set input [dict get $arc input]
             set output [string tolower [dict get $arc output]]
-            set stateindex 0
+            set state_index 0
             foreach state [dict get $arc states] {
-                set name [measure::name vtc $tag [measure::arc $arc] $stateindex {$&k}]
-                lappend lines "* transfer of [measure::label [measure::arc $arc]], side state $stateindex, at $tag"
+                set name [measure::name vtc $tag [measure::group_key $arc] $state_index {$&k}]
+                lappend lines "* transfer of [measure::label [measure::group_key $arc]], side state $state_index, at $tag"
                 lappend lines {*}[control::hold_sides $session $arc $state $supply]
-                lappend lines "dc [control::lower v $input] 0 [control::number $supply] [control::number $dc_step]"
+                lappend lines "dc [control::lower v $input] 0 [control::deck_number $supply] [control::deck_number $dc_step]"
                 # echo prints six significant digits (10 uV near 1.8 V), which moves a central difference over
                 # two steps by at most 0.005
                 set looped {}
                 lappend lines "let k = 0" "while k < length(v($output))" "  let point = v($output)\[k\]"
                 lappend lines "  [control::echo looped $name {$&point}]" "  let k = k + 1" "end" "destroy all"
                 control::unroll printed $looped k [control::range $count]
-                incr stateindex
+                incr state_index
             }
         }
     }
@@ -618,15 +618,15 @@ proc control::dc_check_entries {session windows} {
         if {$tag ni $tags} {
             error "the noise margin windows name supply $tag, which [dict get $session cell] is not run at"
         }
-        dict for {arcname states} $arcs {
+        dict for {group_key states} $arcs {
             set found 0
             foreach arc [dict get $session arcs] {
-                if {[measure::arc $arc] eq $arcname} {
+                if {[measure::group_key $arc] eq $group_key} {
                     set found 1
                 }
             }
             if {!$found} {
-                error "the noise margin windows name arc $arcname, which [dict get $session cell] does not have"
+                error "the noise margin windows name arc $group_key, which [dict get $session cell] does not have"
             }
         }
     }
@@ -639,32 +639,32 @@ proc control::dc_check_entries {session windows} {
             continue
         }
         foreach arc [dict get $session arcs] {
-            set arcname [measure::arc $arc]
-            if {![dict exists $windows $tag $arcname]} {
+            set group_key [measure::group_key $arc]
+            if {![dict exists $windows $tag $group_key]} {
                 continue
             }
             set states [dict get $arc states]
-            dict for {stateindex window} [dict get $windows $tag $arcname] {
-                if {![measure::index $stateindex] || $stateindex >= [llength $states]} {
-                    error "the noise margin windows name side state '$stateindex' of $arcname, which has [llength $states]"
+            dict for {state_index window} [dict get $windows $tag $group_key] {
+                if {![measure::index $state_index] || $state_index >= [llength $states]} {
+                    error "the noise margin windows name side state '$state_index' of $group_key, which has [llength $states]"
                 }
                 foreach figure {vil vih vm} {
                     if {![dict exists $window $figure]} {
-                        error "the noise margin window of $arcname, side state $stateindex, at $tag has no $figure"
+                        error "the noise margin window of $group_key, side state $state_index, at $tag has no $figure"
                     }
-                    numbers::between "the noise margin window of $arcname, side state $stateindex, at $tag, $figure in V" \
+                    numbers::between "the noise margin window of $group_key, side state $state_index, at $tag, $figure in V" \
                         [dict get $window $figure] 0 $supply
                 }
-                lappend entries [list $supply $tag $arc $stateindex [lindex $states $stateindex] $window]
+                lappend entries [list $supply $tag $arc $state_index [lindex $states $state_index] $window]
             }
         }
     }
     return $entries
 }
 
-proc control::dc_check_names {tag arc stateindex} {
+proc control::dc_check_names {tag arc state_index} {
     lmap kind {voh2 vol2 vil2 vih2 vm2} {
-        measure::name $kind $tag [measure::arc $arc] $stateindex
+        measure::name $kind $tag [measure::group_key $arc] $state_index
     }
 }
 
@@ -674,7 +674,7 @@ proc control::dc_window {into input output supply centre gap when cross name} {
     upvar 1 $into printed
     set low [expr {max(0.0, $centre - $check_window)}]
     set high [expr {min($supply, $centre + $check_window)}]
-    set lines [list "dc $input [control::number $low] [control::number $high] [control::number $check_step]"]
+    set lines [list "dc $input [control::deck_number $low] [control::deck_number $high] [control::deck_number $check_step]"]
     if {[string match slope* $when]} {
         lappend lines "let slope = deriv(v($output))"
     }
@@ -694,7 +694,7 @@ proc control::dc_check_block {session windows} {
     set supplies {}
     # each window entry
     foreach entry $entries {
-        lassign $entry supply tag arc stateindex state window
+        lassign $entry supply tag arc state_index state window
         if {$supply ni $supplies} {
             lappend supplies $supply
             lappend lines {*}[control::dc_supply $session $supply]
@@ -702,7 +702,7 @@ proc control::dc_check_block {session windows} {
         set source [control::lower v [dict get $arc input]]
         set node [string tolower [dict get $arc input]]
         set output [string tolower [dict get $arc output]]
-        lassign [control::dc_check_names $tag $arc $stateindex] voh vol vil vih vm
+        lassign [control::dc_check_names $tag $arc $state_index] voh vol vil vih vm
         # slope sign by sense
         switch -- [dict get $state sense] {
             negative_unate {
@@ -716,7 +716,7 @@ proc control::dc_check_block {session windows} {
                 lassign {1 0} high low
                 set unity 1
                 set gap "slope - 1"
-                set half [control::number [expr {$supply / 2.0}]]
+                set half [control::deck_number [expr {$supply / 2.0}]]
                 set crossing "v($output) - $half"
                 set equal "v($output)=$half"
             }
@@ -726,9 +726,9 @@ proc control::dc_check_block {session windows} {
         }
 
         # rails, V_IL, V_IH and V_M
-        lappend lines "* second measurement of [measure::label [measure::arc $arc]], side state $stateindex, at $tag"
+        lappend lines "* second measurement of [measure::label [measure::group_key $arc]], side state $state_index, at $tag"
         lappend lines {*}[control::hold_sides $session $arc $state $supply]
-        lappend lines "dc $source 0 [control::number $supply] [control::number $supply]"
+        lappend lines "dc $source 0 [control::deck_number $supply] [control::deck_number $supply]"
         lappend lines "let voh = v($output)\[$high\]" "let vol = v($output)\[$low\]"
         lappend lines [control::echo printed $voh {$&voh}] [control::echo printed $vol {$&vol}] "destroy all"
         lappend lines {*}[control::dc_window printed $source $output $supply [dict get $window vil] $gap "slope=$unity" cross=1 $vil]

@@ -125,7 +125,7 @@ proc deck::circuit {session} {
 
     # fill the arc deck
     set values [dict merge [deck::values $session] [dict create \
-        RAMP [control::number [dict get $session ramp]] \
+        RAMP [control::deck_number [dict get $session ramp]] \
         LEVELS ".param [join [list {*}[dict get $cell levels] {*}[dict get $inverter levels]]]" \
         LOADS ".param [join [list {*}[dict get $cell loads] {*}[dict get $inverter loads]]]" \
         RESISTANCES ".param [join $resistances]" \

@@ -79,7 +79,7 @@ proc effort::fit {points} {
 proc effort::fo4_step {history} {
     variable fo4_tolerance
     variable fo4_runs
-    return [ring::settle "the FO4 slew" $history $fo4_tolerance $fo4_runs]
+    return [ring::converge "the FO4 slew" $history $fo4_tolerance $fo4_runs]
 }
 
 # whole inverter family only
@@ -114,11 +114,11 @@ proc effort::points {fo4 cin member} {
     return [lmap h $hs {list $fo4 [expr {$h * $cin}]}]
 }
 
-proc effort::delay {store tag arcname state edge fo4 cin h} {
+proc effort::delay {store tag group_key state edge fo4 cin h} {
     set key [table::key $fo4 [expr {$h * $cin}]]
-    set entry [list cell_$edge $tag $arcname $state]
+    set entry [list cell_$edge $tag $group_key $state]
     if {![dict exists $store $entry $key]} {
-        error "$arcname side state $state has no cell_$edge at h = $h"
+        error "$group_key side state $state has no cell_$edge at h = $h"
     }
     return [dict get $store $entry $key]
 }
@@ -132,30 +132,30 @@ proc effort::cell_fits {store session tag fo4 capacitances member} {
     set fits {}
     foreach arc [dict get $session arcs] {
         set input [dict get $arc input]
-        set arcname [table::arcname $arc]
+        set group_key [measure::group_key $arc]
         set cin [dict get $capacitances $input]
         set states [control::range [llength [dict get $arc states]]]
         foreach edge {rise fall} {
             set load [effort::fo4_load $cin]
-            set found [table::slowest $store cell_$edge $tag $arcname $states $fo4 $load]
+            set found [table::slowest $store cell_$edge $tag $group_key $states $fo4 $load]
             if {$found eq ""} {
-                error "$arcname has no cell_$edge at slew $fo4, load $load for every side state"
+                error "$group_key has no cell_$edge at slew $fo4, load $load for every side state"
             }
             set slowest [lindex $found 2 0]
             foreach state $states {
                 set points [lmap h $fit_h {
-                    list $h [effort::delay $store $tag $arcname $state $edge $fo4 $cin $h]
+                    list $h [effort::delay $store $tag $group_key $state $edge $fo4 $cin $h]
                 }]
                 set fit [effort::fit $points]
                 set unseen [lmap h $unseen_h {
-                    list $h [effort::delay $store $tag $arcname $state $edge $fo4 $cin $h]
+                    list $h [effort::delay $store $tag $group_key $state $edge $fo4 $cin $h]
                 }]
                 set entry [dict create input $input output [dict get $arc output] \
                     timing_sense [dict get $arc timing_sense] edge $edge state $state \
                     side [dict get [lindex [dict get $arc states] $state] side] slowest [expr {$state == $slowest}] \
                     cin $cin fit $fit unseen $unseen]
                 if {$member} {
-                    dict set entry reff [effort::delay $store $tag $arcname $state $edge $fo4 $cin $reff_h]
+                    dict set entry reff [effort::delay $store $tag $group_key $state $edge $fo4 $cin $reff_h]
                 }
                 lappend fits $entry
             }
@@ -217,31 +217,15 @@ proc effort::normalise {arcs family} {
     }
 }
 
-# least and greatest h of a record's fit points
-proc effort::range {fit what} {
-    foreach key {h_min h_max} {
-        if {![dict exists $fit $key]} {
-            error "$what has no $key"
-        }
-        numbers::finite "$what $key" [dict get $fit $key]
-    }
-    set low [dict get $fit h_min]
-    set high [dict get $fit h_max]
-    if {$low > $high} {
-        error "$what has h_min $low above h_max $high"
-    }
-    return [list $low $high]
-}
-
 # tau of the record's output edge times (g h + p), flagged as an extrapolation where h lies
 # outside the record's fit range
 proc effort::predict {record taus h} {
     set edge [dict get $record edge]
-    set what "the $edge record of [measure::label [measure::arc $record]]"
+    set what "the $edge record of [measure::label [measure::group_key $record]]"
     if {![dict exists $record fit]} {
         error "$what has no fit range"
     }
-    lassign [effort::range [dict get $record fit] "the fit of $what"] low high
+    lassign [effort_file::fit_range [dict get $record fit] "the fit of $what"] low high
     set predicted [expr {[dict get $taus $edge] * ([dict get $record g] * $h + [dict get $record p])}]
     return [dict create h $h predicted $predicted h_min $low h_max $high extrapolation [expr {$h < $low || $h > $high}]]
 }
@@ -269,20 +253,6 @@ proc effort::unseen {arcs tau_by_edge pct ps} {
         }
     }
     return $points
-}
-
-proc effort::worst {points} {
-    set worst ""
-    foreach point $points {
-        set share [expr {abs([dict get $point shift]) / [dict get $point bound]}]
-        if {$worst eq "" || $share > [lindex $worst 0]} {
-            set worst [list $share $point]
-        }
-    }
-    if {$worst eq ""} {
-        error "no unseen point to judge"
-    }
-    return [lindex $worst 1]
 }
 
 proc effort::reff {rise fall cin family pct} {
@@ -335,7 +305,7 @@ proc effort::stage {run} {
         return [dict create files {} stale $stale misses {} notes $notes costs {}]
     }
     # ring sessions
-    set rings [ring::stage $run $ready [flow::path $run cache] [flow::path $run runs]]
+    set rings [ring::stage $run $ready [files::build_path $run cache] [files::build_path $run runs]]
 
     # one effort file per corner
     set files [dict create]
@@ -345,7 +315,7 @@ proc effort::stage {run} {
         set outcome [effort::outcome $run $corner [dict get $rings figures $name]]
         set path [effort::path $run $name]
         if {[catch {effort_file::text $outcome} text]} {
-            return -code error -errorcode {WHET WRITE} "the effort file [flow::relative $run $path] can't be written: $text"
+            return -code error -errorcode {WHET WRITE} "the effort file [files::relative $run $path] can't be written: $text"
         }
         dict set files $path $text
         lappend notes [effort::summary $name $outcome]
@@ -395,7 +365,7 @@ proc effort::outcome {run corner ring} {
 }
 
 proc effort::folder {run} {
-    return [flow::output_folder $run effort]
+    return [files::output_folder $run effort]
 }
 
 proc effort::path {run corner} {
@@ -540,15 +510,15 @@ proc effort::transfer {entry tag bound} {
     set session [dict get $entry session]
     set arcs {}
     foreach arc [dict get $session arcs] {
-        set arcname [table::arcname $arc]
+        set group_key [measure::group_key $arc]
         set states [dict create]
         set records {}
-        foreach stateindex [control::range [llength [dict get $arc states]]] {
-            set first [dict get $entry transfer $tag $arcname $stateindex]
-            set second [transfer::checked $tag [dict get $entry checked] $arc $stateindex]
-            dict set states $stateindex $first
-            set state [lindex [dict get $arc states] $stateindex]
-            lappend records [dict create state $stateindex side [dict get $state side] sense [dict get $state sense] \
+        foreach state_index [control::range [llength [dict get $arc states]]] {
+            set first [dict get $entry transfer $tag $group_key $state_index]
+            set second [transfer::second_figures $tag [dict get $entry checked] $arc $state_index]
+            dict set states $state_index $first
+            set state [lindex [dict get $arc states] $state_index]
+            lappend records [dict create state $state_index side [dict get $state side] sense [dict get $state sense] \
                 first $first second $second compared [transfer::compare $first $second $bound]]
         }
         lappend arcs [dict create input [dict get $arc input] output [dict get $arc output] \
@@ -565,8 +535,8 @@ proc effort::pins {session tag values capacitances pct} {
             if {[dict get $arc input] ne $input} {
                 continue
             }
-            foreach stateindex [control::range [llength [dict get $arc states]]] {
-                set name [measure::name cin $tag [measure::arc $arc] $stateindex]
+            foreach state_index [control::range [llength [dict get $arc states]]] {
+                set name [measure::name cin $tag [measure::group_key $arc] $state_index]
                 if {![dict exists $values $name]} {
                     error "[dict get $session cell]: no $name"
                 }
@@ -588,10 +558,10 @@ proc effort::reason {figure bounds} {
         }
     }
     if {[llength $failing] > 0} {
-        set point [effort::worst $failing]
+        set point [effort_file::worst_unseen $failing]
         lappend parts [format "%d unseen points past the unseen-h bound of %g%% or %g ps, worst %s, side state %d, %s at h = %g: %s, simulated %.2f ps, shift %.2f ps against %.2f ps" \
             [llength $failing] [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps] \
-            [measure::label [measure::arc $point]] [dict get $point state] [dict get $point edge] [dict get $point h] \
+            [measure::label [measure::group_key $point]] [dict get $point state] [dict get $point edge] [dict get $point h] \
             [effort::predicted $point] [expr {[dict get $point simulated] * 1e12}] \
             [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}]]
     }
@@ -610,7 +580,7 @@ proc effort::reason {figure bounds} {
         foreach record [dict get $arc states] {
             dict for {name compared} [dict get $record compared] {
                 if {![dict get $compared pass]} {
-                    lappend failing [list [measure::label [measure::arc $arc]] [dict get $record state] $name $compared]
+                    lappend failing [list [measure::label [measure::group_key $arc]] [dict get $record state] $name $compared]
                 }
             }
         }
@@ -655,9 +625,9 @@ proc effort::summary {name outcome} {
         }
     }
     if {[llength $points] > 0} {
-        set worst [effort::worst $points]
+        set worst [effort_file::worst_unseen $points]
         append text [format ", worst unseen point %s %s, side state %d, %s at h = %g, shift %.2f ps against %.2f ps" \
-            [dict get $worst cell] [measure::label [measure::arc $worst]] [dict get $worst state] [dict get $worst edge] [dict get $worst h] \
+            [dict get $worst cell] [measure::label [measure::group_key $worst]] [dict get $worst state] [dict get $worst edge] [dict get $worst h] \
             [expr {[dict get $worst shift] * 1e12}] [expr {[dict get $worst bound] * 1e12}]]
     }
     return $text

@@ -5,17 +5,17 @@ namespace eval effort_file {
     variable version 3
 }
 
-proc effort_file::number {value {scale 1}} {
+proc effort_file::json_number {value {scale 1}} {
     numbers::finite "effort file value" $value
     return [format %.6g [expr {$value * $scale}]]
 }
 
 proc effort_file::ps {value} {
-    return [effort_file::number $value 1e12]
+    return [effort_file::json_number $value 1e12]
 }
 
 proc effort_file::ff {value} {
-    return [effort_file::number $value 1e15]
+    return [effort_file::json_number $value 1e15]
 }
 
 proc effort_file::object {args} {
@@ -31,11 +31,11 @@ proc effort_file::boolean {value} {
 }
 
 proc effort_file::residual {residual} {
-    set fields [list h [effort_file::number [dict get $residual h]] \
+    set fields [list h [effort_file::json_number [dict get $residual h]] \
         delay_ps [effort_file::ps [dict get $residual delay]] \
         fitted_ps [effort_file::ps [dict get $residual fitted]] \
         residual_ps [effort_file::ps [dict get $residual residual]] \
-        residual_pct [effort_file::number [dict get $residual residual_pct]]]
+        residual_pct [effort_file::json_number [dict get $residual residual_pct]]]
     if {[dict exists $residual cell]} {
         set fields [list cell [json::write string [dict get $residual cell]] {*}$fields]
     }
@@ -45,7 +45,7 @@ proc effort_file::residual {residual} {
 proc effort_file::fit {fit} {
     return [effort_file::object slope_ps [effort_file::ps [dict get $fit slope]] \
         intercept_ps [effort_file::ps [dict get $fit intercept]] \
-        h_min [effort_file::number [dict get $fit h_min]] h_max [effort_file::number [dict get $fit h_max]] \
+        h_min [effort_file::json_number [dict get $fit h_min]] h_max [effort_file::json_number [dict get $fit h_max]] \
         largest_residual [effort_file::residual [dict get $fit largest]] \
         points [effort_file::items [lmap residual [dict get $fit residuals] {effort_file::residual $residual}]]]
 }
@@ -59,7 +59,7 @@ proc effort_file::unseen {point} {
         output [json::write string [dict get $point output]] \
         timing_sense [json::write string [dict get $point timing_sense]] side_state_index [dict get $point state] \
         edge [json::write string [dict get $point edge]] \
-        h [effort_file::number [dict get $point h]] \
+        h [effort_file::json_number [dict get $point h]] \
         predicted_ps [effort_file::ps [dict get $point predicted]] \
         simulated_ps [effort_file::ps [dict get $point simulated]] \
         shift_ps [effort_file::ps [dict get $point shift]] bound_ps [effort_file::ps [dict get $point bound]]
@@ -67,13 +67,13 @@ proc effort_file::unseen {point} {
 }
 
 proc effort_file::reff {reff} {
-    return [effort_file::object h [effort_file::number [dict get $reff h]] \
+    return [effort_file::object h [effort_file::json_number [dict get $reff h]] \
         load_ff [effort_file::ff [dict get $reff load]] \
         delay_rise_ps [effort_file::ps [dict get $reff rise]] delay_fall_ps [effort_file::ps [dict get $reff fall]] \
         tp_ps [effort_file::ps [dict get $reff tp]] \
-        reff_kohm [effort_file::number [dict get $reff measured] 1e-3] \
-        predicted_kohm [effort_file::number [dict get $reff predicted] 1e-3] \
-        error_pct [effort_file::number [dict get $reff error_pct]]]
+        reff_kohm [effort_file::json_number [dict get $reff measured] 1e-3] \
+        predicted_kohm [effort_file::json_number [dict get $reff predicted] 1e-3] \
+        error_pct [effort_file::json_number [dict get $reff error_pct]]]
 }
 
 proc effort_file::arc {arc} {
@@ -85,7 +85,7 @@ proc effort_file::arc {arc} {
         edge [json::write string [dict get $arc edge]] \
         slowest_at_fo4 [effort_file::boolean [dict get $arc slowest]] \
         cin_ff [effort_file::ff [dict get $arc cin]] \
-        g [effort_file::number [dict get $arc g]] p [effort_file::number [dict get $arc p]] \
+        g [effort_file::json_number [dict get $arc g]] p [effort_file::json_number [dict get $arc p]] \
         fit [effort_file::fit [dict get $arc fit]]]
 }
 
@@ -93,13 +93,13 @@ proc effort_file::pin {data} {
     return [effort_file::object liberty_capacitance_ff [effort_file::ff [dict get $data liberty]] \
         ac_capacitance_ff [effort_file::ff [dict get $data ac]] \
         ac_by_side_state_ff [effort_file::items [lmap value [dict get $data states] {effort_file::ff $value}]] \
-        error_pct [effort_file::number [dict get $data error_pct]]]
+        error_pct [effort_file::json_number [dict get $data error_pct]]]
 }
 
 proc effort_file::volts {figures} {
     set fields {}
     foreach name {vil vih vm vol voh nm_l nm_h} {
-        lappend fields ${name}_v [effort_file::number [dict get $figures $name]]
+        lappend fields ${name}_v [effort_file::json_number [dict get $figures $name]]
     }
     return [effort_file::object {*}$fields]
 }
@@ -108,7 +108,7 @@ proc effort_file::transfer {arc} {
     set states [lmap record [dict get $arc states] {
         set differences {}
         dict for {name compared} [dict get $record compared] {
-            lappend differences ${name}_mv [effort_file::number [dict get $compared difference_mv]]
+            lappend differences ${name}_mv [effort_file::json_number [dict get $compared difference_mv]]
         }
         effort_file::object side_state_index [dict get $record state] \
             side_state [effort_file::object {*}[dict get $record side]] \
@@ -142,7 +142,7 @@ proc effort_file::member {member} {
     return [effort_file::object cin_ff [effort_file::ff [dict get $member cin]] \
         cpar_input_low_ff [effort_file::ff [dict get $member cpar_low]] \
         cpar_input_high_ff [effort_file::ff [dict get $member cpar_high]] \
-        cpar_ff [effort_file::ff [dict get $member cpar]] gamma [effort_file::number [dict get $member gamma]] \
+        cpar_ff [effort_file::ff [dict get $member cpar]] gamma [effort_file::json_number [dict get $member gamma]] \
         reff [effort_file::reff [dict get $member reff]]]
 }
 
@@ -153,11 +153,11 @@ proc effort_file::ring {ring} {
     set stages {}
     dict for {count figure} [dict get $ring stages] {
         lappend stages [effort_file::object stages $count \
-            predicted_ghz [effort_file::number [dict get $figure predicted] 1e-9] \
-            simulated_ghz [effort_file::number [dict get $figure simulated] 1e-9] \
-            error_pct [effort_file::number [dict get $figure error_pct]] \
-            swing_v [effort_file::number [dict get $figure swing]] \
-            effort_model_ghz [effort_file::number [dict get $figure effort] 1e-9]]
+            predicted_ghz [effort_file::json_number [dict get $figure predicted] 1e-9] \
+            simulated_ghz [effort_file::json_number [dict get $figure simulated] 1e-9] \
+            error_pct [effort_file::json_number [dict get $figure error_pct]] \
+            swing_v [effort_file::json_number [dict get $figure swing]] \
+            effort_model_ghz [effort_file::json_number [dict get $figure effort] 1e-9]]
     }
     return [effort_file::object slew_ps [effort_file::ps [dict get $ring slew]] tp_ps [effort_file::ps [dict get $ring tp]] \
         load_ff [effort_file::ff [dict get $ring load]] \
@@ -196,7 +196,7 @@ proc effort_file::text {data} {
     # worst unseen point
     set worst null
     if {[llength $unseen] > 0} {
-        set worst [effort_file::unseen [effort::worst $unseen]]
+        set worst [effort_file::unseen [effort_file::worst_unseen $unseen]]
     }
     set bounds [dict get $data bounds]
     set fo4 [dict get $data fo4]
@@ -206,20 +206,20 @@ proc effort_file::text {data} {
         format [json::write string "whet logical effort $version"] \
         corner [json::write string [dict get $corner name]] \
         process [json::write string [dict get $corner process]] \
-        temperature_c [effort_file::number [dict get $corner temperature]] \
-        supply_v [effort_file::number [dict get $corner supply]] \
+        temperature_c [effort_file::json_number [dict get $corner temperature]] \
+        supply_v [effort_file::json_number [dict get $corner supply]] \
         view [json::write string [dict get $corner view]] \
         extrapolation [effort_file::boolean [dict get $corner extrapolation]] \
         run [effort_file::object command [json::write string [dict get $data command]] \
             revision [json::write string [dict get $data revision]] ngspice [json::write string [run::version]] \
             written_utc [json::write string [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]]] \
         bounds [effort_file::object {*}[concat {*}[lmap key {unseen_stage_pct unseen_stage_ps reff_pct pin_capacitance_pct ring_pct noise_margin_mv} {
-            list $key [effort_file::number [spec::get $bounds $key]]
+            list $key [effort_file::json_number [spec::get $bounds $key]]
         }]]] \
         h_fit [effort_file::items [dict get $data heights fit]] h_unseen [effort_file::items [dict get $data heights unseen]] \
-        h_reff [effort_file::number [dict get $data heights reff]] \
+        h_reff [effort_file::json_number [dict get $data heights reff]] \
         fo4 [effort_file::object slew_ps [effort_file::ps [dict get $fo4 slew]] load_ff [effort_file::ff [dict get $fo4 load]] \
-            sessions [dict get $fo4 sessions] spread_pct [effort_file::number [expr {100.0 * [dict get $fo4 spread]}]] \
+            sessions [dict get $fo4 sessions] spread_pct [effort_file::json_number [expr {100.0 * [dict get $fo4 spread]}]] \
             runs [effort_file::items [lmap run [dict get $fo4 runs] {
                 effort_file::object input_slew_ps [effort_file::ps [lindex $run 0]] output_slew_ps [effort_file::ps [lindex $run 1]]
             }]]] \
@@ -227,10 +227,10 @@ proc effort_file::text {data} {
             tau_rise_ps [effort_file::ps [dict get $inverter tau_rise]] \
             tau_fall_ps [effort_file::ps [dict get $inverter tau_fall]] \
             tau_ps [effort_file::ps [dict get $inverter tau]] \
-            p_inv_rise [effort_file::number [dict get $inverter p_inv_rise]] \
-            p_inv_fall [effort_file::number [dict get $inverter p_inv_fall]] \
-            p_inv [effort_file::number [dict get $inverter p_inv]] \
-            gamma [effort_file::number [dict get $inverter gamma]] \
+            p_inv_rise [effort_file::json_number [dict get $inverter p_inv_rise]] \
+            p_inv_fall [effort_file::json_number [dict get $inverter p_inv_fall]] \
+            p_inv [effort_file::json_number [dict get $inverter p_inv]] \
+            gamma [effort_file::json_number [dict get $inverter gamma]] \
             fit_rise [effort_file::fit [dict get $inverter fit_rise]] \
             fit_fall [effort_file::fit [dict get $inverter fit_fall]] \
             members [effort_file::object {*}$members]] \
@@ -283,7 +283,7 @@ proc effort_file::read {path} {
         if {![dict exists $data inverter fit_$edge]} {
             error "effort file $path has no inverter fit_$edge"
         }
-        effort::range [dict get $data inverter fit_$edge] "effort file $path: the inverter's fit_$edge"
+        effort_file::fit_range [dict get $data inverter fit_$edge] "effort file $path: the inverter's fit_$edge"
     }
     dict for {cellname cell} [dict get $data cells] {
         if {![dict exists $cell arcs]} {
@@ -294,9 +294,39 @@ proc effort_file::read {path} {
             if {![dict exists $arc fit]} {
                 error "effort file $path: arc record $index of $cellname has no fit"
             }
-            effort::range [dict get $arc fit] "effort file $path: the fit of arc record $index of $cellname"
+            effort_file::fit_range [dict get $arc fit] "effort file $path: the fit of arc record $index of $cellname"
             incr index
         }
     }
     return $data
+}
+
+# least and greatest h of a record's fit points
+proc effort_file::fit_range {fit what} {
+    foreach key {h_min h_max} {
+        if {![dict exists $fit $key]} {
+            error "$what has no $key"
+        }
+        numbers::finite "$what $key" [dict get $fit $key]
+    }
+    set low [dict get $fit h_min]
+    set high [dict get $fit h_max]
+    if {$low > $high} {
+        error "$what has h_min $low above h_max $high"
+    }
+    return [list $low $high]
+}
+
+proc effort_file::worst_unseen {points} {
+    set worst ""
+    foreach point $points {
+        set share [expr {abs([dict get $point shift]) / [dict get $point bound]}]
+        if {$worst eq "" || $share > [lindex $worst 0]} {
+            set worst [list $share $point]
+        }
+    }
+    if {$worst eq ""} {
+        error "no unseen point to judge"
+    }
+    return [lindex $worst 1]
 }

@@ -72,3 +72,24 @@ proc files::write_whole {path text} {
     file rename -force -- [files::write_part $path $text] $path
     return $path
 }
+
+proc files::build_path {run args} {
+    return [file join [dict get $run build] {*}$args]
+}
+
+# anchor runs write under build/anchor, apart from the released outputs
+proc files::output_folder {run kind} {
+    if {[dict get $run mode] eq "anchor"} {
+        return [files::build_path $run anchor $kind [dict get $run view]]
+    }
+    return [files::build_path $run $kind [dict get $run view]]
+}
+
+proc files::relative {run path} {
+    set root [file normalize [dict get $run root]]
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}

@@ -19,7 +19,7 @@ proc flow::batch {runs} {
             dict set seen $key [dict get $run command]
         }
     }
-    set runs [lmap run $runs {flow::checked $run}]
+    set runs [lmap run $runs {flow::prepared $run}]
     set locks {}
     try {
         foreach run $runs {
@@ -55,7 +55,7 @@ proc flow::stages {runs} {
         lappend jobs {*}[dict get $run jobs]
     }
     set first [lindex $prepared 0]
-    set results [run::sessions [flow::ordered $jobs] [dict get $first workers] [flow::path $first cache]]
+    set results [run::sessions [flow::ordered $jobs] [dict get $first workers] [files::build_path $first cache]]
     set seconds [flow::timed runs $start]
 
     # each run's outputs
@@ -109,7 +109,7 @@ proc flow::outputs {run stages} {
         if {[catch {flow::record $run $stages $total $costs} path]} {
             lappend failures "the times could not be recorded: $path"
         } else {
-            puts "times in [flow::relative $run $path]"
+            puts "times in [files::relative $run $path]"
         }
     }
     set written {}
@@ -124,10 +124,10 @@ proc flow::outputs {run stages} {
         }
     }
     foreach path $written {
-        puts "wrote [flow::relative $run $path]"
+        puts "wrote [files::relative $run $path]"
     }
     foreach path $removed {
-        puts "removed [flow::relative $run $path]"
+        puts "removed [files::relative $run $path]"
     }
     return [dict create written $written removed $removed misses $misses \
         effort_misses [dict get $effort misses] failures $failures tables [dict get $run tables] \
@@ -196,7 +196,7 @@ proc flow::publish {files stale} {
     return [list $written $removed]
 }
 
-proc flow::checked {run} {
+proc flow::prepared {run} {
     # one view per run
     set corners [dict get $run corners]
     set views [lsort -unique [lmap corner $corners {dict get $corner view}]]
@@ -232,10 +232,10 @@ proc flow::checked {run} {
 }
 
 proc flow::folders {run} {
-    set folders [list [flow::path $run cache] [flow::path $run times] [flow::path $run locks] \
+    set folders [list [files::build_path $run cache] [files::build_path $run times] [files::build_path $run locks] \
         [flow::library_folder $run] [effort::folder $run]]
     foreach spec [dict get $run specs] {
-        lappend folders [flow::path $run runs $spec [dict get $run view]]
+        lappend folders [files::build_path $run runs $spec [dict get $run view]]
     }
     return $folders
 }
@@ -252,20 +252,8 @@ proc flow::writable {folder} {
     file delete $probe
 }
 
-proc flow::path {run args} {
-    return [file join [dict get $run build] {*}$args]
-}
-
-# anchor runs write under build/anchor, apart from the released outputs
-proc flow::output_folder {run kind} {
-    if {[dict get $run mode] eq "anchor"} {
-        return [flow::path $run anchor $kind [dict get $run view]]
-    }
-    return [flow::path $run $kind [dict get $run view]]
-}
-
 proc flow::library_folder {run} {
-    return [flow::output_folder $run lib]
+    return [files::output_folder $run lib]
 }
 
 proc flow::library_path {run corner} {
@@ -278,7 +266,7 @@ proc flow::lock {run} {
     set taken {}
     try {
         foreach spec [dict get $run specs] {
-            set path [flow::path $run locks $spec.[dict get $run view].lock]
+            set path [files::build_path $run locks $spec.[dict get $run view].lock]
             flow::take $path $spec [dict get $run view]
             lappend taken $path
         }
@@ -451,7 +439,7 @@ proc flow::jobs {run} {
             set session [deck::session $name [dict get $table $name] $pins $specdict $paths [dict get $run header] $grid]
             set label [run::job_name $name $spec]
             lappend jobs [dict create name $label cell $name spec $spec weight $weight \
-                folder [flow::path $run runs $spec [dict get $run view] $name] \
+                folder [files::build_path $run runs $spec [dict get $run view] $name] \
                 circuit [deck::circuit $session] files $files spiceinit [dict get $paths spinit] \
                 next passes::next state [passes::state $label $session $effort [dict get $run settings]]]
         }
@@ -464,7 +452,7 @@ proc flow::gather {run} {
     if {[dict exists $run results]} {
         set results [dict get $run results]
     } else {
-        set results [run::sessions [flow::ordered $jobs] [dict get $run workers] [flow::path $run cache]]
+        set results [run::sessions [flow::ordered $jobs] [dict get $run workers] [files::build_path $run cache]]
     }
     set tables [dict create]
     set failed [dict create]
@@ -542,7 +530,7 @@ proc flow::libraries {run} {
 
         # a library that can't be written is no cell's miss
         if {[catch {liberty::text $library} text]} {
-            lappend failures "the library [flow::relative $run $path] can't be written: $text"
+            lappend failures "the library [files::relative $run $path] can't be written: $text"
             continue
         }
         dict set files $path $text
@@ -555,27 +543,27 @@ proc flow::spread {cell corner spreads} {
     # rows for the times file
     set rows {}
     foreach spread $spreads {
-        lassign $spread arcname value kind point
+        lassign $spread group_key value kind point
         if {$kind eq ""} {
             continue
         }
-        lappend rows [list $cell $corner $arcname $value $kind {*}$point]
+        lappend rows [list $cell $corner $group_key $value $kind {*}$point]
     }
 
     # print the widest
     set widest [lindex [lsort -real -index 1 -decreasing $spreads] 0]
-    lassign $widest arcname value kind point
+    lassign $widest group_key value kind point
     if {$kind eq ""} {
         puts "spread $cell $corner: every timing group has one side state"
         return $rows
     }
     puts [format "spread %s %s: %.2f ps largest, %s %s at slew %.4g ps, load %.4g fF" $cell $corner \
-        [expr {$value * 1e12}] [measure::label $arcname] $kind [expr {[lindex $point 0] * 1e12}] [expr {[lindex $point 1] * 1e15}]]
+        [expr {$value * 1e12}] [measure::label $group_key] $kind [expr {[lindex $point 0] * 1e12}] [expr {[lindex $point 1] * 1e15}]]
     return $rows
 }
 
 proc flow::record {run stages total costs} {
-    set path [flow::path $run times [dict get $run mode]-[dict get $run view]-[join [dict get $run specs] +].txt]
+    set path [files::build_path $run times [dict get $run mode]-[dict get $run view]-[join [dict get $run specs] +].txt]
     set lines {}
     foreach {stage seconds} $stages {
         lappend lines [format "stage\t%s\t%.1f" $stage $seconds]
@@ -585,22 +573,13 @@ proc flow::record {run stages total costs} {
         lappend lines [format "session\t%s\t%.1f\t%d\t%d\t%d\t%d" $session $seconds $transients $loads $warnings $added]
     }
     foreach row [dict get $run spreads] {
-        lassign $row cell corner arcname value kind slew load
-        lappend lines [format "spread\t%s\t%s\t%s\t%.3f\t%s\t%.4g\t%.4g" $cell $corner $arcname \
+        lassign $row cell corner group_key value kind slew load
+        lappend lines [format "spread\t%s\t%s\t%s\t%.3f\t%s\t%.4g\t%.4g" $cell $corner $group_key \
             [expr {$value * 1e12}] $kind [expr {$slew * 1e12}] [expr {$load * 1e15}]]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-    return $path
-}
-
-proc flow::relative {run path} {
-    set root [file normalize [dict get $run root]]
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
     return $path
 }
 

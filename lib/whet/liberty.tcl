@@ -73,8 +73,8 @@ proc liberty::header_lines {library scales} {
     set header [dict get $library header]
     set corner [dict get $library corner]
     set waveform [dict get $header driver_waveform]
-    set supply [number [expr {[dict get $corner supply] / [dict get $scales voltage]}]]
-    set temperature [number [dict get $corner temperature]]
+    set supply [library_number [expr {[dict get $corner supply] / [dict get $scales voltage]}]]
+    set temperature [library_number [dict get $corner temperature]]
 
     # library and comment
     set lines {}
@@ -96,11 +96,11 @@ proc liberty::header_lines {library scales} {
         lappend lines "    $key : [quote [dict get $header $key]];"
     }
     lassign [dict get $header capacitive_load_unit] value unit
-    lappend lines "    capacitive_load_unit ([number $value], [string tolower $unit]);"
+    lappend lines "    capacitive_load_unit ([library_number $value], [string tolower $unit]);"
 
     # thresholds
     foreach key [header_keys numbers] {
-        lappend lines "    $key : [number [dict get $header $key]];"
+        lappend lines "    $key : [library_number [dict get $header $key]];"
     }
 
     # every pin has its own limit, so the library's is the smallest of them
@@ -110,7 +110,7 @@ proc liberty::header_lines {library scales} {
             lappend limits [dict get $pin_data max_transition]
         }
     }
-    lappend lines "    default_max_transition : [number [expr {[tcl::mathfunc::min {*}$limits] / $time}]];"
+    lappend lines "    default_max_transition : [library_number [expr {[tcl::mathfunc::min {*}$limits] / $time}]];"
 
     # operating conditions
     set corner_name [quote [dict get $corner name]]
@@ -167,7 +167,7 @@ proc liberty::templates {cells scales} {
 }
 
 proc liberty::cell_lines {cell data scales templates waveform_name} {
-    set lines [list "    cell ([quote $cell]) \{" "        area : [number [dict get $data area]];"]
+    set lines [list "    cell ([quote $cell]) \{" "        area : [library_number [dict get $data area]];"]
     if {$waveform_name ne {}} {
         lappend lines "        driver_waveform_fall : [quote $waveform_name];"
         lappend lines "        driver_waveform_rise : [quote $waveform_name];"
@@ -199,14 +199,14 @@ proc liberty::pin_lines {pin pin_data arcs scales templates} {
     set lines [list "        pin ([quote $pin]) \{" "            direction : \"$direction\";"]
     if {$direction eq "input"} {
         foreach key {capacitance rise_capacitance fall_capacitance} {
-            lappend lines "            $key : [number [expr {[dict get $pin_data $key] / $capacitance}]];"
+            lappend lines "            $key : [library_number [expr {[dict get $pin_data $key] / $capacitance}]];"
         }
     } else {
         lappend lines "            function : [quote [dict get $pin_data function]];"
     }
-    lappend lines "            max_transition : [number [expr {[dict get $pin_data max_transition] / $time}]];"
+    lappend lines "            max_transition : [library_number [expr {[dict get $pin_data max_transition] / $time}]];"
     if {$direction eq "output"} {
-        lappend lines "            max_capacitance : [number [expr {[dict get $pin_data max_capacitance] / $capacitance}]];"
+        lappend lines "            max_capacitance : [library_number [expr {[dict get $pin_data max_capacitance] / $capacitance}]];"
     }
     lappend lines "            related_ground_pin : \"VGND\";"
     lappend lines "            related_power_pin : \"VPWR\";"
@@ -502,7 +502,7 @@ proc liberty::unit {text base label} {
 }
 
 # ten significant digits keep 0.5 ps and 1% round trips at any table value
-proc liberty::number {value} {
+proc liberty::library_number {value} {
     set text [format %.10g $value]
     if {$text eq "-0"} {
         set text 0
@@ -513,7 +513,7 @@ proc liberty::number {value} {
 proc liberty::scaled {values scale} {
     set result {}
     foreach value $values {
-        lappend result [number [expr {[numbers::real $value] / $scale}]]
+        lappend result [library_number [expr {[numbers::real $value] / $scale}]]
     }
     return $result
 }

@@ -125,15 +125,15 @@ proc measure::name {kind tag args} {
 }
 
 # INPUT.OUTPUT.SENSE of a timing group, from its input, output and timing_sense
-proc measure::arc {group} {
+proc measure::group_key {group} {
     set name [dict get $group input].[dict get $group output].[dict get $group timing_sense]
     measure::pins $name 3
     return $name
 }
 
 # A to Y negative_unate
-proc measure::label {arcname} {
-    lassign [split $arcname .] input output sense
+proc measure::label {group_key} {
+    lassign [split $group_key .] input output sense
     return [string trimright "$input to $output $sense"]
 }
 

@@ -132,8 +132,8 @@ proc passes::refine {state} {
 proc passes::count {runs} {
     set count 0
     dict for {tag arcs} $runs {
-        dict for {arcname states} $arcs {
-            dict for {stateindex points} $states {
+        dict for {group_key states} $arcs {
+            dict for {state_index points} $states {
                 incr count [llength $points]
             }
         }
@@ -197,10 +197,10 @@ proc passes::fo4_sizing {state values} {
     set fo4 [dict get [passes::get $state session] fo4]
     set axes [table::size $fo4 $values]
     set probes [table::probes $axes]
-    set arcname [table::arcname [lindex [dict get $fo4 arcs] 0]]
+    set group_key [measure::group_key [lindex [dict get $fo4 arcs] 0]]
     set runs [dict create]
     dict for {tag outputs} $probes {
-        dict set runs $tag $arcname 0 [list [lindex [dict values $outputs] 0 4]]
+        dict set runs $tag $group_key 0 [list [lindex [dict values $outputs] 0 4]]
     }
     dict set state fo4_axes $axes
     dict set state fo4_probes $probes
@@ -229,7 +229,7 @@ proc passes::fo4_round {state} {
     set session [passes::get $state session]
     set fo4 [dict get $session fo4]
     set arc [lindex [dict get $fo4 arcs] 0]
-    set arcname [table::arcname $arc]
+    set group_key [measure::group_key $arc]
     set runs [dict create]
     dict for {tag cin} [passes::get $state fo4_capacitances] {
         if {[dict exists $state fo4_slews $tag]} {
@@ -241,7 +241,7 @@ proc passes::fo4_round {state} {
             set key [table::key $slew $load]
             set found {}
             foreach kind {rise_transition fall_transition} {
-                set stored [list $kind $tag $arcname 0]
+                set stored [list $kind $tag $group_key 0]
                 if {![dict exists $state fo4_store $stored $key]} {
                     error "the FO4 run at $tag has no $kind"
                 }
@@ -265,7 +265,7 @@ proc passes::fo4_round {state} {
             set slew [expr {([dict get $axis intercept] + [dict get $axis slope] * $load) / [dict get $fo4 derate]}]
         }
         dict set state fo4_pending $tag $slew
-        dict set runs $tag $arcname 0 [list [list $slew $load]]
+        dict set runs $tag $group_key 0 [list [list $slew $load]]
     }
     if {[dict size $runs] > 0} {
         return [passes::ask $state fo4 $fo4 points [dict create axes [dict get $state fo4_axes] runs $runs]]
@@ -288,11 +288,11 @@ proc passes::fit_ask {state} {
     set runs [dict create]
     foreach tag [dict keys [passes::get $state fo4_slews]] {
         foreach arc [dict get $session arcs] {
-            set arcname [table::arcname $arc]
+            set group_key [measure::group_key $arc]
             set points [effort::points [dict get $state fo4_slews $tag] \
                 [dict get $state input_capacitances $tag [dict get $arc input]] [passes::get $state member]]
-            foreach stateindex [control::range [llength [dict get $arc states]]] {
-                dict set runs $tag $arcname $stateindex $points
+            foreach state_index [control::range [llength [dict get $arc states]]] {
+                dict set runs $tag $group_key $state_index $points
             }
         }
     }
@@ -320,9 +320,9 @@ proc passes::dc {state values} {
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
         foreach arc [dict get $session arcs] {
-            foreach stateindex [control::range [llength [dict get $arc states]]] {
-                dict set first $tag [table::arcname $arc] $stateindex \
-                    [transfer::figures $session $tag $values $arc $stateindex]
+            foreach state_index [control::range [llength [dict get $arc states]]] {
+                dict set first $tag [measure::group_key $arc] $state_index \
+                    [transfer::figures $session $tag $values $arc $state_index]
             }
         }
     }

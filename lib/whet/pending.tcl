@@ -9,10 +9,6 @@ proc pending::numbered {path} {
     return [files::key_lines $path "pending list" -comments whole -repeats allowed]
 }
 
-proc pending::cell_key {cell corner view} {
-    return miss:cell:$cell/$corner/$view
-}
-
 # every refusal of the list at PATH and of the listed misses under ROOT/tests, each with its file and line
 proc pending::refused {path root} {
     set refused {}

@@ -36,7 +36,7 @@ proc report::slurp {path what} {
     return $text
 }
 
-proc report::number {text where what} {
+proc report::field_number {text where what} {
     numbers::finite "$where: $what" $text decimal
     return [expr {double([numbers::decimal "$where: $what" $text])}]
 }
@@ -84,8 +84,8 @@ proc report::kit {path cells} {
             error "$where: unknown table kind '$table', expected one of [join $kinds {, }]"
         }
         set class [report::class $cells $cell $where]
-        set own [report::number $own $where own_ps]
-        set kit [report::number $kit $where kit_ps]
+        set own [report::field_number $own $where own_ps]
+        set kit [report::field_number $kit $where kit_ps]
         lappend errors [list $class $table [report::error_pct $own $kit $where]]
     }
     return $errors
@@ -141,12 +141,12 @@ proc report::ngspice {path corner cells} {
         if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
             error "$where: table_ps or ngspice_ps is missing"
         }
-        set value [report::number [dict get $item table_ps] $where table_ps]
+        set value [report::field_number [dict get $item table_ps] $where table_ps]
         set runs [dict get $item ngspice_ps]
         if {[catch {llength $runs} count] || $count != 2} {
             error "$where: ngspice_ps '$runs' is not a pair \[least, greatest\]"
         }
-        lassign [lmap run $runs {report::number $run $where ngspice_ps}] least greatest
+        lassign [lmap run $runs {report::field_number $run $where ngspice_ps}] least greatest
         if {$least > $greatest} {
             error "$where: ngspice_ps '$runs' is not a pair \[least, greatest\]"
         }
@@ -301,7 +301,7 @@ proc report::text {run corner cells} {
     if {[dict exists $paths kit]} {
         set path [dict get $paths kit]
         set summary [report::summary [report::kit $path $cells] kit $path]
-        lappend blocks [report::block "kit: 100 (own - kit) / |kit| in %, from [flow::relative $run $path]" $summary]
+        lappend blocks [report::block "kit: 100 (own - kit) / |kit| in %, from [files::relative $run $path]" $summary]
     }
     set path [dict get $paths ngspice]
     set errors [report::ngspice $path $corner $cells]
@@ -309,6 +309,6 @@ proc report::text {run corner cells} {
         error "signoff report $path holds no delay or slew item of corner $corner"
     }
     set summary [report::summary $errors ngspice $path]
-    lappend blocks [report::block "ngspice: 100 (table - slowest state) / |slowest state| in %, from [flow::relative $run $path]" $summary]
+    lappend blocks [report::block "ngspice: 100 (table - slowest state) / |slowest state| in %, from [files::relative $run $path]" $summary]
     return [join $blocks \n\n]
 }

@@ -65,7 +65,7 @@ proc ring::lookup {arc kind slew load} {
 }
 
 # the verdict on a fixed-point iteration of slews: done, or the next input
-proc ring::settle {what history tolerance runs} {
+proc ring::converge {what history tolerance runs} {
     if {[llength $history] == 0} {
         error "$what has no run yet"
     }
@@ -85,7 +85,7 @@ proc ring::settle {what history tolerance runs} {
 proc ring::step {history} {
     variable tolerance
     variable runs
-    return [ring::settle "the transition fixed point" $history $tolerance $runs]
+    return [ring::converge "the transition fixed point" $history $tolerance $runs]
 }
 
 proc ring::fixed_point {arc load} {
@@ -155,7 +155,7 @@ proc ring::session {paths corner estimates {counts ""}} {
         stages $counts estimates $estimates]
 }
 
-proc ring::checked {session} {
+proc ring::session_checked {session} {
     set stages [dict get $session stages]
     if {[llength $stages] == 0} {
         error "the ring session has no ring"
@@ -186,7 +186,7 @@ proc ring::node {stages index} {
 }
 
 proc ring::circuit {session} {
-    ring::checked $session
+    ring::session_checked $session
     set lines {}
     set conditions {}
     foreach stages [dict get $session stages] {
@@ -230,7 +230,7 @@ proc ring::block {session} {
     variable margin
     variable tries
     variable steps_per_delay
-    ring::checked $session
+    ring::session_checked $session
     set stages [dict get $session stages]
     set longest [tcl::mathfunc::max {*}$stages]
     set periods [expr {$last_rise - $first_rise}]
@@ -249,8 +249,8 @@ proc ring::block {session} {
     foreach supply [dict get $session supplies] {
         set tag [control::supply_tag $supply]
         set estimate [dict get $session estimates $tag]
-        set half [control::number [expr {$supply / 2.0}]]
-        set swing_end [control::number [expr {$swing_delays * $estimate}]]
+        set half [control::deck_number [expr {$supply / 2.0}]]
+        set swing_end [control::deck_number [expr {$swing_delays * $estimate}]]
         set window [expr {$swing_delays * $estimate + $margin * $last_rise * 2 * $longest * $estimate}]
         lappend lines "* supply $tag" "alterparam vdd = $supply" "reset"
         foreach count $stages {
@@ -259,10 +259,10 @@ proc ring::block {session} {
             }
         }
         # window and step
-        lappend lines "let window = [control::number $window]"
-        lappend lines "let step = [control::number [expr {$estimate / $steps_per_delay}]]"
-        set top [control::number [expr {(1 - $rail_fraction) * $supply}]]
-        set bottom [control::number [expr {$rail_fraction * $supply}]]
+        lappend lines "let window = [control::deck_number $window]"
+        lappend lines "let step = [control::deck_number [expr {$estimate / $steps_per_delay}]]"
+        set top [control::deck_number [expr {(1 - $rail_fraction) * $supply}]]
+        set bottom [control::deck_number [expr {$rail_fraction * $supply}]]
         lappend lines "let tries = 0" "let bad = 1"
         lappend lines "while bad > 0" "  let tries = tries + 1" "  if tries > $tries" "    break" "  end"
         lappend lines "  tran \$&step \$&window" "  let bad = 0" "  let flat = 0"

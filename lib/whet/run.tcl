@@ -343,7 +343,7 @@ proc run::finish {name} {
     variable state
     set channel [dict get $state($name) channel]
     if {$channel eq ""} {
-        run::settle $name ok ""
+        run::conclude $name ok ""
         return
     }
     dict set state($name) phase quitting
@@ -377,10 +377,10 @@ proc run::ended {name} {
     dict set state($name) channel ""
     close [dict get $state($name) log]
     if {$closed} {
-        run::settle $name failed "$name: ngspice ended with an error after quit ($message)"
+        run::conclude $name failed "$name: ngspice ended with an error after quit ($message)"
         return
     }
-    run::settle $name ok ""
+    run::conclude $name ok ""
 }
 
 # failed session
@@ -413,7 +413,7 @@ proc run::fail {name message {quote 1}} {
     if {$quote && [llength $recent] > 0} {
         append text "; ngspice's last lines:\n" [join $recent \n]
     }
-    run::settle $name failed $text
+    run::conclude $name failed $text
     run::schedule
 }
 
@@ -431,7 +431,7 @@ proc run::fault {name message} {
     }
 }
 
-proc run::settle {name status error} {
+proc run::conclude {name status error} {
     variable state
     variable results
     variable unfinished

@@ -70,12 +70,12 @@ proc table::size {session values} {
                 if {[dict get $arc output] ne $output} {
                     continue
                 }
-                set arcname [table::arcname $arc]
+                set group_key [measure::group_key $arc]
                 set group {}
-                foreach stateindex [control::range [llength [dict get $arc states]]] {
-                    set line [dict create sized_by [list $arcname $stateindex]]
+                foreach state_index [control::range [llength [dict get $arc states]]] {
+                    set line [dict create sized_by [list $group_key $state_index]]
                     foreach kind {cmax slope intercept} {
-                        dict set line $kind [dict get $values [measure::name $kind $tag $arcname $stateindex]]
+                        dict set line $kind [dict get $values [measure::name $kind $tag $group_key $state_index]]
                     }
                     if {$slowest eq "" || [dict get $line cmax] < [dict get $slowest cmax]} {
                         set slowest $line
@@ -85,7 +85,7 @@ proc table::size {session values} {
                     }
                 }
                 # each group's window line is its own slowest state's
-                dict set lines $arcname [dict filter $group key slope intercept]
+                dict set lines $group_key [dict filter $group key slope intercept]
             }
             if {$slowest eq ""} {
                 error "output $output of [dict get $session cell] has no arc to size it by"
@@ -134,15 +134,15 @@ proc table::collect {store session values} {
             continue
         }
         set tag [dict get $fields tag]
-        set arcname [measure::arc $fields]
+        set group_key [measure::group_key $fields]
         set state [dict get $fields state]
         set k [dict get $fields point]
 
         # the run it belongs to
-        if {![dict exists $session runs $tag $arcname $state]} {
+        if {![dict exists $session runs $tag $group_key $state]} {
             error "measure $name belongs to no run of the pass"
         }
-        set points [dict get $session runs $tag $arcname $state]
+        set points [dict get $session runs $tag $group_key $state]
         if {$k >= [llength $points]} {
             error "measure $name lies past the [llength $points] points of its run"
         }
@@ -151,14 +151,9 @@ proc table::collect {store session values} {
         if {$kind in {rise_transition fall_transition}} {
             set value [expr {$value / $derate}]
         }
-        dict set store [list $kind $tag $arcname $state] [table::key {*}[lindex $points $k]] $value
+        dict set store [list $kind $tag $group_key $state] [table::key {*}[lindex $points $k]] $value
     }
     return $store
-}
-
-# a timing group's key: its arc and sense
-proc table::arcname {arc} {
-    return [measure::arc $arc]
 }
 
 # fifth probe at the centre
@@ -185,8 +180,8 @@ proc table::probe_runs {session probes} {
     dict for {tag outputs} $probes {
         foreach arc [dict get $session arcs] {
             set points [dict get $outputs [dict get $arc output]]
-            foreach stateindex [control::range [llength [dict get $arc states]]] {
-                dict set runs $tag [table::arcname $arc] $stateindex $points
+            foreach state_index [control::range [llength [dict get $arc states]]] {
+                dict set runs $tag [measure::group_key $arc] $state_index $points
             }
         }
     }
@@ -195,22 +190,22 @@ proc table::probe_runs {session probes} {
 
 # the greatest value of KIND over the side states at a point, its spread over them and the
 # states that reach it, in the order given; nothing where a state lacks the point
-proc table::slowest {store kind tag arcname states slew load} {
+proc table::slowest {store kind tag group_key states slew load} {
     set key [table::key $slew $load]
     set high ""
     set low ""
     set slowest {}
-    foreach stateindex $states {
-        set entry [list $kind $tag $arcname $stateindex]
+    foreach state_index $states {
+        set entry [list $kind $tag $group_key $state_index]
         if {![dict exists $store $entry $key]} {
             return {}
         }
         set value [dict get $store $entry $key]
         if {$high eq "" || $value > $high} {
             set high $value
-            set slowest [list $stateindex]
+            set slowest [list $state_index]
         } elseif {$value == $high} {
-            lappend slowest $stateindex
+            lappend slowest $state_index
         }
         if {$low eq "" || $value < $low} {
             set low $value
@@ -219,14 +214,14 @@ proc table::slowest {store kind tag arcname states slew load} {
     return [list $high [expr {$high - $low}] $slowest]
 }
 
-proc table::slowest_states {store tag arcname states points} {
+proc table::slowest_states {store tag group_key states points} {
     variable kinds
     set slowest {}
     foreach point $points {
         foreach kind $kinds {
-            set found [table::slowest $store $kind $tag $arcname $states {*}$point]
+            set found [table::slowest $store $kind $tag $group_key $states {*}$point]
             if {$found eq ""} {
-                error "$arcname has no $kind at slew [lindex $point 0], load [lindex $point 1] for every side state"
+                error "$group_key has no $kind at slew [lindex $point 0], load [lindex $point 1] for every side state"
             }
             lappend slowest {*}[lindex $found 2]
         }
@@ -239,9 +234,9 @@ proc table::chosen {store session probes} {
     set chosen [dict create]
     dict for {tag outputs} $probes {
         foreach arc [dict get $session arcs] {
-            set arcname [table::arcname $arc]
+            set group_key [measure::group_key $arc]
             set states [control::range [llength [dict get $arc states]]]
-            dict set chosen $tag $arcname [table::slowest_states $store $tag $arcname $states \
+            dict set chosen $tag $group_key [table::slowest_states $store $tag $group_key $states \
                 [dict get $probes $tag [dict get $arc output]]]
         }
     }
@@ -250,12 +245,12 @@ proc table::chosen {store session probes} {
 
 # a timing group's own slews and loads: its output's until a split of the group's own
 proc table::axis {axes tag arc} {
-    return [table::group_axis [dict get $axes $tag [dict get $arc output]] [table::arcname $arc]]
+    return [table::group_axis [dict get $axes $tag [dict get $arc output]] [measure::group_key $arc]]
 }
 
-proc table::group_axis {axis arcname} {
-    if {[dict exists $axis groups $arcname]} {
-        return [dict get $axis groups $arcname]
+proc table::group_axis {axis group_key} {
+    if {[dict exists $axis groups $group_key]} {
+        return [dict get $axis groups $group_key]
     }
     return [dict filter $axis key slews loads]
 }
@@ -265,7 +260,7 @@ proc table::arcs {session axes} {
     foreach tag [dict keys $axes] {
         foreach arc [dict get $session arcs] {
             set axis [table::axis $axes $tag $arc]
-            lappend arcs [list $tag $arc [table::arcname $arc] [dict get $axis slews] [dict get $axis loads]]
+            lappend arcs [list $tag $arc [measure::group_key $arc] [dict get $axis slews] [dict get $axis loads]]
         }
     }
     return $arcs
@@ -274,9 +269,9 @@ proc table::arcs {session axes} {
 proc table::grid_runs {store session axes chosen} {
     set runs [dict create]
     foreach item [table::arcs $session $axes] {
-        lassign $item tag arc arcname slews loads
-        foreach stateindex [dict get $chosen $tag $arcname] {
-            set entry [list cell_rise $tag $arcname $stateindex]
+        lassign $item tag arc group_key slews loads
+        foreach state_index [dict get $chosen $tag $group_key] {
+            set entry [list cell_rise $tag $group_key $state_index]
             set missing {}
             foreach slew $slews {
                 foreach load $loads {
@@ -286,41 +281,41 @@ proc table::grid_runs {store session axes chosen} {
                 }
             }
             if {[llength $missing] > 0} {
-                dict set runs $tag $arcname $stateindex $missing
+                dict set runs $tag $group_key $state_index $missing
             }
         }
     }
     return $runs
 }
 
-proc table::centre_states {store tag arcname chosen slews loads i j} {
+proc table::centre_states {store tag group_key chosen slews loads i j} {
     set corners {}
     foreach slew [lrange $slews $i $i+1] {
         foreach load [lrange $loads $j $j+1] {
             lappend corners [list $slew $load]
         }
     }
-    return [table::slowest_states $store $tag $arcname $chosen $corners]
+    return [table::slowest_states $store $tag $group_key $chosen $corners]
 }
 
 proc table::centre_runs {store session axes chosen screen} {
     set runs [dict create]
     foreach item [table::arcs $session $axes] {
-        lassign $item tag arc arcname slews loads
-        set wanted [table::wanted $store $tag $arcname [dict get $chosen $tag $arcname] $slews $loads $screen]
+        lassign $item tag arc group_key slews loads
+        set wanted [table::wanted $store $tag $group_key [dict get $chosen $tag $group_key] $slews $loads $screen]
         foreach interval $wanted {
             lassign $interval i j
             set centre [list [table::centre {*}[lrange $slews $i $i+1]] [table::centre {*}[lrange $loads $j $j+1]]]
             set key [table::key {*}$centre]
-            foreach stateindex [table::centre_states $store $tag $arcname [dict get $chosen $tag $arcname] $slews $loads $i $j] {
-                if {[dict exists $store [list cell_rise $tag $arcname $stateindex] $key]} {
+            foreach state_index [table::centre_states $store $tag $group_key [dict get $chosen $tag $group_key] $slews $loads $i $j] {
+                if {[dict exists $store [list cell_rise $tag $group_key $state_index] $key]} {
                     continue
                 }
                 set listed {}
-                if {[dict exists $runs $tag $arcname $stateindex]} {
-                    set listed [dict get $runs $tag $arcname $stateindex]
+                if {[dict exists $runs $tag $group_key $state_index]} {
+                    set listed [dict get $runs $tag $group_key $state_index]
                 }
-                dict set runs $tag $arcname $stateindex [list {*}$listed $centre]
+                dict set runs $tag $group_key $state_index [list {*}$listed $centre]
             }
         }
     }
@@ -348,9 +343,9 @@ proc table::estimate {slews loads rows i j} {
 
 # intervals whose centre must be simulated: those where, for any kind, the estimate reaches the
 # screen's share of the refine bound at the interpolated value, or where there is no estimate
-proc table::wanted {store tag arcname states slews loads screen} {
+proc table::wanted {store tag group_key states slews loads screen} {
     variable kinds
-    set matrices [lmap kind $kinds {table::matrix $store $kind $tag $arcname $states $slews $loads}]
+    set matrices [lmap kind $kinds {table::matrix $store $kind $tag $group_key $states $slews $loads}]
     return [table::screened $slews $loads $matrices $screen]
 }
 
@@ -380,14 +375,14 @@ proc table::screened {slews loads matrices screen} {
     return $wanted
 }
 
-proc table::matrix {store kind tag arcname states slews loads} {
+proc table::matrix {store kind tag group_key states slews loads} {
     set rows {}
     foreach slew $slews {
         set row {}
         foreach load $loads {
-            set value [table::slowest $store $kind $tag $arcname $states $slew $load]
+            set value [table::slowest $store $kind $tag $group_key $states $slew $load]
             if {$value eq ""} {
-                error "[measure::label $arcname] has no $kind at slew $slew, load $load for every side state"
+                error "[measure::label $group_key] has no $kind at slew $slew, load $load for every side state"
             }
             lappend row [lindex $value 0]
         }
@@ -457,16 +452,16 @@ proc table::review {store session axes chosen bound screen} {
     variable kinds
     set misses {}
     foreach item [table::arcs $session $axes] {
-        lassign $item tag arc arcname slews loads
+        lassign $item tag arc group_key slews loads
         set output [dict get $arc output]
-        set states [dict get $chosen $tag $arcname]
+        set states [dict get $chosen $tag $group_key]
 
         # simulated centres and the states each needs
-        set matrices [lmap kind $kinds {table::matrix $store $kind $tag $arcname $states $slews $loads}]
+        set matrices [lmap kind $kinds {table::matrix $store $kind $tag $group_key $states $slews $loads}]
         set required [dict create]
         foreach interval [table::screened $slews $loads $matrices $screen] {
             lassign $interval i j
-            dict set required $i,$j [table::centre_states $store $tag $arcname $states $slews $loads $i $j]
+            dict set required $i,$j [table::centre_states $store $tag $group_key $states $slews $loads $i $j]
         }
 
         # centres against interpolation
@@ -475,7 +470,7 @@ proc table::review {store session axes chosen bound screen} {
                 lassign [split $interval ,] i j
                 set slew [table::centre [lindex $slews $i] [lindex $slews $i+1]]
                 set load [table::centre [lindex $loads $j] [lindex $loads $j+1]]
-                set found [table::slowest $store $kind $tag $arcname $needed $slew $load]
+                set found [table::slowest $store $kind $tag $group_key $needed $slew $load]
                 if {$found eq ""} {
                     error "[dict get $session cell] [dict get $arc input] to $output: no centre run at slew $slew, load $load"
                 }
@@ -496,7 +491,7 @@ proc table::review {store session axes chosen bound screen} {
                 set larger [expr {max($alongslew, $alongload)}]
                 set both [expr {$larger < $error / 4}]
                 lappend misses [dict create tag $tag output $output \
-                    arc $arcname kind $kind i $i j $j \
+                    arc $group_key kind $kind i $i j $j \
                     slew $slew load $load simulated $simulated interpolated $interpolated \
                     error $error \
                     split_slew [expr {$both || $alongslew >= $alongload}] \
@@ -513,14 +508,14 @@ proc table::refine {axes misses} {
     foreach miss $misses {
         set tag [dict get $miss tag]
         set output [dict get $miss output]
-        set arcname [dict get $miss arc]
-        set group [table::group_axis [dict get $axes $tag $output] $arcname]
+        set group_key [dict get $miss arc]
+        set group [table::group_axis [dict get $axes $tag $output] $group_key]
         foreach {split name value} [list split_slew slews [dict get $miss slew] split_load loads [dict get $miss load]] {
             if {[dict get $miss $split]} {
                 dict set group $name [lsort -real -unique [list {*}[dict get $group $name] $value]]
             }
         }
-        dict set axes $tag $output groups $arcname $group
+        dict set axes $tag $output groups $group_key $group
     }
     return $axes
 }
@@ -544,14 +539,14 @@ proc table::cell {store session axes chosen probes tag capacitances celldict are
     foreach arc [dict get $session arcs] {
         set input [dict get $arc input]
         set output [dict get $arc output]
-        set arcname [table::arcname $arc]
+        set group_key [measure::group_key $arc]
         set axis [table::axis $axes $tag $arc]
         set slews [dict get $axis slews]
         set loads [dict get $axis loads]
         set entry [dict create related_pin $input pin $output timing_sense [dict get $arc timing_sense] \
             index_1 $slews index_2 $loads]
         foreach kind $kinds {
-            dict set entry $kind [table::matrix $store $kind $tag $arcname [dict get $chosen $tag $arcname] $slews $loads]
+            dict set entry $kind [table::matrix $store $kind $tag $group_key [dict get $chosen $tag $group_key] $slews $loads]
         }
         lappend arcs $entry
         if {![dict exists $largest $input] || [lindex $slews end] > [dict get $largest $input]} {
@@ -563,16 +558,16 @@ proc table::cell {store session axes chosen probes tag capacitances celldict are
         set spread {0.0 {} {}}
         foreach kind $delays {
             foreach point [dict get $probes $tag $output] {
-                set found [table::slowest $store $kind $tag $arcname $states {*}$point]
+                set found [table::slowest $store $kind $tag $group_key $states {*}$point]
                 if {$found eq ""} {
-                    error "$arcname has no $kind at probe point $point for every side state"
+                    error "$group_key has no $kind at probe point $point for every side state"
                 }
                 if {[lindex $found 1] > [lindex $spread 0]} {
                     set spread [list [lindex $found 1] $kind $point]
                 }
             }
         }
-        lappend spreads [list $arcname {*}$spread]
+        lappend spreads [list $group_key {*}$spread]
     }
 
     # input pins
@@ -602,21 +597,21 @@ proc table::capacitance {store session probes tag supply} {
     set capacitance [dict create]
     foreach arc [dict get $session arcs] {
         set input [dict get $arc input]
-        set arcname [table::arcname $arc]
+        set group_key [measure::group_key $arc]
         # centre probe
         set point [lindex [dict get $probes $tag [dict get $arc output]] 4]
         set key [table::key {*}$point]
-        foreach stateindex [control::range [llength [dict get $arc states]]] {
+        foreach state_index [control::range [llength [dict get $arc states]]] {
             foreach edge {rise fall} sign {-1 1} {
-                set entry [list charge_$edge $tag $arcname $stateindex]
+                set entry [list charge_$edge $tag $group_key $state_index]
                 if {![dict exists $store $entry $key]} {
-                    error "[dict get $session cell]: $arcname side state $stateindex has no charge_$edge at the centre of the grid"
+                    error "[dict get $session cell]: $group_key side state $state_index has no charge_$edge at the centre of the grid"
                 }
                 set charge [dict get $store $entry $key]
                 # the source delivers charge on a rising edge and takes it back on a falling one, so a charge
                 # of the other sign fails the point
                 if {$sign * $charge <= 0} {
-                    error "[dict get $session cell]: charge_$edge of $arcname side state $stateindex at slew [lindex $point 0], load [lindex $point 1] is $charge C, of the wrong sign for a $edge edge"
+                    error "[dict get $session cell]: charge_$edge of $group_key side state $state_index at slew [lindex $point 0], load [lindex $point 1] is $charge C, of the wrong sign for a $edge edge"
                 }
                 set value [expr {$sign * $charge / $supply}]
                 if {![dict exists $capacitance $input $edge] || $value > [dict get $capacitance $input $edge]} {

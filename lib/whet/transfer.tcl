@@ -109,25 +109,25 @@ proc transfer::supply {session tag} {
     error "[dict get $session cell] is not run at supply $tag"
 }
 
-proc transfer::curve {session tag values arc stateindex} {
+proc transfer::curve {session tag values arc state_index} {
     set supply [transfer::supply $session $tag]
     set vin [control::dc_inputs $supply]
     set vout {}
     foreach k [control::range [llength $vin]] {
-        set name [measure::name vtc $tag [measure::arc $arc] $stateindex $k]
+        set name [measure::name vtc $tag [measure::group_key $arc] $state_index $k]
         if {![dict exists $values $name]} {
-            error "the transfer sweep of [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag has no point $k ($name)"
+            error "the transfer sweep of [dict get $arc input] to [dict get $arc output], side state $state_index, at $tag has no point $k ($name)"
         }
         lappend vout [dict get $values $name]
     }
     return [list $vin $vout]
 }
 
-proc transfer::figures {session tag values arc stateindex} {
-    lassign [transfer::curve $session $tag $values $arc $stateindex] vin vout
-    set state [lindex [dict get $arc states] $stateindex]
+proc transfer::figures {session tag values arc state_index} {
+    lassign [transfer::curve $session $tag $values $arc $state_index] vin vout
+    set state [lindex [dict get $arc states] $state_index]
     if {$state eq ""} {
-        error "[dict get $arc input] to [dict get $arc output] has no side state $stateindex"
+        error "[dict get $arc input] to [dict get $arc output] has no side state $state_index"
     }
     return [transfer::analyse $vin $vout [dict get $state sense] [transfer::supply $session $tag]]
 }
@@ -135,10 +135,10 @@ proc transfer::figures {session tag values arc stateindex} {
 proc transfer::windows {results} {
     set windows [dict create]
     dict for {tag arcs} $results {
-        dict for {arcname states} $arcs {
-            dict for {stateindex figures} $states {
+        dict for {group_key states} $arcs {
+            dict for {state_index figures} $states {
                 foreach figure {vil vih vm} {
-                    dict set windows $tag $arcname $stateindex $figure [dict get $figures $figure]
+                    dict set windows $tag $group_key $state_index $figure [dict get $figures $figure]
                 }
             }
         }
@@ -146,12 +146,12 @@ proc transfer::windows {results} {
     return $windows
 }
 
-proc transfer::checked {tag values arc stateindex} {
+proc transfer::second_figures {tag values arc state_index} {
     set figures [dict create]
     foreach kind {vil2 vih2 vm2 voh2 vol2} {
-        set name [measure::name $kind $tag [measure::arc $arc] $stateindex]
+        set name [measure::name $kind $tag [measure::group_key $arc] $state_index]
         if {![dict exists $values $name]} {
-            error "the second measurement of [dict get $arc input] to [dict get $arc output], side state $stateindex, at $tag has no $name"
+            error "the second measurement of [dict get $arc input] to [dict get $arc output], side state $state_index, at $tag has no $name"
         }
         dict set figures [string range $kind 0 end-1] [dict get $values $name]
     }
@@ -165,17 +165,17 @@ proc transfer::worst {states} {
         error "no side state to judge"
     }
     set worst ""
-    foreach stateindex [lsort -integer [dict keys $states]] {
-        set figures [dict get $states $stateindex]
+    foreach state_index [lsort -integer [dict keys $states]] {
+        set figures [dict get $states $state_index]
         foreach figure {nm_l nm_h} {
             if {![dict exists $figures $figure]} {
-                error "side state $stateindex has no $figure"
+                error "side state $state_index has no $figure"
             }
-            numbers::finite "side state $stateindex $figure" [dict get $figures $figure]
+            numbers::finite "side state $state_index $figure" [dict get $figures $figure]
         }
         set margin [expr {min([dict get $figures nm_l], [dict get $figures nm_h])}]
         if {$worst eq "" || $margin < [lindex $worst 1]} {
-            set worst [list $stateindex $margin]
+            set worst [list $state_index $margin]
         }
     }
     return [lindex $worst 0]
