@@ -92,7 +92,7 @@ proc simulate {paths run process temperature} {
 
 proc main {folder} {
     global processes temperatures supplies steps
-    set paths [kit::paths sky130_fd_sc_hd]
+    set paths [whet::kit::paths sky130_fd_sc_hd]
     file mkdir $folder
     puts "| process | temperature | lowest switching supply | its gain | its output high, low (share of supply) | next supply down |"
     puts "|---|---|---|---|---|---|"

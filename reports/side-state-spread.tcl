@@ -58,7 +58,7 @@ foreach line [split [string range $log $from $to] \n] {
     if {![regexp {^(\S+:\S+) = (\S+)$} $line -> name value]} {
         continue
     }
-    set fields [measure::fields $name]
+    set fields [whet::measure::fields $name]
     set kind [dict get $fields kind]
     if {$kind ni {cell_rise cell_fall rise_transition fall_transition}} {
         continue
@@ -66,7 +66,7 @@ foreach line [split [string range $log $from $to] \n] {
     if {![string is double -strict $value]} {
         error "$name is '$value'"
     }
-    set group_key [measure::group_key $fields]
+    set group_key [whet::measure::group_key $fields]
     dict set values [dict get $fields tag] $group_key $kind [dict get $fields point] [dict get $fields state] $value
 }
 

@@ -17,11 +17,11 @@ set divisors {20 40 10}
 
 proc session_of {name} {
     global root
-    set paths [kit::paths sky130_fd_sc_hd]
-    set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
-    set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
-    set session [deck::session $name [dict get $cells $name] [kit::pins [dict get $paths netlist] $name] \
-        {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [table::grid]]
+    set paths [whet::kit::paths sky130_fd_sc_hd]
+    set header [whet::kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set cells [whet::cell::load [file join $root cells sky130_fd_sc_hd.cells]]
+    set session [whet::deck::session $name [dict get $cells $name] [whet::kit::pins [dict get $paths netlist] $name] \
+        {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [whet::table::grid]]
     if {[llength [dict get $session arcs]] != 1 || [llength [dict get [lindex [dict get $session arcs] 0] states]] != 1} {
         error "$name: the trial takes a cell of one arc and one side state"
     }
@@ -43,12 +43,12 @@ proc trial_next {name last} {
     global trial divisors
     set session [dict get $trial $name session]
     if {$last eq ""} {
-        return [control::block [dict merge $session {pass sizing}]]
+        return [whet::control::block [dict merge $session {pass sizing}]]
     }
     set pass [dict get $last pass]
     if {$pass == 1} {
-        set axes [table::size $session [dict get $last values]]
-        set group_key [measure::group_key [lindex [dict get $session arcs] 0]]
+        set axes [whet::table::size $session [dict get $last values]]
+        set group_key [whet::measure::group_key [lindex [dict get $session arcs] 0]]
         set output [dict get [lindex [dict get $session arcs] 0] output]
         set slews [dict get $axes 1v80 $output slews]
         set loads [dict get $axes 1v80 $output loads]
@@ -60,12 +60,12 @@ proc trial_next {name last} {
         }
         foreach low [lrange $slews 0 end-1] high [lrange $slews 1 end] {
             foreach near [lrange $loads 0 end-1] far [lrange $loads 1 end] {
-                lappend points [list [table::centre $low $high] [table::centre $near $far]]
+                lappend points [list [whet::table::centre $low $high] [whet::table::centre $near $far]]
             }
         }
         set grid [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list $group_key [list 0 $points]]]]]
         dict set trial $name points $points
-        set request [control::block $grid]
+        set request [whet::control::block $grid]
         dict set trial $name block [dict get $request block]
         dict set trial $name expected [dict get $request expected]
     } else {
@@ -78,7 +78,7 @@ proc trial_next {name last} {
     return [dict create block [with_step [dict get $trial $name block] $divisor] expected [dict get $trial $name expected]]
 }
 
-set paths [kit::paths sky130_fd_sc_hd]
+set paths [whet::kit::paths sky130_fd_sc_hd]
 set trial [dict create]
 set jobs {}
 file delete -force $folder
@@ -86,10 +86,10 @@ foreach cell $argv {
     set name sky130_fd_sc_hd__$cell
     dict set trial $name session [session_of $name]
     lappend jobs [dict create name $name folder [file join $folder $cell] \
-        circuit [deck::circuit [dict get $trial $name session]] files {} \
+        circuit [whet::deck::circuit [dict get $trial $name session]] files {} \
         spiceinit [dict get $paths spinit] next trial_next]
 }
-set results [run::sessions $jobs 2 [file join $folder cache]]
+set results [whet::run::sessions $jobs 2 [file join $folder cache]]
 
 puts "| cell | step | values | largest change (%) | at | largest change (ps) | at |"
 puts "|---|---|---|---|---|---|---|"
@@ -107,7 +107,7 @@ foreach cell $argv {
         set worst_pct {0 0 -}
         set worst_ps {0 0 -}
         dict for {measure value} $base {
-            set fields [measure::fields $measure]
+            set fields [whet::measure::fields $measure]
             if {[string match charge* [dict get $fields kind]]} {
                 continue
             }

@@ -9,15 +9,15 @@ set scratch [file join [temporaryDirectory] ac-[pid]]
 file delete -force $scratch
 
 # sessions from the kit
-set paths [kit::paths sky130_fd_sc_hd]
-set kitheader [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
-set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
+set paths [whet::kit::paths sky130_fd_sc_hd]
+set kitheader [whet::kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
+set cells [whet::cell::load [file join $root cells sky130_fd_sc_hd.cells]]
 
 proc session {name supplies {cpar 0}} {
     set name sky130_fd_sc_hd__$name
     set corner [dict create spec tt_025C_1v80 process tt temperature 25 supplies $supplies]
-    set session [deck::session $name [dict get $::cells $name] [kit::pins [dict get $::paths netlist] $name] \
-        $corner $::paths $::kitheader [table::grid]]
+    set session [whet::deck::session $name [dict get $::cells $name] [whet::kit::pins [dict get $::paths netlist] $name] \
+        $corner $::paths $::kitheader [whet::table::grid]]
     dict set session cpar $cpar
     return $session
 }
@@ -28,19 +28,19 @@ proc standin {name supplies cpar} {
     set netlist [file join $::cases ac-standin.spice]
     set fo4 [dict create cell whet_capacitor pins {FO4_A VGND VNB VPB VPWR FO4_Y} inputs FO4_A outputs FO4_Y]
     dict create cell $name corner standin_025C process tt temperature 25 supplies $supplies \
-        models [file join $::cases ac-models.lib] netlist $netlist pins [kit::pins $netlist $name] \
-        inputs A outputs Y arcs [cell::arcs {outputs {Y "(!A)"}}] cpar $cpar ramp 1.5 fo4 $fo4
+        models [file join $::cases ac-models.lib] netlist $netlist pins [whet::kit::pins $netlist $name] \
+        inputs A outputs Y arcs [whet::cell::arcs {outputs {Y "(!A)"}}] cpar $cpar ramp 1.5 fo4 $fo4
 }
 
 # one small-signal pass per session, values kept in ::acvalues by session name
 proc job {name session} {
-    dict create name $name folder [file join $::scratch runs $name] circuit [deck::circuit $session] \
+    dict create name $name folder [file join $::scratch runs $name] circuit [whet::deck::circuit $session] \
         files {} spiceinit [dict get $::paths spinit] next [list apply {{session name state last} {
             if {$last ne ""} {
                 dict set ::acvalues $name [dict get $last values]
                 return [list $state ""]
             }
-            list $state [control::ac_block $session]
+            list $state [whet::control::ac_block $session]
         }} $session $name]
 }
 
@@ -59,14 +59,14 @@ proc relative {value reference} {
 # circuit
 
 test ac-circuit-inverter {the inv_1 circuit gives its input a DC value at its start level and an AC drive that is off, and ties its output to a forcing source through a free resistance} -body {
-    set lines [split [deck::circuit [session inv_1 1.8]] \n]
+    set lines [split [whet::deck::circuit [session inv_1 1.8]] \n]
     list [lsearch -all -inline -glob $lines ".param rf*"] [lsearch -inline -glob $lines "va *"] \
         [lsearch -all -inline -glob $lines "vforce* *"] [lsearch -all -inline -glob $lines "r* *"] \
         [lsearch -inline -glob $lines "xdut *"] [lsearch -all -inline -glob $lines ".control*"]
 } -result {{{.param rf_y=1e12}} {va a vgnd dc {lo_a*vdd} ac 0 pwl(0 {lo_a*vdd} {t1} {lo_a*vdd} {t1+ramp} {hi_a*vdd})} {{vforce_y force_y vgnd dc 0 ac 0}} {{rforce_y y force_y {rf_y}}} {xdut a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1} {}}
 
 test ac-circuit-nand3 {every input of nand3_1 is a source whose DC value is its start level and whose AC drive is off} -body {
-    lmap line [lsearch -all -inline -regexp [split [deck::circuit [session nand3_1 1.8]] \n] {^v[a-z] }] {
+    lmap line [lsearch -all -inline -regexp [split [whet::deck::circuit [session nand3_1 1.8]] \n] {^v[a-z] }] {
         string range $line 0 [string first " pwl(" $line]-1
     }
 } -result {{va a vgnd dc {lo_a*vdd} ac 0} {vb b vgnd dc {lo_b*vdd} ac 0} {vc c vgnd dc {lo_c*vdd} ac 0}}
@@ -75,7 +75,7 @@ test ac-circuit-nand3 {every input of nand3_1 is a source whose DC value is its 
 
 test ac-block-names {the blocks of inv_1 and nand3_1 print every name they return exactly once as a value and once as failed, and nothing else} -body {
     lmap session [list [session inv_1 {1.6 1.8} 1] [session nand3_1 1.8]] {
-        set request [control::ac_block $session]
+        set request [whet::control::ac_block $session]
         set expected [dict get $request expected]
         set printed [echoed [dict get $request block]]
         set values [lmap pair $printed {lassign $pair name value; expr {$value eq "failed" ? [continue] : $name}}]
@@ -86,27 +86,27 @@ test ac-block-names {the blocks of inv_1 and nand3_1 print every name they retur
 } -result {{6 1 1 {{$&cvalue} failed}} {3 1 1 {{$&cvalue} failed}}}
 
 test ac-expected-order {each supply lists cin of every arc and side state, then cpar low and high} -body {
-    list [dict get [control::ac_block [session inv_1 {1.6 1.8} 1]] expected] \
-        [dict get [control::ac_block [session nand3_1 1.8]] expected]
+    list [dict get [whet::control::ac_block [session inv_1 {1.6 1.8} 1]] expected] \
+        [dict get [whet::control::ac_block [session nand3_1 1.8]] expected]
 } -result {{cin:1v60:A.Y.negative_unate:0 cpar:1v60:A.Y:0 cpar:1v60:A.Y:1 cin:1v80:A.Y.negative_unate:0 cpar:1v80:A.Y:0 cpar:1v80:A.Y:1} {cin:1v80:A.Y.negative_unate:0 cin:1v80:B.Y.negative_unate:0 cin:1v80:C.Y.negative_unate:0}}
 
 test ac-expected-no-cpar {a session without the cpar key measures cin alone} -body {
-    dict get [control::ac_block [dict remove [session inv_1 1.8] cpar]] expected
+    dict get [whet::control::ac_block [dict remove [session inv_1 1.8] cpar]] expected
 } -result {cin:1v80:A.Y.negative_unate:0}
 
 test ac-expected-cpar-inputs {cpar is refused on a cell of more than one input} -body {
-    control::ac_block [session nand3_1 1.8 1]
+    whet::control::ac_block [session nand3_1 1.8 1]
 } -returnCodes error -result {cpar needs a cell of one input and one output, sky130_fd_sc_hd__nand3_1 has 3 inputs and 1 outputs}
 
 test ac-expected-cpar-value {a cpar key other than 0 or 1 is refused} -body {
-    control::ac_block [session inv_1 1.8 2]
+    whet::control::ac_block [session inv_1 1.8 2]
 } -returnCodes error -result {cpar is '2', expected 0 or 1}
 
 # typed lines are not lower-cased, so every name a block types must be lower case
 test ac-block-lower {every parameter, vector and node the blocks type is lower case, and each altered parameter is the circuit's own} -body {
     lmap session [list [session inv_1 1.8 1] [session nand3_1 1.8]] {
-        set block [dict get [control::ac_block $session] block]
-        set parameters [lmap {all name} [regexp -all -inline -line {^\.param (.*)$} [deck::circuit $session]] {
+        set block [dict get [whet::control::ac_block $session] block]
+        set parameters [lmap {all name} [regexp -all -inline -line {^\.param (.*)$} [whet::deck::circuit $session]] {
             lmap {all word} [regexp -all -inline {([a-z_][a-z0-9_]*)=} $name] {set word}
         }]
         set altered [lsort -unique [lmap {all name} [regexp -all -inline -line {alterparam (\S+) =} $block] {set name}]]
@@ -128,7 +128,7 @@ test ac-block-lower {every parameter, vector and node the blocks type is lower c
 
 # destroy all after each analysis keeps only the const plot, where the lets before it put them
 test ac-block-declared {every vector the sweeps assign is made with let before the first analysis} -body {
-    set lines [split [dict get [control::ac_block [session nand3_1 {1.6 1.8}]] block] \n]
+    set lines [split [dict get [whet::control::ac_block [session nand3_1 {1.6 1.8}]] block] \n]
     set first [lsearch -glob $lines "*ac lin *"]
     set declared [lmap line [lrange $lines 0 $first] {
         expr {[regexp {^let (\S+) = 0$} $line -> name] ? $name : [continue]}
@@ -141,14 +141,14 @@ test ac-block-declared {every vector the sweeps assign is made with let before t
 } -result {{set num_threads=1} {} 6 12}
 
 test ac-block-side-levels {nand3_1 holds the side inputs of each sweep at the supply and drives the swept input alone} -body {
-    set lines [split [dict get [control::ac_block [session nand3_1 1.6]] block] \n]
+    set lines [split [dict get [whet::control::ac_block [session nand3_1 1.6]] block] \n]
     set start [lsearch -exact $lines "* cin of B to Y negative_unate, side state 0, at 1v60"]
     list [lrange $lines $start+1 $start+3] [lsearch -all -inline -glob $lines "alter v? acmag = *"] \
         [lsearch -inline -glob $lines "  let bias = *"]
 } -result {{{alter va dc = 1.6} {alter vc dc = 1.6} {alter vb acmag = 1}} {{alter va acmag = 1} {alter va acmag = 0} {alter vb acmag = 1} {alter vb acmag = 0} {alter vc acmag = 1} {alter vc acmag = 0}} {  let bias = k * 1.6 / 180}}
 
 test ac-block-forced {C_par forces the output through the small resistance and holds the input low, then high} -body {
-    set lines [split [dict get [control::ac_block [session inv_1 1.6 1]] block] \n]
+    set lines [split [dict get [whet::control::ac_block [session inv_1 1.6 1]] block] \n]
     set start [lsearch -exact $lines "* cpar of Y at 1v60"]
     list [lsearch -all -inline -glob $lines "alterparam rf_y = *"] [lrange $lines $start+1 $start+4] \
         [lsearch -all -inline -glob [lrange $lines $start end] "alter va dc = *"] \
@@ -158,7 +158,7 @@ test ac-block-forced {C_par forces the output through the small resistance and h
 # stand-in cells run live: hand values, a negative capacitance and a circuit with no operating point
 
 set acvalues [dict create]
-set standins [run::sessions [list \
+set standins [whet::run::sessions [list \
     [job capacitor [standin whet_capacitor {1.8 1.2} 1]] \
     [job bridge [standin whet_bridge {1.8 1.2} 1]] \
     [job inductor [standin whet_inductor 1.8 0]] \
@@ -172,7 +172,7 @@ proc within {name expected} {
     set values [dict get $::acvalues $name]
     set far {}
     dict for {measure value} $values {
-        set reference [dict get $expected [dict get [measure::fields $measure] kind]]
+        set reference [dict get $expected [dict get [whet::measure::fields $measure] kind]]
         if {[relative $value $reference] > 0.005} {
             lappend far $measure $value
         }
@@ -215,7 +215,7 @@ proc triangle {} {
 }
 
 set batch [triangle]
-set inverter [dict get [run::sessions [list [job inv_1 [session inv_1 1.8 1]]] 1 [file join $scratch cache]] inv_1]
+set inverter [dict get [whet::run::sessions [list [job inv_1 [session inv_1 1.8 1]]] 1 [file join $scratch cache]] inv_1]
 set triangletext [read $batch]
 close $batch
 set triangle [dict create]

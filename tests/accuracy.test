@@ -26,26 +26,26 @@ proc write {path text} {
 # the second simulation below
 proc first_passes {} {
     global root scratch
-    set paths [kit::paths sky130_fd_sc_hd]
-    set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
-    set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
+    set paths [whet::kit::paths sky130_fd_sc_hd]
+    set header [whet::kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set cells [whet::cell::load [file join $root cells sky130_fd_sc_hd.cells]]
     set name sky130_fd_sc_hd__inv_1
-    set session [deck::session $name [dict get $cells $name] [kit::pins [dict get $paths netlist] $name] \
-        {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [table::grid]]
-    set circuit [deck::circuit $session]
+    set session [whet::deck::session $name [dict get $cells $name] [whet::kit::pins [dict get $paths netlist] $name] \
+        {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [whet::table::grid]]
+    set circuit [whet::deck::circuit $session]
     if {![string match "*\n.end\n" $circuit]} {
         error "circuit does not end in .end"
     }
     set work [file join $scratch first]
     set sizing [dict merge $session {pass sizing}]
-    set request [control::block $sizing]
+    set request [whet::control::block $sizing]
     set ::accuracy [dict create session $session sizing [dict get $request block] \
         sizingnames [dict get $request expected] circuit $circuit paths $paths \
         batchfolder [file join $work batch]]
 
     set job [dict create name inv_1 folder [file join $work live] circuit $circuit files {} \
         spiceinit [dict get $paths spinit] next accuracy_next]
-    set result [dict get [run::sessions [list $job] 1 [file join $work cache]] inv_1]
+    set result [dict get [whet::run::sessions [list $job] 1 [file join $work cache]] inv_1]
     if {[dict get $result status] ne "ok"} {
         error [dict get $result error]
     }
@@ -58,7 +58,7 @@ proc first_passes {} {
     set peaks [regexp -all -inline {Maximum ngspice program size =\s+([0-9.]+) MB} $text]
     return [dict create session $session axes [dict get $::accuracy axes] \
         values [dict merge [dict get $::accuracy sizingvalues] [dict get $::accuracy gridvalues]] \
-        batch [measure::parse $batchtext $expected inv_1-batch] \
+        batch [whet::measure::parse $batchtext $expected inv_1-batch] \
         transients [dict get $result transients] \
         sizes [lmap {all size} $sizes {set size}] peak [lindex $peaks end]]
 }
@@ -74,7 +74,7 @@ proc accuracy_next {state last} {
         return [list $state ""]
     }
     set session [dict get $::accuracy session]
-    set axes [table::size $session [dict get $last values]]
+    set axes [whet::table::size $session [dict get $last values]]
     set slews [dict get $axes 1v80 Y slews]
     set loads [dict get $axes 1v80 Y loads]
     set points {}
@@ -85,11 +85,11 @@ proc accuracy_next {state last} {
     }
     foreach low [lrange $slews 0 end-1] high [lrange $slews 1 end] {
         foreach near [lrange $loads 0 end-1] far [lrange $loads 1 end] {
-            lappend points [list [table::centre $low $high] [table::centre $near $far]]
+            lappend points [list [whet::table::centre $low $high] [whet::table::centre $near $far]]
         }
     }
     set grid [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list A.Y.negative_unate [list 0 $points]]]]]
-    set request [control::block $grid]
+    set request [whet::control::block $grid]
     set block "rusage space\n[dict get $request block]rusage space\n"
     dict set ::accuracy sizingvalues [dict get $last values]
     dict set ::accuracy axes $axes
@@ -106,7 +106,7 @@ proc accuracy_next {state last} {
 
 proc second_simulation {slew load} {
     global root
-    set paths [kit::paths sky130_fd_sc_hd]
+    set paths [whet::kit::paths sky130_fd_sc_hd]
     set channel [open [file join $root tests cases accuracy-inv1.sp]]
     set template [read $channel]
     close $channel
@@ -185,22 +185,22 @@ test accuracy-capacitance {charge over swing of pin A over the supply is near th
 # the truth table runs before any timing run and rejects a cell described by another function
 proc truth {name} {
     global root
-    set paths [kit::paths sky130_fd_sc_hd]
-    set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
-    set cells [cell::load [file join $root tests cases cell-wrong-function.cells]]
-    set session [deck::session $name [dict get $cells $name] [kit::pins [dict get $paths netlist] $name] \
-        {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [table::grid]]
+    set paths [whet::kit::paths sky130_fd_sc_hd]
+    set header [whet::kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set cells [whet::cell::load [file join $root tests cases cell-wrong-function.cells]]
+    set session [whet::deck::session $name [dict get $cells $name] [whet::kit::pins [dict get $paths netlist] $name] \
+        {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [whet::table::grid]]
     set truth [dict merge $session {pass truth}]
     set job [dict create name truth folder [file join $::scratch truth $name] \
-        circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
+        circuit [whet::deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
         next [list apply {{truth state last} {
             if {$last eq ""} {
-                return [list $state [control::block $truth]]
+                return [list $state [whet::control::block $truth]]
             }
-            table::truth $truth [dict get $last values]
+            whet::table::truth $truth [dict get $last values]
             return [list $state ""]
         }} $truth]]
-    set result [dict get [run::sessions [list $job] 1 [file join $::scratch truth cache]] truth]
+    set result [dict get [whet::run::sessions [list $job] 1 [file join $::scratch truth cache]] truth]
     list [dict get $result status] [expr {[dict exists $result error] ? [dict get $result error] : ""}] \
         [dict get $result transients]
 }
@@ -218,15 +218,15 @@ test accuracy-truth-right {nor2_4 passes its truth table} -body {
 # sets the first window and the time step
 proc one_point {cellname group_key side slew load {slope 2e4} {intercept 2e-11}} {
     global root
-    set paths [kit::paths sky130_fd_sc_hd]
-    set header [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
-    set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
+    set paths [whet::kit::paths sky130_fd_sc_hd]
+    set header [whet::kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set cells [whet::cell::load [file join $root cells sky130_fd_sc_hd.cells]]
     set name sky130_fd_sc_hd__$cellname
-    set session [deck::session $name [dict get $cells $name] [kit::pins [dict get $paths netlist] $name] \
-        {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [table::grid]]
+    set session [whet::deck::session $name [dict get $cells $name] [whet::kit::pins [dict get $paths netlist] $name] \
+        {spec tt_025C_1v80 process tt temperature 25 supplies 1.8} $paths $header [whet::table::grid]]
     set states {}
     foreach arc [dict get $session arcs] {
-        if {[measure::group_key $arc] eq $group_key} {
+        if {[whet::measure::group_key $arc] eq $group_key} {
             set states [lmap state [dict get $arc states] {dict get $state side}]
         }
     }
@@ -238,21 +238,21 @@ proc one_point {cellname group_key side slew load {slope 2e4} {intercept 2e-11}}
     set pass [dict merge $session [dict create pass points axes $axes runs [list 1v80 [list $group_key [list $state [list [list $slew $load]]]]]]]
     set folder [file join $::scratch history $cellname-[incr ::points]]
     set job [dict create name $cellname folder [file join $folder whet] \
-        circuit [deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
+        circuit [whet::deck::circuit $session] files {} spiceinit [dict get $paths spinit] \
         next [list apply {{pass state last} {
             if {$last ne ""} {
                 set ::pointvalues [dict get $last values]
                 return [list $state ""]
             }
-            list $state [control::block $pass]
+            list $state [whet::control::block $pass]
         }} $pass]]
-    set result [dict get [run::sessions [list $job] 1 [file join $folder cache]] $cellname]
+    set result [dict get [whet::run::sessions [list $job] 1 [file join $folder cache]] $cellname]
     if {[dict get $result status] ne "ok"} {
         error [dict get $result error]
     }
     set values [dict create transients [dict get $result transients]]
     dict for {measure value} $::pointvalues {
-        dict set values [dict get [measure::fields $measure] kind] $value
+        dict set values [dict get [whet::measure::fields $measure] kind] $value
     }
     return $values
 }
@@ -261,7 +261,7 @@ set points 0
 # a batch deck of tests/cases at tt_025C_1v80, and the NAME = VALUE lines it prints
 proc batch_deck {template name values names} {
     global root
-    set paths [kit::paths sky130_fd_sc_hd]
+    set paths [whet::kit::paths sky130_fd_sc_hd]
     set channel [open [file join $root tests cases $template]]
     set text [read $channel]
     close $channel

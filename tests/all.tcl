@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join [file dirname $here] lib whet run.tcl]
+namespace eval ::whet [list source [file join [file dirname $here] lib whet run.tcl]]
 
 # seconds each file took in a run of the suite on two cores. The longest start first so that
 # the workers end together, and a file not listed starts before them all.
@@ -12,7 +12,7 @@ set seconds {
     kit.test 1.5 report.test 1.2 liberty.test 1.0 effort.test 1.0 runner.test 0.7
     cache.test 0.7 cell.test 0.6 refine.test 0.3 pending.test 0.3 corner.test 0.3
     table.test 0.2 passes.test 0.2 spec.test 0.2 measure.test 0.2 structure.test 0.2 files.test 0.2 numbers.test 0.1
-    faults.test 0.1 doc.test 0.1
+    namespaces.test 0.2 faults.test 0.1 doc.test 0.1
 }
 
 # the runner takes -jobs itself and hands every other option to tcltest and on to each file,
@@ -34,7 +34,7 @@ foreach {option value} $options {
     }
 }
 if {![info exists jobs]} {
-    set jobs [run::cores]
+    set jobs [whet::run::cores]
 } elseif {![regexp {^[1-9][0-9]*$} $jobs]} {
     puts [outputChannel] "-jobs takes a count of one or more, got '$jobs'"
     exit 1

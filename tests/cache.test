@@ -40,57 +40,57 @@ proc modeltree {name} {
 # a circuit with no models and one block that prints through echo
 set deck "* cache test\nr1 a 0 1k\n.end\n"
 set block "op\necho \"a:1 = 1e-12\"\necho \"b:1 = 2e-12\"\n"
-set spinit [dict get [kit::paths sky130_fd_sc_hd] spinit]
+set spinit [dict get [whet::kit::paths sky130_fd_sc_hd] spinit]
 
 # key
 
 test cache-key-deck {the key follows the deck text} -body {
-    list [string equal [cache::key [list "* one\n.end\n"] {} ngspice-45] [cache::key [list "* one\n.end\n"] {} ngspice-45]] \
-        [string equal [cache::key [list "* one\n.end\n"] {} ngspice-45] [cache::key [list "* two\n.end\n"] {} ngspice-45]]
+    list [string equal [whet::cache::key [list "* one\n.end\n"] {} ngspice-45] [whet::cache::key [list "* one\n.end\n"] {} ngspice-45]] \
+        [string equal [whet::cache::key [list "* one\n.end\n"] {} ngspice-45] [whet::cache::key [list "* two\n.end\n"] {} ngspice-45]]
 } -result {1 0}
 
 test cache-key-version {the key follows the simulator's version} -body {
-    string equal [cache::key [list "* one\n.end\n"] {} ngspice-45] [cache::key [list "* one\n.end\n"] {} ngspice-44]
+    string equal [whet::cache::key [list "* one\n.end\n"] {} ngspice-45] [whet::cache::key [list "* one\n.end\n"] {} ngspice-44]
 } -result 0
 
 test cache-key-passes {pass 2 is keyed by the circuit and both blocks, in order} -body {
-    set first [cache::key [list $deck "op\n"] {} ngspice-45]
-    set second [cache::key [list $deck "op\n" "tran 1n 10n\n"] {} ngspice-45]
-    set changed [cache::key [list $deck "op\nop\n" "tran 1n 10n\n"] {} ngspice-45]
-    set swapped [cache::key [list $deck "tran 1n 10n\n" "op\n"] {} ngspice-45]
-    set joined [cache::key [list $deck "op\ntran 1n 10n\n"] {} ngspice-45]
+    set first [whet::cache::key [list $deck "op\n"] {} ngspice-45]
+    set second [whet::cache::key [list $deck "op\n" "tran 1n 10n\n"] {} ngspice-45]
+    set changed [whet::cache::key [list $deck "op\nop\n" "tran 1n 10n\n"] {} ngspice-45]
+    set swapped [whet::cache::key [list $deck "tran 1n 10n\n" "op\n"] {} ngspice-45]
+    set joined [whet::cache::key [list $deck "op\ntran 1n 10n\n"] {} ngspice-45]
     llength [lsort -unique [list $first $second $changed $swapped $joined]]
 } -result 5
 
 test cache-key-nested {a changed file deep in the selected section changes the key} -body {
     set tree [modeltree nested]
     set top [file join $tree top.lib.spice]
-    set before [cache::key [list $deck] [kit::model_files $top fast] ngspice-45]
-    set again [cache::key [list $deck] [kit::model_files $top fast] ngspice-45]
+    set before [whet::cache::key [list $deck] [whet::kit::model_files $top fast] ngspice-45]
+    set again [whet::cache::key [list $deck] [whet::kit::model_files $top fast] ngspice-45]
 
     set deep [file join $tree fast deep fast_deep.spice]
     write $deep [string map {mobility=1.05 mobility=1.055} [slurp $deep]]
-    set after [cache::key [list $deck] [kit::model_files $top fast] ngspice-45]
+    set after [whet::cache::key [list $deck] [whet::kit::model_files $top fast] ngspice-45]
     list [string equal $before $again] [string equal $before $after]
 } -result {1 0}
 
 test cache-key-other-section {a file only another section reads leaves the key alone} -body {
     set tree [modeltree other]
     set top [file join $tree top.lib.spice]
-    set before [cache::key [list $deck] [kit::model_files $top fast] ngspice-45]
+    set before [whet::cache::key [list $deck] [whet::kit::model_files $top fast] ngspice-45]
 
     set slow [file join $tree slow slow_deep.spice]
     write $slow [string map {mobility=0.95 mobility=0.925} [slurp $slow]]
-    set after [cache::key [list $deck] [kit::model_files $top fast] ngspice-45]
-    list [string equal $before $after] [expr {$slow in [kit::model_files $top fast]}]
+    set after [whet::cache::key [list $deck] [whet::kit::model_files $top fast] ngspice-45]
+    list [string equal $before $after] [expr {$slow in [whet::kit::model_files $top fast]}]
 } -result {1 0}
 
 test cache-key-vanished {a file that vanished is an error naming it} -body {
     set tree [modeltree vanished]
-    set files [kit::model_files [file join $tree top.lib.spice] fast]
-    cache::key [list $deck] $files ngspice-45
+    set files [whet::kit::model_files [file join $tree top.lib.spice] fast]
+    whet::cache::key [list $deck] $files ngspice-45
     file delete [file join $tree fast deep fast_deep.spice]
-    cache::key [list $deck] $files ngspice-45
+    whet::cache::key [list $deck] $files ngspice-45
 } -returnCodes error -match glob -result {cache key: */vanished/fast/deep/fast_deep.spice is not readable}
 
 # entries
@@ -102,42 +102,42 @@ test cache-store-load {an entry reads back as written, under a digest line of it
     set texts [list "a:1 = 1e-12\nb:1 = 2e-12\n" "a:1 = 3.65199E-15" "-a:1 = 1\r\n" ""]
     set back {}
     foreach text $texts {
-        cache::store $folder $digest $text
-        lappend back [string equal [cache::load $folder $digest] $text] \
-            [string equal [raw [cache::path $folder $digest]] "sha256 [sha2::sha256 -hex -- $text]\n$text"]
+        whet::cache::store $folder $digest $text
+        lappend back [string equal [whet::cache::load $folder $digest] $text] \
+            [string equal [raw [whet::cache::path $folder $digest]] "sha256 [sha2::sha256 -hex -- $text]\n$text"]
     }
     list $back [lsort [glob -nocomplain -tails -directory $folder *]]
 } -result [list {1 1 1 1 1 1 1 1} [list $digest ledger.d]]
 
 test cache-store-replace {a second store replaces the entry and leaves no part file} -body {
     set folder [file join $scratch replace]
-    cache::store $folder $digest "a:1 = 1e-12\n"
-    cache::store $folder $digest "a:1 = 3e-12\n"
-    list [cache::load $folder $digest] [glob -nocomplain -tails -directory $folder .*.part] \
+    whet::cache::store $folder $digest "a:1 = 1e-12\n"
+    whet::cache::store $folder $digest "a:1 = 3e-12\n"
+    list [whet::cache::load $folder $digest] [glob -nocomplain -tails -directory $folder .*.part] \
         [lsort [glob -nocomplain -tails -directory $folder *]]
 } -result [list "a:1 = 3e-12\n" {} [list $digest ledger.d]]
 
 test cache-load-absent {an absent entry loads as empty} -body {
-    cache::load [file join $scratch absent] $digest
+    whet::cache::load [file join $scratch absent] $digest
 } -result {}
 
 test cache-drop {a dropped entry is gone} -body {
     set folder [file join $scratch drop]
-    cache::store $folder $digest "a:1 = 1e-12\n"
-    cache::drop $folder $digest
-    list [file exists [cache::path $folder $digest]] [cache::load $folder $digest]
+    whet::cache::store $folder $digest "a:1 = 1e-12\n"
+    whet::cache::drop $folder $digest
+    list [file exists [whet::cache::path $folder $digest]] [whet::cache::load $folder $digest]
 } -result {0 {}}
 
 test cache-store-folder {an entry whose place is taken by a folder is refused, and the folder is left alone} -body {
     set folder [file join $scratch store-folder]
-    file mkdir [cache::path $folder $digest]
-    list [catch {cache::store $folder $digest "a:1 = 1e-12"} message] $message \
-        [glob -nocomplain -tails -directory [cache::path $folder $digest] *]
+    file mkdir [whet::cache::path $folder $digest]
+    list [catch {whet::cache::store $folder $digest "a:1 = 1e-12"} message] $message \
+        [glob -nocomplain -tails -directory [whet::cache::path $folder $digest] *]
 } -match glob -result {1 {*/store-folder/0123456789abcdef* is a folder} {}}
 
 test cache-store-not-digest {a key that is not a SHA-256 digest is refused, so the ledger holds only digests} -body {
     set folder [file join $scratch store-not-digest]
-    list [catch {cache::store $folder abc "a:1 = 1e-12"} message] $message [file exists $folder]
+    list [catch {whet::cache::store $folder abc "a:1 = 1e-12"} message] $message [file exists $folder]
 } -result {1 {cache key "abc" is not a SHA-256 digest} 0}
 
 # the ledger of stored keys
@@ -147,35 +147,35 @@ set third [string repeat 00112233 8]
 
 test cache-ledger-stored {the writer's own ledger lists every stored key once a store, and a key never stored is not in it} -body {
     set folder [file join $scratch ledger-stored]
-    cache::store $folder $digest "a:1 = 1e-12"
-    cache::store $folder $other "a:1 = 2e-12"
-    cache::drop $folder $digest
-    list [cache::stored $folder $digest] [cache::stored $folder $other] [cache::stored $folder $third] \
-        [string equal [slurp [cache::ledger $folder]] "$digest\n$other\n"] \
-        [string equal [cache::ledger $folder] [file join $folder ledger.d [info hostname].[pid]]]
+    whet::cache::store $folder $digest "a:1 = 1e-12"
+    whet::cache::store $folder $other "a:1 = 2e-12"
+    whet::cache::drop $folder $digest
+    list [whet::cache::stored $folder $digest] [whet::cache::stored $folder $other] [whet::cache::stored $folder $third] \
+        [string equal [slurp [whet::cache::ledger $folder]] "$digest\n$other\n"] \
+        [string equal [whet::cache::ledger $folder] [file join $folder ledger.d [info hostname].[pid]]]
 } -result {1 1 0 1 1}
 
 test cache-ledger-none {a folder without a ledger has stored nothing} -body {
-    cache::stored [file join $scratch ledger-none] $digest
+    whet::cache::stored [file join $scratch ledger-none] $digest
 } -result 0
 
 test cache-ledger-read-on {a key stored after a look is found by the next look} -body {
     set folder [file join $scratch ledger-read-on]
-    cache::store $folder $digest "a:1 = 1e-12"
-    set before [cache::stored $folder $other]
-    cache::store $folder $other "a:1 = 2e-12"
-    list $before [cache::stored $folder $other] [cache::stored $folder $digest]
+    whet::cache::store $folder $digest "a:1 = 1e-12"
+    set before [whet::cache::stored $folder $other]
+    whet::cache::store $folder $other "a:1 = 2e-12"
+    list $before [whet::cache::stored $folder $other] [whet::cache::stored $folder $digest]
 } -result {0 1 1}
 
 test cache-ledger-begin {a run's start reads every ledger whole, and its ledgers removed leave no key} -body {
     set folder [file join $scratch ledger-begin]
-    cache::store $folder $digest "a:1 = 1e-12"
-    cache::store $folder $other "a:1 = 2e-12"
-    set before [cache::stored $folder $digest]
-    file delete -force [file join $folder ledger.d] [cache::path $folder $digest] [cache::path $folder $other]
-    cache::begin $folder
-    cache::store $folder $third "a:1 = 3e-12"
-    list $before [cache::stored $folder $digest] [cache::stored $folder $third]
+    whet::cache::store $folder $digest "a:1 = 1e-12"
+    whet::cache::store $folder $other "a:1 = 2e-12"
+    set before [whet::cache::stored $folder $digest]
+    file delete -force [file join $folder ledger.d] [whet::cache::path $folder $digest] [whet::cache::path $folder $other]
+    whet::cache::begin $folder
+    whet::cache::store $folder $third "a:1 = 3e-12"
+    list $before [whet::cache::stored $folder $digest] [whet::cache::stored $folder $third]
 } -result {1 0 1}
 
 test cache-ledger-union {the ledgers of two hosts and the single ledger of earlier versions are read as their union} -body {
@@ -184,9 +184,9 @@ test cache-ledger-union {the ledgers of two hosts and the single ledger of earli
     write [file join $folder ledger.d east.101] "$digest\n"
     write [file join $folder ledger.d west.202] "$other\n"
     write [file join $folder ledger] "$third\n"
-    cache::begin $folder
-    list [cache::stored $folder $digest] [cache::stored $folder $other] [cache::stored $folder $third] \
-        [cache::stored $folder [string repeat 4 64]]
+    whet::cache::begin $folder
+    list [whet::cache::stored $folder $digest] [whet::cache::stored $folder $other] [whet::cache::stored $folder $third] \
+        [whet::cache::stored $folder [string repeat 4 64]]
 } -result {1 1 1 0}
 
 test cache-ledger-own {a store appends to this writer's ledger alone, and another host's is left as it was} -body {
@@ -194,43 +194,43 @@ test cache-ledger-own {a store appends to this writer's ledger alone, and anothe
     file mkdir [file join $folder ledger.d]
     set foreign [file join $folder ledger.d east.101]
     write $foreign "$digest\n"
-    cache::store $folder $other "a:1 = 2e-12"
-    list [slurp $foreign] [slurp [cache::ledger $folder]]
+    whet::cache::store $folder $other "a:1 = 2e-12"
+    list [slurp $foreign] [slurp [whet::cache::ledger $folder]]
 } -result [list "$digest\n" "$other\n"]
 
 test cache-ledger-seeded {a cache from before any ledger has its entries listed by the first store} -body {
     set folder [file join $scratch ledger-seeded]
     file mkdir $folder
-    write [cache::path $folder $other] "sha256 [sha2::sha256 -hex -- {}]\n"
+    write [whet::cache::path $folder $other] "sha256 [sha2::sha256 -hex -- {}]\n"
     write [file join $folder notes.txt] "not an entry\n"
-    cache::store $folder $digest "a:1 = 1e-12"
-    list [cache::stored $folder $other] [cache::stored $folder $digest] \
-        [lsort [split [string trimright [slurp [cache::ledger $folder]] \n] \n]]
+    whet::cache::store $folder $digest "a:1 = 1e-12"
+    list [whet::cache::stored $folder $other] [whet::cache::stored $folder $digest] \
+        [lsort [split [string trimright [slurp [whet::cache::ledger $folder]] \n] \n]]
 } -result [list 1 1 [lsort [list $digest $other]]]
 
 test cache-ledger-not-seeded {a cache with another writer's ledger lists only the key stored} -body {
     set folder [file join $scratch ledger-not-seeded]
     file mkdir [file join $folder ledger.d]
-    write [cache::path $folder $other] "sha256 [sha2::sha256 -hex -- {}]\n"
+    write [whet::cache::path $folder $other] "sha256 [sha2::sha256 -hex -- {}]\n"
     write [file join $folder ledger.d east.101] "$other\n"
-    cache::store $folder $digest "a:1 = 1e-12"
-    slurp [cache::ledger $folder]
+    whet::cache::store $folder $digest "a:1 = 1e-12"
+    slurp [whet::cache::ledger $folder]
 } -result "[string repeat 0123456789abcdef 4]\n"
 
 test cache-ledger-garbled {a ledger line that is not a key is an error naming the ledger and the line} -body {
     set folder [file join $scratch ledger-garbled]
-    cache::store $folder $digest "a:1 = 1e-12"
-    set channel [open [cache::ledger $folder] a]
+    whet::cache::store $folder $digest "a:1 = 1e-12"
+    set channel [open [whet::cache::ledger $folder] a]
     puts $channel "[string range $other 0 31] [string range $other 32 end]"
     close $channel
-    cache::begin $folder
+    whet::cache::begin $folder
 } -returnCodes error -match glob -result {cache ledger */ledger-garbled/ledger.d/*: line 2 is not a key ("fedcba9876543210fedcba9876543210 fedcba9876543210fedcba9876543210"); remove that ledger to start it afresh}
 
 test cache-ledger-garbled-code {a garbled ledger is a fault of Whet's own files, by its error code} -body {
     set folder [file join $scratch ledger-garbled-code]
     file mkdir [file join $folder ledger.d]
     write [file join $folder ledger.d east.101] "not a key\n"
-    catch {cache::begin $folder} message options
+    catch {whet::cache::begin $folder} message options
     dict get $options -errorcode
 } -result {WHET FAULT}
 
@@ -239,57 +239,57 @@ test cache-ledger-garbled-one-of-two {a garbled line in one of two hosts' ledger
     file mkdir [file join $folder ledger.d]
     write [file join $folder ledger.d east.101] "$digest\n"
     write [file join $folder ledger.d west.202] "$other\n[string range $third 1 end]\n"
-    cache::begin $folder
+    whet::cache::begin $folder
 } -returnCodes error -match glob -result {cache ledger */ledger-garbled-two/ledger.d/west.202: line 2 is not a key ("*"); remove that ledger to start it afresh}
 
 test cache-ledger-garbled-every-look {a ledger that failed its run's start fails every look after it} -body {
     set folder [file join $scratch ledger-garbled-every]
     file mkdir [file join $folder ledger.d]
     write [file join $folder ledger.d east.101] "$digest\nnot a key\n"
-    list [catch {cache::begin $folder}] [catch {cache::stored $folder $digest}] [catch {cache::stored $folder $digest}]
+    list [catch {whet::cache::begin $folder}] [catch {whet::cache::stored $folder $digest}] [catch {whet::cache::stored $folder $digest}]
 } -result {1 1 1}
 
 test cache-ledger-cut {a last ledger line without its line end is an error} -body {
     set folder [file join $scratch ledger-cut]
-    cache::store $folder $digest "a:1 = 1e-12"
-    write [cache::ledger $folder] "$digest\n[string range $other 0 40]"
-    cache::begin $folder
+    whet::cache::store $folder $digest "a:1 = 1e-12"
+    write [whet::cache::ledger $folder] "$digest\n[string range $other 0 40]"
+    whet::cache::begin $folder
 } -returnCodes error -match glob -result {cache ledger */ledger-cut/ledger.d/*: line 2 has no line end, so it may be cut short; remove that ledger to start it afresh}
 
 # damaged entries
 
 test cache-load-cut {an entry cut inside its last number is refused} -body {
     set folder [file join $scratch load-cut]
-    cache::store $folder $digest "a:1 = 1e-12\nb:1 = 3.65199E-15"
-    set path [cache::path $folder $digest]
+    whet::cache::store $folder $digest "a:1 = 1e-12\nb:1 = 3.65199E-15"
+    set path [whet::cache::path $folder $digest]
     write $path [string range [slurp $path] 0 end-1]
-    list [string match "*b:1 = 3.65199E-1" [slurp $path]] [catch {cache::load $folder $digest} message] $message
+    list [string match "*b:1 = 3.65199E-1" [slurp $path]] [catch {whet::cache::load $folder $digest} message] $message
 } -result {1 1 {digest mismatch}}
 
 test cache-load-no-digest {an entry without its digest line is refused} -body {
     set folder [file join $scratch load-no-digest]
-    cache::store $folder $digest "a:1 = 1e-12\nb:1 = 3.65199E-15"
-    set path [cache::path $folder $digest]
+    whet::cache::store $folder $digest "a:1 = 1e-12\nb:1 = 3.65199E-15"
+    set path [whet::cache::path $folder $digest]
     write $path [join [lrange [split [slurp $path] \n] 1 end] \n]
-    list [catch {cache::load $folder $digest} message] $message
+    list [catch {whet::cache::load $folder $digest} message] $message
 } -result {1 {no digest line}}
 
 test cache-load-garbled-digest {an entry whose digest line is cut short is refused} -body {
     set folder [file join $scratch load-garbled]
-    cache::store $folder $digest "a:1 = 1e-12"
-    set path [cache::path $folder $digest]
+    whet::cache::store $folder $digest "a:1 = 1e-12"
+    set path [whet::cache::path $folder $digest]
     write $path [string range [slurp $path] 0 39]
-    list [catch {cache::load $folder $digest} message] $message
+    list [catch {whet::cache::load $folder $digest} message] $message
 } -result {1 {no digest line}}
 
 test cache-load-folder {an entry that is a folder is refused as unreadable} -body {
     set folder [file join $scratch load-folder]
-    file mkdir [cache::path $folder $digest]
-    list [catch {cache::load $folder $digest} message] $message
+    file mkdir [whet::cache::path $folder $digest]
+    list [catch {whet::cache::load $folder $digest} message] $message
 } -match glob -result {1 {unreadable: *}}
 
 test cache-measures {only the measure lines are kept} -body {
-    cache::measures "Circuit: * test\nm_delay1 = 1e-12 targ= 2e-12\na:1 = 1e-12\nNo. of Data Rows : 1\nb:1 = failed\n"
+    whet::cache::measures "Circuit: * test\nm_delay1 = 1e-12 targ= 2e-12\na:1 = 1e-12\nNo. of Data Rows : 1\nb:1 = failed\n"
 } -result "a:1 = 1e-12\nb:1 = failed"
 
 # entries read by a session
@@ -316,15 +316,15 @@ proc damaged {test script} {
     set folder [file join $::scratch $test]
     set cache [file join $folder cache]
     set job [job $test $folder $::cutblock {a:1 b:1}]
-    run::sessions [list $job] 1 $cache
-    set key [cache::key [list $::deck $::cutblock] [list $::spinit] [run::version]]
-    set whole [cache::load $cache $key]
+    whet::run::sessions [list $job] 1 $cache
+    set key [whet::cache::key [list $::deck $::cutblock] [list $::spinit] [whet::run::version]]
+    set whole [whet::cache::load $cache $key]
 
-    apply [list {path} $script] [cache::path $cache $key]
+    apply [list {path} $script] [whet::cache::path $cache $key]
     set ::values {}
-    set result [dict get [run::sessions [list $job] 1 $cache] $test]
+    set result [dict get [whet::run::sessions [list $job] 1 $cache] $test]
     list [dict get $result status] [lmap pass [dict get $result passes] {dict get $pass cached}] \
-        [dict get $result loads] $::values [string equal [cache::load $cache $key] $whole]
+        [dict get $result loads] $::values [string equal [whet::cache::load $cache $key] $whole]
 }
 
 test cache-session-good {a good entry is taken from the cache without a word and loads no models} -body {
@@ -368,15 +368,15 @@ test cache-truncated {an entry that lacks a measure is refused, announced, run a
             }
             list $state [dict create block $block expected {a:1 b:1}]
         }} $block]]
-    set first [dict get [run::sessions [list $job] 1 [file join $folder cache]] truncated]
-    set key [cache::key [list $deck $block] [list $spinit] [run::version]]
-    set whole [cache::load [file join $folder cache] $key]
+    set first [dict get [whet::run::sessions [list $job] 1 [file join $folder cache]] truncated]
+    set key [whet::cache::key [list $deck $block] [list $spinit] [whet::run::version]]
+    set whole [whet::cache::load [file join $folder cache] $key]
 
-    cache::store [file join $folder cache] $key [lindex [split $whole \n] 0]
-    set second [dict get [run::sessions [list $job] 1 [file join $folder cache]] truncated]
+    whet::cache::store [file join $folder cache] $key [lindex [split $whole \n] 0]
+    set second [dict get [whet::run::sessions [list $job] 1 [file join $folder cache]] truncated]
     list [dict get $first status] [dict get $first passes] \
         [dict get $second status] [dict get $second passes] [dict get $second loads] \
-        [string equal [cache::load [file join $folder cache] $key] $whole] $whole
+        [string equal [whet::cache::load [file join $folder cache] $key] $whole] $whole
 } -match glob -output "session truncated pass 1: cache entry refused (it does not parse: truncated pass 1: 1 measures missing: b:1), so the pass is simulated again\n" \
     -result [list ok {{pass 1 cached 0 seconds * transients 0}} ok {{pass 1 cached 0 seconds * transients 0}} 1 1 "a:1 = 1e-12\nb:1 = 2e-12"]
 

@@ -6,7 +6,7 @@ package require whet
 
 set table [file join $root cells sky130_fd_sc_hd.cells]
 set cases [file join $root tests cases]
-set cells [cell::load $table]
+set cells [whet::cell::load $table]
 
 proc entry {name} {
     return [dict get $::cells sky130_fd_sc_hd__$name]
@@ -15,7 +15,7 @@ proc entry {name} {
 # one {output input timing_sense states} row per arc
 proc summary {name} {
     set rows {}
-    foreach arc [cell::arcs [entry $name]] {
+    foreach arc [whet::cell::arcs [entry $name]] {
         lappend rows [list [dict get $arc output] [dict get $arc input] \
             [dict get $arc timing_sense] [llength [dict get $arc states]]]
     }
@@ -24,7 +24,7 @@ proc summary {name} {
 
 # output over every vector of the sorted inputs
 proc truth {function} {
-    lmap vector [cell::vectors [dict create outputs [list Y $function]]] {
+    lmap vector [whet::cell::vectors [dict create outputs [list Y $function]]] {
         dict get $vector outputs Y
     }
 }
@@ -56,7 +56,7 @@ test cell-2.2 {nand3_1} -body {
 } -result {{Y A negative_unate 1} {Y B negative_unate 1} {Y C negative_unate 1}}
 
 test cell-2.3 {nand3_1 side state of A} -body {
-    dict get [lindex [cell::arcs [entry nand3_1]] 0] states
+    dict get [lindex [whet::cell::arcs [entry nand3_1]] 0] states
 } -result {{side {B 1 C 1} sense negative_unate}}
 
 test cell-2.4 {nor2_4} -body {
@@ -64,7 +64,7 @@ test cell-2.4 {nor2_4} -body {
 } -result {{Y A negative_unate 1} {Y B negative_unate 1}}
 
 test cell-2.5 {nor2_4 side state of B} -body {
-    dict get [lindex [cell::arcs [entry nor2_4]] 1] states
+    dict get [lindex [whet::cell::arcs [entry nor2_4]] 1] states
 } -result {{side {A 0} sense negative_unate}}
 
 test cell-2.6 {a221oi_1} -body {
@@ -73,7 +73,7 @@ test cell-2.6 {a221oi_1} -body {
     {Y B2 negative_unate 3} {Y C1 negative_unate 9}]
 
 test cell-2.7 {a221oi_1 side states of A1 in binary count} -body {
-    dict get [lindex [cell::arcs [entry a221oi_1]] 0] states
+    dict get [lindex [whet::cell::arcs [entry a221oi_1]] 0] states
 } -result [list {side {A2 1 B1 0 B2 0 C1 0} sense negative_unate} \
     {side {A2 1 B1 0 B2 1 C1 0} sense negative_unate} \
     {side {A2 1 B1 1 B2 0 C1 0} sense negative_unate}]
@@ -83,7 +83,7 @@ test cell-2.8 {mux2i_1} -body {
 } -result {{Y A0 negative_unate 2} {Y A1 negative_unate 2} {Y S non_unate 2}}
 
 test cell-2.9 {mux2i_1 select follows or inverts by side state} -body {
-    dict get [lindex [cell::arcs [entry mux2i_1]] 2] states
+    dict get [lindex [whet::cell::arcs [entry mux2i_1]] 2] states
 } -result {{side {A0 0 A1 1} sense negative_unate} {side {A0 1 A1 0} sense positive_unate}}
 
 test cell-2.10 {xnor2_1} -body {
@@ -91,7 +91,7 @@ test cell-2.10 {xnor2_1} -body {
 } -result {{Y A non_unate 2} {Y B non_unate 2}}
 
 test cell-2.11 {xnor2_1 A has both senses} -body {
-    dict get [lindex [cell::arcs [entry xnor2_1]] 0] states
+    dict get [lindex [whet::cell::arcs [entry xnor2_1]] 0] states
 } -result {{side {B 0} sense negative_unate} {side {B 1} sense positive_unate}}
 
 test cell-2.12 {fa_2} -body {
@@ -100,13 +100,13 @@ test cell-2.12 {fa_2} -body {
     {SUM A non_unate 4} {SUM B non_unate 4} {SUM CIN non_unate 4}]
 
 test cell-2.13 {fa_2 carry passes A only when B and CIN differ} -body {
-    dict get [lindex [cell::arcs [entry fa_2]] 0] states
+    dict get [lindex [whet::cell::arcs [entry fa_2]] 0] states
 } -result {{side {B 0 CIN 1} sense positive_unate} {side {B 1 CIN 0} sense positive_unate}}
 
 # timing groups, one per arc and sense
 
 proc groups {name} {
-    lmap group [cell::groups [entry $name]] {
+    lmap group [whet::cell::groups [entry $name]] {
         list [dict get $group output] [dict get $group input] [dict get $group timing_sense] \
             [dict get $group arc_sense] [lmap state [dict get $group states] {dict get $state side}]
     }
@@ -128,7 +128,7 @@ test cell-groups-states {the groups of the first list hold each side state once:
     set groups 0
     set states 0
     dict for {name entry} $cells {
-        foreach group [cell::groups $entry] {
+        foreach group [whet::cell::groups $entry] {
             incr groups
             incr states [llength [dict get $group states]]
         }
@@ -142,7 +142,7 @@ test cell-3.1 {first list has 26 arcs and 59 side states} -body {
     set arcs 0
     set states 0
     dict for {name entry} $cells {
-        foreach arc [cell::arcs $entry] {
+        foreach arc [whet::cell::arcs $entry] {
             incr arcs
             incr states [llength [dict get $arc states]]
         }
@@ -163,41 +163,41 @@ test cell-3.2 {side states of fa_2 and a221oi_1} -body {
 # vectors
 
 test cell-4.1 {inv_1 vectors} -body {
-    cell::vectors [entry inv_1]
+    whet::cell::vectors [entry inv_1]
 } -result {{inputs {A 0} outputs {Y 1}} {inputs {A 1} outputs {Y 0}}}
 
 test cell-4.2 {fa_2 vectors add} -body {
-    lmap vector [cell::vectors [entry fa_2]] {
+    lmap vector [whet::cell::vectors [entry fa_2]] {
         set sum [tcl::mathop::+ {*}[dict values [dict get $vector inputs]]]
         expr {[dict get $vector outputs COUT] * 2 + [dict get $vector outputs SUM] == $sum}
     }
 } -result {1 1 1 1 1 1 1 1}
 
 test cell-4.3 {a221oi_1 has 32 vectors in binary count} -body {
-    set vectors [cell::vectors [entry a221oi_1]]
+    set vectors [whet::cell::vectors [entry a221oi_1]]
     list [llength $vectors] [lindex $vectors 0] [lindex $vectors end]
 } -result {32 {inputs {A1 0 A2 0 B1 0 B2 0 C1 0} outputs {Y 1}} {inputs {A1 1 A2 1 B1 1 B2 1 C1 1} outputs {Y 0}}}
 
 # function parser
 
 test cell-5.1 {and binds tighter than or} -body {
-    cell::evaluate "A | B & C" {A 1 B 0 C 0}
+    whet::cell::evaluate "A | B & C" {A 1 B 0 C 0}
 } -result 1
 
 test cell-5.2 {xor binds tighter than and, as in Liberty} -body {
-    list [cell::evaluate "A ^ B & C" {A 1 B 0 C 0}] [cell::evaluate "C & A ^ B" {A 1 B 0 C 0}]
+    list [whet::cell::evaluate "A ^ B & C" {A 1 B 0 C 0}] [whet::cell::evaluate "C & A ^ B" {A 1 B 0 C 0}]
 } -result {0 0}
 
 test cell-5.3 {xor binds tighter than or} -body {
-    cell::evaluate "A | B ^ C" {A 1 B 1 C 1}
+    whet::cell::evaluate "A | B ^ C" {A 1 B 1 C 1}
 } -result 1
 
 test cell-5.4 {juxtaposition is and} -body {
-    list [cell::evaluate "A B | C" {A 0 B 1 C 1}] [truth "A B"] [truth "A (B)"]
+    list [whet::cell::evaluate "A B | C" {A 0 B 1 C 1}] [truth "A B"] [truth "A (B)"]
 } -result {1 {0 0 0 1} {0 0 0 1}}
 
 test cell-5.5 {not binds tighter than and} -body {
-    cell::evaluate "!A & B" {A 0 B 0}
+    whet::cell::evaluate "!A & B" {A 0 B 0}
 } -result 0
 
 test cell-5.6 {both forms of not} -body {
@@ -206,87 +206,87 @@ test cell-5.6 {both forms of not} -body {
 } -result {{1 0} {1 0} {1 0 0 0} {1 0 0 0} {0 1 0 0} {0 0 1 0}}
 
 test cell-5.7 {constants} -body {
-    list [truth "A & 1"] [truth "A | 0"] [truth "!0"] [cell::inputs "A & 1 | 0"]
+    list [truth "A & 1"] [truth "A | 0"] [truth "!0"] [whet::cell::inputs "A & 1 | 0"]
 } -result {{0 1} {0 1} 1 A}
 
 test cell-5.8 {inputs are sorted once each} -body {
-    cell::inputs "(!C1 & B2) | (A2 & !C1) | B2"
+    whet::cell::inputs "(!C1 & B2) | (A2 & !C1) | B2"
 } -result {A2 B2 C1}
 
 test cell-5.9 {trailing operator} -body {
-    cell::parse "A &"
+    whet::cell::parse "A &"
 } -returnCodes error -result {function "A &": expected a pin, 0, 1, ! or ( at the end}
 
 test cell-5.10 {unclosed parenthesis} -body {
-    cell::parse "(A | B"
+    whet::cell::parse "(A | B"
 } -returnCodes error -result {function "(A | B": expected ")" at the end}
 
 test cell-5.11 {stray closing parenthesis} -body {
-    cell::parse "A)"
+    whet::cell::parse "A)"
 } -returnCodes error -result {function "A)": unexpected ")" at character 1}
 
 test cell-5.12 {unknown operator} -body {
-    cell::parse "A \$ B"
+    whet::cell::parse "A \$ B"
 } -returnCodes error -result {function "A $ B": unexpected character "$" at character 2}
 
 test cell-5.13 {constant other than 0 or 1} -body {
-    cell::parse "A & 2"
+    whet::cell::parse "A & 2"
 } -returnCodes error -result {function "A & 2": bad name "2" at character 4}
 
 test cell-5.14 {empty function} -body {
-    cell::parse " "
+    whet::cell::parse " "
 } -returnCodes error -result {function " " is empty}
 
 test cell-5.15 {evaluate with a missing pin} -body {
-    cell::evaluate "A & B" {A 1}
+    whet::cell::evaluate "A & B" {A 1}
 } -returnCodes error -result {pin B is missing from the assignment {A 1}}
 
 test cell-5.16 {evaluate with a value other than 0 or 1} -body {
-    cell::evaluate "A" {A x}
+    whet::cell::evaluate "A" {A x}
 } -returnCodes error -result {pin A has value "x", expected 0 or 1}
 
 # bad tables
 
 test cell-6.1 {unknown class} -body {
-    cell::load [file join $cases cell-bad-class.cells]
+    whet::cell::load [file join $cases cell-bad-class.cells]
 } -returnCodes error -match glob -result {*cell-bad-class.cells:3: unknown class "nand" for sky130_fd_sc_hd__nand3_1*}
 
 test cell-6.2 {pair without a function} -body {
-    cell::load [file join $cases cell-field-count.cells]
+    whet::cell::load [file join $cases cell-field-count.cells]
 } -returnCodes error -match glob -result {*cell-field-count.cells:4: sky130_fd_sc_hd__inv_2: expected {output function}, got {Y} with 1 fields}
 
 test cell-6.3 {line without outputs} -body {
-    cell::load [file join $cases cell-no-outputs.cells]
+    whet::cell::load [file join $cases cell-no-outputs.cells]
 } -returnCodes error -match glob -result {*cell-no-outputs.cells:2: expected a name, a class and at least one*got 2 fields}
 
 test cell-6.4 {garbled function} -body {
-    cell::load [file join $cases cell-garbled.cells]
+    whet::cell::load [file join $cases cell-garbled.cells]
 } -returnCodes error -match glob -result {*cell-garbled.cells:3: sky130_fd_sc_hd__nor2_4 output Y: function "(!A&!B) |": expected*at the end}
 
 test cell-6.5 {duplicate cell} -body {
-    cell::load [file join $cases cell-duplicate.cells]
+    whet::cell::load [file join $cases cell-duplicate.cells]
 } -returnCodes error -match glob -result {*cell-duplicate.cells:4: cell sky130_fd_sc_hd__inv_1 is listed twice}
 
 test cell-6.6 {input the output never follows} -body {
-    cell::load [file join $cases cell-idle-input.cells]
+    whet::cell::load [file join $cases cell-idle-input.cells]
 } -returnCodes error -match glob -result {*cell-idle-input.cells:2: sky130_fd_sc_hd__inv_1: output Y does not depend on input B*}
 
 test cell-6.7 {missing table} -body {
-    cell::load [file join $cases cell-nokit.cells]
+    whet::cell::load [file join $cases cell-nokit.cells]
 } -returnCodes error -match glob -result {cell table *cell-nokit.cells: cannot read the file}
 
 # pins against the subcircuit
 
 test cell-7.1 {table pin missing from the subcircuit} -body {
-    cell::check_pins [entry nand3_1] {A B VGND VNB VPB VPWR Y}
+    whet::cell::check_pins [entry nand3_1] {A B VGND VNB VPB VPWR Y}
 } -returnCodes error -result {table pin C is not a port of the subcircuit (A B VGND VNB VPB VPWR Y)}
 
 test cell-7.2 {subcircuit port missing from the table} -body {
-    cell::check_pins [entry nor2_4] {A B C VGND VNB VPB VPWR Y}
+    whet::cell::check_pins [entry nor2_4] {A B C VGND VNB VPB VPWR Y}
 } -returnCodes error -result {subcircuit port C is neither an input nor an output of the table}
 
 test cell-7.3 {supply used as a table pin} -body {
-    cell::check_pins {class inverter outputs {Y "!VPWR"}} {VGND VNB VPB VPWR Y}
+    whet::cell::check_pins {class inverter outputs {Y "!VPWR"}} {VGND VNB VPB VPWR Y}
 } -returnCodes error -result {table pin VPWR is a supply port of the subcircuit}
 
 test cell-7.4 {every cell matches the kit's subcircuit ports} -body {
@@ -299,7 +299,7 @@ test cell-7.4 {every cell matches the kit's subcircuit ports} -body {
         if {![regexp -line "^\\.subckt $name (.*)\$" $spice -> ports]} {
             error "no subcircuit $name in $path"
         }
-        cell::check_pins $entry [string trim $ports]
+        whet::cell::check_pins $entry [string trim $ports]
         lappend checked $name
     }
     llength $checked

@@ -55,24 +55,24 @@ test doc-grammar-kinds {every measure kind is a row of the grammar table in the 
         lappend rows $cell
     }
     set missing {}
-    foreach kind [measure::kinds] {
+    foreach kind [whet::measure::kinds] {
         if {$kind ni $rows} {
             lappend missing $kind
         }
     }
-    list [llength [measure::kinds]] $missing
+    list [llength [whet::measure::kinds]] $missing
 } -result {20 {}}
 
-test doc-grammar-forms {each kind's row gives a name that measure::fields reads as that kind} -body {
+test doc-grammar-forms {each kind's row gives a name that whet::measure::fields reads as that kind} -body {
     set wrong {}
-    foreach kind [measure::kinds] {
+    foreach kind [whet::measure::kinds] {
         if {![regexp -line "^   \\* - $kind\n     - (\\S+)$" $method -> form]} {
             lappend wrong $kind "no form"
             continue
         }
         # an example name from the form, with each field given a plausible value
         set example [string map {TAG 1v80 INPUT.OUTPUT.SENSE A.Y.negative_unate INPUT.OUTPUT A.Y STATE 0 LEVEL 1 OUTPUT Y :K :3 :N :11} $form]
-        if {[catch {dict get [measure::fields $example] kind} read] || $read ne $kind} {
+        if {[catch {dict get [whet::measure::fields $example] kind} read] || $read ne $kind} {
             lappend wrong $kind $form
         }
     }

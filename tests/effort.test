@@ -18,81 +18,81 @@ proc near {a b {tolerance 1e-9}} {
 
 test effort-fit-hand {least squares through three points, worked by hand} -body {
     # mean h 2, mean delay 12.1667; sxx 2, sxy 4.5, so slope 2.25 and intercept 12.1667 - 4.5
-    set fit [effort::fit {{1 10} {2 12} {3 14.5}}]
+    set fit [whet::effort::fit {{1 10} {2 12} {3 14.5}}]
     list [near [dict get $fit slope] 2.25] [near [dict get $fit intercept] 7.666666666666667] \
         [format %.6f [dict get $fit largest residual]] [dict get $fit largest h]
 } -result {1 1 -0.166667 2}
 
 test effort-fit-exact {points on a line leave no residual} -body {
-    set fit [effort::fit [line 3.5 7.0 {1 2 3 4 6 8}]]
+    set fit [whet::effort::fit [line 3.5 7.0 {1 2 3 4 6 8}]]
     list [near [dict get $fit slope] 3.5e-12] [near [dict get $fit intercept] 7e-12] \
         [expr {abs([dict get $fit largest residual]) < 1e-24}]
 } -result {1 1 1}
 
 test effort-fit-two-points {a fit of two points is refused} -body {
-    effort::fit {{1 10e-12} {2 12e-12}}
+    whet::effort::fit {{1 10e-12} {2 12e-12}}
 } -returnCodes error -result {effort fit needs three points or more, got 2}
 
 test effort-fit-garbled {a point that is not a number is refused} -body {
-    effort::fit {{1 10e-12} {2 abc} {3 14e-12}}
+    whet::effort::fit {{1 10e-12} {2 abc} {3 14e-12}}
 } -returnCodes error -result {effort fit point '2 abc' value 'abc' is not a finite number}
 
 test effort-fit-short-point {a point of one field is refused} -body {
-    effort::fit {{1 10e-12} {2} {3 14e-12}}
+    whet::effort::fit {{1 10e-12} {2} {3 14e-12}}
 } -returnCodes error -result {effort fit point '2' is not an electrical effort and a delay}
 
 test effort-fit-negative {a delay below zero is refused} -body {
-    effort::fit {{1 10e-12} {2 -1e-12} {3 14e-12}}
+    whet::effort::fit {{1 10e-12} {2 -1e-12} {3 14e-12}}
 } -returnCodes error -result {effort fit point '2 -1e-12' has a delay that is not positive}
 
 test effort-fit-one-h {points at one h make no line} -body {
-    effort::fit {{2 10e-12} {2 11e-12} {2 12e-12}}
+    whet::effort::fit {{2 10e-12} {2 11e-12} {2 12e-12}}
 } -returnCodes error -result {effort fit points all lie at h = 2}
 
 test effort-fit-range {the fit's range is the least and greatest h of its own points, in any order} -body {
-    set fit [effort::fit {{11 60e-12} {1.5 20e-12} {2 24e-12}}]
+    set fit [whet::effort::fit {{11 60e-12} {1.5 20e-12} {2 24e-12}}]
     list [dict get $fit h_min] [dict get $fit h_max]
 } -result {1.5 11}
 
 test effort-fit-largest-order {the largest residual is found in either order} -body {
     set points {{1 10} {2 12} {3 14} {4 17} {5 18}}
-    set forward [dict get [effort::fit $points] largest h]
-    set backward [dict get [effort::fit [lreverse $points]] largest h]
+    set forward [dict get [whet::effort::fit $points] largest h]
+    set backward [dict get [whet::effort::fit [lreverse $points]] largest h]
     list $forward $backward
 } -result {4 4}
 
 # the FO4 iteration
 
 test effort-fo4-settled {a move just under 1% settles, with the output as the slew} -body {
-    effort::fo4_step {{100e-12 100.99e-12}}
+    whet::effort::fo4_step {{100e-12 100.99e-12}}
 } -result {done 100.99e-12}
 
 test effort-fo4-just-past {a move just past 1% runs again from the output} -body {
-    effort::fo4_step {{100e-12 101.01e-12}}
+    whet::effort::fo4_step {{100e-12 101.01e-12}}
 } -result {next 101.01e-12}
 
 test effort-fo4-falling {a move down just past 1% runs again} -body {
-    effort::fo4_step {{100e-12 98.99e-12}}
+    whet::effort::fo4_step {{100e-12 98.99e-12}}
 } -result {next 98.99e-12}
 
 test effort-fo4-fifth {the fifth run still settles} -body {
-    effort::fo4_step {{1e-10 8e-11} {8e-11 7e-11} {7e-11 6.5e-11} {6.5e-11 6.3e-11} {6.3e-11 6.29e-11}}
+    whet::effort::fo4_step {{1e-10 8e-11} {8e-11 7e-11} {7e-11 6.5e-11} {6.5e-11 6.3e-11} {6.3e-11 6.29e-11}}
 } -result {done 6.29e-11}
 
 test effort-fo4-five-runs {five runs that do not settle fail} -body {
-    effort::fo4_step {{1e-10 8e-11} {8e-11 7e-11} {7e-11 6.5e-11} {6.5e-11 6.3e-11} {6.3e-11 6.2e-11}}
+    whet::effort::fo4_step {{1e-10 8e-11} {8e-11 7e-11} {7e-11 6.5e-11} {6.5e-11 6.3e-11} {6.3e-11 6.2e-11}}
 } -returnCodes error -match glob -result {the FO4 slew did not settle within 1% in 5 runs (100 to 80 ps, *)}
 
 test effort-fo4-garbled {a run without a slew fails} -body {
-    effort::fo4_step {{1e-10 failed}}
+    whet::effort::fo4_step {{1e-10 failed}}
 } -returnCodes error -result {run 1 of the FO4 slew output slew 'failed' is not a finite positive number}
 
 test effort-fo4-zero {a slew of zero fails} -body {
-    effort::fo4_step {{1e-10 0}}
+    whet::effort::fo4_step {{1e-10 0}}
 } -returnCodes error -match glob -result {run 1 of the FO4 slew output slew '0' is not a finite positive number}
 
 test effort-fo4-empty {no run yet fails} -body {
-    effort::fo4_step {}
+    whet::effort::fo4_step {}
 } -returnCodes error -result {the FO4 slew has no run yet}
 
 # the FO4 slew that every session found for itself
@@ -107,32 +107,32 @@ proc works {args} {
 }
 
 test effort-fo4-agreed {sessions whose slews differ by 0.099% agree, and the first session's runs and load are kept} -body {
-    set agreed [effort::fo4_agreed [works inv_1 66.7e-12 nand3_1 66.766e-12] 1v80]
+    set agreed [whet::effort::fo4_agreed [works inv_1 66.7e-12 nand3_1 66.766e-12] 1v80]
     list [dict get $agreed slew] [dict get $agreed runs] [dict get $agreed load] [dict get $agreed sessions] \
         [format %.4f [expr {[dict get $agreed spread] * 100}]]
 } -result {66.7e-12 {{70e-12 66.7e-12}} 8e-15 2 0.0990}
 
 test effort-fo4-disagreed {sessions whose slews differ by 0.101% are refused, naming the slowest and the fastest} -body {
-    effort::fo4_agreed [works inv_1 66.7e-12 nand3_1 66.7674e-12 inv_2 66.72e-12] 1v80
+    whet::effort::fo4_agreed [works inv_1 66.7e-12 nand3_1 66.7674e-12 inv_2 66.72e-12] 1v80
 } -returnCodes error -result {the FO4 slew at 1v80 differs between sessions by 0.101%, more than 0.1%: nand3_1 66.7674 ps, inv_1 66.7000 ps}
 
 test effort-fo4-disagreed-order {the slowest and the fastest are named whatever order the sessions come in} -body {
-    effort::fo4_agreed [works nand3_1 66.7674e-12 inv_2 66.72e-12 inv_1 66.7e-12] 1v80
+    whet::effort::fo4_agreed [works nand3_1 66.7674e-12 inv_2 66.72e-12 inv_1 66.7e-12] 1v80
 } -returnCodes error -result {the FO4 slew at 1v80 differs between sessions by 0.101%, more than 0.1%: nand3_1 66.7674 ps, inv_1 66.7000 ps}
 
 test effort-fo4-agreed-missing {a session without a slew at the supply fails} -body {
-    effort::fo4_agreed [dict merge [works inv_1 66.7e-12] [dict create nand3_1 [dict create fo4 {}]]] 1v80
+    whet::effort::fo4_agreed [dict merge [works inv_1 66.7e-12] [dict create nand3_1 [dict create fo4 {}]]] 1v80
 } -returnCodes error -result {nand3_1 found no FO4 slew at 1v80}
 
 test effort-fo4-agreed-none {no session at all fails} -body {
-    effort::fo4_agreed {} 1v80
+    whet::effort::fo4_agreed {} 1v80
 } -returnCodes error -result {no session found an FO4 slew at 1v80}
 
 # the slowest side state at the FO4 point marks one fit of each group and edge
 
 proc store_of {values} {
     set store [dict create]
-    set key [table::key 5e-11 8e-15]
+    set key [whet::table::key 5e-11 8e-15]
     foreach {state value} $values {
         dict set store [list cell_rise 1v80 A.Y.negative_unate $state] $key $value
     }
@@ -143,9 +143,9 @@ proc store_of {values} {
 proc fit_store {offsets} {
     set store [dict create]
     foreach edge {rise fall} {
-        foreach offset $offsets state [control::range [llength $offsets]] {
+        foreach offset $offsets state [whet::control::range [llength $offsets]] {
             foreach h {1 2 2.5 3 4 5 6 7 8} {
-                dict set store [list cell_$edge 1v80 A.Y.negative_unate $state] [table::key 5e-11 [expr {$h * 2e-15}]] \
+                dict set store [list cell_$edge 1v80 A.Y.negative_unate $state] [whet::table::key 5e-11 [expr {$h * 2e-15}]] \
                     [expr {(10.0 + $offset + 5.0 * $h) * 1e-12}]
             }
         }
@@ -154,9 +154,9 @@ proc fit_store {offsets} {
 }
 
 proc slowest_marks {store count} {
-    set states [lmap index [control::range $count] {dict create side {} sense negative_unate}]
+    set states [lmap index [whet::control::range $count] {dict create side {} sense negative_unate}]
     set session [dict create arcs [list [dict create input A output Y timing_sense negative_unate states $states]]]
-    set fits [effort::cell_fits $store $session 1v80 5e-11 {A 2e-15} 0]
+    set fits [whet::effort::cell_fits $store $session 1v80 5e-11 {A 2e-15} 0]
     lmap fit $fits {
         if {![dict get $fit slowest]} continue
         list [dict get $fit edge] [dict get $fit state]
@@ -173,28 +173,28 @@ test effort-slowest-tie {a tie goes to the lowest index} -body {
 
 test effort-slowest-missing {a state without a delay at the FO4 point fails} -body {
     set store [fit_store {0 2}]
-    dict unset store {cell_rise 1v80 A.Y.negative_unate 1} [table::key 5e-11 8e-15]
+    dict unset store {cell_rise 1v80 A.Y.negative_unate 1} [whet::table::key 5e-11 8e-15]
     slowest_marks $store 2
 } -returnCodes error -result {A.Y.negative_unate has no cell_rise at slew 5e-11, load 8e-15 for every side state}
 
 test effort-slowest-edge {the edge of the fit is the one compared} -body {
     set store [fit_store {0 2}]
-    dict unset store {cell_fall 1v80 A.Y.negative_unate 0} [table::key 5e-11 8e-15]
+    dict unset store {cell_fall 1v80 A.Y.negative_unate 0} [whet::table::key 5e-11 8e-15]
     slowest_marks $store 2
 } -returnCodes error -result {A.Y.negative_unate has no cell_fall at slew 5e-11, load 8e-15 for every side state}
 
 test effort-delay-missing {a point that the store lacks fails, named} -body {
-    effort::delay [store_of {0 10e-12}] 1v80 A.Y.negative_unate 0 rise 5e-11 2e-15 2.5
+    whet::effort::delay [store_of {0 10e-12}] 1v80 A.Y.negative_unate 0 rise 5e-11 2e-15 2.5
 } -returnCodes error -result {A.Y.negative_unate side state 0 has no cell_rise at h = 2.5}
 
 test effort-delay-found {a point of the store is found from its h} -body {
-    effort::delay [store_of {0 10e-12}] 1v80 A.Y.negative_unate 0 rise 5e-11 2e-15 4
+    whet::effort::delay [store_of {0 10e-12}] 1v80 A.Y.negative_unate 0 rise 5e-11 2e-15 4
 } -result 10e-12
 
 # the family, g and p
 
 test effort-family-edges {tau and p_inv of each edge, tau the mean, p_inv the mean intercept over tau} -body {
-    set family [effort::family_fit [family_fits]]
+    set family [whet::effort::family_fit [family_fits]]
     list [near [dict get $family tau_rise] 12e-12 1e-6] [near [dict get $family tau_fall] 8e-12 1e-6] \
         [near [dict get $family p_inv_rise] 1.5 1e-6] [near [dict get $family p_inv_fall] 1.25 1e-6] \
         [near [dict get $family tau] 10e-12 1e-6] [near [dict get $family p_inv] 1.4 1e-6] \
@@ -202,16 +202,16 @@ test effort-family-edges {tau and p_inv of each edge, tau the mean, p_inv the me
 } -result {1 1 1 1 1 1 inv_a}
 
 test effort-normalise-edge {g and p are divided by tau of their own edge} -body {
-    set family [effort::family_fit [family_fits]]
-    set arcs [effort::normalise [lindex [dict values [family_fits]] 0] $family]
+    set family [whet::effort::family_fit [family_fits]]
+    set arcs [whet::effort::normalise [lindex [dict values [family_fits]] 0] $family]
     lmap arc $arcs {list [dict get $arc edge] [format %.4f [dict get $arc g]] [format %.4f [dict get $arc p]]}
 } -result {{rise 1.0000 1.5000} {fall 1.0000 1.2500}}
 
 test effort-family-flat {a family whose delay does not grow with h fails} -body {
     set fits [dict create inv_a [list \
-        [dict create edge rise fit [effort::fit [line 0.0 10.0 {1 2 3}]]] \
-        [dict create edge fall fit [effort::fit [line 1.0 10.0 {1 2 3}]]]]]
-    effort::family_fit $fits
+        [dict create edge rise fit [whet::effort::fit [line 0.0 10.0 {1 2 3}]]] \
+        [dict create edge fall fit [whet::effort::fit [line 1.0 10.0 {1 2 3}]]]]]
+    whet::effort::family_fit $fits
 } -returnCodes error -match glob -result {the inverter family's rise delay does not grow with h*}
 
 # the unseen check
@@ -225,8 +225,8 @@ test effort-unseen-percent {past 5% of a slow stage misses, just inside passes} 
     # tau 10 ps, g 2, p 0: predicted 100 ps at h = 5, and the bound is 5% of the simulated delay,
     # so the edge lies at 100 / 1.05 = 95.238 ps
     set taus {rise 10e-12 fall 10e-12}
-    set inside [effort::unseen [list [unseen_arc 2.0 0.0 95.25e-12]] $taus 5 2]
-    set past [effort::unseen [list [unseen_arc 2.0 0.0 94.9e-12]] $taus 5 2]
+    set inside [whet::effort::unseen [list [unseen_arc 2.0 0.0 95.25e-12]] $taus 5 2]
+    set past [whet::effort::unseen [list [unseen_arc 2.0 0.0 94.9e-12]] $taus 5 2]
     list [dict get [lindex $inside 0] pass] [dict get [lindex $past 0] pass] \
         [format %.3f [expr {[dict get [lindex $past 0] bound] * 1e12}]]
 } -result {1 0 4.745}
@@ -234,8 +234,8 @@ test effort-unseen-percent {past 5% of a slow stage misses, just inside passes} 
 test effort-unseen-floor {past 2 ps of a fast stage misses, just inside passes} -body {
     # predicted 20 ps at h = 5, and 5% of it is below the 2 ps floor
     set taus {rise 2e-12 fall 2e-12}
-    set inside [effort::unseen [list [unseen_arc 2.0 0.0 21.99e-12]] $taus 5 2]
-    set past [effort::unseen [list [unseen_arc 2.0 0.0 22.01e-12]] $taus 5 2]
+    set inside [whet::effort::unseen [list [unseen_arc 2.0 0.0 21.99e-12]] $taus 5 2]
+    set past [whet::effort::unseen [list [unseen_arc 2.0 0.0 22.01e-12]] $taus 5 2]
     list [dict get [lindex $inside 0] pass] [dict get [lindex $past 0] pass] \
         [format %.3f [expr {[dict get [lindex $past 0] shift] * 1e12}]]
 } -result {1 0 -2.010}
@@ -243,7 +243,7 @@ test effort-unseen-floor {past 2 ps of a fast stage misses, just inside passes} 
 test effort-unseen-edge-tau {each edge's prediction uses its own tau} -body {
     set arc [unseen_arc 2.0 0.0 100e-12]
     dict set arc edge fall
-    set point [lindex [effort::unseen [list $arc] {rise 20e-12 fall 10e-12} 5 2] 0]
+    set point [lindex [whet::effort::unseen [list $arc] {rise 20e-12 fall 10e-12} 5 2] 0]
     list [format %.1f [expr {[dict get $point predicted] * 1e12}]] [dict get $point pass]
 } -result {100.0 1}
 
@@ -256,49 +256,49 @@ proc range_record {fit} {
 test effort-predict-ends {h just inside each end of the range is a prediction, just past it an extrapolation} -body {
     set record [range_record {h_min 1 h_max 8}]
     lmap h {0.999 1 1.001 7.999 8 8.001} {
-        dict get [effort::predict $record {rise 20e-12 fall 10e-12} $h] extrapolation
+        dict get [whet::effort::predict $record {rise 20e-12 fall 10e-12} $h] extrapolation
     }
 } -result {1 0 0 0 0 1}
 
 test effort-predict-figure {the prediction is tau of the record's own edge times (g h + p), printed with the range past which it extrapolates} -body {
     # 10 ps x (2 x 11 + 3) = 250 ps, where the rise edge's tau would give 500 ps
     set record [range_record {h_min 1 h_max 8}]
-    set past [effort::predict $record {rise 20e-12 fall 10e-12} 11]
-    set inside [effort::predict $record {rise 20e-12 fall 10e-12} 1.5]
-    list [effort::predicted $past] [effort::predicted $inside]
+    set past [whet::effort::predict $record {rise 20e-12 fall 10e-12} 11]
+    set inside [whet::effort::predict $record {rise 20e-12 fall 10e-12} 1.5]
+    list [whet::effort::predicted $past] [whet::effort::predicted $inside]
 } -result {{predicted 250.00 ps (extrapolation, fit h = 1 to 8)} {predicted 60.00 ps}}
 
 test effort-predict-order {a range whose h_min lies below its h_max is taken, the other order refused} -body {
-    set taken [effort::predict [range_record {h_min 1 h_max 8}] {rise 20e-12 fall 10e-12} 4]
+    set taken [whet::effort::predict [range_record {h_min 1 h_max 8}] {rise 20e-12 fall 10e-12} 4]
     list [dict get $taken h_min] [dict get $taken h_max] \
-        [catch {effort::predict [range_record {h_min 8 h_max 1}] {rise 20e-12 fall 10e-12} 4} message] $message
+        [catch {whet::effort::predict [range_record {h_min 8 h_max 1}] {rise 20e-12 fall 10e-12} 4} message] $message
 } -result {1 8 1 {the fit of the fall record of A to Y negative_unate has h_min 8 above h_max 1}}
 
 test effort-predict-no-range {a record without its range is refused} -body {
-    list [catch {effort::predict [dict remove [range_record {}] fit] {rise 20e-12 fall 10e-12} 4} message] $message \
-        [catch {effort::predict [range_record {h_min 1}] {rise 20e-12 fall 10e-12} 4} message] $message
+    list [catch {whet::effort::predict [dict remove [range_record {}] fit] {rise 20e-12 fall 10e-12} 4} message] $message \
+        [catch {whet::effort::predict [range_record {h_min 1}] {rise 20e-12 fall 10e-12} 4} message] $message
 } -result {1 {the fall record of A to Y negative_unate has no fit range} 1 {the fit of the fall record of A to Y negative_unate has no h_max}}
 
 test effort-predict-garbled {a range that is not a number is refused} -body {
-    effort::predict [range_record {h_min abc h_max 8}] {rise 20e-12 fall 10e-12} 4
+    whet::effort::predict [range_record {h_min abc h_max 8}] {rise 20e-12 fall 10e-12} 4
 } -returnCodes error -result {the fit of the fall record of A to Y negative_unate h_min 'abc' is not a finite number}
 
 test effort-reason-extrapolation {an unseen point past its record's range is named as an extrapolation in the reason} -body {
     set arc [unseen_arc 2.0 0.0 80e-12]
     dict set arc fit {h_min 1 h_max 4}
-    set figure [dict create unseen [effort::unseen [list $arc] {rise 10e-12 fall 10e-12} 5 2] transfer {} pins {}]
-    effort::reason $figure [dict create unseen_stage_pct 5 unseen_stage_ps 2]
+    set figure [dict create unseen [whet::effort::unseen [list $arc] {rise 10e-12 fall 10e-12} 5 2] transfer {} pins {}]
+    whet::effort::reason $figure [dict create unseen_stage_pct 5 unseen_stage_ps 2]
 } -result {1 unseen points past the unseen-h bound of 5% or 2 ps, worst A to Y negative_unate, side state 0, rise at h = 5: predicted 100.00 ps (extrapolation, fit h = 1 to 4), simulated 80.00 ps, shift 20.00 ps against 4.00 ps}
 
 test effort-worst-order {the point using most of its bound is the worst in either order} -body {
     set a [dict create name a shift 1e-12 bound 2e-12]
     set b [dict create name b shift -3e-12 bound 4e-12]
     set c [dict create name c shift 2e-12 bound 5e-12]
-    list [dict get [effort_file::worst_unseen [list $a $b $c]] name] [dict get [effort_file::worst_unseen [list $c $b $a]] name]
+    list [dict get [whet::effort_file::worst_unseen [list $a $b $c]] name] [dict get [whet::effort_file::worst_unseen [list $c $b $a]] name]
 } -result {b b}
 
 test effort-worst-empty {no point to judge fails} -body {
-    effort_file::worst_unseen {}
+    whet::effort_file::worst_unseen {}
 } -returnCodes error -result {no unseen point to judge}
 
 # R_eff
@@ -306,50 +306,50 @@ test effort-worst-empty {no point to judge fails} -body {
 test effort-reff-hand {R_eff from tau, worked by hand} -body {
     # tau 10 ps, p_inv 1.6, C_in 2 fF: 10 ps x 1.1 / (0.69 x 2 fF) = 7.9710 kohm, and the
     # delays 170 ps and 182 ps give t_p 176 ps over 0.69 x 32 fF = 7.9710 kohm
-    set reff [effort::reff 170e-12 182e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
+    set reff [whet::effort::reff 170e-12 182e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
     list [format %.4f [expr {[dict get $reff predicted] / 1e3}]] [format %.4f [expr {[dict get $reff measured] / 1e3}]] \
         [dict get $reff pass]
 } -result {7.9710 7.9710 1}
 
 test effort-reff-bound {R_eff just past 5% misses and just inside passes} -body {
     # 176 ps x 1.0501 and 1.0499
-    set past [effort::reff 184.8176e-12 184.8176e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
-    set inside [effort::reff 184.7824e-12 184.7824e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
+    set past [whet::effort::reff 184.8176e-12 184.8176e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
+    set inside [whet::effort::reff 184.7824e-12 184.7824e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
     list [dict get $past pass] [dict get $inside pass] [format %.2f [dict get $past error_pct]]
 } -result {0 1 5.01}
 
 test effort-reff-low {R_eff just past 5% below misses} -body {
-    set past [effort::reff 167.1824e-12 167.1824e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
+    set past [whet::effort::reff 167.1824e-12 167.1824e-12 2e-15 {tau 10e-12 p_inv 1.6} 5]
     list [dict get $past pass] [format %.2f [dict get $past error_pct]]
 } -result {0 -5.01}
 
 # the second pin capacitance
 
 test effort-pin-largest {the largest side state is compared, in either order} -body {
-    set a [effort::pin_capacitance 2e-15 {2.1e-15 2.19e-15} 10]
-    set b [effort::pin_capacitance 2e-15 {2.19e-15 2.1e-15} 10]
+    set a [whet::effort::pin_capacitance 2e-15 {2.1e-15 2.19e-15} 10]
+    set b [whet::effort::pin_capacitance 2e-15 {2.19e-15 2.1e-15} 10]
     list [dict get $a ac] [dict get $b ac] [dict get $a pass]
 } -result {2.19e-15 2.19e-15 1}
 
 test effort-pin-bound {just past 10% misses, above and below} -body {
-    list [dict get [effort::pin_capacitance 2e-15 {2.201e-15} 10] pass] \
-        [dict get [effort::pin_capacitance 2e-15 {1.799e-15} 10] pass] \
-        [dict get [effort::pin_capacitance 2e-15 {1.801e-15} 10] pass]
+    list [dict get [whet::effort::pin_capacitance 2e-15 {2.201e-15} 10] pass] \
+        [dict get [whet::effort::pin_capacitance 2e-15 {1.799e-15} 10] pass] \
+        [dict get [whet::effort::pin_capacitance 2e-15 {1.801e-15} 10] pass]
 } -result {0 0 1}
 
 test effort-pin-none {no AC capacitance fails} -body {
-    effort::pin_capacitance 2e-15 {} 10
+    whet::effort::pin_capacitance 2e-15 {} 10
 } -returnCodes error -result {no AC capacitance to compare}
 
 test effort-gamma-hand {gamma is the mean C_par over C_in} -body {
-    set gamma [effort::gamma 2.4e-15 2.0e-15 2e-15]
+    set gamma [whet::effort::gamma 2.4e-15 2.0e-15 2e-15]
     list [format %.3g [dict get $gamma cpar]] [format %.3f [dict get $gamma gamma]]
 } -result {2.2e-15 1.100}
 
 # the effort file and the check
 
 proc bounds {} {
-    spec::load [file join $::root spec whet.spec]
+    whet::spec::load [file join $::root spec whet.spec]
 }
 
 # the library's pin capacitances that the synthetic corner was written from
@@ -359,12 +359,12 @@ proc library_of {} {
 
 proc written {data} {
     set path [file join $::scratch written.json]
-    effort_file::write $path $data
+    whet::effort_file::write $path $data
     return $path
 }
 
 test effort-file-round {a written file reads back with its figures in ps and fF} -body {
-    set data [effort_file::read [written [synthetic]]]
+    set data [whet::effort_file::read [written [synthetic]]]
     list [dict get $data corner] [dict get $data inverter tau_rise_ps] [dict get $data inverter tau_fall_ps] \
         [dict get $data fo4 slew_ps] [dict get $data cells inv_a pins A liberty_capacitance_ff] \
         [dict get [lindex [dict get $data cells inv_a arcs] 1] edge] [dict get $data worst_unseen cell]
@@ -466,7 +466,7 @@ proc field_errors {path} {
     set channel [open $path]
     set leaves [json_leaves [read $channel]]
     close $channel
-    set data [effort_file::read $path]
+    set data [whet::effort_file::read $path]
     set errors {}
     set names {}
     foreach {name kind value} [fields_expected] {
@@ -484,7 +484,7 @@ proc field_errors {path} {
         switch -- $kind {
             number {set right [expr {$written eq "number" && $read == $value}]}
             string - boolean - empty {set right [expr {$written eq $kind && $read eq $value}]}
-            version {set right [expr {$written eq "string" && $read eq [run::version]}]}
+            version {set right [expr {$written eq "string" && $read eq [whet::run::version]}]}
             utc {set right [expr {$written eq "string" && [regexp {^\d{4}-\d\d-\d\d \d\d:\d\d$} $read]}]}
             default {error "the table gives $name the kind $kind"}
         }
@@ -530,23 +530,23 @@ proc garbled {pattern replacement {after {}}} {
 }
 
 test effort-file-old-format {a file of the format before the fit ranges is refused by its format line} -body {
-    effort_file::read [garbled {logical effort 3} {logical effort 2}]
+    whet::effort_file::read [garbled {logical effort 3} {logical effort 2}]
 } -returnCodes error -match glob -result {effort file * has format 'whet logical effort 2', expected 'whet logical effort 3'}
 
 test effort-file-range-missing {an arc record's fit without its h_max is refused} -body {
-    effort_file::read [garbled {\s*"h_max"\s*: [^,]*,} {} {"cells"}]
+    whet::effort_file::read [garbled {\s*"h_max"\s*: [^,]*,} {} {"cells"}]
 } -returnCodes error -match glob -result {effort file *: the fit of arc record 0 of inv_a has no h_max}
 
 test effort-file-range-garbled {an arc record's fit whose h_min is not a number is refused} -body {
-    effort_file::read [garbled {"h_min"(\s*): [^,]*,} {"h_min"\1: "one",} {"cells"}]
+    whet::effort_file::read [garbled {"h_min"(\s*): [^,]*,} {"h_min"\1: "one",} {"cells"}]
 } -returnCodes error -match glob -result {effort file *: the fit of arc record 0 of inv_a h_min 'one' is not a finite number}
 
 test effort-file-range-reversed {the inverter's fall fit whose h_min lies above its h_max is refused} -body {
-    effort_file::read [garbled {"h_min"(\s*): [^,]*,} {"h_min"\1: 9,} {"fit_fall"}]
+    whet::effort_file::read [garbled {"h_min"(\s*): [^,]*,} {"h_min"\1: 9,} {"fit_fall"}]
 } -returnCodes error -match glob -result {effort file *: the inverter's fit_fall has h_min 9 above h_max 8}
 
 test effort-file-missing {a missing file fails} -body {
-    effort_file::read [file join $scratch nothing.json]
+    whet::effort_file::read [file join $scratch nothing.json]
 } -returnCodes error -match glob -result {effort file * is missing}
 
 test effort-file-garbled {a cut file fails} -body {
@@ -557,7 +557,7 @@ test effort-file-garbled {a cut file fails} -body {
     set channel [open $path w]
     puts -nonewline $channel [string range $text 0 400]
     close $channel
-    effort_file::read $path
+    whet::effort_file::read $path
 } -returnCodes error -match glob -result {effort file * does not parse: *}
 
 test effort-file-part {a file without its cells fails} -body {
@@ -565,11 +565,11 @@ test effort-file-part {a file without its cells fails} -body {
     set channel [open $path w]
     puts $channel {{"format": "whet logical effort 3", "corner": "tt_025C_1v80"}}
     close $channel
-    effort_file::read $path
+    whet::effort_file::read $path
 } -returnCodes error -match glob -result {effort file * has no run}
 
 test effort-check-pass {every figure of the synthetic corner is within its bound} -body {
-    set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} [library_of]]
+    set result [whet::check::effort [whet::effort_file::read [written [synthetic]]] [bounds] {} [library_of]]
     list [dict get $result count] [llength [dict get $result misses]] \
         [llength [lsearch -all [dict get $result lines] "unseen *"]]
 } -result {28 0 12}
@@ -581,7 +581,7 @@ test effort-check-unseen {an unseen point shifted past its bound misses and is n
     dict set arc g 1.2
     lset arcs 0 $arc
     dict set data cells inv_b arcs $arcs
-    set result [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
+    set result [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]]
     lindex [dict get $result misses] 0
 } -match glob -result {unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5: predicted * MISS: past the unseen-h bound}
 
@@ -592,7 +592,7 @@ test effort-check-extrapolation {an unseen point past its record's range is prin
     dict set arc fit h_max 4
     lset arcs 0 $arc
     dict set data cells inv_b arcs $arcs
-    set lines [dict get [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]] lines]
+    set lines [dict get [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]] lines]
     list [llength [lsearch -all $lines "unseen *(extrapolation*"]] \
         [lsearch -all -inline $lines "unseen inv_b A to Y negative_unate, side state 0, rise at h = 5:*"] \
         [lsearch -all -inline $lines "unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5:*"]
@@ -600,15 +600,15 @@ test effort-check-extrapolation {an unseen point past its record's range is prin
 
 test effort-check-pin {a pin capacitance past its bound misses} -body {
     set data [synthetic]
-    dict set data cells inv_a pins A [effort::pin_capacitance 2e-15 {2.25e-15} 10]
-    set result [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
+    dict set data cells inv_a pins A [whet::effort::pin_capacitance 2e-15 {2.25e-15} 10]
+    set result [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]]
     dict get $result misses
 } -match glob -result {{pin_capacitance inv_a A: 2.25 fF along the DC sweep, 2 fF in the Liberty file, 12.50% against 10%, MISS: past the pin capacitance bound}}
 
 test effort-check-reff {an R_eff past its bound misses} -body {
     set data [synthetic]
-    dict set data cells inv_a reff [effort::reff 190e-12 190e-12 2e-15 [dict get $data inverter] 5]
-    set result [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
+    dict set data cells inv_a reff [whet::effort::reff 190e-12 190e-12 2e-15 [dict get $data inverter] 5]
+    set result [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]]
     dict get $result misses
 } -match glob -result {{reff inv_a at h = 16: * MISS: past the R_eff bound}}
 
@@ -619,9 +619,9 @@ test effort-check-left-out {a cell left out must be listed by cell, corner and v
     set misses {}
     foreach key {miss:cell:other/tt_025C_1v80/plain miss:cell:nand3_x miss:cell:nand3_x/sf_025C_1v80/plain
             miss:cell:nand3_x/tt_025C_1v80/extracted miss:cell:nand3_x/tt_025C_1v80/plain} {
-        lappend misses [llength [dict get [check::effort [effort_file::read $path] [bounds] [list [list $key x]] [library_of]] misses]]
+        lappend misses [llength [dict get [whet::check::effort [whet::effort_file::read $path] [bounds] [list [list $key x]] [library_of]] misses]]
     }
-    list [dict get [check::effort [effort_file::read $path] [bounds] {} [library_of]] misses] $misses
+    list [dict get [whet::check::effort [whet::effort_file::read $path] [bounds] {} [library_of]] misses] $misses
 } -result {{{left out nand3_x and not listed on signoff/pending as miss:cell:nand3_x/tt_025C_1v80/plain: 3 unseen points past 5% or 2 ps}} {1 1 1 1 0}}
 
 test effort-check-no-view {an effort file without its view fails} -body {
@@ -632,23 +632,23 @@ test effort-check-no-view {an effort file without its view fails} -body {
     set channel [open $path w]
     puts -nonewline $channel [regsub {"view"\s*:\s*"plain",} $text {}]
     close $channel
-    effort_file::read $path
+    whet::effort_file::read $path
 } -returnCodes error -match glob -result {effort file * has no view}
 
 test effort-check-stale {a Liberty capacitance that differs from the file's fails as stale} -body {
-    set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} \
+    set result [whet::check::effort [whet::effort_file::read [written [synthetic]]] [bounds] {} \
         [dict create inv_a {A 2.001e-15} inv_b {A 2e-15}]]
     dict get $result misses
 } -result {{inv_a pin A has 2.001 fF in the Liberty file and 2 fF in the effort file, so one of them is stale}}
 
 test effort-check-stale-edge {a Liberty capacitance within a part in ten thousand of the file's is the same one} -body {
-    set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} \
+    set result [whet::check::effort [whet::effort_file::read [written [synthetic]]] [bounds] {} \
         [dict create inv_a {A 2.00019e-15} inv_b {A 1.99981e-15}]]
     dict get $result misses
 } -result {}
 
 test effort-check-not-in-library {a cell that the Liberty file lacks fails} -body {
-    set result [check::effort [effort_file::read [written [synthetic]]] [bounds] {} [dict create inv_a {A 2e-15}]]
+    set result [whet::check::effort [whet::effort_file::read [written [synthetic]]] [bounds] {} [dict create inv_a {A 2e-15}]]
     dict get $result misses
 } -result {{inv_b pin A is not in the Liberty file}}
 
@@ -665,10 +665,10 @@ test effort-ring-figures {each ring is predicted from t_p and compared with its 
 
 proc ring_run {frequency} {
     set data [synthetic]
-    dict set data ring [effort::ring [dict create \
+    dict set data ring [whet::effort::ring [dict create \
         fixed [dict create slew 20e-12 tp 26.66e-12 load 2e-15 history {{5e-12 18e-12} {18e-12 19.95e-12}}] \
         figures [dict create 11 [list frequency $frequency swing 1.9]]] [dict get $data inverter] 5]
-    dict get [check::effort [effort_file::read [written $data]] [bounds] {{miss:cell:ring x}} [library_of]] misses
+    dict get [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {{miss:cell:ring x}} [library_of]] misses
 }
 
 test effort-check-ring {a ring just past its bound misses either way, and no pending row excuses it} -body {
@@ -681,15 +681,15 @@ test effort-check-ring {a ring just past its bound misses either way, and no pen
 test effort-check-ring-error {a ring that did not run misses} -body {
     set data [synthetic]
     dict set data ring [dict create error "the ring run failed: no swing"]
-    dict get [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]] misses
+    dict get [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]] misses
 } -result {{ring: the ring run failed: no swing}}
 
 test effort-check-noise-margin {a DC figure whose two measurements differ just past 10 mV misses, just inside passes} -body {
     set data [synthetic]
     dict set data cells inv_a transfer [transfer_of 0.01001]
-    set past [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
+    set past [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]]
     dict set data cells inv_a transfer [transfer_of -0.00999]
-    set inside [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]]
+    set inside [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]]
     list [llength [dict get $past misses]] [llength [dict get $inside misses]] [lindex [dict get $past misses] 0]
 } -match glob -result {1 0 {noise margins inv_a A to Y negative_unate side state 0, Whet's sweep/ngspice's measure: VIL 0.6900/0.7000 V (-10.01 mV), * against 10 mV, MISS: past the noise margin bound}}
 
@@ -697,41 +697,41 @@ test effort-largest-shift-order {the figure whose two measurements differ most i
     set a [list {A to Y negative_unate} 0 vil [dict create difference_mv 3.0]]
     set b [list {A to Y negative_unate} 1 vih [dict create difference_mv -12.0]]
     set c [list {B to Y positive_unate} 0 vm [dict create difference_mv 11.0]]
-    list [lindex [effort::largest_shift [list $a $b $c]] 2] [lindex [effort::largest_shift [list $c $b $a]] 2]
+    list [lindex [whet::effort::largest_shift [list $a $b $c]] 2] [lindex [whet::effort::largest_shift [list $c $b $a]] 2]
 } -result {vih vih}
 
 test effort-largest-shift-empty {no figure to judge fails} -body {
-    effort::largest_shift {}
+    whet::effort::largest_shift {}
 } -returnCodes error -result {no DC transfer figure to judge}
 
 test effort-check-empty {a file with no cell misses} -body {
     set data [synthetic]
     dict set data cells [dict create]
-    dict get [check::effort [effort_file::read [written $data]] [bounds] {} [library_of]] misses
+    dict get [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]] misses
 } -result {{the effort file holds no cell}}
 
 # the steps of the check and of the stage, each on its own
 
 test effort-check-steps {the check's steps each judge one kind of figure, and the whole check is their sum} -body {
-    set data [effort_file::read [written [synthetic]]]
-    set family [check::family $data]
+    set data [whet::effort_file::read [written [synthetic]]]
+    set family [whet::check::family $data]
     set start [dict create lines {} count 0 misses {} unseen {}]
     set context [dict create family $family bounds [bounds] liberty [library_of]]
     set counts {}
     dict for {cellname cell} [dict get $data cells] {
-        foreach step {check::unseen check::transfer check::reff check::pins} {
+        foreach step {whet::check::unseen whet::check::transfer whet::check::reff whet::check::pins} {
             lappend counts [dict get [$step $cellname $cell $context $start] count]
         }
     }
-    lappend counts [dict get [check::ring $data $context $start] count]
-    set whole [dict get [check::effort $data [bounds] {} [library_of]] count]
+    lappend counts [dict get [whet::check::ring $data $context $start] count]
+    set whole [dict get [whet::check::effort $data [bounds] {} [library_of]] count]
     list [expr {[tcl::mathop::+ {*}$counts] == $whole}] [expr {0 ni $counts}] [llength $counts]
 } -result {1 1 9}
 
 test effort-check-judged {a judged line counts once and is a miss only when it fails} -body {
     set result [dict create lines {} count 0 misses {}]
-    set result [check::judged $result "a within" 1 "past a"]
-    set result [check::judged $result "b MISS" 0 "past b"]
+    set result [whet::check::judged $result "a within" 1 "past a"]
+    set result [whet::check::judged $result "b MISS" 0 "past b"]
     list [dict get $result count] [dict get $result lines] [dict get $result misses]
 } -result {2 {{a within} {b MISS}} {{b MISS: past b}}}
 
@@ -750,7 +750,7 @@ test effort-ready {a corner whose library lacks part of the family is named with
     set run [dict create mode release view plain build $build \
         corners [list {name ss_100C_1v80} {name ss_100C_1v60}] \
         libraries [dict create ss_100C_1v80 $whole ss_100C_1v60 $part]]
-    lassign [effort::ready $run] ready stale notes
+    lassign [whet::effort::ready $run] ready stale notes
     list [lmap corner $ready {dict get $corner name}] [string equal $stale [list $old]] $notes [file exists $old]
 } -cleanup {
     file delete -force $build
@@ -762,25 +762,25 @@ proc two_senses {} {
     set family [dict get $data inverter]
     set arcs [dict get $data cells inv_b arcs]
     foreach edge {rise fall} slope {20.0 16.0} intercept {30.0 25.0} {
-        lappend arcs {*}[effort::normalise [list [dict create input A output Y timing_sense positive_unate edge $edge \
-            state 0 side {} slowest 1 cin 2e-15 fit [effort::fit [line $slope $intercept {1 2 3 4 6 8}]] \
+        lappend arcs {*}[whet::effort::normalise [list [dict create input A output Y timing_sense positive_unate edge $edge \
+            state 0 side {} slowest 1 cin 2e-15 fit [whet::effort::fit [line $slope $intercept {1 2 3 4 6 8}]] \
             unseen [line $slope $intercept {2.5 5 7}]]] $family]
     }
     set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
     dict set data cells inv_b arcs $arcs
-    dict set data cells inv_b unseen [effort::unseen $arcs $taus 5 2]
+    dict set data cells inv_b unseen [whet::effort::unseen $arcs $taus 5 2]
     return $data
 }
 
 test effort-check-senses {each group of a pin pair meets its own unseen points, and a record without its sense fails} -body {
-    set data [effort_file::read [written [two_senses]]]
-    set result [check::effort $data [bounds] {} [library_of]]
+    set data [whet::effort_file::read [written [two_senses]]]
+    set result [whet::check::effort $data [bounds] {} [library_of]]
     set arcs [dict get $data cells inv_b arcs]
     lset arcs 2 [dict remove [lindex $arcs 2] timing_sense]
     dict set data cells inv_b arcs $arcs
     list [dict get $result count] [dict get $result misses] \
         [llength [lsearch -all [dict get $result lines] "unseen inv_b A to Y positive_unate*"]] \
-        [catch {check::effort $data [bounds] {} [library_of]} message] $message
+        [catch {whet::check::effort $data [bounds] {} [library_of]} message] $message
 } -result {34 {} 6 1 {effort file: an arc of inv_b has no timing_sense}}
 
 file delete -force $scratch

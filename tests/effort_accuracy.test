@@ -7,10 +7,10 @@ package require whet
 set cases [file join $root tests cases]
 set scratch [file join [temporaryDirectory] effort-accuracy-[pid]]
 file delete -force $scratch
-set paths [kit::paths sky130_fd_sc_hd]
+set paths [whet::kit::paths sky130_fd_sc_hd]
 set corner [dict create name tt_025C_1v80 spec tt_025C_1v80 process tt temperature 25 supply 1.8 \
     view plain extrapolation 0]
-set bounds [spec::load [file join $root spec whet.spec]]
+set bounds [whet::spec::load [file join $root spec whet.spec]]
 set family [lmap size {1 2 4 6 8} {string cat sky130_fd_sc_hd__inv_ $size}]
 set cellnames [list {*}$family sky130_fd_sc_hd__nand3_1]
 
@@ -27,23 +27,23 @@ proc capacitance {cellname pin} {
 proc stage {corner cellnames mode folder} {
     global root bounds
     set name [dict get $corner name]
-    set tag [control::supply_tag [dict get $corner supply]]
-    set run [flow::prepared [dict create corners [list $corner] cells $cellnames workers 2 mode $mode \
+    set tag [whet::control::supply_tag [dict get $corner supply]]
+    set run [whet::flow::prepared [dict create corners [list $corner] cells $cellnames workers 2 mode $mode \
         command tests/effort_accuracy.test root $root build $folder bounds $bounds \
         settings {points 3 passes 0}]]
-    foreach step {flow::setup flow::jobs flow::gather} {
+    foreach step {whet::flow::setup whet::flow::jobs whet::flow::gather} {
         set run [dict merge $run [$step $run]]
     }
     set library [dict create cells [dict create]]
     dict for {cellname table} [dict get $run tables [dict get $corner spec]] {
-        dict for {pin data} [passes::capacitances $table $tag] {
+        dict for {pin data} [whet::passes::capacitances $table $tag] {
             dict set library cells $cellname pins $pin [dict create direction input capacitance [dict get $data capacitance]]
         }
     }
     dict set run libraries [dict create $name $library]
-    set outcome [effort::stage $run]
-    lassign [flow::publish [dict get $outcome files] {}] written
-    return [dict create effort [effort_file::read [lindex $written 0]] \
+    set outcome [whet::effort::stage $run]
+    lassign [whet::flow::publish [dict get $outcome files] {}] written
+    return [dict create effort [whet::effort_file::read [lindex $written 0]] \
         efforts [dict get $run efforts [dict get $corner spec]] folders [lmap job [dict get $run jobs] {dict get $job folder}]]
 }
 
@@ -175,7 +175,7 @@ test effort-accuracy-one-load {each of the six sessions loaded the models once f
         set channel [open [file join $folder ngspice.log]]
         set log [read $channel]
         close $channel
-        list [file tail $folder] [run::model_loads [file join $folder ngspice.log]] \
+        list [file tail $folder] [whet::run::model_loads [file join $folder ngspice.log]] \
             [regexp {save v\(fo4_a\) i\(vfo4_a\) v\(fo4_y\)} $log] [regexp {ac lin 1 } $log] \
             [regexp {meas dc m_found when} $log]
     }
@@ -301,7 +301,7 @@ test effort-accuracy-gamma-family {the family's gamma agrees with inv_1's by the
 
 if {$failure eq ""} {
     set h [expr {[capacitance inv_4 A] / [capacitance nand3_1 A]}]
-    set chain [expr {[spec::get $bounds chain_pct] / 100.0}]
+    set chain [expr {[whet::spec::get $bounds chain_pct] / 100.0}]
     foreach arc [dict get $effort cells sky130_fd_sc_hd__nand3_1 arcs] {
         if {[dict get $arc input] eq "A"} {
             dict set figures nand_[dict get $arc edge] [dict create g [dict get $arc g] p [dict get $arc p] \
@@ -319,7 +319,7 @@ if {$failure eq ""} {
         dict set figures nand_$edge implied [expr {($delay / $tau - $p) / $h}]
         dict set figures nand_$edge bound [expr {$chain * ($g * $h + $p) / $h}]
         show [format "nand3_1 A %s delay into inv_4 at h = %.4f" $edge $h] $delay $predicted " ps" 1e12 \
-            "[spec::get $bounds chain_pct]% (chain_pct)"
+            "[whet::spec::get $bounds chain_pct]% (chain_pct)"
         show "nand3_1 A $edge g implied" [dict get $figures nand_$edge implied] $g "" 1 \
             [format %.4f [dict get $figures nand_$edge bound]]
     }
@@ -418,13 +418,13 @@ if {[catch {
 # against the unseen-stage bound
 proc range_figure {edge h} {
     global range_records range_taus range_delays bounds
-    set prediction [effort::predict [dict get $range_records $edge] $range_taus $h]
+    set prediction [whet::effort::predict [dict get $range_records $edge] $range_taus $h]
     set simulated [dict get $range_delays [dict get {11 past 1.5 inside} $h]_$edge]
-    set bound [expr {max([spec::get $bounds unseen_stage_pct] / 100.0 * $simulated, [spec::get $bounds unseen_stage_ps] * 1e-12)}]
+    set bound [expr {max([whet::spec::get $bounds unseen_stage_pct] / 100.0 * $simulated, [whet::spec::get $bounds unseen_stage_ps] * 1e-12)}]
     set shift [expr {[dict get $prediction predicted] - $simulated}]
     return [dict merge $prediction [dict create simulated $simulated bound $bound shift $shift \
         text [format "inv_4 A to Y %s at h = %g, sf_025C_1v80: %s, second simulation %.2f ps, shift %+.2f ps (%+.2f%%), %.2f of the bound of %.2f ps" \
-            $edge $h [effort::predicted $prediction] [expr {$simulated * 1e12}] [expr {$shift * 1e12}] \
+            $edge $h [whet::effort::predicted $prediction] [expr {$simulated * 1e12}] [expr {$shift * 1e12}] \
             [expr {100.0 * $shift / $simulated}] [expr {abs($shift) / $bound}] [expr {$bound * 1e12}]]]]
 }
 

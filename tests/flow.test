@@ -27,7 +27,7 @@ proc repository {name} {
 
 # the revision of REPOSITORY, read as if Whet were installed there
 proc revision {repository} {
-    return [flow::git_revision $repository]
+    return [whet::flow::git_revision $repository]
 }
 
 test flow-revision-clean {a clean checkout is its short revision alone} -body {
@@ -76,7 +76,7 @@ test flow-revision-changed {a changed file alone keeps its wording} -body {
 # every measure with a constant and each level with its rail, except for the failing cell,
 # so no ngspice runs; an error in a session's callback fails that session, as in the real pool
 proc constant {name} {
-    set fields [measure::fields $name]
+    set fields [whet::measure::fields $name]
     switch -- [dict get $fields kind] {
         level {
             set vector [lindex [dict get $::asked vectors] [dict get $fields vector]]
@@ -93,7 +93,7 @@ proc constant {name} {
             }
             # a step in slew that no split resolves
             set asked $::asked
-            set group_key [measure::group_key $fields]
+            set group_key [whet::measure::group_key $fields]
             set slew [lindex [dict get $asked runs [dict get $fields tag] $group_key [dict get $fields state]] [dict get $fields point] 0]
             return [expr {$slew > 3.3e-10 ? 5.8e-11 : 5e-11}]
         }
@@ -125,8 +125,8 @@ proc constant_sessions {jobs workers cachefolder} {
             if {$request eq ""} {
                 break
             }
-            if {[dict get $job next] eq "passes::next"} {
-                set ::asked [passes::get $state asked]
+            if {[dict get $job next] eq "::whet::passes::next"} {
+                set ::asked [whet::passes::get $state asked]
             }
             incr pass
             set values [dict create]
@@ -143,7 +143,7 @@ proc constant_sessions {jobs workers cachefolder} {
 }
 
 # a run of PROJECT, a copy of the cells, decks and spec folders, as whet's command makes it
-set bounds [spec::load [file join $root spec whet.spec]]
+set bounds [whet::spec::load [file join $root spec whet.spec]]
 proc run {project corners cells mode} {
     dict create corners $corners cells $cells workers 1 mode $mode command test root $project \
         build [file join $project build] bounds $::bounds
@@ -161,50 +161,50 @@ proc project {name folders} {
 test flow-jobs-order {the session of most side-state pairs times devices starts first, so fa_2 goes before a221oi_1, which has more pairs, and the rest keep the order given} -body {
     set corner [dict create name tt_025C_1v80 spec tt_025C_1v80 process tt temperature 25 supply 1.8 \
         view plain extrapolation 0]
-    set run [flow::prepared [run [project order {cells decks}] [list $corner] {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor2_4 \
+    set run [whet::flow::prepared [run [project order {cells decks}] [list $corner] {sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nor2_4 \
         sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__a221oi_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__fa_2} anchor]]
-    set run [dict merge $run [flow::setup $run]]
-    set jobs [dict get [flow::jobs $run] jobs]
+    set run [dict merge $run [whet::flow::setup $run]]
+    set jobs [dict get [whet::flow::jobs $run] jobs]
     list [lmap job $jobs {dict get $job weight}] \
-        [lmap job [flow::ordered $jobs] {string map {sky130_fd_sc_hd__ "" @tt_025C_1v80 ""} [dict get $job name]}]
+        [lmap job [whet::flow::ordered $jobs] {string map {sky130_fd_sc_hd__ "" @tt_025C_1v80 ""} [dict get $job name]}]
 } -result {{4 32 2 210 18 576} {fa_2 a221oi_1 nor2_4 nand3_1 inv_2 inv_1}}
 
 test flow-ordered-ties {sessions of unequal weight go heaviest first in either order given, and equal weights keep their order} -body {
     set jobs [lmap {name weight} {a 3 b 5 c 3 d 1} {dict create name $name weight $weight}]
-    list [lmap job [flow::ordered $jobs] {dict get $job name}] \
-        [lmap job [flow::ordered [lreverse $jobs]] {dict get $job name}]
+    list [lmap job [whet::flow::ordered $jobs] {dict get $job name}] \
+        [lmap job [whet::flow::ordered [lreverse $jobs]] {dict get $job name}]
 } -result {{b a c d} {b c a d}}
 
 test flow-ordered-weightless {a job without a weight is an error, not the last in the queue} -body {
-    flow::ordered [list [dict create name a weight 2] [dict create name b]]
+    whet::flow::ordered [list [dict create name a weight 2] [dict create name b]]
 } -returnCodes error -result {key "weight" not known in dictionary}
 
 test flow-characterise-step {a cell still past the bound after three rounds leaves the library, and its pending row is named} -setup {
     set project [project step {cells decks}]
-    rename run::sessions saved_sessions
-    rename constant_sessions run::sessions
+    rename whet::run::sessions saved_sessions
+    rename constant_sessions whet::run::sessions
     set stepped 1
 } -body {
     set corner [dict create name tt_025C_1v80 spec tt_025C_1v80 process tt temperature 25 supply 1.8 \
         view plain extrapolation 0]
-    set result [flow::characterise [run $project [list $corner] {sky130_fd_sc_hd__inv_1} anchor]]
+    set result [whet::flow::characterise [run $project [list $corner] {sky130_fd_sc_hd__inv_1} anchor]]
     lassign [dict get $result misses] cell where reason
-    list [dict get $result written] $cell $where [passes::refinements [dict get $result tables tt_025C_1v80 sky130_fd_sc_hd__inv_1]] \
-        [flow::pending_row [dict get $result configuration] $cell $where $reason]
+    list [dict get $result written] $cell $where [whet::passes::refinements [dict get $result tables tt_025C_1v80 sky130_fd_sc_hd__inv_1]] \
+        [whet::flow::pending_row [dict get $result configuration] $cell $where $reason]
 } -cleanup {
     set stepped 0
-    rename run::sessions constant_sessions
-    rename saved_sessions run::sessions
+    rename whet::run::sessions constant_sessions
+    rename saved_sessions whet::run::sessions
 } -match glob -result {{} sky130_fd_sc_hd__inv_1 tt_025C_1v80 3 {hd_anchor:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present * intervals past 5% or 2 ps after 3 passes, worst A.Y.negative_unate *}}
 
 test flow-characterise-rest {a cell whose session fails is a miss, and the rest is written} -setup {
     set project [project rest {cells decks}]
-    rename run::sessions saved_sessions
-    rename constant_sessions run::sessions
+    rename whet::run::sessions saved_sessions
+    rename constant_sessions whet::run::sessions
 } -body {
     set corner [dict create name sf_025C_1v80 spec sf_025C_1v80 process sf temperature 25 supply 1.8 \
         view plain extrapolation 0]
-    set result [flow::characterise [run $project [list $corner] {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2} release]]
+    set result [whet::flow::characterise [run $project [list $corner] {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2} release]]
     set written [dict get $result written]
     set channel [open [lindex $written 0]]
     set text [read $channel]
@@ -213,8 +213,8 @@ test flow-characterise-rest {a cell whose session fails is a miss, and the rest 
         [string match {*cell ("sky130_fd_sc_hd__inv_1")*} $text] [lrange [dict get $result misses] 0 1] \
         [string match "*ngspice exited in pass 1*" [lindex [dict get $result misses] 2]]
 } -cleanup {
-    rename run::sessions constant_sessions
-    rename saved_sessions run::sessions
+    rename whet::run::sessions constant_sessions
+    rename saved_sessions whet::run::sessions
 } -result {1 1 1 {sky130_fd_sc_hd__inv_2 sf_025C_1v80} 1}
 
 test flow-characterise-effort-fails {sessions that fail in their effort passes keep their cells in the library, and the corner loses its old effort file and is a miss} -setup {
@@ -223,21 +223,21 @@ test flow-characterise-effort-fails {sessions that fail in their effort passes k
     file mkdir [file dirname $old]
     close [open $old w]
     set ::failing none
-    rename run::sessions saved_sessions
-    rename constant_sessions run::sessions
+    rename whet::run::sessions saved_sessions
+    rename constant_sessions whet::run::sessions
 } -body {
     set corner [dict create name sf_025C_1v80 spec sf_025C_1v80 process sf temperature 25 supply 1.8 \
         view plain extrapolation 0]
     set cells [lmap size {1 2 4 6 8} {string cat sky130_fd_sc_hd__inv_ $size}]
-    set result [flow::characterise [run $project [list $corner] $cells release]]
+    set result [whet::flow::characterise [run $project [list $corner] $cells release]]
     set channel [open [lindex [dict get $result written] 0]]
     set text [read $channel]
     close $channel
     list [llength [dict get $result written]] [regexp -all {cell \("sky130_fd_sc_hd__inv_[0-9]"\)} $text] \
         [file exists $old] [dict get $result misses]
 } -cleanup {
-    rename run::sessions constant_sessions
-    rename saved_sessions run::sessions
+    rename whet::run::sessions constant_sessions
+    rename saved_sessions whet::run::sessions
     set ::failing *inv_2@*
 } -result {1 5 0 {- sf_025C_1v80 {the effort stage failed: corner sf_025C_1v80: tau can't be fitted, because sky130_fd_sc_hd__inv_1 its effort runs failed: sky130_fd_sc_hd__inv_1@sf_025C_1v80: transfer curve never reaches a slope of -1}}}
 
@@ -263,11 +263,11 @@ set sfcorner [dict create name sf_025C_1v80 spec sf_025C_1v80 process sf tempera
 test flow-no-shared-state {a run through every stage leaves no state behind in any namespace but the pool's} -setup {
     set project [project state {cells decks}]
     set ::failing none
-    rename run::sessions saved_sessions
-    rename constant_sessions run::sessions
+    rename whet::run::sessions saved_sessions
+    rename constant_sessions whet::run::sessions
 } -body {
     set before [namespace_state]
-    flow::characterise [run $project [list $sfcorner] $inverters release]
+    whet::flow::characterise [run $project [list $sfcorner] $inverters release]
     set after [namespace_state]
     set changed {}
     dict for {name value} $after {
@@ -277,8 +277,8 @@ test flow-no-shared-state {a run through every stage leaves no state behind in a
     }
     set changed
 } -cleanup {
-    rename run::sessions constant_sessions
-    rename saved_sessions run::sessions
+    rename whet::run::sessions constant_sessions
+    rename saved_sessions whet::run::sessions
     set ::failing *inv_2@*
 } -match glob -output * -result {}
 
@@ -305,26 +305,26 @@ test flow-no-shared-reads {no file of the package reads or writes another namesp
 } -result {}
 
 test flow-stages-take-a-run {every stage takes the run alone and returns a dict of its own} -body {
-    lmap stage {flow::setup flow::jobs flow::gather flow::libraries effort::stage} {info args $stage}
+    lmap stage {whet::flow::setup whet::flow::jobs whet::flow::gather whet::flow::libraries whet::effort::stage} {info args $stage}
 } -result {run run run run run}
 
 test flow-spec-once {the stages take the specification's bounds from the run and never load spec/whet.spec themselves} -setup {
     set project [project once {cells decks}]
     set ::failing none
-    rename run::sessions saved_sessions
-    rename constant_sessions run::sessions
-    rename spec::load saved_load
-    proc spec::load {path} {
-        error "spec::load called for $path"
+    rename whet::run::sessions saved_sessions
+    rename constant_sessions whet::run::sessions
+    rename whet::spec::load saved_load
+    proc whet::spec::load {path} {
+        error "whet::spec::load called for $path"
     }
 } -body {
-    set result [flow::characterise [run $project [list $sfcorner] $inverters release]]
+    set result [whet::flow::characterise [run $project [list $sfcorner] $inverters release]]
     lindex [dict get $result misses] 2
 } -cleanup {
-    rename spec::load {}
-    rename saved_load spec::load
-    rename run::sessions constant_sessions
-    rename saved_sessions run::sessions
+    rename whet::spec::load {}
+    rename saved_load whet::spec::load
+    rename whet::run::sessions constant_sessions
+    rename saved_sessions whet::run::sessions
     set ::failing *inv_2@*
 } -match glob -output * -result {the effort stage failed: corner sf_025C_1v80: tau can't be fitted, because *transfer curve never reaches a slope of -1*}
 
@@ -352,14 +352,14 @@ test flow-unwritable-folder {a folder that the run can't write is named before a
     file mkdir [file join $project build lib]
     close [open [file join $project build lib plain] w]
     set ::started 0
-    rename run::sessions saved_sessions
-    rename counting_sessions run::sessions
+    rename whet::run::sessions saved_sessions
+    rename counting_sessions whet::run::sessions
 } -body {
-    set failed [catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
+    set failed [catch {whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
     list $failed [string match "the run can't write to */build/lib/plain: *" $message] $::started
 } -cleanup {
-    rename run::sessions counting_sessions
-    rename saved_sessions run::sessions
+    rename whet::run::sessions counting_sessions
+    rename saved_sessions whet::run::sessions
 } -result {1 1 0}
 
 test flow-unwritable-cache {an unwritable cache folder is named before any session starts} -setup {
@@ -367,14 +367,14 @@ test flow-unwritable-cache {an unwritable cache folder is named before any sessi
     file mkdir [file join $project build]
     close [open [file join $project build cache] w]
     set ::started 0
-    rename run::sessions saved_sessions
-    rename counting_sessions run::sessions
+    rename whet::run::sessions saved_sessions
+    rename counting_sessions whet::run::sessions
 } -body {
-    set failed [catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
+    set failed [catch {whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
     list $failed [string match "the run can't write to */build/cache: *" $message] $::started
 } -cleanup {
-    rename run::sessions counting_sessions
-    rename saved_sessions run::sessions
+    rename whet::run::sessions counting_sessions
+    rename saved_sessions whet::run::sessions
 } -result {1 1 0}
 
 # the stand-in that takes the times folder away while the sessions run
@@ -399,16 +399,16 @@ test flow-record-keeps-misses {a times file that can't be written fails the run 
     set channel [open $library w]
     puts $channel "the library of an earlier run"
     close $channel
-    rename run::sessions saved_sessions
-    rename times_lost_sessions run::sessions
+    rename whet::run::sessions saved_sessions
+    rename times_lost_sessions whet::run::sessions
 } -body {
-    set result [flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2} release]]
+    set result [whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2} release]]
     list [lrange [dict get $result misses] 0 1] [llength [dict get $result written]] \
         [string match "the times could not be recorded: *" [lindex [dict get $result failures] 0]] \
         [slurp $library]
 } -cleanup {
-    rename run::sessions times_lost_sessions
-    rename saved_sessions run::sessions
+    rename whet::run::sessions times_lost_sessions
+    rename saved_sessions whet::run::sessions
 } -match glob -output * -result {{sky130_fd_sc_hd__inv_2 sf_025C_1v80} 0 1 {the library of an earlier run
 }}
 
@@ -429,21 +429,21 @@ proc earlier {project} {
 test flow-library-unwritable {a library that can't be written fails the run, not a cell, and the earlier pair stays} -setup {
     set project [project unwritten {cells decks spec}]
     set earlier [earlier $project]
-    rename run::sessions saved_sessions
-    rename constant_sessions run::sessions
-    rename liberty::text saved_text
-    proc liberty::text {library} {
+    rename whet::run::sessions saved_sessions
+    rename constant_sessions whet::run::sessions
+    rename whet::liberty::text saved_text
+    proc whet::liberty::text {library} {
         error "capacitive_load_unit (1,nokit) can't be read"
     }
 } -body {
-    set result [flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
+    set result [whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
     list [dict get $result misses] [dict get $result written] [dict get $result failures] \
         [lmap path $earlier {slurp $path}]
 } -cleanup {
-    rename liberty::text {}
-    rename saved_text liberty::text
-    rename run::sessions constant_sessions
-    rename saved_sessions run::sessions
+    rename whet::liberty::text {}
+    rename saved_text whet::liberty::text
+    rename whet::run::sessions constant_sessions
+    rename saved_sessions whet::run::sessions
 } -output * -match glob -result {{} {} {{the library build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib can't be written: capacitive_load_unit (1,nokit) can't be read}} {{earlier sky130_fd_sc_hd__sf_025C_1v80.lib
 } {earlier sf_025C_1v80.json
 }}}
@@ -451,21 +451,21 @@ test flow-library-unwritable {a library that can't be written fails the run, not
 test flow-effort-unwritable {an effort file that can't be written fails the run, not the corner, and the earlier pair stays} -setup {
     set project [project effortless {cells decks spec}]
     set earlier [earlier $project]
-    rename run::sessions saved_sessions
-    rename constant_sessions run::sessions
-    rename effort::stage saved_stage
-    proc effort::stage {run} {
+    rename whet::run::sessions saved_sessions
+    rename constant_sessions whet::run::sessions
+    rename whet::effort::stage saved_stage
+    proc whet::effort::stage {run} {
         return -code error -errorcode {WHET WRITE} "the effort file build/effort/plain/sf_025C_1v80.json can't be written: effort file value 'NaN' is not a finite number"
     }
 } -body {
-    set result [flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
+    set result [whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
     list [dict get $result misses] [dict get $result written] [dict get $result failures] \
         [lmap path $earlier {slurp $path}]
 } -cleanup {
-    rename effort::stage {}
-    rename saved_stage effort::stage
-    rename run::sessions constant_sessions
-    rename saved_sessions run::sessions
+    rename whet::effort::stage {}
+    rename saved_stage whet::effort::stage
+    rename whet::run::sessions constant_sessions
+    rename saved_sessions whet::run::sessions
 } -output * -match glob -result {{} {} {{the effort file build/effort/plain/sf_025C_1v80.json can't be written: effort file value 'NaN' is not a finite number}} {{earlier sky130_fd_sc_hd__sf_025C_1v80.lib
 } {earlier sf_025C_1v80.json
 }}}
@@ -473,21 +473,21 @@ test flow-effort-unwritable {an effort file that can't be written fails the run,
 test flow-effort-fault {a fault of Whet's own files in the effort stage ends the run with it, and the earlier pair stays} -setup {
     set project [project effortfault {cells decks spec}]
     set earlier [earlier $project]
-    rename run::sessions saved_sessions
-    rename constant_sessions run::sessions
-    rename effort::stage saved_stage
-    proc effort::stage {run} {
+    rename whet::run::sessions saved_sessions
+    rename constant_sessions whet::run::sessions
+    rename whet::effort::stage saved_stage
+    proc whet::effort::stage {run} {
         return -code error -errorcode {WHET FAULT} "cache ledger build/cache/ledger.d/east.101: line 3 is not a key"
     }
 } -body {
-    set failed [catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message options]
+    set failed [catch {whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message options]
     list $failed [dict get $options -errorcode] $message [lmap path $earlier {slurp $path}] \
         [glob -nocomplain -directory [file join $project build locks] *]
 } -cleanup {
-    rename effort::stage {}
-    rename saved_stage effort::stage
-    rename run::sessions constant_sessions
-    rename saved_sessions run::sessions
+    rename whet::effort::stage {}
+    rename saved_stage whet::effort::stage
+    rename whet::run::sessions constant_sessions
+    rename saved_sessions whet::run::sessions
 } -output * -match glob -result {1 {WHET FAULT} {cache ledger build/cache/ledger.d/east.101: line 3 is not a key} {{earlier sky130_fd_sc_hd__sf_025C_1v80.lib
 } {earlier sf_025C_1v80.json
 }} {}}
@@ -497,14 +497,14 @@ test flow-effort-fault {a fault of Whet's own files in the effort stage ends the
 test flow-ledger-garbled {a garbled ledger line with every entry present fails the run before any session, and the earlier library stays byte for byte} -body {
     set project [project ledger {cells decks spec}]
     set settings [dict create settings {points 3 passes 0 arc_bound {10.0 1e-6}}]
-    set first [flow::characterise [dict merge [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release] $settings]]
+    set first [whet::flow::characterise [dict merge [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release] $settings]]
     set library [lindex [dict get $first written] 0]
     set before [slurp $library]
-    set ledger [lindex [cache::ledgers [file join $project build cache]] 0]
+    set ledger [lindex [whet::cache::ledgers [file join $project build cache]] 0]
     set channel [open $ledger a]
     puts $channel "not a key"
     close $channel
-    set failed [catch {flow::characterise [dict merge [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release] $settings]} message options]
+    set failed [catch {whet::flow::characterise [dict merge [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release] $settings]} message options]
     list [llength [dict get $first written]] $failed [dict get $options -errorcode] \
         [string match "cache ledger */build/cache/ledger.d/*: line * is not a key (\"not a key\"); remove that ledger to start it afresh" $message] \
         [string equal [slurp $library] $before] [glob -nocomplain -directory [file join $project build locks] *]
@@ -515,7 +515,7 @@ test flow-publish-pair {a corner's library and effort file are renamed into plac
     lassign [earlier $project] library effort
     set stale [file join $project build effort plain sf_025C_1v60.json]
     close [open $stale w]
-    lassign [flow::publish [dict create $library "library two\n" $effort "effort two\n"] \
+    lassign [whet::flow::publish [dict create $library "library two\n" $effort "effort two\n"] \
         [list $stale [file join $project build effort plain tt_100C_1v60.json]]] written removed
     list [lmap path $written {file tail $path}] [lmap path $removed {file tail $path}] [slurp $library] [slurp $effort] \
         [glob -nocomplain -tails -directory [file dirname $library] .*.part] [file exists $stale]
@@ -533,7 +533,7 @@ test flow-publish-signal {a signal between a corner's library and its effort fil
     set channel [open $script w]
     puts $channel [list lappend auto_path [file join $project lib]]
     puts $channel "package require whet"
-    puts $channel [list flow::publish [dict create $library "library two\n" $effort "effort two\n"] {}]
+    puts $channel [list whet::flow::publish [dict create $library "library two\n" $effort "effort two\n"] {}]
     close $channel
     catch {exec tclsh $script} message options
     list [lrange [dict get $options -errorcode] 0 0] [lrange [dict get $options -errorcode] 2 2] [slurp $library] [slurp $effort]
@@ -545,7 +545,7 @@ test flow-publish-unwritable {an output that can't be written replaces none, and
     set project [project unpublished {}]
     lassign [earlier $project] library effort
     file mkdir [file join [file dirname $effort] .[file tail $effort].[pid].part]
-    set failed [catch {flow::publish [dict create $library "library two\n" $effort "effort two\n"] {}} message]
+    set failed [catch {whet::flow::publish [dict create $library "library two\n" $effort "effort two\n"] {}} message]
     list $failed [string match "the outputs could not be written, so none is replaced: *" $message] \
         [slurp $library] [slurp $effort] [glob -nocomplain -tails -directory [file dirname $library] .*.part]
 } -result {1 1 {earlier sky130_fd_sc_hd__sf_025C_1v80.lib
@@ -557,7 +557,7 @@ test flow-publish-folder {an output whose place is a folder is refused before an
     lassign [earlier $project] library effort
     file delete $effort
     file mkdir $effort
-    list [catch {flow::publish [dict create $library "library two\n" $effort "effort two\n"] {}} message] \
+    list [catch {whet::flow::publish [dict create $library "library two\n" $effort "effort two\n"] {}} message] \
         $message [slurp $library]
 } -match glob -result {1 {the outputs could not be written, so none is replaced: */sf_025C_1v80.json is a folder} {earlier sky130_fd_sc_hd__sf_025C_1v80.lib
 }}
@@ -568,7 +568,7 @@ proc living {command} {
     set channel [open |$command r]
     lappend ::children $channel
     set id [pid $channel]
-    for {set try 0} {$try < 100 && [flow::command $id] ne [join $command " "]} {incr try} {
+    for {set try 0} {$try < 100 && [whet::flow::command $id] ne [join $command " "]} {incr try} {
         after 20
     }
     return $id
@@ -595,29 +595,29 @@ test flow-lock-held {a second run of a spec and view that a live whet run holds 
     set holder [living [list tclsh [file join $cases lock-holder bin whet]]]
     set path [lockfile $project "$holder [info hostname]"]
     set ::started 0
-    rename run::sessions saved_sessions
-    rename counting_sessions run::sessions
+    rename whet::run::sessions saved_sessions
+    rename counting_sessions whet::run::sessions
 } -body {
-    set failed [catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
+    set failed [catch {whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
     list $failed [string equal $message "corner spec sf_025C_1v80, view plain, is being characterised by process $holder (lock $path)"] \
         $::started [file exists $path]
 } -cleanup {
-    rename run::sessions counting_sessions
-    rename saved_sessions run::sessions
+    rename whet::run::sessions counting_sessions
+    rename saved_sessions whet::run::sessions
 } -result {1 1 0 1}
 
 test flow-lock-not-whet {a lock whose live process is no whet run is cleared with a line naming it, and the run goes on} -setup {
     set project [project notwhet {cells decks}]
     set holder [living [list sleep 60]]
     set path [lockfile $project "$holder [info hostname]"]
-    rename run::sessions saved_sessions
-    rename constant_sessions run::sessions
+    rename whet::run::sessions saved_sessions
+    rename constant_sessions whet::run::sessions
 } -body {
-    set result [flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
+    set result [whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
     list [llength [dict get $result written]] [file exists $path]
 } -cleanup {
-    rename run::sessions constant_sessions
-    rename saved_sessions run::sessions
+    rename whet::run::sessions constant_sessions
+    rename saved_sessions whet::run::sessions
 } -match glob -output "cleared the lock of corner spec sf_025C_1v80, view plain, left by process *, which is not a whet run (sleep 60)\n*" \
     -result {1 0}
 
@@ -625,29 +625,29 @@ test flow-lock-other-host {a lock of another host is refused naming that host, n
     set project [project otherhost {cells decks}]
     set path [lockfile $project "[ended] nokit-build-07"]
     set ::started 0
-    rename run::sessions saved_sessions
-    rename counting_sessions run::sessions
+    rename whet::run::sessions saved_sessions
+    rename counting_sessions whet::run::sessions
 } -body {
-    set failed [catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
+    set failed [catch {whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
     list $failed [string match "corner spec sf_025C_1v80, view plain, is held by process * on host nokit-build-07 (lock $path); remove the lock once no run of that spec is going there" $message] \
         $::started [file exists $path]
 } -cleanup {
-    rename run::sessions counting_sessions
-    rename saved_sessions run::sessions
+    rename whet::run::sessions counting_sessions
+    rename saved_sessions whet::run::sessions
 } -result {1 1 0 1}
 
 set stale [ended]
 test flow-lock-stale {a lock whose process has ended is cleared with a line naming it, the run goes on and leaves no lock} -setup {
     set project [project stale {cells decks}]
     set path [lockfile $project "$stale [info hostname]"]
-    rename run::sessions saved_sessions
-    rename constant_sessions run::sessions
+    rename whet::run::sessions saved_sessions
+    rename constant_sessions whet::run::sessions
 } -body {
-    set result [flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
+    set result [whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]]
     list [llength [dict get $result written]] [file exists $path]
 } -cleanup {
-    rename run::sessions constant_sessions
-    rename saved_sessions run::sessions
+    rename whet::run::sessions constant_sessions
+    rename saved_sessions whet::run::sessions
 } -match glob -output "cleared the lock of corner spec sf_025C_1v80, view plain, left by process $stale, which has ended*" \
     -result {1 0}
 
@@ -655,23 +655,23 @@ test flow-lock-garbled {a lock that holds no process id and host is refused, nam
     set project [project garbled {cells decks}]
     set path [lockfile $project "12a"]
 } -body {
-    set failed [catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
+    set failed [catch {whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
     list $failed $message
 } -result [list 1 "the lock [file join $scratch garbled build locks sf_025C_1v80.plain.lock] holds '12a', not a process id and host; remove it once no run of that spec is going"]
 
 test flow-lock-written {a run's lock holds its process id and this host} -setup {
     set project [project written {cells decks}]
-    rename run::sessions saved_sessions
-    proc run::sessions {jobs workers cachefolder} {
-        set ::seen [flow::holder [file join [file dirname $cachefolder] locks sf_025C_1v80.plain.lock]]
+    rename whet::run::sessions saved_sessions
+    proc whet::run::sessions {jobs workers cachefolder} {
+        set ::seen [whet::flow::holder [file join [file dirname $cachefolder] locks sf_025C_1v80.plain.lock]]
         error "stopped after reading the lock"
     }
 } -body {
-    catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]}
+    catch {whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]}
     set ::seen
 } -cleanup {
-    rename run::sessions {}
-    rename saved_sessions run::sessions
+    rename whet::run::sessions {}
+    rename saved_sessions whet::run::sessions
 } -output * -match glob -result [list [pid] [info hostname]]
 
 test flow-whet-run {a command line runs whet when a word is bin/whet} -body {
@@ -683,21 +683,21 @@ test flow-whet-run {a command line runs whet when a word is bin/whet} -body {
         {tclsh tests/flow.test}
         {vi bin/whet.tcl}
         {tclsh whet}
-    } {flow::whet_run $command}
+    } {whet::flow::whet_run $command}
 } -result {1 1 1 0 0 0 0}
 
 test flow-lock-released {a run that fails in its stages leaves no lock} -setup {
     set project [project released {cells decks}]
-    rename run::sessions saved_sessions
-    proc run::sessions {jobs workers cachefolder} {
+    rename whet::run::sessions saved_sessions
+    proc whet::run::sessions {jobs workers cachefolder} {
         error "the pool broke"
     }
 } -body {
-    set failed [catch {flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
+    set failed [catch {whet::flow::characterise [run $project [list $sfcorner] {sky130_fd_sc_hd__inv_1} release]} message]
     list $failed $message [glob -nocomplain -directory [file join $project build locks] *]
 } -cleanup {
-    rename run::sessions {}
-    rename saved_sessions run::sessions
+    rename whet::run::sessions {}
+    rename saved_sessions whet::run::sessions
 } -match glob -output * -result {1 {the pool broke} {}}
 
 foreach child $children {

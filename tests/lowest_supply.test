@@ -53,9 +53,9 @@ test lowest-curve-missing {a missing curve file fails} -body {
     curve [file join $scratch none.txt]
 } -returnCodes error -match glob -result {no curve */none.txt}
 
-# a second simulation at the supply that sets corner::lowest_supply: ss at 125 C, 0.09 V switching
+# a second simulation at the supply that sets whet::corner::lowest_supply: ss at 125 C, 0.09 V switching
 # and 0.08 V not, with a sweep ten times finer and gain and rails taken by ngspice itself
-set paths [kit::paths sky130_fd_sc_hd]
+set paths [whet::kit::paths sky130_fd_sc_hd]
 set folder [file join $scratch second]
 file mkdir $folder
 file copy [dict get $paths spinit] [file join $folder .spiceinit]
@@ -75,11 +75,11 @@ foreach {all supply gain high low} [regexp -all -inline -line {^second:(\S+) = (
     dict set second $supply [list [expr {$gain > 1 && $high >= 0.9 && $low <= 0.1}] $gain $high $low]
 }
 
-test lowest-second-simulation {ss at 125 C switches at 0.09 V and not at 0.08 V in a second simulation, as corner::lowest_supply has it} -body {
+test lowest-second-simulation {ss at 125 C switches at 0.09 V and not at 0.08 V in a second simulation, as whet::corner::lowest_supply has it} -body {
     if {[dict size $second] != 2} {
         return "the second simulation printed [dict size $second] of 2 lines: $output"
     }
-    list [lindex [dict get $second 0.09] 0] [lindex [dict get $second 0.08] 0] $corner::lowest_supply
+    list [lindex [dict get $second 0.09] 0] [lindex [dict get $second 0.08] 0] $whet::corner::lowest_supply
 } -result {1 0 0.09}
 
 file delete -force $scratch

@@ -6,28 +6,28 @@ package require whet
 
 # the outcome of a check, as 0 and the value or 1 and the message
 proc checked {command args} {
-    set failed [catch {numbers::$command {*}$args} result]
+    set failed [catch {whet::numbers::$command {*}$args} result]
     list $failed $result
 }
 
 # forms
 
 test numbers-decimal-forms {decimal text with or without a point or exponent is taken} -body {
-    lmap text {025 -040 08.5 .5 5. +1E-3 1e999} {numbers::is_decimal $text}
+    lmap text {025 -040 08.5 .5 5. +1E-3 1e999} {whet::numbers::is_decimal $text}
 } -result {1 1 1 1 1 1 1}
 
 test numbers-decimal-refused {hex, units, NaN, Inf, blanks and a bare exponent are refused} -body {
-    lmap text {0x10 1.8V NaN Inf -inf "" " 1" 1e . 1,5} {numbers::is_decimal $text}
+    lmap text {0x10 1.8V NaN Inf -inf "" " 1" 1e . 1,5} {whet::numbers::is_decimal $text}
 } -result {0 0 0 0 0 0 0 0 0 0}
 
 test numbers-unpadded {a zero before another leading digit is refused, since expr reads 010 as octal} -body {
-    list [lmap text {0 -0.0 0.5 10 1e-12 .5 +7.} {numbers::is_unpadded $text}] \
-        [lmap text {010 00.5 025 -07 0x1f nan} {numbers::is_unpadded $text}]
+    list [lmap text {0 -0.0 0.5 10 1e-12 .5 +7.} {whet::numbers::is_unpadded $text}] \
+        [lmap text {010 00.5 025 -07 0x1f nan} {whet::numbers::is_unpadded $text}]
 } -result {{1 1 1 1 1 1 1} {0 0 0 0 0 0}}
 
 test numbers-decimal-value {a leading zero is decimal, a whole number stays whole and a fraction reads as a double} -body {
-    list [numbers::decimal x 025] [numbers::decimal x -040] [numbers::decimal x 08.5] [numbers::decimal x 2] \
-        [numbers::decimal x 1.80]
+    list [whet::numbers::decimal x 025] [whet::numbers::decimal x -040] [whet::numbers::decimal x 08.5] [whet::numbers::decimal x 2] \
+        [whet::numbers::decimal x 1.80]
 } -result {25 -40 8.5 2 1.8}
 
 test numbers-decimal-garbled {a word, an empty text and NaN are refused, naming the argument and quoting the text} -body {
@@ -35,7 +35,7 @@ test numbers-decimal-garbled {a word, an empty text and NaN are refused, naming 
 } -result {{1 {spec.spec:2: beta_ps 'two' is not a decimal number}} {1 {temperature '' is not a decimal number}} {1 {supply 'NaN' is not a decimal number}}}
 
 test numbers-real {decimal text reads as a double} -body {
-    list [numbers::real 10] [numbers::real 010] [numbers::real 1e999]
+    list [whet::numbers::real 10] [whet::numbers::real 010] [whet::numbers::real 1e999]
 } -result {10.0 10.0 Inf}
 
 # finite
@@ -55,7 +55,7 @@ test numbers-finite-forms {a double may be hex, decimal text may be padded, unpa
 } -result {{0 0x10} {1 {x '0x10' is not a finite number}} {0 010} {1 {x '010' is not a finite number}} {0 1e308} {1 {x '1e309' is not a finite number}}}
 
 test numbers-finite-form-unknown {a form that is not known is refused} -body {
-    numbers::finite x 1 octal
+    whet::numbers::finite x 1 octal
 } -returnCodes error -result {number form 'octal' is not one of double, decimal, unpadded}
 
 # positive

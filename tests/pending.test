@@ -31,7 +31,7 @@ proc layout {name tests {code 0}} {
 # the refusals of a fixture list in PROJECT, each as its line and what follows
 proc refused {project list} {
     set path [file join $::cases $list]
-    lmap line [pending::refused $path $project] {
+    lmap line [whet::pending::refused $path $project] {
         string range $line [string length $path:] end
     }
 }
@@ -57,36 +57,36 @@ proc slurp {path} {
 # reading
 
 test pending-read {the project's list reads} -body {
-    expr {[llength [pending::read [file join $root signoff pending]]] > 0}
+    expr {[llength [whet::pending::read [file join $root signoff pending]]] > 0}
 } -result 1
 
 test pending-garbled {a row without a reason fails naming its line} -body {
-    pending::read [file join $cases pending-garbled]
+    whet::pending::read [file join $cases pending-garbled]
 } -returnCodes error -match glob -result {*pending-garbled:2: key build:cell:sky130_fd_sc_hd__nor2_4 has no value}
 
 test pending-repeated {a key listed twice reads as two rows, as lists joined for a test do} -body {
-    lmap row [pending::read [file join $cases pending-repeated]] {lindex $row 1}
+    lmap row [whet::pending::read [file join $cases pending-repeated]] {lindex $row 1}
 } -result {{not characterised yet} {OpenSTA path delays are not compared with direct runs yet} {listed again}}
 
 test pending-comments {a comment line and a blank line are skipped, a # in a reason is kept, and an indented row reads} -body {
-    pending::numbered [file join $cases pending-comments]
+    whet::pending::numbered [file join $cases pending-comments]
 } -result {{3 build:cell:sky130_fd_sc_hd__nand3_1 {not characterised yet, see # 24 of the issues}} {4 build:path:opensta {an indented row}}}
 
 test pending-missing {a missing list fails} -body {
-    pending::read [file join $cases no-such-pending]
+    whet::pending::read [file join $cases no-such-pending]
 } -returnCodes error -match glob -result {cannot read pending list *no-such-pending: *}
 
 # the project's own list
 
 test pending-project {the project's list and its listed misses pass} -body {
-    pending::refused [file join $root signoff pending] $root
+    whet::pending::refused [file join $root signoff pending] $root
 } -result {}
 
 test pending-project-command {whet pending passes on the project, printing every row and the count} -body {
     lassign [whet_pending $root] status out err
-    set rows [pending::read [file join $root signoff pending]]
+    set rows [whet::pending::read [file join $root signoff pending]]
     list $status [expr {[llength $out] == [llength $rows] + 1}] [lindex $out end] $err
-} -result [list 0 1 "[llength [pending::read [file join $root signoff pending]]] rows, none of them an accuracy check" {}]
+} -result [list 0 1 "[llength [whet::pending::read [file join $root signoff pending]]] rows, none of them an accuracy check" {}]
 
 # key forms
 
@@ -125,14 +125,14 @@ test pending-accuracy-every-word {every word of every accuracy check, as a miss:
     set path [file join $scratch every-word-pending]
     set channel [open $path w]
     set expected {}
-    dict for {name figure} [check::figures] {
+    dict for {name figure} [whet::check::figures] {
         foreach word [expr {[dict get $figure gate] ? [dict get $figure words] : {}}] {
             puts $channel "miss:case:$word  a miss"
             lappend expected "an accuracy check stands on the pending list: miss:case:$word ($name)"
         }
     }
     close $channel
-    set found [lmap line [pending::refused $path $project] {regsub {^.*?:[0-9]+: } $line {}}]
+    set found [lmap line [whet::pending::refused $path $project] {regsub {^.*?:[0-9]+: } $line {}}]
     list [expr {[llength $expected] >= 9}] [expr {$found eq $expected}]
 } -result {1 1}
 
@@ -145,13 +145,13 @@ test pending-built {a build row of a built check is refused, and of chains and t
 test pending-checks {the accuracy checks are the gate figures, chains and timed paths alone not built, and whet check runs the rest of its own} -body {
     set built {}
     set gates {}
-    dict for {name figure} [check::figures] {
+    dict for {name figure} [whet::check::figures] {
         if {[dict get $figure gate]} {
             lappend gates $name
             lappend built [dict get $figure built]
         }
     }
-    list $gates $built [check::judges cell] [check::judges corner]
+    list $gates $built [whet::check::judges cell] [whet::check::judges corner]
 } -result {{kit-median arcs unseen-stage noise-margins reff pin-capacitance ring chain timed-path} {signoff signoff {whet check} {whet check} {whet check} {whet check} {whet check} no no} {check::unseen check::transfer check::reff check::pins} check::ring}
 
 # listed misses
@@ -161,7 +161,7 @@ test pending-cases {a miss:case row must name an existing case of a test file un
 } -result {{2: miss:case:absent-file names tests/absent.test, which is not a test file under tests/} {3: miss:case:absent-case names listed-absent, which tests/listed.test does not hold} {4: miss:case:plain names listed-plain of tests/listed.test, which runs without -constraints listedMiss} {5: miss:case:untold names no test case in its reason, as (tests/FILE.test CASE)} {6: miss:case:outside names tests/../bin/whet, which is not a test file under tests/} {7: miss:case:partly names listed-plain of tests/listed.test, which runs without -constraints listedMiss} {8: miss:case:bare names no case of tests/listed.test} {9: miss:case:shorthand names -hand, which tests/listed.test does not hold}}
 
 test pending-cases-read {a test file's cases are read with their lines, constraints and declared figures, in either form of test} -body {
-    set found [pending::cases [file join $cases pending-listed.tcltest]]
+    set found [whet::pending::cases [file join $cases pending-listed.tcltest]]
     lmap name {listed-stage listed-hand listed-plain listed-indented} {
         list $name {*}[dict values [dict get $found $name]]
     }
@@ -169,21 +169,21 @@ test pending-cases-read {a test file's cases are read with their lines, constrai
 
 test pending-gate-figure {a listed miss that measures a gate's own figure is refused with its file and line, built or not} -body {
     set project [layout gate gate]
-    lmap line [pending::refused [file join $cases pending-gate] $project] {
+    lmap line [whet::pending::refused [file join $cases pending-gate] $project] {
         string range $line [string length $project/] end
     }
 } -result {{tests/gate.test:5: listed miss gate-median measures kit-median, a gate's own figure, which can't be a listed miss} {tests/gate.test:10: listed miss gate-path measures timed-path, a gate's own figure, which can't be a listed miss}}
 
 test pending-undeclared {a listed miss whose line above is not its declaration is refused with its file and line} -body {
     set project [layout undeclared undeclared]
-    lmap line [pending::refused [file join $cases pending-undeclared] $project] {
+    lmap line [whet::pending::refused [file join $cases pending-undeclared] $project] {
         string range $line [string length $project/] end
     }
 } -result {{tests/undeclared.test:4: listed miss undeclared-bare declares no figure, as '# figure: FIGURE' on the line above it} {tests/undeclared.test:10: listed miss undeclared-apart declares no figure, as '# figure: FIGURE' on the line above it} {tests/undeclared.test:16: listed miss undeclared-below declares no figure, as '# figure: FIGURE' on the line above it}}
 
 test pending-unknown-figure {a listed miss that declares a figure not on the list is refused, even with no row naming it} -body {
     set project [layout unknown {listed unknown}]
-    lmap line [pending::refused [file join $cases pending-good] $project] {
+    lmap line [whet::pending::refused [file join $cases pending-good] $project] {
         regsub { which is none of .*} [string range $line [string length $project/] end] {}
     }
 } -match glob -result {{tests/unknown.test:5: listed miss unknown-word declares figure lucky-guess,} {tests/unknown.test:10: listed miss unknown-capital declares figure Real-Gate-Stage,}}
@@ -222,7 +222,7 @@ test pending-command-pass {whet pending passes a list of good rows, ending with 
 # the row of a cell left out of an effort file
 
 test pending-cell-key {a cell left out of an effort file is keyed by cell, corner and view} -body {
-    check::cell_key sky130_fd_sc_hd__nand3_1 sf_025C_1v80 plain
+    whet::check::cell_key sky130_fd_sc_hd__nand3_1 sf_025C_1v80 plain
 } -result miss:cell:sky130_fd_sc_hd__nand3_1/sf_025C_1v80/plain
 
 file delete -force $scratch

@@ -7,7 +7,7 @@ package require whet
 set scratch [file join [temporaryDirectory] refine-[pid]]
 file delete -force $scratch
 
-# a one-arc cell whose tables follow a formula; run::sessions is replaced by one that answers
+# a one-arc cell whose tables follow a formula; whet::run::sessions is replaced by one that answers
 # each pass from the session it was asked for: the truth table by the function, the sizing
 # line with a largest load of 100 fF, and every listed point by the formula below
 set header [dict create \
@@ -19,8 +19,8 @@ set header [dict create \
 set session [dict create cell test_cell corner refine process tt temperature 25 supplies 1.8 \
     models models.spice netlist cells.spice pins {A VGND VNB VPB VPWR Y} inputs A outputs Y \
     arcs {{input A output Y timing_sense negative_unate states {{side {} sense negative_unate}}}} \
-    vectors [cell::vectors {outputs {Y !A}}] \
-    thresholds [deck::thresholds $header] ramp [deck::ramp $header] derate 1.0 \
+    vectors [whet::cell::vectors {outputs {Y !A}}] \
+    thresholds [whet::deck::thresholds $header] ramp [whet::deck::ramp $header] derate 1.0 \
     slews {1e-11 1e-10 1e-9} load_min 1e-15 load_count 3]
 
 proc formula {slew load {tag 1v80}} {
@@ -39,7 +39,7 @@ proc formula {slew load {tag 1v80}} {
 proc answer {asked expected skip} {
     set values [dict create]
     foreach name $expected {
-        set fields [measure::fields $name]
+        set fields [whet::measure::fields $name]
         set tag [dict get $fields tag]
         set supply [expr {[string range $tag 0 0] + [string range $tag 2 end] / 100.0}]
         switch -- [dict get $fields kind] {
@@ -53,9 +53,9 @@ proc answer {asked expected skip} {
             charge_rise {dict set values $name -3.7e-15}
             charge_fall {dict set values $name 3.7e-15}
             default {
-                set group_key [measure::group_key $fields]
+                set group_key [whet::measure::group_key $fields]
                 lassign [lindex [dict get $asked runs $tag $group_key [dict get $fields state]] [dict get $fields point]] slew load
-                if {[list [dict get $fields kind] [table::key $slew $load]] in [lmap point $skip {list [lindex $point 0] [table::key {*}[lrange $point 1 2]]}]} {
+                if {[list [dict get $fields kind] [whet::table::key $slew $load]] in [lmap point $skip {list [lindex $point 0] [whet::table::key {*}[lrange $point 1 2]]}]} {
                     continue
                 }
                 dict set values $name [formula $slew $load $tag]
@@ -65,7 +65,7 @@ proc answer {asked expected skip} {
     return $values
 }
 
-proc run::sessions {jobs workers cachefolder} {
+proc whet::run::sessions {jobs workers cachefolder} {
     set results [dict create]
     foreach job $jobs {
         set name [dict get $job name]
@@ -84,7 +84,7 @@ proc run::sessions {jobs workers cachefolder} {
                 break
             }
             incr pass
-            set values [answer [passes::get $state asked] [dict get $request expected] [dict get $job skip]]
+            set values [answer [whet::passes::get $state asked] [dict get $request expected] [dict get $job skip]]
             if {![dict exists $job lenient] && [dict size $values] < [llength [dict get $request expected]]} {
                 dict set result status failed
                 dict set result error "$name: pass $pass: [expr {[llength [dict get $request expected]] - [dict size $values]}] measures missing"
@@ -99,21 +99,21 @@ proc run::sessions {jobs workers cachefolder} {
     return $results
 }
 
-# a job of the cell session SESSION under NAME, as flow::jobs makes it
+# a job of the cell session SESSION under NAME, as whet::flow::jobs makes it
 proc job {name session skip {settings {}}} {
-    set settings [dict merge [table::settings] $settings]
-    dict create name $name cell [lindex [split $name @] 0] spec refine weight 1 skip $skip next passes::next \
-        state [passes::state $name $session 0 $settings]
+    set settings [dict merge [whet::table::settings] $settings]
+    dict create name $name cell [lindex [split $name @] 0] spec refine weight 1 skip $skip next whet::passes::next \
+        state [whet::passes::state $name $session 0 $settings]
 }
 
 # the tables, the failures and the entries of a gather; a missed supply is named CELL/TAG
 proc gathered {jobs} {
-    set gathered [flow::gather [dict create jobs $jobs workers 1 build [file join $::scratch gather]]]
+    set gathered [whet::flow::gather [dict create jobs $jobs workers 1 build [file join $::scratch gather]]]
     set tables [dict create]
     set failed [dict create]
     dict for {cell table} [expr {[dict exists $gathered tables refine] ? [dict get $gathered tables refine] : {}}] {
         dict set tables $cell@refine $table
-        dict for {tag reason} [passes::misses $table] {
+        dict for {tag reason} [whet::passes::misses $table] {
             dict set failed $cell@refine/$tag $reason
         }
     }
@@ -136,7 +136,7 @@ proc refine {args} {
     set first [lindex $args 0]
     set passes 0
     if {[dict exists $::entries $first]} {
-        set passes [passes::refinements [dict get $::entries $first]]
+        set passes [whet::passes::refinements [dict get $::entries $first]]
     }
     return [list $tables $failed $passes]
 }
@@ -162,8 +162,8 @@ test refine-third-pass {a table resolved exactly on the third pass keeps its cel
     lassign [refine test_cell@refine {}] tables failed passes
     set three [list $passes [dict keys $tables] [dict size $failed]]
     set entry [dict get $::entries test_cell@refine]
-    set remaining [table::review [passes::get $entry store] $session [passes::get $entry axes] [passes::get $entry chosen] \
-        [dict get [table::settings] refine_bound] [list [dict get [table::settings] refine_bound] [dict get [table::settings] screen_share]]]
+    set remaining [whet::table::review [whet::passes::get $entry store] $session [whet::passes::get $entry axes] [whet::passes::get $entry chosen] \
+        [dict get [whet::table::settings] refine_bound] [list [dict get [whet::table::settings] refine_bound] [dict get [whet::table::settings] screen_share]]]
     set settings {passes 2}
     lassign [refine test_cell@refine {}] tables failed passes
     list {*}$three [llength $remaining] [dict keys $failed]
@@ -197,7 +197,7 @@ test refine-one-supply {a step at one supply of a two-supply spec leaves the cel
 test refine-step-axis {the passes split the slew axis where the step lies and leave the loads} -body {
     set shape step
     lassign [refine test_cell@refine {}] tables failed passes
-    set axis [table::axis [passes::get [dict get $::entries test_cell@refine] axes] 1v80 [lindex [dict get $session arcs] 0]]
+    set axis [whet::table::axis [whet::passes::get [dict get $::entries test_cell@refine] axes] 1v80 [lindex [dict get $session arcs] 0]]
     list $passes [llength [dict get $axis slews]] [llength [dict get $axis loads]]
 } -result {3 6 3}
 
@@ -210,7 +210,7 @@ set noisy [dict replace $quiet warnings {{Warning: Eta0 = # is negative.} 2 {war
 test refine-warnings-line {a session's line gives its warnings, most frequent kind first, and nothing when there are none} -body {
     foreach {name result} [list quiet@refine $quiet noisy@refine $noisy \
             failed@refine [dict replace $noisy status failed error "failed@refine: ngspice exited"]] {
-        run::summary $name $result 0
+        whet::run::summary $name $result 0
     }
 } -output "session quiet@refine: 1 pass (0 from the cache), 1.5 s, 4 transients, 1 model load
 session noisy@refine: 1 pass (0 from the cache), 1.5 s, 4 transients, 1 model load, 7 warnings: 5 of 'warning(<name>): Vds = #', 2 of 'Warning: Eta0 = # is negative.'
@@ -218,17 +218,17 @@ session failed@refine: 1 pass (0 from the cache), 1.5 s, 4 transients, 1 model l
 "
 
 test refine-warnings-order {kinds of unequal counts are ordered by count whichever comes first, equal ones by text} -body {
-    list [run::warnings {b 2 a 5}] [run::warnings {a 5 b 2}] [run::warnings {b 3 a 3}] \
-        [run::warnings {a 1}] [run::warnings {}]
+    list [whet::run::warnings {b 2 a 5}] [whet::run::warnings {a 5 b 2}] [whet::run::warnings {b 3 a 3}] \
+        [whet::run::warnings {a 1}] [whet::run::warnings {}]
 } -result {{7 warnings: 5 of 'a', 2 of 'b'} {7 warnings: 5 of 'a', 2 of 'b'} {6 warnings: 3 of 'a', 3 of 'b'} {1 warning: 1 of 'a'} {}}
 
 test refine-warnings-times {the times file gives each session's warning count and its refinement points} -setup {
     set build [file join $scratch times]
     file mkdir [file join $build times]
 } -body {
-    set costs [list {*}[run::summary quiet@refine $quiet 0] {*}[run::summary noisy@refine $noisy 12]]
+    set costs [list {*}[whet::run::summary quiet@refine $quiet 0] {*}[whet::run::summary noisy@refine $noisy 12]]
     set run [dict create build $build mode release view plain specs refine spreads {}]
-    set channel [open [flow::record $run {runs 1.5} 1.5 $costs]]
+    set channel [open [whet::flow::record $run {runs 1.5} 1.5 $costs]]
     set lines [split [string trim [read $channel]] \n]
     close $channel
     lrange $lines 2 end

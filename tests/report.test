@@ -5,7 +5,7 @@ lappend auto_path [file join $root lib]
 package require whet
 
 set cases [file join $root tests cases]
-set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
+set cells [whet::cell::load [file join $root cells sky130_fd_sc_hd.cells]]
 set scratch [file join [temporaryDirectory] report-[pid]]
 file delete -force $scratch
 file mkdir $scratch
@@ -27,19 +27,19 @@ proc histogram {summary class kind} {
 # the bins
 
 test report-bin-edges {each edge lands in the bin that it opens, 50 in the last regular bin, and past +-50 in a tail} -body {
-    lmap value {-50.001 -50 -49.999 -45 -5 0 4.999 5 45 49.999 50 50.001} {report::bin $value}
+    lmap value {-50.001 -50 -49.999 -45 -5 0 4.999 5 45 49.999 50 50.001} {whet::report::bin $value}
 } -result {0 1 1 2 10 11 11 12 20 20 20 21}
 
 test report-median-p90 {median of an even and an odd count, and p90 by nearest rank} -body {
-    list [report::median {4 1 3 2}] [report::median {5 1 3}] \
-        [report::p90 {10 9 8 7 6 5 4 3 2 1}] [report::p90 {1 2 3 4 5 6 7 8 9 10 11}] [report::p90 {7}]
+    list [whet::report::median {4 1 3 2}] [whet::report::median {5 1 3}] \
+        [whet::report::p90 {10 9 8 7 6 5 4 3 2 1}] [whet::report::p90 {1 2 3 4 5 6 7 8 9 10 11}] [whet::report::p90 {7}]
 } -result {2.5 3 9 10 7}
 
 # the kit source, worked by hand: inv_1's cell_rise rows make -50.001, -50, -45, 0, 45, 50 and
 # 50.001% and its cell_fall row 10%, nand3_1 -10%, a221oi_1 (120 - 80) / 80 = 50% and xnor2_1 1%
 
 test report-kit-histograms {the hand-worked rows land in the bins that the method gives} -body {
-    set summary [report::summary [report::kit [case report-kit.csv] $cells] kit report-kit.csv]
+    set summary [whet::report::summary [whet::report::kit [case report-kit.csv] $cells] kit report-kit.csv]
     list [histogram $summary inverter cell_rise] [histogram $summary inverter cell_fall] \
         [histogram $summary inverter rise_transition] [histogram $summary nand_nor cell_fall] \
         [histogram $summary aoi_mux rise_transition] [histogram $summary xor_adder fall_transition]
@@ -54,19 +54,19 @@ test report-kit-histograms {the hand-worked rows land in the bins that the metho
 # inverter: |error| sorted 0 10 45 45 50 50 50.001 50.001, median (45 + 50) / 2, p90 the
 # ceil(7.2) = 8th; signed sorted -50.001 -50 -45 0 10 45 50 50.001, median (0 + 10) / 2
 test report-kit-figures {count, median and p90 of |error| and the signed median of each class} -body {
-    set summary [report::summary [report::kit [case report-kit.csv] $cells] kit report-kit.csv]
+    set summary [whet::report::summary [whet::report::kit [case report-kit.csv] $cells] kit report-kit.csv]
     list [figures $summary inverter] [figures $summary nand_nor] [figures $summary aoi_mux] \
-        [figures $summary xor_adder] [report::furthest $summary]
+        [figures $summary xor_adder] [whet::report::furthest $summary]
 } -result {{8 47.5 50.001 5} {1 10 10 -10} {1 50 50 50} {1 1 1 1} aoi_mux}
 
 # the ngspice source, against the slowest state: inv_1 110 on 100, 95 on 100 and 100 on 100,
 # nand3_1 80 on 100 (its fastest state 60 is not the reference), a221oi_1 130 on 100 and xnor2_1
 # 98 on 100; the capacitance item and the item of sf_025C_1v80 are not counted
 test report-ngspice {errors against the greatest of ngspice_ps, by kind and output edge} -body {
-    set errors [report::ngspice [case report-signoff.json] tt_025C_1v80 $cells]
-    set summary [report::summary $errors ngspice report-signoff.json]
+    set errors [whet::report::ngspice [case report-signoff.json] tt_025C_1v80 $cells]
+    set summary [whet::report::summary $errors ngspice report-signoff.json]
     list [lmap entry $errors {list {*}[lrange $entry 0 1] [format %.6g [lindex $entry 2]]}] \
-        [figures $summary inverter] [figures $summary nand_nor] [report::furthest $summary]
+        [figures $summary inverter] [figures $summary nand_nor] [whet::report::furthest $summary]
 } -result {{{inverter cell_fall 10} {inverter cell_rise -5} {inverter rise_transition 0} {nand_nor fall_transition -20} {aoi_mux cell_fall 30} {xor_adder cell_rise -2}} {3 5 10 0} {1 20 20 -20} aoi_mux}
 
 # sources that hold some classes: the kit rows inv_1 +4%, inv_2 -8% and nor2_4 +15%, the ngspice
@@ -74,21 +74,21 @@ test report-ngspice {errors against the greatest of ngspice_ps, by kind and outp
 # xnor2_1 item of sf_025C_1v80 that is not counted
 
 test report-kit-partial {a kit source of two classes gives their figures and names the two it lacks} -body {
-    set summary [report::summary [report::kit [case report-kit-partial.csv] $cells] kit report-kit-partial.csv]
+    set summary [whet::report::summary [whet::report::kit [case report-kit-partial.csv] $cells] kit report-kit-partial.csv]
     list [dict keys $summary] [figures $summary inverter] [figures $summary nand_nor] \
-        [report::lacking $summary] [report::furthest $summary]
+        [whet::report::lacking $summary] [whet::report::furthest $summary]
 } -result {{inverter nand_nor} {2 6 8 -2} {1 15 15 15} {aoi_mux xor_adder} nand_nor}
 
 test report-ngspice-partial {an ngspice source of two classes gives their figures and names the two it lacks} -body {
-    set summary [report::summary [report::ngspice [case report-signoff-partial.json] tt_025C_1v80 $cells] \
+    set summary [whet::report::summary [whet::report::ngspice [case report-signoff-partial.json] tt_025C_1v80 $cells] \
         ngspice report-signoff-partial.json]
     list [dict keys $summary] [figures $summary inverter] [figures $summary nand_nor] \
-        [report::lacking $summary] [report::furthest $summary]
+        [whet::report::lacking $summary] [whet::report::furthest $summary]
 } -result {{inverter nand_nor} {1 3 3 3} {1 12 12 -12} {aoi_mux xor_adder} nand_nor}
 
 # the block's line on the classes that ERRORS lack
 proc lacking_line {errors} {
-    lsearch -all -inline [split [report::block title [report::summary $errors test -]] \n] "no entry *"
+    lsearch -all -inline [split [whet::report::block title [whet::report::summary $errors test -]] \n] "no entry *"
 }
 
 test report-block-lacking {the block names one lacking class or several on one line, and none when every class is there} -body {
@@ -100,7 +100,7 @@ test report-block-lacking {the block names one lacking class or several on one l
 # the furthest class
 
 proc furthest_of {errors} {
-    report::furthest [report::summary $errors test -]
+    whet::report::furthest [whet::report::summary $errors test -]
 }
 
 test report-furthest-order {the larger median |error| is furthest whichever class holds it} -body {
@@ -122,88 +122,88 @@ test report-furthest-partial {among the classes a source holds, the larger media
 # inputs that must fail
 
 test report-kit-missing-column {a header without the index column fails} -body {
-    report::kit [case report-kit-column.csv] $cells
+    whet::report::kit [case report-kit-column.csv] $cells
 } -returnCodes error -match glob -result {*report-kit-column.csv:1: header 'cell,arc,timing_type,table,own_ps,kit_ps' is not 'cell,arc,timing_type,table,index,own_ps,kit_ps'}
 
 test report-kit-short-row {a row of six columns fails, naming its line} -body {
-    report::kit [case report-kit-short.csv] $cells
+    whet::report::kit [case report-kit-short.csv] $cells
 } -returnCodes error -match glob -result {*report-kit-short.csv:3: 6 columns, expected 7 *}
 
 test report-kit-garbled {a garbled number fails, naming its line} -body {
-    report::kit [case report-kit-garbled.csv] $cells
+    whet::report::kit [case report-kit-garbled.csv] $cells
 } -returnCodes error -match glob -result {*report-kit-garbled.csv:3: own_ps '11O' is not a finite number}
 
 test report-kit-table {an unknown table kind fails} -body {
-    report::kit [case report-kit-table.csv] $cells
+    whet::report::kit [case report-kit-table.csv] $cells
 } -returnCodes error -match glob -result {*report-kit-table.csv:3: unknown table kind 'rise_power', *}
 
 test report-kit-cell {a cell not in the cell table fails} -body {
-    report::kit [case report-kit-cell.csv] $cells
+    whet::report::kit [case report-kit-cell.csv] $cells
 } -returnCodes error -match glob -result {*report-kit-cell.csv:3: cell sky130_fd_sc_hd__inv_3 is not in the cell table}
 
 test report-kit-zero {a zero reference fails} -body {
-    report::kit [case report-kit-zero.csv] $cells
+    whet::report::kit [case report-kit-zero.csv] $cells
 } -returnCodes error -match glob -result {*report-kit-zero.csv:3: reference value 0.0 ps is zero, so no error in % can be taken}
 
 test report-kit-negative {a value above a negative reference is a positive error over the reference's size} -body {
     # (-3.2 + 4.1) / 4.1 = +21.95%, beside (110 - 100) / 100 = +10%
-    lmap row [report::kit [case report-kit-negative.csv] $cells] {lreplace $row 2 2 [format %.2f [lindex $row 2]]}
+    lmap row [whet::report::kit [case report-kit-negative.csv] $cells] {lreplace $row 2 2 [format %.2f [lindex $row 2]]}
 } -result {{inverter cell_rise 10.00} {inverter cell_fall 21.95}}
 
 test report-kit-class {a class without a row is left out of the summary} -body {
-    dict keys [report::summary [report::kit [case report-kit-class.csv] $cells] kit report-kit-class.csv]
+    dict keys [whet::report::summary [whet::report::kit [case report-kit-class.csv] $cells] kit report-kit-class.csv]
 } -result {inverter nand_nor aoi_mux}
 
 test report-kit-empty {a source without a row of any class fails, naming the source} -body {
-    report::summary [report::kit [case report-kit-empty.csv] $cells] kit report-kit-empty.csv
+    whet::report::summary [whet::report::kit [case report-kit-empty.csv] $cells] kit report-kit-empty.csv
 } -returnCodes error -result {no class has an entry in the kit source (report-kit-empty.csv)}
 
 test report-kit-missing {a missing CSV fails, naming it} -body {
-    report::kit [case report-kit-none.csv] $cells
+    whet::report::kit [case report-kit-none.csv] $cells
 } -returnCodes error -match glob -result {reference table *report-kit-none.csv is missing}
 
 test report-ngspice-missing {a missing report.json fails, naming it} -body {
-    report::ngspice [case report-signoff-none.json] tt_025C_1v80 $cells
+    whet::report::ngspice [case report-signoff-none.json] tt_025C_1v80 $cells
 } -returnCodes error -match glob -result {signoff report *report-signoff-none.json is missing}
 
 test report-ngspice-no-items {a report.json without checks.arcs.items fails} -body {
-    report::ngspice [case report-signoff-no-items.json] tt_025C_1v80 $cells
+    whet::report::ngspice [case report-signoff-no-items.json] tt_025C_1v80 $cells
 } -returnCodes error -match glob -result {signoff report *report-signoff-no-items.json has no checks.arcs.items}
 
 test report-ngspice-name {a delay item without its edge fails, naming the item} -body {
-    report::ngspice [case report-signoff-name.json] tt_025C_1v80 $cells
+    whet::report::ngspice [case report-signoff-name.json] tt_025C_1v80 $cells
 } -returnCodes error -match glob -result {*report-signoff-name.json: item sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y: name does not read as *}
 
 test report-ngspice-field {an unknown field after the edge fails, naming the item} -body {
-    report::ngspice [case report-signoff-field.json] tt_025C_1v80 $cells
+    whet::report::ngspice [case report-signoff-field.json] tt_025C_1v80 $cells
 } -returnCodes error -match glob -result {*: item sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/fall/positive_unate: unknown field 'positive_unate' after the edge, *}
 
 test report-ngspice-kind {an unknown item kind fails, naming the item} -body {
-    report::ngspice [case report-signoff-kind.json] tt_025C_1v80 $cells
+    whet::report::ngspice [case report-signoff-kind.json] tt_025C_1v80 $cells
 } -returnCodes error -match glob -result {*: item sky130_fd_sc_hd__inv_1/tt_025C_1v80/power/A-Y/fall: unknown item kind 'power', expected delay, slew or one of capacitance}
 
 test report-ngspice-numbers {a delay item without ngspice_ps fails} -body {
-    report::ngspice [case report-signoff-numbers.json] tt_025C_1v80 $cells
+    whet::report::ngspice [case report-signoff-numbers.json] tt_025C_1v80 $cells
 } -returnCodes error -match glob -result {*: item sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/fall: table_ps or ngspice_ps is missing}
 
 test report-ngspice-garbled {a garbled ngspice number fails} -body {
-    report::ngspice [case report-signoff-garbled.json] tt_025C_1v80 $cells
+    whet::report::ngspice [case report-signoff-garbled.json] tt_025C_1v80 $cells
 } -returnCodes error -match glob -result {*: item sky130_fd_sc_hd__inv_1/tt_025C_1v80/delay/A-Y/fall: ngspice_ps '1OO' is not a finite number}
 
 test report-ngspice-negative {a table above a negative slowest state is a positive error over its size} -body {
     # (-11.0863 + 11.3301) / 11.3301 = +2.152%
-    format %.3f [lindex [report::ngspice [case report-signoff-negative.json] tt_025C_1v80 $cells] end 2]
+    format %.3f [lindex [whet::report::ngspice [case report-signoff-negative.json] tt_025C_1v80 $cells] end 2]
 } -result 2.152
 
 test report-ngspice-senses {an item of one group of a non-unate pin pair names its sense, and is counted} -body {
     # (82 - 80) / 80 = +2.5% for cell_fall, (27 - 30) / 30 = -10% for rise_transition
-    lmap row [report::ngspice [case report-signoff-senses.json] tt_025C_1v80 $cells] {
+    lmap row [whet::report::ngspice [case report-signoff-senses.json] tt_025C_1v80 $cells] {
         lreplace $row 2 2 [format %.1f [lindex $row 2]]
     }
 } -result {{xor_adder cell_fall 2.5} {xor_adder rise_transition -10.0}}
 
 test report-ngspice-sense-garbled {a sense other than ~neg or ~pos fails, naming the item} -body {
-    report::ngspice [case report-signoff-sense-garbled.json] tt_025C_1v80 $cells
+    whet::report::ngspice [case report-signoff-sense-garbled.json] tt_025C_1v80 $cells
 } -returnCodes error -match glob -result {*: item sky130_fd_sc_hd__xnor2_1/tt_025C_1v80/slew/A-Y~both/rise/between: name does not read as *}
 
 # the command, on a copy of the project whose build holds the case files

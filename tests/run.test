@@ -8,7 +8,7 @@ set cases [file join $root tests cases]
 set scratch [file join [temporaryDirectory] run-[pid]]
 file delete -force $scratch
 file mkdir $scratch
-set spinit [dict get [kit::paths sky130_fd_sc_hd] spinit]
+set spinit [dict get [whet::kit::paths sky130_fd_sc_hd] spinit]
 
 # a circuit with no models, so a session starts at once
 set circuit "* run test\n.param lo_a=0\nr1 a 0 1k\nc1 a 0 1p\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\n.end\n"
@@ -56,7 +56,7 @@ proc scripted {passes state last} {
 
 proc pool {test jobs {workers 2}} {
     set ::seen {}
-    run::sessions $jobs $workers [file join $::scratch $test cache]
+    whet::run::sessions $jobs $workers [file join $::scratch $test cache]
 }
 
 # the cache's entries, without its ledgers
@@ -79,7 +79,7 @@ set three [list \
     [list [block "a:3 = 4.5E-13"] {a:3}]]
 
 test run-version {the simulator's version is read} -body {
-    string match ngspice-* [run::version]
+    string match ngspice-* [whet::run::version]
 } -result 1
 
 # passes of one live session
@@ -100,24 +100,24 @@ test run-session-folder {the folder holds the circuit, the kit's spinit, each bl
         [string equal [slurp [file join $folder pass2.txt]] [lindex $three 1 0]] \
         [regexp -all {Compatibility modes selected} $log] \
         [lindex [split [string trim $log] \n] end]
-} -result [list {.spiceinit deck.sp ngspice.log pass1.txt pass2.txt pass3.txt} 1 1 1 1 "[run::version] done"]
+} -result [list {.spiceinit deck.sp ngspice.log pass1.txt pass2.txt pass3.txt} 1 1 1 1 "[whet::run::version] done"]
 
 test run-session-log-loads {the log of a session of three passes shows one model load} -body {
     set job [job loads one $three]
     pool loads [list $job]
-    run::model_loads [file join [dict get $job folder] ngspice.log]
+    whet::run::model_loads [file join [dict get $job folder] ngspice.log]
 } -result 1
 
 test run-model-loads-two {a log that shows a second start of ngspice counts two loads} -body {
     set path [file join $scratch twice.log]
     set channel [open $path w]
-    puts $channel "[run::start_line]\nCircuit: * whet arc deck\nquit\n[run::start_line]\nCircuit: * whet arc deck"
+    puts $channel "[whet::run::start_line]\nCircuit: * whet arc deck\nquit\n[whet::run::start_line]\nCircuit: * whet arc deck"
     close $channel
-    run::model_loads $path
+    whet::run::model_loads $path
 } -result 2
 
 test run-model-loads-missing {a missing log is an error, not zero loads} -body {
-    run::model_loads [file join $scratch nothing.log]
+    whet::run::model_loads [file join $scratch nothing.log]
 } -returnCodes error -match glob -result {no session log */nothing.log}
 
 test run-session-own-output {sessions printing different values under one name keep their own} -body {
@@ -159,11 +159,11 @@ test run-session-error-line {an Error: line fails the session in that pass with 
     set job [job error one $bad]
     set results [pool error [list $job]]
     set cache [file join $scratch error cache]
-    set first [cache::key [list $circuit [lindex $bad 0 0]] [list $spinit] [run::version]]
+    set first [whet::cache::key [list $circuit [lindex $bad 0 0]] [list $spinit] [whet::run::version]]
     list [lrange [brief [dict get $results one]] 0 end-1] \
         [string match "one: pass 2: ngspice printed an error; ngspice's last lines:*Error: parameter 'lo_A' not found*" \
             [dict get $results one error]] \
-        [llength [entries $cache]] [file exists [cache::path $cache $first]]
+        [llength [entries $cache]] [file exists [whet::cache::path $cache $first]]
 } -result {{failed 1 0 1} 1 1 1}
 
 test run-session-exit {a session that exits before its end marker fails with ngspice's last lines} -body {
@@ -245,7 +245,7 @@ test run-session-fault-stops {a fault in one session stops the one beside it, wh
 } -match glob -result {{1 {WHET FAULT} {one: can't start ngspice: *}} 1}
 
 test run-pool-workers {a pool without a worker is refused rather than left waiting} -body {
-    run::sessions {} 0 [file join $scratch cache]
+    whet::run::sessions {} 0 [file join $scratch cache]
 } -returnCodes error -result {the pool needs one worker or more, got '0'}
 
 test run-pool-empty {no jobs give no results} -body {
@@ -262,7 +262,7 @@ test run-warning-kind {numbers and instance or model names give way to placehold
         {Warning: rshg <= 0.0 for instance m.xdut.x1.msky130_fd_pr__pfet_01v8_hvt, set to 1.0e-3}
         {*** warning(HiSIM_HV(xdut.x3)): Vds = +12 at .5 and 7}
         {Warning: Node a is not available for device m1,}
-    } {run::warning_kind $line}
+    } {whet::run::warning_kind $line}
 } -result {{Warning: Eta0 = # is negative.} {Warning: Eta0 = # is negative.} {warning, can't find model '<name>' from line} {Warning: rshg <= # for instance <name>, set to #} {*** warning(<name>(<name>)): Vds = # at # and #} {Warning: Node a is not available for device m1,}}
 
 # the block echoes texts that ngspice prints as warnings, and the echoed commands and a line
@@ -283,7 +283,7 @@ test run-session-warnings {a session's warnings are counted by kind over its pas
 # the kit's spinit turns the model check off, so only the copy with the check left on
 # prints BSIM4's Eta0 warning, once for each analysis
 test run-session-warnings-cold {inv_1 at ff and -40 C prints one Eta0 warning per analysis with the model check on} -body {
-    set paths [kit::paths sky130_fd_sc_hd]
+    set paths [whet::kit::paths sky130_fd_sc_hd]
     set cold "* run test, inv_1 at ff and -40 C\n.lib [dict get $paths models] ff\n"
     append cold ".include [dict get $paths netlist]\n.temp -40\nvpwr vpwr 0 1.98\n"
     append cold "va a 0 pwl(0 0 100p 0 200p 1.98)\nxdut a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1\ncload y 0 5f\n.end\n"
@@ -324,14 +324,14 @@ test run-session-spinit-key {another spinit gives other keys, so nothing is take
 
 # the key of pass INDEX of the three
 proc key_of {index} {
-    cache::key [list $::circuit {*}[lmap pass [lrange $::three 0 $index-1] {lindex $pass 0}]] [list $::spinit] [run::version]
+    whet::cache::key [list $::circuit {*}[lmap pass [lrange $::three 0 $index-1] {lindex $pass 0}]] [list $::spinit] [whet::run::version]
 }
 
 test run-session-gone {a pass whose entry was stored and is gone is announced once and simulated again} -body {
     set job [job gone one $three]
     pool gone [list $job]
     set cache [file join $scratch gone cache]
-    file delete [cache::path $cache [key_of 2]]
+    file delete [whet::cache::path $cache [key_of 2]]
     set results [pool gone [list $job]]
     list [brief [dict get $results one]] [llength [entries $cache]]
 } -output "session one pass 2: its cache entry was stored by an earlier run and is gone, so the pass is simulated again\n" \
@@ -346,7 +346,7 @@ test run-session-ledger-garbled {a garbled ledger stops the pool before any sess
     set job [job garbled one $three]
     pool garbled [list $job]
     set cache [file join $scratch garbled cache]
-    set channel [open [cache::ledger $cache] a]
+    set channel [open [whet::cache::ledger $cache] a]
     puts $channel "pass 4"
     close $channel
     list [fault garbled [list $job]] $::seen [llength [glob -nocomplain -directory [file join $scratch garbled runs one] pass*.txt]]

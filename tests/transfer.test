@@ -36,7 +36,7 @@ set step {expr {0.9 * (1 - tanh(10 * ($x - 0.8)))}}
 
 test transfer-analyse-tanh {V_IL, V_IH, V_M, the rails and both margins of a tanh step are the hand values within 0.01 mV} -body {
     lassign [sweep 0 1.8 $step] vin vout
-    set result [transfer::analyse $vin $vout negative_unate 1.8]
+    set result [whet::transfer::analyse $vin $vout negative_unate 1.8]
     list [near [dict get $result vil] 0.6237253 1e-5] [near [dict get $result vih] 0.9762747 1e-5] \
         [near [dict get $result vm] 0.8100302 1e-5] [near [dict get $result voh] 1.7999998 1e-6] \
         [near [dict get $result vol] 3.7e-9 1e-9] [near [dict get $result nm_l] 0.6237253 1e-5] \
@@ -52,7 +52,7 @@ set steps {expr {0.45 * (1 - tanh(20 * ($x - 0.5))) + 0.45 * (1 - tanh(20 * ($x 
 
 test transfer-analyse-three {of three crossings V_IL is the lowest and V_IH the highest} -body {
     lassign [sweep 0 1.25 $steps] vin vout
-    set result [transfer::analyse $vin $vout negative_unate 1.25]
+    set result [whet::transfer::analyse $vin $vout negative_unate 1.25]
     list [lmap x [dict get $result crossings] hand {0.4118626 0.5881374 1.1118626} {near $x $hand 2e-5}] \
         [near [dict get $result vil] 0.4118626 2e-5] [near [dict get $result vih] 1.1118626 2e-5] \
         [near [dict get $result vm] 0.899995 2e-6]
@@ -60,8 +60,8 @@ test transfer-analyse-three {of three crossings V_IL is the lowest and V_IH the 
 
 test transfer-analyse-reversed {the same curve given from the highest input down gives the same figures} -body {
     lassign [sweep 0 1.25 $steps] vin vout
-    set forward [transfer::analyse $vin $vout negative_unate 1.25]
-    set backward [transfer::analyse [lreverse $vin] [lreverse $vout] negative_unate 1.25]
+    set forward [whet::transfer::analyse $vin $vout negative_unate 1.25]
+    set backward [whet::transfer::analyse [lreverse $vin] [lreverse $vout] negative_unate 1.25]
     # the ends are 0.45 (2 + tanh 10 + tanh 24) and 0.45 (1 - tanh 15) + 0.45 (1 - tanh 1)
     list [expr {$forward eq $backward}] [figures $backward {vil vih voh vol}]
 } -result {1 {0.411855 1.111855 1.800000 0.107283}}
@@ -70,69 +70,69 @@ test transfer-analyse-reversed {the same curve given from the highest input down
 # V_OH 0.9 (1 + tanh 10)
 test transfer-analyse-positive {a positive-unate step reads its slope at +1 and V_M at half the supply, with V_OL at the low end} -body {
     lassign [sweep 0 1.8 {expr {0.9 * (1 + tanh(10 * ($x - 0.8)))}}] vin vout
-    set result [transfer::analyse $vin $vout positive_unate 1.8]
+    set result [whet::transfer::analyse $vin $vout positive_unate 1.8]
     list [near [dict get $result vil] 0.6237253 1e-5] [near [dict get $result vih] 0.9762747 1e-5] \
         [near [dict get $result vm] 0.8 1e-6] [near [dict get $result vol] 2.03e-7 1e-9] \
         [near [dict get $result voh] 1.8 1e-8] [near [dict get $result nm_l] 0.6237251 1e-5] \
         [near [dict get $result nm_h] 0.8237253 1e-5]
 } -result {near near near near near near near}
 
-test transfer-analyse-unity {the slope is read at the value of transfer::unity} -body {
+test transfer-analyse-unity {the slope is read at the value of whet::transfer::unity} -body {
     lassign [sweep 0 1.8 $step] vin vout
-    set transfer::unity 0.5
-    set result [transfer::analyse $vin $vout negative_unate 1.8]
-    set transfer::unity 1
+    set whet::transfer::unity 0.5
+    set result [whet::transfer::analyse $vin $vout negative_unate 1.8]
+    set whet::transfer::unity 1
     # cosh u = sqrt(18), u = 2.1241455
     near [dict get $result vil] 0.5875854 1e-5
 } -result near
 
 test transfer-analyse-flat {a flat curve has no noise margin} -body {
     lassign [sweep 0 1.8 {expr {0.9}}] vin vout
-    transfer::analyse $vin $vout negative_unate 1.8
+    whet::transfer::analyse $vin $vout negative_unate 1.8
 } -returnCodes error -result {transfer curve never reaches a slope of -1}
 
 test transfer-analyse-steep {a straight line steeper than -1 never crosses it} -body {
     lassign [sweep 0 0.9 {expr {1.8 - 2 * $x}}] vin vout
-    transfer::analyse $vin $vout negative_unate 1.8
+    whet::transfer::analyse $vin $vout negative_unate 1.8
 } -returnCodes error -result {transfer curve never reaches a slope of -1}
 
 test transfer-analyse-single {a sweep that stops inside the step crosses once and fails} -body {
     lassign [sweep 0 0.8 $step] vin vout
-    transfer::analyse $vin $vout negative_unate 1.8
+    whet::transfer::analyse $vin $vout negative_unate 1.8
 } -returnCodes error -result {transfer curve crosses a slope of -1 once only, at 0.6237 V}
 
 test transfer-analyse-no-vm {an output that stays above the input has no V_M} -body {
     lassign [sweep 0 1.8 "$step + 2.0"] vin vout
-    transfer::analyse $vin $vout negative_unate 1.8
+    whet::transfer::analyse $vin $vout negative_unate 1.8
 } -returnCodes error -result {transfer curve has no V_M: the output never equals the input}
 
 test transfer-analyse-no-half {a positive-unate output that never reaches half the supply has no V_M} -body {
     lassign [sweep 0 1.8 {expr {0.4 * (1 + tanh(10 * ($x - 0.8)))}}] vin vout
-    transfer::analyse $vin $vout positive_unate 1.8
+    whet::transfer::analyse $vin $vout positive_unate 1.8
 } -returnCodes error -result {transfer curve has no V_M: the output never crosses half the supply}
 
 test transfer-analyse-missing {a point missing from the outputs fails} -body {
     lassign [sweep 0 1.8 $step] vin vout
-    transfer::analyse $vin [lreplace $vout 900 900] negative_unate 1.8
+    whet::transfer::analyse $vin [lreplace $vout 900 900] negative_unate 1.8
 } -returnCodes error -result {transfer curve has 1801 inputs and 1800 outputs}
 
 test transfer-analyse-garbled {a garbled or empty point fails and is named} -body {
     lassign [sweep 0 1.8 $step] vin vout
-    list [catch {transfer::analyse $vin [lreplace $vout 900 900 0.8x] negative_unate 1.8} first] $first \
-        [catch {transfer::analyse $vin [lreplace $vout 12 12 {}] negative_unate 1.8} second] $second \
-        [catch {transfer::analyse $vin [lreplace $vout 3 3 nan] negative_unate 1.8} third] $third
+    list [catch {whet::transfer::analyse $vin [lreplace $vout 900 900 0.8x] negative_unate 1.8} first] $first \
+        [catch {whet::transfer::analyse $vin [lreplace $vout 12 12 {}] negative_unate 1.8} second] $second \
+        [catch {whet::transfer::analyse $vin [lreplace $vout 3 3 nan] negative_unate 1.8} third] $third
 } -result {1 {transfer curve point 900 output '0.8x' is not a finite number} 1 {transfer curve point 12 output '' is not a finite number} 1 {transfer curve point 3 output 'nan' is not a finite number}}
 
 test transfer-analyse-short {two points are refused} -body {
-    transfer::analyse {0 1.8} {1.8 0} negative_unate 1.8
+    whet::transfer::analyse {0 1.8} {1.8 0} negative_unate 1.8
 } -returnCodes error -result {transfer curve needs three points or more, got 2}
 
 test transfer-analyse-repeated {two points at one input are refused} -body {
-    transfer::analyse {0 0.9 0.9 1.8} {1.8 1 0.8 0} negative_unate 1.8
+    whet::transfer::analyse {0 0.9 0.9 1.8} {1.8 1 0.8 0} negative_unate 1.8
 } -returnCodes error -result {transfer curve has two points at input 0.9 V}
 
 test transfer-analyse-sense {a non-unate sense is refused} -body {
-    transfer::analyse {0 0.9 1.8} {1.8 0.9 0} non_unate 1.8
+    whet::transfer::analyse {0 0.9 1.8} {1.8 0.9 0} non_unate 1.8
 } -returnCodes error -result {transfer curve has sense 'non_unate', expected positive_unate or negative_unate}
 
 # points from parsed values
@@ -146,26 +146,26 @@ proc standin {supplies} {
 test transfer-curve-points {the points of a sweep come back in step order at 1 mV} -body {
     set session [standin 0.5]
     set values [dict create]
-    foreach k [control::range 501] {
+    foreach k [whet::control::range 501] {
         dict set values vtc:0v50:A.Y.negative_unate:0:$k [expr {0.5 - $k * 0.001}]
     }
-    lassign [transfer::curve $session 0v50 $values [lindex [dict get $session arcs] 0] 0] vin vout
+    lassign [whet::transfer::curve $session 0v50 $values [lindex [dict get $session arcs] 0] 0] vin vout
     list [llength $vin] [lindex $vin 250] [lindex $vout 250] [lindex $vin end] [lindex $vout end]
 } -result {501 0.25 0.25 0.5 0.0}
 
 test transfer-curve-missing {a sweep with a step missing fails and names it} -body {
     set session [standin 0.5]
     set values [dict create]
-    foreach k [control::range 501] {
+    foreach k [whet::control::range 501] {
         if {$k != 317} {
             dict set values vtc:0v50:A.Y.negative_unate:0:$k 0.1
         }
     }
-    transfer::curve $session 0v50 $values [lindex [dict get $session arcs] 0] 0
+    whet::transfer::curve $session 0v50 $values [lindex [dict get $session arcs] 0] 0
 } -returnCodes error -result {the transfer sweep of A to Y, side state 0, at 0v50 has no point 317 (vtc:0v50:A.Y.negative_unate:0:317)}
 
 test transfer-curve-supply {a supply the session does not run is refused} -body {
-    transfer::curve [standin 0.5] 1v80 {} [lindex [dict get [standin 0.5] arcs] 0] 0
+    whet::transfer::curve [standin 0.5] 1v80 {} [lindex [dict get [standin 0.5] arcs] 0] 0
 } -returnCodes error -result {whet_inverter is not run at supply 1v80}
 
 # worst side state
@@ -174,19 +174,19 @@ test transfer-worst-order {the state with the least margin is named whichever ma
     set low {nm_l 0.60 nm_h 0.95}
     set high {nm_l 0.70 nm_h 0.65}
     set wide {nm_l 0.70 nm_h 0.90}
-    list [transfer::worst [dict create 0 $wide 1 $low]] [transfer::worst [dict create 0 $low 1 $wide]] \
-        [transfer::worst [dict create 0 $wide 1 $high 2 $wide]] [transfer::worst [dict create 2 $low 0 $high]]
+    list [whet::transfer::worst [dict create 0 $wide 1 $low]] [whet::transfer::worst [dict create 0 $low 1 $wide]] \
+        [whet::transfer::worst [dict create 0 $wide 1 $high 2 $wide]] [whet::transfer::worst [dict create 2 $low 0 $high]]
 } -result {1 0 1 2}
 
 test transfer-worst-tie {equal margins name the lowest index} -body {
-    list [transfer::worst [dict create 3 {nm_l 0.6 nm_h 0.9} 1 {nm_l 0.9 nm_h 0.6}]] \
-        [transfer::worst [dict create 0 {nm_l 0.6 nm_h 0.9} 1 {nm_l 0.6 nm_h 0.9}]]
+    list [whet::transfer::worst [dict create 3 {nm_l 0.6 nm_h 0.9} 1 {nm_l 0.9 nm_h 0.6}]] \
+        [whet::transfer::worst [dict create 0 {nm_l 0.6 nm_h 0.9} 1 {nm_l 0.6 nm_h 0.9}]]
 } -result {1 0}
 
 test transfer-worst-garbled {a state without a finite margin, or no state, is refused} -body {
-    list [catch {transfer::worst [dict create 0 {nm_l 0.6 nm_h 0.9} 1 {nm_l 0.6}]} first] $first \
-        [catch {transfer::worst [dict create 0 {nm_l 0.6x nm_h 0.9}]} second] $second \
-        [catch {transfer::worst {}} third] $third
+    list [catch {whet::transfer::worst [dict create 0 {nm_l 0.6 nm_h 0.9} 1 {nm_l 0.6}]} first] $first \
+        [catch {whet::transfer::worst [dict create 0 {nm_l 0.6x nm_h 0.9}]} second] $second \
+        [catch {whet::transfer::worst {}} third] $third
 } -result {1 {side state 1 has no nm_h} 1 {side state 0 nm_l '0.6x' is not a finite number} 1 {no side state to judge}}
 
 # comparison against the second measurement
@@ -201,44 +201,44 @@ proc shifted {figure mv} {
 foreach figure {vil vih vm nm_l nm_h} {
     test transfer-compare-$figure "a $figure difference just past 10 mV fails and one just inside passes, of either sign" -body {
         lmap mv {10.01 -10.01 9.99 -9.99} {
-            set entry [dict get [transfer::compare [shifted $figure $mv] $reference 10] $figure]
+            set entry [dict get [whet::transfer::compare [shifted $figure $mv] $reference 10] $figure]
             list [format %.2f [dict get $entry difference_mv]] [dict get $entry pass]
         }
     } -result {{10.01 0} {-10.01 0} {9.99 1} {-9.99 1}}
 }
 
 test transfer-compare-others {a shift of one figure leaves the others passing} -body {
-    set result [transfer::compare [shifted vm 30] $reference 10]
+    set result [whet::transfer::compare [shifted vm 30] $reference 10]
     lmap figure {vil vih vm nm_l nm_h} {dict get $result $figure pass}
 } -result {1 1 0 1 1}
 
 test transfer-compare-missing {a missing or garbled figure in either measurement is refused} -body {
-    list [catch {transfer::compare [dict remove $reference vm] $reference 10} first] $first \
-        [catch {transfer::compare $reference [dict replace $reference nm_h failed] 10} second] $second \
-        [catch {transfer::compare $reference $reference 0} third] $third
+    list [catch {whet::transfer::compare [dict remove $reference vm] $reference 10} first] $first \
+        [catch {whet::transfer::compare $reference [dict replace $reference nm_h failed] 10} second] $second \
+        [catch {whet::transfer::compare $reference $reference 0} third] $third
 } -result {1 {the first measurement has no vm} 1 {the second measurement's nm_h 'failed' is not a finite number} 1 {noise margin bound in mV '0' is not a finite positive number}}
 
 # names and blocks
 
 test transfer-names {a sweep step and a second-measurement figure read back to their fields} -body {
-    list [measure::fields [measure::name vtc 1v80 A.Y.negative_unate 0 1800]] [measure::fields [measure::name vil2 1v80 B1.Y.positive_unate 2]] \
-        [measure::name vtc 1v80 A.Y.negative_unate 0 {$&k}] [catch {measure::fields vtc:1v80:A.Y.negative_unate:0} short] $short \
-        [catch {measure::fields vm2:1v80:A.Y.negative_unate:0:3} long] $long
+    list [whet::measure::fields [whet::measure::name vtc 1v80 A.Y.negative_unate 0 1800]] [whet::measure::fields [whet::measure::name vil2 1v80 B1.Y.positive_unate 2]] \
+        [whet::measure::name vtc 1v80 A.Y.negative_unate 0 {$&k}] [catch {whet::measure::fields vtc:1v80:A.Y.negative_unate:0} short] $short \
+        [catch {whet::measure::fields vm2:1v80:A.Y.negative_unate:0:3} long] $long
 } -result {{kind vtc tag 1v80 input A output Y timing_sense negative_unate state 0 point 1800} {kind vil2 tag 1v80 input B1 output Y timing_sense positive_unate state 2} {vtc:1v80:A.Y.negative_unate:0:$&k} 1 {measure vtc:1v80:A.Y.negative_unate:0 has 4 fields, vtc has 5} 1 {measure vm2:1v80:A.Y.negative_unate:0:3 has 5 fields, vm2 has 4}}
 
 test transfer-parse-garbled {a sweep line cut inside its name is refused, not skipped} -body {
-    measure::parse "vtc:1v80:A.Y.negative_unate:0:0 = 1.8\nvtc:1v80:A.Y.negative_unate\n" {vtc:1v80:A.Y.negative_unate:0:0} inv_1
+    whet::measure::parse "vtc:1v80:A.Y.negative_unate:0:0 = 1.8\nvtc:1v80:A.Y.negative_unate\n" {vtc:1v80:A.Y.negative_unate:0:0} inv_1
 } -returnCodes error -result {inv_1: line 2 is garbled: 'vtc:1v80:A.Y.negative_unate'}
 
-set paths [kit::paths sky130_fd_sc_hd]
-set kitheader [kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
-set cells [cell::load [file join $root cells sky130_fd_sc_hd.cells]]
+set paths [whet::kit::paths sky130_fd_sc_hd]
+set kitheader [whet::kit::header [file join [dict get $paths libdir] sky130_fd_sc_hd__tt_025C_1v80.lib]]
+set cells [whet::cell::load [file join $root cells sky130_fd_sc_hd.cells]]
 
 proc session {name supplies} {
     set name sky130_fd_sc_hd__$name
     set corner [dict create spec tt_025C_1v80 process tt temperature 25 supplies $supplies]
-    deck::session $name [dict get $::cells $name] [kit::pins [dict get $::paths netlist] $name] \
-        $corner $::paths $::kitheader [table::grid]
+    whet::deck::session $name [dict get $::cells $name] [whet::kit::pins [dict get $::paths netlist] $name] \
+        $corner $::paths $::kitheader [whet::table::grid]
 }
 
 proc echoed {block} {
@@ -248,12 +248,12 @@ proc echoed {block} {
 }
 
 test transfer-block-expected {the sweeps of nand3_1 at two supplies list one name per millivolt step} -body {
-    set names [dict get [control::dc_block [session nand3_1 {1.6 1.8}]] expected]
+    set names [dict get [whet::control::dc_block [session nand3_1 {1.6 1.8}]] expected]
     list [llength $names] [lindex $names 0] [lindex $names 1600] [lindex $names 1601] [lindex $names end]
 } -result {10206 vtc:1v60:A.Y.negative_unate:0:0 vtc:1v60:A.Y.negative_unate:0:1600 vtc:1v60:B.Y.negative_unate:0:0 vtc:1v80:C.Y.negative_unate:0:1800}
 
 test transfer-block-printed {the names the transfer block returns are those it echoes, k running over every point of the sweep before each echo} -body {
-    set request [control::dc_block [session nand3_1 {1.6 1.8}]]
+    set request [whet::control::dc_block [session nand3_1 {1.6 1.8}]]
     set names {}
     foreach line [split [dict get $request block] \n] {
         if {[regexp {^dc \S+ (\S+) (\S+) (\S+)$} $line -> from to step]} {
@@ -269,11 +269,11 @@ test transfer-block-printed {the names the transfer block returns are those it e
 } -result {10206 1}
 
 test transfer-block-supply {a supply that is not a whole number of millivolts is refused} -body {
-    control::dc_block [session inv_1 1.8005]
+    whet::control::dc_block [session inv_1 1.8005]
 } -returnCodes error -result {a transfer sweep needs a supply of whole 1 mV steps, got 1.8005 V}
 
 test transfer-block-lines {the transfer block frees and unloads the output, holds the side inputs at the rails and sweeps the input in 1 mV steps} -body {
-    set block [dict get [control::dc_block [session nand3_1 1.6]] block]
+    set block [dict get [whet::control::dc_block [session nand3_1 1.6]] block]
     set lines [split $block \n]
     set start [lsearch -exact $lines "* transfer of B to Y negative_unate, side state 0, at 1v60"]
     list [lrange $lines 0 4] [lsearch -all -inline -glob $lines "alterparam *"] [lrange $lines $start+1 $start+9] \
@@ -284,7 +284,7 @@ test transfer-block-lines {the transfer block frees and unloads the output, hold
 test transfer-block-lower {every word both blocks type is lower case and every vector they let is made before the first analysis} -body {
     set session [session nand3_1 {1.6 1.8}]
     set windows [dict create 1v80 [dict create B.Y.negative_unate [dict create 0 {vil 0.72 vih 0.88 vm 0.80}]]]
-    lmap request [list [control::dc_block $session] [control::dc_check_block $session $windows]] {
+    lmap request [list [whet::control::dc_block $session] [whet::control::dc_check_block $session $windows]] {
         set block [dict get $request block]
         set lines [split $block \n]
         set first [lsearch -glob $lines "dc *"]
@@ -314,7 +314,7 @@ test transfer-block-lower {every word both blocks type is lower case and every v
 test transfer-check-block {the second measurement of one window sweeps the rails and three fine windows, each figure printed once as a value and once as failed} -body {
     set session [session nand3_1 {1.6 1.8}]
     set windows [dict create 1v80 [dict create B.Y.negative_unate [dict create 0 {vil 0.72 vih 0.88 vm 0.80}]]]
-    set request [control::dc_check_block $session $windows]
+    set request [whet::control::dc_check_block $session $windows]
     set block [dict get $request block]
     set lines [split $block \n]
     set expected [dict get $request expected]
@@ -328,7 +328,7 @@ test transfer-check-block {the second measurement of one window sweeps the rails
 test transfer-check-positive {a positive-unate window reads the slope at +1 and V_M at half the supply, and a window is cut at the rails} -body {
     set session [session xnor2_1 1.8]
     set windows [dict create 1v80 [dict create A.Y.positive_unate [dict create 0 {vil 0.02 vih 1.79 vm 0.9}]]]
-    set lines [split [dict get [control::dc_check_block $session $windows] block] \n]
+    set lines [split [dict get [whet::control::dc_check_block $session $windows] block] \n]
     list [lsearch -all -inline -glob $lines "dc *"] [lsearch -all -inline -glob $lines "*meas *"] \
         [lsearch -all -inline -glob $lines "let gap = *"] [lsearch -all -inline -glob $lines "let vo? = *"] \
         [lsearch -all -inline -glob $lines "alter *"]
@@ -343,7 +343,7 @@ test transfer-check-windows {windows naming a supply, arc or side state that the
         {1v80 {A.Y.negative_unate {0 {vil 0.7 vm 0.8}}}} \
         {1v80 {A.Y.negative_unate {0 {vil 0.7 vih 1.9 vm 0.8}}}} \
         {1v80 {A.Y.negative_unate {0 {vil 0.7x vih 0.9 vm 0.8}}}}] {
-        catch {control::dc_check_block $session $windows} message
+        catch {whet::control::dc_check_block $session $windows} message
         set message
     }
 } -result {{the noise margin windows name supply 1v60, which sky130_fd_sc_hd__nand3_1 is not run at} {the noise margin windows name arc A.X, which sky130_fd_sc_hd__nand3_1 does not have} {the noise margin windows name side state '1' of A.Y.negative_unate, which has 1} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80 has no vih} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80, vih in V '1.9' is not a number from 0 to 1.8} {the noise margin window of A.Y.negative_unate, side state 0, at 1v80, vil in V '0.7x' is not a number from 0 to 1.8}}
@@ -352,34 +352,34 @@ test transfer-check-windows {windows naming a supply, arc or side state that the
 # measurements; another inv_1 session is given a V_IL window far below the crossing, where the
 # slope stays near 0
 
-set bounds [spec::load [file join $root spec whet.spec]]
-set bound [spec::get $bounds noise_margin_mv]
+set bounds [whet::spec::load [file join $root spec whet.spec]]
+set bound [whet::spec::get $bounds noise_margin_mv]
 set first [dict create]
 set second [dict create]
 set seconds [dict create]
 
 proc job {name session {windows {}}} {
-    dict create name $name folder [file join $::scratch runs $name] circuit [deck::circuit $session] \
+    dict create name $name folder [file join $::scratch runs $name] circuit [whet::deck::circuit $session] \
         files {} spiceinit [dict get $::paths spinit] next [list apply {{session windows name state last} {
             if {$last eq ""} {
-                return [list $state [control::dc_block $session]]
+                return [list $state [whet::control::dc_block $session]]
             }
             if {[dict get $last pass] == 1} {
                 set results [dict create]
                 foreach supply [dict get $session supplies] {
-                    set tag [control::supply_tag $supply]
+                    set tag [whet::control::supply_tag $supply]
                     foreach arc [dict get $session arcs] {
-                        foreach state_index [control::range [llength [dict get $arc states]]] {
-                            dict set results $tag [measure::group_key $arc] $state_index \
-                                [transfer::figures $session $tag [dict get $last values] $arc $state_index]
+                        foreach state_index [whet::control::range [llength [dict get $arc states]]] {
+                            dict set results $tag [whet::measure::group_key $arc] $state_index \
+                                [whet::transfer::figures $session $tag [dict get $last values] $arc $state_index]
                         }
                     }
                 }
                 dict set ::first $name $results
                 if {$windows eq ""} {
-                    set windows [transfer::windows $results]
+                    set windows [whet::transfer::windows $results]
                 }
-                return [list $state [control::dc_check_block $session $windows]]
+                return [list $state [whet::control::dc_check_block $session $windows]]
             }
             dict set ::second $name [dict get $last values]
             return [list $state ""]
@@ -387,7 +387,7 @@ proc job {name session {windows {}}} {
 }
 
 set sessions [dict create inv_1 [session inv_1 1.8] nand3_1 [session nand3_1 1.8] xnor2_1 [session xnor2_1 1.8]]
-set live [run::sessions [list [job inv_1 [dict get $sessions inv_1]] [job nand3_1 [dict get $sessions nand3_1]] \
+set live [whet::run::sessions [list [job inv_1 [dict get $sessions inv_1]] [job nand3_1 [dict get $sessions nand3_1]] \
     [job xnor2_1 [dict get $sessions xnor2_1]] \
     [job inv_1_off [dict get $sessions inv_1] {1v80 {A.Y.negative_unate {0 {vil 0.2 vih 0.876 vm 0.797}}}}]] 2 [file join $scratch cache]]
 
@@ -402,14 +402,14 @@ foreach name {inv_1 nand3_1 xnor2_1} {
     puts "$name at tt_025C_1v80: transfer pass [format %.1f [dict get [lindex [dict get $result passes] 0] seconds]] s (models loaded in it), second measurement [format %.1f [dict get [lindex [dict get $result passes] 1] seconds]] s"
     set session [dict get $sessions $name]
     foreach arc [dict get $session arcs] {
-        set group_key [measure::group_key $arc]
+        set group_key [whet::measure::group_key $arc]
         dict for {state_index one} [dict get $first $name 1v80 $group_key] {
-            set two [transfer::second_figures 1v80 [dict get $second $name] $arc $state_index]
+            set two [whet::transfer::second_figures 1v80 [dict get $second $name] $arc $state_index]
             foreach {label figures} [list first $one second $two] {
                 puts [format "  %s side state %d %-6s V_IL %.4f V_IH %.4f V_M %.4f V_OL %.3g V_OH %.4f NM_L %.4f NM_H %.4f" \
                     $group_key $state_index $label {*}[lmap figure {vil vih vm vol voh nm_l nm_h} {dict get $figures $figure}]]
             }
-            set compared [transfer::compare $one $two $bound]
+            set compared [whet::transfer::compare $one $two $bound]
             puts "  $group_key side state $state_index differences: [join [lmap figure {vil vih vm nm_l nm_h} {format "%s %+.3f mV" $figure [dict get $compared $figure difference_mv]}] {, }]"
             dict set agreement $name $group_key:$state_index $compared
         }
@@ -438,7 +438,7 @@ test transfer-live-margins {inv_1 switches below mid-supply, so its NM_L is the 
         return [dict get $live inv_1 error]
     }
     set one [dict get $first inv_1 1v80 A.Y.negative_unate 0]
-    set two [transfer::second_figures 1v80 [dict get $second inv_1] [lindex [dict get $sessions inv_1 arcs] 0] 0]
+    set two [whet::transfer::second_figures 1v80 [dict get $second inv_1] [lindex [dict get $sessions inv_1 arcs] 0] 0]
     list [expr {[dict get $one vm] < 0.9}] [expr {[dict get $one nm_l] < [dict get $one nm_h]}] \
         [expr {[dict get $two nm_l] < [dict get $two nm_h]}]
 } -result {1 1 1}

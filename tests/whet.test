@@ -317,7 +317,7 @@ proc declared {} {
     set interpreter [interp create]
     try {
         $interpreter eval [list source [file join $::root bin whet]]
-        list [$interpreter eval {dict keys $command::commands}] [$interpreter eval command::usage]
+        list [$interpreter eval {dict keys $whet::command::commands}] [$interpreter eval whet::command::usage]
     } finally {
         interp delete $interpreter
     }
@@ -555,7 +555,7 @@ test whet-lock-held {a second run of a spec that a live whet run holds is refuse
 
 test whet-lock-not-whet {a lock of a live process that is no whet run is cleared with a line, and the run goes on} -setup {
     set sleeper [open |[list sleep 60] r]
-    for {set try 0} {$try < 100 && [flow::command [pid $sleeper]] ne "sleep 60"} {incr try} {
+    for {set try 0} {$try < 100 && [whet::flow::command [pid $sleeper]] ne "sleep 60"} {incr try} {
         after 20
     }
     file mkdir [file join $project build locks]
@@ -632,7 +632,7 @@ proc effort_file_of {data corner mode} {
     file mkdir [file dirname $path] [file join $folder lib plain]
     file copy -force [file join $::cases check-synthetic.lib] [file join $folder lib plain sky130_fd_sc_hd__$corner.lib]
     dict set data corner name $corner
-    effort_file::write $path $data
+    whet::effort_file::write $path $data
     return $path
 }
 
@@ -685,7 +685,7 @@ test whet-check-left-out-listed {a cell left out passes when listed by cell, cor
     foreach key {miss:cell:inv_c miss:cell:inv_c/sf_025C_1v80/plain} {
         file copy -force $list.kept $list
         set channel [open $list a]
-        puts $channel [flow::row $key "6 unseen points past 5% or 2 ps"]
+        puts $channel [whet::flow::row $key "6 unseen points past 5% or 2 ps"]
         close $channel
         lappend codes [lindex [whet $project check sf_025C_1v80] 0]
     }

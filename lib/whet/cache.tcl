@@ -1,6 +1,8 @@
 package require sha256
 
-namespace eval cache {
+namespace eval ::whet::cache {
+    namespace export begin drop key load measures store stored
+    namespace path ::whet
     variable digests [dict create]
     # per cache folder, the keys its ledgers list, read whole when a run starts
     variable ledgers [dict create]

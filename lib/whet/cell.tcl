@@ -1,4 +1,6 @@
-namespace eval cell {
+namespace eval ::whet::cell {
+    namespace export check_pins classes groups inputs load vectors
+    namespace path ::whet
     variable classes {inverter nand_nor aoi_mux xor_adder}
     variable supplies {VGND VNB VPB VPWR}
 

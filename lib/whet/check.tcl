@@ -1,4 +1,6 @@
-namespace eval check {
+namespace eval ::whet::check {
+    namespace export cell_key effort figures
+    namespace path ::whet
     # The figures a test case can measure. The accuracy checks are a gate's own figures, each
     # built by signoff, by whet check (a judge of each cell or of the corner) or not yet, with the
     # words a pending row could name it by and its build rows. The rest measure no gate: a stage

@@ -1,4 +1,7 @@
-namespace eval control {
+namespace eval ::whet::control {
+    namespace export ac_block block dc_block dc_check_block dc_inputs deck_number echo lower range \
+        request resistance supply_tag tag_supply
+    namespace path ::whet
     # first window, three doublings
     variable tries 4
     variable sizing_load 50e-15

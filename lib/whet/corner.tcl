@@ -1,4 +1,6 @@
-namespace eval corner {
+namespace eval ::whet::corner {
+    namespace export duplicate find listing session_spec shipped specs views
+    namespace path ::whet
     variable processes {tt ss ff sf fs}
     variable views {plain extracted}
     variable keys {process temperature supplies view}

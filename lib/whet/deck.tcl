@@ -1,4 +1,6 @@
-namespace eval deck {
+namespace eval ::whet::deck {
+    namespace export circuit render session supply_node template values
+    namespace path ::whet
     variable supply_pins {VPWR vpwr VPB vpwr VGND vgnd VNB vgnd}
     variable fo4_cell sky130_fd_sc_hd__inv_1
 }

@@ -1,4 +1,7 @@
-namespace eval effort {
+namespace eval ::whet::effort {
+    namespace export failed fo4_load fo4_step folder member path pin_capacitance points predicted \
+        reff stage unseen wanted work
+    namespace path ::whet
     variable fit_h {1 2 3 4 6 8}
     variable unseen_h {2.5 5 7}
     variable reff_h 16

@@ -1,7 +1,9 @@
 package require json
 package require json::write
 
-namespace eval effort_file {
+namespace eval ::whet::effort_file {
+    namespace export fit_range read text worst_unseen
+    namespace path ::whet
     variable version 3
 }
 

@@ -1,4 +1,6 @@
-namespace eval files {
+namespace eval ::whet::files {
+    namespace export build_path key_lines output_folder relative write_part write_whole
+    namespace path ::whet
     variable key_options {-comments {trailing whole} -repeats {refused allowed}}
 }
 

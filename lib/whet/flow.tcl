@@ -1,4 +1,6 @@
-namespace eval flow {
+namespace eval ::whet::flow {
+    namespace export batch characterise configuration library_path pending_row publish row
+    namespace path ::whet
     variable kit sky130_fd_sc_hd
     variable header_corner tt_025C_1v80
 }
@@ -441,7 +443,7 @@ proc flow::jobs {run} {
             lappend jobs [dict create name $label cell $name spec $spec weight $weight \
                 folder [files::build_path $run runs $spec [dict get $run view] $name] \
                 circuit [deck::circuit $session] files $files spiceinit [dict get $paths spinit] \
-                next passes::next state [passes::state $label $session $effort [dict get $run settings]]]
+                next [namespace which passes::next] state [passes::state $label $session $effort [dict get $run settings]]]
         }
     }
     return [dict create jobs $jobs]

@@ -1,4 +1,6 @@
-namespace eval kit {
+namespace eval ::whet::kit {
+    namespace export area devices header paths pins session_files
+    namespace path ::whet
     variable kits {sky130_fd_sc_hd}
 }
 

@@ -1,4 +1,6 @@
-namespace eval liberty {
+namespace eval ::whet::liberty {
+    namespace export capacitive_load_unit header_keys numbers parse pin_capacitances text
+    namespace path ::whet
     variable prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0 k 1e3 M 1e6}
     # the library header's keys, in the order the kit and the writer give them
     variable header_units {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit}

@@ -1,4 +1,6 @@
-namespace eval measure {
+namespace eval ::whet::measure {
+    namespace export fields group_key index label name parse
+    namespace path ::whet
     variable point_kinds {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall}
     variable line_kinds {cmax slope intercept}
     variable ac_kinds {cin cpar}

@@ -1,4 +1,6 @@
-namespace eval numbers {
+namespace eval ::whet::numbers {
+    namespace export between decimal finite is_decimal nonnegative positive real
+    namespace path ::whet
     variable largest 1.7976931348623157e308
     variable forms {double decimal unpadded}
 }

@@ -1,4 +1,7 @@
-namespace eval passes {
+namespace eval ::whet::passes {
+    namespace export added effort_done effort_work library_cell missed_at next state tables \
+        tables_done
+    namespace path ::whet
     # each step takes the values of the pass that its name asked for
     variable steps {
         truth passes::truth

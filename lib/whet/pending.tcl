@@ -1,4 +1,7 @@
-namespace eval pending {}
+namespace eval ::whet::pending {
+    namespace export read refused
+    namespace path ::whet
+}
 
 proc pending::read {path} {
     return [lmap row [pending::numbered $path] {lrange $row 1 2}]

@@ -1,6 +1,8 @@
 package require json
 
-namespace eval report {
+namespace eval ::whet::report {
+    namespace export text
+    namespace path ::whet
     variable kinds {cell_rise cell_fall rise_transition fall_transition}
     variable header {cell arc timing_type table index own_ps kit_ps}
 

@@ -1,4 +1,6 @@
-namespace eval ring {
+namespace eval ::whet::ring {
+    namespace export compare converge effort_figure predict stage
+    namespace path ::whet
     variable cell sky130_fd_sc_hd__inv_1
     variable stages {11 31}
     # fixed point settling share
@@ -304,7 +306,7 @@ proc ring::block {session} {
 
 proc ring::job {name folder session files spiceinit} {
     return [dict create name $name folder $folder circuit [ring::circuit $session] \
-        files $files spiceinit $spiceinit next [list ring::next $session] state {}]
+        files $files spiceinit $spiceinit next [list [namespace which ring::next] $session] state {}]
 }
 
 proc ring::next {session entry last} {

@@ -1,4 +1,6 @@
-namespace eval run {
+namespace eval ::whet::run {
+    namespace export cores job_name sessions summary version
+    namespace path ::whet
     variable version ""
     # ngspice lines quoted on failure
     variable tail 12
@@ -78,7 +80,7 @@ proc run::sessions {jobs count folder} {
     }
     run::schedule
     while {$unfinished > 0} {
-        vwait ::run::unfinished
+        vwait [namespace current]::unfinished
     }
     if {$fault ne ""} {
         return -code error -errorcode {WHET FAULT} $fault
@@ -231,7 +233,7 @@ proc run::launch {name} {
     dict set state($name) recent {}
     dict set state($name) compatibility ""
     dict incr state($name) loads
-    fileevent $channel readable [list run::readable $name]
+    fileevent $channel readable [list [namespace current]::readable $name]
 }
 
 proc run::start_line {} {

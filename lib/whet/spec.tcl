@@ -1,4 +1,7 @@
-namespace eval spec {}
+namespace eval ::whet::spec {
+    namespace export get load
+    namespace path ::whet
+}
 
 proc spec::load {path} {
     # key and number per line

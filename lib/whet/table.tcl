@@ -1,4 +1,7 @@
-namespace eval table {
+namespace eval ::whet::table {
+    namespace export cell centre_runs chosen collect grid grid_runs interpolate key \
+        pin_capacitances probe_runs probes refine review settings size slowest truth
+    namespace path ::whet
     variable slew_min 5e-12
     variable slew_max 1.5e-9
     variable load_min 0.5e-15

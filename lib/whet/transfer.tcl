@@ -1,4 +1,6 @@
-namespace eval transfer {
+namespace eval ::whet::transfer {
+    namespace export compare figures second_figures windows worst
+    namespace path ::whet
     # unity-gain slope magnitude
     variable unity 1
     variable figures {vil vih vm nm_l nm_h}
