@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Row R3-1 comes from the review of the per-edge, per-sense and one-session change, made on the code of revision db1fc8b with small ngspice and signoff experiments, and row 29 is the history effect that the per-edge transients removed. Rows R3-2 and R3-3, CI's composition and fa_2's cost, come from the same review and were carried by the change that added fa_2. Rows 30 to 39 come from a review of revision db1fc8b that read its code in full as an engineer who will carry it on and ran it with 34 bad inputs. Rows 40 to 50 are eleven of the 65 bad inputs tried on revision e713144 with inv_1 alone that gave no clear error or lost a result (the twelfth, tt at 1.79 V, is row R4-4), row 51 is the survivor of that review's mutation score, and rows R4-1 to R4-4, R4-6, R4-7 and R4-10 to R4-13 are the third review's findings against the plan, clarified by a reading of the changed plan. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
+The architecture was reviewed before any design work, and the first eight rows below are that review's findings. Rows R2-1 and R2-2 come from a second review of the plan, made by reading it, with nothing simulated. Rows 9 to 13 come from the review of the live-session change, whose reviewer ran small ngspice experiments on the code of revision f63191f. Rows 14 to 27 come from the first review of the Liberty writer, the command and the cache, which read the code of revision 52d04d9 line by line and ran it with bad inputs, and row 28 holds the further tests that review asked for. Row R3-1 comes from the review of the per-edge, per-sense and one-session change, made on the code of revision db1fc8b with small ngspice and signoff experiments, and row 29 is the history effect that the per-edge transients removed. Rows R3-2 and R3-3, CI's composition and fa_2's cost, come from the same review and were carried by the change that added fa_2. Rows 30 to 39 come from a review of revision db1fc8b that read its code in full as an engineer who will carry it on and ran it with 34 bad inputs. Rows 40 to 50 are eleven of the 65 bad inputs tried on revision e713144 with inv_1 alone that gave no clear error or lost a result (the twelfth, tt at 1.79 V, is row R4-4), row 51 is the survivor of that review's mutation score, and rows R4-1 to R4-7 and R4-10 to R4-13 are the third review's findings against the plan, clarified by a reading of the changed plan. Each row names the test or run that covers it, or the part that will carry it when that part is built. A part that is not built yet has a row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +313,11 @@ The architecture was reviewed before any design work, and the first eight rows b
      - low
      - A spec duplicates a shipped corner only when process, whole degrees and whole 10 mV are all equal.
      - tests/corner.test (corner-duplicate-rule: 1.80 V at 25 C a duplicate, 1.79 V at 25 C and 1.80 V at 26 C new, corner-duplicate-steps, corner-duplicate-float), tests/whet.test (whet-corners-duplicate-rule, whet-characterise-duplicate-rule).
+   * - R4-5
+     - A cell session's pass sequence lived in flow and effort, which called each other and read each other's dict keys; every block writer had a twin listing the names it prints; a key-file reader, number checks, header keys, the load unit reader and the whole-file write were each written three or more times; Whet's control, report and cache namespaces were also tcllib packages.
+     - medium
+     - passes owns the pass sequence as a table of steps and the session state, which flow and effort read through its procedures; each block writer returns its text and the names it prints together; one key-file reader and one whole-file write (files), one set of number checks (numbers), one list of header keys and one load unit reader (liberty); bin/whet declares each command once; every namespace sits under ::whet:: with namespace path ::whet, and no two namespaces call each other (reports/structure-counts.md).
+     - reports/refactor-identity.md: CI's two corners at revision 73cf16b, from the cache of the CI run of 8fd9ac5, took all 368 passes from the cache and wrote the same libraries and effort files but for the revision and the time of writing, and printed the same lines as 8fd9ac5. tests/passes.test (passes-steps-procedures, passes-step-unknown, passes-next-unknown-step, passes-state-lacking), tests/deck.test (deck-block-printed), tests/transfer.test (transfer-block-printed), tests/files.test, tests/numbers.test, tests/whet.test (whet-usage-declared, whet-usage-readme and the refusals of the command table), tests/namespaces.test (namespaces-under-whet, namespaces-tcllib, namespaces-calls-inside), tests/structure.test.
    * - R4-6
      - A first wording failed CI on any row naming an accuracy check, which would have failed build:effort:chains and build:path:opensta, parts not built yet, and a rule reading a row's words passed miss:case:effort-real-gate-fall, which names no check.
      - high

@@ -10,7 +10,7 @@
 | histograms.md | `sh reports/histograms.sh` on the signoff reports of the same run; the output of `whet report` at both CI corners |
 | check.tt_025C_1v80.txt | `bin/whet check tt_025C_1v80 > reports/check.tt_025C_1v80.txt`, run on the build of `.ci/run` of revision 8b6d774 on a fresh clone pinned to two cores |
 | check.sf_025C_1v80.txt | `bin/whet check sf_025C_1v80 > reports/check.sf_025C_1v80.txt`, on the same build |
-| refactor-identity.md | `sh reports/refactor-identity.sh` at revision 887f98b on cores 0 to 3, with the build folder of the `.ci/run` of revision 7810ee2 |
+| refactor-identity.md | `sh reports/refactor-identity.sh` with the build folder of the `.ci/run` of revision 8fd9ac5, at revision 73cf16b; the section on revision 887f98b comes from the script of that time, with the build folder of the `.ci/run` of revision 7810ee2 |
 | lowest-supply.md | the table is the output of `taskset -c 6 tclsh reports/lowest-supply.tcl` at revision 9003c0f, with the rest written by hand |
 | edges-and-sessions.md | written from the build/times files, signoff's report.json and signoff's reference CSV of the `.ci/run` of revisions db1fc8b and 8b6d774, run side by side on fresh clones, each on two cores of its own |
 | ci-times.md | the stage times printed by `.ci/run` of revisions 85857ef to 27caf10, each on a fresh clone pinned to two cores, and a run of the unit tests of e713144 beside that of 315f781 |
@@ -23,7 +23,7 @@
 | refinement-splits.md | the tables are the output of `tclsh reports/refinement-splits.tcl` on the logs of revision ef3ccfe with reports/refinement-splits.patch applied in a scratch copy, and the transients of the change are the session lines of `whet anchor tt_025C_1v80` by revision 78f6469, with the rest written by hand |
 | other-output.md | the decks of signoff's run in the `.ci/run` of revision 27caf10, read for the loads of fa_2's outputs, and the output of reports/other-output.sp run by ngspice at revision 27caf10, with the rest written by hand |
 | ff-probe.md | `sh reports/ff-probe.sh` with revisions f63191f, e1f2fa0 and 7810ee2 on cores 4 and 5, which runs `whet anchor ff_n40C_1v95 -cells inv_1,inv_8`, then `signoff run reports/ff_n40C_1v95.toml` in each revision's worktree, then `tclsh reports/ff-probe.tcl` |
-| structure-counts.md | the counts and lists are the output of `tclsh reports/structure-counts.tcl TREE` on a fresh clone checked out at revision 8fd9ac5, with the rest written by hand, and the after column is for the revision that closes issue 24 |
+| structure-counts.md | the counts and lists are the output of `tclsh reports/structure-counts.tcl TREE` on a fresh clone checked out at revision 8fd9ac5 and on the tree that closes issue 24, with the rest of the text written from that output |
 
 Each sample keeps the library's header, whose comment names the command and revision that wrote it (with any uncommitted change and any untracked file under corners/ and cells/), and one cell. Both libraries of that run ended in SIGNOFF PASS (signoff/hd_anchor.toml and signoff/hd_corners.toml), and the kit median error at the anchor was 7.71% over 4108 entries against a limit of 25%.
 

@@ -1,15 +1,17 @@
 # Structure counts before and after issue 24
 
-Issue 24 repairs the structure of lib/whet and bin/whet without moving a figure, and its closing note gives three counts before and after the change. They are made by `tclsh reports/structure-counts.tcl TREE`, which reads TREE/lib/whet/*.tcl and TREE/bin/whet and prints each count with the list behind it. The before column was made on a fresh clone checked out at revision 8fd9ac5 (`tclsh reports/structure-counts.tcl /tmp/before-tree`), and the after column is left for the run on the revision that closes the issue. The script reads source text only, so the machine does not matter, and a run takes about half a second.
+Issue 24 repairs the structure of lib/whet and bin/whet without moving a figure, and its closing note gives three counts before and after the change. They are made by `tclsh reports/structure-counts.tcl TREE`, which reads TREE/lib/whet/*.tcl and TREE/bin/whet and prints each count with the list behind it. The before column was made on a fresh clone checked out at revision 8fd9ac5 (`tclsh reports/structure-counts.tcl /tmp/before-tree`), and the after column on the working tree of the change that closes the issue, whose lib/whet and bin/whet are those of revision 73cf16b. The script reads source text only, so the machine does not matter, and a run takes about half a second.
 
 | count | before (8fd9ac5) | after |
 |---|---|---|
-| procedures over 60 lines | 20 | |
-| cross-namespace dict reads | 512 | |
-| bidirectional namespace pairs | 5 | |
-| files read | 22 | |
-| procedures | 398 | |
-| namespaces | 20 | |
+| procedures over 60 lines | 20 | 16 |
+| cross-namespace dict reads | 512 | 485 |
+| bidirectional namespace pairs | 5 | 0 |
+| files read | 22 | 25 |
+| procedures | 398 | 440 |
+| namespaces | 20 | 24 |
+
+The pairs went because each call that went up a layer moved: the run's build paths to files, the slowest FO4 settling to ring, the effort file's fit range and worst unseen point to effort_file, the miss key of a cell left out of an effort file to check, the pass sequence to passes, and the library's part writing to files. The dict reads fell by less. The reads of the session state (store, probes, axes, effort) went into passes, which owns that state, but the records that one stage builds and the next reads (the deck session, the cell table, the library cell, the effort outcome and the parsed effort file) are still read by their keys, and most of the 485 are those.
 
 ## What is counted
 
@@ -86,3 +88,30 @@ Each row gives a reading namespace, its reads, and the namespaces that write the
 | effort, flow | 4 (effort::ask to flow::request, effort::stage to flow::relative, effort::folder to flow::path) | 6 (flow::effort to effort::stage and effort::path, flow::folders to effort::folder, flow::jobs to effort::wanted, flow::next and flow::refine to effort::next) |
 | effort, ring | 4 (effort::stage to ring::stage, effort::ring to ring::compare, ring::predict and ring::effort_figure) | 1 (ring::step to effort::settle) |
 | flow, liberty | 1 (flow::libraries to liberty::text) | 1 (liberty::write to flow::publish) |
+
+## After the change
+
+Procedures over 60 lines:
+
+| procedure | lines |
+|---|---|
+| corner::read | 100 |
+| liberty::check_cell | 98 |
+| liberty::parse | 95 |
+| cell::load | 86 |
+| liberty::header_lines | 81 |
+| ring::block | 79 |
+| transfer::analyse | 75 |
+| liberty::check | 74 |
+| control::edge | 73 |
+| effort_file::text | 73 |
+| measure::fields | 70 |
+| control::block | 69 |
+| kit::model_walk | 68 |
+| effort::fit | 63 |
+| run::advance | 62 |
+| report::ngspice | 61 |
+
+Cross-namespace dict reads by reading namespace: effort_file 121, control 77, liberty 74, check 49, passes 37, table 30, flow 24, effort 18, ring 13, command (bin/whet) 13, transfer 10, run 10, deck 4, files 3, report 1, pending 1.
+
+No bidirectional namespace pair is left.
