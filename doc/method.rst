@@ -90,7 +90,7 @@ Every file that Whet writes lies under build/, which git ignores. SPEC is a corn
    * - build/tests/FILE
      - the temporary folder and HOME of one unit test file in a run of tests/all.tcl
 
-A library or effort file being written lies beside its place as a hidden .NAME.part file until every output of the run is whole (section Sessions).
+A library or effort file being written lies beside its place as a hidden .NAME.PID.part file until every output of the run is whole (section Sessions).
 
 Decks
 -----
@@ -128,7 +128,7 @@ Pass n is cached under the SHA-256 of the circuit, of blocks 1 to n, of every mo
 
 Each run appends the key of every entry it stores to a ledger of its own, build/cache/ledger.d/HOST.PID, because build/cache may be shared by runs on several machines, whose appends to one file could interleave. When a pool of sessions starts, every ledger is read whole, as their union, so that a pass whose entry is listed but absent is announced before it is simulated again, and a ledger line that is not a key, or a last line without its line end, stops the run before any session starts. A fault of Whet's own files or tools (a ledger, a cache entry that can't be written, a run folder, ngspice that can't be started) is no cell's miss: it stops every session of the pool, whose finished passes stay cached, and the run ends with status 1.
 
-The libraries and effort files of a run are made in memory. Once every one of them is whole, each is written beside its place (a hidden .NAME.PID.part file, PID the process id) and then all are renamed into place, so a run that ends on the way by an error or a signal leaves the outputs of the run before it as they were, never a library of one run beside an effort file of another. tests/flow.test flow-publish-signal plants tests/faults/signal_between_outputs.patch, which sends the run SIGTERM between a corner's library and its effort file.
+The libraries and effort files of a run are made in memory. Once every one of them is whole, each is written beside its place (a hidden .NAME.PID.part file, PID the process id) and then all are renamed into place, so a run that ends on the way by an error or a signal leaves the outputs of the run before it as they were, never a library of one run beside an effort file of another. tests/flow.test flow-publish-signal plants tests/faults/signal_between_outputs.patch, which sends the run SIGTERM between a corner's library and its effort file. The parts that such a run leaves are deleted by the next run that writes the same outputs, before it writes its own, because the lock of its spec shows that their writer has ended (tests/flow.test flow-publish-old-parts).
 
 ngspice's warnings are counted by kind, the kind being the warning's text with numbers and instance or model names replaced, and the count is printed with the session's cost and kept in build/times. The kit's spinit sets ``ng_nomodcheck``, so the BSIM4 parameter check is off, and inv_1 at ff and -40 C prints no warning. With the check on (tests/cases/run-spinit-modcheck), the kit's models print ``Eta0 = ... is negative`` once per analysis.
 

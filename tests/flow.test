@@ -523,6 +523,19 @@ test flow-publish-pair {a corner's library and effort file are renamed into plac
 } {effort two
 } {} 0}
 
+test flow-publish-old-parts {the parts that an ended run left beside an output go when the output is published, and others stay} -body {
+    set project [project oldparts {}]
+    lassign [earlier $project] library effort
+    set folder [file dirname $library]
+    foreach name [list .[file tail $library].4194305.part .[file tail $library].17.part \
+            .sky130_fd_sc_hd__ss_100C_1v60.lib.17.part .[file tail $library].part] {
+        close [open [file join $folder $name] w]
+    }
+    whet::flow::publish [dict create $library "library two\n" $effort "effort two\n"] {}
+    list [lsort [glob -nocomplain -tails -directory $folder .*.part]] [slurp $library]
+} -result {{.sky130_fd_sc_hd__sf_025C_1v80.lib.part .sky130_fd_sc_hd__ss_100C_1v60.lib.17.part} {library two
+}}
+
 # the writer of a copy of lib/ with tests/faults/signal_between_outputs.patch applied, which
 # sends itself SIGTERM after the library of the corner and before its effort file
 test flow-publish-signal {a signal between a corner's library and its effort file leaves the earlier pair} -body {

@@ -69,6 +69,20 @@ proc files::write_part {path text} {
     return $part
 }
 
+# the parts of PATH that runs ended by a signal left, which no reader takes for PATH but which
+# would otherwise stay, because each run's part carries its own process id
+proc files::clear_parts {path} {
+    set cleared {}
+    set own [file join [file dirname $path] .[file tail $path].[pid].part]
+    foreach part [glob -nocomplain -types f -directory [file dirname $path] .[file tail $path].*.part] {
+        if {$part ne $own && [regexp {\.[0-9]+\.part$} $part]} {
+            file delete -- $part
+            lappend cleared $part
+        }
+    }
+    return $cleared
+}
+
 # a reader of PATH finds the earlier file or the new one, never a part
 proc files::write_whole {path text} {
     file rename -force -- [files::write_part $path $text] $path

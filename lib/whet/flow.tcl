@@ -170,6 +170,11 @@ proc flow::effort {run} {
 # into place, so that a run stopped on the way leaves the libraries and effort files of the run
 # before it as they were, never a library of one run beside an effort file of another
 proc flow::publish {files stale} {
+    # parts of earlier runs, which the lock of this run's specs says have ended
+    dict for {path text} $files {
+        files::clear_parts $path
+    }
+
     set parts {}
     try {
         dict for {path text} $files {
