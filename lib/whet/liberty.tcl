@@ -320,16 +320,20 @@ proc liberty::check {library} {
 }
 
 proc liberty::check_cell {cell data} {
-    variable tables
-    variable senses
     identifier $cell "cell name"
     set where "cell $cell"
     require $data {area pins arcs} $where
     numbers::positive "$where area" [dict get $data area] unpadded
 
-    # pins
     set pins [dict get $data pins]
     require $pins {} "$where pins"
+    lassign [check_pins $where $pins] inputs outputs
+    check_functions $where $pins $inputs $outputs
+    check_arcs $where [dict get $data arcs] $inputs $outputs
+}
+
+# the input and the output pins, in that order
+proc liberty::check_pins {where pins} {
     set inputs {}
     set outputs {}
     dict for {pin pin_data} $pins {
@@ -366,8 +370,11 @@ proc liberty::check_cell {cell data} {
     if {[llength $outputs] == 0} {
         error "$where has no output pin"
     }
+    return [list $inputs $outputs]
+}
 
-    # functions name only input pins
+# functions name only input pins
+proc liberty::check_functions {where pins inputs outputs} {
     foreach pin $outputs {
         set function [dict get $pins $pin function]
         set label "$where pin $pin function \"$function\""
@@ -380,10 +387,14 @@ proc liberty::check_cell {cell data} {
             }
         }
     }
+}
 
-    # arcs, at most one group per sense of a pin pair, as the kit writes a non-unate arc
+# arcs, at most one group per sense of a pin pair, as the kit writes a non-unate arc
+proc liberty::check_arcs {where arcs inputs outputs} {
+    variable tables
+    variable senses
     set seen [dict create]
-    foreach arc [dict get $data arcs] {
+    foreach arc $arcs {
         require $arc {related_pin pin} "$where arc"
         set pin [dict get $arc pin]
         set related [dict get $arc related_pin]
