@@ -644,16 +644,8 @@ proc liberty::parse {path text {stop {}}} {
         if {$kind eq "end"} {
             break
         }
-
-        # group close
         if {$kind eq "\}"} {
-            if {[llength $open] == 0} {
-                error "$path:$first: \} closes no group"
-            }
-            lassign [lindex $open end] group arguments opened outer
-            set open [lrange $open 0 end-1]
-            lappend outer [list group $group $arguments $opened $statements]
-            set statements $outer
+            lassign [close_group $path $first $open $statements] open statements
             continue
         }
         if {$kind ne "word"} {
@@ -663,40 +655,14 @@ proc liberty::parse {path text {stop {}}} {
         # simple attribute
         lassign [token $path $text index line] kind
         if {$kind eq ":"} {
-            lassign [token $path $text index line] kind value
-            lassign [token $path $text index line] semicolon
-            if {$kind ni {word string}} {
-                parse_error $path $text $start $first $kind $open $stop
-            }
-            if {$semicolon ne ";"} {
-                parse_error $path $text $start $first $semicolon $open $stop
-            }
+            set value [simple_value $path $text index line $start $first $open $stop]
             lappend statements [list simple $name $value $first]
             continue
         }
         if {$kind ne "("} {
             parse_error $path $text $start $first $kind $open $stop
         }
-
-        # arguments
-        set arguments {}
-        lassign [token $path $text index line] kind value
-        if {$kind ne ")"} {
-            while {1} {
-                if {$kind ni {word string}} {
-                    parse_error $path $text $start $first $kind $open $stop
-                }
-                lappend arguments $value
-                lassign [token $path $text index line] kind
-                if {$kind eq ")"} {
-                    break
-                }
-                if {$kind ne ","} {
-                    parse_error $path $text $start $first $kind $open $stop
-                }
-                lassign [token $path $text index line] kind value
-            }
-        }
+        set arguments [argument_list $path $text index line $start $first $open $stop]
 
         # complex attribute or group open
         set after [list $index $line]
@@ -718,7 +684,59 @@ proc liberty::parse {path text {stop {}}} {
         lappend open [list $name $arguments $first $statements]
         set statements {}
     }
+    return [close_open_groups $path $open $statements $stop]
+}
 
+# the open groups and the statements after a group closes on line
+proc liberty::close_group {path line open statements} {
+    if {[llength $open] == 0} {
+        error "$path:$line: \} closes no group"
+    }
+    lassign [lindex $open end] group arguments opened outer
+    lappend outer [list group $group $arguments $opened $statements]
+    return [list [lrange $open 0 end-1] $outer]
+}
+
+# the value and semicolon after a simple attribute's colon
+proc liberty::simple_value {path text indexName lineName start first open stop} {
+    upvar 1 $indexName index $lineName line
+    lassign [token $path $text index line] kind value
+    lassign [token $path $text index line] semicolon
+    if {$kind ni {word string}} {
+        parse_error $path $text $start $first $kind $open $stop
+    }
+    if {$semicolon ne ";"} {
+        parse_error $path $text $start $first $semicolon $open $stop
+    }
+    return $value
+}
+
+# the arguments after an opening parenthesis, up to and with the closing one
+proc liberty::argument_list {path text indexName lineName start first open stop} {
+    upvar 1 $indexName index $lineName line
+    set arguments {}
+    lassign [token $path $text index line] kind value
+    if {$kind ne ")"} {
+        while {1} {
+            if {$kind ni {word string}} {
+                parse_error $path $text $start $first $kind $open $stop
+            }
+            lappend arguments $value
+            lassign [token $path $text index line] kind
+            if {$kind eq ")"} {
+                break
+            }
+            if {$kind ne ","} {
+                parse_error $path $text $start $first $kind $open $stop
+            }
+            lassign [token $path $text index line] kind value
+        }
+    }
+    return $arguments
+}
+
+# with stop, the outermost group may stay open
+proc liberty::close_open_groups {path open statements stop} {
     if {[llength $open] > ($stop eq {} ? 0 : 1)} {
         left_open $path $open
     }
