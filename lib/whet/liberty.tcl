@@ -74,7 +74,6 @@ proc liberty::header_lines {library scales} {
     set time [dict get $scales time]
     set header [dict get $library header]
     set corner [dict get $library corner]
-    set waveform [dict get $header driver_waveform]
     set supply [library_number [expr {[dict get $corner supply] / [dict get $scales voltage]}]]
     set temperature [library_number [dict get $corner temperature]]
 
@@ -92,18 +91,7 @@ proc liberty::header_lines {library scales} {
     lappend lines "     */"
     lappend lines "    technology (\"cmos\");"
     lappend lines "    delay_model : \"table_lookup\";"
-
-    # units
-    foreach key [header_keys units] {
-        lappend lines "    $key : [quote [dict get $header $key]];"
-    }
-    lassign [dict get $header capacitive_load_unit] value unit
-    lappend lines "    capacitive_load_unit ([library_number $value], [string tolower $unit]);"
-
-    # thresholds
-    foreach key [header_keys numbers] {
-        lappend lines "    $key : [library_number [dict get $header $key]];"
-    }
+    lappend lines {*}[unit_lines $header]
 
     # every pin has its own limit, so the library's is the smallest of them
     set limits {}
@@ -114,8 +102,29 @@ proc liberty::header_lines {library scales} {
     }
     lappend lines "    default_max_transition : [library_number [expr {[tcl::mathfunc::min {*}$limits] / $time}]];"
 
-    # operating conditions
-    set corner_name [quote [dict get $corner name]]
+    lappend lines {*}[operating_lines [dict get $corner name] $supply $temperature]
+    lappend lines {*}[waveform_lines [dict get $header driver_waveform] $time]
+    return $lines
+}
+
+# units and thresholds
+proc liberty::unit_lines {header} {
+    set lines {}
+    foreach key [header_keys units] {
+        lappend lines "    $key : [quote [dict get $header $key]];"
+    }
+    lassign [dict get $header capacitive_load_unit] value unit
+    lappend lines "    capacitive_load_unit ([library_number $value], [string tolower $unit]);"
+    foreach key [header_keys numbers] {
+        lappend lines "    $key : [library_number [dict get $header $key]];"
+    }
+    return $lines
+}
+
+# operating conditions and supplies
+proc liberty::operating_lines {name supply temperature} {
+    set corner_name [quote $name]
+    set lines {}
     lappend lines "    nom_process : 1;"
     lappend lines "    nom_voltage : $supply;"
     lappend lines "    nom_temperature : $temperature;"
@@ -126,15 +135,17 @@ proc liberty::header_lines {library scales} {
     lappend lines "        tree_type : \"balanced_tree\";"
     lappend lines "    \}"
     lappend lines "    default_operating_conditions : $corner_name;"
-
-    # supplies
     foreach {net level} [list VPWR $supply VGND 0 VPB $supply VNB 0] {
         lappend lines "    voltage_map (\"$net\", $level);"
     }
+    return $lines
+}
 
-    # driver waveform
+# driver waveform
+proc liberty::waveform_lines {waveform time} {
     set slews [scaled [dict get $waveform index_1] $time]
     set levels [scaled [dict get $waveform index_2] 1.0]
+    set lines {}
     lappend lines "    lu_table_template (\"driver_waveform_template\") \{"
     lappend lines "        variable_1 : \"input_net_transition\";"
     lappend lines "        variable_2 : \"normalized_voltage\";"
