@@ -263,9 +263,23 @@ proc liberty::check {library} {
     if {[string trim [dict get $library comment]] eq {}} {
         error "$where comment is empty"
     }
+    check_corner [dict get $library corner] $where
+    set scales [check_header [dict get $library header] $where]
+    check_waveform [dict get $library header driver_waveform] "$where header driver_waveform"
 
-    # corner
-    set corner [dict get $library corner]
+    # cells
+    set cells [dict get $library cells]
+    require $cells {} "$where cells"
+    if {[dict size $cells] == 0} {
+        error "$where has no cells"
+    }
+    dict for {cell data} $cells {
+        check_cell $cell $data
+    }
+    return $scales
+}
+
+proc liberty::check_corner {corner where} {
     require $corner {name process temperature supply extrapolation} "$where corner"
     identifier [dict get $corner name] "$where corner name"
     numbers::finite "$where corner temperature" [dict get $corner temperature] unpadded
@@ -273,9 +287,10 @@ proc liberty::check {library} {
     if {[dict get $corner extrapolation] ni {0 1}} {
         error "$where corner extrapolation must be 0 or 1, got \"[dict get $corner extrapolation]\""
     }
+}
 
-    # header units
-    set header [dict get $library header]
+# the header's units and thresholds, and the SI sizes of its units
+proc liberty::check_header {header where} {
     require $header [header_keys all] "$where header"
     set time [unit [dict get $header time_unit] s "$where header time_unit"]
     set voltage [unit [dict get $header voltage_unit] V "$where header voltage_unit"]
@@ -300,10 +315,10 @@ proc liberty::check {library} {
         }
     }
     numbers::positive "$where header slew_derate_from_library" [dict get $header slew_derate_from_library] unpadded
+    return [dict create time $time capacitance $capacitance voltage $voltage]
+}
 
-    # driver waveform
-    set waveform [dict get $header driver_waveform]
-    set label "$where header driver_waveform"
+proc liberty::check_waveform {waveform label} {
     require $waveform {index_1 index_2 values} $label
     if {[dict exists $waveform driver_waveform_name]} {
         identifier [dict get $waveform driver_waveform_name] "$label driver_waveform_name"
@@ -317,17 +332,6 @@ proc liberty::check {library} {
     }
     table [dict get $waveform values] [dict get $waveform index_1] \
         [dict get $waveform index_2] "$label values"
-
-    # cells
-    set cells [dict get $library cells]
-    require $cells {} "$where cells"
-    if {[dict size $cells] == 0} {
-        error "$where has no cells"
-    }
-    dict for {cell data} $cells {
-        check_cell $cell $data
-    }
-    return [dict create time $time capacitance $capacitance voltage $voltage]
 }
 
 proc liberty::check_cell {cell data} {
