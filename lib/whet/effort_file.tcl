@@ -172,12 +172,6 @@ proc effort_file::ring {ring} {
 proc effort_file::text {data} {
     variable version
     set corner [dict get $data corner]
-    set inverter [dict get $data inverter]
-    # family members
-    set members {}
-    dict for {cellname member} [dict get $inverter members] {
-        lappend members $cellname [effort_file::member $member]
-    }
 
     # cells and unseen points
     set cells {}
@@ -200,8 +194,6 @@ proc effort_file::text {data} {
     if {[llength $unseen] > 0} {
         set worst [effort_file::unseen [effort_file::worst_unseen $unseen]]
     }
-    set bounds [dict get $data bounds]
-    set fo4 [dict get $data fo4]
 
     # the whole file
     set text [effort_file::object \
@@ -212,35 +204,55 @@ proc effort_file::text {data} {
         supply_v [effort_file::json_number [dict get $corner supply]] \
         view [json::write string [dict get $corner view]] \
         extrapolation [effort_file::boolean [dict get $corner extrapolation]] \
-        run [effort_file::object command [json::write string [dict get $data command]] \
-            revision [json::write string [dict get $data revision]] ngspice [json::write string [run::version]] \
-            written_utc [json::write string [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]]] \
-        bounds [effort_file::object {*}[concat {*}[lmap key {unseen_stage_pct unseen_stage_ps reff_pct pin_capacitance_pct ring_pct noise_margin_mv} {
-            list $key [effort_file::json_number [spec::get $bounds $key]]
-        }]]] \
+        run [effort_file::run_record $data] \
+        bounds [effort_file::bounds [dict get $data bounds]] \
         h_fit [effort_file::items [dict get $data heights fit]] h_unseen [effort_file::items [dict get $data heights unseen]] \
         h_reff [effort_file::json_number [dict get $data heights reff]] \
-        fo4 [effort_file::object slew_ps [effort_file::ps [dict get $fo4 slew]] load_ff [effort_file::ff [dict get $fo4 load]] \
-            sessions [dict get $fo4 sessions] spread_pct [effort_file::json_number [expr {100.0 * [dict get $fo4 spread]}]] \
-            runs [effort_file::items [lmap run [dict get $fo4 runs] {
-                effort_file::object input_slew_ps [effort_file::ps [lindex $run 0]] output_slew_ps [effort_file::ps [lindex $run 1]]
-            }]]] \
-        inverter [effort_file::object \
-            tau_rise_ps [effort_file::ps [dict get $inverter tau_rise]] \
-            tau_fall_ps [effort_file::ps [dict get $inverter tau_fall]] \
-            tau_ps [effort_file::ps [dict get $inverter tau]] \
-            p_inv_rise [effort_file::json_number [dict get $inverter p_inv_rise]] \
-            p_inv_fall [effort_file::json_number [dict get $inverter p_inv_fall]] \
-            p_inv [effort_file::json_number [dict get $inverter p_inv]] \
-            gamma [effort_file::json_number [dict get $inverter gamma]] \
-            fit_rise [effort_file::fit [dict get $inverter fit_rise]] \
-            fit_fall [effort_file::fit [dict get $inverter fit_fall]] \
-            members [effort_file::object {*}$members]] \
+        fo4 [effort_file::fo4 [dict get $data fo4]] \
+        inverter [effort_file::inverter [dict get $data inverter]] \
         ring [effort_file::ring [dict get $data ring]] \
         cells [effort_file::object {*}$cells] \
         left_out [effort_file::object {*}$left] \
         worst_unseen $worst]
     return $text\n
+}
+
+proc effort_file::run_record {data} {
+    effort_file::object command [json::write string [dict get $data command]] \
+        revision [json::write string [dict get $data revision]] ngspice [json::write string [run::version]] \
+        written_utc [json::write string [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]]
+}
+
+proc effort_file::bounds {bounds} {
+    effort_file::object {*}[concat {*}[lmap key {unseen_stage_pct unseen_stage_ps reff_pct pin_capacitance_pct ring_pct noise_margin_mv} {
+        list $key [effort_file::json_number [spec::get $bounds $key]]
+    }]]
+}
+
+proc effort_file::fo4 {fo4} {
+    effort_file::object slew_ps [effort_file::ps [dict get $fo4 slew]] load_ff [effort_file::ff [dict get $fo4 load]] \
+        sessions [dict get $fo4 sessions] spread_pct [effort_file::json_number [expr {100.0 * [dict get $fo4 spread]}]] \
+        runs [effort_file::items [lmap run [dict get $fo4 runs] {
+            effort_file::object input_slew_ps [effort_file::ps [lindex $run 0]] output_slew_ps [effort_file::ps [lindex $run 1]]
+        }]]
+}
+
+proc effort_file::inverter {inverter} {
+    set members {}
+    dict for {cellname member} [dict get $inverter members] {
+        lappend members $cellname [effort_file::member $member]
+    }
+    effort_file::object \
+        tau_rise_ps [effort_file::ps [dict get $inverter tau_rise]] \
+        tau_fall_ps [effort_file::ps [dict get $inverter tau_fall]] \
+        tau_ps [effort_file::ps [dict get $inverter tau]] \
+        p_inv_rise [effort_file::json_number [dict get $inverter p_inv_rise]] \
+        p_inv_fall [effort_file::json_number [dict get $inverter p_inv_fall]] \
+        p_inv [effort_file::json_number [dict get $inverter p_inv]] \
+        gamma [effort_file::json_number [dict get $inverter gamma]] \
+        fit_rise [effort_file::fit [dict get $inverter fit_rise]] \
+        fit_fall [effort_file::fit [dict get $inverter fit_fall]] \
+        members [effort_file::object {*}$members]
 }
 
 # written beside its place and renamed, as every output of a run is
