@@ -21,8 +21,15 @@ proc effort::fit {points} {
     if {$n < 3} {
         error "effort fit needs three points or more, got $n"
     }
+    set hs [fit_heights $points]
+    lassign [least_squares $points] slope intercept
+    lassign [fit_residuals $points $slope $intercept] residuals largest
+    return [dict create slope $slope intercept $intercept h_min [lindex $hs 0] h_max [lindex $hs end] \
+        residuals $residuals largest $largest]
+}
 
-    # finite points, positive delays
+# the distinct h of finite points with positive delays, at least two of them
+proc effort::fit_heights {points} {
     foreach point $points {
         if {[llength $point] != 2} {
             error "effort fit point '$point' is not an electrical effort and a delay"
@@ -34,14 +41,16 @@ proc effort::fit {points} {
             error "effort fit point '$point' has a delay that is not positive"
         }
     }
-
-    # at least two h
     set hs [lsort -real -unique [lmap point $points {lindex $point 0}]]
     if {[llength $hs] < 2} {
         error "effort fit points all lie at h = [lindex $hs 0]"
     }
+    return $hs
+}
 
-    # least squares
+# slope and intercept
+proc effort::least_squares {points} {
+    set n [llength $points]
     set sx 0.0
     set sy 0.0
     foreach point $points {
@@ -60,8 +69,11 @@ proc effort::fit {points} {
     }
     set slope [expr {$sxy / $sxx}]
     set intercept [expr {$my - $slope * $mx}]
+    return [list $slope $intercept]
+}
 
-    # residuals
+# every point's residual, and the largest
+proc effort::fit_residuals {points slope intercept} {
     set residuals {}
     set largest {}
     foreach point $points {
@@ -75,8 +87,7 @@ proc effort::fit {points} {
             set largest $entry
         }
     }
-    return [dict create slope $slope intercept $intercept h_min [lindex $hs 0] h_max [lindex $hs end] \
-        residuals $residuals largest $largest]
+    return [list $residuals $largest]
 }
 
 proc effort::fo4_step {history} {
