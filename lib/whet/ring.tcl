@@ -225,17 +225,8 @@ proc ring::vectors {session} {
 }
 
 proc ring::block {session} {
-    variable first_rise
-    variable last_rise
-    variable swing_delays
-    variable rail_fraction
-    variable margin
-    variable tries
-    variable steps_per_delay
     ring::session_checked $session
     set stages [dict get $session stages]
-    set longest [tcl::mathfunc::max {*}$stages]
-    set periods [expr {$last_rise - $first_rise}]
     set printed {}
 
     # saved nodes and vectors
@@ -249,59 +240,97 @@ proc ring::block {session} {
 
     # one supply at a time
     foreach supply [dict get $session supplies] {
-        set tag [control::supply_tag $supply]
-        set estimate [dict get $session estimates $tag]
-        set half [control::deck_number [expr {$supply / 2.0}]]
-        set swing_end [control::deck_number [expr {$swing_delays * $estimate}]]
-        set window [expr {$swing_delays * $estimate + $margin * $last_rise * 2 * $longest * $estimate}]
-        lappend lines "* supply $tag" "alterparam vdd = $supply" "reset"
-        foreach count $stages {
-            foreach prefix {high_ low_ rises_ period_ swing_} {
-                lappend lines "let $prefix$count = 0"
-            }
-        }
-        # window and step
-        lappend lines "let window = [control::deck_number $window]"
-        lappend lines "let step = [control::deck_number [expr {$estimate / $steps_per_delay}]]"
-        set top [control::deck_number [expr {(1 - $rail_fraction) * $supply}]]
-        set bottom [control::deck_number [expr {$rail_fraction * $supply}]]
-        lappend lines "let tries = 0" "let bad = 1"
-        lappend lines "while bad > 0" "  let tries = tries + 1" "  if tries > $tries" "    break" "  end"
-        lappend lines "  tran \$&step \$&window" "  let bad = 0" "  let flat = 0"
-        foreach count $stages {
-            set first [ring::node $count 0]
-            set second [ring::node $count 1]
-            # take the swing from node 1 because node 0 starts at its initial condition
-            lappend lines "  meas tran m_high max v($second) from=0 to=$swing_end"
-            lappend lines "  meas tran m_low min v($second) from=0 to=$swing_end"
-            lappend lines "  let high_$count = m_high" "  let low_$count = m_low"
-            lappend lines "  if high_$count < $top | low_$count > $bottom" "    let flat = flat + 1" "  end"
-            # a typed > redirects output, so the comparison is written gt
-            lappend lines "  let above = v($first) gt $half"
-            lappend lines "  let last = length(above) - 1" "  let prev = last - 1"
-            lappend lines "  let rises_$count = mean(above\[1,\$&last\] * (1 - above\[0,\$&prev\])) * last"
-            # run meas only on a ring with enough rise crossings, because a meas that finds none
-            # prints an ngspice error
-            lappend lines "  if rises_$count < [expr {$last_rise - 0.5}]" "    let bad = bad + 1" "  else"
-            lappend lines "    meas tran m_first when v($first)=$half rise=$first_rise"
-            lappend lines "    meas tran m_last when v($first)=$half rise=$last_rise"
-            lappend lines "    let period_$count = (m_last - m_first) / $periods" "  end"
-        }
-        # stop or double the window
-        lappend lines "  destroy all" "  if flat > 0" "    break" "  end" "  if bad > 0" "    let window = window * 2" "  end" "end"
-
-        # swing and period
-        foreach count $stages {
-            set swing [measure::name swing $tag $count]
-            set period [measure::name period $tag $count]
-            lappend lines "let swing_$count = high_$count - low_$count"
-            lappend lines "if high_$count >= $top & low_$count <= $bottom" \
-                "  [control::echo printed $swing \$&swing_$count]" "else" "  [control::echo printed $swing failed]" "end"
-            lappend lines "if rises_$count < [expr {$last_rise - 0.5}] | period_$count <= 0" \
-                "  [control::echo printed $period failed]" "else" "  [control::echo printed $period \$&period_$count]" "end"
-        }
+        lappend lines {*}[ring::search_lines $session $supply]
+        lappend lines {*}[ring::figure_lines $stages $supply printed]
     }
     return [control::request $lines $printed]
+}
+
+# runs that double the window until every ring gives its rises
+proc ring::search_lines {session supply} {
+    variable last_rise
+    variable swing_delays
+    variable rail_fraction
+    variable margin
+    variable tries
+    variable steps_per_delay
+    set stages [dict get $session stages]
+    set longest [tcl::mathfunc::max {*}$stages]
+    set tag [control::supply_tag $supply]
+    set estimate [dict get $session estimates $tag]
+    set window [expr {$swing_delays * $estimate + $margin * $last_rise * 2 * $longest * $estimate}]
+    set lines [list "* supply $tag" "alterparam vdd = $supply" "reset"]
+    foreach count $stages {
+        foreach prefix {high_ low_ rises_ period_ swing_} {
+            lappend lines "let $prefix$count = 0"
+        }
+    }
+    # window and step
+    lappend lines "let window = [control::deck_number $window]"
+    lappend lines "let step = [control::deck_number [expr {$estimate / $steps_per_delay}]]"
+    lappend lines "let tries = 0" "let bad = 1"
+    lappend lines "while bad > 0" "  let tries = tries + 1" "  if tries > $tries" "    break" "  end"
+    lappend lines "  tran \$&step \$&window" "  let bad = 0" "  let flat = 0"
+    foreach count $stages {
+        lappend lines {*}[ring::measure_lines $count $supply $estimate]
+    }
+    # stop or double the window
+    lappend lines "  destroy all" "  if flat > 0" "    break" "  end" "  if bad > 0" "    let window = window * 2" "  end" "end"
+    return $lines
+}
+
+# one ring's swing and rises in a run
+proc ring::measure_lines {count supply estimate} {
+    variable first_rise
+    variable last_rise
+    variable swing_delays
+    variable rail_fraction
+    set periods [expr {$last_rise - $first_rise}]
+    set half [control::deck_number [expr {$supply / 2.0}]]
+    set swing_end [control::deck_number [expr {$swing_delays * $estimate}]]
+    set top [control::deck_number [expr {(1 - $rail_fraction) * $supply}]]
+    set bottom [control::deck_number [expr {$rail_fraction * $supply}]]
+    set first [ring::node $count 0]
+    set second [ring::node $count 1]
+
+    # take the swing from node 1 because node 0 starts at its initial condition
+    set lines {}
+    lappend lines "  meas tran m_high max v($second) from=0 to=$swing_end"
+    lappend lines "  meas tran m_low min v($second) from=0 to=$swing_end"
+    lappend lines "  let high_$count = m_high" "  let low_$count = m_low"
+    lappend lines "  if high_$count < $top | low_$count > $bottom" "    let flat = flat + 1" "  end"
+    # a typed > redirects output, so the comparison is written gt
+    lappend lines "  let above = v($first) gt $half"
+    lappend lines "  let last = length(above) - 1" "  let prev = last - 1"
+    lappend lines "  let rises_$count = mean(above\[1,\$&last\] * (1 - above\[0,\$&prev\])) * last"
+    # run meas only on a ring with enough rise crossings, because a meas that finds none
+    # prints an ngspice error
+    lappend lines "  if rises_$count < [expr {$last_rise - 0.5}]" "    let bad = bad + 1" "  else"
+    lappend lines "    meas tran m_first when v($first)=$half rise=$first_rise"
+    lappend lines "    meas tran m_last when v($first)=$half rise=$last_rise"
+    lappend lines "    let period_$count = (m_last - m_first) / $periods" "  end"
+    return $lines
+}
+
+# swing and period of every ring, printed into the dict named into
+proc ring::figure_lines {stages supply into} {
+    upvar 1 $into printed
+    variable last_rise
+    variable rail_fraction
+    set tag [control::supply_tag $supply]
+    set top [control::deck_number [expr {(1 - $rail_fraction) * $supply}]]
+    set bottom [control::deck_number [expr {$rail_fraction * $supply}]]
+    set lines {}
+    foreach count $stages {
+        set swing [measure::name swing $tag $count]
+        set period [measure::name period $tag $count]
+        lappend lines "let swing_$count = high_$count - low_$count"
+        lappend lines "if high_$count >= $top & low_$count <= $bottom" \
+            "  [control::echo printed $swing \$&swing_$count]" "else" "  [control::echo printed $swing failed]" "end"
+        lappend lines "if rises_$count < [expr {$last_rise - 0.5}] | period_$count <= 0" \
+            "  [control::echo printed $period failed]" "else" "  [control::echo printed $period \$&period_$count]" "end"
+    }
+    return $lines
 }
 
 proc ring::job {name folder session files spiceinit} {
