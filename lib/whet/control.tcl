@@ -146,8 +146,6 @@ proc control::transients {session supply arc state measures} {
 }
 
 proc control::edge {session supply arc state edge measures} {
-    variable tries
-    variable rail_fraction
     set pin [dict get $arc input]
     set input [string tolower $pin]
     set output [string tolower [dict get $arc output]]
@@ -157,13 +155,7 @@ proc control::edge {session supply arc state edge measures} {
     } else {
         lassign [list $second 1 0] direction start end
     }
-    # threshold levels
-    set level [dict create]
-    foreach {key fraction} [dict get $session thresholds] {
-        dict set level $key [control::deck_number [expr {$supply * $fraction}]]
-    }
-    set rail [dict get {rise 1 fall 0} $direction]
-    set tolerance [control::deck_number [expr {$rail_fraction * $supply}]]
+    set level [control::threshold_levels $session $supply]
 
     # set the ramp on the input's source by alter because a reset costs about as much as a
     # transient of a221oi_1, and the next reset leaves the input still again
@@ -172,12 +164,7 @@ proc control::edge {session supply arc state edge measures} {
     set lines [list "* input $edge" "let tramp = 50e-12 + slew * [control::deck_number [dict get $session ramp]]" \
         "alter @v$input\[pwl\] = \[ 0 $from 50e-12 $from \$&tramp $to \]" \
         "let settle = settle0" "let tries = 0" "let bad = 1"]
-    # double the window until settled
-    lappend lines "while bad > 0" "  let tries = tries + 1" "  if tries > $tries" "    break" "  end"
-    lappend lines "  let tstop = 50e-12 + settle" "  let tend = tstop - settle / 100"
-    lappend lines "  tran \$&step \$&tstop"
-    lappend lines "  meas tran m_end find v($output) at=\$&tend" "  let bad = 0"
-    lappend lines "  if abs(m_end - [control::deck_number [expr {$rail * $supply}]]) > $tolerance" "    let bad = 1" "  end"
+    lappend lines {*}[control::settling_lines $supply $output $direction]
     # measure the crossings only once the output has settled, because a meas that finds none
     # prints an error that ends the session
     lappend lines "  if bad = 0"
@@ -187,13 +174,7 @@ proc control::edge {session supply arc state edge measures} {
                 lappend lines "    meas tran m_$measure trig v($input) val=[dict get $level input_$edge] $edge=1 targ v($output) val=[dict get $level output_$direction] $direction=1"
             }
             slew* {
-                set lower [dict get $level slew_lower_$direction]
-                set upper [dict get $level slew_upper_$direction]
-                if {$direction eq "rise"} {
-                    lappend lines "    meas tran m_$measure trig v($output) val=$lower rise=1 targ v($output) val=$upper rise=1"
-                } else {
-                    lappend lines "    meas tran m_$measure trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
-                }
+                lappend lines [control::slew_line $measure $level $output $direction]
             }
             charge* {
                 lappend lines "    meas tran m_$measure integ i(v$input) from=0 to=\$&tstop"
@@ -210,8 +191,46 @@ proc control::edge {session supply arc state edge measures} {
     lappend lines "  end"
     lappend lines "  if bad > 0" "    let settle = settle * 2" "    destroy all" "  end"
     lappend lines "end"
-    # fail or keep the results
-    lappend lines "if bad > 0" "  let fail = fail + 1" "else"
+    lappend lines {*}[control::result_lines $measures]
+    return $lines
+}
+
+# threshold levels in volts
+proc control::threshold_levels {session supply} {
+    set level [dict create]
+    foreach {key fraction} [dict get $session thresholds] {
+        dict set level $key [control::deck_number [expr {$supply * $fraction}]]
+    }
+    return $level
+}
+
+# double the window until settled, to the rail of the output's direction
+proc control::settling_lines {supply output direction} {
+    variable tries
+    variable rail_fraction
+    set rail [dict get {rise 1 fall 0} $direction]
+    set tolerance [control::deck_number [expr {$rail_fraction * $supply}]]
+    set lines {}
+    lappend lines "while bad > 0" "  let tries = tries + 1" "  if tries > $tries" "    break" "  end"
+    lappend lines "  let tstop = 50e-12 + settle" "  let tend = tstop - settle / 100"
+    lappend lines "  tran \$&step \$&tstop"
+    lappend lines "  meas tran m_end find v($output) at=\$&tend" "  let bad = 0"
+    lappend lines "  if abs(m_end - [control::deck_number [expr {$rail * $supply}]]) > $tolerance" "    let bad = 1" "  end"
+    return $lines
+}
+
+proc control::slew_line {measure level output direction} {
+    set lower [dict get $level slew_lower_$direction]
+    set upper [dict get $level slew_upper_$direction]
+    if {$direction eq "rise"} {
+        return "    meas tran m_$measure trig v($output) val=$lower rise=1 targ v($output) val=$upper rise=1"
+    }
+    return "    meas tran m_$measure trig v($output) val=$upper fall=1 targ v($output) val=$lower fall=1"
+}
+
+# fail or keep the results
+proc control::result_lines {measures} {
+    set lines [list "if bad > 0" "  let fail = fail + 1" "else"]
     foreach measure $measures {
         lappend lines "  let r_$measure = m_$measure"
     }
