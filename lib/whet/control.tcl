@@ -373,7 +373,35 @@ proc control::truth {into session supply} {
 proc control::block {session} {
     set pass [dict get $session pass]
     set printed {}
-    # saved nodes
+    set lines [control::start_lines $session]
+
+    # each supply
+    foreach supply [dict get $session supplies] {
+        set tag [control::supply_tag $supply]
+        if {$pass eq "points" && ![dict exists $session runs $tag]} {
+            continue
+        }
+        lappend lines "* supply $tag" "alterparam vdd = $supply"
+        switch -- $pass {
+            truth {
+                lappend lines {*}[control::truth printed $session $supply]
+            }
+            sizing {
+                lappend lines {*}[control::sizing_pass printed $session $supply]
+            }
+            points {
+                lappend lines {*}[control::points_pass printed $session $supply]
+            }
+            default {
+                error "a pass is a truth table, a sizing pass or a pass of points, not '$pass'"
+            }
+        }
+    }
+    return [control::request $lines $printed]
+}
+
+# saved nodes and the pass's vectors
+proc control::start_lines {session} {
     set lines [list "set num_threads=1"]
     set saves {}
     foreach pin [dict get $session inputs] {
@@ -398,46 +426,40 @@ proc control::block {session} {
     foreach vector $vectors {
         lappend lines "let $vector = 0"
     }
+    return $lines
+}
 
-    # each supply
-    foreach supply [dict get $session supplies] {
-        set tag [control::supply_tag $supply]
-        if {$pass eq "points" && ![dict exists $session runs $tag]} {
-            continue
-        }
-        lappend lines "* supply $tag" "alterparam vdd = $supply"
-        switch -- $pass {
-            truth {
-                lappend lines {*}[control::truth printed $session $supply]
-            }
-            sizing {
-                foreach arc [dict get $session arcs] {
-                    set state_index 0
-                    foreach state [dict get $arc states] {
-                        lappend lines {*}[control::sizing printed $session $supply $arc $state_index $state]
-                        incr state_index
-                    }
-                }
-            }
-            points {
-                foreach arc [dict get $session arcs] {
-                    set group_key [measure::group_key $arc]
-                    if {![dict exists $session runs $tag $group_key]} {
-                        continue
-                    }
-                    lappend lines {*}[control::window_line [dict get $session axes $tag [dict get $arc output]] $arc]
-                    dict for {state_index points} [dict get $session runs $tag $group_key] {
-                        set state [lindex [dict get $arc states] $state_index]
-                        lappend lines {*}[control::points printed $session $supply $arc $state_index $state $points]
-                    }
-                }
-            }
-            default {
-                error "a pass is a truth table, a sizing pass or a pass of points, not '$pass'"
-            }
+# every side state of every arc at one supply
+proc control::sizing_pass {into session supply} {
+    upvar 1 $into printed
+    set lines {}
+    foreach arc [dict get $session arcs] {
+        set state_index 0
+        foreach state [dict get $arc states] {
+            lappend lines {*}[control::sizing printed $session $supply $arc $state_index $state]
+            incr state_index
         }
     }
-    return [control::request $lines $printed]
+    return $lines
+}
+
+# the probed points of every timing group at one supply
+proc control::points_pass {into session supply} {
+    upvar 1 $into printed
+    set tag [control::supply_tag $supply]
+    set lines {}
+    foreach arc [dict get $session arcs] {
+        set group_key [measure::group_key $arc]
+        if {![dict exists $session runs $tag $group_key]} {
+            continue
+        }
+        lappend lines {*}[control::window_line [dict get $session axes $tag [dict get $arc output]] $arc]
+        dict for {state_index points} [dict get $session runs $tag $group_key] {
+            set state [lindex [dict get $arc states] $state_index]
+            lappend lines {*}[control::points printed $session $supply $arc $state_index $state $points]
+        }
+    }
+    return $lines
 }
 
 # the window line of a timing group, where sizing gave it one, else its output's
