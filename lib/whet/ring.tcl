@@ -250,7 +250,6 @@ proc ring::block {session} {
 proc ring::search_lines {session supply} {
     variable last_rise
     variable swing_delays
-    variable rail_fraction
     variable margin
     variable tries
     variable steps_per_delay
