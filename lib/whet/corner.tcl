@@ -11,11 +11,7 @@ namespace eval ::whet::corner {
 }
 
 proc corner::read {path} {
-    variable processes
-    variable views
     variable keys
-    variable lowest_supply
-    variable highest_supply
 
     set spec [dict create spec [file rootname [file tail $path]]]
     set lines [dict create]
@@ -27,48 +23,9 @@ proc corner::read {path} {
             error "$path:$number: unknown key $key (keys are [join $keys {, }])"
         }
         dict set lines $key $number
-        set words [regexp -all -inline {[^ \t]+} $value]
-
-        switch -- $key {
-            process {
-                if {[llength $words] != 1 || $value ni $processes} {
-                    error "$path:$number: key process: \"$value\" is not one of [join $processes {, }]"
-                }
-                dict set spec process $value
-            }
-            temperature {
-                set degrees [corner::steps [numbers::decimal "$path:$number: key temperature" $value] 1]
-                if {$degrees eq ""} {
-                    error "$path:$number: key temperature: $value is not a whole number of degrees C, so a corner name (025C) can't carry it exactly"
-                }
-                dict set spec temperature $degrees
-            }
-            supplies {
-                set supplies {}
-                foreach word $words {
-                    set label "$path:$number: key supplies"
-                    set supply [numbers::decimal $label $word]
-                    numbers::positive $label $word decimal
-                    if {$supply < $lowest_supply - 1e-9} {
-                        error "$path:$number: key supplies: $word is below $lowest_supply V, the lowest supply at which inv_1, the simplest cell, switches at any process at -40, 25 or 125 C"
-                    }
-                    if {$supply > $highest_supply + 1e-9} {
-                        error "$path:$number: key supplies: $word is above $highest_supply V, the highest supply that a corner name (1v80) carries"
-                    }
-                    if {[corner::steps $supply 100] eq ""} {
-                        error "$path:$number: key supplies: $word is not a whole number of 10 mV, so a corner name (1v80) can't carry it exactly"
-                    }
-                    lappend supplies $supply
-                }
-                dict set spec supplies $supplies
-                set written $words
-            }
-            view {
-                if {[llength $words] != 1 || $value ni $views} {
-                    error "$path:$number: key view: \"$value\" is not one of [join $views {, }]"
-                }
-                dict set spec view $value
-            }
+        dict set spec $key [corner::value "$path:$number" $key $value]
+        if {$key eq "supplies"} {
+            set written [regexp -all -inline {[^ \t]+} $value]
         }
     }
 
@@ -82,17 +39,80 @@ proc corner::read {path} {
         error "$path: missing key [join $missing {, }] (the spec ends on line $last)"
     }
 
-    # two supplies that give one name would write one set of files
+    corner::distinct "$path:[dict get $lines supplies]" $spec $written
+    corner::named $path $spec
+    return $spec
+}
+
+# one key's value, checked, as the spec holds it
+proc corner::value {place key value} {
+    variable processes
+    variable views
+
+    set words [regexp -all -inline {[^ \t]+} $value]
+    switch -- $key {
+        process {
+            if {[llength $words] != 1 || $value ni $processes} {
+                error "$place: key process: \"$value\" is not one of [join $processes {, }]"
+            }
+            return $value
+        }
+        temperature {
+            set degrees [corner::steps [numbers::decimal "$place: key temperature" $value] 1]
+            if {$degrees eq ""} {
+                error "$place: key temperature: $value is not a whole number of degrees C, so a corner name (025C) can't carry it exactly"
+            }
+            return $degrees
+        }
+        supplies {
+            return [corner::supplies $place $words]
+        }
+        view {
+            if {[llength $words] != 1 || $value ni $views} {
+                error "$place: key view: \"$value\" is not one of [join $views {, }]"
+            }
+            return $value
+        }
+    }
+}
+
+proc corner::supplies {place words} {
+    variable lowest_supply
+    variable highest_supply
+
+    set supplies {}
+    foreach word $words {
+        set label "$place: key supplies"
+        set supply [numbers::decimal $label $word]
+        numbers::positive $label $word decimal
+        if {$supply < $lowest_supply - 1e-9} {
+            error "$place: key supplies: $word is below $lowest_supply V, the lowest supply at which inv_1, the simplest cell, switches at any process at -40, 25 or 125 C"
+        }
+        if {$supply > $highest_supply + 1e-9} {
+            error "$place: key supplies: $word is above $highest_supply V, the highest supply that a corner name (1v80) carries"
+        }
+        if {[corner::steps $supply 100] eq ""} {
+            error "$place: key supplies: $word is not a whole number of 10 mV, so a corner name (1v80) can't carry it exactly"
+        }
+        lappend supplies $supply
+    }
+    return $supplies
+}
+
+# two supplies that give one name would write one set of files
+proc corner::distinct {place spec written} {
     set names [dict create]
     foreach supply [dict get $spec supplies] word $written {
         set name [corner::name [dict get $spec process] [dict get $spec temperature] $supply]
         if {[dict exists $names $name]} {
-            error "$path:[dict get $lines supplies]: key supplies: [dict get $names $name] and $word both give $name"
+            error "$place: key supplies: [dict get $names $name] and $word both give $name"
         }
         dict set names $name $word
     }
+}
 
-    # the file is named for its contents, so a name never runs another corner
+# the file is named for its contents, so a name never runs another corner
+proc corner::named {path spec} {
     set process [dict get $spec process]
     set temperature [dict get $spec temperature]
     set supplies [dict get $spec supplies]
@@ -108,7 +128,6 @@ proc corner::read {path} {
         }
         error "$path: its contents ($process, $temperature C, $volts V) give the name $name, not [dict get $spec spec]"
     }
-    return $spec
 }
 
 # a value in whole steps (1 for degrees, 100 for 10 mV), or nothing when it lies between two or
