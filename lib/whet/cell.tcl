@@ -11,8 +11,6 @@ namespace eval ::whet::cell {
 }
 
 proc cell::load {path} {
-    variable classes
-
     # read the table
     if {![file readable $path]} {
         error "cell table $path: cannot read the file"
@@ -25,69 +23,11 @@ proc cell::load {path} {
     set number 0
     foreach line $lines {
         incr number
-        set where "$path:$number"
         set trimmed [string trim $line]
         if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
             continue
         }
-
-        # name and class
-        if {[catch {llength $line} count]} {
-            error "$where: not a Tcl list ($count)"
-        }
-        if {$count < 3} {
-            error "$where: expected a name, a class and at least one {output function} pair, got $count fields"
-        }
-        set fields [lassign $line name class]
-
-        if {$class ni $classes} {
-            error "$where: unknown class \"$class\" for $name, expected one of $classes"
-        }
-        if {[dict exists $cells $name]} {
-            error "$where: cell $name is listed twice"
-        }
-
-        # outputs and their functions
-        set outputs [dict create]
-        foreach pair $fields {
-            if {[llength $pair] != 2} {
-                error "$where: $name: expected {output function}, got {$pair} with [llength $pair] fields"
-            }
-            lassign $pair output function
-            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $output]} {
-                error "$where: $name: bad output name \"$output\""
-            }
-            if {[dict exists $outputs $output]} {
-                error "$where: $name: output $output is given twice"
-            }
-            if {[catch {parse $function} message]} {
-                error "$where: $name output $output: $message"
-            }
-            dict set outputs $output $function
-        }
-
-        # no output feeds a function
-        set inputs [CellInputs $outputs]
-        foreach output [dict keys $outputs] {
-            if {$output in $inputs} {
-                error "$where: $name: output $output is also used as an input"
-            }
-        }
-
-        # a named input with no effect hides a missing arc
-        set entry [dict create class $class outputs $outputs]
-        set used {}
-        foreach arc [arcs $entry] {
-            lappend used [list [dict get $arc output] [dict get $arc input]]
-        }
-        dict for {output function} $outputs {
-            foreach input [inputs $function] {
-                if {[list $output $input] ni $used} {
-                    error "$where: $name: output $output does not depend on input $input of its function"
-                }
-            }
-        }
-
+        lassign [cell::entry "$path:$number" $line $cells] name entry
         dict set cells $name $entry
     }
 
@@ -95,6 +35,73 @@ proc cell::load {path} {
         error "cell table $path: no cells"
     }
     return $cells
+}
+
+# one line of the table, as its name and entry
+proc cell::entry {where line cells} {
+    variable classes
+
+    # name and class
+    if {[catch {llength $line} count]} {
+        error "$where: not a Tcl list ($count)"
+    }
+    if {$count < 3} {
+        error "$where: expected a name, a class and at least one {output function} pair, got $count fields"
+    }
+    set fields [lassign $line name class]
+
+    if {$class ni $classes} {
+        error "$where: unknown class \"$class\" for $name, expected one of $classes"
+    }
+    if {[dict exists $cells $name]} {
+        error "$where: cell $name is listed twice"
+    }
+    set outputs [cell::outputs $where $name $fields]
+
+    # no output feeds a function
+    set inputs [CellInputs $outputs]
+    foreach output [dict keys $outputs] {
+        if {$output in $inputs} {
+            error "$where: $name: output $output is also used as an input"
+        }
+    }
+
+    # a named input with no effect hides a missing arc
+    set entry [dict create class $class outputs $outputs]
+    set used {}
+    foreach arc [arcs $entry] {
+        lappend used [list [dict get $arc output] [dict get $arc input]]
+    }
+    dict for {output function} $outputs {
+        foreach input [inputs $function] {
+            if {[list $output $input] ni $used} {
+                error "$where: $name: output $output does not depend on input $input of its function"
+            }
+        }
+    }
+    return [list $name $entry]
+}
+
+# outputs and their functions
+proc cell::outputs {where name fields} {
+    set outputs [dict create]
+    foreach pair $fields {
+        if {[llength $pair] != 2} {
+            error "$where: $name: expected {output function}, got {$pair} with [llength $pair] fields"
+        }
+        lassign $pair output function
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $output]} {
+            error "$where: $name: bad output name \"$output\""
+        }
+        if {[dict exists $outputs $output]} {
+            error "$where: $name: output $output is given twice"
+        }
+        if {[catch {parse $function} message]} {
+            error "$where: $name output $output: $message"
+        }
+        dict set outputs $output $function
+    }
+    return $outputs
 }
 
 proc cell::classes {} {
