@@ -27,36 +27,9 @@ proc transfer::crossings {points target} {
 }
 
 proc transfer::analyse {vin vout sense supply} {
-    variable unity
-    # target slope by sense
-    switch -- $sense {
-        negative_unate {set target [expr {-$unity}]}
-        positive_unate {set target $unity}
-        default {error "transfer curve has sense '$sense', expected positive_unate or negative_unate"}
-    }
+    set target [transfer::target $sense]
     numbers::positive "transfer curve supply" $supply
-    if {[llength $vin] != [llength $vout]} {
-        error "transfer curve has [llength $vin] inputs and [llength $vout] outputs"
-    }
-    if {[llength $vin] < 3} {
-        error "transfer curve needs three points or more, got [llength $vin]"
-    }
-
-    # points sorted by input
-    set points {}
-    set k 0
-    foreach x $vin y $vout {
-        numbers::finite "transfer curve point $k input" $x
-        numbers::finite "transfer curve point $k output" $y
-        lappend points [list [expr {double($x)}] [expr {double($y)}]]
-        incr k
-    }
-    set points [lsort -real -index 0 $points]
-    for {set i 1} {$i < [llength $points]} {incr i} {
-        if {[lindex $points $i 0] == [lindex $points $i-1 0]} {
-            error "transfer curve has two points at input [lindex $points $i 0] V"
-        }
-    }
+    set points [transfer::points $vin $vout]
 
     # slope by central differences
     set slopes {}
@@ -75,7 +48,49 @@ proc transfer::analyse {vin vout sense supply} {
     set vil [tcl::mathfunc::min {*}$crossings]
     set vih [tcl::mathfunc::max {*}$crossings]
 
-    # rails and switching threshold
+    lassign [transfer::threshold $points $sense $supply] vm voh vol
+    return [dict create vil $vil vih $vih vm $vm voh $voh vol $vol \
+        nm_l [expr {$vil - $vol}] nm_h [expr {$voh - $vih}] crossings $crossings]
+}
+
+# target slope by sense
+proc transfer::target {sense} {
+    variable unity
+    switch -- $sense {
+        negative_unate {return [expr {-$unity}]}
+        positive_unate {return $unity}
+        default {error "transfer curve has sense '$sense', expected positive_unate or negative_unate"}
+    }
+}
+
+# points sorted by input
+proc transfer::points {vin vout} {
+    if {[llength $vin] != [llength $vout]} {
+        error "transfer curve has [llength $vin] inputs and [llength $vout] outputs"
+    }
+    if {[llength $vin] < 3} {
+        error "transfer curve needs three points or more, got [llength $vin]"
+    }
+
+    set points {}
+    set k 0
+    foreach x $vin y $vout {
+        numbers::finite "transfer curve point $k input" $x
+        numbers::finite "transfer curve point $k output" $y
+        lappend points [list [expr {double($x)}] [expr {double($y)}]]
+        incr k
+    }
+    set points [lsort -real -index 0 $points]
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        if {[lindex $points $i 0] == [lindex $points $i-1 0]} {
+            error "transfer curve has two points at input [lindex $points $i 0] V"
+        }
+    }
+    return $points
+}
+
+# rails and switching threshold, as vm, voh and vol
+proc transfer::threshold {points sense supply} {
     set first [lindex $points 0 1]
     set final [lindex $points end 1]
     if {$sense eq "negative_unate"} {
@@ -97,9 +112,7 @@ proc transfer::analyse {vin vout sense supply} {
     if {[llength $thresholds] > 1} {
         error "transfer curve has [llength $thresholds] candidates for V_M, at [join [lmap x $thresholds {format %.4f $x}] {, }] V"
     }
-    set vm [lindex $thresholds 0]
-    return [dict create vil $vil vih $vih vm $vm voh $voh vol $vol \
-        nm_l [expr {$vil - $vol}] nm_h [expr {$voh - $vih}] crossings $crossings]
+    return [list [lindex $thresholds 0] $voh $vol]
 }
 
 proc transfer::supply {session tag} {
