@@ -322,35 +322,19 @@ proc kit::model_walk {path section filesName visitedName} {
     }
     dict set visited [list $path $section] 1
     dict set files $path 1
-
-    if {[catch {open $path r} channel]} {
-        error "cannot read model file $path: $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [kit::model_text $path]
 
     set folder [file dirname $path]
     set inside ""
     set found [expr {$section eq ""}]
-    set ends 0
     foreach span [regexp -all -inline -indices -line -nocase {^[ \t]*\.(?:inc[a-z]*|lib|endl)\y[^\n]*} $text] {
         set line [string trim [string range $text {*}$span]]
         set words [regexp -all -inline {[^ \t\r]+} $line]
         set directive [string tolower [lindex $words 0]]
         set where "$path:[expr {[regexp -all \n [string range $text 0 [lindex $span 0]]] + 1}]"
 
-        if {$directive eq ".endl"} {
-            if {$inside eq ""} {
-                error "$where: .endl outside a section"
-            }
-            set inside ""
-            continue
-        }
-        if {$directive eq ".lib" && [llength $words] == 2} {
-            if {$inside ne ""} {
-                error "$where: section [lindex $words 1] opens inside section $inside"
-            }
-            set inside [lindex $words 1]
+        if {$directive eq ".endl" || ($directive eq ".lib" && [llength $words] == 2)} {
+            set inside [kit::model_section $where $directive $words $inside]
             if {$section ne "" && [string equal -nocase $inside $section]} {
                 set found 1
             }
@@ -363,17 +347,8 @@ proc kit::model_walk {path section filesName visitedName} {
         } else {
             set wanted [string equal -nocase $inside $section]
         }
-        if {!$wanted} {
-            continue
-        }
-        if {$directive eq ".lib" && [llength $words] == 3} {
-            set target [kit::model_path $where $folder [lindex $words 1]]
-            kit::model_walk $target [lindex $words 2] files visited
-        } elseif {$directive ne ".lib" && [llength $words] == 2} {
-            set target [kit::model_path $where $folder [lindex $words 1]]
-            kit::model_walk $target "" files visited
-        } else {
-            error "$where: cannot read \"$line\""
+        if {$wanted} {
+            kit::model_walk {*}[kit::model_include $where $folder $line $directive $words] files visited
         }
     }
     if {$inside ne ""} {
@@ -382,6 +357,40 @@ proc kit::model_walk {path section filesName visitedName} {
     if {!$found} {
         error "$path has no section $section"
     }
+}
+
+proc kit::model_text {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read model file $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the section open after an .endl or a .lib NAME line
+proc kit::model_section {where directive words inside} {
+    if {$directive eq ".endl"} {
+        if {$inside eq ""} {
+            error "$where: .endl outside a section"
+        }
+        return ""
+    }
+    if {$inside ne ""} {
+        error "$where: section [lindex $words 1] opens inside section $inside"
+    }
+    return [lindex $words 1]
+}
+
+# the file and section that an include or a .lib FILE SECTION line reads
+proc kit::model_include {where folder line directive words} {
+    if {$directive eq ".lib" && [llength $words] == 3} {
+        return [list [kit::model_path $where $folder [lindex $words 1]] [lindex $words 2]]
+    }
+    if {$directive ne ".lib" && [llength $words] == 2} {
+        return [list [kit::model_path $where $folder [lindex $words 1]] ""]
+    }
+    error "$where: cannot read \"$line\""
 }
 
 proc kit::model_path {where folder name} {
