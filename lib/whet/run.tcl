@@ -91,7 +91,6 @@ proc run::sessions {jobs count folder} {
 proc run::advance {name last} {
     variable state
     variable queue
-    variable cachefolder
     if {[dict get $state($name) finished]} {
         return
     }
@@ -118,25 +117,11 @@ proc run::advance {name last} {
         dict set state($name) key $key
         dict set state($name) expected [dict get $request expected]
 
-        # cached pass
-        if {[catch {cache::load $cachefolder $key} text]} {
-            puts "session $name pass $pass: cache entry refused ($text), so the pass is simulated again"
-            catch {cache::drop $cachefolder $key}
-            break
+        lassign [run::cached $name] outcome values
+        if {$outcome eq "fault"} {
+            return
         }
-        if {$text eq ""} {
-            if {[catch {cache::stored $cachefolder $key} stored]} {
-                run::fault $name "pass $pass: $stored"
-                return
-            }
-            if {$stored} {
-                puts "session $name pass $pass: its cache entry was stored by an earlier run and is gone, so the pass is simulated again"
-            }
-            break
-        }
-        if {[catch {measure::parse $text [dict get $request expected] "$name pass $pass"} values]} {
-            puts "session $name pass $pass: cache entry refused (it does not parse: $values), so the pass is simulated again"
-            catch {cache::drop $cachefolder $key}
+        if {$outcome eq "miss"} {
             break
         }
         dict lappend state($name) passes [dict create pass $pass cached 1]
@@ -149,6 +134,36 @@ proc run::advance {name last} {
     } else {
         lappend queue $name
     }
+}
+
+# the session's pass from the cache, as hit and its values, miss, or fault once reported
+proc run::cached {name} {
+    variable state
+    variable cachefolder
+    set pass [dict get $state($name) pass]
+    set key [dict get $state($name) key]
+
+    if {[catch {cache::load $cachefolder $key} text]} {
+        puts "session $name pass $pass: cache entry refused ($text), so the pass is simulated again"
+        catch {cache::drop $cachefolder $key}
+        return miss
+    }
+    if {$text eq ""} {
+        if {[catch {cache::stored $cachefolder $key} stored]} {
+            run::fault $name "pass $pass: $stored"
+            return fault
+        }
+        if {$stored} {
+            puts "session $name pass $pass: its cache entry was stored by an earlier run and is gone, so the pass is simulated again"
+        }
+        return miss
+    }
+    if {[catch {measure::parse $text [dict get $state($name) expected] "$name pass $pass"} values]} {
+        puts "session $name pass $pass: cache entry refused (it does not parse: $values), so the pass is simulated again"
+        catch {cache::drop $cachefolder $key}
+        return miss
+    }
+    return [list hit $values]
 }
 
 proc run::job_name {cell spec {kind ""}} {
