@@ -99,16 +99,9 @@ proc report::ngspice {path corner cells} {
     variable tables
     variable plain
     variable further
-    set text [report::slurp $path "signoff report"]
-    if {[catch {json::json2dict $text} data]} {
-        error "signoff report $path does not parse: $data"
-    }
-    if {[catch {dict exists $data checks arcs items} found] || !$found} {
-        error "signoff report $path has no checks.arcs.items"
-    }
 
     set errors {}
-    foreach item [dict get $data checks arcs items] {
+    foreach item [report::signoff_items $path] {
         if {[catch {dict get $item name} name]} {
             error "$path: an arcs item has no name: $item"
         }
@@ -137,24 +130,38 @@ proc report::ngspice {path corner cells} {
         if {$named ne $corner} {
             continue
         }
-
-        # table value and the slowest state's run
-        set class [report::class $cells $cell $where]
-        if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
-            error "$where: table_ps or ngspice_ps is missing"
-        }
-        set value [report::field_number [dict get $item table_ps] $where table_ps]
-        set runs [dict get $item ngspice_ps]
-        if {[catch {llength $runs} count] || $count != 2} {
-            error "$where: ngspice_ps '$runs' is not a pair \[least, greatest\]"
-        }
-        lassign [lmap run $runs {report::field_number $run $where ngspice_ps}] least greatest
-        if {$least > $greatest} {
-            error "$where: ngspice_ps '$runs' is not a pair \[least, greatest\]"
-        }
-        lappend errors [list $class [dict get $tables $kind $edge] [report::error_pct $value $greatest $where]]
+        lappend errors [report::item_error $item $where $cells $cell [dict get $tables $kind $edge]]
     }
     return $errors
+}
+
+proc report::signoff_items {path} {
+    set text [report::slurp $path "signoff report"]
+    if {[catch {json::json2dict $text} data]} {
+        error "signoff report $path does not parse: $data"
+    }
+    if {[catch {dict exists $data checks arcs items} found] || !$found} {
+        error "signoff report $path has no checks.arcs.items"
+    }
+    return [dict get $data checks arcs items]
+}
+
+# class, table and error of one item against the slowest state's run
+proc report::item_error {item where cells cell table} {
+    set class [report::class $cells $cell $where]
+    if {![dict exists $item table_ps] || ![dict exists $item ngspice_ps]} {
+        error "$where: table_ps or ngspice_ps is missing"
+    }
+    set value [report::field_number [dict get $item table_ps] $where table_ps]
+    set runs [dict get $item ngspice_ps]
+    if {[catch {llength $runs} count] || $count != 2} {
+        error "$where: ngspice_ps '$runs' is not a pair \[least, greatest\]"
+    }
+    lassign [lmap run $runs {report::field_number $run $where ngspice_ps}] least greatest
+    if {$least > $greatest} {
+        error "$where: ngspice_ps '$runs' is not a pair \[least, greatest\]"
+    }
+    return [list $class $table [report::error_pct $value $greatest $where]]
 }
 
 # tails at 0 and 21, bins 1 to 20 from -50 by 5
