@@ -157,12 +157,8 @@ proc measure::pins {arc count} {
 }
 
 proc measure::fields {name} {
-    variable point_kinds
-    variable line_kinds
-    variable ac_kinds
     variable ring_kinds
-    variable curve_kinds
-    variable check_kinds
+
     # plain fields
     set fields [split $name :]
     set kind [lindex $fields 0]
@@ -171,22 +167,11 @@ proc measure::fields {name} {
             error "measure $name has an empty or garbled field '$field'"
         }
     }
-
-    # field count by kind
-    if {$kind eq "level"} {
-        set count 4
-    } elseif {$kind in $ring_kinds} {
-        set count 3
-    } elseif {$kind in $point_kinds || $kind in $curve_kinds} {
-        set count 5
-    } elseif {$kind in $line_kinds || $kind in $ac_kinds || $kind in $check_kinds} {
-        set count 4
-    } else {
-        error "measure $name has an unknown kind"
-    }
+    set count [measure::field_count $name $kind]
     if {[llength $fields] != $count} {
         error "measure $name has [llength $fields] fields, $kind has $count"
     }
+
     if {$kind eq "level"} {
         lassign $fields kind tag output vector
         if {![measure::index $vector]} {
@@ -201,8 +186,33 @@ proc measure::fields {name} {
         }
         return [dict create kind $kind tag $tag stages $stages]
     }
+    return [measure::arc_fields $name $fields]
+}
 
-    # arc names
+# field count by kind
+proc measure::field_count {name kind} {
+    variable point_kinds
+    variable line_kinds
+    variable ac_kinds
+    variable ring_kinds
+    variable curve_kinds
+    variable check_kinds
+    if {$kind eq "level"} {
+        return 4
+    } elseif {$kind in $ring_kinds} {
+        return 3
+    } elseif {$kind in $point_kinds || $kind in $curve_kinds} {
+        return 5
+    } elseif {$kind in $line_kinds || $kind in $ac_kinds || $kind in $check_kinds} {
+        return 4
+    }
+    error "measure $name has an unknown kind"
+}
+
+# the fields of a measure that names an arc
+proc measure::arc_fields {name fields} {
+    variable point_kinds
+    variable curve_kinds
     lassign $fields kind tag arc state point
     set count [expr {$kind eq "cpar" ? 2 : 3}]
     if {[catch {measure::pins $arc $count} pins]} {
