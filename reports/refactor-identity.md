@@ -2,9 +2,9 @@
 
 Two repairs of structure were meant to leave every cache key and every written library and effort file as they were. Each was proved by characterising CI's corners again from the cache of the CI run before it. `sh reports/refactor-identity.sh EARLIER_BUILD EARLIER_REVISION SCRATCH` makes the run of the second repair and prints its comparison. It copies the earlier build's cache into two fresh clones, one at the earlier revision and one at the current one, runs CI's `whet batch` in each (the cell lists are read from .ci/run), and compares the current revision's libraries and effort files with the earlier CI run's and its printed lines with the earlier revision's, leaving out seconds and the name of the times file.
 
-## The pass sequence, block writers, facts, commands and namespaces (issue 24)
+## The pass sequence, block writers, facts, commands, names and namespaces (issue 24)
 
-The build folder of the `.ci/run` of revision 8fd9ac5 was kept. It was made on a fresh clone with an empty HOME pinned to two cores. The script was run with that folder and revision 8fd9ac5 against revision 73cf16b, with other work on the machine's other cores, so the times it printed were not kept.
+The build folder of the `.ci/run` of revision 8fd9ac5 was kept. It was made on a fresh clone with an empty HOME pinned to two cores. The script was run with that folder and revision 8fd9ac5 against revision 4a76ca1, with other work on the machine's other cores, so the times it printed were not kept.
 
 | figure | result |
 |---|---|
@@ -14,7 +14,7 @@ The build folder of the `.ci/run` of revision 8fd9ac5 was kept. It was made on a
 | cache entries | 371 after the run, 371 in the 8fd9ac5 build, so no pass asked for a key that the earlier run had not stored |
 | printed lines | the same 114 lines as revision 8fd9ac5 on the same cache, but for seconds |
 
-The two Liberty files differ from those of the 8fd9ac5 CI run only in the line that gives the revision and the time of writing, and the two effort files only in their `revision` and `written_utc` fields. The same script was run after each branch of the change was merged (the block writers, the command table, the facts and the pass sequence) and gave the same result each time.
+The two Liberty files differ from those of the 8fd9ac5 CI run only in the line that gives the revision and the time of writing, and the two effort files only in their `revision` and `written_utc` fields. The same script was run after each branch of the change was merged (the block writers, the command table, the facts, the pass sequence, the names and namespaces, and the split of the long procedures) and gave the same result each time.
 
 ## The stages as dicts (revision 887f98b)
 

@@ -1,14 +1,14 @@
 # Structure counts before and after issue 24
 
-Issue 24 repairs the structure of lib/whet and bin/whet without moving a figure, and its closing note gives three counts before and after the change. They are made by `tclsh reports/structure-counts.tcl TREE`, which reads TREE/lib/whet/*.tcl and TREE/bin/whet and prints each count with the list behind it. The before column was made on a fresh clone checked out at revision 8fd9ac5 (`tclsh reports/structure-counts.tcl /tmp/before-tree`), and the after column on the working tree of the change that closes the issue, whose lib/whet and bin/whet are those of revision 73cf16b. The script reads source text only, so the machine does not matter, and a run takes about half a second.
+Issue 24 repairs the structure of lib/whet and bin/whet without moving a figure, and its closing note gives three counts before and after the change. They are made by `tclsh reports/structure-counts.tcl TREE`, which reads TREE/lib/whet/*.tcl and TREE/bin/whet and prints each count with the list behind it. The before column was made on a fresh clone checked out at revision 8fd9ac5 (`tclsh reports/structure-counts.tcl /tmp/before-tree`), and the after column on the working tree of the change that closes the issue, whose lib/whet and bin/whet are those of revision 4a76ca1. The script reads source text only, so the machine does not matter, and a run takes about half a second.
 
 | count | before (8fd9ac5) | after |
 |---|---|---|
-| procedures over 60 lines | 20 | 16 |
+| procedures over 60 lines | 20 | 0 |
 | cross-namespace dict reads | 512 | 485 |
 | bidirectional namespace pairs | 5 | 0 |
 | files read | 22 | 25 |
-| procedures | 398 | 440 |
+| procedures | 398 | 488 |
 | namespaces | 20 | 24 |
 
 The pairs went because each call that went up a layer moved: the run's build paths to files, the slowest FO4 settling to ring, the effort file's fit range and worst unseen point to effort_file, the miss key of a cell left out of an effort file to check, the pass sequence to passes, and the library's part writing to files. The dict reads fell by less. The reads of the session state (store, probes, axes, effort) went into passes, which owns that state, but the records that one stage builds and the next reads (the deck session, the cell table, the library cell, the effort outcome and the parsed effort file) are still read by their keys, and most of the 485 are those.
@@ -91,26 +91,7 @@ Each row gives a reading namespace, its reads, and the namespaces that write the
 
 ## After the change
 
-Procedures over 60 lines:
-
-| procedure | lines |
-|---|---|
-| corner::read | 100 |
-| liberty::check_cell | 98 |
-| liberty::parse | 95 |
-| cell::load | 86 |
-| liberty::header_lines | 81 |
-| ring::block | 79 |
-| transfer::analyse | 75 |
-| liberty::check | 74 |
-| control::edge | 73 |
-| effort_file::text | 73 |
-| measure::fields | 70 |
-| control::block | 69 |
-| kit::model_walk | 68 |
-| effort::fit | 63 |
-| run::advance | 62 |
-| report::ngspice | 61 |
+No procedure is over 60 lines. The sixteen that were still over 60 lines after the other repairs were split into procedures of one step each, with the same messages and outputs.
 
 Cross-namespace dict reads by reading namespace: effort_file 121, control 77, liberty 74, check 49, passes 37, table 30, flow 24, effort 18, ring 13, command (bin/whet) 13, transfer 10, run 10, deck 4, files 3, report 1, pending 1.
 
