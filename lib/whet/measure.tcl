@@ -8,6 +8,17 @@ namespace eval ::whet::measure {
     variable curve_kinds {vtc}
     variable check_kinds {vil2 vih2 vm2 voh2 vol2}
     variable senses {negative_unate positive_unate}
+
+    # fields of a name by kind, in the order that measure::kinds gives them
+    variable field_counts [apply {{groups} {
+        set counts [dict create]
+        foreach {kinds count} $groups {
+            foreach kind $kinds {
+                dict set counts $kind $count
+            }
+        }
+        return $counts
+    }} [list $point_kinds 5 $line_kinds 4 $ac_kinds 4 $ring_kinds 3 $curve_kinds 5 $check_kinds 4 level 4]]
 }
 
 proc measure::parse {text expected deck} {
@@ -60,13 +71,8 @@ proc measure::parse {text expected deck} {
 }
 
 proc measure::kinds {} {
-    variable point_kinds
-    variable line_kinds
-    variable ac_kinds
-    variable ring_kinds
-    variable curve_kinds
-    variable check_kinds
-    return [list {*}$point_kinds {*}$line_kinds {*}$ac_kinds {*}$ring_kinds {*}$curve_kinds {*}$check_kinds level]
+    variable field_counts
+    return [dict keys $field_counts]
 }
 
 proc measure::name {kind tag args} {
@@ -189,24 +195,12 @@ proc measure::fields {name} {
     return [measure::arc_fields $name $fields]
 }
 
-# field count by kind
 proc measure::field_count {name kind} {
-    variable point_kinds
-    variable line_kinds
-    variable ac_kinds
-    variable ring_kinds
-    variable curve_kinds
-    variable check_kinds
-    if {$kind eq "level"} {
-        return 4
-    } elseif {$kind in $ring_kinds} {
-        return 3
-    } elseif {$kind in $point_kinds || $kind in $curve_kinds} {
-        return 5
-    } elseif {$kind in $line_kinds || $kind in $ac_kinds || $kind in $check_kinds} {
-        return 4
+    variable field_counts
+    if {![dict exists $field_counts $kind]} {
+        error "measure $name has an unknown kind"
     }
-    error "measure $name has an unknown kind"
+    return [dict get $field_counts $kind]
 }
 
 # the fields of a measure that names an arc
