@@ -317,7 +317,7 @@ The architecture was reviewed before any design work, and the first eight rows b
      - A cell session's pass sequence lived in flow and effort, which called each other and read each other's dict keys; every block writer had a twin listing the names it prints; a key-file reader, number checks, header keys, the load unit reader and the whole-file write were each written three or more times; Whet's control, report and cache namespaces were also tcllib packages.
      - medium
      - passes owns the pass sequence as a table of steps and the session state, which flow and effort read through its procedures; each block writer returns its text and the names it prints together; one key-file reader and one whole-file write (files), one set of number checks (numbers), one list of header keys and one load unit reader (liberty); bin/whet declares each command once; every namespace sits under ::whet:: with namespace path ::whet, no two namespaces call each other and no procedure is over 60 lines (reports/structure-counts.md).
-     - reports/refactor-identity.md: CI's two corners at revision 4a76ca1, from the cache of the CI run of 8fd9ac5, took all 368 passes from the cache and wrote the same libraries and effort files but for the revision and the time of writing, and printed the same lines as 8fd9ac5. tests/passes.test (passes-steps-procedures, passes-step-unknown, passes-next-unknown-step, passes-state-lacking), tests/deck.test (deck-block-printed), tests/transfer.test (transfer-block-printed), tests/files.test, tests/numbers.test, tests/whet.test (whet-usage-declared, whet-usage-readme and the refusals of the command table), tests/namespaces.test (namespaces-under-whet, namespaces-tcllib, namespaces-calls-inside), tests/structure.test.
+     - reports/refactor-identity.md: CI's two corners at revision 4daaf6c, from the cache of the CI run of 8fd9ac5, took all 368 passes from the cache and wrote the same libraries and effort files but for the revision and the time of writing, and printed the same lines as 8fd9ac5. tests/passes.test (passes-steps-procedures, passes-step-unknown, passes-next-unknown-step, passes-state-lacking), tests/deck.test (deck-block-printed), tests/transfer.test (transfer-block-printed), tests/files.test, tests/numbers.test, tests/whet.test (whet-usage-declared, whet-usage-readme and the refusals of the command table), tests/namespaces.test (namespaces-under-whet, namespaces-tcllib, namespaces-calls-inside), tests/structure.test.
    * - R4-6
      - A first wording failed CI on any row naming an accuracy check, which would have failed build:effort:chains and build:path:opensta, parts not built yet, and a rule reading a row's words passed miss:case:effort-real-gate-fall, which names no check.
      - high

@@ -10,7 +10,7 @@
 | histograms.md | `sh reports/histograms.sh` on the signoff reports of the same run; the output of `whet report` at both CI corners |
 | check.tt_025C_1v80.txt | `bin/whet check tt_025C_1v80 > reports/check.tt_025C_1v80.txt`, run on the build of `.ci/run` of revision 8b6d774 on a fresh clone pinned to two cores |
 | check.sf_025C_1v80.txt | `bin/whet check sf_025C_1v80 > reports/check.sf_025C_1v80.txt`, on the same build |
-| refactor-identity.md | `sh reports/refactor-identity.sh` with the build folder of the `.ci/run` of revision 8fd9ac5, at revision 4a76ca1; the section on revision 887f98b comes from the script of that time, with the build folder of the `.ci/run` of revision 7810ee2 |
+| refactor-identity.md | `sh reports/refactor-identity.sh` with the build folder of the `.ci/run` of revision 8fd9ac5, at revision 4daaf6c; the section on revision 887f98b comes from the script of that time, with the build folder of the `.ci/run` of revision 7810ee2 |
 | lowest-supply.md | the table is the output of `taskset -c 6 tclsh reports/lowest-supply.tcl` at revision 9003c0f, with the rest written by hand |
 | edges-and-sessions.md | written from the build/times files, signoff's report.json and signoff's reference CSV of the `.ci/run` of revisions db1fc8b and 8b6d774, run side by side on fresh clones, each on two cores of its own |
 | ci-times.md | the stage times printed by `.ci/run` of revisions 85857ef to 27caf10, each on a fresh clone pinned to two cores, and a run of the unit tests of e713144 beside that of 315f781 |

@@ -4,7 +4,7 @@ Two repairs of structure were meant to leave every cache key and every written l
 
 ## The pass sequence, block writers, facts, commands, names and namespaces (issue 24)
 
-The build folder of the `.ci/run` of revision 8fd9ac5 was kept. It was made on a fresh clone with an empty HOME pinned to two cores. The script was run with that folder and revision 8fd9ac5 against revision 4a76ca1, with other work on the machine's other cores, so the times it printed were not kept.
+The build folder of the `.ci/run` of revision 8fd9ac5 was kept. It was made on a fresh clone with an empty HOME pinned to two cores. The script was run with that folder and revision 8fd9ac5 against revision 4daaf6c, with other work on the machine's other cores, so the times it printed were not kept.
 
 | figure | result |
 |---|---|

@@ -1,17 +1,17 @@
 # Structure counts before and after issue 24
 
-Issue 24 repairs the structure of lib/whet and bin/whet without moving a figure, and its closing note gives three counts before and after the change. They are made by `tclsh reports/structure-counts.tcl TREE`, which reads TREE/lib/whet/*.tcl and TREE/bin/whet and prints each count with the list behind it. The before column was made on a fresh clone checked out at revision 8fd9ac5 (`tclsh reports/structure-counts.tcl /tmp/before-tree`), and the after column on the working tree of the change that closes the issue, whose lib/whet and bin/whet are those of revision 4a76ca1. The script reads source text only, so the machine does not matter, and a run takes about half a second.
+Issue 24 repairs the structure of lib/whet and bin/whet without moving a figure, and its closing note gives three counts before and after the change. They are made by `tclsh reports/structure-counts.tcl TREE`, which reads TREE/lib/whet/*.tcl and TREE/bin/whet and prints each count with the list behind it. The before column was made on a fresh clone checked out at revision 8fd9ac5 (`tclsh reports/structure-counts.tcl /tmp/before-tree`), and the after column on the working tree of the change that closes the issue, whose lib/whet and bin/whet are those of revision 4daaf6c. The script reads source text only, so the machine does not matter, and a run takes about half a second.
 
 | count | before (8fd9ac5) | after |
 |---|---|---|
 | procedures over 60 lines | 20 | 0 |
-| cross-namespace dict reads | 512 | 485 |
+| cross-namespace dict reads | 512 | 487 |
 | bidirectional namespace pairs | 5 | 0 |
 | files read | 22 | 25 |
 | procedures | 398 | 488 |
 | namespaces | 20 | 24 |
 
-The pairs went because each call that went up a layer moved: the run's build paths to files, the slowest FO4 settling to ring, the effort file's fit range and worst unseen point to effort_file, the miss key of a cell left out of an effort file to check, the pass sequence to passes, and the library's part writing to files. The dict reads fell by less. The reads of the session state (store, probes, axes, effort) went into passes, which owns that state, but the records that one stage builds and the next reads (the deck session, the cell table, the library cell, the effort outcome and the parsed effort file) are still read by their keys, and most of the 485 are those.
+The pairs went because each call that went up a layer moved: the run's build paths to files, the slowest FO4 settling to ring, the effort file's fit range and worst unseen point to effort_file, the miss key of a cell left out of an effort file to check, the pass sequence to passes, and the library's part writing to files. The dict reads fell by less. The reads of the session state (store, probes, axes, effort) went into passes, which owns that state, but the records that one stage builds and the next reads (the deck session, the cell table, the library cell, the effort outcome and the parsed effort file) are still read by their keys, and most of the 487 are those.
 
 ## What is counted
 
@@ -93,6 +93,6 @@ Each row gives a reading namespace, its reads, and the namespaces that write the
 
 No procedure is over 60 lines. The sixteen that were still over 60 lines after the other repairs were split into procedures of one step each, with the same messages and outputs.
 
-Cross-namespace dict reads by reading namespace: effort_file 121, control 77, liberty 74, check 49, passes 37, table 30, flow 24, effort 18, ring 13, command (bin/whet) 13, transfer 10, run 10, deck 4, files 3, report 1, pending 1.
+Cross-namespace dict reads by reading namespace: effort_file 121, control 77, liberty 74, check 49, passes 37, table 30, flow 24, effort 18, ring 13, command (bin/whet) 15, transfer 10, run 10, deck 4, files 3, report 1, pending 1.
 
 No bidirectional namespace pair is left.
