@@ -144,7 +144,7 @@ proc fit_store {offsets} {
     set store [dict create]
     foreach edge {rise fall} {
         foreach offset $offsets state [whet::control::range [llength $offsets]] {
-            foreach h {1 2 2.5 3 4 5 6 7 8} {
+            foreach h [concat {*}[dict values [dict remove [whet::effort::heights] reff]]] {
                 dict set store [list cell_$edge 1v80 A.Y.negative_unate $state] [whet::table::key 5e-11 [expr {$h * 2e-15}]] \
                     [expr {(10.0 + $offset + 5.0 * $h) * 1e-12}]
             }
@@ -572,7 +572,7 @@ test effort-check-pass {every figure of the synthetic corner is within its bound
     set result [whet::check::effort [whet::effort_file::read [written [synthetic]]] [bounds] {} [library_of]]
     list [dict get $result count] [llength [dict get $result misses]] \
         [llength [lsearch -all [dict get $result lines] "unseen *"]]
-} -result {28 0 12}
+} -result {68 0 52}
 
 test effort-check-unseen {an unseen point shifted past its bound misses and is named} -body {
     set data [synthetic]
@@ -583,7 +583,7 @@ test effort-check-unseen {an unseen point shifted past its bound misses and is n
     dict set data cells inv_b arcs $arcs
     set result [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]]
     lindex [dict get $result misses] 0
-} -match glob -result {unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5: predicted * MISS: past the unseen-h bound}
+} -match glob -result {unseen inv_b A to Y negative_unate, side state 0, rise at h = 1.05: predicted * MISS: past the unseen-h bound}
 
 test effort-check-extrapolation {an unseen point past its record's range is printed as an extrapolation, one inside it is not} -body {
     set data [synthetic]
@@ -596,7 +596,7 @@ test effort-check-extrapolation {an unseen point past its record's range is prin
     list [llength [lsearch -all $lines "unseen *(extrapolation*"]] \
         [lsearch -all -inline $lines "unseen inv_b A to Y negative_unate, side state 0, rise at h = 5:*"] \
         [lsearch -all -inline $lines "unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5:*"]
-} -match glob -result {2 {{unseen inv_b A to Y negative_unate, side state 0, rise at h = 5: predicted 78.00 ps (extrapolation, fit h = 1 to 4), simulated 78.00 ps, shift 0.00 ps against 3.90 ps, within}} {{unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5: predicted 48.00 ps, simulated 48.00 ps, *within}}}
+} -match glob -result {4 {{unseen inv_b A to Y negative_unate, side state 0, rise at h = 5: predicted 78.00 ps (extrapolation, fit h = 1 to 4), simulated 78.00 ps, shift 0.00 ps against 3.90 ps, within}} {{unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5: predicted 48.00 ps, simulated 48.00 ps, *within}}}
 
 test effort-check-pin {a pin capacitance past its bound misses} -body {
     set data [synthetic]
@@ -764,7 +764,7 @@ proc two_senses {} {
     foreach edge {rise fall} slope {20.0 16.0} intercept {30.0 25.0} {
         lappend arcs {*}[whet::effort::normalise [list [dict create input A output Y timing_sense positive_unate edge $edge \
             state 0 side {} slowest 1 cin 2e-15 fit [whet::effort::fit [line $slope $intercept {1 2 3 4 6 8}]] \
-            unseen [line $slope $intercept {2.5 5 7}]]] $family]
+            unseen [line $slope $intercept {1.05 1.1 1.25 1.75 2.1 2.25 2.5 2.75 3.5 5 7 7.5 7.9}]]] $family]
     }
     set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
     dict set data cells inv_b arcs $arcs
@@ -781,7 +781,7 @@ test effort-check-senses {each group of a pin pair meets its own unseen points, 
     list [dict get $result count] [dict get $result misses] \
         [llength [lsearch -all [dict get $result lines] "unseen inv_b A to Y positive_unate*"]] \
         [catch {whet::check::effort $data [bounds] {} [library_of]} message] $message
-} -result {34 {} 6 1 {effort file: an arc of inv_b has no timing_sense}}
+} -result {94 {} 26 1 {effort file: an arc of inv_b has no timing_sense}}
 
 file delete -force $scratch
 cleanupTests

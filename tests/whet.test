@@ -662,7 +662,7 @@ test whet-check-pass {every figure within its bound passes, each printed} -body 
     list $code [llength [lsearch -all [lines $out] "unseen *within"]] [lindex [lines $out] end] $err
 } -cleanup {
     file delete -force [file join $project build]
-} -result {0 12 {check sf_025C_1v80: all 28 figures within their bounds} {}}
+} -result {0 52 {check sf_025C_1v80: all 68 figures within their bounds} {}}
 
 test whet-check-left-out {a cell left out and not on the pending list fails, with its reason} -body {
     set data [synthetic]
@@ -672,7 +672,7 @@ test whet-check-left-out {a cell left out and not on the pending list fails, wit
     list $code [lindex [lines $err] 0] [lindex [lines $err] end]
 } -cleanup {
     file delete -force [file join $project build]
-} -result {1 {miss: left out inv_c and not listed on signoff/pending as miss:cell:inv_c/sf_025C_1v80/plain: 6 unseen points past the unseen-h bound of 5% or 2 ps} {whet: check sf_025C_1v80: 1 of 28 figures miss their bounds or stand unlisted}}
+} -result {1 {miss: left out inv_c and not listed on signoff/pending as miss:cell:inv_c/sf_025C_1v80/plain: 6 unseen points past the unseen-h bound of 5% or 2 ps} {whet: check sf_025C_1v80: 1 of 68 figures miss their bounds or stand unlisted}}
 
 test whet-check-left-out-listed {a cell left out passes when listed by cell, corner and view, and not by cell alone} -setup {
     set list [file join $project signoff pending]

@@ -3,7 +3,9 @@ namespace eval ::whet::effort {
         reff stage unseen wanted work
     namespace path ::whet
     variable fit_h {1 2 3 4 6 8}
-    variable unseen_h {2.5 5 7}
+    # unseen h beside each end of the fit's range and beside h = 2, between the fit points, and
+    # closest where a line through a bending delay strays most (h = 2.5 to 3.5)
+    variable unseen_h {1.05 1.1 1.25 1.75 2.1 2.25 2.5 2.75 3.5 5 7 7.5 7.9}
     variable reff_h 16
     variable fo4_h 4
     variable fo4_tolerance 0.01

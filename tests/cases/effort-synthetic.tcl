@@ -12,7 +12,7 @@ proc family_fits {} {
             lappend arcs [dict create input A output Y timing_sense negative_unate edge $edge state 0 side {} \
                 slowest 1 cin 2e-15 \
                 fit [whet::effort::fit [line $slope $intercept {1 2 3 4 6 8}]] \
-                unseen [line $slope $intercept {2.5 5 7}]]
+                unseen [line $slope $intercept {1.05 1.1 1.25 1.75 2.1 2.25 2.5 2.75 3.5 5 7 7.5 7.9}]]
         }
         dict set fits $cellname $arcs
     }
