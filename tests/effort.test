@@ -16,50 +16,108 @@ proc near {a b {tolerance 1e-9}} {
 
 # the fit
 
-test effort-fit-hand {least squares through three points, worked by hand} -body {
-    # mean h 2, mean delay 12.1667; sxx 2, sxy 4.5, so slope 2.25 and intercept 12.1667 - 4.5
-    set fit [whet::effort::fit {{1 10} {2 12} {3 14.5}}]
-    list [near [dict get $fit slope] 2.25] [near [dict get $fit intercept] 7.666666666666667] \
-        [format %.6f [dict get $fit largest residual]] [dict get $fit largest h]
-} -result {1 1 -0.166667 2}
+test effort-fit-hand {three points of one bound: the chord of the ends moved halfway to the middle point, worked by hand} -body {
+    # every delay under 40 ps, so every bound is 2 ps; the chord of the ends has slope 2.25 ps and
+    # lies 0.25 ps above the middle point, so the line sits 0.125 ps under it: intercept 7.625 ps,
+    # and each point strays 0.125 ps, 0.0625 of its bound, with alternating signs
+    set fit [whet::effort::fit {{1 10e-12} {2 12e-12} {3 14.5e-12}} 5 2]
+    list [near [dict get $fit slope] 2.25e-12] [near [dict get $fit intercept] 7.625e-12] [near [dict get $fit share] 0.0625] \
+        [lmap residual [dict get $fit residuals] {format %.4f [dict get $residual share]}]
+} -result {1 1 1 {0.0625 -0.0625 0.0625}}
+
+test effort-fit-weighted {three points of unequal bounds, worked by hand} -body {
+    # bounds 2, 3.1 and 5 ps; the slopes between the points are 22 and 19 ps, so the level is
+    # -3 / ((2 + 3.1) / 1 + (3.1 + 5) / 2) = -20/61, the slope 22 - 5.1 * 20/61 = 1240/61 ps and
+    # the intercept 40 + 2 * 20/61 - 1240/61 = 1240/61 ps. A line of equal weights would level the
+    # three at 1 ps and have slope 20 ps
+    set fit [whet::effort::fit {{1 40e-12} {2 62e-12} {4 100e-12}} 5 2]
+    list [near [dict get $fit slope] [expr {1240.0 / 61 * 1e-12}]] [near [dict get $fit intercept] [expr {1240.0 / 61 * 1e-12}]] \
+        [near [dict get $fit share] [expr {20.0 / 61}]] \
+        [lmap residual [dict get $fit residuals] {format %.4f [expr {[dict get $residual residual] * 1e12}]}]
+} -result {1 1 1 {-0.6557 1.0164 -1.6393}}
+
+test effort-fit-order {the line is the same whatever order the points come in} -body {
+    set points {{1 31.2e-12} {1.5 36.9e-12} {2 41.9e-12} {3 50.2e-12} {4 57.3e-12} {6 70.6e-12} {8 83.9e-12}}
+    set forward [whet::effort::fit $points 5 2]
+    set backward [whet::effort::fit [lreverse $points] 5 2]
+    set shuffled [whet::effort::fit [lmap index {3 0 6 2 5 1 4} {lindex $points $index}] 5 2]
+    list [near [dict get $forward slope] [dict get $backward slope]] [near [dict get $forward slope] [dict get $shuffled slope]] \
+        [near [dict get $forward intercept] [dict get $shuffled intercept]] [dict get $forward h_min]
+} -result {1 1 1 1}
+
+# Three points on 5 ps h + 20 ps from h = 2 and one X ps under it at h = 1, every bound 2 ps: the
+# reference of h = 1, 2 and 4 levels them at X / 6, so the line of all four strays 0.9 of the
+# bound at X = 5.4 ps
+proc bent {x} {
+    whet::effort::fit [list [list 1 [expr {(25 - $x) * 1e-12}]] {2 30e-12} {3 35e-12} {4 40e-12}] 5 2
+}
+
+test effort-fit-kept {a line of all the points that strays just under 0.9 of the bound keeps h = 1} -body {
+    set fit [bent 5.39]
+    list [dict get $fit h_min] [format %.5f [dict get $fit share]] [llength [dict get $fit below]]
+} -result {1 0.89833 0}
+
+test effort-fit-narrowed {a line of all the points that strays just past 0.9 of the bound gives way to the points from h = 2, and the others are kept with their residuals} -body {
+    set fit [bent 5.41]
+    list [dict get $fit h_min] [dict get $fit h_max] [near [dict get $fit slope] 5e-12] [expr {[dict get $fit share] < 1e-9}] \
+        [format %.5f [dict get $fit full]] \
+        [lmap residual [dict get $fit below] {list [dict get $residual h] [format %.2f [expr {[dict get $residual residual] * 1e12}]]}]
+} -result {2 4 1 1 0.90167 {{1 -5.41}}}
+
+test effort-fit-narrowed-short {a narrowed fit needs three h from h = 2, else all the points stay} -body {
+    set fit [whet::effort::fit {{1 19.59e-12} {1.5 27.5e-12} {2 30e-12} {4 40e-12}} 5 2]
+    list [dict get $fit h_min] [expr {[dict get $fit share] > 0.9}]
+} -result {1 1}
 
 test effort-fit-exact {points on a line leave no residual} -body {
-    set fit [whet::effort::fit [line 3.5 7.0 {1 2 3 4 6 8}]]
+    set fit [whet::effort::fit [line 3.5 7.0 {1 1.5 2 3 4 6 8}] 5 2]
     list [near [dict get $fit slope] 3.5e-12] [near [dict get $fit intercept] 7e-12] \
-        [expr {abs([dict get $fit largest residual]) < 1e-24}]
-} -result {1 1 1}
+        [expr {abs([dict get $fit largest residual]) < 1e-24}] [dict get $fit h_min] [dict get $fit h_max]
+} -result {1 1 1 1 8}
 
 test effort-fit-two-points {a fit of two points is refused} -body {
-    whet::effort::fit {{1 10e-12} {2 12e-12}}
+    whet::effort::fit {{1 10e-12} {2 12e-12}} 5 2
 } -returnCodes error -result {effort fit needs three points or more, got 2}
 
 test effort-fit-garbled {a point that is not a number is refused} -body {
-    whet::effort::fit {{1 10e-12} {2 abc} {3 14e-12}}
+    whet::effort::fit {{1 10e-12} {2 abc} {3 14e-12}} 5 2
 } -returnCodes error -result {effort fit point '2 abc' value 'abc' is not a finite number}
 
 test effort-fit-short-point {a point of one field is refused} -body {
-    whet::effort::fit {{1 10e-12} {2} {3 14e-12}}
+    whet::effort::fit {{1 10e-12} {2} {3 14e-12}} 5 2
 } -returnCodes error -result {effort fit point '2' is not an electrical effort and a delay}
 
 test effort-fit-negative {a delay below zero is refused} -body {
-    whet::effort::fit {{1 10e-12} {2 -1e-12} {3 14e-12}}
+    whet::effort::fit {{1 10e-12} {2 -1e-12} {3 14e-12}} 5 2
 } -returnCodes error -result {effort fit point '2 -1e-12' has a delay that is not positive}
 
 test effort-fit-one-h {points at one h make no line} -body {
-    whet::effort::fit {{2 10e-12} {2 11e-12} {2 12e-12}}
+    whet::effort::fit {{2 10e-12} {2 11e-12} {2 12e-12}} 5 2
 } -returnCodes error -result {effort fit points all lie at h = 2}
 
+test effort-fit-two-h {points at two h make no line of least worst share} -body {
+    whet::effort::fit {{1 10e-12} {1 11e-12} {2 12e-12}} 5 2
+} -returnCodes error -result {effort fit needs points at three distinct h}
+
+test effort-fit-undecided {two points at one h further apart than any three points level fail, not a line that strays past its share} -body {
+    # 10 and 20 ps at h = 1 need a share of 2.5 at least, while the most that three points of
+    # distinct h level is 1.25 (20, 12 and 14 ps), and that line strays 3.75 of the bound at 10 ps
+    whet::effort::fit {{1 10e-12} {1 20e-12} {2 12e-12} {3 14e-12}} 5 2
+} -returnCodes error -result {effort fit: the line of largest levelled share 1.25 strays 3.75 of the bound at one of its points}
+
 test effort-fit-range {the fit's range is the least and greatest h of its own points, in any order} -body {
-    set fit [whet::effort::fit {{11 60e-12} {1.5 20e-12} {2 24e-12}}]
+    set fit [whet::effort::fit {{11 60e-12} {1.5 20e-12} {2 24e-12}} 5 2]
     list [dict get $fit h_min] [dict get $fit h_max]
 } -result {1.5 11}
 
+# delays of whole seconds, so every bound is 5% of its delay: the line strays the same share at
+# three points, and the most in seconds at h = 5, whose bound is the largest of them
 test effort-fit-largest-order {the largest residual is found in either order} -body {
     set points {{1 10} {2 12} {3 14} {4 17} {5 18}}
-    set forward [dict get [whet::effort::fit $points] largest h]
-    set backward [dict get [whet::effort::fit [lreverse $points]] largest h]
+    set forward [dict get [whet::effort::fit $points 5 2] largest h]
+    set backward [dict get [whet::effort::fit [lreverse $points] 5 2] largest h]
     list $forward $backward
-} -result {4 4}
+} -result {5 5}
 
 # the FO4 iteration
 
@@ -156,7 +214,7 @@ proc fit_store {offsets} {
 proc slowest_marks {store count} {
     set states [lmap index [whet::control::range $count] {dict create side {} sense negative_unate}]
     set session [dict create arcs [list [dict create input A output Y timing_sense negative_unate states $states]]]
-    set fits [whet::effort::cell_fits $store $session 1v80 5e-11 {A 2e-15} 0]
+    set fits [whet::effort::cell_fits $store $session 1v80 5e-11 {A 2e-15} 0 5 2]
     lmap fit $fits {
         if {![dict get $fit slowest]} continue
         list [dict get $fit edge] [dict get $fit state]
@@ -194,7 +252,7 @@ test effort-delay-found {a point of the store is found from its h} -body {
 # the family, g and p
 
 test effort-family-edges {tau and p_inv of each edge, tau the mean, p_inv the mean intercept over tau} -body {
-    set family [whet::effort::family_fit [family_fits]]
+    set family [whet::effort::family_fit [family_fits] 5 2]
     list [near [dict get $family tau_rise] 12e-12 1e-6] [near [dict get $family tau_fall] 8e-12 1e-6] \
         [near [dict get $family p_inv_rise] 1.5 1e-6] [near [dict get $family p_inv_fall] 1.25 1e-6] \
         [near [dict get $family tau] 10e-12 1e-6] [near [dict get $family p_inv] 1.4 1e-6] \
@@ -202,16 +260,16 @@ test effort-family-edges {tau and p_inv of each edge, tau the mean, p_inv the me
 } -result {1 1 1 1 1 1 inv_a}
 
 test effort-normalise-edge {g and p are divided by tau of their own edge} -body {
-    set family [whet::effort::family_fit [family_fits]]
+    set family [whet::effort::family_fit [family_fits] 5 2]
     set arcs [whet::effort::normalise [lindex [dict values [family_fits]] 0] $family]
     lmap arc $arcs {list [dict get $arc edge] [format %.4f [dict get $arc g]] [format %.4f [dict get $arc p]]}
 } -result {{rise 1.0000 1.5000} {fall 1.0000 1.2500}}
 
 test effort-family-flat {a family whose delay does not grow with h fails} -body {
     set fits [dict create inv_a [list \
-        [dict create edge rise fit [whet::effort::fit [line 0.0 10.0 {1 2 3}]]] \
-        [dict create edge fall fit [whet::effort::fit [line 1.0 10.0 {1 2 3}]]]]]
-    whet::effort::family_fit $fits
+        [dict create edge rise fit [whet::effort::fit [line 0.0 10.0 {1 2 3}] 5 2]] \
+        [dict create edge fall fit [whet::effort::fit [line 1.0 10.0 {1 2 3}] 5 2]]]]
+    whet::effort::family_fit $fits 5 2
 } -returnCodes error -match glob -result {the inverter family's rise delay does not grow with h*}
 
 # the unseen check
@@ -283,12 +341,14 @@ test effort-predict-garbled {a range that is not a number is refused} -body {
     whet::effort::predict [range_record {h_min abc h_max 8}] {rise 20e-12 fall 10e-12} 4
 } -returnCodes error -result {the fit of the fall record of A to Y negative_unate h_min 'abc' is not a finite number}
 
-test effort-reason-extrapolation {an unseen point past its record's range is named as an extrapolation in the reason} -body {
+test effort-reason-extrapolation {an unseen point past its record's range misses nothing, while the same point inside its range does} -body {
     set arc [unseen_arc 2.0 0.0 80e-12]
+    set bounds [dict create unseen_stage_pct 5 unseen_stage_ps 2]
+    set inside [dict create unseen [whet::effort::unseen [list $arc] {rise 10e-12 fall 10e-12} 5 2] transfer {} pins {}]
     dict set arc fit {h_min 1 h_max 4}
-    set figure [dict create unseen [whet::effort::unseen [list $arc] {rise 10e-12 fall 10e-12} 5 2] transfer {} pins {}]
-    whet::effort::reason $figure [dict create unseen_stage_pct 5 unseen_stage_ps 2]
-} -result {1 unseen points past the unseen-h bound of 5% or 2 ps, worst A to Y negative_unate, side state 0, rise at h = 5: predicted 100.00 ps (extrapolation, fit h = 1 to 4), simulated 80.00 ps, shift 20.00 ps against 4.00 ps}
+    set outside [dict create unseen [whet::effort::unseen [list $arc] {rise 10e-12 fall 10e-12} 5 2] transfer {} pins {}]
+    list [whet::effort::reason $outside $bounds] [whet::effort::reason $inside $bounds]
+} -result {{} {1 unseen points past the unseen-h bound of 5% or 2 ps, worst A to Y negative_unate, side state 0, rise at h = 5: predicted 100.00 ps, simulated 80.00 ps, shift 20.00 ps against 4.00 ps}}
 
 test effort-worst-order {the point using most of its bound is the worst in either order} -body {
     set a [dict create name a shift 1e-12 bound 2e-12]
@@ -529,9 +589,9 @@ proc garbled {pattern replacement {after {}}} {
     return $path
 }
 
-test effort-file-old-format {a file of the format before the fit ranges is refused by its format line} -body {
-    whet::effort_file::read [garbled {logical effort 3} {logical effort 2}]
-} -returnCodes error -match glob -result {effort file * has format 'whet logical effort 2', expected 'whet logical effort 3'}
+test effort-file-old-format {a file of the format before the fits of least worst share is refused by its format line} -body {
+    whet::effort_file::read [garbled {logical effort 4} {logical effort 3}]
+} -returnCodes error -match glob -result {effort file * has format 'whet logical effort 3', expected 'whet logical effort 4'}
 
 test effort-file-range-missing {an arc record's fit without its h_max is refused} -body {
     whet::effort_file::read [garbled {\s*"h_max"\s*: [^,]*,} {} {"cells"}]
@@ -563,7 +623,7 @@ test effort-file-garbled {a cut file fails} -body {
 test effort-file-part {a file without its cells fails} -body {
     set path [file join $scratch part.json]
     set channel [open $path w]
-    puts $channel {{"format": "whet logical effort 3", "corner": "tt_025C_1v80"}}
+    puts $channel {{"format": "whet logical effort 4", "corner": "tt_025C_1v80"}}
     close $channel
     whet::effort_file::read $path
 } -returnCodes error -match glob -result {effort file * has no run}
@@ -585,18 +645,37 @@ test effort-check-unseen {an unseen point shifted past its bound misses and is n
     lindex [dict get $result misses] 0
 } -match glob -result {unseen inv_b A to Y negative_unate, side state 0, rise at h = 1.05: predicted * MISS: past the unseen-h bound}
 
-test effort-check-extrapolation {an unseen point past its record's range is printed as an extrapolation, one inside it is not} -body {
+test effort-check-extrapolation {an unseen point past its record's range is printed as an extrapolation and not judged, though it strays past its bound, and one inside it is judged} -body {
     set data [synthetic]
     set arcs [dict get $data cells inv_b arcs]
     set arc [lindex $arcs 0]
     dict set arc fit h_max 4
     lset arcs 0 $arc
     dict set data cells inv_b arcs $arcs
-    set lines [dict get [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]] lines]
-    list [llength [lsearch -all $lines "unseen *(extrapolation*"]] \
+    dict set data cells inv_b unseen [lmap point [dict get $data cells inv_b unseen] {
+        if {[dict get $point h] == 5 && [dict get $point edge] eq "rise"} {
+            dict set point simulated 60e-12
+        }
+        set point
+    }]
+    set result [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]]
+    set lines [dict get $result lines]
+    list [dict get $result count] [dict get $result misses] [llength [lsearch -all $lines "unseen *(extrapolation*"]] \
         [lsearch -all -inline $lines "unseen inv_b A to Y negative_unate, side state 0, rise at h = 5:*"] \
         [lsearch -all -inline $lines "unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5:*"]
-} -match glob -result {4 {{unseen inv_b A to Y negative_unate, side state 0, rise at h = 5: predicted 78.00 ps (extrapolation, fit h = 1 to 4), simulated 78.00 ps, shift 0.00 ps against 3.90 ps, within}} {{unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5: predicted 48.00 ps, simulated 48.00 ps, *within}}}
+} -match glob -result {64 {} 4 {{unseen inv_b A to Y negative_unate, side state 0, rise at h = 5: predicted 78.00 ps (extrapolation, fit h = 1 to 4), simulated 60.00 ps, shift 18.00 ps against 3.00 ps, not judged: outside the fit's range}} {{unseen inv_b A to Y negative_unate, side state 0, rise at h = 2.5: predicted 48.00 ps, simulated 48.00 ps, *within}}}
+
+test effort-check-narrowed {a fit that starts above its lowest point is printed with its range and the share that its line through every point would stray, and one that does not is printed without} -body {
+    set data [synthetic]
+    set arcs [dict get $data cells inv_b arcs]
+    set arc [lindex $arcs 0]
+    dict set arc fit [whet::effort::fit [list {1 17e-12} {*}[line 12.0 18.0 {1.5 2 3 4 6 8}]] 5 2]
+    lset arcs 0 $arc
+    dict set data cells inv_b arcs $arcs
+    set lines [dict get [whet::check::effort [whet::effort_file::read [written $data]] [bounds] {} [library_of]] lines]
+    list [lsearch -all -inline $lines "figure inv_b A to Y negative_unate, side state 0, rise:*"] \
+        [lsearch -all -inline $lines "figure inv_b A to Y negative_unate, side state 0, fall:*"]
+} -result {{{figure inv_b A to Y negative_unate, side state 0, rise: g 1.000, p 1.500, fit h = 2 to 8, largest residual 0.00 ps (0.00%), 0.00 of the unseen-h bound at its worst point, narrowed because the line of every fit point strays 2.83 of it}} {{figure inv_b A to Y negative_unate, side state 0, fall: g 1.000, p 1.250, fit h = 1 to 8, largest residual 0.00 ps (0.00%), 0.00 of the unseen-h bound at its worst point}}}
 
 test effort-check-pin {a pin capacitance past its bound misses} -body {
     set data [synthetic]
@@ -763,7 +842,7 @@ proc two_senses {} {
     set arcs [dict get $data cells inv_b arcs]
     foreach edge {rise fall} slope {20.0 16.0} intercept {30.0 25.0} {
         lappend arcs {*}[whet::effort::normalise [list [dict create input A output Y timing_sense positive_unate edge $edge \
-            state 0 side {} slowest 1 cin 2e-15 fit [whet::effort::fit [line $slope $intercept {1 2 3 4 6 8}]] \
+            state 0 side {} slowest 1 cin 2e-15 fit [whet::effort::fit [line $slope $intercept {1 1.5 2 3 4 6 8}] 5 2] \
             unseen [line $slope $intercept {1.05 1.1 1.25 1.75 2.1 2.25 2.5 2.75 3.5 5 7 7.5 7.9}]]] $family]
     }
     set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]

@@ -146,8 +146,15 @@ if {[catch {
     set cin [capacitance inv_4 A]
     set loads [batch loads effort-loads.sp [list {{EDGE_END}} [expr {100e-12 + $slew / 0.6}] {{STOP}} 1.5n \
         {{LOW_LOAD}} [expr {2 * $cin}] {{HIGH_LOAD}} [expr {6 * $cin}] {{GATE_LOAD}} [expr {4 * $cin}] {{FO4_LOAD}} [expr {4 * [capacitance inv_1 A]}]]]
+    set fit_hs [dict get [whet::effort::heights] fit]
+    if {[llength $fit_hs] != 7} {
+        error "effort-fit-inv4.sp holds seven loads, and the fit has [llength $fit_hs] h"
+    }
+    set fit_run [batch fit effort-fit-inv4.sp [list {{EDGE_END}} [expr {100e-12 + $slew / 0.6}] {{STOP}} 1.5n \
+        {*}[concat {*}[lmap h $fit_hs index {1 2 3 4 5 6 7} {list "{LOAD_$index}" [expr {$h * $cin}]}]]]]
     set triangle [batch triangle ac-triangle.sp {}]
     set delays [printed $loads loads {inv_fall_low inv_fall_high nand_fall inv_rise_low inv_rise_high nand_rise fo4_fall fo4_rise}]
+    set fit_delays [printed $fit_run fit {fall_1 fall_2 fall_3 fall_4 fall_5 fall_6 fall_7 rise_1 rise_2 rise_3 rise_4 rise_5 rise_6 rise_7}]
     set cpar [printed $triangle triangle {cpar:0 cpar:1}]
     puts [format "effort stage %.1f s, batch runs %.1f s, FO4 slew %.2f ps" \
         [expr {($staged - $start) / 1000.0}] [expr {([clock milliseconds] - $staged) / 1000.0}] [expr {$slew * 1e12}]]
@@ -211,29 +218,89 @@ test effort-accuracy-fo4 {inv_1 at FO4, driven at the file's FO4 slew, gives tha
     }
 } -result {within outside outside}
 
-# tau and p_inv from inv_4 at h = 2 and 6
+# tau and p_inv from inv_4 at the fit's own h, run by a deck of its own and fitted again here by a
+# search that shares no code with effort::minimax: for each slope tried, the intercept of least
+# worst share of the unseen-stage bound is found by golden sections, and the slope likewise
+
+# the worst share of the bound over POINTS {h delay bound} of the line of SLOPE and INTERCEPT
+proc worst_share {points slope intercept} {
+    set worst 0.0
+    foreach point $points {
+        lassign $point h delay bound
+        set worst [expr {max($worst, abs($slope * $h + $intercept - $delay) / $bound)}]
+    }
+    return $worst
+}
+
+# the argument in LOW to HIGH at which the convex SCRIPT, a command taking one number, is least
+proc golden {script low high} {
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    for {set step 0} {$step < 200} {incr step} {
+        set a [expr {$high - $ratio * ($high - $low)}]
+        set b [expr {$low + $ratio * ($high - $low)}]
+        if {[{*}$script $a] <= [{*}$script $b]} {
+            set high $b
+        } else {
+            set low $a
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+proc best_intercept {points slope} {
+    set residuals [lmap point $points {expr {[lindex $point 1] - $slope * [lindex $point 0]}}]
+    golden [list apply {{points slope intercept} {worst_share $points $slope $intercept}} $points $slope] \
+        [tcl::mathfunc::min {*}$residuals] [tcl::mathfunc::max {*}$residuals]
+}
+
+# slope and intercept of least worst share over POINTS {h delay bound}
+proc refit {points} {
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    set chord [expr {([lindex $last 1] - [lindex $first 1]) / ([lindex $last 0] - [lindex $first 0])}]
+    set slope [golden [list apply {{points slope} {worst_share $points $slope [best_intercept $points $slope]}} $points] \
+        [expr {0.5 * $chord}] [expr {1.5 * $chord}]]
+    return [list $slope [best_intercept $points $slope]]
+}
 
 set figures [dict create]
 if {$failure eq ""} {
     foreach edge {rise fall} {
-        set low [dict get $delays inv_${edge}_low]
-        set high [dict get $delays inv_${edge}_high]
-        set slope [expr {($high - $low) / 4.0}]
+        # the h of inv_4's fit for this edge, as the file gives its range
+        foreach arc [dict get $effort cells sky130_fd_sc_hd__inv_4 arcs] {
+            if {[dict get $arc edge] eq $edge} {
+                set range [list [dict get $arc fit h_min] [dict get $arc fit h_max]]
+            }
+        }
+        set points {}
+        foreach h $fit_hs index {1 2 3 4 5 6 7} {
+            if {$h < [lindex $range 0] || $h > [lindex $range 1]} {
+                continue
+            }
+            set delay [dict get $fit_delays ${edge}_$index]
+            lappend points [list $h $delay [expr {max([whet::spec::get $bounds unseen_stage_pct] / 100.0 * $delay, [whet::spec::get $bounds unseen_stage_ps] * 1e-12)}]]
+        }
+        lassign [refit $points] slope intercept
         dict set figures tau_$edge $slope
-        dict set figures p_inv_$edge [expr {($low - 2 * $slope) / $slope}]
+        dict set figures p_inv_$edge [expr {$intercept / $slope}]
+        dict set figures share_$edge [worst_share $points $slope $intercept]
         dict set figures file_tau_$edge [expr {[dict get $effort inverter tau_${edge}_ps] * 1e-12}]
         dict set figures file_p_inv_$edge [dict get $effort inverter p_inv_$edge]
+        puts [format "inv_4 %s refitted over h = %g to %g: %.3f of the unseen-h bound at its worst point" \
+            $edge {*}$range [dict get $figures share_$edge]]
         show tau_$edge [dict get $figures tau_$edge] [dict get $figures file_tau_$edge] " ps" 1e12 3%
         show p_inv_$edge [dict get $figures p_inv_$edge] [dict get $figures file_p_inv_$edge] "" 1 8%
+        # the slope between h = 2 and 6 alone, printed beside them: the falling output bends, so a
+        # chord of two points is not the line of least worst share over the range
+        set chord [expr {([dict get $delays inv_${edge}_high] - [dict get $delays inv_${edge}_low]) / 4.0}]
+        show "chord of inv_4 between h = 2 and 6 against tau_$edge" $chord [dict get $figures file_tau_$edge] " ps" 1e12 "none, printed only"
     }
 }
 
-# the two-point slope of the fall line comes out 2.0% below the family's six-point fit and its
-# p 5.9% above, because the fall delay bends below the line at small h (inv_1 lies 8.7% under
-# it at h = 1), while inv_4's four delays agree with Whet's own within 0.03%; 3% and 8% still
-# put a factor of 2 and the other edge's figure (tau 2.1 times, p_inv 1.39 times) far outside
+# 3% and 8% put a factor of 2 and the other edge's figure (tau about 2 times, p_inv 1.2 to
+# 1.4 times) far outside
 foreach edge {rise fall} other {fall rise} {
-    test effort-accuracy-tau-$edge "the slope of inv_4 between h = 2 and 6 agrees with tau_$edge within 3%, and not with tau_$other or a factor of 2" -body {
+    test effort-accuracy-tau-$edge "the slope of inv_4's line of least worst share at the fit's own h agrees with tau_$edge within 3%, and not with tau_$other or a factor of 2" -body {
         if {$failure ne ""} {
             return $failure
         }
@@ -244,7 +311,7 @@ foreach edge {rise fall} other {fall rise} {
         }
     } -result {within outside outside outside}
 
-    test effort-accuracy-p-inv-$edge "intercept over slope of inv_4 agrees with p_inv_$edge within 8%, and not with p_inv_$other or a factor of 2" -body {
+    test effort-accuracy-p-inv-$edge "intercept over slope of inv_4's line at the fit's own h agrees with p_inv_$edge within 8%, and not with p_inv_$other or a factor of 2" -body {
         if {$failure ne ""} {
             return $failure
         }
@@ -380,8 +447,10 @@ test effort-accuracy-nand3-g-fall {the g that nand3_1's fall into inv_4 implies 
 } -result {within outside outside outside}
 
 # inv_4 past the effort fit's range at sf_025C_1v80. The inverter family alone runs its effort
-# passes there, then one batch run drives inv_4 at the file's FO4 slew into h = 11 and h = 1.5 times
-# the C_in of the slowest_at_fo4 record of each output edge. The fit covers h = 1 to 8.
+# passes there, then one batch run drives inv_4 at the file's FO4 slew into h = 11, 1.5 and 1.05
+# times the C_in of the slowest_at_fo4 record of each output edge. The rising output's fit covers
+# h = 1 to 8; the falling output's covers h = 2 to 8, because its line through h = 1 to 8 strays
+# past 0.9 of the unseen-stage bound.
 
 set sf [dict create name sf_025C_1v80 spec sf_025C_1v80 process sf temperature 25 supply 1.8 view plain extrapolation 0]
 set range_failure ""
@@ -404,8 +473,8 @@ if {[catch {
         error "inv_4's rise and fall records give C_in [dict get $range_records rise cin_ff] and [dict get $range_records fall cin_ff] fF"
     }
     set range_run [batch range effort-range-inv4.sp [list {{EDGE_END}} [expr {100e-12 + $range_slew / 0.6}] {{STOP}} 0.8n \
-        {{PAST_LOAD}} [expr {11 * $range_cin}] {{INSIDE_LOAD}} [expr {1.5 * $range_cin}]]]
-    set range_delays [printed $range_run range {past_fall inside_fall past_rise inside_rise}]
+        {{PAST_LOAD}} [expr {11 * $range_cin}] {{INSIDE_LOAD}} [expr {1.5 * $range_cin}] {{NEAR_LOAD}} [expr {1.05 * $range_cin}]]]
+    set range_delays [printed $range_run range {past_fall inside_fall near_fall past_rise inside_rise near_rise}]
     puts [format "effort range stage %.1f s, batch run %.1f s, FO4 slew %.2f ps, inv_4 C_in %.4f fF" \
         [expr {($range_staged - $range_start) / 1000.0}] [expr {([clock milliseconds] - $range_staged) / 1000.0}] \
         [expr {$range_slew * 1e12}] [expr {$range_cin * 1e15}]]
@@ -419,7 +488,7 @@ if {[catch {
 proc range_figure {edge h} {
     global range_records range_taus range_delays bounds
     set prediction [whet::effort::predict [dict get $range_records $edge] $range_taus $h]
-    set simulated [dict get $range_delays [dict get {11 past 1.5 inside} $h]_$edge]
+    set simulated [dict get $range_delays [dict get {11 past 1.5 inside 1.05 near} $h]_$edge]
     set bound [expr {max([whet::spec::get $bounds unseen_stage_pct] / 100.0 * $simulated, [whet::spec::get $bounds unseen_stage_ps] * 1e-12)}]
     set shift [expr {[dict get $prediction predicted] - $simulated}]
     return [dict merge $prediction [dict create simulated $simulated bound $bound shift $shift \
@@ -445,26 +514,30 @@ proc range_verdicts {edge h} {
 
 if {$range_failure eq ""} {
     foreach edge {fall rise} {
-        foreach h {11 1.5} {
+        foreach h {11 1.5 1.05} {
             puts [dict get [range_figure $edge $h] text]
         }
     }
 }
 
-test effort-accuracy-range-printed {the printed prediction at h = 11 carries extrapolation and the one at h = 1.5 does not, on both edges} -body {
+test effort-accuracy-range-printed {a printed prediction carries extrapolation with its record's range exactly where h lies outside it: at h = 11 on both edges, and at h = 1.5 and 1.05 on the falling output, whose fit starts at h = 2} -body {
     if {$range_failure ne ""} {
         return $range_failure
     }
     lmap edge {fall rise} {
-        lmap h {11 1.5} {
-            regexp {\(extrapolation, fit h = 1 to 8\)} [dict get [range_figure $edge $h] text]
-        }
+        set record [dict get $range_records $edge]
+        set low [dict get $record fit h_min]
+        set high [dict get $record fit h_max]
+        list $low $high [lmap h {11 1.5 1.05} {
+            list [regexp "\\(extrapolation, fit h = $low to $high\\)" [dict get [range_figure $edge $h] text]] \
+                [expr {$h < $low || $h > $high}]
+        }]
     }
-} -result {{1 0} {1 0}}
+} -result {{2 8 {{1 1} {1 1} {1 1}}} {1 8 {{1 1} {0 0} {0 0}}}}
 
-# the output edge here is fall, Y falling on a rising A. It ran 95.74 ps against 101.65 ps predicted
-# (+6.18%, 1.24 of the bound). The fall delay lies under the fit's line at both ends of its range
-# (inv_4 by 3.49 ps at h = 1 and 2.06 ps at h = 8), and past h = 8 the gap grows
+# the output edge here is fall, Y falling on a rising A. It ran 95.74 ps against 100.68 ps predicted
+# (+5.16%, 1.03 of the bound). The fall delay bends below the fit's line at both ends of its range,
+# and past h = 8 the gap grows
 # figure: extrapolated-stage
 test effort-accuracy-extrapolated-fall {inv_4 A to Y fall at h = 11, past the fit's range, agrees with tau_fall (g h + p) within the unseen-stage bound, and not with tau_rise, 2 g or g / 2} -constraints listedMiss -body {
     if {$range_failure ne ""} {
@@ -473,12 +546,17 @@ test effort-accuracy-extrapolated-fall {inv_4 A to Y fall at h = 11, past the fi
     range_verdicts fall 11
 } -result {within outside outside outside}
 
-test effort-accuracy-inside-fall {inv_4 A to Y fall at h = 1.5, inside the fit's range, agrees with tau_fall (g h + p) within the unseen-stage bound, and not with tau_rise, 2 g or g / 2} -body {
+# Below h = 2 the falling output's delay bends further under the line: 32.41 ps at h = 1.5 against
+# 35.12 ps predicted (+8.35%, 1.35 of the bound). No line through h = 1 to 8 holds this edge at
+# sf_025C_1v80 within the bound, so its fit starts at h = 2, and these stages lie outside the range
+# that the file states
+# figure: extrapolated-stage
+test effort-accuracy-below-fall {inv_4 A to Y fall at h = 1.5 and 1.05, below the fit's range of h = 2 to 8, agrees with tau_fall (g h + p) within the unseen-stage bound, and not with tau_rise, 2 g or g / 2} -constraints listedMiss -body {
     if {$range_failure ne ""} {
         return $range_failure
     }
-    range_verdicts fall 1.5
-} -result {within outside outside outside}
+    list [range_verdicts fall 1.5] [range_verdicts fall 1.05]
+} -result {{within outside outside outside} {within outside outside outside}}
 
 test effort-accuracy-extrapolated-rise {inv_4 A to Y rise at h = 11, past the fit's range, agrees with tau_rise (g h + p) within the unseen-stage bound, and not with tau_fall, 2 g or g / 2} -body {
     if {$range_failure ne ""} {
@@ -487,12 +565,12 @@ test effort-accuracy-extrapolated-rise {inv_4 A to Y rise at h = 11, past the fi
     range_verdicts rise 11
 } -result {within outside outside outside}
 
-test effort-accuracy-inside-rise {inv_4 A to Y rise at h = 1.5, inside the fit's range, agrees with tau_rise (g h + p) within the unseen-stage bound, and not with tau_fall, 2 g or g / 2} -body {
+test effort-accuracy-inside-rise {inv_4 A to Y rise at h = 1.5 and 1.05, inside the fit's range, agrees with tau_rise (g h + p) within the unseen-stage bound, and not with tau_fall, 2 g or g / 2} -body {
     if {$range_failure ne ""} {
         return $range_failure
     }
-    range_verdicts rise 1.5
-} -result {within outside outside outside}
+    list [range_verdicts rise 1.5] [range_verdicts rise 1.05]
+} -result {{within outside outside outside} {within outside outside outside}}
 
 puts [format "effort range: %.1f s" [expr {([clock milliseconds] - $range_start) / 1000.0}]]
 puts [format "effort accuracy: %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]

@@ -148,22 +148,30 @@ proc check::unseen {cellname cell context result} {
             g [check::field $arc $cellname g] p [check::field $arc $cellname p] \
             fit [dict create h_min [check::field $arc $cellname fit h_min] h_max [check::field $arc $cellname fit h_max]] \
             unseen $unseen]
-        lappend lines [format "figure %s %s, side state %s, %s: g %.3f, p %.3f, largest residual %.2f ps (%.2f%%)" \
-            $cellname $group $state [dict get $arc edge] \
-            [dict get $arc g] [dict get $arc p] [check::field $arc $cellname fit largest_residual residual_ps] \
-            [check::field $arc $cellname fit largest_residual residual_pct]]
+        set line [format "figure %s %s, side state %s, %s: g %.3f, p %.3f, fit h = %g to %g, largest residual %.2f ps (%.2f%%), %.2f of the unseen-h bound at its worst point" \
+            $cellname $group $state [dict get $arc edge] [dict get $arc g] [dict get $arc p] \
+            [dict get $arc fit h_min] [dict get $arc fit h_max] [check::field $arc $cellname fit largest_residual residual_ps] \
+            [check::field $arc $cellname fit largest_residual residual_pct] [check::field $arc $cellname fit bound_share]]
+        set full [check::field $arc $cellname fit full_range_bound_share]
+        if {$full != [dict get $arc fit bound_share]} {
+            append line [format ", narrowed because the line of every fit point strays %.2f of it" $full]
+        }
+        lappend lines $line
     }
 
-    # unseen points judged
+    # unseen points judged inside their records' ranges, and printed outside them
     dict lappend result lines {*}$lines
     foreach point [effort::unseen $arcs $taus [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps]] {
-        dict lappend result unseen [dict set point cell $cellname]
-        set line [format "unseen %s %s, side state %s, %s at h = %g: %s, simulated %.2f ps, shift %.2f ps against %.2f ps, %s" \
+        set line [format "unseen %s %s, side state %s, %s at h = %g: %s, simulated %.2f ps, shift %.2f ps against %.2f ps" \
             $cellname [measure::label [measure::group_key $point]] [dict get $point state] [dict get $point edge] [dict get $point h] \
             [effort::predicted $point] [expr {[dict get $point simulated] * 1e12}] \
-            [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}] \
-            [check::verdict [dict get $point pass]]]
-        set result [check::judged $result $line [dict get $point pass] "past the unseen-h bound"]
+            [expr {[dict get $point shift] * 1e12}] [expr {[dict get $point bound] * 1e12}]]
+        if {[dict get $point extrapolation]} {
+            dict lappend result lines "$line, not judged: outside the fit's range"
+            continue
+        }
+        dict lappend result unseen [dict set point cell $cellname]
+        set result [check::judged $result "$line, [check::verdict [dict get $point pass]]" [dict get $point pass] "past the unseen-h bound"]
     }
     return $result
 }

@@ -1,10 +1,14 @@
 namespace eval ::whet::effort {
-    namespace export failed fo4_load fo4_step folder member path pin_capacitance points predicted \
-        reff stage unseen wanted work
+    namespace export bound failed fo4_load fo4_step folder member path pin_capacitance points \
+        predicted reff stage unseen wanted work
     namespace path ::whet
-    variable fit_h {1 2 3 4 6 8}
-    # unseen h beside each end of the fit's range and beside h = 2, between the fit points, and
-    # closest where a line through a bending delay strays most (h = 2.5 to 3.5)
+    variable fit_h {1 1.5 2 3 4 6 8}
+    # A fit takes all its points, or from fit_low up where the line of all of them strays past
+    # fit_share of the unseen-stage bound at one of them, so that a stage between two points keeps
+    # a margin. The unseen h lie beside each end of both ranges, between the fit points, and
+    # closest where a line through a bending delay strays most (h = 2.5 to 3.5).
+    variable fit_low 2
+    variable fit_share 0.9
     variable unseen_h {1.05 1.1 1.25 1.75 2.1 2.25 2.5 2.75 3.5 5 7 7.5 7.9}
     variable reff_h 16
     variable fo4_h 4
@@ -17,17 +21,100 @@ namespace eval ::whet::effort {
     variable edges {rise fall}
 }
 
-proc effort::fit {points} {
+# the line of least worst share of the unseen-stage bound (PCT of the delay or PS, whichever is
+# larger) over all the points, or over those from fit_low up where that line strays past fit_share
+proc effort::fit {points pct ps} {
+    variable fit_low
+    variable fit_share
     # refuse a short fit, because two points always lie on a line
     set n [llength $points]
     if {$n < 3} {
         error "effort fit needs three points or more, got $n"
     }
-    set hs [fit_heights $points]
-    lassign [least_squares $points] slope intercept
-    lassign [fit_residuals $points $slope $intercept] residuals largest
+    effort::fit_heights $points
+    set used $points
+    set below {}
+    lassign [effort::minimax $used $pct $ps] slope intercept share
+    set full $share
+    if {$share > $fit_share} {
+        set upper [lmap point $points {
+            if {[lindex $point 0] < $fit_low} continue
+            set point
+        }]
+        if {[llength [lsort -real -unique [lmap point $upper {lindex $point 0}]]] >= 3} {
+            set used $upper
+            set below [lmap point $points {
+                if {[lindex $point 0] >= $fit_low} continue
+                set point
+            }]
+            lassign [effort::minimax $used $pct $ps] slope intercept share
+        }
+    }
+    set hs [lsort -real -unique [lmap point $used {lindex $point 0}]]
+    lassign [fit_residuals $used $slope $intercept $pct $ps] residuals largest
+    lassign [fit_residuals $below $slope $intercept $pct $ps] below
     return [dict create slope $slope intercept $intercept h_min [lindex $hs 0] h_max [lindex $hs end] \
-        residuals $residuals largest $largest]
+        residuals $residuals largest $largest share $share full $full below $below]
+}
+
+# a stage's unseen-stage bound: PCT of its delay or PS, whichever is larger
+proc effort::bound {delay pct ps} {
+    return [expr {max($pct / 100.0 * $delay, $ps * 1e-12)}]
+}
+
+# The weighted Chebyshev line: slope, intercept and the least worst share of the bound. On any
+# three points of distinct h, the line whose shares are equal and alternate in sign levels them;
+# the three whose levelled share is largest give the line of least worst share over every point
+# (the reference of the exchange method), which is checked against every point before it is kept.
+proc effort::minimax {points pct ps} {
+    set weighted [lsort -real -index 0 [lmap point $points {
+        lassign $point h delay
+        list $h $delay [effort::bound $delay $pct $ps]
+    }]]
+    set n [llength $weighted]
+    set best ""
+    for {set i 0} {$i < $n - 2} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $n - 1} {incr j} {
+            for {set k [expr {$j + 1}]} {$k < $n} {incr k} {
+                set levelled [effort::levelled [lindex $weighted $i] [lindex $weighted $j] [lindex $weighted $k]]
+                if {$levelled ne "" && ($best eq "" || abs([lindex $levelled 2]) > abs([lindex $best 2]))} {
+                    set best $levelled
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "effort fit needs points at three distinct h"
+    }
+    lassign $best slope intercept level
+    set share [expr {abs($level)}]
+    set worst 0.0
+    foreach point $weighted {
+        lassign $point h delay bound
+        set worst [expr {max($worst, abs($slope * $h + $intercept - $delay) / $bound)}]
+    }
+    if {$worst > $share * (1 + 1e-9) + 1e-12} {
+        error [format "effort fit: the line of largest levelled share %.6g strays %.6g of the bound at one of its points" $share $worst]
+    }
+    return [list $slope $intercept $share]
+}
+
+# the line through three points in order of h whose residuals (measured less fitted), as shares of
+# each point's bound, are LEVEL, -LEVEL and LEVEL: slope, intercept and level, or nothing where two
+# points share an h
+proc effort::levelled {first second third} {
+    lassign $first h1 d1 w1
+    lassign $second h2 d2 w2
+    lassign $third h3 d3 w3
+    set span1 [expr {$h2 - $h1}]
+    set span2 [expr {$h3 - $h2}]
+    if {$span1 <= 0 || $span2 <= 0} {
+        return ""
+    }
+    set level [expr {(($d3 - $d2) / $span2 - ($d2 - $d1) / $span1) / (($w1 + $w2) / $span1 + ($w2 + $w3) / $span2)}]
+    set slope [expr {($d2 - $d1 + $level * ($w1 + $w2)) / $span1}]
+    set intercept [expr {$d1 - $level * $w1 - $slope * $h1}]
+    return [list $slope $intercept $level]
 }
 
 # the distinct h of finite points with positive delays, at least two of them
@@ -50,32 +137,8 @@ proc effort::fit_heights {points} {
     return $hs
 }
 
-# slope and intercept
-proc effort::least_squares {points} {
-    set n [llength $points]
-    set sx 0.0
-    set sy 0.0
-    foreach point $points {
-        lassign $point h delay
-        set sx [expr {$sx + $h}]
-        set sy [expr {$sy + $delay}]
-    }
-    set mx [expr {$sx / $n}]
-    set my [expr {$sy / $n}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach point $points {
-        lassign $point h delay
-        set sxx [expr {$sxx + ($h - $mx) ** 2}]
-        set sxy [expr {$sxy + ($h - $mx) * ($delay - $my)}]
-    }
-    set slope [expr {$sxy / $sxx}]
-    set intercept [expr {$my - $slope * $mx}]
-    return [list $slope $intercept]
-}
-
-# every point's residual, and the largest
-proc effort::fit_residuals {points slope intercept} {
+# every point's residual (measured less fitted) with its share of the bound, and the largest
+proc effort::fit_residuals {points slope intercept pct ps} {
     set residuals {}
     set largest {}
     foreach point $points {
@@ -83,7 +146,7 @@ proc effort::fit_residuals {points slope intercept} {
         set fitted [expr {$slope * $h + $intercept}]
         set residual [expr {$delay - $fitted}]
         set entry [dict create h $h delay $delay fitted $fitted residual $residual \
-            residual_pct [expr {100.0 * $residual / $delay}]]
+            residual_pct [expr {100.0 * $residual / $delay}] share [expr {$residual / [effort::bound $delay $pct $ps]}]]
         lappend residuals $entry
         if {$largest eq "" || abs($residual) > abs([dict get $largest residual])} {
             set largest $entry
@@ -141,7 +204,7 @@ proc effort::delay {store tag group_key state edge fo4 cin h} {
 
 # a fit for every timing group, side state and output edge, each marked where it is its group's
 # slowest state at the FO4 point, the state that the table holds there
-proc effort::cell_fits {store session tag fo4 capacitances member} {
+proc effort::cell_fits {store session tag fo4 capacitances member pct ps} {
     variable fit_h
     variable unseen_h
     variable reff_h
@@ -162,7 +225,7 @@ proc effort::cell_fits {store session tag fo4 capacitances member} {
                 set points [lmap h $fit_h {
                     list $h [effort::delay $store $tag $group_key $state $edge $fo4 $cin $h]
                 }]
-                set fit [effort::fit $points]
+                set fit [effort::fit $points $pct $ps]
                 set unseen [lmap h $unseen_h {
                     list $h [effort::delay $store $tag $group_key $state $edge $fo4 $cin $h]
                 }]
@@ -180,27 +243,33 @@ proc effort::cell_fits {store session tag fo4 capacitances member} {
     return $fits
 }
 
-proc effort::family_fit {fits} {
+proc effort::family_fit {fits pct ps} {
     set result [dict create]
-    # one line per edge
+    # one line per edge through every fit point of every member, in range or below it
     foreach edge {rise fall} {
         set points {}
-        set labels {}
+        set labels [dict create]
         dict for {cellname arcs} $fits {
             foreach arc $arcs {
                 if {[dict get $arc edge] ne $edge} {
                     continue
                 }
-                foreach residual [dict get $arc fit residuals] {
-                    lappend points [list [dict get $residual h] [dict get $residual delay]]
-                    lappend labels $cellname
+                foreach residual [concat [dict get $arc fit residuals] [dict get $arc fit below]] {
+                    set point [list [dict get $residual h] [dict get $residual delay]]
+                    lappend points $point
+                    dict lappend labels $point $cellname
                 }
             }
         }
-        set fit [effort::fit $points]
-        dict set fit residuals [lmap residual [dict get $fit residuals] cellname $labels {
-            dict set residual cell $cellname
-        }]
+        set fit [effort::fit $points $pct $ps]
+        foreach part {residuals below} {
+            dict set fit $part [lmap residual [dict get $fit $part] {
+                set point [list [dict get $residual h] [dict get $residual delay]]
+                set cells [dict get $labels $point]
+                dict set labels $point [lrange $cells 1 end]
+                dict set residual cell [lindex $cells 0]
+            }]
+        }
         set largest [dict get $fit largest]
         foreach residual [dict get $fit residuals] {
             if {[dict get $residual h] == [dict get $largest h] && [dict get $residual delay] == [dict get $largest delay]} {
@@ -255,6 +324,8 @@ proc effort::predicted {prediction} {
     return $text
 }
 
+# each unseen point against its prediction; a point outside its record's range is an
+# extrapolation, which is printed but not judged
 proc effort::unseen {arcs tau_by_edge pct ps} {
     set points {}
     foreach arc $arcs {
@@ -262,7 +333,7 @@ proc effort::unseen {arcs tau_by_edge pct ps} {
             lassign $pair h simulated
             set prediction [effort::predict $arc $tau_by_edge $h]
             set shift [expr {[dict get $prediction predicted] - $simulated}]
-            set bound [expr {max($pct / 100.0 * $simulated, $ps * 1e-12)}]
+            set bound [effort::bound $simulated $pct $ps]
             lappend points [dict merge [dict create input [dict get $arc input] output [dict get $arc output] \
                 timing_sense [dict get $arc timing_sense] state [dict get $arc state] edge [dict get $arc edge]] \
                 $prediction [dict create simulated $simulated shift $shift bound $bound pass [expr {abs($shift) <= $bound}]]]
@@ -308,9 +379,11 @@ proc effort::failed {error} {
 
 proc effort::heights {} {
     variable fit_h
+    variable fit_low
+    variable fit_share
     variable unseen_h
     variable reff_h
-    return [dict create fit $fit_h unseen $unseen_h reff $reff_h]
+    return [dict create fit $fit_h low $fit_low share $fit_share unseen $unseen_h reff $reff_h]
 }
 
 # the effort files' texts, written into place by flow::publish with the libraries
@@ -429,9 +502,11 @@ proc effort::corner {corner library efforts bounds} {
     set fits [dict create]
     dict for {cellname work} $works {
         dict set fits $cellname [effort::cell_fits [dict get $work store] [dict get $work session] $tag \
-            [dict get $work fo4 $tag] [dict get $work cin $tag] [dict get $work member]]
+            [dict get $work fo4 $tag] [dict get $work cin $tag] [dict get $work member] \
+            [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps]]
     }
-    set inverter [effort::family_fit [dict filter $fits script {cellname arcs} {expr {$cellname in $family}}]]
+    set inverter [effort::family_fit [dict filter $fits script {cellname arcs} {expr {$cellname in $family}}] \
+        [spec::get $bounds unseen_stage_pct] [spec::get $bounds unseen_stage_ps]]
 
     # figures and misses
     set figures [dict create]
@@ -568,7 +643,7 @@ proc effort::reason {figure bounds} {
     # unseen points
     set parts {}
     set failing {}
-    foreach point [dict get $figure unseen] {
+    foreach point [effort_file::judged [dict get $figure unseen]] {
         if {![dict get $point pass]} {
             lappend failing $point
         }
@@ -627,7 +702,7 @@ proc effort::summary {name outcome} {
         [expr {[dict get $outcome fo4 slew] * 1e12}] [dict get $outcome fo4 sessions] [expr {100.0 * [dict get $outcome fo4 spread]}]]
     set points {}
     dict for {cellname figure} [dict get $outcome cells] {
-        foreach point [dict get $figure unseen] {
+        foreach point [effort_file::judged [dict get $figure unseen]] {
             lappend points [dict set point cell $cellname]
         }
     }

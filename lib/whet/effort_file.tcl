@@ -2,9 +2,9 @@ package require json
 package require json::write
 
 namespace eval ::whet::effort_file {
-    namespace export fit_range read text worst_unseen
+    namespace export fit_range judged read text worst_unseen
     namespace path ::whet
-    variable version 3
+    variable version 4
 }
 
 proc effort_file::json_number {value {scale 1}} {
@@ -37,7 +37,8 @@ proc effort_file::residual {residual} {
         delay_ps [effort_file::ps [dict get $residual delay]] \
         fitted_ps [effort_file::ps [dict get $residual fitted]] \
         residual_ps [effort_file::ps [dict get $residual residual]] \
-        residual_pct [effort_file::json_number [dict get $residual residual_pct]]]
+        residual_pct [effort_file::json_number [dict get $residual residual_pct]] \
+        bound_share [effort_file::json_number [dict get $residual share]]]
     if {[dict exists $residual cell]} {
         set fields [list cell [json::write string [dict get $residual cell]] {*}$fields]
     }
@@ -48,8 +49,11 @@ proc effort_file::fit {fit} {
     return [effort_file::object slope_ps [effort_file::ps [dict get $fit slope]] \
         intercept_ps [effort_file::ps [dict get $fit intercept]] \
         h_min [effort_file::json_number [dict get $fit h_min]] h_max [effort_file::json_number [dict get $fit h_max]] \
+        bound_share [effort_file::json_number [dict get $fit share]] \
+        full_range_bound_share [effort_file::json_number [dict get $fit full]] \
         largest_residual [effort_file::residual [dict get $fit largest]] \
-        points [effort_file::items [lmap residual [dict get $fit residuals] {effort_file::residual $residual}]]]
+        points [effort_file::items [lmap residual [dict get $fit residuals] {effort_file::residual $residual}]] \
+        below_range [effort_file::items [lmap residual [dict get $fit below] {effort_file::residual $residual}]]]
 }
 
 proc effort_file::unseen {point} {
@@ -64,7 +68,8 @@ proc effort_file::unseen {point} {
         h [effort_file::json_number [dict get $point h]] \
         predicted_ps [effort_file::ps [dict get $point predicted]] \
         simulated_ps [effort_file::ps [dict get $point simulated]] \
-        shift_ps [effort_file::ps [dict get $point shift]] bound_ps [effort_file::ps [dict get $point bound]]
+        shift_ps [effort_file::ps [dict get $point shift]] bound_ps [effort_file::ps [dict get $point bound]] \
+        extrapolation [effort_file::boolean [dict get $point extrapolation]]
     return [effort_file::object {*}$fields]
 }
 
@@ -189,10 +194,11 @@ proc effort_file::text {data} {
         lappend left $cellname [effort_file::object reason [json::write string [dict get $entry text]]]
     }
 
-    # worst unseen point
+    # worst unseen point inside its record's range
     set worst null
-    if {[llength $unseen] > 0} {
-        set worst [effort_file::unseen [effort_file::worst_unseen $unseen]]
+    set judged [effort_file::judged $unseen]
+    if {[llength $judged] > 0} {
+        set worst [effort_file::unseen [effort_file::worst_unseen $judged]]
     }
 
     # the whole file
@@ -206,7 +212,9 @@ proc effort_file::text {data} {
         extrapolation [effort_file::boolean [dict get $corner extrapolation]] \
         run [effort_file::run_record $data] \
         bounds [effort_file::bounds [dict get $data bounds]] \
-        h_fit [effort_file::items [dict get $data heights fit]] h_unseen [effort_file::items [dict get $data heights unseen]] \
+        h_fit [effort_file::items [dict get $data heights fit]] h_fit_low [effort_file::json_number [dict get $data heights low]] \
+        fit_bound_share [effort_file::json_number [dict get $data heights share]] \
+        h_unseen [effort_file::items [dict get $data heights unseen]] \
         h_reff [effort_file::json_number [dict get $data heights reff]] \
         fo4 [effort_file::fo4 [dict get $data fo4]] \
         inverter [effort_file::inverter [dict get $data inverter]] \
@@ -329,6 +337,14 @@ proc effort_file::fit_range {fit what} {
         error "$what has h_min $low above h_max $high"
     }
     return [list $low $high]
+}
+
+# the unseen points inside their records' ranges, which are judged; the others are extrapolations
+proc effort_file::judged {points} {
+    lmap point $points {
+        if {[dict get $point extrapolation]} continue
+        set point
+    }
 }
 
 proc effort_file::worst_unseen {points} {

@@ -8,36 +8,36 @@ proc fields_data {} {
         reff_pct 3.096 pin_capacitance_pct 16.84 \
         ring_pct 9.237 noise_margin_mv 3.812]
     set heights [dict create fit {8.039 4.973 7.704 4.309 1.472 4.642} \
-        unseen {3.363 3.121 4.548} reff 89.17]
+        unseen {3.363 3.121 4.548} reff 89.17 low 3.517 share 0.6271]
     set fo4 [dict create slew 7.369e-11 load 6.969e-15 \
         runs {{4.992e-11 1.505e-11}} \
         sessions 7 spread 1.498e-4]
 
     # the inverter family
     set fit_rise [dict create slope 5.809e-11 intercept 9.905e-11 \
-        h_min 9.794 h_max 30.38 \
+        h_min 9.794 h_max 30.38 share 0.8123 full 1.234 below [list [dict create cell inv_d h 1.137 delay 3.142e-11 fitted 2.718e-11 residual 4.24e-12 residual_pct 13.49 share 2.121]] \
         largest [dict create cell inv_c h 9.348 \
             delay 1.719e-10 fitted 1.126e-10 \
-            residual -8.608e-13 residual_pct -0.6139] \
+            residual -8.608e-13 residual_pct -0.6139 share 0.1123] \
         residuals [list \
             [dict create cell inv_a h 7.938 \
                 delay 8.079e-11 fitted 4.289e-11 \
-                residual 1.921e-13 residual_pct 0.5105] \
+                residual 1.921e-13 residual_pct 0.5105 share -0.2234] \
             [dict create cell inv_b h 4.234 \
                 delay 7.297e-10 fitted 8.014e-10 \
-                residual -9.493e-14 residual_pct -0.03556]]]
+                residual -9.493e-14 residual_pct -0.03556 share 0.3345]]]
     set fit_fall [dict create slope 1.966e-12 intercept 2.629e-11 \
-        h_min 2.228 h_max 30.62 \
+        h_min 2.228 h_max 30.62 share 0.7234 full 0.7391 below {} \
         largest [dict create cell inv_b h 9.929 \
             delay 1.734e-11 fitted 1.771e-11 \
-            residual -7.665e-12 residual_pct -4.573] \
+            residual -7.665e-12 residual_pct -4.573 share -0.4456] \
         residuals [list \
             [dict create cell inv_c h 7.062 \
                 delay 2.485e-11 fitted 9.908e-11 \
-                residual -6.355e-12 residual_pct -2.707] \
+                residual -6.355e-12 residual_pct -2.707 share 0.5567] \
             [dict create cell inv_a h 7.673 \
                 delay 1.738e-11 fitted 8.494e-11 \
-                residual 2.227e-13 residual_pct 0.1664]]]
+                residual 2.227e-13 residual_pct 0.1664 share -0.6678]]]
     set member_reff [dict create h 67.72 load 2.578e-14 \
         rise 4.927e-10 fall 3.192e-10 \
         tp 6.701e-10 measured 8.148e3 \
@@ -63,21 +63,21 @@ proc fields_data {} {
             edge rise slowest 1 cin 9.038e-15 \
             g 9.961 p 7.475 \
             fit [dict create slope 1.475e-11 intercept 2.649e-11 \
-                h_min 2.817 h_max 82.04 \
+                h_min 2.817 h_max 82.04 share 0.6345 full 0.6482 below {} \
                 largest [dict create h 4.898 delay 6.016e-11 \
                     fitted 3.384e-11 residual -9.195e-13 \
-                    residual_pct -0.7322] \
+                    residual_pct -0.7322 share 0.7789] \
                 residuals [list \
                     [dict create h 7.584 delay 6.183e-11 \
                         fitted 2.336e-11 residual 2.082e-14 \
-                        residual_pct 0.01724] \
+                        residual_pct 0.01724 share -0.8891] \
                     [dict create h 1.389 delay 3.357e-10 \
                         fitted 7.506e-10 residual -4.971e-13 \
-                        residual_pct -0.02103]]]]] \
+                        residual_pct -0.02103 share 0.9912]]]]] \
         unseen [list [dict create input A output Y \
             timing_sense negative_unate state 0 \
             edge rise h 4.284 predicted 5.607e-11 \
-            simulated 6.306e-11 shift -8.134e-13 bound 8.706e-12]] \
+            simulated 6.306e-11 shift -8.134e-13 bound 8.706e-12 extrapolation 1]] \
         pins [dict create A [dict create liberty 4.578e-15 ac 9.183e-15 \
             states [list 4.924e-15] error_pct 0.1111]] \
         transfer [list [dict create input A output Y \
@@ -109,21 +109,21 @@ proc fields_data {} {
             edge fall slowest 0 cin 6.313e-15 \
             g 5.195 p 5.511 \
             fit [dict create slope 5.785e-11 intercept 8.748e-11 \
-                h_min 1.805 h_max 52.89 \
+                h_min 1.805 h_max 52.89 share 0.5456 full 0.5573 below {} \
                 largest [dict create h 7.628 delay 1.932e-11 \
                     fitted 1.887e-11 residual -6.041e-12 \
-                    residual_pct -4.049] \
+                    residual_pct -4.049 share -0.1357] \
                 residuals [list \
                     [dict create h 4.808 delay 4.602e-11 \
                         fitted 5.128e-11 residual 9.261e-13 \
-                        residual_pct 0.7867] \
+                        residual_pct 0.7867 share 0.2468] \
                     [dict create h 1.461 delay 6.246e-10 \
                         fitted 4.436e-10 residual -8.668e-13 \
-                        residual_pct -0.05861]]]]] \
+                        residual_pct -0.05861 share -0.3579]]]]] \
         unseen [list [dict create input B output Y \
             timing_sense negative_unate state 2 \
             edge fall h 2.552 predicted 1.219e-11 \
-            simulated 9.445e-11 shift 2.631e-12 bound 1.018e-12]] \
+            simulated 9.445e-11 shift 2.631e-12 bound 1.018e-12 extrapolation 0]] \
         pins [dict create B [dict create liberty 1.989e-15 ac 2.183e-15 \
             states [list 3.207e-15 7.209e-15] \
             error_pct -0.2373]] \
@@ -159,7 +159,7 @@ proc fields_data {} {
 # the larger share of its bound
 proc fields_expected {} {
     return {
-        format string {whet logical effort 3}
+        format string {whet logical effort 4}
         corner string tt_085C_1v72
         process string tt
         temperature_c number 43.22
@@ -186,6 +186,8 @@ proc fields_expected {} {
         h_unseen.1 number 3.121
         h_unseen.2 number 4.548
         h_reff number 89.17
+        h_fit_low number 3.517
+        fit_bound_share number 0.6271
         fo4.slew_ps number 73.69
         fo4.load_ff number 6.969
         fo4.runs.0.input_slew_ps number 49.92
@@ -203,46 +205,64 @@ proc fields_expected {} {
         inverter.fit_rise.intercept_ps number 99.05
         inverter.fit_rise.h_min number 9.794
         inverter.fit_rise.h_max number 30.38
+        inverter.fit_rise.bound_share number 0.8123
+        inverter.fit_rise.full_range_bound_share number 1.234
+        inverter.fit_rise.below_range.0.cell string inv_d
+        inverter.fit_rise.below_range.0.h number 1.137
+        inverter.fit_rise.below_range.0.delay_ps number 31.42
+        inverter.fit_rise.below_range.0.fitted_ps number 27.18
+        inverter.fit_rise.below_range.0.residual_ps number 4.24
+        inverter.fit_rise.below_range.0.residual_pct number 13.49
+        inverter.fit_rise.below_range.0.bound_share number 2.121
         inverter.fit_rise.largest_residual.cell string inv_c
         inverter.fit_rise.largest_residual.h number 9.348
         inverter.fit_rise.largest_residual.delay_ps number 171.9
         inverter.fit_rise.largest_residual.fitted_ps number 112.6
         inverter.fit_rise.largest_residual.residual_ps number -0.8608
         inverter.fit_rise.largest_residual.residual_pct number -0.6139
+        inverter.fit_rise.largest_residual.bound_share number 0.1123
         inverter.fit_rise.points.0.cell string inv_a
         inverter.fit_rise.points.0.h number 7.938
         inverter.fit_rise.points.0.delay_ps number 80.79
         inverter.fit_rise.points.0.fitted_ps number 42.89
         inverter.fit_rise.points.0.residual_ps number 0.1921
         inverter.fit_rise.points.0.residual_pct number 0.5105
+        inverter.fit_rise.points.0.bound_share number -0.2234
         inverter.fit_rise.points.1.cell string inv_b
         inverter.fit_rise.points.1.h number 4.234
         inverter.fit_rise.points.1.delay_ps number 729.7
         inverter.fit_rise.points.1.fitted_ps number 801.4
         inverter.fit_rise.points.1.residual_ps number -0.09493
         inverter.fit_rise.points.1.residual_pct number -0.03556
+        inverter.fit_rise.points.1.bound_share number 0.3345
         inverter.fit_fall.slope_ps number 1.966
         inverter.fit_fall.intercept_ps number 26.29
         inverter.fit_fall.h_min number 2.228
         inverter.fit_fall.h_max number 30.62
+        inverter.fit_fall.bound_share number 0.7234
+        inverter.fit_fall.full_range_bound_share number 0.7391
+        inverter.fit_fall.below_range empty {}
         inverter.fit_fall.largest_residual.cell string inv_b
         inverter.fit_fall.largest_residual.h number 9.929
         inverter.fit_fall.largest_residual.delay_ps number 17.34
         inverter.fit_fall.largest_residual.fitted_ps number 17.71
         inverter.fit_fall.largest_residual.residual_ps number -7.665
         inverter.fit_fall.largest_residual.residual_pct number -4.573
+        inverter.fit_fall.largest_residual.bound_share number -0.4456
         inverter.fit_fall.points.0.cell string inv_c
         inverter.fit_fall.points.0.h number 7.062
         inverter.fit_fall.points.0.delay_ps number 24.85
         inverter.fit_fall.points.0.fitted_ps number 99.08
         inverter.fit_fall.points.0.residual_ps number -6.355
         inverter.fit_fall.points.0.residual_pct number -2.707
+        inverter.fit_fall.points.0.bound_share number 0.5567
         inverter.fit_fall.points.1.cell string inv_a
         inverter.fit_fall.points.1.h number 7.673
         inverter.fit_fall.points.1.delay_ps number 17.38
         inverter.fit_fall.points.1.fitted_ps number 84.94
         inverter.fit_fall.points.1.residual_ps number 0.2227
         inverter.fit_fall.points.1.residual_pct number 0.1664
+        inverter.fit_fall.points.1.bound_share number -0.6678
         inverter.members.inv_a.cin_ff number 7.391
         inverter.members.inv_a.cpar_input_low_ff number 0.1723
         inverter.members.inv_a.cpar_input_high_ff number 0.1134
@@ -281,21 +301,27 @@ proc fields_expected {} {
         cells.inv_a.arcs.0.fit.intercept_ps number 26.49
         cells.inv_a.arcs.0.fit.h_min number 2.817
         cells.inv_a.arcs.0.fit.h_max number 82.04
+        cells.inv_a.arcs.0.fit.bound_share number 0.6345
+        cells.inv_a.arcs.0.fit.full_range_bound_share number 0.6482
+        cells.inv_a.arcs.0.fit.below_range empty {}
         cells.inv_a.arcs.0.fit.largest_residual.h number 4.898
         cells.inv_a.arcs.0.fit.largest_residual.delay_ps number 60.16
         cells.inv_a.arcs.0.fit.largest_residual.fitted_ps number 33.84
         cells.inv_a.arcs.0.fit.largest_residual.residual_ps number -0.9195
         cells.inv_a.arcs.0.fit.largest_residual.residual_pct number -0.7322
+        cells.inv_a.arcs.0.fit.largest_residual.bound_share number 0.7789
         cells.inv_a.arcs.0.fit.points.0.h number 7.584
         cells.inv_a.arcs.0.fit.points.0.delay_ps number 61.83
         cells.inv_a.arcs.0.fit.points.0.fitted_ps number 23.36
         cells.inv_a.arcs.0.fit.points.0.residual_ps number 0.02082
         cells.inv_a.arcs.0.fit.points.0.residual_pct number 0.01724
+        cells.inv_a.arcs.0.fit.points.0.bound_share number -0.8891
         cells.inv_a.arcs.0.fit.points.1.h number 1.389
         cells.inv_a.arcs.0.fit.points.1.delay_ps number 335.7
         cells.inv_a.arcs.0.fit.points.1.fitted_ps number 750.6
         cells.inv_a.arcs.0.fit.points.1.residual_ps number -0.4971
         cells.inv_a.arcs.0.fit.points.1.residual_pct number -0.02103
+        cells.inv_a.arcs.0.fit.points.1.bound_share number 0.9912
         cells.inv_a.unseen.0.input string A
         cells.inv_a.unseen.0.output string Y
         cells.inv_a.unseen.0.timing_sense string negative_unate
@@ -306,6 +332,7 @@ proc fields_expected {} {
         cells.inv_a.unseen.0.simulated_ps number 63.06
         cells.inv_a.unseen.0.shift_ps number -0.8134
         cells.inv_a.unseen.0.bound_ps number 8.706
+        cells.inv_a.unseen.0.extrapolation boolean true
         cells.inv_a.pins.A.liberty_capacitance_ff number 4.578
         cells.inv_a.pins.A.ac_capacitance_ff number 9.183
         cells.inv_a.pins.A.ac_by_side_state_ff.0 number 4.924
@@ -360,21 +387,27 @@ proc fields_expected {} {
         cells.nand2_a.arcs.0.fit.intercept_ps number 87.48
         cells.nand2_a.arcs.0.fit.h_min number 1.805
         cells.nand2_a.arcs.0.fit.h_max number 52.89
+        cells.nand2_a.arcs.0.fit.bound_share number 0.5456
+        cells.nand2_a.arcs.0.fit.full_range_bound_share number 0.5573
+        cells.nand2_a.arcs.0.fit.below_range empty {}
         cells.nand2_a.arcs.0.fit.largest_residual.h number 7.628
         cells.nand2_a.arcs.0.fit.largest_residual.delay_ps number 19.32
         cells.nand2_a.arcs.0.fit.largest_residual.fitted_ps number 18.87
         cells.nand2_a.arcs.0.fit.largest_residual.residual_ps number -6.041
         cells.nand2_a.arcs.0.fit.largest_residual.residual_pct number -4.049
+        cells.nand2_a.arcs.0.fit.largest_residual.bound_share number -0.1357
         cells.nand2_a.arcs.0.fit.points.0.h number 4.808
         cells.nand2_a.arcs.0.fit.points.0.delay_ps number 46.02
         cells.nand2_a.arcs.0.fit.points.0.fitted_ps number 51.28
         cells.nand2_a.arcs.0.fit.points.0.residual_ps number 0.9261
         cells.nand2_a.arcs.0.fit.points.0.residual_pct number 0.7867
+        cells.nand2_a.arcs.0.fit.points.0.bound_share number 0.2468
         cells.nand2_a.arcs.0.fit.points.1.h number 1.461
         cells.nand2_a.arcs.0.fit.points.1.delay_ps number 624.6
         cells.nand2_a.arcs.0.fit.points.1.fitted_ps number 443.6
         cells.nand2_a.arcs.0.fit.points.1.residual_ps number -0.8668
         cells.nand2_a.arcs.0.fit.points.1.residual_pct number -0.05861
+        cells.nand2_a.arcs.0.fit.points.1.bound_share number -0.3579
         cells.nand2_a.unseen.0.input string B
         cells.nand2_a.unseen.0.output string Y
         cells.nand2_a.unseen.0.timing_sense string negative_unate
@@ -385,6 +418,7 @@ proc fields_expected {} {
         cells.nand2_a.unseen.0.simulated_ps number 94.45
         cells.nand2_a.unseen.0.shift_ps number 2.631
         cells.nand2_a.unseen.0.bound_ps number 1.018
+        cells.nand2_a.unseen.0.extrapolation boolean false
         cells.nand2_a.pins.B.liberty_capacitance_ff number 1.989
         cells.nand2_a.pins.B.ac_capacitance_ff number 2.183
         cells.nand2_a.pins.B.ac_by_side_state_ff.0 number 3.207
@@ -430,5 +464,6 @@ proc fields_expected {} {
         worst_unseen.simulated_ps number 94.45
         worst_unseen.shift_ps number 2.631
         worst_unseen.bound_ps number 1.018
+        worst_unseen.extrapolation boolean false
     }
 }

@@ -11,7 +11,7 @@ proc family_fits {} {
         foreach edge {rise fall} slope {12.0 8.0} intercept {18.0 10.0} {
             lappend arcs [dict create input A output Y timing_sense negative_unate edge $edge state 0 side {} \
                 slowest 1 cin 2e-15 \
-                fit [whet::effort::fit [line $slope $intercept {1 2 3 4 6 8}]] \
+                fit [whet::effort::fit [line $slope $intercept {1 1.5 2 3 4 6 8}] 5 2] \
                 unseen [line $slope $intercept {1.05 1.1 1.25 1.75 2.1 2.25 2.5 2.75 3.5 5 7 7.5 7.9}]]
         }
         dict set fits $cellname $arcs
@@ -30,7 +30,7 @@ proc transfer_of {shift} {
 # a corner as whet::effort::corner returns it, from the two inverters above
 proc synthetic {} {
     set fits [family_fits]
-    set family [whet::effort::family_fit $fits]
+    set family [whet::effort::family_fit $fits 5 2]
     set taus [dict create rise [dict get $family tau_rise] fall [dict get $family tau_fall]]
     set cells [dict create]
     set members [dict create]
