@@ -336,7 +336,9 @@ Once the libraries of a run are written, every corner whose library holds the wh
 
 The model is d_abs = tau (g h + p), where h is the load over the Liberty capacitance of the driving pin and d_abs is the delay between 50% crossings. Every run has its input ramp at the FO4 slew of inv_1 at that corner. Each session finds that slew itself with the FO4 inverter of its circuit, so no session waits for another cell's result. It sizes the inverter as the sizing pass sizes a cell, takes its input capacitance at the centre of its grid as inv_1's own Liberty capacitance is taken, and runs it at four times that capacitance, starting from the sizing line's output slew and feeding each run's output slew (the mean of rise and fall) back as the next input, until a run moves it by less than 1%. Five runs that do not settle fail the session's effort passes. Four transients size it, two run at the centre of its grid and two more run for each iteration (reports/effort-figures.md gives the count of a CI run). The circuit and the iteration are the same in every session, so the slews agree to the digits that ngspice prints (effort-accuracy-fo4-sessions); the effort file records how many sessions found the slew and their spread, and a spread past 0.1% fails the stage. The cell's own input capacitances for h are taken once in the same session from its finished tables, and its Liberty file gives the same values.
 
-Every side state of every timing group runs at h = 1, 2, 3, 4, 6 and 8 for the fit, at the unseen h = 2.5, 5 and 7, and, for the inverter family, at h = 16, so g and p are given for every input, output, sense, side state and output edge. The record of the state that is slowest in its group at the FO4 point (h = 4) for that output edge, the lowest index winning a tie, is marked slowest_at_fo4; it is the state that the table holds there. A least-squares line through the six fit points gives the slope and intercept of each input and output edge, and each point's residual (measured less fitted) is kept in ps and %, with the largest. A fit of fewer than three points, or of points that are not positive finite delays, fails.
+Every side state of every timing group runs at h = 1, 1.5, 2, 3, 4, 6 and 8 for the fit, at the unseen h = 1.05, 1.1, 1.25, 1.75, 2.1, 2.25, 2.5, 2.75, 3.5, 5, 7, 7.5 and 7.9, and, for the inverter family, at h = 16, so g and p are given for every input, output, sense, side state and output edge. The unseen h lie beside each end of both fit ranges below, between the fit points, and closest where a line through a bending delay strays most (h = 2.5 to 3.5). The record of the state that is slowest in its group at the FO4 point (h = 4) for that output edge, the lowest index winning a tie, is marked slowest_at_fo4; it is the state that the table holds there.
+
+The fit of each input and output edge is the line d = a h + b of least worst share of the unseen-stage bound: of all lines, the one whose largest residual over its point's bound (5% of the point's delay or 2 ps, whichever is larger) is least, a weighted Chebyshev line. On any three points of distinct h one line leaves residuals of equal share and alternating sign; the three whose levelled share is largest give the line of least worst share over all the points, and that line is checked against every point before it is kept, so that a fit it does not hold (two points at one h further apart than any three level) fails. The fit's range is h = 1 to 8 where that line stays within 0.9 of the bound at every fit point, so that a stage between two fit points keeps a margin. Where it strays further, the fit takes only the points from h = 2 up, states h_min 2, and keeps the points below with their residuals. Only the fit points decide the range; the unseen points then judge it. At the FO4 input slew a falling output at light load ends before its input ramp does, so its delay bends below a line up to about h = 5; where no line through h = 1 to 8 holds that bend (the inverters' falling output at sf_025C_1v80), the range starts at h = 2. Each point's residual (measured less fitted) is kept in ps, in % and as a share of its bound, with the largest. A fit of fewer than three points, of points at fewer than three distinct h, or of points that are not positive finite delays, fails.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +347,7 @@ Every side state of every timing group runs at h = 1, 2, 3, 4, 6 and 8 for the f
    * - figure
      - source
    * - tau_rise, tau_fall
-     - slope of one line through the 30 fit points of the inverter family for that output edge
+     - slope of one line, fitted as each record's is, through the 35 fit points of the inverter family for that output edge
    * - tau
      - mean of tau_rise and tau_fall
    * - p_inv_rise, p_inv_fall
@@ -363,13 +365,13 @@ Every side state of every timing group runs at h = 1, 2, 3, 4, 6 and 8 for the f
 
 The small-signal pass runs in the session's circuit, with every input source's DC value and AC magnitude set by ``alter``, every output's load capacitor set to 0, and its forcing source joined through the resistor of 1 Tohm (output free) or 1 milliohm (output forced). Each sweep has 180 equal steps from 0 to the supply, with ``ac lin 1`` at 1 MHz at each step, and C is -Im(I) / (2 pi f) of the swept source. Integrated by the trapezoid rule, it is the charge over swing of a quasi-static edge, which is the quantity that the Liberty capacitance measures by charge over swing.
 
-Four checks decide whether a cell stays in the effort file. Every input and output edge is predicted at the unseen h and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. Each figure of the DC transfer must agree with ngspice's own measure within 10 mV (section DC transfer). A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:CELL/CORNER/VIEW, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff, pin capacitance, noise margin comparison and ring prediction from the figures it holds and from the pin capacitances of the library as written (a file whose Liberty capacitance differs from the library's is stale and fails), prints each against its bound together with tau, p_inv, gamma, g and p, and names the worst unseen point. It fails when a figure of the file misses or a cell left out is not on signoff/pending by its row. CI runs it at both corners. The figures of CI runs, and their ``whet check`` reports, are in reports/effort-figures.md.
+Four checks decide whether a cell stays in the effort file. Every input and output edge is predicted at each unseen h inside its fit's range and run directly, and the two must agree within 5% of the direct delay or 2 ps, whichever is larger; an unseen point outside the range is an extrapolation, printed with the range and not judged. Each inverter's R_eff must lie within 5% of tau (1 + p_inv / 16) / (0.69 C_in). Each input's second pin capacitance must lie within 10% of its Liberty capacitance. Each figure of the DC transfer must agree with ngspice's own measure within 10 mV (section DC transfer). A cell that misses any of them leaves the file, which keeps it under left_out with the reason, and ``whet characterise`` prints it on standard error with its row on signoff/pending, miss:cell:CELL/CORNER/VIEW, and exits 3. ``whet check CORNER`` reads the file again, recomputes every unseen prediction, R_eff, pin capacitance, noise margin comparison and ring prediction from the figures it holds and from the pin capacitances of the library as written (a file whose Liberty capacitance differs from the library's is stale and fails), prints each against its bound together with tau, p_inv, gamma, g and p, each record's range and, where the range starts at h = 2, the share that the line through every fit point strays, and names the worst unseen point inside its range. It fails when a figure of the file misses or a cell left out is not on signoff/pending by its row. CI runs it at both corners. The figures of CI runs, and their ``whet check`` reports, are in reports/effort-figures.md.
 
 The file keys every record by input, output, timing_sense, side state and output edge, because one input can reach two outputs (fa_2's CIN drives COUT and SUM) or one output by two paths (mux2i_1's S, depending on A0 and A1). Its keys carry their units (tau_rise_ps, cin_ff, reff_kohm), and it names its corner, its bounds, the command, the revision and the ngspice version that made it. A chain stage will name its cell, input, output and side state, and the prediction and the transistor-level deck of a chain will both use that path.
 
-Each fit in the effort file states its range as h_min and h_max, the least and greatest h of its own fit points (1 and 8), in every arc record's fit and in the inverter's fit_rise and fit_fall. Every prediction, tau of the record's output edge times (g h + p), is made by effort::predict, which also reports whether h lies outside the record's range, and a prediction outside it is printed with "(extrapolation, fit h = 1 to 8)" after its figure, in ``whet check``'s unseen lines and in the reason of a cell left out. The unseen h of 2.5, 5 and 7 lie inside the range, so the chains and timed paths are where extrapolations will appear. tests/effort_accuracy.test runs inv_4 at sf_025C_1v80 at h = 11 and 1.5 against a batch deck of its own. The falling output at h = 11 misses the unseen-stage bound and is a listed miss (miss:case:effort-stage-extrapolated), while the rising output at h = 11 and both edges at h = 1.5 lie within the bound. reports/test-figures.md gives the figures.
+Each fit in the effort file states its range as h_min and h_max, the least and greatest h of the points it took (h = 1 or 2, and 8), in every arc record's fit and in the inverter's fit_rise and fit_fall. Every prediction, tau of the record's output edge times (g h + p), is made by effort::predict, which also reports whether h lies outside the record's range, and a prediction outside it is printed with "(extrapolation, fit h = 2 to 8)", or whatever the range is, after its figure, in ``whet check``'s unseen lines and in the reason of a cell left out. In the runs of the fit that reports/effort-figures.md describes (section The fit of least worst share), every record at tt_025C_1v80 took h = 1 to 8, and at sf_025C_1v80 the five inverters' falling output took h = 2 to 8, its line through every fit point straying 1.07 of the bound; their unseen points at h = 1.05, 1.1, 1.25 and 1.75 were printed as extrapolations. tests/effort_accuracy.test runs inv_4 at sf_025C_1v80 at h = 11, 1.5 and 1.05 against a batch deck of its own. The falling output misses the unseen-stage bound at h = 11, past its range (miss:case:effort-stage-extrapolated), and at h = 1.5 and 1.05, below it (miss:case:effort-stage-below-range), while the rising output lies within the bound at all three. reports/test-figures.md gives the figures.
 
-tests/effort_accuracy.test runs the effort stage on the inverter family and nand3_1 at tt_025C_1v80 and compares its figures with batch decks of its own, whose ramps and measures share no code with Whet's: inv_1's FO4 slew, tau and p_inv of inv_4 from two loads, C_par of inv_1 under a triangle drive, and nand3_1 driving a real inv_4. The last case is fast against the fit on the falling edge, and stands on signoff/pending as miss:case:effort-real-gate-fall. reports/test-figures.md gives the figures of these cases.
+tests/effort_accuracy.test runs the effort stage on the inverter family and nand3_1 at tt_025C_1v80 and compares its figures with batch decks of its own, whose ramps and measures share no code with Whet's: inv_1's FO4 slew, tau and p_inv of inv_4 run at the fit's own h and fitted again by a golden-section search of its own, C_par of inv_1 under a triangle drive, and nand3_1 driving a real inv_4. The last case is fast against the fit on the falling edge, and stands on signoff/pending as miss:case:effort-real-gate-fall. reports/test-figures.md gives the figures of these cases.
 
 Effort file
 ~~~~~~~~~~~
@@ -410,6 +412,9 @@ An effort file is one JSON object, written by lib/whet/effort_file.tcl and read 
    * - h_fit, h_unseen, h_reff
      -
      - the h of the fit points, of the unseen points and of R_eff
+   * - h_fit_low, fit_bound_share
+     -
+     - the h from which a fit takes its points where the line through all of them strays past fit_bound_share of the unseen-stage bound at one of them
    * - fo4.slew_ps, fo4.load_ff
      - ps, fF
      - the FO4 slew, the input ramp of every effort run, and the FO4 inverter's load, four times its input capacitance
@@ -439,13 +444,16 @@ An effort file is one JSON object, written by lib/whet/effort_file.tcl and read 
      - the member's R_eff record
    * - fit: slope_ps, intercept_ps
      - ps
-     - slope and intercept of the least-squares line of delay against h
+     - slope and intercept of the line of delay against h of least worst share of the unseen-stage bound
    * - fit: h_min, h_max
      -
-     - the least and greatest h of the fit's own points
-   * - fit: points[], largest_residual
+     - the least and greatest h of the fit's own points, its range
+   * - fit: bound_share, full_range_bound_share
+     -
+     - the largest share of the bound at the fit's own points, and that of the line through every fit point, which differs where the range starts at h_fit_low
+   * - fit: points[], largest_residual, below_range[]
      - ps, %
-     - each point's h, delay_ps, fitted_ps, residual_ps (delay less fitted) and residual_pct (over the delay), and the point of largest residual
+     - each point's h, delay_ps, fitted_ps, residual_ps (delay less fitted), residual_pct (over the delay) and bound_share (over its bound), the point of largest residual, and the fit points below the range against the line
    * - R_eff record: h, load_ff
      - fF
      - the h of R_eff (no unit) and its load
@@ -482,9 +490,9 @@ An effort file is one JSON object, written by lib/whet/effort_file.tcl and read 
    * - cells.CELL.unseen[]: input, output, timing_sense, side_state_index, edge, h
      -
      - the unseen point
-   * - cells.CELL.unseen[]: predicted_ps, simulated_ps, shift_ps, bound_ps
+   * - cells.CELL.unseen[]: predicted_ps, simulated_ps, shift_ps, bound_ps, extrapolation
      - ps
-     - the prediction, the direct run, predicted less simulated, and the bound at that point
+     - the prediction, the direct run, predicted less simulated, the bound at that point, and whether h lies outside the record's range, where the point is not judged
    * - cells.CELL.pins.PIN: liberty_capacitance_ff, ac_capacitance_ff, ac_by_side_state_ff
      - fF
      - the Liberty capacitance, the second pin capacitance, and the small-signal capacitance in each side state of the pin's arcs, whose greatest is the second
@@ -508,7 +516,7 @@ An effort file is one JSON object, written by lib/whet/effort_file.tcl and read 
      - why a cell left the file
    * - worst_unseen
      -
-     - the unseen point, with its cell, whose shift is the largest share of its bound, or null
+     - the unseen point inside its record's range, with its cell, whose shift is the largest share of its bound, or null
 
 DC transfer
 -----------

@@ -32,6 +32,25 @@ The run of revision 7810ee2 printed these effort summaries in its log of `whet a
 | FO4 slew | 66.68 ps in 8 sessions, spread 0% | 74.97 ps in 8 sessions, spread 0% |
 | worst unseen point | inv_8 A fall, h = 2.5, -1.41 ps against 2.31 ps | inv_4 A fall, h = 2.5, -1.57 ps against 2.11 ps |
 
+## The fit of least worst share (revisions 8cc4e85 and d52124a)
+
+These runs were made on this machine with `./bin/whet batch` and `-jobs 6` on CI's cell lists (the anchor list at tt_025C_1v80 and CI's sample at sf_025C_1v80), each in a worktree of its revision whose build/cache held the table passes of earlier runs of the same decks, so only the effort passes that the change touches ran again. `whet check` then ran at both corners.
+
+Revision 8cc4e85 added the unseen h = 1.05, 1.1, 1.25, 1.75, 2.1, 2.25, 2.75, 3.5, 7.5 and 7.9 to the least-squares fit of f28ec9a. Its effort stage left the five inverters and nor2_4 out of the file at tt_025C_1v80 and the five inverters at sf_025C_1v80, and `whet check` failed at both: 6 of 1630 figures at tt_025C_1v80 and 5 of 413 at sf_025C_1v80. The worst was the inverters' falling output at h = 1.05: inv_4 34.23 ps predicted against 31.80 ps simulated at tt_025C_1v80 (2.43 ps against 2 ps), and 30.18 ps against 26.99 ps at sf_025C_1v80 (3.18 ps). nor2_4's B fall at h = 1.05 gave 36.15 ps against 34.04 ps.
+
+Revision d52124a fits the line of least worst share of the bound. `whet check` passed all 1859 figures at tt_025C_1v80 and all 558 at sf_025C_1v80.
+
+| figure | tt_025C_1v80 | sf_025C_1v80 |
+|---|---|---|
+| tau_rise, tau_fall, tau | 15.379, 7.773, 11.576 ps | 18.322, 6.902, 12.612 ps |
+| p_inv | 2.803 | 2.856 |
+| fit ranges | every record h = 1 to 8 | the five inverters' falling output h = 2 to 8 (its line through every fit point strays 1.07 of the bound), every other record h = 1 to 8 |
+| unseen points printed as extrapolations, not judged | none | 20 (h = 1.05, 1.1, 1.25 and 1.75 of those five records) |
+| worst unseen point inside its range | inv_8 A fall, h = 2.75, -1.97 ps against 2.42 ps (0.81 of the bound) | mux2i_1 A1 fall, side state 1, h = 2.25, -1.59 ps against 2.83 ps (0.56) |
+| R_eff against tau, the largest miss | -3.27% (inv_1) | -2.44% (inv_1) |
+
+The FO4 slew, gamma and the ring stayed as in the earlier runs above. The same revision at sf_025C_1v80 with nor2_4 and a221oi_1 added, and at ss_125C_1v62 and ff_n40C_1v98 on the inverter family, nand3_1, nor2_4 and a221oi_1 (`-jobs 2`, the table passes again from the cache), passed `whet check` at all three: 1274 figures at sf_025C_1v80 (worst a221oi_1 C1 fall at h = 2.75, 0.91 of the bound; nor2_4's B fall took h = 2 to 8, its full line at 0.96), 983 at ss_125C_1v62 (worst inv_6 A fall at h = 2.25, 0.64; no record narrowed) and 963 at ff_n40C_1v98 (worst nor2_4 B fall at h = 3.5, 0.86; the inverters' falling output took h = 2 to 8, its full line at 0.93).
+
 ## DC transfer
 
 In the run of revision 992191f the two measurements agreed within 1.13 mV at tt_025C_1v80 and 0.93 mV at sf_025C_1v80 over all 155 figures of each corner. The worst side state of each arc of three cells gave these figures (V_M, NM_L and NM_H in volts).
