@@ -99,11 +99,19 @@ test effort-fit-two-h {points at two h make no line of least worst share} -body 
     whet::effort::fit {{1 10e-12} {1 11e-12} {2 12e-12}} 5 2
 } -returnCodes error -result {effort fit needs points at three distinct h}
 
-test effort-fit-undecided {two points at one h further apart than any three points level fail, not a line that strays past its share} -body {
-    # 10 and 20 ps at h = 1 need a share of 2.5 at least, while the most that three points of
-    # distinct h level is 1.25 (20, 12 and 14 ps), and that line strays 3.75 of the bound at 10 ps
+test effort-fit-undecided {two points at one h further apart than any three of distinct h level fail, naming the h} -body {
+    # 10 and 20 ps at h = 1 need a share of 10 / (2 + 2) = 2.5 at least, while the most that three
+    # points of distinct h level is 1.25 (20, 12 and 14 ps)
     whet::effort::fit {{1 10e-12} {1 20e-12} {2 12e-12} {3 14e-12}} 5 2
-} -returnCodes error -result {effort fit: the line of largest levelled share 1.25 strays 3.75 of the bound at one of its points}
+} -returnCodes error -result {effort fit: two points at h = 1 lie 2.5 of the bound apart, more than the 1.25 that three points of distinct h level, so no one line is of least worst share}
+
+test effort-fit-same-h {points at one h closer than the levelled share are fitted, in either order} -body {
+    # 10.4 ps at h = 1 lies 0.1 of the bound from 10 ps, and 10.4, 12 and 14.5 ps level at 0.1125
+    set points {{1 10e-12} {1 10.4e-12} {2 12e-12} {3 14.5e-12}}
+    set forward [whet::effort::fit $points 5 2]
+    set backward [whet::effort::fit [lreverse $points] 5 2]
+    list [near [dict get $forward slope] [dict get $backward slope]] [format %.4f [dict get $forward share]]
+} -result {1 0.1125}
 
 test effort-fit-range {the fit's range is the least and greatest h of its own points, in any order} -body {
     set fit [whet::effort::fit {{11 60e-12} {1.5 20e-12} {2 24e-12}} 5 2]
@@ -265,6 +273,20 @@ test effort-normalise-edge {g and p are divided by tau of their own edge} -body 
     lmap arc $arcs {list [dict get $arc edge] [format %.4f [dict get $arc g]] [format %.4f [dict get $arc p]]}
 } -result {{rise 1.0000 1.5000} {fall 1.0000 1.2500}}
 
+test effort-family-narrowed {a family whose pooled line through every point strays past 0.9 of the bound fits from h = 2, and its points below keep their cells} -body {
+    # both inverters' falls are 13 ps under their line at h = 1, as in effort-check-narrowed
+    set fits [family_fits]
+    dict for {cellname arcs} $fits {
+        set arc [lindex $arcs 1]
+        dict set arc fit [whet::effort::fit [list {1 5e-12} {*}[line 8.0 10.0 {1.5 2 3 4 6 8}]] 5 2]
+        lset arcs 1 $arc
+        dict set fits $cellname $arcs
+    }
+    set family [whet::effort::family_fit $fits 5 2]
+    list [dict get $family fit_fall h_min] [dict get $family fit_rise h_min] [near [dict get $family tau_fall] 8e-12 1e-6] \
+        [lsort [lmap residual [dict get $family fit_fall below] {list [dict get $residual cell] [dict get $residual h]}]]
+} -result {2 1 1 {{inv_a 1} {inv_a 1.5} {inv_b 1} {inv_b 1.5}}}
+
 test effort-family-flat {a family whose delay does not grow with h fails} -body {
     set fits [dict create inv_a [list \
         [dict create edge rise fit [whet::effort::fit [line 0.0 10.0 {1 2 3}] 5 2]] \
@@ -356,6 +378,15 @@ test effort-worst-order {the point using most of its bound is the worst in eithe
     set c [dict create name c shift 2e-12 bound 5e-12]
     list [dict get [whet::effort_file::worst_unseen [list $a $b $c]] name] [dict get [whet::effort_file::worst_unseen [list $c $b $a]] name]
 } -result {b b}
+
+test effort-worst-judged {an extrapolation is not judged, so a larger share outside its range is never the worst, in either order} -body {
+    set a [dict create name a shift 1e-12 bound 2e-12 extrapolation 0]
+    set b [dict create name b shift -3e-12 bound 4e-12 extrapolation 1]
+    set c [dict create name c shift 2e-12 bound 5e-12 extrapolation 0]
+    list [dict get [whet::effort_file::worst_unseen [whet::effort_file::judged [list $a $b $c]]] name] \
+        [dict get [whet::effort_file::worst_unseen [whet::effort_file::judged [list $c $b $a]]] name] \
+        [lmap point [whet::effort_file::judged [list $b $c $a]] {dict get $point name}]
+} -result {a a {c a}}
 
 test effort-worst-empty {no point to judge fails} -body {
     whet::effort_file::worst_unseen {}
@@ -676,6 +707,10 @@ test effort-check-narrowed {a fit that starts above its lowest point is printed 
     list [lsearch -all -inline $lines "figure inv_b A to Y negative_unate, side state 0, rise:*"] \
         [lsearch -all -inline $lines "figure inv_b A to Y negative_unate, side state 0, fall:*"]
 } -result {{{figure inv_b A to Y negative_unate, side state 0, rise: g 1.000, p 1.500, fit h = 2 to 8, largest residual 0.00 ps (0.00%), 0.00 of the unseen-h bound at its worst point, narrowed because the line of every fit point strays 2.83 of it}} {{figure inv_b A to Y negative_unate, side state 0, fall: g 1.000, p 1.250, fit h = 1 to 8, largest residual 0.00 ps (0.00%), 0.00 of the unseen-h bound at its worst point}}}
+
+test effort-check-share-missing {a fit without its share of the bound fails whet check, naming it} -body {
+    whet::check::effort [whet::effort_file::read [garbled {\s*"full_range_bound_share"\s*: [^,]*,} {} {"cells"}]] [bounds] {} [library_of]
+} -returnCodes error -match glob -result {effort file: inv_a has no fit.full_range_bound_share}
 
 test effort-check-pin {a pin capacitance past its bound misses} -body {
     set data [synthetic]

@@ -66,6 +66,8 @@ proc effort::bound {delay pct ps} {
 # three points of distinct h, the line whose shares are equal and alternate in sign levels them;
 # the three whose levelled share is largest give the line of least worst share over every point
 # (the reference of the exchange method), which is checked against every point before it is kept.
+# Two points at one h that lie further apart than that share would need a line through their
+# middle, of any slope, so no one line is found and the fit fails.
 proc effort::minimax {points pct ps} {
     set weighted [lsort -real -index 0 [lmap point $points {
         lassign $point h delay
@@ -94,9 +96,34 @@ proc effort::minimax {points pct ps} {
         set worst [expr {max($worst, abs($slope * $h + $intercept - $delay) / $bound)}]
     }
     if {$worst > $share * (1 + 1e-9) + 1e-12} {
+        lassign [effort::same_h $weighted] apart at
+        if {$apart > $share} {
+            error [format "effort fit: two points at h = %g lie %.6g of the bound apart, more than the %.6g that three points of distinct h level, so no one line is of least worst share" \
+                $at $apart $share]
+        }
         error [format "effort fit: the line of largest levelled share %.6g strays %.6g of the bound at one of its points" $share $worst]
     }
     return [list $slope $intercept $share]
+}
+
+# the largest share that two points of one h need, the gap between them over the sum of their
+# bounds, and that h, from points {h delay bound} in order of h
+proc effort::same_h {weighted} {
+    set apart 0.0
+    set at ""
+    set n [llength $weighted]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        lassign [lindex $weighted $i] h1 d1 w1
+        for {set j [expr {$i + 1}]} {$j < $n && [lindex $weighted $j 0] == $h1} {incr j} {
+            lassign [lindex $weighted $j] h2 d2 w2
+            set need [expr {abs($d2 - $d1) / ($w1 + $w2)}]
+            if {$need > $apart} {
+                set apart $need
+                set at $h1
+            }
+        }
+    }
+    return [list $apart $at]
 }
 
 # the line through three points in order of h whose residuals (measured less fitted), as shares of

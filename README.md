@@ -25,7 +25,7 @@ The runner runs as many test files at once as the machine has cores (`-jobs N` s
 | `whet characterise CORNER [-cells LIST] [-jobs N]` | characterises a spec or one of its expanded corners and writes build/lib/VIEW/sky130_fd_sc_hd__CORNER.lib, VIEW being the spec's view key |
 | `whet anchor CORNER [-cells LIST] [-view plain\|extracted] [-jobs N]` | the same at a corner the kit ships, written under build/anchor and never released |
 | `whet batch COMMAND ... [-jobs N]` | runs several `anchor` and `characterise` commands, each given as one word, in one pool of workers, the costliest sessions first; each writes its own outputs as it would alone, and the batch exits with the worst status of its commands |
-| `whet check CORNER [-view plain\|extracted]` | the project's own accuracy checks of the corner's effort file (unseen h, R_eff, second pin capacitance, noise margins against ngspice's own measures, the inv_1 rings), each figure printed against its bound in spec/whet.spec; fails on a miss or on a cell left out of the file that signoff/pending does not name |
+| `whet check CORNER [-view plain\|extracted]` | the project's own accuracy checks of the corner's effort file (unseen h inside each record's fit range, R_eff, second pin capacitance, noise margins against ngspice's own measures, the inv_1 rings), each figure printed against its bound in spec/whet.spec; fails on a miss or on a cell left out of the file that signoff/pending does not name |
 | `whet report CORNER [-view plain\|extracted]` | prints signoff's errors for the corner as histograms per cell class and table kind, against the kit's tables at a shipped corner and against signoff's own ngspice runs at every corner, with the median and 90th percentile of each class and the furthest class (doc/method.rst, section Error histograms) |
 | `whet pending` | prints signoff/pending and fails, naming the file and line, on a row of none of the project's key forms, a pattern row, a row that names an accuracy check, and a listed miss whose test case is missing, runs outside the listedMiss constraint or declares no figure or a gate's own (doc/method.rst, section Pending list) |
 
