@@ -376,7 +376,7 @@ tests/effort_accuracy.test runs the effort stage on the inverter family and nand
 Effort file
 ~~~~~~~~~~~
 
-An effort file is one JSON object, written by lib/whet/effort_file.tcl and read back by ``whet check``, which refuses a file of another format or one that lacks a part or a fit's range. Every figure carries its unit in its key and is printed to six significant digits. reports/effort.tt_025C_1v80.xnor2_1.json is a sample cut to one cell, written in format 2, which had no h_min and h_max. A fit and an R_eff record have the same fields wherever they stand, and are given once below, as fit and R_eff record.
+An effort file is one JSON object, written by lib/whet/effort_file.tcl and read back by ``whet check``, which refuses a file of another format or one that lacks a part or a fit's range. Every figure carries its unit in its key and is printed to six significant digits. reports/effort.tt_025C_1v80.xnor2_1.json is a sample cut to one cell, in format 4, and reports/README.md names the run that wrote it. A fit and an R_eff record have the same fields wherever they stand, and are given once below, as fit and R_eff record.
 
 .. list-table::
    :header-rows: 1

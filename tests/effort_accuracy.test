@@ -547,7 +547,7 @@ test effort-accuracy-extrapolated-fall {inv_4 A to Y fall at h = 11, past the fi
 } -result {within outside outside outside}
 
 # Below h = 2 the falling output's delay bends further under the line: 32.41 ps at h = 1.5 against
-# 35.12 ps predicted (+8.35%, 1.35 of the bound). No line through h = 1 to 8 holds this edge at
+# 35.12 ps predicted (+8.36%, 1.35 of the bound). No line through h = 1 to 8 holds this edge at
 # sf_025C_1v80 within the bound, so its fit starts at h = 2, and these stages lie outside the range
 # that the file states
 # figure: extrapolated-stage

@@ -6,7 +6,7 @@
 | sky130_fd_sc_hd__sf_025C_1v80.inv_1.lib | `whet characterise sf_025C_1v80 -cells inv_1,inv_2,inv_4,inv_6,inv_8` in the same run, then `tclsh reports/sample.tcl build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib sky130_fd_sc_hd__inv_1 reports/sky130_fd_sc_hd__sf_025C_1v80.inv_1.lib` |
 | sky130_fd_sc_hd__tt_025C_1v80.xnor2_1.lib | `whet anchor tt_025C_1v80` on the ten CI cells in `.ci/run` of revision a1cf160 on a fresh clone with an empty HOME, pinned to two cores, then `tclsh reports/sample.tcl build/anchor/lib/plain/sky130_fd_sc_hd__tt_025C_1v80.lib sky130_fd_sc_hd__xnor2_1 reports/sky130_fd_sc_hd__tt_025C_1v80.xnor2_1.lib`; each input has one negative_unate and one positive_unate timing group, and tests/liberty.test liberty-samples-xnor2 reads both samples with OpenSTA and fails on any warning |
 | sky130_fd_sc_hd__sf_025C_1v80.xnor2_1.lib | `whet characterise sf_025C_1v80` in the same run, then `tclsh reports/sample.tcl build/lib/plain/sky130_fd_sc_hd__sf_025C_1v80.lib sky130_fd_sc_hd__xnor2_1 reports/sky130_fd_sc_hd__sf_025C_1v80.xnor2_1.lib` |
-| effort.tt_025C_1v80.xnor2_1.json | the effort file of the anchor in the same run, cut to xnor2_1 by `tclsh reports/effort-sample.tcl build/anchor/effort/plain/tt_025C_1v80.json sky130_fd_sc_hd__xnor2_1 reports/effort.tt_025C_1v80.xnor2_1.json`; g and p of each of its groups, side states and output edges, the unseen points, pin capacitances and noise margins of each input in each sensitising state, beside the whole file's inverter family, FO4 slew and ring |
+| effort.tt_025C_1v80.xnor2_1.json | the effort file of the anchor in `.ci/run` of revision dd9a38f on a fresh clone with an empty HOME, pinned to two cores, cut to xnor2_1 by `tclsh reports/effort-sample.tcl build/anchor/effort/plain/tt_025C_1v80.json sky130_fd_sc_hd__xnor2_1 reports/effort.tt_025C_1v80.xnor2_1.json`; g and p of each of its groups, side states and output edges, the unseen points, pin capacitances and noise margins of each input in each sensitising state, beside the whole file's inverter family, FO4 slew and ring |
 | histograms.md | `sh reports/histograms.sh` on the signoff reports of the same run; the output of `whet report` at both CI corners |
 | check.tt_025C_1v80.txt | `bin/whet check tt_025C_1v80 > reports/check.tt_025C_1v80.txt`, run on the build of `.ci/run` of revision 8b6d774 on a fresh clone pinned to two cores |
 | check.sf_025C_1v80.txt | `bin/whet check sf_025C_1v80 > reports/check.sf_025C_1v80.txt`, on the same build |

@@ -40,3 +40,5 @@ The run of 315f781 was pinned with `taskset -c 0,1` under `env -i` with PATH, PD
 The run of 27caf10 was pinned with `taskset -c 0,1` under `env -i` with PATH, PDK_ROOT and an empty HOME, and exited 0 with SIGNOFF PASS in both configurations. From revision 27caf10 on, CI characterises the eleven cells of the first list at the anchor and eight at sf_025C_1v80 (the inverter family, nand3_1, mux2i_1 and xnor2_1) in one `whet batch`, so the two corners have one stage. During its unit tests and the first half of its characterisation, other runs of fa_2 and of the anchor ran on cores 2 to 7 of the same machine, so its unit tests took 438 s against 222 s for 315f781. Its pool ran 4355 core seconds of sessions in 2231 s, 98% of two cores: fa_2 1732 s (5169 transients, its session started first), the other ten cells at the anchor 1504 s and the sample at sf_025C_1v80 1119 s. Its 326 s of sign-off are 318 s for hd_anchor, with the four planted faults and fa_2, and 8 s for hd_corners.
 
 The runs of ef3ccfe and 093c0cb were made side by side on one machine, each on a fresh clone pinned to two cores of its own (093c0cb on cores 0 and 1 from 08:58 UTC, ef3ccfe on cores 2 and 3 from 09:10 UTC) under `env -i` with PATH, PDK_ROOT and an empty HOME, and both exited 0 with SIGNOFF PASS in both configurations. This machine ran tests/accuracy.test alone on one core in 190 s at both revisions, so it is slower than the one of the runs up to 315f781, and only the runs from 27caf10 on and this run of ef3ccfe compare with each other. ef3ccfe characterised ten cells at both corners in 2507 s. 093c0cb characterised eleven at the anchor, fa_2 among them, and the sample of eight at sf_025C_1v80 in 2376 s, and its whole run took 3122 s against 3356 s. Its pool ran 2315.6 s, fa_2's session 1918.1 s (5151 transients, one model load, 95.0 MB at most by the VmHWM of its ngspice process, read every 15 s). Its 304 s of sign-off are 296 s for hd_anchor and 8 s for hd_corners, against 438 s and 13 s for ef3ccfe.
+
+The run of dd9a38f, the fit of least worst share with 21 h per side state in the effort passes (seven fit, thirteen unseen and R_eff's) in place of ten, was pinned with `taskset -c 0,1` under `env -i` with PATH, PDK_ROOT and an empty HOME on a machine of its own, and exited 0 in 1410 s with SIGNOFF PASS in both configurations: unit tests 189 s (1005 cases), both corners 1058 s, `whet check` 1 s, signoff 157 s for hd_anchor with the four planted faults and 4 s for hd_corners. The stage lines of build/times give a pool of 1033.0 s, fa_2's session 830.8 s with 5750 transients against 5151 in the run of 093c0cb. This machine is faster than the one of 093c0cb, whose fa_2 session took 1918.1 s, so the two runs' seconds do not compare.

@@ -38,7 +38,7 @@ These runs were made on this machine with `./bin/whet batch` and `-jobs 6` on CI
 
 Revision 8cc4e85 added the unseen h = 1.05, 1.1, 1.25, 1.75, 2.1, 2.25, 2.75, 3.5, 7.5 and 7.9 to the least-squares fit of f28ec9a. Its effort stage left the five inverters and nor2_4 out of the file at tt_025C_1v80 and the five inverters at sf_025C_1v80, and `whet check` failed at both: 6 of 1630 figures at tt_025C_1v80 and 5 of 413 at sf_025C_1v80. The worst was the inverters' falling output at h = 1.05: inv_4 34.23 ps predicted against 31.80 ps simulated at tt_025C_1v80 (2.43 ps against 2 ps), and 30.18 ps against 26.99 ps at sf_025C_1v80 (3.18 ps). nor2_4's B fall at h = 1.05 gave 36.15 ps against 34.04 ps.
 
-Revision d52124a fits the line of least worst share of the bound. `whet check` passed all 1859 figures at tt_025C_1v80 and all 558 at sf_025C_1v80.
+Revision d52124a fits the line of least worst share of the bound. `whet check` passed all 1859 figures at tt_025C_1v80 and all 558 at sf_025C_1v80. `.ci/run` of revision dd9a38f, on a fresh clone with an empty HOME pinned to two cores, characterised both corners from nothing and printed the same effort summaries and the same counts, and its effort file at tt_025C_1v80, cut to xnor2_1, is reports/effort.tt_025C_1v80.xnor2_1.json.
 
 | figure | tt_025C_1v80 | sf_025C_1v80 |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Figures of the accuracy tests
 
-Several test files compare Whet with a second simulation of their own and print the figures that they compare. This report gives those figures from three runs.
+Several test files compare Whet with a second simulation of their own and print the figures that they compare. This report gives those figures from the runs that each section names.
 
 ## The unit tests of the CI run of 7810ee2
 
@@ -45,3 +45,29 @@ In the `.ci/run` of revision a1cf160, tests/accuracy.test ran xnor2_1's A to Y p
 | rise, 1.5 | 74.79 ps | 74.74 ps | +0.08% | 0.02 of 3.74 ps |
 
 The falling output at h = 11 is a listed miss (miss:case:effort-stage-extrapolated, tests/effort_accuracy.test effort-accuracy-extrapolated-fall). The other three cases pass, and in each of them the other edge's tau, g doubled and g halved give predictions outside the bound.
+
+## tests/effort_accuracy.test in the CI run of dd9a38f
+
+`.ci/run` of revision dd9a38f on a fresh clone with an empty HOME, pinned to two cores, ran tests/effort_accuracy.test with the other unit test files (1005 cases passed, none failed, 6 skipped under listedMiss) and printed these figures. inv_4 ran at tt_025C_1v80 at h = 1, 1.5, 2, 3, 4, 6 and 8 in a batch deck of its own (tests/cases/effort-fit-inv4.sp), and the test fitted its line of least worst share again by golden sections.
+
+| figure | effort file | second simulation |
+|---|---|---|
+| tau_rise and p_inv_rise, inv_4's line over h = 1 to 8 (0.023 of the bound at its worst point) | 15.3786 ps, 2.5966 | 15.3934 ps (+0.10%, bound 3%), 2.5933 (-0.13%, bound 8%) |
+| tau_fall and p_inv_fall, inv_4's line over h = 1 to 8 (0.783 of the bound at its worst point) | 7.7731 ps, 3.2099 | 7.7806 ps (+0.10%), 3.2075 (-0.08%) |
+| the chord of inv_4 between h = 2 and 6, printed only | tau_rise 15.3786 ps, tau_fall 7.7731 ps | 15.3875 ps (+0.06%), 7.1849 ps (-7.57%) |
+| nand3_1 A fall into a real inv_4 at h = 3.9986 | 99.7530 ps predicted | 86.9269 ps (-12.86%, bound 10%) |
+
+The chord of the falling output lies 7.57% under tau_fall because that output's delay bends: a line over h = 1 to 8 is steeper than the chord between h = 2 and 6.
+
+At sf_025C_1v80 inv_4 ran at h times the slowest_at_fo4 record's C_in of 8.1348 fF.
+
+| output edge, h | predicted by tau (g h + p) | second simulation | shift | share of the unseen-stage bound |
+|---|---|---|---|---|
+| fall, 11 | 100.68 ps (extrapolation, fit h = 2 to 8) | 95.74 ps | +5.16% | 1.03 of 4.79 ps |
+| fall, 1.5 | 35.12 ps (extrapolation, fit h = 2 to 8) | 32.41 ps | +8.36% | 1.35 of 2.00 ps |
+| fall, 1.05 | 32.01 ps (extrapolation, fit h = 2 to 8) | 27.00 ps | +18.56% | 2.51 of 2.00 ps |
+| rise, 11 | 248.84 ps (extrapolation, fit h = 1 to 8) | 248.34 ps | +0.20% | 0.04 of 12.42 ps |
+| rise, 1.5 | 74.75 ps | 74.74 ps | +0.02% | 0.00 of 3.74 ps |
+| rise, 1.05 | 66.51 ps | 66.46 ps | +0.08% | 0.02 of 3.32 ps |
+
+The falling output at h = 11 is a listed miss (miss:case:effort-stage-extrapolated), and so are h = 1.5 and 1.05 below its range (miss:case:effort-stage-below-range). At h = 1.5 the falling output lay inside the least-squares fit's range and within the bound in the run of 315f781 above (+3.09%); its range now starts at h = 2.
