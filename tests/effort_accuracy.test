@@ -253,15 +253,43 @@ proc best_intercept {points slope} {
         [tcl::mathfunc::min {*}$residuals] [tcl::mathfunc::max {*}$residuals]
 }
 
-# slope and intercept of least worst share over POINTS {h delay bound}
+# slope and intercept of least worst share over POINTS {h delay bound}, searched between half and
+# one and a half times the chord of the least and greatest h
 proc refit {points} {
-    set first [lindex $points 0]
-    set last [lindex $points end]
+    if {[llength $points] < 3} {
+        error "a refit needs three points or more, got [llength $points]"
+    }
+    set sorted [lsort -real -index 0 $points]
+    set first [lindex $sorted 0]
+    set last [lindex $sorted end]
     set chord [expr {([lindex $last 1] - [lindex $first 1]) / ([lindex $last 0] - [lindex $first 0])}]
-    set slope [golden [list apply {{points slope} {worst_share $points $slope [best_intercept $points $slope]}} $points] \
-        [expr {0.5 * $chord}] [expr {1.5 * $chord}]]
+    set low [expr {0.5 * $chord}]
+    set high [expr {1.5 * $chord}]
+    set slope [golden [list apply {{points slope} {worst_share $points $slope [best_intercept $points $slope]}} $points] $low $high]
+    if {abs($slope - $low) < 1e-6 * abs($chord) || abs($high - $slope) < 1e-6 * abs($chord)} {
+        error "the refit's slope lies at an end of its search, $low to $high"
+    }
     return [list $slope [best_intercept $points $slope]]
 }
+
+# the search alone, on the hand case of tests/effort.test (effort-fit-hand): slope 2.25 ps,
+# intercept 7.625 ps, 0.0625 of the bound
+test effort-accuracy-refit-hand {the refit finds the line of least worst share of three points worked by hand, in either order} -body {
+    set points {{1 10e-12 2e-12} {2 12e-12 2e-12} {3 14.5e-12 2e-12}}
+    lmap order [list $points [lreverse $points]] {
+        lassign [refit $order] slope intercept
+        list [format %.4f [expr {$slope * 1e12}]] [format %.4f [expr {$intercept * 1e12}]] [format %.4f [worst_share $order $slope $intercept]]
+    }
+} -result {{2.2500 7.6250 0.0625} {2.2500 7.6250 0.0625}}
+
+test effort-accuracy-refit-short {a refit of two points is refused} -body {
+    refit {{1 10e-12 2e-12} {2 12e-12 2e-12}}
+} -returnCodes error -result {a refit needs three points or more, got 2}
+
+test effort-accuracy-refit-edge {a slope that the search finds at an end of its range is refused, not taken} -body {
+    # a steep point at h = 2 pulls the line of least worst share past 1.5 times the chord
+    refit {{1 10e-12 0.1e-12} {2 40e-12 0.1e-12} {3 14e-12 0.1e-12} {30 20e-12 50e-12}}
+} -returnCodes error -match glob -result {the refit's slope lies at an end of its search, *}
 
 set figures [dict create]
 if {$failure eq ""} {
