@@ -369,7 +369,7 @@ Four checks decide whether a cell stays in the effort file. Every input and outp
 
 The file keys every record by input, output, timing_sense, side state and output edge, because one input can reach two outputs (fa_2's CIN drives COUT and SUM) or one output by two paths (mux2i_1's S, depending on A0 and A1). Its keys carry their units (tau_rise_ps, cin_ff, reff_kohm), and it names its corner, its bounds, the command, the revision and the ngspice version that made it. A chain stage will name its cell, input, output and side state, and the prediction and the transistor-level deck of a chain will both use that path.
 
-Each fit in the effort file states its range as h_min and h_max, the least and greatest h of the points it took (h = 1 or 2, and 8), in every arc record's fit and in the inverter's fit_rise and fit_fall. Every prediction, tau of the record's output edge times (g h + p), is made by effort::predict, which also reports whether h lies outside the record's range, and a prediction outside it is printed with "(extrapolation, fit h = 2 to 8)", or whatever the range is, after its figure, in ``whet check``'s unseen lines and in the reason of a cell left out. In the runs of the fit that reports/effort-figures.md describes (section The fit of least worst share), every record at tt_025C_1v80 took h = 1 to 8, and at sf_025C_1v80 the five inverters' falling output took h = 2 to 8, its line through every fit point straying 1.07 of the bound; their unseen points at h = 1.05, 1.1, 1.25 and 1.75 were printed as extrapolations. tests/effort_accuracy.test runs inv_4 at sf_025C_1v80 at h = 11, 1.5 and 1.05 against a batch deck of its own. The falling output misses the unseen-stage bound at h = 11, past its range (miss:case:effort-stage-extrapolated), and at h = 1.5 and 1.05, below it (miss:case:effort-stage-below-range), while the rising output lies within the bound at all three. reports/test-figures.md gives the figures.
+Each fit in the effort file states its range as h_min and h_max, the least and greatest h of the points it took (h = 1 or 2, and 8), in every arc record's fit and in the inverter's fit_rise and fit_fall. Every prediction, tau of the record's output edge times (g h + p), is made by effort::predict, which also reports whether h lies outside the record's range, and a prediction outside it is printed with "(extrapolation, fit h = H_MIN to H_MAX)", the record's own range, after its figure, in ``whet check``'s unseen lines and in the reason of a cell left out. In the runs of the fit that reports/effort-figures.md describes (section The fit of least worst share), every record at tt_025C_1v80 took h = 1 to 8, and at sf_025C_1v80 the five inverters' falling output took h = 2 to 8, its line through every fit point straying 1.07 of the bound; their unseen points at h = 1.05, 1.1, 1.25 and 1.75 were printed as extrapolations. tests/effort_accuracy.test runs inv_4 at sf_025C_1v80 at h = 11, 1.5 and 1.05 against a batch deck of its own. The falling output misses the unseen-stage bound at h = 11, past its range (miss:case:effort-stage-extrapolated), and at h = 1.5 and 1.05, below it (miss:case:effort-stage-below-range), while the rising output lies within the bound at all three. reports/test-figures.md gives the figures.
 
 tests/effort_accuracy.test runs the effort stage on the inverter family and nand3_1 at tt_025C_1v80 and compares its figures with batch decks of its own, whose ramps and measures share no code with Whet's: inv_1's FO4 slew, tau and p_inv of inv_4 run at the fit's own h and fitted again by a golden-section search of its own, C_par of inv_1 under a triangle drive, and nand3_1 driving a real inv_4. The last case is fast against the fit on the falling edge, and stands on signoff/pending as miss:case:effort-real-gate-fall. reports/test-figures.md gives the figures of these cases.
 
