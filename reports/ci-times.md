@@ -42,3 +42,5 @@ The run of 27caf10 was pinned with `taskset -c 0,1` under `env -i` with PATH, PD
 The runs of ef3ccfe and 093c0cb were made side by side on one machine, each on a fresh clone pinned to two cores of its own (093c0cb on cores 0 and 1 from 08:58 UTC, ef3ccfe on cores 2 and 3 from 09:10 UTC) under `env -i` with PATH, PDK_ROOT and an empty HOME, and both exited 0 with SIGNOFF PASS in both configurations. This machine ran tests/accuracy.test alone on one core in 190 s at both revisions, so it is slower than the one of the runs up to 315f781, and only the runs from 27caf10 on and this run of ef3ccfe compare with each other. ef3ccfe characterised ten cells at both corners in 2507 s. 093c0cb characterised eleven at the anchor, fa_2 among them, and the sample of eight at sf_025C_1v80 in 2376 s, and its whole run took 3122 s against 3356 s. Its pool ran 2315.6 s, fa_2's session 1918.1 s (5151 transients, one model load, 95.0 MB at most by the VmHWM of its ngspice process, read every 15 s). Its 304 s of sign-off are 296 s for hd_anchor and 8 s for hd_corners, against 438 s and 13 s for ef3ccfe.
 
 The run of dd9a38f, the fit of least worst share with 21 h per side state in the effort passes (seven fit, thirteen unseen and R_eff's) in place of ten, was pinned with `taskset -c 0,1` under `env -i` with PATH, PDK_ROOT and an empty HOME on a machine of its own, and exited 0 in 1410 s with SIGNOFF PASS in both configurations: unit tests 189 s (1005 cases), both corners 1058 s, `whet check` 1 s, signoff 157 s for hd_anchor with the four planted faults and 4 s for hd_corners. The stage lines of build/times give a pool of 1033.0 s, fa_2's session 830.8 s with 5750 transients against 5151 in the run of 093c0cb. This machine is faster than the one of 093c0cb, whose fa_2 session took 1918.1 s, so the two runs' seconds do not compare.
+
+The runs of 71dc34d (the fit of least worst share, on cores 0 and 1 from 00:32 UTC) and f28ec9a (the least-squares fit with the unseen h = 2.5, 5 and 7, on cores 2 and 3 from 00:29 UTC) were made side by side on the machine of dd9a38f, each on a fresh clone under `env -i` with PATH, PDK_ROOT and an empty HOME, and both exited 0 with SIGNOFF PASS in both configurations. 71dc34d took 1668 s against 1605 s: unit tests 230 s (1012 cases) against 203 s (998), both corners 1282 s against 1247 s, sign-off 155 s against 154 s. The stage lines of build/times give pools of 1251.4 s and 1216.9 s, and fa_2's session 1035.8 s with 5750 transients against 964.2 s with 5151, so the effort passes' 21 h per side state in place of 10 cost about 35 s of the two cores' wall time.
