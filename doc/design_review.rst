@@ -349,7 +349,7 @@ The architecture was reviewed before any design work, and the first eight rows b
      - Every output of a run is written beside its place first and renamed into place only once all are whole.
      - tests/flow.test (flow-publish-signal, which applies tests/faults/signal_between_outputs.patch to a copy of lib/ so that the writer sends itself SIGTERM between a corner's library and its effort file, and finds the earlier pair; flow-publish-pair, flow-publish-unwritable, flow-publish-folder), tests/faults.test (faults-test-patches).
    * - R4-14
-     - Least-squares effort lines ran 3.5 ps above h = 1, against a 2 ps bound.
+     - Least-squares effort lines ran 3.5 ps above h = 1 (bound 2 ps).
      - high
      - Lines of least worst share; h = 2 to 8 where 1 to 8 strays past 0.9.
      - effort-fit-* cases; unseen h beside each end.
